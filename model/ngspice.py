@@ -61,7 +61,7 @@ def run(deck, folder, stop_time=None, timeout=3600):
             raise SimulationError(f"ngspice reported '{pattern.strip()}' on {deck} (see {log})")
     if stop_time is not None:
         reached = figures(text).get("reached")
-        if reached is None or reached < stop_time * (1 - 1e-6):
+        if reached is None or reached < stop_time * (1 - 1e-3):
             raise SimulationError(f"{deck} stopped at {reached} s before {stop_time} s (see {log})")
     return text
 

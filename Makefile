@@ -1,0 +1,40 @@
+# RX16 receiver slice
+
+PYTHON ?= python3
+CORNER ?= tt
+SIGNOFF ?= signoff
+CONFIG := signoff/rx16.toml
+
+.PHONY: all deps cosim test pytest signoff lane model ctle sampler dco demux2 clean
+
+all: cosim
+
+# Install the Python packages the model and benches import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+include rtl/rtl.mk
+
+# Run the project's tests, then the whole sign-off
+test: deps cosim pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Run one bench at one corner
+lane: deps cosim
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+model: deps cosim
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+ctle sampler dco demux2: deps
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,301 @@
+"""CTLE bench"""
+
+import math
+import pathlib
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import boost, ngspice, tx  # noqa: E402
+
+CELLS = 4
+HIGH_FREQUENCY = 8e9
+LOW_FREQUENCY = 1e6
+SAMPLERS = 8
+IREF = 20e-6
+SOURCE_OHMS = 50.0
+
+# Transient stimulus
+UI = 62.5e-12
+EDGE = 15e-12
+SWING_PPD = 0.8
+LEAD_BITS = 16
+# Bit edge at the source to its middle at the far pads, from the channel's pulse response
+CHANNEL_DELAY = 2.03e-9
+PATTERN_BITS = 127
+LONG_RUN = 5
+TIME_STEP = 1e-12
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+SATURATION_THERMAL_VOLTAGES = 3
+
+
+def boost_db(frequency, response, at=HIGH_FREQUENCY):
+    """Gain at `at` over the gain at the lowest frequency, in dB."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    magnitude = numpy.abs(numpy.asarray(response))
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.size != magnitude.size:
+        raise ValueError("frequency and response must be matching 1-D arrays of two or more points")
+    if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(magnitude))):
+        raise ValueError("response has non-finite points")
+    if numpy.any(numpy.diff(frequency) <= 0):
+        raise ValueError("frequency must rise")
+    if not frequency[0] < at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the swept range")
+    if magnitude[0] <= 0:
+        raise ValueError("zero gain at the lowest frequency")
+    high = numpy.interp(math.log(at), numpy.log(frequency), magnitude)
+    return 20 * math.log10(high / magnitude[0])
+
+
+def long_run_ends(bits, minimum=LONG_RUN):
+    """Index of the last bit and the value of every run of at least `minimum` equal bits."""
+    ends = []
+    start = 0
+    for index in range(1, len(bits) + 1):
+        if index == len(bits) or bits[index] != bits[start]:
+            if index - start >= minimum:
+                ends.append((index - 1, bits[start]))
+            start = index
+    return ends
+
+
+def settled_swing(time, signal, ends, first_bit_time, ui=UI, delay=0.0):
+    """Mean settled level at the ends of long ones minus that of long zeros."""
+    highs = []
+    lows = []
+    for index, value in ends:
+        when = first_bit_time + (index + 0.8) * ui + delay
+        level = numpy.interp(when, time, signal)
+        (highs if value else lows).append(level)
+    if not highs or not lows:
+        raise ValueError("need at least one long run of each polarity")
+    return float(numpy.mean(highs) - numpy.mean(lows))
+
+
+def compression_db(small_signal_gain, input_swing, output_swing):
+    """How far the large-signal gain falls below the small-signal gain, in dB."""
+    if small_signal_gain <= 0 or input_swing <= 0:
+        raise ValueError("gain and input swing must be positive")
+    if output_swing <= 0:
+        raise ValueError("output swing has the wrong sign or is missing")
+    return 20 * math.log10(small_signal_gain * input_swing / output_swing)
+
+
+def saturation_voltage(vgs, vth, temperature):
+    """Vgs - Vth, but no less than three thermal voltages in weak inversion."""
+    floor = SATURATION_THERMAL_VOLTAGES * BOLTZMANN_OVER_Q * (temperature + 273.15)
+    return numpy.maximum(numpy.asarray(vgs) - vth, floor)
+
+
+def vds_margin(drain, gate, source, vth, temperature):
+    """Least Vds - Vdsat of one device over a waveform."""
+    drain, gate, source = (numpy.asarray(wave, dtype=float) for wave in (drain, gate, source))
+    if drain.size == 0 or not drain.shape == gate.shape == source.shape:
+        raise ValueError("drain, gate and source waveforms must match and be non-empty")
+    if not math.isfinite(vth):
+        raise ValueError("threshold is missing")
+    margin = (drain - source) - saturation_voltage(gate - source, vth, temperature)
+    if not numpy.all(numpy.isfinite(margin)):
+        raise ValueError("waveform has non-finite points")
+    return float(margin.min())
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if len(lines) < 3:
+        raise ngspice.SimulationError(f"{path} holds no data")
+    names = lines[0].split()
+    data = numpy.loadtxt(lines[1:], ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise ngspice.SimulationError(f"{path} is empty or garbled")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def cell_nodes(cell):
+    """Input, output and source node names of one cell in the deck."""
+    inputs = (f"xc.eq{cell}p", f"xc.eq{cell}n")
+    outputs = ("outp", "outn") if cell == CELLS - 1 else (f"xc.eq{cell + 1}p", f"xc.eq{cell + 1}n")
+    return inputs, outputs, (f"xc.xeq{cell}.sp", f"xc.xeq{cell}.sn"), f"xc.xeq{cell}.ntail"
+
+
+def deck_body(env, code, stimulus):
+    """Netlist of supply, bias, chain, sampler bank and input."""
+    bits = boost.lvl_bits(code)
+    lines = [
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'circuits' / 'eq_chain.sp'}",
+        "",
+        "* supply and reference",
+        "vdd vdd 0 {vdd}",
+        f"iref vdd iref {IREF}",
+        "xbias iref nbias pbias vcm vdd 0 bias",
+        "vcal cal 0 0",
+        "",
+        "* boost code",
+    ]
+    for position, bit in enumerate(bits):
+        lines.append(f"vlvl{7 - position} lvl{7 - position} 0 {{{bit}*vdd}}")
+    lines += [
+        "",
+        "* source",
+        *stimulus,
+        "",
+        "* chain",
+        "xc padp padn outp outn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 vdd 0 eq_chain",
+        "",
+        "* sampler bank, clock held low",
+    ]
+    for index in range(SAMPLERS):
+        lines.append(f"xs{index} outp outn 0 0 0 0 0 0 sp{index} sn{index} vdd 0 sampler")
+    return lines
+
+
+def operating_point_lines():
+    """Control lines that print the threshold of every measured device."""
+    lines = []
+    for cell in range(CELLS):
+        for device in ("ninput_p", "ninput_n", "ntail_p", "ntail_n"):
+            lines.append(f'echo "vth.{cell}.{device} = $&@n.xc.xeq{cell}.{device}[vth]"')
+        outputs = cell_nodes(cell)[1]
+        lines.append(f'echo "cm.{cell} = $&v({outputs[0]})"')
+    return lines
+
+
+def run_ac(env, folder):
+    """Small-signal response of the chain at every code."""
+    stimulus = ["vsource_p srcp vtx dc 0 ac 0.5", "vsource_n srcn vtx dc 0 ac -0.5", "vtx vtx 0 {vdd/2}",
+                f"rsource_p srcp padp {SOURCE_OHMS}", f"rsource_n srcn padn {SOURCE_OHMS}"]
+    lines = ["CTLE small-signal response", *deck_body(env, 0, stimulus), "", ".control", "set wr_vecnames",
+             "set wr_singlescale", "op", *operating_point_lines()]
+    for code in range(13):
+        for position, bit in enumerate(boost.lvl_bits(code)):
+            lines.append(f"alter vlvl{7 - position} dc = {bit * env['vdd']}")
+        lines += [
+            "ac dec 40 1e6 20e9",
+            "let input = v(xc.eq0p) - v(xc.eq0n)",
+            "let chain = (v(outp) - v(outn)) / input",
+            "let first = (v(xc.eq1p) - v(xc.eq1n)) / input",
+            "let chain_re = real(chain)",
+            "let chain_im = imag(chain)",
+            "let first_mag = mag(first)",
+            f"wrdata ac_code{code}.txt chain_re chain_im first_mag",
+        ]
+    lines += [".endc", ".end", ""]
+    deck = folder / "ctle_ac.sp"
+    deck.write_text("\n".join(lines))
+    text = ngspice.run(deck, folder)
+    found = ngspice.figures(text)
+    response = {}
+    for code in range(13):
+        table = read_table(folder / f"ac_code{code}.txt")
+        response[code] = table
+    return found, response
+
+
+def run_transient(env, folder):
+    """Full-swing PRBS7 at code 12 from the bench transmitter through the channel."""
+    bits = tx.prbs7(LEAD_BITS + PATTERN_BITS)
+    launch = 200e-12
+    source, centres = tx.nrz_source(bits, launch)
+    stimulus = [f".include {ROOT / 'channel' / 'trace.sp'}", *source, "xchannel txp txn padp padn channel"]
+    start = launch + CHANNEL_DELAY
+    stop = start + len(bits) * UI + 100e-12
+    saved = ["v(xc.eq0p)", "v(xc.eq0n)", "v(outp)", "v(outn)"]
+    for cell in range(CELLS):
+        inputs, outputs, sources, tail = cell_nodes(cell)
+        saved += [f"v({node})" for node in (*outputs, *sources, tail)]
+    saved = list(dict.fromkeys(saved))
+    lines = ["CTLE full-swing transient", *deck_body(env, 12, stimulus), "",
+             f".tran {TIME_STEP} {stop} 0 {TIME_STEP}", "", ".control", "set wr_vecnames", "set wr_singlescale",
+             "op", *operating_point_lines(), "run", f"wrdata tran.txt {' '.join(saved)}",
+             "let last = time[length(time) - 1]", 'echo "reached = $&last"', ".endc", ".end", ""]
+    deck = folder / "ctle_tran.sp"
+    deck.write_text("\n".join(lines))
+    text = ngspice.run(deck, folder, stop_time=stop)
+    return ngspice.figures(text), read_table(folder / "tran.txt"), bits, start
+
+
+def main():
+    env = ngspice.environment()
+    folder = env["dir"] / "ctle"
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = env["corner"]
+    results = {}
+
+    # Sweep boost codes
+    # Boost is 20 log10(|H(8 GHz)| / |H(DC)|) from the term output to the last
+    # cell output. The 1 MHz point stands for DC, because the coupling corner
+    # lies ahead of the term output and cancels in the ratio.
+    print(f"ctle: small-signal sweep of codes 0..12 at {corner}", flush=True)
+    operating, response = run_ac(env, folder)
+    for code in range(13):
+        table = response[code]
+        chain = table["chain_re"] + 1j * table["chain_im"]
+        results[f"boost_db_code{code}"] = boost_db(table["frequency"], chain)
+        print(f"ctle: code {code:2d} levels {boost.levels(code)} boost {results[f'boost_db_code{code}']:+.2f} dB",
+              flush=True)
+    results["boost_max_db"] = results["boost_db_code12"]
+    results["boost_min_db"] = results["boost_db_code0"]
+    common_modes = [operating[f"cm.{cell}"] for cell in range(CELLS)]
+    results["output_cm_min_v"] = min(common_modes)
+    results["output_cm_max_v"] = max(common_modes)
+    first_gain = float(response[12]["first_mag"][0])
+
+    # Drive full swing
+    print("ctle: full-swing PRBS7 at code 12 through the channel", flush=True)
+    tran_operating, wave, bits, start = run_transient(env, folder)
+    time = wave["time"]
+    pattern = bits[LEAD_BITS:]
+    first_bit_time = start + LEAD_BITS * UI
+    ends = long_run_ends(pattern)
+    cell_input = wave["v(xc.eq0p)"] - wave["v(xc.eq0n)"]
+    cell_output = wave["v(xc.eq1p)"] - wave["v(xc.eq1n)"]
+    input_swing = settled_swing(time, cell_input, ends, first_bit_time)
+    output_swing = settled_swing(time, cell_output, ends, first_bit_time, delay=10e-12)
+    results["first_cell_input_mvppd"] = 1000 * input_swing
+    results["compression_db"] = compression_db(first_gain, input_swing, output_swing)
+
+    # Check headroom of every pair and tail
+    window = time >= first_bit_time
+    margins = {}
+    for cell in range(CELLS):
+        inputs, outputs, sources, tail = cell_nodes(cell)
+        devices = {
+            "ninput_p": (outputs[1], inputs[0], sources[0]),
+            "ninput_n": (outputs[0], inputs[1], sources[1]),
+            "ntail_p": (sources[0], tail, None),
+            "ntail_n": (sources[1], tail, None),
+        }
+        for device, (drain, gate, source) in devices.items():
+            def node(name):
+                return wave[f"v({name})"][window] if name else numpy.zeros(window.sum())
+            vth = tran_operating[f"vth.{cell}.{device}"]
+            margins[f"{cell}.{device}"] = vds_margin(node(drain), node(gate), node(source), vth, env["temp"])
+    for cell in range(CELLS):
+        least = min(value for name, value in margins.items() if name.startswith(f"{cell}."))
+        print(f"ctle: cell {cell} least Vds - Vdsat {1000 * least:+.1f} mV", flush=True)
+    worst = min(margins, key=margins.get)
+    print(f"ctle: least Vds - Vdsat in cell {worst}", flush=True)
+    results["vds_margin_mv"] = 1000 * margins[worst]
+    chain_output = (wave["v(outp)"] - wave["v(outn)"])[window]
+    results["output_swing_mvppd"] = 1000 * float(chain_output.max() - chain_output.min())
+
+    # Report
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise ngspice.SimulationError(f"{name} was not measured")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"ctle: failed: {error}", file=sys.stderr)
+        sys.exit(1)

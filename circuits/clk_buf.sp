@@ -1,0 +1,18 @@
+* CML clock buffer
+.subckt clk_buf inp inn outp outn nbias vdd vss
+
+* load resistors
+Rload_p vdd outp {600*rspread}
+Rload_n vdd outn {600*rspread}
+
+* input pair and tail
+Npair_p outn inp tail vss nmos_slvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ full switching on 0.15 V a side, light load on the ring
+Npair_n outp inn tail vss nmos_slvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ full switching on 0.15 V a side, light load on the ring
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=30 asej=30e-15 adej=30e-15 psej=30e-7 pdej=30e-7 $ 0.5 mA, 20 uA a fin less the loss at low drain voltage
+
+* wire load
+Cw_outp outp vss {cwire}
+Cw_outn outn vss {cwire}
+Cw_tail tail vss {cwire}
+
+.ends clk_buf

@@ -1,0 +1,184 @@
+* DCO ring stage
+.subckt dco_stage inp inn outp outn nbias band4 band3 band2 band1 band0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
+
+* load resistors
+Rload_p vdd outp {200*rspread}
+Rload_n vdd outn {200*rspread}
+
+* input pair and tail
+Npair_p outn inp tail vss nmos_slvt l=20n nfin=120 asej=120e-15 adej=120e-15 psej=120e-7 pdej=120e-7 $ near weak inversion, so the loop gain clears 1.4 with 200 ohm loads
+Npair_n outp inn tail vss nmos_slvt l=20n nfin=120 asej=120e-15 adej=120e-15 psej=120e-7 pdej=120e-7 $ near weak inversion, so the loop gain clears 1.4 with 200 ohm loads
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=120 asej=120e-15 adej=120e-15 psej=120e-7 pdej=120e-7 $ 2 mA from the 20 uA diode, extra fins cover the loss at 0.2 V drain
+
+* fixed load
+Cfixed_p outp vss {55f*cspread}
+Cfixed_n outn vss {55f*cspread}
+
+* band capacitors
+* A set bit turns its switch off and removes the capacitor, so a higher code runs faster.
+Cband4_p outp plate_band4_p {121.6f*cspread}
+Nband4_p plate_band4_p band4 vdd vdd pmos_lvt l=20n nfin=128 asej=128e-15 adej=128e-15 psej=128e-7 pdej=128e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Cband3_p outp plate_band3_p {60.8f*cspread}
+Nband3_p plate_band3_p band3 vdd vdd pmos_lvt l=20n nfin=64 asej=64e-15 adej=64e-15 psej=64e-7 pdej=64e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Cband2_p outp plate_band2_p {30.4f*cspread}
+Nband2_p plate_band2_p band2 vdd vdd pmos_lvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Cband1_p outp plate_band1_p {15.2f*cspread}
+Nband1_p plate_band1_p band1 vdd vdd pmos_lvt l=20n nfin=16 asej=16e-15 adej=16e-15 psej=16e-7 pdej=16e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Cband0_p outp plate_band0_p {7.6f*cspread}
+Nband0_p plate_band0_p band0 vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Cband4_n outn plate_band4_n {121.6f*cspread}
+Nband4_n plate_band4_n band4 vdd vdd pmos_lvt l=20n nfin=128 asej=128e-15 adej=128e-15 psej=128e-7 pdej=128e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Cband3_n outn plate_band3_n {60.8f*cspread}
+Nband3_n plate_band3_n band3 vdd vdd pmos_lvt l=20n nfin=64 asej=64e-15 adej=64e-15 psej=64e-7 pdej=64e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Cband2_n outn plate_band2_n {30.4f*cspread}
+Nband2_n plate_band2_n band2 vdd vdd pmos_lvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Cband1_n outn plate_band1_n {15.2f*cspread}
+Nband1_n plate_band1_n band1 vdd vdd pmos_lvt l=20n nfin=16 asej=16e-15 adej=16e-15 psej=16e-7 pdej=16e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Cband0_n outn plate_band0_n {7.6f*cspread}
+Nband0_n plate_band0_n band0 vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+
+* fine control inverters
+Ninv7_p fine7_bar fine7 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv7_n fine7_bar fine7 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv6_p fine6_bar fine6 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv6_n fine6_bar fine6 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv5_p fine5_bar fine5 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv5_n fine5_bar fine5 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv4_p fine4_bar fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv4_n fine4_bar fine4 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv3_p fine3_bar fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv3_n fine3_bar fine3 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv2_p fine2_bar fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv2_n fine2_bar fine2 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv1_p fine1_bar fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv1_n fine1_bar fine1 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv0_p fine0_bar fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+Ninv0_n fine0_bar fine0 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+
+* fine capacitor pairs
+* Each bit swaps two capacitors that differ by its weight, so the wire load and
+* switch capacitance of the two plates cancel and a fine step stays near one LSB.
+* The clear capacitors of fine5 to fine7 sit a fraction below the binary weight
+* because their wider switches load the plates relatively less.
+Cfine7_clear_p outp plate_fine7_clear_p {32.38f*cspread}
+Nfine7_clear_p plate_fine7_clear_p fine7_bar vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine7_set_p outp plate_fine7_set_p {24f*cspread}
+Nfine7_set_p plate_fine7_set_p fine7 vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine6_clear_p outp plate_fine6_clear_p {16.2f*cspread}
+Nfine6_clear_p plate_fine6_clear_p fine6_bar vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine6_set_p outp plate_fine6_set_p {12f*cspread}
+Nfine6_set_p plate_fine6_set_p fine6 vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine5_clear_p outp plate_fine5_clear_p {8.106f*cspread}
+Nfine5_clear_p plate_fine5_clear_p fine5_bar vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine5_set_p outp plate_fine5_set_p {6f*cspread}
+Nfine5_set_p plate_fine5_set_p fine5 vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine4_clear_p outp plate_fine4_clear_p {4.056f*cspread}
+Nfine4_clear_p plate_fine4_clear_p fine4_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine4_set_p outp plate_fine4_set_p {3f*cspread}
+Nfine4_set_p plate_fine4_set_p fine4 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine3_clear_p outp plate_fine3_clear_p {3.528f*cspread}
+Nfine3_clear_p plate_fine3_clear_p fine3_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine3_set_p outp plate_fine3_set_p {3f*cspread}
+Nfine3_set_p plate_fine3_set_p fine3 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine2_clear_p outp plate_fine2_clear_p {3.264f*cspread}
+Nfine2_clear_p plate_fine2_clear_p fine2_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine2_set_p outp plate_fine2_set_p {3f*cspread}
+Nfine2_set_p plate_fine2_set_p fine2 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine1_clear_p outp plate_fine1_clear_p {3.132f*cspread}
+Nfine1_clear_p plate_fine1_clear_p fine1_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine1_set_p outp plate_fine1_set_p {3f*cspread}
+Nfine1_set_p plate_fine1_set_p fine1 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine0_clear_p outp plate_fine0_clear_p {3.066f*cspread}
+Nfine0_clear_p plate_fine0_clear_p fine0_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine0_set_p outp plate_fine0_set_p {3f*cspread}
+Nfine0_set_p plate_fine0_set_p fine0 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine7_clear_n outn plate_fine7_clear_n {32.38f*cspread}
+Nfine7_clear_n plate_fine7_clear_n fine7_bar vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine7_set_n outn plate_fine7_set_n {24f*cspread}
+Nfine7_set_n plate_fine7_set_n fine7 vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine6_clear_n outn plate_fine6_clear_n {16.2f*cspread}
+Nfine6_clear_n plate_fine6_clear_n fine6_bar vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine6_set_n outn plate_fine6_set_n {12f*cspread}
+Nfine6_set_n plate_fine6_set_n fine6 vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine5_clear_n outn plate_fine5_clear_n {8.106f*cspread}
+Nfine5_clear_n plate_fine5_clear_n fine5_bar vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine5_set_n outn plate_fine5_set_n {6f*cspread}
+Nfine5_set_n plate_fine5_set_n fine5 vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine4_clear_n outn plate_fine4_clear_n {4.056f*cspread}
+Nfine4_clear_n plate_fine4_clear_n fine4_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine4_set_n outn plate_fine4_set_n {3f*cspread}
+Nfine4_set_n plate_fine4_set_n fine4 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine3_clear_n outn plate_fine3_clear_n {3.528f*cspread}
+Nfine3_clear_n plate_fine3_clear_n fine3_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine3_set_n outn plate_fine3_set_n {3f*cspread}
+Nfine3_set_n plate_fine3_set_n fine3 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine2_clear_n outn plate_fine2_clear_n {3.264f*cspread}
+Nfine2_clear_n plate_fine2_clear_n fine2_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine2_set_n outn plate_fine2_set_n {3f*cspread}
+Nfine2_set_n plate_fine2_set_n fine2 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine1_clear_n outn plate_fine1_clear_n {3.132f*cspread}
+Nfine1_clear_n plate_fine1_clear_n fine1_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine1_set_n outn plate_fine1_set_n {3f*cspread}
+Nfine1_set_n plate_fine1_set_n fine1 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine0_clear_n outn plate_fine0_clear_n {3.066f*cspread}
+Nfine0_clear_n plate_fine0_clear_n fine0_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Cfine0_set_n outn plate_fine0_set_n {3f*cspread}
+Nfine0_set_n plate_fine0_set_n fine0 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+
+* wire load
+Cw_outp outp vss {cwire}
+Cw_outn outn vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_fine7_bar fine7_bar vss {cwire}
+Cw_fine6_bar fine6_bar vss {cwire}
+Cw_fine5_bar fine5_bar vss {cwire}
+Cw_fine4_bar fine4_bar vss {cwire}
+Cw_fine3_bar fine3_bar vss {cwire}
+Cw_fine2_bar fine2_bar vss {cwire}
+Cw_fine1_bar fine1_bar vss {cwire}
+Cw_fine0_bar fine0_bar vss {cwire}
+Cw_plate_band4_p plate_band4_p vss {cwire}
+Cw_plate_band3_p plate_band3_p vss {cwire}
+Cw_plate_band2_p plate_band2_p vss {cwire}
+Cw_plate_band1_p plate_band1_p vss {cwire}
+Cw_plate_band0_p plate_band0_p vss {cwire}
+Cw_plate_fine7_clear_p plate_fine7_clear_p vss {cwire}
+Cw_plate_fine7_set_p plate_fine7_set_p vss {cwire}
+Cw_plate_fine6_clear_p plate_fine6_clear_p vss {cwire}
+Cw_plate_fine6_set_p plate_fine6_set_p vss {cwire}
+Cw_plate_fine5_clear_p plate_fine5_clear_p vss {cwire}
+Cw_plate_fine5_set_p plate_fine5_set_p vss {cwire}
+Cw_plate_fine4_clear_p plate_fine4_clear_p vss {cwire}
+Cw_plate_fine4_set_p plate_fine4_set_p vss {cwire}
+Cw_plate_fine3_clear_p plate_fine3_clear_p vss {cwire}
+Cw_plate_fine3_set_p plate_fine3_set_p vss {cwire}
+Cw_plate_fine2_clear_p plate_fine2_clear_p vss {cwire}
+Cw_plate_fine2_set_p plate_fine2_set_p vss {cwire}
+Cw_plate_fine1_clear_p plate_fine1_clear_p vss {cwire}
+Cw_plate_fine1_set_p plate_fine1_set_p vss {cwire}
+Cw_plate_fine0_clear_p plate_fine0_clear_p vss {cwire}
+Cw_plate_fine0_set_p plate_fine0_set_p vss {cwire}
+Cw_plate_band4_n plate_band4_n vss {cwire}
+Cw_plate_band3_n plate_band3_n vss {cwire}
+Cw_plate_band2_n plate_band2_n vss {cwire}
+Cw_plate_band1_n plate_band1_n vss {cwire}
+Cw_plate_band0_n plate_band0_n vss {cwire}
+Cw_plate_fine7_clear_n plate_fine7_clear_n vss {cwire}
+Cw_plate_fine7_set_n plate_fine7_set_n vss {cwire}
+Cw_plate_fine6_clear_n plate_fine6_clear_n vss {cwire}
+Cw_plate_fine6_set_n plate_fine6_set_n vss {cwire}
+Cw_plate_fine5_clear_n plate_fine5_clear_n vss {cwire}
+Cw_plate_fine5_set_n plate_fine5_set_n vss {cwire}
+Cw_plate_fine4_clear_n plate_fine4_clear_n vss {cwire}
+Cw_plate_fine4_set_n plate_fine4_set_n vss {cwire}
+Cw_plate_fine3_clear_n plate_fine3_clear_n vss {cwire}
+Cw_plate_fine3_set_n plate_fine3_set_n vss {cwire}
+Cw_plate_fine2_clear_n plate_fine2_clear_n vss {cwire}
+Cw_plate_fine2_set_n plate_fine2_set_n vss {cwire}
+Cw_plate_fine1_clear_n plate_fine1_clear_n vss {cwire}
+Cw_plate_fine1_set_n plate_fine1_set_n vss {cwire}
+Cw_plate_fine0_clear_n plate_fine0_clear_n vss {cwire}
+Cw_plate_fine0_set_n plate_fine0_set_n vss {cwire}
+
+.ends dco_stage

@@ -1,0 +1,110 @@
+RX16 design review
+==================
+
+The plan of RX16 was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand, and each finding below changed the plan. A second reading of the plan added the cases S1 to S5. The table gives the failing case, its severity, the fix, and the test or run that now covers it. A finding whose part is not built yet stands in ``signoff/pending`` under the key given in its last column, and its rule is stated here so that the part is built to it.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The logic is in reset at t = 0 and drives reset codes, so the lane cannot start in tracking at the trained codes without hours of calibration and acquisition on transistors.
+     - blocks every PRBS row
+     - A fast-resume port, sampled at reset release, presets band, the fine integrator with its fraction, the trims, boost and loop gains. With ``resume`` high the logic goes straight to tracking with ``cal`` low.
+     - ``tests/test_rtl.py`` (preset through reset, ``cal`` never rises); the lane bench runs in resume mode.
+   * - R2
+     - A transition count over 2032 bits cannot see an error below about 2950 ppm, so fine could end on a rail that a ±64 check passes.
+     - blocks lock time
+     - Band search with fine at its low rail, last four fine windows of 16 × 2032 bits, a band step and a new search when fine ends on a rail, and a failure cause when the count is outside 1024 ± 2.
+     - Not built yet: ``freq_acq`` stands in ``signoff/pending`` (``rtl_freq_acq``).
+   * - R3
+     - The 50 ns coupling time constant against a 12 ns compare leaves up to 400 mV on the coupling capacitors when the transmitter holds a bit through the operating point.
+     - blocks every PRBS row
+     - The bench transmitter holds zero differential through the operating point, the ring starts from ``.ic`` without ``uic``, and cml2cmos is DC-coupled. The lane fails if the eq input's differential DC exceeds 5 mV at the first compared bit or a clk2g edge is missing.
+     - The lane bench's start-up check, and ``tests/test_lane.py``, where a transmitter parked at one must fail it.
+   * - R4
+     - With 1 ns bridge delays and a 2 ns loop update, the first vote reaches the DCO near bit 96, so the launch phase must be right without help.
+     - blocks PRBS rows at the slow corners
+     - Bridge delays of 1 ps. The model measures the ring-to-clock delay with real loads and the pad-to-sampler delay at the trained boost, and sets the launch from them. The lane prints the early-minus-late vote balance.
+     - The lane bench prints ``vote_balance``; the shifted-launch case stands in ``signoff/pending`` (``lane_launch_shift_case``).
+   * - R5
+     - Long runs reach about 760 mVppd at cell 1, the cells compress, and with a fixed tail the output common mode falls at ss_hot.
+     - degrades eye and model agreement
+     - Replica-biased loads hold I·RL, cell 1 carries the most degeneration, every pair keeps Vds ≥ Vdsat at the slow corners, and the model's equaliser is the transistor pulse response from a full-swing transient.
+     - The ctle bench prints ``compression_db`` and ``vds_margin_mv``; the model bench takes its pulse response from a full-swing transient.
+   * - R6
+     - One clk2g rank cannot catch sixteen launches 31.25 ps apart at the slow library.
+     - blocks PRBS rows at the slow corners
+     - Samplers 0 to 3 are re-timed on phase 7 and 4 to 7 on phase 3, a 1:2 stage splits each group over alternate cycles, and clk2g then sees launches 125 ps apart.
+     - The demux2 bench (``make demux2``) prints the passing window at the slow and fast corners.
+   * - R7
+     - Four band bits and eight thermometer fine wires cannot tile a 2.3:1 spread at 250 ppm.
+     - blocks DCO rows and lock time
+     - band[4:0] at about 3 % a step, fine[7:0] binary at 250 ppm or less, and each fine range at least two band steps.
+     - The dco bench at every corner prints the largest fine step, the worst band overlap and the reach.
+   * - R8
+     - Offset calibration at the start band runs the logic and samplers up to 2.3 times too fast.
+     - blocks lock on silicon, hidden by the model
+     - Band resets to its slowest code, the band search steps upward, the logic is timed at 440 ps, and calibration follows the band search.
+     - Not built yet: ``freq_acq`` and ``train_seq`` (``rtl_freq_acq``, ``rtl_train_seq``).
+   * - R9
+     - Fifteen gate levels do not fit a 2 GHz cycle at the slow library.
+     - blocks flow setup slack
+     - At most nine levels a stage, multicycle constraints of 4 on the enabled paths, ``pclk`` asynchronous to clk2g.
+     - Not built yet: the flow script (``flow_script``).
+   * - R10
+     - Sampler seeds and DCO sweeps would have cost about 36 CPU hours in CI.
+     - CI time-out
+     - Noiseless transients allow one decision per step and a binary search. The DCO benches use at most 40 short runs, and only one lane case is trained on transistors.
+     - Each command bench prints ``cpu_s``, and ``.ci/run`` prints the CPU time of each bench.
+   * - R11
+     - The ideal Rs·Cs zero moves 1.5 times higher at R 0.8 and C 0.8, and the lowest eq common mode was paired only with the hottest corner.
+     - degrades boost and headroom margin
+     - Three slow corners: ss_hot, ss_hot_rclow and ss_cold.
+     - ``signoff run`` at all five corners.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Covering test, run or pending key
+   * - S1
+     - With no signal at the pads, untrimmed samplers can give 2032 transitions a window at any DCO frequency, so the band search climbs to the top band and clk2g runs faster than the 440 ps that the logic is timed at.
+     - can hang training on silicon
+     - Rule for ``freq_acq``: before each band step, force the trims to both extremes; if the samplers stop toggling at either one there is no signal, so band returns to its slowest code and the sequencer reports the failure.
+     - Not built yet (``review_no_signal_band_search``).
+   * - S2
+     - A single window that reads exactly 1024 can clear a fine bit wrongly, and the later bits cannot correct it.
+     - fails training
+     - Rule for ``freq_acq``: a window that reads exactly 1024 decides its bit on 16 windows.
+     - Not built yet (``review_fine_search_tie``).
+   * - S3
+     - Lock can settle next to the low rail of fine, and a later drift of temperature or supply pushes fine onto the rail with no rule to change band.
+     - bit slips after lock
+     - Rule for ``freq_acq`` and the DCO: after the fine search, a fine code outside the middle half of its range moves band one step towards the centre and searches again, and the fine range is sized for the measured drift.
+     - Not built yet (``review_fine_rail_drift``).
+   * - S4
+     - An NMOS calibration short at 0.665 V cannot silence a live 50 Ω line at a 0.45 V common mode, so offset calibration accepts a wrong trim.
+     - wrong trims on silicon
+     - The term's short is complementary, with its on-resistance at ss_hot stated in the circuit. A slow-corner bench that runs the trim search with PRBS7 on the pads is still to come.
+     - The short is in ``circuits/term.sp``; the bench stands in ``signoff/pending`` (``review_cal_short_bench``).
+   * - S5
+     - Trimming at boost 0 cancels eq-cell offsets amplified by the high DC gain of code 0, which leaves the wrong correction at the boost code in use.
+     - sampler offset above the limit
+     - Rule for ``offset_cal``: calibrate at the configured boost code, and include eq-cell mismatch in a fixed-seed calibration run.
+     - Not built yet (``review_cal_at_boost``).

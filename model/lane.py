@@ -1,0 +1,142 @@
+"""Lane deck of RX16: transmitter, channel, analog front end and co-simulated logic."""
+
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import tx  # noqa: E402
+from rtl import cosim_ports  # noqa: E402
+
+UI = 62.5e-12
+DIGITAL_RAMP = 50e-12
+# Largest time step; the clock and data edges still set the step where they move
+TMAX = "5p"
+COSIM_LIBRARY = ROOT / "build" / "cosim" / "rx16_cosim.so"
+LEVELS = [ROOT / "circuits" / name for name in ("dco.sp", "clockgen.sp", "eq_chain.sp", "rx_afe.sp")]
+CHANNEL = ROOT / "channel" / "trace.sp"
+
+# Nets that the lane writes out for measurement
+PROBES = {
+    "eqp": "v(xafe.eqp)", "eqn": "v(xafe.eqn)",
+    "inp": "v(xafe.xeq.eq0p)", "inn": "v(xafe.xeq.eq0n)",
+    **{f"clk{k}": f"v(xafe.clk{k})" for k in range(8)},
+    "clk2g": "v(clk2g)",
+    **{f"q{k}": f"v(q{k})" for k in range(16)},
+    "supply": "i(vdd)", "digital_supply": "i(vddd)",
+}
+
+
+def bus(name, msb, lsb=0):
+    """Net names of a bus, most significant first."""
+    step = -1 if msb >= lsb else 1
+    return [f"{name}{index}" for index in range(msb, lsb + step, step)]
+
+
+def trim_nets():
+    return [f"trim{sampler}_{bit}" for sampler in range(8) for bit in range(4, -1, -1)]
+
+
+def afe_instance(name="xafe", pad=("padp", "padn")):
+    """Instance line of rx_afe with the lane's net names."""
+    nets = [*pad, "iref", "cal", *bus("lvl", 7), *bus("band", 4), *bus("fine", 7), *trim_nets(),
+            "clk2g", *bus("q", 15), "vdd", "vddd", "0"]
+    return f"{name} " + " ".join(nets) + " rx_afe"
+
+
+def bits_of(value, width):
+    """Bits of an unsigned or two's complement value, most significant first."""
+    if not -(1 << (width - 1)) <= value < (1 << width):
+        raise ValueError(f"{value} does not fit in {width} bits")
+    value &= (1 << width) - 1
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def presets(codes):
+    """Values of the logic's resume straps from the trained codes."""
+    trims = codes["trims"]
+    if len(trims) != 8:
+        raise ValueError("eight trims are needed")
+    values = {
+        "band_preset": codes["band"], "fine_preset": codes["fine"], "fraction_preset": codes["fraction"],
+        "boost_preset": codes["boost"], "kp_preset": codes["kp"], "ki_preset": codes["ki"],
+    }
+    values |= {f"trim{k}_preset": trims[k] for k in range(8)}
+    return values
+
+
+def logic_lines(codes, library, release, vdd):
+    """The co-simulated logic in resume mode, with its bridges."""
+    values = presets(codes)
+    inputs = []
+    for name, msb, lsb in cosim_ports.DIN_FIELDS:
+        width = msb - lsb + 1
+        if name in values:
+            inputs += ["dhigh" if bit else "dlow" for bit in bits_of(values[name], width)]
+        elif name == "q":
+            inputs += [f"d_q{k}" for k in range(15, -1, -1)]
+        elif name in ("clk2g", "rst_n", "resume"):
+            inputs.append(f"d_{name}")
+        else:
+            raise ValueError(f"the lane does not drive logic input {name}")
+
+    # Map the logic's outputs to the front end's control nets
+    outputs, analog = [], []
+    for name, msb, lsb in cosim_ports.DOUT_FIELDS:
+        width = msb - lsb + 1
+        if name in ("early_count", "late_count"):
+            nets = [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
+        elif name.startswith("trim"):
+            nets = [f"{name}_{bit}" for bit in range(width - 1, -1, -1)]
+        elif width == 1:
+            nets = [name]
+        else:
+            nets = bus(name, width - 1)
+        outputs += [f"d_{net}" for net in nets]
+        analog += nets
+
+    return [
+        "* Logic in resume mode",
+        f".model lane_logic d_cosim simulation=\"{library}\" delay=1p",
+        f".model to_logic adc_bridge in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1p fall_delay=1p",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} t_rise=10p t_fall=10p",
+        f"Vstrap_high strap_high 0 {vdd:.4g}",
+        f"Vrst rst_n 0 pwl(0 0 {release * 1e12:.1f}p 0 {release * 1e12 + 15:.1f}p {vdd:.4g})",
+        "Abridge_in [strap_high 0 strap_high rst_n clk2g " + " ".join(f"q{k}" for k in range(15, -1, -1)) + "]"
+        " [dhigh dlow d_resume d_rst_n d_clk2g " + " ".join(f"d_q{k}" for k in range(15, -1, -1)) + "] to_logic",
+        "Alogic [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] lane_logic",
+        "Abridge_out [" + " ".join(outputs) + "] [" + " ".join(analog) + "] to_analog",
+    ]
+
+
+def deck(header, cells, codes, launch, bits, stop, ic_lines, vdd, release=0.5e-9, library=COSIM_LIBRARY,
+         wrdata="lane.txt", title="RX16 lane", step=1e-12, levels=LEVELS, options=()):
+    """Text of the lane deck.
+
+    The transmitter holds zero differential until launch. The ring starts from
+    ic_lines without uic, so the operating point is solved with it held there.
+    """
+    if not pathlib.Path(library).exists():
+        raise FileNotFoundError(f"{library} is missing; run 'make cosim'")
+    if bits:
+        source, centres = tx.nrz_source(bits, launch)
+    else:
+        source, centres = [f"Vtx{side} tx{side}_src 0 {tx.COMMON_MODE}" for side in "pn"], []
+        source += [f"Rtx{side} tx{side}_src tx{side} {tx.RESISTANCE:g}" for side in "pn"]
+    lines = [title, f".include {header}", f".include {cells}"]
+    lines += [f".include {path}" for path in (*levels, CHANNEL)]
+    lines += ["", "* Bench transmitter and channel", *source, "xchannel txp txn padp padn channel",
+              "", "* Receiver", afe_instance(), f"Vdd vdd 0 {vdd:.4g}", "Iref vdd iref 20u",
+              "* The divider and demux supply rises after the operating point.",
+              f"Vddd vddd 0 pwl(0 0 {DIGITAL_RAMP * 1e12:.0f}p {vdd:.4g})", "",
+              *logic_lines(codes, library, release, vdd), "", *ic_lines, *options, "",
+              ".options minbreak=1e-15 rshunt=1e12", ".control", "set num_threads=1",
+              "* The bridges to the logic defeat gmin and source stepping, so the operating point",
+              "* is found by a short transient with the supplies held.",
+              "optran 1 1 1 1n 100n 0", f"tran {step:.3g} {stop:.4g} 0 {TMAX}",
+              "let last = time[length(time) - 1]", "echo \"reached = $&last\"",
+              "linearize " + " ".join(PROBES.values()),
+              f"wrdata {wrdata} " + " ".join(PROBES.values()),
+              ".endc", ".end", ""]
+    return "\n".join(lines), centres

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""RX16 model and lane benches."""
+
+import argparse
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import dco  # noqa: E402
+from model import blocks, lane, link, measure, ngspice, tx  # noqa: E402
+
+UI = link.UI
+TARGET = 4e9
+BOOST_CODES = (8, 10, 12)
+SETTLE_BITS = 64
+COMPARE_BITS = 127
+SPARE_BITS = 24
+RESET_RELEASE = 0.5e-9
+CLOCK_RUN = 2.5e-9
+EARLIEST_LAUNCH = 0.6e-9
+GAINS = {"kp": 2, "ki": 1}
+DC_LIMIT = 5e-3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def dco_table(env, folder):
+    """Frequencies at the codes around the target, from DCO runs at the corner.
+
+    A run at the middle band sets the first guess of the band, and each further
+    pair of runs at the fine rails moves it by whole bands until the target lies
+    inside one band's fine range.
+    """
+    table = {}
+
+    def frequency(band, fine):
+        if (band, fine) not in table:
+            result = dco.simulate(env, folder, [(band, fine)])[0]
+            table[(band, fine)] = result["frequency"]
+            print(f"model: dco band {band} fine {fine} at {table[(band, fine)] / 1e9:.5f} GHz", flush=True)
+        return table[(band, fine)]
+
+    middle = frequency(16, 0)
+    band = int(np.clip(16 + round(np.log(TARGET / middle) / np.log(1.03)), 0, 31))
+    for _ in range(6):
+        low, high = frequency(band, 0), frequency(band, 255)
+        if low > TARGET and band > 0:
+            band -= 1
+        elif high < TARGET and band < 31:
+            band += 1
+        else:
+            break
+    if not frequency(band, 0) <= TARGET <= frequency(band, 255):
+        raise BenchError(f"no band reaches {TARGET / 1e9} GHz: band {band} spans "
+                         f"{frequency(band, 0) / 1e9:.4f} to {frequency(band, 255) / 1e9:.4f} GHz")
+
+    # Refine fine by the secant on the measured points of the band
+    fine = link.pick_codes(table, TARGET)[1]
+    for _ in range(2):
+        code = int(round(np.clip(fine, 0, 255)))
+        frequency(band, code)
+        fine = link.pick_codes({key: value for key, value in table.items() if key[0] == band}, TARGET)[1]
+    return table, band
+
+
+def eq_model(env, folder):
+    """Pulse responses at the candidate boost codes and the model eye of each."""
+    pulses = {}
+    for code in BOOST_CODES:
+        pulse = blocks.eq_pulse(env, folder, code)
+        pulses[code] = pulse
+        print(f"model: boost {code} eye {pulse['height'] * 1e3:.1f} mV, width {link.eye_width(pulse['curve']):.3f} UI, "
+              f"swing {pulse['swing'] * 1e3:.0f} mVppd, delay {pulse['delay'] * 1e12:.1f} ps", flush=True)
+    code = link.pick_boost({code: pulse["height"] for code, pulse in pulses.items()})
+    return code, pulses[code]
+
+
+def trained_codes(band, fine, boost):
+    whole = int(np.floor(fine))
+    return {"band": band, "fine": whole, "fraction": int((fine - whole) * 4096), "boost": boost,
+            "trims": [0] * 8, **GAINS}
+
+
+def data_clock_edges(waves, vdd):
+    """Rising edges of the data samplers' clocks, in time order."""
+    edges = np.concatenate([measure.crossings(waves["time"], waves[f"clk{phase}"], vdd / 2, +1)
+                            for phase in (0, 2, 4, 6)])
+    return np.sort(edges)
+
+
+def clock_run(env, folder, codes):
+    """The whole front end with the transmitter idle: the clock edges at the samplers."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, _ = lane.deck(env["header"], env["netlist"], codes, 0.0, None, CLOCK_RUN,
+                        dco.ring_ic("xafe.xclk.xdco", env["vdd"]), env["vdd"], release=RESET_RELEASE,
+                        wrdata="clock.txt", title="RX16 clock run")
+    (folder / "clock.cir").write_text(text)
+    ngspice.run(folder / "clock.cir", folder, stop_time=CLOCK_RUN)
+    waves = measure.read_wrdata(folder / "clock.txt", list(lane.PROBES))
+    edges = data_clock_edges(waves, env["vdd"])
+    settled = edges[edges > CLOCK_RUN / 2]
+    if settled.size < 8:
+        raise BenchError("the ring gave too few clock edges in the clock run")
+    period = np.polyfit(np.arange(settled.size), settled, 1)[0]
+    return settled, period
+
+
+def model_steps(env):
+    """Block runs at the corner, then the codes, the launch and the model eye."""
+    folder = env["dir"]
+    table, band = dco_table(env, folder / "dco")
+    band, fine = link.pick_codes({key: value for key, value in table.items() if key[0] == band}, TARGET)
+    boost, pulse = eq_model(env, folder / "eq")
+    codes = trained_codes(band, fine, boost)
+    edges, period = clock_run(env, folder / "clock", codes)
+
+    # Extend the measured edges over the lane and place the launch
+    count = int((SETTLE_BITS + COMPARE_BITS + SPARE_BITS + 80) * UI / period) + 8
+    extended = edges[0] + period * np.arange(count)
+    centre = tx.EDGE / 2 + UI / 2
+    launch, first_edge = link.launch_time(extended, pulse["delay"] + centre, 0.0, EARLIEST_LAUNCH)
+    return {"band": band, "fine": fine, "boost": boost, "codes": codes, "pulse": pulse, "period": period,
+            "edges": extended, "launch": launch, "first_edge": first_edge, "data_delay": pulse["delay"]}
+
+
+def lane_steps(env, found):
+    """The corner's whole transistor deck with the trained codes, and its figures."""
+    folder = env["dir"] / "lane"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    bits = tx.prbs7(SETTLE_BITS + COMPARE_BITS + SPARE_BITS)
+    arrival = found["launch"] + found["data_delay"]
+    stop = arrival + (len(bits) + 20) * UI
+    text, centres = lane.deck(env["header"], env["netlist"], found["codes"], found["launch"], bits, stop,
+                              dco.ring_ic("xafe.xclk.xdco", vdd), vdd, release=RESET_RELEASE)
+    (folder / "lane.cir").write_text(text)
+    print(f"lane: launch at {found['launch'] * 1e12:.1f} ps, {len(bits)} bits, stop at {stop * 1e9:.2f} ns",
+          flush=True)
+    ngspice.run(folder / "lane.cir", folder, stop_time=stop)
+    waves = measure.read_wrdata(folder / "lane.txt", list(lane.PROBES))
+    return lane_figures(waves, bits, centres, found, vdd)
+
+
+def lane_figures(waves, bits, centres, found, vdd):
+    """Compare, eye, energy, vote balance and the start-up checks of one lane run."""
+    time_axis = waves["time"]
+    rows = measure.sample_bits(time_axis, [waves[f"q{k}"] for k in range(16)], waves["clk2g"], vdd / 2)
+    data, edges = measure.unpack_q(rows)
+
+    # Place the first sent bit in the received stream
+    differential = waves["eqp"] - waves["eqn"]
+    clocks = data_clock_edges(waves, vdd)
+    decisions = (np.interp(clocks, time_axis, differential) > 0).astype(np.int8)
+    shift = measure.stream_offset(decisions, data)
+    first = int(np.argmin(np.abs(clocks - (centres[0] + found["data_delay"]))))
+    start = first - shift
+    if start < 0:
+        raise BenchError("the first bit arrived before the demux delivered data")
+    result = measure.compare(bits, data[start:], settle=SETTLE_BITS, count=COMPARE_BITS)
+    if result.lag != 0:
+        print(f"lane: the compare aligned at a lag of {result.lag} bits", flush=True)
+
+    # Eye at the data clocks over the compared bits
+    compared = slice(first + SETTLE_BITS, first + SETTLE_BITS + COMPARE_BITS)
+    eye = measure.eye(time_axis, differential, clocks[compared], np.asarray(bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]))
+
+    # Start-up: coupling capacitors settled and every clk2g edge present
+    first_compared = clocks[compared][0]
+    window = (time_axis > first_compared - COMPARE_BITS * UI) & (time_axis <= first_compared)
+    dc_offset = float(np.mean((waves["inp"] - waves["inn"])[window]))
+
+    supply = waves["supply"] + waves["digital_supply"]
+    energy = measure.energy_per_bit(time_axis, supply, vdd, clocks[compared][0], clocks[compared][-1])
+    votes = measure.vote_balance(data[start + SETTLE_BITS:start + SETTLE_BITS + COMPARE_BITS],
+                                 edges[start + SETTLE_BITS:start + SETTLE_BITS + COMPARE_BITS])
+    model_height = found["pulse"]["height"]
+    return {
+        "errors": result.errors, "bits": result.bits,
+        "eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
+        "energy_pj_per_bit": energy * 1e12,
+        "model_eye_error_pct": abs(model_height - eye.height) / abs(eye.height) * 100,
+        "vote_balance": votes.balance, "dc_offset_mv": dc_offset * 1e3,
+    }, abs(dc_offset) <= DC_LIMIT
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("model", "lane"))
+    args = parser.parse_args()
+    started = time.time()
+    try:
+        env = ngspice.environment()
+        print(f"{args.bench}: corner {env['corner']}", flush=True)
+        found = model_steps(env)
+        figures = {"eye_height_mv": found["pulse"]["height"] * 1e3, "boost": found["boost"],
+                   "band": found["band"], "fine": found["fine"], "launch_ps": found["launch"] * 1e12,
+                   "data_delay_ps": found["data_delay"] * 1e12, "clock_ghz": 1 / (4 * found["period"]) / 1e9}
+        startup_ok = True
+        if args.bench == "lane":
+            figures, startup_ok = lane_steps(env, found)
+    except (ngspice.SimulationError, measure.MeasurementError, BenchError, ValueError, OSError) as error:
+        print(f"{args.bench}: failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"{args.bench}: {time.time() - started:.0f} s wall", flush=True)
+    if not startup_ok:
+        print(f"lane: the eq input held {figures['dc_offset_mv']:.1f} mV of DC at the first compared bit",
+              file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+// Fast-resume port
+
+module rx_resume #(
+  parameter int FRACTION = 12
+) (
+  input  logic                clk2g,
+  input  logic                rst_n,
+  input  logic                resume,
+  input  logic [4:0]          preset_band,
+  input  logic [7+FRACTION:0] preset_fine,
+  input  logic [39:0]         preset_trims,
+  input  logic [3:0]          preset_boost,
+  input  logic [3:0]          preset_kp,
+  input  logic [3:0]          preset_ki,
+  input  logic [7:0]          loop_fine,
+  output logic                track,
+  output logic [7+FRACTION:0] start,
+  output logic [3:0]          kp,
+  output logic [3:0]          ki,
+  output logic [4:0]          band,
+  output logic [7:0]          fine,
+  output logic [39:0]         trims,
+  output logic [3:0]          boost,
+  output logic                cal
+);
+
+  logic                sampled;
+  logic                resumed;
+  logic                armed;
+  logic [4:0]          band_held;
+  logic [39:0]         trims_held;
+  logic [3:0]          boost_held;
+
+  // Sample the straps on the first cycle out of reset
+  // Tracking starts two cycles later, once the loop has loaded the preset
+  // integrator and its output register holds the preset code.
+  always_ff @(posedge clk2g or negedge rst_n) begin
+    if (!rst_n) begin
+      sampled    <= 1'b0;
+      resumed    <= 1'b0;
+      armed      <= 1'b0;
+      track      <= 1'b0;
+      band_held  <= '0;
+      start      <= '0;
+      trims_held <= '0;
+      boost_held <= '0;
+      kp         <= '0;
+      ki         <= '0;
+    end else begin
+      sampled <= 1'b1;
+      armed   <= sampled && resumed;
+      track   <= armed;
+      if (!sampled) begin
+        resumed <= resume;
+        if (resume) begin
+          band_held  <= preset_band;
+          start      <= preset_fine;
+          trims_held <= preset_trims;
+          boost_held <= preset_boost;
+          kp         <= preset_kp;
+          ki         <= preset_ki;
+        end
+      end
+    end
+  end
+
+  // Show the presets through reset until the registers hold them
+  logic show_preset;
+
+  assign show_preset = resume && !sampled;
+
+  logic [7:0] start_code, preset_code;
+
+  assign start_code  = start[7+FRACTION:FRACTION];
+  assign preset_code = preset_fine[7+FRACTION:FRACTION];
+
+  assign band  = sampled ? band_held  : (show_preset ? preset_band  : '0);
+  assign trims = sampled ? trims_held : (show_preset ? preset_trims : '0);
+  assign boost = sampled ? boost_held : (show_preset ? preset_boost : '0);
+  assign fine  = track   ? loop_fine  :
+                 sampled ? start_code : (show_preset ? preset_code : '0);
+
+  // Offset calibration is not built, so cal stays low in both modes
+  assign cal = 1'b0;
+
+endmodule

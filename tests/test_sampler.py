@@ -1,0 +1,162 @@
+"""Sampler bench search and figure tests"""
+
+import sys
+import pathlib
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import sampler  # noqa: E402
+from model import ngspice  # noqa: E402
+
+
+def comparator(offsets, lsb=0.0, codes=None):
+    """Stand-in sampler: outp is 1 when level + code*lsb + offset > 0."""
+    offsets = numpy.asarray(offsets, float)
+
+    def decide(levels):
+        trim = 0 if codes is None else numpy.asarray(codes)
+        return numpy.asarray(levels) + trim * lsb + offsets > 0
+    return decide
+
+
+def test_threshold_search_finds_known_offsets():
+    print("threshold search on offsets of +12.3, -31.0 and 0.4 mV")
+    offsets = [0.0123, -0.0310, 0.0004]
+    found = -sampler.threshold_search(comparator(offsets), 3)
+    assert found == pytest.approx(offsets, abs=1.01 * sampler.SEARCH_LIMIT / 2 ** sampler.SEARCH_STEPS)
+
+
+def test_threshold_search_sign_is_not_swapped():
+    print("a positive offset favours outp, so its threshold is negative")
+    threshold = sampler.threshold_search(comparator([0.020]), 1)
+    assert threshold[0] == pytest.approx(-0.020, abs=0.001)
+
+
+def test_threshold_search_rejects_offset_outside_range():
+    print("an offset beyond the search range must raise")
+    with pytest.raises(ValueError):
+        sampler.threshold_search(comparator([0.5]), 1)
+
+
+def test_threshold_search_rejects_wrong_decision_count():
+    print("a decision vector of the wrong length must raise")
+    with pytest.raises(ValueError):
+        sampler.threshold_search(lambda levels: numpy.array([True]), 2)
+
+
+def test_trim_search_settles_on_flip_code():
+    print("trim search with a 3 mV step against offsets of +10, -20 and +1 mV")
+    lsb = 0.003
+    offsets = numpy.array([0.010, -0.020, 0.001])
+    codes = sampler.trim_search(lambda trial: comparator(offsets, lsb, trial)(numpy.zeros(3)), 3)
+    assert codes.tolist() == [-4, 6, -1]
+    residuals = offsets + codes * lsb
+    assert numpy.all(residuals <= 0) and numpy.all(residuals > -lsb)
+
+
+def test_trim_search_tells_the_step_size():
+    print("a 6 mV step gives half the code of a 3 mV step")
+    offsets = numpy.array([-0.024])
+    fine = sampler.trim_search(lambda trial: comparator(offsets, 0.003, trial)(numpy.zeros(1)), 1)
+    coarse = sampler.trim_search(lambda trial: comparator(offsets, 0.006, trial)(numpy.zeros(1)), 1)
+    assert fine[0] == 8 and coarse[0] == 4
+
+
+def test_trim_search_with_inverted_dac_ends_on_a_rail():
+    print("an inverted trim sign drives the search to a rail")
+    offsets = numpy.array([0.010])
+    codes = sampler.trim_search(lambda trial: comparator(offsets, -0.003, trial)(numpy.zeros(1)), 1)
+    assert codes[0] == sampler.TRIM_MINIMUM
+
+
+def test_worst_magnitude_in_both_orders():
+    print("worst magnitude of unequal values, either order")
+    assert sampler.worst_magnitude([0.002, -0.007, 0.005]) == pytest.approx(0.007)
+    assert sampler.worst_magnitude([0.005, -0.007, 0.002][::-1]) == pytest.approx(0.007)
+    assert sampler.worst_magnitude([0.009, -0.003]) == pytest.approx(0.009)
+    assert sampler.worst_magnitude([-0.003, 0.009]) == pytest.approx(0.009)
+
+
+def test_worst_magnitude_rejects_empty_and_nan():
+    print("no values or a NaN must raise")
+    with pytest.raises(ValueError):
+        sampler.worst_magnitude([])
+    with pytest.raises(ValueError):
+        sampler.worst_magnitude([0.001, float("nan")])
+
+
+def test_dac_figures_from_known_steps():
+    print("DAC figures from a 3 mV step with one 4 mV step at zero")
+    offsets = {code: code * 0.003 for code in sampler.DAC_CODES}
+    offsets[-1] = -0.004
+    lsb, trim_range, monotonic = sampler.dac_figures(offsets)
+    assert lsb == pytest.approx(0.004)
+    assert trim_range == pytest.approx(0.045)
+    assert monotonic
+
+
+def test_dac_figures_flag_inverted_dac():
+    print("an inverted DAC gives a negative range and is not monotonic")
+    lsb, trim_range, monotonic = sampler.dac_figures({code: -code * 0.003 for code in sampler.DAC_CODES})
+    assert lsb == pytest.approx(0.003)
+    assert trim_range == pytest.approx(-0.048)
+    assert not monotonic
+
+
+def test_dac_figures_reject_missing_code():
+    print("a missing end code must raise")
+    with pytest.raises(ValueError):
+        sampler.dac_figures({-1: -0.003, 0: 0.0, 1: 0.003})
+
+
+def test_code_bits_twos_complement():
+    print("trim bits are two's complement, MSB first")
+    assert sampler.code_bits(-16) == ["vdd", "vss", "vss", "vss", "vss"]
+    assert sampler.code_bits(-1) == ["vdd"] * 5
+    assert sampler.code_bits(5) == ["vss", "vss", "vdd", "vss", "vdd"]
+    with pytest.raises(ValueError):
+        sampler.code_bits(16)
+
+
+def test_parse_decisions():
+    print("decisions parsed from ngspice output")
+    text = "decision_0 = 0.70\ndecision_1 = -0.69\nreached = 3e-10\n"
+    assert sampler.parse_decisions(text, 2).tolist() == [True, False]
+
+
+def test_parse_decisions_rejects_garbled_output():
+    print("garbled or missing ngspice output must raise")
+    with pytest.raises(ngspice.SimulationError):
+        sampler.parse_decisions("decision_0 = 0.70\ndecision_1 = nan\n", 2)
+    with pytest.raises(ngspice.SimulationError):
+        sampler.parse_decisions("Error: no such vector outp1\n", 2)
+
+
+def test_sampler_devices_count_fins():
+    print("device list and fins read from a subcircuit")
+    text = (".subckt sampler a b vdd vss delvt_one=0 delvt_two=0\n"
+            "Ntail t clk vss vss nmos_lvt l=20n nfin=8 delvtrand={delvt_one} asej=8e-15\n"
+            "Ninput x a t vss nmos_lvt l=20n nfin=4 m=2 delvtrand={delvt_two} asej=8e-15\n"
+            "Cw_t t vss {cwire}\n.ends sampler\n")
+    assert sampler.sampler_devices(text) == [("Ntail", "delvt_one", 8), ("Ninput", "delvt_two", 8)]
+
+
+def test_sampler_devices_rejects_device_without_mismatch():
+    print("a transistor without delvtrand must raise")
+    text = ".subckt sampler a vdd vss\nNtail t clk vss vss nmos_lvt l=20n nfin=8\n.ends\n"
+    with pytest.raises(ngspice.SimulationError):
+        sampler.sampler_devices(text)
+
+
+def test_mismatch_is_fixed_per_seed_and_scaled_by_fins():
+    print("mismatch draws repeat for a seed and shrink with fins")
+    devices = [("Nsmall", "delvt_small", 1), ("Nlarge", "delvt_large", 100)]
+    assert sampler.draw_mismatch(devices, 3) == sampler.draw_mismatch(devices, 3)
+    assert sampler.draw_mismatch(devices, 3) != sampler.draw_mismatch(devices, 4)
+    small = [sampler.draw_mismatch(devices, seed)["delvt_small"] for seed in range(400)]
+    large = [sampler.draw_mismatch(devices, seed)["delvt_large"] for seed in range(400)]
+    assert numpy.std(small) == pytest.approx(0.030, rel=0.15)
+    assert numpy.std(large) == pytest.approx(0.003, rel=0.15)

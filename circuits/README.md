@@ -6,14 +6,14 @@ Every analog leaf of RX16 is a hand-written ngspice subcircuit, one block a file
 
 Every transistor is an ASAP7 BSIM-CMG instance at the drawn length of 20 nm. Its name starts with `N`, as ngspice's OSDI devices require. Use the LVT and SLVT flavours (`nmos_lvt`, `pmos_lvt`, `nmos_slvt`, `pmos_slvt`) unless a comment says why another is needed.
 
-The kit's model cards give no junction capacitance unless the instance carries junction areas. Every transistor line carries them from one rule, counted per fin, where fins are `nfin` times `m`:
+The kit's model cards give no junction capacitance unless the instance carries junction areas. Every transistor line carries them from one rule, counted per fin of the instance. ngspice multiplies the junction areas and perimeters by `m` itself, so the areas are written for `nfin` alone, and a device is best written with its total fins in `nfin` and no `m`:
 
 | Parameter | Per fin | Meaning |
 |---|---|---|
 | `asej`, `adej` | 1.0e-15 m² | source and drain junction area (27 nm fin pitch by 37 nm of diffusion) |
 | `psej`, `pdej` | 1.0e-7 m | source and drain junction perimeter |
 
-A device with `nfin=4 m=2` therefore carries `asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7`.
+A device with `nfin=8` therefore carries `asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7`.
 
 ## Passives and wire load
 
@@ -21,7 +21,7 @@ ASAP7 has no resistor or capacitor devices. Resistors and capacitors are ideal e
 
 ## Mismatch
 
-Mismatch is a threshold offset on each device (`delvtrand`) with a standard deviation of 30 mV/√fins. Blocks whose matching matters (sampler, eq_cell) pass a subcircuit parameter per device into `delvtrand`, with a default of zero, so that a bench can set every offset from a fixed seed.
+Mismatch is a threshold offset on each device (`delvtrand`) with a standard deviation of 30 mV/√fins, fins being `nfin` times `m`. Blocks whose matching matters (sampler, eq_cell) pass a subcircuit parameter per device into `delvtrand`, with a default of zero, so that a bench can set every offset from a fixed seed.
 
 ## Port conventions
 

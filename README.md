@@ -1,0 +1,70 @@
+# RX16
+
+RX16 is a 16 Gb/s NRZ receiver slice on the ASAP7 predictive FinFET kit, delivered as IP: transistor-level ngspice subcircuits, synthesisable SystemVerilog, a bit-by-bit link model in Python and the benches that judge them. It takes a differential pair from a board trace and delivers a 32-bit word at 500 MHz with no reference clock, at 0.7 V ±5% from −10 to 85 °C.
+
+The equaliser is the CDR's data delay line. Four CML delay cells with switched RC source degeneration each add peaking, so the CTLE costs no power beyond the delay line that the samplers need anyway. An eight-phase CML ring DCO near 4 GHz clocks four data and four edge StrongARM samplers (a quarter-rate Alexander phase detector), and the logic closes a second-order bang-bang loop on the DCO's fine code.
+
+```
+ bench TX        board trace (RLGC)        RX16
+ PRBS7 ──50Ω──┬─[pad]──────────────[pad]─┬─ term ─┬─ eq_cell ─ eq_cell ─ eq_cell ─ eq_cell ─┬─ 4 data samplers ─┐
+ 800mVppd     150fF                  150fF 2×50Ω   C_ac                                    └─ 4 edge samplers ─┤
+                                                 cal short                                    trim[4:0] each   │
+      dco_stage ×4 (8 phases, 4 GHz) ─ clk_buf ×8 ─ cml2cmos ×8 ─► sampler clocks                              │
+          ▲ band[4:0] fine[7:0]                     └─ div2 ─► clk2g ─► demux2 (8→16 bits) ◄──────────────────┘
+          └──────────────────────── rx_digital (SystemVerilog, 2 GHz) ◄── 16 bits ── word[31:0] @ 500 MHz
+```
+
+## Results
+
+Every figure below is from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net), named by the run that made it. Nothing is extracted, because nothing analog is drawn on ASAP7. The full set of corners, rows and open items is printed by `make test`, and `signoff/pending` lists what is not met yet.
+
+| Figure | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners | 23.95 dB / 17.23 dB / 20.54 dB | tt / ss_hot_rclow / ss_hot | `make ctle CORNER=…` |
+| boost at 8 GHz, code 0 | ≤ 0 dB | −0.82 dB / −0.42 dB / −0.91 dB | tt / ss_hot_rclow / ss_hot | `make ctle CORNER=…` |
+| sampler offset after trim, worst of 20 seeds | ≤ 10 mV | 3.75 mV / 3.75 mV / 3.25 mV | tt / ss_hot / ff_cold | `make sampler CORNER=…` |
+| DCO fine step | ≤ 500 ppm | 246.5 ppm / 203.7 ppm | tt / ss_hot | `make dco CORNER=…` |
+| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.49 to 6.19 GHz / 1.76 to 4.49 GHz | tt / ss_hot | `make dco CORNER=…` |
+| demux2 passing window | ≥ 60 ps (design) | 90 ps / 82.5 ps / 97.5 ps | tt / ss_hot / ff_cold | `make demux2 CORNER=…` |
+| model eye height at the chosen boost | none (model) | LANE_MODEL_EYE | tt | `make model` |
+| lane errors in 127 compared bits | 0 | LANE_ERRORS | tt | `make lane` |
+
+The block figures come from the block benches run one corner at a time while the blocks were designed. The ss_hot and ff_cold DCO figures were taken before the last change to the DCO bench, which removed a run with real sampler loads and kept the stated 2 fF loads. The lane figures come from the lane bench at tt.
+
+## Getting started
+
+On a fresh machine with the kit under `$PDK_ROOT`, the following runs the whole lane at the typical corner:
+
+```
+make lane
+```
+
+The following installs what the project needs, builds the logic and runs every test and the sign-off:
+
+```
+make test
+```
+
+Both need `signoff`, the project's sign-off tool, which judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one subcircuit a block, and the levels `dco`, `clockgen`, `eq_chain` and `rx_afe` |
+| `channel/` | the RLGC board trace model and its generated ngspice subcircuit |
+| `rtl/` | the lane logic and its co-simulation build |
+| `model/` | the link model, the lane deck, the measurements and the two benches `model` and `lane` |
+| `benches/` | the block benches `ctle`, `sampler`, `dco` and `demux2` |
+| `tables/` | generated gm/ID and delay tables that the circuits are sized from |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | the design review, the design notes and the plots |
+| `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
+
+You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `model` or `lane`.
+
+## Lane bench
+
+The lane bench first runs the blocks at the corner: DCO runs to find the band and fine code of 4 GHz, full-swing PRBS7 transients of the channel and eq chain at three boost codes for the model's pulse responses, and a short run of the whole front end with the transmitter idle for the clock edges at the samplers. The model picks the boost code with the tallest eye and places the first bit so that its best sampling instant meets a data clock.
+
+The lane deck then holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, fine code, trims and boost. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). After 64 bits to settle, 127 bits are compared with those sent. The bench prints the errors, the eye at the sampler inputs, the energy per bit from both supplies, the early-minus-late vote balance and the DC left on the eq input at the first compared bit, and it fails if that DC exceeds 5 mV or a clk2g edge is missing.

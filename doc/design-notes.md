@@ -1,0 +1,53 @@
+# Design notes
+
+Each note gives a failure met during design, its cause and its fix. Figures are schematic unless a note says otherwise.
+
+## Devices and kit
+
+**Junction capacitance multiplied by m.** The first eq chain had a bandwidth near 8 GHz and almost no boost. ngspice multiplies `asej`, `adej`, `psej` and `pdej` by the instance's `m`, so areas written for the total fins of an `m > 1` device counted m times (150 fF where 9 fF was meant). Every device is now written with its total fins in `nfin` and no `m`, and the per-fin rule in `circuits/README.md` says so.
+
+**m on a subcircuit instance is ignored.** A sampler bank written as one idle sampler instance with `m=8` loaded the eq output like a single sampler (7.6 µA against 7.7 µA of AC input current at 1 GHz). The benches instantiate all eight samplers.
+
+**Time step collapses on a PWL breakpoint.** Long transients stopped with "Timestep too small" and a step of 1.25e-24 s exactly at the transmitter's PWL corner of bit 127, in the ctle bench and in the lane alike. The simulator lands one rounding step short of the breakpoint. `.options minbreak=1e-15` removes it, and every transient deck of the project sets it.
+
+**No operating point for the dynamic flops.** With the clocks stopped at the operating point, the TSPC flops of demux2 and div2 leave their storage nodes floating, and the operating point of the lane never converged. Dummy balance devices with drain, source and body on one rail added singular internal nodes. The dummies were removed, and div2 and demux2 now sit on their own supply `vddd`, which the lane holds at zero through the operating point and ramps up in 50 ps. The rest of the front end, including the coupling capacitors and the ring's `.ic`, still starts from a solved operating point.
+
+## Equaliser and termination
+
+**Replica loop could not regulate.** A single amplifier stage followed by a source follower could not pull `pbias` low enough. A two-stage amplifier with a Miller capacitor now lets `pbias` cover its whole range.
+
+**Boost at ss_hot_rclow.** The first sizing gave 12.6 dB at R and C 0.8, because the Rs·Cs zero moves up by 1.5. The degeneration capacitors grew 1.6 times, the switches 1.5 times and Rs from 960 Ω to 1080 Ω, which gives 17.2 dB.
+
+**Code 0 above 0 dB.** The parasitic capacitance at the sources adds a zero of its own, which put code 0 at +0.4 dB. A 3 fF load on each output brings it back below 0 dB.
+
+**Calibration short too weak.** An NMOS short has under 0.2 V of gate drive at a 0.5 V common mode and 0.665 V. The short is complementary, and the PMOS grew to 640 fins for 20 Ω differential at ss_hot.
+
+## Sampler
+
+**Capacitive trim too weak.** Trim capacitors switched to ground gave about 1 mV a step and were strongly nonlinear, because the off switch's junction capacitance kept most of each unit. The trim now switches input fingers.
+
+**Code 0 offset.** Splitting the two's complement weights across the two sides left +9 mV at code 0, and the step from −1 to 0 went backwards. Mirrored fingers on both sides, one of each pair conducting, fixed it. The DAC is 2·code + 1 fins, so code 0 still sits half a step off.
+
+**Incomplete precharge.** Two-fin reset devices did not recharge the pair drains and the tail in the low phase. The resets are now 8 fins on the pair drains and 4 on the regenerating nodes.
+
+**Trim budget.** With 15 positive codes, a range of +45 mV needs exactly 3 mV a step, so both budget figures hold only on an ideal DAC. The DAC was sized for a step near 3 mV and reaches 37.5 to 43 mV, which still covers the worst untrimmed offset of 19 mV.
+
+## Demultiplexer
+
+**Steering too close to clk2g.** Steering the 1:2 stage straight from clk2g at phase 2 would fail under the ±60 ps sweep, because clk2g's edge lies about 37 ps from phase 2. clk2g is sampled on phase 5 and again on phase 1.
+
+**PRBS7 does not move every q bit.** Over 8 words a q bit can see no transition in one direction, so the bench checks that every q bit changes at least once.
+
+## Channel
+
+**Reflections of a delay-free ladder.** A ladder with physical series R and shunt G reflected about 0.2 at 1 GHz. Each shunt arm is now the dual of its series arm through 50 Ω, so every section is matched without delay.
+
+**Fit below 50 MHz.** Fitting the arms to the line's propagation constant missed by 65% at low frequency, where the loss comes from the series resistance. The elements and the delay are now refined by least squares against the exact S21.
+
+## Logic
+
+**Wide ports in vlnggen.** The vlnggen shim shifts a plain int, so a port wider than 32 bits is corrupted. Each vector is carried on three ports of 17 to 32 bits, which Verilator keeps in declared order.
+
+**Failed Verilator build exits 0.** ngspice returns 0 when the Verilator build fails, so the make target checks that the library exists.
+
+**Loop depth.** The first loop filter was 16 to 21 cells deep. The window sum now adds raw votes, the gain multiply takes two stages, and the integrator carries its fraction a cycle ahead of the integer part.
