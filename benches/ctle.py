@@ -212,7 +212,9 @@ def run_transient(env, folder):
         saved += [f"v({node})" for node in (*outputs, *sources, tail)]
     saved = list(dict.fromkeys(saved))
     lines = ["CTLE full-swing transient", *deck_body(env, 12, stimulus), "",
-             f".tran {TIME_STEP} {stop} 0 {TIME_STEP}", "", ".control", "set wr_vecnames", "set wr_singlescale",
+             f".tran {TIME_STEP} {stop} 0 {TIME_STEP}",
+             "* Keep the time step from collapsing one rounding step short of a PWL corner.",
+             ".options minbreak=1e-15", "", ".control", "set wr_vecnames", "set wr_singlescale",
              "op", *operating_point_lines(), "run", f"wrdata tran.txt {' '.join(saved)}",
              "let last = time[length(time) - 1]", 'echo "reached = $&last"', ".endc", ".end", ""]
     deck = folder / "ctle_tran.sp"

@@ -29,7 +29,7 @@ Findings of the plan review
      - The 50 ns coupling time constant against a 12 ns compare leaves up to 400 mV on the coupling capacitors when the transmitter holds a bit through the operating point.
      - blocks every PRBS row
      - The bench transmitter holds zero differential through the operating point, the ring starts from ``.ic`` without ``uic``, and cml2cmos is DC-coupled. The lane fails if the eq input's differential DC exceeds 5 mV at the first compared bit or a clk2g edge is missing.
-     - The lane bench's start-up check, and ``tests/test_lane.py``, where a transmitter parked at one must fail it.
+     - The lane bench's start-up check, which waits for the lane's operating point, and ``tests/test_lane.py`` for the idle transmitter and the ring's start without ``uic``. The parked-transmitter case is not built (``lane_parked_tx_case``).
    * - R4
      - With 1 ns bridge delays and a 2 ns loop update, the first vote reaches the DCO near bit 96, so the launch phase must be right without help.
      - blocks PRBS rows at the slow corners
@@ -39,7 +39,7 @@ Findings of the plan review
      - Long runs reach about 760 mVppd at cell 1, the cells compress, and with a fixed tail the output common mode falls at ss_hot.
      - degrades eye and model agreement
      - Replica-biased loads hold I·RL, cell 1 carries the most degeneration, every pair keeps Vds ≥ Vdsat at the slow corners, and the model's equaliser is the transistor pulse response from a full-swing transient.
-     - The ctle bench prints ``compression_db`` and ``vds_margin_mv``; the model bench takes its pulse response from a full-swing transient.
+     - The ctle bench prints ``compression_db`` and ``vds_margin_mv``; the model bench takes its pulse response from a full-swing transient. Still open: through the channel at ss_hot_rclow the chain compresses by 3.2 dB and the least Vds − Vdsat is −30 mV (``eq_headroom``).
    * - R6
      - One clk2g rank cannot catch sixteen launches 31.25 ps apart at the slow library.
      - blocks PRBS rows at the slow corners
@@ -49,7 +49,7 @@ Findings of the plan review
      - Four band bits and eight thermometer fine wires cannot tile a 2.3:1 spread at 250 ppm.
      - blocks DCO rows and lock time
      - band[4:0] at about 3 % a step, fine[7:0] binary at 250 ppm or less, and each fine range at least two band steps.
-     - The dco bench at every corner prints the largest fine step, the worst band overlap and the reach.
+     - The dco bench at every corner prints the largest fine step, the worst band overlap and the reach. Still open: the ring does not start at ss_hot_rclow (the DCO rows in ``signoff/pending``).
    * - R8
      - Offset calibration at the start band runs the logic and samplers up to 2.3 times too fast.
      - blocks lock on silicon, hidden by the model

@@ -53,6 +53,16 @@ def bits_of(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
+def latch_ic(vdd, instance="xafe"):
+    """.ic lines that start every sampler's SR latch in one state.
+
+    The eight symmetric latches otherwise sit at their metastable point, where the
+    operating point of the whole deck does not converge.
+    """
+    nets = " ".join(f"v({instance}.d{sampler})={vdd:.4g} v({instance}.db{sampler})=0" for sampler in range(8))
+    return [f".ic {nets}"]
+
+
 def presets(codes):
     """Values of the logic's resume straps from the trained codes."""
     trims = codes["trims"]
@@ -100,7 +110,7 @@ def logic_lines(codes, library, release, vdd):
         "* Logic in resume mode",
         f".model lane_logic d_cosim simulation=\"{library}\" delay=1p",
         f".model to_logic adc_bridge in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1p fall_delay=1p",
-        f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} t_rise=10p t_fall=10p",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=10p t_fall=10p",
         f"Vstrap_high strap_high 0 {vdd:.4g}",
         f"Vrst rst_n 0 pwl(0 0 {release * 1e12:.1f}p 0 {release * 1e12 + 15:.1f}p {vdd:.4g})",
         "Abridge_in [strap_high 0 strap_high rst_n clk2g " + " ".join(f"q{k}" for k in range(15, -1, -1)) + "]"
@@ -130,7 +140,7 @@ def deck(header, cells, codes, launch, bits, stop, ic_lines, vdd, release=0.5e-9
               "", "* Receiver", afe_instance(), f"Vdd vdd 0 {vdd:.4g}", "Iref vdd iref 20u",
               "* The divider and demux supply rises after the operating point.",
               f"Vddd vddd 0 pwl(0 0 {DIGITAL_RAMP * 1e12:.0f}p {vdd:.4g})", "",
-              *logic_lines(codes, library, release, vdd), "", *ic_lines, *options, "",
+              *logic_lines(codes, library, release, vdd), "", *ic_lines, *latch_ic(vdd), *options, "",
               ".options minbreak=1e-15 rshunt=1e12", ".control", "set num_threads=1",
               "* The bridges to the logic defeat gmin and source stepping, so the operating point",
               "* is found by a short transient with the supplies held.",

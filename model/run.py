@@ -122,21 +122,25 @@ def clock_run(env, folder, codes):
 
 
 def model_steps(env):
-    """Block runs at the corner, then the codes, the launch and the model eye."""
+    """Block runs at the corner, then the codes and the model eye."""
     folder = env["dir"]
     table, band = dco_table(env, folder / "dco")
     band, fine = link.pick_codes({key: value for key, value in table.items() if key[0] == band}, TARGET)
     boost, pulse = eq_model(env, folder / "eq")
-    codes = trained_codes(band, fine, boost)
-    edges, period = clock_run(env, folder / "clock", codes)
+    return {"band": band, "fine": fine, "boost": boost, "codes": trained_codes(band, fine, boost), "pulse": pulse,
+            "data_delay": pulse["delay"]}
+
+
+def launch_steps(env, found):
+    """The clock run at the trained codes, and the launch that meets its data clocks."""
+    edges, period = clock_run(env, env["dir"] / "clock", found["codes"])
 
     # Extend the measured edges over the lane and place the launch
     count = int((SETTLE_BITS + COMPARE_BITS + SPARE_BITS + 80) * UI / period) + 8
     extended = edges[0] + period * np.arange(count)
     centre = tx.EDGE / 2 + UI / 2
-    launch, first_edge = link.launch_time(extended, pulse["delay"] + centre, 0.0, EARLIEST_LAUNCH)
-    return {"band": band, "fine": fine, "boost": boost, "codes": codes, "pulse": pulse, "period": period,
-            "edges": extended, "launch": launch, "first_edge": first_edge, "data_delay": pulse["delay"]}
+    launch, first_edge = link.launch_time(extended, found["data_delay"] + centre, 0.0, EARLIEST_LAUNCH)
+    return {**found, "period": period, "edges": extended, "launch": launch, "first_edge": first_edge}
 
 
 def lane_steps(env, found):
@@ -208,13 +212,14 @@ def main():
         env = ngspice.environment()
         print(f"{args.bench}: corner {env['corner']}", flush=True)
         found = model_steps(env)
-        figures = {"eye_height_mv": found["pulse"]["height"] * 1e3, "boost": found["boost"],
-                   "band": found["band"], "fine": found["fine"], "launch_ps": found["launch"] * 1e12,
-                   "data_delay_ps": found["data_delay"] * 1e12, "clock_ghz": 1 / (4 * found["period"]) / 1e9}
+        figures = {"eye_height_mv": found["pulse"]["height"] * 1e3,
+                   "eye_width_ui": link.eye_width(found["pulse"]["curve"]), "boost": found["boost"],
+                   "band": found["band"], "fine": found["fine"], "data_delay_ps": found["data_delay"] * 1e12}
         startup_ok = True
         if args.bench == "lane":
-            figures, startup_ok = lane_steps(env, found)
-    except (ngspice.SimulationError, measure.MeasurementError, BenchError, ValueError, OSError) as error:
+            figures, startup_ok = lane_steps(env, launch_steps(env, found))
+    except (ngspice.SimulationError, measure.MeasurementError, dco.MeasurementError, BenchError, ValueError,
+            OSError) as error:
         print(f"{args.bench}: failed: {error}", file=sys.stderr, flush=True)
         return 1
     for name, value in figures.items():

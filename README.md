@@ -26,10 +26,10 @@ Every figure below is from the schematic (ngspice on the kit's BSIM-CMG models w
 | DCO fine step | ≤ 500 ppm | 246.5 ppm / 203.7 ppm | tt / ss_hot | `make dco CORNER=…` |
 | DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.49 to 6.19 GHz / 1.76 to 4.49 GHz | tt / ss_hot | `make dco CORNER=…` |
 | demux2 passing window | ≥ 60 ps (design) | 90 ps / 82.5 ps / 97.5 ps | tt / ss_hot / ff_cold | `make demux2 CORNER=…` |
-| model eye height at the chosen boost | none (model) | LANE_MODEL_EYE | tt | `make model` |
-| lane errors in 127 compared bits | 0 | LANE_ERRORS | tt | `make lane` |
+| model eye height over a PRBS7 period, boost 12 | none (model) | 405.0 mV, 0.704 UI wide | tt | lane bench at tt, its model steps |
+| lane errors in 127 compared bits | 0 | not measured: the lane deck has no operating point yet | tt | `make lane` |
 
-The block figures come from the block benches run one corner at a time while the blocks were designed. The ss_hot and ff_cold DCO figures were taken before the last change to the DCO bench, which removed a run with real sampler loads and kept the stated 2 fF loads. The lane figures come from the lane bench at tt.
+The block figures come from the block benches run one corner at a time while the blocks were designed. The ss_hot and ff_cold DCO figures were taken before the last change to the DCO bench, which removed a run with real sampler loads and kept the stated 2 fF loads. The model eye is the superposition of a pulse response taken from a full-swing transistor transient of the channel and eq chain, so it is a model figure built on schematic data. The lane has not yet compared a bit on transistors: its deck finds no operating point with the ring's start-up condition and the bridges to the logic together, as the design notes record.
 
 ## Getting started
 

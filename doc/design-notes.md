@@ -12,6 +12,22 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **No operating point for the dynamic flops.** With the clocks stopped at the operating point, the TSPC flops of demux2 and div2 leave their storage nodes floating, and the operating point of the lane never converged. Dummy balance devices with drain, source and body on one rail added singular internal nodes. The dummies were removed, and div2 and demux2 now sit on their own supply `vddd`, which the lane holds at zero through the operating point and ramps up in 50 ps. The rest of the front end, including the coupling capacitors and the ring's `.ic`, still starts from a solved operating point.
 
+**No operating point with the logic bridges.** With the adc and dac bridges of the co-simulated logic in the deck, gmin and source stepping failed and the simulator's transient operating point stopped with "timestep too small", although the same front end with static controls found its operating point. The lane deck now asks for a transient operating point of its own (`optran 1 1 1 1n 100n 0`), which converges in about two minutes at tt.
+
+**No operating point for the whole lane (open).** The lane deck holds the ring at its `.ic` through the operating point and carries the adc and dac bridges of the co-simulated logic. That combination has not converged at tt. Each attempt below ran the clock deck of the lane bench (the whole front end with the transmitter idle) at tt:
+
+| Attempt | Result |
+|---|---|
+| default gmin and source stepping, then the simulator's transient operating point | stepping fails, the transient operating point stops with "timestep too small" |
+| `optran 1 1 1 1n 100n 0` | the same |
+| the same, with every sampler latch started by `.ic` and `out_undef=0` on the dac bridges | the same; with `op` in place of `tran`, which ignores `.ic`, it converges in 2.3 minutes |
+| `optran 0 0 0 10p 2n 0` | the first analog pass converges, the pass after the event iteration fails |
+| `optran 0 0 0 2p 1n 0`, and `optran 0 0 0 50p 10n 0` | the same |
+| KLU in place of the default solver | the same |
+| the resume strap raised 20 ps after the operating point, so that the logic's outputs cannot change between passes | the same |
+
+Without the ring's `.ic` the operating point converges and 2.5 ns of the whole front end take 70 s, but a noiseless ring then never starts. The same front end with static controls in place of the logic converges with the ring's `.ic`. The next attempt is to start the ring from the transient instead: a `.ic` on the ring alone with `uic` for a deck whose other nodes take their values from a first operating point without the bridges.
+
 ## Equaliser and termination
 
 **Replica loop could not regulate.** A single amplifier stage followed by a source follower could not pull `pbias` low enough. A two-stage amplifier with a Miller capacitor now lets `pbias` cover its whole range.
@@ -21,6 +37,18 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 **Code 0 above 0 dB.** The parasitic capacitance at the sources adds a zero of its own, which put code 0 at +0.4 dB. A 3 fF load on each output brings it back below 0 dB.
 
 **Calibration short too weak.** An NMOS short has under 0.2 V of gate drive at a 0.5 V common mode and 0.665 V. The short is complementary, and the PMOS grew to 640 fins for 20 Ω differential at ss_hot.
+
+## DCO
+
+**Ring did not oscillate.** With a 24 to 40 fin LVT pair and 150 Ω loads, the loop gain was below 1.41 and the tail sat in triode at 0.08 V. A 120-fin SLVT pair with 200 Ω loads fixed it at tt.
+
+**Fine steps not binary.** The 0.15 fF wire load of a net is larger than the 0.066 fF fine LSB, so plain switched capacitors gave about 8 LSB at the fine7 transition. Each fine bit now swaps a pair of capacitors that differ by the bit's weight.
+
+**ff_cold could not reach 3.96 GHz.** The slowest code gave 3.976 GHz. The band unit grew from 6.9 to 7.6 fF and the fine LSB from 0.06 to 0.066 fF, which gives 3.756 GHz.
+
+**Duty cycle of cml2cmos.** The first inverter switched above the amplifier's midpoint, which gave 43.5% at tt. An inverter of one PMOS fin to three NMOS fins gives 50.3% at tt and 46.1% at ss_hot.
+
+**Ring does not start at ss_hot_rclow (open).** At SS, 85 °C and R 0.8, the dco bench found no oscillation at band 0 and fine 0: the ring's differential decayed from 120 mV to 2 µV in 4 ns. The load resistors at 0.8 times their value cut the stage gain below the 1.41 that four stages need. A load held at constant I·R by a replica, as in the eq cells, or a cross-coupled pair in the load would restore the gain. This is the first recorded attempt, and the DCO rows stay open.
 
 ## Sampler
 
