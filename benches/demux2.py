@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import ngspice  # noqa: E402
+from model import ngspice, tx  # noqa: E402
 from model.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 PHASES = 8
@@ -49,22 +49,9 @@ REFINE_STEPS = 2
 
 # Pattern
 
-def prbs7(count, seed=0x7F):
-    """Return count bits of PRBS7 (x^7 + x^6 + 1)."""
-    if not 0 < seed < 128:
-        raise ValueError(f"PRBS7 seed must lie in 1..127, not {seed}")
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits, dtype=np.int8)
-
-
 def sampler_decisions(cycles):
     """Return the decision of sampler K in 4 GHz cycle n as row n, column K."""
-    return prbs7(cycles * PHASES).reshape(cycles, PHASES)
+    return np.array(tx.prbs7(cycles * PHASES), dtype=np.int8).reshape(cycles, PHASES)
 
 
 # Checks

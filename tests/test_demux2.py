@@ -1,6 +1,8 @@
 """Demux bench measurement tests."""
 
 import numpy as np
+
+from model import tx
 import pytest
 
 from benches import demux2
@@ -59,16 +61,10 @@ def aligned_words(decisions, shift, count):
 
 # Pattern
 
-def test_prbs7_repeats_every_127_bits_with_64_ones():
-    bits = demux2.prbs7(254)
-    assert np.array_equal(bits[:127], bits[127:])
-    assert int(bits[:127].sum()) == 64
-
-
 def test_decisions_fill_rows_in_sampler_order():
     rows = demux2.sampler_decisions(3)
     assert rows.shape == (3, demux2.PHASES)
-    assert np.array_equal(rows.reshape(-1), demux2.prbs7(24))
+    assert np.array_equal(rows.reshape(-1), tx.prbs7(24))
 
 
 # Logic levels

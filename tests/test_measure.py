@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import measure
+from model import measure, tx
 from model.measure import MeasurementError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -16,13 +16,7 @@ PS = 1e-12
 # Signal helpers
 
 def prbs7(count):
-    state = 0x7F
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits, dtype=np.int8)
+    return np.array(tx.prbs7(count), dtype=np.int8)
 
 
 def ramps(time, changes, initial, high=0.7, rise=15 * PS):
