@@ -26,7 +26,11 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 | KLU in place of the default solver | the same |
 | the resume strap raised 20 ps after the operating point, so that the logic's outputs cannot change between passes | the same |
 
-Without the ring's `.ic` the operating point converges and 2.5 ns of the whole front end take 70 s, but a noiseless ring then never starts. The same front end with static controls in place of the logic converges with the ring's `.ic`. The next attempt is to start the ring from the transient instead: a `.ic` on the ring alone with `uic` for a deck whose other nodes take their values from a first operating point without the bridges.
+Without the ring's `.ic` the operating point converges and 2.5 ns of the whole front end take 70 s, but a noiseless ring then never starts. The same front end with static controls in place of the logic converges with the ring's `.ic`. In the first whole CI run the operating point did converge at ss_hot and ss_cold, and failed at tt and ff_cold, so the failure depends on the corner.
+
+**First lane run on transistors (open).** At ss_hot the lane bench ran to the end in 915 CPU seconds: 43 errors in 127 compared bits (lag −2 bits after the stream alignment), a vote balance of −0.18, an energy of 0.64 pJ/bit from both supplies, and −38 mV of DC on the eq input over the 127 UI before the first compared bit, which fails the 5 mV start-up check. The eye that the bench printed (−741 mV) comes from bits labelled two places off, so the alignment of the sent bits to the data clocks is the first thing to mend, ahead of the launch phase and the DC on the coupling capacitors.
+
+**ctle bench without an operating point at ss_cold (open).** The AC deck of the ctle bench stopped with "Transient op failed" at ss_cold in the whole CI run, so the boost rows have no value there. A scratch small-signal run at ss_cold had given 23.4 dB at code 12 and −0.85 dB at code 0. The next attempt is to start the ring from the transient instead: a `.ic` on the ring alone with `uic` for a deck whose other nodes take their values from a first operating point without the bridges.
 
 ## Equaliser and termination
 
