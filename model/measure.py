@@ -244,6 +244,20 @@ def stream_offset(reference, received, largest=64, overlap=64):
     return min(scores, key=lambda shift: (scores[shift], abs(shift)))
 
 
+def pattern_dc(time, diff, start, ui=UI, count=PRBS7_PERIOD):
+    """Mean of a differential waveform over `count` UI from `start`.
+
+    Over one whole PRBS7 period the pattern itself contributes only 1/127 of its
+    amplitude, so what is left is the DC held on the coupling capacitors.
+    """
+    time, diff = _waveform(time, diff)
+    stop = start + count * ui
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    grid = np.linspace(start, stop, count * 16, endpoint=False) + ui / 32
+    return float(np.mean(np.interp(grid, time, diff)))
+
+
 def vote_balance(data, edges):
     """Count Alexander early and late votes and return them with (early - late) / (early + late).
 

@@ -23,6 +23,7 @@ COMPARE_BITS = 127
 SPARE_BITS = 24
 RESET_RELEASE = 0.5e-9
 CLOCK_RUN = 2.5e-9
+CLOCK_ATTEMPTS = 3
 EARLIEST_LAUNCH = 0.6e-9
 GAINS = {"kp": 2, "ki": 1}
 DC_LIMIT = 5e-3
@@ -126,14 +127,34 @@ def model_steps(env):
     folder = env["dir"]
     table, band = dco_table(env, folder / "dco")
     band, fine = link.pick_codes({key: value for key, value in table.items() if key[0] == band}, TARGET)
+    gain = (table[(band, 255)] - table[(band, 0)]) / 255
     boost, pulse = eq_model(env, folder / "eq")
-    return {"band": band, "fine": fine, "boost": boost, "codes": trained_codes(band, fine, boost), "pulse": pulse,
-            "data_delay": pulse["delay"]}
+    return {"band": band, "fine": fine, "fine_gain": gain, "boost": boost,
+            "codes": trained_codes(band, fine, boost), "pulse": pulse, "data_delay": pulse["delay"]}
 
 
 def launch_steps(env, found):
-    """The clock run at the trained codes, and the launch that meets its data clocks."""
-    edges, period = clock_run(env, env["dir"] / "clock", found["codes"])
+    """Clock runs at the trained codes, and the launch that meets their data clocks.
+
+    The DCO runs load the clocks with stated capacitors, so the ring runs slower in the
+    whole front end. Each clock run measures the real frequency, and fine moves by the
+    measured error over the band's fine gain until the error is under a quarter code.
+    """
+    fine = found["fine"]
+    for attempt in range(CLOCK_ATTEMPTS):
+        codes = trained_codes(found["band"], fine, found["boost"])
+        edges, period = clock_run(env, env["dir"] / f"clock{attempt}", codes)
+        frequency = 1 / (4 * period)
+        error = (TARGET - frequency) / found["fine_gain"]
+        print(f"lane: clock run at fine {fine:.2f} gives {frequency / 1e9:.5f} GHz, {error:+.2f} codes off", flush=True)
+        if abs(error) < 0.25:
+            break
+        fine += error
+        if not 0 <= fine <= 255:
+            raise BenchError(f"the loaded ring needs fine {fine:.1f}, outside its band")
+    else:
+        raise BenchError(f"the loaded ring is still {error:+.2f} codes off after {CLOCK_ATTEMPTS} clock runs")
+    found = {**found, "fine": fine, "codes": codes}
 
     # Extend the measured edges over the lane and place the launch
     count = int((SETTLE_BITS + COMPARE_BITS + SPARE_BITS + 80) * UI / period) + 8
@@ -180,14 +201,14 @@ def lane_figures(waves, bits, centres, found, vdd):
     if result.lag != 0:
         print(f"lane: the compare aligned at a lag of {result.lag} bits", flush=True)
 
-    # Eye at the data clocks over the compared bits
+    # Eye at the data clocks over the compared bits, with the alignment the compare found
+    first += result.lag
     compared = slice(first + SETTLE_BITS, first + SETTLE_BITS + COMPARE_BITS)
     eye = measure.eye(time_axis, differential, clocks[compared], np.asarray(bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]))
 
-    # Start-up: coupling capacitors settled and every clk2g edge present
+    # Start-up: DC left on the coupling capacitors over one pattern period from the first compared bit
     first_compared = clocks[compared][0]
-    window = (time_axis > first_compared - COMPARE_BITS * UI) & (time_axis <= first_compared)
-    dc_offset = float(np.mean((waves["inp"] - waves["inn"])[window]))
+    dc_offset = measure.pattern_dc(time_axis, waves["inp"] - waves["inn"], first_compared - UI / 2)
 
     supply = waves["supply"] + waves["digital_supply"]
     energy = measure.energy_per_bit(time_axis, supply, vdd, clocks[compared][0], clocks[compared][-1])

@@ -382,3 +382,20 @@ def test_stream_offset_tolerates_errors_and_rejects_short_streams():
         measure.stream_offset(reference[:20], received[:20])
     with pytest.raises(measure.MeasurementError):
         measure.stream_offset(reference, np.array([0, 2, 1] * 40))
+
+
+def test_pattern_dc_of_known_offset_and_sign():
+    print("DC over one PRBS7 period of a pattern with a 10 mV offset")
+    bits = np.array(tx.prbs7(300))
+    ui = measure.UI
+    time = np.arange(0, 300 * ui, 0.5e-12)
+    levels = np.where(bits[(time // ui).astype(int)] == 1, 0.2, -0.2)
+    pattern_share = 0.2 * (2 * bits[10:137].sum() - 127) / 127
+    assert measure.pattern_dc(time, levels + 0.01, 10 * ui) == pytest.approx(0.01 + pattern_share, abs=2e-4)
+    assert measure.pattern_dc(time, -(levels + 0.01), 10 * ui) == pytest.approx(-(0.01 + pattern_share), abs=2e-4)
+
+
+def test_pattern_dc_rejects_a_window_past_the_waveform():
+    time = np.arange(0, 100 * measure.UI, 1e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.pattern_dc(time, np.zeros(time.size), 0.0)
