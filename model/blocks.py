@@ -47,9 +47,9 @@ def eq_deck(env, code, bits, launch, stop, wrdata):
 def eq_pulse(env, folder, code, bit_count=PULSE_BITS):
     """Full-swing pulse response of channel and eq chain at a code.
 
-    Returns the cursors, the model eye over one PRBS7 period, and the data-path
-    delay from a bit's centre at the transmitter to its best sampling instant
-    at the sampler inputs.
+    Returns the cursors, the model eye over one PRBS7 period, the data-path delay
+    from a bit's centre at the transmitter to its best sampling instant at the
+    sampler inputs, and the delay to the peak of its pulse at the eq input.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -68,5 +68,11 @@ def eq_pulse(env, folder, code, bit_count=PULSE_BITS):
     main = int(np.unravel_index(np.argmax(response), response.shape)[0])
     height, best, curve = link.eye(response, tx.prbs7(127), pre=main)
     delay = reference - centres[0] + (main - PRE) * UI + offsets[best]
+
+    # Time the peak of the same pulse at the eq input
+    _, entry = link.pulse_response(waves["time"], waves["inp"] - waves["inn"], reference, bits, pre=PRE, post=POST)
+    row, column = np.unravel_index(np.argmax(entry), entry.shape)
+    input_delay = reference - centres[0] + (row - PRE) * UI + offsets[column]
     return {"offsets": offsets, "response": response, "main": main, "height": height, "best": best,
-            "curve": curve, "delay": delay, "swing": float(differential.max() - differential.min())}
+            "curve": curve, "delay": delay, "input_delay": input_delay,
+            "swing": float(differential.max() - differential.min())}

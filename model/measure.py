@@ -244,18 +244,23 @@ def stream_offset(reference, received, largest=64, overlap=64):
     return min(scores, key=lambda shift: (scores[shift], abs(shift)))
 
 
-def pattern_dc(time, diff, start, ui=UI, count=PRBS7_PERIOD):
-    """Mean of a differential waveform over `count` UI from `start`.
+def pattern_dc(time, diff, sample_times, bits):
+    """DC of a differential waveform under a known bit pattern.
 
-    Over one whole PRBS7 period the pattern itself contributes only 1/127 of its
-    amplitude, so what is left is the DC held on the coupling capacitors.
+    The samples at the given instants are fitted as a * (2b - 1) + c, so the imbalance
+    of the pattern itself drops out and c is the DC held on the coupling capacitors.
     """
     time, diff = _waveform(time, diff)
-    stop = start + count * ui
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the waveform")
-    grid = np.linspace(start, stop, count * 16, endpoint=False) + ui / 32
-    return float(np.mean(np.interp(grid, time, diff)))
+    bits = _bits(bits, "bits")
+    sample_times = np.asarray(sample_times, dtype=float)
+    if sample_times.size != bits.size or bits.min() == bits.max():
+        raise MeasurementError("the DC fit needs one instant a bit and bits of both values")
+    if sample_times[0] < time[0] or sample_times[-1] > time[-1]:
+        raise MeasurementError("the sample instants lie outside the waveform")
+    samples = np.interp(sample_times, time, diff)
+    design = np.column_stack([2.0 * bits - 1, np.ones(bits.size)])
+    (_, offset), *_ = np.linalg.lstsq(design, samples, rcond=None)
+    return float(offset)
 
 
 def vote_balance(data, edges):

@@ -130,7 +130,8 @@ def model_steps(env):
     gain = (table[(band, 255)] - table[(band, 0)]) / 255
     boost, pulse = eq_model(env, folder / "eq")
     return {"band": band, "fine": fine, "fine_gain": gain, "boost": boost,
-            "codes": trained_codes(band, fine, boost), "pulse": pulse, "data_delay": pulse["delay"]}
+            "codes": trained_codes(band, fine, boost), "pulse": pulse, "data_delay": pulse["delay"],
+            "input_delay": pulse["input_delay"]}
 
 
 def launch_steps(env, found):
@@ -206,9 +207,10 @@ def lane_figures(waves, bits, centres, found, vdd):
     compared = slice(first + SETTLE_BITS, first + SETTLE_BITS + COMPARE_BITS)
     eye = measure.eye(time_axis, differential, clocks[compared], np.asarray(bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]))
 
-    # Start-up: DC left on the coupling capacitors over one pattern period from the first compared bit
-    first_compared = clocks[compared][0]
-    dc_offset = measure.pattern_dc(time_axis, waves["inp"] - waves["inn"], first_compared - UI / 2)
+    # Start-up: DC left on the coupling capacitors, at the eq input over the compared bits
+    upstream = np.asarray(centres[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]) + found["input_delay"]
+    dc_offset = measure.pattern_dc(time_axis, waves["inp"] - waves["inn"], upstream,
+                                   bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS])
 
     supply = waves["supply"] + waves["digital_supply"]
     energy = measure.energy_per_bit(time_axis, supply, vdd, clocks[compared][0], clocks[compared][-1])

@@ -385,17 +385,22 @@ def test_stream_offset_tolerates_errors_and_rejects_short_streams():
 
 
 def test_pattern_dc_of_known_offset_and_sign():
-    print("DC over one PRBS7 period of a pattern with a 10 mV offset")
+    print("DC under an unbalanced stretch of PRBS7 with a 10 mV offset")
     bits = np.array(tx.prbs7(300))
     ui = measure.UI
     time = np.arange(0, 300 * ui, 0.5e-12)
     levels = np.where(bits[(time // ui).astype(int)] == 1, 0.2, -0.2)
-    pattern_share = 0.2 * (2 * bits[10:137].sum() - 127) / 127
-    assert measure.pattern_dc(time, levels + 0.01, 10 * ui) == pytest.approx(0.01 + pattern_share, abs=2e-4)
-    assert measure.pattern_dc(time, -(levels + 0.01), 10 * ui) == pytest.approx(-(0.01 + pattern_share), abs=2e-4)
+    instants = (np.arange(10, 74) + 0.5) * ui
+    assert measure.pattern_dc(time, levels + 0.01, instants, bits[10:74]) == pytest.approx(0.01, abs=1e-6)
+    assert measure.pattern_dc(time, -levels - 0.01, instants, 1 - bits[10:74]) == pytest.approx(-0.01, abs=1e-6)
+    assert measure.pattern_dc(time, 2 * levels, instants, bits[10:74]) == pytest.approx(0.0, abs=1e-6)
 
 
-def test_pattern_dc_rejects_a_window_past_the_waveform():
+def test_pattern_dc_rejects_bad_instants_or_bits():
     time = np.arange(0, 100 * measure.UI, 1e-12)
     with pytest.raises(measure.MeasurementError):
-        measure.pattern_dc(time, np.zeros(time.size), 0.0)
+        measure.pattern_dc(time, np.zeros(time.size), [200e-9, 201e-9], [0, 1])
+    with pytest.raises(measure.MeasurementError):
+        measure.pattern_dc(time, np.zeros(time.size), [1e-9, 2e-9], [1, 1])
+    with pytest.raises(measure.MeasurementError):
+        measure.pattern_dc(time, np.zeros(time.size), [1e-9], [0, 1])
