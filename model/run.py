@@ -142,7 +142,8 @@ def launch_steps(env, found):
 
     The DCO runs load the clocks with stated capacitors, so the ring runs slower in the
     whole front end. Each clock run measures the real frequency, and fine moves by the
-    measured error over the band's fine gain until the error is under a quarter code.
+    measured error over the band's fine gain until the error is within half a code,
+    which is as close as an integer code can come.
     """
     fine = found["fine"]
     for attempt in range(CLOCK_ATTEMPTS):
@@ -151,7 +152,7 @@ def launch_steps(env, found):
         frequency = 1 / (4 * period)
         error = (TARGET - frequency) / found["fine_gain"]
         print(f"lane: clock run at fine {fine:.2f} gives {frequency / 1e9:.5f} GHz, {error:+.2f} codes off", flush=True)
-        if abs(error) < 0.25:
+        if abs(error) <= 0.5:
             break
         fine += error
         if not 0 <= fine <= 255:
