@@ -28,7 +28,9 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 Without the ring's `.ic` the operating point converges and 2.5 ns of the whole front end take 70 s, but a noiseless ring then never starts. The same front end with static controls in place of the logic converges with the ring's `.ic`. In the first whole CI run the operating point did converge at ss_hot and ss_cold, and failed at tt and ff_cold, so the failure depends on the corner.
 
-**First lane run on transistors (open).** At ss_hot the lane bench ran to the end in 915 CPU seconds: 43 errors in 127 compared bits (lag −2 bits after the stream alignment), a vote balance of −0.18, an energy of 0.64 pJ/bit from both supplies, and −38 mV of DC on the eq input over the 127 UI before the first compared bit, which fails the 5 mV start-up check. Read again offline, the data clocks of that run were 63.5 ps apart on average, not 62.5 ps: the ring ran about 1.6% slow in the whole front end at the code that the DCO runs (with 2 fF stated clock loads) had put at 4.0000 GHz. The samplers' real clock loads and the demux slow the ring, and no CDR loop can pull 1.6% in 12 ns, so the sampling point walked through the data. The bench now measures the loaded ring in each clock run and moves fine by the error over the band's fine gain, up to three clock runs, before it launches the data. Two measurement slips showed up in the same run and are mended: the eye labelled the sent bits without the lag that the compare found, and the start-up DC was averaged over a window that was half idle line, which read −38 mV. Fitted under the sent bits, the DC at the eq input over the compared bits is 5.0 to 6.0 mV, still above the 5 mV start-up limit. PRBS7 from its usual all-ones state has a running disparity of 10 after the 64 settling bits, which charges the 50 ns coupling network by a few millivolts. The lane now starts PRBS7 from state 24, whose running disparity stays within 3 over the settling bits, and the next lane run shows whether that is enough.
+**First lane run on transistors (open).** At ss_hot the lane bench ran to the end in 915 CPU seconds: 43 errors in 127 compared bits (lag −2 bits after the stream alignment), a vote balance of −0.18, an energy of 0.64 pJ/bit from both supplies, and −38 mV of DC on the eq input over the 127 UI before the first compared bit, which fails the 5 mV start-up check. Read again offline, the data clocks of that run were 63.5 ps apart on average, not 62.5 ps: the ring ran about 1.6% slow in the whole front end at the code that the DCO runs (with 2 fF stated clock loads) had put at 4.0000 GHz. The samplers' real clock loads and the demux slow the ring, and no CDR loop can pull 1.6% in 12 ns, so the sampling point walked through the data. The bench now measures the loaded ring in each clock run and moves fine by the error over the band's fine gain, up to three clock runs, before it launches the data. Two measurement slips showed up in the same run and are mended: the eye labelled the sent bits without the lag that the compare found, and the start-up DC was averaged over a window that was half idle line, which read −38 mV. Fitted under the sent bits, the DC at the eq input over the compared bits is 5.0 to 6.0 mV, still above the 5 mV start-up limit. PRBS7 from its usual all-ones state has a running disparity of 10 after the 64 settling bits, which charges the 50 ns coupling network by a few millivolts. The lane now starts PRBS7 from state 24, whose running disparity stays within 3 over the settling bits.
+
+**Second lane run at ss_hot (open).** With the fine code moved by three clock runs (29.9, 69.9 and 73.5, ending 0.33 codes from 4 GHz) and PRBS7 from state 24, `make lane CORNER=ss_hot` compared 127 bits with 18 errors. The eye at the sampler inputs is 190 mV high and 0.37 UI wide, the DC at the eq input is 0.69 mV, the energy is 0.64 pJ/bit and the vote balance is −0.44, so the data clocks sample early in an eye that is open. The launch takes the best sampling instant of the model's pulse response and the 50% crossing of each data clock, and leaves out the StrongARM's own sampling delay after that crossing. The model eye (276.6 mV) is 45.6% above the lane's. The next step is to time the sampler's aperture in the sampler bench and add it to the launch.
 
 **ctle bench without an operating point at ss_cold (open).** The AC deck of the ctle bench stopped with "Transient op failed" at ss_cold in the whole CI run, so the boost rows have no value there. A scratch small-signal run at ss_cold had given 23.4 dB at code 12 and −0.85 dB at code 0. The next attempt is to start the ring from the transient instead: a `.ic` on the ring alone with `uic` for a deck whose other nodes take their values from a first operating point without the bridges.
 
