@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import ngspice  # noqa: E402
+from model.measure import MeasurementError  # noqa: E402
+from model.measure import crossings as level_crossings  # noqa: E402
 
 BAND_BITS = 5
 FINE_BITS = 8
@@ -29,10 +31,6 @@ FINE_PAIRS = [(63, 64), (127, 128), (191, 192)]
 BAND_PAIRS = [(0, 1), (15, 16), (30, 31)]
 FINE_RAILS = (0, (1 << FINE_BITS) - 1)
 TARGET_FREQUENCY = 4e9
-
-
-class MeasurementError(ValueError):
-    pass
 
 
 def bench_codes():
@@ -175,22 +173,7 @@ def read_waveforms(path):
 
 def crossings(time, value, level, rising=True):
     """Return the interpolated times at which value crosses level in one direction."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
-        raise MeasurementError("time and value must be equal one-dimensional arrays")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise MeasurementError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time axis is not increasing")
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    before, after = value[index], value[index + 1]
-    fraction = (level - before) / (after - before)
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return level_crossings(time, value, level, 1 if rising else -1)
 
 
 def period(edges, cycles=MEASURED_CYCLES):
