@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane model ctle sampler dco demux2 clean
+.PHONY: all deps cosim test pytest signoff lane model ctle sampler dco demux2 eye-plot clean
 
 all: cosim
 
@@ -15,8 +15,9 @@ deps:
 
 include rtl/rtl.mk
 
-# Run the project's tests, then the whole sign-off
-test: deps cosim pytest signoff
+# Run the project's tests, then the whole sign-off, every step even after a failure
+test:
+	PYTHON=$(PYTHON) SIGNOFF=$(SIGNOFF) tools/check.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -35,6 +36,11 @@ model: deps cosim
 
 ctle sampler dco demux2: deps
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# Plot the eye of the tt lane from the last whole sign-off run
+LANE_RUN ?= build/signoff/rx16/spec/lane/tt/lane
+eye-plot:
+	$(PYTHON) tools/plot_eye.py $(LANE_RUN) doc/eye_tt.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,20 @@
+"""RX16 block benches"""
+
+import resource
+
+# Operating point of decks with .ic holds or sampler latches
+OPERATING_POINT_OPTIONS = [
+    "* Shunt every node with 10 Gohm, because gmin stepping fails at the sampler latches with 1 Tohm.",
+    ".options rshunt=1e10",
+]
+OPERATING_POINT_CONTROL = [
+    "* Switch off the transient fallback of the operating point, which drops .ic holds, so a failure stops the run.",
+    "optran 1 1 1 0 100n 0",
+]
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -9,6 +9,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds  # noqa: E402
 from model import boost, ngspice, tx  # noqa: E402
 
 CELLS = 4
@@ -167,12 +168,13 @@ def operating_point_lines():
     return lines
 
 
-def run_ac(env, folder):
-    """Small-signal response of the chain at every code."""
+def ac_deck(env):
+    """Deck of the small-signal sweep over every code."""
     stimulus = ["vsource_p srcp vtx dc 0 ac 0.5", "vsource_n srcn vtx dc 0 ac -0.5", "vtx vtx 0 {vdd/2}",
                 f"rsource_p srcp padp {SOURCE_OHMS}", f"rsource_n srcn padn {SOURCE_OHMS}"]
-    lines = ["CTLE small-signal response", *deck_body(env, 0, stimulus), "", ".control", "set wr_vecnames",
-             "set wr_singlescale", "op", *operating_point_lines()]
+    lines = ["CTLE small-signal response", *deck_body(env, 0, stimulus), "", *OPERATING_POINT_OPTIONS, "",
+             ".control", *OPERATING_POINT_CONTROL, "set wr_vecnames", "set wr_singlescale", "op",
+             *operating_point_lines()]
     for code in range(13):
         for position, bit in enumerate(boost.lvl_bits(code)):
             lines.append(f"alter vlvl{7 - position} dc = {bit * env['vdd']}")
@@ -187,8 +189,13 @@ def run_ac(env, folder):
             f"wrdata ac_code{code}.txt chain_re chain_im first_mag",
         ]
     lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ac(env, folder):
+    """Small-signal response of the chain at every code."""
     deck = folder / "ctle_ac.sp"
-    deck.write_text("\n".join(lines))
+    deck.write_text(ac_deck(env))
     text = ngspice.run(deck, folder)
     found = ngspice.figures(text)
     response = {}
@@ -198,8 +205,8 @@ def run_ac(env, folder):
     return found, response
 
 
-def run_transient(env, folder):
-    """Full-swing PRBS7 at code 12 from the bench transmitter through the channel."""
+def transient_deck(env):
+    """Deck of the full-swing PRBS7 at code 12, with its bits, first sampled time and stop time."""
     bits = tx.prbs7(LEAD_BITS + PATTERN_BITS)
     launch = 200e-12
     source, centres = tx.nrz_source(bits, launch)
@@ -214,11 +221,18 @@ def run_transient(env, folder):
     lines = ["CTLE full-swing transient", *deck_body(env, 12, stimulus), "",
              f".tran {TIME_STEP} {stop} 0 {TIME_STEP}",
              "* Keep the time step from collapsing one rounding step short of a PWL corner.",
-             ".options minbreak=1e-15", "", ".control", "set wr_vecnames", "set wr_singlescale",
-             "op", *operating_point_lines(), "run", f"wrdata tran.txt {' '.join(saved)}",
-             "let last = time[length(time) - 1]", 'echo "reached = $&last"', ".endc", ".end", ""]
+             ".options minbreak=1e-15", *OPERATING_POINT_OPTIONS, "", ".control", *OPERATING_POINT_CONTROL,
+             "set wr_vecnames", "set wr_singlescale", "op", *operating_point_lines(), "run",
+             f"wrdata tran.txt {' '.join(saved)}", "let last = time[length(time) - 1]", 'echo "reached = $&last"',
+             ".endc", ".end", ""]
+    return "\n".join(lines), bits, start, stop
+
+
+def run_transient(env, folder):
+    """Full-swing PRBS7 at code 12 from the bench transmitter through the channel."""
+    text, bits, start, stop = transient_deck(env)
     deck = folder / "ctle_tran.sp"
-    deck.write_text("\n".join(lines))
+    deck.write_text(text)
     text = ngspice.run(deck, folder, stop_time=stop)
     return ngspice.figures(text), read_table(folder / "tran.txt"), bits, start
 
@@ -293,6 +307,7 @@ def main():
         if not math.isfinite(value):
             raise ngspice.SimulationError(f"{name} was not measured")
         print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {cpu_seconds():.0f}", flush=True)
 
 
 if __name__ == "__main__":

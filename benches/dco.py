@@ -9,6 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds  # noqa: E402
 from model import ngspice  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
 from model.measure import crossings as level_crossings  # noqa: E402
@@ -140,12 +141,12 @@ def write_deck(environment, folder, band, fine, sampler_loads=False):
         "",
         *ring_ic("xclk.xdco", vdd),
         "",
+        *OPERATING_POINT_OPTIONS,
+        "",
         ".control",
         "set num_threads=1",
         "option klu",
-        "* Shunt every node with 1 Tohm, because the operating point of the sampler",
-        "* latches does not converge without it.",
-        "option rshunt=1e12",
+        *OPERATING_POINT_CONTROL,
         f"tran {TIME_STEP} {STOP_TIME}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -377,6 +378,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.0f}", flush=True)
     return 0
 
 

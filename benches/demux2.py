@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import resource
 import sys
 import time
 
@@ -11,6 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import cpu_seconds  # noqa: E402
 from model import ngspice, tx  # noqa: E402
 from model.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
@@ -375,14 +375,13 @@ def main():
 
     # Delays and current at the nominal offset
     divider, output, supply = timing(nominal_waves, env["vdd"])
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{len(results) + 1} transients, {usage.ru_utime + usage.ru_stime:.0f} CPU s, "
-          f"{time.time() - began:.0f} s wall", flush=True)
+    print(f"{len(results) + 1} transients, {time.time() - began:.0f} s wall", flush=True)
 
     print(f"window_ps = {(high - low) * 1e12:.2f}")
     print(f"supply_ua = {supply * 1e6:.1f}")
     print(f"clk2g_to_q_ps = {output * 1e12:.2f}")
     print(f"clk0_to_clk2g_ps = {divider * 1e12:.2f}")
+    print(f"cpu_s = {cpu_seconds():.0f}", flush=True)
     return 0
 
 

@@ -2,15 +2,14 @@
 
 import pathlib
 import re
-import resource
 import sys
-import time
 
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import cpu_seconds  # noqa: E402
 from model import ngspice  # noqa: E402
 
 SEEDS = 20
@@ -255,7 +254,6 @@ class Bench:
 
 
 def main():
-    started = time.process_time()
     setup = ngspice.environment()
     bench = Bench(setup)
     devices = sampler_devices(setup["netlist"].read_text())
@@ -293,19 +291,13 @@ def main():
 
     # Report
     print(f"offset_trimmed_mv = {worst_magnitude(residuals) * 1e3:.3f}")
-    print(f"seeds = {SEEDS}")
+    print(f"seeds = {residuals.size}")
     print(f"offset_untrimmed_mv = {worst_magnitude(offsets) * 1e3:.3f}")
     print(f"trim_lsb_mv = {lsb * 1e3:.3f}")
     print(f"trim_range_mv = {trim_range * 1e3:.3f}")
     print(f"clk_to_q_ps = {delay * 1e12:.2f}")
     print(f"supply_ua = {supply * 1e6:.2f}")
-    print(f"CPU time {time.process_time() - started:.1f} s in Python, "
-          f"{children_cpu():.1f} s in ngspice", flush=True)
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    print(f"cpu_s = {cpu_seconds():.0f}", flush=True)
 
 
 if __name__ == "__main__":

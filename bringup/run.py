@@ -76,8 +76,7 @@ def main():
         levels = [ROOT / "circuits" / name for name in ("dco.sp", "clockgen.sp")] + levels
         ic_lines = dco.ring_ic("xafe.xclk.xdco", 0.7)
     text, centres = lane.deck(header(folder), cells_file(folder, real), codes, args.launch, bits, stop, ic_lines, 0.7,
-                              levels=levels, title="RX16 lane bring-up",
-                              options=[".options rshunt=1e12"])
+                              levels=levels, title="RX16 lane bring-up")
     (folder / "lane.cir").write_text(text)
     print("running", folder / "lane.cir", flush=True)
     ngspice.run(folder / "lane.cir", folder, stop_time=stop)

@@ -2,7 +2,9 @@
 
 import argparse
 import dataclasses
+import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -43,13 +45,27 @@ PAD_CAPACITANCE = 150e-15
 
 # Ladder
 SECTIONS = 6
-BRANCH_POLES = 2 * np.pi * np.logspace(7, 11.5, 10)
 FIT_FREQUENCIES = np.logspace(6, np.log10(60e9), 300)
+FIT_EVALUATIONS = 2000
+SMALLEST_IMPEDANCE = 1e-3
+
+# Keep every skin pole inside the fit band, half a decade apart from 10 MHz to 31.6 GHz.
+# A branch with its pole above 60 GHz barely moves the residual. It drifts towards its
+# bound, and the fit stops on the evaluation cap wherever the BLAS kernel left it.
+BRANCH_POLES = 2 * np.pi * np.logspace(7, 10.5, 8)
 
 # Bench
 UNIT_INTERVAL = 62.5e-12
 EDGE = 15e-12
 SOURCE_RESISTANCE = 50.0
+
+
+class FitError(RuntimeError):
+    pass
+
+
+class SubcircuitError(ValueError):
+    pass
 
 
 def permittivity(freq):
@@ -205,7 +221,11 @@ class Ladder:
 
 
 def fit_ladder():
-    """Fit the ladder and its delay to the trace S21 without pads."""
+    """Fit the ladder and its delay to the trace S21 without pads.
+
+    Returns the ladder and the least_squares result, and raises FitError unless the fit
+    converged with every element large enough to keep.
+    """
     freq = FIT_FREQUENCIES
     length = trace_length()
     resistance = dc_resistance() * length / SECTIONS
@@ -238,14 +258,24 @@ def fit_ladder():
     start = np.concatenate([[delay * 1e12], np.log(np.maximum(values, 1e-6))])
     lower = np.concatenate([[start[0] - 100], np.full(len(values), np.log(1e-9))])
     upper = np.concatenate([[start[0] + 100], np.full(len(values), np.log(1e4))])
-    result = scipy.optimize.least_squares(residual, start, bounds=(lower, upper), max_nfev=400)
+    result = scipy.optimize.least_squares(residual, start, bounds=(lower, upper), x_scale="jac",
+                                          max_nfev=FIT_EVALUATIONS)
+    if not result.success:
+        raise FitError(f"ladder fit did not converge after {result.nfev} evaluations "
+                       f"(status {result.status}): {result.message}")
     ladder = build(result.x)
 
-    # Drop elements too small to matter at 40 GHz
-    if ladder.inductance * 2 * np.pi * 40e9 < 1e-3:
-        ladder.inductance = 0.0
-    ladder.branches = np.where(ladder.branches < 1e-3, 0.0, ladder.branches)
-    return ladder
+    # Fail on an element too small to matter at 40 GHz rather than drop it, because a value
+    # near the cut would give a netlist that depends on the machine.
+    small = []
+    if ladder.inductance * 2 * np.pi * 40e9 < SMALLEST_IMPEDANCE:
+        small.append(f"inductance {ladder.inductance:.3g} H")
+    small += [f"branch at {pole / (2 * np.pi * 1e9):.3g} GHz, {branch:.3g} ohm"
+              for branch, pole in zip(ladder.branches, ladder.poles) if branch < SMALLEST_IMPEDANCE]
+    if small:
+        raise FitError("ladder fit left elements that do not matter at 40 GHz: " + "; ".join(small)
+                       + ". Take their poles out of BRANCH_POLES.")
+    return ladder, result
 
 
 def fit_error(ladder, freq=None):
@@ -314,6 +344,129 @@ def subcircuit_text(ladder):
     lines += [f"Cpad_{pin} {pin} 0 {number(PAD_CAPACITANCE)}" for pin in ("txp", "txn", "rxp", "rxn")]
     lines.append(".ends channel")
     return "\n".join(lines) + "\n"
+
+
+ELEMENT = re.compile(r"(Rdc|Lx|Cx)(\d+)$|(Rsk|Lsk|Rdi|Cdi)(\d+)_(\d+)$")
+
+
+def rounding_interval(field):
+    """Values that number() prints as this field, or None if number() would print it otherwise."""
+    try:
+        value = float(field)
+    except ValueError:
+        return None
+    if not math.isfinite(value) or value <= 0 or number(value) != field:
+        return None
+    mantissa, exponent = f"{value:.5e}".split("e")
+    step = 0.5 * 10.0**(int(exponent) - 5)
+    below = step / 10 if mantissa == "1.00000" else step
+    return value - below, value + step
+
+
+def parse_ladder(text, source="trace.sp"):
+    """Rebuild the ladder from the channel_side subcircuit that subcircuit_text() wrote.
+
+    Every printed value bounds a ladder value to its rounding interval, and the ladder
+    takes the middle of the intersection, so it renders back to the same digits.
+    """
+    lines = text.splitlines()
+    try:
+        first = lines.index(".subckt channel_side in out") + 1
+        last = lines.index(".ends channel_side", first)
+    except ValueError:
+        raise SubcircuitError(f"{source} holds no complete channel_side subcircuit") from None
+
+    # Read the elements
+    elements, delay = {}, None
+    for index, line in enumerate(lines[first:last], start=first + 1):
+        fields = line.split()
+        where = f"{source} line {index}"
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].startswith("T"):
+            match = re.fullmatch(rf"Tdelay line 0 out 0 z0={ODD_IMPEDANCE:g} td=(\S+) rel=10", line)
+            if match is None:
+                raise SubcircuitError(f"{where}: '{line}' is not the {ODD_IMPEDANCE:g} ohm delay line")
+            if delay is not None:
+                raise SubcircuitError(f"{where}: Tdelay appears twice")
+            delay = rounding_interval(match.group(1))
+            if delay is None:
+                raise SubcircuitError(f"{where}: delay '{match.group(1)}' is not a positive 6-digit value")
+            continue
+        match = ELEMENT.match(fields[0])
+        if match is None or len(fields) != 4:
+            raise SubcircuitError(f"{where}: '{line}' is not a ladder element")
+        if fields[0] in elements:
+            raise SubcircuitError(f"{where}: {fields[0]} appears twice")
+        interval = rounding_interval(fields[3])
+        if interval is None:
+            raise SubcircuitError(f"{where}: value '{fields[3]}' of {fields[0]} is not a positive 6-digit value")
+        kind = match.group(1) or match.group(3)
+        arm = int(match.group(2) or match.group(4))
+        branch = None if match.group(5) is None else int(match.group(5))
+        elements[fields[0]] = kind, arm, branch, interval
+    if delay is None:
+        raise SubcircuitError(f"{source}: channel_side has no delay line")
+
+    # Check the topology against the one the generator writes
+    arms = sorted(arm for kind, arm, _, _ in elements.values() if kind == "Rdc")
+    if len(arms) < 2 or arms != list(range(len(arms))):
+        raise SubcircuitError(f"{source}: Rdc arms {arms} do not run from 0 without a gap")
+    sections = len(arms) - 1
+    used = sorted({branch for kind, arm, branch, _ in elements.values() if kind == "Rsk" and arm == 0})
+    if any(branch >= len(BRANCH_POLES) for branch in used):
+        raise SubcircuitError(f"{source}: skin branches {used} exceed the {len(BRANCH_POLES)} ladder poles")
+    inductance = "Lx0" in elements
+    expected = set()
+    for arm in range(sections + 1):
+        expected |= {f"Rdc{arm}"} | ({f"Lx{arm}"} if inductance else set())
+        expected |= {f"{kind}{arm}_{branch}" for kind in ("Rsk", "Lsk") for branch in used}
+        if arm > 0:
+            expected |= {f"Cx{arm}"} if inductance else set()
+            expected |= {f"{kind}{arm}_{branch}" for kind in ("Rdi", "Cdi") for branch in used}
+    missing = sorted(expected - set(elements))
+    if missing:
+        raise SubcircuitError(f"{source}: channel_side lacks {', '.join(missing[:6])}")
+    extra = sorted(set(elements) - expected)
+    if extra:
+        raise SubcircuitError(f"{source}: channel_side has unexpected {', '.join(extra[:6])}")
+
+    # Map every printed value back to its ladder value and intersect the intervals
+    z2 = ODD_IMPEDANCE**2
+    bounds = {}
+    for name, (kind, arm, branch, (low, high)) in elements.items():
+        share = 0.5 if arm in (0, sections) else 1.0
+        if kind == "Rdi":
+            bounds.setdefault(branch, []).append((name, (z2 / high, z2 / low)))
+            continue
+        if branch is None:
+            key = "resistance" if kind == "Rdc" else "inductance"
+            scale = 1 / z2 if kind == "Cx" else share
+        else:
+            pole = BRANCH_POLES[branch]
+            key, scale = branch, {"Rsk": share, "Lsk": share / pole, "Cdi": 1 / (pole * z2)}[kind]
+        bounds.setdefault(key, []).append((name, (low / scale, high / scale)))
+    values = {}
+    for key, intervals in bounds.items():
+        low = max(interval[0] for _, interval in intervals)
+        high = min(interval[1] for _, interval in intervals)
+        if low > high:
+            names = ", ".join(name for name, _ in intervals)
+            raise SubcircuitError(f"{source}: the values of {names} disagree with one another")
+        values[key] = (low + high) / 2
+
+    branches = np.zeros(len(BRANCH_POLES))
+    for branch in used:
+        branches[branch] = values[branch]
+    return Ladder(sum(delay) / 2, values["resistance"], values.get("inductance", 0.0), branches,
+                  BRANCH_POLES.copy(), sections)
+
+
+def read_ladder(path=SUBCIRCUIT):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found, write it with python3 channel/channel.py")
+    return parse_ladder(path.read_text(), path.name)
 
 
 def pulse_source(times, amplitude, start, width=UNIT_INTERVAL, edge=EDGE):
@@ -468,7 +621,8 @@ def main():
           f"{20 * np.log10(abs(sdd21([NYQUIST])[0])):.3f} dB with pads", flush=True)
 
     print("fitting the ladder", flush=True)
-    ladder = fit_ladder()
+    ladder, result = fit_ladder()
+    print(f"fit converged with status {result.status} after {result.nfev} evaluations", flush=True)
     decibels, degrees = fit_error(ladder)
     print(f"delay {ladder.delay * 1e12:.2f} ps, {np.count_nonzero(ladder.branches)} branches, "
           f"largest error to 20 GHz {decibels:.3f} dB and {degrees:.2f} degrees", flush=True)

@@ -1,7 +1,7 @@
 RX16 design review
 ==================
 
-The plan of RX16 was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand, and each finding below changed the plan. A second reading of the plan added the cases S1 to S5. The table gives the failing case, its severity, the fix, and the test or run that now covers it. A finding whose part is not built yet stands in ``signoff/pending`` under the key given in its last column, and its rule is stated here so that the part is built to it.
+The plan of RX16 was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand, and each finding below changed the plan. The cases S1 to S5 were raised later by a second reading of the plan and the specification, in which nothing was simulated, and each was entered here as a rule for its part. A reading of the changed plan added R12 to R16, and a reading of the first lane's netlists, benches and tests, with runs on another machine, added F1 to F12. The table gives the failing case, its severity, the fix, and the test or run that now covers it. A finding whose part is not built yet stands in ``signoff/pending`` under the key given in its last column, and its rule is stated here so that the part is built to it.
 
 Findings of the plan review
 ---------------------------
@@ -29,7 +29,7 @@ Findings of the plan review
      - The 50 ns coupling time constant against a 12 ns compare leaves up to 400 mV on the coupling capacitors when the transmitter holds a bit through the operating point.
      - blocks every PRBS row
      - The bench transmitter holds zero differential through the operating point, the ring starts from ``.ic`` without ``uic``, and cml2cmos is DC-coupled. The lane fails if the eq input's differential DC exceeds 5 mV at the first compared bit or a clk2g edge is missing.
-     - The lane bench's start-up check, which waits for the lane's operating point, and ``tests/test_lane.py`` for the idle transmitter and the ring's start without ``uic``. The parked-transmitter case is not built (``lane_parked_tx_case``).
+     - The lane bench's start-up check at tt, and ``tests/test_lane.py`` for the idle transmitter, the ring's start without ``uic`` and a transmitter parked at one through the operating point, which the check must fail.
    * - R4
      - With 1 ns bridge delays and a 2 ns loop update, the first vote reaches the DCO near bit 96, so the launch phase must be right without help.
      - blocks PRBS rows at the slow corners
@@ -59,7 +59,7 @@ Findings of the plan review
      - Fifteen gate levels do not fit a 2 GHz cycle at the slow library.
      - blocks flow setup slack
      - At most nine levels a stage, multicycle constraints of 4 on the enabled paths, ``pclk`` asynchronous to clk2g.
-     - Not built yet: the flow script (``flow_script``).
+     - Not built yet: the flow script (``rx16:spec:flow_setup_slow`` and the other flow rows).
    * - R10
      - Sampler seeds and DCO sweeps would have cost about 36 CPU hours in CI.
      - CI time-out
@@ -70,6 +70,32 @@ Findings of the plan review
      - degrades boost and headroom margin
      - Three slow corners: ss_hot, ss_hot_rclow and ss_cold.
      - ``signoff run`` at all five corners.
+
+   * - R12
+     - A fault on a model row reruns the model bench at every corner after the other checks, which triples its time in CI.
+     - CI time
+     - The fault that moves a model row is a one-corner ``command`` fault (the model bench at tt, failing on its lock row).
+     - Not built yet: the model lock rows wait for the lock cases (``rx16:spec:lock_time``, ``fault_dco_fine_bits_crossed``).
+   * - R13
+     - Training always starts at band 0, so lock "from every start band" is the same run every time, and a start at band 31 runs clk2g beyond its timing.
+     - blocks the lock rows
+     - The lock cases shift the corner's DCO table so that the data rate lies in each of the 32 bands, at −300, 0 and +300 ppm, each from reset.
+     - Not built yet (``rx16:spec:lock_cases``).
+   * - R14
+     - Crossed fine bits 7 and 6 do not move the lock time, because the search lands on the physical code and the loop's dither rarely crosses a carry.
+     - a fault that is never caught
+     - The crossed fine bits aim at the DCO's fine-step row, and the inverted trim DAC at the model's lock row.
+     - The patch ``tests/faults/dco_fine_bits_crossed.patch`` exists; its entry waits (``fault_dco_fine_bits_crossed``).
+   * - R15
+     - The worst chain offset (51 mV) plus the sampler's needs at least 57 mV of reach, against 37.5 to 43 mV of trim.
+     - rework of the logic and model
+     - A lane offset DAC ``eqos[5:0]`` on the last eq cell, searched before the per-sampler trims, carried by the logic from the start.
+     - Not built yet (``rtl_offset_cal``, ``trim_dac_range``).
+   * - R16
+     - The launch-shift case needs a centred launch from the model, and a second ss_hot lane inside the CI bench doubles its time.
+     - a case that cannot pass
+     - The case comes with the model's launch, as a make target whose result is recorded.
+     - Not built yet (``lane_launch_shift_case``).
 
 Cases from the second reading
 -----------------------------
@@ -108,3 +134,77 @@ Cases from the second reading
      - sampler offset above the limit
      - Rule for ``offset_cal``: calibrate at the configured boost code, and include eq-cell mismatch in a fixed-seed calibration run.
      - Not built yet (``review_cal_at_boost``).
+
+
+Findings of the first lane's review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test, run or pending key
+   * - F1
+     - On a clean clone of another machine a fresh channel fit gave 259 elements against 233 committed, because the least-squares refinement stopped at its evaluation cap and where it stopped depended on the BLAS kernel.
+     - CI red on another machine
+     - The skin branches stop below the fit band, and the fit fails unless it converges. The test rebuilds the ladder from the committed netlist, checks its fit error and delay, and renders it back byte for byte. Package versions are pinned.
+     - ``tests/test_channel.py``.
+   * - F2
+     - CI stopped at its first failing step, so a test failure skipped the sign-off, and a failed sign-off skipped the CPU-time table and the pending list.
+     - failures hidden in CI
+     - ``tools/check.sh`` runs every step, prints the CPU times and ``signoff/pending`` always, and exits with the worst status. It runs ``signoff run`` on each configuration in ``signoff/``.
+     - ``.ci/run``.
+   * - F3
+     - The lane had no operating point at tt and ff_cold, because a 1 TΩ shunt is too weak for gmin stepping and the transient fallback dropped the ring's ``.ic``.
+     - blocks every PRBS row
+     - ``rshunt=1e10`` and the fallback switched off in the lane, dco and ctle decks.
+     - The lane bench at tt (``make lane``).
+   * - F4
+     - The eye was cut at ±UI/2 around the clock, so a centred 0.68 UI eye sampled 25 ps early read 0.436 UI.
+     - wrong eye figures
+     - The eye is swept over ±1 UI with each instant kept with its bit, fails when still open at the sweep limit, and reports the centre's offset from the clock.
+     - ``tests/test_measure.py`` (shifts of ±25 and ±30 ps).
+   * - F5
+     - The docs read a negative vote balance as early sampling, against the definition in the measurement code.
+     - wrong diagnosis
+     - A negative balance means late votes dominate. The lane prints the eye centre's offset beside the balance.
+     - The lane bench's ``vote_balance`` and ``eye_centre_offset_ps``.
+   * - F6
+     - The lane's figure code had no test, and the start-up DC was averaged over all 127 compared bits.
+     - a wrong gate can pass
+     - The DC is fitted over the first 16 compared bits. A test on synthetic waveforms with a known lag, three flipped bits, a known DC and a known supply current, and a parked-transmitter case that the start-up check must fail.
+     - ``tests/test_lane.py``.
+   * - F7
+     - Only the lane and model benches printed ``cpu_s``, a pending key named here did not exist, and S1 to S5 were credited to a reading with no record.
+     - false report
+     - Every command bench prints ``cpu_s``, keys are real, and the origin of S1 to S5 is stated above.
+     - ``tools/bench_times.py`` in ``.ci/run``.
+   * - F8
+     - Absolute paths of one machine were committed in the channel README, the table generator and ``.ci/run``.
+     - CI red on another machine
+     - Relative commands, ``$PDK_ROOT``, and the interpreter found on ``PATH``.
+     - ``.ci/run`` on a clean clone.
+   * - F9
+     - One figure had two values in the README and the pending list, and a logic depth came from no script.
+     - false report
+     - Every figure in the README and the pending list is taken from one recorded ``signoff run`` and names it. The depth figure is dropped until the logic bench prints it.
+     - The README's results table.
+   * - F10
+     - A generic mapping of ``cdr_loop`` gives 14 levels from the integrator to its product, against nine, and the loop latency is about 11 cycles of clk2g against 9.
+     - flow setup slack
+     - Pipeline to nine levels, restate the latency, and let the logic bench print the deepest path from a yosys and abc run.
+     - Not built yet (``review_loop_depth``).
+   * - F11
+     - The loop gains (kp 2, ki 1) have no run behind them, and about 8 codes of proportional step give roughly ±0.25 UI of dither.
+     - lock margin
+     - Choose kp and ki from runs of the logic on the model and record the dither in UI.
+     - Not built yet (``review_loop_gains``).
+   * - F12
+     - The sampler test's both-orders case reversed a reversed list, the sampler bench printed the constant seed count, two measurement functions had tests but no user, and the lane deck omitted the co-simulation's ``queue_size``.
+     - weak tests
+     - Each fixed: both orders tested, the count run printed, the unused functions removed, ``queue_size=512`` set.
+     - ``tests/test_sampler.py``, the sampler bench, ``tests/test_lane.py``.

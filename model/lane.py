@@ -6,6 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS  # noqa: E402
 from model import tx  # noqa: E402
 from rtl import cosim_ports  # noqa: E402
 
@@ -108,7 +109,7 @@ def logic_lines(codes, library, release, vdd):
 
     return [
         "* Logic in resume mode",
-        f".model lane_logic d_cosim simulation=\"{library}\" delay=1p",
+        f".model lane_logic d_cosim simulation=\"{library}\" delay=1p queue_size=512",
         f".model to_logic adc_bridge in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1p fall_delay=1p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=10p t_fall=10p",
         f"Vstrap_high strap_high 0 {vdd:.4g}",
@@ -141,10 +142,8 @@ def deck(header, cells, codes, launch, bits, stop, ic_lines, vdd, release=0.5e-9
               "* The divider and demux supply rises after the operating point.",
               f"Vddd vddd 0 pwl(0 0 {DIGITAL_RAMP * 1e12:.0f}p {vdd:.4g})", "",
               *logic_lines(codes, library, release, vdd), "", *ic_lines, *latch_ic(vdd), *options, "",
-              ".options minbreak=1e-15 rshunt=1e12", ".control", "set num_threads=1",
-              "* The bridges to the logic defeat gmin and source stepping, so the operating point",
-              "* is found by a short transient with the supplies held.",
-              "optran 1 1 1 1n 100n 0", f"tran {step:.3g} {stop:.4g} 0 {TMAX}",
+              ".options minbreak=1e-15", *OPERATING_POINT_OPTIONS, ".control", "set num_threads=1",
+              *OPERATING_POINT_CONTROL, f"tran {step:.3g} {stop:.4g} 0 {TMAX}",
               "let last = time[length(time) - 1]", "echo \"reached = $&last\"",
               "linearize " + " ".join(PROBES.values()),
               f"wrdata {wrdata} " + " ".join(PROBES.values()),

@@ -30,7 +30,7 @@ class Votes(NamedTuple):
 class Eye(NamedTuple):
     height: float
     width: float
-    offset: float
+    centre_offset: float
 
 
 # Input checks
@@ -106,7 +106,7 @@ def read_wrdata(path, names):
     return vectors
 
 
-# Edges and delays
+# Edges
 
 def crossings(time, value, level, direction):
     """Return the interpolated times at which value crosses level rising (+1) or falling (-1)."""
@@ -123,26 +123,6 @@ def crossings(time, value, level, direction):
     start, stop = time[index], time[index + 1]
     low, high = value[index], value[index + 1]
     return start + (level - low) * (stop - start) / (high - low)
-
-
-def delay(time, a, b, level_a, level_b, edge, after=None, edge_b=None):
-    """Return the time from the first crossing of a after `after` to the next crossing of b.
-
-    edge is the direction of the crossing of a, and edge_b that of b (the same as edge unless given).
-    """
-    if edge_b is None:
-        edge_b = edge
-    starts = crossings(time, a, level_a, edge)
-    if after is not None:
-        starts = starts[starts > after]
-    if starts.size == 0:
-        raise MeasurementError(f"waveform a never crosses {level_a} in direction {edge} after {after}")
-
-    stops = crossings(time, b, level_b, edge_b)
-    stops = stops[stops >= starts[0]]
-    if stops.size == 0:
-        raise MeasurementError(f"waveform b never crosses {level_b} in direction {edge_b} after {starts[0]}")
-    return float(stops[0] - starts[0])
 
 
 # Digital nets
@@ -267,7 +247,8 @@ def vote_balance(data, edges):
     """Count Alexander early and late votes and return them with (early - late) / (early + late).
 
     At a transition between data bits j and j + 1, an edge bit equal to the later bit is late and
-    one equal to the earlier bit is early.
+    one equal to the earlier bit is early. The balance is negative when the clocks sample late
+    and positive when they sample early.
     """
     data = _bits(data, "data")
     edges = _bits(edges, "edges")
@@ -285,12 +266,16 @@ def vote_balance(data, edges):
     return Votes(early, late, (early - late) / (early + late))
 
 
-# Eye, energy and worst case
+# Eye and energy
 
 def eye(time, diff, sample_times, bits, ui=UI, step=1e-12):
-    """Return the eye height (V) and width (UI) of diff around the sampling instants of the given bits.
+    """Return the eye of diff at the sampling instants of the given bits.
 
-    offset is the shift from the sampling instants at which the eye is highest.
+    height (V) is the lowest one minus the highest zero at the sampling instants. The width (UI)
+    is that of the open interval around the tallest point of a sweep over +-1 UI, in which every
+    instant keeps its own bit. centre_offset (s) is the middle of that interval less the sampling
+    instant, so it is positive when the eye centre lies after the clock. A closed eye has width 0
+    and its centre_offset at its least closed point.
     """
     time, diff = _waveform(time, diff)
     sample_times = np.asarray(sample_times, dtype=float)
@@ -299,35 +284,39 @@ def eye(time, diff, sample_times, bits, ui=UI, step=1e-12):
         raise MeasurementError(f"{sample_times.size} sampling instants for {bits.size} bits")
     if bits.all() or not bits.any():
         raise MeasurementError("every bit has the same value, so there is no eye")
+    if not (ui > 0 and 0 < step <= ui / 4):
+        raise MeasurementError(f"UI {ui} and step {step} must be positive, with the step at most a quarter UI")
 
-    # Sweep the offset over one UI
-    half = int(np.floor(ui / (2 * step) + 1e-9))
-    offsets = step * np.arange(-half, half + 1)
+    # Sweep the offset over +-1 UI
+    reach = int(np.floor(ui / step + 1e-9))
+    offsets = step * np.arange(-reach, reach + 1)
     if sample_times.min() + offsets[0] < time[0] or sample_times.max() + offsets[-1] > time[-1]:
-        raise MeasurementError("a sampling instant lies within half a UI of the end of the waveform")
+        raise MeasurementError("a sampling instant lies within one UI of the end of the waveform")
     levels = np.interp(sample_times[:, None] + offsets[None, :], time, diff)
-    height = levels[bits == 1].min(axis=0) - levels[bits == 0].max(axis=0)
+    heights = levels[bits == 1].min(axis=0) - levels[bits == 0].max(axis=0)
+    height = float(heights[reach])
 
-    best = int(np.argmax(height))
-    if height[best] <= 0:
-        return Eye(float(height[best]), 0.0, float(offsets[best]))
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        return Eye(height, 0.0, float(offsets[best]))
 
-    # Find the open interval around the best offset
+    # Find the open interval around the tallest point
     left = best
-    while left > 0 and height[left - 1] > 0:
+    while left > 0 and heights[left - 1] > 0:
         left -= 1
     right = best
-    while right < offsets.size - 1 and height[right + 1] > 0:
+    while right < offsets.size - 1 and heights[right + 1] > 0:
         right += 1
 
+    # Refuse an eye still open at the sweep limit, which means the UI or the instants are wrong.
+    if left == 0 or right == offsets.size - 1:
+        raise MeasurementError(f"the eye is still open {ui * 1e12:.1f} ps from the sampling instants; "
+                               f"check the bit rate and the instants")
+
     # Interpolate the zero crossings at either side
-    opening = offsets[left]
-    if left > 0:
-        opening -= step * height[left] / (height[left] - height[left - 1])
-    closing = offsets[right]
-    if right < offsets.size - 1:
-        closing += step * height[right] / (height[right] - height[right + 1])
-    return Eye(float(height[best]), float((closing - opening) / ui), float(offsets[best]))
+    opening = offsets[left] - step * heights[left] / (heights[left] - heights[left - 1])
+    closing = offsets[right] + step * heights[right] / (heights[right] - heights[right + 1])
+    return Eye(height, float((closing - opening) / ui), float((opening + closing) / 2))
 
 
 def energy_per_bit(time, current, vdd, start, stop, bit_rate=BIT_RATE, sign=-1):
@@ -355,14 +344,3 @@ def energy_per_bit(time, current, vdd, start, stop, bit_rate=BIT_RATE, sign=-1):
     if average <= 0:
         raise MeasurementError(f"supply delivers {average:.4g} A on average; check the current's sign")
     return float(average * vdd / bit_rate)
-
-
-def worst(values, key=abs):
-    """Return the value with the largest key, the first one on a tie."""
-    values = list(values)
-    if not values:
-        raise MeasurementError("no values to pick from")
-    keys = [key(value) for value in values]
-    if any(item != item for item in keys):
-        raise MeasurementError(f"cannot rank a value that is not a number in {values}")
-    return values[max(range(len(values)), key=keys.__getitem__)]

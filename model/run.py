@@ -2,8 +2,8 @@
 """RX16 model and lane benches."""
 
 import argparse
+import json
 import pathlib
-import resource
 import sys
 import time
 
@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco  # noqa: E402
+from benches import cpu_seconds, dco  # noqa: E402
 from model import blocks, lane, link, measure, ngspice, tx  # noqa: E402
 
 UI = link.UI
@@ -27,6 +27,9 @@ CLOCK_ATTEMPTS = 3
 EARLIEST_LAUNCH = 0.6e-9
 GAINS = {"kp": 2, "ki": 1}
 DC_LIMIT = 5e-3
+# Fit the start-up DC over the first 16 compared bits. Their 1 ns against the coupling network's
+# 50 ns keeps the fit within 1% of the DC at the first compared bit, and 16 bits of PRBS7 hold both values.
+STARTUP_BITS = 16
 # PRBS7 state of the lane's first bit: from here the running disparity stays within 3 over
 # the 64 settling bits, so the coupling capacitors meet the compare without a pattern charge.
 LANE_STATE = 24
@@ -34,13 +37,6 @@ LANE_STATE = 24
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    """CPU time of this process and of every simulator it ran."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def dco_table(env, folder):
@@ -182,13 +178,27 @@ def lane_steps(env, found):
     (folder / "lane.cir").write_text(text)
     print(f"lane: launch at {found['launch'] * 1e12:.1f} ps, {len(bits)} bits, stop at {stop * 1e9:.2f} ns",
           flush=True)
+    # Record what the eye plot needs beside the waveforms
+    record = {"corner": env["corner"], "vdd": vdd, "bits": [int(bit) for bit in bits],
+              "centres": [float(centre) for centre in centres], "data_delay": found["data_delay"],
+              "input_delay": found["input_delay"], "model_height": found["pulse"]["height"]}
+    (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
+
     ngspice.run(folder / "lane.cir", folder, stop_time=stop)
     waves = measure.read_wrdata(folder / "lane.txt", list(lane.PROBES))
     return lane_figures(waves, bits, centres, found, vdd)
 
 
-def lane_figures(waves, bits, centres, found, vdd):
-    """Compare, eye, energy, vote balance and the start-up checks of one lane run."""
+def lane_window(waves, bits, centres, found, vdd):
+    """Align the received stream with the sent bits and find the compared window.
+
+    Returns the compare result, the slices of the compared bits in the sent bits and in the
+    received stream, the data clock instants of the compared bits, the received data and edge
+    streams, and the differential at the sampler inputs.
+    """
+    missing = [name for name in ["time", *lane.PROBES] if name not in waves]
+    if missing:
+        raise BenchError(f"the lane waveforms lack {', '.join(missing)}")
     time_axis = waves["time"]
     rows = measure.sample_bits(time_axis, [waves[f"q{k}"] for k in range(16)], waves["clk2g"], vdd / 2)
     data, edges = measure.unpack_q(rows)
@@ -206,27 +216,48 @@ def lane_figures(waves, bits, centres, found, vdd):
     if result.lag != 0:
         print(f"lane: the compare aligned at a lag of {result.lag} bits", flush=True)
 
-    # Eye at the data clocks over the compared bits, with the alignment the compare found
-    first += result.lag
-    compared = slice(first + SETTLE_BITS, first + SETTLE_BITS + COMPARE_BITS)
-    eye = measure.eye(time_axis, differential, clocks[compared], np.asarray(bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]))
+    # Index the compared bits in the sent bits, the received stream and the data clocks
+    sent = slice(SETTLE_BITS - result.lag, SETTLE_BITS - result.lag + COMPARE_BITS)
+    received = slice(start + SETTLE_BITS, start + SETTLE_BITS + COMPARE_BITS)
+    sampled = clocks[first + SETTLE_BITS:first + SETTLE_BITS + COMPARE_BITS]
+    if sampled.size != COMPARE_BITS:
+        raise BenchError(f"{sampled.size} data clock edges over the {COMPARE_BITS} compared bits")
+    return {"result": result, "sent": sent, "received": received, "sampled": sampled, "data": data,
+            "edges": edges, "differential": differential}
 
-    # Start-up: DC left on the coupling capacitors, at the eq input over the compared bits
-    upstream = np.asarray(centres[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]) + found["input_delay"]
-    dc_offset = measure.pattern_dc(time_axis, waves["inp"] - waves["inn"], upstream,
-                                   bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS])
 
+def lane_figures(waves, bits, centres, found, vdd):
+    """Compare, eye, energy, vote balance and the start-up check of one lane run.
+
+    waves holds the vectors of lane.PROBES as measure.read_wrdata gives them, bits the sent bits and
+    centres their centres at the transmitter. found gives data_delay and input_delay (s) and the
+    model's eye height as pulse["height"]. Every figure is taken over the bits that the compare
+    compared. The vote balance is (early - late) / (early + late), negative when the clocks sample
+    late, and eye_centre_offset_ps is positive when the eye centre lies after the data clocks.
+    Returns the figures and whether the eq input's DC at the first compared bit is within DC_LIMIT.
+    """
+    window = lane_window(waves, bits, centres, found, vdd)
+    time_axis, sent, received, sampled = waves["time"], window["sent"], window["received"], window["sampled"]
+    result = window["result"]
+
+    eye = measure.eye(time_axis, window["differential"], sampled, np.asarray(bits[sent]))
     supply = waves["supply"] + waves["digital_supply"]
-    energy = measure.energy_per_bit(time_axis, supply, vdd, clocks[compared][0], clocks[compared][-1])
-    votes = measure.vote_balance(data[start + SETTLE_BITS:start + SETTLE_BITS + COMPARE_BITS],
-                                 edges[start + SETTLE_BITS:start + SETTLE_BITS + COMPARE_BITS])
+    energy = measure.energy_per_bit(time_axis, supply, vdd, sampled[0], sampled[-1])
+    votes = measure.vote_balance(window["data"][received], window["edges"][received])
+
+    # Fit the DC left on the coupling capacitors at the first compared bit
+    stretch = slice(sent.start, sent.start + STARTUP_BITS)
+    upstream = np.asarray(centres[stretch]) + found["input_delay"]
+    dc_offset = measure.pattern_dc(time_axis, waves["inp"] - waves["inn"], upstream, bits[stretch])
+
     model_height = found["pulse"]["height"]
     return {
         "errors": result.errors, "bits": result.bits,
         "eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
         "energy_pj_per_bit": energy * 1e12,
         "model_eye_error_pct": abs(model_height - eye.height) / abs(eye.height) * 100,
-        "vote_balance": votes.balance, "dc_offset_mv": dc_offset * 1e3,
+        "vote_balance": votes.balance, "eye_centre_offset_ps": eye.centre_offset * 1e12,
+        "dc_offset_mv": dc_offset * 1e3,
     }, abs(dc_offset) <= DC_LIMIT
 
 

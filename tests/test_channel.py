@@ -1,5 +1,6 @@
 """Channel model and ngspice subcircuit"""
 
+import difflib
 import pathlib
 import re
 import sys
@@ -7,7 +8,8 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from channel import channel  # noqa: E402
 from model import ngspice  # noqa: E402
@@ -17,6 +19,18 @@ PEAK_TOLERANCE = 0.01
 PEAK_TIME_TOLERANCE = 1e-12
 CURSOR_TOLERANCE = 0.005
 AC_TOLERANCE_DB = 0.5
+
+# Ladder against the exact trace S21 up to 20 GHz
+FIT_TOLERANCE_DB = 0.05
+FIT_TOLERANCE_DEGREES = 0.25
+DELAY_TOLERANCE = 0.25e-12
+DELAY_FREQUENCIES = [1e9, 4e9, 8e9, 16e9]
+
+# Fresh fit against the committed ladder, which holds the delay to 6 digits
+REFIT_TOLERANCE_DB = 0.01
+REFIT_TOLERANCE_DEGREES = 0.1
+
+CASES = ROOT / "tests" / "cases"
 
 
 def decibels(value):
@@ -38,15 +52,24 @@ def check_pulse(subcircuit, folder):
     assert np.all(np.abs(post - model_post) <= CURSOR_TOLERANCE * model_peak)
 
 
-def element_values(text):
-    values = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "RLC" and len(fields) == 4:
-            values[fields[0]] = float(fields[3])
-        elif fields and fields[0].startswith("T"):
-            values[fields[0]] = float(re.search(r"td=(\S+)", line).group(1))
-    return values
+def group_delay(transfer, freq, step=1e6):
+    freq = np.asarray(freq, dtype=float)
+    return -np.angle(transfer(freq + step) / transfer(freq - step)) / (4 * np.pi * step)
+
+
+def check_ladder(ladder):
+    """Raise unless the ladder follows the exact trace S21 in loss, phase and group delay."""
+    decibels_error, degrees_error = channel.fit_error(ladder)
+    length = channel.trace_length()
+    exact = group_delay(lambda freq: channel.transmission(channel.line_abcd(freq, length)), DELAY_FREQUENCIES)
+    fitted = group_delay(lambda freq: channel.transmission(ladder.abcd(freq)), DELAY_FREQUENCIES)
+    print(f"ladder: ideal line {ladder.delay * 1e12:.2f} ps, error to 20 GHz {decibels_error:.3f} dB "
+          f"and {degrees_error:.3f} degrees")
+    print(f"group delay at 1, 4, 8, 16 GHz: ladder {np.round(fitted * 1e12, 2)} ps, "
+          f"trace {np.round(exact * 1e12, 2)} ps")
+    assert decibels_error < FIT_TOLERANCE_DB and degrees_error < FIT_TOLERANCE_DEGREES
+    assert np.all(np.abs(fitted - exact) < DELAY_TOLERANCE)
+    assert np.all(ladder.branches >= 0) and ladder.inductance >= 0
 
 
 # Model
@@ -97,12 +120,26 @@ def test_fft_response_of_a_delay_moves_and_keeps_the_pulse():
     assert abs(left) < 1e-3
 
 
-def test_ladder_fit_follows_the_model():
-    ladder = channel.fit_ladder()
-    decibels_error, degrees_error = channel.fit_error(ladder)
-    print(f"ladder fit: delay {ladder.delay * 1e12:.2f} ps, {decibels_error:.3f} dB, {degrees_error:.2f} degrees")
-    assert decibels_error < 0.2 and degrees_error < 1.0
-    assert np.all(ladder.branches >= 0) and ladder.inductance >= 0
+def test_ladder_fit_converges_and_follows_the_model():
+    ladder, result = channel.fit_ladder()
+    print(f"fit status {result.status} after {result.nfev} evaluations: {result.message}")
+    assert result.success
+    check_ladder(ladder)
+
+    # Compare the responses, because the last printed digit of a converged fit can move with the BLAS kernel
+    committed = channel.read_ladder()
+    freq = np.logspace(7, np.log10(20e9), 200)
+    ratio = channel.transmission(ladder.abcd(freq)) / channel.transmission(committed.abcd(freq))
+    decibels_error = np.max(np.abs(decibels(ratio)))
+    degrees_error = np.max(np.abs(np.degrees(np.angle(ratio))))
+    print(f"fresh fit against trace.sp: {decibels_error:.2e} dB, {degrees_error:.2e} degrees")
+    assert decibels_error < REFIT_TOLERANCE_DB and degrees_error < REFIT_TOLERANCE_DEGREES
+
+
+def test_fit_fails_unless_it_converges(monkeypatch):
+    monkeypatch.setattr(channel, "FIT_EVALUATIONS", 10)
+    with pytest.raises(channel.FitError, match="did not converge"):
+        channel.fit_ladder()
 
 
 # Generated subcircuit
@@ -118,12 +155,15 @@ def test_subcircuit_is_generated_and_current():
     assert re.search(r"^T\w+ .* rel=10$", text, re.MULTILINE)
     assert len(re.findall(r"^Cpad_\w+ (txp|txn|rxp|rxn) 0 1\.5e-13$", text, re.MULTILINE)) == 4
 
-    committed = element_values(text)
-    fresh = element_values(channel.subcircuit_text(channel.fit_ladder()))
-    print(f"{len(committed)} elements in trace.sp, {len(fresh)} from a fresh fit")
-    assert committed.keys() == fresh.keys()
-    for name, value in fresh.items():
-        assert committed[name] == pytest.approx(value, rel=1e-3), name
+    ladder = channel.read_ladder()
+    print(f"trace.sp holds {ladder.sections} sections and {np.count_nonzero(ladder.branches)} skin branches")
+    check_ladder(ladder)
+
+    rendered = channel.subcircuit_text(ladder)
+    differences = list(difflib.unified_diff(text.splitlines(), rendered.splitlines(), "trace.sp", "rendered",
+                                            lineterm="", n=0))
+    print("\n".join(differences[:12]) if differences else "trace.sp renders back byte for byte")
+    assert rendered == text
 
 
 def test_pulse_response_matches_fft(tmp_path):
@@ -144,22 +184,68 @@ def test_ac_loss_at_nyquist(tmp_path):
 # Bad subcircuits
 
 def test_missing_subcircuit_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="trace.sp not found"):
+        channel.read_ladder(tmp_path / "trace.sp")
     with pytest.raises(FileNotFoundError):
         check_pulse(tmp_path / "trace.sp", tmp_path / "run")
     with pytest.raises(FileNotFoundError):
         channel.simulate_ac(tmp_path / "trace.sp", tmp_path / "run")
 
 
-@pytest.mark.parametrize("damage", ["truncated", "dielectric", "delay"])
-def test_garbled_subcircuit_fails(tmp_path, damage):
-    text = channel.SUBCIRCUIT.read_text()
-    garbled = {
+def garble(text, damage):
+    return {
+        "empty": "",
         "truncated": text[:len(text) // 2],
+        "value": re.sub(r"^(Rsk2_3 \S+ \S+) \S+$", r"\1 0.76O262", text, count=1, flags=re.MULTILINE),
+        "missing": re.sub(r"^Cdi4_5 .*\n", "", text, flags=re.MULTILINE),
+        "digits": re.sub(r"^(Lx3 \S+ \S+) (\S+)$", lambda match: f"{match.group(1)} {float(match.group(2)):.9e}",
+                         text, count=1, flags=re.MULTILINE),
         "dielectric": re.sub(r"^(Cdi\S+ \S+) 0 ", r"\1 float ", text, flags=re.MULTILINE),
         "delay": re.sub(r"td=(\S+)", lambda match: f"td={2 * float(match.group(1)):g}", text),
     }[damage]
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("empty", "no complete channel_side"),
+    ("truncated", "no complete channel_side"),
+    ("value", "is not a positive 6-digit value"),
+    ("missing", "lacks"),
+    ("digits", "is not a positive 6-digit value"),
+])
+def test_garbled_subcircuit_fails_to_parse(tmp_path, damage, message):
+    garbled = garble(channel.SUBCIRCUIT.read_text(), damage)
+    assert garbled != channel.SUBCIRCUIT.read_text()
     path = tmp_path / "trace.sp"
     path.write_text(garbled)
-    print(f"checking a {damage} copy")
+    print(f"parsing the {damage} copy")
+    with pytest.raises(channel.SubcircuitError, match=message) as caught:
+        channel.read_ladder(path)
+    print(caught.value)
+
+
+def test_inconsistent_subcircuit_fails_to_parse():
+    path = CASES / "trace_skin_branch_disagrees.sp"
+    print(f"parsing {path.name}")
+    with pytest.raises(channel.SubcircuitError, match="Rsk1_0, Lsk1_0 disagree") as caught:
+        channel.read_ladder(path)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("damage", ["dielectric", "delay"])
+def test_altered_subcircuit_fails_its_checks(damage):
+    garbled = garble(channel.SUBCIRCUIT.read_text(), damage)
+    ladder = channel.parse_ladder(garbled)
+    renders_back = channel.subcircuit_text(ladder) == garbled
+    print(f"the {damage} copy parses and {'renders' if renders_back else 'does not render'} back")
+    with pytest.raises(AssertionError):
+        assert renders_back
+        check_ladder(ladder)
+
+
+@pytest.mark.parametrize("damage", ["truncated", "dielectric", "delay"])
+def test_garbled_subcircuit_fails_in_ngspice(tmp_path, damage):
+    path = tmp_path / "trace.sp"
+    path.write_text(garble(channel.SUBCIRCUIT.read_text(), damage))
+    print(f"simulating the {damage} copy")
     with pytest.raises((AssertionError, ngspice.SimulationError)):
         check_pulse(path, tmp_path / "run")

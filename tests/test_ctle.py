@@ -171,3 +171,34 @@ def test_read_table_refuses_garbled_file(tmp_path):
     path.write_text("frequency chain_re\n")
     with pytest.raises(ngspice.SimulationError):
         ctle.read_table(path)
+
+
+# Operating point settings
+
+def check_operating_point(text):
+    """The deck shunts with 10 Gohm and switches off the transient fallback before its first analysis."""
+    lines = [line.strip() for line in text.splitlines()]
+    control = lines.index(".control")
+    shunts = [index for index, line in enumerate(lines) if "rshunt" in line and not line.startswith("*")]
+    assert [lines[index] for index in shunts] == [".options rshunt=1e10"]
+    assert shunts[0] < control
+    analyses = [index for index, line in enumerate(lines[control:], control)
+                if line.split()[:1] in (["op"], ["tran"], ["ac"], ["run"])]
+    assert analyses, "no analysis in the control block"
+    assert lines.count("optran 1 1 1 0 100n 0") == 1
+    assert control < lines.index("optran 1 1 1 0 100n 0") < analyses[0]
+
+
+def test_ac_deck_operating_point():
+    print("AC deck: 10 Gohm shunt and no transient fallback ahead of the op")
+    environment = {"header": "header.sp", "netlist": "netlist.sp", "vdd": 0.7}
+    check_operating_point(ctle.ac_deck(environment))
+
+
+def test_transient_deck_operating_point():
+    print("transient deck: 10 Gohm shunt and no transient fallback ahead of the op")
+    environment = {"header": "header.sp", "netlist": "netlist.sp", "vdd": 0.7}
+    text, bits, start, stop = ctle.transient_deck(environment)
+    check_operating_point(text)
+    assert len(bits) == ctle.LEAD_BITS + ctle.PATTERN_BITS
+    assert start < stop

@@ -258,3 +258,29 @@ def test_control_sources_bit_order():
     assert lines[-3] == "Vfine2 fine2 vss 0"
     with pytest.raises(MeasurementError):
         dco.control_sources(32, 0, 0.7)
+
+
+# Operating point settings
+
+def check_operating_point(text):
+    """The deck shunts with 10 Gohm and switches off the transient fallback before its first analysis."""
+    lines = [line.strip() for line in text.splitlines()]
+    control = lines.index(".control")
+    shunts = [index for index, line in enumerate(lines) if "rshunt" in line and not line.startswith("*")]
+    assert [lines[index] for index in shunts] == [".options rshunt=1e10"]
+    assert shunts[0] < control
+    analyses = [index for index, line in enumerate(lines[control:], control)
+                if line.split()[:1] in (["op"], ["tran"], ["ac"], ["run"])]
+    assert analyses, "no analysis in the control block"
+    assert lines.count("optran 1 1 1 0 100n 0") == 1
+    assert control < lines.index("optran 1 1 1 0 100n 0") < analyses[0]
+
+
+def test_deck_holds_ring_and_operating_point(tmp_path):
+    print("DCO deck: ring .ic held, 10 Gohm shunt and no transient fallback ahead of the tran")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("* cells\n")
+    environment = {"header": tmp_path / "header.sp", "netlist": netlist, "vdd": 0.7}
+    text = dco.write_deck(environment, tmp_path, 16, 128).read_text()
+    check_operating_point(text)
+    assert text.count(".ic v(xclk.o") == dco.PHASES // 2

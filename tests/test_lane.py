@@ -1,10 +1,11 @@
-"""Lane deck tests."""
+"""Lane deck and lane figure tests."""
 
 import re
 
+import numpy as np
 import pytest
 
-from model import lane, tx
+from model import lane, measure, run, tx
 from rtl import cosim_ports
 
 CODES = {"band": 20, "fine": 19, "fraction": 2048, "boost": 10, "kp": 2, "ki": 1, "trims": [0, 1, -1, 15, -16, 3, 0, 7]}
@@ -83,3 +84,217 @@ def test_deck_refuses_a_missing_logic_library(tmp_path):
 def test_presets_need_eight_trims():
     with pytest.raises(ValueError):
         lane.presets({**CODES, "trims": [0] * 7})
+
+
+# Lane figures
+
+VDD = 0.7
+UI = lane.UI
+PS = 1e-12
+CLOCK_RAMP = 10 * PS
+FIRST_EDGE = 25 * PS
+EXPECTED_EDGE = 40
+LAG = 1
+DEMUX_ROWS = 2
+INPUT_DELAY = 150 * PS
+TX_START = 0.1e-9
+HIGH_CURRENT = -50e-3
+WINDOW_CURRENT = -20e-3
+DIGITAL_CURRENT = -2e-3
+MODEL_HEIGHT = 0.15
+# Coupling network, 1 pF into 50 kOhm
+COUPLING_TAU = 1e-12 * 50e3
+
+
+def clock_wave(time, delay, period):
+    """Rail-to-rail clock whose rising edges cross VDD / 2 at delay + n * period."""
+    phase = np.mod(time - delay + CLOCK_RAMP / 2, period)
+    rise = np.clip(phase / CLOCK_RAMP, 0, 1)
+    fall = np.clip((phase - period / 2) / CLOCK_RAMP, 0, 1)
+    return VDD * (rise - fall)
+
+
+def nrz_wave(time, starts, bits, amplitude, ramp, jitter=0.0):
+    """NRZ of bits starting at starts, boundary k moved by +jitter (k even) or -jitter (k odd)."""
+    levels = np.where(np.asarray(bits) == 1, amplitude, -amplitude)
+    points = [time[0]]
+    values = [-amplitude]
+    for k, start in enumerate(starts):
+        previous = values[-1]
+        if levels[k] == previous:
+            continue
+        boundary = start + (jitter if k % 2 == 0 else -jitter)
+        points += [boundary - ramp / 2, boundary + ramp / 2]
+        values += [previous, levels[k]]
+    points.append(time[-1])
+    values.append(values[-1])
+    return np.interp(time, points, values)
+
+
+def logic_wave(time, changes):
+    """Logic waveform that ramps to each (time, bit) in changes over 10 ps."""
+    points = [time[0]]
+    levels = [0]
+    for at, bit in changes:
+        points += [at, at + 10 * PS]
+        levels += [levels[-1], bit]
+    points.append(time[-1])
+    levels.append(levels[-1])
+    return VDD * np.interp(time, points, levels)
+
+
+def isolated_bits(bits, low, high, count):
+    """Indices in [low, high) of bits that differ from both neighbours, spread over the range."""
+    found = [k for k in range(low + 1, high - 1) if bits[k - 1] != bits[k] != bits[k + 1]]
+    return [found[round(index)] for index in np.linspace(0, len(found) - 1, count)]
+
+
+def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3):
+    """Waveforms of a lane run as measure.read_wrdata gives them, the sent bits, their centres and found.
+
+    The data clocks' rising edges fall at FIRST_EDGE + m UI. Sent bit s reaches the sampler inputs
+    centred at edge EXPECTED_EDGE + LAG + s plus centre, one UI after the model's data delay puts it,
+    and the demux delivers each decision DEMUX_ROWS clk2g cycles late.
+    """
+    bits = np.array(tx.prbs7(run.SETTLE_BITS + run.COMPARE_BITS + run.SPARE_BITS, state=run.LANE_STATE))
+    edge_count = EXPECTED_EDGE + LAG + bits.size + 16
+    time = np.arange(0, FIRST_EDGE + edge_count * UI, PS)
+    edges = FIRST_EDGE + UI * np.arange(edge_count)
+    centres = TX_START + (np.arange(bits.size) + 0.5) * UI
+    waves = {"time": time}
+
+    # Draw the eight clock phases half a UI apart, and clk2g
+    for phase in range(8):
+        waves[f"clk{phase}"] = clock_wave(time, FIRST_EDGE + phase * UI / 2, 4 * UI)
+    clk2g_delay = FIRST_EDGE + 7 * UI
+    waves["clk2g"] = clock_wave(time, clk2g_delay, 8 * UI)
+
+    # Place a 0.68 UI eye of 200 mV at the sampler inputs
+    arrival = EXPECTED_EDGE + LAG
+    starts = edges[arrival:arrival + bits.size] + centre - UI / 2
+    differential = nrz_wave(time, starts, bits, 0.1, 20 * PS, jitter=10 * PS)
+    waves["eqp"] = 0.45 + differential / 2
+    waves["eqn"] = 0.45 - differential / 2
+
+    # Put flat bits under the coupling DC at the eq input
+    upstream = nrz_wave(time, centres - UI / 2 + INPUT_DELAY, bits, 0.2, 20 * PS) + dc(time)
+    waves["inp"] = 0.40 + upstream / 2
+    waves["inn"] = 0.40 - upstream / 2
+
+    # Sample the data and edge clocks, and flip three data bits in the compare. Only isolated bits
+    # are flipped, because each then removes two votes of the clocks' own kind and adds none of the other.
+    data = (np.interp(edges, time, differential) > 0).astype(int)
+    boundary = (np.interp(edges + UI / 2, time, differential) > 0).astype(int)
+    flipped = isolated_bits(bits, run.SETTLE_BITS - LAG, run.SETTLE_BITS - LAG + run.COMPARE_BITS, flips)
+    data[[arrival + s for s in flipped]] ^= 1
+
+    # Deliver the decisions on q, DEMUX_ROWS cycles of clk2g late
+    rows = int(time[-1] // (8 * UI)) + 1
+    for lane_bit in range(8):
+        indices = [8 * (row - DEMUX_ROWS) + lane_bit for row in range(rows)]
+        instants = [clk2g_delay + row * 8 * UI + 30 * PS for row in range(rows)]
+        for name, stream in ((f"q{2 * lane_bit}", data), (f"q{2 * lane_bit + 1}", boundary)):
+            values = [stream[index] if 0 <= index < edges.size else 0 for index in indices]
+            waves[name] = logic_wave(time, zip(instants, values))
+
+    # Drop the analog current to WINDOW_CURRENT from half a UI before the compared bits to half a UI after
+    window = (edges[EXPECTED_EDGE + run.SETTLE_BITS] - UI / 2,
+              edges[EXPECTED_EDGE + run.SETTLE_BITS + run.COMPARE_BITS - 1] + UI / 2)
+    waves["supply"] = np.where((time > window[0]) & (time < window[1]), WINDOW_CURRENT, HIGH_CURRENT)
+    waves["digital_supply"] = np.full(time.size, DIGITAL_CURRENT)
+
+    found = {"data_delay": edges[EXPECTED_EDGE] - centres[0], "input_delay": INPUT_DELAY,
+             "pulse": {"height": MODEL_HEIGHT}}
+    return waves, list(bits), centres, found
+
+
+def startup_instants(centres):
+    """Instants at the eq input of the bits that the start-up DC is fitted over."""
+    first = run.SETTLE_BITS - LAG
+    return centres[first:first + run.STARTUP_BITS] + INPUT_DELAY
+
+
+# A clock 15 ps off the centre of the 0.68 UI eye sits on a 20 ps crossing ramp at 62.5 mV a side.
+@pytest.mark.parametrize("centre, balance", [(15 * PS, 1.0), (-15 * PS, -1.0)])
+def test_lane_figures_of_a_known_run(centre, balance):
+    print(f"lane figures with the eye centre {centre / PS:+.0f} ps from the clocks and 3 mV of DC")
+    waves, bits, centres, found = lane_waves(dc=lambda t: np.full(t.size, 3e-3), centre=centre)
+    figures, startup_ok = run.lane_figures(waves, bits, centres, found, VDD)
+    assert figures["errors"] == 3
+    assert figures["bits"] == 127
+    assert figures["eye_height_mv"] == pytest.approx(125.0, abs=1e-6)
+    assert figures["eye_width_ui"] == pytest.approx(42.5 / 62.5, abs=1e-6)
+    assert figures["eye_centre_offset_ps"] == pytest.approx(centre / PS, abs=1e-3)
+    assert figures["vote_balance"] == balance
+    assert figures["model_eye_error_pct"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["energy_pj_per_bit"] == pytest.approx(22e-3 * VDD / 16e9 * 1e12, rel=1e-9)
+    assert figures["dc_offset_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert startup_ok
+
+
+def test_lane_figures_fail_a_dc_beyond_the_limit():
+    print("start-up DC of -7 mV against the 5 mV limit")
+    waves, bits, centres, found = lane_waves(dc=lambda t: np.full(t.size, -7e-3))
+    figures, startup_ok = run.lane_figures(waves, bits, centres, found, VDD)
+    assert figures["dc_offset_mv"] == pytest.approx(-7.0, abs=1e-6)
+    assert not startup_ok
+
+
+def test_lane_startup_dc_is_taken_at_the_first_compared_bit():
+    print("start-up DC of 12 mV at the first compared bit, decaying with 2 ns")
+    _, _, centres, _ = lane_waves()
+    first = startup_instants(centres)[0]
+    waves, bits, centres, found = lane_waves(dc=lambda t: 12e-3 * np.exp(-(t - first) / 2e-9))
+    figures, startup_ok = run.lane_figures(waves, bits, centres, found, VDD)
+    assert 12.0 * np.exp(-0.5) < figures["dc_offset_mv"] < 12.0
+    assert not startup_ok
+
+
+def test_lane_parked_tx_case():
+    print("transmitter parked at one through the operating point: 400 mV decaying with 50 ns")
+    # Keep the sampler inputs clean so that only the start-up gate can fail the case. The coupling
+    # capacitors hold the parked one, so the eq input starts 400 mV low once the bits begin.
+    waves, bits, centres, found = lane_waves(dc=lambda t: -0.4 * np.exp(-t / COUPLING_TAU))
+    figures, startup_ok = run.lane_figures(waves, bits, centres, found, VDD)
+    expected = -0.4 * np.exp(-startup_instants(centres) / COUPLING_TAU).mean()
+    assert figures["dc_offset_mv"] == pytest.approx(expected * 1e3, abs=1.0)
+    assert figures["errors"] == 3
+    assert not startup_ok
+
+
+def test_lane_figures_fail_a_missing_clk2g_edge():
+    print("lane figures with one clk2g pulse missing")
+    waves, bits, centres, found = lane_waves()
+    edge = measure.crossings(waves["time"], waves["clk2g"], VDD / 2, +1)[10]
+    pulse = (waves["time"] > edge - 2 * UI) & (waves["time"] < edge + 6 * UI)
+    waves["clk2g"] = np.where(pulse, 0.0, waves["clk2g"])
+    with pytest.raises(measure.MeasurementError, match="clock period"):
+        run.lane_figures(waves, bits, centres, found, VDD)
+
+
+def test_lane_figures_fail_a_missing_vector():
+    print("lane figures without the digital supply current")
+    waves, bits, centres, found = lane_waves()
+    del waves["digital_supply"]
+    with pytest.raises(run.BenchError, match="digital_supply"):
+        run.lane_figures(waves, bits, centres, found, VDD)
+
+
+def test_lane_figures_fail_a_value_that_is_not_finite():
+    print("lane figures with one sampler input point not a number")
+    waves, bits, centres, found = lane_waves()
+    waves["eqp"][len(waves["time"]) // 2] = np.nan
+    with pytest.raises(measure.MeasurementError, match="not finite"):
+        run.lane_figures(waves, bits, centres, found, VDD)
+
+
+# Eye plot
+
+def test_eye_plot_refuses_a_folder_without_a_run(tmp_path):
+    from tools import plot_eye
+
+    with pytest.raises(FileNotFoundError):
+        plot_eye.load(tmp_path)
+    (tmp_path / "lane.txt").write_text("")
+    with pytest.raises(FileNotFoundError):
+        plot_eye.load(tmp_path)

@@ -82,7 +82,7 @@ def test_read_wrdata_rejects_bad_file(name, message):
         measure.read_wrdata(CASES / name, ["v(outp)", "v(outn)", "i(vdd)"])
 
 
-# Edges and delays
+# Edges
 
 def test_crossings_triangle():
     time = np.array([0, 10, 20, 30, 40]) * PS
@@ -100,36 +100,6 @@ def test_crossings_rejects_bad_input():
         measure.crossings(time, [0.0, 1.0], 0.5, +1)
     with pytest.raises(MeasurementError):
         measure.crossings(time[::-1], [0.0, 1.0, 0.0], 0.5, +1)
-
-
-def delay_waveforms():
-    time = np.arange(0, 1001) * PS
-    a = ramps(time, [(100 * PS, 1), (300 * PS, 0), (600 * PS, 1), (800 * PS, 0)], 0)
-    b = ramps(time, [(123 * PS, 1), (340 * PS, 0), (631 * PS, 1), (835 * PS, 0)], 0, high=1.0)
-    return time, a, b
-
-
-def test_delay_known_shifts():
-    time, a, b = delay_waveforms()
-    assert measure.delay(time, a, b, 0.35, 0.5, +1) == pytest.approx(23 * PS, abs=1e-15)
-    assert measure.delay(time, a, b, 0.35, 0.5, -1) == pytest.approx(40 * PS, abs=1e-15)
-    assert measure.delay(time, a, b, 0.35, 0.5, +1, after=500 * PS) == pytest.approx(31 * PS, abs=1e-15)
-    assert measure.delay(time, a, b, 0.35, 0.5, -1, after=500 * PS) == pytest.approx(35 * PS, abs=1e-15)
-
-
-def test_delay_inverting_path():
-    time, a, b = delay_waveforms()
-    inverted = 1.0 - b
-    assert measure.delay(time, a, inverted, 0.35, 0.5, +1, edge_b=-1) == pytest.approx(23 * PS, abs=1e-15)
-    assert measure.delay(time, a, inverted, 0.35, 0.5, -1, edge_b=+1) == pytest.approx(40 * PS, abs=1e-15)
-
-
-def test_delay_without_crossing_fails():
-    time, a, b = delay_waveforms()
-    with pytest.raises(MeasurementError):
-        measure.delay(time, a, b, 0.35, 0.5, +1, after=900 * PS)
-    with pytest.raises(MeasurementError):
-        measure.delay(time, a, b, 0.35, 1.5, +1)
 
 
 # Digital nets
@@ -269,7 +239,7 @@ def test_eye_of_jittered_nrz():
     result = measure.eye(time, diff, centres, bits)
     assert result.height == pytest.approx(0.2, abs=1e-9)
     assert result.width == pytest.approx(42.5 / 62.5, abs=1e-6)
-    assert abs(result.offset) <= 11.25 * PS
+    assert result.centre_offset == pytest.approx(0.0, abs=1e-15)
 
 
 def test_eye_follows_sampling_shift():
@@ -277,7 +247,21 @@ def test_eye_follows_sampling_shift():
     result = measure.eye(time, diff, centres, bits)
     assert result.height == pytest.approx(0.2, abs=1e-9)
     assert result.width == pytest.approx(42.5 / 62.5, abs=1e-6)
-    assert result.offset == pytest.approx(-16 * PS, abs=1e-15)
+    assert result.centre_offset == pytest.approx(-5 * PS, abs=1e-15)
+
+
+# A clock 25 ps off the centre sits on the 20 ps crossing ramps, where the eye is -75 mV,
+# and one 30 ps off sees -175 mV.
+@pytest.mark.parametrize("shift, height", [
+    (-25 * PS, -0.075), (-30 * PS, -0.175), (25 * PS, -0.075), (30 * PS, -0.175),
+])
+def test_eye_width_and_centre_of_off_centre_clocks(shift, height):
+    print(f"eye of a centred 0.68 UI eye sampled {shift / PS:+.0f} ps from its centre")
+    time, diff, centres, bits = jittered_eye(shift=shift)
+    result = measure.eye(time, diff, centres, bits)
+    assert result.width == pytest.approx(42.5 / 62.5, abs=1e-6)
+    assert result.centre_offset == pytest.approx(-shift, abs=1e-15)
+    assert result.height == pytest.approx(height, abs=1e-9)
 
 
 def test_eye_with_inverted_bits_is_closed():
@@ -287,11 +271,22 @@ def test_eye_with_inverted_bits_is_closed():
     assert result.width == 0.0
 
 
-@pytest.mark.parametrize("levels", [
-    [0.12, -0.05, 0.08, -0.09, 0.10, -0.07],
-    [-0.07, 0.10, -0.09, 0.08, -0.05, 0.12],
+def test_eye_open_at_the_sweep_limit_fails():
+    print("eye of half-rate data sampled as full-rate bits")
+    bits = prbs7(127)
+    time, diff = nrz(np.repeat(bits, 2), amplitude=0.1, jitter=0.0, rise=10 * PS)
+    centres = (2 * np.arange(bits.size) + 1) * UI
+    with pytest.raises(MeasurementError, match="still open"):
+        measure.eye(time, diff, centres, bits)
+
+
+# Within the 2 ps crossings the lowest one meets the highest zero 31.117 ps after the centre and 31.083 ps
+# before it. The eye is therefore 62.2 ps wide with its centre 1/60 ps late, and the mirrored levels move it early.
+@pytest.mark.parametrize("levels, centre", [
+    ([0.12, -0.05, 0.08, -0.09, 0.10, -0.07], PS / 60),
+    ([-0.07, 0.10, -0.09, 0.08, -0.05, 0.12], -PS / 60),
 ])
-def test_eye_uses_lowest_one_and_highest_zero(levels):
+def test_eye_uses_lowest_one_and_highest_zero(levels, centre):
     levels = np.array(levels)
     bits = (levels > 0).astype(np.int8)
     points = [-2 * UI]
@@ -304,7 +299,8 @@ def test_eye_uses_lowest_one_and_highest_zero(levels):
     centres = (np.arange(levels.size) + 0.5) * UI
     result = measure.eye(np.array(points), np.array(values), centres, bits)
     assert result.height == pytest.approx(0.13, abs=1e-9)
-    assert result.width == pytest.approx(62 / 62.5, abs=1e-9)
+    assert result.width == pytest.approx(62.2 / 62.5, abs=0.02 / 62.5)
+    assert result.centre_offset == pytest.approx(centre, abs=0.01 * PS)
 
 
 def test_eye_rejects_bad_input():
@@ -315,6 +311,14 @@ def test_eye_rejects_bad_input():
         measure.eye(time, diff, centres + 130 * UI, bits)
     with pytest.raises(MeasurementError):
         measure.eye(time, diff, centres[:-1], bits)
+    with pytest.raises(MeasurementError, match="within one UI"):
+        measure.eye(time, diff, centres - 3.6 * UI, bits)
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.eye(time, np.where(time > 60 * UI, np.nan, diff), centres, bits)
+    with pytest.raises(MeasurementError, match="step"):
+        measure.eye(time, diff, centres, bits, step=0.0)
+    with pytest.raises(MeasurementError, match="step"):
+        measure.eye(time, diff, centres, bits, ui=-UI)
 
 
 # Energy
@@ -345,24 +349,6 @@ def test_energy_rejects_wrong_sign_and_empty_window():
         measure.energy_per_bit(time, current, 0.7, 3e-9, 1e-9)
     with pytest.raises(MeasurementError, match="window"):
         measure.energy_per_bit(time, current, 0.7, 3e-9, 5e-9)
-
-
-# Worst case
-
-def test_worst_in_both_orders():
-    assert measure.worst([0.3, -0.5]) == -0.5
-    assert measure.worst([-0.5, 0.3]) == -0.5
-    assert measure.worst([2.0, 5.0]) == 5.0
-    assert measure.worst([5.0, 2.0]) == 5.0
-    assert measure.worst([3.0, 1.0], key=lambda value: -value) == 1.0
-    assert measure.worst([1.0, 3.0], key=lambda value: -value) == 1.0
-
-
-def test_worst_rejects_empty_and_nan():
-    with pytest.raises(MeasurementError):
-        measure.worst([])
-    with pytest.raises(MeasurementError):
-        measure.worst([1.0, float("nan")])
 
 
 def test_stream_offset_finds_known_shift_both_signs():

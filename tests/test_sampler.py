@@ -1,14 +1,17 @@
 """Sampler bench search and figure tests"""
 
-import sys
 import pathlib
+import subprocess
+import sys
 
 import numpy
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
+import benches  # noqa: E402
 import sampler  # noqa: E402
+from benches import ctle, dco, demux2  # noqa: E402
 from model import ngspice  # noqa: E402
 
 
@@ -73,9 +76,10 @@ def test_trim_search_with_inverted_dac_ends_on_a_rail():
 
 
 def test_worst_magnitude_in_both_orders():
-    print("worst magnitude of unequal values, either order")
-    assert sampler.worst_magnitude([0.002, -0.007, 0.005]) == pytest.approx(0.007)
-    assert sampler.worst_magnitude([0.005, -0.007, 0.002][::-1]) == pytest.approx(0.007)
+    print("worst magnitude of unequal values, worst first and worst last")
+    values = [-0.007, 0.002, 0.005]
+    assert sampler.worst_magnitude(values) == pytest.approx(0.007)
+    assert sampler.worst_magnitude(values[::-1]) == pytest.approx(0.007)
     assert sampler.worst_magnitude([0.009, -0.003]) == pytest.approx(0.009)
     assert sampler.worst_magnitude([-0.003, 0.009]) == pytest.approx(0.009)
 
@@ -160,3 +164,17 @@ def test_mismatch_is_fixed_per_seed_and_scaled_by_fins():
     large = [sampler.draw_mismatch(devices, seed)["delvt_large"] for seed in range(400)]
     assert numpy.std(small) == pytest.approx(0.030, rel=0.15)
     assert numpy.std(large) == pytest.approx(0.003, rel=0.15)
+
+
+def test_every_bench_takes_the_one_cpu_time():
+    print("sampler, ctle, dco and demux2 print CPU time from benches.cpu_seconds")
+    for module in (sampler, ctle, dco, demux2):
+        assert module.cpu_seconds is benches.cpu_seconds, module.__name__
+
+
+def test_cpu_seconds_counts_a_simulator_child():
+    print("a child that spins for 0.3 CPU s is counted")
+    busy = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end:\n    pass\n"
+    before = benches.cpu_seconds()
+    subprocess.run([sys.executable, "-c", busy], check=True)
+    assert benches.cpu_seconds() - before >= 0.25

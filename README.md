@@ -27,13 +27,16 @@ Every figure below is from the schematic (ngspice on the kit's BSIM-CMG models w
 | DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.49 to 6.19 GHz / 1.76 to 4.49 GHz | tt / ss_hot | `make dco CORNER=…` |
 | demux2 passing window | ≥ 60 ps (design) | 90 ps / 82.5 ps / 97.5 ps | tt / ss_hot / ff_cold | `make demux2 CORNER=…` |
 | model eye height over a PRBS7 period, boost 12 | none (model) | 405.0 mV, 0.704 UI wide | tt | lane bench at tt, its model steps |
-| lane errors in 127 compared bits | 0 | not measured: the lane deck has no operating point at tt yet | tt | `make lane` |
+| lane errors in 127 compared bits | 0 | 0 | tt | `make lane` |
+| eye at the sampler inputs | none at tt | 311.8 mV, 0.54 UI | tt | `make lane` |
+| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.84 pJ/bit | tt | `make lane` |
+| model eye against the lane's | ≤ 20% | 29.9% | tt | `make lane` |
 | lane errors in 127 compared bits | 0 | 18 | ss_hot | `make lane CORNER=ss_hot` |
 | eye at the sampler inputs | ≥ 40 mV, ≥ 0.4 UI at the slow corners | 190 mV, 0.37 UI | ss_hot | `make lane CORNER=ss_hot` |
 | lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.64 pJ/bit | ss_hot | `make lane CORNER=ss_hot` |
 | model eye against the lane's | ≤ 20% | 45.6% | ss_hot | `make lane CORNER=ss_hot` |
 
-The block figures come from the block benches run one corner at a time while the blocks were designed. The ss_hot and ff_cold DCO figures were taken before the last change to the DCO bench, which removed a run with real sampler loads and kept the stated 2 fF loads. The model eye is the superposition of a pulse response taken from a full-swing transistor transient of the channel and eq chain, so it is a model figure built on schematic data. At tt and ff_cold the lane deck finds no operating point with the ring's start-up condition and the bridges to the logic together. At ss_hot it runs: after three clock runs that move fine to the loaded ring's 4 GHz, it compares 127 bits with 18 errors, and its early-minus-late vote balance of −0.44 says the data clocks sample early, as the design notes record.
+The block figures come from the block benches run one corner at a time while the blocks were designed. The ss_hot and ff_cold DCO figures were taken before the last change to the DCO bench, which removed a run with real sampler loads and kept the stated 2 fF loads. The model eye is the superposition of a pulse response taken from a full-swing transistor transient of the channel and eq chain, so it is a model figure built on schematic data. At tt the lane compares 127 bits with no errors after three clock runs that move fine to the loaded ring's 4 GHz, with a vote balance of −0.28. At ss_hot it compares 127 bits with 18 errors, and its vote balance of −0.44 says that late votes dominate, because the launch leaves out the StrongARM's decision delay and the ring drifts slow through the compare, as the design notes record.
 
 ## Getting started
 

@@ -12,25 +12,11 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **No operating point for the dynamic flops.** With the clocks stopped at the operating point, the TSPC flops of demux2 and div2 leave their storage nodes floating, and the operating point of the lane never converged. Dummy balance devices with drain, source and body on one rail added singular internal nodes. The dummies were removed, and div2 and demux2 now sit on their own supply `vddd`, which the lane holds at zero through the operating point and ramps up in 50 ps. The rest of the front end, including the coupling capacitors and the ring's `.ic`, still starts from a solved operating point.
 
-**No operating point with the logic bridges.** With the adc and dac bridges of the co-simulated logic in the deck, gmin and source stepping failed and the simulator's transient operating point stopped with "timestep too small", although the same front end with static controls found its operating point. The lane deck now asks for a transient operating point of its own (`optran 1 1 1 1n 100n 0`), which converges in about two minutes at tt.
+**No operating point for the whole lane.** With the ring held at its `.ic` and the adc and dac bridges of the co-simulated logic in the deck, the lane found no operating point at tt and ff_cold, while it did at ss_hot and ss_cold. Seven attempts changed the bridges, the transient operating point and the solver, and all failed the same way, so they were read as a fault of the bridges. That premise was wrong. The 1 TΩ shunt (`rshunt=1e12`) is too weak for gmin stepping at the sampler latch nodes, and when stepping failed ngspice fell back to its transient operating point, which drops the `.ic` holds, so the ring started free from a point that was not its `.ic`. The lane, dco and ctle decks now shunt every node with 10 GΩ (`rshunt=1e10`), which lets dynamic gmin stepping finish, and switch the fallback off (`optran 1 1 1 0 100n 0`), so a failed operating point fails openly. The tt lane then compared 127 bits with no errors (`make lane`, schematic).
 
-**No operating point for the whole lane (open).** The lane deck holds the ring at its `.ic` through the operating point and carries the adc and dac bridges of the co-simulated logic. That combination has not converged at tt. Each attempt below ran the clock deck of the lane bench (the whole front end with the transmitter idle) at tt:
+**First lane run on transistors (open).** At ss_hot the lane bench ran to the end in 915 CPU seconds: 43 errors in 127 compared bits (lag −2 bits after the stream alignment), a vote balance of −0.18 (late votes dominating), an energy of 0.64 pJ/bit from both supplies, and −38 mV of DC on the eq input over the 127 UI before the first compared bit, which fails the 5 mV start-up check. Read again offline, the data clocks of that run were 63.5 ps apart on average, not 62.5 ps: the ring ran about 1.6% slow in the whole front end at the code that the DCO runs (with 2 fF stated clock loads) had put at 4.0000 GHz. The samplers' real clock loads and the demux slow the ring, and no CDR loop can pull 1.6% in 12 ns, so the sampling point walked through the data. The bench now measures the loaded ring in each clock run and moves fine by the error over the band's fine gain, up to three clock runs, before it launches the data. Two measurement slips showed up in the same run and are mended: the eye labelled the sent bits without the lag that the compare found, and the start-up DC was averaged over a window that was half idle line, which read −38 mV. Fitted under the sent bits, the DC at the eq input over the compared bits is 5.0 to 6.0 mV, still above the 5 mV start-up limit. PRBS7 from its usual all-ones state has a running disparity of 10 after the 64 settling bits, which charges the 50 ns coupling network by a few millivolts. The lane now starts PRBS7 from state 24, whose running disparity stays within 3 over the settling bits.
 
-| Attempt | Result |
-|---|---|
-| default gmin and source stepping, then the simulator's transient operating point | stepping fails, the transient operating point stops with "timestep too small" |
-| `optran 1 1 1 1n 100n 0` | the same |
-| the same, with every sampler latch started by `.ic` and `out_undef=0` on the dac bridges | the same; with `op` in place of `tran`, which ignores `.ic`, it converges in 2.3 minutes |
-| `optran 0 0 0 10p 2n 0` | the first analog pass converges, the pass after the event iteration fails |
-| `optran 0 0 0 2p 1n 0`, and `optran 0 0 0 50p 10n 0` | the same |
-| KLU in place of the default solver | the same |
-| the resume strap raised 20 ps after the operating point, so that the logic's outputs cannot change between passes | the same |
-
-Without the ring's `.ic` the operating point converges and 2.5 ns of the whole front end take 70 s, but a noiseless ring then never starts. The same front end with static controls in place of the logic converges with the ring's `.ic`. In the first whole CI run the operating point did converge at ss_hot and ss_cold, and failed at tt and ff_cold, so the failure depends on the corner.
-
-**First lane run on transistors (open).** At ss_hot the lane bench ran to the end in 915 CPU seconds: 43 errors in 127 compared bits (lag −2 bits after the stream alignment), a vote balance of −0.18, an energy of 0.64 pJ/bit from both supplies, and −38 mV of DC on the eq input over the 127 UI before the first compared bit, which fails the 5 mV start-up check. Read again offline, the data clocks of that run were 63.5 ps apart on average, not 62.5 ps: the ring ran about 1.6% slow in the whole front end at the code that the DCO runs (with 2 fF stated clock loads) had put at 4.0000 GHz. The samplers' real clock loads and the demux slow the ring, and no CDR loop can pull 1.6% in 12 ns, so the sampling point walked through the data. The bench now measures the loaded ring in each clock run and moves fine by the error over the band's fine gain, up to three clock runs, before it launches the data. Two measurement slips showed up in the same run and are mended: the eye labelled the sent bits without the lag that the compare found, and the start-up DC was averaged over a window that was half idle line, which read −38 mV. Fitted under the sent bits, the DC at the eq input over the compared bits is 5.0 to 6.0 mV, still above the 5 mV start-up limit. PRBS7 from its usual all-ones state has a running disparity of 10 after the 64 settling bits, which charges the 50 ns coupling network by a few millivolts. The lane now starts PRBS7 from state 24, whose running disparity stays within 3 over the settling bits.
-
-**Second lane run at ss_hot (open).** With the fine code moved by three clock runs (29.9, 69.9 and 73.5, ending 0.33 codes from 4 GHz) and PRBS7 from state 24, `make lane CORNER=ss_hot` compared 127 bits with 18 errors. The eye at the sampler inputs is 190 mV high and 0.37 UI wide, the DC at the eq input is 0.69 mV, the energy is 0.64 pJ/bit and the vote balance is −0.44, so the data clocks sample early in an eye that is open. The launch takes the best sampling instant of the model's pulse response and the 50% crossing of each data clock, and leaves out the StrongARM's own sampling delay after that crossing. The model eye (276.6 mV) is 45.6% above the lane's. The next step is to time the sampler's aperture in the sampler bench and add it to the launch.
+**Second lane run at ss_hot (open).** With the fine code moved by three clock runs (29.9, 69.9 and 73.5, ending 0.33 codes from 4 GHz) and PRBS7 from state 24, `make lane CORNER=ss_hot` compared 127 bits with 18 errors. The eye at the sampler inputs is 190 mV high and 0.37 UI wide, the DC at the eq input is 0.69 mV, the energy is 0.64 pJ/bit and the vote balance is −0.44. A negative balance means that late votes dominate, so the data clocks sample late in an eye that is open. This fits the launch, which takes the best sampling instant of the model's pulse response at the 50% crossing of each data clock and leaves out the StrongARM's own decision delay after that crossing. The same run also showed the ring drifting slow through the compare, which walks the sampling phase late as well. The model eye (276.6 mV) is 45.6% above the lane's. The next step is to time the sampler's aperture in the sampler bench and add it to the launch.
 
 **ctle bench without an operating point at ss_cold (open).** The AC deck of the ctle bench stopped with "Transient op failed" at ss_cold in the whole CI run, so the boost rows have no value there. A scratch small-signal run at ss_cold had given 23.4 dB at code 12 and −0.85 dB at code 0. The next attempt is to start the ring from the transient instead: a `.ic` on the ring alone with `uic` for a deck whose other nodes take their values from a first operating point without the bridges.
 
