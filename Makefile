@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane model ctle sampler dco demux2 eye-plot clean
+.PHONY: all deps cosim test pytest signoff lane model logic ctle sampler dco demux2 eye-plot record loop-gains clean
 
 all: cosim
 
@@ -37,10 +37,22 @@ model: deps cosim
 ctle sampler dco demux2: deps
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
+# Run the logic bench, which has no corner
+logic: deps
+	$(SIGNOFF) sim $(CONFIG) logic
+
 # Plot the eye of the tt lane from the last whole sign-off run
 LANE_RUN ?= build/signoff/rx16/spec/lane/tt/lane
 eye-plot:
 	$(PYTHON) tools/plot_eye.py $(LANE_RUN) doc/eye_tt.png
+
+# Choose the CDR loop gains from runs of the logic on the link model
+loop-gains: deps
+	$(PYTHON) model/loop_gains.py build/loop_gains/gains.csv
+
+# Record every figure of the last whole sign-off run
+record:
+	$(PYTHON) tools/record_run.py build/signoff/rx16 doc/results.csv
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ Findings of the plan review
      - A transition count over 2032 bits cannot see an error below about 2950 ppm, so fine could end on a rail that a ±64 check passes.
      - blocks lock time
      - Band search with fine at its low rail, last four fine windows of 16 × 2032 bits, a band step and a new search when fine ends on a rail, and a failure cause when the count is outside 1024 ± 2.
-     - Not built yet: ``freq_acq`` stands in ``signoff/pending`` (``rtl_freq_acq``).
+     - ``tests/rtl/tb_freq_acq.sv``, and the logic bench's cases ``count_exactly_1024`` and ``fine_rail_band_gap`` (``benches/logic.py``).
    * - R3
      - The 50 ns coupling time constant against a 12 ns compare leaves up to 400 mV on the coupling capacitors when the transmitter holds a bit through the operating point.
      - blocks every PRBS row
@@ -54,12 +54,12 @@ Findings of the plan review
      - Offset calibration at the start band runs the logic and samplers up to 2.3 times too fast.
      - blocks lock on silicon, hidden by the model
      - Band resets to its slowest code, the band search steps upward, the logic is timed at 440 ps, and calibration follows the band search.
-     - Not built yet: ``freq_acq`` and ``train_seq`` (``rtl_freq_acq``, ``rtl_train_seq``).
+     - ``tests/rtl/tb_train_seq.sv``, and every training case of the logic bench, which checks that no clk2g period falls below 440 ps.
    * - R9
      - Fifteen gate levels do not fit a 2 GHz cycle at the slow library.
      - blocks flow setup slack
      - At most nine levels a stage, multicycle constraints of 4 on the enabled paths, ``pclk`` asynchronous to clk2g.
-     - Not built yet: the flow script (``rx16:spec:flow_setup_slow`` and the other flow rows).
+     - ``tools/logic_depth.py`` in ``tests/test_rtl.py`` and the logic bench (``logic_depth``). The flow's slack is not built yet (``rx16:spec:flow_setup_slow`` and the other flow rows).
    * - R10
      - Sampler seeds and DCO sweeps would have cost about 36 CPU hours in CI.
      - CI time-out
@@ -90,7 +90,7 @@ Findings of the plan review
      - The worst chain offset (51 mV) plus the sampler's needs at least 57 mV of reach, against 37.5 to 43 mV of trim.
      - rework of the logic and model
      - A lane offset DAC ``eqos[5:0]`` on the last eq cell, searched before the per-sampler trims, carried by the logic from the start.
-     - Not built yet (``rtl_offset_cal``, ``trim_dac_range``).
+     - ``offset_cal`` searches ``eqos`` and then the trims (``tests/rtl/tb_offset_cal.sv``, the logic bench's cases ``eqos_beyond_reach`` and ``trim_beyond_reach``). The DAC's transistors are not built (``eq_offset_dac``, ``trim_dac_range``).
    * - R16
      - The launch-shift case needs a centred launch from the model, and a second ss_hot lane inside the CI bench doubles its time.
      - a case that cannot pass
@@ -113,12 +113,12 @@ Cases from the second reading
      - With no signal at the pads, untrimmed samplers can give 2032 transitions a window at any DCO frequency, so the band search climbs to the top band and clk2g runs faster than the 440 ps that the logic is timed at.
      - can hang training on silicon
      - Rule for ``freq_acq``: before each band step, force the trims to both extremes; if the samplers stop toggling at either one there is no signal, so band returns to its slowest code and the sequencer reports the failure.
-     - Not built yet (``review_no_signal_band_search``).
+     - ``tests/rtl/tb_freq_acq.sv`` and the logic bench's case ``no_signal_from_reset``.
    * - S2
      - A single window that reads exactly 1024 can clear a fine bit wrongly, and the later bits cannot correct it.
      - fails training
      - Rule for ``freq_acq``: a window that reads exactly 1024 decides its bit on 16 windows.
-     - Not built yet (``review_fine_search_tie``).
+     - ``tests/rtl/tb_freq_acq.sv`` and the logic bench's case ``count_exactly_1024``.
    * - S3
      - Lock can settle next to the low rail of fine, and a later drift of temperature or supply pushes fine onto the rail with no rule to change band.
      - bit slips after lock
@@ -133,7 +133,7 @@ Cases from the second reading
      - Trimming at boost 0 cancels eq-cell offsets amplified by the high DC gain of code 0, which leaves the wrong correction at the boost code in use.
      - sampler offset above the limit
      - Rule for ``offset_cal``: calibrate at the configured boost code, and include eq-cell mismatch in a fixed-seed calibration run.
-     - Not built yet (``review_cal_at_boost``).
+     - ``offset_cal`` runs at the configured boost (``tests/rtl/tb_training.sv``). The fixed-seed run with transistor eq-cell mismatch waits (``review_cal_at_boost``).
 
 
 Findings of the first lane's review
@@ -196,13 +196,13 @@ Findings of the first lane's review
    * - F10
      - A generic mapping of ``cdr_loop`` gives 14 levels from the integrator to its product, against nine, and the loop latency is about 11 cycles of clk2g against 9.
      - flow setup slack
-     - Pipeline to nine levels, restate the latency, and let the logic bench print the deepest path from a yosys and abc run.
-     - Not built yet (``review_loop_depth``).
+     - ``cdr_loop`` holds its gains' odd multiples in registers and slides its window sums, which gives eight levels and a latency of 5 edges after a window's last cycle, 9 cycles of clk2g from the samplers to the DCO code. The logic bench prints the deepest path of ``rx_digital``.
+     - ``tools/logic_depth.py``, run by ``tests/test_rtl.py`` on every module and printed by the logic bench.
    * - F11
      - The loop gains (kp 2, ki 1) have no run behind them, and about 8 codes of proportional step give roughly ±0.25 UI of dither.
      - lock margin
-     - Choose kp and ki from runs of the logic on the model and record the dither in UI.
-     - Not built yet (``review_loop_gains``).
+     - kp 1 and ki 1, chosen from runs of the logic on the model at 0 and ±300 ppm. The loop then dithers by 0.089 UI peak to peak on the model, against 0.285 UI with kp 2 and ki 1.
+     - ``make loop-gains`` (``model/loop_gains.py``, on the model), recorded in ``doc/loop-gains.md``. CONFIG resets to kp 1 and ki 1, and the lane presets them.
    * - F12
      - The sampler test's both-orders case reversed a reversed list, the sampler bench printed the constant seed count, two measurement functions had tests but no user, and the lane deck omitted the co-simulation's ``queue_size``.
      - weak tests

@@ -80,6 +80,7 @@ def presets(codes):
 def logic_lines(codes, library, release, vdd):
     """The co-simulated logic in resume mode, with its bridges."""
     values = presets(codes)
+    values["eqos_preset"] = codes.get("eqos", 0)
     inputs = []
     for name, msb, lsb in cosim_ports.DIN_FIELDS:
         width = msb - lsb + 1

@@ -224,23 +224,43 @@ def stream_offset(reference, received, largest=64, overlap=64):
     return min(scores, key=lambda shift: (scores[shift], abs(shift)))
 
 
-def pattern_dc(time, diff, sample_times, bits):
-    """DC of a differential waveform under a known bit pattern.
+def pattern_dc(time, diff, sample_times, bits, history=0, preview=0, worst_residual=0.1):
+    """DC of a differential waveform under a known bit pattern, at the first instant.
 
-    The samples at the given instants are fitted as a * (2b - 1) + c, so the imbalance
-    of the pattern itself drops out and c is the DC held on the coupling capacitors.
+    bits holds history bits ahead of the first instant, one bit for each instant, and preview
+    bits after the last. The samples are fitted as the sum of h_j * (2b - 1) over the bits from
+    preview ahead to history behind, plus c0 + c1 * (t - t0), so the pattern and its intersymbol
+    interference drop out and c0 is the DC held on the coupling capacitors at the first instant.
+    The fit fails when its residual exceeds worst_residual of the samples' spread, because the
+    pattern then does not explain the waveform.
     """
     time, diff = _waveform(time, diff)
     bits = _bits(bits, "bits")
     sample_times = np.asarray(sample_times, dtype=float)
-    if sample_times.size != bits.size or bits.min() == bits.max():
-        raise MeasurementError("the DC fit needs one instant a bit and bits of both values")
+    count = sample_times.size
+    if history < 0 or preview < 0 or bits.size != history + count + preview:
+        raise MeasurementError(f"{bits.size} bits for {count} instants with {history} ahead and {preview} after")
+    if bits.min() == bits.max():
+        raise MeasurementError("the DC fit needs bits of both values")
+    if count < 2 * (history + preview + 3):
+        raise MeasurementError(f"{count} instants are too few for {history + preview + 3} unknowns")
     if sample_times[0] < time[0] or sample_times[-1] > time[-1]:
         raise MeasurementError("the sample instants lie outside the waveform")
+
+    # Fit the cursors, the DC and its drift together
     samples = np.interp(sample_times, time, diff)
-    design = np.column_stack([2.0 * bits - 1, np.ones(bits.size)])
-    (_, offset), *_ = np.linalg.lstsq(design, samples, rcond=None)
-    return float(offset)
+    symbols = 2.0 * bits - 1
+    columns = [symbols[history - lag:history - lag + count] for lag in range(-preview, history + 1)]
+    columns += [np.ones(count), (sample_times - sample_times[0]) / (sample_times[-1] - sample_times[0])]
+    design = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(design, samples, rcond=None)
+    if rank < design.shape[1]:
+        raise MeasurementError("the bit pattern is too short or too regular to separate the DC")
+    residual = np.std(samples - design @ solution)
+    if residual > worst_residual * np.std(samples):
+        raise MeasurementError(f"the pattern leaves {residual * 1e3:.1f} mV rms unexplained "
+                               f"against {np.std(samples) * 1e3:.1f} mV of signal")
+    return float(solution[-2])
 
 
 def vote_balance(data, edges):

@@ -25,11 +25,14 @@ RESET_RELEASE = 0.5e-9
 CLOCK_RUN = 2.5e-9
 CLOCK_ATTEMPTS = 3
 EARLIEST_LAUNCH = 0.6e-9
-GAINS = {"kp": 2, "ki": 1}
+GAINS = {"kp": 1, "ki": 1}
 DC_LIMIT = 5e-3
-# Fit the start-up DC over the first 16 compared bits. Their 1 ns against the coupling network's
-# 50 ns keeps the fit within 1% of the DC at the first compared bit, and 16 bits of PRBS7 hold both values.
-STARTUP_BITS = 16
+# Fit the start-up DC over the first 64 compared bits with 24 post-cursors and 2 pre-cursors of the
+# channel, and a linear drift for the coupling network's 50 ns decay. A fit without the cursors read
+# 47 mV on the tt lane, whose DC is below 1 mV, because the channel's tail follows the pattern.
+STARTUP_BITS = 64
+STARTUP_HISTORY = 24
+STARTUP_PREVIEW = 2
 # PRBS7 state of the lane's first bit: from here the running disparity stays within 3 over
 # the 64 settling bits, so the coupling capacitors meet the compare without a pattern charge.
 LANE_STATE = 24
@@ -133,21 +136,41 @@ def model_steps(env):
             "input_delay": pulse["input_delay"]}
 
 
+def fine_step(points, table_gain):
+    """Codes that move fine from the last clock run to the target, and the gain used.
+
+    The first step takes the DCO table's fine gain. Later steps take the loaded ring's own
+    gain from the last two clock runs, because the table's stated loads make its gain
+    steeper than the ring's in the front end, which slowed the convergence to 0.07 to 0.27
+    of the error a run. A secant that does not rise falls back on the table's gain.
+    """
+    fine, frequency = points[-1]
+    gain = table_gain
+    if len(points) >= 2:
+        previous_fine, previous_frequency = points[-2]
+        if fine != previous_fine and (frequency - previous_frequency) / (fine - previous_fine) > 0:
+            gain = (frequency - previous_frequency) / (fine - previous_fine)
+    return (TARGET - frequency) / gain, gain
+
+
 def launch_steps(env, found):
     """Clock runs at the trained codes, and the launch that meets their data clocks.
 
     The DCO runs load the clocks with stated capacitors, so the ring runs slower in the
     whole front end. Each clock run measures the real frequency, and fine moves by the
-    measured error over the band's fine gain until the error is within half a code,
-    which is as close as an integer code can come.
+    measured error over the fine gain until the error is within half a code, which is as
+    close as an integer code can come.
     """
     fine = found["fine"]
+    points = []
     for attempt in range(CLOCK_ATTEMPTS):
         codes = trained_codes(found["band"], fine, found["boost"])
         edges, period = clock_run(env, env["dir"] / f"clock{attempt}", codes)
         frequency = 1 / (4 * period)
-        error = (TARGET - frequency) / found["fine_gain"]
-        print(f"lane: clock run at fine {fine:.2f} gives {frequency / 1e9:.5f} GHz, {error:+.2f} codes off", flush=True)
+        points.append((fine, frequency))
+        error, gain = fine_step(points, found["fine_gain"])
+        print(f"lane: clock run at fine {fine:.2f} gives {frequency / 1e9:.5f} GHz, {error:+.2f} codes off "
+              f"at {gain / 1e6:.3f} MHz a code", flush=True)
         if abs(error) <= 0.5:
             break
         fine += error
@@ -248,7 +271,9 @@ def lane_figures(waves, bits, centres, found, vdd):
     # Fit the DC left on the coupling capacitors at the first compared bit
     stretch = slice(sent.start, sent.start + STARTUP_BITS)
     upstream = np.asarray(centres[stretch]) + found["input_delay"]
-    dc_offset = measure.pattern_dc(time_axis, waves["inp"] - waves["inn"], upstream, bits[stretch])
+    pattern = bits[sent.start - STARTUP_HISTORY:sent.start + STARTUP_BITS + STARTUP_PREVIEW]
+    dc_offset = measure.pattern_dc(time_axis, waves["inp"] - waves["inn"], upstream, pattern,
+                                   history=STARTUP_HISTORY, preview=STARTUP_PREVIEW)
 
     model_height = found["pulse"]["height"]
     return {
@@ -285,7 +310,7 @@ def main():
     print(f"cpu_s = {cpu_seconds():.0f}")
     print(f"{args.bench}: {time.time() - started:.0f} s wall", flush=True)
     if not startup_ok:
-        print(f"lane: the eq input held {figures['dc_offset_mv']:.1f} mV of DC at the first compared bit",
+        print(f"lane: failed: the eq input held {figures['dc_offset_mv']:.1f} mV of DC at the first compared bit",
               file=sys.stderr, flush=True)
         return 1
     return 0

@@ -13,175 +13,248 @@ module cdr_loop #(
   output logic [7:0]          fine
 );
 
-  // Sum the votes over a four-cycle window
-  logic [1:0]        position;
-  logic signed [6:0] partial, window, window_next;
-  logic              window_ready;
+  localparam int SUM = FRACTION + 2;
+  localparam int LOW = SUM / 2;
+  localparam int HIGH = SUM - LOW;
 
-  assign window_next = ((position == 2'd0) ? 7'sd0 : partial) + 7'(vote_sum);
+  // Mark each window's last cycle
+  logic [1:0] position;
+  logic       closing;
+  logic [2:0] closing_delayed;
+
+  assign closing = track && (position == 2'd3);
 
   always_ff @(posedge clk2g or negedge rst_n) begin
     if (!rst_n) begin
-      position     <= '0;
-      partial      <= '0;
-      window       <= '0;
-      window_ready <= 1'b0;
+      position        <= '0;
+      closing_delayed <= '0;
     end else if (!track) begin
-      position     <= '0;
-      partial      <= '0;
-      window       <= '0;
-      window_ready <= 1'b0;
+      position        <= '0;
+      closing_delayed <= '0;
     end else begin
-      position     <= position + 2'd1;
-      partial      <= window_next;
-      window_ready <= (position == 2'd3);
-      if (position == 2'd3)
-        window <= window_next;
+      position        <= position + 2'd1;
+      closing_delayed <= {closing_delayed[1:0], closing};
     end
   end
 
-  // Multiply the window by two gain bits at a time
-  function automatic logic signed [8:0] pair_product(input logic [1:0] gain,
-                                                     input logic signed [6:0] votes);
-    logic signed [8:0] single;
-    single = 9'(votes);
-    return (gain[0] ? single : 9'sd0) + (gain[1] ? (single <<< 1) : 9'sd0);
+  // Hold the gains' odd multiples
+  // The gains are static while the loop tracks, so a vote's product is a
+  // table lookup and not a multiply. Entry k holds gain * (2k - 7).
+  logic [7:0][7:0] proportional_odd, integral_odd;
+
+  always_ff @(posedge clk2g or negedge rst_n) begin
+    if (!rst_n) begin
+      proportional_odd <= '0;
+      integral_odd     <= '0;
+    end else begin
+      for (int k = 0; k < 8; k++) begin
+        proportional_odd[k] <= 8'($signed({4'b0, kp}) * (2 * k - 7));
+        integral_odd[k]     <= 8'($signed({4'b0, ki}) * (2 * k - 7));
+      end
+    end
+  end
+
+  // Look up a vote's product
+  function automatic logic signed [7:0] product(input logic signed [4:0] votes,
+                                                input logic [7:0][7:0] odd);
+    case (votes)
+      -5'sd8:  return $signed(odd[3]) <<< 3;
+      -5'sd7:  return $signed(odd[0]);
+      -5'sd6:  return $signed(odd[2]) <<< 1;
+      -5'sd5:  return $signed(odd[1]);
+      -5'sd4:  return $signed(odd[3]) <<< 2;
+      -5'sd3:  return $signed(odd[2]);
+      -5'sd2:  return $signed(odd[3]) <<< 1;
+      -5'sd1:  return $signed(odd[3]);
+      5'sd1:   return $signed(odd[4]);
+      5'sd2:   return $signed(odd[4]) <<< 1;
+      5'sd3:   return $signed(odd[5]);
+      5'sd4:   return $signed(odd[4]) <<< 2;
+      5'sd5:   return $signed(odd[6]);
+      5'sd6:   return $signed(odd[5]) <<< 1;
+      5'sd7:   return $signed(odd[7]);
+      5'sd8:   return $signed(odd[4]) <<< 3;
+      default: return 8'sd0;
+    endcase
   endfunction
 
-  logic signed [8:0] proportional_low, proportional_high;
-  logic signed [8:0] integral_low, integral_high;
-  logic              pairs_ready;
+  // Slide the two, three and four cycle sums
+  // No adder waits for a window to start. The window's last cycle picks the
+  // sums up on the edges that follow it.
+  logic signed [4:0] vote_earlier;
+  logic signed [5:0] vote_pair;
+  logic signed [6:0] vote_triple, vote_window;
+  logic signed [7:0] proportional_vote, proportional_earlier;
+  logic signed [7:0] integral_vote, integral_earlier;
+  logic signed [8:0] proportional_pair, integral_pair;
+  logic signed [9:0] proportional_triple, integral_triple;
+  logic signed [9:0] proportional_window;
+
+  assign vote_window         = vote_triple + 7'(vote_sum);
+  assign proportional_window = proportional_triple + 10'(proportional_vote);
 
   always_ff @(posedge clk2g or negedge rst_n) begin
     if (!rst_n) begin
-      proportional_low  <= '0;
-      proportional_high <= '0;
-      integral_low      <= '0;
-      integral_high     <= '0;
-      pairs_ready       <= 1'b0;
+      vote_earlier         <= '0;
+      vote_pair            <= '0;
+      vote_triple          <= '0;
+      proportional_vote    <= '0;
+      proportional_earlier <= '0;
+      proportional_pair    <= '0;
+      proportional_triple  <= '0;
+      integral_vote        <= '0;
+      integral_earlier     <= '0;
+      integral_pair        <= '0;
+      integral_triple      <= '0;
     end else begin
-      proportional_low  <= pair_product(kp[1:0], window);
-      proportional_high <= pair_product(kp[3:2], window);
-      integral_low      <= pair_product(ki[1:0], window);
-      integral_high     <= pair_product(ki[3:2], window);
-      pairs_ready       <= window_ready;
+      vote_earlier         <= vote_sum;
+      vote_pair            <= 6'(vote_earlier) + 6'(vote_sum);
+      vote_triple          <= 7'(vote_pair) + 7'(vote_sum);
+      proportional_vote    <= product(vote_sum, proportional_odd);
+      proportional_earlier <= proportional_vote;
+      proportional_pair    <= 9'(proportional_earlier) + 9'(proportional_vote);
+      proportional_triple  <= 10'(proportional_pair) + 10'(proportional_vote);
+      integral_vote        <= product(vote_sum, integral_odd);
+      integral_earlier     <= integral_vote;
+      integral_pair        <= 9'(integral_earlier) + 9'(integral_vote);
+      integral_triple      <= 10'(integral_pair) + 10'(integral_vote);
     end
   end
 
-  // Combine the pairs
-  // The proportional term is a quarter of kp times the window, rounded toward
-  // zero, so the bias of 3 for a negative window is added here with the pairs.
-  logic signed [10:0] proportional_product, integral_product;
-  logic signed [10:0] proportional_biased;
-  logic               product_ready;
-
-  assign proportional_biased = 11'(proportional_low) + (11'(proportional_high) <<< 2)
-                             + (window[6] ? 11'sd3 : 11'sd0);
+  // Quarter the proportional window
+  // P rounds toward zero. The rounding flag takes the window's sign from the
+  // votes, a cycle ahead of the product, so the code adders start from flops.
+  logic              window_negative, round_up;
+  logic signed [7:0] proportional;
 
   always_ff @(posedge clk2g or negedge rst_n) begin
     if (!rst_n) begin
-      proportional_product <= '0;
-      integral_product     <= '0;
-      product_ready        <= 1'b0;
+      window_negative <= 1'b0;
+      round_up        <= 1'b0;
+      proportional    <= '0;
     end else begin
-      proportional_product <= proportional_biased;
-      integral_product     <= 11'(integral_low) + (11'(integral_high) <<< 2);
-      product_ready        <= pairs_ready;
+      window_negative <= (vote_window < 7'sd0);
+      round_up        <= window_negative && (proportional_window[1:0] != 2'd0);
+      proportional    <= proportional_window[9:2];
     end
   end
 
-  // Add the integral product to the fraction
-  // A window moves the integrator by less than one code, so the carry out of
-  // the fraction becomes a single step of the integer part a cycle later.
-  // The rail flags saturate the fraction in the same stage.
-  logic [FRACTION-1:0]        fraction;
-  logic [7:0]                 integer_part;
-  logic                       at_top, at_bottom;
-  logic signed [FRACTION+1:0] fraction_sum;
-  logic                       carry, borrow;
-  logic                       step_up, step_down, step_ready;
+  // Add ki * W to the fraction
+  // A whole fraction add is deeper than a cycle. It starts in carry-save
+  // form, and the low half resolves in this stage and the high half in the next.
+  logic [FRACTION-1:0] fraction;
+  logic [SUM-1:0]      addend_fraction, addend_triple, addend_vote;
+  logic [SUM-1:0]      partial_sum, partial_carry;
+  logic [LOW:0]        low_sum;
+  logic [LOW-1:0]      fraction_low, fraction_low_delayed;
+  logic                low_carry;
+  logic [HIGH-1:0]     high_sum, high_carry, fraction_high;
 
-  assign fraction_sum = $signed({2'b00, fraction}) + (FRACTION+2)'(integral_product);
-  assign borrow       = fraction_sum[FRACTION+1];
-  assign carry        = !fraction_sum[FRACTION+1] && fraction_sum[FRACTION];
-
-  // Scale the proportional product by a quarter
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [10:0] proportional_rounded;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic signed [8:0]  proportional_quarter, proportional;
-
-  assign proportional_rounded = proportional_product >>> 2;
+  assign addend_fraction = SUM'(fraction);
+  assign addend_triple   = SUM'(integral_triple);
+  assign addend_vote     = SUM'(integral_vote);
+  assign partial_sum     = addend_fraction ^ addend_triple ^ addend_vote;
+  assign partial_carry   = {(addend_fraction[SUM-2:0] & addend_triple[SUM-2:0])
+                          | (addend_fraction[SUM-2:0] & addend_vote[SUM-2:0])
+                          | (addend_triple[SUM-2:0] & addend_vote[SUM-2:0]), 1'b0};
+  assign low_sum         = {1'b0, partial_sum[LOW-1:0]} + {1'b0, partial_carry[LOW-1:0]};
 
   always_ff @(posedge clk2g or negedge rst_n) begin
     if (!rst_n) begin
-      fraction             <= '0;
-      step_up              <= 1'b0;
-      step_down            <= 1'b0;
-      step_ready           <= 1'b0;
-      proportional_quarter <= '0;
+      fraction_low         <= '0;
+      low_carry            <= 1'b0;
+      high_sum             <= '0;
+      high_carry           <= '0;
+      fraction_low_delayed <= '0;
+      fraction_high        <= '0;
+    end else begin
+      fraction_low         <= low_sum[LOW-1:0];
+      low_carry            <= low_sum[LOW];
+      high_sum             <= partial_sum[SUM-1:LOW];
+      high_carry           <= partial_carry[SUM-1:LOW];
+      fraction_low_delayed <= fraction_low;
+      fraction_high        <= high_sum + high_carry + HIGH'(low_carry);
+    end
+  end
+
+  // Add P to each integer candidate
+  logic [7:0]        integer_part, integer_plus, integer_minus;
+  logic              at_top, at_bottom;
+  logic signed [9:0] code_hold, code_up, code_down;
+
+  always_ff @(posedge clk2g or negedge rst_n) begin
+    if (!rst_n) begin
+      code_hold <= '0;
+      code_up   <= '0;
+      code_down <= '0;
+    end else begin
+      code_hold <= $signed({2'b00, integer_part}) + 10'(proportional) + 10'(round_up);
+      code_up   <= $signed({2'b00, integer_plus}) + 10'(proportional) + 10'(round_up);
+      code_down <= $signed({2'b00, integer_minus}) + 10'(proportional) + 10'(round_up);
+    end
+  end
+
+  // Clamp a code to the fine range
+  function automatic logic [7:0] clamp(input logic signed [9:0] code);
+    if (code[9])
+      return 8'h00;
+    else if (code[8])
+      return 8'hff;
+    else
+      return code[7:0];
+  endfunction
+
+  // Step the integrator and load fine
+  logic [SUM-1:0] fraction_sum;
+  logic           over, under, step_up, step_down;
+
+  assign fraction_sum = {fraction_high, fraction_low_delayed};
+  assign under        = fraction_sum[SUM-1];
+  assign over         = !fraction_sum[SUM-1] && fraction_sum[FRACTION];
+  assign step_up      = over && !at_top;
+  assign step_down    = under && !at_bottom;
+
+  always_ff @(posedge clk2g or negedge rst_n) begin
+    if (!rst_n) begin
+      fraction     <= '0;
+      integer_part <= '0;
+      fine         <= '0;
     end else if (!track) begin
-      fraction             <= start[FRACTION-1:0];
-      step_up              <= 1'b0;
-      step_down            <= 1'b0;
-      step_ready           <= 1'b0;
-      proportional_quarter <= '0;
-    end else if (product_ready) begin
-      if (carry && at_top)
+      fraction     <= start[FRACTION-1:0];
+      integer_part <= start[7+FRACTION:FRACTION];
+      fine         <= start[7+FRACTION:FRACTION];
+    end else if (closing_delayed[2]) begin
+      if (over && at_top)
         fraction <= '1;
-      else if (borrow && at_bottom)
+      else if (under && at_bottom)
         fraction <= '0;
       else
         fraction <= fraction_sum[FRACTION-1:0];
-      step_up              <= carry && !at_top;
-      step_down            <= borrow && !at_bottom;
-      step_ready           <= 1'b1;
-      proportional_quarter <= proportional_rounded[8:0];
-    end else begin
-      step_up    <= 1'b0;
-      step_down  <= 1'b0;
-      step_ready <= 1'b0;
+      if (step_up) begin
+        integer_part <= integer_plus;
+        fine         <= clamp(code_up);
+      end else if (step_down) begin
+        integer_part <= integer_minus;
+        fine         <= clamp(code_down);
+      end else begin
+        fine         <= clamp(code_hold);
+      end
     end
   end
 
-  // Step the integer part together with the new proportional term
+  // Track the integer's neighbours and rails
   always_ff @(posedge clk2g or negedge rst_n) begin
     if (!rst_n) begin
-      integer_part <= '0;
-      proportional <= '0;
-      at_top       <= 1'b0;
-      at_bottom    <= 1'b1;
-    end else if (!track) begin
-      integer_part <= start[7+FRACTION:FRACTION];
-      proportional <= '0;
-      at_top       <= (start[7+FRACTION:FRACTION] == 8'hff);
-      at_bottom    <= (start[7+FRACTION:FRACTION] == 8'h00);
+      integer_plus  <= 8'd1;
+      integer_minus <= 8'hff;
+      at_top        <= 1'b0;
+      at_bottom     <= 1'b1;
     end else begin
-      if (step_up)
-        integer_part <= integer_part + 8'd1;
-      else if (step_down)
-        integer_part <= integer_part - 8'd1;
-      if (step_ready)
-        proportional <= proportional_quarter;
-      at_top    <= (integer_part == 8'hff);
-      at_bottom <= (integer_part == 8'h00);
+      integer_plus  <= integer_part + 8'd1;
+      integer_minus <= integer_part - 8'd1;
+      at_top        <= (integer_part == 8'hff);
+      at_bottom     <= (integer_part == 8'h00);
     end
-  end
-
-  // Add both paths and clamp to the code range
-  logic signed [9:0] code_sum;
-
-  assign code_sum = $signed({2'b00, integer_part}) + 10'(proportional);
-
-  always_ff @(posedge clk2g or negedge rst_n) begin
-    if (!rst_n)
-      fine <= '0;
-    else if (code_sum[9])
-      fine <= '0;
-    else if (code_sum[8])
-      fine <= '1;
-    else
-      fine <= code_sum[7:0];
   end
 
 endmodule

@@ -1,7 +1,8 @@
 """Field positions of the RX16 co-simulation vectors."""
 
-# Input vector din[95:0], most significant field first
+# Input vector din[101:0], most significant field first
 DIN_FIELDS = [
+    ("eqos_preset", 101, 96),
     ("ki_preset", 95, 92),
     ("kp_preset", 91, 88),
     ("boost_preset", 87, 84),
@@ -22,8 +23,9 @@ DIN_FIELDS = [
     ("q", 15, 0),
 ]
 
-# Output vector dout[77:0], most significant field first
+# Output vector dout[83:0], most significant field first
 DOUT_FIELDS = [
+    ("eqos", 83, 78),
     ("band", 77, 73),
     ("fine", 72, 65),
     ("trim7", 64, 60),
@@ -41,8 +43,8 @@ DOUT_FIELDS = [
 ]
 
 # Verilog ports that carry each vector, most significant first
-DIN_PORTS = [("din_high", 95, 64), ("din_middle", 63, 32), ("din_low", 31, 0)]
-DOUT_PORTS = [("dout_high", 77, 52), ("dout_middle", 51, 26), ("dout_low", 25, 0)]
+DIN_PORTS = [("din_high", 101, 72), ("din_upper", 71, 48), ("din_lower", 47, 24), ("din_low", 23, 0)]
+DOUT_PORTS = [("dout_high", 83, 56), ("dout_middle", 55, 28), ("dout_low", 27, 0)]
 
 
 def bit_nodes(fields, prefix=""):

@@ -3,7 +3,9 @@
 RTL_DIR    := rtl
 COSIM_DIR  := build/cosim
 RTL_SOURCES := $(RTL_DIR)/rx_deser.sv $(RTL_DIR)/cdr_pd.sv $(RTL_DIR)/cdr_loop.sv \
-               $(RTL_DIR)/rx_resume.sv $(RTL_DIR)/rx_boost.sv $(RTL_DIR)/rx_digital.sv
+               $(RTL_DIR)/rx_resume.sv $(RTL_DIR)/rx_boost.sv $(RTL_DIR)/freq_acq.sv \
+               $(RTL_DIR)/offset_cal.sv $(RTL_DIR)/prbs_chk.sv $(RTL_DIR)/train_seq.sv \
+               $(RTL_DIR)/rx_regs.sv $(RTL_DIR)/rx_digital.sv
 COSIM_TOP  := $(RTL_DIR)/rx16_cosim.v
 COSIM_LIB  := $(COSIM_DIR)/rx16_cosim.so
 

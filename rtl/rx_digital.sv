@@ -10,19 +10,34 @@ module rx_digital #(
   input  logic [4:0]          preset_band,
   input  logic [7+FRACTION:0] preset_fine,
   input  logic [39:0]         preset_trims,
+  input  logic [5:0]          preset_eqos,
   input  logic [3:0]          preset_boost,
   input  logic [3:0]          preset_kp,
   input  logic [3:0]          preset_ki,
+  input  logic                pclk,
+  input  logic                presetn,
+  input  logic                psel,
+  input  logic                penable,
+  input  logic                pwrite,
+  input  logic [7:0]          paddr,
+  input  logic [31:0]         pwdata,
   output logic [4:0]          band,
   output logic [7:0]          fine,
   output logic [39:0]         trims,
+  output logic [5:0]          eqos,
   output logic [7:0]          lvl,
   output logic                cal,
   output logic [7:0]          early_count,
   output logic [7:0]          late_count,
   output logic [31:0]         word,
   output logic                word_valid,
-  output logic                word_clk
+  output logic                word_clk,
+  output logic [31:0]         prdata,
+  output logic                pready,
+  output logic                pslverr,
+  output logic [3:0]          state,
+  output logic [3:0]          cause,
+  output logic                locked
 );
 
   // Synchronise the reset release
@@ -61,12 +76,52 @@ module rx_digital #(
     .late_count  (cycle_late)
   );
 
-  // Sample the resume straps
-  logic                track;
-  logic [7+FRACTION:0] start;
+  // Host registers
+  logic [3:0]  config_boost, config_kp, config_ki;
+  logic [7:0]  trim_saturated;
+  logic        eqos_saturated;
+  logic [15:0] error_count;
+  logic        synchronised;
+
+  rx_regs registers (
+    .pclk           (pclk),
+    .presetn        (presetn),
+    .psel           (psel),
+    .penable        (penable),
+    .pwrite         (pwrite),
+    .paddr          (paddr),
+    .pwdata         (pwdata),
+    .prdata         (prdata),
+    .pready         (pready),
+    .pslverr        (pslverr),
+    .clk2g          (clk2g),
+    .config_boost   (config_boost),
+    .config_kp      (config_kp),
+    .config_ki      (config_ki),
+    .state          (state),
+    .cause          (cause),
+    .locked         (locked),
+    .band           (band),
+    .fine           (fine),
+    .eqos           (eqos),
+    .trims          (trims),
+    .trim_saturated (trim_saturated),
+    .eqos_saturated (eqos_saturated),
+    .error_count    (error_count),
+    .synchronised   (synchronised)
+  );
+
+  // Sample the resume straps or the configuration
+  logic                sampled, resumed, training;
+  logic                resume_track;
+  logic [7+FRACTION:0] resume_start;
   logic [3:0]          kp, ki;
   logic [3:0]          boost;
   logic [7:0]          loop_fine;
+  logic [4:0]          resume_band;
+  logic [7:0]          resume_fine;
+  logic [39:0]         resume_trims;
+  logic [5:0]          resume_eqos;
 
   rx_resume #(.FRACTION(FRACTION)) resume_port (
     .clk2g        (clk2g),
@@ -75,32 +130,156 @@ module rx_digital #(
     .preset_band  (preset_band),
     .preset_fine  (preset_fine),
     .preset_trims (preset_trims),
+    .preset_eqos  (preset_eqos),
     .preset_boost (preset_boost),
     .preset_kp    (preset_kp),
     .preset_ki    (preset_ki),
+    .config_boost (config_boost),
+    .config_kp    (config_kp),
+    .config_ki    (config_ki),
     .loop_fine    (loop_fine),
-    .track        (track),
-    .start        (start),
+    .sampled      (sampled),
+    .resumed      (resumed),
+    .track        (resume_track),
+    .start        (resume_start),
     .kp           (kp),
     .ki           (ki),
-    .band         (band),
-    .fine         (fine),
-    .trims        (trims),
-    .boost        (boost),
-    .cal          (cal)
+    .band         (resume_band),
+    .fine         (resume_fine),
+    .trims        (resume_trims),
+    .eqos         (resume_eqos),
+    .boost        (boost)
+  );
+
+  assign training = sampled && !resumed;
+
+  // Acquire the frequency
+  logic       start_band, start_fine, acq_done;
+  logic       no_signal, band_top, fine_rail, freq_check;
+  logic [4:0] acq_band;
+  logic [7:0] acq_fine;
+  logic       force_high, force_low;
+
+  freq_acq acquisition (
+    .clk2g      (clk2g),
+    .rst_n      (lane_rst_n),
+    .q          (q),
+    .start_band (start_band),
+    .start_fine (start_fine),
+    .band       (acq_band),
+    .fine       (acq_fine),
+    .force_high (force_high),
+    .force_low  (force_low),
+    .done       (acq_done),
+    .no_signal  (no_signal),
+    .band_top   (band_top),
+    .fine_rail  (fine_rail),
+    .freq_check (freq_check)
+  );
+
+  // Calibrate the offsets
+  logic        start_cal, cal_done;
+  logic [5:0]  cal_eqos;
+  logic [39:0] cal_trims;
+
+  offset_cal calibration (
+    .clk2g          (clk2g),
+    .rst_n          (lane_rst_n),
+    .q              (q),
+    .start          (start_cal),
+    .eqos           (cal_eqos),
+    .trims          (cal_trims),
+    .done           (cal_done),
+    .eqos_saturated (eqos_saturated),
+    .trim_saturated (trim_saturated)
+  );
+
+  // Check the PRBS7 word
+  logic       prbs_enable, prbs_clear;
+  logic [7:0] clean_words;
+
+  prbs_chk prbs_checker (
+    .clk2g        (clk2g),
+    .rst_n        (lane_rst_n),
+    .enable       (prbs_enable),
+    .clear        (prbs_clear),
+    .word         (word),
+    .word_valid   (word_valid),
+    .error_count  (error_count),
+    .synchronised (synchronised),
+    .clean_words  (clean_words)
+  );
+
+  // Sequence the training
+  logic                seq_track, seq_cal;
+  logic [7+FRACTION:0] seq_start;
+  logic [4:0]          seq_band;
+  logic [7:0]          seq_fine;
+  logic [39:0]         seq_trims;
+  logic [5:0]          seq_eqos;
+
+  train_seq #(.FRACTION(FRACTION)) sequencer (
+    .clk2g          (clk2g),
+    .rst_n          (lane_rst_n),
+    .sampled        (sampled),
+    .resumed        (resumed),
+    .start_band     (start_band),
+    .start_fine     (start_fine),
+    .acq_done       (acq_done),
+    .no_signal      (no_signal),
+    .band_top       (band_top),
+    .fine_rail      (fine_rail),
+    .freq_check     (freq_check),
+    .acq_band       (acq_band),
+    .acq_fine       (acq_fine),
+    .force_high     (force_high),
+    .force_low      (force_low),
+    .start_cal      (start_cal),
+    .cal_done       (cal_done),
+    .eqos_saturated (eqos_saturated),
+    .trim_saturated (trim_saturated),
+    .cal_eqos       (cal_eqos),
+    .cal_trims      (cal_trims),
+    .loop_fine      (loop_fine),
+    .clean_words    (clean_words),
+    .prbs_enable    (prbs_enable),
+    .prbs_clear     (prbs_clear),
+    .track          (seq_track),
+    .start          (seq_start),
+    .band           (seq_band),
+    .fine           (seq_fine),
+    .trims          (seq_trims),
+    .eqos           (seq_eqos),
+    .cal            (seq_cal),
+    .state          (state),
+    .cause          (cause),
+    .locked         (locked)
   );
 
   // Filter the votes into the fine code
+  logic                loop_track;
+  logic [7+FRACTION:0] loop_start;
+
+  assign loop_track = training ? seq_track : resume_track;
+  assign loop_start = training ? seq_start : resume_start;
+
   cdr_loop #(.FRACTION(FRACTION)) loop_filter (
     .clk2g    (clk2g),
     .rst_n    (lane_rst_n),
-    .track    (track),
-    .start    (start),
+    .track    (loop_track),
+    .start    (loop_start),
     .kp       (kp),
     .ki       (ki),
     .vote_sum (vote_sum),
     .fine     (loop_fine)
   );
+
+  // Drive the analog codes from training or from the resume port
+  assign band  = training ? seq_band  : resume_band;
+  assign fine  = training ? seq_fine  : resume_fine;
+  assign trims = training ? seq_trims : resume_trims;
+  assign eqos  = training ? seq_eqos  : resume_eqos;
+  assign cal   = training && seq_cal;
 
   // Map boost to eq levels
   rx_boost boost_map (

@@ -9,10 +9,16 @@ module rx_resume #(
   input  logic [4:0]          preset_band,
   input  logic [7+FRACTION:0] preset_fine,
   input  logic [39:0]         preset_trims,
+  input  logic [5:0]          preset_eqos,
   input  logic [3:0]          preset_boost,
   input  logic [3:0]          preset_kp,
   input  logic [3:0]          preset_ki,
+  input  logic [3:0]          config_boost,
+  input  logic [3:0]          config_kp,
+  input  logic [3:0]          config_ki,
   input  logic [7:0]          loop_fine,
+  output logic                sampled,
+  output logic                resumed,
   output logic                track,
   output logic [7+FRACTION:0] start,
   output logic [3:0]          kp,
@@ -20,18 +26,17 @@ module rx_resume #(
   output logic [4:0]          band,
   output logic [7:0]          fine,
   output logic [39:0]         trims,
-  output logic [3:0]          boost,
-  output logic                cal
+  output logic [5:0]          eqos,
+  output logic [3:0]          boost
 );
 
-  logic                sampled;
-  logic                resumed;
-  logic                armed;
-  logic [4:0]          band_held;
-  logic [39:0]         trims_held;
-  logic [3:0]          boost_held;
+  logic        armed;
+  logic [4:0]  band_held;
+  logic [39:0] trims_held;
+  logic [5:0]  eqos_held;
+  logic [3:0]  boost_held;
 
-  // Sample the straps on the first cycle out of reset
+  // Sample the straps, or the configuration for training, on the first cycle out of reset
   // Tracking starts two cycles later, once the loop has loaded the preset
   // integrator and its output register holds the preset code.
   always_ff @(posedge clk2g or negedge rst_n) begin
@@ -43,6 +48,7 @@ module rx_resume #(
       band_held  <= '0;
       start      <= '0;
       trims_held <= '0;
+      eqos_held  <= '0;
       boost_held <= '0;
       kp         <= '0;
       ki         <= '0;
@@ -56,9 +62,14 @@ module rx_resume #(
           band_held  <= preset_band;
           start      <= preset_fine;
           trims_held <= preset_trims;
+          eqos_held  <= preset_eqos;
           boost_held <= preset_boost;
           kp         <= preset_kp;
           ki         <= preset_ki;
+        end else begin
+          boost_held <= config_boost;
+          kp         <= config_kp;
+          ki         <= config_ki;
         end
       end
     end
@@ -76,11 +87,9 @@ module rx_resume #(
 
   assign band  = sampled ? band_held  : (show_preset ? preset_band  : '0);
   assign trims = sampled ? trims_held : (show_preset ? preset_trims : '0);
+  assign eqos  = sampled ? eqos_held  : (show_preset ? preset_eqos  : '0);
   assign boost = sampled ? boost_held : (show_preset ? preset_boost : '0);
   assign fine  = track   ? loop_fine  :
                  sampled ? start_code : (show_preset ? preset_code : '0);
-
-  // Offset calibration is not built, so cal stays low in both modes
-  assign cal = 1'b0;
 
 endmodule

@@ -256,7 +256,7 @@ def test_lane_parked_tx_case():
     # capacitors hold the parked one, so the eq input starts 400 mV low once the bits begin.
     waves, bits, centres, found = lane_waves(dc=lambda t: -0.4 * np.exp(-t / COUPLING_TAU))
     figures, startup_ok = run.lane_figures(waves, bits, centres, found, VDD)
-    expected = -0.4 * np.exp(-startup_instants(centres) / COUPLING_TAU).mean()
+    expected = -0.4 * np.exp(-startup_instants(centres)[0] / COUPLING_TAU)
     assert figures["dc_offset_mv"] == pytest.approx(expected * 1e3, abs=1.0)
     assert figures["errors"] == 3
     assert not startup_ok
@@ -298,3 +298,25 @@ def test_eye_plot_refuses_a_folder_without_a_run(tmp_path):
     (tmp_path / "lane.txt").write_text("")
     with pytest.raises(FileNotFoundError):
         plot_eye.load(tmp_path)
+
+
+# Fine correction from the clock runs
+
+def test_fine_step_takes_the_loaded_gain_after_two_runs():
+    print("a loaded ring at 1 MHz a code, 4 GHz at fine 70, against a table gain of 1.3 MHz a code")
+    ring = lambda fine: 4e9 + 1e6 * (fine - 70)
+    first, gain = run.fine_step([(20.0, ring(20.0))], 1.3e6)
+    assert gain == 1.3e6 and first == pytest.approx(50 / 1.3, rel=1e-9)
+    points = [(20.0, ring(20.0)), (20.0 + first, ring(20.0 + first))]
+    second, gain = run.fine_step(points, 1.3e6)
+    assert gain == pytest.approx(1e6, rel=1e-9)
+    assert 20.0 + first + second == pytest.approx(70.0, abs=1e-6)
+
+
+def test_fine_step_falls_back_on_a_flat_or_falling_secant():
+    slow, fast = run.TARGET - 2e6, run.TARGET + 2e6
+    for points in ([(10.0, slow), (10.0, slow)], [(10.0, slow), (20.0, slow - 1e6)]):
+        step, gain = run.fine_step(points, 1e6)
+        assert gain == 1e6
+    step, _ = run.fine_step([(10.0, slow), (20.0, fast)], 1e6)
+    assert step < 0 and step == pytest.approx(-5.0, rel=1e-9)

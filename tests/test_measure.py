@@ -382,6 +382,33 @@ def test_pattern_dc_of_known_offset_and_sign():
     assert measure.pattern_dc(time, 2 * levels, instants, bits[10:74]) == pytest.approx(0.0, abs=1e-6)
 
 
+def channel_tail(bits, cursors, dc, ui, time):
+    """NRZ through known cursors, held over each UI, plus a DC that may drift."""
+    symbols = 2.0 * bits - 1
+    levels = np.convolve(symbols, cursors)[:bits.size]
+    return levels[(time // ui).astype(int)] + dc(time)
+
+
+def test_pattern_dc_separates_the_dc_from_a_long_channel_tail():
+    print("DC of 3 mV drifting by -0.5 mV over the fit, under a tail of 12 post-cursors")
+    bits = np.array(tx.prbs7(300))
+    ui = measure.UI
+    time = np.arange(0, 300 * ui, 0.5e-12)
+    cursors = 0.15 * 0.7 ** np.arange(13)
+    instants = (np.arange(40, 104) + 0.5) * ui
+    start = instants[0]
+    drift = lambda t: 3e-3 - 0.5e-3 * (t - start) / (instants[-1] - start)
+    wave = channel_tail(bits, cursors, drift, ui, time)
+    found = measure.pattern_dc(time, wave, instants, bits[40 - 16:104 + 2], history=16, preview=2)
+    assert found == pytest.approx(3e-3, abs=1e-6)
+    assert measure.pattern_dc(time, -wave, instants, bits[40 - 16:104 + 2], history=16, preview=2) \
+        == pytest.approx(-3e-3, abs=1e-6)
+
+    # Refuse a fit that leaves the tail unexplained
+    with pytest.raises(measure.MeasurementError):
+        measure.pattern_dc(time, wave, instants, bits[40:104])
+
+
 def test_pattern_dc_rejects_bad_instants_or_bits():
     time = np.arange(0, 100 * measure.UI, 1e-12)
     with pytest.raises(measure.MeasurementError):
@@ -390,3 +417,7 @@ def test_pattern_dc_rejects_bad_instants_or_bits():
         measure.pattern_dc(time, np.zeros(time.size), [1e-9, 2e-9], [1, 1])
     with pytest.raises(measure.MeasurementError):
         measure.pattern_dc(time, np.zeros(time.size), [1e-9], [0, 1])
+    with pytest.raises(measure.MeasurementError):
+        measure.pattern_dc(time, np.zeros(time.size), [1e-9, 2e-9], [0, 1, 1], history=2)
+    with pytest.raises(measure.MeasurementError):
+        measure.pattern_dc(time, np.zeros(time.size), np.arange(1, 9) * 1e-10, [0, 1] * 7, history=6)

@@ -15,10 +15,12 @@ from model import ngspice  # noqa: E402
 from rtl import cosim_ports  # noqa: E402
 
 RTL = ROOT / "rtl"
-SOURCES = [RTL / name for name in ("rx_deser.sv", "cdr_pd.sv", "cdr_loop.sv", "rx_resume.sv",
-                                   "rx_boost.sv", "rx_digital.sv")]
+MODULES = ["rx_deser", "cdr_pd", "cdr_loop", "rx_resume", "rx_boost", "freq_acq", "offset_cal", "prbs_chk",
+           "train_seq", "rx_regs", "rx_digital"]
+SOURCES = [RTL / f"{name}.sv" for name in MODULES]
 COSIM_TOP = RTL / "rx16_cosim.v"
-BENCH = ROOT / "tests" / "rtl" / "tb_rx16.sv"
+BENCHES = ROOT / "tests" / "rtl"
+BENCH = BENCHES / "tb_rx16.sv"
 WORK = ROOT / "build" / "rtl"
 VDD = 0.7
 
@@ -33,7 +35,7 @@ def simulate(sources, folder, name):
     """Compile with Icarus and run; return the completed process."""
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / (name + ".vvp")
-    built = run(["iverilog", "-g2012", "-o", image, *sources])
+    built = run(["iverilog", "-g2012", "-I", BENCHES, "-o", image, *sources])
     assert built.returncode == 0, built.stderr
     return run(["vvp", "-n", image], cwd=folder)
 
@@ -54,14 +56,69 @@ def test_bench_catches_swapped_votes():
     swapped = text.replace("assign late[j]  =", "assign swap_late =").replace(
         "assign early[j] =", "assign late[j] =").replace("assign swap_late =", "assign early[j] =")
     assert swapped != text
-    (folder / "cdr_pd.sv").write_text(swapped)
+    (folder / "cdr_pd.sv").write_text("// Deliberate test bug: early and late votes swapped\n" + swapped)
     sources = [folder / "cdr_pd.sv" if path.name == "cdr_pd.sv" else path for path in SOURCES]
     result = simulate([*sources, BENCH], folder, "tb_swapped")
     failures = re.search(r"failures = (\d+)", result.stdout)
     assert result.returncode != 0 and failures and int(failures.group(1)) > 0
 
 
+# Unit and training benches, each with the modules it needs
+
+UNIT_BENCHES = {
+    "tb_freq_acq": ["freq_acq"],
+    "tb_offset_cal": ["offset_cal"],
+    "tb_prbs_chk": ["prbs_chk"],
+    "tb_rx_regs": ["rx_regs"],
+    "tb_train_seq": ["train_seq"],
+    "tb_training": MODULES,
+}
+
+
+def failure_count(stdout):
+    """The bench's closing failure count; a bench that printed none has not run."""
+    found = re.findall(r"^failures = (\d+)$", stdout, re.MULTILINE)
+    assert found, "the bench printed no failure count"
+    return int(found[-1])
+
+
+@pytest.mark.parametrize("bench", sorted(UNIT_BENCHES))
+def test_unit_bench(bench):
+    sources = [RTL / f"{name}.sv" for name in UNIT_BENCHES[bench]]
+    result = simulate([*sources, BENCHES / f"{bench}.sv"], WORK / bench, bench)
+    print(result.stdout)
+    assert failure_count(result.stdout) == 0 and result.returncode == 0 and "PASSED" in result.stdout
+
+
+# Deliberate bugs that a unit bench must catch
+# Each entry names the module, the text to break and its broken form, a note, the bench and the line it must print.
+PLANTED_BUGS = {
+    "prbs_zero_lock": ("prbs_chk", "!any_error && tail_nonzero", "!any_error", "lock on an all-zero history",
+                       "tb_prbs_chk", "stuck at zero: never synchronised"),
+    "train_seq_cause": ("train_seq", "|trim_saturated, CAUSE_TRIM_RAIL", "|trim_saturated, CAUSE_EQOS_RAIL",
+                        "a trim rail reports EQOS_RAIL", "tb_train_seq", "FAIL trim rail: ends in state 15 cause 4"),
+}
+
+
+@pytest.mark.parametrize("bug", sorted(PLANTED_BUGS))
+def test_unit_bench_catches_a_planted_bug(bug):
+    module, original, replacement, note, bench, failure = PLANTED_BUGS[bug]
+    folder = WORK / bug
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (RTL / f"{module}.sv").read_text()
+    broken = text.replace(original, replacement)
+    assert broken != text
+    (folder / f"{module}.sv").write_text(f"// Deliberate test bug: {note}\n" + broken)
+    result = simulate([folder / f"{module}.sv", BENCHES / f"{bench}.sv"], folder, bench)
+    assert failure_count(result.stdout) > 0 and result.returncode != 0
+    assert failure in result.stdout
+
+
 # Port fields
+
+DIN_WIDTH = 102
+DOUT_WIDTH = 84
+
 
 def check_tiling(fields, width):
     """Fields must run from width-1 down to 0 with no gap or overlap."""
@@ -76,11 +133,12 @@ def check_tiling(fields, width):
 
 
 def test_port_fields_tile_the_vectors():
-    check_tiling(cosim_ports.DIN_FIELDS, 96)
-    check_tiling(cosim_ports.DOUT_FIELDS, 78)
-    check_tiling(cosim_ports.DIN_PORTS, 96)
-    check_tiling(cosim_ports.DOUT_PORTS, 78)
-    assert len(cosim_ports.bit_nodes(cosim_ports.DIN_FIELDS)) == 96
+    check_tiling(cosim_ports.DIN_FIELDS, DIN_WIDTH)
+    check_tiling(cosim_ports.DOUT_FIELDS, DOUT_WIDTH)
+    check_tiling(cosim_ports.DIN_PORTS, DIN_WIDTH)
+    check_tiling(cosim_ports.DOUT_PORTS, DOUT_WIDTH)
+    assert all(17 <= msb - lsb + 1 <= 32 for _, msb, lsb in cosim_ports.DIN_PORTS + cosim_ports.DOUT_PORTS)
+    assert len(cosim_ports.bit_nodes(cosim_ports.DIN_FIELDS)) == DIN_WIDTH
     assert cosim_ports.bit_nodes([("q", 3, 0), ("clk2g", 4, 4)])[:4] == ["q3", "q2", "q1", "q0"]
 
 
@@ -94,17 +152,19 @@ def test_tiling_check_rejects_a_gap_and_an_overlap():
 def field_bench(seed):
     """Write a bench that drives every din field and reads every dout field by position."""
     generator = random.Random(seed)
+    connections = ", ".join(f".{port}({vector}[{msb}:{lsb}])"
+                            for vector, ports in (("din", cosim_ports.DIN_PORTS), ("dout", cosim_ports.DOUT_PORTS))
+                            for port, msb, lsb in ports)
     lines = ["`timescale 1ps/1ps", "module tb_fields;",
-             "  logic [95:0] din;", "  wire [77:0] dout;", "  int errors = 0;",
-             "  rx16_cosim dut (.din_high(din[95:64]), .din_middle(din[63:32]), .din_low(din[31:0]),",
-             "                  .dout_high(dout[77:52]), .dout_middle(dout[51:26]), .dout_low(dout[25:0]));",
+             f"  logic [{DIN_WIDTH - 1}:0] din;", f"  wire [{DOUT_WIDTH - 1}:0] dout;", "  int errors = 0;",
+             f"  rx16_cosim dut ({connections});",
              "  initial begin"]
     for port, msb, lsb in cosim_ports.DIN_PORTS + cosim_ports.DOUT_PORTS:
         lines.append(f"    if ($bits(dut.{port}) != {msb - lsb + 1}) begin errors++; "
                      f"$display(\"FAIL width of {port}\"); end")
     for trial in range(4):
-        value = generator.getrandbits(96) & ~(1 << 17) | (1 << 18)
-        lines.append(f"    din = 96'h{value:024x};")
+        value = generator.getrandbits(DIN_WIDTH) & ~(1 << 17) | (1 << 18)
+        lines.append(f"    din = {DIN_WIDTH}'h{value:x};")
         lines.append("    #10;")
         for name, msb, lsb in cosim_ports.DIN_FIELDS:
             lines.append(f"    if (dut.{name} !== din[{msb}:{lsb}]) begin errors++; "
@@ -112,7 +172,7 @@ def field_bench(seed):
         for name, msb, lsb in cosim_ports.DOUT_FIELDS:
             lines.append(f"    if (dut.{name} !== dout[{msb}:{lsb}]) begin errors++; "
                          f"$display(\"FAIL dout field {name}\"); end")
-        shown = {"band": "band_preset", "fine": "fine_preset"}
+        shown = {"band": "band_preset", "fine": "fine_preset", "eqos": "eqos_preset"}
         shown.update({f"trim{index}": f"trim{index}_preset" for index in range(8)})
         for name, source in shown.items():
             lines.append(f"    if (dut.{name} !== dut.{source}) begin errors++; "
@@ -151,7 +211,7 @@ def test_verilator_lint():
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.parametrize("top", ["rx_deser", "cdr_pd", "cdr_loop", "rx_resume", "rx_boost", "rx_digital"])
+@pytest.mark.parametrize("top", MODULES)
 def test_yosys_synthesis(top):
     script = f"read_slang {' '.join(str(path) for path in SOURCES)} --top {top}; synth -flatten -top {top}; stat"
     result = run(["yosys", "-p", script])
@@ -164,10 +224,26 @@ def test_yosys_synthesis(top):
     assert int(counts[-1]) > 0
 
 
+# Logic depth at the kit's slow library
+
+DEPTH_LIMIT = 9
+DEPTH_MODULES = ["cdr_loop", "freq_acq", "offset_cal", "prbs_chk", "train_seq", "rx_regs", "rx_resume",
+                 "rx_digital"]
+
+
+@pytest.mark.parametrize("top", DEPTH_MODULES)
+def test_logic_depth(top):
+    from tools import logic_depth
+
+    depth, start, end, _ = logic_depth.measure(top, logic_depth.default_sources(), WORK / "depth" / top)
+    print(f"{top}: {depth} cells between flops, from {start} to {end}")
+    assert 0 < depth <= DEPTH_LIMIT
+
+
 # Co-simulation library in ngspice
 
 PRESETS = {"band_preset": 21, "fine_preset": 0xB7, "fraction_preset": 0x5A3, "boost_preset": 9,
-           "kp_preset": 4, "ki_preset": 4, "resume": 1, "q": 0xAAAA}
+           "kp_preset": 4, "ki_preset": 4, "eqos_preset": 0x2D, "resume": 1, "q": 0xAAAA}
 PRESETS.update({f"trim{index}_preset": 3 + 4 * index for index in range(8)})
 RELEASE = 2e-9
 STOP = 12e-9
@@ -259,7 +335,7 @@ def test_cosim_library_runs_in_ngspice():
     rows = [[float(value) for value in line.split()] for line in text[1:] if line.strip()]
     assert rows and rows[-1][0] >= STOP * 0.999
 
-    expected = {"band": PRESETS["band_preset"], "fine": PRESETS["fine_preset"],
+    expected = {"band": PRESETS["band_preset"], "fine": PRESETS["fine_preset"], "eqos": PRESETS["eqos_preset"],
                 "lvl": expected_lvl(PRESETS["boost_preset"]), "cal": 0, "early_count": 0, "late_count": 0}
     expected.update({f"trim{index}": PRESETS[f"trim{index}_preset"] for index in range(8)})
     checked = 0

@@ -6,19 +6,7 @@ module tb_rx16;
 
   localparam int FRACTION = 12;
 
-  logic clk2g = 1'b0;
-  always #250 clk2g = ~clk2g;
-
-  int errors = 0;
-  int checks = 0;
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      errors++;
-      $display("FAIL %s at %0t ps", what, $time);
-    end
-  endtask
+  `include "bench_check.svh"
 
   // Build a cycle of q from nine data bits and an edge rule
   // Rule 0 puts the later data bit on each edge (late), 1 the earlier (early).
@@ -40,24 +28,34 @@ module tb_rx16;
   end
 
   // Lane under test
-  logic        rst_n = 1'b0;
+  // rst_n starts unknown, so the first case drives it low with an edge and
+  // the lane is in reset from time 0.
+  logic        rst_n;
   logic        resume = 1'b0;
   logic [15:0] q = 16'haaaa;
   logic [4:0]  preset_band = '0;
   logic [7+FRACTION:0] preset_fine = '0;
   logic [39:0] preset_trims = '0;
+  logic [5:0]  preset_eqos = '0;
   logic [3:0]  preset_boost = '0, preset_kp = '0, preset_ki = '0;
+  logic        pclk = 1'b0, presetn = 1'b0, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
   logic [4:0]  band;
   logic [7:0]  fine, lvl, early_count, late_count;
   logic [39:0] trims;
+  logic [5:0]  eqos;
   logic        cal, word_valid, word_clk;
   logic [31:0] word;
+  logic [31:0] prdata;
+  logic        pready, pslverr, locked;
+  logic [3:0]  state, cause;
 
   rx_digital #(.FRACTION(FRACTION)) dut (.*);
 
-  // Watch cal on every edge of every case
+  // Watch cal on every edge of every resume case
   always @(posedge clk2g or negedge clk2g)
-    if (cal !== 1'b0) begin
+    if (resume && cal !== 1'b0) begin
       errors++;
       $display("FAIL cal is %b at %0t ps", cal, $time);
     end
@@ -77,6 +75,7 @@ module tb_rx16;
     preset_band  = 5'd19;
     preset_fine  = {code, 12'h5a3};
     preset_trims = {5'd31, 5'd17, 5'd9, 5'd3, 5'd24, 5'd12, 5'd6, 5'd1};
+    preset_eqos  = 6'd45;
     preset_boost = 4'd7;
     preset_kp    = kp;
     preset_ki    = ki;
@@ -87,12 +86,20 @@ module tb_rx16;
       check(band === preset_band, {when, ": band equals preset"});
       check(fine === preset_fine[7+FRACTION:FRACTION], {when, ": fine equals preset"});
       check(trims === preset_trims, {when, ": trims equal preset"});
+      check(eqos === preset_eqos, {when, ": eqos equals preset"});
       check(lvl === expected_lvl(preset_boost), {when, ": lvl follows preset boost"});
+      check(state === 4'd0 || state === 4'd7, {when, ": state RESET, then TRACKING"});
     end else begin
       check(band === 5'd0, {when, ": band at slowest code"});
       check(fine === 8'd0, {when, ": fine at 0"});
-      check(trims === 40'd0, {when, ": trims at 0"});
-      check(lvl === 8'd0, {when, ": lvl at 0"});
+      check(eqos === 6'd0, {when, ": eqos at 0"});
+      if (dut.resume_port.sampled) begin
+        check(lvl === expected_lvl(4'd12), {when, ": lvl follows the configured boost"});
+        check(trims === {8{5'd15}} || trims === 40'd0, {when, ": trims at 0 or forced high"});
+      end else begin
+        check(lvl === 8'd0, {when, ": lvl at 0"});
+        check(trims === 40'd0, {when, ": trims at 0"});
+      end
     end
     check(cal === 1'b0, {when, ": cal low"});
   endtask
@@ -146,13 +153,17 @@ module tb_rx16;
     rst_n = 1'b1;
     repeat (40) @(negedge clk2g) expect_outputs(1'b1, "after release");
     check(dut.resume_port.track === 1'b1, "loop tracking after resume");
+    check(state === 4'd7 && locked === 1'b1 && cause === 4'd0, "state TRACKING and locked after resume");
 
-    // Without resume the outputs keep their reset values
-    $display("case cold: reset values without resume");
+    // Without resume the lane leaves reset into the band search
+    $display("case cold: reset values, then the band search without resume");
     start_lane(1'b0, 8'd137, 4'd4, 4'd4, late_q);
     repeat (5) @(negedge clk2g) expect_outputs(1'b0, "in reset");
+    check(state === 4'd0 && cause === 4'd0 && locked === 1'b0, "state RESET in reset");
     rst_n = 1'b1;
     repeat (60) @(negedge clk2g) expect_outputs(1'b0, "after release");
+    check(state === 4'd1 && cause === 4'd0 && locked === 1'b0, "state BAND_SEARCH after release");
+    check(trims === {8{5'd15}}, "trims forced high for the first no-signal window");
 
     // Phase detector patterns
     $display("case detector: early, late and quiet patterns");
@@ -254,7 +265,7 @@ module tb_rx16;
         if (first_change < 0 && fine !== 8'd128) begin
           int whole;
           first_change = edge_index;
-          whole = edge_index - 7;
+          whole = edge_index - 5;
           check(whole >= 1 && whole <= 4, $sformatf("first update %0d edges after the switch", edge_index));
           check(fine == ((rule == 0) ? 127 + 8 * whole : 129 - 8 * whole),
                 $sformatf("first update of fine (%0d) matches %0d voted cycles", fine, whole));
@@ -274,7 +285,7 @@ module tb_rx16;
 
     // Latency of a partial and a whole window
     // A window whose first voted cycle is captured on edge 0 reaches fine on
-    // edge 6 + n for n voted cycles, so a whole window takes 10 edges. The
+    // edge 4 + n for n voted cycles, so a whole window takes 8 edges. The
     // first voted cycle carries 7 votes because pair 7 closes on a quiet cycle.
     $display("case loop: latency of a partial and a whole window");
     start_lane(1'b1, 8'd128, 4'd4, 4'd0, quiet_q);
@@ -290,7 +301,7 @@ module tb_rx16;
     end
     begin
       int voted;
-      voted = latency_edges - 7;
+      voted = latency_edges - 5;
       check(voted >= 1 && voted <= 4 && fine == 127 + 8 * voted,
             $sformatf("first update after %0d edges gives %0d", latency_edges, fine));
       repeat (3) @(negedge clk2g);
@@ -330,11 +341,7 @@ module tb_rx16;
     check(expected_lvl(4'd1) == 8'b00_00_00_01 && expected_lvl(4'd12) == 8'hff
           && expected_lvl(4'd15) == 8'hff, "boost map spot values");
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", errors);
-    if (errors != 0) $fatal(1, "bench failed");
-    $display("PASSED");
-    $finish;
+    finish_bench();
   end
 
 endmodule

@@ -1,0 +1,188 @@
+// PRBS7 checker bench
+
+`timescale 1ps/1ps
+
+module tb_prbs_chk;
+
+  `include "bench_check.svh"
+
+  // Checker under test
+  logic        rst_n;
+  logic        enable = 1'b0, clear = 1'b0;
+  logic [31:0] word = '0;
+  logic        word_valid = 1'b0;
+  logic [15:0] error_count;
+  logic        synchronised;
+  logic [7:0]  clean_words;
+
+  prbs_chk dut (.*);
+
+  // PRBS7 source, earliest bit in word[0]
+  logic [6:0] source = 7'h7f;
+
+  function automatic logic next_bit();
+    logic feedback;
+    feedback = source[6] ^ source[5];
+    source   = {source[5:0], feedback};
+    return feedback;
+  endfunction
+
+  function automatic logic [31:0] next_word();
+    logic [31:0] bits;
+    for (int n = 0; n < 32; n++)
+      bits[n] = next_bit();
+    return bits;
+  endfunction
+
+  // Send one word every four cycles, as the deserialiser does
+  task automatic send(input logic [31:0] value);
+    @(negedge clk2g);
+    word       = value;
+    word_valid = 1'b1;
+    @(negedge clk2g);
+    word_valid = 1'b0;
+    repeat (2) @(negedge clk2g);
+  endtask
+
+  task automatic restart();
+    rst_n  = 1'b0;
+    enable = 1'b0;
+    source = 7'h7f;
+    repeat (2) @(negedge clk2g);
+    rst_n = 1'b1;
+    @(negedge clk2g);
+    clear  = 1'b1;
+    enable = 1'b1;
+    @(negedge clk2g);
+    clear = 1'b0;
+  endtask
+
+  // Let the last word pass through the count
+  task automatic drain();
+    repeat (12) @(negedge clk2g);
+  endtask
+
+  int first_sync, injected, seed, last_error;
+  logic [31:0] flips;
+
+  initial begin
+    rst_n = 1'b0;
+    seed  = 5;
+
+    $display("case clean: PRBS7 synchronises and counts clean words");
+    restart();
+    first_sync = -1;
+    for (int index = 0; index < 300; index++) begin
+      send(next_word());
+      if (first_sync < 0 && synchronised) first_sync = index;
+    end
+    drain();
+    check(first_sync >= 0 && first_sync <= 3, $sformatf("clean: synchronised by word %0d", first_sync));
+    check(error_count == 16'd0, $sformatf("clean: no errors (%0d)", error_count));
+    check(clean_words == 8'd255, $sformatf("clean: clean words saturate at 255 (%0d)", clean_words));
+
+    $display("case errors: injected errors are counted exactly");
+    restart();
+    for (int index = 0; index < 10; index++) send(next_word());
+    check(synchronised, "errors: synchronised before injection");
+    injected = 0;
+    for (int index = 0; index < 205; index++) begin
+      flips = '0;
+      if (index % 7 == 3) begin
+        int count;
+        count = 1 + $urandom(seed) % 8;
+        while ($countones(flips) < count)
+          flips[$urandom(seed) % 32] = 1'b1;
+      end
+      if (index == 50) flips = 32'h0000_0001;
+      if (index == 51) flips = 32'h8000_0000;
+      injected += $countones(flips);
+      if (flips != 0) last_error = index;
+      send(next_word() ^ flips);
+      check(synchronised, $sformatf("errors: stays synchronised at word %0d", index));
+    end
+    drain();
+    check(error_count == 16'(injected), $sformatf("errors: counted %0d of %0d injected", error_count, injected));
+    check(clean_words == 8'(204 - last_error),
+          $sformatf("errors: %0d clean words since the last error (%0d)", clean_words, 204 - last_error));
+
+    $display("case missed lock: stuck at zero");
+    restart();
+    for (int index = 0; index < 200; index++) begin
+      send(32'h0000_0000);
+      check(!synchronised, "stuck at zero: never synchronised");
+    end
+    drain();
+    check(clean_words == 0 && error_count == 0, "stuck at zero: no clean words, no count");
+
+    $display("case missed lock: stuck at one");
+    restart();
+    for (int index = 0; index < 200; index++) begin
+      send(32'hffff_ffff);
+      check(!synchronised, "stuck at one: never synchronised");
+    end
+    drain();
+    check(clean_words == 0 && error_count == 0, "stuck at one: no clean words, no count");
+
+    $display("case missed lock: inverted PRBS7");
+    restart();
+    for (int index = 0; index < 200; index++) begin
+      send(~next_word());
+      check(!synchronised, "inverted: never synchronised");
+    end
+    drain();
+    check(clean_words == 0, "inverted: no clean words");
+
+    $display("case slip: a lost bit drops the lock and the checker synchronises again");
+    restart();
+    for (int index = 0; index < 20; index++) send(next_word());
+    check(synchronised, "slip: synchronised before the slip");
+    void'(next_bit());
+    first_sync = -1;
+    for (int index = 0; index < 40; index++) begin
+      send(next_word());
+      if (index > 0 && first_sync < 0 && !synchronised) first_sync = index;
+    end
+    drain();
+    check(first_sync >= 7 && first_sync <= 10, $sformatf("slip: lock dropped after %0d words", first_sync));
+    check(synchronised && clean_words >= 8'd20, $sformatf("slip: synchronised again, %0d clean words", clean_words));
+
+    $display("case saturation: the count stops at 65535");
+    restart();
+    for (int index = 0; index < 4; index++) send(next_word());
+    injected = 0;
+    while (injected < 66000) begin
+      for (int index = 0; index < 7; index++) begin
+        send(~next_word());
+        injected += 32;
+      end
+      send(next_word());
+      if (injected == 224 * 100) begin
+        drain();
+        check(error_count == 16'(injected), $sformatf("saturation: exact count %0d below the rail", error_count));
+      end
+    end
+    drain();
+    check(error_count == 16'hffff, $sformatf("saturation: count holds 65535 (%0d)", error_count));
+    for (int index = 0; index < 20; index++) send(~next_word());
+    drain();
+    check(error_count == 16'hffff, "saturation: count stays at 65535");
+
+    $display("case enable: a disabled checker freezes, clear empties it");
+    restart();
+    for (int index = 0; index < 10; index++) send(next_word());
+    send(next_word() ^ 32'h0000_0300);
+    drain();
+    enable = 1'b0;
+    for (int index = 0; index < 10; index++) send(32'h5555_aaaa);
+    drain();
+    check(error_count == 16'd2 && synchronised, $sformatf("enable: frozen at 2 errors (%0d)", error_count));
+    @(negedge clk2g) clear = 1'b1;
+    @(negedge clk2g) clear = 1'b0;
+    drain();
+    check(error_count == 0 && !synchronised && clean_words == 0, "enable: clear empties the checker");
+
+    finish_bench();
+  end
+
+endmodule

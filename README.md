@@ -28,15 +28,17 @@ Every figure below is from the schematic (ngspice on the kit's BSIM-CMG models w
 | demux2 passing window | ≥ 60 ps (design) | 90 ps / 82.5 ps / 97.5 ps | tt / ss_hot / ff_cold | `make demux2 CORNER=…` |
 | model eye height over a PRBS7 period, boost 12 | none (model) | 405.0 mV, 0.704 UI wide | tt | lane bench at tt, its model steps |
 | lane errors in 127 compared bits | 0 | 0 | tt | `make lane` |
-| eye at the sampler inputs | none at tt | 311.8 mV, 0.54 UI | tt | `make lane` |
+| eye at the sampler inputs | none at tt | 310.9 mV at the clocks, 0.54 UI | tt | `make lane` |
 | lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.84 pJ/bit | tt | `make lane` |
-| model eye against the lane's | ≤ 20% | 29.9% | tt | `make lane` |
+| model eye against the lane's | ≤ 20% | 30.3% | tt | `make lane` |
+| logic bench: failed checks, cases, calibration-failure cases, unknown outputs after reset | 0, ≥ 6, ≥ 1, 0 | 0, 15, 2, 0 | none | `make logic` (RTL on the link model) |
+| deepest path of the logic at the slow library | 9 cells (design) | 9 cells | none | `make logic` |
 | lane errors in 127 compared bits | 0 | 18 | ss_hot | `make lane CORNER=ss_hot` |
 | eye at the sampler inputs | ≥ 40 mV, ≥ 0.4 UI at the slow corners | 190 mV, 0.37 UI | ss_hot | `make lane CORNER=ss_hot` |
 | lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.64 pJ/bit | ss_hot | `make lane CORNER=ss_hot` |
 | model eye against the lane's | ≤ 20% | 45.6% | ss_hot | `make lane CORNER=ss_hot` |
 
-The block figures come from the block benches run one corner at a time while the blocks were designed. The ss_hot and ff_cold DCO figures were taken before the last change to the DCO bench, which removed a run with real sampler loads and kept the stated 2 fF loads. The model eye is the superposition of a pulse response taken from a full-swing transistor transient of the channel and eq chain, so it is a model figure built on schematic data. At tt the lane compares 127 bits with no errors after three clock runs that move fine to the loaded ring's 4 GHz, with a vote balance of −0.28. At ss_hot it compares 127 bits with 18 errors, and its vote balance of −0.44 says that late votes dominate, because the launch leaves out the StrongARM's decision delay and the ring drifts slow through the compare, as the design notes record.
+The block figures come from the block benches run one corner at a time while the blocks were designed. The ss_hot and ff_cold DCO figures were taken before the last change to the DCO bench, which removed a run with real sampler loads and kept the stated 2 fF loads. The model eye is the superposition of a pulse response taken from a full-swing transistor transient of the channel and eq chain, so it is a model figure built on schematic data. At tt the lane compares 127 bits with no errors after three clock runs that move fine to the loaded ring's 4 GHz, with a vote balance of −0.34 and the eye centre 4.7 ps after the clocks. At ss_hot it compares 127 bits with 18 errors, and its vote balance of −0.44 says that late votes dominate, because the launch leaves out the StrongARM's decision delay and the ring drifts slow through the compare, as the design notes record.
 
 ## Getting started
 
@@ -52,7 +54,9 @@ The following installs what the project needs, builds the logic and runs every t
 make test
 ```
 
-Both need `signoff`, the project's sign-off tool, which judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+Both need `signoff`, the project's sign-off tool, which judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. `make test` runs every step even after one fails, prints the CPU time of each bench and the pending list, and exits with the worst status.
+
+After a whole sign-off run, `make record` writes every figure that the benches printed to `doc/results.csv`, and `make eye-plot` draws the eye of the tt lane into `doc/eye_tt.png`.
 
 ## Layout of the project
 
@@ -61,17 +65,25 @@ Both need `signoff`, the project's sign-off tool, which judges every row of the 
 | `circuits/` | one subcircuit a block, and the levels `dco`, `clockgen`, `eq_chain` and `rx_afe` |
 | `channel/` | the RLGC board trace model and its generated ngspice subcircuit |
 | `rtl/` | the lane logic and its co-simulation build |
-| `model/` | the link model, the lane deck, the measurements and the two benches `model` and `lane` |
-| `benches/` | the block benches `ctle`, `sampler`, `dco` and `demux2` |
+| `model/` | the link models, the lane deck, the measurements and the two benches `model` and `lane` |
+| `benches/` | the block benches `ctle`, `sampler`, `dco` and `demux2`, and the `logic` bench |
 | `tables/` | generated gm/ID and delay tables that the circuits are sized from |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, the design notes and the plots |
+| `tools/` | the CI steps, the logic depth, the run record and the eye plot |
+| `doc/` | the design review, the design notes, the logic bench, the recorded results and the plots |
 | `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
+| `tests/` | the project's tests, with the cocotb logic bench in `tests/logic/` and the Icarus benches in `tests/rtl/` |
 
-You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `model` or `lane`.
+You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `model` or `lane`. `make logic` runs the logic bench, which has no corner.
 
 ## Lane bench
 
-The lane bench first runs the blocks at the corner: DCO runs to find the band and fine code of 4 GHz, full-swing PRBS7 transients of the channel and eq chain at three boost codes for the model's pulse responses, and a short run of the whole front end with the transmitter idle for the clock edges at the samplers. The model picks the boost code with the tallest eye and places the first bit so that its best sampling instant meets a data clock.
+The lane bench first runs the blocks at the corner: DCO runs to find the band and fine code of 4 GHz, full-swing PRBS7 transients of the channel and eq chain at three boost codes for the model's pulse responses, and short runs of the whole front end with the transmitter idle for the clock edges at the samplers. The model picks the boost code with the tallest eye and places the first bit so that its best sampling instant meets a data clock.
 
-The lane deck then holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, fine code, trims and boost. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). After 64 bits to settle, 127 bits are compared with those sent. The bench prints the errors, the eye at the sampler inputs, the energy per bit from both supplies, the early-minus-late vote balance and the DC left on the eq input at the first compared bit, and it fails if that DC exceeds 5 mV or a clk2g edge is missing.
+The lane deck then holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, fine code, trims and boost. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). After 64 bits to settle, 127 bits are compared with those sent.
+
+The bench prints the errors, the eye at the sampler inputs (its height at the data clocks, its width, and the offset of its centre from the clocks), the energy per bit from both supplies, the vote balance and the DC left on the eq input at the first compared bit. The vote balance is (early − late)/(early + late), so it is negative when late votes dominate and the clocks sample late. The DC is fitted with the channel's cursors over the first 64 compared bits. The bench fails if that DC exceeds 5 mV or a clk2g edge is missing.
+
+## Logic bench
+
+The logic bench trains the whole of `rx_digital` from reset around a bit-by-bit link model with stated typical figures, and checks each case's outcome, as `doc/logic-bench.md` describes. It also runs an Icarus reset test that counts unknown outputs, and prints the deepest path of the logic mapped to the kit's slow library.

@@ -18,7 +18,9 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **Second lane run at ss_hot (open).** With the fine code moved by three clock runs (29.9, 69.9 and 73.5, ending 0.33 codes from 4 GHz) and PRBS7 from state 24, `make lane CORNER=ss_hot` compared 127 bits with 18 errors. The eye at the sampler inputs is 190 mV high and 0.37 UI wide, the DC at the eq input is 0.69 mV, the energy is 0.64 pJ/bit and the vote balance is −0.44. A negative balance means that late votes dominate, so the data clocks sample late in an eye that is open. This fits the launch, which takes the best sampling instant of the model's pulse response at the 50% crossing of each data clock and leaves out the StrongARM's own decision delay after that crossing. The same run also showed the ring drifting slow through the compare, which walks the sampling phase late as well. The model eye (276.6 mV) is 45.6% above the lane's. The next step is to time the sampler's aperture in the sampler bench and add it to the launch.
 
-**ctle bench without an operating point at ss_cold (open).** The AC deck of the ctle bench stopped with "Transient op failed" at ss_cold in the whole CI run, so the boost rows have no value there. A scratch small-signal run at ss_cold had given 23.4 dB at code 12 and −0.85 dB at code 0. The next attempt is to start the ring from the transient instead: a `.ic` on the ring alone with `uic` for a deck whose other nodes take their values from a first operating point without the bridges.
+**Start-up DC read from the channel's tail.** Fitted as a bit term and a DC over the first 16 compared bits, the DC at the eq input of the tt lane read 47.5 mV and failed the 5 mV start-up check, although the fit left 69 mV rms unexplained. The eq input carries the channel's whole tail, and over 16 bits the tail follows the pattern's running disparity, which the fit took for DC. The fit now takes 24 post-cursors, 2 pre-cursors, the DC and a linear drift over the first 64 compared bits, and fails when its residual exceeds a tenth of the signal. On the same tt waveform it reads 0.09 mV with under 1 mV rms left.
+
+**ctle bench without an operating point at ss_cold.** The AC deck of the ctle bench stopped with "Transient op failed" at ss_cold, so the boost rows had no value there. The cause was the same weak shunt and transient fallback as in the lane. With `rshunt=1e10` and the fallback off the deck converges by dynamic gmin stepping, and the bench gives 23.3 dB at code 12 and −0.97 dB at code 0 at ss_cold.
 
 ## Equaliser and termination
 
@@ -70,4 +72,8 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **Failed Verilator build exits 0.** ngspice returns 0 when the Verilator build fails, so the make target checks that the library exists.
 
-**Loop depth.** The first loop filter was 16 to 21 cells deep. The window sum now adds raw votes, the gain multiply takes two stages, and the integrator carries its fraction a cycle ahead of the integer part.
+**Loop depth.** The first loop filter was 16 to 21 cells deep. The window sum then added raw votes, the gain multiply took two stages, and the integrator carried its fraction a cycle ahead of the integer part, which still left 13 to 14 cells from the integrator to its product when mapped to the slow library. The loop now holds the odd multiples of its gains in registers, looks up each vote's products and slides its window sums every cycle, so every stage is at most 9 cells deep (`tools/logic_depth.py`) and `fine` changes 5 edges after a window's last cycle instead of 7.
+
+**Input vector wider than three ports.** With `eqos_preset` the co-simulation input vector grew to 102 bits, which three ports of at most 32 bits cannot carry. It is now split over four ports of 24 to 30 bits, which Verilator keeps in declared order because they share one width class.
+
+**Training ends in band 30 at the highest.** The band search stops at the first band that is fast at fine 0 and takes the band below, so a data rate above band 31 at fine 0 ends in `BAND_TOP`, although band 30 or 31 could reach it with fine. At ss_hot and ss_cold band 31 starts at 4.10 and 4.13 GHz in the DCO bench, so 4 GHz lies in band 30 with 2 to 3% to spare before `BAND_TOP`, a margin that the stage-gain work on the ring must keep. The logic bench keeps the case (`rate_above_band_31`).

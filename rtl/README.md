@@ -1,11 +1,37 @@
 # RX16 lane logic
 
-The lane logic closes the CDR loop on `clk2g` and presets the analog codes for fast resume. In the lane deck it runs inside ngspice through `d_cosim` as the library `build/cosim/rx16_cosim.so`, built from `rx16_cosim.v`. The tables below give every field of its input vector `din[95:0]` and output vector `dout[77:0]`. In a `d_cosim` instance you list `din[95]` first and `din[0]` last, and the same for `dout`. `cosim_ports.py` holds the same fields as `DIN_FIELDS` and `DOUT_FIELDS` for the deck generator.
+The lane logic trains the receiver from reset to lock and then closes the CDR loop on `clk2g`. After reset it searches the DCO band, calibrates the offsets with the eq input shorted, searches the fine code, lets the loop settle, and declares lock on a clean PRBS7 stream. With the resume strap high it skips training and starts tracking at preset codes, which is how the lane deck runs it. A host reads the trained codes and the status through an APB3 port on `pclk`, which is asynchronous to `clk2g`.
 
-## Ports
+In the lane deck the logic runs inside ngspice through `d_cosim` as the library `build/cosim/rx16_cosim.so`, built from `rx16_cosim.v`.
+
+## Ports of rx_digital
+
+| Port | Direction | Bits | Meaning |
+|---|---|---|---|
+| clk2g | in | 1 | 2 GHz clock from div2 |
+| rst_n | in | 1 | active-low asynchronous reset |
+| resume | in | 1 | resume strap, sampled at reset release |
+| q | in | 16 | demux2 bits, data on even indices and edges on odd |
+| preset_band, preset_fine, preset_trims, preset_eqos | in | 5, 20, 40, 6 | resume codes, with `preset_fine` as {integer, 12-bit fraction} |
+| preset_boost, preset_kp, preset_ki | in | 4 each | resume boost and loop gains |
+| pclk, presetn, psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 1, 1, 8, 32 | APB3 slave |
+| band, fine | out | 5, 8 | DCO codes |
+| trims | out | 40 | sampler trims, trim k at bits 5k+4:5k, two's complement |
+| eqos | out | 6 | lane offset DAC, two's complement |
+| lvl | out | 8 | eq levels {cell3, cell2, cell1, cell0}, two bits each |
+| cal | out | 1 | term calibration short |
+| early_count, late_count | out | 8 each | votes since reset release, saturating at 255 |
+| word, word_valid, word_clk | out | 32, 1, 1 | data word at 500 MHz, earliest bit in `word[0]` |
+| prdata, pready, pslverr | out | 32, 1, 1 | APB3 read data and response |
+| state, cause, locked | out | 4, 4, 1 | sequencer state and failure cause on `clk2g` |
+
+## Co-simulation ports
+
+The tables below give every field of the input vector `din[101:0]` and the output vector `dout[83:0]` of `rx16_cosim`. In a `d_cosim` instance you list `din[101]` first and `din[0]` last, and the same for `dout`. `cosim_ports.py` holds the same fields as `DIN_FIELDS` and `DOUT_FIELDS` for the deck generator.
 
 | din field | Bits | Meaning |
 |---|---|---|
+| eqos_preset | 101:96 | lane offset DAC |
 | ki_preset | 95:92 | integral gain |
 | kp_preset | 91:88 | proportional gain |
 | boost_preset | 87:84 | boost code |
@@ -20,28 +46,120 @@ The lane logic closes the CDR loop on `clk2g` and presets the analog codes for f
 
 | dout field | Bits | Meaning |
 |---|---|---|
+| eqos | 83:78 | lane offset DAC |
 | band | 77:73 | DCO band |
 | fine | 72:65 | DCO fine code |
 | trim7 … trim0 | 64:60 … 29:25 | sampler trims, trim k at bits 25+5k+4 : 25+5k |
 | lvl | 24:17 | eq levels {cell3, cell2, cell1, cell0}, two bits each |
-| cal | 16 | term calibration short, always low in this version |
+| cal | 16 | term calibration short |
 | early_count | 15:8 | early votes since reset release, saturating at 255 |
 | late_count | 7:0 | late votes since reset release, saturating at 255 |
 
-The vectors are carried on three Verilog ports each, `din_high`, `din_middle` and `din_low` for bits 95:64, 63:32 and 31:0, and `dout_high`, `dout_middle` and `dout_low` for bits 77:52, 51:26 and 25:0. This is needed because the vlnggen shim sets and reads bits with a 32-bit shift, so it cannot drive a port wider than 32 bits, and because Verilator lists ports grouped by storage width. Every port here is 17 to 32 bits wide, so all six fall in one group and keep their declared order. The flat node list of the instance is therefore exactly `din[95:0]` and `dout[77:0]`.
+The input vector is carried on four Verilog ports, `din_high`, `din_upper`, `din_lower` and `din_low` for bits 101:72, 71:48, 47:24 and 23:0. The output vector is carried on three, `dout_high`, `dout_middle` and `dout_low` for bits 83:56, 55:28 and 27:0. The vlnggen shim sets and reads bits with a 32-bit shift, so it cannot drive a port wider than 32 bits, and Verilator lists ports grouped by storage width. Every port here is 17 to 32 bits wide, so all seven fall in one group and keep their declared order. The flat node list of the instance is therefore exactly `din[101:0]` and `dout[83:0]`.
+
+The wrapper holds the host port in reset (`pclk` and `presetn` low, the other APB inputs low), so nothing in the deck drives it. The word, the APB outputs and `state`, `cause` and `locked` are left inside. The lane deck drives `eqos_preset` from the trained `eqos` code and takes `eqos` out on the nets `eqos5` to `eqos0`.
 
 ## Modules
 
 | Module | Function |
 |---|---|
-| rx_digital | lane logic top: reset synchroniser, the blocks below and the vote tallies |
+| rx_digital | lane logic top: reset synchroniser, the blocks below, the output selection between training and resume, and the vote tallies |
 | rx_deser | 8 data bits a cycle into `word[31:0]`, earliest bit in `word[0]`, with `word_valid` and `word_clk` |
 | cdr_pd | Alexander votes over the 8 bit pairs of a cycle, with the signed sum and the early and late counts |
 | cdr_loop | second-order bang-bang loop filter, output `fine[7:0]` |
-| rx_resume | samples the straps at reset release and drives band, fine, trims, boost and the gains |
+| freq_acq | transition counter, no-signal check, band search and fine search |
+| offset_cal | eqos search, then a trim search for each of the eight samplers |
+| prbs_chk | PRBS7 checker with a saturating error count and a count of clean words |
+| train_seq | training states, time-outs and failure causes, and the codes that the analog side sees during training |
+| rx_regs | APB3 slave, configuration crossing and read-back |
+| rx_resume | samples the straps, or the configuration, at reset release and drives the codes in resume mode |
 | rx_boost | boost code to the four eq cells' levels |
 
-Every module uses `clk2g` and an active-low asynchronous reset, and every flop is reset. `rx_digital` synchronises the release of `rst_n` with two flops, so the lane leaves reset on the second `clk2g` edge after `rst_n` rises.
+Every module uses `clk2g` and an active-low asynchronous reset, and every flop is reset. `rx_digital` synchronises the release of `rst_n` with two flops, so the lane leaves reset on the second `clk2g` edge after `rst_n` rises. `band` resets asynchronously to its slowest code 0. The host side of `rx_regs` resets from `presetn`, and its `clk2g` side leaves that reset through its own two-flop synchroniser, so it runs while the lane is in reset.
+
+Work that belongs at 500 MHz runs on one-in-four enables of `clk2g`: the PRBS checker on `word_valid` and the sequencer's timer on its own quarter count. There is no generated clock.
+
+## Training sequence
+
+`train_seq` leaves RESET on the cycle after `rx_resume` has sampled the strap. Without `resume` it trains through the states below in order, and each state ends in FAILED with its cause if it runs past its time-out. With `resume` high it goes straight to TRACKING.
+
+| state | Name | What happens | Exit |
+|---|---|---|---|
+| 0 | RESET | lane in reset or straps not yet sampled | straps sampled |
+| 1 | BAND_SEARCH | no-signal check, then the band search, `fine` at 0 | search done |
+| 2 | OFFSET_CAL | `cal` high, eqos and trim searches at the found band | calibration done |
+| 3 | FINE_SEARCH | successive approximation on `fine`, band step on a rail, final count check | search done |
+| 4 | PHASE_SETTLE | loop tracking from `{fine, 12'h800}` | 2048 cycles, with the loop's `fine` off both rails |
+| 5 | PRBS_CHECK | checker cleared and running | 64 consecutive clean words |
+| 6 | LOCKED | loop tracking, errors counted | none |
+| 7 | TRACKING | resume mode, loop tracking, errors counted | none |
+| 15 | FAILED | `cal` and `track` low, band, trims and eqos held, `fine` at the acquired code | none |
+
+`locked` is high in LOCKED and TRACKING. `cause` is 0 in every state but FAILED and is held there until the next reset.
+
+| cause | Name | Raised when |
+|---|---|---|
+| 0 | none | |
+| 1 | BAND_TOP | band 31 still reads a count above 1024 |
+| 2 | NO_SIGNAL | a no-signal window reads fewer than 128 transitions |
+| 3 | EQOS_RAIL | eqos ended on −32 or +31 |
+| 4 | TRIM_RAIL | a trim ended on −16 or +15 and eqos did not rail |
+| 5 | FINE_RAIL | fine ended on 0 or 255 after the band step, or no band step was possible |
+| 6 | FREQ_CHECK | the final 16-window count lies outside 16384 ± 32 |
+| 7 | PRBS_TIMEOUT | PRBS_CHECK ran past its time-out |
+| 8 | STATE_TIMEOUT | any other state ran past its time-out |
+
+The time-outs are parameters of `train_seq`, counted in `clk2g` cycles from the entry to the state. The timer advances every fourth cycle, so a state fails between 1 and 8 cycles after its limit, never before it. LOCKED, TRACKING and FAILED have no time-out.
+
+| Parameter | Cycles | Longest normal stay |
+|---|---|---|
+| RESET_LIMIT | 64 | 1 cycle |
+| BAND_SEARCH_LIMIT | 16384 | 34 windows, about 9800 cycles |
+| OFFSET_CAL_LIMIT | 16384 | 8348 cycles |
+| FINE_SEARCH_LIMIT | 131072 | two searches with every coarse bit confirmed, about 72000 cycles |
+| PHASE_SETTLE_CYCLES | 2048 | |
+| PHASE_SETTLE_LIMIT | 8192 | 2048 cycles |
+| PRBS_CHECK_LIMIT | 16384 | about 70 words once synchronised |
+
+## Frequency acquisition
+
+`freq_acq` counts transitions in the stream `q[0]`, `q[1]` … `q[15]`, then the next cycle's `q[0]`, over a window of 254 cycles, or of 4064 cycles for a 16-window measurement. The count is 1024 (16384) at the right frequency and rises when the DCO is slow. Each measurement starts 32 cycles after the codes change, so the DCO and the demux have settled.
+
+The no-signal check runs two windows at band 0 with every trim forced to +15, then to −16. A window with fewer than 128 transitions ends the search with NO_SIGNAL and band 0. The band search then steps band up from 0 with `fine` at 0 until a window reads 1024 or less and takes the band below it, or band 0. If band 31 still reads above 1024, the search ends with BAND_TOP.
+
+The fine search sets the bits of `fine` from bit 7 down and keeps a trial bit when the count is above its target, because the DCO still runs slow. Bits 7 to 4 take one window each. A window that reads exactly 1024 is measured again over 16 windows, and the bit is decided on that. Bits 3 to 0 take 16 windows each. If `fine` ends on 0, band steps down one, and on 255 it steps up one, and the search runs again once. A second rail, or a step beyond band 0 or band 31, ends with FINE_RAIL. Last, a 16-window count outside 16384 ± 32 ends with FREQ_CHECK.
+
+The loop starts from `{fine, 12'h800}`. While `track` is low, `cdr_loop` loads that start code continuously, so its output equals the acquired code when `train_seq` switches `fine` to it.
+
+## Offset calibration
+
+With `cal` high, `offset_cal` first searches `eqos` and then the trim of each sampler from 0 to 7. Each search is a binary search on the offset-binary code, from the most significant bit. Every step waits 64 cycles for the new code to reach the decisions and then counts the ones in exactly 256 decisions. For eqos these are the decisions of the four data samplers, `q[0]`, `q[2]` … `q[14]` over 32 cycles. For the trim of sampler k they are `q[k]` and `q[k+8]` over 128 cycles. A positive eqos raises the ones density, so an eqos bit is kept unless the ones exceed 128. A positive trim lowers it, so a trim bit is kept unless the ones fall below 128. The trims stay at 0 during the eqos search.
+
+A result on a rail sets its saturation flag. The calibration always runs all nine searches, so every flag is valid when it ends, and `train_seq` then reports EQOS_RAIL ahead of TRIM_RAIL. The whole calibration takes 8348 cycles.
+
+## PRBS checker
+
+`prbs_chk` checks each `word` on `word_valid` against x^7 + x^6 + 1, with `b[n] = b[n-6] ^ b[n-7]`. While it hunts, it checks the word against its own last seven bits. A word with no error, whose history holds a one, synchronises it. An all-zero history satisfies the recurrence, so a stuck-at-zero input never synchronises, and a stuck-at-one or inverted stream fails every bit. Once synchronised, the checker runs its own reference from the seven bits it locked on and compares every bit with it, so one wrong bit counts once. Eight consecutive words with errors drop the lock, and the checker hunts again.
+
+The error count is 16 bits and stops at 65535. The count of consecutive clean words stops at 255 and restarts at 0 on a word with an error. `train_seq` clears the checker on entry to PRBS_CHECK and to TRACKING, and the checker holds its counts while it is disabled, so they stay readable in FAILED.
+
+## Host registers
+
+`rx_regs` is an APB3 slave with no wait states. `pready` is always high. An access to any address that is not in the map, including an unaligned one, returns `pslverr` high and `prdata` 0, and a write there has no effect. Writes to read-only registers are ignored.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | CONFIG | rw | [3:0] boost (reset 12), [7:4] kp (reset 1), [11:8] ki (reset 1) |
+| 0x04 | STATUS | ro | [3:0] state, [7:4] cause, [8] locked |
+| 0x08 | CODES | ro | [4:0] band, [15:8] fine, [21:16] eqos |
+| 0x0C | TRIMS0 | ro | trim k of samplers 0 to 3 at [8k+4:8k] |
+| 0x10 | TRIMS1 | ro | trim 4+k of samplers 4 to 7 at [8k+4:8k] |
+| 0x14 | FLAGS | ro | [7:0] trim saturated, one bit a sampler, [8] eqos saturated |
+| 0x18 | ERRORS | ro | [15:0] PRBS error count, [16] checker synchronised |
+
+Write CONFIG while the lane is in reset. A write toggles a strobe, which crosses to `clk2g` through two flops, and the `clk2g` side takes the configuration word on the toggle. The lane samples it at its next reset release, so a write outside reset takes effect only after the next reset. The configuration is used in training mode only. In resume mode the presets set boost and the gains.
+
+The read-back fields cross to `pclk` through a two-phase request and acknowledge handshake rather than per-bit synchronisers, because the error count and the codes can change while you read them. Each acknowledged request captures all fields on one `clk2g` edge and holds them until `pclk` has copied them, so every read returns the fields of one instant. A field change reaches `prdata` within two rounds of the handshake, each about three `pclk` and three `clk2g` cycles.
 
 ## Phase detector
 
@@ -60,17 +178,27 @@ The loop sums the votes of four consecutive cycles into a window W (−32 to +32
 | integrator | 8 integer bits and 12 fraction bits, saturating at 0 and at 255 + 4095/4096 |
 | output | fine = clamp(integer part + P, 0, 255) |
 
-With kp = 4 one vote moves `fine` by one code through the proportional path. With ki = 4 a full window of 32 votes moves the integrator by 1/32 code. Because |ki × W| stays below 4096, a window changes the integer part by at most one code, so the fraction is added in one stage and its carry steps the integer part in the next.
+With kp = 4 one vote moves `fine` by one code through the proportional path. With ki = 4 a full window of 32 votes moves the integrator by 1/32 code. Because |ki × W| stays below 4096, a window changes the integer part by at most one code.
 
-The multiply is split over two stages, each handling two gain bits, and the integrator over two more. Counting from the `clk2g` edge that captures the first cycle of a window, `fine` changes on edge 10, or edge 7 after the capture of the window's last cycle. A window that holds n voted cycles reaches `fine` 6 + n edges after its first voted cycle. The demux's own `clk2g` rank adds one more cycle between the samplers and `q`.
+The gains are static while the loop tracks, so the loop holds their odd multiples from −7 to +7 in registers and looks up each vote's two products instead of multiplying. Sums of the products over the last two, three and four cycles slide every cycle, and the last cycle of a window picks them up. Counting from the edge that captures the window's last cycle, the loop loads these registers:
+
+| Edge | Registers |
+|---|---|
+| 1 | `vote_sum` in `cdr_pd` |
+| 2 | the last vote's products, and the sums of the three votes before it |
+| 3 | P and its rounding flag, and the fraction plus ki × W in carry-save form with its low half added |
+| 4 | P added to the integer part and to its two neighbours, and the fraction's high half |
+| 5 | `fine`, the integer part and the fraction, stepped by the fraction's carry |
+
+Counting from the `clk2g` edge that captures the first cycle of a window, `fine` changes on edge 8, or edge 5 after the capture of the window's last cycle. A window that holds n voted cycles reaches `fine` 4 + n edges after its first voted cycle. The demux's own `clk2g` rank adds one more cycle between the samplers and `q`, so the loop latency from the samplers to the DCO code is 9 cycles of `clk2g`, including the four-cycle window.
 
 ## Reset and resume
 
 `rx_resume` samples `resume` and the presets on the first `clk2g` edge after the lane leaves reset. The presets must be static from before `rst_n` rises until then.
 
-With `resume` high, `band`, `fine`, the trims and `lvl` equal the preset values from the moment `resume` and the presets are applied, through reset and after it. The integrator starts from `{fine_preset, fraction_preset}` and the loop starts tracking two edges after the straps are sampled, once its output register holds the preset code. `cal` stays low throughout.
+With `resume` high, `band`, `fine`, the trims, `eqos` and `lvl` equal the preset values from the moment `resume` and the presets are applied, through reset and after it. The integrator starts from `{fine_preset, fraction_preset}` and the loop starts tracking two edges after the straps are sampled, once its output register holds the preset code. The sequencer goes from RESET to TRACKING, and `cal` stays low throughout.
 
-With `resume` low the outputs hold their reset values. `band` stays at its slowest code 0, `fine` at 0, every trim at 0, boost at 0 (so `lvl` is 0), and `cal` stays low. The loop does not run. Training, offset calibration and frequency acquisition will drive these outputs when they are added.
+With `resume` low, the outputs hold their reset values through reset: `band`, `fine`, the trims, `eqos` and `lvl` at 0 and `cal` low. At release `rx_resume` samples boost and the gains from CONFIG, and `train_seq` drives `band`, `fine`, the trims, `eqos` and `cal` as the training proceeds.
 
 The vote tallies `early_count` and `late_count` count in both modes from the lane's reset release, and each stops at 255.
 
@@ -92,7 +220,7 @@ make -f rtl/rtl.mk cosim
 
 The target runs `ngspice -- vlnggen` in `build/cosim/` and writes nothing outside it. ngspice exits 0 even when the Verilator build fails, so the target checks that `build/cosim/rx16_cosim.so` exists. A build takes about 20 s on one core.
 
-In the lane deck, load the library with `delay=1p`, because `d_cosim` otherwise delays its outputs by 1 ns. Set `queue_size` to at least the 96 inputs, for example 512, and give every bridge 1 ps delays. For example:
+In the lane deck, load the library with `delay=1p`, because `d_cosim` otherwise delays its outputs by 1 ns. Set `queue_size` to at least the 102 inputs, for example 512, and give every bridge 1 ps delays. For example:
 
 ```
 .model lane_logic d_cosim simulation="build/cosim/rx16_cosim.so" delay=1p queue_size=512
@@ -104,23 +232,40 @@ In the lane deck, load the library with `delay=1p`, because `d_cosim` otherwise 
 
 ## Verification
 
-`tests/test_rtl.py` runs in about 25 s with a fresh library build and in about 5 s without one. It runs the following checks:
+`tests/test_rtl.py` runs every check below with pytest. Each Icarus bench prints its checks as it runs and closes with `failures = N`. The run takes about 100 s on one core, including a library build.
 
-- `tests/rtl/tb_rx16.sv` on Icarus. It checks the presets through reset with `cal` watched on every clock edge, the reset values without `resume`, and the detector's sign on late, early and transition-free patterns, including pair 7 across cycles and 300 random cycles against a reference count. It also checks the deserialiser's bit order and cadence, the loop direction, first update and latency, the clamp at both rails, the tally saturation and all 16 boost codes.
-- The same bench with the early and late votes swapped, which must fail.
+| Bench | What it checks |
+|---|---|
+| `tb_rx16.sv` | presets through reset with `cal` watched on every edge in resume mode, TRACKING after resume, the reset values and the entry into the band search without `resume`, the detector's sign on late, early and quiet patterns including pair 7 across cycles and 300 random cycles, the deserialiser's bit order and cadence, the loop direction, first update and latency, the clamp at both rails, the tally saturation and all 16 boost codes |
+| `tb_freq_acq.sv` | a behavioural DCO and sampler stream of PRBS7 at a known data rate: band and fine within 2 codes of the ideal in band 12 and band 0, a coarse bit that reads 1024 decided on 16 windows, a band step up with a short fine range, a band step down after the data rate falls, FINE_RAIL, BAND_TOP, NO_SIGNAL on a dead input and on samplers that stop toggling with the trims low, and FREQ_CHECK when the data rate moves during the check |
+| `tb_offset_cal.sv` | behavioural samplers with known offsets and 1 mV rms of noise: eqos within 3 steps of the mean of the data samplers, every residual within 4 mV, at least 256 decisions a step, trims at 0 during the eqos search, a trim beyond reach at either rail with only its flag set, and eqos beyond reach |
+| `tb_prbs_chk.sv` | synchronisation within 3 words, clean words saturating at 255, injected errors counted exactly, no lock on stuck-at-zero, stuck-at-one or inverted PRBS7, a dropped lock and a new one after a bit slip, saturation at 65535, and a frozen and a cleared checker |
+| `tb_rx_regs.sv` | with `pclk` at 7.3 ns and at 0.37 ns: reset values, a CONFIG write crossing to `clk2g` and reading back, every read-back field, `pslverr` and zero data on unmapped and unaligned addresses, and reads of a counter that changes every cycle, which stay consistent and never run backward |
+| `tb_train_seq.sv` | the state order to LOCKED, the resume path, each cause from its block, EQOS_RAIL ahead of TRIM_RAIL, and each time-out with its cause and its length, with `cal`, `track`, the codes and `locked` checked on every cycle |
+| `tb_training.sv` | `rx_digital` around a behavioural front end: a CONFIG write in reset, training from reset to LOCKED with offsets and a data rate in band 9, 1000 clean words after lock, the status read over APB, NO_SIGNAL with no data, and TRIM_RAIL with its flag read over APB |
+
+Besides the benches, `tests/test_rtl.py` runs these checks:
+
+- The resume bench with the early and late votes swapped, the PRBS bench against a checker that locks on an all-zero history, and the sequencer bench against one that reports EQOS_RAIL for a trim rail. Each copy must fail.
 - A generated bench that drives every `din` field and reads every `dout` field by the positions in `cosim_ports.py`, and the same bench with one field shifted, which must fail.
 - Verilator lint with `-Wall`, and Yosys synthesis of each module.
+- The logic depth of `freq_acq`, `offset_cal`, `prbs_chk`, `train_seq`, `rx_regs`, `rx_resume` and `rx_digital`, mapped by Yosys and ABC to the kit's RVT SS library, with at most nine cells on the longest path between flops, inverters included.
 - The library built by `make`, with its port order read back from the generated headers, in an ngspice deck. The deck has a `d_cosim` instance, adc_bridge inputs, dac_bridge outputs, a 2 GHz pulse clock through 50 Ω, a constant `q`, `resume` high and a preset. Every output field must equal its preset every 250 ps before and after reset release, and `cal` must stay low at every time point.
 
-Generic Yosys synthesis (`synth -flatten`) gives these cell counts, flops included:
+Generic Yosys synthesis (`synth -flatten`) gives these cell counts, flops included, and the depth check gives the cells on the longest path between flops:
 
-| Module | Cells | Flops |
-|---|---|---|
-| rx_deser | 62 | 59 |
-| cdr_pd | 144 | 28 |
-| cdr_loop | 722 | 126 |
-| rx_resume | 278 | 81 |
-| rx_boost | 13 | 0 |
-| rx_digital | 1297 | 310 |
+| Module | Cells | Flops | Cells between flops |
+|---|---|---|---|
+| rx_deser | 62 | 59 | |
+| cdr_pd | 144 | 28 | |
+| cdr_loop | 1485 | 276 | |
+| rx_resume | 310 | 87 | 3 |
+| rx_boost | 13 | 0 | |
+| freq_acq | 639 | 112 | 7 |
+| offset_cal | 616 | 145 | 7 |
+| prbs_chk | 857 | 146 | 8 |
+| train_seq | 385 | 41 | 7 |
+| rx_regs | 468 | 224 | 4 |
+| rx_digital | 5178 | 1133 | 8 |
 
-Mapped to the kit's RVT SS library with ABC, the deepest stages of `cdr_loop` (the window sum, the combined products, the fraction add and the clamp) measure 10 to 11 cells between flops, including inverters. `cdr_pd` measures 6 and the other modules fewer. Timing closure at 440 ps is judged by the flow's STA.
+Every path stays within nine cells, including the paths behind the one-in-four enables, so the flow needs no multicycle exceptions for them. Timing closure at 440 ps is judged by the flow's STA.

@@ -1,0 +1,88 @@
+# Logic bench
+
+The logic bench closes the loops of `rx_digital` around the bit-by-bit link model in `model/bitlink.py`. cocotb drives the Verilator build of `rx_digital` one `clk2g` cycle at a time. In each cycle it reads `band`, `fine`, `trims`, `eqos`, `cal` and `lvl`, advances the model by one `clk2g` period of the DCO at those codes, drives the 16 sampled bits on `q` and gives `clk2g` the period that the DCO gives, which is two DCO periods. An Icarus test then checks that no output of `rx_digital` is unknown after reset.
+
+You run the whole bench from the project root:
+
+```
+python3 benches/logic.py
+```
+
+It builds in `$SIGNOFF_DIR/logic` when signoff sets that folder, and in `build/logic` otherwise. Each case prints one line with its name, result and CPU time as it finishes. The bench exits non-zero when it cannot run, for example when Verilator or Icarus fails to build the logic, a tool is missing or the simulator crashes. It then prints no figures.
+
+## Link model
+
+The model takes stated typical block figures, so the logic bench shares no results with the block benches.
+
+| Quantity | Value in the model |
+|---|---|
+| Data | PRBS7 from the bench transmitter at 16 Gb/s, offset by a stated ppm |
+| Pulse response at the sampler inputs | 12 mV pre-cursor, 200 mV main cursor, 40 mV and 10 mV post-cursors at top boost, knots half a UI apart with linear interpolation |
+| Eye at the bit centre | 276 mV at top boost, 176 mV at boost 0, where the tail after half a UI is twice as large |
+| DCO | 32 bands 3% apart, 256 fine codes of 250 ppm, so a fine range spans 2.1 band steps |
+| Samplers | phase s at s/8 of the DCO period, offsets +12, −7, +4, −15, +9, −3, +18 and −11 mV for samplers 0 to 7, noise 1 mV rms from a fixed seed |
+| Chain offset | +25 mV, shared by all eight samplers |
+| trim | 3 mV a step, a positive code raises the threshold |
+| eqos | 2 mV a step, a positive code adds a positive differential |
+| cal | the sampler inputs see zero differential |
+
+Bit `q[i]` is sampler i mod 8, taken i eighths of a DCO period after phase 0 at the start of the cycle. So `q[2j]` is data bit j of the cycle and `q[2j+1]` is the edge after it.
+
+A case puts the data rate in band b by scaling the DCO table so that a quarter of the rate lies halfway between band b and band b + 1 at fine 0. Training always starts from reset at band 0. Because the band search stops at the first band that is fast at fine 0 and takes the band below, the highest band in which training can end is band 30. A rate above band 31 at fine 0 ends in `BAND_TOP`, although band 31 could reach it with fine.
+
+## Cases
+
+| Case | Set-up | Expected outcome |
+|---|---|---|
+| band_low_0ppm, band_low_plus300ppm, band_low_minus300ppm | rate in band 0, transmitter at 0, +300 and −300 ppm | LOCKED in band 0 |
+| band_high_0ppm, band_high_plus300ppm, band_high_minus300ppm | rate in band 30, transmitter at 0, +300 and −300 ppm | LOCKED in band 30 |
+| rate_above_band_31 | rate 1.5% above band 31 at fine 0 | FAILED with `BAND_TOP` |
+| count_exactly_1024 | band 3 at fine 0x55 runs at exactly a quarter of the rate, so the last fine bit sees 16 windows of exactly 1024 | LOCKED, fine handed over within one code of 0x55 |
+| fine_rail_band_gap | the step from band 15 to band 16 is 8%, wider than the fine range, and the rate lies in the gap | fine reaches 255 in band 15, band steps to 16 for a new search, FAILED with `FINE_RAIL` |
+| eqos_beyond_reach | chain offset 130 mV, so every sampler is more than 112 mV off | FAILED out of OFFSET_CAL with `EQOS_RAIL` or `TRIM_RAIL` |
+| trim_beyond_reach | sampler 5 at −140 mV, which eqos cannot serve because it follows the data samplers | FAILED out of OFFSET_CAL with `EQOS_RAIL` or `TRIM_RAIL` |
+| no_signal_from_reset | no input from reset on | FAILED with `NO_SIGNAL`, band back at 0 |
+| signal_lost_in_settle | input lost once the sequencer enters PHASE_SETTLE | FAILED with `PRBS_TIMEOUT` |
+| resume_tracking | `resume` high with presets at the trained codes | outputs equal the presets through reset, TRACKING and locked from release on, `cal` never rises |
+| apb_configuration | pclk at 7.322 ns, CONFIG written in reset to boost 8, kp 4 and ki 2 | CONFIG reads back, an unmapped read gives `pslverr`, `lvl` follows the boost, LOCKED, and STATUS, CODES, TRIMS0, TRIMS1 and ERRORS agree with the lane |
+
+A training case also checks the following, from reset release until the lane locks or fails:
+
+- `band` is 0 through reset.
+- The lane locks within 50 µs of model time. A case stops after 100 000 `clk2g` cycles.
+- No `clk2g` period is shorter than 440 ps.
+- Every sampler's residual offset (its offset, the chain offset and eqos, less its trim) is within 10 mV.
+
+Once a case is locked, it tracks for 2048 cycles. The mean DCO frequency must then lie within one fine code of a quarter of the rate, `locked` must stay high and `cal` low, and the words must pass a PRBS7 check with no error. A case that fails stays in the bench and counts its failed checks.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `failures` | failed checks over all cases, where a case that crashes before its checks end counts as one |
+| `cases` | cases that cocotb ran |
+| `cal_fail_cases` | cases in which calibration cannot succeed, which flagged it and passed |
+| `reset_unknown_outputs` | output bits of `rx_digital` that were x or z at any `clk2g` cycle from reset on |
+| `cpu_s` | CPU seconds of the bench and of the tools that it ran |
+
+## Reset test
+
+`tests/rtl/reset_test.sv` drives every input of `rx_digital` to a known value with the APB port idle, applies reset, releases it and runs 400 cycles with a PRBS15 on `q`. It does this once in training mode and once in resume mode. Each output bit is watched on the falling edges of `clk2g` from two cycles after reset is applied, and the test prints `reset_unknown_outputs` as the number of output bits that were ever unknown. With the reset of `word` removed from `rx_deser`, it reports 32.
+
+## Planted fault
+
+`tests/faults/cdr_pd_vote_swapped.patch` swaps the early and late votes in `rtl/cdr_pd.sv`. You apply it to a copy of the project with `patch -p1`. On such a copy, the cases that must lock end in `PRBS_TIMEOUT`, and the resume case keeps its frequency but delivers words with errors. The bench then reports `failures = 17`.
+
+## Results
+
+A run of the bench on the present logic gave these figures.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| cases | 15 |
+| cal_fail_cases | 2 |
+| reset_unknown_outputs | 0 |
+| cpu_s | 168 |
+
+The lock time was 16.8 to 18.9 µs in band 0 and 24.5 µs in band 30. While tracking, fine moved over 6 to 9 codes with kp 2 and ki 1 and over 40 codes with kp 4 and ki 2. The reset gains are now kp 1 and ki 1, which `doc/loop-gains.md` chooses.
