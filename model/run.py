@@ -23,7 +23,9 @@ COMPARE_BITS = 127
 SPARE_BITS = 24
 RESET_RELEASE = 0.5e-9
 CLOCK_RUN = 2.5e-9
-CLOCK_ATTEMPTS = 3
+CLOCK_ATTEMPTS = 4
+# Accept a clock run whose target lies from half a code below its code to one code above
+CODE_WINDOW = (-0.5, 1.0)
 EARLIEST_LAUNCH = 0.6e-9
 GAINS = {"kp": 1, "ki": 1}
 DC_LIMIT = 5e-3
@@ -153,13 +155,25 @@ def fine_step(points, table_gain):
     return (TARGET - frequency) / gain, gain
 
 
+def next_fine(applied, error):
+    """Whether a clock run at code applied, error codes from the target, ends the search, and the next fine.
+
+    A run ends the search when the target lies from half a code below its code to one code
+    above, and the fine it gives then keeps that integer code with the rest as fraction.
+    """
+    if CODE_WINDOW[0] <= error < CODE_WINDOW[1]:
+        return True, applied + max(error, 0.0)
+    return False, applied + error
+
+
 def launch_steps(env, found):
     """Clock runs at the trained codes, and the launch that meets their data clocks.
 
     The DCO runs load the clocks with stated capacitors, so the ring runs slower in the
-    whole front end. Each clock run measures the real frequency, and fine moves by the
-    measured error over the fine gain until the error is within half a code, which is as
-    close as an integer code can come.
+    whole front end. Each clock run measures the real frequency at the integer code that
+    the DCO sees, and fine moves by the measured error over the fine gain until the target
+    lies within that code's step. The rest of the error goes to the integrator's fraction,
+    so the lane starts at the code that the last clock run measured.
     """
     fine = found["fine"]
     points = []
@@ -167,14 +181,16 @@ def launch_steps(env, found):
         codes = trained_codes(found["band"], fine, found["boost"])
         edges, period = clock_run(env, env["dir"] / f"clock{attempt}", codes)
         frequency = 1 / (4 * period)
-        points.append((fine, frequency))
+        applied = float(codes["fine"])
+        points.append((applied, frequency))
         error, gain = fine_step(points, found["fine_gain"])
-        print(f"lane: clock run at fine {fine:.2f} gives {frequency / 1e9:.5f} GHz, {error:+.2f} codes off "
+        print(f"lane: clock run at fine {applied:.0f} gives {frequency / 1e9:.5f} GHz, {error:+.2f} codes off "
               f"at {gain / 1e6:.3f} MHz a code", flush=True)
-        if abs(error) <= 0.5:
+        done, fine = next_fine(applied, error)
+        if done:
+            codes = trained_codes(found["band"], fine, found["boost"])
             break
-        fine += error
-        if not 0 <= fine <= 255:
+        if not 0 <= fine < 256:
             raise BenchError(f"the loaded ring needs fine {fine:.1f}, outside its band")
     else:
         raise BenchError(f"the loaded ring is still {error:+.2f} codes off after {CLOCK_ATTEMPTS} clock runs")

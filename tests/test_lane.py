@@ -320,3 +320,13 @@ def test_fine_step_falls_back_on_a_flat_or_falling_secant():
         assert gain == 1e6
     step, _ = run.fine_step([(10.0, slow), (20.0, fast)], 1e6)
     assert step < 0 and step == pytest.approx(-5.0, rel=1e-9)
+
+
+def test_next_fine_keeps_the_measured_code():
+    print("clock runs at code 64 with the target 0.4 above, 0.3 below, 1.4 above and 0.7 below")
+    assert run.next_fine(64.0, 0.4) == (True, 64.4)
+    assert run.next_fine(64.0, -0.3) == (True, 64.0)
+    assert run.next_fine(64.0, 1.4) == (False, 65.4)
+    done, fine = run.next_fine(64.0, -0.7)
+    assert not done and fine == pytest.approx(63.3)
+    assert int(np.floor(run.next_fine(64.0, 0.99)[1])) == 64

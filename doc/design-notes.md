@@ -76,4 +76,6 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **Input vector wider than three ports.** With `eqos_preset` the co-simulation input vector grew to 102 bits, which three ports of at most 32 bits cannot carry. It is now split over four ports of 24 to 30 bits, which Verilator keeps in declared order because they share one width class.
 
+**Lower loop gains against a drifting ring.** The gain study on the link model chose kp 1 and ki 1, and the tt lane kept no errors with them. At ss_hot the lane then compared 127 bits with 25 errors, against 18 with kp 2 and ki 1, with the eye centre 13.5 ps before the clocks. The ss_hot ring still drifts about 3000 ppm slow through the compare because it starts below its settled swing, and the lower proportional gain follows that drift more slowly. The gains stay at kp 1 and ki 1, which the model supports for a ring within ±300 ppm, and the ss_hot lane waits for the ring's start-up repair.
+
 **Training ends in band 30 at the highest.** The band search stops at the first band that is fast at fine 0 and takes the band below, so a data rate above band 31 at fine 0 ends in `BAND_TOP`, although band 30 or 31 could reach it with fine. At ss_hot and ss_cold band 31 starts at 4.10 and 4.13 GHz in the DCO bench, so 4 GHz lies in band 30 with 2 to 3% to spare before `BAND_TOP`, a margin that the stage-gain work on the ring must keep. The logic bench keeps the case (`rate_above_band_31`).
