@@ -24,15 +24,37 @@ COMMON_MODE = 0.45
 SOURCE_OHMS = 400.0
 LOAD_FARADS = 1e-15
 CLOCK_PERIOD = 250e-12
-DECISION_DELAY = 5e-12
+CLOCK_FINS = 8
+DRIVE_DELAY = 5e-12
 DECISION_STOP = 300e-12
 DECISION_STEP = 2e-12
 TIMING_CYCLES = 5
 TIMING_INPUT = 0.020
 
+# Drive falls through half the supply here, and clk rises an inverter delay later
+DRIVE_CROSSING = DRIVE_DELAY + 15e-12 + 110e-12 + 7.5e-12
+
+# Previous decisions held through the operating point
+HISTORIES = (1, 0)
+
 # Offset search
-SEARCH_LIMIT = 0.128
-SEARCH_STEPS = 9
+SEARCH_LIMIT = 0.064
+SEARCH_STEPS = 8
+RESIDUAL_LIMIT = 0.016
+RESIDUAL_STEPS = 6
+WIDE_LIMIT = 0.128
+WIDE_STEPS = 9
+
+# Decision instant
+# The step's clock driver matches the cml2cmos output stage that clocks a sampler in the lane.
+STEP_LEVEL = 0.050
+STEP_RAMP = 10e-12
+STEP_CLOCK_FINS = 4
+INSTANT_EARLY = DRIVE_CROSSING - 30e-12
+INSTANT_LATE = DRIVE_CROSSING + 40e-12
+INSTANT_STEPS = 8
+MODEL_INSTANT_STEPS = 6
+INSTANT_AGREEMENT = 3e-12
 
 # Nominal codes for the DAC figures
 DAC_CODES = (TRIM_MINIMUM, -1, 0, 1, TRIM_MAXIMUM)
@@ -71,11 +93,21 @@ def draw_mismatch(devices, seed):
             for _, parameter, fins in devices}
 
 
-def threshold_search(decide, count, limit=SEARCH_LIMIT, steps=SEARCH_STEPS):
+def decision_vector(values, count):
+    """Decisions as a boolean vector of the expected length; anything but 0 or 1 raises."""
+    values = numpy.asarray(values)
+    if values.shape != (count,):
+        raise ValueError(f"expected {count} decisions, got shape {values.shape}")
+    if values.dtype != bool and not numpy.all((values == 0) | (values == 1)):
+        raise ValueError(f"decisions hold a value other than 0 or 1: {values.tolist()}")
+    return values.astype(bool)
+
+
+def threshold_bracket(decide, count, limit, steps):
     """Binary search for the differential input at which each comparator flips.
 
-    decide(levels) returns True where outp is 1. A comparator whose decisions
-    never changed over the search has its threshold outside +-limit, which raises.
+    decide(levels) returns True where outp is 1. Returns the thresholds and a mask of
+    the comparators whose decisions never changed, whose threshold lies outside +-limit.
     """
     lower = numpy.full(count, -limit)
     upper = numpy.full(count, limit)
@@ -83,17 +115,83 @@ def threshold_search(decide, count, limit=SEARCH_LIMIT, steps=SEARCH_STEPS):
     seen_zero = numpy.zeros(count, bool)
     for _ in range(steps):
         middle = (lower + upper) / 2
-        ones = numpy.asarray(decide(middle), bool)
-        if ones.shape != (count,):
-            raise ValueError(f"expected {count} decisions, got shape {ones.shape}")
+        ones = decision_vector(decide(middle), count)
         seen_one |= ones
         seen_zero |= ~ones
         upper = numpy.where(ones, middle, upper)
         lower = numpy.where(ones, lower, middle)
-    outside = ~(seen_one & seen_zero)
+    return (lower + upper) / 2, ~(seen_one & seen_zero)
+
+
+def threshold_search(decide, count, limit=SEARCH_LIMIT, steps=SEARCH_STEPS):
+    """Thresholds of threshold_bracket; a threshold outside +-limit raises."""
+    thresholds, outside = threshold_bracket(decide, count, limit, steps)
     if outside.any():
         raise ValueError(f"threshold outside +-{limit * 1e3:.0f} mV for comparators {numpy.flatnonzero(outside).tolist()}")
+    return thresholds
+
+
+def residual_search(decide_for, count):
+    """Thresholds near zero at RESIDUAL_LIMIT, and the few outside it again at WIDE_LIMIT.
+
+    decide_for(indices) returns a decide function over those cases. A trimmed comparator
+    lies within a few steps of zero, so only a failed trim pays for the wide search, which
+    reaches past a trim at a rail.
+    """
+    thresholds, outside = threshold_bracket(decide_for(numpy.arange(count)), count, RESIDUAL_LIMIT, RESIDUAL_STEPS)
+    wide = numpy.flatnonzero(outside)
+    if wide.size:
+        thresholds[wide] = threshold_search(decide_for(wide), wide.size, WIDE_LIMIT, WIDE_STEPS)
+    return thresholds
+
+
+def instant_search(decide, count, early=INSTANT_EARLY, late=INSTANT_LATE, steps=INSTANT_STEPS):
+    """Bisection on the time of an input step for the instant at which each decision flips.
+
+    decide(times) takes one step time per case, the cases repeated whole when times is
+    longer, and returns True where the decision took the input after the step. Every
+    step at early must be taken and every step at late must not; a decision that fails
+    either end does not flip once over the window, and the search raises.
+    """
+    ends = decision_vector(decide(numpy.concatenate([numpy.full(count, early), numpy.full(count, late)])), 2 * count)
+    wrong = numpy.flatnonzero(~ends[:count] | ends[count:])
+    if wrong.size:
+        raise ValueError(f"decisions of cases {wrong.tolist()} do not flip once between "
+                         f"{early * 1e12:.1f} and {late * 1e12:.1f} ps")
+    lower = numpy.full(count, float(early))
+    upper = numpy.full(count, float(late))
+    for _ in range(steps):
+        middle = (lower + upper) / 2
+        taken = decision_vector(decide(middle), count)
+        lower = numpy.where(taken, middle, lower)
+        upper = numpy.where(taken, upper, middle)
     return (lower + upper) / 2
+
+
+def decision_delay(rising, falling, agreement=INSTANT_AGREEMENT):
+    """Mean decision instant after the clock crossing over a rising and a falling step.
+
+    rising and falling are the flip instants less the clock's 50% crossing. Averaging the
+    two cancels the shift that the offset gives a step of one sign. Two instants further
+    apart than agreement, or one that is not finite, raise.
+    """
+    pair = numpy.array([rising, falling], float)
+    if not numpy.all(numpy.isfinite(pair)):
+        raise ValueError(f"decision instants {pair.tolist()} are not finite")
+    if abs(pair[0] - pair[1]) > agreement:
+        raise ValueError(f"rising and falling steps flip {pair[0] * 1e12:.2f} and {pair[1] * 1e12:.2f} ps "
+                         f"after the clock, more than {agreement * 1e12:.1f} ps apart")
+    return float(pair.mean())
+
+
+def both_histories(ones, count):
+    """A trial code adds too much only when the decisions after a one and after a zero are both ones.
+
+    ones holds count decisions after a one, then count after a zero. When the two differ the
+    code sits between the two thresholds and the ones density of offset_cal is near half.
+    """
+    ones = decision_vector(ones, 2 * count)
+    return ones[:count] & ones[count:]
 
 
 def trim_search(decide_at_code, count, bits=TRIM_BITS):
@@ -137,6 +235,31 @@ def dac_figures(offsets_by_code):
     return max(abs(step) for step in steps), min(shift[TRIM_MAXIMUM], -shift[TRIM_MINIMUM]), min(steps) > 0
 
 
+def mean_step(offsets_by_code):
+    """Signed trim step from the end codes, positive when a positive code acts as a positive input."""
+    if TRIM_MINIMUM not in offsets_by_code or TRIM_MAXIMUM not in offsets_by_code:
+        raise ValueError(f"codes {sorted(offsets_by_code)} miss an end code")
+    step = (offsets_by_code[TRIM_MAXIMUM] - offsets_by_code[TRIM_MINIMUM]) / (TRIM_MAXIMUM - TRIM_MINIMUM)
+    if not numpy.isfinite(step):
+        raise ValueError("the end code offsets are not finite")
+    return float(step)
+
+
+def seed_steps(untrimmed, trimmed, codes):
+    """Signed trim step of each seed from its offset at code 0 and at its trimmed code.
+
+    Both offsets must be taken after the same previous decision. A seed trimmed to code 0
+    has no step and gives None.
+    """
+    untrimmed, trimmed, codes = (numpy.asarray(values) for values in (untrimmed, trimmed, codes))
+    if not untrimmed.shape == trimmed.shape == codes.shape or untrimmed.ndim != 1:
+        raise ValueError(f"shapes {untrimmed.shape}, {trimmed.shape} and {codes.shape} differ")
+    if not (numpy.all(numpy.isfinite(untrimmed)) and numpy.all(numpy.isfinite(trimmed))):
+        raise ValueError("an offset is not finite")
+    return [None if code == 0 else float((after - before) / code)
+            for before, after, code in zip(untrimmed, trimmed, codes)]
+
+
 def parse_decisions(text, count):
     """Return outp > outn for each instance from the 'decision_i = value' lines."""
     found = ngspice.figures(text)
@@ -155,25 +278,32 @@ def code_bits(code):
 
 
 class Bench:
-    """Builds and runs sampler decks at one corner inside the run folder."""
+    """Builds and runs sampler decks at one corner inside the run folder.
+
+    A case is (mismatch, code, history), history being the previous decision that the
+    SR latch holds through the operating point.
+    """
 
     def __init__(self, setup):
         self.setup = setup
-        self.folder = setup["dir"]
+        self.folder = pathlib.Path(setup["dir"])
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = setup["vdd"]
         self.runs = 0
         self.unresolved = 0
+        self.crossings = None
 
     def preamble(self, title):
         return [f"* {title}", f".include {self.setup['header']}", f".include {self.setup['netlist']}",
                 "Vsupply vdd 0 {vdd}", "Vground vss 0 0", "Vclock vclock 0 {vdd}"]
 
-    def instance(self, index, mismatch, code, source_p, source_n, supply="vdd"):
+    def instance(self, index, mismatch, code, source_p, source_n, supply="vdd", clock_fins=CLOCK_FINS):
         overrides = " ".join(f"{name}={value:.6e}" for name, value in sorted(mismatch.items()))
         bits = " ".join(code_bits(code))
+        area = f"asej={clock_fins}e-15 adej={clock_fins}e-15 psej={clock_fins}e-7 pdej={clock_fins}e-7"
         return [
-            f"Nclock_p{index} clk{index} drive vclock vclock pmos_lvt l=20n nfin=4 m=2 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7",
-            f"Nclock_n{index} clk{index} drive vss vss nmos_lvt l=20n nfin=4 m=2 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7",
+            f"Nclock_p{index} clk{index} drive vclock vclock pmos_lvt l=20n nfin={clock_fins} {area}",
+            f"Nclock_n{index} clk{index} drive vss vss nmos_lvt l=20n nfin={clock_fins} {area}",
             f"Vinput_p{index} source_p{index} vss {source_p}",
             f"Vinput_n{index} source_n{index} vss {source_n}",
             f"Rsource_p{index} source_p{index} inp{index} {{{SOURCE_OHMS}*rspread}}",
@@ -183,10 +313,11 @@ class Bench:
             f"Cload_n{index} outn{index} vss {LOAD_FARADS}",
         ]
 
-    def previous_one(self, index):
-        """Hold the last decision at a one through the operating point, which is otherwise metastable."""
-        return (f".ic v(xsampler{index}.ap)=0 v(xsampler{index}.an)={self.vdd} "
-                f"v(outp{index})={self.vdd} v(outn{index})=0")
+    def history(self, index, previous):
+        """Hold the last decision through the operating point, which is otherwise metastable."""
+        high, low = (self.vdd, 0) if previous else (0, self.vdd)
+        return (f".ic v(xsampler{index}.ap)={low} v(xsampler{index}.an)={high} "
+                f"v(outp{index})={high} v(outn{index})={low}")
 
     def run(self, name, lines, stop):
         deck = self.folder / f"{name}.sp"
@@ -194,25 +325,69 @@ class Bench:
         self.runs += 1
         return ngspice.run(deck, self.folder, stop_time=stop)
 
-    def decide(self, cases, levels):
-        """One clock edge for each (mismatch, code) case at its differential input level."""
-        lines = self.preamble("sampler decisions")
+    def decide(self, cases, sources, name="decide", clock_fins=CLOCK_FINS, crossings=False):
+        """One clock edge for each case with its (inp, inn) sources.
+
+        Returns outp > outn for each case, and with crossings the instant at which each
+        sampler's clock rises through half the supply before that decision.
+        """
+        lines = self.preamble(f"sampler decisions, {name}")
         # Start at the end of an evaluation, so the floating tail and finger nodes enter
         # the reset phase as they do in every cycle, then precharge and decide once.
-        lines.append(f"Vdrive drive vss PULSE(0 {self.vdd} {DECISION_DELAY:.4g} 15p 15p 110p {CLOCK_PERIOD})")
-        for index, ((mismatch, code), level) in enumerate(zip(cases, levels)):
-            lines += self.instance(index, mismatch, code,
-                                   f"{COMMON_MODE + level / 2:.7f}", f"{COMMON_MODE - level / 2:.7f}")
-        lines += [self.previous_one(index) for index in range(len(cases))]
-        lines += [".control", f"tran {DECISION_STEP:.4g} {DECISION_STOP:.4g}", "let last = time[length(time)-1]"]
+        lines.append(f"Vdrive drive vss PULSE(0 {self.vdd} {DRIVE_DELAY:.4g} 15p 15p 110p {CLOCK_PERIOD})")
+        for index, ((mismatch, code, _), (source_p, source_n)) in enumerate(zip(cases, sources)):
+            lines += self.instance(index, mismatch, code, source_p, source_n, clock_fins=clock_fins)
+        lines += [self.history(index, previous) for index, (_, _, previous) in enumerate(cases)]
+        # Solve with KLU, because Sparse spent a third of a 40-sampler deck reordering in the
+        # gmin stepping of the operating point, and KLU gives the same decisions.
+        lines += [".control", "option klu", f"tran {DECISION_STEP:.4g} {DECISION_STOP:.4g}",
+                  "let last = time[length(time)-1]"]
         for index in range(len(cases)):
             lines.append(f"let decision_{index} = v(outp{index})[length(time)-1] - v(outn{index})[length(time)-1]")
             lines.append(f'echo "decision_{index} = $&decision_{index}"')
+            if crossings:
+                lines.append(f"meas tran clock_{index} when v(clk{index})={self.vdd / 2:.4f} rise=1 "
+                             f"td={DRIVE_CROSSING - 40e-12:.4g}")
+                lines.append(f'echo "clock_{index} = $&clock_{index}"')
         lines += ['echo "reached = $&last"', ".endc", ".end"]
-        text = self.run("decide", lines, DECISION_STOP)
+        text = self.run(name, lines, DECISION_STOP)
         found = ngspice.figures(text)
         self.unresolved += sum(abs(found.get(f"decision_{index}", 0.0)) < self.vdd / 2 for index in range(len(cases)))
-        return parse_decisions(text, len(cases))
+        decisions = parse_decisions(text, len(cases))
+        if not crossings:
+            return decisions
+        missing = [index for index in range(len(cases)) if f"clock_{index}" not in found]
+        if missing:
+            raise ngspice.SimulationError(f"no clock crossing for instances {missing}")
+        return decisions, numpy.array([found[f"clock_{index}"] for index in range(len(cases))])
+
+    def decide_levels(self, cases, levels):
+        """Decisions at a constant differential input level for each case."""
+        sources = [(f"{COMMON_MODE + level / 2:.7f}", f"{COMMON_MODE - level / 2:.7f}") for level in levels]
+        return self.decide(cases, sources)
+
+    def decide_steps(self, cases, rising, times):
+        """Whether each decision took the input after a step at the given time.
+
+        times holds one step time per case, the cases repeated whole when it is longer. A
+        rising step goes from -STEP_LEVEL to +STEP_LEVEL over STEP_RAMP, centred on its time.
+        Returns the decisions and the clock crossings of the first copy of the cases.
+        """
+        times = numpy.asarray(times, float)
+        copies = times.size // len(cases)
+        if copies * len(cases) != times.size:
+            raise ValueError(f"{times.size} step times for {len(cases)} cases")
+        sources = []
+        for moment, up in zip(times, list(rising) * copies):
+            before, after = (-STEP_LEVEL, STEP_LEVEL) if up else (STEP_LEVEL, -STEP_LEVEL)
+            corners = [(0.0, before), (moment - STEP_RAMP / 2, before), (moment + STEP_RAMP / 2, after)]
+            sources.append(tuple(
+                "PWL(" + " ".join(f"{at:.6g} {COMMON_MODE + sign * level / 2:.7f}" for at, level in corners) + ")"
+                for sign in (1, -1)))
+        decisions, crossings = self.decide(list(cases) * copies, sources, name="step",
+                                           clock_fins=STEP_CLOCK_FINS, crossings=True)
+        self.crossings = crossings[:len(cases)]
+        return decisions == numpy.tile(numpy.asarray(rising, bool), copies)
 
     def timing(self):
         """Clock-to-output delay and supply current with decisions alternating every cycle."""
@@ -228,7 +403,7 @@ class Bench:
         points_n = " ".join(f"{moment:.4g} {COMMON_MODE - level / 2:.6f}" for moment, level in points)
         lines += self.instance(0, {}, 0, f"PWL({points_p})", f"PWL({points_n})",
                                supply="vsampler")
-        lines += ["Vmeasure vdd vsampler 0", self.previous_one(0)]
+        lines += ["Vmeasure vdd vsampler 0", self.history(0, 1)]
         stop = TIMING_CYCLES * CLOCK_PERIOD
         half = self.vdd / 2
         lines += [".control", f"tran 0.5p {stop:.4g}", "let last = time[length(time)-1]"]
@@ -252,49 +427,95 @@ class Bench:
             raise ngspice.SimulationError(f"supply current {found['supply']} A is not drawn from vdd")
         return max(delays), found["supply"]
 
+    def instant(self, steps=INSTANT_STEPS):
+        """Decision delay of the nominal sampler after its clock's 50% crossing.
+
+        A rising step follows a zero and a falling step a one, so both the offset and the
+        history enter the two steps with opposite signs and cancel in their mean.
+        """
+        cases = [({}, 0, 0), ({}, 0, 1)]
+        rising = [True, False]
+        flips = instant_search(lambda times: self.decide_steps(cases, rising, times), len(cases), steps=steps)
+        after = flips - self.crossings
+        return decision_delay(after[0], after[1]), after
+
+
+def model_decision_delay(env, folder):
+    """The shortest decision delay run, for the model's block runs at a corner."""
+    bench = Bench({**env, "dir": folder})
+    delay, after = bench.instant(steps=MODEL_INSTANT_STEPS)
+    return delay, after, bench.runs
+
+
+def millivolts(values):
+    return " ".join(f"{value * 1e3:.2f}" for value in values)
+
 
 def main():
     setup = ngspice.environment()
     bench = Bench(setup)
     devices = sampler_devices(setup["netlist"].read_text())
-    print(f"sampler: corner {setup['corner']}, {len(devices)} devices with mismatch, {SEEDS} seeds", flush=True)
+    print(f"sampler: corner {setup['corner']}, {len(devices)} devices with mismatch, {SEEDS} seeds, "
+          f"histories {' and '.join(map(str, HISTORIES))}", flush=True)
 
     # Measure delay and supply
     delay, supply = bench.timing()
     print(f"timing: clk to output {delay * 1e12:.1f} ps, supply {supply * 1e6:.1f} uA", flush=True)
 
-    # Find untrimmed offsets and the nominal DAC
+    # Time the decision against the clock's 50% crossing
+    instant, after = bench.instant()
+    print(f"decision instant: {after[0] * 1e12:.2f} ps after the clock on a rising step, "
+          f"{after[1] * 1e12:.2f} ps on a falling step", flush=True)
+
+    # Find untrimmed offsets and the nominal DAC after a one
     mismatches = [draw_mismatch(devices, seed) for seed in range(SEEDS)]
-    cases = [(mismatch, 0) for mismatch in mismatches] + [({}, code) for code in DAC_CODES]
-    thresholds = threshold_search(lambda levels: bench.decide(cases, levels), len(cases))
+    cases = [(mismatch, 0, 1) for mismatch in mismatches] + [({}, code, 1) for code in DAC_CODES]
+    thresholds = threshold_search(lambda levels: bench.decide_levels(cases, levels), len(cases))
     offsets = -thresholds[:SEEDS]
     nominal = dict(zip(DAC_CODES, -thresholds[SEEDS:]))
     lsb, trim_range, monotonic = dac_figures(nominal)
-    print("untrimmed offsets (mV): " + " ".join(f"{value * 1e3:.1f}" for value in offsets), flush=True)
-    print(f"trim DAC: LSB {lsb * 1e3:.2f} mV, range {trim_range * 1e3:.1f} mV, nominal offset "
-          f"{nominal[0] * 1e3:.2f} mV", flush=True)
+    step = mean_step(nominal)
+    print(f"untrimmed offsets after a one (mV): {millivolts(offsets)}", flush=True)
+    print(f"trim DAC: LSB {lsb * 1e3:.2f} mV, mean step {step * 1e3:+.3f} mV a code, range {trim_range * 1e3:.1f} mV, "
+          f"nominal offset {nominal[0] * 1e3:.2f} mV", flush=True)
     if not monotonic:
         print("trim DAC is not monotonic over the measured codes", flush=True)
 
-    # Trim at zero input
-    codes = trim_search(lambda trial: bench.decide(list(zip(mismatches, trial)), numpy.zeros(SEEDS)), SEEDS)
+    # Trim at zero input after both histories
+    def history_cases(codes):
+        return [(mismatch, int(code), previous) for previous in HISTORIES for mismatch, code in zip(mismatches, codes)]
+
+    codes = trim_search(lambda trial: both_histories(
+        bench.decide_levels(history_cases(trial), numpy.zeros(2 * SEEDS)), SEEDS), SEEDS)
     print("trim codes: " + " ".join(str(code) for code in codes), flush=True)
     saturated = [seed for seed, code in enumerate(codes) if code in (TRIM_MINIMUM, TRIM_MAXIMUM)]
     if saturated:
         print(f"trim at a rail for seeds {saturated}", flush=True)
 
-    # Measure the residual at the trimmed codes
-    trimmed = list(zip(mismatches, codes))
-    residuals = -threshold_search(lambda levels: bench.decide(trimmed, levels), SEEDS)
-    print("residual offsets (mV): " + " ".join(f"{value * 1e3:.2f}" for value in residuals), flush=True)
+    # Measure the residual at the trimmed codes after both histories
+    trimmed = history_cases(codes)
+    residuals = -residual_search(
+        lambda indices: lambda levels: bench.decide_levels([trimmed[index] for index in indices], levels),
+        len(trimmed))
+    after_one, after_zero = residuals[:SEEDS], residuals[SEEDS:]
+    print(f"residual offsets after a one (mV): {millivolts(after_one)}", flush=True)
+    print(f"residual offsets after a zero (mV): {millivolts(after_zero)}", flush=True)
+    print(f"history shift, after a zero less after a one (mV): {millivolts(after_zero - after_one)}", flush=True)
+    steps = seed_steps(offsets, after_one, codes)
+    print("trim steps (mV a code, positive when a positive code acts as a positive input): "
+          + " ".join("-" if value is None else f"{value * 1e3:+.2f}" for value in steps), flush=True)
     print(f"{bench.runs} runs, {bench.unresolved} decisions under half swing at the read time", flush=True)
 
     # Report
     print(f"offset_trimmed_mv = {worst_magnitude(residuals) * 1e3:.3f}")
-    print(f"seeds = {residuals.size}")
+    print(f"seeds = {len(mismatches)}")
+    print(f"offset_trimmed_after_one_mv = {worst_magnitude(after_one) * 1e3:.3f}")
+    print(f"offset_trimmed_after_zero_mv = {worst_magnitude(after_zero) * 1e3:.3f}")
     print(f"offset_untrimmed_mv = {worst_magnitude(offsets) * 1e3:.3f}")
+    print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"trim_lsb_mv = {lsb * 1e3:.3f}")
     print(f"trim_range_mv = {trim_range * 1e3:.3f}")
+    print(f"decision_delay_ps = {instant * 1e12:.3f}")
     print(f"clk_to_q_ps = {delay * 1e12:.2f}")
     print(f"supply_ua = {supply * 1e6:.2f}")
     print(f"cpu_s = {cpu_seconds():.0f}", flush=True)

@@ -122,7 +122,8 @@ class Link:
     frequency of each cycle's codes. A clk2g cycle starts at phase 0 and covers two
     DCO periods, so q[i] is sampler i mod 8 taken i eighths of a DCO period later.
     Sampler s decides 1 when v + its offset + chain offset + EQOS_STEP * eqos
-    - TRIM_STEP * trim + noise is above zero.
+    + TRIM_STEP * trim + noise is above zero, so a positive trim raises the ones density as the
+    sampler's DAC does.
     """
 
     def __init__(self, table, ppm=0.0, launch=0.37 * UI, seed=1, pattern=None,
@@ -185,7 +186,7 @@ class Link:
         if not -32 <= eqos <= 31:
             raise ValueError(f"eqos {eqos} lies outside -32..31")
         return (self.sampler_offsets + self.chain_offset + EQOS_STEP * eqos
-                - TRIM_STEP * np.asarray(trims, dtype=float))
+                + TRIM_STEP * np.asarray(trims, dtype=float))
 
     def draw_noise(self):
         """Next 16 samples of sampler noise, drawn from the seeded generator in blocks."""

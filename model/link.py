@@ -111,17 +111,18 @@ def pick_codes(table, target):
     return best[0], best[1]
 
 
-def launch_time(clock_edges, data_delay, sample_offset, earliest):
-    """Launch time of the first bit so that bit centres meet the data sampler clocks.
+def launch_time(clock_edges, data_delay, decision_delay, earliest):
+    """Launch time of the first bit so that bit centres meet the data samplers' decisions.
 
-    clock_edges are the rising edges of the data samplers' clocks in time order, one a UI.
-    A bit launched at t arrives at the sampler input with its best sampling point at
-    t + data_delay + sample_offset; the first edge at or after earliest + data_delay +
-    sample_offset fixes the launch.
+    clock_edges are the 50% crossings of the data samplers' rising clocks in time order, one a
+    UI, and each sampler takes its input decision_delay after its crossing. A bit launched at t
+    has its best sampling instant at the sampler inputs at t + data_delay. The first edge whose
+    decision falls at or after earliest + data_delay fixes the launch, and the bit's best
+    instant then falls on that decision.
     """
     edges = np.asarray(clock_edges, float)
-    arrival = earliest + data_delay + sample_offset
-    later = edges[edges >= arrival]
+    decisions = edges + decision_delay
+    later = edges[decisions >= earliest + data_delay]
     if later.size == 0:
         raise ValueError("no clock edge after the earliest arrival")
-    return float(later[0] - data_delay - sample_offset), float(later[0])
+    return float(later[0] + decision_delay - data_delay), float(later[0])

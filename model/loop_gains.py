@@ -148,7 +148,7 @@ def presets(link, table, kp, ki):
     """Resume codes at the trained trims and eqos, the integrator at the data rate."""
     code = table.fine_code(BAND, bitlink.BIT_RATE / 4)
     eqos = int(round(-link.chain_offset / bitlink.EQOS_STEP))
-    trims = [int(round((offset + link.chain_offset + eqos * bitlink.EQOS_STEP) / bitlink.TRIM_STEP))
+    trims = [int(round(-(offset + link.chain_offset + eqos * bitlink.EQOS_STEP) / bitlink.TRIM_STEP))
              for offset in link.sampler_offsets]
     trims_word = sum((trim & 0x1F) << (5 * sampler) for sampler, trim in enumerate(trims))
     return {"band": BAND, "fine": int(round(code * 4096)), "trims": trims_word, "eqos": eqos & 0x3F,

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import cpu_seconds, dco  # noqa: E402
+from benches import cpu_seconds, dco, sampler  # noqa: E402
 from model import blocks, lane, link, measure, ngspice, tx  # noqa: E402
 
 UI = link.UI
@@ -133,9 +133,12 @@ def model_steps(env):
     band, fine = link.pick_codes({key: value for key, value in table.items() if key[0] == band}, TARGET)
     gain = (table[(band, 255)] - table[(band, 0)]) / 255
     boost, pulse = eq_model(env, folder / "eq")
+    decision_delay, after, runs = sampler.model_decision_delay(env, folder / "sampler")
+    print(f"model: the sampler decides {decision_delay * 1e12:.2f} ps after its clock's 50% crossing "
+          f"({after[0] * 1e12:.2f} ps rising, {after[1] * 1e12:.2f} ps falling, {runs} runs)", flush=True)
     return {"band": band, "fine": fine, "fine_gain": gain, "boost": boost,
             "codes": trained_codes(band, fine, boost), "pulse": pulse, "data_delay": pulse["delay"],
-            "input_delay": pulse["input_delay"]}
+            "input_delay": pulse["input_delay"], "decision_delay": decision_delay}
 
 
 def fine_step(points, table_gain):
@@ -194,13 +197,21 @@ def launch_steps(env, found):
             raise BenchError(f"the loaded ring needs fine {fine:.1f}, outside its band")
     else:
         raise BenchError(f"the loaded ring is still {error:+.2f} codes off after {CLOCK_ATTEMPTS} clock runs")
-    found = {**found, "fine": fine, "codes": codes}
+    return place_launch({**found, "fine": fine, "codes": codes}, edges, period)
 
-    # Extend the measured edges over the lane and place the launch
+
+def place_launch(found, edges, period):
+    """Extend the measured data clock edges over the lane and place the first bit.
+
+    Each bit's best sampling instant meets a data clock's 50% crossing plus the sampler's
+    decision delay, and not the crossing itself, because the StrongARM takes its input
+    after the crossing.
+    """
     count = int((SETTLE_BITS + COMPARE_BITS + SPARE_BITS + 80) * UI / period) + 8
     extended = edges[0] + period * np.arange(count)
     centre = tx.EDGE / 2 + UI / 2
-    launch, first_edge = link.launch_time(extended, found["data_delay"] + centre, 0.0, EARLIEST_LAUNCH)
+    launch, first_edge = link.launch_time(extended, found["data_delay"] + centre, found["decision_delay"],
+                                          EARLIEST_LAUNCH)
     return {**found, "period": period, "edges": extended, "launch": launch, "first_edge": first_edge}
 
 
@@ -220,6 +231,7 @@ def lane_steps(env, found):
     # Record what the eye plot needs beside the waveforms
     record = {"corner": env["corner"], "vdd": vdd, "bits": [int(bit) for bit in bits],
               "centres": [float(centre) for centre in centres], "data_delay": found["data_delay"],
+              "decision_delay": found["decision_delay"],
               "input_delay": found["input_delay"], "model_height": found["pulse"]["height"]}
     (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -271,15 +283,18 @@ def lane_figures(waves, bits, centres, found, vdd):
     waves holds the vectors of lane.PROBES as measure.read_wrdata gives them, bits the sent bits and
     centres their centres at the transmitter. found gives data_delay and input_delay (s) and the
     model's eye height as pulse["height"]. Every figure is taken over the bits that the compare
-    compared. The vote balance is (early - late) / (early + late), negative when the clocks sample
-    late, and eye_centre_offset_ps is positive when the eye centre lies after the data clocks.
+    compared. The eye is taken at the samplers' decision instants, found["decision_delay"] after the
+    data clocks' crossings. The vote balance is (early - late) / (early + late), negative when the
+    clocks sample late, and eye_centre_offset_ps is positive when the eye centre lies after the
+    decision instants.
     Returns the figures and whether the eq input's DC at the first compared bit is within DC_LIMIT.
     """
     window = lane_window(waves, bits, centres, found, vdd)
     time_axis, sent, received, sampled = waves["time"], window["sent"], window["received"], window["sampled"]
     result = window["result"]
 
-    eye = measure.eye(time_axis, window["differential"], sampled, np.asarray(bits[sent]))
+    # Take the eye at the samplers' decision instants, a decision delay after the clock crossings
+    eye = measure.eye(time_axis, window["differential"], sampled + found["decision_delay"], np.asarray(bits[sent]))
     supply = waves["supply"] + waves["digital_supply"]
     energy = measure.energy_per_bit(time_axis, supply, vdd, sampled[0], sampled[-1])
     votes = measure.vote_balance(window["data"][received], window["edges"][received])
@@ -317,6 +332,7 @@ def main():
         startup_ok = True
         if args.bench == "lane":
             figures, startup_ok = lane_steps(env, launch_steps(env, found))
+        figures["decision_delay_ps"] = found["decision_delay"] * 1e12
     except (ngspice.SimulationError, measure.MeasurementError, dco.MeasurementError, BenchError, ValueError,
             OSError) as error:
         print(f"{args.bench}: failed: {error}", file=sys.stderr, flush=True)

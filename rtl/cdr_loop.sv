@@ -14,7 +14,9 @@ module cdr_loop #(
 );
 
   localparam int SUM = FRACTION + 2;
-  localparam int LOW = SUM / 2;
+  // Split the fraction add one bit below the middle, because the low half
+  // also carries the 3:2 compressor and read ten levels at the middle.
+  localparam int LOW = SUM / 2 - 1;
   localparam int HIGH = SUM - LOW;
 
   // Mark each window's last cycle

@@ -51,18 +51,17 @@ module offset_cal #(
   logic [7:0]            span;
   logic                  span_last;
   logic [ONES_WIDTH-1:0] ones;
-  logic                  ones_above, ones_below;
+  logic                  ones_above;
   logic [5:0]            eqos_code;
   logic [39:0]           trim_codes;
 
-  // Keep a bit while it leaves the ones density on the side that needs it
-  // eqos raises the density and trim lowers it, so the two searches keep
-  // their bits on opposite sides of the half count.
+  // Keep a bit unless the ones density rises above half
+  // A positive eqos and a positive trim both raise the density.
   logic       keep;
   logic [5:0] settled, final_code;
   logic       on_rail;
 
-  assign keep       = on_eqos ? !ones_above : !ones_below;
+  assign keep       = !ones_above;
   assign settled    = keep ? trial : (trial & ~trial_bit);
   assign final_code = on_eqos ? settled : {1'b0, settled[4:0]};
   assign on_rail    = on_eqos ? (settled == 6'd0 || settled == 6'd63)
@@ -86,7 +85,6 @@ module offset_cal #(
       span_last      <= 1'b0;
       ones           <= '0;
       ones_above     <= 1'b0;
-      ones_below     <= 1'b0;
       mask           <= '0;
       eqos_code      <= 6'b100000;
       trim_codes     <= {8{5'b10000}};
@@ -132,7 +130,6 @@ module offset_cal #(
 
         CAL_JUDGE: begin
           ones_above <= ones > ONES_WIDTH'(HALF);
-          ones_below <= ones < ONES_WIDTH'(HALF);
           step       <= CAL_DECIDE;
         end
 

@@ -61,7 +61,7 @@ def test_cal_gives_zero_input():
 
 
 @pytest.mark.parametrize("offset, trim, eqos, expected", [
-    (10e-3, 0, 0, 1), (-10e-3, 0, 0, 0), (10e-3, 6, 0, 0), (-10e-3, -6, 0, 1), (-10e-3, 0, 9, 1)])
+    (10e-3, 0, 0, 1), (-10e-3, 0, 0, 0), (10e-3, -6, 0, 0), (-10e-3, 6, 0, 1), (-10e-3, 0, 9, 1)])
 def test_sampler_offset_trim_and_eqos_signs(offset, trim, eqos, expected):
     offsets = (offset,) + (0.0,) * 7
     link = bitlink.Link(bitlink.DcoTable.holding(0), sampler_offsets=offsets, chain_offset=0.0, seed=3)
@@ -75,7 +75,7 @@ def test_sampler_offset_trim_and_eqos_signs(offset, trim, eqos, expected):
 def test_offsets_sum_at_the_stated_steps():
     link = bitlink.Link(bitlink.DcoTable.holding(0), chain_offset=5e-3, sampler_offsets=(1e-3,) * 8)
     offsets = link.offsets((2,) + (0,) * 7, -3)
-    assert offsets[0] == pytest.approx(5e-3 + 1e-3 - 6e-3 - 6e-3)
+    assert offsets[0] == pytest.approx(5e-3 + 1e-3 - 6e-3 + 6e-3)
     assert offsets[1] == pytest.approx(5e-3 + 1e-3 - 6e-3)
 
 

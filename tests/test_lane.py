@@ -204,7 +204,7 @@ def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3):
     waves["digital_supply"] = np.full(time.size, DIGITAL_CURRENT)
 
     found = {"data_delay": edges[EXPECTED_EDGE] - centres[0], "input_delay": INPUT_DELAY,
-             "pulse": {"height": MODEL_HEIGHT}}
+             "pulse": {"height": MODEL_HEIGHT}, "decision_delay": 0.0}
     return waves, list(bits), centres, found
 
 
@@ -230,6 +230,25 @@ def test_lane_figures_of_a_known_run(centre, balance):
     assert figures["energy_pj_per_bit"] == pytest.approx(22e-3 * VDD / 16e9 * 1e12, rel=1e-9)
     assert figures["dc_offset_mv"] == pytest.approx(3.0, abs=1e-6)
     assert startup_ok
+
+
+@pytest.mark.parametrize("decision_delay", [15 * PS, 5 * PS])
+def test_lane_eye_is_taken_at_the_decision_instant(decision_delay):
+    print(f"eye centre 15 ps after the clocks, sampler deciding {decision_delay / PS:.0f} ps after them")
+    waves, bits, centres, found = lane_waves(centre=15 * PS)
+    found = {**found, "decision_delay": decision_delay}
+    figures, _ = run.lane_figures(waves, bits, centres, found, VDD)
+    assert figures["eye_centre_offset_ps"] == pytest.approx((15 * PS - decision_delay) / PS, abs=1e-3)
+    assert figures["eye_width_ui"] == pytest.approx(42.5 / 62.5, abs=1e-6)
+    if decision_delay == 15 * PS:
+        assert figures["eye_height_mv"] > 125.0
+
+
+def test_lane_figures_need_the_decision_delay():
+    waves, bits, centres, found = lane_waves()
+    found = {key: value for key, value in found.items() if key != "decision_delay"}
+    with pytest.raises(KeyError):
+        run.lane_figures(waves, bits, centres, found, VDD)
 
 
 def test_lane_figures_fail_a_dc_beyond_the_limit():
@@ -330,3 +349,36 @@ def test_next_fine_keeps_the_measured_code():
     done, fine = run.next_fine(64.0, -0.7)
     assert not done and fine == pytest.approx(63.3)
     assert int(np.floor(run.next_fine(64.0, 0.99)[1])) == 64
+
+
+# Launch against the sampler's decision instant
+
+def launch_found(decision_delay):
+    return {"data_delay": 1.2e-9, "decision_delay": decision_delay}
+
+
+@pytest.mark.parametrize("decision_delay", [9 * PS, -4 * PS])
+def test_launch_puts_the_best_instant_on_the_decision(decision_delay):
+    print(f"a sampler deciding {decision_delay / PS:+.0f} ps after its clock's 50% crossing")
+    spacing = UI * (1 + 300e-6)
+    edges = 0.3e-9 + spacing * np.arange(40)
+    placed = run.place_launch(launch_found(decision_delay), edges, spacing)
+    best = placed["launch"] + 1.2e-9 + tx.EDGE / 2 + UI / 2
+    assert best == pytest.approx(placed["first_edge"] + decision_delay, abs=1e-15)
+    assert np.min(np.abs(placed["edges"] - placed["first_edge"])) < 1e-15
+    assert placed["launch"] >= run.EARLIEST_LAUNCH
+
+
+def test_launch_moves_later_with_a_later_decision():
+    print("a decision 10 ps later moves the launch 10 ps later at the same clock edge")
+    edges = 0.3e-9 + UI * np.arange(40)
+    early = run.place_launch(launch_found(0.0), edges, UI)
+    late = run.place_launch(launch_found(10 * PS), edges, UI)
+    assert late["first_edge"] == early["first_edge"]
+    assert late["launch"] - early["launch"] == pytest.approx(10 * PS, abs=1e-15)
+
+
+def test_launch_needs_the_decision_delay():
+    print("a found set without the decision delay must raise")
+    with pytest.raises(KeyError):
+        run.place_launch({"data_delay": 1.2e-9}, 0.3e-9 + UI * np.arange(40), UI)

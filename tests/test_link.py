@@ -99,9 +99,19 @@ def test_pick_codes_interpolates_and_prefers_centre():
 
 def test_launch_time_meets_first_edge_after_arrival():
     edges = 1e-9 + np.arange(50) * UI
-    launch, edge = link.launch_time(edges, data_delay=0.8e-9, sample_offset=30e-12, earliest=0.5e-9)
-    assert edge == pytest.approx(1e-9 + 6 * UI)
-    assert launch + 0.8e-9 + 30e-12 == pytest.approx(edge)
+    launch, edge = link.launch_time(edges, data_delay=0.8e-9, decision_delay=30e-12, earliest=0.5e-9)
+    assert edge == pytest.approx(1e-9 + 5 * UI)
+    assert launch + 0.8e-9 == pytest.approx(edge + 30e-12)
     assert launch >= 0.5e-9
     with pytest.raises(ValueError):
-        link.launch_time(edges, data_delay=5e-9, sample_offset=0, earliest=0)
+        link.launch_time(edges, data_delay=5e-9, decision_delay=0, earliest=0)
+
+
+def test_launch_time_follows_the_decision_delay():
+    print("a sampler deciding 8 ps after its clock moves the launch 8 ps later, one deciding before it earlier")
+    edges = 1e-9 + np.arange(50) * UI
+    base, edge = link.launch_time(edges, data_delay=0.8e-9, decision_delay=0.0, earliest=0.5e-9)
+    late, late_edge = link.launch_time(edges, data_delay=0.8e-9, decision_delay=8e-12, earliest=0.5e-9)
+    early, early_edge = link.launch_time(edges, data_delay=0.8e-9, decision_delay=-8e-12, earliest=0.5e-9)
+    assert late_edge == edge and late - base == pytest.approx(8e-12)
+    assert early_edge == edge and early - base == pytest.approx(-8e-12)

@@ -50,6 +50,138 @@ def test_threshold_search_rejects_wrong_decision_count():
         sampler.threshold_search(lambda levels: numpy.array([True]), 2)
 
 
+def test_residual_search_takes_narrow_and_wide_cases():
+    print("residuals of +2.3 and -71.0 mV: the first within the narrow range, the second searched again wide")
+    offsets = numpy.array([0.0023, -0.0710])
+    asked = []
+
+    def decide_for(indices):
+        asked.append(list(indices))
+        return comparator(offsets[indices])
+    found = -sampler.residual_search(decide_for, 2)
+    assert asked == [[0, 1], [1]]
+    assert found[0] == pytest.approx(0.0023, abs=1.01 * sampler.RESIDUAL_LIMIT / 2 ** sampler.RESIDUAL_STEPS)
+    assert found[1] == pytest.approx(-0.0710, abs=1.01 * sampler.WIDE_LIMIT / 2 ** sampler.WIDE_STEPS)
+
+
+def test_residual_search_rejects_offset_beyond_wide_range():
+    print("a residual beyond the wide range must raise")
+    with pytest.raises(ValueError):
+        sampler.residual_search(lambda indices: comparator(numpy.array([0.2])[indices]), 1)
+
+
+def test_decision_vector_rejects_garbled_values():
+    print("decisions of the wrong length, or other than 0 and 1, must raise")
+    assert sampler.decision_vector([1, 0], 2).tolist() == [True, False]
+    with pytest.raises(ValueError):
+        sampler.decision_vector([True], 2)
+    with pytest.raises(ValueError):
+        sampler.decision_vector([1.0, float("nan")], 2)
+    with pytest.raises(ValueError):
+        sampler.decision_vector([0.5, 1.0], 2)
+
+
+def stepped(flips):
+    """Stand-in sampler: a step takes effect when it comes before the case's flip instant."""
+    flips = numpy.asarray(flips, float)
+
+    def decide(times):
+        times = numpy.asarray(times)
+        return times < numpy.tile(flips, times.size // flips.size)
+    return decide
+
+
+def test_instant_search_finds_known_flips():
+    print("flip instants 3.0 ps before and 11.4 ps after the window's middle")
+    middle = (sampler.INSTANT_EARLY + sampler.INSTANT_LATE) / 2
+    flips = middle + numpy.array([-3.0e-12, 11.4e-12])
+    found = sampler.instant_search(stepped(flips), 2)
+    resolution = (sampler.INSTANT_LATE - sampler.INSTANT_EARLY) / 2 ** sampler.INSTANT_STEPS
+    assert found == pytest.approx(flips, abs=0.51 * resolution)
+    assert resolution < 0.3e-12
+
+
+def test_instant_search_with_fewer_steps_for_the_model():
+    print("the model's shorter search stays within 1.1 ps")
+    flips = numpy.array([sampler.DRIVE_CROSSING + 7.7e-12])
+    found = sampler.instant_search(stepped(flips), 1, steps=sampler.MODEL_INSTANT_STEPS)
+    assert abs(found[0] - flips[0]) <= (sampler.INSTANT_LATE - sampler.INSTANT_EARLY) / 2 ** (sampler.MODEL_INSTANT_STEPS + 1)
+
+
+def test_instant_search_rejects_a_swapped_sense():
+    print("a decision that takes late steps and ignores early ones must raise")
+    flip = sampler.DRIVE_CROSSING
+    with pytest.raises(ValueError):
+        sampler.instant_search(lambda times: numpy.asarray(times) > flip, 1)
+
+
+def test_instant_search_rejects_a_decision_that_flips_back():
+    print("a decision that flips back before the late end must raise")
+    lower, upper = sampler.DRIVE_CROSSING - 5e-12, sampler.DRIVE_CROSSING + 20e-12
+
+    def decide(times):
+        times = numpy.asarray(times)
+        return (times < lower) | (times > upper)
+    with pytest.raises(ValueError):
+        sampler.instant_search(decide, 1)
+
+
+def test_instant_search_rejects_a_decision_that_never_flips():
+    print("a decision that takes every step, or none, must raise")
+    with pytest.raises(ValueError):
+        sampler.instant_search(lambda times: numpy.ones(numpy.size(times), bool), 1)
+    with pytest.raises(ValueError):
+        sampler.instant_search(lambda times: numpy.zeros(numpy.size(times), bool), 1)
+
+
+def test_instant_search_rejects_garbled_decisions():
+    print("decisions of the wrong count or not 0 and 1 must raise")
+    with pytest.raises(ValueError):
+        sampler.instant_search(lambda times: numpy.array([True]), 2)
+    with pytest.raises(ValueError):
+        sampler.instant_search(lambda times: numpy.full(numpy.size(times), numpy.nan), 1)
+
+
+def test_decision_delay_averages_and_keeps_its_sign():
+    print("a sampler deciding after its clock gives a positive delay, before it a negative one")
+    assert sampler.decision_delay(6.0e-12, 8.0e-12) == pytest.approx(7.0e-12)
+    assert sampler.decision_delay(8.0e-12, 6.0e-12) == pytest.approx(7.0e-12)
+    assert sampler.decision_delay(-3.0e-12, -2.0e-12) == pytest.approx(-2.5e-12)
+
+
+def test_decision_delay_rejects_disagreeing_or_missing_steps():
+    print("steps more than 3 ps apart, or a value that is not a number, must raise")
+    with pytest.raises(ValueError):
+        sampler.decision_delay(2.0e-12, 9.0e-12)
+    with pytest.raises(ValueError):
+        sampler.decision_delay(2.0e-12, float("nan"))
+
+
+def test_both_histories_needs_two_ones():
+    print("a trial code adds too much only when both histories decide one")
+    ones = [True, True, False, False, True, False, True, False]
+    assert sampler.both_histories(ones, 4).tolist() == [True, False, False, False]
+    with pytest.raises(ValueError):
+        sampler.both_histories(ones[:7], 4)
+
+
+@pytest.mark.parametrize("shift, expected", [(0.0033, [-4, 6, -1]), (-0.0033, [-3, 7, 0])])
+def test_trim_search_after_both_histories(shift, expected):
+    print(f"a {shift * 1e3:+.1f} mV history shift: the trim keeps the worse residual within the shift")
+    lsb = 0.003
+    offsets = numpy.array([0.010, -0.020, 0.001])
+    after_zero = offsets + shift
+
+    def decide_at_code(trial):
+        ones = numpy.concatenate([comparator(offsets, lsb, trial)(numpy.zeros(3)),
+                                  comparator(after_zero, lsb, trial)(numpy.zeros(3))])
+        return sampler.both_histories(ones, 3)
+    codes = sampler.trim_search(decide_at_code, 3)
+    assert codes.tolist() == expected
+    worst = numpy.maximum(numpy.abs(offsets + codes * lsb), numpy.abs(after_zero + codes * lsb))
+    assert numpy.all(worst <= abs(shift) + 1e-12)
+
+
 def test_trim_search_settles_on_flip_code():
     print("trim search with a 3 mV step against offsets of +10, -20 and +1 mV")
     lsb = 0.003
@@ -114,6 +246,28 @@ def test_dac_figures_reject_missing_code():
     print("a missing end code must raise")
     with pytest.raises(ValueError):
         sampler.dac_figures({-1: -0.003, 0: 0.0, 1: 0.003})
+
+
+def test_mean_step_keeps_its_sign():
+    print("a 3 mV step reads +3 mV a code, an inverted DAC -3 mV, and a 6 mV step twice that")
+    assert sampler.mean_step({code: code * 0.003 for code in sampler.DAC_CODES}) == pytest.approx(0.003)
+    assert sampler.mean_step({code: -code * 0.003 for code in sampler.DAC_CODES}) == pytest.approx(-0.003)
+    assert sampler.mean_step({code: 0.001 + code * 0.006 for code in sampler.DAC_CODES}) == pytest.approx(0.006)
+    with pytest.raises(ValueError):
+        sampler.mean_step({0: 0.0, 1: 0.003})
+
+
+def test_seed_steps_from_two_offsets():
+    print("seed steps from the untrimmed offset and the residual at the trimmed code")
+    steps = sampler.seed_steps([0.010, -0.020, 0.001, 0.004], [-0.002, 0.001, 0.001, -0.002], [-4, 7, 0, 2])
+    assert steps[0] == pytest.approx(0.003)
+    assert steps[1] == pytest.approx(0.003)
+    assert steps[2] is None
+    assert steps[3] == pytest.approx(-0.003)
+    with pytest.raises(ValueError):
+        sampler.seed_steps([0.01, 0.02], [0.0], [1, 2])
+    with pytest.raises(ValueError):
+        sampler.seed_steps([0.01, float("nan")], [0.0, 0.0], [1, 2])
 
 
 def test_code_bits_twos_complement():

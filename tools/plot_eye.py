@@ -33,10 +33,12 @@ def traces(waves, record):
     found = {"data_delay": record["data_delay"], "input_delay": record["input_delay"],
              "pulse": {"height": record["model_height"]}}
     window = run.lane_window(waves, bits, record["centres"], found, record["vdd"])
+    # Centre the traces on the samplers' decision instants
+    decisions = window["sampled"] + record["decision_delay"]
     offsets = np.linspace(-UI, UI, 201)
-    levels = np.interp(window["sampled"][:, None] + offsets[None, :], waves["time"], window["differential"])
+    levels = np.interp(decisions[:, None] + offsets[None, :], waves["time"], window["differential"])
     labels = np.asarray(bits[window["sent"]])
-    eye = measure.eye(waves["time"], window["differential"], window["sampled"], labels)
+    eye = measure.eye(waves["time"], window["differential"], decisions, labels)
     return offsets, levels, labels, eye
 
 
@@ -50,7 +52,7 @@ def plot(path, offsets, levels, labels, eye, corner):
         axes.plot(offsets / UI, level * 1e3, color="tab:blue" if label else "tab:red", linewidth=0.4, alpha=0.5)
     axes.axvline(0, color="gray", linestyle="--", linewidth=0.8)
     axes.axvline(eye.centre_offset / UI, color="black", linestyle=":", linewidth=0.8)
-    axes.set_xlabel("time from the data clock (UI)")
+    axes.set_xlabel("time from the decision instant (UI)")
     axes.set_ylabel("differential at the sampler inputs (mV)")
     axes.set_title(f"lane at {corner}, schematic: {eye.height * 1e3:.0f} mV, {eye.width:.2f} UI, "
                    f"{labels.size} bits", fontsize=9)
@@ -73,7 +75,7 @@ def main():
         return 1
     plot(args.output, offsets, levels, labels, eye, record["corner"])
     print(f"plot_eye: {labels.size} bits, eye {eye.height * 1e3:.1f} mV and {eye.width:.3f} UI, "
-          f"centre {eye.centre_offset * 1e12:+.1f} ps from the clock, written to {args.output}")
+          f"centre {eye.centre_offset * 1e12:+.1f} ps from the decision instant, written to {args.output}")
     return 0
 
 

@@ -305,7 +305,7 @@ async def resume_tracking(dut):
     # Take presets that a training would have found
     code = table.fine_code(LOW_BAND, RATE / 4)
     eqos = int(round(-link.chain_offset / bitlink.EQOS_STEP))
-    trims = [int(round((offset + link.chain_offset + eqos * bitlink.EQOS_STEP) / bitlink.TRIM_STEP))
+    trims = [int(round(-(offset + link.chain_offset + eqos * bitlink.EQOS_STEP) / bitlink.TRIM_STEP))
              for offset in link.sampler_offsets]
     trims_word = sum((trim & 0x1F) << (5 * sampler) for sampler, trim in enumerate(trims))
     presets = {"band": LOW_BAND, "fine": int(code * 4096), "trims": trims_word, "eqos": eqos & 0x3F,

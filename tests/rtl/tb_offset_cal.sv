@@ -19,7 +19,7 @@ module tb_offset_cal;
 
   // Behavioural samplers with the eq input shorted
   // Offsets are in microvolts at the sampler input. eqos adds 2 mV a step,
-  // a trim step raises the threshold by 3 mV, and the noise is 1 mV rms.
+  // a trim step adds 3 mV, and the noise is 1 mV rms.
   localparam int EQOS_STEP  = 2000;
   localparam int TRIM_STEP  = 3000;
   localparam int NOISE      = 1000;
@@ -33,7 +33,7 @@ module tb_offset_cal;
   endfunction
 
   function automatic int residual(input int sampler);
-    return chain_offset + sampler_offset[sampler] + EQOS_STEP * $signed(eqos) - TRIM_STEP * trim_of(sampler);
+    return chain_offset + sampler_offset[sampler] + EQOS_STEP * $signed(eqos) + TRIM_STEP * trim_of(sampler);
   endfunction
 
   always @(negedge clk2g) begin
@@ -130,7 +130,7 @@ module tb_offset_cal;
     sampler_offset = '{2000, -3000, 1000, 4000, -2000, 70000, 0, 5000};
     calibrate(20000, cycles);
     expect_eqos("trim rail");
-    check(trim_of(5) == 15, $sformatf("trim rail: sampler 5 ends on +15 (%0d)", trim_of(5)));
+    check(trim_of(5) == -16, $sformatf("trim rail: sampler 5 ends on -16 (%0d)", trim_of(5)));
     check(trim_saturated == 8'b0010_0000 && !eqos_saturated,
           $sformatf("trim rail: only sampler 5 flagged (%b)", trim_saturated));
     for (int sampler = 0; sampler < 8; sampler++)
@@ -139,7 +139,7 @@ module tb_offset_cal;
     $display("case trim rail: sampler 2 at -80 mV, beyond the trim");
     sampler_offset = '{1000, 2000, -80000, -1000, 3000, 0, -2000, 1000};
     calibrate(0, cycles);
-    check(trim_of(2) == -16, $sformatf("low trim rail: sampler 2 ends on -16 (%0d)", trim_of(2)));
+    check(trim_of(2) == 15, $sformatf("low trim rail: sampler 2 ends on +15 (%0d)", trim_of(2)));
     check(trim_saturated == 8'b0000_0100, $sformatf("low trim rail: only sampler 2 flagged (%b)", trim_saturated));
 
     $display("case eqos rail: chain -90 mV, beyond eqos");

@@ -59,7 +59,7 @@ module tb_training;
 
   function automatic int residual(input int sampler);
     return chain_offset + sampler_offset[sampler] + EQOS_STEP * $signed(eqos)
-         - TRIM_STEP * $signed(trims[5*sampler +: 5]);
+         + TRIM_STEP * $signed(trims[5*sampler +: 5]);
   endfunction
 
   always @(negedge clk2g) begin

@@ -22,7 +22,8 @@ Every figure below is from the schematic (ngspice on the kit's BSIM-CMG models w
 |---|---|---|---|---|
 | boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners | 23.95 dB / 17.23 dB / 20.54 dB | tt / ss_hot_rclow / ss_hot | `make ctle CORNER=…` |
 | boost at 8 GHz, code 0 | ≤ 0 dB | −0.82 dB / −0.42 dB / −0.91 dB | tt / ss_hot_rclow / ss_hot | `make ctle CORNER=…` |
-| sampler offset after trim, worst of 20 seeds | ≤ 10 mV | 3.75 mV / 3.75 mV / 3.25 mV | tt / ss_hot / ff_cold | `make sampler CORNER=…` |
+| sampler offset after trim, worst of 20 seeds after a one and after a zero | ≤ 10 mV | 4.25 mV / 5.25 mV | tt / ss_hot | `make sampler CORNER=…` |
+| sampler decision after its clock's 50% crossing | none (model input) | 8.67 ps / 11.40 ps | tt / ss_hot | `make sampler CORNER=…` |
 | DCO fine step | ≤ 500 ppm | 246.5 ppm / 203.7 ppm | tt / ss_hot | `make dco CORNER=…` |
 | DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.49 to 6.19 GHz / 1.76 to 4.49 GHz | tt / ss_hot | `make dco CORNER=…` |
 | demux2 passing window | ≥ 60 ps (design) | 90 ps / 82.5 ps / 97.5 ps | tt / ss_hot / ff_cold | `make demux2 CORNER=…` |
@@ -76,13 +77,32 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 
 You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `model` or `lane`. `make logic` runs the logic bench, which has no corner.
 
+## Sampler bench
+
+The sampler bench runs the StrongARM alone at the corner over 20 fixed mismatch seeds, each of which sets a threshold offset on every device (σ = 30 mV/√fins). Every decision is one clock edge after a full precharge, and the SR latch holds the previous decision through the operating point. Transients are noiseless, so each offset is found by a binary search on a constant input with one decision a step. Each seed is trimmed by successive approximation at zero input, in one deck with a previous one and a previous zero. A trial bit is dropped only when both histories decide one, because the ones density that `offset_cal` counts then lies above half. The residual offset is searched after both histories, and the worse one counts.
+
+The decision instant is found by bisection on the time of a ±50 mV input step, one decision a step, against the 50% crossing of the clock at the sampler's pin. A rising step follows a zero and a falling step a one, so the offset and the history cancel in their mean.
+
+| Figure | Meaning |
+|---|---|
+| `offset_trimmed_mv` | worst residual magnitude over the seeds and both histories (row `sampler_offset`, at most 10 mV) |
+| `seeds` | seeds run (row `sampler_seeds`, at least 20) |
+| `offset_trimmed_after_one_mv`, `offset_trimmed_after_zero_mv` | worst residual after each history |
+| `offset_untrimmed_mv` | worst offset at code 0 after a one |
+| `trim_step_mv` | mean trim step of the sampler without mismatch, positive when a positive code acts as a positive input (inp − inn) |
+| `trim_lsb_mv`, `trim_range_mv` | largest step between measured codes, and the smaller reach from code 0 to an end code |
+| `decision_delay_ps` | decision instant after the clock's 50% crossing, positive when the sampler takes its input after the crossing |
+| `clk_to_q_ps`, `supply_ua` | clock to output at half swing, and the average supply current |
+
+The bench also prints each seed's trim step with its sign, from the seed's offsets after a one at code 0 and at its trimmed code. A seed trimmed to code 0 has no step.
+
 ## Lane bench
 
-The lane bench first runs the blocks at the corner: DCO runs to find the band and fine code of 4 GHz, full-swing PRBS7 transients of the channel and eq chain at three boost codes for the model's pulse responses, and short runs of the whole front end with the transmitter idle for the clock edges at the samplers. The model picks the boost code with the tallest eye and places the first bit so that its best sampling instant meets a data clock.
+The lane bench first runs the blocks at the corner: DCO runs to find the band and fine code of 4 GHz, full-swing PRBS7 transients of the channel and eq chain at three boost codes for the model's pulse responses, and short runs of the whole front end with the transmitter idle for the clock edges at the samplers. It also repeats the sampler bench's search for the sampler's decision instant in seven short runs. The model picks the boost code with the tallest eye and places the first bit so that its best sampling instant falls on a data clock's 50% crossing plus that decision delay.
 
 The lane deck then holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, fine code, trims and boost. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). After 64 bits to settle, 127 bits are compared with those sent.
 
-The bench prints the errors, the eye at the sampler inputs (its height at the data clocks, its width, and the offset of its centre from the clocks), the energy per bit from both supplies, the vote balance and the DC left on the eq input at the first compared bit. The vote balance is (early − late)/(early + late), so it is negative when late votes dominate and the clocks sample late. The DC is fitted with the channel's cursors over the first 64 compared bits. The bench fails if that DC exceeds 5 mV or a clk2g edge is missing.
+The bench prints the errors, the eye at the sampler inputs (its height at the samplers' decision instants, a decision delay after the data clocks' crossings, its width, and the offset of its centre from those instants), the energy per bit from both supplies, the vote balance and the DC left on the eq input at the first compared bit. The vote balance is (early − late)/(early + late), so it is negative when late votes dominate and the clocks sample late. The DC is fitted with the channel's cursors over the first 64 compared bits. The bench fails if that DC exceeds 5 mV or a clk2g edge is missing.
 
 ## Logic bench
 

@@ -54,6 +54,14 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **Trim budget.** With 15 positive codes, a range of +45 mV needs exactly 3 mV a step, so both budget figures hold only on an ideal DAC. The DAC was sized for a step near 3 mV and reaches 37.5 to 43 mV, which still covers the worst untrimmed offset of 19 mV.
 
+**Every decision followed a one.** The sampler bench held every latch at a one through the operating point, so the trim search and the residual only saw a previous one. After a zero the input-referred offset is 3.0 to 3.5 mV lower than after a one at tt and ss_hot, so the sampler leans towards repeating its last decision, and the residual left that out. The bench now holds half the instances of each trim and residual deck at a previous zero, drops a trial trim bit only when both histories decide one, and reports the worse of the two residuals. The bench's clock inverter was also written with `m=2` and junction areas for its total fins, which doubled its junction capacitance. It now has `nfin=8` and no `m`. The worst residual is now 4.25 mV at tt (3.25 mV after a one, 4.25 mV after a zero) against 3.75 mV before, and 5.25 mV at ss_hot (2.75 and 5.25 mV), from `signoff sim signoff/rx16.toml sampler --corner tt` and `--corner ss_hot` on the schematic.
+
+**Sampler decks slowed by the matrix reorder.** Doubling the instances for the two histories made a 40-sampler deck take 30 s, more than half of it in the operating point, where gmin stepping kept reordering the sparse matrix. The decision decks now solve with KLU, which took the same deck to 18 s with the same decisions. The bench takes 339 CPU s at tt and 426 CPU s at ss_hot, against 407 CPU s at tt before the two histories. A read of the decisions at 220 ps instead of 300 ps was tried as well and dropped, because at ss_hot 228 near-threshold decisions were still unresolved then. At 300 ps the SR latch has completed them through the next precharge, as the demux sees them in the lane.
+
+**Launch at the clock's crossing.** The lane placed each bit's best sampling instant at the 50% crossing of its data clock, but the StrongARM takes its input later than that crossing. The sampler bench now finds the instant by bisection on the time of a ±50 mV input step against the crossing at the sampler's clock pin, one decision a step, with a rising step after a zero and a falling step after a one. Their mean cancels the offset and the history. The clock comes from an inverter sized as the cml2cmos output stage. In the same runs the sampler decides 8.67 ps after the crossing at tt and 11.40 ps at ss_hot, with the two steps within 0.6 ps of each other. The model's block runs repeat the search with six steps in seven short runs, and the launch places each bit's best sampling instant at the crossing plus that delay. With it the tt lane compared 127 bits with no errors, and its vote balance moved from −0.34 to +0.19, so the launch now sits slightly early, with the eye centre 4.1 ps after the decision instants (`make lane`, schematic). The lane's eye is now taken at the decision instants too, where it is 300.7 mV high against 193.1 mV at the clock crossings.
+
+**Trim sign against offset_cal.** The bench measures a trim step of +2.71 mV a code at tt and +2.89 mV at ss_hot, so a positive code acts as a positive input and raises the ones density, as the DAC's own comments state. `offset_cal` kept a trial trim bit while the density was at or above half, and the link model subtracted `TRIM_STEP` times the trim, so both took a positive code to lower the density, and on transistors calibration would have run every trim to +15. The lane did not show it, because it resumes with every trim at 0. `offset_cal` and the link model now take the DAC's sign, so a trim bit, like an eqos bit, is kept unless the ones exceed half. The planted inverted-trim fault now makes calibration run to a rail, as it should.
+
 ## Demultiplexer
 
 **Steering too close to clk2g.** Steering the 1:2 stage straight from clk2g at phase 2 would fail under the ±60 ps sweep, because clk2g's edge lies about 37 ps from phase 2. clk2g is sampled on phase 5 and again on phase 1.
@@ -72,7 +80,7 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **Failed Verilator build exits 0.** ngspice returns 0 when the Verilator build fails, so the make target checks that the library exists.
 
-**Loop depth.** The first loop filter was 16 to 21 cells deep. The window sum then added raw votes, the gain multiply took two stages, and the integrator carried its fraction a cycle ahead of the integer part, which still left 13 to 14 cells from the integrator to its product when mapped to the slow library. The loop now holds the odd multiples of its gains in registers, looks up each vote's products and slides its window sums every cycle, so every stage is at most 9 cells deep (`tools/logic_depth.py`) and `fine` changes 5 edges after a window's last cycle instead of 7.
+**Loop depth.** The first loop filter was 16 to 21 cells deep. The window sum then added raw votes, the gain multiply took two stages, and the integrator carried its fraction a cycle ahead of the integer part, which still left 13 to 14 cells from the integrator to its product when mapped to the slow library. The loop now holds the odd multiples of its gains in registers, looks up each vote's products and slides its window sums every cycle, so every stage is at most 9 cells deep (`tools/logic_depth.py`) and `fine` changes 5 edges after a window's last cycle instead of 7. Inside `rx_digital` the fraction stage, a 3:2 compressor followed by a 7-bit add, later read 10 cells after an unrelated change moved ABC's choices, so the add now splits one bit below the middle.
 
 **Input vector wider than three ports.** With `eqos_preset` the co-simulation input vector grew to 102 bits, which three ports of at most 32 bits cannot carry. It is now split over four ports of 24 to 30 bits, which Verilator keeps in declared order because they share one width class.
 

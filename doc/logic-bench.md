@@ -22,7 +22,7 @@ The model takes stated typical block figures, so the logic bench shares no resul
 | DCO | 32 bands 3% apart, 256 fine codes of 250 ppm, so a fine range spans 2.1 band steps |
 | Samplers | phase s at s/8 of the DCO period, offsets +12, −7, +4, −15, +9, −3, +18 and −11 mV for samplers 0 to 7, noise 1 mV rms from a fixed seed |
 | Chain offset | +25 mV, shared by all eight samplers |
-| trim | 3 mV a step, a positive code raises the threshold |
+| trim | 3 mV a step, a positive code raises the ones density, as the sampler's DAC does |
 | eqos | 2 mV a step, a positive code adds a positive differential |
 | cal | the sampler inputs see zero differential |
 

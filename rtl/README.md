@@ -133,7 +133,7 @@ The loop starts from `{fine, 12'h800}`. While `track` is low, `cdr_loop` loads t
 
 ## Offset calibration
 
-With `cal` high, `offset_cal` first searches `eqos` and then the trim of each sampler from 0 to 7. Each search is a binary search on the offset-binary code, from the most significant bit. Every step waits 64 cycles for the new code to reach the decisions and then counts the ones in exactly 256 decisions. For eqos these are the decisions of the four data samplers, `q[0]`, `q[2]` … `q[14]` over 32 cycles. For the trim of sampler k they are `q[k]` and `q[k+8]` over 128 cycles. A positive eqos raises the ones density, so an eqos bit is kept unless the ones exceed 128. A positive trim lowers it, so a trim bit is kept unless the ones fall below 128. The trims stay at 0 during the eqos search.
+With `cal` high, `offset_cal` first searches `eqos` and then the trim of each sampler from 0 to 7. Each search is a binary search on the offset-binary code, from the most significant bit. Every step waits 64 cycles for the new code to reach the decisions and then counts the ones in exactly 256 decisions. For eqos these are the decisions of the four data samplers, `q[0]`, `q[2]` … `q[14]` over 32 cycles. For the trim of sampler k they are `q[k]` and `q[k+8]` over 128 cycles. A positive eqos and a positive trim both raise the ones density, as the sampler's trim DAC does on transistors, so a bit is kept unless the ones exceed 128. The trims stay at 0 during the eqos search.
 
 A result on a rail sets its saturation flag. The calibration always runs all nine searches, so every flag is valid when it ends, and `train_seq` then reports EQOS_RAIL ahead of TRIM_RAIL. The whole calibration takes 8348 cycles.
 
