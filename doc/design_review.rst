@@ -34,7 +34,7 @@ Findings of the plan review
      - With 1 ns bridge delays and a 2 ns loop update, the first vote reaches the DCO near bit 96, so the launch phase must be right without help.
      - blocks PRBS rows at the slow corners
      - Bridge delays of 1 ps. The model measures the ring-to-clock delay with real loads and the pad-to-sampler delay at the trained boost, and sets the launch from them. The lane prints the early-minus-late vote balance.
-     - The lane bench prints ``vote_balance``; the shifted-launch case stands in ``signoff/pending`` (``lane_launch_shift_case``).
+     - The sampler bench and the model's block runs measure the sampler's decision instant, the lane launches on it and prints ``vote_balance`` and ``eye_centre_offset_ps``. The shifted-launch case stands in ``signoff/pending`` (``lane_launch_shift_case``).
    * - R5
      - Long runs reach about 760 mVppd at cell 1, the cells compress, and with a fixed tail the output common mode falls at ss_hot.
      - degrades eye and model agreement

@@ -16,30 +16,39 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-Every figure below is from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net), named by the run that made it. Nothing is extracted, because nothing analog is drawn on ASAP7. The full set of corners, rows and open items is printed by `make test`, and `signoff/pending` lists what is not met yet.
+Every figure below comes from one whole sign-off run (`make test` on a clean clone of commit 210f769), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The logic figures are from the RTL on the link model, and the model eye is a model figure built on schematic pulse responses. `signoff/pending` lists what is not met yet.
 
-| Figure | Limit | Value | Corner | Run |
-|---|---|---|---|---|
-| boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners | 23.95 dB / 17.23 dB / 20.54 dB | tt / ss_hot_rclow / ss_hot | `make ctle CORNER=…` |
-| boost at 8 GHz, code 0 | ≤ 0 dB | −0.82 dB / −0.42 dB / −0.91 dB | tt / ss_hot_rclow / ss_hot | `make ctle CORNER=…` |
-| sampler offset after trim, worst of 20 seeds after a one and after a zero | ≤ 10 mV | 4.25 mV / 5.25 mV | tt / ss_hot | `make sampler CORNER=…` |
-| sampler decision after its clock's 50% crossing | none (model input) | 8.67 ps / 11.40 ps | tt / ss_hot | `make sampler CORNER=…` |
-| DCO fine step | ≤ 500 ppm | 246.5 ppm / 203.7 ppm | tt / ss_hot | `make dco CORNER=…` |
-| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.49 to 6.19 GHz / 1.76 to 4.49 GHz | tt / ss_hot | `make dco CORNER=…` |
-| demux2 passing window | ≥ 60 ps (design) | 90 ps / 82.5 ps / 97.5 ps | tt / ss_hot / ff_cold | `make demux2 CORNER=…` |
-| model eye height over a PRBS7 period, boost 12 | none (model) | 405.0 mV, 0.704 UI wide | tt | lane bench at tt, its model steps |
-| lane errors in 127 compared bits | 0 | 0 | tt | `make lane` |
-| eye at the sampler inputs | none at tt | 310.9 mV at the clocks, 0.54 UI | tt | `make lane` |
-| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.84 pJ/bit | tt | `make lane` |
-| model eye against the lane's | ≤ 20% | 30.3% | tt | `make lane` |
-| logic bench: failed checks, cases, calibration-failure cases, unknown outputs after reset | 0, ≥ 6, ≥ 1, 0 | 0, 15, 2, 0 | none | `make logic` (RTL on the link model) |
-| deepest path of the logic at the slow library | 9 cells (design) | 9 cells | none | `make logic` |
-| lane errors in 127 compared bits | 0 | 18 | ss_hot | `make lane CORNER=ss_hot` |
-| eye at the sampler inputs | ≥ 40 mV, ≥ 0.4 UI at the slow corners | 190 mV, 0.37 UI | ss_hot | `make lane CORNER=ss_hot` |
-| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.64 pJ/bit | ss_hot | `make lane CORNER=ss_hot` |
-| model eye against the lane's | ≤ 20% | 45.6% | ss_hot | `make lane CORNER=ss_hot` |
+| Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| lane errors in 127 compared bits | 0 | 0 | 18 | no ring | 0 | 0 |
+| eye height at the decision instants | ≥ 40 mV at the slow corners | 300.7 mV | closed | no ring | 131.4 mV | 279.0 mV |
+| eye width | ≥ 0.4 UI at the slow corners | 0.53 UI | 0.19 UI | no ring | 0.41 UI | 0.64 UI |
+| eye centre after the decision instants | none | 4.1 ps | −17.8 ps | no ring | 10.2 ps | 7.8 ps |
+| vote balance, (early − late)/(early + late) | none | +0.19 | −0.35 | no ring | +0.47 | +0.25 |
+| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.84 pJ/bit | 0.64 | no ring | 0.64 | 1.06 |
+| model eye over a PRBS7 period, boost 12 | none (model) | 405.0 mV | 276.6 mV | no ring | 450.7 mV | 344.8 mV |
+| model eye against the lane's | ≤ 20% | 34.7% | 185% | no ring | 243% | 23.6% |
+| boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners | | 20.59 dB | 17.26 dB | 23.31 dB | |
+| boost at 8 GHz, code 0 | ≤ 0 dB at the slow corners | | −0.85 dB | −0.39 dB | −0.97 dB | |
+| sampler offset after trim, worst of 20 seeds and both histories | ≤ 10 mV | 4.25 mV | 5.25 mV | 5.25 mV | 4.75 mV | 4.25 mV |
+| sampler decision after its clock's crossing | none (launch input) | 8.7 ps | 11.4 ps | 11.4 ps | 11.3 ps | 6.7 ps |
+| DCO fine step | ≤ 500 ppm | 234.9 ppm | 195.2 ppm | no ring | 194.4 ppm | 268.9 ppm |
+| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.49 to 6.19 GHz | 1.76 to 4.49 GHz | no ring | 1.76 to 4.54 GHz | 3.76 to 8.89 GHz |
 
-The block figures come from the block benches run one corner at a time while the blocks were designed. The ss_hot and ff_cold DCO figures were taken before the last change to the DCO bench, which removed a run with real sampler loads and kept the stated 2 fF loads. The model eye is the superposition of a pulse response taken from a full-swing transistor transient of the channel and eq chain, so it is a model figure built on schematic data. At tt the lane compares 127 bits with no errors after three clock runs that move fine to the loaded ring's 4 GHz, with a vote balance of −0.34 and the eye centre 4.7 ps after the clocks. At ss_hot it compares 127 bits with 18 errors, and its vote balance of −0.44 says that late votes dominate, because the launch leaves out the StrongARM's decision delay and the ring drifts slow through the compare, as the design notes record.
+The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 15 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells at the kit's slow library. Both planted faults were caught in the same run. `doc/eye_tt.png` shows the tt eye from the same run.
+
+At ss_hot the lane's ring still drifts slow through the compare, because it starts below its settled swing, and the sampling walks late out of the eye. At ss_hot_rclow the ring does not start, because R at 0.8 cuts the stage gain below what four stages need. The DCO fine step is still measured at band 16, below the operating band, and the DCO runs still use stated clock loads, so the lane corrects fine with up to four clock runs of the loaded ring.
+
+In the same run the benches took these CPU times a corner, 11,074 CPU s in all, and the whole of `make test` took 51 minutes on 8 cores. A bench that failed prints no CPU time.
+
+| Bench | CPU s a corner |
+|---|---|
+| lane | 996 to 1298 |
+| dco | 498 to 578 |
+| model | 332 to 496 |
+| sampler | 342 to 442 |
+| ctle | 245 to 273 |
+| logic | 178, once |
 
 ## Getting started
 

@@ -20,6 +20,10 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **Start-up DC read from the channel's tail.** Fitted as a bit term and a DC over the first 16 compared bits, the DC at the eq input of the tt lane read 47.5 mV and failed the 5 mV start-up check, although the fit left 69 mV rms unexplained. The eq input carries the channel's whole tail, and over 16 bits the tail follows the pattern's running disparity, which the fit took for DC. The fit now takes 24 post-cursors, 2 pre-cursors, the DC and a linear drift over the first 64 compared bits, and fails when its residual exceeds a tenth of the signal. On the same tt waveform it reads 0.09 mV with under 1 mV rms left.
 
+**Time step too small in the ff_cold lane (seen once).** In the sign-off run of the first tt lane repair, the ff_cold lane stopped at 1.92 ns with "Timestep too small" and a step of 6e-24 s, away from any bit edge of the transmitter. The cause was not found. After the fine search by integer code and the launch on the decision instant, the ff_cold lane of commit 210f769 ran to its end and compared 127 bits with no errors, so the failure depends on where the events fall. The lane checks that every run reaches its stop time, so a repeat fails openly.
+
+**Clock runs at a fractional fine code.** The lane's clock runs moved fine by fractions of a code, but the DCO sees the integer part alone, so at ss_cold two runs at 64.55 and 64.81 measured the same ring and the search ended 0.95 codes off after three runs. The search now records the integer code that each run measured, takes the loaded ring's own gain from the last two runs, and ends once the target lies within that code's step, with the rest carried as the integrator's fraction. The ss_cold lane then compared 127 bits with no errors.
+
 **ctle bench without an operating point at ss_cold.** The AC deck of the ctle bench stopped with "Transient op failed" at ss_cold, so the boost rows had no value there. The cause was the same weak shunt and transient fallback as in the lane. With `rshunt=1e10` and the fallback off the deck converges by dynamic gmin stepping, and the bench gives 23.3 dB at code 12 and −0.97 dB at code 0 at ss_cold.
 
 ## Equaliser and termination
