@@ -7,6 +7,7 @@ import pytest
 
 from benches import dco
 from benches.dco import MeasurementError
+from tests.deck_checks import check_operating_point
 
 PS = 1e-12
 VDD = 0.7
@@ -261,19 +262,6 @@ def test_control_sources_bit_order():
 
 
 # Operating point settings
-
-def check_operating_point(text):
-    """The deck shunts with 10 Gohm and switches off the transient fallback before its first analysis."""
-    lines = [line.strip() for line in text.splitlines()]
-    control = lines.index(".control")
-    shunts = [index for index, line in enumerate(lines) if "rshunt" in line and not line.startswith("*")]
-    assert [lines[index] for index in shunts] == [".options rshunt=1e10"]
-    assert shunts[0] < control
-    analyses = [index for index, line in enumerate(lines[control:], control)
-                if line.split()[:1] in (["op"], ["tran"], ["ac"], ["run"])]
-    assert analyses, "no analysis in the control block"
-    assert lines.count("optran 1 1 1 0 100n 0") == 1
-    assert control < lines.index("optran 1 1 1 0 100n 0") < analyses[0]
 
 
 def test_deck_holds_ring_and_operating_point(tmp_path):

@@ -7,6 +7,7 @@ import pytest
 
 from model import lane, measure, run, tx
 from rtl import cosim_ports
+from tests.deck_checks import check_operating_point
 
 CODES = {"band": 20, "fine": 19, "fraction": 2048, "boost": 10, "kp": 2, "ki": 1, "trims": [0, 1, -1, 15, -16, 3, 0, 7]}
 
@@ -74,6 +75,12 @@ def test_deck_keeps_ring_start_without_uic_and_transmitter_idle(library):
     sources = [line for line in idle.splitlines() if line.lower().startswith("vtx")]
     assert len(sources) == 2
     assert all("pwl" not in line.lower() and line.endswith(str(tx.COMMON_MODE)) for line in sources)
+
+
+def test_deck_operating_point(library):
+    print("lane deck: 10 Gohm shunt and no transient fallback ahead of the tran")
+    text, _ = make_deck(library, tx.prbs7(20))
+    check_operating_point(text)
 
 
 def test_deck_refuses_a_missing_logic_library(tmp_path):
