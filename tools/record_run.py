@@ -8,7 +8,11 @@ import pathlib
 import re
 import sys
 
-FIGURE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import ngspice  # noqa: E402
+
 FAILURE = re.compile(r"\bfailed: ")
 
 
@@ -17,16 +21,10 @@ class RecordError(RuntimeError):
 
 
 def bench_figures(log):
-    """The figures a bench printed, its CPU time among them, and its failure line if any."""
-    figures, failure = {}, None
-    for line in log.read_text(errors="replace").splitlines():
-        line = line.strip()
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-        elif FAILURE.search(line):
-            failure = line
-    return figures, failure
+    """The figures a bench printed, its CPU time among them, and its last failure line if any."""
+    text = log.read_text(errors="replace")
+    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    return ngspice.figures(text), failures[-1] if failures else None
 
 
 def collect(run_folder):
