@@ -59,6 +59,10 @@ INSTANT_AGREEMENT = 3e-12
 # Nominal codes for the DAC figures
 DAC_CODES = (TRIM_MINIMUM, -1, 0, 1, TRIM_MAXIMUM)
 
+# Link model figures
+MODEL_SEEDS = 8
+MODEL_TRIM_CODES = (-8, 0, 8)
+
 DEVICE = re.compile(r"^(N\w+)\s.*?\bnfin=(\d+)(?:\s+m=(\d+))?.*?\bdelvtrand=\{(\w+)\}", re.IGNORECASE)
 
 
@@ -260,6 +264,60 @@ def seed_steps(untrimmed, trimmed, codes):
             for before, after, code in zip(untrimmed, trimmed, codes)]
 
 
+def fitted_step(offsets_by_code):
+    """Signed trim step from a straight-line fit of offset against code.
+
+    The step is positive when a positive code raises the ones density.
+    """
+    codes = numpy.array(sorted(offsets_by_code), float)
+    if numpy.unique(codes).size < 2:
+        raise ValueError(f"codes {codes.tolist()} are too few for a step")
+    offsets = numpy.array([offsets_by_code[code] for code in sorted(offsets_by_code)], float)
+    if not numpy.all(numpy.isfinite(offsets)):
+        raise ValueError(f"offsets {offsets.tolist()} are not all finite")
+    return float(numpy.polyfit(codes, offsets, 1)[0])
+
+
+def history_mean(after_one, after_zero):
+    """Mean of the offsets after a one and after a zero, and the shift from the first to the second."""
+    after_one, after_zero = numpy.asarray(after_one, float), numpy.asarray(after_zero, float)
+    if after_one.shape != after_zero.shape or after_one.ndim != 1 or after_one.size == 0:
+        raise ValueError(f"offsets of shapes {after_one.shape} and {after_zero.shape} do not pair up")
+    if not (numpy.all(numpy.isfinite(after_one)) and numpy.all(numpy.isfinite(after_zero))):
+        raise ValueError("an offset is not finite")
+    return (after_one + after_zero) / 2, after_zero - after_one
+
+
+def model_cases(mismatches):
+    """The nominal sampler at each of MODEL_TRIM_CODES, then every mismatch at code 0, after a one and after a zero."""
+    once = [({}, code) for code in MODEL_TRIM_CODES] + [(mismatch, 0) for mismatch in mismatches]
+    return [(mismatch, code, previous) for previous in (1, 0) for mismatch, code in once]
+
+
+def model_offsets(offsets, seeds):
+    """Trim step, nominal offset and seed offsets from the input-referred offsets of model_cases.
+
+    Every figure is the mean over the two histories, because the link model gives each
+    sampler one threshold. The history shift of the nominal sampler comes with them.
+    """
+    offsets = numpy.asarray(offsets, float)
+    count = len(MODEL_TRIM_CODES) + seeds
+    if offsets.shape != (2 * count,):
+        raise ValueError(f"expected {2 * count} offsets, got shape {offsets.shape}")
+    mean, shift = history_mean(offsets[:count], offsets[count:])
+    nominal = dict(zip(MODEL_TRIM_CODES, mean[:len(MODEL_TRIM_CODES)]))
+    return {"trim_step": fitted_step(nominal), "nominal_offset": float(nominal[0]),
+            "seed_offsets": [float(value) for value in mean[len(MODEL_TRIM_CODES):]],
+            "history_shift": float(shift[MODEL_TRIM_CODES.index(0)])}
+
+
+def measure_offsets(decide_levels, mismatches):
+    """Model offsets by threshold search, decide_levels(cases, levels) giving the decisions of model_cases."""
+    cases = model_cases(mismatches)
+    thresholds = threshold_search(lambda levels: decide_levels(cases, levels), len(cases))
+    return model_offsets(-thresholds, len(mismatches))
+
+
 def parse_decisions(text, count):
     """Return outp > outn for each instance from the 'decision_i = value' lines."""
     found = ngspice.figures(text)
@@ -445,6 +503,22 @@ def model_decision_delay(env, folder):
     bench = Bench({**env, "dir": folder})
     delay, after = bench.instant(steps=MODEL_INSTANT_STEPS)
     return delay, after, bench.runs
+
+
+def model_figures(env, folder):
+    """Sampler figures of the link model at a corner, in its convention.
+
+    A positive trim_step means a positive trim code raises the ones density, and a
+    positive offset means the sampler decides one more often. The seed offsets are those
+    of the first MODEL_SEEDS seeds of this bench, untrimmed.
+    """
+    bench = Bench({**env, "dir": folder})
+    devices = sampler_devices(pathlib.Path(env["netlist"]).read_text())
+    mismatches = [draw_mismatch(devices, seed) for seed in range(MODEL_SEEDS)]
+    figures = measure_offsets(bench.decide_levels, mismatches)
+    delay, after = bench.instant(steps=MODEL_INSTANT_STEPS)
+    return {**figures, "decision_delay": delay, "decision_after": [float(value) for value in after],
+            "runs": bench.runs, "unresolved": bench.unresolved}
 
 
 def millivolts(values):

@@ -332,3 +332,134 @@ def test_cpu_seconds_counts_a_simulator_child():
     before = benches.cpu_seconds()
     subprocess.run([sys.executable, "-c", busy], check=True)
     assert benches.cpu_seconds() - before >= 0.25
+
+
+def test_fitted_step_known_answer_sign_and_size():
+    print("a +2.7 mV step reads +2.7 mV a code, an inverted DAC -2.7 mV, and a 5.4 mV step twice that")
+    codes = sampler.MODEL_TRIM_CODES
+    assert sampler.fitted_step({code: 0.0015 + 0.0027 * code for code in codes}) == pytest.approx(0.0027)
+    assert sampler.fitted_step({code: 0.0015 - 0.0027 * code for code in codes}) == pytest.approx(-0.0027)
+    assert sampler.fitted_step({code: 0.0054 * code for code in codes}) == pytest.approx(0.0054)
+
+
+def test_fitted_step_in_both_orders():
+    print("a bowed DAC read with its codes given high to low and low to high")
+    offsets = {-8: -0.020, 0: 0.001, 8: 0.024}
+    assert sampler.fitted_step(offsets) == pytest.approx(0.00275)
+    assert sampler.fitted_step(dict(reversed(list(offsets.items())))) == pytest.approx(0.00275)
+
+
+def test_fitted_step_rejects_one_code_or_nan():
+    print("one code, or an offset that is not a number, must raise")
+    with pytest.raises(ValueError):
+        sampler.fitted_step({0: 0.001})
+    with pytest.raises(ValueError):
+        sampler.fitted_step({-8: -0.02, 0: float("nan"), 8: 0.02})
+
+
+def test_history_mean_and_shift():
+    print("after a one +5.0 and -2.0 mV, after a zero 3.5 mV lower: means +3.25 and -3.75 mV, shift -3.5 mV")
+    mean, shift = sampler.history_mean([0.005, -0.002], [0.0015, -0.0055])
+    assert mean == pytest.approx([0.00325, -0.00375])
+    assert shift == pytest.approx([-0.0035, -0.0035])
+
+
+def test_history_mean_rejects_unpaired_or_nan():
+    print("offsets that do not pair up, or are not numbers, must raise")
+    with pytest.raises(ValueError):
+        sampler.history_mean([0.001, 0.002], [0.001])
+    with pytest.raises(ValueError):
+        sampler.history_mean([], [])
+    with pytest.raises(ValueError):
+        sampler.history_mean([0.001], [float("nan")])
+
+
+def model_sampler(nominal, step, shift):
+    """Stand-in for Bench.decide_levels: offset = nominal + seed + step * code, shift / 2 higher after a one."""
+    def decide_levels(cases, levels):
+        offsets = numpy.array([nominal + mismatch.get("seed", 0.0) + step * code
+                               + (shift / 2 if previous else -shift / 2) for mismatch, code, previous in cases])
+        return numpy.asarray(levels) + offsets > 0
+    return decide_levels
+
+
+@pytest.mark.parametrize("step", [0.0027, -0.0027])
+def test_measure_offsets_known_answer_and_sign(step):
+    print(f"a {step * 1e3:+.1f} mV trim step, a +1.5 mV nominal offset and a 3.5 mV history shift")
+    seeds = [0.012, -0.007, 0.004, -0.015, 0.009, -0.003, 0.018, -0.011]
+    figures = sampler.measure_offsets(model_sampler(0.0015, step, 0.0035), [{"seed": value} for value in seeds])
+    resolution = 2 * sampler.SEARCH_LIMIT / 2 ** sampler.SEARCH_STEPS
+    assert figures["trim_step"] == pytest.approx(step, abs=resolution / 16)
+    assert figures["nominal_offset"] == pytest.approx(0.0015, abs=resolution / 2)
+    assert figures["seed_offsets"] == pytest.approx([0.0015 + value for value in seeds], abs=resolution / 2)
+    assert figures["history_shift"] == pytest.approx(-0.0035, abs=resolution)
+
+
+def test_measure_offsets_keep_the_seed_order():
+    print("unequal seed offsets come back in seed order, given high to low and low to high")
+    seeds = [0.020, 0.010, 0.0, -0.010]
+    for order in (seeds, seeds[::-1]):
+        figures = sampler.measure_offsets(model_sampler(0.0, 0.003, 0.0), [{"seed": value} for value in order])
+        assert figures["seed_offsets"] == pytest.approx(order, abs=0.00026)
+
+
+def test_measure_offsets_reject_garbled_decisions_and_a_lost_threshold():
+    print("decisions of the wrong count, or a seed beyond the search range, must raise")
+    with pytest.raises(ValueError):
+        sampler.measure_offsets(lambda cases, levels: numpy.ones(len(cases) - 1, bool), [{"seed": 0.0}])
+    with pytest.raises(ValueError):
+        sampler.measure_offsets(model_sampler(0.0, 0.003, 0.0), [{"seed": 0.1}])
+
+
+def test_model_offsets_reject_a_short_list():
+    print("offsets of the wrong count must raise")
+    count = len(sampler.MODEL_TRIM_CODES) + 2
+    with pytest.raises(ValueError):
+        sampler.model_offsets(numpy.zeros(2 * count - 1), 2)
+
+
+SAMPLER_TEXT = (".subckt sampler a b vdd vss delvt_one=0 delvt_two=0\n"
+                "Ntail t clk vss vss nmos_lvt l=20n nfin=8 delvtrand={delvt_one} asej=8e-15\n"
+                "Ninput x a t vss nmos_lvt l=20n nfin=4 delvtrand={delvt_two} asej=4e-15\n.ends sampler\n")
+
+
+def test_model_figures_take_the_bench_seeds_and_the_decision_delay(tmp_path, monkeypatch):
+    print("model figures from a stand-in sampler whose offset is half of delvt_one less delvt_two")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SAMPLER_TEXT)
+
+    def decide_levels(self, cases, levels):
+        self.runs += 1
+        offsets = [0.001 + 0.5 * (mismatch.get("delvt_one", 0.0) - mismatch.get("delvt_two", 0.0)) + 0.0027 * code
+                   for mismatch, code, _ in cases]
+        return numpy.asarray(levels) + numpy.array(offsets) > 0
+
+    def instant(self, steps):
+        assert steps == sampler.MODEL_INSTANT_STEPS
+        self.runs += 7
+        return 8.8e-12, numpy.array([8.5e-12, 9.1e-12])
+    monkeypatch.setattr(sampler.Bench, "decide_levels", decide_levels)
+    monkeypatch.setattr(sampler.Bench, "instant", instant)
+    env = {"header": tmp_path / "header.spice", "netlist": netlist, "vdd": 0.7}
+    figures = sampler.model_figures(env, tmp_path / "run")
+    devices = sampler.sampler_devices(SAMPLER_TEXT)
+    expected = [0.001 + 0.5 * (draw["delvt_one"] - draw["delvt_two"])
+                for draw in (sampler.draw_mismatch(devices, seed) for seed in range(8))]
+    assert len(figures["seed_offsets"]) == 8
+    assert figures["seed_offsets"] == pytest.approx(expected, abs=0.00026)
+    assert figures["trim_step"] == pytest.approx(0.0027, abs=0.00004)
+    assert figures["nominal_offset"] == pytest.approx(0.001, abs=0.00026)
+    assert figures["decision_delay"] == pytest.approx(8.8e-12)
+    assert figures["decision_after"] == pytest.approx([8.5e-12, 9.1e-12])
+    assert figures["runs"] == sampler.SEARCH_STEPS + 7
+
+
+def test_model_figures_reject_a_netlist_without_a_sampler(tmp_path):
+    print("a netlist with no sampler subcircuit, or none at all, must raise")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nR1 a b 1k\n.ends other\n")
+    env = {"header": tmp_path / "header.spice", "netlist": netlist, "vdd": 0.7}
+    with pytest.raises(ngspice.SimulationError):
+        sampler.model_figures(env, tmp_path / "run")
+    with pytest.raises(OSError):
+        sampler.model_figures({**env, "netlist": tmp_path / "missing.spice"}, tmp_path / "run")

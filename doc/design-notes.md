@@ -91,3 +91,29 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 **Lower loop gains against a drifting ring.** The gain study on the link model chose kp 1 and ki 1, and the tt lane kept no errors with them. At ss_hot the lane then compared 127 bits with 25 errors, against 18 with kp 2 and ki 1, with the eye centre 13.5 ps before the clocks. The ss_hot ring still drifts about 3000 ppm slow through the compare because it starts below its settled swing, and the lower proportional gain follows that drift more slowly. The gains stay at kp 1 and ki 1, which the model supports for a ring within ±300 ppm, and the ss_hot lane waits for the ring's start-up repair.
 
 **Training ends in band 30 at the highest.** The band search stops at the first band that is fast at fine 0 and takes the band below, so a data rate above band 31 at fine 0 ends in `BAND_TOP`, although band 30 or 31 could reach it with fine. At ss_hot and ss_cold band 31 starts at 4.10 and 4.13 GHz in the DCO bench, so 4 GHz lies in band 30 with 2 to 3% to spare before `BAND_TOP`, a margin that the stage-gain work on the ring must keep. The logic bench keeps the case (`rate_above_band_31`).
+
+## Sampler figures for the link model
+
+The link model takes its sampler figures at a corner from `sampler.model_figures(env, folder)`, which runs the sampler through the corner's header and netlist. It returns these keys.
+
+| Key | Meaning |
+|---|---|
+| `trim_step` | Volts a trim code at the input, from a straight-line fit over codes −8, 0 and +8 of the nominal sampler. It is positive when a positive code raises the ones density. |
+| `nominal_offset` | Untrimmed offset of the nominal sampler, positive when it decides one more often. |
+| `seed_offsets` | Untrimmed offsets of the first eight mismatch seeds of the sampler bench, one for each sampler of the model. |
+| `history_shift` | Offset of the nominal sampler after a zero less its offset after a one. |
+| `decision_delay`, `decision_after` | The decision delay after the clock's 50% crossing as `model_decision_delay` finds it, and its rising and falling instants. |
+| `runs`, `unresolved` | ngspice runs, and decisions under half swing when read. |
+
+Every offset is the mean of the offsets after a one and after a zero, because the model gives each sampler one threshold. All 22 cases share each deck of the sampler bench's binary search (±64 mV in eight one-edge decks), so an offset is good to 0.25 mV and the step to about 0.03 mV a code. A failed run, a missing decision or a threshold outside the search range raises.
+
+A slow staircase across the threshold was measured against the search and dropped. At tt a one-edge deck of the 22 cases took 11 CPU s, and a 16-level staircase of the same cases in one transient took 104 CPU s. Two staircase rounds for 0.5 mV would cost about 210 CPU s against 88 CPU s for the search.
+
+The figures below are from the schematic, from one call at each corner on the header and netlist that `signoff sim signoff/rx16.toml sampler` wrote for it.
+
+| Corner | trim_step (mV a code) | nominal_offset (mV) | history_shift (mV) | seed_offsets (mV) | decision_delay (ps) | Runs | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | +2.656 | +1.50 | −3.50 | −8.50, +0.50, −8.00, −5.50, +0.50, −10.50, +13.50, −9.00 | 8.80 | 15 | 96 |
+| ss_hot | +2.844 | +1.75 | −3.00 | −8.75, +1.25, −8.75, −6.75, +1.75, −9.75, +13.25, −10.25 | 11.54 | 15 | 108 |
+
+The fit over ±8 codes reads less than the sampler bench's mean step from the end codes, which was +2.71 mV a code at tt in the same netlist. With the inverted-trim fault applied to a copy, the call at tt gives a trim step of −2.656 mV a code and a nominal offset of −1.50 mV, so the model sees the fault's sign.
