@@ -148,7 +148,7 @@ module freq_acq #(
   // Search control
   typedef enum logic [2:0] {
     SEARCH_IDLE, SEARCH_QUIET_HIGH, SEARCH_QUIET_LOW, SEARCH_BAND, SEARCH_BIT, SEARCH_RAIL,
-    SEARCH_CHECK
+    SEARCH_CHECK, SEARCH_TOP
   } search_t;
 
   search_t    search;
@@ -238,15 +238,23 @@ module freq_acq #(
               done   <= 1'b1;
               search <= SEARCH_IDLE;
             end else if (band == 5'd31) begin
-              band_top <= 1'b1;
-              done     <= 1'b1;
-              search   <= SEARCH_IDLE;
+              fine    <= 8'hff;
+              measure <= 1'b1;
+              search  <= SEARCH_TOP;
             end else begin
               band    <= band + 5'd1;
               measure <= 1'b1;
             end
           end
 
+        // Keep band 31 if its top fine code reaches the rate
+        SEARCH_TOP:
+          if (measured) begin
+            fine     <= '0;
+            band_top <= above;
+            done     <= 1'b1;
+            search   <= SEARCH_IDLE;
+          end
         // Decide one fine bit, on 16 windows when one window reads the target
         SEARCH_BIT:
           if (measured) begin

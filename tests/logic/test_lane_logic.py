@@ -152,16 +152,29 @@ def lock_test(name, band, ppm, seed, launch):
 globals().update({name: lock_test(name, *settings) for name, settings in LOCK_CASES.items()})
 
 
-# Rate above the band search
+# Rate in band 31 and above it
 
 @cocotb.test()
-async def rate_above_band_31(dut):
-    # The band search needs a band that is fast at fine 0, so a rate above band 31 at fine 0 ends in
-    # BAND_TOP although band 31 could reach it with fine.
-    case = Case("rate_above_band_31", dut._log)
+async def rate_in_band_31(dut):
+    # The band search runs with fine at 0, so band 31 reads slow there; its top fine code then decides
+    # whether band 31 is kept for the fine search.
+    case = Case("rate_in_band_31", dut._log)
     table = bitlink.DcoTable.holding(31)
     case.check("rate within band 31", 4 * table.frequency(31, 0) < RATE < 4 * table.frequency(31, 255))
     link = bitlink.Link(table, seed=25, launch=0.61 * bitlink.UI)
+    lane = Lane(dut, link)
+    await reset_from_band_zero(lane, case)
+    await train_to_end(lane)
+    check_training(case, lane, table, 31)
+    assert not case.finish()
+
+
+@cocotb.test()
+async def rate_above_band_31(dut):
+    case = Case("rate_above_band_31", dut._log)
+    table = bitlink.DcoTable(bitlink.DcoTable.holding(31).frequencies / 1.08)
+    case.check("rate above band 31 at fine 255", 4 * table.frequency(31, 255) < RATE)
+    link = bitlink.Link(table, seed=26, launch=0.44 * bitlink.UI)
     lane = Lane(dut, link)
     await reset_from_band_zero(lane, case)
     await train_to_end(lane)

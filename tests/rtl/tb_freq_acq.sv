@@ -191,6 +191,18 @@ module tb_freq_acq;
     check(fine_rail && !freq_check && !no_signal && !band_top, "fine rail: FINE_RAIL flagged");
     check(fine == 8'd0 && band == 5'd19, $sformatf("fine rail: ends at band 19, fine 0 (%0d, %0d)", band, fine));
 
+    // Band 31 reaches the rate only with fine
+    $display("case top band: data rate at band 31, fine 100");
+    restart(dco(31, 100), STIMULUS_DATA);
+    run_search(1'b0, cycles);
+    expect_clean("top band search");
+    check(band == 5'd31 && fine == 8'd0, $sformatf("top band: band search keeps 31 at fine 0 (%0d, %0d)", band, fine));
+    run_search(1'b1, cycles);
+    expect_clean("top band fine search");
+    target = ideal_fine(band);
+    check(band == 5'd31 && $abs(real'(fine) - target) <= 2.0,
+          $sformatf("top band: fine %0d within 2 codes of %0.1f at band %0d", fine, target, band));
+
     // Every band slow
     $display("case band top: data rate above band 31");
     restart(dco(31, 255) * 1.05, STIMULUS_DATA);

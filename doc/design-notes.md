@@ -90,7 +90,7 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **Lower loop gains against a drifting ring.** The gain study on the link model chose kp 1 and ki 1, and the tt lane kept no errors with them. At ss_hot the lane then compared 127 bits with 25 errors, against 18 with kp 2 and ki 1, with the eye centre 13.5 ps before the clocks. The ss_hot ring still drifts about 3000 ppm slow through the compare because it starts below its settled swing, and the lower proportional gain follows that drift more slowly. The gains stay at kp 1 and ki 1, which the model supports for a ring within ±300 ppm, and the ss_hot lane waits for the ring's start-up repair.
 
-**Training ends in band 30 at the highest.** The band search stops at the first band that is fast at fine 0 and takes the band below, so a data rate above band 31 at fine 0 ends in `BAND_TOP`, although band 30 or 31 could reach it with fine. At ss_hot and ss_cold band 31 starts at 4.10 and 4.13 GHz in the DCO bench, so 4 GHz lies in band 30 with 2 to 3% to spare before `BAND_TOP`, a margin that the stage-gain work on the ring must keep. The logic bench keeps the case (`rate_above_band_31`).
+**Training could not end in band 31.** The band search stops at the first band that is fast at fine 0 and takes the band below, so a data rate above band 31 at fine 0 ended in `BAND_TOP`, although band 31 could reach it with fine. The lock cases of the model bench place the rate at fine 128 of every band, and at tt the six cases at bands 30 and 31 failed that way, because a band step of 3.1% is less than half the fine range of band 31 (9.3%). The band search now runs one more window at band 31 with fine at 255 and keeps band 31 when that window reads fast. The logic bench has a case for a rate in band 31, which locks there, and one above band 31 at fine 255, which ends in `BAND_TOP`.
 
 ## Sampler figures for the link model
 

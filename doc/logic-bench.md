@@ -28,7 +28,7 @@ The model takes stated typical block figures, so the logic bench shares no resul
 
 Bit `q[i]` is sampler i mod 8, taken i eighths of a DCO period after phase 0 at the start of the cycle. So `q[2j]` is data bit j of the cycle and `q[2j+1]` is the edge after it.
 
-A case puts the data rate in band b by scaling the DCO table so that a quarter of the rate lies halfway between band b and band b + 1 at fine 0. Training always starts from reset at band 0. Because the band search stops at the first band that is fast at fine 0 and takes the band below, the highest band in which training can end is band 30. A rate above band 31 at fine 0 ends in `BAND_TOP`, although band 31 could reach it with fine.
+A case puts the data rate in band b by scaling the DCO table so that a quarter of the rate lies halfway between band b and band b + 1 at fine 0. Training always starts from reset at band 0. The band search stops at the first band that is fast at fine 0 and takes the band below. When band 31 is still slow at fine 0, one more window at fine 255 decides whether band 31 can reach the rate, so only a rate above band 31 at fine 255 ends in `BAND_TOP`.
 
 ## Cases
 
@@ -36,7 +36,8 @@ A case puts the data rate in band b by scaling the DCO table so that a quarter o
 |---|---|---|
 | band_low_0ppm, band_low_plus300ppm, band_low_minus300ppm | rate in band 0, transmitter at 0, +300 and −300 ppm | LOCKED in band 0 |
 | band_high_0ppm, band_high_plus300ppm, band_high_minus300ppm | rate in band 30, transmitter at 0, +300 and −300 ppm | LOCKED in band 30 |
-| rate_above_band_31 | rate 1.5% above band 31 at fine 0 | FAILED with `BAND_TOP` |
+| rate_in_band_31 | rate 1.5% above band 31 at fine 0 | LOCKED in band 31 |
+| rate_above_band_31 | the same table 8% slower, so the rate lies above band 31 at fine 255 | FAILED with `BAND_TOP` |
 | count_exactly_1024 | band 3 at fine 0x55 runs at exactly a quarter of the rate, so the last fine bit sees 16 windows of exactly 1024 | LOCKED, fine handed over within one code of 0x55 |
 | fine_rail_band_gap | the step from band 15 to band 16 is 8%, wider than the fine range, and the rate lies in the gap | fine reaches 255 in band 15, band steps to 16 for a new search, FAILED with `FINE_RAIL` |
 | eqos_beyond_reach | chain offset 130 mV, so every sampler is more than 112 mV off | FAILED out of OFFSET_CAL with `EQOS_RAIL` or `TRIM_RAIL` |

@@ -100,7 +100,7 @@ Work that belongs at 500 MHz runs on one-in-four enables of `clk2g`: the PRBS ch
 | cause | Name | Raised when |
 |---|---|---|
 | 0 | none | |
-| 1 | BAND_TOP | band 31 still reads a count above 1024 |
+| 1 | BAND_TOP | band 31 still reads a count above 1024 at fine 255 |
 | 2 | NO_SIGNAL | a no-signal window reads fewer than 128 transitions |
 | 3 | EQOS_RAIL | eqos ended on −32 or +31 |
 | 4 | TRIM_RAIL | a trim ended on −16 or +15 and eqos did not rail |
@@ -125,7 +125,7 @@ The time-outs are parameters of `train_seq`, counted in `clk2g` cycles from the 
 
 `freq_acq` counts transitions in the stream `q[0]`, `q[1]` … `q[15]`, then the next cycle's `q[0]`, over a window of 254 cycles, or of 4064 cycles for a 16-window measurement. The count is 1024 (16384) at the right frequency and rises when the DCO is slow. Each measurement starts 32 cycles after the codes change, so the DCO and the demux have settled.
 
-The no-signal check runs two windows at band 0 with every trim forced to +15, then to −16. A window with fewer than 128 transitions ends the search with NO_SIGNAL and band 0. The band search then steps band up from 0 with `fine` at 0 until a window reads 1024 or less and takes the band below it, or band 0. If band 31 still reads above 1024, the search ends with BAND_TOP.
+The no-signal check runs two windows at band 0 with every trim forced to +15, then to −16. A window with fewer than 128 transitions ends the search with NO_SIGNAL and band 0. The band search then steps band up from 0 with `fine` at 0 until a window reads 1024 or less and takes the band below it, or band 0. If band 31 still reads above 1024, one more window runs at band 31 with `fine` at 255. If that window reads 1024 or less, band 31 is kept for the fine search, and otherwise the search ends with BAND_TOP.
 
 The fine search sets the bits of `fine` from bit 7 down and keeps a trial bit when the count is above its target, because the DCO still runs slow. Bits 7 to 4 take one window each. A window that reads exactly 1024 is measured again over 16 windows, and the bit is decided on that. Bits 3 to 0 take 16 windows each. If `fine` ends on 0, band steps down one, and on 255 it steps up one, and the search runs again once. A second rail, or a step beyond band 0 or band 31, ends with FINE_RAIL. Last, a 16-window count outside 16384 ± 32 ends with FREQ_CHECK.
 
