@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane model logic ctle sampler dco demux2 eye-plot record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane model logic ctle sampler dco demux2 eye-plot training-plot launch-shift record loop-gains clean
 
 all: cosim
 
@@ -45,6 +45,16 @@ logic: deps
 LANE_RUN ?= build/signoff/rx16/spec/lane/tt/lane
 eye-plot:
 	$(PYTHON) tools/plot_eye.py $(LANE_RUN) doc/eye_tt.png
+
+# Plot the training trace of the lane case from a model bench run
+MODEL_RUN ?= build/signoff/rx16/spec/model/tt
+training-plot:
+	$(PYTHON) tools/plot_training.py $(MODEL_RUN) doc/training_tt.png --corner tt
+
+# Run the ss_hot lane with its launch 0.2 UI late; its vote balance must change sign
+SHIFT_RUN ?= build/signoff/launch_shift
+launch-shift: deps cosim
+	RX16_LAUNCH_SHIFT_UI=0.2 $(SIGNOFF) sim -j 1 --out $(SHIFT_RUN) $(CONFIG) lane --corner ss_hot
 
 # Choose the CDR loop gains from runs of the logic on the link model
 loop-gains: deps

@@ -32,6 +32,9 @@ PULSE_TOP = np.array([0.0, 0.004, 0.012, 0.07, 0.2, 0.11, 0.04, 0.02, 0.01, 0.00
 # The tail after half a UI doubles from top boost to boost 0
 TAIL_GROWTH = 1.0
 
+# Samples a UI of the received waveform, which repeats with the pattern
+WAVE_RESOLUTION = 128
+
 
 def signed(value, width):
     """Two's complement field as a signed integer."""
@@ -95,6 +98,45 @@ class DcoTable:
         base = rate / 4 / ((1 + band_step) ** band * (1 + fine_step * fine))
         return cls.typical(base, band_step, fine_step)
 
+    @classmethod
+    def from_points(cls, points):
+        """Table through measured frequencies, points mapping (band, fine) to Hz.
+
+        Every measured band needs fine 0 and 255, and bands 0 and 31 must be measured. Within a
+        measured band the frequency is linear between its measured codes. Between measured bands
+        the logarithm of the fine-0 frequency and of the fine span ratio are linear in band, and
+        fine is linear within the band, as the band capacitors and the fine DAC make them.
+        """
+        bands = {}
+        for (band, fine), frequency in points.items():
+            if not (0 <= band < BANDS and 0 <= fine < FINE_CODES) or band != int(band) or fine != int(fine):
+                raise ValueError(f"code ({band}, {fine}) lies outside the DCO's codes")
+            if not (math.isfinite(frequency) and frequency > 0):
+                raise ValueError(f"frequency {frequency} at ({band}, {fine}) is not a positive number")
+            bands.setdefault(int(band), {})[int(fine)] = float(frequency)
+        measured = sorted(band for band, codes in bands.items() if {0, FINE_CODES - 1} <= set(codes))
+        if not measured or measured[0] != 0 or measured[-1] != BANDS - 1:
+            raise ValueError(f"bands 0 and {BANDS - 1} need fine 0 and {FINE_CODES - 1}; measured {measured}")
+        low = np.log([bands[band][0] for band in measured])
+        span = np.log([bands[band][FINE_CODES - 1] / bands[band][0] for band in measured])
+        codes = np.arange(FINE_CODES)
+        rows = []
+        for band in range(BANDS):
+            if band in measured:
+                fines = sorted(bands[band])
+                rows.append(np.interp(codes, fines, [bands[band][fine] for fine in fines]))
+                continue
+            start = math.exp(np.interp(band, measured, low))
+            ratio = math.exp(np.interp(band, measured, span))
+            rows.append(start * (1 + (ratio - 1) * codes / (FINE_CODES - 1)))
+        return cls(np.array(rows))
+
+    def scaled(self, factor):
+        """The same table with every frequency times factor, as process and temperature move the ring."""
+        if not (math.isfinite(factor) and factor > 0):
+            raise ValueError(f"scale factor {factor} is not a positive number")
+        return DcoTable(self.frequencies * factor)
+
     def frequency(self, band, fine):
         """Frequency at a band and a fine code, which may carry a fraction."""
         if not 0 <= band < BANDS or band != int(band):
@@ -121,13 +163,14 @@ class Link:
     with a_k = +1 or -1. The DCO phase accumulates in periods and in time at the
     frequency of each cycle's codes. A clk2g cycle starts at phase 0 and covers two
     DCO periods, so q[i] is sampler i mod 8 taken i eighths of a DCO period later.
-    Sampler s decides 1 when v + its offset + chain offset + EQOS_STEP * eqos
-    + TRIM_STEP * trim + noise is above zero, so a positive trim raises the ones density as the
-    sampler's DAC does.
+    Sampler s decides 1 when v + its offset + chain offset + eqos_step * eqos
+    + trim_step * trim + noise is above zero. The stated steps are positive, so a positive trim
+    raises the ones density as the sampler's DAC does; measured steps carry their own sign.
     """
 
     def __init__(self, table, ppm=0.0, launch=0.37 * UI, seed=1, pattern=None,
-                 chain_offset=CHAIN_OFFSET, sampler_offsets=SAMPLER_OFFSETS, noise=SAMPLER_NOISE):
+                 chain_offset=CHAIN_OFFSET, sampler_offsets=SAMPLER_OFFSETS, noise=SAMPLER_NOISE,
+                 shape=None, trim_step=TRIM_STEP, eqos_step=EQOS_STEP):
         if not isinstance(table, DcoTable):
             raise TypeError("table must be a DcoTable")
         bits = np.array(prbs7(127) if pattern is None else pattern, dtype=int)
@@ -148,27 +191,66 @@ class Link:
         self.signal = True
         self.time = 0.0
         self.dco_periods = 0.0
-        self.taps = np.arange(-3, 3)
+        for name, step in (("trim", trim_step), ("eqos", eqos_step)):
+            if not math.isfinite(step) or step == 0:
+                raise ValueError(f"{name} step {step} is not a number other than zero")
+        self.trim_step = float(trim_step)
+        self.eqos_step = float(eqos_step)
         self.sampler_of = np.arange(2 * PHASES) % PHASES
         self.weights = 1 << np.arange(2 * PHASES)
-        self.shapes = [pulse(levels) for levels in range(TOP_LEVELS + 1)]
+        if shape is None:
+            self.knots = PULSE_KNOTS
+            self.shapes = [pulse(levels) for levels in range(TOP_LEVELS + 1)]
+        else:
+            knots, values = (np.asarray(part, dtype=float) for part in shape)
+            if knots.ndim != 1 or knots.shape != values.shape or knots.size < 2:
+                raise ValueError("a pulse shape needs matching knots and values")
+            if np.any(np.diff(knots) <= 0) or not np.all(np.isfinite(values)):
+                raise ValueError("pulse knots must rise and its values be finite")
+            self.knots = knots
+            self.shapes = [values] * (TOP_LEVELS + 1)
+        self.waves = {}
         self.instants = np.arange(2 * PHASES, dtype=float)
         self.noise_block = np.zeros((0, 2 * PHASES))
         self.noise_used = 0
         self.offset_key = None
+        self.period_key = None
+        self.dco_period = None
         self.offset_per_sample = None
 
     def sampling_phase(self):
         """Position of the next phase-0 sample on the bit grid, in UI from bit 0's centre."""
         return (self.time - self.launch) / self.bit_period - 0.5
 
+    def wave(self, levels):
+        """One pattern period of the received waveform, WAVE_RESOLUTION samples a UI.
+
+        Sample n * R + r holds v at n + r / R UI from bit 0's centre, the sum over cursors j of
+        a(n - j) p(j + r / R), because the pattern repeats.
+        """
+        if levels not in self.waves:
+            fractions = np.arange(WAVE_RESOLUTION) / WAVE_RESOLUTION
+            first, last = int(np.floor(self.knots[0])) - 1, int(np.ceil(self.knots[-1])) + 1
+            wave = np.zeros((self.symbols.size, WAVE_RESOLUTION))
+            for cursor in range(first, last + 1):
+                response = np.interp(fractions + cursor, self.knots, self.shapes[levels], left=0.0, right=0.0)
+                wave += np.outer(np.roll(self.symbols, cursor), response)
+            wave = wave.ravel()
+            self.waves[levels] = (wave, np.roll(wave, -1) - wave)
+        return self.waves[levels]
+
     def received(self, positions, levels=TOP_LEVELS):
         """Sum of sent symbols times the pulse response at positions in UI on the bit grid."""
-        bits = np.floor(positions)[:, None] + self.taps
-        offsets = positions[:, None] - bits
-        response = np.interp(offsets, PULSE_KNOTS, self.shapes[levels], left=0.0, right=0.0)
-        symbols = self.symbols[bits.astype(np.int64) % self.symbols.size]
-        return (response * symbols).sum(axis=1)
+        wave, slope = self.wave(levels)
+        scaled = np.mod(np.asarray(positions, dtype=float) * WAVE_RESOLUTION, wave.size)
+        index = scaled.astype(np.int64)
+        return wave[index] + (scaled - index) * slope[index]
+
+    def eye_at(self, phase, levels=TOP_LEVELS):
+        """Eye height over one pattern period at phase UI after the bit centres, min over ones less max over zeros."""
+        values = self.received(np.arange(self.symbols.size) + phase, levels)
+        ones = self.symbols > 0
+        return float(values[ones].min() - values[~ones].max())
 
     def differential(self, times, levels=TOP_LEVELS, cal=False):
         """Differential at the sampler inputs, zero while cal shorts the input or the signal is lost."""
@@ -185,8 +267,8 @@ class Link:
             raise ValueError(f"trims {list(trims)} lie outside -16..15")
         if not -32 <= eqos <= 31:
             raise ValueError(f"eqos {eqos} lies outside -32..31")
-        return (self.sampler_offsets + self.chain_offset + EQOS_STEP * eqos
-                + TRIM_STEP * np.asarray(trims, dtype=float))
+        return (self.sampler_offsets + self.chain_offset + self.eqos_step * eqos
+                + self.trim_step * np.asarray(trims, dtype=float))
 
     def draw_noise(self):
         """Next 16 samples of sampler noise, drawn from the seeded generator in blocks."""
@@ -198,7 +280,10 @@ class Link:
 
     def advance(self, band, fine, trims=(0,) * PHASES, eqos=0, cal=False, levels=TOP_LEVELS):
         """Run one clk2g cycle at the given codes; return q[15:0] and the clk2g period."""
-        dco_period = 1.0 / self.table.frequency(band, fine)
+        codes = (band, fine)
+        if codes != self.period_key:
+            self.period_key, self.dco_period = codes, 1.0 / self.table.frequency(band, fine)
+        dco_period = self.dco_period
 
         # Refresh the sampler offsets when a code moves
         key = (tuple(trims), eqos)

@@ -126,3 +126,42 @@ def launch_time(clock_edges, data_delay, decision_delay, earliest):
     if later.size == 0:
         raise ValueError("no clock edge after the earliest arrival")
     return float(later[0] + decision_delay - data_delay), float(later[0])
+
+
+def pulse_shape(offsets, response, pre, main, best):
+    """Pulse response as knots in UI from its best sampling instant, for the bit-by-bit model.
+
+    response[j, p] is cursor j - pre at phase offsets[p] (s) within the UI, as pulse_response
+    gives it, and (main, best) is the row and phase of the best eye. Returns (knots, values)
+    with the knots rising.
+    """
+    offsets, response = np.asarray(offsets, float), np.asarray(response, float)
+    if response.ndim != 2 or response.shape[1] != offsets.size or not 0 <= main < response.shape[0]:
+        raise ValueError("the pulse response does not match its phases or its main cursor")
+    if not 0 <= best < offsets.size or np.any(np.diff(offsets) <= 0) or offsets[-1] >= UI:
+        raise ValueError("the best phase or the phase offsets are out of range")
+    peak = (main - pre) + offsets[best] / UI
+    knots = ((np.arange(response.shape[0]) - pre)[:, None] + offsets[None, :] / UI).ravel() - peak
+    return knots, response.ravel()
+
+
+def ber_estimate(samples, slopes, offset, noise, jitter):
+    """log10 of the mean bit error probability over sampled bits with Gaussian noise and jitter.
+
+    samples (V) are the received values at the data sampling instants, signed by their bits so
+    that a positive value is a correct decision, and slopes (V/s) their time derivatives there.
+    offset (V) is the residual sampler offset, taken against each bit. Each bit fails with
+    Q(margin / sigma), sigma^2 = noise^2 + (slope * jitter)^2.
+    """
+    from scipy.special import log_ndtr, logsumexp
+    samples, slopes = np.asarray(samples, float), np.asarray(slopes, float)
+    if samples.size == 0 or samples.shape != slopes.shape:
+        raise ValueError("the BER estimate needs one slope a sample and at least one sample")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(slopes))):
+        raise ValueError("a sample or a slope is not finite")
+    if not (noise > 0 and jitter >= 0 and np.isfinite(offset)):
+        raise ValueError("the noise must be above zero, the jitter at least zero, the offset finite")
+    sigma = np.sqrt(noise ** 2 + (slopes * jitter) ** 2)
+    margins = samples - abs(offset)
+    log_errors = log_ndtr(-margins / sigma)
+    return float((logsumexp(log_errors) - np.log(samples.size)) / np.log(10))

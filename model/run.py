@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import os
 import pathlib
 import sys
 import time
@@ -13,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import cpu_seconds, dco, sampler  # noqa: E402
-from model import blocks, lane, link, measure, ngspice, tx  # noqa: E402
+from model import bitlink, blocks, lane, link, measure, ngspice, training, tx  # noqa: E402
 
 UI = link.UI
 TARGET = 4e9
@@ -38,6 +39,22 @@ STARTUP_PREVIEW = 2
 # PRBS7 state of the lane's first bit: from here the running disparity stays within 3 over
 # the 64 settling bits, so the coupling capacitors meet the compare without a pattern charge.
 LANE_STATE = 24
+
+
+# Lock cases: the rate placed at fine 128 of every band, with the transmitter off by each offset
+LOCK_FINE = 128
+LOCK_PPM = (-300, 0, 300)
+TRACK_CYCLES = 2048
+# Stated offsets and steps where no block run gives them yet
+CHAIN_OFFSET = 25e-3
+EQOS_STEP = bitlink.EQOS_STEP
+# Stated noise and jitter of the BER estimate. ngspice's devices are silent in transient, so none
+# of these comes from a simulation: sampler input-referred noise, transmitter random jitter, and
+# the ring's jitter against the data inside the loop bandwidth.
+SAMPLER_NOISE = 1.0e-3
+TX_JITTER = 0.3e-12
+DCO_JITTER = 0.5e-12
+BER_PHASES = 64
 
 
 class BenchError(RuntimeError):
@@ -80,6 +97,11 @@ def dco_table(env, folder):
         code = int(round(np.clip(fine, 0, 255)))
         frequency(band, code)
         fine = link.pick_codes({key: value for key, value in table.items() if key[0] == band}, TARGET)[1]
+
+    # Measure the bands that span the table
+    for edge in (0, 16, 31):
+        for code in (0, 255):
+            frequency(edge, code)
     return table, band
 
 
@@ -95,10 +117,10 @@ def eq_model(env, folder):
     return code, pulses[code]
 
 
-def trained_codes(band, fine, boost):
+def trained_codes(band, fine, boost, trims=(0,) * 8, eqos=0):
     whole = int(np.floor(fine))
     return {"band": band, "fine": whole, "fraction": int((fine - whole) * 4096), "boost": boost,
-            "trims": [0] * 8, **GAINS}
+            "trims": list(trims), "eqos": eqos, **GAINS}
 
 
 def data_clock_edges(waves, vdd):
@@ -127,18 +149,115 @@ def clock_run(env, folder, codes):
 
 
 def model_steps(env):
-    """Block runs at the corner, then the codes and the model eye."""
+    """Block runs at the corner and the link model's figures."""
     folder = env["dir"]
     table, band = dco_table(env, folder / "dco")
-    band, fine = link.pick_codes({key: value for key, value in table.items() if key[0] == band}, TARGET)
     gain = (table[(band, 255)] - table[(band, 0)]) / 255
     boost, pulse = eq_model(env, folder / "eq")
-    decision_delay, after, runs = sampler.model_decision_delay(env, folder / "sampler")
+    samplers = sampler.model_figures(env, folder / "sampler")
+    decision_delay, after = samplers["decision_delay"], samplers["decision_after"]
     print(f"model: the sampler decides {decision_delay * 1e12:.2f} ps after its clock's 50% crossing "
-          f"({after[0] * 1e12:.2f} ps rising, {after[1] * 1e12:.2f} ps falling, {runs} runs)", flush=True)
-    return {"band": band, "fine": fine, "fine_gain": gain, "boost": boost,
-            "codes": trained_codes(band, fine, boost), "pulse": pulse, "data_delay": pulse["delay"],
-            "input_delay": pulse["input_delay"], "decision_delay": decision_delay}
+          f"({after[0] * 1e12:.2f} ps rising, {after[1] * 1e12:.2f} ps falling, {samplers['runs']} runs)", flush=True)
+    print(f"model: trim step {samplers['trim_step'] * 1e3:+.3f} mV a code, nominal offset "
+          f"{samplers['nominal_offset'] * 1e3:+.2f} mV, seed offsets "
+          f"{' '.join(f'{value * 1e3:+.2f}' for value in samplers['seed_offsets'])} mV", flush=True)
+    knots, values = link.pulse_shape(pulse["offsets"], pulse["response"], blocks.PRE, pulse["main"], pulse["best"])
+    figures = {"points": [[b, f, frequency] for (b, f), frequency in sorted(table.items())],
+               "shape": [knots.tolist(), values.tolist()], "trim_step": samplers["trim_step"],
+               "eqos_step": EQOS_STEP, "noise": SAMPLER_NOISE, "nominal_offset": samplers["nominal_offset"],
+               "seed_offsets": [float(value) for value in samplers["seed_offsets"]]}
+    return {"band": band, "fine_gain": gain, "boost": boost, "pulse": pulse, "data_delay": pulse["delay"],
+            "input_delay": pulse["input_delay"], "decision_delay": decision_delay, "figures": figures}
+
+
+def lane_case(figures):
+    """The case whose codes start the lane: the measured table, no offset, the lane's own samplers."""
+    return {"name": "lane", "scale": 1.0, "ppm": 0, "seed": 1, "launch": 0.37, "chain_offset": 0.0,
+            "sampler_offsets": [figures["nominal_offset"]] * bitlink.PHASES, "track": TRACK_CYCLES, "trace": True}
+
+
+def lock_cases(figures):
+    """The rate at fine 128 of each band in turn, with the transmitter at each offset.
+
+    The measured table is scaled as process and temperature move the ring, so that training
+    always starts from band 0 and searches up to the band that holds the rate. The samplers take
+    the corner's mismatch seeds in a rotating order, and the chain's stated offset alternates in sign.
+    """
+    points = {(int(b), int(f)): frequency for b, f, frequency in figures["points"]}
+    table = bitlink.DcoTable.from_points(points)
+    cases = []
+    for band in range(bitlink.BANDS):
+        for ppm in LOCK_PPM:
+            index = len(cases)
+            cases.append({
+                "name": f"band{band:02d}_{'p' if ppm > 0 else 'm' if ppm < 0 else ''}{abs(ppm)}ppm",
+                "scale": bitlink.DCO_RATE / table.frequency(band, LOCK_FINE), "ppm": ppm, "seed": 100 + index,
+                "launch": (0.618034 * index) % 1.0, "chain_offset": CHAIN_OFFSET * (-1) ** index,
+                "sampler_offsets": list(np.roll(figures["seed_offsets"], index)), "band": band})
+    return cases
+
+
+def train(env, found, with_lock_cases):
+    """Train the logic on the link model: the lane case, then the lock cases if asked."""
+    folder = env["dir"] / "training"
+    print(f"training: building rx_digital with Verilator in {folder}", flush=True)
+    simulator = training.build(folder)
+    cases = [lane_case(found["figures"])] + (lock_cases(found["figures"]) if with_lock_cases else [])
+    plan = {"boost": found["boost"], **GAINS, "figures": found["figures"], "cases": cases}
+    print(f"training: {len(cases)} cases at boost {found['boost']}", flush=True)
+    records = training.run(simulator, folder, plan)
+    return records[0], records[1:]
+
+
+def trained_link(found):
+    """The lane case's link model, for its eye and its BER."""
+    return training.link_for(found["figures"], lane_case(found["figures"]))
+
+
+def ber_log10(found, record):
+    """BER estimate at the tracked sampling phases of the lane case, with the stated noise and jitter."""
+    model = trained_link(found)
+    phases = (np.asarray(record["phases"]) + 0.5) % 1.0 - 0.5
+    phases = phases[np.linspace(0, phases.size - 1, BER_PHASES).astype(int)]
+    positions = (np.arange(model.symbols.size)[:, None] + phases[None, :]).ravel()
+    signs = np.repeat(model.symbols, phases.size)
+    step = 0.01
+    slopes = (model.received(positions + step) - model.received(positions - step)) / (2 * step * UI)
+    jitter = float(np.hypot(TX_JITTER, DCO_JITTER))
+    return link.ber_estimate(model.received(positions) * signs, slopes * signs, record["offset_mv"] * 1e-3,
+                             SAMPLER_NOISE, jitter)
+
+
+def tracked_eye(model, phases):
+    """Noise-free eye of the link model at the data instants where its loop sampled while tracking.
+
+    phases are the positions of each cycle's first data sample on the bit grid, in UI from bit 0's
+    centre, one a clk2g cycle. The eight data samples of a cycle are spread evenly up to the next
+    cycle's first, and each takes the bit whose centre lies nearest.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)) or np.any(np.diff(phases) <= 0):
+        raise BenchError("the tracked sampling phases must be at least two rising positions")
+    advance = np.diff(phases)
+    positions = (phases[:-1, None] + np.arange(bitlink.PHASES)[None, :] * advance[:, None] / bitlink.PHASES).ravel()
+    values = model.received(positions)
+    ones = model.symbols[np.rint(positions).astype(np.int64) % model.symbols.size] > 0
+    if ones.all() or not ones.any():
+        raise BenchError("the tracked samples hold one bit value only")
+    return float(values[ones].min() - values[~ones].max())
+
+
+def lane_start(found, record):
+    """Codes and lock phase of the lane from the trained lane case."""
+    if record["failed"]:
+        raise BenchError(f"the lane case did not train: {'; '.join(record['failed'])}")
+    codes = {"band": record["band"], "fine": record["integer"], "fraction": record["fraction"],
+             "boost": found["boost"], "trims": record["trims"], "eqos": record["eqos"], **GAINS}
+    fine = record["integer"] + record["fraction"] / (1 << training.FRACTION_BITS)
+    model = trained_link(found)
+    return {**found, "band": record["band"], "fine": fine, "codes": codes, "lock_phase": record["lock_phase_ui"],
+            "model_height": tracked_eye(model, record["phases"]),
+            "phase_height": model.eye_at(record["lock_phase_ui"])}
 
 
 def fine_step(points, table_gain):
@@ -181,7 +300,7 @@ def launch_steps(env, found):
     fine = found["fine"]
     points = []
     for attempt in range(CLOCK_ATTEMPTS):
-        codes = trained_codes(found["band"], fine, found["boost"])
+        codes = trained_codes(found["band"], fine, found["boost"], found["codes"]["trims"], found["codes"]["eqos"])
         edges, period = clock_run(env, env["dir"] / f"clock{attempt}", codes)
         frequency = 1 / (4 * period)
         applied = float(codes["fine"])
@@ -191,7 +310,8 @@ def launch_steps(env, found):
               f"at {gain / 1e6:.3f} MHz a code", flush=True)
         done, fine = next_fine(applied, error)
         if done:
-            codes = trained_codes(found["band"], fine, found["boost"])
+            codes = trained_codes(found["band"], fine, found["boost"], found["codes"]["trims"],
+                                  found["codes"]["eqos"])
             break
         if not 0 <= fine < 256:
             raise BenchError(f"the loaded ring needs fine {fine:.1f}, outside its band")
@@ -203,15 +323,15 @@ def launch_steps(env, found):
 def place_launch(found, edges, period):
     """Extend the measured data clock edges over the lane and place the first bit.
 
-    Each bit's best sampling instant meets a data clock's 50% crossing plus the sampler's
-    decision delay, and not the crossing itself, because the StrongARM takes its input
-    after the crossing.
+    Each data clock's 50% crossing plus the sampler's decision delay falls at the lock phase
+    that the model's loop settled to, lock_phase UI after the bit's best sampling instant. The
+    decision delay counts because the StrongARM takes its input after the crossing.
     """
     count = int((SETTLE_BITS + COMPARE_BITS + SPARE_BITS + 80) * UI / period) + 8
     extended = edges[0] + period * np.arange(count)
     centre = tx.EDGE / 2 + UI / 2
-    launch, first_edge = link.launch_time(extended, found["data_delay"] + centre, found["decision_delay"],
-                                          EARLIEST_LAUNCH)
+    arrival = found["data_delay"] + centre + found.get("lock_phase", 0.0) * UI
+    launch, first_edge = link.launch_time(extended, arrival, found["decision_delay"], EARLIEST_LAUNCH)
     return {**found, "period": period, "edges": extended, "launch": launch, "first_edge": first_edge}
 
 
@@ -232,7 +352,8 @@ def lane_steps(env, found):
     record = {"corner": env["corner"], "vdd": vdd, "bits": [int(bit) for bit in bits],
               "centres": [float(centre) for centre in centres], "data_delay": found["data_delay"],
               "decision_delay": found["decision_delay"],
-              "input_delay": found["input_delay"], "model_height": found["pulse"]["height"]}
+              "input_delay": found["input_delay"], "model_height": found["model_height"],
+              "lock_phase": found["lock_phase"]}
     (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
 
     ngspice.run(folder / "lane.cir", folder, stop_time=stop)
@@ -282,7 +403,7 @@ def lane_figures(waves, bits, centres, found, vdd):
 
     waves holds the vectors of lane.PROBES as measure.read_wrdata gives them, bits the sent bits and
     centres their centres at the transmitter. found gives data_delay and input_delay (s) and the
-    model's eye height as pulse["height"]. Every figure is taken over the bits that the compare
+    model's eye height at the lock phase as model_height. Every figure is taken over the bits that the compare
     compared. The eye is taken at the samplers' decision instants, found["decision_delay"] after the
     data clocks' crossings. The vote balance is (early - late) / (early + late), negative when the
     clocks sample late, and eye_centre_offset_ps is positive when the eye centre lies after the
@@ -306,15 +427,44 @@ def lane_figures(waves, bits, centres, found, vdd):
     dc_offset = measure.pattern_dc(time_axis, waves["inp"] - waves["inn"], upstream, pattern,
                                    history=STARTUP_HISTORY, preview=STARTUP_PREVIEW)
 
-    model_height = found["pulse"]["height"]
+    # Time the ring over the compared bits against the bit rate
+    spacing = np.polyfit(np.arange(sampled.size), sampled, 1)[0]
+    ring_ppm = (UI / spacing - 1) * 1e6
+
+    model_height = found["model_height"]
     return {
-        "errors": result.errors, "bits": result.bits,
+        "errors": result.errors, "bits": result.bits, "ring_error_ppm": ring_ppm,
         "eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
         "energy_pj_per_bit": energy * 1e12,
         "model_eye_error_pct": abs(model_height - eye.height) / abs(eye.height) * 100,
         "vote_balance": votes.balance, "eye_centre_offset_ps": eye.centre_offset * 1e12,
         "dc_offset_mv": dc_offset * 1e3,
     }, abs(dc_offset) <= DC_LIMIT
+
+
+def launch_shift():
+    """Launch shift in UI asked by RX16_LAUNCH_SHIFT_UI for the launch-shift case, zero when unset."""
+    text = os.environ.get("RX16_LAUNCH_SHIFT_UI", "").strip()
+    if not text:
+        return 0.0
+    shift = float(text)
+    if not -1 < shift < 1:
+        raise ValueError(f"a launch shift of {shift} UI lies outside -1..1 UI")
+    return shift
+
+
+def lock_figures(records):
+    """Worst lock time and case count of the lock cases; a case that failed ends the bench."""
+    failed = [record for record in records if record["failed"]]
+    if not records:
+        raise BenchError("no lock case ran")
+    if failed:
+        first = failed[0]
+        raise BenchError(f"{len(failed)} of {len(records)} lock cases did not lock (first {first['case']}: "
+                         f"{'; '.join(first['failed'])})")
+    worst = max(records, key=lambda record: record["lock_us"])
+    print(f"model: worst lock {worst['lock_us']:.2f} us in case {worst['case']}", flush=True)
+    return {"lock_time_us": worst["lock_us"], "lock_cases": len(records)}
 
 
 def main():
@@ -326,16 +476,34 @@ def main():
         env = ngspice.environment()
         print(f"{args.bench}: corner {env['corner']}", flush=True)
         found = model_steps(env)
-        figures = {"eye_height_mv": found["pulse"]["height"] * 1e3,
+        record, locks = train(env, found, args.bench == "model")
+        (env["dir"] / "training" / "lane_case.json").write_text(json.dumps(record) + "\n")
+        found = lane_start(found, record)
+        print(f"{args.bench}: trained band {record['band']}, fine {record['integer']} + "
+              f"{record['fraction']}/4096, trims {record['trims']}, eqos {record['eqos']}, boost {found['boost']}, "
+              f"lock phase {found['lock_phase']:+.3f} UI ({record['phase_spread_ui']:.3f} UI pk-pk)", flush=True)
+        figures = {"eye_height_mv": found["model_height"] * 1e3, "lock_phase_eye_mv": found["phase_height"] * 1e3,
+                   "best_eye_height_mv": found["pulse"]["height"] * 1e3,
                    "eye_width_ui": link.eye_width(found["pulse"]["curve"]), "boost": found["boost"],
-                   "band": found["band"], "fine": found["fine"], "data_delay_ps": found["data_delay"] * 1e12}
+                   "band": found["band"], "fine": found["fine"], "lock_phase_ui": found["lock_phase"],
+                   "data_delay_ps": found["data_delay"] * 1e12}
         startup_ok = True
-        if args.bench == "lane":
-            figures, startup_ok = lane_steps(env, launch_steps(env, found))
+        if args.bench == "model":
+            figures |= lock_figures(locks)
+            figures["ber_log10"] = ber_log10(found, record)
+        else:
+            placed = launch_steps(env, found)
+            shift = launch_shift()
+            if shift:
+                print(f"lane: launch moved {shift:+.3f} UI from the model's lock phase", flush=True)
+                placed = {**placed, "launch": placed["launch"] + shift * UI}
+            figures, startup_ok = lane_steps(env, placed)
+            if shift:
+                figures["launch_shift_ui"] = shift
         figures["decision_delay_ps"] = found["decision_delay"] * 1e12
-    except (ngspice.SimulationError, measure.MeasurementError, dco.MeasurementError, BenchError, ValueError,
-            OSError) as error:
-        print(f"{args.bench}: failed: {error}", file=sys.stderr, flush=True)
+    except (ngspice.SimulationError, measure.MeasurementError, dco.MeasurementError, training.TrainingError,
+            BenchError, ValueError, OSError) as error:
+        print(f"{args.bench}: failed: {error}", flush=True)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -343,7 +511,7 @@ def main():
     print(f"{args.bench}: {time.time() - started:.0f} s wall", flush=True)
     if not startup_ok:
         print(f"lane: failed: the eq input held {figures['dc_offset_mv']:.1f} mV of DC at the first compared bit",
-              file=sys.stderr, flush=True)
+              flush=True)
         return 1
     return 0
 

@@ -156,62 +156,63 @@ def isolated_bits(bits, low, high, count):
     return [found[round(index)] for index in np.linspace(0, len(found) - 1, count)]
 
 
-def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3):
+def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3, spacing=UI):
     """Waveforms of a lane run as measure.read_wrdata gives them, the sent bits, their centres and found.
 
     The data clocks' rising edges fall at FIRST_EDGE + m UI. Sent bit s reaches the sampler inputs
     centred at edge EXPECTED_EDGE + LAG + s plus centre, one UI after the model's data delay puts it,
-    and the demux delivers each decision DEMUX_ROWS clk2g cycles late.
+    and the demux delivers each decision DEMUX_ROWS clk2g cycles late. The data clocks and the
+    sent bits both step by spacing.
     """
     bits = np.array(tx.prbs7(run.SETTLE_BITS + run.COMPARE_BITS + run.SPARE_BITS, state=run.LANE_STATE))
     edge_count = EXPECTED_EDGE + LAG + bits.size + 16
-    time = np.arange(0, FIRST_EDGE + edge_count * UI, PS)
-    edges = FIRST_EDGE + UI * np.arange(edge_count)
-    centres = TX_START + (np.arange(bits.size) + 0.5) * UI
+    time = np.arange(0, FIRST_EDGE + edge_count * spacing, PS)
+    edges = FIRST_EDGE + spacing * np.arange(edge_count)
+    centres = TX_START + (np.arange(bits.size) + 0.5) * spacing
     waves = {"time": time}
 
     # Draw the eight clock phases half a UI apart, and clk2g
     for phase in range(8):
-        waves[f"clk{phase}"] = clock_wave(time, FIRST_EDGE + phase * UI / 2, 4 * UI)
-    clk2g_delay = FIRST_EDGE + 7 * UI
-    waves["clk2g"] = clock_wave(time, clk2g_delay, 8 * UI)
+        waves[f"clk{phase}"] = clock_wave(time, FIRST_EDGE + phase * spacing / 2, 4 * spacing)
+    clk2g_delay = FIRST_EDGE + 7 * spacing
+    waves["clk2g"] = clock_wave(time, clk2g_delay, 8 * spacing)
 
     # Place a 0.68 UI eye of 200 mV at the sampler inputs
     arrival = EXPECTED_EDGE + LAG
-    starts = edges[arrival:arrival + bits.size] + centre - UI / 2
+    starts = edges[arrival:arrival + bits.size] + centre - spacing / 2
     differential = nrz_wave(time, starts, bits, 0.1, 20 * PS, jitter=10 * PS)
     waves["eqp"] = 0.45 + differential / 2
     waves["eqn"] = 0.45 - differential / 2
 
     # Put flat bits under the coupling DC at the eq input
-    upstream = nrz_wave(time, centres - UI / 2 + INPUT_DELAY, bits, 0.2, 20 * PS) + dc(time)
+    upstream = nrz_wave(time, centres - spacing / 2 + INPUT_DELAY, bits, 0.2, 20 * PS) + dc(time)
     waves["inp"] = 0.40 + upstream / 2
     waves["inn"] = 0.40 - upstream / 2
 
     # Sample the data and edge clocks, and flip three data bits in the compare. Only isolated bits
     # are flipped, because each then removes two votes of the clocks' own kind and adds none of the other.
     data = (np.interp(edges, time, differential) > 0).astype(int)
-    boundary = (np.interp(edges + UI / 2, time, differential) > 0).astype(int)
+    boundary = (np.interp(edges + spacing / 2, time, differential) > 0).astype(int)
     flipped = isolated_bits(bits, run.SETTLE_BITS - LAG, run.SETTLE_BITS - LAG + run.COMPARE_BITS, flips)
     data[[arrival + s for s in flipped]] ^= 1
 
     # Deliver the decisions on q, DEMUX_ROWS cycles of clk2g late
-    rows = int(time[-1] // (8 * UI)) + 1
+    rows = int(time[-1] // (8 * spacing)) + 1
     for lane_bit in range(8):
         indices = [8 * (row - DEMUX_ROWS) + lane_bit for row in range(rows)]
-        instants = [clk2g_delay + row * 8 * UI + 30 * PS for row in range(rows)]
+        instants = [clk2g_delay + row * 8 * spacing + 30 * PS for row in range(rows)]
         for name, stream in ((f"q{2 * lane_bit}", data), (f"q{2 * lane_bit + 1}", boundary)):
             values = [stream[index] if 0 <= index < edges.size else 0 for index in indices]
             waves[name] = logic_wave(time, zip(instants, values))
 
     # Drop the analog current to WINDOW_CURRENT from half a UI before the compared bits to half a UI after
-    window = (edges[EXPECTED_EDGE + run.SETTLE_BITS] - UI / 2,
-              edges[EXPECTED_EDGE + run.SETTLE_BITS + run.COMPARE_BITS - 1] + UI / 2)
+    window = (edges[EXPECTED_EDGE + run.SETTLE_BITS] - spacing / 2,
+              edges[EXPECTED_EDGE + run.SETTLE_BITS + run.COMPARE_BITS - 1] + spacing / 2)
     waves["supply"] = np.where((time > window[0]) & (time < window[1]), WINDOW_CURRENT, HIGH_CURRENT)
     waves["digital_supply"] = np.full(time.size, DIGITAL_CURRENT)
 
     found = {"data_delay": edges[EXPECTED_EDGE] - centres[0], "input_delay": INPUT_DELAY,
-             "pulse": {"height": MODEL_HEIGHT}, "decision_delay": 0.0}
+             "model_height": MODEL_HEIGHT, "decision_delay": 0.0}
     return waves, list(bits), centres, found
 
 
@@ -236,6 +237,7 @@ def test_lane_figures_of_a_known_run(centre, balance):
     assert figures["model_eye_error_pct"] == pytest.approx(20.0, abs=1e-6)
     assert figures["energy_pj_per_bit"] == pytest.approx(22e-3 * VDD / 16e9 * 1e12, rel=1e-9)
     assert figures["dc_offset_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["ring_error_ppm"] == pytest.approx(0.0, abs=1e-3)
     assert startup_ok
 
 
@@ -358,6 +360,15 @@ def test_next_fine_keeps_the_measured_code():
     assert int(np.floor(run.next_fine(64.0, 0.99)[1])) == 64
 
 
+@pytest.mark.parametrize("ppm", [300, -450])
+def test_lane_ring_error_over_the_compared_bits(ppm):
+    print(f"data clocks and bits {ppm:+} ppm off the bit rate")
+    waves, bits, centres, found = lane_waves(spacing=UI / (1 + ppm * 1e-6))
+    figures, _ = run.lane_figures(waves, bits, centres, found, VDD)
+    assert figures["errors"] == 3
+    assert figures["ring_error_ppm"] == pytest.approx(ppm, abs=0.5)
+
+
 # Launch against the sampler's decision instant
 
 def launch_found(decision_delay):
@@ -374,6 +385,15 @@ def test_launch_puts_the_best_instant_on_the_decision(decision_delay):
     assert best == pytest.approx(placed["first_edge"] + decision_delay, abs=1e-15)
     assert np.min(np.abs(placed["edges"] - placed["first_edge"])) < 1e-15
     assert placed["launch"] >= run.EARLIEST_LAUNCH
+
+
+@pytest.mark.parametrize("lock_phase", [0.25, -0.1])
+def test_launch_puts_the_decision_at_the_lock_phase(lock_phase):
+    print(f"a loop that settles {lock_phase:+.2f} UI after the best instant")
+    edges = 0.3e-9 + UI * np.arange(40)
+    placed = run.place_launch({**launch_found(6 * PS), "lock_phase": lock_phase}, edges, UI)
+    best = placed["launch"] + 1.2e-9 + tx.EDGE / 2 + UI / 2
+    assert placed["first_edge"] + 6 * PS - best == pytest.approx(lock_phase * UI, abs=1e-15)
 
 
 def test_launch_moves_later_with_a_later_decision():

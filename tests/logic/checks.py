@@ -4,35 +4,11 @@ import numpy as np
 
 from model import bitlink
 
-# Sequencer states
-RESET, BAND_SEARCH, OFFSET_CAL, FINE_SEARCH, PHASE_SETTLE, PRBS_CHECK, LOCKED, TRACKING = range(8)
-FAILED = 15
-STATE_NAMES = {RESET: "RESET", BAND_SEARCH: "BAND_SEARCH", OFFSET_CAL: "OFFSET_CAL", FINE_SEARCH: "FINE_SEARCH",
-               PHASE_SETTLE: "PHASE_SETTLE", PRBS_CHECK: "PRBS_CHECK", LOCKED: "LOCKED", TRACKING: "TRACKING",
-               FAILED: "FAILED"}
-
-# Failure causes
-NONE, BAND_TOP, NO_SIGNAL, EQOS_RAIL, TRIM_RAIL, FINE_RAIL, FREQ_CHECK, PRBS_TIMEOUT, STATE_TIMEOUT = range(9)
-CAUSE_NAMES = {NONE: "none", BAND_TOP: "BAND_TOP", NO_SIGNAL: "NO_SIGNAL", EQOS_RAIL: "EQOS_RAIL",
-               TRIM_RAIL: "TRIM_RAIL", FINE_RAIL: "FINE_RAIL", FREQ_CHECK: "FREQ_CHECK",
-               PRBS_TIMEOUT: "PRBS_TIMEOUT", STATE_TIMEOUT: "STATE_TIMEOUT"}
-
-LOCK_LIMIT = 50e-6
-SHORTEST_PERIOD = 440e-12
-RESIDUAL_OFFSET_LIMIT = 10e-3
-
-
-def name_of(table, code):
-    return table.get(code, f"unknown {code}")
-
-
-def worst_residual_offset(offsets):
-    """Largest magnitude among the sampler residual offsets, and its sampler."""
-    offsets = np.asarray(offsets, dtype=float)
-    if offsets.ndim != 1 or offsets.size != bitlink.PHASES or not np.all(np.isfinite(offsets)):
-        raise ValueError(f"expected {bitlink.PHASES} finite residual offsets, got {offsets}")
-    sampler = int(np.argmax(np.abs(offsets)))
-    return float(abs(offsets[sampler])), sampler
+# Sequencer states, causes and limits, shared with the model bench's training
+from model.training import (  # noqa: E402,F401
+    BAND_SEARCH, BAND_TOP, CAUSE_NAMES, EQOS_RAIL, FAILED, FINE_RAIL, FINE_SEARCH, FREQ_CHECK, LOCK_LIMIT, LOCKED,
+    NO_SIGNAL, NONE, OFFSET_CAL, PHASE_SETTLE, PRBS_CHECK, PRBS_TIMEOUT, RESET, RESIDUAL_OFFSET_LIMIT,
+    SHORTEST_PERIOD, STATE_NAMES, STATE_TIMEOUT, TRACKING, TRIM_RAIL, name_of, worst_residual_offset)
 
 
 def frequency_error(dco_periods, elapsed, bit_period):
