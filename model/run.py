@@ -250,7 +250,7 @@ def tracked_eye(model, phases):
 def lane_start(found, record):
     """Codes and lock phase of the lane from the trained lane case."""
     if record["failed"]:
-        raise BenchError(f"the lane case did not train: {'; '.join(record['failed'])}")
+        raise BenchError(f"the lane case did not lock: {'; '.join(record['failed'])}")
     codes = {"band": record["band"], "fine": record["integer"], "fraction": record["fraction"],
              "boost": found["boost"], "trims": record["trims"], "eqos": record["eqos"], **GAINS}
     fine = record["integer"] + record["fraction"] / (1 << training.FRACTION_BITS)
@@ -478,6 +478,7 @@ def main():
         found = model_steps(env)
         record, locks = train(env, found, args.bench == "model")
         (env["dir"] / "training" / "lane_case.json").write_text(json.dumps(record) + "\n")
+        lock = lock_figures(locks) if args.bench == "model" else {}
         found = lane_start(found, record)
         print(f"{args.bench}: trained band {record['band']}, fine {record['integer']} + "
               f"{record['fraction']}/4096, trims {record['trims']}, eqos {record['eqos']}, boost {found['boost']}, "
@@ -489,7 +490,7 @@ def main():
                    "data_delay_ps": found["data_delay"] * 1e12}
         startup_ok = True
         if args.bench == "model":
-            figures |= lock_figures(locks)
+            figures |= lock
             figures["ber_log10"] = ber_log10(found, record)
         else:
             placed = launch_steps(env, found)
