@@ -30,6 +30,12 @@ PATTERN_BITS = 127
 LONG_RUN = 5
 TIME_STEP = 1e-12
 
+# Offset DAC
+EQOS_BITS = 6
+EQOS_CODES = range(-32, 32)
+# Ends, the sign change and both sides of the largest magnitude carry
+EQOS_SWEEP = (-32, -17, -16, -1, 0, 1, 15, 16, 31)
+
 BOLTZMANN_OVER_Q = 8.617333e-5
 SATURATION_THERMAL_VOLTAGES = 3
 
@@ -124,8 +130,17 @@ def cell_nodes(cell):
     return inputs, outputs, (f"xc.xeq{cell}.sp", f"xc.xeq{cell}.sn"), f"xc.xeq{cell}.ntail"
 
 
-def deck_body(env, code, stimulus):
-    """Netlist of supply, bias, chain, sampler bank and input."""
+def eqos_bits(code):
+    """Bits of a two's complement eqos code, eqos5 first."""
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise TypeError(f"eqos code {code!r} is not an integer")
+    if not EQOS_CODES[0] <= code <= EQOS_CODES[-1]:
+        raise ValueError(f"eqos code {code} lies outside -32..31")
+    return [(code >> bit) & 1 for bit in range(EQOS_BITS - 1, -1, -1)]
+
+
+def deck_body(env, code, stimulus, eqos=0, cal=0):
+    """Netlist of supply, bias, chain, offset DAC, sampler bank and input."""
     bits = boost.lvl_bits(code)
     lines = [
         f".include {env['header']}",
@@ -136,19 +151,23 @@ def deck_body(env, code, stimulus):
         "vdd vdd 0 {vdd}",
         f"iref vdd iref {IREF}",
         "xbias iref nbias pbias vcm vdd 0 bias",
-        "vcal cal 0 0",
+        f"vcal cal 0 {{{cal}*vdd}}",
         "",
         "* boost code",
     ]
     for position, bit in enumerate(bits):
         lines.append(f"vlvl{7 - position} lvl{7 - position} 0 {{{bit}*vdd}}")
+    lines += ["", "* offset code"]
+    for position, bit in enumerate(eqos_bits(eqos)):
+        lines.append(f"veqos{EQOS_BITS - 1 - position} eqos{EQOS_BITS - 1 - position} 0 {{{bit}*vdd}}")
     lines += [
         "",
         "* source",
         *stimulus,
         "",
         "* chain",
-        "xc padp padn outp outn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 vdd 0 eq_chain",
+        "xc padp padn outp outn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0",
+        "+ eqos5 eqos4 eqos3 eqos2 eqos1 eqos0 vdd 0 eq_chain",
         "",
         "* sampler bank, clock held low",
     ]
@@ -190,6 +209,72 @@ def ac_deck(env):
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def eqos_deck(env, codes):
+    """Deck of the operating points at each offset code, calibrating as offset_cal does.
+
+    The cal short is on and the boost is 0, so the chain's output holds only its own
+    offset, which is zero without mismatch, and the DAC's.
+    """
+    stimulus = ["vsource_p srcp vtx dc 0", "vsource_n srcn vtx dc 0", "vtx vtx 0 {vdd/2}",
+                f"rsource_p srcp padp {SOURCE_OHMS}", f"rsource_n srcn padn {SOURCE_OHMS}"]
+    lines = ["CTLE offset DAC", *deck_body(env, 0, stimulus, eqos=codes[0], cal=1), "", *OPERATING_POINT_OPTIONS,
+             "", ".control", *OPERATING_POINT_CONTROL]
+    for index, code in enumerate(codes):
+        for position, bit in enumerate(eqos_bits(code)):
+            lines.append(f"alter veqos{EQOS_BITS - 1 - position} dc = {bit * env['vdd']}")
+        lines += ["op", "let level = v(outp) - v(outn)", "let middle = (v(outp) + v(outn)) / 2",
+                  f'echo "eqos_level.{index} = $&level"', f'echo "eqos_cm.{index} = $&middle"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_eqos(env, folder, codes):
+    """Differential and common mode at the sampler inputs at each offset code, in volts."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "ctle_eqos.sp"
+    deck.write_text(eqos_deck(env, list(codes)))
+    found = ngspice.figures(ngspice.run(deck, folder))
+    levels, common_modes = {}, {}
+    for index, code in enumerate(codes):
+        names = (f"eqos_level.{index}", f"eqos_cm.{index}")
+        if not all(name in found for name in names):
+            raise ngspice.SimulationError(f"no operating point at eqos {code} in {deck}")
+        levels[code], common_modes[code] = (found[name] for name in names)
+    return levels, common_modes
+
+
+def eqos_figures(levels):
+    """Mean step (signed), least reach of the two ends and largest single step, in volts.
+
+    levels maps eqos codes to the differential at the sampler inputs. The step is the
+    slope from -32 to +31 and is positive when a positive code raises outp - outn. The
+    reach is the smaller of the two ends, measured from zero; it is negative when the
+    DAC runs the wrong way.
+    """
+    for code in (EQOS_CODES[0], EQOS_CODES[-1]):
+        if code not in levels:
+            raise ValueError(f"no level at eqos {code}")
+    codes = sorted(levels)
+    values = numpy.array([levels[code] for code in codes], dtype=float)
+    if codes[0] < EQOS_CODES[0] or codes[-1] > EQOS_CODES[-1]:
+        raise ValueError("eqos code outside -32..31")
+    if not numpy.all(numpy.isfinite(values)):
+        raise ValueError("an eqos level is not finite")
+    low, high = levels[EQOS_CODES[0]], levels[EQOS_CODES[-1]]
+    step = (high - low) / (EQOS_CODES[-1] - EQOS_CODES[0])
+    neighbours = [(later - earlier) for code, earlier, later in zip(codes, values, values[1:])
+                  if levels.get(code + 1) is not None]
+    largest = max(neighbours, key=abs) if neighbours else step
+    return {"step": step, "range": min(high, -low), "largest_step": float(largest)}
+
+
+def model_eqos(env, folder):
+    """Offset DAC step at the corner in volts a code, with its sign, from two operating points."""
+    levels, _ = run_eqos(env, folder, (EQOS_CODES[0], EQOS_CODES[-1]))
+    return eqos_figures(levels)["step"]
 
 
 def run_ac(env, folder):
@@ -262,6 +347,19 @@ def main():
     results["output_cm_min_v"] = min(common_modes)
     results["output_cm_max_v"] = max(common_modes)
     first_gain = float(response[12]["first_mag"][0])
+
+    # Step the offset DAC
+    # The DAC is measured as offset_cal uses it, with the cal short on and boost 0.
+    print(f"ctle: offset DAC at {len(EQOS_SWEEP)} codes", flush=True)
+    levels, common_modes = run_eqos(env, folder, EQOS_SWEEP)
+    dac = eqos_figures(levels)
+    for code in EQOS_SWEEP:
+        print(f"ctle: eqos {code:+3d} gives {1000 * levels[code]:+7.2f} mV at common mode "
+              f"{common_modes[code]:.4f} V", flush=True)
+    results["eqos_step_mv"] = 1000 * dac["step"]
+    results["eqos_range_mv"] = 1000 * dac["range"]
+    results["eqos_step_max_mv"] = 1000 * dac["largest_step"]
+    results["eqos_cm_drop_mv"] = 1000 * (common_modes[0] - min(common_modes.values()))
 
     # Drive full swing
     print("ctle: full-swing PRBS7 at code 12 through the channel", flush=True)

@@ -1,6 +1,7 @@
 * Equaliser delay cell
 .subckt eq_cell inp inn outp outn nbias pbias lvl1 lvl0 vdd vss
 + rdeg=1080 rload=450 delvt_input_p=0 delvt_input_n=0
++ delvt_tail_p=0 delvt_tail_n=0 delvt_load_p=0 delvt_load_n=0
 
 * input pair
 * Fins are counted in nfin alone, with no m, because ngspice multiplies the
@@ -9,8 +10,8 @@ Ninput_p outn inp sp vss nmos_lvt l=20n nfin=160 delvtrand={delvt_input_p} asej=
 Ninput_n outp inn sn vss nmos_lvt l=20n nfin=160 delvtrand={delvt_input_n} asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 4.5 uA a fin, gm/ID near 15 for headroom
 
 * split tails
-Ntail_p sp ntail vss vss nmos_lvt l=20n nfin=176 asej=176e-15 adej=176e-15 psej=176e-7 pdej=176e-7 $ 0.67 mA at 3.8 uA a fin at tt, low Vdsat
-Ntail_n sn ntail vss vss nmos_lvt l=20n nfin=176 asej=176e-15 adej=176e-15 psej=176e-7 pdej=176e-7 $ 0.67 mA at 3.8 uA a fin at tt, low Vdsat
+Ntail_p sp ntail vss vss nmos_lvt l=20n nfin=176 delvtrand={delvt_tail_p} asej=176e-15 adej=176e-15 psej=176e-7 pdej=176e-7 $ 0.67 mA at 3.8 uA a fin at tt, low Vdsat
+Ntail_n sn ntail vss vss nmos_lvt l=20n nfin=176 delvtrand={delvt_tail_n} asej=176e-15 adej=176e-15 psej=176e-7 pdej=176e-7 $ 0.67 mA at 3.8 uA a fin at tt, low Vdsat
 
 * tail bias from nbias
 * nbias runs 20 uA a fin with about 0.2 V of Vdsat, too much for a tail under
@@ -24,8 +25,8 @@ Cntail ntail vss {200f*cspread}
 * loads
 Rload_p vdd outp {rload*rspread}
 Rload_n vdd outn {rload*rspread}
-Nload_p outp pbias vdd vdd pmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ makes up the current the resistor cannot carry at ss_hot with R at 1.2
-Nload_n outn pbias vdd vdd pmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ makes up the current the resistor cannot carry at ss_hot with R at 1.2
+Nload_p outp pbias vdd vdd pmos_lvt l=20n nfin=24 delvtrand={delvt_load_p} asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ makes up the current the resistor cannot carry at ss_hot with R at 1.2
+Nload_n outn pbias vdd vdd pmos_lvt l=20n nfin=24 delvtrand={delvt_load_n} asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ makes up the current the resistor cannot carry at ss_hot with R at 1.2
 
 * output pole
 * Roll the outputs off just enough that level 0 stays flat or falling at

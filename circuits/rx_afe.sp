@@ -1,7 +1,7 @@
 * RX16 analog front end
 
 .subckt rx_afe padp padn iref cal
-+ lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0
++ lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 eqos5 eqos4 eqos3 eqos2 eqos1 eqos0
 + band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 trim4_4 trim4_3 trim4_2 trim4_1 trim4_0 trim5_4 trim5_3 trim5_2 trim5_1 trim5_0 trim6_4 trim6_3 trim6_2 trim6_1 trim6_0 trim7_4 trim7_3 trim7_2 trim7_1 trim7_0
@@ -10,7 +10,8 @@
 
 * Termination, bias and equaliser
 xbias iref nbias pbias vcm vdd vss bias
-xeq padp padn eqp eqn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss eq_chain
+xeq padp padn eqp eqn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0
++ eqos5 eqos4 eqos3 eqos2 eqos1 eqos0 vdd vss eq_chain
 
 * Samplers, data on even phases and edges on odd
 xs0 eqp eqn clk0 trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 d0 db0 vdd vss sampler

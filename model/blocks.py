@@ -19,9 +19,76 @@ PRE, POST = 3, 20
 # Largest time step; the edges still set the step where the waveforms move
 TMAX = "5p"
 
+# Sampler clocks
+PHASES = 8
+CLOCK_PERIOD = 4 * UI
+# The ring's phases are near sinusoids between vdd and vdd - 0.4 V behind its 200 ohm loads.
+# Sine sources carry no breakpoints, which took a third off the deck's time against
+# trapezoids, and clk_buf and cml2cmos give the samplers edges of about 23 ps at tt.
+CLOCK_SWING = 0.4
+CLOCK_OHMS = 200.0
+# A bit's best instant from its centre at the transmitter, the sampler's decision delay after
+# its clock crossing, and the delay of clk_buf and cml2cmos from a ring crossing to the clock
+# pin, all at tt. They place every data clock on its bit as the lane does, within a few ps.
+DATA_DELAY = 2035e-12
+DECISION_DELAY = 8.8e-12
+CLOCK_PATH_DELAY = 32e-12
+
+
+def clock_rise(phase, first_centre):
+    """First rising crossing at the sampler's clock pin of a phase, in [0, one clock period).
+
+    Data phases (even) sample bits n to n+3 at each bit's best instant less the decision
+    delay, and edge phases (odd) half a UI later, as in the lane.
+    """
+    if not 0 <= phase < PHASES:
+        raise ValueError(f"phase {phase} outside 0..{PHASES - 1}")
+    instant = first_centre + DATA_DELAY - DECISION_DELAY + phase * UI / 2
+    return instant % CLOCK_PERIOD
+
+
+def clock_sources(vdd, first_centre, begin=0.0):
+    """Bench ring phases, each a CML pair behind the ring's load resistance.
+
+    Every phase is held low until its first rise after begin, so the samplers sit in
+    precharge through the operating point and until the data that the fit uses arrives.
+    From there a sine runs from its rising crossing, and the hold ramps out over a
+    quarter period.
+    """
+    high, low = vdd, vdd - CLOCK_SWING
+    middle, amplitude = (high + low) / 2, (high - low) / 2
+    lines = []
+    for phase in range(PHASES):
+        start = (clock_rise(phase, first_centre) - CLOCK_PATH_DELAY) % CLOCK_PERIOD
+        if begin > start:
+            start += np.ceil((begin - start) / CLOCK_PERIOD) * CLOCK_PERIOD
+        release = start + CLOCK_PERIOD / 4
+        for side, sign in (("p", 1), ("n", -1)):
+            node = f"ring{phase}{side}"
+            lines += [f"Vring{phase}{side} {node}_src {node}_hold sin({middle:.4g} {sign * amplitude:.4g} "
+                      f"{1 / CLOCK_PERIOD:.6g} {start * 1e12:.3f}p 0 0)",
+                      f"Vhold{phase}{side} {node}_hold 0 pwl(0 {-sign * amplitude:.4g} {start * 1e12:.3f}p "
+                      f"{-sign * amplitude:.4g} {release * 1e12:.3f}p 0)",
+                      f"Rring{phase}{side} {node}_src {node} {CLOCK_OHMS:g}"]
+    return lines
+
+
+def clock_begin(first_centre):
+    """Time from which the deck clocks the samplers.
+
+    The clocks start eight UI before the first bit that the fit reads, which saves the
+    time steps of the clock edges while the channel's delay runs out.
+    """
+    return first_centre + (CHANNEL_UI + POST - 8) * UI
+
 
 def eq_deck(env, code, bits, launch, stop, wrdata):
-    """Transmitter, channel and eq chain at a boost code, loaded by the eight samplers."""
+    """Transmitter, channel and eq chain at a boost code, loaded by the eight samplers on their clocks.
+
+    Each sampler takes its clock from a bench CML source through clk_buf and cml2cmos, as
+    clockgen drives it, and runs at 4 GHz on its phase, so the chain sees the samplers'
+    kickback and their input while they evaluate. The offset DAC sits at code 0.
+    """
     vdd = env["vdd"]
     source, centres = tx.nrz_source(bits, launch)
     lines = [f"Eq chain at boost {code}", f".include {env['header']}", f".include {env['netlist']}",
@@ -29,18 +96,26 @@ def eq_deck(env, code, bits, launch, stop, wrdata):
              "* Bench transmitter and channel", *source, "xchannel txp txn padp padn channel", "",
              "* Front end", f"Vdd vdd 0 {vdd:.4g}", "Iref vdd iref 20u", "xbias iref nbias pbias vcm vdd 0 bias",
              "Vcal cal 0 0",
-             "xeq padp padn eqp eqn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 vdd 0 eq_chain"]
+             "xeq padp padn eqp eqn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0",
+             "+ eqos5 eqos4 eqos3 eqos2 eqos1 eqos0 vdd 0 eq_chain"]
     for net, bit in zip(lane.bus("lvl", 7), boost.lvl_bits(code)):
         lines.append(f"V{net} {net} 0 {vdd * bit:.4g}")
+    lines += [f"V{net} {net} 0 0" for net in lane.bus("eqos", 5)]
 
-    # Load with the sampler bank, clocks low
-    lines += ["", "* Sampler bank, clocks held low"]
-    lines += [f"xs{index} eqp eqn 0 0 0 0 0 0 bank_p{index} bank_n{index} vdd 0 sampler" for index in range(8)]
+    # Clock the sampler bank through the clock path
+    lines += ["", "* Ring phases at 4 GHz", *clock_sources(vdd, centres[0], clock_begin(centres[0])), "",
+              "* Clock buffers and converters"]
+    for phase in range(PHASES):
+        lines += [f"xbuf{phase} ring{phase}p ring{phase}n buf{phase}p buf{phase}n nbias vdd 0 clk_buf",
+                  f"xconv{phase} buf{phase}p buf{phase}n clk{phase} vdd 0 cml2cmos"]
+    lines += ["", "* Sampler bank, data on even phases and edges on odd"]
+    lines += [f"xs{phase} eqp eqn clk{phase} 0 0 0 0 0 bank_p{phase} bank_n{phase} vdd 0 sampler"
+              for phase in range(PHASES)]
+    probes = "v(eqp) v(eqn) v(xeq.eq0p) v(xeq.eq0n) v(clk0)"
     lines += ["",
               ".options minbreak=1e-15", ".control", "set num_threads=1", "option klu", f"tran 1p {stop:.4g} 0 {TMAX}",
               "let last = time[length(time) - 1]", "echo \"reached = $&last\"",
-              "linearize v(eqp) v(eqn) v(xeq.eq0p) v(xeq.eq0n)",
-              f"wrdata {wrdata} v(eqp) v(eqn) v(xeq.eq0p) v(xeq.eq0n)", ".endc", ".end", ""]
+              f"linearize {probes}", f"wrdata {wrdata} {probes}", ".endc", ".end", ""]
     return "\n".join(lines), centres
 
 
@@ -49,7 +124,8 @@ def eq_pulse(env, folder, code, bit_count=PULSE_BITS):
 
     Returns the cursors, the model eye over one PRBS7 period, the data-path delay
     from a bit's centre at the transmitter to its best sampling instant at the
-    sampler inputs, and the delay to the peak of its pulse at the eq input.
+    sampler inputs, the delay to the peak of its pulse at the eq input, and how far
+    the deck's data clocks decide after the best instant (clock_offset, within half a UI).
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -59,7 +135,7 @@ def eq_pulse(env, folder, code, bit_count=PULSE_BITS):
     deck = folder / f"eq_code{code}.cir"
     deck.write_text(text)
     ngspice.run(deck, folder, stop_time=stop)
-    waves = measure.read_wrdata(folder / f"eq_code{code}.txt", ["eqp", "eqn", "inp", "inn"])
+    waves = measure.read_wrdata(folder / f"eq_code{code}.txt", ["eqp", "eqn", "inp", "inn", "clk0"])
     differential = waves["eqp"] - waves["eqn"]
 
     # Fit the cursors from a whole number of UI after the first centre
@@ -73,6 +149,29 @@ def eq_pulse(env, folder, code, bit_count=PULSE_BITS):
     _, entry = link.pulse_response(waves["time"], waves["inp"] - waves["inn"], reference, bits, pre=PRE, post=POST)
     row, column = np.unravel_index(np.argmax(entry), entry.shape)
     input_delay = reference - centres[0] + (row - PRE) * UI + offsets[column]
+
+    # Place the data clocks' decision instants against the best instant
+    rises = measure.crossings(waves["time"], waves["clk0"], env["vdd"] / 2, +1)
+    periods = int((stop - clock_begin(centres[0])) / CLOCK_PERIOD)
+    if rises.size < periods - 1:
+        raise measure.MeasurementError(f"clk0 rose {rises.size} times in the eq deck, expected {periods}")
     return {"offsets": offsets, "response": response, "main": main, "height": height, "best": best,
             "curve": curve, "delay": delay, "input_delay": input_delay,
-            "swing": float(differential.max() - differential.min())}
+            "swing": float(differential.max() - differential.min()),
+            "clock_offset": sampling_offset(rises, centres[0] + delay)}
+
+
+def sampling_offset(rises, best):
+    """Mean time from the best instant to the decision instants of a data clock, folded into one UI.
+
+    rises are the clock's rising crossings at its pin and best the best sampling instant of
+    any bit; the decision instant is DECISION_DELAY after a crossing. Data clocks sample every
+    bit in turn, so the offset is taken modulo one UI, in [-UI/2, UI/2).
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < 2 or not np.all(np.isfinite(rises)):
+        raise measure.MeasurementError("too few clock edges in the eq deck")
+    folded = (rises + DECISION_DELAY - best + UI / 2) % UI - UI / 2
+    # Average on the circle, so offsets near half a UI do not cancel
+    angle = np.angle(np.mean(np.exp(2j * np.pi * folded / UI)))
+    return float(angle / (2 * np.pi) * UI)

@@ -41,7 +41,7 @@ def trim_nets():
 
 def afe_instance(name="xafe", pad=("padp", "padn")):
     """Instance line of rx_afe with the lane's net names."""
-    nets = [*pad, "iref", "cal", *bus("lvl", 7), *bus("band", 4), *bus("fine", 7), *trim_nets(),
+    nets = [*pad, "iref", "cal", *bus("lvl", 7), *bus("eqos", 5), *bus("band", 4), *bus("fine", 7), *trim_nets(),
             "clk2g", *bus("q", 15), "vdd", "vddd", "0"]
     return f"{name} " + " ".join(nets) + " rx_afe"
 

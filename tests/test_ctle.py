@@ -190,3 +190,105 @@ def test_transient_deck_operating_point():
     check_operating_point(text)
     assert len(bits) == ctle.LEAD_BITS + ctle.PATTERN_BITS
     assert start < stop
+
+
+# Offset DAC
+
+def test_eqos_bits_in_twos_complement():
+    print("eqos bits at -32, -1, 0, 5 and 31")
+    assert ctle.eqos_bits(-32) == [1, 0, 0, 0, 0, 0]
+    assert ctle.eqos_bits(-1) == [1, 1, 1, 1, 1, 1]
+    assert ctle.eqos_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert ctle.eqos_bits(5) == [0, 0, 0, 1, 0, 1]
+    assert ctle.eqos_bits(31) == [0, 1, 1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("code, error", [(32, ValueError), (-33, ValueError), (1.0, TypeError), (True, TypeError)])
+def test_eqos_bits_refuse_bad_codes(code, error):
+    print(f"eqos code {code!r} is refused")
+    with pytest.raises(error):
+        ctle.eqos_bits(code)
+
+
+def linear_dac(step, codes=ctle.EQOS_SWEEP):
+    return {code: (code + 0.5) * step for code in codes}
+
+
+def test_eqos_figures_of_a_linear_dac():
+    print("a 3 mV DAC with a half step at code 0 reaches 94.5 mV")
+    figures = ctle.eqos_figures(linear_dac(3e-3))
+    assert figures["step"] == pytest.approx(3e-3)
+    assert figures["range"] == pytest.approx(94.5e-3)
+    assert figures["largest_step"] == pytest.approx(3e-3)
+
+
+def test_eqos_figures_catch_a_factor_of_two_and_the_sign():
+    print("a 6 mV DAC and an inverted DAC")
+    assert ctle.eqos_figures(linear_dac(6e-3))["step"] == pytest.approx(6e-3)
+    inverted = ctle.eqos_figures(linear_dac(-3e-3))
+    assert inverted["step"] == pytest.approx(-3e-3)
+    assert inverted["range"] == pytest.approx(-94.5e-3)
+
+
+def test_eqos_range_takes_the_shorter_end_in_either_order():
+    print("ends at +90 and -70 mV, then at +70 and -90 mV")
+    levels = linear_dac(3e-3)
+    levels[31], levels[-32] = 90e-3, -70e-3
+    assert ctle.eqos_figures(levels)["range"] == pytest.approx(70e-3)
+    levels[31], levels[-32] = 70e-3, -90e-3
+    assert ctle.eqos_figures(levels)["range"] == pytest.approx(70e-3)
+
+
+def test_eqos_largest_step_in_either_place():
+    print("a 9 mV step at the sign change, then at the top carry")
+    levels = linear_dac(3e-3)
+    levels[0] = levels[-1] + 9e-3
+    assert ctle.eqos_figures(levels)["largest_step"] == pytest.approx(9e-3)
+    levels = linear_dac(3e-3)
+    levels[16] = levels[15] + 9e-3
+    assert ctle.eqos_figures(levels)["largest_step"] == pytest.approx(9e-3)
+
+
+@pytest.mark.parametrize("levels", [
+    {-32: -0.09},
+    {31: 0.09},
+    {-32: -0.09, 31: float("nan")},
+    {-32: -0.09, 31: 0.09, 40: 0.1},
+])
+def test_eqos_figures_refuse_garbled_levels(levels):
+    print(f"levels {levels} are refused")
+    with pytest.raises(ValueError):
+        ctle.eqos_figures(levels)
+
+
+def test_eqos_deck_steps_every_code_with_the_cal_short_on():
+    print("eqos deck: cal high, boost 0, one op a code after its alters")
+    environment = {"header": "header.spice", "netlist": "netlist.sp", "vdd": 0.7}
+    text = ctle.eqos_deck(environment, [-32, 5, 31])
+    check_operating_point(text)
+    assert "vcal cal 0 {1*vdd}" in text
+    assert all(f"vlvl{bit} lvl{bit} 0 {{0*vdd}}" in text for bit in range(8))
+    control = text.split(".control")[1].splitlines()
+    assert [line for line in control if line == "op"] == ["op"] * 3
+    second = control.index("op") + 1
+    alters = [line for line in control[second:] if line.startswith("alter")][:6]
+    assert alters == [f"alter veqos{5 - position} dc = {bit * 0.7}" for position, bit in
+                      enumerate(ctle.eqos_bits(5))]
+    assert 'echo "eqos_level.2 = $&level"' in control
+
+
+def test_run_eqos_fails_on_a_missing_level(tmp_path, monkeypatch):
+    print("an operating point that printed nothing fails")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder: "eqos_level.0 = 0.01\neqos_cm.0 = 0.45\n")
+    environment = {"header": "header.spice", "netlist": "netlist.sp", "vdd": 0.7}
+    with pytest.raises(ngspice.SimulationError):
+        ctle.run_eqos(environment, tmp_path, [-32, 31])
+
+
+def test_model_eqos_returns_the_signed_step(tmp_path, monkeypatch):
+    print("levels of -94.5 and +94.5 mV give +3 mV a code, and swapped give -3 mV")
+    environment = {"header": "header.spice", "netlist": "netlist.sp", "vdd": 0.7}
+    for sign in (1, -1):
+        text = f"eqos_level.0 = {-sign * 0.0945}\neqos_cm.0 = 0.45\neqos_level.1 = {sign * 0.0945}\neqos_cm.1 = 0.45\n"
+        monkeypatch.setattr(ngspice, "run", lambda deck, folder, text=text: text)
+        assert ctle.model_eqos(environment, tmp_path) == pytest.approx(sign * 3e-3)

@@ -1,0 +1,186 @@
+"""Eq pulse deck and front-end wiring tests"""
+
+import pathlib
+import re
+
+import numpy as np
+import pytest
+
+from benches import ctle
+from model import blocks, lane, measure, tx
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ENVIRONMENT = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
+UI = blocks.UI
+
+
+def subckt_ports(name):
+    """Ports of a subcircuit in circuits/NAME.sp, continuation lines joined."""
+    text = (ROOT / "circuits" / f"{name}.sp").read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith(f".subckt {name} "))
+    return [word for word in line.split()[2:] if "=" not in word]
+
+
+def instances(text, cell):
+    """Port lists of every instance of cell in a deck, continuation lines joined."""
+    found = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] == cell:
+            found.append(words[1:-1])
+    return found
+
+
+def pulse_deck(code=12, bits=40):
+    return blocks.eq_deck(ENVIRONMENT, code, tx.prbs7(bits), blocks.LAUNCH, 5e-9, "eq.txt")
+
+
+# Instance lines against their subcircuits
+
+def test_eq_chain_carries_the_offset_code():
+    print("eq_chain ends with eqos5..eqos0 before the supplies")
+    assert subckt_ports("eq_chain")[-8:] == [*lane.bus("eqos", 5), "vdd", "vss"]
+
+
+@pytest.mark.parametrize("deck", ["pulse", "ac", "eqos", "transient"])
+def test_every_eq_chain_instance_matches_its_ports(deck):
+    print(f"{deck} deck: eq_chain instance has one net a port")
+    text = {"pulse": lambda: pulse_deck()[0], "ac": lambda: ctle.ac_deck(ENVIRONMENT),
+            "eqos": lambda: ctle.eqos_deck(ENVIRONMENT, [0, 31]),
+            "transient": lambda: ctle.transient_deck(ENVIRONMENT)[0]}[deck]()
+    found = instances(text, "eq_chain")
+    assert len(found) == 1
+    ports = subckt_ports("eq_chain")
+    assert len(found[0]) == len(ports)
+    assert found[0][ports.index("eqos5"):ports.index("eqos0") + 1] == lane.bus("eqos", 5)
+
+
+def test_eq_chain_instance_in_rx_afe_matches_its_ports():
+    print("rx_afe passes its eqos ports to eq_chain")
+    found = instances((ROOT / "circuits" / "rx_afe.sp").read_text(), "eq_chain")
+    ports = subckt_ports("eq_chain")
+    assert len(found) == 1 and len(found[0]) == len(ports)
+    assert found[0][ports.index("eqos5"):ports.index("eqos0") + 1] == lane.bus("eqos", 5)
+    assert lane.bus("eqos", 5) == [port for port in subckt_ports("rx_afe") if port.startswith("eqos")]
+
+
+def test_offset_dac_sits_on_the_chain_outputs():
+    print("eq_chain drives eq_offset from its outputs and eqos ports")
+    found = instances((ROOT / "circuits" / "eq_chain.sp").read_text(), "eq_offset")
+    assert found == [["outp", "outn", "nbias", *lane.bus("eqos", 5), "vdd", "vss"]]
+    assert len(subckt_ports("eq_offset")) == len(found[0])
+
+
+def test_lane_instance_matches_rx_afe_and_the_logic_drives_eqos():
+    print("afe_instance has one net a port and eqos5..eqos0 come from the logic's bridge")
+    nets = lane.afe_instance().split()[1:-1]
+    ports = subckt_ports("rx_afe")
+    assert len(nets) == len(ports)
+    assert [nets[ports.index(name)] for name in lane.bus("eqos", 5)] == lane.bus("eqos", 5)
+    bridge = next(line for line in lane.logic_lines({"band": 1, "fine": 2, "fraction": 0, "boost": 3, "kp": 1,
+                                                     "ki": 1, "trims": [0] * 8}, "lib.so", 0.5e-9, 0.7)
+                  if line.startswith("Abridge_out"))
+    analog = bridge.split("] [")[1].split("]")[0].split()
+    assert all(net in analog for net in lane.bus("eqos", 5))
+
+
+# Clocked pulse deck
+
+def test_pulse_deck_clocks_every_sampler_through_the_clock_path():
+    print("eight samplers, each clocked by a cml2cmos behind a clk_buf on its ring phase")
+    text, _ = pulse_deck()
+    samplers = instances(text, "sampler")
+    buffers = instances(text, "clk_buf")
+    converters = instances(text, "cml2cmos")
+    assert len(samplers) == len(buffers) == len(converters) == 8
+    for phase, (sampler, buffer, converter) in enumerate(zip(samplers, buffers, converters)):
+        assert sampler[:3] == ["eqp", "eqn", f"clk{phase}"]
+        assert converter == [buffer[2], buffer[3], f"clk{phase}", "vdd", "0"]
+        assert buffer[:2] == [f"ring{phase}p", f"ring{phase}n"]
+
+
+def test_pulse_deck_has_no_source_inside_the_front_end():
+    print("bench sources drive only supplies, codes, the transmitter and the ring phases")
+    text, _ = pulse_deck()
+    netlist = text.split(".control")[0]
+    for line in netlist.splitlines()[1:]:
+        words = line.split()
+        if not words or words[0][0] not in "VvIiEeGgFfHhBb":
+            continue
+        assert words[0][0] in "VvIi", line
+        assert not any(re.fullmatch(r"clk\d|buf\d[pn]|ring\d[pn]|eq[pn]|nbias|pbias|vcm", net)
+                       for net in words[1:3]), line
+    for phase in range(8):
+        assert re.search(rf"^Rring{phase}p ring{phase}p_src ring{phase}p {blocks.CLOCK_OHMS:g}$", text, re.M)
+
+
+def test_pulse_deck_holds_the_offset_dac_at_zero():
+    text, _ = pulse_deck()
+    for net in lane.bus("eqos", 5):
+        assert f"V{net} {net} 0 0" in text
+
+
+def source_level(text, name, time):
+    """Value of a bench sin source in series with its pwl hold at a time."""
+    sine = re.search(rf"^Vring{name} \S+ \S+ sin\((\S+) (\S+) (\S+) (\S+)p 0 0\)$", text, re.M)
+    hold = re.search(rf"^Vhold{name} \S+ 0 pwl\((.*)\)$", text, re.M)
+    middle, amplitude, frequency, start = (float(value) for value in sine.groups())
+    start *= 1e-12
+    level = middle + (amplitude * np.sin(2 * np.pi * frequency * (time - start)) if time > start else 0.0)
+    points = [float(value.rstrip("p")) * (1e-12 if value.endswith("p") else 1) for value in hold.group(1).split()]
+    level += np.interp(time, points[0::2], points[1::2])
+    return level
+
+
+def test_clock_sources_hold_low_then_rise_on_their_phase():
+    print("every phase is low at the operating point and rises eight phases apart")
+    text, centres = pulse_deck()
+    begin = blocks.clock_begin(centres[0])
+    rises = []
+    for phase in range(8):
+        assert source_level(text, f"{phase}p", 0.0) == pytest.approx(0.7 - blocks.CLOCK_SWING)
+        assert source_level(text, f"{phase}n", 0.0) == pytest.approx(0.7)
+        start = float(re.search(rf"^Vring{phase}p \S+ \S+ sin\(\S+ \S+ \S+ (\S+)p", text, re.M).group(1)) * 1e-12
+        assert begin <= start < begin + blocks.CLOCK_PERIOD
+        # One period later the pair crosses upwards at the sine's own start phase
+        later = start + blocks.CLOCK_PERIOD
+        assert source_level(text, f"{phase}p", later) == pytest.approx(source_level(text, f"{phase}n", later))
+        assert source_level(text, f"{phase}p", later + 5e-12) > source_level(text, f"{phase}n", later + 5e-12)
+        rises.append(start % blocks.CLOCK_PERIOD)
+    spacing = np.diff(np.unwrap(np.array(rises) / blocks.CLOCK_PERIOD * 2 * np.pi)) / (2 * np.pi)
+    assert spacing * blocks.CLOCK_PERIOD == pytest.approx([UI / 2] * 7, abs=1e-15)
+
+
+def test_data_clock_decides_at_the_expected_best_instant():
+    print("phase 0 crosses at the pin a decision delay before a bit's expected best instant")
+    first = 0.13e-9
+    rise = blocks.clock_rise(0, first)
+    best = first + blocks.DATA_DELAY
+    assert ((rise + blocks.DECISION_DELAY - best) / UI) % 1 == pytest.approx(0, abs=1e-9)
+    assert (blocks.clock_rise(1, first) - rise) % blocks.CLOCK_PERIOD == pytest.approx(UI / 2)
+    with pytest.raises(ValueError):
+        blocks.clock_rise(8, first)
+
+
+# Clock placement
+
+@pytest.mark.parametrize("shift", [-7e-12, -2e-12, 0.0, 3e-12, 12e-12])
+def test_sampling_offset_known_answer(shift):
+    print(f"clocks {shift * 1e12:+.0f} ps from the best instant")
+    best = 2.0e-9
+    rises = best - blocks.DECISION_DELAY + shift + 4 * UI * np.arange(10) + 3 * UI
+    assert blocks.sampling_offset(rises, best) == pytest.approx(shift, abs=1e-15)
+
+
+def test_sampling_offset_folds_into_half_a_ui():
+    print("an offset of 40 ps reads as -22.5 ps")
+    best = 2.0e-9
+    rises = best - blocks.DECISION_DELAY + 40e-12 + 4 * UI * np.arange(6)
+    assert blocks.sampling_offset(rises, best) == pytest.approx(40e-12 - UI, abs=1e-15)
+
+
+def test_sampling_offset_refuses_missing_edges():
+    with pytest.raises(measure.MeasurementError):
+        blocks.sampling_offset([1e-9], 2e-9)
+    with pytest.raises(measure.MeasurementError):
+        blocks.sampling_offset([1e-9, float("nan")], 2e-9)
