@@ -37,6 +37,9 @@ Nhalf_p outp eqos5 half vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e
 * the fin count. The switches are SLVT at about 18 uA a fin, where the two in
 * series leave the source in saturation. LVT switches at 30 uA a fin starved
 * the three upper bits, so code 4 gave the level of code 3.
+* The sources do not match to a step. At 30 mV/sqrt(fins) and gm/ID near 15
+* the top carry has one to two steps of sigma, and the sampler trims take the
+* residual that a non-monotonic step leaves after the eqos search.
 Nunit4 source4 nunit vss vss nmos_lvt l=20n nfin=32 delvtrand={delvt_unit4} asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ weight 16, 16 steps
 Nbit4_n mid4_n eqos4 source4 vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ on for a one, positive codes
 Nsign4_n outn sign_bar mid4_n vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ on for a positive code

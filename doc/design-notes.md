@@ -91,3 +91,25 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 **Lower loop gains against a drifting ring.** The gain study on the link model chose kp 1 and ki 1, and the tt lane kept no errors with them. At ss_hot the lane then compared 127 bits with 25 errors, against 18 with kp 2 and ki 1, with the eye centre 13.5 ps before the clocks. The ss_hot ring still drifts about 3000 ppm slow through the compare because it starts below its settled swing, and the lower proportional gain follows that drift more slowly. The gains stay at kp 1 and ki 1, which the model supports for a ring within ±300 ppm, and the ss_hot lane waits for the ring's start-up repair.
 
 **Training ends in band 30 at the highest.** The band search stops at the first band that is fast at fine 0 and takes the band below, so a data rate above band 31 at fine 0 ends in `BAND_TOP`, although band 30 or 31 could reach it with fine. At ss_hot and ss_cold band 31 starts at 4.10 and 4.13 GHz in the DCO bench, so 4 GHz lies in band 30 with 2 to 3% to spare before `BAND_TOP`, a margin that the stage-gain work on the ring must keep. The logic bench keeps the case (`rate_above_band_31`).
+
+## Lane offset DAC and clocked eq pulse
+
+The lane offset DAC (`eq_offset`) sits on the last eq cell's outputs, which are the sampler inputs. It is a sign and magnitude current-steering DAC biased from `nbias`. Each magnitude bit of `eqos[5:0]` pulls its current from `outn` when the code is positive and from `outp` when it is negative, and an always-on half unit follows the sign bit, so code c gives c + 1/2 steps and a positive code raises the ones density. You can read the step with its sign from `ctle.model_eqos`, which takes two operating points at the ends in about 6 CPU s at tt. The ctle bench steps the DAC with the cal short on and boost 0, as `offset_cal` uses it, and prints these figures (schematic, `signoff sim -j 1 --out build/signoff/ctle_CORNER signoff/rx16.toml ctle --corner CORNER`):
+
+| Corner | Mean step (mV) | Largest step (mV) | Reach (mV) | Common-mode drop at the ends (mV) | Boost at code 12 (dB) | Boost at code 0 (dB) |
+|---|---|---|---|---|---|---|
+| tt | +3.009 | 3.370 | 94.77 | 47.3 | 23.79 | −0.993 |
+| ss_hot | +2.656 | 3.018 | 83.65 | 41.7 | 20.35 | −1.096 |
+| ss_hot_rclow | +2.060 | 2.394 | 64.90 | 32.4 | 17.08 | −0.568 |
+| ss_cold | +2.804 | 3.066 | 88.33 | 44.0 | 23.06 | −1.218 |
+| ff_cold | +3.012 | 3.377 | 94.89 | 47.4 | 24.84 | −0.673 |
+
+The DAC's switch drains cost 0.18 to 0.25 dB of boost at codes 0 and 12, against the same bench without it (24.00 and −0.776 dB at tt from commit e6a2166, and 20.59 and −0.855 dB at ss_hot, 17.26 and −0.391 dB at ss_hot_rclow and 23.31 and −0.966 dB at ss_cold in the sign-off run of commit 210f769).
+
+**Upper DAC bits starved by their switches.** The first DAC ran its steering switches as one to four LVT fins near 30 µA a fin. Two switches in series pushed the sources of bits 2 to 4 out of saturation, so those bits gave 2.9, 5.8 and 11.5 steps instead of 4, 8 and 16, and code 4 gave the level of code 3 at tt. The switches are now SLVT with fins in proportion to their bit's weight, which gives 3.8, 7.6 and 15.2 steps.
+
+**DAC reach short at ss_hot_rclow.** With a 1:1 copy of `nbias` the DAC reached ±57.2 mV at ss_hot_rclow, where the last cell's load is lowest, against the ±60 mV budget. An 8:7 PMOS copy raises every source by 14%, which gives ±64.9 mV there and keeps the largest step at 3.37 mV at tt.
+
+**Common mode falls with the offset code.** The DAC draws its current only for the bits that are set, so the sampler inputs' common mode falls with the size of the code, from 0.471 V at code 0 to 0.424 V at either end at tt. Beyond about 16 codes it lies below the 0.45 V of the eq cell's output budget (RX16 architecture, Analog blocks). A code of 8 costs about 12 mV. A DAC that steers every bit's current to one side or the other draws its whole current at every code, so the sign and magnitude form was chosen.
+
+**Clocked pulse deck three times slower with trapezoid clocks.** The eq pulse deck now clocks the eight samplers on their phases at 4 GHz, each from a bench ring phase through `clk_buf` and `cml2cmos`, so the chain sees the samplers' kickback and their input while they evaluate. With trapezoid ring phases one `blocks.eq_pulse` call at code 12 took 166.6 CPU s at tt against 75.5 CPU s with the clocks held low, because the sources put a breakpoint every 8 ps. The ring's phases are near sinusoids, so the bench now drives sines held low until eight UI before the first fitted bit. `cml2cmos` still gives the samplers 23 ps edges and a 51.9% duty cycle, and the same call takes 86.8 to 99.7 CPU s in two runs. The model eye at tt at code 12 fell from 405.0 to 388.6 mV (model bench, `signoff sim -j 1 --out build/signoff/model_tt signoff/rx16.toml model --corner tt`), and the model bench took 414 CPU s against 316. The deck places the data clocks from the tt clock-path and decision delays, and `eq_pulse` returns how far they decide from the best instant (`clock_offset`, +0.8 ps at tt and −1.2 ps at ss_hot for code 12).
