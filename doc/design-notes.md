@@ -112,4 +112,4 @@ The DAC's switch drains cost 0.18 to 0.25 dB of boost at codes 0 and 12, against
 
 **Common mode falls with the offset code.** The DAC draws its current only for the bits that are set, so the sampler inputs' common mode falls with the size of the code, from 0.471 V at code 0 to 0.424 V at either end at tt. Beyond about 16 codes it lies below the 0.45 V of the eq cell's output budget (RX16 architecture, Analog blocks). A code of 8 costs about 12 mV. A DAC that steers every bit's current to one side or the other draws its whole current at every code, so the sign and magnitude form was chosen.
 
-**Clocked pulse deck three times slower with trapezoid clocks.** The eq pulse deck now clocks the eight samplers on their phases at 4 GHz, each from a bench ring phase through `clk_buf` and `cml2cmos`, so the chain sees the samplers' kickback and their input while they evaluate. With trapezoid ring phases one `blocks.eq_pulse` call at code 12 took 166.6 CPU s at tt against 75.5 CPU s with the clocks held low, because the sources put a breakpoint every 8 ps. The ring's phases are near sinusoids, so the bench now drives sines held low until eight UI before the first fitted bit. `cml2cmos` still gives the samplers 23 ps edges and a 51.9% duty cycle, and the same call takes 86.8 to 99.7 CPU s in two runs. The model eye at tt at code 12 fell from 405.0 to 388.6 mV (model bench, `signoff sim -j 1 --out build/signoff/model_tt signoff/rx16.toml model --corner tt`), and the model bench took 414 CPU s against 316. The deck places the data clocks from the tt clock-path and decision delays, and `eq_pulse` returns how far they decide from the best instant (`clock_offset`, +0.8 ps at tt and −1.2 ps at ss_hot for code 12).
+**Clocked pulse deck three times slower with trapezoid clocks.** The eq pulse deck now clocks the eight samplers on their phases at 4 GHz, each from a bench ring phase through `clk_buf` and `cml2cmos`, so the chain sees the samplers' kickback and their input while they evaluate. With trapezoid ring phases one `blocks.eq_pulse` call at code 12 took 166.6 CPU s at tt against 75.5 CPU s with the clocks held low, because the sources put a breakpoint every 8 ps. The ring's phases are near sinusoids, so the bench now drives sines held low until eight UI before the first fitted bit. `cml2cmos` still gives the samplers 23 ps edges and a 51.9% duty cycle, and the same call takes 86.8 to 99.7 CPU s in two runs. The model eye at tt at code 12 fell from 405.0 to 388.6 mV (model bench, `signoff sim -j 1 --out build/signoff/model_tt signoff/rx16.toml model --corner tt`), and the model bench took 414 CPU s against 316 CPU s at commit e6a2166. The deck places the data clocks from the tt clock-path and decision delays, and `eq_pulse` returns how far they decide from the best instant (`clock_offset`, +0.8 ps at tt and −1.2 ps at ss_hot for code 12).
