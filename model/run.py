@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import cpu_seconds, dco, sampler  # noqa: E402
+from benches import cpu_seconds, ctle, dco, sampler  # noqa: E402
 from model import bitlink, blocks, lane, link, measure, ngspice, training, tx  # noqa: E402
 
 UI = link.UI
@@ -45,9 +45,8 @@ LANE_STATE = 24
 LOCK_FINE = 128
 LOCK_PPM = (-300, 0, 300)
 TRACK_CYCLES = 2048
-# Stated offsets and steps where no block run gives them yet
+# Stated offset of the eq chain in the lock cases, the size of its mismatch at tt
 CHAIN_OFFSET = 25e-3
-EQOS_STEP = bitlink.EQOS_STEP
 # Stated noise and jitter of the BER estimate. ngspice's devices are silent in transient, so none
 # of these comes from a simulation: sampler input-referred noise, transmitter random jitter, and
 # the ring's jitter against the data inside the loop bandwidth.
@@ -161,18 +160,25 @@ def model_steps(env):
     print(f"model: trim step {samplers['trim_step'] * 1e3:+.3f} mV a code, nominal offset "
           f"{samplers['nominal_offset'] * 1e3:+.2f} mV, seed offsets "
           f"{' '.join(f'{value * 1e3:+.2f}' for value in samplers['seed_offsets'])} mV", flush=True)
+    eqos_step = ctle.model_eqos(env, folder / "eqos")
+    print(f"model: eqos step {eqos_step * 1e3:+.3f} mV a code", flush=True)
     knots, values = link.pulse_shape(pulse["offsets"], pulse["response"], blocks.PRE, pulse["main"], pulse["best"])
     figures = {"points": [[b, f, frequency] for (b, f), frequency in sorted(table.items())],
                "shape": [knots.tolist(), values.tolist()], "trim_step": samplers["trim_step"],
-               "eqos_step": EQOS_STEP, "noise": SAMPLER_NOISE, "nominal_offset": samplers["nominal_offset"],
+               "eqos_step": eqos_step, "noise": SAMPLER_NOISE, "nominal_offset": samplers["nominal_offset"],
                "seed_offsets": [float(value) for value in samplers["seed_offsets"]]}
     return {"band": band, "fine_gain": gain, "boost": boost, "pulse": pulse, "data_delay": pulse["delay"],
             "input_delay": pulse["input_delay"], "decision_delay": decision_delay, "figures": figures}
 
 
+def dac_offset(figures):
+    """Offset of the eqos DAC at code 0, whose always-on half unit gives half a step."""
+    return figures["eqos_step"] / 2
+
+
 def lane_case(figures):
     """The case whose codes start the lane: the measured table, no offset, the lane's own samplers."""
-    return {"name": "lane", "scale": 1.0, "ppm": 0, "seed": 1, "launch": 0.37, "chain_offset": 0.0,
+    return {"name": "lane", "scale": 1.0, "ppm": 0, "seed": 1, "launch": 0.37, "chain_offset": dac_offset(figures),
             "sampler_offsets": [figures["nominal_offset"]] * bitlink.PHASES, "track": TRACK_CYCLES, "trace": True}
 
 
@@ -192,7 +198,8 @@ def lock_cases(figures):
             cases.append({
                 "name": f"band{band:02d}_{'p' if ppm > 0 else 'm' if ppm < 0 else ''}{abs(ppm)}ppm",
                 "scale": bitlink.DCO_RATE / table.frequency(band, LOCK_FINE), "ppm": ppm, "seed": 100 + index,
-                "launch": (0.618034 * index) % 1.0, "chain_offset": CHAIN_OFFSET * (-1) ** index,
+                "launch": (0.618034 * index) % 1.0,
+                "chain_offset": CHAIN_OFFSET * (-1) ** index + dac_offset(figures),
                 "sampler_offsets": list(np.roll(figures["seed_offsets"], index)), "band": band})
     return cases
 

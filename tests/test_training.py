@@ -214,6 +214,7 @@ def test_judge_names_each_failure(changes, words):
 
 def figures_of(points):
     return {"points": [[band, fine, value] for (band, fine), value in points.items()], "nominal_offset": 1e-3,
+            "eqos_step": 3e-3,
             "seed_offsets": [float(k) * 1e-3 for k in range(8)]}
 
 
@@ -231,7 +232,9 @@ def test_lock_cases_place_the_rate_in_every_band():
         # Training starts at band 0, which must not run faster than the logic's 440 ps clk2g allows
         assert 2 / scaled.frequency(0, 0) >= training.SHORTEST_PERIOD
         assert 0 <= case["launch"] < 1
-    assert run.lane_case(figures_of(points))["sampler_offsets"] == [1e-3] * 8
+    assert {round(case["chain_offset"], 6) for case in cases} == {0.0265, -0.0235}
+    lane = run.lane_case(figures_of(points))
+    assert lane["sampler_offsets"] == [1e-3] * 8 and lane["chain_offset"] == pytest.approx(1.5e-3)
 
 
 def test_lock_figures_take_the_worst_in_both_orders():
