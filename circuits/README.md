@@ -21,7 +21,7 @@ ASAP7 has no resistor or capacitor devices. Resistors and capacitors are ideal e
 
 ## Mismatch
 
-Mismatch is a threshold offset on each device (`delvtrand`) with a standard deviation of 30 mV/√fins, fins being `nfin` times `m`. Blocks whose matching matters (sampler, eq_cell) pass a subcircuit parameter per device into `delvtrand`, with a default of zero, so that a bench can set every offset from a fixed seed.
+Mismatch is a threshold offset on each device (`delvtrand`) with a standard deviation of 30 mV/√fins, fins being `nfin` times `m`. Blocks whose matching matters (sampler, eq_cell, eq_offset) pass a subcircuit parameter per device into `delvtrand`, with a default of zero, so that a bench can set every offset from a fixed seed.
 
 ## Port conventions
 
@@ -34,6 +34,7 @@ Every block has `vdd` and `vss` as its last two ports. Buses are expanded most s
 | term | padp padn outp outn vcm cal vdd vss | 2×50 Ω to a decoupled termination node, 1 pF series coupling, 50 kΩ bias to `vcm`, calibration short |
 | bias | iref nbias pbias vcm vdd vss | tail and load biases, eq input common mode |
 | eq_cell | inp inn outp outn nbias pbias lvl1 lvl0 vdd vss | CML delay cell with RC source degeneration in four levels |
+| eq_offset | outp outn nbias eqos5..eqos0 vdd vss | lane offset DAC on the last eq cell's outputs, (code + 1/2) steps of about 3 mV, two's complement code |
 | sampler | inp inn clk trim4..trim0 outp outn vdd vss | StrongARM with signed trim DAC and SR latch |
 | dco_stage | inp inn outp outn nbias band4..band0 fine7..fine0 vdd vss | CML ring stage with switched load capacitors |
 | clk_buf | inp inn outp outn nbias vdd vss | CML buffer between ring and converters |
