@@ -5,9 +5,12 @@ import pathlib
 import sys
 import xml.etree.ElementTree as ElementTree
 
-from cocotb_tools import runner as cocotb_runner
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import training  # noqa: E402
+
 TOP = "rx_digital"
 MODULE = "test_lane_logic"
 SEED = 1
@@ -25,22 +28,11 @@ def rtl_sources(rtl=ROOT / "rtl"):
 
 
 def build(folder):
-    """Verilate rx_digital for cocotb in folder, with one make job."""
-    # The runner starts make with up to four jobs unless told otherwise
-    cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
-    folder = pathlib.Path(folder)
-    simulator = cocotb_runner.get_runner("verilator")
-    log = folder / "build.log"
-    folder.mkdir(parents=True, exist_ok=True)
+    """Verilate rx_digital for cocotb in folder, as the model bench's training does."""
     try:
-        simulator.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=folder, always=True,
-                        timescale=("1ps", "1ps"), log_file=log)
-    except (Exception, SystemExit) as error:
-        tail = log.read_text()[-3000:] if log.exists() else ""
-        raise BenchError(f"Verilator build of {TOP} failed: {error}\n{tail}") from None
-    if not (folder / TOP).exists():
-        raise BenchError(f"Verilator build left no executable {folder / TOP}")
-    return simulator
+        return training.build(folder)
+    except training.TrainingError as error:
+        raise BenchError(str(error)) from None
 
 
 def run(simulator, folder):
