@@ -17,26 +17,40 @@ Cfixed_n outn vss {55f*cspread}
 
 * band capacitors
 * A set bit turns its switch off and removes the capacitor, so a higher code runs faster.
+* Every off plate is held low by a resistor, so no plate floats and the off
+* PMOS never conducts on the swing. Each resistor scales inversely with its
+* switch's fins, so the 0.21 uA that 128 off fins leak at ss_hot drops the same
+* 0.26 V on every plate.
 Cband4_p outp plate_band4_p {121.6f*cspread}
 Nband4_p plate_band4_p band4 vdd vdd pmos_lvt l=20n nfin=128 asej=128e-15 adej=128e-15 psej=128e-7 pdej=128e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band4_p plate_band4_p vss {1meg*rspread} $ 1 uS of loss against the 5 mS load when off
 Cband3_p outp plate_band3_p {60.8f*cspread}
 Nband3_p plate_band3_p band3 vdd vdd pmos_lvt l=20n nfin=64 asej=64e-15 adej=64e-15 psej=64e-7 pdej=64e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band3_p plate_band3_p vss {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
 Cband2_p outp plate_band2_p {30.4f*cspread}
 Nband2_p plate_band2_p band2 vdd vdd pmos_lvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band2_p plate_band2_p vss {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
 Cband1_p outp plate_band1_p {15.2f*cspread}
 Nband1_p plate_band1_p band1 vdd vdd pmos_lvt l=20n nfin=16 asej=16e-15 adej=16e-15 psej=16e-7 pdej=16e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band1_p plate_band1_p vss {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
 Cband0_p outp plate_band0_p {7.6f*cspread}
 Nband0_p plate_band0_p band0 vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band0_p plate_band0_p vss {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cband4_n outn plate_band4_n {121.6f*cspread}
 Nband4_n plate_band4_n band4 vdd vdd pmos_lvt l=20n nfin=128 asej=128e-15 adej=128e-15 psej=128e-7 pdej=128e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band4_n plate_band4_n vss {1meg*rspread} $ 1 uS of loss against the 5 mS load when off
 Cband3_n outn plate_band3_n {60.8f*cspread}
 Nband3_n plate_band3_n band3 vdd vdd pmos_lvt l=20n nfin=64 asej=64e-15 adej=64e-15 psej=64e-7 pdej=64e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band3_n plate_band3_n vss {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
 Cband2_n outn plate_band2_n {30.4f*cspread}
 Nband2_n plate_band2_n band2 vdd vdd pmos_lvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band2_n plate_band2_n vss {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
 Cband1_n outn plate_band1_n {15.2f*cspread}
 Nband1_n plate_band1_n band1 vdd vdd pmos_lvt l=20n nfin=16 asej=16e-15 adej=16e-15 psej=16e-7 pdej=16e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band1_n plate_band1_n vss {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
 Cband0_n outn plate_band0_n {7.6f*cspread}
 Nband0_n plate_band0_n band0 vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ on-resistance against its capacitor, 0.15 rad at 4 GHz
+Rhold_band0_n plate_band0_n vss {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 
 * fine control inverters
 Ninv7_p fine7_bar fine7 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
@@ -61,70 +75,106 @@ Ninv0_n fine0_bar fine0 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej
 * switch capacitance of the two plates cancel and a fine step stays near one LSB.
 * The clear capacitors of fine5 to fine7 sit a fraction below the binary weight
 * because their wider switches load the plates relatively less.
+* Every off plate is held high by a resistor, so no plate floats and the off
+* NMOS never conducts on the swing. The resistors scale inversely with the
+* switch fins, so the 34 nA that 48 off fins leak at ss_hot drops 0.08 V.
+* An on switch passes 0.7 V over its resistor, under 5 uA in all for the stage.
 Cfine7_clear_p outp plate_fine7_clear_p {32.38f*cspread}
 Nfine7_clear_p plate_fine7_clear_p fine7_bar vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine7_clear_p plate_fine7_clear_p vdd {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
 Cfine7_set_p outp plate_fine7_set_p {24f*cspread}
 Nfine7_set_p plate_fine7_set_p fine7 vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine7_set_p plate_fine7_set_p vdd {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
 Cfine6_clear_p outp plate_fine6_clear_p {16.2f*cspread}
 Nfine6_clear_p plate_fine6_clear_p fine6_bar vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine6_clear_p plate_fine6_clear_p vdd {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
 Cfine6_set_p outp plate_fine6_set_p {12f*cspread}
 Nfine6_set_p plate_fine6_set_p fine6 vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine6_set_p plate_fine6_set_p vdd {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
 Cfine5_clear_p outp plate_fine5_clear_p {8.106f*cspread}
 Nfine5_clear_p plate_fine5_clear_p fine5_bar vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine5_clear_p plate_fine5_clear_p vdd {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
 Cfine5_set_p outp plate_fine5_set_p {6f*cspread}
 Nfine5_set_p plate_fine5_set_p fine5 vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine5_set_p plate_fine5_set_p vdd {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
 Cfine4_clear_p outp plate_fine4_clear_p {4.056f*cspread}
 Nfine4_clear_p plate_fine4_clear_p fine4_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine4_clear_p plate_fine4_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine4_set_p outp plate_fine4_set_p {3f*cspread}
 Nfine4_set_p plate_fine4_set_p fine4 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine4_set_p plate_fine4_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine3_clear_p outp plate_fine3_clear_p {3.528f*cspread}
 Nfine3_clear_p plate_fine3_clear_p fine3_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine3_clear_p plate_fine3_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine3_set_p outp plate_fine3_set_p {3f*cspread}
 Nfine3_set_p plate_fine3_set_p fine3 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine3_set_p plate_fine3_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine2_clear_p outp plate_fine2_clear_p {3.264f*cspread}
 Nfine2_clear_p plate_fine2_clear_p fine2_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine2_clear_p plate_fine2_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine2_set_p outp plate_fine2_set_p {3f*cspread}
 Nfine2_set_p plate_fine2_set_p fine2 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine2_set_p plate_fine2_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine1_clear_p outp plate_fine1_clear_p {3.132f*cspread}
 Nfine1_clear_p plate_fine1_clear_p fine1_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine1_clear_p plate_fine1_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine1_set_p outp plate_fine1_set_p {3f*cspread}
 Nfine1_set_p plate_fine1_set_p fine1 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine1_set_p plate_fine1_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine0_clear_p outp plate_fine0_clear_p {3.066f*cspread}
 Nfine0_clear_p plate_fine0_clear_p fine0_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine0_clear_p plate_fine0_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine0_set_p outp plate_fine0_set_p {3f*cspread}
 Nfine0_set_p plate_fine0_set_p fine0 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine0_set_p plate_fine0_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine7_clear_n outn plate_fine7_clear_n {32.38f*cspread}
 Nfine7_clear_n plate_fine7_clear_n fine7_bar vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine7_clear_n plate_fine7_clear_n vdd {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
 Cfine7_set_n outn plate_fine7_set_n {24f*cspread}
 Nfine7_set_n plate_fine7_set_n fine7 vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine7_set_n plate_fine7_set_n vdd {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
 Cfine6_clear_n outn plate_fine6_clear_n {16.2f*cspread}
 Nfine6_clear_n plate_fine6_clear_n fine6_bar vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine6_clear_n plate_fine6_clear_n vdd {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
 Cfine6_set_n outn plate_fine6_set_n {12f*cspread}
 Nfine6_set_n plate_fine6_set_n fine6 vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine6_set_n plate_fine6_set_n vdd {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
 Cfine5_clear_n outn plate_fine5_clear_n {8.106f*cspread}
 Nfine5_clear_n plate_fine5_clear_n fine5_bar vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine5_clear_n plate_fine5_clear_n vdd {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
 Cfine5_set_n outn plate_fine5_set_n {6f*cspread}
 Nfine5_set_n plate_fine5_set_n fine5 vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine5_set_n plate_fine5_set_n vdd {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
 Cfine4_clear_n outn plate_fine4_clear_n {4.056f*cspread}
 Nfine4_clear_n plate_fine4_clear_n fine4_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine4_clear_n plate_fine4_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine4_set_n outn plate_fine4_set_n {3f*cspread}
 Nfine4_set_n plate_fine4_set_n fine4 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine4_set_n plate_fine4_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine3_clear_n outn plate_fine3_clear_n {3.528f*cspread}
 Nfine3_clear_n plate_fine3_clear_n fine3_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine3_clear_n plate_fine3_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine3_set_n outn plate_fine3_set_n {3f*cspread}
 Nfine3_set_n plate_fine3_set_n fine3 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine3_set_n plate_fine3_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine2_clear_n outn plate_fine2_clear_n {3.264f*cspread}
 Nfine2_clear_n plate_fine2_clear_n fine2_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine2_clear_n plate_fine2_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine2_set_n outn plate_fine2_set_n {3f*cspread}
 Nfine2_set_n plate_fine2_set_n fine2 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine2_set_n plate_fine2_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine1_clear_n outn plate_fine1_clear_n {3.132f*cspread}
 Nfine1_clear_n plate_fine1_clear_n fine1_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine1_clear_n plate_fine1_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine1_set_n outn plate_fine1_set_n {3f*cspread}
 Nfine1_set_n plate_fine1_set_n fine1 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine1_set_n plate_fine1_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine0_clear_n outn plate_fine0_clear_n {3.066f*cspread}
 Nfine0_clear_n plate_fine0_clear_n fine0_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine0_clear_n plate_fine0_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 Cfine0_set_n outn plate_fine0_set_n {3f*cspread}
 Nfine0_set_n plate_fine0_set_n fine0 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Rhold_fine0_set_n plate_fine0_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
 
 * wire load
 Cw_outp outp vss {cwire}
