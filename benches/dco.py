@@ -1,8 +1,20 @@
-"""DCO and clock path bench"""
+"""DCO and clock path bench
+
+Every run takes the ring with the lane's bias block, the clock buffers and
+converters, and on each clock every gate that rx_afe hangs on it. A run starts
+from the state that the nearest code already run ended in: the ring, the tails,
+the buffers and converters, and every capacitor plate whose switch keeps its
+state. A frequency counts only once two successive windows of the eight ring
+crossings agree within SETTLED_PPM. The largest time step is a fixed fraction
+of the expected period, so the integration error is the same at every code and
+cancels from the fine steps.
+"""
 
 import math
 import pathlib
+import re
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -10,60 +22,533 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds  # noqa: E402
-from model import ngspice  # noqa: E402
+from model import lane, ngspice  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
 from model.measure import crossings as level_crossings  # noqa: E402
 
 BAND_BITS = 5
 FINE_BITS = 8
 PHASES = 8
-STOP_TIME = 3.5e-9
-TIME_STEP = 2e-12
-MEASURED_CYCLES = 4
-RING_SWING = 0.12
-RING_DROP = 0.2
-CLOCK_LOAD = 2e-15
-DIVIDER_LOAD = 1e-15
-SAMPLER_COMMON_MODE = 0.45
-SAMPLER_DIFFERENCE = 0.02
-
-MIDDLE_BAND = 16
-FINE_PAIRS = [(63, 64), (127, 128), (191, 192)]
-BAND_PAIRS = [(0, 1), (15, 16), (30, 31)]
+STAGES = PHASES // 2
+TOP_BAND = (1 << BAND_BITS) - 1
 FINE_RAILS = (0, (1 << FINE_BITS) - 1)
 TARGET_FREQUENCY = 4e9
 
+# A cold start puts the stages 45 degrees apart at this differential amplitude, between
+# the settled 156 mV at ss_hot and 222 to 245 mV at tt
+RING_SWING = 0.19
+RING_DROP = 0.2
+# Below this differential amplitude at the end of a run the ring counts as stopped
+STOPPED_SWING = 0.02
 
-def bench_codes():
-    """Return the (band, fine) codes that the figures need, each once."""
-    codes = []
-    for band_pair in BAND_PAIRS:
-        for band in band_pair:
-            for fine in FINE_RAILS:
-                codes.append((band, fine))
-    for fine_pair in FINE_PAIRS:
-        for fine in fine_pair:
-            codes.append((MIDDLE_BAND, fine))
-    return list(dict.fromkeys(codes))
+# Largest time step of the bench as a fraction of the expected period. The phase error of
+# the integration, near (2 pi / STEPS_PER_CYCLE)^2 / 12 = 330 ppm slow, is then the same at
+# every code. The model table takes the lane's own step instead.
+STEPS_PER_CYCLE = 100
+LANE_STEP = 1e-12
+
+# Settled frequency: two successive windows of ring crossings
+WINDOW_CYCLES = 1
+MODEL_WINDOW_CYCLES = 2
+SETTLED_PPM = 100
+# A run whose last window may lie further than this from the settled frequency goes on: the
+# codes of a fine step closely, the band rails and the model's points less so
+RESIDUAL_PPM = 5
+COARSE_RESIDUAL_PPM = 50
+MODEL_RESIDUAL_PPM = 25
+# Crossing sequences (four stages, both directions) that a window must average at least
+LEAST_SEQUENCES = 4
+
+# Settling allowance ahead of the windows in cycles of the expected period, by how the run starts
+# At slow corners the ring settles more slowly: a near or far run that has to go on lengthens the
+# allowance of its kind by a cycle for the rest of the corner, up to the longest
+COLD_CYCLES = 6
+FAR_CYCLES = 2
+NEAR_CYCLES = 1
+LONGEST_FAR_CYCLES = 6
+LONGEST_NEAR_CYCLES = 3
+# A run starts near when its expected frequency lies within this log ratio of its start's
+NEAR_STEP = 0.01
+SAME_CYCLES = 0.5
+STOP_MARGIN = 1.05
+ATTEMPTS = 3
+MAX_RUNS = 60
+
+# Rough period law for stop times and time steps only: the period falls by PERIOD_PER_BAND and
+# PERIOD_PER_CODE of the band-31 fine-0 period for each band and fine code
+PERIOD_PER_BAND = 0.042
+PERIOD_PER_CODE = 0.00035
+COLD_PERIOD = 1 / 6e9
+# A cold run's windows allow for a ring as slow as this, since its period is not known yet
+COLD_SLOWEST_PERIOD = 1 / 4e9
+
+# Fine steps: carries and the plain LSB step at the top of the fine range, where the
+# capacitance is least and an LSB moves the frequency most
+FINE_PAIRS = [(63, 64), (127, 128), (254, 255)]
+
+SAMPLER_COMMON_MODE = 0.45
+SAMPLER_DIFFERENCE = 0.02
+DIGITAL_RAMP = 50e-12
+
+RING_NODES = [f"o{stage}{side}" for stage in range(STAGES) for side in "pn"]
+CLOCK_GENERATOR = "clockgen"
+CLOCK_INSTANCE = "xclk"
+RAILS = {"vdd", "vddd", "vss", "0"}
+# An off plate follows its output through its capacitor against the wire and the off switch,
+# about 0.054 fF a fin (fitted to the plates' swings at ss_hot, 0.88 to 0.95 of the output's)
+OFF_SWITCH_CAPACITANCE = 0.054e-15
+CWIRE = 0.15e-15
+
+# Nets inside the clock generator that the codes hold, which the operating point sets
+STATIC_NET = re.compile(r"(?:^|\.)(?:band|fine)\d+_bar$")
+PLATE_NET = re.compile(r"(?:^|\.)plate_(band|fine)(\d+)_")
 
 
-def ring_ic(path, vdd):
-    """Return the .ic lines that start the ring at a fixed phase.
+# Netlist reading
+
+def logical_lines(text):
+    """Return the lines of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Return every subcircuit of a text, nested ones included, as name: (ports, body lines)."""
+    found, stack = {}, []
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            ports = [token for token in tokens[2:] if "=" not in token]
+            stack.append((tokens[1].lower(), ports, []))
+        elif keyword == ".ends":
+            if not stack:
+                raise MeasurementError(f"unmatched '{line}'")
+            name, ports, body = stack.pop()
+            found[name] = (ports, body)
+        elif stack:
+            stack[-1][2].append(line)
+    if stack:
+        raise MeasurementError(f"subcircuit {stack[-1][0]} has no .ends")
+    return found
+
+
+def instance_of(line):
+    """Split an instance line into its name, nets and subcircuit."""
+    tokens = [token for token in line.split() if "=" not in token]
+    if len(tokens) < 3:
+        raise MeasurementError(f"cannot read instance '{line}'")
+    return tokens[0], tokens[1:-1], tokens[-1].lower()
+
+
+def element_nets(line):
+    """Return the nets of a device or instance line."""
+    tokens = line.split()
+    kind = tokens[0][0].lower()
+    if kind == "x":
+        return instance_of(line)[1]
+    if kind == "n":
+        return tokens[1:5]
+    if kind in "rcvil":
+        return tokens[1:3]
+    raise MeasurementError(f"cannot read the nets of '{line}'")
+
+
+def internal_nets(cells, cell, prefix=""):
+    """Return the nets of a cell that are not its ports, and those of every instance inside it.
+
+    A net inside an instance is named by the instance path, as ngspice names it, for
+    example "xdco.xstage0.tail".
+    """
+    if cell not in cells:
+        raise MeasurementError(f"subcircuit {cell} is not in the netlist")
+    ports, body = cells[cell]
+    nets = []
+    for line in body:
+        if line.startswith("."):
+            continue
+        for net in element_nets(line):
+            if net not in ports and net not in RAILS and prefix + net not in nets:
+                nets.append(prefix + net)
+        if line[0] in "xX":
+            name, _, inner = instance_of(line)
+            nets += internal_nets(cells, inner, f"{prefix}{name.lower()}.")
+    return nets
+
+
+def state_nodes(cells_text):
+    """Return the nets of the clock generator that a run's state holds, relative to its instance.
+
+    These are the ring, tail, buffer, converter and plate nets; the nets that the codes
+    hold statically are left to the operating point.
+    """
+    cells = subcircuits(cells_text)
+    nodes = [net for net in internal_nets(cells, CLOCK_GENERATOR) if not STATIC_NET.search(net)]
+    missing = [node for node in RING_NODES if node not in nodes]
+    if missing:
+        raise MeasurementError(f"the clock generator has no ring nets {missing}")
+    return nodes
+
+
+class Plate(NamedTuple):
+    """A switched capacitor's plate in the ring, as the starts of the runs set it."""
+    kind: str
+    output: str
+    partner: str
+    capacitance: float
+    fins: int
+    code: str
+    bit: int
+    on_when: int
+    rail: str = "vss"
+    twin: str = ""
+
+    def is_on(self, code):
+        """Whether the plate's switch conducts at code (band, fine)."""
+        value = code[0] if self.code == "band" else code[1]
+        return (value >> self.bit) & 1 == self.on_when
+
+    def coupling(self, cwire=CWIRE, cspread=1.0):
+        """The fraction of its output's swing that the plate follows with its switch off."""
+        capacitance = self.capacitance * cspread
+        return capacitance / (capacitance + cwire + self.fins * OFF_SWITCH_CAPACITANCE)
+
+
+def plates(cells_text):
+    """Return every switched capacitor plate inside the clock generator by its net, relative to its instance.
+
+    Each plate's capacitor hangs on a stage output, named here by its net in the
+    clock generator with the other output of the stage as its partner, and its
+    switch's gate is a code bit or its complement.
+    """
+    cells = subcircuits(cells_text)
+    found = {}
+
+    def walk(cell, prefix, net_map):
+        ports, body = cells[cell]
+        local = {}
+        for line in body:
+            tokens = line.split()
+            if tokens[0][0] in "Cc":
+                for plate_net, other in ((tokens[1], tokens[2]), (tokens[2], tokens[1])):
+                    if PLATE_NET.search(plate_net) and other in ports and other not in RAILS:
+                        local.setdefault(plate_net, {})["capacitor"] = (other, capacitor_value(tokens[3]))
+            elif tokens[0][0] in "Nn" and len(tokens) >= 6:
+                for plate_net, rail in ((tokens[1], tokens[3]), (tokens[3], tokens[1])):
+                    if PLATE_NET.search(plate_net):
+                        if rail not in RAILS:
+                            raise MeasurementError(f"the switch of {plate_net} in {cell} goes to {rail}, not a rail")
+                        local.setdefault(plate_net, {})["switch"] = (tokens[2], tokens[5], device_fins(line), rail)
+            elif tokens[0][0] in "Xx":
+                name, nets, inner = instance_of(line)
+                if inner not in cells:
+                    raise MeasurementError(f"subcircuit {inner} is not in the netlist")
+                inner_ports = cells[inner][0]
+                if len(inner_ports) != len(nets):
+                    raise MeasurementError(f"{name} in {cell} does not match subcircuit {inner}")
+                walk(inner, f"{prefix}{name.lower()}.",
+                     {port: net_map.get(net, prefix + net) for port, net in zip(inner_ports, nets)})
+        outputs = sorted({parts["capacitor"][0] for parts in local.values() if "capacitor" in parts})
+        for plate_net, parts in local.items():
+            if "capacitor" not in parts or "switch" not in parts:
+                raise MeasurementError(f"plate {plate_net} of {cell} lacks its capacitor or its switch")
+            output, capacitance = parts["capacitor"]
+            others = [net for net in outputs if net != output]
+            if len(others) != 1:
+                raise MeasurementError(f"{cell} has outputs {outputs}, not a pair")
+            gate, model, fins, rail = parts["switch"]
+            field = re.fullmatch(r"(band|fine)(\d+)(_bar)?", gate)
+            if not field:
+                raise MeasurementError(f"the switch of {plate_net} in {cell} has its gate on {gate}")
+            high_when = 0 if field.group(3) else 1
+            on_when = high_when if "nmos" in model.lower() else 1 - high_when
+            kind = re.sub(r"_[pn]$", "", plate_net)
+            found[prefix + plate_net] = Plate(kind, net_map[output], net_map[others[0]], capacitance, fins,
+                                              field.group(1), int(field.group(2)), on_when, rail)
+        # The twin of a plate has the same bit and output and the opposite sense
+        for plate_net in local:
+            plate = found[prefix + plate_net]
+            twins = [other for other in local if other != plate_net
+                     and (found[prefix + other].code, found[prefix + other].bit, found[prefix + other].output)
+                     == (plate.code, plate.bit, plate.output) and found[prefix + other].on_when != plate.on_when]
+            if len(twins) == 1:
+                found[prefix + plate_net] = plate._replace(twin=prefix + twins[0])
+
+    if CLOCK_GENERATOR not in cells:
+        raise MeasurementError(f"no {CLOCK_GENERATOR} subcircuit")
+    walk(CLOCK_GENERATOR, "", {port: port for port in cells[CLOCK_GENERATOR][0]})
+    return found
+
+
+def capacitor_value(token):
+    """Return the nominal value of a capacitor written as a number or as {number*cspread}."""
+    match = re.fullmatch(r"\{?\s*([\d.]+(?:e-?\d+)?)([fpn]?)\s*(?:\*\s*cspread)?\s*\}?", token.lower())
+    if not match:
+        raise MeasurementError(f"cannot read the capacitance {token}")
+    return float(match.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}[match.group(2)]
+
+
+def device_fins(line):
+    """Return the nfin of a FinFET line."""
+    match = re.search(r"\bnfin=(\d+)", line)
+    if not match:
+        raise MeasurementError(f"no nfin in '{line}'")
+    return int(match.group(1))
+
+
+def clock_instances(afe_text, clocks):
+    """Return the instances of rx_afe on the clock nets, other than the clock generator."""
+    cells = subcircuits(afe_text)
+    if "rx_afe" not in cells:
+        raise MeasurementError("no rx_afe subcircuit")
+    found = []
+    for line in cells["rx_afe"][1]:
+        if not line.lower().startswith("x"):
+            continue
+        name, nets, cell = instance_of(line)
+        if cell != CLOCK_GENERATOR and set(nets) & set(clocks):
+            found.append((line, name, nets, cell))
+    return found
+
+
+def gate_devices(cells, cell, port, rail_map):
+    """Return the FinFETs whose gate is a port of a cell, following the instances inside it.
+
+    Each is returned as (model, parameters, rail), the rail being the top-level net of its body.
+    """
+    if cell not in cells:
+        raise MeasurementError(f"subcircuit {cell} is not in the netlist")
+    ports, body = cells[cell]
+    devices = []
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0] in "Nn":
+            if len(tokens) < 6:
+                raise MeasurementError(f"cannot read device '{line}'")
+            if tokens[2] == port:
+                body_net = tokens[4]
+                if body_net not in rail_map:
+                    raise MeasurementError(f"{tokens[0]} in {cell} has its body on {body_net}, not a rail")
+                parameters = [token for token in tokens[6:] if not token.startswith("delvtrand=")]
+                devices.append((tokens[5], " ".join(parameters), rail_map[body_net]))
+        elif tokens[0][0] in "Xx":
+            _, nets, inner = instance_of(line)
+            if port in nets:
+                inner_ports = cells.get(inner, ([], []))[0]
+                if len(inner_ports) != len(nets):
+                    raise MeasurementError(f"{tokens[0]} in {cell} does not match subcircuit {inner}")
+                inner_rails = {inner_port: rail_map[net] for inner_port, net in zip(inner_ports, nets)
+                               if net in rail_map}
+                for inner_port, net in zip(inner_ports, nets):
+                    if net == port:
+                        devices += gate_devices(cells, inner, inner_port, inner_rails)
+    return devices
+
+
+def input_device_loads(afe_text, cells_text, clocks):
+    """Return the lines that load each clock with the gates the lane hangs on it.
+
+    Every FinFET that a clock drives in rx_afe is copied with the same model and
+    fins, and with its drain, source and body on the rail of its body, so it
+    loads the clock as a gate capacitor. Identical copies on one clock are one
+    device with a multiplier, which loads the clock the same and costs one
+    model evaluation.
+    """
+    cells = subcircuits(cells_text)
+    counts = {}
+    for _, name, nets, cell in clock_instances(afe_text, clocks):
+        if cell not in cells:
+            raise MeasurementError(f"subcircuit {cell} of {name} is not in the netlist")
+        ports = cells[cell][0]
+        if len(ports) != len(nets):
+            raise MeasurementError(f"{name} has {len(nets)} nets for the {len(ports)} ports of {cell}")
+        rail_map = {port: ("vss" if net in ("vss", "0") else "vdd") for port, net in zip(ports, nets)
+                    if net in RAILS}
+        for port, net in zip(ports, nets):
+            if net not in clocks:
+                continue
+            for model, parameters, rail in gate_devices(cells, cell, port, rail_map):
+                key = (net, rail, model, parameters)
+                counts[key] = counts.get(key, 0) + 1
+    lines = []
+    for index, ((net, rail, model, parameters), count) in enumerate(counts.items()):
+        lines.append(f"Nload{index}_{net} {rail} {net} {rail} {rail} {model} {parameters} m={count}")
+    return lines
+
+
+def lane_loads(afe_text, clocks, vdd):
+    """Return the lane's own loads on the clocks: rx_afe's instances with their nets and sources."""
+    instances = clock_instances(afe_text, clocks)
+    nets = {net for _, _, instance_nets, _ in instances for net in instance_nets}
+    lines = ["* The divider and demux supply rises after the operating point, as in the lane.",
+             f"Vddd vddd vss pwl(0 0 {DIGITAL_RAMP * 1e12:.0f}p {vdd:.4g})"]
+    lines.append(f"Veqp eqp vss {SAMPLER_COMMON_MODE + SAMPLER_DIFFERENCE / 2:.4g}")
+    lines.append(f"Veqn eqn vss {SAMPLER_COMMON_MODE - SAMPLER_DIFFERENCE / 2:.4g}")
+    lines += [f"V{net} {net} vss 0" for net in sorted(nets) if net.startswith("trim")]
+    lines += [line for line, _, _, _ in instances]
+    latches = [net for net in sorted(nets) if re.fullmatch(r"d\d", net)]
+    if latches:
+        lines.append(".ic " + " ".join(f"v({net})={vdd:.4g} v(db{net[1:]})=0" for net in latches))
+    return lines
+
+
+# Start of the ring
+
+def ring_ic(path, vdd, state=None):
+    """Return the .ic lines that start the ring.
 
     path is the instance path of the dco, for example "xclk.xdco". The ring
     nets are ports of dco, so they are named in its parent, which must call
-    them o0p to o3n as clockgen does.
+    them o0p to o3n as clockgen does. state is a settled ring state, a mapping
+    that holds o0p to o3n (a run's "state", or the state of model_table); the
+    other nets it may hold are left out. Without one, the stages start 45
+    degrees apart at RING_SWING, near the settled amplitude at every corner.
     """
     parent = path.rpartition(".")[0]
     prefix = parent + "." if parent else ""
-    common = vdd - RING_DROP
+    if state is None:
+        common = vdd - RING_DROP
+        state = {}
+        for stage in range(STAGES):
+            difference = RING_SWING * math.cos(math.radians(45 * stage))
+            state[f"o{stage}p"] = common + difference / 2
+            state[f"o{stage}n"] = common - difference / 2
+    state = getattr(state, "nodes", state)
+    missing = [node for node in RING_NODES if node not in state]
+    if missing:
+        raise MeasurementError(f"ring state lacks {missing}")
+    return [f".ic v({prefix}o{stage}p)={state[f'o{stage}p']:.4f} v({prefix}o{stage}n)={state[f'o{stage}n']:.4f}"
+            for stage in range(STAGES)]
+
+
+class RingState(NamedTuple):
+    """The nets of the clock generator at the end of a run, and the code they were settled at."""
+    code: tuple
+    nodes: dict
+
+
+def flipped_bits(first, second):
+    """Return the band bits and the fine bits that differ between two codes, as two masks."""
+    return first[0] ^ second[0], first[1] ^ second[1]
+
+
+def plate_levels(history, plate_map):
+    """Return the mean level of each kind of plate with its switch off, from the latest state that has it off.
+
+    A pair of plates on the two outputs of a stage sits symmetrically about its
+    mean level, so the mean of the pair over every stage is the level that the
+    hold resistor and the switch's leakage set.
+    """
+    levels = {}
+    for result in reversed(history):
+        state = result["state"]
+        sums = {}
+        for node, plate in plate_map.items():
+            if plate.kind in levels or plate.is_on(state.code) or node not in state.nodes:
+                continue
+            sums.setdefault(plate.kind, []).append(state.nodes[node])
+        for kind, values in sums.items():
+            levels[kind] = float(np.mean(values))
+    return levels
+
+
+def state_ic(prefix, state, code, plate_map=None, levels=None, environment=None):
+    """Return the .ic lines that start a run at code from a state settled at another code.
+
+    Every plate whose switch is off at code starts at its level plus its share of
+    its output's swing about the stage's common mode, as a settled plate would.
+    A plate whose switch is on keeps its value if its switch was on in state;
+    one whose switch turns on takes its twin's ripple about the rail, scaled by
+    their capacitances, since the twins' switches match. Any other plate is left
+    to the operating point, which puts an on plate on its rail and an off plate
+    of unknown level on its hold level.
+    """
+    plate_map = plate_map or {}
+    levels = levels or {}
+    environment = environment or {}
+    cwire, cspread = environment.get("cwire", CWIRE), environment.get("cspread", 1.0)
+    vdd = environment.get("vdd", 0.0)
+    held = []
+    for node, value in state.nodes.items():
+        plate = plate_map.get(node)
+        if plate is None:
+            plate = legacy_plate(node)
+            if plate is not None and plate.is_on(state.code) != plate.is_on(code):
+                continue
+        elif not plate.is_on(code):
+            if plate.kind in levels:
+                common = (state.nodes[plate.output] + state.nodes[plate.partner]) / 2
+                value = levels[plate.kind] + plate.coupling(cwire, cspread) * (state.nodes[plate.output] - common)
+            elif plate.is_on(state.code):
+                continue
+        elif not plate.is_on(state.code):
+            value = switched_on_value(node, plate, state, plate_map, vdd)
+            if value is None:
+                continue
+        held.append(f"v({prefix}{node})={value:.5f}")
+    return [".ic " + " ".join(held[index:index + 6]) for index in range(0, len(held), 6)]
+
+
+def switched_on_value(node, plate, state, plate_map, vdd):
+    """Return the start of a plate whose switch turns on, from a plate that was on in state, or None.
+
+    The twin shares the switch, so its ripple about the rail scales with the
+    capacitances. Otherwise a plate of the same code on the same output, whose
+    switch is sized to the same time constant, lends its ripple as it is.
+    """
+    rail = vdd if plate.rail == "vdd" else 0.0
+    twin = plate_map.get(plate.twin)
+    if twin is not None and twin.is_on(state.code) and plate.twin in state.nodes:
+        return rail + (state.nodes[plate.twin] - rail) * plate.capacitance / twin.capacitance
+    lenders = [other for other, lender in plate_map.items()
+               if other != node and lender.output == plate.output and lender.code == plate.code
+               and lender.rail == plate.rail and lender.is_on(state.code) and other in state.nodes]
+    if not lenders:
+        return None
+    return state.nodes[max(lenders, key=lambda other: plate_map[other].capacitance)]
+
+
+def legacy_plate(node):
+    """Return a Plate that knows only the code bit of a plate named by PLATE_NET, or None."""
+    match = PLATE_NET.search(node)
+    if not match:
+        return None
+    on_when = 0 if match.group(1) == "band" or "_clear" in node else 1
+    return Plate("", "", "", 0.0, 0, match.group(1), int(match.group(2)), on_when)
+
+
+def state_lines(prefix, nodes):
+    """Return the control lines that echo every state net at the last time point."""
     lines = []
-    for stage in range(PHASES // 2):
-        difference = RING_SWING * math.cos(math.radians(45 * stage))
-        lines.append(f".ic v({prefix}o{stage}p)={common + difference / 2:.4f} "
-                     f"v({prefix}o{stage}n)={common - difference / 2:.4f}")
+    for node in nodes:
+        lines += [f"let state_value = v({prefix}{node})[length(time) - 1]",
+                  f'echo "state {node} = $&state_value"']
     return lines
 
+
+def read_state(log_text, code, nodes):
+    """Read the state that state_lines echoed into a run's log."""
+    found = {match.group(1): float(match.group(2))
+             for match in re.finditer(r"^state (\S+) = (\S+)\s*$", log_text, re.MULTILINE)}
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise MeasurementError(f"the run's log lacks the state of {missing[:4]}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise MeasurementError("the run's state holds a value that is not finite")
+    return RingState(tuple(code), {node: found[node] for node in nodes})
+
+
+# Deck
 
 def control_sources(band, fine, vdd):
     """Return the sources that hold band and fine at full CMOS levels."""
@@ -77,80 +562,92 @@ def control_sources(band, fine, vdd):
     return lines
 
 
-def clock_loads(netlist_text, vdd, sampler_loads):
-    """Return the include lines, load lines and a description of the clock loads."""
-    defined = netlist_text.lower()
-    includes, lines, parts = [], [], []
-    sampler = ROOT / "circuits" / "sampler.sp"
-    if sampler_loads and (".subckt sampler " in defined or sampler.exists()):
-        if ".subckt sampler " not in defined:
-            includes.append(f".include {sampler}")
-        lines.append(f"Vsample_p sample_p vss {SAMPLER_COMMON_MODE + SAMPLER_DIFFERENCE / 2}")
-        lines.append(f"Vsample_n sample_n vss {SAMPLER_COMMON_MODE - SAMPLER_DIFFERENCE / 2}")
-        for phase in range(PHASES):
-            lines.append(f"xsampler{phase} sample_p sample_n clk{phase} vss vss vss vss vss "
-                         f"decision{phase}p decision{phase}n vload vss sampler")
-            lines.append(f".nodeset v(decision{phase}p)=0 v(decision{phase}n)={vdd}")
-        parts.append("a sampler on every clock")
-    else:
-        for phase in range(PHASES):
-            lines.append(f"Cload{phase} clk{phase} vss {CLOCK_LOAD}")
-        parts.append(f"{CLOCK_LOAD * 1e15:g} fF on every clock in place of the sampler")
-
-    # Stand in for div2 with a capacitor, because its operating point does not
-    # converge in this deck. It loads only clk0, which overstates the skew.
-    lines.append(f"Cdivider clk0 vss {DIVIDER_LOAD}")
-    parts.append(f"{DIVIDER_LOAD * 1e15:g} fF on clk0 in place of div2")
-    return includes, lines, ", ".join(parts)
+class RingLayout(NamedTuple):
+    """The clock generator's state nets and its plates, read from the corner's netlist."""
+    nodes: list
+    plates: dict
 
 
-def write_deck(environment, folder, band, fine, sampler_loads=False):
-    """Write the transient deck of one code and return its path."""
+def ring_layout(environment):
+    """Return the RingLayout of the corner's netlist."""
+    text = netlist_text(environment)
+    return RingLayout(state_nodes(text), plates(text))
+
+
+def netlist_text(environment):
+    """Return the cells of the corner with the dco and clockgen levels."""
+    return "\n".join([environment["netlist"].read_text(), (ROOT / "circuits" / "dco.sp").read_text(),
+                      (ROOT / "circuits" / "clockgen.sp").read_text()])
+
+
+def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
+               layout=None, levels=None):
+    """Write the transient deck of one code and return its path.
+
+    The clocks carry the gates that the lane hangs on them, or with loaded the
+    lane's own samplers, divider and demux. step is the tran step, and the
+    largest step is largest_step, or step itself. The deck echoes the state
+    nets at its last time point. layout is the corner's RingLayout, and levels
+    the plate levels that state_ic takes.
+    """
     vdd = environment["vdd"]
-    includes, loads, _ = clock_loads(environment["netlist"].read_text(), vdd, sampler_loads)
-    clocks = " ".join(f"clk{phase}" for phase in range(PHASES - 1, -1, -1))
+    clocks = [f"clk{phase}" for phase in range(PHASES)]
+    afe_text = (ROOT / "circuits" / "rx_afe.sp").read_text()
+    if loaded:
+        loads = lane_loads(afe_text, clocks, vdd)
+    else:
+        loads = input_device_loads(afe_text, environment["netlist"].read_text(), clocks)
+    if layout is None:
+        layout = ring_layout(environment)
+    prefix = CLOCK_INSTANCE + "."
+    if state is None:
+        start = ring_ic(f"{prefix}xdco", vdd)
+    else:
+        start = state_ic(prefix, state, (band, fine), layout.plates, levels, environment)
     bands = " ".join(f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1))
     fines = " ".join(f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1))
-    saved = " ".join(f"v(clk{phase})" for phase in range(PHASES))
-    name = f"dco_b{band:02d}_f{fine:03d}" + ("_sampler" if sampler_loads else "")
+    saved = " ".join([f"v({clock})" for clock in clocks] + [f"v({prefix}{node})" for node in RING_NODES])
+    name = f"dco_b{band:02d}_f{fine:03d}" + ("_loaded" if loaded else "")
+    largest = f"{step:.4g}" if largest_step is None else str(largest_step)
     lines = [
         f"DCO band {band} fine {fine}",
         f".include {environment['header']}",
         f".include {environment['netlist']}",
         f".include {ROOT / 'circuits' / 'dco.sp'}",
         f".include {ROOT / 'circuits' / 'clockgen.sp'}",
-        *includes,
         "",
         "* supplies",
+        f"Vdd vdd vss {vdd}",
         f"Vclock vclock vss {vdd}",
-        f"Vload vload vss {vdd}",
-        f"Vbias vbias vss {vdd}",
         "Vss vss 0 0",
         "",
-        "* tail bias from a 20 uA diode",
-        "Iref vbias nbias 20u",
-        "Ndiode nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7",
+        "* bias from the lane's reference current",
+        "Iref vdd iref 20u",
+        "xbias iref nbias pbias vcm vdd vss bias",
         "",
         "* codes",
         *control_sources(band, fine, vdd),
         "",
-        f"xclk nbias {bands} {fines} {clocks} vclock vss clockgen",
+        f"{CLOCK_INSTANCE} nbias {bands} {fines} {' '.join(reversed(clocks))} vclock vss {CLOCK_GENERATOR}",
         "",
         "* clock loads",
         *loads,
         "",
-        *ring_ic("xclk.xdco", vdd),
+        "* start",
+        *start,
         "",
+        ".options minbreak=1e-15",
         *OPERATING_POINT_OPTIONS,
         "",
         ".control",
         "set num_threads=1",
         "option klu",
         *OPERATING_POINT_CONTROL,
-        f"tran {TIME_STEP} {STOP_TIME}",
+        f"tran {step:.4g} {stop:.4g} 0 {largest}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt {saved} v(xclk.o0p)-v(xclk.o0n) i(vclock)",
+        f"wrdata {name}.txt {saved} i(vclock)",
+        *state_lines(prefix, layout.nodes),
         "let last_time = time[length(time) - 1]",
         'echo "reached = $&last_time"',
         ".endc",
@@ -161,14 +658,19 @@ def write_deck(environment, folder, band, fine, sampler_loads=False):
     return deck
 
 
+# Waveforms
+
 def read_waveforms(path):
     """Read a wrdata table into the time axis and its columns."""
     try:
         table = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if table.ndim != 2 or table.shape[1] != PHASES + 3 or table.shape[0] < 10:
-        raise MeasurementError(f"{path} has shape {table.shape}, expected {PHASES + 3} columns")
+    columns = PHASES + len(RING_NODES) + 1
+    if table.ndim != 2 or table.shape[1] != columns + 1 or table.shape[0] < 10:
+        raise MeasurementError(f"{path} has shape {table.shape}, expected {columns + 1} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
     return table[:, 0], table[:, 1:]
 
 
@@ -177,15 +679,89 @@ def crossings(time, value, level, rising=True):
     return level_crossings(time, value, level, 1 if rising else -1)
 
 
-def period(edges, cycles=MEASURED_CYCLES):
-    """Return the mean period over the last cycles between rising edges."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < cycles + 1:
-        raise MeasurementError(f"{edges.size} edges, need {cycles + 1}")
-    last = edges[-cycles - 1:]
-    if np.any(np.diff(last) <= 0):
-        raise MeasurementError("edges are not in time order")
-    return (last[-1] - last[0]) / cycles
+def ring_sequences(time, ring_columns):
+    """Return the zero crossings of the four stage differentials, rising and falling, as eight sequences."""
+    ring_columns = np.asarray(ring_columns, dtype=float)
+    if ring_columns.ndim != 2 or ring_columns.shape[1] != len(RING_NODES):
+        raise MeasurementError(f"ring columns have shape {ring_columns.shape}")
+    sequences = []
+    for stage in range(STAGES):
+        difference = ring_columns[:, 2 * stage] - ring_columns[:, 2 * stage + 1]
+        sequences += [crossings(time, difference, 0.0, True), crossings(time, difference, 0.0, False)]
+    return sequences
+
+
+def window_frequencies(sequences, cycles=WINDOW_CYCLES, count=2, least=1):
+    """Return the frequencies of the last count windows of cycles, oldest first.
+
+    sequences holds one array of edges, one crossing a cycle, or several such
+    arrays (the rising and falling crossings of each stage). Each sequence with
+    count * cycles + 1 edges gives every window from its last edges, and each
+    window is the mean over those sequences, of which there must be at least
+    least.
+    """
+    if isinstance(sequences, np.ndarray) and sequences.ndim == 1:
+        sequences = [sequences]
+    windows, short = [], 0
+    for edges in sequences:
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1:
+            raise MeasurementError(f"edges have shape {edges.shape}")
+        if edges.size < count * cycles + 1:
+            short += 1
+            continue
+        last = edges[-count * cycles - 1:]
+        if not np.all(np.isfinite(last)) or np.any(np.diff(last) <= 0):
+            raise MeasurementError("edges are not finite and in time order")
+        windows.append(cycles / np.diff(last[::cycles]))
+    if len(windows) < max(least, 1):
+        raise MeasurementError(f"{len(windows)} crossing sequences hold {count} windows of {cycles} cycles "
+                               f"({short} too short), need {max(least, 1)}")
+    return np.mean(windows, axis=0)
+
+
+def settled_frequency(sequences, cycles=WINDOW_CYCLES, tolerance_ppm=SETTLED_PPM, least=1):
+    """Return the frequency of the last window of cycles, once it agrees with the window before.
+
+    The windows are those of window_frequencies. A ring whose last two windows
+    differ by more than tolerance_ppm is still moving and is refused. Returns the
+    later window's frequency and the move between the windows in ppm.
+    """
+    earlier, later = window_frequencies(sequences, cycles, 2, least)
+    moved = (later - earlier) / earlier * 1e6
+    if abs(moved) > tolerance_ppm:
+        raise MeasurementError(f"still moving: the last two windows differ by {moved:+.0f} ppm")
+    return float(later), float(moved)
+
+
+def residual_ppm(sequences, cycles=WINDOW_CYCLES, least=1):
+    """Return how far the last window may still lie from the settled frequency, in ppm.
+
+    The ring settles geometrically, so with the moves d1 and d2 between the last
+    three windows the ratio r = d2 / d1 (held within -0.9 to 0.9) leaves
+    d2 r / (1 - r) to come. With fewer than three windows the last move counts
+    in full.
+    """
+    try:
+        first, second, third = window_frequencies(sequences, cycles, 3, least)
+    except MeasurementError:
+        first, second = window_frequencies(sequences, cycles, 2, least)
+        return abs(second - first) / first * 1e6
+    moves = (second - first) / first * 1e6, (third - second) / second * 1e6
+    if moves[0] == 0:
+        return abs(moves[1])
+    ratio = min(max(moves[1] / moves[0], -0.9), 0.9)
+    return abs(moves[1] * ratio / (1 - ratio))
+
+
+def swing_of(time, ring_columns):
+    """Return half the peak-to-peak of the stage-0 differential over its last whole cycle."""
+    difference = np.asarray(ring_columns)[:, 0] - np.asarray(ring_columns)[:, 1]
+    edges = crossings(time, difference, 0.0, True)
+    if edges.size < 2:
+        return float(np.ptp(difference[time >= time[-1] - (time[-1] - time[0]) / 4]) / 2)
+    cycle = (time >= edges[-2]) & (time <= edges[-1])
+    return float(np.ptp(difference[cycle]) / 2)
 
 
 def phase_errors(rising_edges, clock_period):
@@ -219,7 +795,7 @@ def phase_errors(rising_edges, clock_period):
     return error - error.mean()
 
 
-def duty_cycle(rising, falling, clock_period, cycles=MEASURED_CYCLES):
+def duty_cycle(rising, falling, clock_period, cycles=1):
     """Return the mean high fraction over the last cycles."""
     rising = np.asarray(rising, dtype=float)
     falling = np.asarray(falling, dtype=float)
@@ -259,48 +835,336 @@ def worst(values, largest=True):
     return max(values) if largest else min(values)
 
 
-def measure(time, columns, vdd):
-    """Measure one run: frequency, clock edges, ring crossings, duty cycles and current."""
-    level = vdd / 2
-    rising = [crossings(time, columns[:, phase], level, True) for phase in range(PHASES)]
-    falling = [crossings(time, columns[:, phase], level, False) for phase in range(PHASES)]
-    clock_period = period(rising[0])
-    ring = crossings(time, columns[:, PHASES], 0.0, True)
-    window_stop = rising[0][-1]
-    window_start = window_stop - MEASURED_CYCLES * clock_period
-    before = ring[ring <= window_stop]
-    if before.size == 0:
-        raise MeasurementError("no ring crossing before the last clk0 edge")
-    return {
-        "frequency": 1 / clock_period,
-        "rising": rising,
-        "falling": falling,
-        "ring_rising": ring,
-        "ring_to_clk": window_stop - before[-1],
-        "duty": [duty_cycle(rising[phase], falling[phase], clock_period) for phase in range(PHASES)],
-        "phase_error": phase_errors(rising, clock_period),
-        "supply_current": -average_over(time, columns[:, PHASES + 1], window_start, window_stop),
+def measure(time, columns, vdd, start=0.0, cycles=WINDOW_CYCLES, clock=False):
+    """Measure one run: the settled frequency, the swing and the supply current, and with clock the clocks.
+
+    The frequency windows take only ring crossings after start. With clock the
+    result adds the clock edges, duty cycles, phase errors and the delay from
+    the ring's crossing to clk0.
+    """
+    ring_columns = columns[:, PHASES:PHASES + len(RING_NODES)]
+    swing = swing_of(time, ring_columns)
+    if swing < STOPPED_SWING:
+        raise RingStopped(f"the ring does not oscillate: {swing * 1e3:.2f} mV of differential amplitude "
+                          f"at {time[-1] * 1e9:.2f} ns")
+    every = ring_sequences(time, ring_columns)
+    sequences = [edges[edges >= start] for edges in every]
+    frequency, moved = settled_frequency(sequences, cycles, least=LEAST_SEQUENCES)
+    # The residual may take one window from the allowance
+    earlier = [edges[edges >= start - cycles / frequency] for edges in every]
+    residual = residual_ppm(earlier, cycles, least=LEAST_SEQUENCES)
+    clock_period = 1 / frequency
+    window_stop = time[-1]
+    window_start = window_stop - cycles * clock_period
+    result = {
+        "frequency": frequency,
+        "moved_ppm": moved,
+        "residual_ppm": residual,
+        "swing": swing,
+        "supply_current": -average_over(time, columns[:, -1], max(window_start, time[0]), window_stop),
     }
+    if clock:
+        level = vdd / 2
+        rising = [crossings(time, columns[:, phase], level, True) for phase in range(PHASES)]
+        falling = [crossings(time, columns[:, phase], level, False) for phase in range(PHASES)]
+        if rising[0].size == 0:
+            raise MeasurementError("clk0 has no rising edge")
+        ring = sequences[0]
+        before = ring[ring <= rising[0][-1]]
+        if before.size == 0:
+            raise MeasurementError("no ring crossing before the last clk0 edge")
+        result.update(
+            rising=rising, falling=falling, ring_to_clk=rising[0][-1] - before[-1],
+            duty=[duty_cycle(rising[phase], falling[phase], clock_period) for phase in range(PHASES)],
+            phase_error=phase_errors(rising, clock_period))
+    return result
 
 
-def simulate(environment, folder, codes, sampler_loads=False):
-    """Run one transient for each (band, fine) code and return its measurements in code order.
+class RingStopped(MeasurementError):
+    """The ring has no oscillation to measure, so no rerun can help."""
 
-    With sampler_loads the clocks drive real samplers, which takes more than ten
-    times as long as the stated capacitors and leaves the frequency unchanged,
-    so the sweep in main uses the stated capacitors.
+
+# Runs
+
+def switch_distance(first, second):
+    """Order codes by how far a run started from one moves the switches of the other.
+
+    A band bit outweighs every fine bit, and each bit weighs its capacitor.
+    """
+    band_flips, fine_flips = flipped_bits(first, second)
+    return band_flips * (1 << FINE_BITS) + fine_flips
+
+
+def relative_period(code):
+    """Return the rough period of a code in band-31 fine-0 periods."""
+    return 1 + PERIOD_PER_BAND * (TOP_BAND - code[0]) - PERIOD_PER_CODE * code[1]
+
+
+class RunPlan(NamedTuple):
+    state: object
+    allowance_cycles: float
+    period: float
+    source: tuple = None
+    kind: str = "cold"
+
+
+def expected_frequency(code, history):
+    """Return the rough frequency of code from the code in history that moves the fewest switches."""
+    nearest = min(history, key=lambda result: switch_distance(code, result["code"]))
+    return nearest["frequency"] * relative_period(nearest["code"]) / relative_period(code)
+
+
+def predicted_swing(frequency, history):
+    """Return the swing that the ring settles at near frequency, interpolated in log frequency over history."""
+    points = sorted((math.log(result["frequency"]), result["swing"]) for result in history)
+    return float(np.interp(math.log(frequency), [point[0] for point in points], [point[1] for point in points]))
+
+
+def scaled(state, factor):
+    """Return a state whose ring differentials are factor times those of state, about the same common modes."""
+    nodes = dict(state.nodes)
+    for stage in range(STAGES):
+        positive, negative = nodes[f"o{stage}p"], nodes[f"o{stage}n"]
+        common, half = (positive + negative) / 2, (positive - negative) / 2 * factor
+        nodes[f"o{stage}p"], nodes[f"o{stage}n"] = common + half, common - half
+    return RingState(state.code, nodes)
+
+
+def start_of(code, history, allowances=None):
+    """Return the start state, the settling allowance in cycles and the expected period of a run at code.
+
+    The run starts from the state of the run in history nearest its expected
+    frequency, the one that moves the fewest switches on a tie, with the ring's
+    swing scaled to the swing expected at the new frequency: at ss_hot the ring
+    settles its swing slowly and its frequency follows the swing by about 200 ppm
+    a percent. The allowance is COLD_CYCLES without a run, SAME_CYCLES for the
+    same code, and the near or far allowance of allowances (NEAR_CYCLES and
+    FAR_CYCLES unless given) within NEAR_STEP of the start's frequency or beyond.
+    """
+    if not history:
+        return RunPlan(None, COLD_CYCLES, COLD_PERIOD)
+    expected = expected_frequency(code, history)
+    nearest = min(history, key=lambda result: (round(abs(math.log(result["frequency"] / expected)), 4),
+                                               switch_distance(code, result["code"])))
+    distance = abs(math.log(nearest["frequency"] / expected))
+    allowances = allowances or {"near": NEAR_CYCLES, "far": FAR_CYCLES}
+    if nearest["code"] == tuple(code):
+        kind, allowance = "same", SAME_CYCLES
+    else:
+        kind = "near" if distance <= NEAR_STEP else "far"
+        allowance = allowances[kind]
+    state = scaled(nearest["state"], predicted_swing(expected, history) / nearest["swing"])
+    return RunPlan(state, allowance, 1 / expected, nearest["code"], kind)
+
+
+def step_period(code, history):
+    """Return the period whose STEPS_PER_CYCLE-th part is the largest time step of a bench run at code.
+
+    It follows the rough period law from the first run of the corner, so that the
+    step changes smoothly with the code and both codes of a fine step take nearly
+    the same step. Without a run it is COLD_PERIOD.
+    """
+    if not history:
+        return COLD_PERIOD
+    reference = history[0]
+    return relative_period(code) / relative_period(reference["code"]) / reference["frequency"]
+
+
+class RunBudget:
+    """Counts the transients of a corner against its limit, and keeps its settling allowances."""
+
+    def __init__(self, limit=MAX_RUNS):
+        self.limit = limit
+        self.used = 0
+        self.allowances = {"near": NEAR_CYCLES, "far": FAR_CYCLES}
+
+    def take(self):
+        if self.used >= self.limit:
+            raise MeasurementError(f"the bench would need more than {self.limit} transients")
+        self.used += 1
+        return self.used
+
+    def lengthen(self, kind):
+        """Lengthen the near or far allowance by a cycle, up to its longest."""
+        longest = {"near": LONGEST_NEAR_CYCLES, "far": LONGEST_FAR_CYCLES}[kind]
+        self.allowances[kind] = min(self.allowances[kind] + 1, longest)
+
+
+class Timing(NamedTuple):
+    """How a run is integrated: the largest time step as a fraction of the period, or the lane's."""
+    lane: bool = False
+    cycles: int = WINDOW_CYCLES
+
+
+BENCH_TIMING = Timing()
+MODEL_TIMING = Timing(lane=True, cycles=MODEL_WINDOW_CYCLES)
+
+
+def run_code(environment, folder, code, history, budget, loaded=False, timing=BENCH_TIMING, layout=None,
+             residual=RESIDUAL_PPM):
+    """Run one code until its frequency has settled, and return its measurement.
+
+    A run refused as still moving, or whose last window may still lie more than
+    residual ppm from the settled frequency, goes on from its own last state, up to ATTEMPTS runs a code. So does
+    the first run of a corner, whose time step came from COLD_PERIOD, once its
+    period is known. A ring that does not oscillate fails at once.
+    """
+    band, fine = code
+    if layout is None:
+        layout = ring_layout(environment)
+    plan = start_of(code, history, budget.allowances)
+    state, allowance, period = plan.state, plan.allowance_cycles, plan.period
+    kind = plan.kind if plan.kind in budget.allowances else None
+    levels = plate_levels(history, layout.plates)
+    stepped = step_period(code, history)
+    result = None
+    for attempt in range(1, ATTEMPTS + 1):
+        start = allowance * period
+        windows = max(period, COLD_SLOWEST_PERIOD) if state is None else period
+        stop = start + (2 * timing.cycles + 0.6) * windows * STOP_MARGIN
+        if timing.lane:
+            step, largest = LANE_STEP, lane.TMAX
+        else:
+            step, largest = stepped / STEPS_PER_CYCLE, None
+        number = budget.take()
+        deck = write_deck(environment, folder, band, fine, stop, step, state, loaded, largest, layout, levels)
+        log_text = ngspice.run(deck, folder, stop)
+        time, columns = read_waveforms(pathlib.Path(folder) / f"{deck.stem}.txt")
+        own_state = read_state(log_text, code, layout.nodes)
+        try:
+            result = measure(time, columns, environment["vdd"], start, timing.cycles, clock=loaded)
+        except RingStopped as error:
+            raise RingStopped(f"band {band} fine {fine}: {error}") from error
+        except MeasurementError as error:
+            if attempt == ATTEMPTS:
+                raise MeasurementError(f"band {band} fine {fine}: {error}") from error
+            print(f"run {number}: band {band} fine {fine} refused ({error}), "
+                  f"going on from its last state", flush=True)
+            if attempt == 1 and kind:
+                budget.lengthen(kind)
+            state, allowance, period = own_state, SAME_CYCLES, measured_period(time, columns, period)
+            levels = plate_levels(history + [{"state": own_state}], layout.plates)
+            continue
+        result.update(band=band, fine=fine, code=tuple(code), loaded=loaded, stop=stop, step=step,
+                      state=own_state, runs=attempt)
+        loads = " with the lane loads" if loaded else ""
+        print(f"run {number}: band {band} fine {fine}{loads} at {result['frequency'] / 1e9:.6f} GHz, "
+              f"windows {result['moved_ppm']:+.1f} ppm apart, {result['residual_ppm']:.1f} ppm to come, swing {result['swing'] * 1e3:.0f} mV, "
+              f"{stop * 1e9:.2f} ns in steps up to {step * 1e12:.2f} ps from {describe_start(plan, attempt)}",
+              flush=True)
+        restep = not timing.lane and not history and abs(stepped * result["frequency"] - 1) > 0.01
+        if attempt == ATTEMPTS or (result["residual_ppm"] <= residual and not restep):
+            return result
+        if restep:
+            stepped, allowance = 1 / result["frequency"], NEAR_CYCLES
+        else:
+            allowance = SAME_CYCLES
+            if attempt == 1 and kind:
+                budget.lengthen(kind)
+        state, period = own_state, 1 / result["frequency"]
+        levels = plate_levels(history + [{"state": own_state}], layout.plates)
+    return result
+
+
+def measured_period(time, columns, expected):
+    """Return the ring's period from its last crossings, or expected if it has too few."""
+    edges = ring_sequences(time, columns[:, PHASES:PHASES + len(RING_NODES)])[0]
+    if edges.size < 3:
+        return expected
+    return float(np.median(np.diff(edges[-3:])))
+
+
+def describe_start(plan, attempt):
+    """Say where a run started, for the log."""
+    if attempt > 1:
+        return "its own last state"
+    if plan.state is None:
+        return "the cold start"
+    return f"band {plan.source[0]} fine {plan.source[1]}"
+
+
+def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=BENCH_TIMING,
+             residual=RESIDUAL_PPM):
+    """Run each (band, fine) code and return its settled measurements in code order.
+
+    history holds earlier results of the same corner, whose states start the
+    new runs; the new results are added to it. residual is the ppm that a
+    table point may still lie from its settled frequency.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    history = [] if history is None else history
+    budget = RunBudget() if budget is None else budget
+    layout = ring_layout(environment)
     results = []
-    for band, fine in codes:
-        deck = write_deck(environment, folder, band, fine, sampler_loads)
-        ngspice.run(deck, folder, STOP_TIME)
-        time, columns = read_waveforms(folder / f"{deck.stem}.txt")
-        result = measure(time, columns, environment["vdd"])
-        result.update(band=band, fine=fine)
+    for code in codes:
+        result = run_code(environment, folder, tuple(code), history, budget, loaded, timing, layout, residual)
+        history.append(result)
         results.append(result)
     return results
+
+
+# Code plan
+
+def operating_band(frequency, target=TARGET_FREQUENCY):
+    """Return the band that band acquisition settles in, and the band to run next if unknown.
+
+    Acquisition steps band up with fine at its low rail and takes the band below
+    the first one that reaches the target, so the operating band is the highest
+    band whose fine-0 frequency lies below the target. frequency maps (band, fine)
+    to Hz for the codes run so far. The result is (band, None) once decided, or
+    (None, band to run). Between two known bands the guess takes the period as
+    linear in band; beyond them it follows the rough period law.
+    """
+    known = sorted(band for band, fine in frequency if fine == FINE_RAILS[0])
+    if not known:
+        raise MeasurementError("no band has been run at fine 0")
+    below = [band for band in known if frequency[(band, FINE_RAILS[0])] < target]
+    above = [band for band in known if frequency[(band, FINE_RAILS[0])] >= target]
+    if not below:
+        if 0 in known:
+            return 0, None
+        return None, law_guess(frequency, min(above), target)
+    if not above:
+        if TOP_BAND in below:
+            return TOP_BAND, None
+        return None, max(law_guess(frequency, max(below), target), max(below) + 1)
+    low, high = max(below), min(above)
+    if high < low:
+        raise MeasurementError(f"band {high} is faster than band {low} at fine 0")
+    if high == low + 1:
+        return low, None
+    low_period, high_period = 1 / frequency[(low, FINE_RAILS[0])], 1 / frequency[(high, FINE_RAILS[0])]
+    ratio = (low_period - 1 / target) / (low_period - high_period)
+    guess = low + int(math.floor(ratio * (high - low)))
+    return None, min(max(guess, low + 1), high - 1)
+
+
+def law_guess(frequency, band, target):
+    """Return the highest band whose fine-0 frequency the rough law puts below target, from a known band."""
+    period = 1 / frequency[(band, FINE_RAILS[0])] / relative_period((band, FINE_RAILS[0]))
+    slower = [other for other in range(TOP_BAND + 1)
+              if period * relative_period((other, FINE_RAILS[0])) > 1 / target]
+    return max(slower) if slower else 0
+
+
+def step_codes(band):
+    """Return the fine codes of the steps measured at a band."""
+    return list(dict.fromkeys((band, fine) for pair in FINE_PAIRS for fine in pair))
+
+
+def band_pairs(band):
+    """Return the adjacent band pairs whose steps and overlap the bench reports."""
+    middle = (band, band + 1) if band < TOP_BAND else (band - 1, band)
+    return list(dict.fromkeys([(0, 1), middle, (TOP_BAND - 1, TOP_BAND)]))
+
+
+def band_codes(band):
+    """Return the codes of the band pairs: both fine rails of the lower band, fine 0 of the upper."""
+    codes = [(TOP_BAND, FINE_RAILS[1])]
+    for lower, upper in band_pairs(band):
+        codes += [(lower, FINE_RAILS[0]), (lower, FINE_RAILS[1]), (upper, FINE_RAILS[0])]
+    return list(dict.fromkeys(codes))
 
 
 def relative_step(lower, upper):
@@ -308,6 +1172,16 @@ def relative_step(lower, upper):
     if lower <= 0:
         raise MeasurementError("frequency must be positive")
     return (upper - lower) / lower
+
+
+def fine_steps(frequency, band):
+    """Return the signed fine steps of FINE_PAIRS at a band, as fractions."""
+    steps = {}
+    for lower, upper in FINE_PAIRS:
+        if (band, lower) not in frequency or (band, upper) not in frequency:
+            raise MeasurementError(f"band {band} lacks fine {lower} or {upper}")
+        steps[(lower, upper)] = relative_step(frequency[(band, lower)], frequency[(band, upper)])
+    return steps
 
 
 def band_overlap(frequency, band):
@@ -318,30 +1192,43 @@ def band_overlap(frequency, band):
     return (frequency[(band, FINE_RAILS[1])] - frequency[(band, FINE_RAILS[0])]) / step
 
 
-def bench_figures(results, clock_results):
-    """Reduce the runs of bench_codes() and the loaded clock runs to the printed figures."""
+def bench_figures(results, clock_results, band):
+    """Reduce the table runs and the loaded clock runs to the printed figures.
+
+    band is the operating band. The fine step is the largest step of FINE_PAIRS
+    at the operating band and at the top band, in either direction.
+    """
     frequency = {(result["band"], result["fine"]): result["frequency"] for result in results}
-    missing = [code for code in bench_codes() if code not in frequency]
+    needed = band_codes(band) + step_codes(band) + step_codes(TOP_BAND)
+    missing = sorted(code for code in set(needed) if code not in frequency)
     if missing:
         raise MeasurementError(f"codes not simulated: {missing}")
-
-    fine_steps = [abs(relative_step(frequency[(MIDDLE_BAND, lower)], frequency[(MIDDLE_BAND, upper)]))
-                  for lower, upper in FINE_PAIRS]
-    band_steps = [relative_step(frequency[(lower, fine)], frequency[(upper, fine)])
-                  for lower, upper in BAND_PAIRS for fine in FINE_RAILS]
-    overlaps = [band_overlap(frequency, lower) for lower, _ in BAND_PAIRS]
     if not clock_results:
         raise MeasurementError("no clock run")
-    nearest = min(clock_results, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
+
+    steps = [abs(step) for step_band in dict.fromkeys((band, TOP_BAND))
+             for step in fine_steps(frequency, step_band).values()]
+    band_steps = [relative_step(frequency[(lower, FINE_RAILS[0])], frequency[(upper, FINE_RAILS[0])])
+                  for lower, upper in band_pairs(band)]
+    overlaps = [band_overlap(frequency, lower) for lower, _ in band_pairs(band)]
     errors = [abs(error) for result in clock_results for error in result["phase_error"]]
     duties = [duty for result in clock_results for duty in result["duty"]]
+    agreement = []
+    for result in clock_results:
+        code = (result["band"], result["fine"])
+        if code not in frequency:
+            raise MeasurementError(f"clock run at band {code[0]} fine {code[1]} has no table run")
+        agreement.append(abs(relative_step(frequency[code], result["frequency"])))
+    nearest = min(clock_results, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
 
     return {
-        "fine_step_ppm": worst(fine_steps) * 1e6,
+        "fine_step_ppm": worst(steps) * 1e6,
         "f_min_ghz": frequency[(0, FINE_RAILS[0])] / 1e9,
-        "f_max_ghz": frequency[((1 << BAND_BITS) - 1, FINE_RAILS[1])] / 1e9,
+        "f_max_ghz": frequency[(TOP_BAND, FINE_RAILS[1])] / 1e9,
+        "band_4ghz": band,
         "band_step_pct": worst(band_steps) * 100,
         "band_overlap": worst(overlaps, largest=False),
+        "loaded_ring_ppm": worst(agreement) * 1e6,
         "phase_error_ps": worst(errors) * 1e12,
         "duty_pct_min": worst(duties, largest=False) * 100,
         "duty_pct_max": worst(duties) * 100,
@@ -350,32 +1237,141 @@ def bench_figures(results, clock_results):
     }
 
 
+def sweep(environment, folder, history, budget):
+    """Run the table codes and return the operating band and the frequencies.
+
+    The runs go down in frequency, so that each starts near the one before: band
+    31 and band 30, the search for the operating band at fine 0, the operating
+    band, and bands 0 and 1 last. The codes of the fine steps settle within
+    RESIDUAL_PPM, the rest within COARSE_RESIDUAL_PPM.
+    """
+    frequency = {}
+
+    def run(codes):
+        for code in dict.fromkeys(codes):
+            if code in frequency:
+                continue
+            tight = code[1] in {fine for pair in FINE_PAIRS for fine in pair}
+            result = simulate(environment, folder, [code], history, budget,
+                              residual=RESIDUAL_PPM if tight else COARSE_RESIDUAL_PPM)[0]
+            frequency[code] = result["frequency"]
+
+    top = TOP_BAND
+    run([(top, 255), (top, 254), (top - 1, 255), (top, 128), (top, 127), (top, 64), (top, 63), (top, 0),
+         (top - 1, 0)])
+
+    # Find the operating band from fine 0 runs
+    while True:
+        band, next_band = operating_band(frequency)
+        if band is not None:
+            break
+        run([(next_band, FINE_RAILS[0])])
+    if band < TOP_BAND:
+        run([(band + 1, FINE_RAILS[0])])
+    print(f"band {band} is the highest band below {TARGET_FREQUENCY / 1e9:g} GHz at fine 0", flush=True)
+
+    # The operating band down from its top, then the lowest bands
+    run([(band, 255), (band, 254), (band, 128), (band, 127), (band, 64), (band, 63), (band, FINE_RAILS[0])])
+    run([(0, 255), (1, 0), (0, 0)])
+    if not frequency[(band, FINE_RAILS[0])] <= TARGET_FREQUENCY <= frequency[(band, FINE_RAILS[1])]:
+        print(f"band {band} spans {frequency[(band, FINE_RAILS[0])] / 1e9:.5f} to "
+              f"{frequency[(band, FINE_RAILS[1])] / 1e9:.5f} GHz and misses the target", flush=True)
+    return band, frequency
+
+
+# The link model's table
+
+class ModelTable(NamedTuple):
+    """The DCO points of the link model at a corner.
+
+    table maps (band, fine) to Hz; band holds the target (the highest band whose
+    fine-0 frequency lies below it); runs counts the transients; state is the
+    settled ring state of the run nearest the target, for ring_ic.
+    """
+    table: dict
+    band: int
+    runs: int
+    state: object
+
+
+MODEL_ANCHORS = (0, 16, TOP_BAND)
+
+
+def target_code(table, band, target):
+    """Return the fine code of band that meets target, interpolated between its nearest runs."""
+    points = sorted((fine, frequency) for (code_band, fine), frequency in table.items() if code_band == band)
+    if len(points) < 2:
+        raise MeasurementError(f"band {band} has {len(points)} runs, need two")
+    fines = np.array([fine for fine, _ in points], dtype=float)
+    frequencies = np.array([frequency for _, frequency in points])
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError(f"band {band} does not rise with fine: {points}")
+    return float(np.interp(target, frequencies, fines))
+
+
+def model_table(environment, folder, target=TARGET_FREQUENCY):
+    """Measure the DCO points that the link model builds its 32 x 256 table from.
+
+    The runs take the real bias block and the lane's gates on every clock, start
+    from settled states, and integrate with the lane's largest time step, so the
+    table is the ring that the lane runs. The points are bands 0, 16 and 31 at
+    fine 0 and 255, and the band that holds target at fine 0, 255 and its
+    interpolated target code. Returns a ModelTable.
+    """
+    folder = pathlib.Path(folder)
+    history, budget, table = [], RunBudget(), {}
+
+    def run(codes):
+        for result in simulate(environment, folder, [code for code in dict.fromkeys(codes) if code not in table],
+                               history, budget, timing=MODEL_TIMING):
+            table[(result["band"], result["fine"])] = result["frequency"]
+            print(f"model: dco band {result['band']} fine {result['fine']} at "
+                  f"{result['frequency'] / 1e9:.5f} GHz", flush=True)
+
+    run([(TOP_BAND, 255), (TOP_BAND, 0), (16, 255), (16, 0), (0, 255), (0, 0)])
+    while True:
+        band, next_band = operating_band(table, target)
+        if band is not None:
+            break
+        run([(next_band, FINE_RAILS[0])])
+    if band < TOP_BAND:
+        run([(band + 1, FINE_RAILS[0])])
+    run([(band, FINE_RAILS[1])])
+    if not table[(band, FINE_RAILS[0])] <= target <= table[(band, FINE_RAILS[1])]:
+        raise MeasurementError(f"no band holds {target / 1e9:g} GHz: band {band} spans "
+                               f"{table[(band, 0)] / 1e9:.5f} to {table[(band, 255)] / 1e9:.5f} GHz")
+    code = int(round(target_code(table, band, target)))
+    run([(band, code)])
+    nearest = min(history, key=lambda result: abs(result["frequency"] - target))
+    print(f"model: band {band} holds {target / 1e9:g} GHz near fine {code}, {budget.used} transients",
+          flush=True)
+    return ModelTable(table, band, budget.used, nearest["state"])
+
+
 def main():
     try:
         environment = ngspice.environment()
-        netlist_text = environment["netlist"].read_text()
-        vdd = environment["vdd"]
         print(f"dco bench at {environment['corner']}", flush=True)
+        print("clock loads: the lane's clocked gates on every phase, and the lane's samplers, divider "
+              "and demux in the clock run", flush=True)
+        history, budget = [], RunBudget()
+        band, frequency = sweep(environment, environment["dir"], history, budget)
 
-        # Sweep the codes with stated clock loads
-        print("clock loads: " + clock_loads(netlist_text, vdd, False)[2], flush=True)
-        codes = bench_codes()
-        results = []
-        for index, code in enumerate(codes, 1):
-            result = simulate(environment, environment["dir"], [code])[0]
-            print(f"run {index} of {len(codes)}: band {code[0]} fine {code[1]} "
-                  f"at {result['frequency'] / 1e9:.5f} GHz", flush=True)
-            results.append(result)
+        # Report every fine step
+        for step_band in dict.fromkeys((band, TOP_BAND)):
+            for (lower, upper), step in fine_steps(frequency, step_band).items():
+                print(f"band {step_band} fine {lower} to {upper}: {step * 1e6:+.1f} ppm", flush=True)
 
-        # Take the clock figures at the code nearest the operating frequency
-        nearest = min(results, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
-        print(f"clock figures from band {nearest['band']} fine {nearest['fine']}", flush=True)
-        clock_results = [nearest]
-
-        figures = bench_figures(results, clock_results)
+        # Take the clock figures with the lane loads at the code of the operating band nearest the target
+        table = [result for result in history if result["band"] == band]
+        nearest = min(table, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
+        clock_results = simulate(environment, environment["dir"], [nearest["code"]],
+                                 history=list(history), budget=budget, loaded=True)
+        figures = bench_figures(history, clock_results, band)
     except (ngspice.SimulationError, MeasurementError, OSError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1
+    print(f"{budget.used} transients", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.0f}", flush=True)

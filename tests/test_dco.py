@@ -1,5 +1,6 @@
 """DCO bench measurement tests."""
 
+import inspect
 import math
 
 import numpy as np
@@ -7,7 +8,10 @@ import pytest
 
 from benches import dco
 from benches.dco import MeasurementError
+from model import lane
 from tests.deck_checks import check_operating_point
+
+ROOT = dco.ROOT
 
 PS = 1e-12
 VDD = 0.7
@@ -28,6 +32,22 @@ def time_axis(stop=4e-9, step=0.5 * PS):
     return np.arange(0, stop, step)
 
 
+def ring_columns(time, period, swing, common=0.5, phase=None):
+    """The eight ring nets of a ring whose stage k lags stage 0 by 45 k degrees."""
+    if phase is None:
+        phase = 2 * math.pi * time / period
+    columns = []
+    for stage in range(4):
+        difference = swing * np.cos(phase - math.radians(45 * stage))
+        columns += [common + difference / 2, common - difference / 2]
+    return np.column_stack(columns)
+
+
+def chirp_phase(time, frequency):
+    """Phase in radians of a signal whose frequency follows frequency(time)."""
+    return 2 * math.pi * np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))))
+
+
 # Crossings
 
 def test_crossings_known_times():
@@ -35,13 +55,6 @@ def test_crossings_known_times():
     value = np.array([0, 1, 0, 1, 0, 1], dtype=float)
     np.testing.assert_allclose(dco.crossings(time, value, 0.5, rising=True), [0.5, 2.5, 4.5])
     np.testing.assert_allclose(dco.crossings(time, value, 0.5, rising=False), [1.5, 3.5])
-
-
-def test_crossings_of_sine_period():
-    time = time_axis()
-    value = np.sin(2 * math.pi * 4e9 * time)
-    rising = dco.crossings(time, value, 0.0, rising=True)
-    np.testing.assert_allclose(np.diff(rising), 250 * PS, rtol=1e-6)
 
 
 @pytest.mark.parametrize("time, value", [
@@ -56,29 +69,96 @@ def test_crossings_refuse_garbled_input(time, value):
         dco.crossings(time, value, 0.5)
 
 
-# Period
-
-def test_period_known_answer():
-    time = time_axis()
-    edges = dco.crossings(time, clock(time, 250 * PS, 37 * PS), VDD / 2)
-    print(f"{edges.size} edges, period {dco.period(edges) / PS:.4f} ps")
-    assert dco.period(edges) == pytest.approx(250 * PS, rel=1e-6)
-
-
-def test_period_uses_last_cycles():
-    edges = np.array([0, 300, 560, 810, 1060, 1310, 1560]) * PS
-    assert dco.period(edges, cycles=4) == pytest.approx(250 * PS)
-    assert dco.period(edges, cycles=6) == pytest.approx(260 * PS)
+def test_ring_sequences_hold_both_directions_of_every_stage():
+    time = time_axis(stop=2e-9)
+    sequences = dco.ring_sequences(time, ring_columns(time, 250 * PS, 0.2))
+    assert len(sequences) == 8
+    for edges in sequences:
+        np.testing.assert_allclose(np.diff(edges), 250 * PS, rtol=1e-6)
+    # Stage 1 lags stage 0 by an eighth of a period
+    assert (sequences[2][0] - sequences[0][0]) % (250 * PS) == pytest.approx(250 * PS / 8, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        dco.ring_sequences(time, ring_columns(time, 250 * PS, 0.2)[:, :6])
 
 
-def test_period_refuses_too_few_or_unordered_edges():
-    with pytest.raises(MeasurementError, match="edges"):
-        dco.period(np.array([0, 250, 500]) * PS, cycles=4)
-    with pytest.raises(MeasurementError, match="order"):
-        dco.period(np.array([0, 250, 500, 450, 1000]) * PS, cycles=4)
+# Settled frequency
+
+def test_settled_frequency_reads_a_known_frequency():
+    time = time_axis(stop=3e-9, step=0.2 * PS)
+    sequences = dco.ring_sequences(time, ring_columns(time, 1 / 4.0123e9, 0.2))
+    value, moved = dco.settled_frequency(sequences, cycles=1, least=8)
+    print(f"settled at {value / 1e9:.7f} GHz, windows {moved:+.3f} ppm apart")
+    assert value == pytest.approx(4.0123e9, rel=1e-6)
+    assert abs(moved) < 1
 
 
-# Phase error
+def test_settled_frequency_reads_a_ring_that_has_settled():
+    time = time_axis(stop=12e-9, step=0.2 * PS)
+    frequency = 4e9 * (1 + 0.02 * np.exp(-time / 0.8e-9))
+    sequences = dco.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
+    value, moved = dco.settled_frequency(sequences, cycles=1, least=8)
+    assert value == pytest.approx(4e9, rel=5e-6)
+    assert abs(moved) < 5
+
+
+def test_settled_frequency_refuses_a_drifting_ring_either_way():
+    time = time_axis(stop=4e-9, step=0.2 * PS)
+    for sign in (1, -1):
+        frequency = 4e9 * (1 + sign * 0.01 * np.exp(-time / 3e-9))
+        sequences = dco.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
+        with pytest.raises(MeasurementError, match="still moving"):
+            dco.settled_frequency(sequences, cycles=1)
+
+
+def test_settled_frequency_tolerance_edges():
+    # Two windows of four 250 ps cycles, the later one 80 ppm and then 120 ppm faster
+    for faster_ppm, accepted in ((80, True), (120, False)):
+        later = 250 * PS / (1 + faster_ppm * 1e-6)
+        edges = np.concatenate((np.arange(5) * 250 * PS, 1000 * PS + np.arange(1, 5) * later))
+        if accepted:
+            value, moved = dco.settled_frequency(edges, cycles=4)
+            assert moved == pytest.approx(faster_ppm, rel=1e-6)
+            assert value == pytest.approx(4e9 * (1 + faster_ppm * 1e-6), rel=1e-9)
+        else:
+            with pytest.raises(MeasurementError, match="still moving"):
+                dco.settled_frequency(edges, cycles=4)
+
+
+def test_settled_frequency_averages_the_sequences_that_are_long_enough():
+    long = np.arange(5) * 250 * PS
+    faster = np.arange(5) * 250 * PS / (1 + 50e-6)
+    short = np.arange(2) * 250 * PS
+    value, _ = dco.settled_frequency([long, faster, short], cycles=2, least=2)
+    assert value == pytest.approx(4e9 * (1 + 25e-6), rel=1e-7)
+    with pytest.raises(MeasurementError, match="need 3"):
+        dco.settled_frequency([long, faster, short], cycles=2, least=3)
+
+
+@pytest.mark.parametrize("edges", [
+    np.arange(2 * dco.WINDOW_CYCLES) * 250 * PS,
+    np.array([0, 250, 500, 750, 1000, 1250, 1200, 1750, 2000]) * PS,
+    np.array([0, 250, 500, 750, np.nan, 1250, 1500, 1750, 2000]) * PS,
+    np.array([]),
+    [np.array([[0.0, 1.0], [2.0, 3.0]])],
+    [],
+])
+def test_settled_frequency_refuses_missing_or_garbled_edges(edges):
+    with pytest.raises(MeasurementError):
+        dco.settled_frequency(edges, cycles=4)
+
+
+def test_residual_follows_a_geometric_settling():
+    # Windows 1000, 400 and 160 ppm above 4 GHz: ratio 0.4, so 107 ppm are still to come
+    periods = [250 * PS / (1 + error * 1e-6) for error in (1000, 400, 160)]
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    assert dco.residual_ppm(edges, cycles=1) == pytest.approx(240 * 0.4 / 0.6, rel=1e-2)
+    steady = np.arange(4) * 250 * PS
+    assert dco.residual_ppm(steady, cycles=1) == pytest.approx(0, abs=1e-6)
+    # Two windows alone count their move in full
+    assert dco.residual_ppm(edges[1:], cycles=1) == pytest.approx(240 / 1.0004, rel=1e-3)
+
+
+# Period, phase error and duty cycle
 
 def eight_phases(time, period, offsets):
     return [dco.crossings(time, clock(time, period, 100 * PS + phase * period / 8 + offsets[phase]), VDD / 2)
@@ -87,23 +167,17 @@ def eight_phases(time, period, offsets):
 
 def test_phase_error_zero_for_even_phases():
     time = time_axis()
-    edges = eight_phases(time, 250 * PS, [0.0] * 8)
-    errors = dco.phase_errors(edges, 250 * PS)
-    print("errors (ps):", np.round(errors / PS, 4))
+    errors = dco.phase_errors(eight_phases(time, 250 * PS, [0.0] * 8), 250 * PS)
     assert np.max(np.abs(errors)) < 0.01 * PS
 
 
-def test_phase_error_known_offset():
+def test_phase_error_known_offset_and_sign():
     time = time_axis()
     offsets = [0.0] * 8
     offsets[3] = 4 * PS
     errors = dco.phase_errors(eight_phases(time, 250 * PS, offsets), 250 * PS)
     assert errors[3] == pytest.approx(3.5 * PS, abs=0.01 * PS)
     assert errors[0] == pytest.approx(-0.5 * PS, abs=0.01 * PS)
-
-
-def test_phase_error_sign_follows_offset():
-    time = time_axis()
     early = [0.0] * 8
     early[5] = -2 * PS
     errors = dco.phase_errors(eight_phases(time, 250 * PS, early), 250 * PS)
@@ -118,137 +192,533 @@ def test_phase_error_refuses_missing_phase():
         dco.phase_errors(edges, 250 * PS)
 
 
-# Duty cycle
-
 def test_duty_cycle_known_answer_and_swapped_edges():
     time = time_axis()
     value = clock(time, 250 * PS, 40 * PS, duty=0.3)
     rising = dco.crossings(time, value, VDD / 2, rising=True)
     falling = dco.crossings(time, value, VDD / 2, rising=False)
-    duty = dco.duty_cycle(rising, falling, 250 * PS)
-    print(f"duty {duty * 100:.3f} %, swapped {dco.duty_cycle(falling, rising, 250 * PS) * 100:.3f} %")
-    assert duty == pytest.approx(0.3, abs=1e-3)
+    assert dco.duty_cycle(rising, falling, 250 * PS) == pytest.approx(0.3, abs=1e-3)
     assert dco.duty_cycle(falling, rising, 250 * PS) == pytest.approx(0.7, abs=1e-3)
-
-
-def test_duty_cycle_refuses_too_few_phases():
     with pytest.raises(MeasurementError, match="high phases"):
-        dco.duty_cycle(np.array([0.0, 250.0]) * PS, np.array([125.0]) * PS, 250 * PS)
+        dco.duty_cycle(np.array([0.0, 250.0]) * PS, np.array([125.0]) * PS, 250 * PS, cycles=2)
 
 
-# Worst of
-
-def test_worst_in_both_orders():
-    assert dco.worst([1.0, 3.0, 2.0]) == 3.0
-    assert dco.worst([3.0, 1.0, 2.0]) == 3.0
-    assert dco.worst([1.0, 3.0, 2.0], largest=False) == 1.0
-    assert dco.worst([2.0, 3.0, 1.0], largest=False) == 1.0
-
-
-@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf")]])
-def test_worst_refuses_empty_or_not_finite(values):
-    with pytest.raises(MeasurementError):
-        dco.worst(values)
+def test_worst_in_both_orders_and_refusals():
+    assert dco.worst([1.0, 3.0, 2.0]) == dco.worst([3.0, 1.0, 2.0]) == 3.0
+    assert dco.worst([1.0, 3.0, 2.0], largest=False) == dco.worst([2.0, 3.0, 1.0], largest=False) == 1.0
+    for values in ([], [1.0, float("nan")], [float("inf")]):
+        with pytest.raises(MeasurementError):
+            dco.worst(values)
 
 
-# Waveform file
+# Waveform file and run measurement
+
+def table_header():
+    return " ".join(["time"] + [f"v(clk{phase})" for phase in range(8)]
+                    + [f"v(xclk.{node})" for node in dco.RING_NODES] + ["i(vclock)"])
+
 
 def test_read_waveforms_refuses_garbled_file(tmp_path):
-    header = " ".join(["time"] + [f"v(clk{phase})" for phase in range(8)] + ["ring", "i(vclock)"])
-    good = "\n".join(" ".join(str(step * 1e-12 + column) for column in range(11)) for step in range(12))
+    good = "\n".join(" ".join(str(step * 1e-12 + column) for column in range(18)) for step in range(12))
     path = tmp_path / "good.txt"
-    path.write_text(header + "\n" + good + "\n")
+    path.write_text(table_header() + "\n" + good + "\n")
     time, columns = dco.read_waveforms(path)
-    assert time.size == 12 and columns.shape == (12, 10)
+    assert time.size == 12 and columns.shape == (12, 17)
 
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text(header + "\n" + good.replace("3.000000000003", "x", 1) + "\n1 2 3\n")
-    with pytest.raises(MeasurementError):
-        dco.read_waveforms(garbled)
-    with pytest.raises(MeasurementError):
-        dco.read_waveforms(tmp_path / "missing.txt")
+    garbled.write_text(table_header() + "\n" + good.replace("3.000000000003", "x", 1) + "\n1 2 3\n")
+    short = tmp_path / "short.txt"
+    short.write_text(table_header() + "\n" + "\n".join(" ".join(line.split()[:11]) for line in good.splitlines()))
+    for path in (garbled, short, tmp_path / "missing.txt"):
+        with pytest.raises(MeasurementError):
+            dco.read_waveforms(path)
 
 
-# Whole measurement
-
-def run_columns(time, period, ring_lead, duty=0.5):
+def run_columns(time, period, ring_lead, duty=0.5, swing=0.2):
     columns = [clock(time, period, 100 * PS + phase * period / 8, duty) for phase in range(8)]
-    ring = np.sin(2 * math.pi * (time - 100 * PS + ring_lead) / period)
+    ring = ring_columns(time - 100 * PS + ring_lead - period / 4, period, swing)
     current = np.full(time.shape, -13.5e-3)
     return np.column_stack(columns + [ring, current])
 
 
 def test_measure_known_run():
     time = time_axis()
-    result = dco.measure(time, run_columns(time, 250 * PS, 40 * PS), VDD)
+    result = dco.measure(time, run_columns(time, 250 * PS, 40 * PS), VDD, clock=True)
     print(f"frequency {result['frequency'] / 1e9:.6f} GHz, ring to clk {result['ring_to_clk'] / PS:.3f} ps")
     assert result["frequency"] == pytest.approx(4e9, rel=1e-6)
     assert result["ring_to_clk"] == pytest.approx(40 * PS, abs=0.05 * PS)
     assert result["supply_current"] == pytest.approx(13.5e-3)
     assert min(result["duty"]) == pytest.approx(0.5, abs=1e-3)
+    assert result["swing"] == pytest.approx(0.2, rel=1e-3)
+    assert np.max(np.abs(result["phase_error"])) < 0.01 * PS
+    assert "duty" not in dco.measure(time, run_columns(time, 250 * PS, 40 * PS), VDD)
+
+
+def test_measure_counts_no_edge_before_start_and_refuses_a_moving_ring():
+    time = time_axis(stop=3e-9)
+    columns = run_columns(time, 250 * PS, 40 * PS)
+    slow = time < 0.6e-9
+    columns[slow, 8:16] = ring_columns(time[slow] * 0.95, 250 * PS, 0.2)
+    assert dco.measure(time, columns, VDD, start=0.6e-9)["frequency"] == pytest.approx(4e9, rel=1e-6)
+    short = time < 1.1e-9
+    with pytest.raises(MeasurementError, match="still moving"):
+        dco.measure(time[short], columns[short], VDD, start=0.3e-9)
+    with pytest.raises(MeasurementError, match="windows"):
+        dco.measure(time[short], columns[short], VDD, start=0.7e-9)
+
+
+def test_measure_fails_at_once_on_a_stopped_ring():
+    time = time_axis(stop=2e-9)
+    columns = run_columns(time, 250 * PS, 40 * PS, swing=0.01)
+    with pytest.raises(dco.RingStopped, match="does not oscillate"):
+        dco.measure(time, columns, VDD)
+
+
+# Netlist reading
+
+AFE = """* afe
+.subckt rx_afe in clk0 clk1 vdd vddd vss
+xclk clk1 clk0 vdd vss clockgen
+xs0 in clk0 out0 vdd vss
++ probe
+xs1 in clk0 out1 vdd vss probe
+xd clk0 clk1 q vddd vss pair
+.ends rx_afe
+"""
+
+CELLS = """* cells
+.subckt probe in clk out vdd vss p=0
+Ntail tail clk vss vss nmos_lvt l=20n nfin=32 delvtrand={p} asej=32e-15 $ tail
+Nreset out clk vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15
+Ninput out in tail vss nmos_lvt l=20n nfin=4
+.ends probe
+.subckt pair a b q vdd vss
+.subckt leaf c q vdd vss
+Nleaf q c vss vss nmos_lvt l=20n nfin=2
+.ends leaf
+xa a q vdd vss leaf
+xb b q vdd vss leaf
+xc b q vdd vss leaf
+.ends pair
+"""
+
+
+def test_input_device_loads_merge_identical_gates():
+    lines = dco.input_device_loads(AFE, CELLS, ["clk0", "clk1"])
+    print("\n".join(lines))
+    assert lines == [
+        "Nload0_clk0 vss clk0 vss vss nmos_lvt l=20n nfin=32 asej=32e-15 m=2",
+        "Nload1_clk0 vdd clk0 vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 m=2",
+        "Nload2_clk0 vss clk0 vss vss nmos_lvt l=20n nfin=2 m=1",
+        "Nload3_clk1 vss clk1 vss vss nmos_lvt l=20n nfin=2 m=2",
+    ]
+
+
+def test_input_device_loads_refuse_a_missing_cell():
+    with pytest.raises(MeasurementError, match="pair"):
+        dco.input_device_loads(AFE, CELLS.split(".subckt pair")[0], ["clk0", "clk1"])
+    with pytest.raises(MeasurementError):
+        dco.subcircuits(".subckt open a b\nR1 a b 1\n")
+
+
+def test_lane_loads_copy_the_afe_instances():
+    lines = dco.lane_loads(AFE, ["clk0", "clk1"], 0.7)
+    assert "xs0 in clk0 out0 vdd vss probe" in lines
+    assert "xd clk0 clk1 q vddd vss pair" in lines
+    assert not any(line.startswith("xclk") for line in lines)
+    assert any(line.startswith("Vddd vddd vss pwl(0 0 50p") for line in lines)
+
+
+def real_cells():
+    return "".join((ROOT / "circuits" / f"{name}.sp").read_text() + "\n"
+                   for name in ("dco_stage", "clk_buf", "cml2cmos", "bias", "sampler", "div2", "demux2"))
+
+
+def real_text():
+    return "\n".join([real_cells(), (ROOT / "circuits" / "dco.sp").read_text(),
+                      (ROOT / "circuits" / "clockgen.sp").read_text()])
+
+
+def test_real_afe_loads_every_phase():
+    afe = (ROOT / "circuits" / "rx_afe.sp").read_text()
+    clocks = [f"clk{phase}" for phase in range(8)]
+    lines = dco.input_device_loads(afe, real_cells(), clocks)
+    gates = {clock: sum(int(line.split("m=")[1]) for line in lines if line.split()[2] == clock) for clock in clocks}
+    print(gates)
+    assert all(count >= 5 for count in gates.values())
+    assert all("delvtrand" not in line for line in lines)
+
+
+def test_state_nodes_hold_the_ring_and_leave_the_static_nets():
+    nodes = dco.state_nodes(real_text())
+    assert nodes[:8] == dco.RING_NODES
+    assert "xdco.xstage2.tail" in nodes and "xbuf5.tail" in nodes and "xconv7.amp_bar" in nodes
+    assert "xdco.xstage0.plate_band4_p" in nodes and "xdco.xstage3.plate_fine0_set_n" in nodes
+    assert not any(node.endswith("fine3_bar") for node in nodes)
+    assert not any(node in ("vdd", "vss", "nbias") for node in nodes)
+
+
+def test_plates_read_their_outputs_switches_and_twins():
+    plates = dco.plates(real_text())
+    assert len(plates) == 4 * 2 * (5 + 2 * 8)
+    band = plates["xdco.xstage1.plate_band4_n"]
+    assert (band.output, band.partner, band.fins, band.rail) == ("o1n", "o1p", 128, "vdd")
+    assert band.capacitance == pytest.approx(121.6e-15)
+    # A set band bit turns its PMOS off; a set fine bit turns its set switch on and its clear switch off
+    assert not band.is_on((0b10000, 0)) and band.is_on((0b01111, 255))
+    fine_set = plates["xdco.xstage0.plate_fine7_set_p"]
+    fine_clear = plates["xdco.xstage0.plate_fine7_clear_p"]
+    assert fine_set.is_on((0, 128)) and not fine_set.is_on((0, 127))
+    assert fine_clear.is_on((0, 127)) and not fine_clear.is_on((0, 128))
+    assert fine_set.twin == "xdco.xstage0.plate_fine7_clear_p" and band.twin == ""
+    # Stage 0 hangs on o0p and o0n: the last stage's outputs close the ring into stage 0's inputs
+    assert plates["xdco.xstage0.plate_fine0_set_n"].output == "o0n"
+    assert 0.85 < plates["xdco.xstage0.plate_fine0_set_p"].coupling() < band.coupling() < 1
+
+
+def test_capacitor_values():
+    assert dco.capacitor_value("{121.6f*cspread}") == pytest.approx(121.6e-15)
+    assert dco.capacitor_value("3f") == pytest.approx(3e-15)
+    with pytest.raises(MeasurementError):
+        dco.capacitor_value("{cwire}")
+
+
+# Starts
+
+def test_ring_ic_default_and_settled_states():
+    lines = dco.ring_ic("xclk.xdco", 0.7)
+    print("\n".join(lines))
+    assert len(lines) == 4
+    half = dco.RING_SWING / 2
+    assert lines[0] == f".ic v(xclk.o0p)={0.5 + half:.4f} v(xclk.o0n)={0.5 - half:.4f}"
+    assert "v(xclk.o2p)=0.5000 v(xclk.o2n)=0.5000" in lines[2]
+    assert dco.ring_ic("xdco", 0.7)[0].startswith(".ic v(o0p)=")
+    nodes = {node: 0.4 + 0.01 * index for index, node in enumerate(dco.RING_NODES)}
+    nodes["xdco.xstage0.tail"] = 0.2
+    state = dco.RingState((20, 64), nodes)
+    for given in (state, nodes):
+        lines = dco.ring_ic("xafe.xclk.xdco", 0.7, given)
+        assert lines[3] == ".ic v(xafe.xclk.o3p)=0.4600 v(xafe.xclk.o3n)=0.4700"
+        assert not any("tail" in line for line in lines)
+    del nodes["o1n"]
+    with pytest.raises(MeasurementError, match="o1n"):
+        dco.ring_ic("xclk.xdco", 0.7, nodes)
+
+
+def held_values(lines):
+    values = {}
+    for line in lines:
+        assert line.startswith(".ic ")
+        for item in line[4:].split():
+            name, value = item.split("=")
+            values[name[2:-1]] = float(value)
+    return values
+
+
+def ring_state(code, plates, plate_value):
+    """A state at code whose ring sits at 0.5 V common mode with 0.1 V on each p side."""
+    nodes = {node: 0.5 + (0.05 if node.endswith("p") else -0.05) for node in dco.RING_NODES}
+    nodes["xbuf0.tail"] = 0.19
+    for node, plate in plates.items():
+        nodes[node] = plate_value(node, plate)
+    return dco.RingState(code, nodes)
+
+
+def test_state_ic_sets_every_plate_as_a_settled_plate():
+    plates = dco.plates(real_text())
+    start = ring_state((20, 64), plates, lambda node, plate: 0.011 if plate.is_on((20, 64)) and plate.rail == "vss"
+                       else (0.69 if plate.is_on((20, 64)) else 0.6))
+    levels = {plate.kind: 0.58 if plate.code == "fine" else 0.22 for plate in plates.values()}
+    environment = {"vdd": 0.7, "cwire": 0.15e-15, "cspread": 1.0}
+    values = held_values(dco.state_ic("xclk.", start, (20, 63), plates, levels, environment))
+    assert values["xclk.o0p"] == pytest.approx(0.55) and values["xclk.xbuf0.tail"] == pytest.approx(0.19)
+    # Off at 63: its level plus its share of the output's 50 mV above the common mode
+    off = plates["xdco.xstage0.plate_fine0_clear_p"]
+    assert values["xclk.xdco.xstage0.plate_fine0_clear_p"] == pytest.approx(0.58 + off.coupling() * 0.05, abs=1e-5)
+    assert values["xclk.xdco.xstage0.plate_fine0_clear_n"] == pytest.approx(0.58 - off.coupling() * 0.05, abs=1e-5)
+    # Turned on at 63: the twin's 11 mV of ripple, scaled by the capacitances
+    assert values["xclk.xdco.xstage0.plate_fine0_set_p"] == pytest.approx(0.011 * 3 / 3.066, abs=1e-5)
+    # Kept on: its own value
+    assert values["xclk.xdco.xstage0.plate_fine7_clear_p"] == pytest.approx(0.011)
+    # Band plates keep their state and are off at band 20's set bits
+    assert values["xclk.xdco.xstage0.plate_band4_p"] == pytest.approx(0.22 + plates[
+        "xdco.xstage0.plate_band4_p"].coupling() * 0.05, abs=1e-5)
+    assert values["xclk.xdco.xstage0.plate_band0_p"] == pytest.approx(0.69)
+
+
+def test_state_ic_leaves_plates_it_cannot_place_to_the_operating_point():
+    plates = dco.plates(real_text())
+    start = ring_state((31, 255), plates, lambda node, plate: 0.3)
+    values = held_values(dco.state_ic("xclk.", start, (30, 0), plates, {}, {"vdd": 0.7}))
+    # band0 turns on with no band plate on to lend its ripple, and the fine set plates turn off at no known level
+    assert "xclk.xdco.xstage0.plate_band0_p" not in values
+    assert "xclk.xdco.xstage0.plate_fine3_set_n" not in values
+    # The fine clear plates turn on beside their twins, which were on
+    assert values["xclk.xdco.xstage0.plate_fine3_clear_n"] == pytest.approx(0.3 * 3.528 / 3, abs=1e-5)
+    # Off plates of unknown level keep their value when they were off before
+    assert values["xclk.xdco.xstage0.plate_band4_p"] == pytest.approx(0.3)
+    # Without a plate map, a plate whose switch flips is left out by its name
+    named = dco.RingState((20, 64), {"o0p": 0.5, "xdco.xstage0.plate_fine0_set_p": 0.6,
+                                     "xdco.xstage0.plate_fine1_set_p": 0.6})
+    assert held_values(dco.state_ic("", named, (20, 65))) == {"o0p": 0.5, "xdco.xstage0.plate_fine1_set_p": 0.6}
+
+
+def test_plate_levels_take_the_latest_state_with_the_plate_off():
+    plates = dco.plates(real_text())
+    older = ring_state((0, 0), plates, lambda node, plate: 0.30 if node.endswith("_p") else 0.20)
+    newer = ring_state((31, 255), plates, lambda node, plate: 0.62 if node.endswith("_p") else 0.56)
+    levels = dco.plate_levels([{"state": older}, {"state": newer}], plates)
+    assert levels["plate_band2"] == pytest.approx(0.59)      # off at band 31
+    assert levels["plate_fine5_clear"] == pytest.approx(0.59)  # off at fine 255
+    assert levels["plate_fine5_set"] == pytest.approx(0.25)    # off only at fine 0
+
+
+def test_read_state_and_state_lines(tmp_path):
+    nodes = ["o0p", "xdco.xstage0.tail"]
+    lines = dco.state_lines("xclk.", nodes)
+    assert lines[0] == "let state_value = v(xclk.o0p)[length(time) - 1]"
+    assert lines[1] == 'echo "state o0p = $&state_value"'
+    state = dco.read_state("state o0p = 0.5771\nstate xdco.xstage0.tail = 2.0e-01\nreached = 1e-9\n", (20, 64), nodes)
+    assert state == dco.RingState((20, 64), {"o0p": 0.5771, "xdco.xstage0.tail": 0.2})
+    with pytest.raises(MeasurementError, match="tail"):
+        dco.read_state("state o0p = 0.5771\n", (20, 64), nodes)
+    with pytest.raises(MeasurementError):
+        dco.read_state("state o0p = nan\nstate xdco.xstage0.tail = 0.2\n", (20, 64), nodes)
+
+
+def history_entry(code, frequency, swing=0.2, offset=0.0):
+    nodes = {node: 0.5 + (swing / 2 if node.endswith("p") else -swing / 2) + offset for node in dco.RING_NODES}
+    return {"code": code, "band": code[0], "fine": code[1], "frequency": frequency, "swing": swing,
+            "state": dco.RingState(code, nodes)}
+
+
+def test_start_of_takes_the_nearest_frequency_and_scales_the_swing():
+    assert dco.start_of((31, 255), []) == dco.RunPlan(None, dco.COLD_CYCLES, dco.COLD_PERIOD)
+    history = [history_entry((31, 255), 6.2e9, 0.24), history_entry((20, 0), 3.96e9, 0.22)]
+    plan = dco.start_of((20, 1), history)
+    assert plan.source == (20, 0) and plan.allowance_cycles == dco.NEAR_CYCLES
+    assert 1 / plan.period == pytest.approx(3.96e9 * (1 + dco.PERIOD_PER_CODE / dco.relative_period((20, 0))),
+                                            rel=1e-4)
+    plan = dco.start_of((25, 0), history)
+    assert plan.allowance_cycles == dco.FAR_CYCLES
+    # The swing expected between the two runs, interpolated in log frequency
+    expected = 1 / plan.period
+    share = math.log(expected / 3.96e9) / math.log(6.2e9 / 3.96e9)
+    swing = 0.22 + share * 0.02
+    differential = plan.state.nodes["o0p"] - plan.state.nodes["o0n"]
+    assert differential == pytest.approx(swing, rel=1e-6)
+    assert dco.start_of((20, 0), history).allowance_cycles == dco.SAME_CYCLES
+
+
+def test_step_follows_the_first_run_of_the_corner():
+    history = [history_entry((31, 255), 6.2e9)]
+    assert dco.step_period((31, 255), []) == dco.COLD_PERIOD
+    assert dco.step_period((31, 255), history) == pytest.approx(1 / 6.2e9)
+    # Both codes of a fine step take steps within their period ratio
+    ratio = dco.step_period((20, 64), history) / dco.step_period((20, 63), history)
+    assert ratio == pytest.approx(1 - dco.PERIOD_PER_CODE / dco.relative_period((20, 63)), rel=1e-9)
+
+
+def test_model_timing_is_the_lanes():
+    assert dco.LANE_STEP == inspect.signature(lane.deck).parameters["step"].default
+    assert dco.MODEL_TIMING.lane and not dco.BENCH_TIMING.lane
 
 
 # Figures
 
-def synthetic_results(fine_lsb=2.0e-4, band_step=0.03, bad_code=None):
-    """Frequencies of a linear DCO, with one optional code moved down by 1000 ppm."""
+def synthetic_frequency(band, fine, fine_lsb=2.0e-4, band_step=0.03):
+    return 2.5e9 * (1 + band_step) ** band * (1 + fine_lsb) ** fine
+
+
+def synthetic_results(band=16, fine_lsb=2.0e-4, moved=None):
+    """Frequencies of a linear DCO at the codes the figures need, with optional codes moved by a factor."""
+    moved = moved or {}
+    codes = dco.band_codes(band) + dco.step_codes(band) + dco.step_codes(dco.TOP_BAND)
     results = []
-    for band, fine in dco.bench_codes():
-        frequency = 2.5e9 * (1 + band_step) ** band * (1 + fine_lsb) ** fine
-        if (band, fine) == bad_code:
-            frequency *= 1 - 1e-3
-        results.append({"band": band, "fine": fine, "frequency": frequency})
+    for code in dict.fromkeys(codes):
+        frequency = synthetic_frequency(*code, fine_lsb=fine_lsb) * moved.get(code, 1.0)
+        results.append({"band": code[0], "fine": code[1], "frequency": frequency})
     return results
 
 
-def clock_result(errors=(0.0,) * 8, duties=(0.5,) * 8):
-    return {"frequency": 4e9, "phase_error": np.array(errors) * PS, "duty": list(duties),
-            "supply_current": 13.5e-3, "ring_to_clk": 40 * PS}
+def clock_result(errors=(0.0,) * 8, duties=(0.5,) * 8, code=(16, 128), scale=1.0):
+    return {"band": code[0], "fine": code[1], "frequency": synthetic_frequency(*code) * scale,
+            "phase_error": np.array(errors) * PS, "duty": list(duties), "supply_current": 13.5e-3,
+            "ring_to_clk": 40 * PS}
 
 
 def test_figures_of_linear_dco():
-    figures = dco.bench_figures(synthetic_results(), [clock_result()])
+    figures = dco.bench_figures(synthetic_results(), [clock_result()], 16)
     print(figures)
     assert figures["fine_step_ppm"] == pytest.approx(200, rel=1e-6)
     assert figures["band_step_pct"] == pytest.approx(3.0, rel=1e-6)
     assert figures["band_overlap"] == pytest.approx((1.0002 ** 255 - 1) / 0.03, rel=1e-6)
     assert figures["f_min_ghz"] == pytest.approx(2.5)
+    assert figures["f_max_ghz"] == pytest.approx(synthetic_frequency(31, 255) / 1e9)
     assert figures["supply_ma"] == pytest.approx(13.5)
+    assert figures["loaded_ring_ppm"] == pytest.approx(0, abs=1e-6)
+    assert figures["band_4ghz"] == 16
 
 
-@pytest.mark.parametrize("bad_code", [(16, 128), (16, 127)])
-def test_figures_catch_a_wrong_fine_step_either_way(bad_code):
-    figures = dco.bench_figures(synthetic_results(bad_code=bad_code), [clock_result()])
+def test_fine_steps_are_carries_and_the_top_plain_step():
+    assert dco.FINE_PAIRS == [(63, 64), (127, 128), (254, 255)]
+    assert dco.step_codes(20) == [(20, 63), (20, 64), (20, 127), (20, 128), (20, 254), (20, 255)]
+
+
+@pytest.mark.parametrize("band", [16, 31])
+@pytest.mark.parametrize("code, factor", [(64, 1 + 1e-3), (127, 1 - 1e-3), (128, 0.99), (254, 1.02)])
+def test_figures_catch_a_wrong_step_at_either_band_and_sign(band, code, factor):
+    figures = dco.bench_figures(synthetic_results(moved={(band, code): factor}), [clock_result()], 16)
+    print(band, code, factor, figures["fine_step_ppm"])
     assert figures["fine_step_ppm"] > 700
+
+
+def test_crossed_fine_bits_read_as_a_carry_of_65_codes():
+    # fine6 switching fine7's pair turns 64 into 128
+    moved = {(16, 64): (1.0002 ** 128) / (1.0002 ** 64)}
+    figures = dco.bench_figures(synthetic_results(moved=moved), [clock_result()], 16)
+    assert figures["fine_step_ppm"] == pytest.approx((1.0002 ** 65 - 1) * 1e6, rel=1e-6)
+    assert figures["fine_step_ppm"] > 500
 
 
 def test_figures_take_worst_clock_in_both_orders():
     first = clock_result(errors=(0.5, -2.5, 0, 0, 0, 0, 0, 2.0), duties=(0.47, 0.5, 0.53) + (0.5,) * 5)
-    second = clock_result(errors=(2.0, 0, 0, 0, 0, 0, -2.5, 0.5), duties=(0.53, 0.5, 0.47) + (0.5,) * 5)
+    second = clock_result(errors=(2.0, 0, 0, 0, 0, 0, -2.5, 0.5), duties=(0.53, 0.5, 0.47) + (0.5,) * 5,
+                          code=(16, 254), scale=1 + 40e-6)
     for order in ([first, second], [second, first]):
-        figures = dco.bench_figures(synthetic_results(), order)
+        figures = dco.bench_figures(synthetic_results(), order, 16)
         assert figures["phase_error_ps"] == pytest.approx(2.5)
         assert figures["duty_pct_min"] == pytest.approx(47)
         assert figures["duty_pct_max"] == pytest.approx(53)
+        assert figures["loaded_ring_ppm"] == pytest.approx(40, rel=1e-6)
 
 
 def test_figures_refuse_missing_code():
-    results = synthetic_results()[:-1]
+    results = [result for result in synthetic_results() if (result["band"], result["fine"]) != (31, 127)]
     with pytest.raises(MeasurementError, match="not simulated"):
-        dco.bench_figures(results, [clock_result()])
+        dco.bench_figures(results, [clock_result()], 16)
     with pytest.raises(MeasurementError, match="clock run"):
-        dco.bench_figures(synthetic_results(), [])
+        dco.bench_figures(synthetic_results(), [], 16)
+    with pytest.raises(MeasurementError, match="no table run"):
+        dco.bench_figures(synthetic_results(), [clock_result(code=(16, 100))], 16)
 
 
-# Deck pieces
+# Operating band
 
-def test_ring_ic_names_parent_nets():
-    lines = dco.ring_ic("xclk.xdco", 0.7)
-    print("\n".join(lines))
-    assert len(lines) == 4
-    assert lines[0] == ".ic v(xclk.o0p)=0.5600 v(xclk.o0n)=0.4400"
-    assert "v(xclk.o2p)=0.5000 v(xclk.o2n)=0.5000" in lines[2]
-    assert dco.ring_ic("xdco", 0.7)[0].startswith(".ic v(o0p)=")
+def fine_zero_table(bands, scale=1.0):
+    return {(band, 0): synthetic_frequency(band, 0) * scale for band in bands}
+
+
+@pytest.mark.parametrize("start", [[0, 1, 30, 31], [30, 31], [0, 1], [16]])
+def test_operating_band_is_highest_band_below_target_from_any_start(start):
+    expected = int(math.floor(math.log(4e9 / 2.5e9) / math.log(1.03)))
+    frequency = fine_zero_table(start)
+    runs = 0
+    while True:
+        band, next_band = dco.operating_band(frequency)
+        if band is not None:
+            break
+        assert (next_band, 0) not in frequency
+        frequency[(next_band, 0)] = synthetic_frequency(next_band, 0)
+        runs += 1
+    print(f"band {band} after {runs} more runs from {start}")
+    assert band == expected
+    assert runs <= 5
+
+
+def test_operating_band_at_the_ends():
+    assert dco.operating_band(fine_zero_table([0, 1, 30, 31], scale=2.0)) == (0, None)
+    assert dco.operating_band(fine_zero_table([0, 1, 30, 31], scale=0.5)) == (31, None)
+    assert dco.operating_band(fine_zero_table([30, 31], scale=2.0))[1] is not None
+    with pytest.raises(MeasurementError):
+        dco.operating_band({(16, 255): 4e9})
+    with pytest.raises(MeasurementError, match="faster"):
+        dco.operating_band({(1, 0): 4.2e9, (30, 0): 3.8e9})
+
+
+# Model table
+
+def fake_simulate(frequency_of, calls):
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
+                 residual=dco.RESIDUAL_PPM):
+        results = []
+        for code in codes:
+            calls.append((code, timing))
+            budget.take()
+            result = history_entry(code, frequency_of(*code))
+            history.append(result)
+            results.append(result)
+        return results
+    return simulate
+
+
+def test_model_table_runs_the_anchors_and_the_target_band(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(dco, "simulate", fake_simulate(synthetic_frequency, calls))
+    found = dco.model_table({}, tmp_path, target=4e9)
+    band = int(math.floor(math.log(4e9 / 2.5e9) / math.log(1.03)))
+    code = round(math.log(4e9 / synthetic_frequency(band, 0)) / math.log(1.0002))
+    print(found.band, sorted(found.table), found.runs)
+    assert found.band == band
+    assert {(anchor, fine) for anchor in (0, 16, 31) for fine in (0, 255)} <= set(found.table)
+    assert {(band, 0), (band, 255), (band + 1, 0)} <= set(found.table)
+    # One run at the code interpolated linearly between the band's rails, a few codes from the exact one
+    assert [fine for held, fine in found.table if held == band and 0 < fine < 255] == [pytest.approx(code, abs=3)]
+    assert found.runs == len(calls) == len(found.table) <= 13
+    assert all(timing == dco.MODEL_TIMING for _, timing in calls)
+    assert found.state.code in found.table
+    table, band_again, runs, state = found
+    assert band_again == band and runs == found.runs
+
+
+def test_model_table_refuses_a_target_out_of_reach(monkeypatch, tmp_path):
+    monkeypatch.setattr(dco, "simulate", fake_simulate(lambda band, fine: synthetic_frequency(band, fine) / 3, []))
+    with pytest.raises(MeasurementError, match="holds"):
+        dco.model_table({}, tmp_path, target=4e9)
+
+
+# Decks
+
+def real_environment(tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(real_cells())
+    return {"header": tmp_path / "header.sp", "netlist": netlist, "vdd": 0.7, "cwire": 0.15e-15, "cspread": 1.0}
+
+
+def test_deck_holds_ring_bias_and_operating_point(tmp_path):
+    print("DCO deck: ring .ic held, real bias, clock loads, 10 Gohm shunt and no fallback ahead of the tran")
+    deck = dco.write_deck(real_environment(tmp_path), tmp_path, 16, 128, 3e-9, 2.5e-12)
+    text = deck.read_text()
+    check_operating_point(text)
+    assert text.count(".ic v(xclk.o") == dco.PHASES // 2
+    assert "xbias iref nbias pbias vcm vdd vss bias" in text
+    assert "Iref vdd iref 20u" in text
+    assert "Ndiode" not in text
+    assert sum(int(line.split("m=")[1]) for line in text.splitlines() if line.startswith("Nload")) >= 8 * 5
+    assert "tran 2.5e-12 3e-09 0 2.5e-12" in text
+    assert text.count('echo "state ') == len(dco.state_nodes(real_text()))
+
+
+def test_deck_from_a_state_and_with_the_lane_step(tmp_path):
+    environment = real_environment(tmp_path)
+    layout = dco.ring_layout(environment)
+    state = ring_state((16, 127), layout.plates, lambda node, plate: 0.0 if plate.is_on((16, 127)) else 0.6)
+    text = dco.write_deck(environment, tmp_path, 16, 128, 3e-9, dco.LANE_STEP, state, largest_step=lane.TMAX,
+                          layout=layout, levels={}).read_text()
+    check_operating_point(text)
+    assert f"tran 1e-12 3e-09 0 {lane.TMAX}" in text
+    held = held_values([line for line in text.splitlines() if line.startswith(".ic")])
+    assert held["xclk.o0p"] == pytest.approx(0.55) and held["xclk.xbuf0.tail"] == pytest.approx(0.19)
+
+
+def test_loaded_deck_carries_the_lane_loads(tmp_path):
+    text = dco.write_deck(real_environment(tmp_path), tmp_path, 16, 128, 3e-9, 2.5e-12, loaded=True).read_text()
+    check_operating_point(text)
+    assert "Nload" not in text
+    assert sum(line.startswith("xs") and line.split()[-1] == "sampler" for line in text.splitlines()) == 8
+    assert any(line.split()[-1:] == ["div2"] for line in text.splitlines())
+    assert any(line.split()[-1:] == ["demux2"] for line in text.splitlines())
+    assert ".ic v(d0)=0.7 v(db0)=0" in text
 
 
 def test_control_sources_bit_order():
@@ -261,14 +731,8 @@ def test_control_sources_bit_order():
         dco.control_sources(32, 0, 0.7)
 
 
-# Operating point settings
-
-
-def test_deck_holds_ring_and_operating_point(tmp_path):
-    print("DCO deck: ring .ic held, 10 Gohm shunt and no transient fallback ahead of the tran")
-    netlist = tmp_path / "netlist.sp"
-    netlist.write_text("* cells\n")
-    environment = {"header": tmp_path / "header.sp", "netlist": netlist, "vdd": 0.7}
-    text = dco.write_deck(environment, tmp_path, 16, 128).read_text()
-    check_operating_point(text)
-    assert text.count(".ic v(xclk.o") == dco.PHASES // 2
+def test_budget_counts_transients():
+    budget = dco.RunBudget(limit=2)
+    assert budget.take() == 1 and budget.take() == 2
+    with pytest.raises(MeasurementError, match="more than 2"):
+        budget.take()
