@@ -738,9 +738,9 @@ def residual_ppm(sequences, cycles=WINDOW_CYCLES, least=1):
     """Return how far the last window may still lie from the settled frequency, in ppm.
 
     The ring settles geometrically, so with the moves d1 and d2 between the last
-    three windows the ratio r = d2 / d1 (held within -0.9 to 0.9) leaves
-    d2 r / (1 - r) to come. With fewer than three windows the last move counts
-    in full.
+    three windows the ratio r = d2 / d1 (held below 0.9) leaves d2 r / (1 - r)
+    to come. Moves of opposite signs are noise about a settled ring and leave
+    nothing. With fewer than three windows the last move counts in full.
     """
     try:
         first, second, third = window_frequencies(sequences, cycles, 3, least)
@@ -750,7 +750,11 @@ def residual_ppm(sequences, cycles=WINDOW_CYCLES, least=1):
     moves = (second - first) / first * 1e6, (third - second) / second * 1e6
     if moves[0] == 0:
         return abs(moves[1])
-    ratio = min(max(moves[1] / moves[0], -0.9), 0.9)
+    ratio = moves[1] / moves[0]
+    if ratio <= 0:
+        # Moves that change sign are the integration's noise about a settled ring
+        return 0.0
+    ratio = min(ratio, 0.9)
     return abs(moves[1] * ratio / (1 - ratio))
 
 

@@ -154,6 +154,9 @@ def test_residual_follows_a_geometric_settling():
     assert dco.residual_ppm(edges, cycles=1) == pytest.approx(240 * 0.4 / 0.6, rel=1e-2)
     steady = np.arange(4) * 250 * PS
     assert dco.residual_ppm(steady, cycles=1) == pytest.approx(0, abs=1e-6)
+    # Windows 20 ppm above, 20 below and 20 above: noise about a settled ring
+    noisy = np.concatenate(([0.0], np.cumsum([250 * PS / (1 + error * 1e-6) for error in (20, -20, 20)])))
+    assert dco.residual_ppm(noisy, cycles=1) == 0
     # Two windows alone count their move in full
     assert dco.residual_ppm(edges[1:], cycles=1) == pytest.approx(240 / 1.0004, rel=1e-3)
 
