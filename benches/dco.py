@@ -49,13 +49,17 @@ LANE_STEP = 1e-12
 
 # Settled frequency: two successive windows of ring crossings
 WINDOW_CYCLES = 1
-MODEL_WINDOW_CYCLES = 2
+MODEL_WINDOW_CYCLES = 3
 SETTLED_PPM = 100
 # A run whose last window may lie further than this from the settled frequency goes on: the
 # codes of a fine step closely, the band rails and the model's points less so
 RESIDUAL_PPM = 5
 COARSE_RESIDUAL_PPM = 50
 MODEL_RESIDUAL_PPM = 25
+# A window-to-window move below this is noise, and a ring recovers by at most this ratio a cycle
+# (0.35 to 0.58 at ss_hot, near 0.1 at tt)
+NOISE_PPM = 10
+SLOWEST_RATIO = 0.7
 # Crossing sequences (four stages, both directions) that a window must average at least
 LEAST_SEQUENCES = 4
 
@@ -738,9 +742,10 @@ def residual_ppm(sequences, cycles=WINDOW_CYCLES, least=1):
     """Return how far the last window may still lie from the settled frequency, in ppm.
 
     The ring settles geometrically, so with the moves d1 and d2 between the last
-    three windows the ratio r = d2 / d1 (held below 0.9) leaves d2 r / (1 - r)
-    to come. Moves of opposite signs are noise about a settled ring and leave
-    nothing. With fewer than three windows the last move counts in full.
+    three windows the ratio r = d2 / d1 (held below SLOWEST_RATIO) leaves
+    d2 r / (1 - r) to come. Moves of opposite signs are noise about a settled
+    ring and leave nothing, and after a first move below NOISE_PPM the last move
+    counts in full, as it does with fewer than three windows.
     """
     try:
         first, second, third = window_frequencies(sequences, cycles, 3, least)
@@ -748,13 +753,13 @@ def residual_ppm(sequences, cycles=WINDOW_CYCLES, least=1):
         first, second = window_frequencies(sequences, cycles, 2, least)
         return abs(second - first) / first * 1e6
     moves = (second - first) / first * 1e6, (third - second) / second * 1e6
-    if moves[0] == 0:
+    if abs(moves[0]) < NOISE_PPM:
         return abs(moves[1])
     ratio = moves[1] / moves[0]
     if ratio <= 0:
         # Moves that change sign are the integration's noise about a settled ring
         return 0.0
-    ratio = min(ratio, 0.9)
+    ratio = min(ratio, SLOWEST_RATIO)
     return abs(moves[1] * ratio / (1 - ratio))
 
 
@@ -1327,7 +1332,7 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
 
     def run(codes):
         for result in simulate(environment, folder, [code for code in dict.fromkeys(codes) if code not in table],
-                               history, budget, timing=MODEL_TIMING):
+                               history, budget, timing=MODEL_TIMING, residual=MODEL_RESIDUAL_PPM):
             table[(result["band"], result["fine"])] = result["frequency"]
             print(f"model: dco band {result['band']} fine {result['fine']} at "
                   f"{result['frequency'] / 1e9:.5f} GHz", flush=True)

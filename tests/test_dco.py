@@ -157,6 +157,9 @@ def test_residual_follows_a_geometric_settling():
     # Windows 20 ppm above, 20 below and 20 above: noise about a settled ring
     noisy = np.concatenate(([0.0], np.cumsum([250 * PS / (1 + error * 1e-6) for error in (20, -20, 20)])))
     assert dco.residual_ppm(noisy, cycles=1) == 0
+    # Moves of 4 and then 3.6 ppm are noise as well, not a slow settling with 32 ppm to come
+    small = np.concatenate(([0.0], np.cumsum([250 * PS / (1 + error * 1e-6) for error in (0, 4, 7.6)])))
+    assert dco.residual_ppm(small, cycles=1) == pytest.approx(3.6, rel=1e-2)
     # Two windows alone count their move in full
     assert dco.residual_ppm(edges[1:], cycles=1) == pytest.approx(240 / 1.0004, rel=1e-3)
 
@@ -646,7 +649,7 @@ def fake_simulate(frequency_of, calls):
                  residual=dco.RESIDUAL_PPM):
         results = []
         for code in codes:
-            calls.append((code, timing))
+            calls.append((code, timing, residual))
             budget.take()
             result = history_entry(code, frequency_of(*code))
             history.append(result)
@@ -668,7 +671,8 @@ def test_model_table_runs_the_anchors_and_the_target_band(monkeypatch, tmp_path)
     # One run at the code interpolated linearly between the band's rails, a few codes from the exact one
     assert [fine for held, fine in found.table if held == band and 0 < fine < 255] == [pytest.approx(code, abs=3)]
     assert found.runs == len(calls) == len(found.table) <= 13
-    assert all(timing == dco.MODEL_TIMING for _, timing in calls)
+    assert all(timing == dco.MODEL_TIMING for _, timing, _ in calls)
+    assert all(residual == dco.MODEL_RESIDUAL_PPM for _, _, residual in calls)
     assert found.state.code in found.table
     table, band_again, runs, state = found
     assert band_again == band and runs == found.runs

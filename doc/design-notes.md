@@ -139,3 +139,23 @@ The DAC's switch drains cost 0.18 to 0.25 dB of boost at codes 0 and 12, against
 **Common mode falls with the offset code.** The DAC draws its current only for the bits that are set, so the sampler inputs' common mode falls with the size of the code, from 0.471 V at code 0 to 0.424 V at either end at tt. Beyond about 16 codes it lies below the 0.45 V of the eq cell's output budget (RX16 architecture, Analog blocks). A code of 8 costs about 12 mV. A DAC that steers every bit's current to one side or the other draws its whole current at every code, so the sign and magnitude form was chosen.
 
 **Clocked pulse deck three times slower with trapezoid clocks.** The eq pulse deck now clocks the eight samplers on their phases at 4 GHz, each from a bench ring phase through `clk_buf` and `cml2cmos`, so the chain sees the samplers' kickback and their input while they evaluate. With trapezoid ring phases one `blocks.eq_pulse` call at code 12 took 166.6 CPU s at tt against 75.5 CPU s with the clocks held low, because the sources put a breakpoint every 8 ps. The ring's phases are near sinusoids, so the bench now drives sines held low until eight UI before the first fitted bit. `cml2cmos` still gives the samplers 23 ps edges and a 51.9% duty cycle, and the same call takes 86.8 to 99.7 CPU s in two runs. The model eye at tt at code 12 fell from 405.0 to 388.6 mV (model bench, `signoff sim -j 1 --out build/signoff/model_tt signoff/rx16.toml model --corner tt`), and the model bench took 414 CPU s against 316 CPU s at commit e6a2166. The deck places the data clocks from the tt clock-path and decision delays, and `eq_pulse` returns how far they decide from the best instant (`clock_offset`, +0.8 ps at tt and −1.2 ps at ss_hot for code 12).
+
+## DCO measurement
+
+These notes cover the DCO bench and `dco.model_table` after the first lane review. The plate holds, the bias-block ring and the first settled-frequency rule came from the side branch `wip-dco`, whose bench cost 547 CPU s at tt and 845 at ss_hot. Figures are schematic, from `signoff sim -j 1 signoff/rx16.toml dco --corner C` unless a note says otherwise.
+
+**Off capacitor plates floated.** An off band or fine switch left its plate with no DC path, so the plate followed its output's mean and drifted. Every plate now has a resistor to the rail opposite its switch (1 to 16 MΩ, scaled inversely with the switch fins; one fin is about 7 kΩ, so a weak device would load the ring too much). The settled plate level is the hold level less the switch's leakage over the resistor: 0.21 to 0.23 V for band plates and 0.59 V for fine plates at ss_hot.
+
+**A warm start was only as good as its plates.** A run started from another code's ring nodes alone, with the operating point setting every plate, began 1060 to 1260 ppm slow at tt and took three cycles to settle, because the operating point put every plate on its DC level with the ring frozen. A plate whose switch is on really ripples about its rail by 11 to 15% of its output's swing, and an off plate follows its output by 0.88 to 0.95 of its swing (its capacitor against the wire and about 0.054 fF of off switch a fin). With every plate carried over, the same restart began 3 ppm off. A run now starts from the end state of the run nearest its expected frequency: the ring, the tails, buffers and converters, every off plate at its level plus its share of its output's swing about the stage's common mode, every plate that stays on at its own value, and every plate that turns on with the ripple of its twin (the other plate of its bit, on the same switch size), scaled by their capacitances. At ss_hot the carry from 64 to 63 at band 31 then began 39 ppm slow, against 178 ppm with the operating point setting the plates, and 63 to 64 began 17 ppm fast against 114 ppm slow. Plates carried from an earlier operating point kept differential offsets of up to ±0.07 V at ss_hot, which moved the frequency by about 25 ppm and the carries by up to 8 ppm; setting every off plate afresh removes them.
+
+**The ring's frequency follows its swing at ss_hot.** At ss_hot, band 31, a start from fine 254's state at fine 128, where the ring settles 5% smaller, began 1240 ppm slow and recovered by 0.35 a cycle; with the start's differentials scaled by 0.955 it began 240 ppm slow, and the kick crossed zero near 0.943. The frequency moves by about 200 ppm for each percent of swing there. A run now scales the start's ring differentials to the swing expected at its frequency, interpolated in log frequency over the runs so far. Going down in frequency from band 31 keeps each start near; the jumps to the operating band and to band 0 remain the slow runs at ss_hot.
+
+**Settled frequency.** Each window is one cycle of the eight zero crossings of the four stage differentials (rising and falling), averaged over every crossing sequence that holds both windows; a frequency counts only when the last two windows agree within 100 ppm. A run goes on from its own last state while its last window may still lie more than 5 ppm from settled (50 ppm at the band rails, 25 ppm for the model's points), as judged from the last three windows' geometric settling; moves of opposite signs are read as noise. A near or far start that has to go on lengthens its kind's allowance by a cycle for the rest of the corner (at ss_hot the near allowance reaches 3 cycles and the far 6). A ring whose differential amplitude ends below 20 mV fails at once.
+
+**Integration error.** The trapezoidal rule runs a ring slow by about (2π h / T)² / 12: 1000 to 1300 ppm at 4 GHz with the lane's 5 ps largest step, and 3000 ppm at 6.2 GHz. The bench takes a largest step of a hundredth of the expected period (about 330 ppm slow at every code), from the period law anchored at the corner's first run, so both codes of a fine step integrate alike and the error leaves the step. At 80 steps a cycle the windows wobbled by ±20 ppm at tt; at 100 they agree within a few ppm. `model_table` integrates with the lane's own step (1 ps, largest 5 ps), so its table is the ring that the lane runs: at tt its band 20 fine 0 reads 3.95484 GHz against the bench's 3.95848 GHz.
+
+**Fine step at the operating band.** The fine step is the largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, where the capacitance is least and an LSB moves the frequency most, at the band that holds 4 GHz and at band 31. At tt the operating band is 20: carries 215 and 170 ppm and plain 299 ppm; band 31 gives 222, 171 and 383 ppm. At ss_hot the operating band is 30: 154, 91 and 369 ppm; band 31 gives 150, 87 and 392 ppm. At ss_cold (band 30) the largest is 404 ppm, and at ff_cold (band 3) 363 ppm at band 31. wip-dco read the ss_hot carries at 174 and 110 ppm from carried plates. With the crossed fine bits patch applied on a copy, the tt bench reads 44304 ppm and the row fails.
+
+**Supply.** At tt, band 20 fine 63, the ring moves by +162 ppm for each millivolt of a supply shared by the ring, the clock path and the bias block (4.021764, 4.028261 and 4.034847 GHz at 0.69, 0.70 and 0.71 V), so 1.5 mV of supply error is one fine step.
+
+**Bench cost.** The bench runs 21 table codes and one run with the lane's loads. The loads copied from rx_afe are one FinFET with a multiplier for each kind of gate on a clock (drain, source and body on one rail, so the junction areas that m multiplies load nothing), which clocks the same edges as separate copies to 0.1 fs and saves 9% of each run. The CPU time a corner depends on the machine's load: 251 s at tt and 319 s at ss_hot with two benches running, and 381 to 394 s a corner with four to five running. `model_table` took 13 transients and 125 CPU s at tt.
