@@ -154,8 +154,8 @@ These notes cover the DCO bench and `dco.model_table` after the first lane revie
 
 **Integration error.** The trapezoidal rule runs a ring slow by about (2π h / T)² / 12: 1000 to 1300 ppm at 4 GHz with the lane's 5 ps largest step, and 3000 ppm at 6.2 GHz. The bench takes a largest step of a hundredth of the expected period (about 330 ppm slow at every code), from the period law anchored at the corner's first run, so both codes of a fine step integrate alike and the error leaves the step. At 80 steps a cycle the windows wobbled by ±20 ppm at tt; at 100 they agree within a few ppm. `model_table` integrates with the lane's own step (1 ps, largest 5 ps), so its table is the ring that the lane runs: at tt its band 20 fine 0 reads 3.95484 GHz against the bench's 3.95848 GHz.
 
-**Fine step at the operating band.** The fine step is the largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, where the capacitance is least and an LSB moves the frequency most, at the band that holds 4 GHz and at band 31. At tt the operating band is 20: carries 215 and 170 ppm and plain 299 ppm; band 31 gives 222, 171 and 383 ppm. At ss_hot the operating band is 30: 154, 91 and 369 ppm; band 31 gives 150, 87 and 392 ppm. At ss_cold (band 30) the largest is 404 ppm, and at ff_cold (band 3) 363 ppm at band 31. wip-dco read the ss_hot carries at 174 and 110 ppm from carried plates. With the crossed fine bits patch applied on a copy, the tt bench reads 44304 ppm and the row fails.
+**Fine step at the operating band.** The fine step is the largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, where the capacitance is least and an LSB moves the frequency most, at the band that holds 4 GHz and at band 31. At tt the operating band is 20: carries 212 and 170 ppm and plain 300 ppm; band 31 gives 223, 176 and 383 ppm. At ss_hot the operating band is 30: 154, 91 and 369 ppm; band 31 gives 150, 87 and 392 ppm. At ss_cold (band 30) the largest is 404 ppm, the plain step at band 31, and at ff_cold (band 3) 363 ppm, also at band 31. Two tt runs from different start chains agreed on every step within 4 ppm. wip-dco read the ss_hot carries at 174 and 110 ppm from carried plates. With the crossed fine bits patch applied on a copy, the tt bench reads carries of +18243 and −35217 ppm at band 20 and +23096 and −44304 ppm at band 31, so `fine_step_ppm` is 44304 and the row fails.
 
 **Supply.** At tt, band 20 fine 63, the ring moves by +162 ppm for each millivolt of a supply shared by the ring, the clock path and the bias block (4.021764, 4.028261 and 4.034847 GHz at 0.69, 0.70 and 0.71 V), so 1.5 mV of supply error is one fine step.
 
-**Bench cost.** The bench runs 21 table codes and one run with the lane's loads. The loads copied from rx_afe are one FinFET with a multiplier for each kind of gate on a clock (drain, source and body on one rail, so the junction areas that m multiplies load nothing), which clocks the same edges as separate copies to 0.1 fs and saves 9% of each run. The CPU time a corner depends on the machine's load: 251 s at tt and 319 s at ss_hot with two benches running, and 381 to 394 s a corner with four to five running. `model_table` took 13 transients and 125 CPU s at tt.
+**Bench cost.** The bench runs 21 table codes and one run with the lane's loads, going on from a run's own state where it has not settled: 22 transients and 232 CPU s at tt, 31 and 291 s at ss_hot, 19 and 198 s at ss_cold, 29 and 349 s at ff_cold, and 263 s at tt with the crossed fine bits. At ss_hot_rclow it stops after its first run, because the ring does not oscillate. The loads copied from rx_afe are one FinFET with a multiplier for each kind of gate on a clock (drain, source and body on one rail, so the junction areas that m multiplies load nothing), which clocks the same edges as separate copies to 0.1 fs and saves 9% of each run. The CPU time of the same tt bench rose to 375 to 385 s with four or five benches on the machine's eight cores. The operating point of each run, 1.5 to 3 s of dynamic gmin stepping even from a full set of node values, is a fixed cost. `model_table` took 10 transients and 126 CPU s at tt.
