@@ -60,50 +60,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def dco_table(env, folder):
-    """Frequencies at the codes around the target, from DCO runs at the corner.
-
-    A run at the middle band sets the first guess of the band, and each further
-    pair of runs at the fine rails moves it by whole bands until the target lies
-    inside one band's fine range.
-    """
-    table = {}
-
-    def frequency(band, fine):
-        if (band, fine) not in table:
-            result = dco.simulate(env, folder, [(band, fine)])[0]
-            table[(band, fine)] = result["frequency"]
-            print(f"model: dco band {band} fine {fine} at {table[(band, fine)] / 1e9:.5f} GHz", flush=True)
-        return table[(band, fine)]
-
-    middle = frequency(16, 0)
-    band = int(np.clip(16 + round(np.log(TARGET / middle) / np.log(1.03)), 0, 31))
-    for _ in range(6):
-        low, high = frequency(band, 0), frequency(band, 255)
-        if low > TARGET and band > 0:
-            band -= 1
-        elif high < TARGET and band < 31:
-            band += 1
-        else:
-            break
-    if not frequency(band, 0) <= TARGET <= frequency(band, 255):
-        raise BenchError(f"no band reaches {TARGET / 1e9} GHz: band {band} spans "
-                         f"{frequency(band, 0) / 1e9:.4f} to {frequency(band, 255) / 1e9:.4f} GHz")
-
-    # Refine fine by the secant on the measured points of the band
-    fine = link.pick_codes(table, TARGET)[1]
-    for _ in range(2):
-        code = int(round(np.clip(fine, 0, 255)))
-        frequency(band, code)
-        fine = link.pick_codes({key: value for key, value in table.items() if key[0] == band}, TARGET)[1]
-
-    # Measure the bands that span the table
-    for edge in (0, 16, 31):
-        for code in (0, 255):
-            frequency(edge, code)
-    return table, band
-
-
 def eq_model(env, folder):
     """Pulse responses at the candidate boost codes and the model eye of each."""
     pulses = {}
@@ -129,12 +85,12 @@ def data_clock_edges(waves, vdd):
     return np.sort(edges)
 
 
-def clock_run(env, folder, codes):
+def clock_run(env, folder, codes, state=None):
     """The whole front end with the transmitter idle: the clock edges at the samplers."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = lane.deck(env["header"], env["netlist"], codes, 0.0, None, CLOCK_RUN,
-                        dco.ring_ic("xafe.xclk.xdco", env["vdd"]), env["vdd"], release=RESET_RELEASE,
+                        dco.ring_ic("xafe.xclk.xdco", env["vdd"], state), env["vdd"], release=RESET_RELEASE,
                         wrdata="clock.txt", title="RX16 clock run")
     (folder / "clock.cir").write_text(text)
     ngspice.run(folder / "clock.cir", folder, stop_time=CLOCK_RUN)
@@ -150,7 +106,8 @@ def clock_run(env, folder, codes):
 def model_steps(env):
     """Block runs at the corner and the link model's figures."""
     folder = env["dir"]
-    table, band = dco_table(env, folder / "dco")
+    measured = dco.model_table(env, folder / "dco", TARGET)
+    table, band = measured.table, measured.band
     gain = (table[(band, 255)] - table[(band, 0)]) / 255
     boost, pulse = eq_model(env, folder / "eq")
     samplers = sampler.model_figures(env, folder / "sampler")
@@ -168,7 +125,8 @@ def model_steps(env):
                "eqos_step": eqos_step, "noise": SAMPLER_NOISE, "nominal_offset": samplers["nominal_offset"],
                "seed_offsets": [float(value) for value in samplers["seed_offsets"]]}
     return {"band": band, "fine_gain": gain, "boost": boost, "pulse": pulse, "data_delay": pulse["delay"],
-            "input_delay": pulse["input_delay"], "decision_delay": decision_delay, "figures": figures}
+            "input_delay": pulse["input_delay"], "decision_delay": decision_delay, "figures": figures,
+            "ring_state": measured.state}
 
 
 def dac_offset(figures):
@@ -308,7 +266,7 @@ def launch_steps(env, found):
     points = []
     for attempt in range(CLOCK_ATTEMPTS):
         codes = trained_codes(found["band"], fine, found["boost"], found["codes"]["trims"], found["codes"]["eqos"])
-        edges, period = clock_run(env, env["dir"] / f"clock{attempt}", codes)
+        edges, period = clock_run(env, env["dir"] / f"clock{attempt}", codes, found.get("ring_state"))
         frequency = 1 / (4 * period)
         applied = float(codes["fine"])
         points.append((applied, frequency))
@@ -350,8 +308,9 @@ def lane_steps(env, found):
     bits = tx.prbs7(SETTLE_BITS + COMPARE_BITS + SPARE_BITS, state=LANE_STATE)
     arrival = found["launch"] + found["data_delay"]
     stop = arrival + (len(bits) + 20) * UI
-    text, centres = lane.deck(env["header"], env["netlist"], found["codes"], found["launch"], bits, stop,
-                              dco.ring_ic("xafe.xclk.xdco", vdd), vdd, release=RESET_RELEASE)
+    ring = dco.ring_ic("xafe.xclk.xdco", vdd, found.get("ring_state"))
+    text, centres = lane.deck(env["header"], env["netlist"], found["codes"], found["launch"], bits, stop, ring, vdd,
+                              release=RESET_RELEASE)
     (folder / "lane.cir").write_text(text)
     print(f"lane: launch at {found['launch'] * 1e12:.1f} ps, {len(bits)} bits, stop at {stop * 1e9:.2f} ns",
           flush=True)
