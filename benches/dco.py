@@ -1,14 +1,4 @@
-"""DCO and clock path bench
-
-Every run takes the ring with the lane's bias block, the clock buffers and
-converters, and on each clock every gate that rx_afe hangs on it. A run starts
-from the state that the nearest code already run ended in: the ring, the tails,
-the buffers and converters, and every capacitor plate whose switch keeps its
-state. A frequency counts only once two successive windows of the eight ring
-crossings agree within SETTLED_PPM. The largest time step is a fixed fraction
-of the expected period, so the integration error is the same at every code and
-cancels from the fine steps.
-"""
+"""DCO and clock path bench"""
 
 import math
 import pathlib

@@ -105,6 +105,17 @@ The decision instant is found by bisection on the time of a ±50 mV input step, 
 
 The bench also prints each seed's trim step with its sign, from the seed's offsets after a one at code 0 and at its trimmed code. A seed trimmed to code 0 has no step.
 
+## DCO bench
+
+The DCO bench runs the ring with the lane's bias block, the clock buffers and converters, and on each clock every gate that `rx_afe` hangs on it. Every off capacitor plate of `dco_stage` is held to a fixed level through a weak resistor, so no plate floats. A run starts from the state in which the nearest code already run ended (the ring, the tails, the buffers and converters, and every capacitor plate), with the ring's swing scaled to the new code. A frequency counts only once two successive windows of the eight ring crossings agree within 100 ppm. The largest time step is a hundredth of the expected period, so the integration error is the same at every code and cancels from the fine steps.
+
+| Figure | Meaning |
+|---|---|
+| `fine_step_ppm` | largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, at the band that holds 4 GHz and at band 31 (row `dco_fine_step`, at most 500 ppm) |
+| `f_min_ghz`, `f_max_ghz` | band 0 at fine 0 and band 31 at fine 255 (rows `dco_reach_low` and `dco_reach_high`) |
+
+The model's DCO points come from the same runs with the lane's own 5 ps time step, so that the model's table is the ring that the lane runs.
+
 ## Model bench
 
 The model bench builds the link model from block runs at the corner and trains the real logic on it. The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31 and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. Full-swing PRBS7 transients of the channel and eq chain at three boost codes give pulse responses, and the model picks the boost code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing.

@@ -142,7 +142,7 @@ The DAC's switch drains cost 0.18 to 0.25 dB of boost at codes 0 and 12, against
 
 ## DCO measurement
 
-These notes cover the DCO bench and `dco.model_table` after the first lane review. The plate holds, the bias-block ring and the first settled-frequency rule came from the side branch `wip-dco`, whose bench cost 547 CPU s at tt and 845 at ss_hot. Figures are schematic, from `signoff sim -j 1 signoff/rx16.toml dco --corner C` unless a note says otherwise.
+These notes cover the DCO bench and `dco.model_table`. A first version of the plate holds, the bias-block ring and the settled-frequency rule cost 547 CPU s at tt and 845 at ss_hot, which the warm starts below cut by more than half. Figures are schematic, from `signoff sim -j 1 signoff/rx16.toml dco --corner C` unless a note says otherwise.
 
 **Off capacitor plates floated.** An off band or fine switch left its plate with no DC path, so the plate followed its output's mean and drifted. Every plate now has a resistor to the rail opposite its switch (1 to 16 MΩ, scaled inversely with the switch fins; one fin is about 7 kΩ, so a weak device would load the ring too much). The settled plate level is the hold level less the switch's leakage over the resistor: 0.21 to 0.23 V for band plates and 0.59 V for fine plates at ss_hot.
 
@@ -154,7 +154,7 @@ These notes cover the DCO bench and `dco.model_table` after the first lane revie
 
 **Integration error.** The trapezoidal rule runs a ring slow by about (2π h / T)² / 12: 1000 to 1300 ppm at 4 GHz with the lane's 5 ps largest step, and 3000 ppm at 6.2 GHz. The bench takes a largest step of a hundredth of the expected period (about 330 ppm slow at every code), from the period law anchored at the corner's first run, so both codes of a fine step integrate alike and the error leaves the step. At 80 steps a cycle the windows wobbled by ±20 ppm at tt; at 100 they agree within a few ppm. `model_table` integrates with the lane's own step (1 ps, largest 5 ps), so its table is the ring that the lane runs: at tt its band 20 fine 0 reads 3.95484 GHz against the bench's 3.95848 GHz.
 
-**Fine step at the operating band.** The fine step is the largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, where the capacitance is least and an LSB moves the frequency most, at the band that holds 4 GHz and at band 31. At tt the operating band is 20: carries 212 and 170 ppm and plain 300 ppm; band 31 gives 223, 176 and 383 ppm. At ss_hot the operating band is 30: 154, 91 and 369 ppm; band 31 gives 150, 87 and 392 ppm. At ss_cold (band 30) the largest is 404 ppm, the plain step at band 31, and at ff_cold (band 3) 363 ppm, also at band 31. Two tt runs from different start chains agreed on every step within 5 ppm. wip-dco read the ss_hot carries at 174 and 110 ppm from carried plates. With the crossed fine bits patch applied on a copy, the tt bench reads carries of +18243 and −35217 ppm at band 20 and +23096 and −44304 ppm at band 31, so `fine_step_ppm` is 44304 and the row fails.
+**Fine step at the operating band.** The fine step is the largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, where the capacitance is least and an LSB moves the frequency most, at the band that holds 4 GHz and at band 31. At tt the operating band is 20: carries 212 and 170 ppm and plain 300 ppm; band 31 gives 223, 176 and 383 ppm. At ss_hot the operating band is 30: 154, 91 and 369 ppm; band 31 gives 150, 87 and 392 ppm. At ss_cold (band 30) the largest is 404 ppm, the plain step at band 31, and at ff_cold (band 3) 363 ppm, also at band 31. Two tt runs from different start chains agreed on every step within 5 ppm. The first version read the ss_hot carries at 174 and 110 ppm, because it carried stale plate offsets from run to run. With the crossed fine bits patch applied on a copy, the tt bench reads carries of +18243 and −35217 ppm at band 20 and +23096 and −44304 ppm at band 31, so `fine_step_ppm` is 44304 and the row fails.
 
 **Supply.** At tt, band 20 fine 63, the ring moves by +162 ppm for each millivolt of a supply shared by the ring, the clock path and the bias block (4.021764, 4.028261 and 4.034847 GHz at 0.69, 0.70 and 0.71 V), so 1.5 mV of supply error is one fine step.
 
