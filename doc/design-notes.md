@@ -159,3 +159,11 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 **Supply.** At tt, band 20 fine 63, the ring moves by +162 ppm for each millivolt of a supply shared by the ring, the clock path and the bias block (4.021764, 4.028261 and 4.034847 GHz at 0.69, 0.70 and 0.71 V), so 1.5 mV of supply error is one fine step.
 
 **Bench cost.** The bench runs 21 table codes and one run with the lane's loads, going on from a run's own state where it has not settled: 22 transients and 232 CPU s at tt, 31 and 291 s at ss_hot, 19 and 198 s at ss_cold, 29 and 349 s at ff_cold, and 263 s at tt with the crossed fine bits. At ss_hot_rclow it stops after its first run, because the ring does not oscillate. The loads copied from rx_afe are one FinFET with a multiplier for each kind of gate on a clock (drain, source and body on one rail, so the junction areas that m multiplies load nothing), which clocks the same edges as separate copies to 0.1 fs and saves 9% of each run. The CPU time of the same tt bench rose to 375 to 385 s with four or five benches on the machine's eight cores. The operating point of each run, 1.5 to 3 s of dynamic gmin stepping even from a full set of node values, is a fixed cost. `model_table` took 10 transients and 126 CPU s at tt.
+
+## Link model against the lane
+
+**Model eye above the lane's.** The first model eye was the best-phase eye of pulse responses taken with the sampler clocks held low, and at tt it stood 34.7% above the lane's eye at the decision instants (405.0 against 300.7 mV, sign-off run of commit 210f769). Two causes were taken out in turn, each in a tt model and lane run of its own (schematic). The model now takes its eye at the instants where its own loop sampled while tracking, because the lane's loop dithers by about 0.13 UI peak to peak and its eye is read at those dithered instants, and this alone gave 31.0% (373.7 against 285.4 mV, commit 7af06a0). The pulse decks then clocked the samplers on their phases, so that the kickback of a deciding sampler, which follows its decision and so acts like a smaller main cursor, is in the pulse response, and this gave 20.4% (351.4 against 291.8 mV, commit a26899a), against the limit of 20%.
+
+**Lane ring slower than the model's table.** With the model's DCO points from runs on an ideal bias and stated 2 fF clock loads, the lane's ring ran 1.4% slower than the table at tt, and the lane needed three clock runs to move fine from the trained 19 to 70. The model's points now come from runs on the lane's bias block and clock loads, started from a settled ring, with the lane's time step.
+
+**Ring error over the compared bits.** The lane prints the ring's frequency error over the 127 compared bits from a straight-line fit of the data clock edges. Over that window (16 clk2g cycles) the bang-bang loop's proportional steps of one fine code, about 280 ppm at tt, dominate the figure, so a locked ring reads up to a few hundred ppm, while the drifting ring of the first ss_hot lane read about 3000 ppm.
