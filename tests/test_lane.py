@@ -409,3 +409,13 @@ def test_launch_needs_the_decision_delay():
     print("a found set without the decision delay must raise")
     with pytest.raises(KeyError):
         run.place_launch({"data_delay": 1.2e-9}, 0.3e-9 + UI * np.arange(40), UI)
+
+
+def test_nearest_clock_run_in_both_orders_and_out_of_reach():
+    runs = [{"applied": 41.0, "error": 17.2}, {"applied": 59.0, "error": 2.6}, {"applied": 61.0, "error": -0.7}]
+    assert run.nearest_clock_run(runs, 2.0)["applied"] == 61.0
+    assert run.nearest_clock_run(runs[::-1], 2.0)["applied"] == 61.0
+    with pytest.raises(run.BenchError):
+        run.nearest_clock_run(runs[:2], 2.0)
+    with pytest.raises(run.BenchError):
+        run.nearest_clock_run([], 2.0)
