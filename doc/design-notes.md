@@ -167,3 +167,7 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 **Lane ring slower than the model's table.** With the model's DCO points from runs on an ideal bias and stated 2 fF clock loads, the lane's ring ran 1.4% slower than the table at tt, and the lane needed three clock runs to move fine from the trained 19 to 70. The model's points now come from runs on the lane's bias block and clock loads, started from a settled ring, with the lane's time step.
 
 **Ring error over the compared bits.** The lane prints the ring's frequency error over the 127 compared bits from a straight-line fit of the data clock edges. Over that window (16 clk2g cycles) the bang-bang loop's proportional steps of one fine code, about 280 ppm at tt, dominate the figure, so a locked ring reads up to a few hundred ppm, while the drifting ring of the first ss_hot lane read about 3000 ppm.
+
+**ss_hot lane still drifts slow.** With the ring started from the settled state of the DCO run nearest 4 GHz, the ss_hot lane compared 127 bits with 2 errors, against 18 in the first lane, and its ring ran 1266 ppm slow over the compared bits, against about 3000 ppm (lane bench run of commit 5723367, schematic). The clocks still sampled late (vote balance −0.81, eye centre 11.9 ps before the decision instants), so the eye at the decision instants was 8.3 mV. The lane's operating point sees code 0 from the logic, because `d_cosim` drives its outputs to zero there, so the plates of the band and fine bits that the trained code sets start at their switches' rails and relax over 50 to 120 ns, and the clock runs, which measure the ring between 1.25 and 2.5 ns, read it faster than it runs in the compare window. The repair is to have the trained band present in the operating point.
+
+**Clock runs that did not converge.** In the tt lane run of the same commit the four clock runs read the loaded ring at fine 41, 58, 59 and 61 as 17.2, 1.8, 2.6 and −0.7 codes off, because a 2.5 ns run still sees the plates relax, and the bench stopped. The bench now takes the run nearest the target when none lands in the code window, if it lies within two codes, which the loop pulls in within its settling bits.
