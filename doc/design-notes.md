@@ -171,3 +171,5 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 **ss_hot lane still drifts slow.** With the ring started from the settled state of the DCO run nearest 4 GHz, the ss_hot lane compared 127 bits with 2 errors, against 18 in the first lane, and its ring ran 1266 ppm slow over the compared bits, against about 3000 ppm (lane bench run of commit 5723367, schematic). The clocks still sampled late (vote balance −0.81, eye centre 11.9 ps before the decision instants), so the eye at the decision instants was 8.3 mV. The lane's operating point sees code 0 from the logic, because `d_cosim` drives its outputs to zero there, so the plates of the band and fine bits that the trained code sets start at their switches' rails and relax over 50 to 120 ns, and the clock runs, which measure the ring between 1.25 and 2.5 ns, read it faster than it runs in the compare window. The repair is to have the trained band present in the operating point.
 
 **Clock runs that did not converge.** In the tt lane run of the same commit the four clock runs read the loaded ring at fine 41, 58, 59 and 61 as 17.2, 1.8, 2.6 and −0.7 codes off, because a 2.5 ns run still sees the plates relax, and the bench stopped. The bench now takes the run nearest the target when none lands in the code window, if it lies within two codes, which the loop pulls in within its settling bits.
+
+**Launch shift at ss_hot did not flip the vote balance.** `make launch-shift` runs the ss_hot lane with its launch 0.2 UI later than the lock phase puts it. At commit 33a5a85 it gave a vote balance of −0.44 and 0 errors in 127 bits, against −0.81 and 2 errors without the shift, so the sign did not change (schematic). In both runs the ring ran slow over the compared bits (2342 and 1266 ppm), so the clocks walked late whatever the launch, and the case waits for the ss_hot ring's start.
