@@ -1311,28 +1311,45 @@ def target_code(table, band, target):
 def model_table(environment, folder, target=TARGET_FREQUENCY):
     """Measure the DCO points that the link model builds its 32 x 256 table from.
 
-    The runs take the real bias block and the lane's gates on every clock, start
-    from settled states, and integrate with the lane's largest time step, so the
-    table is the ring that the lane runs. The points are bands 0, 16 and 31 at
-    fine 0 and 255, and the band that holds target at fine 0, 255 and its
-    interpolated target code. Returns a ModelTable.
+    The runs take the real bias block and the lane's gates on every clock and start
+    from settled states. The points are bands 0, 16 and 31 at fine 0 and 255, and the
+    band that holds target at fine 0, 255 and its interpolated target code. The band
+    that holds target and the band above it run with the lane's largest time step, so
+    that the table is the ring that the lane runs there. Bands 0, 16 and 31 run with
+    the bench's own step, because the lane's 5 ps step cannot settle band 31 near
+    9 GHz at ff_cold, and they only shape the table away from the target. Returns a
+    ModelTable.
     """
     folder = pathlib.Path(folder)
-    history, budget, table = [], RunBudget(), {}
+    history, budget, table, bench_codes = [], RunBudget(), {}, set()
 
-    def run(codes):
-        for result in simulate(environment, folder, [code for code in dict.fromkeys(codes) if code not in table],
-                               history, budget, timing=MODEL_TIMING, residual=MODEL_RESIDUAL_PPM):
-            table[(result["band"], result["fine"])] = result["frequency"]
+    def run(codes, timing=MODEL_TIMING, residual=MODEL_RESIDUAL_PPM):
+        wanted = [code for code in dict.fromkeys(codes)
+                  if code not in table or (timing is MODEL_TIMING and code in bench_codes)]
+        for result in simulate(environment, folder, wanted, history, budget, timing=timing, residual=residual):
+            code = (result["band"], result["fine"])
+            table[code] = result["frequency"]
+            if timing is MODEL_TIMING:
+                bench_codes.discard(code)
+            else:
+                bench_codes.add(code)
             print(f"model: dco band {result['band']} fine {result['fine']} at "
                   f"{result['frequency'] / 1e9:.5f} GHz", flush=True)
 
-    run([(TOP_BAND, 255), (TOP_BAND, 0), (16, 255), (16, 0), (0, 255), (0, 0)])
+    # Run the anchor bands on the bench's step
+    run([(band, fine) for band in MODEL_ANCHORS[::-1] for fine in FINE_RAILS[::-1]], BENCH_TIMING,
+        COARSE_RESIDUAL_PPM)
+
+    # Find the band that holds the target on the lane's step
     while True:
         band, next_band = operating_band(table, target)
-        if band is not None:
+        if band is None:
+            run([(next_band, FINE_RAILS[0])])
+            continue
+        deciding = [(band, FINE_RAILS[0])] + ([(band + 1, FINE_RAILS[0])] if band < TOP_BAND else [])
+        if not bench_codes.intersection(deciding):
             break
-        run([(next_band, FINE_RAILS[0])])
+        run(deciding)
     if band < TOP_BAND:
         run([(band + 1, FINE_RAILS[0])])
     run([(band, FINE_RAILS[1])])

@@ -670,9 +670,14 @@ def test_model_table_runs_the_anchors_and_the_target_band(monkeypatch, tmp_path)
     assert {(band, 0), (band, 255), (band + 1, 0)} <= set(found.table)
     # One run at the code interpolated linearly between the band's rails, a few codes from the exact one
     assert [fine for held, fine in found.table if held == band and 0 < fine < 255] == [pytest.approx(code, abs=3)]
-    assert found.runs == len(calls) == len(found.table) <= 13
-    assert all(timing == dco.MODEL_TIMING for _, timing, _ in calls)
-    assert all(residual == dco.MODEL_RESIDUAL_PPM for _, _, residual in calls)
+    assert found.runs == len(calls) <= 14
+    # The anchors run first on the bench's step, the target band and the band above it on the lane's.
+    # Band 16 is both an anchor and the band above the target band here, so it runs again on the lane's step.
+    assert all(timing == dco.BENCH_TIMING and residual == dco.COARSE_RESIDUAL_PPM for _, timing, residual in calls[:6])
+    last = {code: (timing, residual) for code, timing, residual in calls}
+    for code in [(band, 0), (band, 255), (band + 1, 0)] + [key for key in found.table if key[0] == band]:
+        assert last[code] == (dco.MODEL_TIMING, dco.MODEL_RESIDUAL_PPM)
+    assert band + 1 == 16 and [code for code, _, _ in calls].count((16, 0)) == 2
     assert found.state.code in found.table
     table, band_again, runs, state = found
     assert band_again == band and runs == found.runs
