@@ -173,3 +173,5 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 **Clock runs that did not converge.** In the tt lane run of the same commit the four clock runs read the loaded ring at fine 41, 58, 59 and 61 as 17.2, 1.8, 2.6 and −0.7 codes off, because a 2.5 ns run still sees the plates relax, and the bench stopped. The bench now takes the run nearest the target when none lands in the code window, if it lies within two codes, which the loop pulls in within its settling bits.
 
 **Launch shift at ss_hot did not flip the vote balance.** `make launch-shift` runs the ss_hot lane with its launch 0.2 UI later than the lock phase puts it. At commit 33a5a85 it gave a vote balance of −0.44 and 0 errors in 127 bits, against −0.81 and 2 errors without the shift, so the sign did not change (schematic). In both runs the ring ran slow over the compared bits (2342 and 1266 ppm), so the clocks walked late whatever the launch, and the case waits for the ss_hot ring's start.
+
+**Model's DCO points refused at ff_cold.** The model's DCO points first all ran on the lane's 5 ps time step. At ff_cold band 31 runs near 9 GHz, about 22 steps a period, and its last two windows still differed by 146 ppm, so the model and lane benches stopped there in the CI run of commit 33a5a85. Bands 0, 16 and 31 now run on the DCO bench's own step of a hundredth of the period, and the band that holds 4 GHz and the band above it on the lane's step. With that change the ff_cold model bench locked its 96 cases within 26.9 µs, and the ff_cold lane compared 127 bits with no errors, an eye of 270.0 mV and a model eye 13.1% above it (model and lane bench runs on the schematic, not a whole CI run).
