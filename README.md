@@ -16,39 +16,45 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`make test` on a clean clone of commit 210f769), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The logic figures are from the RTL on the link model, and the model eye is a model figure built on schematic pulse responses. `signoff/pending` lists what is not met yet.
+The figures below come from the whole sign-off run of commit 33a5a85 (`make test` on a clean clone), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`, except the ff_cold model and lane figures. In that run the model's DCO points for band 31 did not settle on the lane's time step at ff_cold, so both benches stopped there, and the ff_cold column comes from the model and lane benches of commit d756d59, which runs those points on the DCO bench's own step (`signoff sim ... --corner ff_cold`). The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase and lock times are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| lane errors in 127 compared bits | 0 | 0 | 18 | no ring | 0 | 0 |
-| eye height at the decision instants | ≥ 40 mV at the slow corners | 300.7 mV | closed | no ring | 131.4 mV | 279.0 mV |
-| eye width | ≥ 0.4 UI at the slow corners | 0.53 UI | 0.19 UI | no ring | 0.41 UI | 0.64 UI |
-| eye centre after the decision instants | none | 4.1 ps | −17.8 ps | no ring | 10.2 ps | 7.8 ps |
-| vote balance, (early − late)/(early + late) | none | +0.19 | −0.35 | no ring | +0.47 | +0.25 |
-| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.84 pJ/bit | 0.64 | no ring | 0.64 | 1.06 |
-| model eye over a PRBS7 period, boost 12 | none (model) | 405.0 mV | 276.6 mV | no ring | 450.7 mV | 344.8 mV |
-| model eye against the lane's | ≤ 20% | 34.7% | 185% | no ring | 243% | 23.6% |
-| boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners | | 20.59 dB | 17.26 dB | 23.31 dB | |
-| boost at 8 GHz, code 0 | ≤ 0 dB at the slow corners | | −0.85 dB | −0.39 dB | −0.97 dB | |
+| trained band, fine + fraction | none | 20, 41 + 1633/4096 | 30, 60 + 10/4096 | no ring | 30, 27 + 814/4096 | 3, 51 + 23/4096 |
+| trained trims, eqos | none | 0 or −1, −1 | 0, −2 | no ring | +1, −2 | +1, −2 |
+| lock phase after the best instant (model) | none | +0.148 UI | +0.072 UI | no ring | +0.037 UI | +0.130 UI |
+| worst lock time of 96 cases (model) | ≤ 50 µs | 27.1 µs | 27.2 µs | no ring | 27.4 µs | 26.9 µs |
+| lane errors in 127 compared bits | 0 | 0 | 2 | no ring | 0 | 0 |
+| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 265.5 mV | 8.3 mV | no ring | 235.6 mV | 270.0 mV |
+| lane eye width | ≥ 0.4 UI at the slow corners | 0.55 UI | 0.39 UI | no ring | 0.43 UI | 0.60 UI |
+| vote balance, (early − late)/(early + late) | none | −0.22 | −0.81 | no ring | −0.41 | 0.00 |
+| ring against the bit rate over the compared bits | none | +89 ppm | −1266 ppm | no ring | +183 ppm | +688 ppm |
+| clock runs before the lane | none | 4 | 3 | no ring | 3 | 3 |
+| model eye at the model loop's sampling instants | none (model) | 353.1 mV | 238.3 mV | no ring | 409.3 mV | 305.3 mV |
+| model eye against the lane's | ≤ 20% | 33.0% | 2775% | no ring | 73.7% | 13.1% |
+| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.84 pJ/bit | 0.64 | no ring | 0.64 | 1.07 |
+| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −1098 | −558 | no ring | −1412 | −686 |
+| boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners | | 20.35 dB | 17.08 dB | 23.06 dB | |
+| boost at 8 GHz, code 0 | ≤ 0 dB at the slow corners | | −1.10 dB | −0.57 dB | −1.22 dB | |
+| eqos step at the sampler inputs | none (model input) | | +2.66 mV | +2.06 mV | +2.80 mV | |
 | sampler offset after trim, worst of 20 seeds and both histories | ≤ 10 mV | 4.25 mV | 5.25 mV | 5.25 mV | 4.75 mV | 4.25 mV |
-| sampler decision after its clock's crossing | none (launch input) | 8.7 ps | 11.4 ps | 11.4 ps | 11.3 ps | 6.7 ps |
-| DCO fine step | ≤ 500 ppm | 234.9 ppm | 195.2 ppm | no ring | 194.4 ppm | 268.9 ppm |
-| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.49 to 6.19 GHz | 1.76 to 4.49 GHz | no ring | 1.76 to 4.54 GHz | 3.76 to 8.89 GHz |
+| DCO fine step, operating band and band 31 | ≤ 500 ppm | 383.4 ppm | 392.3 ppm | no ring | 404.0 ppm | 362.7 ppm |
+| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.46 to 6.22 GHz | 1.73 to 4.45 GHz | no ring | 1.73 to 4.53 GHz | 3.75 to 9.05 GHz |
 
-The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 15 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells at the kit's slow library. Both planted faults were caught in the same run. `doc/eye_tt.png` shows the tt eye from the same run.
+The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 16 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells at the kit's slow library. In the same run the inverted sampler trim made all 96 lock cases of the tt model bench fail, the first with `TRIM_RAIL`, and the swapped vote of the phase detector failed the logic bench. The crossed fine-DAC bits read 44304 ppm at tt on a copy, but signoff cannot judge that fault while `dco_fine_step` fails at ss_hot_rclow. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
 
-At ss_hot the lane's ring still drifts slow through the compare, because it starts below its settled swing, and the sampling walks late out of the eye. At ss_hot_rclow the ring does not start, because R at 0.8 cuts the stage gain below what four stages need. The DCO fine step is still measured at band 16, below the operating band, and the DCO runs still use stated clock loads, so the lane corrects fine with up to four clock runs of the loaded ring.
+At ss_hot the lane's ring still runs slow through the compare, because the lane's operating point sees code 0 from the logic and the plates of the trained bits start at their switches' rails, so the clocks sample late and the eye at the decision instants nearly closes. At ss_hot_rclow the ring does not start, because R at 0.8 cuts the stage gain below what four stages need. The model's eye agrees with the lane's within 20% only at ff_cold in these runs, and within 20.4% at tt in the lane bench run of commit a26899a.
 
-In the same run the benches took these CPU times a corner, 11,074 CPU s in all, and the whole of `make test` took 51 minutes on 8 cores. A bench that failed prints no CPU time.
+The benches took these CPU times a corner in the run of commit 33a5a85 (the ff_cold model and lane from the runs of commit d756d59), and the whole of `make test` took 59 minutes on 8 cores.
 
 | Bench | CPU s a corner |
 |---|---|
-| lane | 996 to 1298 |
-| dco | 498 to 578 |
-| model | 332 to 496 |
-| sampler | 342 to 442 |
-| ctle | 245 to 273 |
-| logic | 178, once |
+| lane | 1196 to 1236 |
+| model | 844 to 924 |
+| sampler | 348 to 418 |
+| dco | 231 to 365 |
+| ctle | 279 to 294 |
+| logic | 158, once |
 
 ## Getting started
 
@@ -66,7 +72,7 @@ make test
 
 Both need `signoff`, the project's sign-off tool, which judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. `make test` runs every step even after one fails, prints the CPU time of each bench and the pending list, and exits with the worst status.
 
-After a whole sign-off run, `make record` writes every figure that the benches printed to `doc/results.csv`, and `make eye-plot` draws the eye of the tt lane into `doc/eye_tt.png`.
+After a whole sign-off run, `make record` writes every figure that the benches printed to `doc/results.csv`, `make eye-plot` draws the eye of the tt lane into `doc/eye_tt.png`, and `make training-plot` draws the tt model's training trace into `doc/training_tt.png`.
 
 ## Layout of the project
 
