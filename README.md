@@ -85,7 +85,7 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `benches/` | the block benches `ctle`, `sampler`, `dco` and `demux2`, and the `logic` bench |
 | `tables/` | generated gm/ID and delay tables that the circuits are sized from |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tools/` | the CI steps, the logic depth, the run record and the eye plot |
+| `tools/` | the CI steps, the logic depth, the run record, the eye plot and the training plot |
 | `doc/` | the design review, the design notes, the logic bench, the recorded results and the plots |
 | `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
 | `tests/` | the project's tests, with the cocotb logic bench in `tests/logic/` and the Icarus benches in `tests/rtl/` |
