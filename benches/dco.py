@@ -1313,12 +1313,12 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
 
     The runs take the real bias block and the lane's gates on every clock and start
     from settled states. The points are bands 0, 16 and 31 at fine 0 and 255, and the
-    band that holds target at fine 0, 255 and its interpolated target code. The band
-    that holds target and the band above it run with the lane's largest time step, so
-    that the table is the ring that the lane runs there. Bands 0, 16 and 31 run with
-    the bench's own step, because the lane's 5 ps step cannot settle band 31 near
-    9 GHz at ff_cold, and they only shape the table away from the target. Returns a
-    ModelTable.
+    band that holds target at fine 0, 255 and its interpolated target code. Every run
+    takes the lane's largest time step, so that the table is the ring that the lane
+    runs. A point of band 0, 16 or 31 that does not settle on it, such as band 31 near
+    9 GHz at ff_cold, runs again on the bench's own step, because those bands only
+    shape the table away from the target, and it runs once more on the lane's step if
+    it turns out to decide the target band. Returns a ModelTable.
     """
     folder = pathlib.Path(folder)
     history, budget, table, bench_codes = [], RunBudget(), {}, set()
@@ -1336,9 +1336,15 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
             print(f"model: dco band {result['band']} fine {result['fine']} at "
                   f"{result['frequency'] / 1e9:.5f} GHz", flush=True)
 
-    # Run the anchor bands on the bench's step
-    run([(band, fine) for band in MODEL_ANCHORS[::-1] for fine in FINE_RAILS[::-1]], BENCH_TIMING,
-        COARSE_RESIDUAL_PPM)
+    # Run the anchor bands, on the bench's step where the lane's cannot settle them
+    for code in [(band, fine) for band in MODEL_ANCHORS[::-1] for fine in FINE_RAILS[::-1]]:
+        try:
+            run([code])
+        except RingStopped:
+            raise
+        except MeasurementError as error:
+            print(f"model: {error}; band {code[0]} fine {code[1]} runs again on the bench's step", flush=True)
+            run([code], BENCH_TIMING, COARSE_RESIDUAL_PPM)
 
     # Find the band that holds the target on the lane's step
     while True:

@@ -670,17 +670,43 @@ def test_model_table_runs_the_anchors_and_the_target_band(monkeypatch, tmp_path)
     assert {(band, 0), (band, 255), (band + 1, 0)} <= set(found.table)
     # One run at the code interpolated linearly between the band's rails, a few codes from the exact one
     assert [fine for held, fine in found.table if held == band and 0 < fine < 255] == [pytest.approx(code, abs=3)]
-    assert found.runs == len(calls) <= 14
-    # The anchors run first on the bench's step, the target band and the band above it on the lane's.
-    # Band 16 is both an anchor and the band above the target band here, so it runs again on the lane's step.
-    assert all(timing == dco.BENCH_TIMING and residual == dco.COARSE_RESIDUAL_PPM for _, timing, residual in calls[:6])
-    last = {code: (timing, residual) for code, timing, residual in calls}
-    for code in [(band, 0), (band, 255), (band + 1, 0)] + [key for key in found.table if key[0] == band]:
-        assert last[code] == (dco.MODEL_TIMING, dco.MODEL_RESIDUAL_PPM)
-    assert band + 1 == 16 and [code for code, _, _ in calls].count((16, 0)) == 2
+    assert found.runs == len(calls) == len(found.table) <= 13
+    assert all(timing == dco.MODEL_TIMING for _, timing, _ in calls)
+    assert all(residual == dco.MODEL_RESIDUAL_PPM for _, _, residual in calls)
     assert found.state.code in found.table
     table, band_again, runs, state = found
     assert band_again == band and runs == found.runs
+
+
+def test_model_table_reruns_an_unsettled_anchor_on_the_bench_step(monkeypatch, tmp_path):
+    calls = []
+    settled = fake_simulate(synthetic_frequency, calls)
+
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
+                 residual=dco.RESIDUAL_PPM):
+        # Band 31 never settles on the lane's step, and band 16 at fine 0 decides the target band
+        if timing == dco.MODEL_TIMING and any(code[0] == 31 for code in codes):
+            calls.append((codes[0], timing, residual))
+            raise MeasurementError("still moving: the last two windows differ by +146 ppm")
+        return settled(environment, folder, codes, history, budget, loaded, timing, residual)
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    found = dco.model_table({}, tmp_path, target=4e9)
+    refused = [code for code, timing, _ in calls if timing == dco.MODEL_TIMING and code[0] == 31]
+    rerun = [(code, residual) for code, timing, residual in calls if timing == dco.BENCH_TIMING]
+    assert refused == [(31, 255), (31, 0)]
+    assert rerun == [((31, 255), dco.COARSE_RESIDUAL_PPM), ((31, 0), dco.COARSE_RESIDUAL_PPM)]
+    assert {(31, 0), (31, 255)} <= set(found.table)
+    last = {code: timing for code, timing, _ in calls}
+    assert all(last[code] == dco.MODEL_TIMING for code in found.table if code[0] != 31)
+
+
+def test_model_table_stops_on_a_ring_that_does_not_oscillate(monkeypatch, tmp_path):
+    def simulate(*args, **kwargs):
+        raise dco.RingStopped("band 31 fine 255: the ring does not oscillate")
+    monkeypatch.setattr(dco, "simulate", simulate)
+    with pytest.raises(dco.RingStopped):
+        dco.model_table({}, tmp_path, target=4e9)
 
 
 def test_model_table_refuses_a_target_out_of_reach(monkeypatch, tmp_path):
