@@ -174,4 +174,4 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 
 **Launch shift at ss_hot did not flip the vote balance.** `make launch-shift` runs the ss_hot lane with its launch 0.2 UI later than the lock phase puts it. At commit 33a5a85 it gave a vote balance of −0.44 and 0 errors in 127 bits, against −0.81 and 2 errors without the shift, so the sign did not change (schematic). In both runs the ring ran slow over the compared bits (2342 and 1266 ppm), so the clocks walked late whatever the launch, and the case waits for the ss_hot ring's start.
 
-**Model's DCO points refused at ff_cold.** The model's DCO points first all ran on the lane's 5 ps time step. At ff_cold band 31 runs near 9 GHz, about 22 steps a period, and its last two windows still differed by 146 ppm, so the model and lane benches stopped there in the CI run of commit 33a5a85. Bands 0, 16 and 31 now run on the DCO bench's own step of a hundredth of the period, and the band that holds 4 GHz and the band above it on the lane's step. With that change the ff_cold model bench locked its 96 cases within 26.9 µs, and the ff_cold lane compared 127 bits with no errors, an eye of 270.0 mV and a model eye 13.1% above it (model and lane bench runs on the schematic, not a whole CI run).
+**Model's DCO points refused at ff_cold.** The model's DCO points first all ran on the lane's 5 ps time step. At ff_cold band 31 runs near 9 GHz, about 22 steps a period, and its last two windows still differed by 146 ppm, so the model and lane benches stopped there in the CI run of commit 33a5a85. Running bands 0, 16 and 31 on the DCO bench's own step of a hundredth of the period mended ff_cold, where the model bench then locked its 96 cases within 26.9 µs and the lane compared 127 bits with no errors, an eye of 270.0 mV and a model eye 13.1% above it (CI run of commit 68c938f, schematic). In the same run band 16 at fine 255 did not settle on the bench's step at ss_hot (167 ppm between the last two windows), so the ss_hot model and lane stopped there. An anchor point now runs on the lane's step first and again on the bench's step only when it is refused. Runs of the model's DCO points alone at ss_hot and ff_cold on that change (netlists of the same CI run) gave the ss_hot points of the first CI run to the last digit and refused only band 31 at fine 0 at ff_cold, which settled on the bench's step. That change has not had a whole CI run.
