@@ -16,7 +16,7 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 33a5a85 (`make test` on a clean clone), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`, except the ff_cold model and lane figures. In that run the model's DCO points for band 31 did not settle on the lane's time step at ff_cold, so both benches stopped there, and the ff_cold column comes from the model and lane benches of commit d756d59, which runs those points on the DCO bench's own step (`signoff sim ... --corner ff_cold`). The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase and lock times are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
+The figures below come from the whole sign-off run of commit 33a5a85 (`make test` on a clean clone), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`, except the ff_cold model and lane figures. In that run the model's DCO points for band 31 did not settle on the lane's time step at ff_cold, so both benches stopped there, and the ff_cold column comes from a second whole run at commit 68c938f, which ran the model's outer bands on the DCO bench's own step. In that second run the tt lane read 282.3 mV with the model eye 25.0% above it and a vote balance of 0, and the ss_cold lane 247.1 mV with the model 65.7% above, while the ss_hot model and lane stopped because band 16 at fine 255 did not settle on the bench's step. The outer bands now run on the lane's step first and on the bench's step only where they do not settle, a change that has had runs of the model's DCO points at ss_hot and ff_cold but no whole run. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase and lock times are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -45,12 +45,12 @@ The logic bench (`make logic`, RTL on the link model with stated typical figures
 
 At ss_hot the lane's ring still runs slow through the compare, because the lane's operating point sees code 0 from the logic and the plates of the trained bits start at their switches' rails, so the clocks sample late and the eye at the decision instants nearly closes. At ss_hot_rclow the ring does not start, because R at 0.8 cuts the stage gain below what four stages need. The model's eye agrees with the lane's within 20% only at ff_cold in these runs, and within 20.4% at tt in the lane bench run of commit a26899a.
 
-The benches took these CPU times a corner in the run of commit 33a5a85 (the ff_cold model and lane from the runs of commit d756d59), and the whole of `make test` took 59 minutes on 8 cores.
+The benches took these CPU times a corner in the run of commit 33a5a85 (the ff_cold model and lane from the run of commit 68c938f), and the whole of `make test` took 59 minutes on 8 cores.
 
 | Bench | CPU s a corner |
 |---|---|
-| lane | 1196 to 1236 |
-| model | 844 to 924 |
+| lane | 1196 to 1337 |
+| model | 874 to 980 |
 | sampler | 348 to 418 |
 | dco | 231 to 365 |
 | ctle | 279 to 294 |
