@@ -148,8 +148,7 @@ def lock_cases(figures):
     always starts from band 0 and searches up to the band that holds the rate. The samplers take
     the corner's mismatch seeds in a rotating order, and the chain's stated offset alternates in sign.
     """
-    points = {(int(b), int(f)): frequency for b, f, frequency in figures["points"]}
-    table = bitlink.DcoTable.from_points(points)
+    table = training.table_of(figures)
     cases = []
     for band in range(bitlink.BANDS):
         for ppm in LOCK_PPM:
@@ -182,7 +181,7 @@ def trained_link(found):
 
 def ber_log10(found, record):
     """BER estimate at the tracked sampling phases of the lane case, with the stated noise and jitter."""
-    model = trained_link(found)
+    model = found["model"]
     phases = (np.asarray(record["phases"]) + 0.5) % 1.0 - 0.5
     phases = phases[np.linspace(0, phases.size - 1, BER_PHASES).astype(int)]
     positions = (np.arange(model.symbols.size)[:, None] + phases[None, :]).ravel()
@@ -217,12 +216,11 @@ def lane_start(found, record):
     """Codes and lock phase of the lane from the trained lane case."""
     if record["failed"]:
         raise BenchError(f"the lane case did not lock: {'; '.join(record['failed'])}")
-    codes = {"band": record["band"], "fine": record["integer"], "fraction": record["fraction"],
-             "boost": found["boost"], "trims": record["trims"], "eqos": record["eqos"], **GAINS}
     fine = record["integer"] + record["fraction"] / (1 << training.FRACTION_BITS)
+    codes = trained_codes(record["band"], fine, found["boost"], record["trims"], record["eqos"])
     model = trained_link(found)
     return {**found, "band": record["band"], "fine": fine, "codes": codes, "lock_phase": record["lock_phase_ui"],
-            "model_height": tracked_eye(model, record["phases"]),
+            "model": model, "model_height": tracked_eye(model, record["phases"]),
             "phase_height": model.eye_at(record["lock_phase_ui"])}
 
 

@@ -111,10 +111,15 @@ def votes_of(q, previous_q):
     return early, late
 
 
+def table_of(figures):
+    """The corner's DCO table through its measured points, given as [band, fine, Hz] rows."""
+    points = {(int(band), int(fine)): float(frequency) for band, fine, frequency in figures["points"]}
+    return bitlink.DcoTable.from_points(points)
+
+
 def link_for(figures, case):
     """The link model of one case from the corner's figures and the case's shift, offset and seed."""
-    points = {(int(band), int(fine)): float(frequency) for band, fine, frequency in figures["points"]}
-    table = bitlink.DcoTable.from_points(points).scaled(case.get("scale", 1.0))
+    table = table_of(figures).scaled(case.get("scale", 1.0))
     return bitlink.Link(table, ppm=case["ppm"], launch=case["launch"] * bitlink.UI, seed=case["seed"],
                         chain_offset=case["chain_offset"], sampler_offsets=case["sampler_offsets"],
                         noise=figures["noise"], shape=figures["shape"], trim_step=figures["trim_step"],
