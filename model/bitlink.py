@@ -160,7 +160,10 @@ class Link:
 
     Bit k of the pattern has its centre at t_k = launch + (k + 0.5) * bit_period at the
     sampler inputs, and the differential there is v(t) = sum over k of a_k * p(t - t_k)
-    with a_k = +1 or -1. The DCO phase accumulates in periods and in time at the
+    with a_k = +1 or -1. Given a measured wave instead, v(t) is that wave: one period of the
+    repeating pattern as the eq chain delivers it, sample n * WAVE_RESOLUTION + r at
+    n + r / WAVE_RESOLUTION UI from bit 0's centre, which holds the chain's compression and
+    its own offset that a pulse response leaves out. The DCO phase accumulates in periods and in time at the
     frequency of each cycle's codes. A clk2g cycle starts at phase 0 and covers two
     DCO periods, so q[i] is sampler i mod 8 taken i eighths of a DCO period later.
     Sampler s decides 1 when v + its offset + chain offset + eqos_step * eqos
@@ -170,7 +173,7 @@ class Link:
 
     def __init__(self, table, ppm=0.0, launch=0.37 * UI, seed=1, pattern=None,
                  chain_offset=CHAIN_OFFSET, sampler_offsets=SAMPLER_OFFSETS, noise=SAMPLER_NOISE,
-                 shape=None, trim_step=TRIM_STEP, eqos_step=EQOS_STEP):
+                 shape=None, trim_step=TRIM_STEP, eqos_step=EQOS_STEP, wave=None):
         if not isinstance(table, DcoTable):
             raise TypeError("table must be a DcoTable")
         bits = np.array(prbs7(127) if pattern is None else pattern, dtype=int)
@@ -210,6 +213,16 @@ class Link:
             self.knots = knots
             self.shapes = [values] * (TOP_LEVELS + 1)
         self.waves = {}
+        if wave is not None:
+            if shape is not None:
+                raise ValueError("give a pulse shape or a measured wave, not both")
+            wave = np.asarray(wave, dtype=float)
+            if wave.shape != (self.symbols.size * WAVE_RESOLUTION,):
+                raise ValueError(f"a measured wave needs {self.symbols.size * WAVE_RESOLUTION} samples, "
+                                 f"{WAVE_RESOLUTION} a UI over the pattern; it has {wave.size}")
+            if not np.all(np.isfinite(wave)):
+                raise ValueError("the measured wave holds a value that is not finite")
+            self.waves = {levels: (wave, np.roll(wave, -1) - wave) for levels in range(TOP_LEVELS + 1)}
         self.instants = np.arange(2 * PHASES, dtype=float)
         self.noise_block = np.zeros((0, 2 * PHASES))
         self.noise_used = 0

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import boost, lane, link, measure, ngspice, tx  # noqa: E402
+from model import bitlink, boost, lane, link, measure, ngspice, tx  # noqa: E402
 
 UI = link.UI
 LAUNCH = 100e-12
@@ -16,6 +16,10 @@ PULSE_BITS = 127 + 40
 # Whole UIs of channel delay, so that the main cursor falls near the first fitted cursor
 CHANNEL_UI = 32
 PRE, POST = 3, 20
+# First bit of the pattern period that the model's wave takes from the deck: the channel's tail
+# has settled to about 0.5 mV 21 bits in, and the last bit taken lies PRE bits before the end.
+WAVE_FIRST = 30
+PATTERN = 127
 # Largest time step; the edges still set the step where the waveforms move
 TMAX = "5p"
 
@@ -119,13 +123,67 @@ def eq_deck(env, code, bits, launch, stop, wrdata):
     return "\n".join(lines), centres
 
 
-def eq_pulse(env, folder, code, bit_count=PULSE_BITS):
-    """Full-swing pulse response of channel and eq chain at a code.
+def periodic_wave(time, signal, origin, bits, first=WAVE_FIRST, resolution=bitlink.WAVE_RESOLUTION):
+    """One pattern period of a received waveform, resolution samples a UI.
 
-    Returns the cursors, the model eye over one PRBS7 period, the data-path delay
-    from a bit's centre at the transmitter to its best sampling instant at the
-    sampler inputs, the delay to the peak of its pulse at the eq input, and how far
-    the deck's data clocks decide after the best instant (clock_offset, within half a UI).
+    Bit k of bits has position k on the grid, at origin + k UI in time. Positions first to
+    first + PATTERN - 1 are read and folded by the pattern's period, so sample n * resolution + r
+    holds the signal at n + r / resolution UI from bit 0's position. The bits must repeat with
+    the period, and the waveform must cover the whole window.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    bits = np.asarray(bits)
+    if time.size < 2 or time.shape != signal.shape or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("the waveform needs rising times and one value a time")
+    if first < 0 or bits.size < first + PATTERN or np.any(bits[PATTERN:] != bits[:-PATTERN]):
+        raise measure.MeasurementError(f"the bits must repeat every {PATTERN} and cover positions {first} "
+                                       f"to {first + PATTERN - 1}")
+    positions = np.arange(first, first + PATTERN)[:, None] + np.arange(resolution)[None, :] / resolution
+    instants = origin + positions * UI
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise measure.MeasurementError("the waveform does not cover the pattern period")
+    values = np.interp(instants, time, signal)
+    return np.roll(values, first % PATTERN, axis=0).ravel()
+
+
+def wave_eye(wave, bits, resolution=bitlink.WAVE_RESOLUTION):
+    """Eye height of a periodic wave at each phase from -1/2 to 1/2 UI about the bit positions.
+
+    Entry i is at phase (i - resolution // 2) / resolution UI, where bit n is read at n plus
+    the phase; the height is the lowest one less the highest zero.
+    """
+    bits = np.asarray(bits)
+    rows = np.asarray(wave, float).reshape(bits.size, resolution)
+    if bits.all() or not bits.any():
+        raise measure.MeasurementError("every bit has the same value, so there is no eye")
+    half = resolution // 2
+    # Phases before the position read the previous row's tail
+    shifted = np.concatenate([np.roll(rows, 1, axis=0)[:, half:], rows[:, :half]], axis=1)
+    ones, zeros = shifted[bits == 1], shifted[bits == 0]
+    return ones.min(axis=0) - zeros.max(axis=0)
+
+
+def centred_wave(time, signal, origin, bits, resolution=bitlink.WAVE_RESOLUTION):
+    """Periodic wave re-centred on its tallest eye, the shift in seconds, and its eye curve.
+
+    origin is a first guess of bit 0's best instant; the wave is read again from the phase of
+    its tallest eye within half a UI of it, so that position 0 is the best sampling instant.
+    """
+    pattern = np.asarray(bits)[:PATTERN]
+    curve = wave_eye(periodic_wave(time, signal, origin, bits, resolution=resolution), pattern, resolution)
+    shift = (int(np.argmax(curve)) - resolution // 2) / resolution * UI
+    wave = periodic_wave(time, signal, origin + shift, bits, resolution=resolution)
+    return wave, shift, wave_eye(wave, pattern, resolution)
+
+
+def eq_pulse(env, folder, code, bit_count=PULSE_BITS):
+    """Full-swing response of channel and eq chain at a code.
+
+    Returns the cursors of the least-squares pulse response and its eye (linear_height), the
+    deck's own received wave over one PRBS7 period and its eye height and curve over the phase,
+    the data-path delay from a bit's centre at the transmitter to the wave's best sampling
+    instant at the sampler inputs, the delay to the peak of its pulse at the eq input, and how
+    far the deck's data clocks decide after the best instant (clock_offset, within half a UI).
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -142,8 +200,12 @@ def eq_pulse(env, folder, code, bit_count=PULSE_BITS):
     reference = centres[0] + CHANNEL_UI * UI
     offsets, response = link.pulse_response(waves["time"], differential, reference, bits, pre=PRE, post=POST)
     main = int(np.unravel_index(np.argmax(response), response.shape)[0])
-    height, best, curve = link.eye(response, tx.prbs7(127), pre=main)
+    linear_height, best, _ = link.eye(response, tx.prbs7(PATTERN), pre=main)
     delay = reference - centres[0] + (main - PRE) * UI + offsets[best]
+    # The chain compresses large swings, so superposed pulses overstate its eye: the model takes
+    # the deck's own wave, read from the pulse response's best instant and centred on its own
+    wave, shift, curve = centred_wave(waves["time"], differential, centres[0] + delay, bits)
+    delay += shift
 
     # Time the peak of the same pulse at the eq input
     _, entry = link.pulse_response(waves["time"], waves["inp"] - waves["inn"], reference, bits, pre=PRE, post=POST)
@@ -155,8 +217,9 @@ def eq_pulse(env, folder, code, bit_count=PULSE_BITS):
     periods = int((stop - clock_begin(centres[0])) / CLOCK_PERIOD)
     if rises.size < periods - 1:
         raise measure.MeasurementError(f"clk0 rose {rises.size} times in the eq deck, expected {periods}")
-    return {"offsets": offsets, "response": response, "main": main, "height": height, "best": best,
-            "curve": curve, "delay": delay, "input_delay": input_delay,
+    return {"offsets": offsets, "response": response, "main": main, "linear_height": linear_height,
+            "best": best, "wave": wave, "height": float(curve.max()), "curve": curve, "delay": delay,
+            "input_delay": input_delay,
             "swing": float(differential.max() - differential.min()),
             "clock_offset": sampling_offset(rises, centres[0] + delay)}
 

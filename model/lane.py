@@ -12,8 +12,10 @@ from rtl import cosim_ports  # noqa: E402
 
 UI = 62.5e-12
 DIGITAL_RAMP = 50e-12
-# Largest time step; the clock and data edges still set the step where they move
-TMAX = "5p"
+# Largest time step. The trapezoidal rule runs the ring slow by about (2 pi h / T)^2 / 12, 1300 ppm
+# at 5 ps and 210 ppm at 2 ps, and the transmitter's edges hold the lane's step near 1.5 to 2.5 ps
+# once the data flow. At 5 ps an idle clock run read the ring 670 ppm slower than the lane ran it.
+TMAX = "2p"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "rx16_cosim.so"
 LEVELS = [ROOT / "circuits" / name for name in ("dco.sp", "clockgen.sp", "eq_chain.sp", "rx_afe.sp")]
 CHANNEL = ROOT / "channel" / "trace.sp"
@@ -94,6 +96,8 @@ def logic_lines(codes, library, release, vdd):
             raise ValueError(f"the lane does not drive logic input {name}")
 
     # Map the logic's outputs to the front end's control nets
+    set_bits = {f"band{bit}" for bit in range(5) if (codes["band"] >> bit) & 1}
+    set_bits |= {f"fine{bit}" for bit in range(8) if (codes["fine"] >> bit) & 1}
     outputs, analog = [], []
     for name, msb, lsb in cosim_ports.DOUT_FIELDS:
         width = msb - lsb + 1
@@ -105,19 +109,27 @@ def logic_lines(codes, library, release, vdd):
             nets = [name]
         else:
             nets = bus(name, width - 1)
-        outputs += [f"d_{net}" for net in nets]
+        outputs += [f"d_{net}_held" if net in set_bits else f"d_{net}" for net in nets]
         analog += nets
 
+    # d_cosim gives its outputs as zero in the operating point, so a hold ORs the trained band and
+    # fine bits in until the reset ends, and the ring and its capacitor plates start at their codes
+    holds = [f"Ahold_{net} [d_{net} d_hold] d_{net}_held hold_or" for net in sorted(set_bits)]
     return [
         "* Logic in resume mode",
         f".model lane_logic d_cosim simulation=\"{library}\" delay=1p queue_size=512",
+        ".model hold_or d_or(rise_delay=1p fall_delay=1p)",
         f".model to_logic adc_bridge in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1p fall_delay=1p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=10p t_fall=10p",
         f"Vstrap_high strap_high 0 {vdd:.4g}",
         f"Vrst rst_n 0 pwl(0 0 {release * 1e12:.1f}p 0 {release * 1e12 + 15:.1f}p {vdd:.4g})",
-        "Abridge_in [strap_high 0 strap_high rst_n clk2g " + " ".join(f"q{k}" for k in range(15, -1, -1)) + "]"
-        " [dhigh dlow d_resume d_rst_n d_clk2g " + " ".join(f"d_q{k}" for k in range(15, -1, -1)) + "] to_logic",
-        "Alogic [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] lane_logic",
+        f"Vhold hold 0 pwl(0 {vdd:.4g} {release * 1e12:.1f}p {vdd:.4g} {release * 1e12 + 15:.1f}p 0)",
+        "Abridge_in [strap_high 0 strap_high rst_n clk2g hold " + " ".join(f"q{k}" for k in range(15, -1, -1)) + "]"
+        " [dhigh dlow d_resume d_rst_n d_clk2g d_hold " + " ".join(f"d_q{k}" for k in range(15, -1, -1)) + "]"
+        " to_logic",
+        "Alogic [" + " ".join(inputs) + "] [" + " ".join(
+            f"d_{net}" if f"d_{net}_held" == output else output for net, output in zip(analog, outputs)) + "] lane_logic",
+        *holds,
         "Abridge_out [" + " ".join(outputs) + "] [" + " ".join(analog) + "] to_analog",
     ]
 

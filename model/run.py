@@ -18,7 +18,11 @@ from model import bitlink, blocks, lane, link, measure, ngspice, training, tx  #
 
 UI = link.UI
 TARGET = 4e9
-BOOST_CODES = (8, 10, 12)
+# The boost search starts at BOOST_START, runs the codes BOOST_STEP either side, and goes on the
+# way the eye rises until it falls or meets a rail; the chain compresses more at higher boost.
+BOOST_START = 10
+BOOST_STEP = 2
+BOOST_RAILS = (0, 12)
 SETTLE_BITS = 64
 COMPARE_BITS = 127
 SPARE_BITS = 24
@@ -61,16 +65,38 @@ class BenchError(RuntimeError):
     pass
 
 
+def boost_codes(eyes):
+    """Next boost code to run, or None once the tallest eye has a lower eye or a rail on each side.
+
+    eyes maps each code run so far to its eye height.
+    """
+    if not eyes:
+        return BOOST_START
+    best = link.pick_boost(eyes)
+    for code in (best - BOOST_STEP, best + BOOST_STEP):
+        if BOOST_RAILS[0] <= code <= BOOST_RAILS[1] and code not in eyes:
+            return code
+    return None
+
+
 def eq_model(env, folder):
-    """Pulse responses at the candidate boost codes and the model eye of each."""
+    """The eq deck's wave at the boost codes that the search runs, and the code with the tallest eye."""
     pulses = {}
-    for code in BOOST_CODES:
+    code = boost_codes({})
+    while code is not None:
         pulse = blocks.eq_pulse(env, folder, code)
         pulses[code] = pulse
-        print(f"model: boost {code} eye {pulse['height'] * 1e3:.1f} mV, width {link.eye_width(pulse['curve']):.3f} UI, "
+        print(f"model: boost {code} eye {pulse['height'] * 1e3:.1f} mV (superposed pulses "
+              f"{pulse['linear_height'] * 1e3:.1f} mV), width {wave_width(pulse):.3f} UI, "
               f"swing {pulse['swing'] * 1e3:.0f} mVppd, delay {pulse['delay'] * 1e12:.1f} ps", flush=True)
+        code = boost_codes({code: pulse["height"] for code, pulse in pulses.items()})
     code = link.pick_boost({code: pulse["height"] for code, pulse in pulses.items()})
     return code, pulses[code]
+
+
+def wave_width(pulse):
+    """Open width (UI) of the eye curve of an eq deck's wave."""
+    return link.eye_width(pulse["curve"], step=UI / bitlink.WAVE_RESOLUTION)
 
 
 def trained_codes(band, fine, boost, trims=(0,) * 8, eqos=0):
@@ -101,7 +127,23 @@ def clock_run(env, folder, codes, state=None):
     if settled.size < 8:
         raise BenchError("the ring gave too few clock edges in the clock run")
     period = np.polyfit(np.arange(settled.size), settled, 1)[0]
-    return settled, period
+    return settled, period, window_drift(edges)
+
+
+def window_drift(edges, periods=2, phases=4):
+    """Frequency of the last window of a clock run against the window before it, in ppm.
+
+    edges are the data clocks' rising crossings in time order, phases to a DCO period. Each
+    window holds an even number of DCO periods, because the divider's load makes alternate
+    periods differ by about 0.4 ps, and whole periods, so the phases' static spread cancels.
+    """
+    edges = np.asarray(edges, dtype=float)
+    count = periods * phases
+    if periods % 2 or edges.size < 2 * count + 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise BenchError(f"{edges.size} clock edges do not fill two windows of {periods} periods")
+    late = edges[-count - 1:]
+    early = edges[-2 * count - 1:-count]
+    return float(((early[-1] - early[0]) / (late[-1] - late[0]) - 1) * 1e6)
 
 
 def model_steps(env):
@@ -120,9 +162,8 @@ def model_steps(env):
           f"{' '.join(f'{value * 1e3:+.2f}' for value in samplers['seed_offsets'])} mV", flush=True)
     eqos_step = ctle.model_eqos(env, folder / "eqos")
     print(f"model: eqos step {eqos_step * 1e3:+.3f} mV a code", flush=True)
-    knots, values = link.pulse_shape(pulse["offsets"], pulse["response"], blocks.PRE, pulse["main"], pulse["best"])
     figures = {"points": [[b, f, frequency] for (b, f), frequency in sorted(table.items())],
-               "shape": [knots.tolist(), values.tolist()], "trim_step": samplers["trim_step"],
+               "wave": [float(value) for value in pulse["wave"]], "trim_step": samplers["trim_step"],
                "eqos_step": eqos_step, "noise": SAMPLER_NOISE, "nominal_offset": samplers["nominal_offset"],
                "seed_offsets": [float(value) for value in samplers["seed_offsets"]]}
     return {"band": band, "fine_gain": gain, "boost": boost, "pulse": pulse, "data_delay": pulse["delay"],
@@ -130,14 +171,13 @@ def model_steps(env):
             "ring_state": measured.state}
 
 
-def dac_offset(figures):
-    """Offset of the eqos DAC at code 0, whose always-on half unit gives half a step."""
-    return figures["eqos_step"] / 2
-
-
 def lane_case(figures):
-    """The case whose codes start the lane: the measured table, no offset, the lane's own samplers."""
-    return {"name": "lane", "scale": 1.0, "ppm": 0, "seed": 1, "launch": 0.37, "chain_offset": dac_offset(figures),
+    """The case whose codes start the lane: the measured table, the lane's own samplers.
+
+    The eq deck's wave holds the chain's own offset, the eqos DAC's half step at code 0 among
+    it, so the case adds no chain offset.
+    """
+    return {"name": "lane", "scale": 1.0, "ppm": 0, "seed": 1, "launch": 0.37, "chain_offset": 0.0,
             "sampler_offsets": [figures["nominal_offset"]] * bitlink.PHASES, "track": TRACK_CYCLES, "trace": True}
 
 
@@ -157,7 +197,7 @@ def lock_cases(figures):
                 "name": f"band{band:02d}_{'p' if ppm > 0 else 'm' if ppm < 0 else ''}{abs(ppm)}ppm",
                 "scale": bitlink.DCO_RATE / table.frequency(band, LOCK_FINE), "ppm": ppm, "seed": 100 + index,
                 "launch": (0.618034 * index) % 1.0,
-                "chain_offset": CHAIN_OFFSET * (-1) ** index + dac_offset(figures),
+                "chain_offset": CHAIN_OFFSET * (-1) ** index,
                 "sampler_offsets": list(np.roll(figures["seed_offsets"], index)), "band": band})
     return cases
 
@@ -255,9 +295,8 @@ def next_fine(applied, error):
 def launch_steps(env, found):
     """Clock runs at the trained codes, and the launch that meets their data clocks.
 
-    The lane's operating point sees code 0 from the logic, so the plates of the set band
-    and fine bits start at their switches' rails, and the ring of the whole front end runs
-    up to 0.5% slower than the model's table in its first ns. Each clock run measures the
+    The deck's operating point holds the trained band and fine bits, so the ring and its
+    capacitor plates start at the codes that the clock run measures. Each clock run measures the
     frequency at the integer code that the DCO sees, and fine moves by the measured error
     over the fine gain until the target lies within that code's step. The rest of the error
     goes to the integrator's fraction, so the lane starts at the code that the last clock
@@ -268,14 +307,14 @@ def launch_steps(env, found):
     points, runs = [], []
     for attempt in range(CLOCK_ATTEMPTS):
         codes = trained_codes(found["band"], fine, found["boost"], found["codes"]["trims"], found["codes"]["eqos"])
-        edges, period = clock_run(env, env["dir"] / f"clock{attempt}", codes, found.get("ring_state"))
+        edges, period, drift = clock_run(env, env["dir"] / f"clock{attempt}", codes, found.get("ring_state"))
         frequency = 1 / (4 * period)
         applied = float(codes["fine"])
         points.append((applied, frequency))
         error, gain = fine_step(points, found["fine_gain"])
         print(f"lane: clock run at fine {applied:.0f} gives {frequency / 1e9:.5f} GHz, {error:+.2f} codes off "
-              f"at {gain / 1e6:.3f} MHz a code", flush=True)
-        runs.append({"applied": applied, "error": error, "edges": edges, "period": period})
+              f"at {gain / 1e6:.3f} MHz a code, last window {drift:+.0f} ppm from the one before", flush=True)
+        runs.append({"applied": applied, "error": error, "edges": edges, "period": period, "drift": drift})
         done, fine = next_fine(applied, error)
         if done:
             break
@@ -286,9 +325,11 @@ def launch_steps(env, found):
         print(f"lane: no clock run landed in the code window; fine {nearest['applied']:.0f}, "
               f"{nearest['error']:+.2f} codes off, is taken", flush=True)
         fine, edges, period = nearest["applied"] + max(nearest["error"], 0.0), nearest["edges"], nearest["period"]
+        drift = nearest["drift"]
     print(f"lane: {len(runs)} clock runs", flush=True)
     codes = trained_codes(found["band"], fine, found["boost"], found["codes"]["trims"], found["codes"]["eqos"])
-    return place_launch({**found, "fine": fine, "codes": codes, "clock_runs": len(runs)}, edges, period)
+    return place_launch({**found, "fine": fine, "codes": codes, "clock_runs": len(runs), "clock_drift_ppm": drift},
+                        edges, period)
 
 
 def nearest_clock_run(runs, tolerance):
@@ -380,16 +421,55 @@ def lane_window(waves, bits, centres, found, vdd):
             "edges": edges, "differential": differential}
 
 
+def pattern_index(symbols, bits):
+    """Where a run of bits starts in the model's repeating pattern of symbols (+1 or -1)."""
+    pattern = np.asarray(symbols) > 0
+    bits = np.asarray(bits, dtype=bool)
+    if bits.size < 2 * 7:
+        raise BenchError(f"{bits.size} bits are too few to place in the pattern")
+    repeats = np.resize(pattern, pattern.size + bits.size)
+    for start in range(pattern.size):
+        if np.array_equal(repeats[start:start + bits.size], bits):
+            return start
+    raise BenchError("the compared bits are not a run of the model's pattern")
+
+
+def model_eye_at(model, instants, bits, centres, data_delay):
+    """Eye of the link model at the lane's sampling instants, and their mean phase on its bit grid.
+
+    instants (s) are where the lane sampled bits, sent with centres (s) at the transmitter. The
+    model's bit n has its best instant data_delay after its centre, at position n on its grid, so a
+    lane instant sits at its bit's position plus (instant - centre - data_delay) / UI. A whole number
+    of UIs between the two, where the lane's bits arrive later than the model's delay says, is folded
+    out and printed. Returns the height (V), min over ones less max over zeros, and the mean phase (UI).
+    """
+    instants, centres, bits = np.asarray(instants, float), np.asarray(centres, float), np.asarray(bits)
+    if not (instants.shape == centres.shape == bits.shape) or instants.size == 0:
+        raise BenchError("the model eye needs one instant and one centre a bit")
+    phases = (instants - centres - data_delay) / UI
+    whole = int(np.rint(np.mean(phases)))
+    if whole:
+        print(f"lane: the bits reach the samplers {whole:+d} UI from the model's data delay", flush=True)
+    phases = phases - whole
+    positions = pattern_index(model.symbols, bits) + np.arange(bits.size) + phases
+    values = model.received(positions)
+    ones = bits == 1
+    if ones.all() or not ones.any():
+        raise BenchError("the compared bits hold one value only")
+    return float(values[ones].min() - values[~ones].max()), float(np.mean(phases))
+
+
 def lane_figures(waves, bits, centres, found, vdd):
     """Compare, eye, energy, vote balance and the start-up check of one lane run.
 
     waves holds the vectors of lane.PROBES as measure.read_wrdata gives them, bits the sent bits and
-    centres their centres at the transmitter. found gives data_delay and input_delay (s) and the
-    model's eye height at the lock phase as model_height. Every figure is taken over the bits that the compare
-    compared. The eye is taken at the samplers' decision instants, found["decision_delay"] after the
-    data clocks' crossings. The vote balance is (early - late) / (early + late), negative when the
-    clocks sample late, and eye_centre_offset_ps is positive when the eye centre lies after the
-    decision instants.
+    centres their centres at the transmitter. found gives data_delay and input_delay (s), the link
+    model of the lane case as model, the eye at the model loop's own tracked instants as model_height
+    and its lock phase (UI). Every figure is taken over the bits that the compare compared. The eye
+    is taken at the samplers' decision instants, found["decision_delay"] after the data clocks'
+    crossings, and the model's eye at the same instants, placed on the model's bit grid by its data
+    delay. The vote balance is (early - late) / (early + late), negative when the clocks sample late,
+    and eye_centre_offset_ps is positive when the eye centre lies after the decision instants.
     Returns the figures and whether the eq input's DC at the first compared bit is within DC_LIMIT.
     """
     window = lane_window(waves, bits, centres, found, vdd)
@@ -397,7 +477,10 @@ def lane_figures(waves, bits, centres, found, vdd):
     result = window["result"]
 
     # Take the eye at the samplers' decision instants, a decision delay after the clock crossings
-    eye = measure.eye(time_axis, window["differential"], sampled + found["decision_delay"], np.asarray(bits[sent]))
+    instants = sampled + found["decision_delay"]
+    eye = measure.eye(time_axis, window["differential"], instants, np.asarray(bits[sent]))
+    model_height, lane_phase = model_eye_at(found["model"], instants, np.asarray(bits[sent]),
+                                            np.asarray(centres)[sent], found["data_delay"])
     supply = waves["supply"] + waves["digital_supply"]
     energy = measure.energy_per_bit(time_axis, supply, vdd, sampled[0], sampled[-1])
     votes = measure.vote_balance(window["data"][received], window["edges"][received])
@@ -413,12 +496,14 @@ def lane_figures(waves, bits, centres, found, vdd):
     spacing = np.polyfit(np.arange(sampled.size), sampled, 1)[0]
     ring_ppm = (UI / spacing - 1) * 1e6
 
-    model_height = found["model_height"]
     return {
         "errors": result.errors, "bits": result.bits, "ring_error_ppm": ring_ppm,
         "eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
         "energy_pj_per_bit": energy * 1e12,
         "model_eye_error_pct": abs(model_height - eye.height) / abs(eye.height) * 100,
+        "model_eye_mv": model_height * 1e3,
+        "model_tracked_eye_error_pct": abs(found["model_height"] - eye.height) / abs(eye.height) * 100,
+        "lane_phase_ui": lane_phase, "lock_phase_error_ui": lane_phase - found["lock_phase"],
         "vote_balance": votes.balance, "eye_centre_offset_ps": eye.centre_offset * 1e12,
         "dc_offset_mv": dc_offset * 1e3,
     }, abs(dc_offset) <= DC_LIMIT
@@ -467,7 +552,8 @@ def main():
               f"lock phase {found['lock_phase']:+.3f} UI ({record['phase_spread_ui']:.3f} UI pk-pk)", flush=True)
         figures = {"eye_height_mv": found["model_height"] * 1e3, "lock_phase_eye_mv": found["phase_height"] * 1e3,
                    "best_eye_height_mv": found["pulse"]["height"] * 1e3,
-                   "eye_width_ui": link.eye_width(found["pulse"]["curve"]), "boost": found["boost"],
+                   "linear_eye_height_mv": found["pulse"]["linear_height"] * 1e3,
+                   "eye_width_ui": wave_width(found["pulse"]), "boost": found["boost"],
                    "band": found["band"], "fine": found["fine"], "lock_phase_ui": found["lock_phase"],
                    "data_delay_ps": found["data_delay"] * 1e12}
         startup_ok = True
@@ -482,6 +568,7 @@ def main():
                 placed = {**placed, "launch": placed["launch"] + shift * UI}
             figures, startup_ok = lane_steps(env, placed)
             figures["clock_runs"] = placed["clock_runs"]
+            figures["clock_drift_ppm"] = placed["clock_drift_ppm"]
             if shift:
                 figures["launch_shift_ui"] = shift
         figures["decision_delay_ps"] = found["decision_delay"] * 1e12

@@ -122,8 +122,8 @@ def link_for(figures, case):
     table = table_of(figures).scaled(case.get("scale", 1.0))
     return bitlink.Link(table, ppm=case["ppm"], launch=case["launch"] * bitlink.UI, seed=case["seed"],
                         chain_offset=case["chain_offset"], sampler_offsets=case["sampler_offsets"],
-                        noise=figures["noise"], shape=figures["shape"], trim_step=figures["trim_step"],
-                        eqos_step=figures["eqos_step"])
+                        noise=figures["noise"], shape=figures.get("shape"), wave=figures.get("wave"),
+                        trim_step=figures["trim_step"], eqos_step=figures["eqos_step"])
 
 
 # Harness around rx_digital

@@ -240,3 +240,28 @@ def test_reset_test_without_icarus_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logic.shutil, "which", lambda tool: None)
     with pytest.raises(logic.BenchError):
         logic.reset_test(tmp_path)
+
+
+def test_measured_wave_replaces_the_pulse_response():
+    print("a measured wave of +-0.3 V at the bit positions gives an eye of 0.6 V there")
+    symbols = 2.0 * np.asarray(bitlink.prbs7(127)) - 1
+    ramp = 1 - np.abs(np.arange(bitlink.WAVE_RESOLUTION) / bitlink.WAVE_RESOLUTION - 0.0)
+    wave = (0.3 * symbols[:, None] * ramp[None, :]).ravel()
+    link = bitlink.Link(bitlink.DcoTable.holding(0), wave=wave, **QUIET)
+    assert link.eye_at(0.0) == pytest.approx(0.6, abs=1e-12)
+    assert link.eye_at(0.25) == pytest.approx(0.45, abs=1e-12)
+    assert link.received([3.0, 130.0]) == pytest.approx([0.3 * symbols[3], 0.3 * symbols[3]], abs=1e-12)
+    # Every boost level reads the one measured wave
+    assert link.eye_at(0.0, levels=0) == pytest.approx(0.6, abs=1e-12)
+
+
+def test_measured_wave_refuses_a_wrong_size_a_nan_or_a_shape_beside_it():
+    table = bitlink.DcoTable.holding(0)
+    with pytest.raises(ValueError, match="samples"):
+        bitlink.Link(table, wave=np.zeros(127 * bitlink.WAVE_RESOLUTION - 1))
+    garbled = np.zeros(127 * bitlink.WAVE_RESOLUTION)
+    garbled[5] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        bitlink.Link(table, wave=garbled)
+    with pytest.raises(ValueError, match="not both"):
+        bitlink.Link(table, wave=np.zeros(127 * bitlink.WAVE_RESOLUTION), shape=([0.0, 1.0], [0.1, 0.0]))

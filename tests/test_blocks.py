@@ -184,3 +184,62 @@ def test_sampling_offset_refuses_missing_edges():
         blocks.sampling_offset([1e-9], 2e-9)
     with pytest.raises(measure.MeasurementError):
         blocks.sampling_offset([1e-9, float("nan")], 2e-9)
+
+
+# Periodic wave of the eq deck
+
+def skewed_wave(time, origin, bits):
+    """Each bit a pulse that peaks at its position, rising over half a UI and falling over a quarter."""
+    symbols = 2.0 * np.asarray(bits) - 1
+    position = (np.asarray(time) - origin) / UI
+    nearest = np.floor(position + 0.5).astype(int)
+    distance = position - nearest
+    shape = np.where(distance <= 0, 1 + 2 * distance, np.clip(1 - 4 * distance, 0, None))
+    return symbols[nearest % symbols.size] * shape
+
+
+def test_periodic_wave_known_answer_and_sides():
+    print("pulses peak at their bits, rise over half a UI and fall over a quarter")
+    bits = tx.prbs7(167)
+    origin = 0.3e-9
+    time = origin + np.arange(-2 * 128, 170 * 128) * UI / 128
+    signal = skewed_wave(time, origin, tx.prbs7(127))
+    wave = blocks.periodic_wave(time, signal, origin, bits)
+    rows = wave.reshape(127, 128)
+    symbols = 2.0 * np.asarray(tx.prbs7(127)) - 1
+    assert rows[:, 0] == pytest.approx(symbols, abs=1e-9)
+    assert rows[:, 16] == pytest.approx(0.5 * symbols, abs=1e-9)
+    curve = blocks.wave_eye(wave, tx.prbs7(127))
+    # An eighth of a UI after the peak the eye is 1.0 high, an eighth before it 1.5
+    assert curve[64] == pytest.approx(2.0, abs=1e-9)
+    assert curve[64 + 16] == pytest.approx(1.0, abs=1e-9)
+    assert curve[64 - 16] == pytest.approx(1.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("guess", [-0.25, -0.125, 0.0, 0.125, 0.375])
+def test_centred_wave_finds_the_peak_from_either_side(guess):
+    print(f"first guess {guess:+.3f} UI from the true best instant")
+    bits = tx.prbs7(167)
+    origin = 0.3e-9
+    time = origin + np.arange(-2 * 128, 170 * 128) * UI / 128
+    signal = skewed_wave(time, origin, tx.prbs7(127))
+    wave, shift, curve = blocks.centred_wave(time, signal, origin + guess * UI, bits)
+    assert shift == pytest.approx(-guess * UI, abs=1e-18)
+    assert int(np.argmax(curve)) == 64 and curve.max() == pytest.approx(2.0, abs=1e-9)
+
+
+def test_periodic_wave_refuses_a_short_waveform_or_bits_that_do_not_repeat():
+    bits = tx.prbs7(167)
+    origin = 0.3e-9
+    time = origin + np.arange(0, 150 * 128) * UI / 128
+    signal = skewed_wave(time, origin, tx.prbs7(127))
+    with pytest.raises(measure.MeasurementError, match="cover"):
+        blocks.periodic_wave(time, signal, origin, bits)
+    garbled = list(bits)
+    garbled[150] ^= 1
+    with pytest.raises(measure.MeasurementError, match="repeat"):
+        blocks.periodic_wave(time, signal, origin, garbled)
+    with pytest.raises(measure.MeasurementError, match="repeat"):
+        blocks.periodic_wave(time, signal, origin, bits[:140])
+    with pytest.raises(measure.MeasurementError):
+        blocks.wave_eye(np.zeros(127 * 128), [1] * 127)

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from model import lane, measure, run, tx
+from model import bitlink, lane, measure, run, tx
 from rtl import cosim_ports
 from tests.deck_checks import check_operating_point
 
@@ -63,7 +63,22 @@ def test_deck_has_no_behavioural_element_but_the_logic(library):
         word = line.split()[0] if line.split() else ""
         assert not word[:1].lower() in ("b", "e", "g", "f", "h", "s", "w"), line
         if word[:1].lower() == "a":
-            assert word in ("Abridge_in", "Alogic", "Abridge_out"), line
+            assert word in ("Abridge_in", "Alogic", "Abridge_out") or word.startswith("Ahold_"), line
+
+
+def test_operating_point_holds_the_set_band_and_fine_bits(library):
+    print("band 20 and fine 19: bits band4, band2, fine4, fine1 and fine0 are held high until the reset ends")
+    text, _ = make_deck(library, tx.prbs7(20))
+    holds = re.findall(r"^Ahold_(\w+) \[d_(\w+) d_hold\] d_(\w+)_held hold_or$", text, re.MULTILINE)
+    assert sorted(net for net, _, _ in holds) == ["band2", "band4", "fine0", "fine1", "fine4"]
+    assert all(a == b == c for a, b, c in holds)
+    bridge = re.search(r"^Abridge_out \[([^\]]*)\] \[([^\]]*)\]", text, re.MULTILINE)
+    pairs = dict(zip(bridge.group(2).split(), bridge.group(1).split()))
+    assert pairs["band4"] == "d_band4_held" and pairs["band3"] == "d_band3" and pairs["fine1"] == "d_fine1_held"
+    logic = re.search(r"^Alogic \[[^\]]*\] \[([^\]]*)\]", text, re.MULTILINE).group(1).split()
+    assert "d_band4" in logic and not any(net.endswith("_held") for net in logic)
+    hold = re.search(r"^Vhold hold 0 pwl\(0 0.7 500.0p 0.7 515.0p 0\)$", text, re.MULTILINE)
+    assert hold is not None
 
 
 def test_deck_keeps_ring_start_without_uic_and_transmitter_idle(library):
@@ -211,9 +226,22 @@ def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3, spacing=UI):
     waves["supply"] = np.where((time > window[0]) & (time < window[1]), WINDOW_CURRENT, HIGH_CURRENT)
     waves["digital_supply"] = np.full(time.size, DIGITAL_CURRENT)
 
-    found = {"data_delay": edges[EXPECTED_EDGE] - centres[0], "input_delay": INPUT_DELAY,
-             "model_height": MODEL_HEIGHT, "decision_delay": 0.0}
+    # A model whose eye is MODEL_HEIGHT at every phase
+    model = bitlink.Link(bitlink.DcoTable.holding(0), wave=slanted_wave(MODEL_HEIGHT / 2, 0.0), chain_offset=0.0,
+                         sampler_offsets=(0.0,) * 8, noise=0.0)
+    found = {"data_delay": edges[EXPECTED_EDGE] - centres[0], "input_delay": INPUT_DELAY, "model": model,
+             "model_height": MODEL_HEIGHT, "lock_phase": 0.1, "decision_delay": 0.0}
     return waves, list(bits), centres, found
+
+
+def slanted_wave(level, slant):
+    """Model wave whose bit n reads s_n * level * (1 + slant * phase) within half a UI of its position."""
+    symbols = 2.0 * np.asarray(tx.prbs7(127)) - 1
+    fractions = np.arange(bitlink.WAVE_RESOLUTION) / bitlink.WAVE_RESOLUTION
+    early = fractions < 0.5
+    phases = np.where(early, fractions, fractions - 1)
+    owner = np.where(early[None, :], symbols[:, None], np.roll(symbols, -1)[:, None])
+    return (owner * level * (1 + slant * phases)[None, :]).ravel()
 
 
 def startup_instants(centres):
@@ -235,6 +263,10 @@ def test_lane_figures_of_a_known_run(centre, balance):
     assert figures["eye_centre_offset_ps"] == pytest.approx(centre / PS, abs=1e-3)
     assert figures["vote_balance"] == balance
     assert figures["model_eye_error_pct"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["model_tracked_eye_error_pct"] == pytest.approx(20.0, abs=1e-6)
+    # The lane's bits arrive one UI after the model's delay, with the clocks on the model's positions
+    assert figures["lane_phase_ui"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["lock_phase_error_ui"] == pytest.approx(-0.1, abs=1e-9)
     assert figures["energy_pj_per_bit"] == pytest.approx(22e-3 * VDD / 16e9 * 1e12, rel=1e-9)
     assert figures["dc_offset_mv"] == pytest.approx(3.0, abs=1e-6)
     assert figures["ring_error_ppm"] == pytest.approx(0.0, abs=1e-3)
@@ -419,3 +451,82 @@ def test_nearest_clock_run_in_both_orders_and_out_of_reach():
         run.nearest_clock_run(runs[:2], 2.0)
     with pytest.raises(run.BenchError):
         run.nearest_clock_run([], 2.0)
+
+
+# Model eye at the lane's instants
+
+def slanted_model():
+    return bitlink.Link(bitlink.DcoTable.holding(0), wave=slanted_wave(0.1, 1.0), chain_offset=0.0,
+                        sampler_offsets=(0.0,) * 8, noise=0.0)
+
+
+@pytest.mark.parametrize("phase, height", [(0.2, 0.24), (-0.2, 0.16), (0.0, 0.2)])
+def test_model_eye_at_the_lane_instants_known_answer(phase, height):
+    print(f"lane instants {phase:+.1f} UI from the model's best instants; the wave rises with the phase")
+    bits = np.array(tx.prbs7(167))[40:140]
+    centres = 0.3e-9 + np.arange(bits.size) * UI
+    delay = 2.0e-9
+    instants = centres + delay + phase * UI
+    found, mean = run.model_eye_at(slanted_model(), instants, bits, centres, delay)
+    assert found == pytest.approx(height, abs=1e-9)
+    assert mean == pytest.approx(phase, abs=1e-12)
+    # A lane whose bits come a whole UI later than the model's delay reads the same bits
+    assert run.model_eye_at(slanted_model(), instants + UI, bits, centres, delay)[0] == pytest.approx(height, abs=1e-9)
+
+
+def test_model_eye_at_takes_the_worst_instant_in_both_orders():
+    bits = np.array(tx.prbs7(167))[40:140]
+    centres = 0.3e-9 + np.arange(bits.size) * UI
+    spread = np.where(np.arange(bits.size) < bits.size // 2, 0.2, -0.2) * UI
+    for order in (spread, spread[::-1]):
+        height, _ = run.model_eye_at(slanted_model(), centres + 2e-9 + order, bits, centres, 2e-9)
+        assert height == pytest.approx(0.16, abs=1e-9)
+
+
+def test_model_eye_at_refuses_bits_off_the_pattern_or_mismatched():
+    bits = np.array(tx.prbs7(167))[40:140]
+    centres = 0.3e-9 + np.arange(bits.size) * UI
+    garbled = bits.copy()
+    garbled[50] ^= 1
+    with pytest.raises(run.BenchError, match="pattern"):
+        run.model_eye_at(slanted_model(), centres + 2e-9, garbled, centres, 2e-9)
+    with pytest.raises(run.BenchError):
+        run.model_eye_at(slanted_model(), centres[:-1] + 2e-9, bits, centres, 2e-9)
+    with pytest.raises(run.BenchError):
+        run.model_eye_at(slanted_model(), centres[:5] + 2e-9, bits[:5], centres[:5], 2e-9)
+
+
+# Settling of the clock runs
+
+def four_phase_edges(periods, spread=(0.0, 0.4e-12, -0.3e-12, 0.2e-12)):
+    """Rising crossings of four data clocks, a quarter period apart with static offsets, and the next period's first."""
+    periods = np.asarray(periods, dtype=float)
+    starts = np.concatenate([[0.0], np.cumsum(periods)])
+    edges = [start + k * period / 4 + spread[k] for start, period in zip(starts, periods) for k in range(4)]
+    return np.array(edges + [starts[-1] + spread[0]])
+
+
+def test_window_drift_known_answer_and_sign():
+    print("a ring whose last two periods are 500 ppm faster, or slower, than the two before")
+    base = 250e-12
+    faster = four_phase_edges([base] * 6 + [base / 1.0005] * 2)
+    assert run.window_drift(faster) == pytest.approx(500.0, abs=1.0)
+    slower = four_phase_edges([base] * 6 + [base * 1.0005] * 2)
+    assert run.window_drift(slower) == pytest.approx(-500.0, abs=1.0)
+
+
+def test_window_drift_of_a_steady_ring_with_alternating_periods_is_zero():
+    print("periods alternating by 0.42 ps and four phases with a static spread read no drift")
+    assert run.window_drift(four_phase_edges([250.22e-12, 249.80e-12] * 5)) == pytest.approx(0.0, abs=1.0)
+
+
+def test_window_drift_refuses_too_few_or_garbled_edges():
+    edges = four_phase_edges([250e-12] * 3)
+    with pytest.raises(run.BenchError):
+        run.window_drift(edges)
+    garbled = four_phase_edges([250e-12] * 8)
+    garbled[20] = np.nan
+    with pytest.raises(run.BenchError):
+        run.window_drift(garbled)
+    with pytest.raises(run.BenchError):
+        run.window_drift(four_phase_edges([250e-12] * 8), periods=3)

@@ -232,9 +232,10 @@ def test_lock_cases_place_the_rate_in_every_band():
         # Training starts at band 0, which must not run faster than the logic's 440 ps clk2g allows
         assert 2 / scaled.frequency(0, 0) >= training.SHORTEST_PERIOD
         assert 0 <= case["launch"] < 1
-    assert {round(case["chain_offset"], 6) for case in cases} == {0.0265, -0.0235}
+    # The eq deck's wave carries the chain's own offset, so the cases add only the stated one
+    assert {round(case["chain_offset"], 6) for case in cases} == {0.025, -0.025}
     lane = run.lane_case(figures_of(points))
-    assert lane["sampler_offsets"] == [1e-3] * 8 and lane["chain_offset"] == pytest.approx(1.5e-3)
+    assert lane["sampler_offsets"] == [1e-3] * 8 and lane["chain_offset"] == 0.0
 
 
 def test_lock_figures_take_the_worst_in_both_orders():
@@ -303,3 +304,18 @@ def test_tracked_eye_at_known_instants():
         run.tracked_eye(model, [3.0])
     with pytest.raises(run.BenchError):
         run.tracked_eye(model, centred[::-1])
+
+
+def test_boost_search_climbs_the_way_the_eye_rises():
+    print("start at 10, run both neighbours, go on while the eye rises, stop at a rail")
+    assert run.boost_codes({}) == run.BOOST_START == 10
+    assert run.boost_codes({10: 0.30}) == 8
+    assert run.boost_codes({10: 0.30, 8: 0.31}) == 6
+    assert run.boost_codes({10: 0.30, 8: 0.31, 6: 0.29}) is None
+    assert run.boost_codes({10: 0.31, 8: 0.30}) == 12
+    assert run.boost_codes({10: 0.31, 8: 0.30, 12: 0.29}) is None
+    assert run.boost_codes({10: 0.29, 8: 0.30, 12: 0.31}) is None
+    assert run.boost_codes({2: 0.30, 0: 0.31}) is None
+    # A tie keeps the lower code, whichever order the codes ran in
+    assert run.boost_codes({10: 0.30, 12: 0.30, 8: 0.29}) is None
+    assert run.boost_codes({8: 0.30, 10: 0.30}) == 6
