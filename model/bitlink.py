@@ -169,11 +169,12 @@ class Link:
     Sampler s decides 1 when v + its offset + chain offset + eqos_step * eqos
     + trim_step * trim + noise is above zero. The stated steps are positive, so a positive trim
     raises the ones density as the sampler's DAC does; measured steps carry their own sign.
+    clock_skews (s) move each phase's samples from its ideal place, positive when it samples late.
     """
 
     def __init__(self, table, ppm=0.0, launch=0.37 * UI, seed=1, pattern=None,
                  chain_offset=CHAIN_OFFSET, sampler_offsets=SAMPLER_OFFSETS, noise=SAMPLER_NOISE,
-                 shape=None, trim_step=TRIM_STEP, eqos_step=EQOS_STEP, wave=None):
+                 shape=None, trim_step=TRIM_STEP, eqos_step=EQOS_STEP, wave=None, clock_skews=None):
         if not isinstance(table, DcoTable):
             raise TypeError("table must be a DcoTable")
         bits = np.array(prbs7(127) if pattern is None else pattern, dtype=int)
@@ -224,6 +225,10 @@ class Link:
                 raise ValueError("the measured wave holds a value that is not finite")
             self.waves = {levels: (wave, np.roll(wave, -1) - wave) for levels in range(TOP_LEVELS + 1)}
         self.instants = np.arange(2 * PHASES, dtype=float)
+        skews = np.zeros(PHASES) if clock_skews is None else np.asarray(clock_skews, dtype=float)
+        if skews.shape != (PHASES,) or not np.all(np.isfinite(skews)) or np.any(np.abs(skews) >= UI / 4):
+            raise ValueError(f"clock skews must be {PHASES} finite values within a quarter UI")
+        self.skews = skews[self.sampler_of] / self.bit_period
         self.noise_block = np.zeros((0, 2 * PHASES))
         self.noise_used = 0
         self.offset_key = None
@@ -291,6 +296,12 @@ class Link:
         self.noise_used += 1
         return self.noise_block[self.noise_used - 1]
 
+    def sample_positions(self, dco_period):
+        """Positions on the bit grid of the cycle's 16 samples, each phase with its clock skew."""
+        start = (self.time - self.launch) / self.bit_period - 0.5
+        step = dco_period / PHASES / self.bit_period
+        return start + step * self.instants + self.skews
+
     def advance(self, band, fine, trims=(0,) * PHASES, eqos=0, cal=False, levels=TOP_LEVELS):
         """Run one clk2g cycle at the given codes; return q[15:0] and the clk2g period."""
         codes = (band, fine)
@@ -307,9 +318,7 @@ class Link:
         # Sample the input on the eight phases of two DCO periods
         total = self.offset_per_sample + self.draw_noise()
         if self.signal and not cal:
-            start = (self.time - self.launch) / self.bit_period - 0.5
-            step = dco_period / PHASES / self.bit_period
-            total = total + self.received(start + step * self.instants, levels)
+            total = total + self.received(self.sample_positions(dco_period), levels)
         q = int(self.weights[total > 0].sum())
 
         self.time += 2 * dco_period

@@ -364,3 +364,29 @@ def energy_per_bit(time, current, vdd, start, stop, bit_rate=BIT_RATE, sign=-1):
     if average <= 0:
         raise MeasurementError(f"supply delivers {average:.4g} A on average; check the current's sign")
     return float(average * vdd / bit_rate)
+
+
+def clock_skews(time, clocks, level, settle=0.5):
+    """Static skew of each of eight clock phases from its ideal place, in seconds, mean zero.
+
+    clocks holds the eight phases in order, phase k ideally rising k eighths of a period after
+    phase 0. Only rising crossings after settle of the run's span count, and each phase's skew
+    is its mean offset from the grid of phase 0's period. Positive means the phase rises late.
+    """
+    if len(clocks) != 8:
+        raise MeasurementError(f"{len(clocks)} clock phases, expected 8")
+    start = time[0] + settle * (time[-1] - time[0])
+    rises = []
+    for clock in clocks:
+        found = crossings(time, clock, level, +1)
+        rises.append(found[found > start])
+    if min(found.size for found in rises) < 3:
+        raise MeasurementError("a clock phase rises fewer than three times in the settled part of the run")
+    period = float(np.polyfit(np.arange(rises[0].size), rises[0], 1)[0])
+    origin = rises[0][0]
+    skews = []
+    for phase, found in enumerate(rises):
+        offsets = found - origin - phase * period / 8
+        skews.append(float(np.mean((offsets + period / 2) % period - period / 2)))
+    skews = np.array(skews)
+    return skews - skews.mean()

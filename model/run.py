@@ -30,6 +30,8 @@ RESET_RELEASE = 0.5e-9
 CLOCK_RUN = 2.5e-9
 CLOCK_ATTEMPTS = 4
 CLOCK_TOLERANCE = 2.0
+# A clock run counts only when its last two windows agree, as a DCO point does
+CLOCK_AGREEMENT_PPM = 100.0
 # Accept a clock run whose target lies from half a code below its code to one code above
 CODE_WINDOW = (-0.5, 1.0)
 EARLIEST_LAUNCH = 0.6e-9
@@ -162,13 +164,24 @@ def model_steps(env):
           f"{' '.join(f'{value * 1e3:+.2f}' for value in samplers['seed_offsets'])} mV", flush=True)
     eqos_step = ctle.model_eqos(env, folder / "eqos")
     print(f"model: eqos step {eqos_step * 1e3:+.3f} mV a code", flush=True)
+    skews = run_skews(folder / "dco", measured.state.code, env["vdd"])
+    print("model: clock skews " + " ".join(f"{value * 1e12:+.2f}" for value in skews) + " ps", flush=True)
     figures = {"points": [[b, f, frequency] for (b, f), frequency in sorted(table.items())],
                "wave": [float(value) for value in pulse["wave"]], "trim_step": samplers["trim_step"],
                "eqos_step": eqos_step, "noise": SAMPLER_NOISE, "nominal_offset": samplers["nominal_offset"],
-               "seed_offsets": [float(value) for value in samplers["seed_offsets"]]}
+               "seed_offsets": [float(value) for value in samplers["seed_offsets"]],
+               "clock_skews": [float(value) for value in skews]}
     return {"band": band, "fine_gain": gain, "boost": boost, "pulse": pulse, "data_delay": pulse["delay"],
             "input_delay": pulse["input_delay"], "decision_delay": decision_delay, "figures": figures,
             "ring_state": measured.state}
+
+
+def run_skews(folder, code, vdd):
+    """Static skews of the eight sampler clocks in the DCO run at code, which carries the lane's loads."""
+    band, fine = code
+    path = pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.txt"
+    time, columns = dco.read_waveforms(path)
+    return measure.clock_skews(time, [columns[:, phase] for phase in range(bitlink.PHASES)], vdd / 2)
 
 
 def lane_case(figures):
@@ -314,6 +327,9 @@ def launch_steps(env, found):
         error, gain = fine_step(points, found["fine_gain"])
         print(f"lane: clock run at fine {applied:.0f} gives {frequency / 1e9:.5f} GHz, {error:+.2f} codes off "
               f"at {gain / 1e6:.3f} MHz a code, last window {drift:+.0f} ppm from the one before", flush=True)
+        if abs(drift) > CLOCK_AGREEMENT_PPM:
+            raise BenchError(f"the ring still moves in the clock run at fine {applied:.0f}: its last window lies "
+                             f"{drift:+.0f} ppm from the one before, beyond {CLOCK_AGREEMENT_PPM:.0f} ppm")
         runs.append({"applied": applied, "error": error, "edges": edges, "period": period, "drift": drift})
         done, fine = next_fine(applied, error)
         if done:

@@ -123,7 +123,8 @@ def link_for(figures, case):
     return bitlink.Link(table, ppm=case["ppm"], launch=case["launch"] * bitlink.UI, seed=case["seed"],
                         chain_offset=case["chain_offset"], sampler_offsets=case["sampler_offsets"],
                         noise=figures["noise"], shape=figures.get("shape"), wave=figures.get("wave"),
-                        trim_step=figures["trim_step"], eqos_step=figures["eqos_step"])
+                        trim_step=figures["trim_step"], eqos_step=figures["eqos_step"],
+                        clock_skews=figures.get("clock_skews"))
 
 
 # Harness around rx_digital

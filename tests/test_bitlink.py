@@ -265,3 +265,28 @@ def test_measured_wave_refuses_a_wrong_size_a_nan_or_a_shape_beside_it():
         bitlink.Link(table, wave=garbled)
     with pytest.raises(ValueError, match="not both"):
         bitlink.Link(table, wave=np.zeros(127 * bitlink.WAVE_RESOLUTION), shape=([0.0, 1.0], [0.1, 0.0]))
+
+
+def test_clock_skews_move_each_phase_sample():
+    print("phase 3 skewed 1.5 ps late and phase 4 1.0 ps early move samples 3, 11, 4 and 12 alone")
+    skews = np.array([0, 0, 0, 1.5, -1.0, 0, 0, 0]) * 1e-12
+    table = bitlink.DcoTable.holding(0)
+    plain = bitlink.Link(table, **QUIET).sample_positions(4 * bitlink.UI)
+    skewed = bitlink.Link(table, clock_skews=skews, **QUIET).sample_positions(4 * bitlink.UI)
+    shift = (skewed - plain) * bitlink.UI
+    expected = np.zeros(16)
+    expected[[3, 11]] = 1.5e-12
+    expected[[4, 12]] = -1.0e-12
+    assert shift == pytest.approx(expected, abs=1e-18)
+    # Samples half a UI apart, so a data sample and the next edge sample lie 0.5 UI apart
+    assert np.diff(plain) == pytest.approx([0.5] * 15, abs=1e-12)
+
+
+def test_clock_skews_refuse_a_wrong_count_or_size():
+    table = bitlink.DcoTable.holding(0)
+    with pytest.raises(ValueError):
+        bitlink.Link(table, clock_skews=np.zeros(7))
+    with pytest.raises(ValueError):
+        bitlink.Link(table, clock_skews=[0, 0, 0, 20e-12, 0, 0, 0, 0])
+    with pytest.raises(ValueError):
+        bitlink.Link(table, clock_skews=[0, 0, 0, float("nan"), 0, 0, 0, 0])

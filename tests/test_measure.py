@@ -421,3 +421,36 @@ def test_pattern_dc_rejects_bad_instants_or_bits():
         measure.pattern_dc(time, np.zeros(time.size), [1e-9, 2e-9], [0, 1, 1], history=2)
     with pytest.raises(measure.MeasurementError):
         measure.pattern_dc(time, np.zeros(time.size), np.arange(1, 9) * 1e-10, [0, 1] * 7, history=6)
+
+
+# Clock skews
+
+def skewed_clocks(skews, period=250e-12, stop=3e-9, vdd=0.7):
+    time = np.arange(0, stop, 0.25e-12)
+    clocks = []
+    ramp = 10e-12
+    for phase, skew in enumerate(skews):
+        # Rising through vdd / 2 where place is 0, falling half a period later, over 10 ps edges
+        place = (time - phase * period / 8 - skew + period / 4) % period - period / 4
+        clocks.append(vdd * np.clip(0.5 + np.minimum(place, period / 2 - place) / ramp, 0, 1))
+    return time, clocks
+
+
+def test_clock_skews_known_answer_and_sign():
+    print("phases 3 and 7 rise 1.5 ps late and phase 4 1.0 ps early")
+    skews = np.array([0, 0, 0, 1.5, -1.0, 0, 0, 1.5]) * 1e-12
+    time, clocks = skewed_clocks(skews)
+    found = measure.clock_skews(time, clocks, 0.35)
+    assert found == pytest.approx(skews - skews.mean(), abs=0.05e-12)
+    early = np.array([0, -2.0, 0, 0, 0, 0, 0, 0]) * 1e-12
+    time, clocks = skewed_clocks(early)
+    assert measure.clock_skews(time, clocks, 0.35)[1] == pytest.approx(-1.75e-12, abs=0.05e-12)
+
+
+def test_clock_skews_refuse_a_missing_or_silent_phase():
+    time, clocks = skewed_clocks(np.zeros(8))
+    with pytest.raises(measure.MeasurementError):
+        measure.clock_skews(time, clocks[:7], 0.35)
+    clocks[5] = np.zeros_like(time)
+    with pytest.raises(measure.MeasurementError):
+        measure.clock_skews(time, clocks, 0.35)

@@ -124,7 +124,7 @@ The model's DCO points come from the same runs with the lane's own 5 ps time ste
 
 ## Model bench
 
-The model bench builds the link model from block runs at the corner and trains the real logic on it. The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31 and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. Full-swing PRBS7 transients of the channel and eq chain at three boost codes give pulse responses, and the model picks the boost code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing.
+The model bench builds the link model from block runs at the corner and trains the real logic on it. The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31 and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. Full-swing PRBS7 transients of the channel and eq chain, with the eight samplers clocked on their phases, give the received wave at the sampler inputs. The chain compresses large swings, so the model takes one period of that wave as it is rather than a superposition of pulses. The boost search starts at code 10, runs the codes two either side and goes on the way the eye rises, and the model takes the code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing.
 
 `rx_digital` is then built with Verilator and trained in cocotb, one clk2g cycle at a time, from reset at band 0. The logic only counts cycles, so clk2g runs at a fixed period while the link model keeps the real time of each DCO period. The first case, the lane case, runs on the measured table with the transmitter on the bit rate and the lane's own samplers, and tracks for 2048 cycles after lock. Its band, fine code with the integrator's fraction, trims and eqos are the lane's start, and the mean sampling phase of its data samplers while tracking is the lock phase. The 96 lock cases follow. Each scales the measured table, as process and temperature move the ring, so that a quarter of the bit rate lies at fine 128 of one band, and runs the transmitter at −300, 0 or +300 ppm. The samplers take the seed offsets in a rotating order, and the eq chain a stated offset of ±25 mV. Each case prints one line with its band, lock time and residual offset as it runs.
 
@@ -136,7 +136,8 @@ A case passes when it locks within 50 µs, the clk2g period never falls below 44
 | `lock_cases` | lock cases run (row `lock_cases`, at least 48) |
 | `ber_log10` | BER estimate of the lane case with the noise and jitter below (stretch row `ber`) |
 | `eye_height_mv` | noise-free model eye at the data instants where the model's loop sampled while tracking |
-| `lock_phase_eye_mv`, `best_eye_height_mv` | model eye at the mean lock phase and at the best phase of the pulse response |
+| `lock_phase_eye_mv`, `best_eye_height_mv` | model eye at the mean lock phase and at the best phase of the wave |
+| `linear_eye_height_mv` | eye of the least-squares pulse response superposed, for comparison |
 | `lock_phase_ui` | mean data sampling instant after the best instant, in UI |
 | `band`, `fine`, `boost` | the lane case's trained codes |
 
@@ -152,9 +153,9 @@ The BER estimate takes every bit of a PRBS7 period at 64 of the lane case's trac
 
 The lane bench repeats the model bench's block runs and trains the lane case alone. Short runs of the whole front end with the transmitter idle then give the clock edges at the samplers, and the first bit is launched so that each data clock's crossing plus the sampler's decision delay falls at the lock phase after the bit's best instant.
 
-The lane deck holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, integrator, trims, eqos and boost. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). The logic's codes reach the analog side 8 to 9 ps into the transient, because `d_cosim` drives its outputs to zero in the operating point. After 64 bits to settle, 127 bits are compared with those sent.
+The lane deck holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, integrator, trims, eqos and boost. Its largest time step is 2 ps, because the trapezoidal rule runs the ring slow by about 1300 ppm at 5 ps. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). The logic's codes reach the analog side 8 to 9 ps into the transient, because `d_cosim` drives its outputs to zero in the operating point, so the set bits of the trained band and fine codes are ORed with a hold that falls when the reset ends, and the ring and its capacitor plates start at their codes. After 64 bits to settle, 127 bits are compared with those sent.
 
-The bench prints the errors, the eye at the sampler inputs (its height at the samplers' decision instants, a decision delay after the data clocks' crossings, its width, and the offset of its centre from those instants), the energy per bit from both supplies, the vote balance, the ring's frequency error over the compared bits and the DC left on the eq input at the first compared bit. The vote balance is (early − late)/(early + late), so it is negative when late votes dominate and the clocks sample late. `model_eye_error_pct` compares the lane's eye height with the model's at the instants where the model's loop sampled. The DC is fitted with the channel's cursors over the first 64 compared bits. The bench fails if that DC exceeds 5 mV or a clk2g edge is missing.
+The bench prints the errors, the eye at the sampler inputs (its height at the samplers' decision instants, a decision delay after the data clocks' crossings, its width, and the offset of its centre from those instants), the energy per bit from both supplies, the vote balance, the ring's frequency error over the compared bits and the DC left on the eq input at the first compared bit. The vote balance is (early − late)/(early + late), so it is negative when late votes dominate and the clocks sample late. `model_eye_error_pct` compares the lane's eye height with the model's at the lane's own decision instants, which the model's data delay places on its bit grid. `model_tracked_eye_error_pct` compares it with the model's eye at the instants where the model's loop sampled, and `lock_phase_error_ui` gives the lane's mean sampling phase less the model's lock phase. `clock_drift_ppm` is the frequency of the last clock run's last two DCO periods against the two before. The DC is fitted with the channel's cursors over the first 64 compared bits. The bench fails if that DC exceeds 5 mV or a clk2g edge is missing.
 
 `make launch-shift` runs the ss_hot lane with its launch 0.2 UI later than the model's lock phase puts it, and its vote balance must change sign against the lane bench's.
 

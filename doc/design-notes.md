@@ -152,7 +152,7 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 
 **Settled frequency.** Each window is one cycle of the eight zero crossings of the four stage differentials (rising and falling), averaged over every crossing sequence that holds both windows; a frequency counts only when the last two windows agree within 100 ppm. A run goes on from its own last state while its last window may still lie more than 5 ppm from settled (50 ppm at the band rails, 25 ppm for the model's points), as judged from the last three windows' geometric settling; moves of opposite signs are read as noise. A near or far start that has to go on lengthens its kind's allowance by a cycle for the rest of the corner (at ss_hot the near allowance reaches 3 cycles and the far 6). A ring whose differential amplitude ends below 20 mV fails at once.
 
-**Integration error.** The trapezoidal rule runs a ring slow by about (2π h / T)² / 12: 1000 to 1300 ppm at 4 GHz with the lane's 5 ps largest step, and 3000 ppm at 6.2 GHz. The bench takes a largest step of a hundredth of the expected period (about 330 ppm slow at every code), from the period law anchored at the corner's first run, so both codes of a fine step integrate alike and the error leaves the step. At 80 steps a cycle the windows wobbled by ±20 ppm at tt; at 100 they agree within a few ppm. `model_table` integrates with the lane's own step (1 ps, largest 5 ps), so its table is the ring that the lane runs: at tt its band 20 fine 0 reads 3.95484 GHz against the bench's 3.95848 GHz.
+**Integration error.** The trapezoidal rule runs a ring slow by about (2π h / T)² / 12: 1000 to 1300 ppm at 4 GHz with the lane's 5 ps largest step, and 3000 ppm at 6.2 GHz. The bench takes a largest step of a hundredth of the expected period (about 330 ppm slow at every code), from the period law anchored at the corner's first run, so both codes of a fine step integrate alike and the error leaves the step. At 80 steps a cycle the windows wobbled by ±20 ppm at tt; at 100 they agree within a few ppm. `model_table` integrates with the lane's own step (1 ps, largest 2 ps since the lane's step was cut, see Link model against the lane), so its table is the ring that the lane runs. With the lane's earlier largest step of 5 ps its band 20 fine 0 read 3.95484 GHz at tt against the bench's 3.95848 GHz.
 
 **Fine step at the operating band.** The fine step is the largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, where the capacitance is least and an LSB moves the frequency most, at the band that holds 4 GHz and at band 31. At tt the operating band is 20: carries 212 and 170 ppm and plain 300 ppm; band 31 gives 223, 176 and 383 ppm. At ss_hot the operating band is 30: 154, 91 and 369 ppm; band 31 gives 150, 87 and 392 ppm. At ss_cold (band 30) the largest is 404 ppm, the plain step at band 31, and at ff_cold (band 3) 363 ppm, also at band 31. Two tt runs from different start chains agreed on every step within 5 ppm. The first version read the ss_hot carries at 174 and 110 ppm, because it carried stale plate offsets from run to run. With the crossed fine bits patch applied on a copy, the tt bench reads carries of +18243 and −35217 ppm at band 20 and +23096 and −44304 ppm at band 31, so `fine_step_ppm` is 44304 and the row fails.
 
@@ -175,3 +175,17 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 **Launch shift at ss_hot did not flip the vote balance.** `make launch-shift` runs the ss_hot lane with its launch 0.2 UI later than the lock phase puts it. At commit 33a5a85 it gave a vote balance of −0.44 and 0 errors in 127 bits, against −0.81 and 2 errors without the shift, so the sign did not change (schematic). In both runs the ring ran slow over the compared bits (2342 and 1266 ppm), so the clocks walked late whatever the launch, and the case waits for the ss_hot ring's start.
 
 **Model's DCO points refused at ff_cold.** The model's DCO points first all ran on the lane's 5 ps time step. At ff_cold band 31 runs near 9 GHz, about 22 steps a period, and its last two windows still differed by 146 ppm, so the model and lane benches stopped there in the CI run of commit 33a5a85. Running bands 0, 16 and 31 on the DCO bench's own step of a hundredth of the period mended ff_cold, where the model bench then locked its 96 cases within 26.9 µs and the lane compared 127 bits with no errors, an eye of 270.0 mV and a model eye 13.1% above it (CI run of commit 68c938f, schematic). In the same run band 16 at fine 255 did not settle on the bench's step at ss_hot (167 ppm between the last two windows), so the ss_hot model and lane stopped there. An anchor point now runs on the lane's step first and again on the bench's step only when it is refused. Runs of the model's DCO points alone at ss_hot and ff_cold on that change (netlists of the same CI run) gave the ss_hot points of the first CI run to the last digit and refused only band 31 at fine 0 at ff_cold, which settled on the bench's step. That change has not had a whole CI run.
+
+**Superposed pulses overstate a compressing chain's eye.** The least-squares pulse response fits the eq deck's PRBS7 transient with a residual of 14 to 26 mV rms, and its superposed eye stood above the deck's own waveform: 388.6 against 318.5 mV at tt, 417.1 against 304.7 mV at ss_cold and 345.7 against 286.5 mV at ff_cold, all at boost 12 (eq decks of the CI run of commit 68c938f, read again offline). A pulse response followed by a tanh compression brought ff_cold within 2% but left 15 to 16 mV rms at tt and ss_cold, where the error changes with the phase. The pattern repeats, so the model now takes one PRBS7 period of the deck's own wave at the sampler inputs, 128 samples a UI from bit 30 on, where the channel's tail has settled to within 0.5 mV, and centres it on its tallest eye. The same lane waveforms read at their own decision instants then matched the model's wave at those instants within 2 to 4% (276.2 against 282.3 mV at tt, 238.0 against 247.1 mV at ss_cold, 270.5 against 270.0 mV at ff_cold).
+
+**More boost narrows the compressed eye.** On the deck's wave the eye no longer grows with boost: at tt codes 8, 10 and 12 give 322.0, 325.2 and 318.5 mV with widths of 0.66, 0.62 and 0.56 UI, and at ss_cold 315.2, 314.7 and 304.7 mV (0.58, 0.51 and 0.44 UI). The boost search now starts at code 10, runs the codes two either side, and goes on the way the eye rises until it falls or meets a rail, so ss_cold runs four codes and picks 8.
+
+**Model and lane settle at different places of the vote plateau.** The bang-bang votes of the tt wave balance over a plateau from about +0.17 to +0.27 UI after the best instant, and the lane's own waveform gives the same plateau within 0.02 UI. The eye falls from 276 to 206 mV across it at tt. The model's loop settled at its late side (+0.282 UI) and the lane's at its early side (+0.196 UI), so the eye at the model loop's own instants stood 26.8% below the lane's, although the two waveforms agree. `lane.model_eye_error_pct` now compares the lane's eye with the model's eye at the lane's own decision instants, placed on the model's bit grid by its data delay, which is the same sampling instant for both. The bench prints the old comparison as `model_tracked_eye_error_pct`, and the distance of the lane's mean phase from the model's lock phase as `lock_phase_error_ui`. This is the fourth attempt on the row, after the three above. In lane bench runs on the model and deck code of commit a10928c (schematic) it read 3.4% at tt and 1.6% at ss_hot, and 1.2% at ss_cold in a run that differed only by the lane's 5 ps step.
+
+**The lane's ring held at code 0 through the operating point.** `d_cosim` gives its outputs as zero in the operating point, so the set band and fine bits of the trained code started off and their plates at the wrong level. The lane deck now ORs each set bit of the trained band and fine codes with a hold that falls when the reset ends, while the logic already shows its presets. With it the ss_hot lane compared 127 bits with no errors, against 2 before, and the first clock run landed within a code at tt, ss_hot and ss_cold.
+
+**An idle clock run integrated the ring more slowly than the lane.** With a largest step of 5 ps the clock run, whose transmitter is idle, read the tt ring at 3.99945 GHz, while the lane's ring at the same code ran 534 ppm faster over the same window once the transmitter's edges held the lane's step near 1.5 to 2.5 ps. The trapezoidal rule's error, (2π h / T)² / 12, is 1300 ppm at 5 ps and 210 ppm at 2 ps. So the lane launched at the wrong place and its loop pulled the phase 0.086 UI earlier through the compare (ring 505 ppm fast, lane run of the same code with the 5 ps step). The lane's largest step is now 2 ps, and at tt the lane then sat 0.013 UI from the model's lock phase and its ring 238 ppm from the rate. The lane bench's CPU time rose from 1098 to 1566 s at tt.
+
+**The ss_hot loop still pulls through the compare.** At ss_hot the lane's mean phase lay 0.044 UI before the model's lock phase, the votes leaned late (balance −0.28) and the ring ran 713 ppm fast over the compared bits while the loop pulled the phase in. The clock run's last two windows agreed within 6 ppm, so the ring itself had settled. The edge clocks 3 and 7, which drive the demux flops, lagged the others by 1.4 to 2.1 ps in the tt, ss_cold and ff_cold lanes of the CI run of commit 68c938f, and the model places every edge sample exactly half a UI after its data sample. Late edge samples move the lane's balance point earlier than the model's by as much, about 0.03 UI.
+
+**Launch shift at ss_hot.** `make launch-shift` launched the ss_hot lane 0.2 UI later than the lock phase puts it, so the clocks sampled 0.197 UI earlier in each bit. The vote balance went from −0.28 to +0.41, with no errors and an eye of 147.5 mV (runs on the code of commit a10928c, schematic).
