@@ -25,8 +25,8 @@ FINE_RAILS = (0, (1 << FINE_BITS) - 1)
 TARGET_FREQUENCY = 4e9
 
 # A cold start puts the stages 45 degrees apart at this differential amplitude, between
-# the settled 156 mV at ss_hot and 222 to 245 mV at tt
-RING_SWING = 0.19
+# the settled 156 mV at ss_hot_rclow and 330 to 350 mV at the other corners
+RING_SWING = 0.3
 RING_DROP = 0.2
 # Below this differential amplitude at the end of a run the ring counts as stopped
 STOPPED_SWING = 0.02
@@ -79,6 +79,15 @@ COLD_SLOWEST_PERIOD = 1 / 4e9
 # Fine steps: carries and the plain LSB step at the top of the fine range, where the
 # capacitance is least and an LSB moves the frequency most
 FINE_PAIRS = [(63, 64), (127, 128), (254, 255)]
+
+# Stage gain at the ring's balanced operating point, read well below the stage's pole
+GAIN_FREQUENCY = 1e6
+# A reference stage with its inputs on its own output sets the input common mode; its two
+# outputs must agree within this
+BALANCE_TOLERANCE = 1e-3
+
+# Supply sensitivity: two runs at the operating code, this far either side of the corner's supply
+SUPPLY_STEP = 5e-3
 
 SAMPLER_COMMON_MODE = 0.45
 SAMPLER_DIFFERENCE = 0.02
@@ -544,15 +553,15 @@ def read_state(log_text, code, nodes):
 
 # Deck
 
-def control_sources(band, fine, vdd):
-    """Return the sources that hold band and fine at full CMOS levels."""
+def control_sources(band, fine, vdd, suffix=""):
+    """Return the sources that hold band and fine at full CMOS levels, on nets named with suffix."""
     if not 0 <= band < 1 << BAND_BITS or not 0 <= fine < 1 << FINE_BITS:
         raise MeasurementError(f"code out of range: band {band} fine {fine}")
     lines = []
     for name, value, width in (("band", band, BAND_BITS), ("fine", fine, FINE_BITS)):
         for bit in range(width - 1, -1, -1):
             level = vdd if (value >> bit) & 1 else 0
-            lines.append(f"V{name}{bit} {name}{bit} vss {level}")
+            lines.append(f"V{name}{bit}{suffix} {name}{bit}{suffix} vss {level}")
     return lines
 
 
@@ -726,6 +735,32 @@ def settled_frequency(sequences, cycles=WINDOW_CYCLES, tolerance_ppm=SETTLED_PPM
     if abs(moved) > tolerance_ppm:
         raise MeasurementError(f"still moving: the last two windows differ by {moved:+.0f} ppm")
     return float(later), float(moved)
+
+
+def settling_time(sequences, cycles=WINDOW_CYCLES, tolerance_ppm=SETTLED_PPM, least=1):
+    """Return the end of the window from which every two successive windows agree within tolerance_ppm.
+
+    The windows are those of window_frequencies, as many as every sequence with
+    enough edges holds, and each ends at the mean time of its last edge over
+    those sequences. A ring whose last two windows still differ by more than
+    tolerance_ppm is refused.
+    """
+    if isinstance(sequences, np.ndarray) and sequences.ndim == 1:
+        sequences = [sequences]
+    sequences = [np.asarray(edges, dtype=float) for edges in sequences]
+    held = [edges for edges in sequences if edges.ndim == 1 and edges.size >= 2 * cycles + 1]
+    if len(held) < max(least, 1):
+        raise MeasurementError(f"{len(held)} crossing sequences hold two windows of {cycles} cycles, "
+                               f"need {max(least, 1)}")
+    count = min((edges.size - 1) // cycles for edges in held)
+    frequencies = window_frequencies(held, cycles, count, least)
+    ends = np.mean([edges[edges.size - 1 - cycles * np.arange(count)[::-1]] for edges in held], axis=0)
+    moves = np.abs(np.diff(frequencies) / frequencies[:-1]) * 1e6
+    if moves[-1] > tolerance_ppm:
+        raise MeasurementError(f"still moving: the last two windows differ by {moves[-1]:.0f} ppm")
+    outside = np.nonzero(moves > tolerance_ppm)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return float(ends[first + 1])
 
 
 def residual_ppm(sequences, cycles=WINDOW_CYCLES, least=1):
@@ -1046,6 +1081,11 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
             continue
         result.update(band=band, fine=fine, code=tuple(code), loaded=loaded, stop=stop, step=step,
                       state=own_state, runs=attempt)
+        if state is None:
+            settled_at = settling_time(ring_sequences(time, columns[:, PHASES:PHASES + len(RING_NODES)]),
+                                       least=LEAST_SEQUENCES)
+            print(f"run {number}: from the cold start the windows agree within {SETTLED_PPM} ppm "
+                  f"after {settled_at * 1e9:.2f} ns", flush=True)
         loads = " with the lane loads" if loaded else ""
         print(f"run {number}: band {band} fine {fine}{loads} at {result['frequency'] / 1e9:.6f} GHz, "
               f"windows {result['moved_ppm']:+.1f} ppm apart, {result['residual_ppm']:.1f} ppm to come, swing {result['swing'] * 1e3:.0f} mV, "
@@ -1278,6 +1318,128 @@ def sweep(environment, folder, history, budget):
     return band, frequency
 
 
+# Stage gain and supply
+
+def stage_gain_deck(environment, folder, codes):
+    """Write the AC deck of the stage gain at each (band, fine) code and return its path.
+
+    Each code has a stage under test loaded as in the ring, with the next stage
+    and the two clock buffers that take each ring pair in both senses. A
+    reference stage with both inputs on its positive output sets the input
+    common mode, which is the ring's balanced operating point. The deck prints
+    gain_K, the differential gain at GAIN_FREQUENCY, and balance_K, the offset
+    between the reference's outputs.
+    """
+    vdd = environment["vdd"]
+    bands = " ".join(f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1))
+    fines = " ".join(f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1))
+    lines = [
+        "DCO stage gain",
+        f".include {environment['header']}",
+        f".include {environment['netlist']}",
+        "",
+        "* supplies",
+        f"Vdd vdd vss {vdd}",
+        "Vss vss 0 0",
+        "",
+        "* bias from the lane's reference current",
+        "Iref vdd iref 20u",
+        "xbias iref nbias pbias vcm vdd vss bias",
+    ]
+    control = []
+    for index, (band, fine) in enumerate(codes):
+        suffix = f"_{index}"
+        code_nets = " ".join(f"{net}{suffix}" for net in (bands + " " + fines).split())
+        lines += [
+            "",
+            f"* band {band} fine {fine}",
+            *control_sources(band, fine, vdd, suffix),
+            f"xreference{suffix} common{suffix} common{suffix} common{suffix} commonn{suffix} nbias {code_nets} "
+            "vdd vss dco_stage",
+            f"Vinput_p{suffix} inp{suffix} common{suffix} dc 0 ac 0.5",
+            f"Vinput_n{suffix} inn{suffix} common{suffix} dc 0 ac -0.5",
+            f"xstage{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} nbias {code_nets} vdd vss dco_stage",
+            f"xnext{suffix} outp{suffix} outn{suffix} nextp{suffix} nextn{suffix} nbias {code_nets} "
+            "vdd vss dco_stage",
+            f"xbuffer{suffix} outp{suffix} outn{suffix} bufp{suffix} bufn{suffix} nbias vdd vss clk_buf",
+            f"xinverse{suffix} outn{suffix} outp{suffix} invp{suffix} invn{suffix} nbias vdd vss clk_buf",
+        ]
+        control += [f"let balance{suffix} = v(common{suffix}) - v(commonn{suffix})",
+                    f"print balance{suffix}"]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *control,
+        f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+        *[line for index in range(len(codes))
+          for line in (f"let gain_{index} = mag(v(outp_{index}) - v(outn_{index}))", f"print gain_{index}")],
+        ".endc",
+        ".end",
+    ]
+    deck = pathlib.Path(folder) / "dco_stage_gain.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def read_stage_gains(log_text, codes):
+    """Return the gain of each code from the stage gain deck's log, refusing a missing or unbalanced one."""
+    found = ngspice.figures(log_text)
+    gains = {}
+    for index, code in enumerate(codes):
+        gain, balance = found.get(f"gain_{index}"), found.get(f"balance_{index}")
+        if gain is None or balance is None:
+            raise MeasurementError(f"the stage gain deck printed no gain or balance for band {code[0]} "
+                                   f"fine {code[1]}")
+        if not math.isfinite(gain) or gain <= 0:
+            raise MeasurementError(f"stage gain {gain} at band {code[0]} fine {code[1]}")
+        if not abs(balance) <= BALANCE_TOLERANCE:
+            raise MeasurementError(f"the reference stage at band {code[0]} fine {code[1]} is off balance by "
+                                   f"{balance * 1e3:.2f} mV")
+        gains[tuple(code)] = gain
+    return gains
+
+
+def stage_gains(environment, folder, codes):
+    """Run the stage gain deck and return the gain of each (band, fine) code."""
+    deck = stage_gain_deck(environment, folder, codes)
+    return read_stage_gains(ngspice.run(deck, folder), codes)
+
+
+def supply_sensitivity(low, high):
+    """Return the ring's move in ppm a millivolt between two runs given as (vdd, frequency).
+
+    The move is taken against the mean of the two frequencies, and it is
+    positive when the ring runs faster on the higher supply.
+    """
+    (low_vdd, low_frequency), (high_vdd, high_frequency) = low, high
+    values = (low_vdd, low_frequency, high_vdd, high_frequency)
+    if not all(math.isfinite(value) for value in values) or low_frequency <= 0 or high_frequency <= 0:
+        raise MeasurementError(f"supply runs {low} and {high} are not positive and finite")
+    if high_vdd <= low_vdd:
+        raise MeasurementError(f"supply {high_vdd} V is not above {low_vdd} V")
+    middle = (low_frequency + high_frequency) / 2
+    return (high_frequency - low_frequency) / middle * 1e6 / ((high_vdd - low_vdd) * 1e3)
+
+
+def supply_runs(environment, folder, code, history, budget):
+    """Run code at SUPPLY_STEP below and above the corner's supply, ring and bias alike.
+
+    Each run starts from the settled runs of history, and runs in a folder of
+    its own so that it keeps the deck and waveform of the run at the corner's
+    supply. Returns the two (vdd, frequency) pairs, lower supply first.
+    """
+    pairs = []
+    for sign in (-1, 1):
+        vdd = environment["vdd"] + sign * SUPPLY_STEP
+        shifted = dict(environment, vdd=vdd)
+        result = simulate(shifted, pathlib.Path(folder) / f"supply_{vdd * 1e3:.0f}mv", [code],
+                          history=list(history), budget=budget)[0]
+        pairs.append((vdd, result["frequency"]))
+    return pairs
+
+
 # The link model's table
 
 class ModelTable(NamedTuple):
@@ -1390,6 +1552,17 @@ def main():
         clock_results = simulate(environment, environment["dir"], [nearest["code"]],
                                  history=list(history), budget=budget, loaded=True)
         figures = bench_figures(history, clock_results, band)
+
+        # Take the stage gain at the operating code and the band rails
+        gain_codes = list(dict.fromkeys([nearest["code"], (0, FINE_RAILS[0]), (TOP_BAND, FINE_RAILS[1])]))
+        gains = stage_gains(environment, environment["dir"], gain_codes)
+        for (gain_band, gain_fine), gain in gains.items():
+            print(f"stage gain at band {gain_band} fine {gain_fine}: {gain:.4f}", flush=True)
+        figures["stage_gain"] = worst(gains.values(), largest=False)
+
+        # Move the shared supply of ring and bias at the operating code
+        low, high = supply_runs(environment, environment["dir"], nearest["code"], history, budget)
+        figures["supply_ppm_per_mv"] = supply_sensitivity(low, high)
     except (ngspice.SimulationError, MeasurementError, OSError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1

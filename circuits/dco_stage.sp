@@ -7,13 +7,32 @@ Rload_p vdd outp {200*rspread}
 Rload_n vdd outn {200*rspread}
 
 * input pair and tail
-Npair_p outn inp tail vss nmos_slvt l=20n nfin=120 asej=120e-15 adej=120e-15 psej=120e-7 pdej=120e-7 $ near weak inversion, so the loop gain clears 1.4 with 200 ohm loads
-Npair_n outp inn tail vss nmos_slvt l=20n nfin=120 asej=120e-15 adej=120e-15 psej=120e-7 pdej=120e-7 $ near weak inversion, so the loop gain clears 1.4 with 200 ohm loads
-Ntail tail nbias vss vss nmos_lvt l=20n nfin=120 asej=120e-15 adej=120e-15 psej=120e-7 pdej=120e-7 $ 2 mA from the 20 uA diode, extra fins cover the loss at 0.2 V drain
+Npair_p outn inp tail vss nmos_slvt l=20n nfin=160 asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 6 uA a fin at tt, gm/ID 11 to 14
+Npair_n outp inn tail vss nmos_slvt l=20n nfin=160 asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 6 uA a fin at tt, gm/ID 11 to 14
+Ntail tail ntail vss vss nmos_lvt l=20n nfin=480 asej=480e-15 adej=480e-15 psej=480e-7 pdej=480e-7 $ 120 times the diode, 1.5 to 2.3 mA, 40 mV above Vdsat at ss_hot
+
+* cross-coupled pair
+* Its negative conductance lifts the gain at ss_hot_rclow, where the loads are
+* 160 ohm, from 1.5 to 1.8. It stays below the load conductance at every
+* corner, so the stage does not latch.
+Ncross_p outp outn ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4 to 6 uA a fin
+Ncross_n outn outp ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4 to 6 uA a fin
+Ncross_tail ctail ntail vss vss nmos_lvt l=20n nfin=80 asej=80e-15 adej=80e-15 psej=80e-7 pdej=80e-7 $ 20 times the diode, 0.26 to 0.38 mA
+
+* tail bias from nbias
+* nbias runs its diode near 20 uA a fin, whose Vdsat would put a tail in
+* triode at ss_hot, so the stage copies it into its own low-density diode.
+Nmirror_sink pmirror nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 20 uA from nbias
+Nmirror_diode pmirror pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
+Nmirror_copy ntail pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
+Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
+Cntail ntail vss {100f*cspread}
 
 * fixed load
-Cfixed_p outp vss {55f*cspread}
-Cfixed_n outn vss {55f*cspread}
+* 15 fF less than before the cross-coupled pair, whose capacitance and
+* negative conductance slow the ring, so the top code still clears 4.04 GHz at ss_hot.
+Cfixed_p outp vss {40f*cspread}
+Cfixed_n outn vss {40f*cspread}
 
 * band capacitors
 * A set bit turns its switch off and removes the capacitor, so a higher code runs faster.
@@ -180,6 +199,9 @@ Rhold_fine0_set_n plate_fine0_set_n vdd {16meg*rspread} $ 0.06 uS of loss agains
 Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}
 Cw_tail tail vss {cwire}
+Cw_ctail ctail vss {cwire}
+Cw_ntail ntail vss {cwire}
+Cw_pmirror pmirror vss {cwire}
 Cw_fine7_bar fine7_bar vss {cwire}
 Cw_fine6_bar fine6_bar vss {cwire}
 Cw_fine5_bar fine5_bar vss {cwire}

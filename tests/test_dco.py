@@ -2,13 +2,14 @@
 
 import inspect
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 from benches import dco
 from benches.dco import MeasurementError
-from model import lane
+from model import lane, ngspice
 from tests.deck_checks import check_operating_point
 
 ROOT = dco.ROOT
@@ -774,3 +775,129 @@ def test_budget_counts_transients():
     assert budget.take() == 1 and budget.take() == 2
     with pytest.raises(MeasurementError, match="more than 2"):
         budget.take()
+
+
+# Stage gain
+
+CASES = ROOT / "tests" / "cases"
+
+
+def gain_environment(tmp_path, cells):
+    header = tmp_path / "header.spice"
+    header.write_text("* stand-in corner\n")
+    return {"header": header, "netlist": cells, "vdd": 0.7}
+
+
+def test_stage_gains_read_a_known_gain_at_each_code(tmp_path):
+    codes = [(16, 0), (0, 0)]
+    gains = dco.stage_gains(gain_environment(tmp_path, CASES / "stage_gain_cells.sp"), tmp_path, codes)
+    print(f"stage gains {gains}")
+    assert gains[(16, 0)] == pytest.approx(5.0, rel=1e-3)
+    assert gains[(0, 0)] == pytest.approx(2.5, rel=1e-3)
+    for order in (codes, codes[::-1]):
+        assert dco.worst([gains[code] for code in order], largest=False) == pytest.approx(2.5, rel=1e-3)
+
+
+def test_stage_gain_deck_loads_the_stage_as_the_ring_does(tmp_path):
+    environment = gain_environment(tmp_path, CASES / "stage_gain_cells.sp")
+    lines = dco.stage_gain_deck(environment, tmp_path, [(20, 63)]).read_text().splitlines()
+    assert lines[0] == "DCO stage gain"
+    assert "set num_threads=1" in lines
+    assert any(line.startswith("xnext_0 outp_0 outn_0 ") and line.endswith(" dco_stage") for line in lines)
+    assert "xbuffer_0 outp_0 outn_0 bufp_0 bufn_0 nbias vdd vss clk_buf" in lines
+    assert "xinverse_0 outn_0 outp_0 invp_0 invn_0 nbias vdd vss clk_buf" in lines
+    assert "Vband2_0 band2_0 vss 0.7" in lines and "Vband0_0 band0_0 vss 0" in lines
+    assert "Vfine5_0 fine5_0 vss 0.7" in lines and "Vfine6_0 fine6_0 vss 0" in lines
+
+
+def test_stage_gains_refuse_a_missing_cell(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "stage_gain_cells.sp").read_text().split(".subckt clk_buf")[0])
+    with pytest.raises((MeasurementError, ngspice.SimulationError)):
+        dco.stage_gains(gain_environment(tmp_path, cells), tmp_path, [(0, 0)])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("stage_gain_log_missing.txt", "no gain"),
+    ("stage_gain_log_garbled.txt", "no gain"),
+    ("stage_gain_log_unbalanced.txt", "off balance"),
+])
+def test_read_stage_gains_refuse_a_bad_log(case, message):
+    with pytest.raises(MeasurementError, match=message):
+        dco.read_stage_gains((CASES / case).read_text(), [(20, 63), (0, 0)])
+
+
+# Supply sensitivity
+
+def test_supply_sensitivity_known_move_and_sign():
+    low, high = 4.0e9, 4.0e9 * (1 + 1620e-6)
+    middle = (low + high) / 2
+    value = dco.supply_sensitivity((0.695, low), (0.705, high))
+    print(f"{value:.3f} ppm/mV")
+    assert value == pytest.approx((high - low) / middle * 1e6 / 10, rel=1e-9)
+    assert value == pytest.approx(161.9, abs=0.1)
+    assert dco.supply_sensitivity((0.695, high), (0.705, low)) == pytest.approx(-value, rel=1e-9)
+    assert dco.supply_sensitivity((0.690, low), (0.710, high)) == pytest.approx(value / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [
+    ((0.705, 4.0e9), (0.695, 4.1e9)),
+    ((0.7, 4.0e9), (0.7, 4.1e9)),
+    ((0.695, float("nan")), (0.705, 4.1e9)),
+    ((0.695, 0.0), (0.705, 4.1e9)),
+])
+def test_supply_sensitivity_refuses_garbled_runs(low, high):
+    with pytest.raises(MeasurementError):
+        dco.supply_sensitivity(low, high)
+
+
+def test_supply_runs_move_ring_and_bias_together(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_simulate(environment, folder, codes, history=None, budget=None, **options):
+        seen.append((environment["vdd"], pathlib.Path(folder).name, list(codes), len(history)))
+        history.append({"frequency": 0.0})
+        return [{"frequency": 4e9 * (1 + (environment["vdd"] - 0.7) * 0.16)}]
+
+    monkeypatch.setattr(dco, "simulate", fake_simulate)
+    history = [{"frequency": 4e9}]
+    low, high = dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), history, dco.RunBudget())
+    assert [entry[0] for entry in seen] == pytest.approx([0.695, 0.705])
+    assert [entry[1] for entry in seen] == ["supply_695mv", "supply_705mv"]
+    assert all(entry[2] == [(20, 63)] and entry[3] == 1 for entry in seen)
+    assert len(history) == 1
+    assert low[0] < high[0] and low[1] < high[1]
+
+
+# Settling time
+
+def settling_sequences(sign, stop=8e-9, rate=1e-9):
+    time = time_axis(stop=stop, step=0.2 * PS)
+    frequency = 4e9 * (1 + sign * 0.02 * np.exp(-time / rate))
+    return dco.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
+
+
+def test_settling_time_known_answer_either_way():
+    # Windows either side of t move by 0.02 T / rate exp(-t / rate), which falls to 100 ppm at
+    # rate ln(50), and the later window of that pair ends one to two periods on
+    period = 250 * PS
+    crossing = 1e-9 * math.log(0.02 * period / 1e-9 / 100e-6)
+    for sign in (1, -1):
+        value = dco.settling_time(settling_sequences(sign), least=8)
+        print(f"sign {sign:+d}: settled after {value * 1e9:.3f} ns, moves reach 100 ppm at {crossing * 1e9:.3f} ns")
+        assert crossing + 0.9 * period <= value <= crossing + 2.1 * period
+
+
+def test_settling_time_refuses_a_ring_still_moving():
+    with pytest.raises(MeasurementError, match="still moving"):
+        dco.settling_time(settling_sequences(1, stop=3e-9), least=8)
+
+
+@pytest.mark.parametrize("sequences", [
+    [],
+    [np.array([0.0, 250e-12])],
+    [np.array([0, 250, 500, 450, 1000]) * PS],
+])
+def test_settling_time_refuses_garbled_edges(sequences):
+    with pytest.raises(MeasurementError):
+        dco.settling_time(sequences)
