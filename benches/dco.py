@@ -1546,21 +1546,23 @@ def main():
             for (lower, upper), step in fine_steps(frequency, step_band).items():
                 print(f"band {step_band} fine {lower} to {upper}: {step * 1e6:+.1f} ppm", flush=True)
 
-        # Take the clock figures with the lane loads at the code of the operating band nearest the target
+        # Pick the code of the operating band nearest the target
         table = [result for result in history if result["band"] == band]
         nearest = min(table, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
-        clock_results = simulate(environment, environment["dir"], [nearest["code"]],
-                                 history=list(history), budget=budget, loaded=True)
-        figures = bench_figures(history, clock_results, band)
 
-        # Take the stage gain at the operating code and the band rails
+        # Take the stage gain at that code and the band rails
         gain_codes = list(dict.fromkeys([nearest["code"], (0, FINE_RAILS[0]), (TOP_BAND, FINE_RAILS[1])]))
         gains = stage_gains(environment, environment["dir"], gain_codes)
         for (gain_band, gain_fine), gain in gains.items():
             print(f"stage gain at band {gain_band} fine {gain_fine}: {gain:.4f}", flush=True)
+
+        # Take the clock figures with the lane loads at that code
+        clock_results = simulate(environment, environment["dir"], [nearest["code"]],
+                                 history=list(history), budget=budget, loaded=True)
+        figures = bench_figures(history, clock_results, band)
         figures["stage_gain"] = worst(gains.values(), largest=False)
 
-        # Move the shared supply of ring and bias at the operating code
+        # Move the supply that ring and bias share
         low, high = supply_runs(environment, environment["dir"], nearest["code"], history, budget)
         figures["supply_ppm_per_mv"] = supply_sensitivity(low, high)
     except (ngspice.SimulationError, MeasurementError, OSError) as error:
