@@ -1428,14 +1428,19 @@ def supply_runs(environment, folder, code, history, budget):
 
     Each run starts from the settled runs of history, and runs in a folder of
     its own so that it keeps the deck and waveform of the run at the corner's
-    supply. Returns the two (vdd, frequency) pairs, lower supply first.
+    supply. A run that has not settled within RESIDUAL_PPM after its attempts
+    goes on from its own state once more, because at ss_hot three attempts
+    left the ring about 30 ppm short of settled. Returns the two (vdd,
+    frequency) pairs, lower supply first.
     """
     pairs = []
     for sign in (-1, 1):
         vdd = environment["vdd"] + sign * SUPPLY_STEP
         shifted = dict(environment, vdd=vdd)
-        result = simulate(shifted, pathlib.Path(folder) / f"supply_{vdd * 1e3:.0f}mv", [code],
-                          history=list(history), budget=budget)[0]
+        supply_folder = pathlib.Path(folder) / f"supply_{vdd * 1e3:.0f}mv"
+        result = simulate(shifted, supply_folder, [code], history=list(history), budget=budget)[0]
+        if result["residual_ppm"] > RESIDUAL_PPM:
+            result = simulate(shifted, supply_folder, [code], history=[result], budget=budget)[0]
         pairs.append((vdd, result["frequency"]))
     return pairs
 

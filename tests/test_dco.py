@@ -857,7 +857,7 @@ def test_supply_runs_move_ring_and_bias_together(tmp_path, monkeypatch):
     def fake_simulate(environment, folder, codes, history=None, budget=None, **options):
         seen.append((environment["vdd"], pathlib.Path(folder).name, list(codes), len(history)))
         history.append({"frequency": 0.0})
-        return [{"frequency": 4e9 * (1 + (environment["vdd"] - 0.7) * 0.16)}]
+        return [{"frequency": 4e9 * (1 + (environment["vdd"] - 0.7) * 0.16), "residual_ppm": 1.0}]
 
     monkeypatch.setattr(dco, "simulate", fake_simulate)
     history = [{"frequency": 4e9}]
@@ -901,3 +901,20 @@ def test_settling_time_refuses_a_ring_still_moving():
 def test_settling_time_refuses_garbled_edges(sequences):
     with pytest.raises(MeasurementError):
         dco.settling_time(sequences)
+
+
+def test_supply_runs_go_on_from_a_run_that_has_not_settled(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_simulate(environment, folder, codes, history=None, budget=None, **options):
+        settled = bool(history) and history[-1].get("tag") == "first"
+        seen.append((environment["vdd"], settled))
+        tag = "second" if settled else "first"
+        frequency = 4e9 * (1 + (environment["vdd"] - 0.7) * (0.16 if settled else 0.1))
+        return [{"frequency": frequency, "residual_ppm": 1.0 if settled else 30.0, "tag": tag}]
+
+    monkeypatch.setattr(dco, "simulate", fake_simulate)
+    low, high = dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [{"frequency": 4e9}], dco.RunBudget())
+    assert seen == [(pytest.approx(0.695), False), (pytest.approx(0.695), True),
+                    (pytest.approx(0.705), False), (pytest.approx(0.705), True)]
+    assert dco.supply_sensitivity(low, high) == pytest.approx(160, rel=1e-3)
