@@ -175,3 +175,38 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 **Launch shift at ss_hot did not flip the vote balance.** `make launch-shift` runs the ss_hot lane with its launch 0.2 UI later than the lock phase puts it. At commit 33a5a85 it gave a vote balance of −0.44 and 0 errors in 127 bits, against −0.81 and 2 errors without the shift, so the sign did not change (schematic). In both runs the ring ran slow over the compared bits (2342 and 1266 ppm), so the clocks walked late whatever the launch, and the case waits for the ss_hot ring's start.
 
 **Model's DCO points refused at ff_cold.** The model's DCO points first all ran on the lane's 5 ps time step. At ff_cold band 31 runs near 9 GHz, about 22 steps a period, and its last two windows still differed by 146 ppm, so the model and lane benches stopped there in the CI run of commit 33a5a85. Running bands 0, 16 and 31 on the DCO bench's own step of a hundredth of the period mended ff_cold, where the model bench then locked its 96 cases within 26.9 µs and the lane compared 127 bits with no errors, an eye of 270.0 mV and a model eye 13.1% above it (CI run of commit 68c938f, schematic). In the same run band 16 at fine 255 did not settle on the bench's step at ss_hot (167 ppm between the last two windows), so the ss_hot model and lane stopped there. An anchor point now runs on the lane's step first and again on the bench's step only when it is refused. Runs of the model's DCO points alone at ss_hot and ff_cold on that change (netlists of the same CI run) gave the ss_hot points of the first CI run to the last digit and refused only band 31 at fine 0 at ff_cold, which settled on the bench's step. That change has not had a whole CI run.
+
+## DCO stage gain
+
+Each ring stage now carries a cross-coupled NMOS pair on its outputs and takes both of its tails from a four-fin diode of its own, which copies the 20 µA of `nbias` at 5 µA a fin. The input pair grew from 120 to 160 SLVT fins for a higher gm/ID, and the fixed load fell from 55 to 40 fF, so the top code still clears 4.04 GHz at ss_hot. The DCO bench prints two figures beside its rows:
+
+| Figure | Meaning |
+|---|---|
+| `stage_gain` | Least differential gain of one stage at 1 MHz, at the operating code and at band 0 fine 0 and band 31 fine 255. The stage drives the next stage and the two clock buffers of its ring pair. A reference stage with both inputs on its own positive output sets the input common mode, the ring's balanced operating point, and the deck fails if its two outputs differ by more than 1 mV. |
+| `supply_ppm_per_mv` | Move of the ring at the operating code between two runs at 5 mV below and above the corner's supply, which ring and bias share, against the mean of the two frequencies. It is positive when the ring runs faster on the higher supply. |
+
+The bench also logs when the windows of the cold start first agree within 100 ppm and stay so.
+
+These are the figures of `signoff sim -j 1 --out build/signoff/dco_C signoff/rx16.toml dco --corner C` at commit c99dde7, from the schematic. The stage draws 1.5 to 2.3 mA in its input tail and 0.26 to 0.38 mA in its cross-coupled tail, from one-stage operating points of the same netlists.
+
+| Corner | Stage gain | Fine step (ppm) | Reach (GHz) | Operating band | Supply (ppm/mV) | Clock generator (mA) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 3.70 | 402.0 | 2.204 to 5.894 | 23 | +380.4 | 14.60 | 477 |
+| ss_hot | 3.03 | 418.5 | 1.542 to 4.257 | 31 | +516.1 | 11.55 | 258 |
+| ss_hot_rclow | 1.81 | no figure | no figure | 12 | no figure | no figure | not printed |
+| ss_cold | 4.00 | 445.0 | 1.533 to 4.316 | 31 | +428.2 | 11.53 | 294 |
+| ff_cold | 3.96 | 374.9 | 3.344 to 8.441 | 8 | +358.3 | 18.01 | 317 |
+
+At ss_hot_rclow the bench stops in its clock run, as the next notes explain, so the stage gain there is the one that its log gives.
+
+At tt the clock generator draws 14.60 mA in the clock run against 13.00 mA before, which adds about 0.07 pJ/bit to the lane's 0.84 pJ/bit at 16 Gb/s. This is an estimate from the DCO bench, because the lane has not run on the new stage.
+
+**Low-density tail bias alone.** With the tails moved to their own diode and no other change, the gain at ss_hot_rclow was 1.09, from an operating point and AC deck of one stage shaped like the bench's stage gain deck at band 16 fine 128 (schematic). The copies of `nbias` carry about 16 µA at tt and 13 µA at ss_hot, so the tails ran 1.3 to 1.6 mA. Even a tail scaled by 1/`rspread` in the same deck, which holds I·R constant, gave only 1.21 at ss_hot_rclow, because gm/ID falls to 8.3 at the higher density. The gain needs the cross-coupled pair as well.
+
+**First cross-coupled sizing too slow.** A 48-fin cross-coupled pair on a 120-fin tail, with the 120-fin input pair and the 55 fF load, gave 1.66 at ss_hot_rclow and 4.4 at tt, and the free-running ring with the clock generator and no clock loads ran 3.04 GHz at ss_hot, band 31 fine 255 (schematic). The pair's negative conductance buys gain with bandwidth, and the corners spread the gain by about two, so a sizing that meets 1.7 at R 0.8 slows the other corners most. A 32-fin pair with the 160-fin input pair and 40 fF of fixed load keeps ss_hot at 4.26 GHz.
+
+**No clocks at ss_hot_rclow (open).** With the new stage the ring starts at ss_hot_rclow, with a stage gain of 1.81, and the table runs give a largest fine step of 389 ppm and a reach of 3.06 to 7.50 GHz there. The clock run then fails: the ring swings 152 mV of differential amplitude and `cml2cmos` never switches, so clk0 has no rising edge and the bench stops before it prints its rows. In a free-running ring deck with the clock generator and the bias block and no clock loads (schematic), the clock buffers pass about ±108 mV there. In the same deck the converters first reach a full swing at ss_hot_rclow when the ring swings about 330 mV (buffers at ±169 mV). That needs about 2.5 mA at R 0.8 with a stage gain above 3. Two sizings were tried (schematic, same decks). A 48-fin pair on a 160-fin tail swung 240 mV and the clocks reached only 0.22 V. A mirror sink degenerated by a resistor, so that the tails rise by 1.3 from ss_hot to ss_hot_rclow, with a 40-fin pair, swung 305 mV and reached 0.44 V, while ss_hot's top code fell to 4.07 GHz without clock loads and its tails dropped into triode (Vds 0.120 V against a Vdsat of 0.122 V). These are the second and third recorded attempts on the ss_hot_rclow rows, which stay unmet. The converter's resistor tail draws more current at R 0.8 and needs a larger input than the buffers give there, so the next step is in `cml2cmos` or `clk_buf`.
+
+**Supply sensitivity rose.** The ring now moves by 380 ppm/mV at tt and 516 ppm/mV at ss_hot, against 162 ppm/mV at tt before. The tail current moves by about 0.23% a millivolt at tt, from one-stage operating points at 0.695 and 0.705 V, close to the old stage's. The cross-coupled pair cancels much of the load conductance, so the same move changes the net conductance, and with it the delay, by more. Each millivolt of supply error is now about one fine step at tt, where the step from fine 254 to 255 at band 23 is 335 ppm.
+
+**Settling at ss_hot.** A cold start now puts the ring at 300 mV of differential amplitude, near its settled swing at every corner but ss_hot_rclow. At ss_hot the one-cycle windows of the first run, at band 31 fine 255, agree within 100 ppm after 1.33 ns and stay so, where the old ring still moved after 15 ns. The cold starts at the other corners agree after 0.67 to 1.26 ns. A warm start 5 mV off the supply at ss_hot is refused in its first run of about three cycles (217 and 223 ppm between the last windows), agrees within 100 ppm in its second, and comes within 5 ppm in its fifth or sixth. Three attempts left it about 30 ppm short, so a supply run goes on from its own state once more when that happens.
