@@ -13,7 +13,7 @@ Ntail tail ntail vss vss nmos_lvt l=20n nfin=480 asej=480e-15 adej=480e-15 psej=
 
 * cross-coupled pair
 * Its negative conductance lifts the gain at ss_hot_rclow, where the loads are
-* 160 ohm, from 1.5 to 1.8. It stays below the load conductance at every
+* 160 ohm, from 1.4 to 1.8. It stays below the load conductance at every
 * corner, so the stage does not latch.
 Ncross_p outp outn ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4 to 6 uA a fin
 Ncross_n outn outp ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4 to 6 uA a fin
@@ -29,8 +29,8 @@ Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej
 Cntail ntail vss {100f*cspread}
 
 * fixed load
-* 15 fF less than before the cross-coupled pair, whose capacitance and
-* negative conductance slow the ring, so the top code still clears 4.04 GHz at ss_hot.
+* Kept small because the cross-coupled pair's capacitance and negative
+* conductance slow the ring, so the top code clears 4.04 GHz at ss_hot.
 Cfixed_p outp vss {40f*cspread}
 Cfixed_n outn vss {40f*cspread}
 
