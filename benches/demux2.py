@@ -10,7 +10,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import cpu_seconds  # noqa: E402
+from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds  # noqa: E402
+from benches import dco  # noqa: E402
 from model import ngspice, tx  # noqa: E402
 from model.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
@@ -45,6 +46,23 @@ HIGH_LEVEL = 0.7
 # Offset sweep
 COARSE_OFFSETS = (-60e-12, -30e-12, 0.0, 30e-12, 60e-12)
 REFINE_STEPS = 2
+
+# Clock path run
+# Bench ring phases drive clk_buf and cml2cmos as in clockgen, and each clock
+# carries the lane's own samplers, divider and demux from rx_afe.
+CLOCK_PATH_LEAVES = ("clk_buf", "sampler", "bias")
+
+# Ring phases
+# The sources take the least settled ring swing seen, 156 mV of differential
+# amplitude at ss_hot, at every corner. The common mode and the source
+# resistance follow the ring's 2 mA tail and 200 ohm loads.
+RING_AMPLITUDE = 0.156
+RING_TAIL = 2e-3
+RING_OHMS = 200.0
+CLOCK_PATH_STOP = 3e-9
+CLOCK_PATH_SETTLE = 1.5e-9
+CLOCK_PATH_STEP = 1e-12
+LATEST_EDGE = CYCLE / 16
 
 
 # Pattern
@@ -154,6 +172,98 @@ def passing_window(results, nominal=0.0):
     return offsets[low], offsets[high]
 
 
+# Clock path measurements
+
+def duty_cycle(rising, falling, period):
+    """Return the mean high fraction of a clock over its complete high phases.
+
+    Every rise must be followed by exactly one fall before the next rise, and
+    every high phase must be shorter than a period.
+    """
+    rising = np.sort(np.asarray(rising, dtype=float))
+    falling = np.sort(np.asarray(falling, dtype=float))
+    if not period > 0:
+        raise MeasurementError(f"period of {period} s")
+    if rising.size < 2:
+        raise MeasurementError(f"{rising.size} rising edges, need two")
+    highs = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > start) & (falling < stop)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} falling edges between the rises at {start * 1e12:.1f} and "
+                                   f"{stop * 1e12:.1f} ps")
+        highs.append(inside[0] - start)
+    if np.any(np.abs(np.diff(rising) - period) > period / 8):
+        raise MeasurementError(f"rises come {np.diff(rising).min() * 1e12:.1f} to {np.diff(rising).max() * 1e12:.1f} "
+                               f"ps apart against a {period * 1e12:.1f} ps period")
+    return float(np.mean(highs) / period)
+
+
+def phase_errors(rising, period):
+    """Return each phase's mean offset from an even grid, with the common delay removed.
+
+    rising holds the rising crossings of phases 0 to N-1. Phase k must rise once
+    near k/N of a period after every rise of phase 0 that leaves room for the
+    others, within a sixteenth of a period of that place.
+    """
+    phases = len(rising)
+    if phases < 2:
+        raise MeasurementError(f"{phases} phases, need two")
+    if not period > 0:
+        raise MeasurementError(f"period of {period} s")
+    edges = [np.sort(np.asarray(phase_edges, dtype=float)) for phase_edges in rising]
+    if any(phase_edges.size == 0 for phase_edges in edges):
+        raise MeasurementError("a phase has no rising edge")
+    window = LATEST_EDGE * period / CYCLE
+    last = min(phase_edges[-1] for phase_edges in edges)
+    references = edges[0][edges[0] + period <= last + window]
+    if references.size == 0:
+        raise MeasurementError("no rise of phase 0 leaves a whole period for the others")
+
+    # Match each phase to its place after every reference
+    offsets = np.zeros((references.size, phases))
+    for row, reference in enumerate(references):
+        for phase in range(phases):
+            place = reference + phase * period / phases
+            near = edges[phase][np.abs(edges[phase] - place) < window]
+            if near.size != 1:
+                raise MeasurementError(f"phase {phase} has {near.size} rises within {window * 1e12:.1f} ps of "
+                                       f"{place * 1e12:.1f} ps")
+            offsets[row, phase] = near[0] - place
+
+    # Remove the common delay
+    error = offsets.mean(axis=0)
+    return error - error.mean()
+
+
+def clock_summary(duties, errors):
+    """Return the lowest and highest duty cycle and the largest phase error in either sense."""
+    duties = np.asarray(duties, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if duties.size == 0 or errors.size == 0:
+        raise MeasurementError("no clock to summarise")
+    if not (np.all(np.isfinite(duties)) and np.all(np.isfinite(errors))):
+        raise MeasurementError("a duty cycle or phase error is not finite")
+    return float(duties.min()), float(duties.max()), float(np.abs(errors).max())
+
+
+def clock_figures(time, clocks, vdd, period, start):
+    """Return the duty cycles and phase errors of the clocks from start on, at half the supply."""
+    settled = time >= start
+    if np.count_nonzero(settled) < 2:
+        raise MeasurementError(f"the waveform ends before {start * 1e9:.2f} ns")
+    rising, duties = [], []
+    for clock in clocks:
+        up = crossings(time[settled], clock[settled], vdd / 2, +1)
+        down = crossings(time[settled], clock[settled], vdd / 2, -1)
+        if up.size == 0 or up[0] > start + period or up[-1] < time[-1] - period:
+            raise MeasurementError(f"clock {len(rising)} does not rise in every period from "
+                                   f"{start * 1e9:.2f} ns to the end")
+        duties.append(duty_cycle(up, down, period))
+        rising.append(up)
+    return np.array(duties), phase_errors(rising, period)
+
+
 # Deck
 
 def source_line(name, node, points):
@@ -244,6 +354,70 @@ def write_deck(folder, header, netlist, name, offset, decisions, state):
     deck = pathlib.Path(folder, f"{name}.sp")
     deck.write_text("".join(lines))
     return deck, vectors + ["idemux", "idivider"]
+
+
+def clock_path_deck(env, folder):
+    """Write the clock path run: bench ring phases through clk_buf and cml2cmos into the lane's loads."""
+    netlist = env["netlist"].read_text().lower()
+    lines = ["* clock path with the lane's loads", f".include {env['header']}", f".include {env['netlist']}"]
+
+    # Take the leaves that the bench's netlist lacks from circuits/
+    # The bench's cell list names div2, demux2 and cml2cmos only, so clk_buf, the
+    # sampler and the bias block come from their schematics until it names them.
+    missing = [cell for cell in CLOCK_PATH_LEAVES if f".subckt {cell} " not in netlist]
+    lines += [f".include {ROOT / 'circuits' / f'{cell}.sp'}" for cell in missing]
+
+    # Supplies and bias
+    lines += ["", f"Vdd vdd vss {env['vdd']:.4g}", "Vss vss 0 0", "Iref vdd iref 20u",
+              "xbias iref nbias pbias vcm vdd vss bias", ""]
+
+    # Ring phases 45 degrees apart
+    lines.append("* ring phases")
+    middle = f"{{vdd-{RING_TAIL / 2 * RING_OHMS:g}*rspread}}"
+    for phase in range(PHASES):
+        degrees = (360 - 360 * phase / PHASES) % 360
+        for side, sign in (("p", 1), ("n", -1)):
+            node = f"ring{phase}{side}"
+            lines += [f"Vring{phase}{side} {node}_source 0 sin({middle} {sign * RING_AMPLITUDE / 2:.4g} "
+                      f"{1 / CYCLE:.6g} 0 0 {degrees:g})",
+                      f"Rring{phase}{side} {node}_source {node} {{{RING_OHMS:g}*rspread}}"]
+
+    # Buffers and converters
+    lines += ["", "* clock path"]
+    for phase in range(PHASES):
+        lines += [f"xbuf{phase} ring{phase}p ring{phase}n buf{phase}p buf{phase}n nbias vdd vss clk_buf",
+                  f"xconv{phase} buf{phase}p buf{phase}n clk{phase} vdd vss cml2cmos"]
+
+    # Loads of the lane
+    clocks = [f"clk{phase}" for phase in range(PHASES)]
+    afe_text = (ROOT / "circuits" / "rx_afe.sp").read_text()
+    lines += ["", "* loads", *dco.lane_loads(afe_text, clocks, env["vdd"])]
+
+    # Run and save
+    saved = " ".join(f"v({clock})" for clock in clocks)
+    lines += ["", ".options minbreak=1e-15", *OPERATING_POINT_OPTIONS, "", ".control", "set num_threads=1",
+              "option klu", *OPERATING_POINT_CONTROL,
+              f"tran {CLOCK_PATH_STEP * 1e12:g}p {CLOCK_PATH_STOP * 1e9:g}n 0 {CLOCK_PATH_STEP * 1e12:g}p",
+              f"wrdata clock_path.txt {saved}", "let reached = time[length(time) - 1]",
+              "echo \"reached = $&reached\"", ".endc", ".end", ""]
+    deck = pathlib.Path(folder, "clock_path.sp")
+    deck.write_text("\n".join(lines))
+    return deck, clocks, missing
+
+
+def run_clock_path(env):
+    """Simulate the clock path and return the duty cycles and phase errors of the eight clocks."""
+    deck, clocks, missing = clock_path_deck(env, env["dir"])
+    if missing:
+        print(f"clock path: {', '.join(missing)} from circuits/, not in the bench's netlist", flush=True)
+    ngspice.run(deck, env["dir"], stop_time=CLOCK_PATH_STOP)
+    waves = read_wrdata(pathlib.Path(env["dir"], "clock_path.txt"), clocks)
+    duties, errors = clock_figures(waves["time"], [waves[clock] for clock in clocks], env["vdd"], CYCLE,
+                                   CLOCK_PATH_SETTLE)
+    for phase in range(PHASES):
+        print(f"clk{phase}: duty cycle {duties[phase] * 100:.2f}%, phase error {errors[phase] * 1e12:+.2f} ps",
+              flush=True)
+    return duties, errors
 
 
 # Measurement
@@ -350,6 +524,9 @@ def main():
     cycles = int(math.ceil((STOP - FIRST_EDGE) / CYCLE)) + 2
     decisions = sampler_decisions(cycles)
 
+    # Clock path into the lane's loads
+    lowest_duty, highest_duty, phase_error = clock_summary(*run_clock_path(env))
+
     # Coarse sweep from one divider state
     results = {}
     for offset in COARSE_OFFSETS:
@@ -375,12 +552,15 @@ def main():
 
     # Delays and current at the nominal offset
     divider, output, supply = timing(nominal_waves, env["vdd"])
-    print(f"{len(results) + 1} transients, {time.time() - began:.0f} s wall", flush=True)
+    print(f"{len(results) + 2} transients, {time.time() - began:.0f} s wall", flush=True)
 
     print(f"window_ps = {(high - low) * 1e12:.2f}")
     print(f"supply_ua = {supply * 1e6:.1f}")
     print(f"clk2g_to_q_ps = {output * 1e12:.2f}")
     print(f"clk0_to_clk2g_ps = {divider * 1e12:.2f}")
+    print(f"duty_cycle_pct_min = {lowest_duty * 100:.2f}")
+    print(f"duty_cycle_pct_max = {highest_duty * 100:.2f}")
+    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
     print(f"cpu_s = {cpu_seconds():.0f}", flush=True)
     return 0
 

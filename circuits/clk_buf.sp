@@ -2,8 +2,8 @@
 .subckt clk_buf inp inn outp outn nbias vdd vss
 
 * load resistors
-Rload_p vdd outp {600*rspread}
-Rload_n vdd outn {600*rspread}
+Rload_p vdd outp {1200*rspread} $ gain on the least ring swing, so the converter switches fully; output common mode 0.45 V or more
+Rload_n vdd outn {1200*rspread} $ gain on the least ring swing, so the converter switches fully; output common mode 0.45 V or more
 
 * input pair and tail
 Npair_p outn inp tail vss nmos_slvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ full switching on 0.15 V a side, light load on the ring

@@ -107,6 +107,18 @@ xq13 l5 clk2g q13 vdd vss flop
 xq14 l6 clk2g q14 vdd vss flop
 xq15 l7 clk2g q15 vdd vss flop
 
+* Phase loads
+* Phases 3 and 7 each clock four flops, 12 PMOS and 12 NMOS gate fins. The
+* other phases carry dummies up to the same, and div2 loads phases 0 and 4.
+Ndummy1_p vdd clk1 vdd vdd pmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=9e-7 pdej=9e-7 $ one flop of 3 PMOS fins on the phase
+Ndummy1_n vss clk1 vss vss nmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=9e-7 pdej=9e-7 $ one flop of 3 NMOS fins on the phase
+Ndummy5_p vdd clk5 vdd vdd pmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=9e-7 pdej=9e-7 $ one flop of 3 PMOS fins on the phase
+Ndummy5_n vss clk5 vss vss nmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=9e-7 pdej=9e-7 $ one flop of 3 NMOS fins on the phase
+Ndummy2_p vdd clk2 vdd vdd pmos_lvt l=20n nfin=10 asej=10e-15 adej=10e-15 psej=10e-7 pdej=10e-7 $ two gates of 1 PMOS fin on the phase
+Ndummy2_n vss clk2 vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ two gates of 2 NMOS fins on the phase
+Ndummy6_p vdd clk6 vdd vdd pmos_lvt l=20n nfin=10 asej=10e-15 adej=10e-15 psej=10e-7 pdej=10e-7 $ two gates of 1 PMOS fin on the phase
+Ndummy6_n vss clk6 vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ two gates of 2 NMOS fins on the phase
+
 * wire load
 Cw_r0 r0 vss {cwire}
 Cw_r1 r1 vss {cwire}

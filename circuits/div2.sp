@@ -22,7 +22,13 @@ Nob_n outb state vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 p
 Nout_p out outb vdd vdd pmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ clk2g load near 8 fF, edge under 20 ps
 Nout_n out outb vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ clk2g load near 8 fF, edge under 20 ps
 
-* Load clkb with the same gates as clk so that phases 0 and 4 stay evenly spaced.
+* clock loads
+* Every phase carries 12 PMOS and 12 NMOS gate fins, the load of four demux
+* flops, so clk gets dummies beside its TSPC gates and clkb only dummies.
+Ndummy_clk_p vdd clk vdd vdd pmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=9e-7 pdej=9e-7 $ 12 less the 3 PMOS fins on clk
+Ndummy_clk_n vss clk vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 12 less the 4 NMOS fins on clk
+Ndummy_clkb_p vdd clkb vdd vdd pmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ matches clk
+Ndummy_clkb_n vss clkb vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ matches clk
 
 * wire load
 Cw_sin sin vss {cwire}

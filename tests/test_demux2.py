@@ -7,6 +7,7 @@ import pytest
 
 from benches import demux2
 from model.measure import MeasurementError
+from tests.deck_checks import check_operating_point
 
 PS = 1e-12
 VDD = 0.7
@@ -15,12 +16,12 @@ PERIOD = 2 * demux2.CYCLE
 
 # Synthetic waveforms
 
-def square(time, first_rise, period, edge=10 * PS):
+def square(time, first_rise, period, edge=10 * PS, duty=0.5):
     """Return a rail-to-rail clock with linear edges."""
     phase = np.mod(time - first_rise + edge / 2, period)
     rising = np.clip(phase / edge, 0, 1)
-    falling = np.clip((phase - period / 2) / edge, 0, 1)
-    level = np.where(phase < period / 2, rising, 1 - falling)
+    falling = np.clip((phase - duty * period) / edge, 0, 1)
+    level = np.where(phase < duty * period, rising, 1 - falling)
     return VDD * np.where(time < first_rise - edge / 2, 0, level)
 
 
@@ -228,3 +229,164 @@ def test_delays_and_supply_of_known_waveforms():
 def test_delay_with_no_edges_raises():
     with pytest.raises(MeasurementError):
         demux2.mean_delay([1e-9], [0.5e-9], 100 * PS)
+
+
+# Clock path
+
+CLOCK_PERIOD = demux2.CYCLE
+
+
+def clock_edges(first_rise, duty, cycles=6, period=CLOCK_PERIOD):
+    rising = first_rise + period * np.arange(cycles)
+    return rising, rising + duty * period
+
+
+def phase_rises(skews, cycles=6, start=300 * PS):
+    """Return the rises of eight phases, phase k late by skews[k] from its place."""
+    return [start + phase * CLOCK_PERIOD / demux2.PHASES + skew + CLOCK_PERIOD * np.arange(cycles)
+            for phase, skew in enumerate(skews)]
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.5, 0.6])
+def test_duty_cycle_of_known_clocks(duty):
+    rising, falling = clock_edges(100 * PS, duty)
+    assert demux2.duty_cycle(rising, falling, CLOCK_PERIOD) == pytest.approx(duty, abs=1e-9)
+
+
+def test_swapped_edges_give_the_complement():
+    rising, falling = clock_edges(100 * PS, 0.4)
+    assert demux2.duty_cycle(falling, rising + CLOCK_PERIOD, CLOCK_PERIOD) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_duty_cycle_with_a_missing_fall_raises():
+    rising, falling = clock_edges(100 * PS, 0.45)
+    with pytest.raises(MeasurementError):
+        demux2.duty_cycle(rising, np.delete(falling, 2), CLOCK_PERIOD)
+
+
+def test_duty_cycle_with_a_missing_rise_raises():
+    rising, falling = clock_edges(100 * PS, 0.45)
+    with pytest.raises(MeasurementError):
+        demux2.duty_cycle(np.delete(rising, 3), falling, CLOCK_PERIOD)
+
+
+def test_duty_cycle_with_one_rise_raises():
+    with pytest.raises(MeasurementError):
+        demux2.duty_cycle([100 * PS], [200 * PS], CLOCK_PERIOD)
+
+
+def test_phase_errors_of_known_skews():
+    skews = np.array([0, 0, 0, 2, 0, 0, -3, 0]) * PS
+    errors = demux2.phase_errors(phase_rises(skews), CLOCK_PERIOD)
+    assert errors / PS == pytest.approx((skews - skews.mean()) / PS, abs=1e-6)
+    assert errors[3] > 0 > errors[6]
+
+
+def test_common_delay_is_removed():
+    errors = demux2.phase_errors(phase_rises(np.full(8, 7 * PS)), CLOCK_PERIOD)
+    assert np.abs(errors).max() < 1e-15
+
+
+def test_swapped_phases_raise():
+    rises = phase_rises(np.zeros(8))
+    rises[2], rises[3] = rises[3], rises[2]
+    with pytest.raises(MeasurementError):
+        demux2.phase_errors(rises, CLOCK_PERIOD)
+
+
+def test_a_missing_phase_edge_raises():
+    rises = phase_rises(np.zeros(8))
+    rises[4] = np.delete(rises[4], 2)
+    with pytest.raises(MeasurementError):
+        demux2.phase_errors(rises, CLOCK_PERIOD)
+
+
+def test_a_phase_with_no_edge_raises():
+    rises = phase_rises(np.zeros(8))
+    rises[7] = np.array([])
+    with pytest.raises(MeasurementError):
+        demux2.phase_errors(rises, CLOCK_PERIOD)
+
+
+def test_an_extra_edge_raises():
+    rises = phase_rises(np.zeros(8))
+    rises[1] = np.sort(np.append(rises[1], rises[1][2] + 3 * PS))
+    with pytest.raises(MeasurementError):
+        demux2.phase_errors(rises, CLOCK_PERIOD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_in_either_order(order):
+    duties = np.array([0.47, 0.52, 0.50, 0.49])[::order]
+    errors = np.array([0.5, -2.5, 1.0, 2.0])[::order] * PS
+    lowest, highest, worst = demux2.clock_summary(duties, errors)
+    assert (lowest, highest) == pytest.approx((0.47, 0.52))
+    assert worst / PS == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("duties, errors", [([], [0.0]), ([0.5], []), ([np.nan], [0.0]), ([0.5], [np.inf])])
+def test_summary_of_bad_figures_raises(duties, errors):
+    with pytest.raises(MeasurementError):
+        demux2.clock_summary(duties, errors)
+
+
+def test_clock_figures_from_waveforms():
+    time = np.arange(0, 3e-9, 0.25 * PS)
+    skews = np.array([0, 1.5, 0, 0, -2, 0, 0, 0]) * PS
+    duties = [0.5, 0.5, 0.46, 0.5, 0.5, 0.5, 0.5, 0.54]
+    clocks = [square(time, 100 * PS + phase * CLOCK_PERIOD / 8 + skew, CLOCK_PERIOD, duty=duty)
+              for phase, (skew, duty) in enumerate(zip(skews, duties))]
+    measured, errors = demux2.clock_figures(time, clocks, VDD, CLOCK_PERIOD, 1e-9)
+    assert measured == pytest.approx(duties, abs=2e-4)
+    assert errors / PS == pytest.approx((skews - skews.mean()) / PS, abs=0.01)
+
+
+def test_clock_figures_of_a_stopped_clock_raise():
+    time = np.arange(0, 3e-9, 0.25 * PS)
+    clocks = [square(time, 100 * PS + phase * CLOCK_PERIOD / 8, CLOCK_PERIOD) for phase in range(8)]
+    clocks[6] = np.where(time > 2e-9, 0.0, clocks[6])
+    with pytest.raises(MeasurementError):
+        demux2.clock_figures(time, clocks, VDD, CLOCK_PERIOD, 1e-9)
+
+
+def test_clock_figures_after_the_end_raise():
+    time = np.arange(0, 1e-9, 0.25 * PS)
+    clocks = [square(time, 100 * PS, CLOCK_PERIOD) for _ in range(8)]
+    with pytest.raises(MeasurementError):
+        demux2.clock_figures(time, clocks, VDD, CLOCK_PERIOD, 2e-9)
+
+
+# Clock path deck
+
+def clock_path_text(tmp_path, cells):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
+    env = {"header": tmp_path / "header.spice", "netlist": netlist, "vdd": VDD}
+    deck, clocks, missing = demux2.clock_path_deck(env, tmp_path)
+    return deck.read_text(), clocks, missing
+
+
+def test_clock_path_deck_drives_the_lane_loads(tmp_path):
+    text, clocks, missing = clock_path_text(tmp_path, ["cml2cmos", "div2", "demux2"])
+    check_operating_point(text)
+    assert "set num_threads=1" in text
+    assert missing == ["clk_buf", "sampler", "bias"]
+    assert clocks == [f"clk{phase}" for phase in range(8)]
+    for phase in range(8):
+        assert f"xconv{phase} buf{phase}p buf{phase}n clk{phase} vdd vss cml2cmos" in text
+        assert f" clk{phase} " in next(line for line in text.splitlines() if line.startswith(f"xs{phase} "))
+    assert any(line.startswith("xdiv clk0 clk4 ") for line in text.splitlines())
+    assert any(line.startswith("xdmx ") and line.endswith(" demux2") for line in text.splitlines())
+
+
+def test_clock_path_phases_are_45_degrees_apart(tmp_path):
+    text, _, _ = clock_path_text(tmp_path, ["cml2cmos", "div2", "demux2"])
+    sources = [line for line in text.splitlines() if line.startswith("Vring") and line.split()[0].endswith("p")]
+    degrees = [float(line.rstrip(")").split()[-1]) for line in sources]
+    assert degrees == [0, 315, 270, 225, 180, 135, 90, 45]
+
+
+def test_clock_path_includes_only_the_leaves_the_netlist_lacks(tmp_path):
+    text, _, missing = clock_path_text(tmp_path, ["cml2cmos", "div2", "demux2", "clk_buf", "sampler", "bias"])
+    assert missing == []
+    assert "circuits" not in text
