@@ -256,7 +256,8 @@ def clock_figures(time, clocks, vdd, period, start):
     for clock in clocks:
         up = crossings(time[settled], clock[settled], vdd / 2, +1)
         down = crossings(time[settled], clock[settled], vdd / 2, -1)
-        if up.size == 0 or up[0] > start + period or up[-1] < time[-1] - period:
+        # Allow a quarter period at each end, where a rise can fall just outside the window
+        if up.size == 0 or up[0] > start + 1.25 * period or up[-1] < time[-1] - 1.25 * period:
             raise MeasurementError(f"clock {len(rising)} does not rise in every period from "
                                    f"{start * 1e9:.2f} ns to the end")
         duties.append(duty_cycle(up, down, period))

@@ -390,3 +390,12 @@ def test_clock_path_includes_only_the_leaves_the_netlist_lacks(tmp_path):
     text, _, missing = clock_path_text(tmp_path, ["cml2cmos", "div2", "demux2", "clk_buf", "sampler", "bias"])
     assert missing == []
     assert "circuits" not in text
+
+
+def test_clock_figures_with_rises_on_the_window_ends():
+    time = np.arange(0.5 * PS, 3e-9, 1 * PS)
+    clocks = [square(time, 1.5e-9 + 0.1 * PS + phase * CLOCK_PERIOD / 8 - 2 * CLOCK_PERIOD, CLOCK_PERIOD)
+              for phase in range(8)]
+    duties, errors = demux2.clock_figures(time, clocks, VDD, CLOCK_PERIOD, 1.5e-9)
+    assert duties == pytest.approx(np.full(8, 0.5), abs=2e-4)
+    assert np.abs(errors).max() < 0.01 * PS
