@@ -175,3 +175,34 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 **Launch shift at ss_hot did not flip the vote balance.** `make launch-shift` runs the ss_hot lane with its launch 0.2 UI later than the lock phase puts it. At commit 33a5a85 it gave a vote balance of −0.44 and 0 errors in 127 bits, against −0.81 and 2 errors without the shift, so the sign did not change (schematic). In both runs the ring ran slow over the compared bits (2342 and 1266 ppm), so the clocks walked late whatever the launch, and the case waits for the ss_hot ring's start.
 
 **Model's DCO points refused at ff_cold.** The model's DCO points first all ran on the lane's 5 ps time step. At ff_cold band 31 runs near 9 GHz, about 22 steps a period, and its last two windows still differed by 146 ppm, so the model and lane benches stopped there in the CI run of commit 33a5a85. Running bands 0, 16 and 31 on the DCO bench's own step of a hundredth of the period mended ff_cold, where the model bench then locked its 96 cases within 26.9 µs and the lane compared 127 bits with no errors, an eye of 270.0 mV and a model eye 13.1% above it (CI run of commit 68c938f, schematic). In the same run band 16 at fine 255 did not settle on the bench's step at ss_hot (167 ppm between the last two windows), so the ss_hot model and lane stopped there. An anchor point now runs on the lane's step first and again on the bench's step only when it is refused. Runs of the model's DCO points alone at ss_hot and ff_cold on that change (netlists of the same CI run) gave the ss_hot points of the first CI run to the last digit and refused only band 31 at fine 0 at ff_cold, which settled on the bench's step. That change has not had a whole CI run.
+
+## Clock path
+
+The demux2 bench runs the clock path once before its offset sweep. Eight sine sources stand for the ring's phases, 45° apart at 4 GHz, each side behind 200 Ω·rspread at a common mode of vdd − 0.2 V·rspread, as the ring's 2 mA tail sets it. Every corner gets the least settled ring swing measured so far, 156 mV of differential amplitude at ss_hot, because the ring does not start at ss_hot_rclow. The sources drive `clk_buf` and `cml2cmos` as `clockgen` does, and each clock carries the lane's own sampler, divider and demux instances from `rx_afe`, from the real bias block. Over the last six periods of a 3 ns run the bench prints the lowest and highest duty cycle of the eight clocks at half the supply (`duty_cycle_pct_min`, `duty_cycle_pct_max`) and the largest phase error (`phase_error_ps`). A phase error is the mean rising crossing of a clock against its place on an even grid, one eighth of the period apart, after the common delay of the eight clocks is removed. These are design figures, not rows of the specification. The bench's cell list names `div2`, `demux2` and `cml2cmos` only, so the run takes `clk_buf`, the sampler and the bias block from their schematics until the list names them.
+
+| Corner | Duty cycle (%) | Phase error (ps) | Window (ps) | CPU (s) |
+|---|---|---|---|---|
+| tt | 50.21 to 50.54 | 0.59 | 90.00 | 1032 |
+| ss_hot | 49.98 to 50.32 | 0.68 | 82.50 | 938 |
+| ss_hot_rclow | 48.86 to 49.19 | 0.68 | 82.50 | 912 |
+| ss_cold | 50.22 to 50.58 | 0.61 | 82.50 | 945 |
+| ff_cold | 50.27 to 50.57 | 0.55 | 97.50 | 1036 |
+
+The figures are from the schematic, one `signoff sim -j 1 --out build/signoff/demux2_CORNER signoff/rx16.toml demux2 --corner CORNER` run a corner at commit 1e1c912, and at ff_cold at commit 7993804, which adds the window allowance below. The window is the demux2 bench's passing window of clk2g against the sampler phases, which must stay at 60 ps or more.
+
+**Converter duty cycle on the ring's swing.** Driven by the ring's own swing, the old buffer and converter gave clocks of 39.8 to 40.0% at ss_hot in the demux2 bench (the clock path run on the netlists of commit 7996af2). With 600 Ω loads the buffer had a gain near 1 on 156 mV and swung 0.15 V peak to peak a side, so the converter's amplifier moved only between 0.17 and 0.39 V, and its skewed first inverter saw it above its threshold for 40% of a period. The model's eq pulse deck drives the buffers with 0.4 V peak to peak a side, where the same circuit gives 52% in the bench's clock path run and hides the fault.
+
+**Attempts that did not hold at ss_hot_rclow.** Four changes were tried on a single phase (one `clk_buf` and `cml2cmos` into one sampler clock pin and 24 gate fins, driven as in the bench), and each failed at ss_hot_rclow, where the load resistors sit at 0.8 times their value:
+
+| Change | Result | Cause |
+|---|---|---|
+| buffer pair of 48 fins | 49.4% at ss_hot, 11.4% at ss_hot_rclow | the 480 Ω loads still limit the buffer swing, and the pair doubles the buffers' load on the ring |
+| converter pair of 16 fins and 300 Ω tail, buffer pair of 64 fins and 700 Ω loads | 29.9% at ss_hot_rclow | the wider pair lowers the amplifier's midpoint further below the inverter threshold |
+| 800 Ω buffer loads | 29.5% at ss_hot_rclow | the buffer still swings only 0.14 V peak to peak a side |
+| two converter amplifiers and a latch, 800 Ω buffer loads | 40.6% at ss_hot_rclow | the amplifiers still do not switch fully on the buffer swing |
+
+The converter now has two mirror amplifiers on one 200 Ω tail, one following each input. Both swing about the same midpoint, so an inverter threshold away from it moves their edges in opposite senses, and a cross-coupled pair of half-size inverters between the two first-inverter outputs averages them. The buffer loads are 1200 Ω, which give the gain to switch the amplifiers fully on 156 mV and keep the buffer's output common mode at 0.45 V or more. The buffer's input pair is unchanged, so its load on the ring stays the same. On the single phase the converter draws 0.337 mA at tt against 0.275 mA before, within its 0.5 mA budget.
+
+**Unequal phase loads.** The demux flops loaded phases 3 and 7 with 12 PMOS and 12 NMOS gate fins each, phases 1 and 5 carried one flop, phases 2 and 6 two clock gates, phase 0 the divider and phase 4 nothing, because `div2` left `clkb` unconnected. With the old clock path the demux2 bench read phases 3 and 7 1.51 ps late and phase 4 1.17 ps early at ss_hot, a spread of 2.7 ps (same run as above). Every phase now carries 12 PMOS and 12 NMOS gate fins. `div2` puts dummy gates on `clk` and `clkb` up to that load, and `demux2` does the same on phases 1, 2, 5 and 6. Each dummy has its drain, source and body on its own rail. Phases 3 and 7 now lead the others by about 0.8 ps, so such a gate loads a phase slightly more than a flop's clock gate, whose source is often an internal node.
+
+**Clock path window ends.** The first ff_cold run stopped with "clock 7 does not rise in every period", because the check asked for a rise within one period of each end of the measured window. Phase 7 rose 0.1 ps after the window opened, before its first time point, so its first rise counted was 250.1 ps in. The check now allows a quarter period at each end, and a test holds a rise at that place.
