@@ -226,3 +226,34 @@ At tt the clock generator draws 14.60 mA in the clock run against 13.00 mA befor
 **Supply sensitivity rose.** The ring now moves by 380 ppm/mV at tt and 516 ppm/mV at ss_hot, against 162 ppm/mV at tt before. The tail current moves by about 0.23% a millivolt at tt, from one-stage operating points at 0.695 and 0.705 V, close to the old stage's. The cross-coupled pair cancels much of the load conductance, so the same move changes the net conductance, and with it the delay, by more. Each millivolt of supply error is now about one fine step at tt, where the step from fine 254 to 255 at band 23 is 335 ppm.
 
 **Settling at ss_hot.** A cold start now puts the ring at 300 mV of differential amplitude, near its settled swing at every corner but ss_hot_rclow. At ss_hot the one-cycle windows of the first run, at band 31 fine 255, agree within 100 ppm after 1.33 ns and stay so, where the old ring still moved after 15 ns. The cold starts at the other corners agree after 0.67 to 1.26 ns. A warm start 5 mV off the supply at ss_hot is refused in its first run of about three cycles (217 and 223 ppm between the last windows), agrees within 100 ppm in its second, and comes within 5 ppm in its fifth or sixth. Three attempts left it about 30 ppm short, so a supply run goes on from its own state once more when that happens.
+
+## Clock path
+
+The demux2 bench runs the clock path once before its offset sweep. Eight sine sources stand for the ring's phases, 45° apart at 4 GHz, each side behind 200 Ω·rspread at a common mode of vdd − 0.2 V·rspread, as the ring's 2 mA tail sets it. Every corner gets the least settled ring swing measured so far, 156 mV of differential amplitude at ss_hot, because the ring does not start at ss_hot_rclow. The sources drive `clk_buf` and `cml2cmos` as `clockgen` does, and each clock carries the lane's own sampler, divider and demux instances from `rx_afe`, from the real bias block. Over the last six periods of a 3 ns run the bench prints the lowest and highest duty cycle of the eight clocks at half the supply (`duty_cycle_pct_min`, `duty_cycle_pct_max`) and the largest phase error (`phase_error_ps`). A phase error is the mean rising crossing of a clock against its place on an even grid, one eighth of the period apart, after the common delay of the eight clocks is removed. These are design figures, not rows of the specification. The bench's cell list names `div2`, `demux2` and `cml2cmos` only, so the run takes `clk_buf`, the sampler and the bias block from their schematics until the list names them.
+
+| Corner | Duty cycle (%) | Phase error (ps) | Window (ps) | CPU (s) |
+|---|---|---|---|---|
+| tt | 50.21 to 50.54 | 0.59 | 90.00 | 1032 |
+| ss_hot | 49.98 to 50.32 | 0.68 | 82.50 | 938 |
+| ss_hot_rclow | 48.86 to 49.19 | 0.68 | 82.50 | 912 |
+| ss_cold | 50.22 to 50.58 | 0.61 | 82.50 | 945 |
+| ff_cold | 50.27 to 50.57 | 0.55 | 97.50 | 1036 |
+
+The figures are from the schematic, one `signoff sim -j 1 --out build/signoff/demux2_CORNER signoff/rx16.toml demux2 --corner CORNER` run a corner at commit 1e1c912, and at ff_cold at commit 7993804, which adds the window allowance below. The window is the demux2 bench's passing window of clk2g against the sampler phases, which must stay at 60 ps or more.
+
+**Converter duty cycle on the ring's swing.** Driven by the ring's own swing, the old buffer and converter gave clocks of 39.8 to 40.0% at ss_hot in the demux2 bench (the clock path run on the netlists of commit 7996af2). With 600 Ω loads the buffer had a gain near 1 on 156 mV and swung 0.15 V peak to peak a side, so the converter's amplifier moved only between 0.17 and 0.39 V, and its skewed first inverter saw it above its threshold for 40% of a period. The model's eq pulse deck drives the buffers with 0.4 V peak to peak a side, where the same circuit gives 52% in the bench's clock path run and hides the fault.
+
+**Attempts that did not hold at ss_hot_rclow.** Four changes were tried on a single phase (one `clk_buf` and `cml2cmos` into one sampler clock pin and 24 gate fins, driven as in the bench), and each failed at ss_hot_rclow, where the load resistors sit at 0.8 times their value:
+
+| Change | Result | Cause |
+|---|---|---|
+| buffer pair of 48 fins | 49.4% at ss_hot, 11.4% at ss_hot_rclow | the 480 Ω loads still limit the buffer swing, and the pair doubles the buffers' load on the ring |
+| converter pair of 16 fins and 300 Ω tail, buffer pair of 64 fins and 700 Ω loads | 29.9% at ss_hot_rclow | the wider pair lowers the amplifier's midpoint further below the inverter threshold |
+| 800 Ω buffer loads | 29.5% at ss_hot_rclow | the buffer still swings only 0.14 V peak to peak a side |
+| two converter amplifiers and a latch, 800 Ω buffer loads | 40.6% at ss_hot_rclow | the amplifiers still do not switch fully on the buffer swing |
+
+The converter now has two mirror amplifiers on one 200 Ω tail, one following each input. Both swing about the same midpoint, so an inverter threshold away from it moves their edges in opposite senses, and a cross-coupled pair of half-size inverters between the two first-inverter outputs averages them. The buffer loads are 1200 Ω, which give the gain to switch the amplifiers fully on 156 mV and keep the buffer's output common mode at 0.45 V or more. The buffer's input pair is unchanged, so its load on the ring stays the same. On the single phase the converter draws 0.337 mA at tt against 0.275 mA before, within its 0.5 mA budget.
+
+**Unequal phase loads.** The demux flops loaded phases 3 and 7 with 12 PMOS and 12 NMOS gate fins each, phases 1 and 5 carried one flop, phases 2 and 6 two clock gates, phase 0 the divider and phase 4 nothing, because `div2` left `clkb` unconnected. With the old clock path the demux2 bench read phases 3 and 7 1.51 ps late and phase 4 1.17 ps early at ss_hot, a spread of 2.7 ps (same run as above). Every phase now carries 12 PMOS and 12 NMOS gate fins. `div2` puts dummy gates on `clk` and `clkb` up to that load, and `demux2` does the same on phases 1, 2, 5 and 6. Each dummy has its drain, source and body on its own rail. Phases 3 and 7 now lead the others by about 0.8 ps, so such a gate loads a phase slightly more than a flop's clock gate, whose source is often an internal node.
+
+**Clock path window ends.** The first ff_cold run stopped with "clock 7 does not rise in every period", because the check asked for a rise within one period of each end of the measured window. Phase 7 rose 0.1 ps after the window opened, before its first time point, so its first rise counted was 250.1 ps in. The check now allows a quarter period at each end, and a test holds a rise at that place.
