@@ -229,7 +229,7 @@ At tt the clock generator draws 14.60 mA in the clock run against 13.00 mA befor
 
 ## Clock path
 
-The demux2 bench runs the clock path once before its offset sweep. Eight sine sources stand for the ring's phases, 45° apart at 4 GHz, each side behind 200 Ω·rspread at a common mode of vdd − 0.2 V·rspread, as the ring's 2 mA tail sets it. Every corner gets the least settled ring swing measured so far, 156 mV of differential amplitude at ss_hot, because the ring does not start at ss_hot_rclow. The sources drive `clk_buf` and `cml2cmos` as `clockgen` does, and each clock carries the lane's own sampler, divider and demux instances from `rx_afe`, from the real bias block. Over the last six periods of a 3 ns run the bench prints the lowest and highest duty cycle of the eight clocks at half the supply (`duty_cycle_pct_min`, `duty_cycle_pct_max`) and the largest phase error (`phase_error_ps`). A phase error is the mean rising crossing of a clock against its place on an even grid, one eighth of the period apart, after the common delay of the eight clocks is removed. These are design figures, not rows of the specification. The bench's cell list names `div2`, `demux2` and `cml2cmos` only, so the run takes `clk_buf`, the sampler and the bias block from their schematics until the list names them.
+The demux2 bench runs the clock path once before its offset sweep. Eight sine sources stand for the ring's phases, 45° apart at 4 GHz, each side behind 200 Ω·rspread at a common mode of vdd − 0.2 V·rspread, as the ring's 2 mA tail sets it. Every corner gets the least settled ring swing measured so far, 156 mV of differential amplitude at ss_hot, because the ring does not start at ss_hot_rclow. The sources drive `clk_buf` and `cml2cmos` as `clockgen` does, and each clock carries the lane's own sampler, divider and demux instances from `rx_afe`, from the real bias block. Over the last six periods of a 3 ns run the bench prints the lowest and highest duty cycle of the eight clocks at half the supply (`duty_cycle_pct_min`, `duty_cycle_pct_max`) and the largest phase error (`phase_error_ps`). A phase error is the mean rising crossing of a clock against its place on an even grid, one eighth of the period apart, after the common delay of the eight clocks is removed. These are design figures, not rows of the specification. The bench's cell list names `clk_buf`, the sampler and the bias block beside `div2`, `demux2` and `cml2cmos`, so signoff's netlist carries every block of the path.
 
 | Corner | Duty cycle (%) | Phase error (ps) | Window (ps) | CPU (s) |
 |---|---|---|---|---|
