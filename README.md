@@ -16,45 +16,52 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 33a5a85 (`make test` on a clean clone), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`, except the ff_cold model and lane figures. In that run the model's DCO points for band 31 did not settle on the lane's time step at ff_cold, so both benches stopped there, and the ff_cold column comes from a second whole run at commit 68c938f, which ran the model's outer bands on the DCO bench's own step. In that second run the tt lane read 282.3 mV with the model eye 25.0% above it and a vote balance of 0, and the ss_cold lane 247.1 mV with the model 65.7% above, while the ss_hot model and lane stopped because band 16 at fine 255 did not settle on the bench's step. The outer bands now run on the lane's step first and on the bench's step only where they do not settle, a change that has had runs of the model's DCO points at ss_hot and ff_cold but no whole run. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase and lock times are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
+The figures below come from the whole sign-off run of commit 8e0b992 (`make test` on a clean clone), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| trained band, fine + fraction | none | 20, 41 + 1633/4096 | 30, 60 + 10/4096 | no ring | 30, 27 + 814/4096 | 3, 51 + 23/4096 |
-| trained trims, eqos | none | 0 or −1, −1 | 0, −2 | no ring | +1, −2 | +1, −2 |
-| lock phase after the best instant (model) | none | +0.148 UI | +0.072 UI | no ring | +0.037 UI | +0.130 UI |
-| worst lock time of 96 cases (model) | ≤ 50 µs | 27.1 µs | 27.2 µs | no ring | 27.4 µs | 26.9 µs |
-| lane errors in 127 compared bits | 0 | 0 | 2 | no ring | 0 | 0 |
-| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 265.5 mV | 8.3 mV | no ring | 235.6 mV | 270.0 mV |
-| lane eye width | ≥ 0.4 UI at the slow corners | 0.55 UI | 0.39 UI | no ring | 0.43 UI | 0.60 UI |
-| vote balance, (early − late)/(early + late) | none | −0.22 | −0.81 | no ring | −0.41 | 0.00 |
-| ring against the bit rate over the compared bits | none | +89 ppm | −1266 ppm | no ring | +183 ppm | +688 ppm |
-| clock runs before the lane | none | 4 | 3 | no ring | 3 | 3 |
-| model eye at the model loop's sampling instants | none (model) | 353.1 mV | 238.3 mV | no ring | 409.3 mV | 305.3 mV |
-| model eye against the lane's | ≤ 20% | 33.0% | 2775% | no ring | 73.7% | 13.1% |
-| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.84 pJ/bit | 0.64 | no ring | 0.64 | 1.07 |
-| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −1098 | −558 | no ring | −1412 | −686 |
-| boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners | | 20.35 dB | 17.08 dB | 23.06 dB | |
-| boost at 8 GHz, code 0 | ≤ 0 dB at the slow corners | | −1.10 dB | −0.57 dB | −1.22 dB | |
-| eqos step at the sampler inputs | none (model input) | | +2.66 mV | +2.06 mV | +2.80 mV | |
+| trained band, fine + fraction (model) | none | 23, 35 + 17/4096 | 31, 110 + 1999/4096 | 12, 40 + 4090/4096 | 31, 83 + 11/4096 | 8, 91 + 7/4096 |
+| boost code (model) | none | 10 | 10 | 10 | 8 | 10 |
+| lock phase after the best instant (model) | none | +0.214 UI | +0.138 UI | +0.171 UI | +0.150 UI | +0.262 UI |
+| worst lock time of 96 cases (model) | ≤ 50 µs | 27.5 µs | 27.7 µs | 26.9 µs | 27.8 µs | 27.2 µs |
+| lane errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
+| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 278.3 mV | 206.4 mV | 140.5 mV | 286.9 mV | 266.9 mV |
+| lane eye width | ≥ 0.4 UI at the slow corners | 0.62 UI | 0.48 UI | 0.71 UI | 0.56 UI | 0.72 UI |
+| vote balance, (early − late)/(early + late) | none | −0.03 | +0.06 | +0.00 | −0.12 | +0.00 |
+| ring against the bit rate over the compared bits | none | −95 ppm | +717 ppm | +16 ppm | +482 ppm | −4 ppm |
+| lane's phase less the model's lock phase | none | +0.013 UI | −0.076 UI | −0.001 UI | −0.037 UI | +0.001 UI |
+| clock runs before the lane | none | 1 | 2 | 1 | 2 | 1 |
+| model eye at the lane's decision instants | none (model) | 268.1 mV | 203.5 mV | 139.9 mV | 278.4 mV | 259.3 mV |
+| model eye against the lane's | ≤ 20% | 3.7% | 1.4% | 0.5% | 3.0% | 2.8% |
+| model eye at the model loop's own instants | none (model) | 221.7 mV | 159.7 mV | 124.5 mV | 235.4 mV | 248.1 mV |
+| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.91 pJ/bit | 0.70 pJ/bit | 0.79 pJ/bit | 0.68 pJ/bit | 1.18 pJ/bit |
+| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −245 | −130 | −284 | −262 | −628 |
+| boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners |  | 20.35 dB | 17.08 dB | 23.06 dB |  |
+| boost at 8 GHz, code 0 | ≤ 0 dB at the slow corners |  | −1.10 dB | −0.57 dB | −1.22 dB |  |
 | sampler offset after trim, worst of 20 seeds and both histories | ≤ 10 mV | 4.25 mV | 5.25 mV | 5.25 mV | 4.75 mV | 4.25 mV |
-| DCO fine step, operating band and band 31 | ≤ 500 ppm | 383.4 ppm | 392.3 ppm | no ring | 404.0 ppm | 362.7 ppm |
-| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.46 to 6.22 GHz | 1.73 to 4.45 GHz | no ring | 1.73 to 4.53 GHz | 3.75 to 9.05 GHz |
+| DCO fine step, operating band and band 31 | ≤ 500 ppm | 400.6 ppm | 419.5 ppm | 389.6 ppm | 441.5 ppm | 372.4 ppm |
+| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.20 to 5.87 GHz | 1.54 to 4.24 GHz | 3.06 to 7.48 GHz | 1.53 to 4.30 GHz | 3.33 to 8.39 GHz |
+| DCO stage gain | none | 3.70 | 3.03 | 1.81 | 4.00 | 3.96 |
+| DCO supply sensitivity | none | +379 ppm/mV | +515 ppm/mV | +185 ppm/mV | +429 ppm/mV | +358 ppm/mV |
+| sampler clock duty cycle, loaded DCO run | none | 50.2 to 50.6% | 50.1 to 50.5% | 48.8 to 49.2% | 50.3 to 50.6% | 50.3 to 50.6% |
+| sampler clock phase error, loaded DCO run | none | 0.59 ps | 0.67 ps | 0.69 ps | 0.63 ps | 0.59 ps |
 
-The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 16 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells at the kit's slow library. In the same run the inverted sampler trim made all 96 lock cases of the tt model bench fail, the first with `TRIM_RAIL`, and the swapped vote of the phase detector failed the logic bench. The crossed fine-DAC bits read 44304 ppm at tt on a copy, but signoff cannot judge that fault while `dco_fine_step` fails at ss_hot_rclow. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
+Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 16 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
 
-At ss_hot the lane's ring still runs slow through the compare, because the lane's operating point sees code 0 from the logic and the plates of the trained bits start at their switches' rails, so the clocks sample late and the eye at the decision instants nearly closes. At ss_hot_rclow the ring does not start, because R at 0.8 cuts the stage gain below what four stages need. The model's eye agrees with the lane's within 20% only at ff_cold in these runs, and within 20.4% at tt in the lane bench run of commit a26899a.
+The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.001 to 0.076 UI from the lane's, so its eye at its own instants reads 7.0 to 22.7% below the lane's. The lane's ring ran 717 ppm fast at ss_hot and 482 ppm at ss_cold over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
 
-The benches took these CPU times a corner in the run of commit 33a5a85 (the ff_cold model and lane from the run of commit 68c938f), and the whole of `make test` took 59 minutes on 8 cores.
+`make launch-shift` launched the ss_hot lane 0.2 UI later than the lock phase puts it. On the ring stage of commit bfc0821, before the clock path's repair, its vote balance was +0.34 against −0.375 without the shift, with no errors in 127 bits (schematic).
 
-| Bench | CPU s a corner |
-|---|---|
-| lane | 1196 to 1337 |
-| model | 874 to 980 |
-| sampler | 348 to 418 |
-| dco | 231 to 365 |
-| ctle | 279 to 294 |
-| logic | 158, once |
+The benches took these CPU times a corner in the same run. The lane bench ran the block decks first, and the model bench took them from it.
+
+| Bench | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| lane | 1971 | 2038 | 1820 | 2128 | 1951 |
+| model | 457 | 453 | 447 | 444 | 454 |
+| dco | 799 | 401 | 533 | 471 | 611 |
+| sampler | 357 | 423 | 413 | 451 | 375 |
+| ctle |  | 300 | 313 | 321 |  |
+| logic | 192 |  |  |  |  |
 
 ## Getting started
 
@@ -119,12 +126,15 @@ The DCO bench runs the ring with the lane's bias block, the clock buffers and co
 |---|---|
 | `fine_step_ppm` | largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, at the band that holds 4 GHz and at band 31 (row `dco_fine_step`, at most 500 ppm) |
 | `f_min_ghz`, `f_max_ghz` | band 0 at fine 0 and band 31 at fine 255 (rows `dco_reach_low` and `dco_reach_high`) |
+| `stage_gain` | least differential gain of one stage at 1 MHz, with the next stage and two clock buffers as its load, at the operating code and at both ends of the range |
+| `supply_ppm_per_mv` | move of the ring at the operating code for a millivolt of the supply that ring and bias share |
+| `duty_pct_min`, `duty_pct_max`, `phase_error_ps` | duty cycle and largest static phase error of the eight sampler clocks in the loaded run |
 
-The model's DCO points come from the same runs with the lane's own 5 ps time step, so that the model's table is the ring that the lane runs.
+The model's DCO points come from the same runs with the lane's own 2 ps largest time step, so that the model's table is the ring that the lane runs.
 
 ## Model bench
 
-The model bench builds the link model from block runs at the corner and trains the real logic on it. The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31 and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. Full-swing PRBS7 transients of the channel and eq chain, with the eight samplers clocked on their phases, give the received wave at the sampler inputs. The chain compresses large swings, so the model takes one period of that wave as it is rather than a superposition of pulses. The boost search starts at code 10, runs the codes two either side and goes on the way the eye rises, and the model takes the code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing.
+The model bench builds the link model from block runs at the corner and trains the real logic on it. The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31 and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. Full-swing PRBS7 transients of the channel and eq chain, with the eight samplers clocked on their phases, give the received wave at the sampler inputs. The chain compresses large swings, so the model takes one period of that wave as it is rather than a superposition of pulses. The boost search starts at code 10, runs the codes two either side and goes on the way the eye rises, and the model takes the code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing. The DCO run nearest 4 GHz, which carries the lane's clock loads, gives each sampler clock's static skew, and the model samples each phase at its own place.
 
 `rx_digital` is then built with Verilator and trained in cocotb, one clk2g cycle at a time, from reset at band 0. The logic only counts cycles, so clk2g runs at a fixed period while the link model keeps the real time of each DCO period. The first case, the lane case, runs on the measured table with the transmitter on the bit rate and the lane's own samplers, and tracks for 2048 cycles after lock. Its band, fine code with the integrator's fraction, trims and eqos are the lane's start, and the mean sampling phase of its data samplers while tracking is the lock phase. The 96 lock cases follow. Each scales the measured table, as process and temperature move the ring, so that a quarter of the bit rate lies at fine 128 of one band, and runs the transmitter at −300, 0 or +300 ppm. The samplers take the seed offsets in a rotating order, and the eq chain a stated offset of ±25 mV. Each case prints one line with its band, lock time and residual offset as it runs.
 
@@ -151,7 +161,7 @@ The BER estimate takes every bit of a PRBS7 period at 64 of the lane case's trac
 
 ## Lane bench
 
-The lane bench repeats the model bench's block runs and trains the lane case alone. Short runs of the whole front end with the transmitter idle then give the clock edges at the samplers, and the first bit is launched so that each data clock's crossing plus the sampler's decision delay falls at the lock phase after the bit's best instant.
+The lane bench needs the model bench's block runs and trains the lane case alone. Within one sign-off run a deck whose text and included files match one that another bench has run takes that run's log and outputs instead of running again, so the two benches share their DCO, eq, sampler and eqos decks. Short runs of the whole front end with the transmitter idle then give the clock edges at the samplers, and a run counts only when the frequency of its last two DCO periods lies within 100 ppm of the two before. The first bit is launched so that each data clock's crossing plus the sampler's decision delay falls at the lock phase after the bit's best instant.
 
 The lane deck holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, integrator, trims, eqos and boost. Its largest time step is 2 ps, because the trapezoidal rule runs the ring slow by about 1300 ppm at 5 ps. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). The logic's codes reach the analog side 8 to 9 ps into the transient, because `d_cosim` drives its outputs to zero in the operating point, so the set bits of the trained band and fine codes are ORed with a hold that falls when the reset ends, and the ring and its capacitor plates start at their codes. After 64 bits to settle, 127 bits are compared with those sent.
 

@@ -188,6 +188,8 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 
 **The lane's loop pulled away from the model's lock phase.** At ss_hot the lane's mean phase lay 0.044 UI before the model's lock phase, the votes leaned late (balance −0.28) and the ring ran 713 ppm fast over the compared bits while the loop pulled the phase in, although the clock run's last two windows agreed within 6 ppm. At ff_cold the same lean gave 347 ppm and a balance of −0.78. The edge clocks 3 and 7, which drive the demux flops, lag the others by 1.4 to 2.1 ps, while the model placed every edge sample exactly half a UI after its data sample, and late edge samples move the lane's balance point earlier than the model's. The model bench now reads each sampler clock's static skew from the DCO run nearest 4 GHz, which carries the lane's clock loads (+2.12 ps on phases 3 and 7 and −1.44 ps on phase 4 at ss_hot, about the same as the lane's own clocks), and the link model samples each phase at its own place. Trained again on the saved figures, the lane case's lock phase moved from +0.347 to +0.328 UI at ff_cold, where the lane had settled at +0.330 UI. With the skews and the new ring stage the lane sat 0.014 UI from the lock phase at tt and 0.009 UI at ss_hot, and its ring ran −0.4 and +96 ppm from the rate over the compared bits (model and lane bench runs of commit bfc0821, schematic).
 
+**Every corner on the final stage and clock path.** In the CI run of commit 8e0b992 (schematic) the lane compared 127 bits with no errors at all five corners, including ss_hot_rclow, where the new ring stage and converter first gave clocks, and the model's eye at the lane's instants lay within 0.5 to 3.7% of the lane's. With the clock path's repair the ss_hot lane sat 0.076 UI before the model's lock phase and its ring ran 717 ppm fast through the compare, against 0.009 UI and 96 ppm on the same ring stage before it, and ss_cold gave 0.037 UI and 482 ppm. The balance points of model and lane still differ by more than the 300 ppm of ring error allows there.
+
 **Benches repeated each other's decks.** The lane bench ran again every DCO, eq, sampler and eqos deck of the model bench, about 500 CPU s a corner. `ngspice.run` now keeps each deck's log and output files in the sign-off run's own folder, keyed by the deck's text with each included file's text in place of its path (comment lines left out, since the two benches' netlists differ only in their title), and a bench that meets a deck another has run takes its files. A bench that meets a deck while another runs it waits on a lock. At ff_cold the lane bench took 8 of its runs from the model bench and the model bench 3 from the lane's, and at tt the lane bench took 1200 CPU s in the run of commit bfc0821, against 1566 s without shared runs on the earlier ring stage.
 
 **Launch shift at ss_hot.** `make launch-shift` launched the ss_hot lane 0.2 UI later than the lock phase puts it, so the clocks sampled 0.197 UI earlier in each bit. The vote balance went from −0.28 to +0.41, with no errors and an eye of 147.5 mV (runs on the code of commit a10928c, schematic).
