@@ -52,7 +52,7 @@ The model's eye is compared with the lane's at the lane's own decision instants.
 
 `make launch-shift` launched the ss_hot lane 0.2 UI later than the lock phase puts it. On the ring stage of commit bfc0821, before the clock path's repair, its vote balance was +0.34 against −0.375 without the shift, with no errors in 127 bits (schematic).
 
-The benches took these CPU times a corner in the same run. The lane bench ran the block decks first, and the model bench took them from it.
+The benches took these CPU times a corner in the same run, and the whole of `make test` took 84 minutes on 8 cores, of which the faults took 40. The lane bench ran the block decks first, and the model bench took them from it.
 
 | Bench | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|
