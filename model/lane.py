@@ -98,7 +98,7 @@ def logic_lines(codes, library, release, vdd):
     # Map the logic's outputs to the front end's control nets
     set_bits = {f"band{bit}" for bit in range(5) if (codes["band"] >> bit) & 1}
     set_bits |= {f"fine{bit}" for bit in range(8) if (codes["fine"] >> bit) & 1}
-    outputs, analog = [], []
+    outputs, bridged, analog = [], [], []
     for name, msb, lsb in cosim_ports.DOUT_FIELDS:
         width = msb - lsb + 1
         if name in ("early_count", "late_count"):
@@ -109,7 +109,8 @@ def logic_lines(codes, library, release, vdd):
             nets = [name]
         else:
             nets = bus(name, width - 1)
-        outputs += [f"d_{net}_held" if net in set_bits else f"d_{net}" for net in nets]
+        outputs += [f"d_{net}" for net in nets]
+        bridged += [f"d_{net}_held" if net in set_bits else f"d_{net}" for net in nets]
         analog += nets
 
     # d_cosim gives its outputs as zero in the operating point, so a hold ORs the trained band and
@@ -127,10 +128,9 @@ def logic_lines(codes, library, release, vdd):
         "Abridge_in [strap_high 0 strap_high rst_n clk2g hold " + " ".join(f"q{k}" for k in range(15, -1, -1)) + "]"
         " [dhigh dlow d_resume d_rst_n d_clk2g d_hold " + " ".join(f"d_q{k}" for k in range(15, -1, -1)) + "]"
         " to_logic",
-        "Alogic [" + " ".join(inputs) + "] [" + " ".join(
-            f"d_{net}" if f"d_{net}_held" == output else output for net, output in zip(analog, outputs)) + "] lane_logic",
+        "Alogic [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] lane_logic",
         *holds,
-        "Abridge_out [" + " ".join(outputs) + "] [" + " ".join(analog) + "] to_analog",
+        "Abridge_out [" + " ".join(bridged) + "] [" + " ".join(analog) + "] to_analog",
     ]
 
 

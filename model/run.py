@@ -83,16 +83,16 @@ def boost_codes(eyes):
 
 def eq_model(env, folder):
     """The eq deck's wave at the boost codes that the search runs, and the code with the tallest eye."""
-    pulses = {}
-    code = boost_codes({})
+    pulses, eyes = {}, {}
+    code = boost_codes(eyes)
     while code is not None:
         pulse = blocks.eq_pulse(env, folder, code)
-        pulses[code] = pulse
+        pulses[code], eyes[code] = pulse, pulse["height"]
         print(f"model: boost {code} eye {pulse['height'] * 1e3:.1f} mV (superposed pulses "
               f"{pulse['linear_height'] * 1e3:.1f} mV), width {wave_width(pulse):.3f} UI, "
               f"swing {pulse['swing'] * 1e3:.0f} mVppd, delay {pulse['delay'] * 1e12:.1f} ps", flush=True)
-        code = boost_codes({code: pulse["height"] for code, pulse in pulses.items()})
-    code = link.pick_boost({code: pulse["height"] for code, pulse in pulses.items()})
+        code = boost_codes(eyes)
+    code = link.pick_boost(eyes)
     return code, pulses[code]
 
 
