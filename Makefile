@@ -51,10 +51,19 @@ MODEL_RUN ?= build/signoff/rx16/spec/model/tt
 training-plot:
 	$(PYTHON) tools/plot_training.py $(MODEL_RUN) doc/training_tt.png --corner tt
 
-# Run the ss_hot lane with its launch 0.2 UI late; its vote balance must change sign
+# Run the ss_hot lane as placed and 0.2 UI late, side by side, and check that the vote balance changes sign
+# Each run's console goes to a file beside its folder, because the two would interleave.
 SHIFT_RUN ?= build/signoff/launch_shift
 launch-shift: deps cosim
-	RX16_LAUNCH_SHIFT_UI=0.2 $(SIGNOFF) sim -j 1 --out $(SHIFT_RUN) $(CONFIG) lane --corner ss_hot
+	rm -rf $(SHIFT_RUN)
+	mkdir -p $(SHIFT_RUN)
+	@echo "launch shift: two ss_hot lanes, about 30 CPU minutes each, console in $(SHIFT_RUN)/unshifted.log and shifted.log"
+	$(SIGNOFF) sim -j 1 --out $(SHIFT_RUN)/unshifted $(CONFIG) lane --corner ss_hot > $(SHIFT_RUN)/unshifted.log 2>&1 & unshifted=$$!; \
+	RX16_LAUNCH_SHIFT_UI=0.2 $(SIGNOFF) sim -j 1 --out $(SHIFT_RUN)/shifted $(CONFIG) lane --corner ss_hot > $(SHIFT_RUN)/shifted.log 2>&1 & shifted=$$!; \
+	wait $$unshifted; unshifted_status=$$?; wait $$shifted; shifted_status=$$?; \
+	echo "launch shift: unshifted lane exit $$unshifted_status, shifted lane exit $$shifted_status"; \
+	test $$unshifted_status -eq 0 && test $$shifted_status -eq 0
+	$(PYTHON) tools/launch_shift.py $(SHIFT_RUN)/unshifted $(SHIFT_RUN)/shifted
 
 # Choose the CDR loop gains from runs of the logic on the link model
 loop-gains: deps

@@ -505,6 +505,14 @@ def model_decision_delay(env, folder):
     return delay, after, bench.runs
 
 
+def calibration_figures(env, folder):
+    """Trim step and offsets of the link model at a corner, without the decision instant."""
+    bench = Bench({**env, "dir": folder})
+    devices = sampler_devices(pathlib.Path(env["netlist"]).read_text())
+    mismatches = [draw_mismatch(devices, seed) for seed in range(MODEL_SEEDS)]
+    return {**measure_offsets(bench.decide_levels, mismatches), "runs": bench.runs}
+
+
 def model_figures(env, folder):
     """Sampler figures of the link model at a corner, in its convention.
 

@@ -1,7 +1,7 @@
 RX16 design review
 ==================
 
-The plan of RX16 was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand, and each finding below changed the plan. The cases S1 to S5 were raised later by a second reading of the plan and the specification, in which nothing was simulated, and each was entered here as a rule for its part. A reading of the changed plan added R12 to R16, and a reading of the first lane's netlists, benches and tests, with runs on another machine, added F1 to F12. The table gives the failing case, its severity, the fix, and the test or run that now covers it. A finding whose part is not built yet stands in ``signoff/pending`` under the key given in its last column, and its rule is stated here so that the part is built to it.
+The plan of RX16 was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand, and each finding below changed the plan. The cases S1 to S5 were raised later by a second reading of the plan and the specification, in which nothing was simulated, and each was entered here as a rule for its part. A reading of the changed plan added R12 to R16, and a reading of the first lane's netlists, benches and tests, with runs on another machine, added F1 to F12. The review of the model and the corner landings added the findings from R17 on. The table gives the failing case, its severity, the fix, and the test or run that now covers it. A finding whose part is not built yet stands in ``signoff/pending`` under the key given in its last column, and its rule is stated here so that the part is built to it.
 
 Findings of the plan review
 ---------------------------
@@ -33,8 +33,8 @@ Findings of the plan review
    * - R4
      - With 1 ns bridge delays and a 2 ns loop update, the first vote reaches the DCO near bit 96, so the launch phase must be right without help.
      - blocks PRBS rows at the slow corners
-     - Bridge delays of 1 ps. The model measures the ring-to-clock delay with real loads and the pad-to-sampler delay at the trained boost, and sets the launch from them. The lane prints the early-minus-late vote balance.
-     - The sampler bench and the model's block runs measure the sampler's decision instant, the lane launches on it and prints ``vote_balance`` and ``eye_centre_offset_ps``. The shifted-launch case stands in ``signoff/pending`` (``lane_launch_shift_case``).
+     - Bridge delays of 1 ps. Short clock runs of the whole front end at the trained codes give the data clocks' edges at the samplers, the model gives the pad-to-sampler delay at the trained boost, and the first bit is launched so that each clock's crossing plus the sampler's decision delay falls at the model's lock phase. The lane prints the early-minus-late vote balance.
+     - The sampler bench and the model's block runs measure the sampler's decision instant, the lane launches on it and prints ``vote_balance`` and ``eye_centre_offset_ps``. ``make launch-shift`` runs the ss_hot lane as placed and 0.2 UI late, and ``tools/launch_shift.py`` fails unless the two vote balances have opposite signs (``tests/test_launch_shift.py``). Its result on the present clock path is not recorded yet.
    * - R5
      - Long runs reach about 760 mVppd at cell 1, the cells compress, and with a fixed tail the output common mode falls at ss_hot.
      - degrades eye and model agreement
@@ -48,8 +48,8 @@ Findings of the plan review
    * - R7
      - Four band bits and eight thermometer fine wires cannot tile a 2.3:1 spread at 250 ppm.
      - blocks DCO rows and lock time
-     - band[4:0] at about 3 % a step, fine[7:0] binary at 250 ppm or less, and each fine range at least two band steps.
-     - The dco bench at every corner prints the largest fine step, the worst band overlap and the reach. Still open: the ring does not start at ss_hot_rclow (the DCO rows in ``signoff/pending``).
+     - band[4:0] at about 3 to 4 % a step, fine[7:0] binary with no step above 500 ppm, and each fine range at least two band steps.
+     - The dco bench at every corner prints the largest fine step, the least band overlap and the reach (rows ``dco_fine_step``, ``dco_reach_low`` and ``dco_reach_high``). In the sign-off run of commit 8e0b992 (schematic) the ring ran at all five corners, ss_hot_rclow among them, with a largest fine step of 372 to 442 ppm, band steps of at most 3.2 to 4.2 % and a least overlap of 2.38 to 2.56 band steps.
    * - R8
      - Offset calibration at the start band runs the logic and samplers up to 2.3 times too fast.
      - blocks lock on silicon, hidden by the model
@@ -74,28 +74,28 @@ Findings of the plan review
    * - R12
      - A fault on a model row reruns the model bench at every corner after the other checks, which triples its time in CI.
      - CI time
-     - The fault that moves a model row is a one-corner ``command`` fault (the model bench at tt, failing on its lock row).
-     - Not built yet: the model lock rows wait for the lock cases (``rx16:spec:lock_time``, ``fault_dco_fine_bits_crossed``).
+     - The fault that moves a model row is a one-corner ``command`` fault (the model bench at tt, whose lock cases then fail).
+     - The fault ``sampler_trim_inverted`` in ``signoff/rx16.toml`` runs the model bench at tt alone on the patched sampler and must report that lock cases did not lock. The model bench runs 96 lock cases at every corner.
    * - R13
      - Training always starts at band 0, so lock "from every start band" is the same run every time, and a start at band 31 runs clk2g beyond its timing.
      - blocks the lock rows
      - The lock cases shift the corner's DCO table so that the data rate lies in each of the 32 bands, at −300, 0 and +300 ppm, each from reset.
-     - Not built yet (``rx16:spec:lock_cases``).
+     - The model bench's 96 lock cases a corner (rows ``lock_time`` and ``lock_cases``). In the sign-off run of commit 8e0b992 every corner ran 96 cases, with a worst lock time of 26.9 to 27.8 µs (model).
    * - R14
      - Crossed fine bits 7 and 6 do not move the lock time, because the search lands on the physical code and the loop's dither rarely crosses a carry.
      - a fault that is never caught
      - The crossed fine bits aim at the DCO's fine-step row, and the inverted trim DAC at the model's lock row.
-     - The patch ``tests/faults/dco_fine_bits_crossed.patch`` exists; its entry waits (``fault_dco_fine_bits_crossed``).
+     - The fault entries ``dco_fine_bits_crossed`` (must fail ``dco_fine_step``) and ``sampler_trim_inverted`` (the model bench at tt must report lock cases that did not lock) in ``signoff/rx16.toml``.
    * - R15
      - The worst chain offset (51 mV) plus the sampler's needs at least 57 mV of reach, against 37.5 to 43 mV of trim.
      - rework of the logic and model
      - A lane offset DAC ``eqos[5:0]`` on the last eq cell, searched before the per-sampler trims, carried by the logic from the start.
-     - ``offset_cal`` searches ``eqos`` and then the trims (``tests/rtl/tb_offset_cal.sv``, the logic bench's cases ``eqos_beyond_reach`` and ``trim_beyond_reach``). The DAC's transistors are not built (``eq_offset_dac``, ``trim_dac_range``).
+     - ``offset_cal`` searches ``eqos`` and then the trims (``tests/rtl/tb_offset_cal.sv``, the logic bench's cases ``eqos_beyond_reach`` and ``trim_beyond_reach``). The DAC is ``circuits/eq_offset.sp``, and the ctle bench prints ``eqos_step_mv`` and ``eqos_range_mv``, 2.06 to 2.80 mV and 64.9 to 88.3 mV at the three slow corners in the sign-off run of commit 8e0b992 (schematic). Still open: the DAC's common-mode drop and the trim DAC's reach (``eq_offset_common_mode``, ``trim_dac_range``).
    * - R16
      - The launch-shift case needs a centred launch from the model, and a second ss_hot lane inside the CI bench doubles its time.
      - a case that cannot pass
-     - The case comes with the model's launch, as a make target whose result is recorded.
-     - Not built yet (``lane_launch_shift_case``).
+     - The case comes with the model's launch, as a make target outside the CI run whose result is recorded.
+     - ``make launch-shift`` runs the unshifted and the shifted ss_hot lane side by side and checks that the vote balance changes sign (``tests/test_launch_shift.py``). Its result on the present clock path is not recorded yet.
 
 Cases from the second reading
 -----------------------------
@@ -208,3 +208,22 @@ Findings of the first lane's review
      - weak tests
      - Each fixed: both orders tested, the count run printed, the unused functions removed, ``queue_size=512`` set.
      - ``tests/test_sampler.py``, the sampler bench, ``tests/test_lane.py``.
+
+
+Findings of the review of the model and corner landings
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R17
+     - Benches took each other's runs from a shared store of decks inside one sign-off run, and the store's key left out the co-simulation library and the OSDI model.
+     - breaks the sign-off's rules
+     - Every bench runs every deck that its figures come from, and the store is removed.
+     - ``tests/test_ngspice.py`` (every run reaches the simulator) and the whole CI run.

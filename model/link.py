@@ -159,8 +159,9 @@ def ber_estimate(samples, slopes, offset, noise, jitter):
         raise ValueError("the BER estimate needs one slope a sample and at least one sample")
     if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(slopes))):
         raise ValueError("a sample or a slope is not finite")
-    if not (noise > 0 and jitter >= 0 and np.isfinite(offset)):
-        raise ValueError("the noise must be above zero, the jitter at least zero, the offset finite")
+    if not (np.isfinite(noise) and noise > 0 and np.isfinite(jitter) and jitter >= 0 and np.isfinite(offset)):
+        raise ValueError("the noise must be finite and above zero, the jitter finite and at least zero, "
+                         "the offset finite")
     sigma = np.sqrt(noise ** 2 + (slopes * jitter) ** 2)
     margins = samples - abs(offset)
     log_errors = log_ndtr(-margins / sigma)

@@ -61,6 +61,10 @@ SAMPLER_NOISE = 1.0e-3
 TX_JITTER = 0.3e-12
 DCO_JITTER = 0.5e-12
 BER_PHASES = 64
+# The calibration run takes the sampler runs at the corner and the logic bench's stated DCO and eq,
+# and trains the lane case and the lock cases of these bands at the bit rate
+CALIBRATION_BANDS = (0, 10, 21, 31)
+CALIBRATION_TABLE_BAND = 16
 
 
 class BenchError(RuntimeError):
@@ -213,6 +217,35 @@ def lock_cases(figures):
                 "chain_offset": CHAIN_OFFSET * (-1) ** index,
                 "sampler_offsets": list(np.roll(figures["seed_offsets"], index)), "band": band})
     return cases
+
+
+def calibration_steps(env):
+    """Sampler runs at the corner, and the stated DCO table and eq pulse of the logic bench."""
+    samplers = sampler.calibration_figures(env, env["dir"] / "sampler")
+    print(f"calibration: trim step {samplers['trim_step'] * 1e3:+.3f} mV a code, nominal offset "
+          f"{samplers['nominal_offset'] * 1e3:+.2f} mV, seed offsets "
+          f"{' '.join(f'{value * 1e3:+.2f}' for value in samplers['seed_offsets'])} mV, {samplers['runs']} runs",
+          flush=True)
+    table = bitlink.DcoTable.holding(CALIBRATION_TABLE_BAND)
+    points = [[band, fine, table.frequency(band, fine)] for band in (0, bitlink.BANDS - 1) for fine in (0, 255)]
+    figures = {"points": points, "trim_step": samplers["trim_step"], "eqos_step": bitlink.EQOS_STEP,
+               "noise": SAMPLER_NOISE, "nominal_offset": samplers["nominal_offset"],
+               "seed_offsets": [float(value) for value in samplers["seed_offsets"]]}
+    cases = [case for case in lock_cases(figures) if case["band"] in CALIBRATION_BANDS and case["ppm"] == 0]
+    return figures, [lane_case(figures)] + cases
+
+
+def calibrate(env):
+    """Train the logic on the calibration run's model; a case that fails ends the bench."""
+    figures, cases = calibration_steps(env)
+    folder = env["dir"] / "training"
+    print(f"training: building rx_digital with Verilator in {folder}", flush=True)
+    simulator = training.build(folder)
+    plan = {"boost": BOOST_START, **GAINS, "figures": figures, "cases": cases}
+    print(f"training: {len(cases)} cases at boost {BOOST_START}", flush=True)
+    locks = lock_figures(training.run(simulator, folder, plan))
+    return {"lock_time_us": locks["lock_time_us"], "cases": locks["lock_cases"],
+            "trim_step_mv": figures["trim_step"] * 1e3}
 
 
 def train(env, found, with_lock_cases):
@@ -552,12 +585,14 @@ def lock_figures(records):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("model", "lane"))
+    parser.add_argument("bench", choices=("model", "lane", "calibration"))
     args = parser.parse_args()
     started = time.time()
     try:
         env = ngspice.environment()
         print(f"{args.bench}: corner {env['corner']}", flush=True)
+        if args.bench == "calibration":
+            return report(args.bench, calibrate(env), started)
         found = model_steps(env)
         record, locks = train(env, found, args.bench == "model")
         (env["dir"] / "training" / "lane_case.json").write_text(json.dumps(record) + "\n")
@@ -590,16 +625,23 @@ def main():
         figures["decision_delay_ps"] = found["decision_delay"] * 1e12
     except (ngspice.SimulationError, measure.MeasurementError, dco.MeasurementError, training.TrainingError,
             BenchError, ValueError, OSError) as error:
+        print(f"cpu_s = {cpu_seconds():.0f}")
         print(f"{args.bench}: failed: {error}", flush=True)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
-    print(f"{args.bench}: {time.time() - started:.0f} s wall", flush=True)
+    status = report(args.bench, figures, started)
     if not startup_ok:
         print(f"lane: failed: the eq input held {figures['dc_offset_mv']:.1f} mV of DC at the first compared bit",
               flush=True)
         return 1
+    return status
+
+
+def report(bench, figures, started):
+    """Print the figures, the CPU time and the wall time of a bench run."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"{bench}: {time.time() - started:.0f} s wall", flush=True)
     return 0
 
 

@@ -1,5 +1,7 @@
 """Link model tests."""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -115,3 +117,47 @@ def test_launch_time_follows_the_decision_delay():
     early, early_edge = link.launch_time(edges, data_delay=0.8e-9, decision_delay=-8e-12, earliest=0.5e-9)
     assert late_edge == edge and late - base == pytest.approx(8e-12)
     assert early_edge == edge and early - base == pytest.approx(-8e-12)
+
+
+# BER estimate
+
+def q_log10(ratio):
+    """log10 of the Gaussian tail Q(ratio), from erfc."""
+    return math.log10(0.5 * math.erfc(ratio / math.sqrt(2)))
+
+
+def test_ber_near_the_stretch_limit_is_the_gaussian_tail():
+    print("one bit 7 mV from the threshold, no slope, 1 mV rms of noise: Q(7) = 1.28e-12")
+    found = link.ber_estimate([7e-3], [0.0], 0.0, 1e-3, 0.0)
+    assert found == pytest.approx(-11.893, abs=0.01)
+    assert found == pytest.approx(q_log10(7.0), abs=1e-6)
+
+
+def test_ber_halving_the_noise_gains_decades():
+    print("the same bit with 0.5 mV rms of noise: Q(14) = 7.8e-45")
+    full = link.ber_estimate([7e-3], [0.0], 0.0, 1e-3, 0.0)
+    half = link.ber_estimate([7e-3], [0.0], 0.0, 0.5e-3, 0.0)
+    assert half == pytest.approx(q_log10(14.0), abs=1e-6)
+    # A rate that only followed the noise would move by log10(2)
+    assert full - half > 30
+
+
+def test_ber_beyond_the_range_of_a_double():
+    print("one bit 40 sigma from the threshold, whose rate lies below the smallest double")
+    # Take log Q(x) from phi(x) / x and the first terms of its asymptotic series
+    ratio = 40.0
+    series = 1 - ratio ** -2 + 3 * ratio ** -4 - 15 * ratio ** -6
+    expected = (-ratio ** 2 / 2 - math.log(ratio * math.sqrt(2 * math.pi)) + math.log(series)) / math.log(10)
+    found = link.ber_estimate([40e-3], [0.0], 0.0, 1e-3, 0.0)
+    assert found == pytest.approx(expected, abs=1e-6)
+    assert found < -340
+
+
+def test_ber_refuses_garbled_slope_offset_noise_or_jitter():
+    print("a NaN slope or offset, and a negative, NaN or infinite noise or jitter")
+    good = {"samples": [7e-3], "slopes": [1e9], "offset": 0.0, "noise": 1e-3, "jitter": 1e-12}
+    garbled = [{"slopes": [float("nan")]}, {"offset": float("nan")}, {"noise": -1e-3}, {"noise": float("nan")},
+               {"noise": float("inf")}, {"jitter": -1e-12}, {"jitter": float("nan")}, {"jitter": float("inf")}]
+    for change in garbled:
+        with pytest.raises(ValueError):
+            link.ber_estimate(**(good | change))

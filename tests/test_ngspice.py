@@ -1,4 +1,4 @@
-"""Shared runs of identical decks inside one signoff run."""
+"""ngspice runs and the corner that signoff hands a bench."""
 
 import pathlib
 
@@ -6,90 +6,93 @@ import pytest
 
 from model import ngspice
 
+CORNER = {"SIGNOFF_HEADER": "/x/header.spice", "SIGNOFF_NETLIST": "/x/cells.spice", "SIGNOFF_DIR": "/x",
+          "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "85", "SIGNOFF_RSPREAD": "1.2",
+          "SIGNOFF_CSPREAD": "0.8", "SIGNOFF_CWIRE": "1.5e-16"}
 
-def fake_simulator(calls, fail=False):
-    """A stand-in for ngspice that writes a log and the deck's wrdata file, and counts its runs."""
+
+@pytest.fixture
+def corner(monkeypatch):
+    for name, value in CORNER.items():
+        monkeypatch.setenv(name, value)
+    return monkeypatch
+
+
+def test_environment_reads_the_corner(corner):
+    print("every corner variable reaches the bench")
+    env = ngspice.environment()
+    assert env["corner"] == "ss_hot"
+    assert (env["vdd"], env["temp"], env["rspread"], env["cspread"], env["cwire"]) == (0.665, 85.0, 1.2, 0.8, 1.5e-16)
+    assert env["netlist"] == pathlib.Path("/x/cells.spice")
+
+
+@pytest.mark.parametrize("name", sorted(CORNER))
+def test_a_missing_corner_variable_fails(corner, name):
+    corner.delenv(name)
+    with pytest.raises(ngspice.SimulationError, match=name):
+        ngspice.environment()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_RSPREAD"])
+def test_an_empty_corner_variable_fails(corner, name):
+    corner.setenv(name, " ")
+    with pytest.raises(ngspice.SimulationError, match=name):
+        ngspice.environment()
+
+
+def test_a_garbled_number_fails(corner):
+    corner.setenv("SIGNOFF_CSPREAD", "1.2x")
+    with pytest.raises(ngspice.SimulationError, match="SIGNOFF_CSPREAD"):
+        ngspice.environment()
+
+
+def fake_simulator(calls, log, code=0):
+    """A stand-in for ngspice that writes the given log and counts its runs."""
     def simulate(deck, folder, timeout):
         calls.append(pathlib.Path(folder) / deck.name)
-        (pathlib.Path(folder) / (deck.stem + ".log")).write_text("reached = 1e-09\nvalue = 3.5\n")
-        (pathlib.Path(folder) / "out.txt").write_text(f"written in {pathlib.Path(folder).parent.name}\n")
-        return 1 if fail else 0
+        (pathlib.Path(folder) / (deck.stem + ".log")).write_text(log)
+        return code
     return simulate
 
 
 @pytest.fixture
-def benches(tmp_path, monkeypatch):
+def deck(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "write_spiceinit", lambda folder: None)
-    folders = []
-    for bench in ("model", "lane"):
-        folder = tmp_path / "out" / "spec" / bench / "tt"
-        folder.mkdir(parents=True)
-        (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n.subckt r a b\nR1 a b 1k\n.ends\n")
-        (folder / "run.cir").write_text("title\n.include cells.spice\nwrdata out.txt v(a)\n.end\n")
-        folders.append(folder)
-    return folders
+    path = tmp_path / "run.cir"
+    path.write_text("title\n.end\n")
+    return path
 
 
-def test_second_bench_shares_an_identical_deck(benches, monkeypatch):
-    print("two benches run one deck whose netlists differ only in their title line")
+def test_every_run_simulates(deck, monkeypatch):
+    print("two runs of one deck in one folder both reach the simulator")
     calls = []
-    monkeypatch.setattr(ngspice, "simulate", fake_simulator(calls))
-    for folder in benches:
-        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        text = ngspice.run(folder / "run.cir", folder, stop_time=1e-9)
+    monkeypatch.setattr(ngspice, "simulate", fake_simulator(calls, "reached = 1e-09\nvalue = 3.5\n"))
+    for _ in range(2):
+        text = ngspice.run(deck, deck.parent, stop_time=1e-9)
         assert ngspice.figures(text)["value"] == 3.5
-    assert calls == [benches[0] / "run.cir"]
-    assert (benches[1] / "out.txt").read_text() == "written in model\n"
-    assert (benches[1] / "run.log").is_file()
+    assert calls == [deck, deck]
 
 
-def test_a_changed_netlist_runs_again(benches, monkeypatch):
-    calls = []
-    monkeypatch.setattr(ngspice, "simulate", fake_simulator(calls))
-    (benches[1] / "cells.spice").write_text("* The cells of bench lane\n.subckt r a b\nR1 a b 2k\n.ends\n")
-    for folder in benches:
-        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        ngspice.run(folder / "run.cir", folder)
-    assert len(calls) == 2
-
-
-def test_a_failed_run_is_not_shared(benches, monkeypatch):
-    calls = []
-    monkeypatch.setattr(ngspice, "simulate", fake_simulator(calls, fail=True))
-    for folder in benches:
-        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        with pytest.raises(ngspice.SimulationError):
-            ngspice.run(folder / "run.cir", folder)
-    assert len(calls) == 2
-
-
-def test_a_shared_run_is_checked_again(benches, monkeypatch):
-    print("a stop time that the shared log does not reach fails the second bench too")
-    calls = []
-    monkeypatch.setattr(ngspice, "simulate", fake_simulator(calls))
-    monkeypatch.setenv("SIGNOFF_DIR", str(benches[0]))
-    ngspice.run(benches[0] / "run.cir", benches[0])
-    monkeypatch.setenv("SIGNOFF_DIR", str(benches[1]))
+def test_a_run_short_of_its_stop_time_fails(deck, monkeypatch):
+    monkeypatch.setattr(ngspice, "simulate", fake_simulator([], "reached = 1e-09\n"))
     with pytest.raises(ngspice.SimulationError, match="stopped"):
-        ngspice.run(benches[1] / "run.cir", benches[1], stop_time=2e-9)
-    assert len(calls) == 1
+        ngspice.run(deck, deck.parent, stop_time=2e-9)
 
 
-def test_no_sharing_outside_signoff(benches, monkeypatch):
-    calls = []
-    monkeypatch.setattr(ngspice, "simulate", fake_simulator(calls))
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    for folder in benches:
-        ngspice.run(folder / "run.cir", folder)
-    assert len(calls) == 2
-    assert not (benches[0].parents[2] / "shared_runs").exists()
+def test_a_run_that_never_says_where_it_stopped_fails(deck, monkeypatch):
+    monkeypatch.setattr(ngspice, "simulate", fake_simulator([], "value = 1\n"))
+    with pytest.raises(ngspice.SimulationError, match="stopped"):
+        ngspice.run(deck, deck.parent, stop_time=1e-9)
 
 
-def test_deck_key_follows_the_included_text(tmp_path):
-    (tmp_path / "a.sp").write_text("* one title\nR1 a b 1k\n")
-    (tmp_path / "b.sp").write_text("* another title\nR1 a b 1k\n")
-    (tmp_path / "c.sp").write_text("* one title\nR1 a b 1.1k\n")
-    key = {name: ngspice.deck_key(f"t\n.include {name}\n.end\n", tmp_path) for name in ("a.sp", "b.sp", "c.sp")}
-    assert key["a.sp"] == key["b.sp"] != key["c.sp"]
-    assert ngspice.deck_key("t\n.include a.sp\n.end\n", tmp_path) != ngspice.deck_key("t\n.include a.sp\n.op\n.end\n",
-                                                                                      tmp_path)
+@pytest.mark.parametrize("log", ["Error: no such vector\nreached = 1e-09\n", "Timestep too small\nreached = 1e-09\n"])
+def test_a_reported_error_fails(deck, monkeypatch, log):
+    monkeypatch.setattr(ngspice, "simulate", fake_simulator([], log))
+    with pytest.raises(ngspice.SimulationError, match="reported"):
+        ngspice.run(deck, deck.parent, stop_time=1e-9)
+
+
+def test_a_nonzero_exit_fails(deck, monkeypatch):
+    monkeypatch.setattr(ngspice, "simulate", fake_simulator([], "reached = 1e-09\n", code=1))
+    with pytest.raises(ngspice.SimulationError, match="exited 1"):
+        ngspice.run(deck, deck.parent, stop_time=1e-9)

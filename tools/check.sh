@@ -6,6 +6,7 @@ cd "$(dirname "$0")/.."
 PYTHON="${PYTHON:-python3}"
 SIGNOFF="${SIGNOFF:-signoff}"
 worst=0
+started=$(date +%s)
 
 # Keep the worst exit status and go on, so every step reports
 step() {
@@ -38,8 +39,19 @@ fi
 for config in "${configurations[@]}"; do
     name=$(basename "$config" .toml)
     step "sign-off $name" "$SIGNOFF" run "$config"
-    step "CPU time of each bench ($name)" "$PYTHON" tools/bench_times.py "build/signoff/$name"
+    step "CPU time of each bench and fault ($name)" "$PYTHON" tools/bench_times.py "build/signoff/$name" "$config"
 done
+
+# Sum the CPU time of every step from the shell's own account of its children
+times_file=$(mktemp)
+times > "$times_file"
+cpu_minutes=$("$PYTHON" -c '
+import re, sys
+user, system = open(sys.argv[1]).read().splitlines()[1].split()
+seconds = sum(int(m) * 60 + float(s) for m, s in (re.fullmatch(r"(\d+)m([\d.]+)s", part).groups() for part in (user, system)))
+print(f"{seconds / 60:.1f} CPU minutes ({seconds:.0f} CPU s)")' "$times_file") || { echo "the run's CPU time could not be read"; worst=1; }
+rm -f "$times_file"
+echo "== whole run: ${cpu_minutes}, $(( ($(date +%s) - started + 30) / 60 )) minutes of wall time"
 
 echo "== open items (signoff/pending)"
 cat signoff/pending || worst=1

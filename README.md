@@ -50,7 +50,7 @@ Every row of the lane, the model and the blocks is met at every corner of its ro
 
 The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.001 to 0.076 UI from the lane's, so its eye at its own instants reads 7.0 to 22.7% below the lane's. The lane's ring ran 717 ppm fast at ss_hot and 482 ppm at ss_cold over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
 
-`make launch-shift` launched the ss_hot lane 0.2 UI later than the lock phase puts it. On the ring stage of commit bfc0821, before the clock path's repair, its vote balance was +0.34 against −0.375 without the shift, with no errors in 127 bits (schematic).
+`make launch-shift` runs the ss_hot lane bench twice side by side, once as placed and once with its launch 0.2 UI later than the lock phase puts it, each into its own folder under `build/signoff/launch_shift`. The target fails when either run fails, and otherwise `tools/launch_shift.py` prints both vote balances and fails unless they have opposite signs. Each run costs about 30 CPU minutes. The target's result on the present clock path is not recorded yet. On the ring stage of commit bfc0821, before the clock path's repair, the shifted lane's vote balance was +0.34 against −0.375 without the shift, with no errors in 127 bits (schematic).
 
 The benches took these CPU times a corner in the same run, and the whole of `make test` took 84 minutes on 8 cores, of which the faults took 40. The lane bench ran the block decks first, and the model bench took them from it.
 

@@ -64,6 +64,7 @@ Once a case is locked, it tracks for 2048 cycles. The mean DCO frequency must th
 | `cases` | cases that cocotb ran |
 | `cal_fail_cases` | cases in which calibration cannot succeed, which flagged it and passed |
 | `reset_unknown_outputs` | output bits of `rx_digital` that were x or z at any `clk2g` cycle from reset on |
+| `logic_depth` | cells on the deepest register-to-register path of `rx_digital`, mapped to the kit's slow library |
 | `cpu_s` | CPU seconds of the bench and of the tools that it ran |
 
 ## Reset test
@@ -72,18 +73,26 @@ Once a case is locked, it tracks for 2048 cycles. The mean DCO frequency must th
 
 ## Planted fault
 
-`tests/faults/cdr_pd_vote_swapped.patch` swaps the early and late votes in `rtl/cdr_pd.sv`. You apply it to a copy of the project with `patch -p1`. On such a copy, the cases that must lock end in `PRBS_TIMEOUT`, and the resume case keeps its frequency but delivers words with errors. The bench then reports `failures = 17`.
+`tests/faults/cdr_pd_vote_swapped.patch` swaps the early and late votes in `rtl/cdr_pd.sv`. You apply it to a copy of the project with `patch -p1`. On such a copy, the cases that must lock end in `PRBS_TIMEOUT`, and the resume case keeps its frequency but delivers words with errors. The sign-off runs the bench on the patched copy and needs `failures` above zero. No run of the patched copy is recorded here, so its count of failures is not given.
 
 ## Results
 
-A run of the bench on the present logic gave these figures.
+The figures below come from one run of `python3 benches/logic.py` on commit a25fc1d. They are figures of the RTL on the link model with the stated typical figures above, not of transistors. The training cases ran at the reset gains, kp 1 and ki 1.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 15 |
+| cases | 16 |
 | cal_fail_cases | 2 |
 | reset_unknown_outputs | 0 |
-| cpu_s | 168 |
+| logic_depth | 9 |
+| cpu_s | 95 |
 
-The lock time was 16.8 to 18.9 µs in band 0 and 24.5 µs in band 30. While tracking, fine moved over 6 to 9 codes with kp 2 and ki 1 and over 40 codes with kp 4 and ki 2. The reset gains are now kp 1 and ki 1, which `doc/loop-gains.md` chooses.
+| Cases | Band | Lock time |
+|---|---|---|
+| band_low_0ppm, band_low_plus300ppm, band_low_minus300ppm | 0 | 16.82 to 18.86 µs |
+| count_exactly_1024 | 3 | 17.34 µs |
+| band_high_0ppm, band_high_plus300ppm, band_high_minus300ppm | 30 | 24.45 µs |
+| rate_in_band_31 | 31 | 24.84 µs |
+
+While tracking at kp 1 and ki 1, fine stayed within 4 to 6 codes in each of the eight cases that report its range, for example 57 to 62 in band_low_0ppm. In apb_configuration, which writes kp 4 and ki 2, it moved over 41 codes, from 39 to 79. The reset gains are chosen in CDR loop gains, section Choice.
