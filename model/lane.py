@@ -12,10 +12,11 @@ from rtl import cosim_ports  # noqa: E402
 
 UI = 62.5e-12
 DIGITAL_RAMP = 50e-12
-# Largest time step. The trapezoidal rule runs the ring slow by about (2 pi h / T)^2 / 12, 1300 ppm
-# at 5 ps and 210 ppm at 2 ps, and the transmitter's edges hold the lane's step near 1.5 to 2.5 ps
-# once the data flow. At 5 ps an idle clock run read the ring 670 ppm slower than the lane ran it.
-TMAX = "2p"
+# Largest time step of the lane, its clock runs and the model's DCO points. The trapezoidal rule
+# runs the ring slow by about (2 pi h / T)^2 / 12, 470 ppm at 3 ps, and the transmitter's edges hold
+# the lane's step lower once the data flow. At 5 ps an idle clock run read the ring 670 ppm slower
+# than the lane ran it; at 3 ps the ss_hot lane's errors, eye and ring rate held their 2 ps figures.
+TMAX = "3p"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "rx16_cosim.so"
 LEVELS = [ROOT / "circuits" / name for name in ("dco.sp", "clockgen.sp", "eq_chain.sp", "rx_afe.sp")]
 CHANNEL = ROOT / "channel" / "trace.sp"

@@ -338,6 +338,17 @@ def next_fine(applied, error):
     return False, applied + error
 
 
+def shifted_period(period, shift, gain):
+    """Data clock spacing (s) of a ring shift codes from the one whose spacing was period, at gain Hz a code.
+
+    The data clocks are four phases of a DCO period apart, so the spacing is a quarter period.
+    """
+    frequency = 1 / (4 * period) + shift * gain
+    if not (np.isfinite(frequency) and frequency > 0 and gain > 0):
+        raise BenchError(f"a shift of {shift} codes at {gain:.4g} Hz a code leaves no positive frequency")
+    return 1 / (4 * frequency)
+
+
 def launch_steps(env, found):
     """Clock runs at the trained codes, and the launch that meets their data clocks.
 
@@ -346,8 +357,11 @@ def launch_steps(env, found):
     frequency at the integer code that the DCO sees, and fine moves by the measured error
     over the fine gain until the target lies within that code's step. The rest of the error
     goes to the integrator's fraction, so the lane starts at the code that the last clock
-    run measured. When no run lands in the window, the run nearest the target is taken if
-    it lies within CLOCK_TOLERANCE codes, which the loop pulls in within its settling bits.
+    run measured. A run that misses the window by at most CLOCK_TOLERANCE codes ends the
+    search too: the lane then starts at the target's code, and the run's clock spacing moves by
+    the fine gain to that code, which leaves about a picosecond of phase over the lane. When no
+    run comes that near, the run nearest the target is taken if it lies within CLOCK_TOLERANCE
+    codes, which the loop pulls in within its settling bits.
     """
     fine = found["fine"]
     points, runs = [], []
@@ -365,6 +379,12 @@ def launch_steps(env, found):
                              f"{drift:+.0f} ppm from the one before, beyond {CLOCK_AGREEMENT_PPM:.0f} ppm")
         runs.append({"applied": applied, "error": error, "edges": edges, "period": period, "drift": drift})
         done, fine = next_fine(applied, error)
+        if not done and abs(error) <= CLOCK_TOLERANCE and 0 <= fine < 256:
+            shift = int(np.floor(fine)) - int(applied)
+            period = shifted_period(period, shift, gain)
+            print(f"lane: the lane starts {shift:+d} codes from the clock run, its clock spacing "
+                  f"moved to {period * 1e12:.4f} ps by the fine gain", flush=True)
+            done = True
         if done:
             break
         if not 0 <= fine < 256:

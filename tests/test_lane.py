@@ -530,3 +530,14 @@ def test_window_drift_refuses_too_few_or_garbled_edges():
         run.window_drift(garbled)
     with pytest.raises(run.BenchError):
         run.window_drift(four_phase_edges([250e-12] * 8), periods=3)
+
+
+def test_shifted_period_follows_the_fine_gain():
+    print("one code up at 1.6 MHz a code shortens a 62.5 ps spacing to that of 4.0016 GHz")
+    assert run.shifted_period(62.5e-12, 1, 1.6e6) == pytest.approx(1 / (4 * 4.0016e9), rel=1e-9)
+    assert run.shifted_period(62.5e-12, -2, 1.6e6) == pytest.approx(1 / (4 * 3.9968e9), rel=1e-9)
+    assert run.shifted_period(62.5e-12, 0, 1.6e6) == pytest.approx(62.5e-12)
+    with pytest.raises(run.BenchError):
+        run.shifted_period(62.5e-12, 1, 0.0)
+    with pytest.raises(run.BenchError):
+        run.shifted_period(62.5e-12, -3000, 1.6e6)
