@@ -156,7 +156,7 @@ def deck(header, cells, codes, launch, bits, stop, ic_lines, vdd, release=0.5e-9
               "* The divider and demux supply rises after the operating point.",
               f"Vddd vddd 0 pwl(0 0 {DIGITAL_RAMP * 1e12:.0f}p {vdd:.4g})", "",
               *logic_lines(codes, library, release, vdd), "", *ic_lines, *latch_ic(vdd), *options, "",
-              ".options minbreak=1e-15", *OPERATING_POINT_OPTIONS, ".control", "set num_threads=1",
+              ".options minbreak=1e-15", *OPERATING_POINT_OPTIONS, ".control", "set num_threads=1", "option klu",
               *OPERATING_POINT_CONTROL, f"tran {step:.3g} {stop:.4g} 0 {TMAX}",
               "let last = time[length(time) - 1]", "echo \"reached = $&last\"",
               "linearize " + " ".join(PROBES.values()),
