@@ -74,8 +74,8 @@ Findings of the plan review
    * - R12
      - A fault on a model row reruns the model bench at every corner after the other checks, which triples its time in CI.
      - CI time
-     - The fault that moves a model row is a one-corner ``command`` fault (the model bench at tt, whose lock cases then fail).
-     - The fault ``sampler_trim_inverted`` in ``signoff/rx16.toml`` runs the model bench at tt alone on the patched sampler and must report that lock cases did not lock. The model bench runs 96 lock cases at every corner.
+     - The fault that moves the model's lock cases is a one-corner ``command`` fault.
+     - The fault ``sampler_trim_inverted`` in ``signoff/rx16.toml`` runs the ``calibration`` bench at tt on the patched sampler: the corner's sampler runs, the logic bench's stated DCO and eq, and the lane case and four lock cases trained on them, which must report that lock cases did not lock. The model bench runs 96 lock cases at every corner.
    * - R13
      - Training always starts at band 0, so lock "from every start band" is the same run every time, and a start at band 31 runs clk2g beyond its timing.
      - blocks the lock rows
@@ -85,7 +85,7 @@ Findings of the plan review
      - Crossed fine bits 7 and 6 do not move the lock time, because the search lands on the physical code and the loop's dither rarely crosses a carry.
      - a fault that is never caught
      - The crossed fine bits aim at the DCO's fine-step row, and the inverted trim DAC at the model's lock row.
-     - The fault entries ``dco_fine_bits_crossed`` (must fail ``dco_fine_step``) and ``sampler_trim_inverted`` (the model bench at tt must report lock cases that did not lock) in ``signoff/rx16.toml``.
+     - The fault entries ``dco_fine_bits_crossed`` (the DCO bench at tt on band 31's fine steps must miss ``dco_fine_step``) and ``sampler_trim_inverted`` (the calibration bench at tt must report lock cases that did not lock) in ``signoff/rx16.toml``.
    * - R15
      - The worst chain offset (51 mV) plus the sampler's needs at least 57 mV of reach, against 37.5 to 43 mV of trim.
      - rework of the logic and model

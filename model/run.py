@@ -30,8 +30,11 @@ RESET_RELEASE = 0.5e-9
 CLOCK_RUN = 2.5e-9
 CLOCK_ATTEMPTS = 4
 CLOCK_TOLERANCE = 2.0
-# A clock run counts only when its last two windows agree, as a DCO point does
+# A clock run counts only when its last two windows agree, as a DCO point does. A window holds
+# four DCO periods, because at a 3 ps step the integration error beats with the period and moves
+# single periods by about 0.06 ps, which read 157 ppm between windows of two periods at ff_cold.
 CLOCK_AGREEMENT_PPM = 100.0
+CLOCK_WINDOW_PERIODS = 4
 # Accept a clock run whose target lies from half a code below its code to one code above
 CODE_WINDOW = (-0.5, 1.0)
 EARLIEST_LAUNCH = 0.6e-9
@@ -136,7 +139,7 @@ def clock_run(env, folder, codes, state=None):
     return settled, period, window_drift(edges)
 
 
-def window_drift(edges, periods=2, phases=4):
+def window_drift(edges, periods=CLOCK_WINDOW_PERIODS, phases=4):
     """Frequency of the last window of a clock run against the window before it, in ppm.
 
     edges are the data clocks' rising crossings in time order, phases to a DCO period. Each

@@ -507,12 +507,21 @@ def four_phase_edges(periods, spread=(0.0, 0.4e-12, -0.3e-12, 0.2e-12)):
 
 
 def test_window_drift_known_answer_and_sign():
-    print("a ring whose last two periods are 500 ppm faster, or slower, than the two before")
+    print("a ring whose last four periods are 500 ppm faster, or slower, than the four before")
     base = 250e-12
-    faster = four_phase_edges([base] * 6 + [base / 1.0005] * 2)
+    faster = four_phase_edges([base] * 6 + [base / 1.0005] * 4)
     assert run.window_drift(faster) == pytest.approx(500.0, abs=1.0)
-    slower = four_phase_edges([base] * 6 + [base * 1.0005] * 2)
+    slower = four_phase_edges([base] * 6 + [base * 1.0005] * 4)
     assert run.window_drift(slower) == pytest.approx(-500.0, abs=1.0)
+    assert run.window_drift(four_phase_edges([base] * 6 + [base / 1.0005] * 2), periods=2) == pytest.approx(500.0,
+                                                                                                             abs=1.0)
+
+
+def test_window_drift_of_a_period_beat_stays_small():
+    print("periods that repeat 250.05, 249.94 and 250.01 ps, as a 3 ps step gives at 4 GHz, read under 100 ppm")
+    beat = [250.05e-12, 249.94e-12, 250.01e-12] * 4
+    assert abs(run.window_drift(four_phase_edges(beat))) < 100.0
+    assert abs(run.window_drift(four_phase_edges(beat), periods=2)) > 100.0
 
 
 def test_window_drift_of_a_steady_ring_with_alternating_periods_is_zero():
