@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane model logic ctle sampler dco demux2 eye-plot training-plot launch-shift record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift record loop-gains clean
 
 all: cosim
 
@@ -34,7 +34,7 @@ lane: deps cosim
 model: deps cosim
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-ctle sampler dco demux2: deps
+ctle sampler dco demux2 calibration: deps
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run the logic bench, which has no corner

@@ -97,7 +97,7 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
 | `tests/` | the project's tests, with the cocotb logic bench in `tests/logic/` and the Icarus benches in `tests/rtl/` |
 
-You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `model` or `lane`. `make logic` runs the logic bench, which has no corner.
+You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration`, `model` or `lane`. `make logic` runs the logic bench, which has no corner.
 
 ## Sampler bench
 
@@ -168,6 +168,10 @@ The lane deck holds the transmitter at zero differential through the operating p
 The bench prints the errors, the eye at the sampler inputs (its height at the samplers' decision instants, a decision delay after the data clocks' crossings, its width, and the offset of its centre from those instants), the energy per bit from both supplies, the vote balance, the ring's frequency error over the compared bits and the DC left on the eq input at the first compared bit. The vote balance is (early − late)/(early + late), so it is negative when late votes dominate and the clocks sample late. `model_eye_error_pct` compares the lane's eye height with the model's at the lane's own decision instants, which the model's data delay places on its bit grid. `model_tracked_eye_error_pct` compares it with the model's eye at the instants where the model's loop sampled, and `lock_phase_error_ui` gives the lane's mean sampling phase less the model's lock phase. `clock_drift_ppm` is the frequency of the last clock run's last four DCO periods against the four before. The DC is fitted with the channel's cursors over the first 64 compared bits. The bench fails if that DC exceeds 5 mV or a clk2g edge is missing.
 
 `make launch-shift` runs the ss_hot lane with its launch 0.2 UI later than the model's lock phase puts it, and its vote balance must change sign against the lane bench's.
+
+## Calibration bench
+
+The calibration bench has no row, and the sign-off runs it only for the inverted-trim fault. It runs the sampler's offset and trim-step decks at the corner, builds the link model from them with the logic bench's stated DCO table and eq pulse, and trains `rx_digital` from reset on the lane case and on lock cases in bands 0, 10, 21 and 31. It fails when a case does not lock. With the trim DAC's sign inverted in `circuits/sampler.sp`, offset calibration runs every trim to a rail and the first case ends in `TRIM_RAIL`. A run costs about 80 CPU seconds at tt.
 
 ## Logic bench
 
