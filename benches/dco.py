@@ -1,6 +1,7 @@
 """DCO and clock path bench"""
 
 import math
+import os
 import pathlib
 import re
 import sys
@@ -31,11 +32,19 @@ RING_DROP = 0.2
 # Below this differential amplitude at the end of a run the ring counts as stopped
 STOPPED_SWING = 0.02
 
-# Largest time step of the bench as a fraction of the expected period. The phase error of
-# the integration, near (2 pi / STEPS_PER_CYCLE)^2 / 12 = 330 ppm slow, is then the same at
-# every code. The model table takes the lane's own step instead.
-STEPS_PER_CYCLE = 100
+# Largest time step of the table runs as a fraction of the expected period. The integration then
+# runs the ring slow by nearly the same fraction at every code, so it cancels from the fine steps,
+# which moved by less than 4 ppm against a hundredth at tt and ss_hot. The model table's target
+# band takes the lane's own step instead.
+STEPS_PER_CYCLE = 50
 LANE_STEP = 1e-12
+# A cold start and the model's anchor bands take a fortieth of the period, about 2000 ppm slow
+COARSE_STEPS_PER_CYCLE = 40
+# The loaded clock run, an unloaded run beside it and the two ends of the range run again on a
+# hundredth. The clock edges rise over 20 to 30 ps, and on a fiftieth the phase error moved by
+# 0.16 ps from one run to the next. A fiftieth also reads the ring 1200 to 1400 ppm slower, which
+# would move f_min_ghz and f_max_ghz off the step of their recorded figures.
+REFERENCE_STEPS_PER_CYCLE = 100
 
 # Settled frequency: two successive windows of ring crossings
 WINDOW_CYCLES = 1
@@ -55,8 +64,9 @@ LEAST_SEQUENCES = 4
 
 # Settling allowance ahead of the windows in cycles of the expected period, by how the run starts
 # At slow corners the ring settles more slowly: a near or far run that has to go on lengthens the
-# allowance of its kind by a cycle for the rest of the corner, up to the longest
-COLD_CYCLES = 6
+# allowance of its kind by a cycle for the rest of the corner, up to the longest. A cold start
+# takes about 3 ns to come within 30 ppm, so it runs long on the coarse step.
+COLD_CYCLES = 16
 FAR_CYCLES = 2
 NEAR_CYCLES = 1
 LONGEST_FAR_CYCLES = 6
@@ -86,8 +96,18 @@ GAIN_FREQUENCY = 1e6
 # outputs must agree within this
 BALANCE_TOLERANCE = 1e-3
 
+# The whole bench runs without this variable or with it empty; fine-steps runs band 31's fine steps
+# and the two ends of the range alone, for the crossed fine bits fault
+SCOPE_VARIABLE = "RX16_DCO_SCOPE"
+FINE_STEP_SCOPE = "fine-steps"
+
 # Supply sensitivity: two runs at the operating code, this far either side of the corner's supply
 SUPPLY_STEP = 5e-3
+# The tail mirror of every stage moves with the supply and settles over about a nanosecond, so
+# a supply run leaves it to the operating point. Held at the corner's supply it started the ring
+# 400 ppm off at tt, and released the ring came within about 10 ppm in six cycles.
+TAIL_MIRROR_NET = re.compile(r"(?:^|\.)(?:ntail|pmirror)$")
+SUPPLY_CYCLES = 6
 
 SAMPLER_COMMON_MODE = 0.45
 SAMPLER_DIFFERENCE = 0.02
@@ -97,6 +117,11 @@ RING_NODES = [f"o{stage}{side}" for stage in range(STAGES) for side in "pn"]
 CLOCK_GENERATOR = "clockgen"
 CLOCK_INSTANCE = "xclk"
 RAILS = {"vdd", "vddd", "vss", "0"}
+BIAS_INSTANCE = "xbias iref nbias pbias vcm vdd vss bias"
+BIAS_PORTS = [net for net in BIAS_INSTANCE.split()[1:-1] if net not in RAILS]
+# The stage gain deck copies the nets inside the ring's first stage and first buffer
+RING_STAGE = "xdco.xstage0."
+RING_BUFFER = "xbuf0."
 # An off plate follows its output through its capacitor against the wire and the off switch,
 # about 0.054 fF a fin (fitted to the plates' swings at ss_hot, 0.88 to 0.95 of the output's)
 OFF_SWITCH_CAPACITANCE = 0.054e-15
@@ -435,9 +460,14 @@ def ring_ic(path, vdd, state=None):
 
 
 class RingState(NamedTuple):
-    """The nets of the clock generator at the end of a run, and the code they were settled at."""
+    """The nets of the clock generator at the end of a run, and the code they were settled at.
+
+    bias holds the nets of the bias block at the same instant, which only guess
+    the next run's operating point.
+    """
     code: tuple
     nodes: dict
+    bias: dict = None
 
 
 def flipped_bits(first, second):
@@ -539,16 +569,58 @@ def state_lines(prefix, nodes):
     return lines
 
 
-def read_state(log_text, code, nodes):
-    """Read the state that state_lines echoed into a run's log."""
-    found = {match.group(1): float(match.group(2))
-             for match in re.finditer(r"^state (\S+) = (\S+)\s*$", log_text, re.MULTILINE)}
-    missing = [node for node in nodes if node not in found]
+def bias_lines(nets):
+    """Return the control lines that echo every bias net at the last time point."""
+    lines = []
+    for net in nets:
+        lines += [f"let bias_value = v({net})[length(time) - 1]",
+                  f'echo "bias {net} = $&bias_value"']
+    return lines
+
+
+def read_state(log_text, code, nodes, bias_nets=()):
+    """Read the state that state_lines and bias_lines echoed into a run's log."""
+    found = {}
+    for kind in ("state", "bias"):
+        found[kind] = {match.group(1): float(match.group(2))
+                       for match in re.finditer(rf"^{kind} (\S+) = (\S+)\s*$", log_text, re.MULTILINE)}
+    missing = [node for node in nodes if node not in found["state"]]
+    missing += [net for net in bias_nets if net not in found["bias"]]
     if missing:
         raise MeasurementError(f"the run's log lacks the state of {missing[:4]}")
-    if not all(math.isfinite(value) for value in found.values()):
+    values = [*found["state"].values(), *found["bias"].values()]
+    if not all(math.isfinite(value) for value in values):
         raise MeasurementError("the run's state holds a value that is not finite")
-    return RingState(tuple(code), {node: found[node] for node in nodes})
+    bias = {net: found["bias"][net] for net in bias_nets} if bias_nets else None
+    return RingState(tuple(code), {node: found["state"][node] for node in nodes}, bias)
+
+
+def static_level(net, code, vdd):
+    """Return the level of a net that a code bit holds through an inverter, such as xdco.xstage0.fine7_bar."""
+    match = re.search(r"(?:^|\.)(band|fine)(\d+)_bar$", net)
+    if not match:
+        raise MeasurementError(f"{net} is not the complement of a code bit")
+    value = code[0] if match.group(1) == "band" else code[1]
+    return 0.0 if (value >> int(match.group(2))) & 1 else vdd
+
+
+def guess_lines(guesses):
+    """Return .nodeset lines for a mapping of nets to levels, six to a line."""
+    held = [f"v({net})={value:.4f}" for net, value in guesses.items()]
+    return [".nodeset " + " ".join(held[index:index + 6]) for index in range(0, len(held), 6)]
+
+
+def operating_guesses(prefix, layout, code, vdd, state=None):
+    """Return the operating point guesses of a run at code: the code's static nets and the state's bias nets.
+
+    Without them every run's first Newton iteration fails and gmin or source
+    stepping takes 2 to 25 s. A guess only starts the iteration, so the
+    operating point stays the same.
+    """
+    guesses = {prefix + net: static_level(net, code, vdd) for net in layout.static}
+    if state is not None and state.bias:
+        guesses.update(state.bias)
+    return guesses
 
 
 # Deck
@@ -566,15 +638,24 @@ def control_sources(band, fine, vdd, suffix=""):
 
 
 class RingLayout(NamedTuple):
-    """The clock generator's state nets and its plates, read from the corner's netlist."""
+    """The clock generator's state nets and plates, its static nets and the bias block's nets."""
     nodes: list
     plates: dict
+    static: list = ()
+    bias: list = ()
 
 
 def ring_layout(environment):
     """Return the RingLayout of the corner's netlist."""
     text = netlist_text(environment)
-    return RingLayout(state_nodes(text), plates(text))
+    cells = subcircuits(text)
+    static = [net for net in internal_nets(cells, CLOCK_GENERATOR) if STATIC_NET.search(net)]
+    return RingLayout(state_nodes(text), plates(text), static, bias_nets(cells))
+
+
+def bias_nets(cells):
+    """Return the nets of the bias block as the decks name them: its ports and the nets inside xbias."""
+    return [*BIAS_PORTS, *internal_nets(cells, "bias", "xbias.")]
 
 
 def netlist_text(environment):
@@ -591,7 +672,8 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
     lane's own samplers, divider and demux. step is the tran step, and the
     largest step is largest_step, or step itself. The deck echoes the state
     nets at its last time point. layout is the corner's RingLayout, and levels
-    the plate levels that state_ic takes.
+    the plate levels that state_ic takes. A run from a state also guesses the
+    operating point from it.
     """
     vdd = environment["vdd"]
     clocks = [f"clk{phase}" for phase in range(PHASES)]
@@ -607,6 +689,7 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
         start = ring_ic(f"{prefix}xdco", vdd)
     else:
         start = state_ic(prefix, state, (band, fine), layout.plates, levels, environment)
+        start += guess_lines(operating_guesses(prefix, layout, (band, fine), vdd, state))
     bands = " ".join(f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1))
     fines = " ".join(f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1))
     saved = " ".join([f"v({clock})" for clock in clocks] + [f"v({prefix}{node})" for node in RING_NODES])
@@ -626,7 +709,7 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
         "",
         "* bias from the lane's reference current",
         "Iref vdd iref 20u",
-        "xbias iref nbias pbias vcm vdd vss bias",
+        BIAS_INSTANCE,
         "",
         "* codes",
         *control_sources(band, fine, vdd),
@@ -651,6 +734,7 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
         "set wr_vecnames",
         f"wrdata {name}.txt {saved} i(vclock)",
         *state_lines(prefix, layout.nodes),
+        *bias_lines(layout.bias),
         "let last_time = time[length(time) - 1]",
         'echo "reached = $&last_time"',
         ".endc",
@@ -682,15 +766,52 @@ def crossings(time, value, level, rising=True):
     return level_crossings(time, value, level, 1 if rising else -1)
 
 
+def smooth_crossings(time, value, level, rising=True):
+    """Return the times at which value crosses level in one direction, on the cubic through two samples either side.
+
+    The cubic gives time as a function of value through the four samples. A
+    crossing without two samples on each side, or whose four samples do not run
+    one way, keeps the straight line between its two samples.
+    """
+    found = crossings(time, value, level, rising)
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    above = value >= level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    inner = (index >= 1) & (index + 2 < value.size)
+    stencil = index[inner][:, None] + np.arange(-1, 3)
+    times, values = time[stencil], value[stencil] - level
+    steps = np.diff(values, axis=1)
+    one_way = np.all(steps > 0 if rising else steps < 0, axis=1)
+
+    # Interpolate time at the level over the four samples (Lagrange in value)
+    cubic = np.zeros(len(stencil))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        for node in range(4):
+            weight = np.ones(len(stencil))
+            for other in range(4):
+                if other != node:
+                    weight *= -values[:, other] / (values[:, node] - values[:, other])
+            cubic += weight * times[:, node]
+    inside = one_way & (cubic >= times[:, 1]) & (cubic <= times[:, 2])
+    smooth = found.copy()
+    smooth[np.flatnonzero(inner)[inside]] = cubic[inside]
+    return smooth
+
+
 def ring_sequences(time, ring_columns):
-    """Return the zero crossings of the four stage differentials, rising and falling, as eight sequences."""
+    """Return the zero crossings of the four stage differentials, rising and falling, as eight sequences.
+
+    The crossings lie on smooth_crossings, because the straight line between
+    samples at 50 a period moves a one-cycle window by 10 to 40 ppm from one
+    window to the next, against 1 to 2 ppm on the cubic.
+    """
     ring_columns = np.asarray(ring_columns, dtype=float)
     if ring_columns.ndim != 2 or ring_columns.shape[1] != len(RING_NODES):
         raise MeasurementError(f"ring columns have shape {ring_columns.shape}")
     sequences = []
     for stage in range(STAGES):
         difference = ring_columns[:, 2 * stage] - ring_columns[:, 2 * stage + 1]
-        sequences += [crossings(time, difference, 0.0, True), crossings(time, difference, 0.0, False)]
+        sequences += [smooth_crossings(time, difference, 0.0, True), smooth_crossings(time, difference, 0.0, False)]
     return sequences
 
 
@@ -961,7 +1082,7 @@ def scaled(state, factor):
         positive, negative = nodes[f"o{stage}p"], nodes[f"o{stage}n"]
         common, half = (positive + negative) / 2, (positive - negative) / 2 * factor
         nodes[f"o{stage}p"], nodes[f"o{stage}n"] = common + half, common - half
-    return RingState(state.code, nodes)
+    return state._replace(nodes=nodes)
 
 
 def start_of(code, history, allowances=None):
@@ -992,16 +1113,18 @@ def start_of(code, history, allowances=None):
 
 
 def step_period(code, history):
-    """Return the period whose STEPS_PER_CYCLE-th part is the largest time step of a bench run at code.
+    """Return the period that the largest time step of a run at code is a fraction of.
 
-    It follows the rough period law from the first run of the corner, so that the
-    step changes smoothly with the code and both codes of a fine step take nearly
-    the same step. Without a run it is COLD_PERIOD.
+    It follows the rough period law from the step period of the first run of the
+    corner (its period if the run does not give it), so that the step changes
+    smoothly with the code and both codes of a fine step take nearly the same
+    step. Without a run it is COLD_PERIOD.
     """
     if not history:
         return COLD_PERIOD
     reference = history[0]
-    return relative_period(code) / relative_period(reference["code"]) / reference["frequency"]
+    period = reference.get("step_period", 1 / reference["frequency"])
+    return relative_period(code) / relative_period(reference["code"]) * period
 
 
 class RunBudget:
@@ -1025,52 +1148,84 @@ class RunBudget:
 
 
 class Timing(NamedTuple):
-    """How a run is integrated: the largest time step as a fraction of the period, or the lane's."""
+    """How a run is integrated and measured.
+
+    The largest time step is a steps_per_cycle-th of the period that step_period
+    gives with law, or of the expected period of the code without it, or the
+    lane's own step with lane. cycles is the length of a frequency window. With
+    restep the first run of a corner goes on once its period is known, so that
+    its step follows the period law as every later step does.
+    """
     lane: bool = False
     cycles: int = WINDOW_CYCLES
+    steps_per_cycle: int = STEPS_PER_CYCLE
+    restep: bool = True
+    law: bool = True
 
 
 BENCH_TIMING = Timing()
-MODEL_TIMING = Timing(lane=True, cycles=MODEL_WINDOW_CYCLES)
+MODEL_TIMING = Timing(lane=True, cycles=MODEL_WINDOW_CYCLES, restep=False)
+ANCHOR_TIMING = Timing(steps_per_cycle=COARSE_STEPS_PER_CYCLE, restep=False, law=False)
+REFERENCE_TIMING = Timing(steps_per_cycle=REFERENCE_STEPS_PER_CYCLE, restep=False)
+
+
+def time_steps(timing, period, cold=False):
+    """Return the tran step and the largest step (None for the tran step itself) of a run.
+
+    period is the expected period that the step follows. A cold start takes
+    COARSE_STEPS_PER_CYCLE, because it only has to bring the ring near its
+    settled swing.
+    """
+    if timing.lane:
+        return LANE_STEP, lane.TMAX
+    return period / (COARSE_STEPS_PER_CYCLE if cold else timing.steps_per_cycle), None
 
 
 def run_code(environment, folder, code, history, budget, loaded=False, timing=BENCH_TIMING, layout=None,
-             residual=RESIDUAL_PPM):
+             residual=RESIDUAL_PPM, allowance=None, released=None):
     """Run one code until its frequency has settled, and return its measurement.
 
     A run refused as still moving, or whose last window may still lie more than
-    residual ppm from the settled frequency, goes on from its own last state, up to ATTEMPTS runs a code. So does
-    the first run of a corner, whose time step came from COLD_PERIOD, once its
-    period is known. A ring that does not oscillate fails at once.
+    residual ppm from the settled frequency, goes on from its own last state, up
+    to ATTEMPTS runs a code. The first run of a corner with timing.restep goes
+    on as well once its period is known, and its cold start does not count
+    against ATTEMPTS. A ring that does not oscillate fails at once. allowance
+    replaces the settling allowance of the plan in cycles, and the state nets
+    that released matches are left to the operating point.
     """
     band, fine = code
     if layout is None:
         layout = ring_layout(environment)
     plan = start_of(code, history, budget.allowances)
-    state, allowance, period = plan.state, plan.allowance_cycles, plan.period
+    state, period = plan.state, plan.period
+    if state is not None and released is not None:
+        state = state._replace(nodes={node: value for node, value in state.nodes.items()
+                                      if not released.search(node)})
+    allowance = plan.allowance_cycles if allowance is None else allowance
     kind = plan.kind if plan.kind in budget.allowances else None
     levels = plate_levels(history, layout.plates)
     stepped = step_period(code, history)
+    cold = state is None and timing.restep and not timing.lane
     result = None
-    for attempt in range(1, ATTEMPTS + 1):
+    attempts = ATTEMPTS + 1 if cold else ATTEMPTS
+    for attempt in range(1, attempts + 1):
         start = allowance * period
         windows = max(period, COLD_SLOWEST_PERIOD) if state is None else period
         stop = start + (2 * timing.cycles + 0.6) * windows * STOP_MARGIN
-        if timing.lane:
-            step, largest = LANE_STEP, lane.TMAX
-        else:
-            step, largest = stepped / STEPS_PER_CYCLE, None
+        if not timing.law:
+            stepped = period
+        step, largest = time_steps(timing, stepped, cold)
         number = budget.take()
         deck = write_deck(environment, folder, band, fine, stop, step, state, loaded, largest, layout, levels)
         log_text = ngspice.run(deck, folder, stop)
         time, columns = read_waveforms(pathlib.Path(folder) / f"{deck.stem}.txt")
-        own_state = read_state(log_text, code, layout.nodes)
+        own_state = read_state(log_text, code, layout.nodes, layout.bias)
         try:
             result = measure(time, columns, environment["vdd"], start, timing.cycles, clock=loaded)
         except RingStopped as error:
             raise RingStopped(f"band {band} fine {fine}: {error}") from error
         except MeasurementError as error:
-            if attempt == ATTEMPTS:
+            if attempt == attempts:
                 raise MeasurementError(f"band {band} fine {fine}: {error}") from error
             print(f"run {number}: band {band} fine {fine} refused ({error}), "
                   f"going on from its last state", flush=True)
@@ -1080,22 +1235,23 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
             levels = plate_levels(history + [{"state": own_state}], layout.plates)
             continue
         result.update(band=band, fine=fine, code=tuple(code), loaded=loaded, stop=stop, step=step,
-                      state=own_state, runs=attempt)
+                      step_period=stepped, state=own_state, runs=attempt)
         if state is None:
             settled_at = settling_time(ring_sequences(time, columns[:, PHASES:PHASES + len(RING_NODES)]),
                                        least=LEAST_SEQUENCES)
             print(f"run {number}: from the cold start the windows agree within {SETTLED_PPM} ppm "
                   f"after {settled_at * 1e9:.2f} ns", flush=True)
         loads = " with the lane loads" if loaded else ""
+        steps = f"{step * 1e12:.2f} ps" if largest is None else largest
         print(f"run {number}: band {band} fine {fine}{loads} at {result['frequency'] / 1e9:.6f} GHz, "
-              f"windows {result['moved_ppm']:+.1f} ppm apart, {result['residual_ppm']:.1f} ppm to come, swing {result['swing'] * 1e3:.0f} mV, "
-              f"{stop * 1e9:.2f} ns in steps up to {step * 1e12:.2f} ps from {describe_start(plan, attempt)}",
-              flush=True)
-        restep = not timing.lane and not history and abs(stepped * result["frequency"] - 1) > 0.01
-        if attempt == ATTEMPTS or (result["residual_ppm"] <= residual and not restep):
+              f"windows {result['moved_ppm']:+.1f} ppm apart, {result['residual_ppm']:.1f} ppm to come, "
+              f"swing {result['swing'] * 1e3:.0f} mV, {stop * 1e9:.2f} ns in steps up to {steps} "
+              f"from {describe_start(plan, attempt)}", flush=True)
+        restep = timing.restep and not history and (cold or abs(stepped * result["frequency"] - 1) > 0.01)
+        if attempt == attempts or (result["residual_ppm"] <= residual and not restep):
             return result
         if restep:
-            stepped, allowance = 1 / result["frequency"], NEAR_CYCLES
+            stepped, allowance, cold = 1 / result["frequency"], NEAR_CYCLES, False
         else:
             allowance = SAME_CYCLES
             if attempt == 1 and kind:
@@ -1123,12 +1279,13 @@ def describe_start(plan, attempt):
 
 
 def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=BENCH_TIMING,
-             residual=RESIDUAL_PPM):
+             residual=RESIDUAL_PPM, **start):
     """Run each (band, fine) code and return its settled measurements in code order.
 
     history holds earlier results of the same corner, whose states start the
     new runs; the new results are added to it. residual is the ppm that a
-    table point may still lie from its settled frequency.
+    table point may still lie from its settled frequency. start passes the
+    allowance and the released nets of run_code.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1137,7 +1294,8 @@ def simulate(environment, folder, codes, history=None, budget=None, loaded=False
     layout = ring_layout(environment)
     results = []
     for code in codes:
-        result = run_code(environment, folder, tuple(code), history, budget, loaded, timing, layout, residual)
+        result = run_code(environment, folder, tuple(code), history, budget, loaded, timing, layout, residual,
+                          **start)
         history.append(result)
         results.append(result)
     return results
@@ -1231,13 +1389,18 @@ def band_overlap(frequency, band):
     return (frequency[(band, FINE_RAILS[1])] - frequency[(band, FINE_RAILS[0])]) / step
 
 
-def bench_figures(results, clock_results, band):
+def bench_figures(results, clock_results, band, references=None):
     """Reduce the table runs and the loaded clock runs to the printed figures.
 
     band is the operating band. The fine step is the largest step of FINE_PAIRS
-    at the operating band and at the top band, in either direction.
+    at the operating band and at the top band, in either direction. references
+    are unloaded runs on the clock runs' step: a clock run is compared with the
+    one at its code, and the ends of the range come from them where they hold
+    those codes. The table runs stand in for any that is missing.
     """
     frequency = {(result["band"], result["fine"]): result["frequency"] for result in results}
+    unloaded = dict(frequency)
+    unloaded.update({(result["band"], result["fine"]): result["frequency"] for result in references or []})
     needed = band_codes(band) + step_codes(band) + step_codes(TOP_BAND)
     missing = sorted(code for code in set(needed) if code not in frequency)
     if missing:
@@ -1255,15 +1418,15 @@ def bench_figures(results, clock_results, band):
     agreement = []
     for result in clock_results:
         code = (result["band"], result["fine"])
-        if code not in frequency:
+        if code not in unloaded:
             raise MeasurementError(f"clock run at band {code[0]} fine {code[1]} has no table run")
-        agreement.append(abs(relative_step(frequency[code], result["frequency"])))
+        agreement.append(abs(relative_step(unloaded[code], result["frequency"])))
     nearest = min(clock_results, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
 
     return {
         "fine_step_ppm": worst(steps) * 1e6,
-        "f_min_ghz": frequency[(0, FINE_RAILS[0])] / 1e9,
-        "f_max_ghz": frequency[(TOP_BAND, FINE_RAILS[1])] / 1e9,
+        "f_min_ghz": unloaded[(0, FINE_RAILS[0])] / 1e9,
+        "f_max_ghz": unloaded[(TOP_BAND, FINE_RAILS[1])] / 1e9,
         "band_4ghz": band,
         "band_step_pct": worst(band_steps) * 100,
         "band_overlap": worst(overlaps, largest=False),
@@ -1281,19 +1444,19 @@ def sweep(environment, folder, history, budget):
 
     The runs go down in frequency, so that each starts near the one before: band
     31 and band 30, the search for the operating band at fine 0, the operating
-    band, and bands 0 and 1 last. The codes of the fine steps settle within
-    RESIDUAL_PPM, the rest within COARSE_RESIDUAL_PPM.
+    band, and bands 0 and 1 last. The codes of the fine steps at band 31 and the
+    operating band settle within RESIDUAL_PPM, the rest within
+    COARSE_RESIDUAL_PPM.
     """
     frequency = {}
+    tight = set(step_codes(TOP_BAND))
 
     def run(codes):
         for code in dict.fromkeys(codes):
             if code in frequency:
                 continue
-            tight = code[1] in {fine for pair in FINE_PAIRS for fine in pair}
-            result = simulate(environment, folder, [code], history, budget,
-                              residual=RESIDUAL_PPM if tight else COARSE_RESIDUAL_PPM)[0]
-            frequency[code] = result["frequency"]
+            residual = RESIDUAL_PPM if code in tight else COARSE_RESIDUAL_PPM
+            frequency[code] = simulate(environment, folder, [code], history, budget, residual=residual)[0]["frequency"]
 
     top = TOP_BAND
     run([(top, 255), (top, 254), (top - 1, 255), (top, 128), (top, 127), (top, 64), (top, 63), (top, 0),
@@ -1310,6 +1473,7 @@ def sweep(environment, folder, history, budget):
     print(f"band {band} is the highest band below {TARGET_FREQUENCY / 1e9:g} GHz at fine 0", flush=True)
 
     # The operating band down from its top, then the lowest bands
+    tight.update(step_codes(band))
     run([(band, 255), (band, 254), (band, 128), (band, 127), (band, 64), (band, 63), (band, FINE_RAILS[0])])
     run([(0, 255), (1, 0), (0, 0)])
     if not frequency[(band, FINE_RAILS[0])] <= TARGET_FREQUENCY <= frequency[(band, FINE_RAILS[1])]:
@@ -1318,9 +1482,18 @@ def sweep(environment, folder, history, budget):
     return band, frequency
 
 
+def fine_step_sweep(environment, folder, history, budget):
+    """Run band 31's fine step codes from its top within RESIDUAL_PPM, then band 0 at fine 0; return the frequencies."""
+    frequency = {}
+    for code in step_codes(TOP_BAND)[::-1] + [(0, FINE_RAILS[0])]:
+        residual = RESIDUAL_PPM if code[0] == TOP_BAND else COARSE_RESIDUAL_PPM
+        frequency[code] = simulate(environment, folder, [code], history, budget, residual=residual)[0]["frequency"]
+    return frequency
+
+
 # Stage gain and supply
 
-def stage_gain_deck(environment, folder, codes):
+def stage_gain_deck(environment, folder, codes, guesses=None):
     """Write the AC deck of the stage gain at each (band, fine) code and return its path.
 
     Each code has a stage under test loaded as in the ring, with the next stage
@@ -1328,7 +1501,7 @@ def stage_gain_deck(environment, folder, codes):
     reference stage with both inputs on its positive output sets the input
     common mode, which is the ring's balanced operating point. The deck prints
     gain_K, the differential gain at GAIN_FREQUENCY, and balance_K, the offset
-    between the reference's outputs.
+    between the reference's outputs. guesses start the operating point.
     """
     vdd = environment["vdd"]
     bands = " ".join(f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1))
@@ -1344,7 +1517,7 @@ def stage_gain_deck(environment, folder, codes):
         "",
         "* bias from the lane's reference current",
         "Iref vdd iref 20u",
-        "xbias iref nbias pbias vcm vdd vss bias",
+        BIAS_INSTANCE,
     ]
     control = []
     for index, (band, fine) in enumerate(codes):
@@ -1366,6 +1539,8 @@ def stage_gain_deck(environment, folder, codes):
         ]
         control += [f"let balance{suffix} = v(common{suffix}) - v(commonn{suffix})",
                     f"print balance{suffix}"]
+    if guesses:
+        lines += ["", "* operating point guesses from the ring runs", *guess_lines(guesses)]
     lines += [
         "",
         ".control",
@@ -1401,10 +1576,56 @@ def read_stage_gains(log_text, codes):
     return gains
 
 
-def stage_gains(environment, folder, codes):
-    """Run the stage gain deck and return the gain of each (band, fine) code."""
-    deck = stage_gain_deck(environment, folder, codes)
+def stage_gains(environment, folder, codes, history=()):
+    """Run the stage gain deck and return the gain of each (band, fine) code.
+
+    The ring runs of history at the codes guess the deck's operating point,
+    which otherwise takes about 40 s of stepping.
+    """
+    guesses = stage_gain_guesses(environment, codes, history) if history else None
+    deck = stage_gain_deck(environment, folder, codes, guesses)
     return read_stage_gains(ngspice.run(deck, folder), codes)
+
+
+def stage_gain_guesses(environment, codes, history):
+    """Return the stage gain deck's operating point guesses from the latest unloaded ring run at each code.
+
+    Every stage of a code takes the nets of the ring's first stage, both buffers
+    those of its first buffer, and every stage input and output the mean common
+    mode of the ring, as does each buffer output with the buffers' own.
+    """
+    cells = subcircuits(netlist_text(environment))
+    static = [net for net in internal_nets(cells, "dco_stage") if STATIC_NET.search(net)]
+    guesses = {}
+    for index, code in enumerate(codes):
+        runs = [result for result in history if result["code"] == tuple(code) and not result.get("loaded")]
+        if not runs:
+            continue
+        state, suffix = runs[-1]["state"], f"_{index}"
+        nodes = state.nodes
+        guesses.update(state.bias or {})
+
+        # Put every stage pin on the ring's common mode
+        ring_common = float(np.mean([nodes[node] for node in RING_NODES]))
+        for net in ("common", "commonn", "inp", "inn", "outp", "outn", "nextp", "nextn"):
+            guesses[net + suffix] = ring_common
+        buffers = [value for node, value in nodes.items() if re.fullmatch(r"buf\d+[pn]", node)]
+        if buffers:
+            for net in ("bufp", "bufn", "invp", "invn"):
+                guesses[net + suffix] = float(np.mean(buffers))
+
+        # Copy the nets inside the ring's first stage and first buffer
+        for instance in ("xreference", "xstage", "xnext"):
+            for net in static:
+                guesses[f"{instance}{suffix}.{net}"] = static_level(net, code, environment["vdd"])
+            for node, value in nodes.items():
+                if node.startswith(RING_STAGE):
+                    guesses[f"{instance}{suffix}.{node[len(RING_STAGE):]}"] = value
+        for instance in ("xbuffer", "xinverse"):
+            for node, value in nodes.items():
+                if node.startswith(RING_BUFFER):
+                    guesses[f"{instance}{suffix}.{node[len(RING_BUFFER):]}"] = value
+    return guesses
 
 
 def supply_sensitivity(low, high):
@@ -1426,11 +1647,11 @@ def supply_sensitivity(low, high):
 def supply_runs(environment, folder, code, history, budget):
     """Run code at SUPPLY_STEP below and above the corner's supply, ring and bias alike.
 
-    Each run starts from the settled runs of history, and runs in a folder of
-    its own so that it keeps the deck and waveform of the run at the corner's
-    supply. A run that has not settled within RESIDUAL_PPM after its attempts
-    goes on from its own state once more, because at ss_hot three attempts
-    left the ring about 30 ppm short of settled. Returns the two (vdd,
+    Each run starts from the settled runs of history with the stages' tail
+    mirrors left to the operating point and SUPPLY_CYCLES to settle, and runs
+    in a folder of its own so that it keeps the deck and waveform of the run at
+    the corner's supply. A run that has not settled within RESIDUAL_PPM after
+    its attempts goes on from its own state once more. Returns the two (vdd,
     frequency) pairs, lower supply first.
     """
     pairs = []
@@ -1438,7 +1659,8 @@ def supply_runs(environment, folder, code, history, budget):
         vdd = environment["vdd"] + sign * SUPPLY_STEP
         shifted = dict(environment, vdd=vdd)
         supply_folder = pathlib.Path(folder) / f"supply_{vdd * 1e3:.0f}mv"
-        result = simulate(shifted, supply_folder, [code], history=list(history), budget=budget)[0]
+        result = simulate(shifted, supply_folder, [code], history=list(history), budget=budget,
+                          allowance=SUPPLY_CYCLES, released=TAIL_MIRROR_NET)[0]
         if result["residual_ppm"] > RESIDUAL_PPM:
             result = simulate(shifted, supply_folder, [code], history=[result], budget=budget)[0]
         pairs.append((vdd, result["frequency"]))
@@ -1480,36 +1702,38 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
 
     The runs take the real bias block and the lane's gates on every clock and start
     from settled states. The points are bands 0, 16 and 31 at fine 0 and 255, and the
-    band that holds target at fine 0, 255 and its interpolated target code. Every run
-    takes the lane's largest time step, so that the table is the ring that the lane
-    runs. A point of band 0, 16 or 31 that does not settle on it, such as band 31 near
-    9 GHz at ff_cold, runs again on the bench's own step, because those bands only
-    shape the table away from the target, and it runs once more on the lane's step if
-    it turns out to decide the target band. Returns a ModelTable.
+    band that holds target at fine 0, 255 and its interpolated target code. The
+    anchor bands 0, 16 and 31 only shape the table away from the target, so they
+    run on ANCHOR_TIMING within COARSE_RESIDUAL_PPM, and an anchor that does not
+    settle there, or whose transient stops on too small a time step, runs again
+    on the bench's own step. Every point of the target's band and of the band
+    search takes the lane's largest time step, so that the table is the ring that
+    the lane runs, and an anchor runs again on it when it turns out to be one of
+    those points. Returns a ModelTable.
     """
     folder = pathlib.Path(folder)
-    history, budget, table, bench_codes = [], RunBudget(), {}, set()
+    history, budget, table, coarse_codes = [], RunBudget(), {}, set()
 
     def run(codes, timing=MODEL_TIMING, residual=MODEL_RESIDUAL_PPM):
         wanted = [code for code in dict.fromkeys(codes)
-                  if code not in table or (timing is MODEL_TIMING and code in bench_codes)]
+                  if code not in table or (timing is MODEL_TIMING and code in coarse_codes)]
         for result in simulate(environment, folder, wanted, history, budget, timing=timing, residual=residual):
             code = (result["band"], result["fine"])
             table[code] = result["frequency"]
             if timing is MODEL_TIMING:
-                bench_codes.discard(code)
+                coarse_codes.discard(code)
             else:
-                bench_codes.add(code)
+                coarse_codes.add(code)
             print(f"model: dco band {result['band']} fine {result['fine']} at "
                   f"{result['frequency'] / 1e9:.5f} GHz", flush=True)
 
-    # Run the anchor bands, on the bench's step where the lane's cannot settle them
+    # Run the anchor bands coarsely, on the bench's step where the coarse step cannot settle them
     for code in [(band, fine) for band in MODEL_ANCHORS[::-1] for fine in FINE_RAILS[::-1]]:
         try:
-            run([code])
+            run([code], ANCHOR_TIMING, COARSE_RESIDUAL_PPM)
         except RingStopped:
             raise
-        except MeasurementError as error:
+        except (MeasurementError, ngspice.SimulationError) as error:
             print(f"model: {error}; band {code[0]} fine {code[1]} runs again on the bench's step", flush=True)
             run([code], BENCH_TIMING, COARSE_RESIDUAL_PPM)
 
@@ -1520,7 +1744,7 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
             run([(next_band, FINE_RAILS[0])])
             continue
         deciding = [(band, FINE_RAILS[0])] + ([(band + 1, FINE_RAILS[0])] if band < TOP_BAND else [])
-        if not bench_codes.intersection(deciding):
+        if not coarse_codes.intersection(deciding):
             break
         run(deciding)
     if band < TOP_BAND:
@@ -1537,39 +1761,95 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
     return ModelTable(table, band, budget.used, nearest["state"])
 
 
+def bench_scope(environ=None):
+    """Return the scope that SCOPE_VARIABLE asks for: None for the whole bench, or FINE_STEP_SCOPE."""
+    environ = os.environ if environ is None else environ
+    value = environ.get(SCOPE_VARIABLE, "")
+    if value == "":
+        return None
+    if value != FINE_STEP_SCOPE:
+        raise MeasurementError(f"{SCOPE_VARIABLE} = {value!r} names no scope: set it to {FINE_STEP_SCOPE!r}, "
+                               "or leave it unset or empty for the whole bench")
+    return value
+
+
+def range_ends(environment, history, budget, codes=()):
+    """Run the two ends of the range, and any other codes, again on REFERENCE_TIMING; return the results."""
+    ends = list(dict.fromkeys([(0, FINE_RAILS[0]), (TOP_BAND, FINE_RAILS[1]), *codes]))
+    return simulate(environment, pathlib.Path(environment["dir"]) / "reference_step", ends,
+                    history=list(history), budget=budget, timing=REFERENCE_TIMING)
+
+
+def fine_step_figures(frequency, ends):
+    """Reduce the runs of the fine-steps scope to band 31's fine step and the two ends of the range.
+
+    ends maps the two ends of the range to their frequencies on REFERENCE_TIMING.
+    """
+    codes = [(0, FINE_RAILS[0]), (TOP_BAND, FINE_RAILS[1])]
+    missing = [code for code in codes if code not in ends]
+    if missing:
+        raise MeasurementError(f"codes not simulated: {missing}")
+    steps = [abs(step) for step in fine_steps(frequency, TOP_BAND).values()]
+    return {
+        "fine_step_ppm": worst(steps) * 1e6,
+        "f_min_ghz": ends[codes[0]] / 1e9,
+        "f_max_ghz": ends[codes[1]] / 1e9,
+    }
+
+
+def fine_step_bench(environment, history, budget):
+    """Run the fine-steps scope and return its figures."""
+    frequency = fine_step_sweep(environment, environment["dir"], history, budget)
+    for (lower, upper), step in fine_steps(frequency, TOP_BAND).items():
+        print(f"band {TOP_BAND} fine {lower} to {upper}: {step * 1e6:+.1f} ppm", flush=True)
+    ends = {result["code"]: result["frequency"] for result in range_ends(environment, history, budget)}
+    return fine_step_figures(frequency, ends)
+
+
+def whole_bench(environment, history, budget):
+    """Run the whole bench and return its figures."""
+    band, frequency = sweep(environment, environment["dir"], history, budget)
+
+    # Report every fine step
+    for step_band in dict.fromkeys((band, TOP_BAND)):
+        for (lower, upper), step in fine_steps(frequency, step_band).items():
+            print(f"band {step_band} fine {lower} to {upper}: {step * 1e6:+.1f} ppm", flush=True)
+
+    # Pick the code of the operating band nearest the target
+    table = [result for result in history if result["band"] == band]
+    nearest = min(table, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
+
+    # Take the stage gain at that code and the band rails
+    gain_codes = list(dict.fromkeys([nearest["code"], (0, FINE_RAILS[0]), (TOP_BAND, FINE_RAILS[1])]))
+    gains = stage_gains(environment, environment["dir"], gain_codes, history)
+    for (gain_band, gain_fine), gain in gains.items():
+        print(f"stage gain at band {gain_band} fine {gain_fine}: {gain:.4f}", flush=True)
+
+    # Take the clock figures with the lane loads at that code, against an unloaded run on the same step
+    references = range_ends(environment, history, budget, [nearest["code"]])
+    clock_results = simulate(environment, environment["dir"], [nearest["code"]], history=list(history),
+                             budget=budget, loaded=True, timing=REFERENCE_TIMING)
+    figures = bench_figures(history, clock_results, band, references)
+    figures["stage_gain"] = worst(gains.values(), largest=False)
+
+    # Move the supply that ring and bias share
+    low, high = supply_runs(environment, environment["dir"], nearest["code"], history, budget)
+    figures["supply_ppm_per_mv"] = supply_sensitivity(low, high)
+    return figures
+
+
 def main():
     try:
+        scope = bench_scope()
         environment = ngspice.environment()
-        print(f"dco bench at {environment['corner']}", flush=True)
+        print(f"dco bench at {environment['corner']}" + (f", scope {scope}" if scope else ""), flush=True)
         print("clock loads: the lane's clocked gates on every phase, and the lane's samplers, divider "
               "and demux in the clock run", flush=True)
         history, budget = [], RunBudget()
-        band, frequency = sweep(environment, environment["dir"], history, budget)
-
-        # Report every fine step
-        for step_band in dict.fromkeys((band, TOP_BAND)):
-            for (lower, upper), step in fine_steps(frequency, step_band).items():
-                print(f"band {step_band} fine {lower} to {upper}: {step * 1e6:+.1f} ppm", flush=True)
-
-        # Pick the code of the operating band nearest the target
-        table = [result for result in history if result["band"] == band]
-        nearest = min(table, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
-
-        # Take the stage gain at that code and the band rails
-        gain_codes = list(dict.fromkeys([nearest["code"], (0, FINE_RAILS[0]), (TOP_BAND, FINE_RAILS[1])]))
-        gains = stage_gains(environment, environment["dir"], gain_codes)
-        for (gain_band, gain_fine), gain in gains.items():
-            print(f"stage gain at band {gain_band} fine {gain_fine}: {gain:.4f}", flush=True)
-
-        # Take the clock figures with the lane loads at that code
-        clock_results = simulate(environment, environment["dir"], [nearest["code"]],
-                                 history=list(history), budget=budget, loaded=True)
-        figures = bench_figures(history, clock_results, band)
-        figures["stage_gain"] = worst(gains.values(), largest=False)
-
-        # Move the supply that ring and bias share
-        low, high = supply_runs(environment, environment["dir"], nearest["code"], history, budget)
-        figures["supply_ppm_per_mv"] = supply_sensitivity(low, high)
+        if scope == FINE_STEP_SCOPE:
+            figures = fine_step_bench(environment, history, budget)
+        else:
+            figures = whole_bench(environment, history, budget)
     except (ngspice.SimulationError, MeasurementError, OSError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1

@@ -70,6 +70,33 @@ def test_crossings_refuse_garbled_input(time, value):
         dco.crossings(time, value, 0.5)
 
 
+def test_smooth_crossings_follow_a_coarsely_sampled_edge():
+    # sin - 0.4 sin^2 crosses zero rising at whole periods and falling at half periods, with curvature,
+    # sampled 50 times a period as a bench run is
+    period = 240 * PS
+    time = (np.arange(200) + 0.37) * period / 50
+    angle = 2 * math.pi * time / period
+    value = np.sin(angle) - 0.4 * np.sin(angle) ** 2
+    for rising, exact in ((True, np.arange(1, 4) * period), (False, (np.arange(4) + 0.5) * period)):
+        linear = dco.crossings(time, value, 0.0, rising)
+        smooth = dco.smooth_crossings(time, value, 0.0, rising)
+        print(f"rising {rising}: linear off by {np.max(np.abs(linear - exact)) / PS:.4f} ps, "
+              f"cubic by {np.max(np.abs(smooth - exact)) / PS:.5f} ps")
+        assert np.max(np.abs(linear - exact)) > 0.04 * PS
+        assert np.max(np.abs(smooth - exact)) < 0.004 * PS
+
+
+def test_smooth_crossings_keep_the_straight_line_where_the_cubic_cannot_go():
+    # A crossing between the first two samples, and one whose next samples turn back
+    time = np.arange(8, dtype=float)
+    value = np.array([-1.0, 1.0, 2.0, 3.0, 2.5, -0.5, 0.5, -3.0])
+    for rising in (True, False):
+        np.testing.assert_allclose(dco.smooth_crossings(time, value, 0.0, rising),
+                                   dco.crossings(time, value, 0.0, rising))
+    with pytest.raises(MeasurementError):
+        dco.smooth_crossings(np.array([0.0, 1.0, 1.0]), np.array([0.0, 1.0, 2.0]), 0.5)
+
+
 def test_ring_sequences_hold_both_directions_of_every_stage():
     time = time_axis(stop=2e-9)
     sequences = dco.ring_sequences(time, ring_columns(time, 250 * PS, 0.2))
@@ -526,6 +553,23 @@ def test_step_follows_the_first_run_of_the_corner():
     assert ratio == pytest.approx(1 - dco.PERIOD_PER_CODE / dco.relative_period((20, 63)), rel=1e-9)
 
 
+def test_step_follows_the_step_period_of_the_first_run():
+    # The first run settled 0.2% above the period its step was taken from
+    first = dict(history_entry((31, 255), 6.2e9 * 1.002), step_period=1 / 6.2e9)
+    assert dco.step_period((31, 255), [first]) == pytest.approx(1 / 6.2e9, rel=1e-12)
+    ratio = dco.step_period((20, 64), [first]) / dco.step_period((20, 64), [history_entry((31, 255), 6.2e9)])
+    assert ratio == pytest.approx(1, rel=1e-12)
+
+
+def test_time_steps_of_each_timing():
+    period = 250 * PS
+    assert dco.time_steps(dco.BENCH_TIMING, period) == (pytest.approx(period / dco.STEPS_PER_CYCLE), None)
+    assert dco.time_steps(dco.BENCH_TIMING, period, cold=True) == (pytest.approx(period / 40), None)
+    assert dco.time_steps(dco.ANCHOR_TIMING, period) == (pytest.approx(period / 40), None)
+    assert dco.time_steps(dco.MODEL_TIMING, period) == (dco.LANE_STEP, lane.TMAX)
+    assert dco.time_steps(dco.MODEL_TIMING, period, cold=True) == (dco.LANE_STEP, lane.TMAX)
+
+
 def test_model_timing_is_the_lanes():
     assert dco.LANE_STEP == inspect.signature(lane.deck).parameters["step"].default
     assert dco.MODEL_TIMING.lane and not dco.BENCH_TIMING.lane
@@ -600,6 +644,20 @@ def test_figures_take_worst_clock_in_both_orders():
         assert figures["loaded_ring_ppm"] == pytest.approx(40, rel=1e-6)
 
 
+def test_clock_runs_compare_with_the_unloaded_run_on_their_step():
+    # The table run reads 1400 ppm slow against a finer step, which the unloaded runs beside the clock run share
+    references = [{"band": band, "fine": fine, "frequency": synthetic_frequency(band, fine) * 1.0014}
+                  for band, fine in ((16, 128), (0, 0), (31, 255))]
+    figures = dco.bench_figures(synthetic_results(), [clock_result(scale=1.0014 * (1 + 3e-6))], 16, references)
+    assert figures["loaded_ring_ppm"] == pytest.approx(3, rel=1e-3)
+    assert figures["f_min_ghz"] == pytest.approx(2.5 * 1.0014)
+    assert figures["f_max_ghz"] == pytest.approx(synthetic_frequency(31, 255) * 1.0014 / 1e9)
+    assert figures["fine_step_ppm"] == pytest.approx(200, rel=1e-6)
+    assert dco.bench_figures(synthetic_results(), [clock_result(scale=1.0014)], 16)["loaded_ring_ppm"] == \
+        pytest.approx(1400, rel=1e-6)
+    assert dco.bench_figures(synthetic_results(), [clock_result()], 16, [])["loaded_ring_ppm"] == pytest.approx(0)
+
+
 def test_figures_refuse_missing_code():
     results = [result for result in synthetic_results() if (result["band"], result["fine"]) != (31, 127)]
     with pytest.raises(MeasurementError, match="not simulated"):
@@ -647,7 +705,7 @@ def test_operating_band_at_the_ends():
 
 def fake_simulate(frequency_of, calls):
     def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
-                 residual=dco.RESIDUAL_PPM):
+                 residual=dco.RESIDUAL_PPM, **start):
         results = []
         for code in codes:
             calls.append((code, timing, residual))
@@ -671,12 +729,40 @@ def test_model_table_runs_the_anchors_and_the_target_band(monkeypatch, tmp_path)
     assert {(band, 0), (band, 255), (band + 1, 0)} <= set(found.table)
     # One run at the code interpolated linearly between the band's rails, a few codes from the exact one
     assert [fine for held, fine in found.table if held == band and 0 < fine < 255] == [pytest.approx(code, abs=3)]
-    assert found.runs == len(calls) == len(found.table) <= 13
-    assert all(timing == dco.MODEL_TIMING for _, timing, _ in calls)
-    assert all(residual == dco.MODEL_RESIDUAL_PPM for _, _, residual in calls)
+    assert found.runs == len(calls) <= 13
+    # The anchors run coarsely, and every point of the band search and the target band on the lane's step
+    anchors = [(anchor, fine) for anchor in (31, 16, 0) for fine in (255, 0)]
+    assert calls[:6] == [(anchor, dco.ANCHOR_TIMING, dco.COARSE_RESIDUAL_PPM) for anchor in anchors]
+    assert all(timing == dco.MODEL_TIMING and residual == dco.MODEL_RESIDUAL_PPM for _, timing, residual in calls[6:])
+    last = {code: timing for code, timing, _ in calls}
+    assert all(last[code] == dco.MODEL_TIMING for code in found.table if code[0] == band or code == (band + 1, 0))
     assert found.state.code in found.table
     table, band_again, runs, state = found
     assert band_again == band and runs == found.runs
+
+
+def test_anchor_timing_is_one_coarse_window():
+    assert dco.ANCHOR_TIMING == dco.Timing(lane=False, cycles=1, steps_per_cycle=40, restep=False, law=False)
+    assert dco.COARSE_STEPS_PER_CYCLE == 40 and dco.COARSE_STEPS_PER_CYCLE < dco.STEPS_PER_CYCLE
+    assert dco.MODEL_TIMING.lane and dco.MODEL_TIMING.cycles == 3 and not dco.MODEL_TIMING.restep
+    assert dco.BENCH_TIMING.restep and dco.BENCH_TIMING.steps_per_cycle == dco.STEPS_PER_CYCLE
+
+
+def test_model_table_reruns_an_anchor_of_the_target_band_on_the_lanes_step(monkeypatch, tmp_path):
+    # Band 16 holds the target, so both its anchors and band 17 at fine 0 are points of the target band
+    calls = []
+    monkeypatch.setattr(dco, "simulate", fake_simulate(synthetic_frequency, calls))
+    found = dco.model_table({}, tmp_path, target=synthetic_frequency(16, 100))
+    print([(code, timing.lane) for code, timing, _ in calls])
+    assert found.band == 16
+    first = {}
+    for code, timing, _ in calls:
+        first.setdefault(code, timing)
+    last = {code: timing for code, timing, _ in calls}
+    assert first[(16, 0)] == first[(16, 255)] == dco.ANCHOR_TIMING
+    assert last[(16, 0)] == last[(16, 255)] == last[(17, 0)] == dco.MODEL_TIMING
+    assert last[(31, 255)] == last[(0, 0)] == dco.ANCHOR_TIMING
+    assert [held for held, timing, _ in calls].count((16, 0)) == 2
 
 
 def test_model_table_reruns_an_unsettled_anchor_on_the_bench_step(monkeypatch, tmp_path):
@@ -685,21 +771,40 @@ def test_model_table_reruns_an_unsettled_anchor_on_the_bench_step(monkeypatch, t
 
     def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
                  residual=dco.RESIDUAL_PPM):
-        # Band 31 never settles on the lane's step, and band 16 at fine 0 decides the target band
-        if timing == dco.MODEL_TIMING and any(code[0] == 31 for code in codes):
+        # Band 31 never settles on the coarse step, and band 16 at fine 0 decides the target band
+        if timing == dco.ANCHOR_TIMING and any(code[0] == 31 for code in codes):
             calls.append((codes[0], timing, residual))
             raise MeasurementError("still moving: the last two windows differ by +146 ppm")
         return settled(environment, folder, codes, history, budget, loaded, timing, residual)
 
     monkeypatch.setattr(dco, "simulate", simulate)
     found = dco.model_table({}, tmp_path, target=4e9)
-    refused = [code for code, timing, _ in calls if timing == dco.MODEL_TIMING and code[0] == 31]
+    refused = [code for code, timing, _ in calls if timing == dco.ANCHOR_TIMING and code[0] == 31]
     rerun = [(code, residual) for code, timing, residual in calls if timing == dco.BENCH_TIMING]
     assert refused == [(31, 255), (31, 0)]
     assert rerun == [((31, 255), dco.COARSE_RESIDUAL_PPM), ((31, 0), dco.COARSE_RESIDUAL_PPM)]
     assert {(31, 0), (31, 255)} <= set(found.table)
     last = {code: timing for code, timing, _ in calls}
-    assert all(last[code] == dco.MODEL_TIMING for code in found.table if code[0] != 31)
+    assert all(last[code] == dco.ANCHOR_TIMING for code in found.table if code[0] in (0, 16) and code != (16, 0))
+    assert all(last[code] == dco.MODEL_TIMING for code in found.table if code[0] in (15, 16) and code != (16, 255))
+
+
+def test_model_table_reruns_an_anchor_whose_transient_stops(monkeypatch, tmp_path):
+    calls = []
+    settled = fake_simulate(synthetic_frequency, calls)
+
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
+                 residual=dco.RESIDUAL_PPM):
+        if timing == dco.ANCHOR_TIMING and codes[0] == (0, 255):
+            calls.append((codes[0], timing, residual))
+            raise ngspice.SimulationError("dco_b00_f255.sp stopped at 2.6e-10 s before 2e-09 s")
+        return settled(environment, folder, codes, history, budget, loaded, timing, residual)
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    found = dco.model_table({}, tmp_path, target=4e9)
+    assert [(code, timing) for code, timing, _ in calls if code == (0, 255)] == [
+        ((0, 255), dco.ANCHOR_TIMING), ((0, 255), dco.BENCH_TIMING)]
+    assert (0, 255) in found.table
 
 
 def test_model_table_stops_on_a_ring_that_does_not_oscillate(monkeypatch, tmp_path):
@@ -714,6 +819,230 @@ def test_model_table_refuses_a_target_out_of_reach(monkeypatch, tmp_path):
     monkeypatch.setattr(dco, "simulate", fake_simulate(lambda band, fine: synthetic_frequency(band, fine) / 3, []))
     with pytest.raises(MeasurementError, match="holds"):
         dco.model_table({}, tmp_path, target=4e9)
+
+
+# Runs
+
+def fake_runs(monkeypatch, frequency_of, residuals=()):
+    """Stand in for the simulator under run_code and record each deck it writes.
+
+    Each run settles at frequency_of(deck) with the next of residuals still to come.
+    """
+    decks, residuals = [], list(residuals)
+
+    def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
+                   layout=None, levels=None):
+        decks.append({"code": (band, fine), "stop": stop, "step": step, "largest": largest_step, "state": state})
+        return pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.sp"
+
+    def measure(time, columns, vdd, start=0.0, cycles=1, clock=False):
+        residual = residuals.pop(0) if residuals else 0.0
+        return {"frequency": frequency_of(decks[-1]), "moved_ppm": 0.0, "residual_ppm": residual, "swing": 0.3}
+
+    def read_state(log_text, code, nodes, bias_nets=()):
+        return dco.RingState(tuple(code), {node: 0.5 for node in nodes}, {net: 0.4 for net in bias_nets} or None)
+
+    monkeypatch.setattr(dco, "write_deck", write_deck)
+    monkeypatch.setattr(dco.ngspice, "run", lambda deck, folder, stop=None: "")
+    monkeypatch.setattr(dco, "read_waveforms", lambda path: (np.arange(2.0), np.zeros((2, 17))))
+    monkeypatch.setattr(dco, "read_state", read_state)
+    monkeypatch.setattr(dco, "measure", measure)
+    monkeypatch.setattr(dco, "settling_time", lambda *args, **kwargs: 1e-9)
+    return decks
+
+
+LAYOUT = dco.RingLayout(list(dco.RING_NODES) + ["xdco.xstage0.ntail", "xdco.xstage0.pmirror", "xdco.xstage0.tail"],
+                        {}, [], ["nbias"])
+
+
+def test_cold_start_runs_coarsely_and_then_on_the_step_of_its_period(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, lambda deck: 5.8e9)
+    budget = dco.RunBudget()
+    result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], budget, layout=LAYOUT)
+    print([(deck["step"] / PS, deck["state"] is None) for deck in decks])
+    assert len(decks) == budget.used == 2
+    assert decks[0]["state"] is None and decks[0]["step"] == pytest.approx(dco.COLD_PERIOD / 40)
+    assert decks[1]["state"] is not None and decks[1]["step"] == pytest.approx(1 / 5.8e9 / dco.STEPS_PER_CYCLE)
+    assert result["step_period"] == pytest.approx(1 / 5.8e9) and result["runs"] == 2
+
+
+def test_cold_start_does_not_count_against_the_attempts(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, lambda deck: 5.8e9, residuals=[0.0, 30.0, 20.0, 9.0, 1.0])
+    result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), layout=LAYOUT)
+    assert len(decks) == 1 + dco.ATTEMPTS
+    assert result["residual_ppm"] == 9.0
+
+
+def test_anchor_cold_start_takes_no_second_step(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, lambda deck: 5.8e9)
+    result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), timing=dco.ANCHOR_TIMING,
+                          layout=LAYOUT, residual=dco.COARSE_RESIDUAL_PPM)
+    assert len(decks) == 1
+    assert decks[0]["step"] == pytest.approx(dco.COLD_PERIOD / 40) and decks[0]["largest"] is None
+    assert result["step_period"] == dco.COLD_PERIOD
+    # A later anchor takes a fortieth of its expected period, and of its measured period when it goes on
+    decks = fake_runs(monkeypatch, lambda deck: 3.2e9, residuals=[80.0, 1.0])
+    later = dco.run_code({"vdd": 0.7}, tmp_path, (16, 255), [result], dco.RunBudget(), timing=dco.ANCHOR_TIMING,
+                         layout=LAYOUT, residual=dco.COARSE_RESIDUAL_PPM)
+    expected = dco.start_of((16, 255), [result]).period
+    assert expected != pytest.approx(dco.step_period((16, 255), [result]), rel=1e-3)
+    assert [deck["step"] for deck in decks] == [pytest.approx(expected / 40), pytest.approx(1 / 3.2e9 / 40)]
+    assert later["step_period"] == pytest.approx(1 / 3.2e9)
+
+
+def test_model_runs_take_the_lanes_step(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, lambda deck: 4.0e9)
+    history = [history_entry((20, 0), 3.96e9)]
+    dco.run_code({"vdd": 0.7}, tmp_path, (20, 40), history, dco.RunBudget(), timing=dco.MODEL_TIMING, layout=LAYOUT)
+    assert [(deck["step"], deck["largest"]) for deck in decks] == [(dco.LANE_STEP, lane.TMAX)]
+
+
+def test_a_run_can_release_nets_and_lengthen_its_allowance(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, lambda deck: 4.0e9, residuals=[8.0, 1.0])
+    entry = history_entry((20, 63), 4.0e9)
+    nodes = dict(entry["state"].nodes, **{"xdco.xstage0.ntail": 0.33, "xdco.xstage0.pmirror": 0.35,
+                                        "xdco.xstage0.tail": 0.2})
+    entry["state"] = dco.RingState((20, 63), nodes, {"nbias": 0.47})
+    dco.run_code({"vdd": 0.705}, tmp_path, (20, 63), [entry], dco.RunBudget(), layout=LAYOUT,
+                 allowance=dco.SUPPLY_CYCLES, released=dco.TAIL_MIRROR_NET)
+    first, second = decks
+    assert not dco.TAIL_MIRROR_NET.search("xconv0.mirror") and not dco.TAIL_MIRROR_NET.search("xdco.xstage0.tail")
+    assert "xdco.xstage0.tail" in first["state"].nodes
+    assert not {"xdco.xstage0.ntail", "xdco.xstage0.pmirror"} & set(first["state"].nodes)
+    assert first["state"].bias == {"nbias": 0.47}
+    period = 1 / 4.0e9
+    assert first["stop"] == pytest.approx((dco.SUPPLY_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
+    # The run that goes on holds its own state in full, with the short allowance of the same code
+    assert "xdco.xstage0.ntail" in second["state"].nodes
+    assert second["stop"] == pytest.approx((dco.SAME_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
+
+
+def sweep_residuals(monkeypatch, band_law=1.03):
+    calls = []
+
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
+                 residual=dco.RESIDUAL_PPM, **start):
+        results = []
+        for code in codes:
+            calls.append((tuple(code), residual))
+            result = history_entry(tuple(code), 2.5e9 * band_law ** code[0] * 1.0002 ** code[1])
+            history.append(result)
+            results.append(result)
+        return results
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    return calls
+
+
+def test_sweep_holds_only_the_fine_step_codes_to_the_tight_residual(monkeypatch, tmp_path):
+    calls = sweep_residuals(monkeypatch)
+    band, frequency = dco.sweep({}, tmp_path, [], dco.RunBudget())
+    print(band, calls)
+    tight = {code for code, residual in calls if residual == dco.RESIDUAL_PPM}
+    assert band == 15
+    assert tight == set(dco.step_codes(31) + dco.step_codes(15))
+    assert {code for code, residual in calls if residual == dco.COARSE_RESIDUAL_PPM} >= {
+        (30, 255), (0, 255), (0, 0), (1, 0), (31, 0), (30, 0), (15, 0), (16, 0)}
+    assert len(calls) == len(set(calls))
+    assert set(dco.band_codes(band) + dco.step_codes(band) + dco.step_codes(31)) <= set(frequency)
+
+
+# Scope
+
+def test_scope_from_the_environment():
+    assert dco.bench_scope({}) is None
+    assert dco.bench_scope({"RX16_DCO_SCOPE": ""}) is None
+    assert dco.bench_scope({"RX16_DCO_SCOPE": "fine-steps"}) == "fine-steps"
+    for value in ("fine_steps", "Fine-steps", " fine-steps", "all"):
+        with pytest.raises(MeasurementError, match="RX16_DCO_SCOPE"):
+            dco.bench_scope({"RX16_DCO_SCOPE": value})
+
+
+def test_a_bad_scope_fails_before_any_run(monkeypatch, capsys):
+    def simulate(*args, **kwargs):
+        raise AssertionError("the bench ran a code")
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setenv("RX16_DCO_SCOPE", "fine")
+    assert dco.main() == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "RX16_DCO_SCOPE = 'fine'" in error and "fine-steps" in error
+
+
+def scope_environment(monkeypatch, tmp_path):
+    environment = {"corner": "tt", "dir": tmp_path, "vdd": 0.7}
+    monkeypatch.setattr(dco.ngspice, "environment", lambda: environment)
+    return environment
+
+
+def test_fine_steps_scope_runs_band_31_steps_and_both_ends(monkeypatch, tmp_path, capsys):
+    scope_environment(monkeypatch, tmp_path)
+    calls = []
+    monkeypatch.setattr(dco, "simulate", fake_simulate(synthetic_frequency, calls))
+    monkeypatch.setattr(dco, "whole_bench", lambda *args: pytest.fail("the whole bench ran"))
+    monkeypatch.setenv("RX16_DCO_SCOPE", "fine-steps")
+    assert dco.main() == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert [code for code, _, _ in calls] == dco.step_codes(31)[::-1] + [(0, 0), (0, 0), (31, 255)]
+    assert [residual for _, _, residual in calls] == [dco.RESIDUAL_PPM] * 6 + [dco.COARSE_RESIDUAL_PPM] + [
+        dco.RESIDUAL_PPM] * 2
+    assert [timing for _, timing, _ in calls] == [dco.BENCH_TIMING] * 7 + [dco.REFERENCE_TIMING] * 2
+    printed = ngspice.figures(output)
+    assert list(printed) == ["fine_step_ppm", "f_min_ghz", "f_max_ghz", "cpu_s"]
+    assert printed["fine_step_ppm"] == pytest.approx(200, rel=1e-5)
+    assert printed["f_min_ghz"] == pytest.approx(2.5)
+    assert printed["f_max_ghz"] == pytest.approx(synthetic_frequency(31, 255) / 1e9, rel=1e-5)
+    assert "band 31 fine 254 to 255: +200.0 ppm" in output
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_whole_bench_runs_without_a_scope(monkeypatch, tmp_path, capsys, value):
+    scope_environment(monkeypatch, tmp_path)
+    ran = []
+    monkeypatch.setattr(dco, "whole_bench", lambda *args: ran.append("whole") or {"band_4ghz": 23.0})
+    monkeypatch.setattr(dco, "fine_step_bench", lambda *args: ran.append("fine steps") or {})
+    if value is None:
+        monkeypatch.delenv("RX16_DCO_SCOPE", raising=False)
+    else:
+        monkeypatch.setenv("RX16_DCO_SCOPE", value)
+    assert dco.main() == 0
+    assert ran == ["whole"]
+    assert "band_4ghz = 23" in capsys.readouterr().out
+
+
+def fine_step_table(moved=None):
+    moved = moved or {}
+    codes = dco.step_codes(31) + [(0, 0)]
+    return {code: synthetic_frequency(*code) * moved.get(code, 1.0) for code in codes}
+
+
+# The ends of the range on the finer step read 1300 ppm faster than the table
+ENDS = {(0, 0): 2.5e9 * 1.0013, (31, 255): synthetic_frequency(31, 255) * 1.0013}
+
+
+def test_fine_step_figures_known_answer_and_either_sign():
+    figures = dco.fine_step_figures(fine_step_table(), ENDS)
+    assert figures == {"fine_step_ppm": pytest.approx(200, rel=1e-6), "f_min_ghz": pytest.approx(2.5 * 1.0013),
+                       "f_max_ghz": pytest.approx(synthetic_frequency(31, 255) * 1.0013 / 1e9)}
+    for code, factor in (((31, 64), 1.0006), ((31, 128), 0.999), ((31, 254), 0.9994), ((31, 63), 1.001)):
+        assert dco.fine_step_figures(fine_step_table({code: factor}), ENDS)["fine_step_ppm"] > 700
+
+
+def test_fine_step_figures_read_crossed_fine_bits():
+    figures = dco.fine_step_figures(fine_step_table({(31, 64): 1.0002 ** 64}), ENDS)
+    assert figures["fine_step_ppm"] == pytest.approx((1.0002 ** 65 - 1) * 1e6, rel=1e-6)
+    assert figures["fine_step_ppm"] > 500
+
+
+@pytest.mark.parametrize("code", [(0, 0), (31, 255), (31, 63)])
+def test_fine_step_figures_refuse_a_missing_code(code):
+    table, ends = fine_step_table(), dict(ENDS)
+    del table[code]
+    ends.pop(code, None)
+    with pytest.raises(MeasurementError):
+        dco.fine_step_figures(table, ends)
 
 
 # Decks
@@ -736,6 +1065,8 @@ def test_deck_holds_ring_bias_and_operating_point(tmp_path):
     assert sum(int(line.split("m=")[1]) for line in text.splitlines() if line.startswith("Nload")) >= 8 * 5
     assert "tran 2.5e-12 3e-09 0 2.5e-12" in text
     assert text.count('echo "state ') == len(dco.state_nodes(real_text()))
+    assert text.count('echo "bias ') == len(dco.ring_layout(real_environment(tmp_path)).bias)
+    assert ".nodeset" not in text
 
 
 def test_deck_from_a_state_and_with_the_lane_step(tmp_path):
@@ -748,6 +1079,53 @@ def test_deck_from_a_state_and_with_the_lane_step(tmp_path):
     assert f"tran 1e-12 3e-09 0 {lane.TMAX}" in text
     held = held_values([line for line in text.splitlines() if line.startswith(".ic")])
     assert held["xclk.o0p"] == pytest.approx(0.55) and held["xclk.xbuf0.tail"] == pytest.approx(0.19)
+    # The code's static nets guess the operating point, and no net is both held and guessed
+    guessed = held_values([line.replace(".nodeset", ".ic", 1) for line in text.splitlines()
+                           if line.startswith(".nodeset")])
+    assert len(guessed) == 4 * 8 and not set(guessed) & set(held)
+    assert guessed["xclk.xdco.xstage2.fine7_bar"] == 0.0 and guessed["xclk.xdco.xstage2.fine6_bar"] == 0.7
+    assert guessed["xclk.xdco.xstage2.fine0_bar"] == 0.7
+
+
+def test_layout_knows_the_static_and_bias_nets(tmp_path):
+    layout = dco.ring_layout(real_environment(tmp_path))
+    assert layout.bias[:4] == ["iref", "nbias", "pbias", "vcm"]
+    assert "xbias.pref" in layout.bias and "xbias.oout" in layout.bias
+    assert not set(layout.bias) & dco.RAILS
+    assert len(layout.static) == 4 * 8 and "xdco.xstage3.fine5_bar" in layout.static
+    assert not set(layout.static) & set(layout.nodes)
+
+
+def test_static_levels_and_guesses():
+    assert dco.static_level("xdco.xstage0.fine7_bar", (3, 0b10000000), 0.7) == 0.0
+    assert dco.static_level("xdco.xstage0.fine6_bar", (3, 0b10000000), 0.7) == 0.7
+    assert dco.static_level("band2_bar", (0b00100, 0), 0.665) == 0.0
+    with pytest.raises(MeasurementError):
+        dco.static_level("xdco.xstage0.tail", (3, 0), 0.7)
+    layout = dco.RingLayout([], {}, ["xdco.xstage0.fine1_bar"], ["nbias"])
+    state = dco.RingState((20, 0), {}, {"nbias": 0.468})
+    assert dco.operating_guesses("xclk.", layout, (20, 2), 0.7, state) == {"xclk.xdco.xstage0.fine1_bar": 0.0,
+                                                                          "nbias": 0.468}
+    assert dco.operating_guesses("xclk.", layout, (20, 0), 0.7) == {"xclk.xdco.xstage0.fine1_bar": 0.7}
+    lines = dco.guess_lines({f"n{index}": 0.1 * index for index in range(8)})
+    assert lines == [".nodeset v(n0)=0.0000 v(n1)=0.1000 v(n2)=0.2000 v(n3)=0.3000 v(n4)=0.4000 v(n5)=0.5000",
+                     ".nodeset v(n6)=0.6000 v(n7)=0.7000"]
+
+
+def test_read_state_takes_the_bias_nets():
+    log = "state o0p = 0.5771\nbias nbias = 0.4681\nbias xbias.pref = 3.4e-01\n"
+    state = dco.read_state(log, (20, 64), ["o0p"], ["nbias", "xbias.pref"])
+    assert state == dco.RingState((20, 64), {"o0p": 0.5771}, {"nbias": 0.4681, "xbias.pref": 0.34})
+    assert dco.read_state(log, (20, 64), ["o0p"]).bias is None
+    assert dco.bias_lines(["nbias"]) == ["let bias_value = v(nbias)[length(time) - 1]",
+                                         'echo "bias nbias = $&bias_value"']
+    with pytest.raises(MeasurementError, match="vcm"):
+        dco.read_state(log, (20, 64), ["o0p"], ["nbias", "vcm"])
+    with pytest.raises(MeasurementError):
+        dco.read_state(log.replace("0.4681", "nan"), (20, 64), ["o0p"], ["nbias"])
+    # A scaled state keeps its bias nets
+    assert dco.scaled(dco.RingState((20, 64), dict.fromkeys(dco.RING_NODES, 0.5), {"nbias": 0.47}), 1.1).bias == {
+        "nbias": 0.47}
 
 
 def test_loaded_deck_carries_the_lane_loads(tmp_path):
@@ -817,6 +1195,28 @@ def test_stage_gains_refuse_a_missing_cell(tmp_path):
         dco.stage_gains(gain_environment(tmp_path, cells), tmp_path, [(0, 0)])
 
 
+def test_stage_gain_guesses_copy_the_ring_run_at_each_code(tmp_path):
+    environment = real_environment(tmp_path)
+    nodes = {node: 0.45 + (0.05 if node.endswith("p") else -0.05) for node in dco.RING_NODES}
+    nodes.update({"xdco.xstage0.tail": 0.2, "xdco.xstage0.plate_fine7_set_p": 0.01, "xdco.xstage1.tail": 0.3,
+                  "xbuf0.tail": 0.155, "buf0p": 0.40, "buf0n": 0.50})
+    run = {"code": (20, 63), "state": dco.RingState((20, 63), nodes, {"nbias": 0.468})}
+    loaded = {"code": (20, 63), "loaded": True, "state": dco.RingState((20, 63), {}, {"nbias": 0.9})}
+    guesses = dco.stage_gain_guesses(environment, [(0, 0), (20, 63)], [run, loaded])
+    print(sorted(guesses))
+    assert guesses["nbias"] == 0.468
+    assert guesses["common_1"] == guesses["outn_1"] == pytest.approx(0.45)
+    assert guesses["bufp_1"] == guesses["invn_1"] == pytest.approx(0.45)
+    for instance in ("xreference_1", "xstage_1", "xnext_1"):
+        assert guesses[f"{instance}.tail"] == 0.2 and guesses[f"{instance}.plate_fine7_set_p"] == 0.01
+        assert guesses[f"{instance}.fine6_bar"] == 0.7 and guesses[f"{instance}.fine5_bar"] == 0.0
+    assert guesses["xbuffer_1.tail"] == guesses["xinverse_1.tail"] == 0.155
+    assert not any(name.endswith("_0") or "_0." in name for name in guesses)
+    lines = dco.stage_gain_deck(environment, tmp_path, [(0, 0), (20, 63)], guesses).read_text().splitlines()
+    assert any(line.startswith(".nodeset ") and "v(xstage_1.tail)=0.2000" in line for line in lines)
+    assert max(index for index, line in enumerate(lines) if line.startswith(".nodeset")) < lines.index(".control")
+
+
 @pytest.mark.parametrize("case, message", [
     ("stage_gain_log_missing.txt", "no gain"),
     ("stage_gain_log_garbled.txt", "no gain"),
@@ -856,6 +1256,7 @@ def test_supply_runs_move_ring_and_bias_together(tmp_path, monkeypatch):
 
     def fake_simulate(environment, folder, codes, history=None, budget=None, **options):
         seen.append((environment["vdd"], pathlib.Path(folder).name, list(codes), len(history)))
+        assert options == {"allowance": dco.SUPPLY_CYCLES, "released": dco.TAIL_MIRROR_NET}
         history.append({"frequency": 0.0})
         return [{"frequency": 4e9 * (1 + (environment["vdd"] - 0.7) * 0.16), "residual_ppm": 1.0}]
 
