@@ -120,7 +120,7 @@ The bench also prints each seed's trim step with its sign, from the seed's offse
 
 ## DCO bench
 
-The DCO bench runs the ring with the lane's bias block, the clock buffers and converters, and on each clock every gate that `rx_afe` hangs on it. Every off capacitor plate of `dco_stage` is held to a fixed level through a weak resistor, so no plate floats. A run starts from the state in which the nearest code already run ended (the ring, the tails, the buffers and converters, and every capacitor plate), with the ring's swing scaled to the new code. A frequency counts only once two successive windows of the eight ring crossings agree within 100 ppm. The largest time step is a hundredth of the expected period, so the integration error is the same at every code and cancels from the fine steps.
+The DCO bench runs the ring with the lane's bias block, the clock buffers and converters, and on each clock every gate that `rx_afe` hangs on it. Every off capacitor plate of `dco_stage` is held to a fixed level through a weak resistor, so no plate floats. A run starts from the state in which the nearest code already run ended (the ring, the tails, the buffers and converters, and every capacitor plate), with the ring's swing scaled to the new code. A frequency counts only once two successive windows of the eight ring crossings agree within 100 ppm, and each crossing is taken on a cubic through two samples either side, because a straight line between samples moved one-cycle windows by 10 to 40 ppm. The largest time step of the table runs is a fiftieth of the expected period, so the integration error is the same at every code and cancels from the fine steps. The loaded run, its unloaded reference and the two ends of the range take a hundredth, because the clock phase error and the reach are absolute figures. Every run from a settled state guesses the bias block's nets and the code-held nets with `.nodeset`, which saves the gmin stepping of each operating point, and the supply runs leave each stage's tail mirror to the operating point, so they settle in one run.
 
 | Figure | Meaning |
 |---|---|
@@ -129,8 +129,11 @@ The DCO bench runs the ring with the lane's bias block, the clock buffers and co
 | `stage_gain` | least differential gain of one stage at 1 MHz, with the next stage and two clock buffers as its load, at the operating code and at both ends of the range |
 | `supply_ppm_per_mv` | move of the ring at the operating code for a millivolt of the supply that ring and bias share |
 | `duty_pct_min`, `duty_pct_max`, `phase_error_ps` | duty cycle and largest static phase error of the eight sampler clocks in the loaded run |
+| `loaded_ring_ppm` | move of the ring at the operating code when the lane's loads are added, against an unloaded run on the same step |
 
-The model's DCO points come from the same runs. The operating band's points take the lane's own 3 ps largest time step, so that the model's table is the ring that the lane runs, and the anchor bands 0, 16 and 31, which only shape the table away from the target, take a shorter run on a coarser step.
+The model's DCO points come from the same runs. The operating band's points take the lane's own 3 ps largest time step, so that the model's table is the ring that the lane runs, and the anchor bands 0, 16 and 31, which only shape the table away from the target, take one window on a fortieth of the expected period, which reads them 1400 to 2700 ppm slow.
+
+With `RX16_DCO_SCOPE=fine-steps` the bench runs band 31's fine steps and the two ends of the range alone, in about 80 CPU seconds at tt, and prints `fine_step_ppm` of band 31, `f_min_ghz` and `f_max_ghz`. The crossed-fine-bits fault runs that scope at tt.
 
 ## Model bench
 
