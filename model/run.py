@@ -271,7 +271,10 @@ def trained_link(found):
 def ber_log10(found, record):
     """BER estimate at the tracked sampling phases of the lane case, with the stated noise and jitter."""
     model = found["model"]
-    phases = (np.asarray(record["phases"]) + 0.5) % 1.0 - 0.5
+    phases = np.asarray(record.get("phases", []), dtype=float)
+    if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise BenchError("the BER estimate needs the lane case's tracked sampling phases")
+    phases = (phases + 0.5) % 1.0 - 0.5
     phases = phases[np.linspace(0, phases.size - 1, BER_PHASES).astype(int)]
     positions = (np.arange(model.symbols.size)[:, None] + phases[None, :]).ravel()
     signs = np.repeat(model.symbols, phases.size)

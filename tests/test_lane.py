@@ -550,3 +550,36 @@ def test_shifted_period_follows_the_fine_gain():
         run.shifted_period(62.5e-12, 1, 0.0)
     with pytest.raises(run.BenchError):
         run.shifted_period(62.5e-12, -3000, 1.6e6)
+
+
+class RampModel:
+    """A link model whose wave is level times the bit, plus ramp volts a UI about each bit's centre."""
+
+    def __init__(self, level, ramp):
+        self.symbols = np.array([1.0, -1.0, 1.0, 1.0, -1.0, -1.0, 1.0])
+        self.level, self.ramp = level, ramp
+
+    def received(self, positions):
+        nearest = np.rint(positions)
+        return self.symbols[nearest.astype(int) % self.symbols.size] * self.level + self.ramp * (positions - nearest)
+
+
+def test_ber_log10_known_answers():
+    from scipy.special import log_ndtr
+    print("7 mV of margin and 1 mV of noise give log10 Q(7); a slope whose jitter term equals the noise gives Q(7/sqrt 2)")
+    record = {"phases": [3.0, 4.0, 5.0], "offset_mv": 0.0}
+    flat = run.ber_log10({"model": RampModel(7e-3, 0.0)}, record)
+    assert flat == pytest.approx(log_ndtr(-7.0) / np.log(10), abs=0.01)
+    jitter = np.hypot(run.TX_JITTER, run.DCO_JITTER)
+    sloped = run.ber_log10({"model": RampModel(7e-3, run.SAMPLER_NOISE * run.UI / jitter)}, record)
+    assert sloped == pytest.approx(log_ndtr(-7.0 / np.sqrt(2)) / np.log(10), abs=0.01)
+    offset = run.ber_log10({"model": RampModel(7e-3, 0.0)}, {**record, "offset_mv": -2.0})
+    assert offset == pytest.approx(log_ndtr(-5.0) / np.log(10), abs=0.01)
+
+
+@pytest.mark.parametrize("phases", [[], [0.1, np.nan], [[0.1, 0.2]]])
+def test_ber_log10_refuses_missing_or_garbled_phases(phases):
+    with pytest.raises(run.BenchError):
+        run.ber_log10({"model": RampModel(7e-3, 0.0)}, {"phases": phases, "offset_mv": 0.0})
+    with pytest.raises(run.BenchError):
+        run.ber_log10({"model": RampModel(7e-3, 0.0)}, {"offset_mv": 0.0})
