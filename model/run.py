@@ -27,12 +27,14 @@ SETTLE_BITS = 64
 COMPARE_BITS = 127
 SPARE_BITS = 24
 RESET_RELEASE = 0.5e-9
-CLOCK_RUN = 2.5e-9
+# A clock run settles within about 0.6 ns of its start and then needs two windows of four DCO periods
+CLOCK_RUN = 3.0e-9
 CLOCK_ATTEMPTS = 4
 CLOCK_TOLERANCE = 2.0
 # A clock run counts only when its last two windows agree, as a DCO point does. A window holds
 # four DCO periods, because at a 3 ps step the integration error beats with the period and moves
 # single periods by about 0.06 ps, which read 157 ppm between windows of two periods at ff_cold.
+# Both windows must miss the run's first nanosecond, where the ss_hot_rclow ring still settled.
 CLOCK_AGREEMENT_PPM = 100.0
 CLOCK_WINDOW_PERIODS = 4
 # Accept a clock run whose target lies from half a code below its code to one code above
