@@ -227,3 +227,13 @@ Findings of the review of the model and corner landings
      - breaks the sign-off's rules
      - Every bench runs every deck that its figures come from, and the store is removed.
      - ``tests/test_ngspice.py`` (every run reaches the simulator) and the whole CI run.
+   * - R18
+     - CI cost about 380 CPU minutes once no run was shared: the lane bench 1235 to 1259 CPU s a corner, the model bench about 800, the DCO bench 374 to 799, the sampler bench 320 to 442, and the two circuit faults about 40 minutes on two cores after every other check. A 2-core machine would not finish inside CI's 120 minutes.
+     - nothing lands
+     - The lane deck, its clock runs and the model's DCO points run at a 3 ps largest step, and the lane deck with KLU. The model's anchor bands take one window on a coarse step. A clock run within two codes of the target ends the search. The DCO bench takes its crossings on a cubic and guesses each operating point, so its runs settle without reruns. The inverted-trim fault runs the rowless calibration bench at tt, and the crossed-fine-bits fault the DCO bench's fine-step scope at tt.
+     - ``tools/bench_times.py`` (``tests/test_bench_times.py``) prints each bench's CPU time at every corner and each fault's CPU and wall time, and ``tools/check.sh`` the whole run's CPU minutes and wall time, in every CI run. CIRUN
+   * - R35
+     - 200 CPU minutes lies below the floor of the lane and model benches' fixed runs unless a large item is cut.
+     - CI time
+     - A costed floor in the README. The large item cut is the lane deck's step, from 2 to 3 ps with the clock runs and the model's operating-band DCO points, checked on the ss_hot lane at 2, 3 and 4 ps, then at ss_cold and ff_cold.
+     - The ss_hot lane at 3 ps kept 0 errors, 207.9 mV and 0.490 UI against 206.5 mV and 0.477 UI at 2 ps (design notes, "Lane step"), and the whole CI run (CPU total above).

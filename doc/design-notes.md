@@ -259,3 +259,23 @@ The converter now has two mirror amplifiers on one 200 Ω tail, one following ea
 **Unequal phase loads.** The demux flops loaded phases 3 and 7 with 12 PMOS and 12 NMOS gate fins each, phases 1 and 5 carried one flop, phases 2 and 6 two clock gates, phase 0 the divider and phase 4 nothing, because `div2` left `clkb` unconnected. With the old clock path the demux2 bench read phases 3 and 7 1.51 ps late and phase 4 1.17 ps early at ss_hot, a spread of 2.7 ps (same run as above). Every phase now carries 12 PMOS and 12 NMOS gate fins. `div2` puts dummy gates on `clk` and `clkb` up to that load, and `demux2` does the same on phases 1, 2, 5 and 6. Each dummy has its drain, source and body on its own rail. Phases 3 and 7 now lead the others by about 0.8 ps, so such a gate loads a phase slightly more than a flop's clock gate, whose source is often an internal node.
 
 **Clock path window ends.** The first ff_cold run stopped with "clock 7 does not rise in every period", because the check asked for a rise within one period of each end of the measured window. Phase 7 rose 0.1 ps after the window opened, before its first time point, so its first rise counted was 250.1 ps in. The check now allows a quarter period at each end, and a test holds a rise at that place.
+
+## Sign-off cost
+
+**Runs shared between benches.** The model and lane benches took each other's DCO, eq, sampler and eqos decks from a store of finished decks in the sign-off's output folder. Its key was the deck's text with its included files, which left out the co-simulation library and the OSDI model, so a changed build could take an old result, and the sign-off's rules allow no result to pass between benches at all. The store is removed and every bench runs every deck that its figures come from. Without the store, single runs of commit a25fc1d on this machine cost 797 CPU s for the model bench at tt and 1235 and 1259 CPU s for the lane bench at tt and ss_hot, and the whole CI run would have cost about 380 CPU minutes.
+
+**Lane step.** The lane deck, its clock runs and the model's DCO points ran at a 2 ps largest step, and the lane deck alone cost about 500 CPU s a corner. The same ss_hot lane bench was run at 2, 3 and 4 ps (schematic, `signoff sim` at commit a25fc1d with `lane.TMAX` changed, every other line the same):
+
+| Largest step | Errors in 127 bits | Eye height | Eye width | Ring over the compare | Model eye error | Bench CPU |
+|---|---|---|---|---|---|---|
+| 2 ps | 0 | 206.5 mV | 0.477 UI | +717 ppm | 1.4% | 1259 s |
+| 3 ps | 0 | 207.9 mV | 0.490 UI | +500 ppm | 1.1% | 909 s |
+| 4 ps | 0 | 197.9 mV | 0.508 UI | +494 ppm | 1.5% | 918 s |
+
+The lane now runs at 3 ps, where no figure moved by more than its spread between corners. At 4 ps the eye fell by 4% and the first clock run missed its code window, so 4 ps saves nothing. The lane deck also failed to use KLU, which every other deck uses. With KLU the ss_hot lane deck at 3 ps gives the same waveforms within 0.2 µV and the same clock edges for 342 CPU s against 375 CPU s.
+
+**Clock run refused at ff_cold.** At 3 ps the ff_cold lane stopped with "the ring still moves in the clock run", its last window 157 ppm from the one before. The DCO periods of that run repeat 250.05, 249.94 and 250.01 ps, because 3 ps steps beat with a 250 ps period every three periods, and a window of two periods cannot average that out. A window now holds four periods. The seven clock runs of the 2, 3 and 4 ps lanes then read −49 to +49 ppm, and the ff_cold lane compared 127 bits with no errors (eye 275.9 mV, 0.71 UI, ring +127 ppm).
+
+**DCO bench.** Most of the DCO bench's 559 CPU s at tt went to reruns. A crossing taken on a straight line between samples moved a one-cycle window by 10 to 40 ppm, which the 5 ppm residual test read as a ring still settling, and each supply run started its tail mirrors 400 ppm off and was refused up to three times. The crossings are now taken on a cubic through two samples either side, the table runs take a fiftieth of the period, each supply run leaves the tail mirrors to the operating point, and every run from a settled state guesses the bias block's nets with `.nodeset`, which saves the gmin stepping of its operating point. The bench then cost 192 CPU s at tt and 131 CPU s at ss_hot, and every fine step at tt moved by at most 5.6 ppm. At ss_hot `fine_step_ppm` rose from 419.5 to 427.7 ppm, because the old run accepted band 31 at fine 255 on its third attempt with 7.5 ppm still to come.
+
+**Faults.** The inverted-trim fault ran the whole model bench at tt twice, clean and planted, one after the other (about 2 × 1260 CPU s), and the crossed-fine-bits fault reran the whole DCO bench at the five corners on two cores (383 to 604 CPU s a corner). Both ran after every other check, for 39 of the 90 minutes of the CI run. The inverted trim now runs the calibration bench at tt (the sampler runs and five cases of the link model, 80 CPU s clean and 72 planted), and the crossed bits the DCO bench's fine-step scope at tt (80 CPU s clean and 82 planted). Each still fails through the figure that it names.
