@@ -14,9 +14,9 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **No operating point for the whole lane.** With the ring held at its `.ic` and the adc and dac bridges of the co-simulated logic in the deck, the lane found no operating point at tt and ff_cold, while it did at ss_hot and ss_cold. Seven attempts changed the bridges, the transient operating point and the solver, and all failed the same way, so they were read as a fault of the bridges. That premise was wrong. The 1 TΩ shunt (`rshunt=1e12`) is too weak for gmin stepping at the sampler latch nodes, and when stepping failed ngspice fell back to its transient operating point, which drops the `.ic` holds, so the ring started free from a point that was not its `.ic`. The lane, dco and ctle decks now shunt every node with 10 GΩ (`rshunt=1e10`), which lets dynamic gmin stepping finish, and switch the fallback off (`optran 1 1 1 0 100n 0`), so a failed operating point fails openly. The tt lane then compared 127 bits with no errors (`make lane`, schematic).
 
-**First lane run on transistors (open).** At ss_hot the lane bench ran to the end in 915 CPU seconds: 43 errors in 127 compared bits (lag −2 bits after the stream alignment), a vote balance of −0.18 (late votes dominating), an energy of 0.64 pJ/bit from both supplies, and −38 mV of DC on the eq input over the 127 UI before the first compared bit, which fails the 5 mV start-up check. Read again offline, the data clocks of that run were 63.5 ps apart on average, not 62.5 ps: the ring ran about 1.6% slow in the whole front end at the code that the DCO runs (with 2 fF stated clock loads) had put at 4.0000 GHz. The samplers' real clock loads and the demux slow the ring, and no CDR loop can pull 1.6% in 12 ns, so the sampling point walked through the data. The bench now measures the loaded ring in each clock run and moves fine by the error over the band's fine gain, up to three clock runs, before it launches the data. Two measurement slips showed up in the same run and are mended: the eye labelled the sent bits without the lag that the compare found, and the start-up DC was averaged over a window that was half idle line, which read −38 mV. Fitted under the sent bits, the DC at the eq input over the compared bits is 5.0 to 6.0 mV, still above the 5 mV start-up limit. PRBS7 from its usual all-ones state has a running disparity of 10 after the 64 settling bits, which charges the 50 ns coupling network by a few millivolts. The lane now starts PRBS7 from state 24, whose running disparity stays within 3 over the settling bits.
+**First lane run on transistors (mended).** At ss_hot the lane bench ran to the end in 915 CPU seconds: 43 errors in 127 compared bits (lag −2 bits after the stream alignment), a vote balance of −0.18 (late votes dominating), an energy of 0.64 pJ/bit from both supplies, and −38 mV of DC on the eq input over the 127 UI before the first compared bit, which fails the 5 mV start-up check. Read again offline, the data clocks of that run were 63.5 ps apart on average, not 62.5 ps: the ring ran about 1.6% slow in the whole front end at the code that the DCO runs (with 2 fF stated clock loads) had put at 4.0000 GHz. The samplers' real clock loads and the demux slow the ring, and no CDR loop can pull 1.6% in 12 ns, so the sampling point walked through the data. The bench now measures the loaded ring in each clock run and moves fine by the error over the band's fine gain, up to three clock runs, before it launches the data. Two measurement slips showed up in the same run and are mended: the eye labelled the sent bits without the lag that the compare found, and the start-up DC was averaged over a window that was half idle line, which read −38 mV. Fitted under the sent bits, the DC at the eq input over the compared bits is 5.0 to 6.0 mV, still above the 5 mV start-up limit. PRBS7 from its usual all-ones state has a running disparity of 10 after the 64 settling bits, which charges the 50 ns coupling network by a few millivolts. The lane now starts PRBS7 from state 24, whose running disparity stays within 3 over the settling bits.
 
-**Second lane run at ss_hot (open).** With the fine code moved by three clock runs (29.9, 69.9 and 73.5, ending 0.33 codes from 4 GHz) and PRBS7 from state 24, `make lane CORNER=ss_hot` compared 127 bits with 18 errors. The eye at the sampler inputs is 190 mV high and 0.37 UI wide, the DC at the eq input is 0.69 mV, the energy is 0.64 pJ/bit and the vote balance is −0.44. A negative balance means that late votes dominate, so the data clocks sample late in an eye that is open. This fits the launch, which takes the best sampling instant of the model's pulse response at the 50% crossing of each data clock and leaves out the StrongARM's own decision delay after that crossing. The same run also showed the ring drifting slow through the compare, which walks the sampling phase late as well. The model eye (276.6 mV) is 45.6% above the lane's. The next step is to time the sampler's aperture in the sampler bench and add it to the launch.
+**Second lane run at ss_hot (mended).** With the fine code moved by three clock runs (29.9, 69.9 and 73.5, ending 0.33 codes from 4 GHz) and PRBS7 from state 24, `make lane CORNER=ss_hot` compared 127 bits with 18 errors. The eye at the sampler inputs is 190 mV high and 0.37 UI wide, the DC at the eq input is 0.69 mV, the energy is 0.64 pJ/bit and the vote balance is −0.44. A negative balance means that late votes dominate, so the data clocks sample late in an eye that is open. This fits the launch, which takes the best sampling instant of the model's pulse response at the 50% crossing of each data clock and leaves out the StrongARM's own decision delay after that crossing. The same run also showed the ring drifting slow through the compare, which walks the sampling phase late as well. The model eye (276.6 mV) is 45.6% above the lane's. The next step was to time the sampler's aperture in the sampler bench and add it to the launch. The sampler bench now times the decision instant, the lane launches on it, and the ss_hot lane compares 127 bits with no errors.
 
 **Start-up DC read from the channel's tail.** Fitted as a bit term and a DC over the first 16 compared bits, the DC at the eq input of the tt lane read 47.5 mV and failed the 5 mV start-up check, although the fit left 69 mV rms unexplained. The eq input carries the channel's whole tail, and over 16 bits the tail follows the pattern's running disparity, which the fit took for DC. The fit now takes 24 post-cursors, 2 pre-cursors, the DC and a linear drift over the first 64 compared bits, and fails when its residual exceeds a tenth of the signal. On the same tt waveform it reads 0.09 mV with under 1 mV rms left.
 
@@ -46,7 +46,7 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **Duty cycle of cml2cmos.** The first inverter switched above the amplifier's midpoint, which gave 43.5% at tt. An inverter of one PMOS fin to three NMOS fins gives 50.3% at tt and 46.1% at ss_hot.
 
-**Ring does not start at ss_hot_rclow (open).** At SS, 85 °C and R 0.8, the dco bench found no oscillation at band 0 and fine 0: the ring's differential decayed from 120 mV to 2 µV in 4 ns. The load resistors at 0.8 times their value cut the stage gain below the 1.41 that four stages need. A load held at constant I·R by a replica, as in the eq cells, or a cross-coupled pair in the load would restore the gain. This is the first recorded attempt, and the DCO rows stay open.
+**Ring does not start at ss_hot_rclow (mended).** At SS, 85 °C and R 0.8, the dco bench found no oscillation at band 0 and fine 0: the ring's differential decayed from 120 mV to 2 µV in 4 ns. The load resistors at 0.8 times their value cut the stage gain below the 1.41 that four stages need. A load held at constant I·R by a replica, as in the eq cells, or a cross-coupled pair in the load would restore the gain. This was the first recorded attempt. The cross-coupled pair of the present stage (DCO stage gain, below) gives a stage gain of 1.81 there, and the ring starts.
 
 ## Sampler
 
@@ -223,7 +223,7 @@ At tt the clock generator draws 14.60 mA in the clock run against 13.00 mA befor
 
 **First cross-coupled sizing too slow.** A 48-fin cross-coupled pair on a 120-fin tail, with the 120-fin input pair and the 55 fF load, gave 1.66 at ss_hot_rclow and 4.4 at tt, and the free-running ring with the clock generator and no clock loads ran 3.04 GHz at ss_hot, band 31 fine 255 (schematic). The pair's negative conductance buys gain with bandwidth, and the corners spread the gain by about two, so a sizing that meets 1.7 at R 0.8 slows the other corners most. A 32-fin pair with the 160-fin input pair and 40 fF of fixed load keeps ss_hot at 4.26 GHz.
 
-**No clocks at ss_hot_rclow (open).** With the new stage the ring starts at ss_hot_rclow, with a stage gain of 1.81, and the table runs give a largest fine step of 389 ppm and a reach of 3.06 to 7.50 GHz there. The clock run then fails: the ring swings 152 mV of differential amplitude and `cml2cmos` never switches, so clk0 has no rising edge and the bench stops before it prints its rows. In a free-running ring deck with the clock generator and the bias block and no clock loads (schematic), the clock buffers pass about ±108 mV there. In the same deck the converters first reach a full swing at ss_hot_rclow when the ring swings about 330 mV (buffers at ±169 mV). That needs about 2.5 mA at R 0.8 with a stage gain above 3. Two sizings were tried (schematic, same decks). A 48-fin pair on a 160-fin tail swung 240 mV and the clocks reached only 0.22 V. A mirror sink degenerated by a resistor, so that the tails rise by 1.3 from ss_hot to ss_hot_rclow, with a 40-fin pair, swung 305 mV and reached 0.44 V, while ss_hot's top code fell to 4.07 GHz without clock loads and its tails dropped into triode (Vds 0.120 V against a Vdsat of 0.122 V). These are the second and third recorded attempts on the ss_hot_rclow rows, which stay unmet. The converter's resistor tail draws more current at R 0.8 and needs a larger input than the buffers give there, so the next step is in `cml2cmos` or `clk_buf`.
+**No clocks at ss_hot_rclow (mended).** With the new stage the ring starts at ss_hot_rclow, with a stage gain of 1.81, and the table runs give a largest fine step of 389 ppm and a reach of 3.06 to 7.50 GHz there. The clock run then fails: the ring swings 152 mV of differential amplitude and `cml2cmos` never switches, so clk0 has no rising edge and the bench stops before it prints its rows. In a free-running ring deck with the clock generator and the bias block and no clock loads (schematic), the clock buffers pass about ±108 mV there. In the same deck the converters first reach a full swing at ss_hot_rclow when the ring swings about 330 mV (buffers at ±169 mV). That needs about 2.5 mA at R 0.8 with a stage gain above 3. Two sizings were tried (schematic, same decks). A 48-fin pair on a 160-fin tail swung 240 mV and the clocks reached only 0.22 V. A mirror sink degenerated by a resistor, so that the tails rise by 1.3 from ss_hot to ss_hot_rclow, with a 40-fin pair, swung 305 mV and reached 0.44 V, while ss_hot's top code fell to 4.07 GHz without clock loads and its tails dropped into triode (Vds 0.120 V against a Vdsat of 0.122 V). These are the second and third recorded attempts on the ss_hot_rclow rows, which stay unmet. The converter's resistor tail draws more current at R 0.8 and needs a larger input than the buffers give there, so the next step was in `cml2cmos` or `clk_buf`. The averaging converter and the 1200 Ω buffer loads (Clock path, below) mended it, and the ss_hot_rclow lane now compares 127 bits with no errors.
 
 **Supply sensitivity rose.** The ring now moves by 380 ppm/mV at tt and 516 ppm/mV at ss_hot, against 162 ppm/mV at tt before. The tail current moves by about 0.23% a millivolt at tt, from one-stage operating points at 0.695 and 0.705 V, close to the old stage's. The cross-coupled pair cancels much of the load conductance, so the same move changes the net conductance, and with it the delay, by more. Each millivolt of supply error is now about one fine step at tt, where the step from fine 254 to 255 at band 23 is 335 ppm.
 
