@@ -27,16 +27,17 @@ SETTLE_BITS = 64
 COMPARE_BITS = 127
 SPARE_BITS = 24
 RESET_RELEASE = 0.5e-9
-# A clock run settles within about 0.6 ns of its start and then needs two windows of four DCO periods
-CLOCK_RUN = 3.0e-9
+# A clock run settles within about 0.6 ns of its start and then needs two windows of six DCO periods
+CLOCK_RUN = 4.0e-9
 CLOCK_ATTEMPTS = 4
 CLOCK_TOLERANCE = 2.0
-# A clock run counts only when its last two windows agree, as a DCO point does. A window holds
-# four DCO periods, because at a 3 ps step the integration error beats with the period and moves
-# single periods by about 0.06 ps, which read 157 ppm between windows of two periods at ff_cold.
-# Both windows must miss the run's first nanosecond, where the ss_hot_rclow ring still settled.
+# A clock run counts only when its last two windows agree, as a DCO point does. A window holds six
+# DCO periods. The divider's load makes alternate periods differ, and at a 3 ps step the integration
+# error repeats every three periods of 250 ps and moves single periods by up to 0.1 ps, which read
+# 157 ppm between windows of two periods and 112 ppm between windows of four at ff_cold. Both windows
+# must also miss the run's first nanosecond, where the ss_hot_rclow ring still settled.
 CLOCK_AGREEMENT_PPM = 100.0
-CLOCK_WINDOW_PERIODS = 4
+CLOCK_WINDOW_PERIODS = 6
 # Accept a clock run whose target lies from half a code below its code to one code above
 CODE_WINDOW = (-0.5, 1.0)
 EARLIEST_LAUNCH = 0.6e-9
@@ -147,6 +148,7 @@ def window_drift(edges, periods=CLOCK_WINDOW_PERIODS, phases=4):
     edges are the data clocks' rising crossings in time order, phases to a DCO period. Each
     window holds an even number of DCO periods, because the divider's load makes alternate
     periods differ by about 0.4 ps, and whole periods, so the phases' static spread cancels.
+    Six periods also take whole cycles of the three-period pattern of a 3 ps step.
     """
     edges = np.asarray(edges, dtype=float)
     count = periods * phases

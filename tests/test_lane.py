@@ -507,26 +507,34 @@ def four_phase_edges(periods, spread=(0.0, 0.4e-12, -0.3e-12, 0.2e-12)):
 
 
 def test_window_drift_known_answer_and_sign():
-    print("a ring whose last four periods are 500 ppm faster, or slower, than the four before")
+    print("a ring whose last six periods are 500 ppm faster, or slower, than the six before")
     base = 250e-12
-    faster = four_phase_edges([base] * 6 + [base / 1.0005] * 4)
+    faster = four_phase_edges([base] * 8 + [base / 1.0005] * 6)
     assert run.window_drift(faster) == pytest.approx(500.0, abs=1.0)
-    slower = four_phase_edges([base] * 6 + [base * 1.0005] * 4)
+    slower = four_phase_edges([base] * 8 + [base * 1.0005] * 6)
     assert run.window_drift(slower) == pytest.approx(-500.0, abs=1.0)
     assert run.window_drift(four_phase_edges([base] * 6 + [base / 1.0005] * 2), periods=2) == pytest.approx(500.0,
                                                                                                              abs=1.0)
 
 
-def test_window_drift_of_a_period_beat_stays_small():
-    print("periods that repeat 250.05, 249.94 and 250.01 ps, as a 3 ps step gives at 4 GHz, read under 100 ppm")
-    beat = [250.05e-12, 249.94e-12, 250.01e-12] * 4
-    assert abs(run.window_drift(four_phase_edges(beat))) < 100.0
-    assert abs(run.window_drift(four_phase_edges(beat), periods=2)) > 100.0
+@pytest.mark.parametrize("start", [0, 1, 2])
+def test_window_drift_of_a_period_beat_is_zero(start):
+    print("periods that repeat 250.065, 249.960 and 249.982 ps, as the 3 ps step gave at ff_cold, read no drift")
+    beat = ([250.065e-12, 249.960e-12, 249.982e-12] * 6)[start:start + 14]
+    assert run.window_drift(four_phase_edges(beat)) == pytest.approx(0.0, abs=1.0)
+    assert max(abs(run.window_drift(four_phase_edges(beat[:length]), periods=4)) for length in (10, 11, 12)) > 100.0
+
+
+def test_window_drift_of_a_beat_and_alternating_periods_is_zero():
+    print("a three-period beat on periods that alternate by 0.46 ps reads no drift")
+    periods = [base + (0.23e-12 if k % 2 else -0.23e-12) + [0.05e-12, -0.06e-12, 0.01e-12][k % 3]
+               for k, base in enumerate([250e-12] * 14)]
+    assert run.window_drift(four_phase_edges(periods)) == pytest.approx(0.0, abs=1.0)
 
 
 def test_window_drift_of_a_steady_ring_with_alternating_periods_is_zero():
     print("periods alternating by 0.42 ps and four phases with a static spread read no drift")
-    assert run.window_drift(four_phase_edges([250.22e-12, 249.80e-12] * 5)) == pytest.approx(0.0, abs=1.0)
+    assert run.window_drift(four_phase_edges([250.22e-12, 249.80e-12] * 7)) == pytest.approx(0.0, abs=1.0)
 
 
 def test_window_drift_refuses_too_few_or_garbled_edges():
