@@ -176,7 +176,7 @@ Findings of the first lane's review
    * - F6
      - The lane's figure code had no test, and the start-up DC was averaged over all 127 compared bits.
      - a wrong gate can pass
-     - The DC is fitted over the first 16 compared bits. A test on synthetic waveforms with a known lag, three flipped bits, a known DC and a known supply current, and a parked-transmitter case that the start-up check must fail.
+     - The DC is fitted with the channel's cursors over the first 64 compared bits. A test on synthetic waveforms with a known lag, three flipped bits, a known DC and a known supply current, and a parked-transmitter case that the start-up check must fail.
      - ``tests/test_lane.py``.
    * - F7
      - Only the lane and model benches printed ``cpu_s``, a pending key named here did not exist, and S1 to S5 were credited to a reading with no record.
@@ -191,7 +191,7 @@ Findings of the first lane's review
    * - F9
      - One figure had two values in the README and the pending list, and a logic depth came from no script.
      - false report
-     - Every figure in the README and the pending list is taken from one recorded ``signoff run`` and names it. The depth figure is dropped until the logic bench prints it.
+     - Every figure in the README and the pending list is taken from one recorded ``signoff run`` and names it. The logic bench now prints the depth as ``logic_depth``.
      - The README's results table.
    * - F10
      - A generic mapping of ``cdr_loop`` gives 14 levels from the integrator to its product, against nine, and the loop latency is about 11 cycles of clk2g against 9.
@@ -231,7 +231,7 @@ Findings of the review of the model and corner landings
      - CI cost about 380 CPU minutes once no run was shared: the lane bench 1235 to 1259 CPU s a corner, the model bench about 800, the DCO bench 374 to 799, the sampler bench 320 to 442, and the two circuit faults about 40 minutes on two cores after every other check. A 2-core machine would not finish inside CI's 120 minutes.
      - nothing lands
      - The lane deck, its clock runs and the model's DCO points run at a 3 ps largest step, and the lane deck with KLU. The model's anchor bands take one window on a coarse step. A clock run within two codes of the target ends the search. The DCO bench takes its crossings on a cubic and guesses each operating point, so its runs settle without reruns. The inverted-trim fault runs the rowless calibration bench at tt, and the crossed-fine-bits fault the DCO bench's fine-step scope at tt.
-     - ``tools/bench_times.py`` (``tests/test_bench_times.py``) prints each bench's CPU time at every corner and each fault's CPU and wall time, and ``tools/check.sh`` the whole run's CPU minutes and wall time, in every CI run. CIRUN
+     - ``tools/bench_times.py`` (``tests/test_bench_times.py``) prints each bench's CPU time at every corner and each fault's CPU and wall time, and ``tools/check.sh`` the whole run's CPU minutes and wall time, in every CI run. The whole CI run of commit 6625d89 took 216.5 CPU minutes and 37 minutes on 8 cores, with every row and fault that was met still met. It stays above the aim of 200 CPU minutes (``ci_cpu_budget``).
    * - R35
      - 200 CPU minutes lies below the floor of the lane and model benches' fixed runs unless a large item is cut.
      - CI time

@@ -16,52 +16,60 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 8e0b992 (`make test` on a clean clone), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
+The figures below come from the whole CI run of commit 6625d89 (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and a read-only copy of the shared folder beside it), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| trained band, fine + fraction (model) | none | 23, 35 + 17/4096 | 31, 110 + 1999/4096 | 12, 40 + 4090/4096 | 31, 83 + 11/4096 | 8, 91 + 7/4096 |
+| trained band, fine + fraction (model) | none | 23, 36 + 21/4096 | 31, 111 + 742/4096 | 12, 42 + 3/4096 | 31, 84 + 748/4096 | 8, 93 + 17/4096 |
 | boost code (model) | none | 10 | 10 | 10 | 8 | 10 |
-| lock phase after the best instant (model) | none | +0.214 UI | +0.138 UI | +0.171 UI | +0.150 UI | +0.262 UI |
+| lock phase after the best instant (model) | none | +0.208 UI | +0.124 UI | +0.157 UI | +0.161 UI | +0.243 UI |
 | worst lock time of 96 cases (model) | ≤ 50 µs | 27.5 µs | 27.7 µs | 26.9 µs | 27.8 µs | 27.2 µs |
 | lane errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 278.3 mV | 206.4 mV | 140.5 mV | 286.9 mV | 266.9 mV |
-| lane eye width | ≥ 0.4 UI at the slow corners | 0.62 UI | 0.48 UI | 0.71 UI | 0.56 UI | 0.72 UI |
-| vote balance, (early − late)/(early + late) | none | −0.03 | +0.06 | +0.00 | −0.12 | +0.00 |
-| ring against the bit rate over the compared bits | none | −95 ppm | +717 ppm | +16 ppm | +482 ppm | −4 ppm |
-| lane's phase less the model's lock phase | none | +0.013 UI | −0.076 UI | −0.001 UI | −0.037 UI | +0.001 UI |
-| clock runs before the lane | none | 1 | 2 | 1 | 2 | 1 |
-| model eye at the lane's decision instants | none (model) | 268.1 mV | 203.5 mV | 139.9 mV | 278.4 mV | 259.3 mV |
-| model eye against the lane's | ≤ 20% | 3.7% | 1.4% | 0.5% | 3.0% | 2.8% |
-| model eye at the model loop's own instants | none (model) | 221.7 mV | 159.7 mV | 124.5 mV | 235.4 mV | 248.1 mV |
+| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 284.9 mV | 195.2 mV | 143.5 mV | 273.8 mV | 275.4 mV |
+| lane eye width | ≥ 0.4 UI at the slow corners | 0.62 UI | 0.52 UI | 0.71 UI | 0.54 UI | 0.71 UI |
+| vote balance, (early − late)/(early + late) | none | +0.00 | −0.25 | +0.00 | −0.25 | +0.00 |
+| ring against the bit rate over the compared bits | none | −47 ppm | −111 ppm | +84 ppm | +599 ppm | +118 ppm |
+| lane's phase less the model's lock phase | none | +0.003 UI | −0.011 UI | −0.003 UI | −0.028 UI | −0.018 UI |
+| clock runs before the lane | none | 1 | 1 | 1 | 1 | 1 |
+| model eye at the lane's decision instants | none (model) | 275.7 mV | 191.8 mV | 143.6 mV | 265.6 mV | 272.6 mV |
+| model eye against the lane's | ≤ 20% | 3.2% | 1.8% | 0.0% | 3.0% | 1.0% |
+| model eye at the model loop's own instants | none (model) | 221.5 mV | 165.3 mV | 125.0 mV | 246.6 mV | 224.9 mV |
 | lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.91 pJ/bit | 0.70 pJ/bit | 0.79 pJ/bit | 0.68 pJ/bit | 1.18 pJ/bit |
-| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −245 | −130 | −284 | −262 | −628 |
+| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −233 | −219 | −285 | −289 | −296 |
 | boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners |  | 20.35 dB | 17.08 dB | 23.06 dB |  |
 | boost at 8 GHz, code 0 | ≤ 0 dB at the slow corners |  | −1.10 dB | −0.57 dB | −1.22 dB |  |
 | sampler offset after trim, worst of 20 seeds and both histories | ≤ 10 mV | 4.25 mV | 5.25 mV | 5.25 mV | 4.75 mV | 4.25 mV |
-| DCO fine step, operating band and band 31 | ≤ 500 ppm | 400.6 ppm | 419.5 ppm | 389.6 ppm | 441.5 ppm | 372.4 ppm |
+| DCO fine step, operating band and band 31 | ≤ 500 ppm | 404.4 ppm | 427.7 ppm | 381.2 ppm | 444.3 ppm | 376.8 ppm |
 | DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.20 to 5.87 GHz | 1.54 to 4.24 GHz | 3.06 to 7.48 GHz | 1.53 to 4.30 GHz | 3.33 to 8.39 GHz |
 | DCO stage gain | none | 3.70 | 3.03 | 1.81 | 4.00 | 3.96 |
-| DCO supply sensitivity | none | +379 ppm/mV | +515 ppm/mV | +185 ppm/mV | +429 ppm/mV | +358 ppm/mV |
+| DCO supply sensitivity | none | +379 ppm/mV | +516 ppm/mV | +183 ppm/mV | +428 ppm/mV | +354 ppm/mV |
 | sampler clock duty cycle, loaded DCO run | none | 50.2 to 50.6% | 50.1 to 50.5% | 48.8 to 49.2% | 50.3 to 50.6% | 50.3 to 50.6% |
-| sampler clock phase error, loaded DCO run | none | 0.59 ps | 0.67 ps | 0.69 ps | 0.63 ps | 0.59 ps |
+| sampler clock phase error, loaded DCO run | none | 0.62 ps | 0.70 ps | 0.70 ps | 0.62 ps | 0.57 ps |
 
-Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 16 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
+Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The three faults were caught. The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 16 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
 
-The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.001 to 0.076 UI from the lane's, so its eye at its own instants reads 7.0 to 22.7% below the lane's. The lane's ring ran 717 ppm fast at ss_hot and 482 ppm at ss_cold over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
+The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.003 to 0.028 UI from the lane's, so its eye at its own instants reads 9.9 to 22.2% below the lane's. The lane's ring ran 599 ppm fast at ss_cold over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
 
-`make launch-shift` runs the ss_hot lane bench twice side by side, once as placed and once with its launch 0.2 UI later than the lock phase puts it, each into its own folder under `build/signoff/launch_shift`. The target fails when either run fails, and otherwise `tools/launch_shift.py` prints both vote balances and fails unless they have opposite signs. Each run costs about 30 CPU minutes. The target's result on the present clock path is not recorded yet. On the ring stage of commit bfc0821, before the clock path's repair, the shifted lane's vote balance was +0.34 against −0.375 without the shift, with no errors in 127 bits (schematic).
+LAUNCH_SHIFT_PARAGRAPH
 
-The benches took these CPU times a corner in the same run, and the whole of `make test` took 84 minutes on 8 cores, of which the faults took 40. The lane bench ran the block decks first, and the model bench took them from it.
+## Sign-off cost
 
-| Bench | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| lane | 1971 | 2038 | 1820 | 2128 | 1951 |
-| model | 457 | 453 | 447 | 444 | 454 |
-| dco | 799 | 401 | 533 | 471 | 611 |
-| sampler | 357 | 423 | 413 | 451 | 375 |
-| ctle |  | 300 | 313 | 321 |  |
-| logic | 192 |  |  |  |  |
+The whole CI run of commit 6625d89 took 37 minutes on 8 cores and 216.5 CPU minutes (12992 CPU s, from the shell's own account of every step it ran), against an aim of 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes with about 15 CPU minutes left for the logic's flow and its fault. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time. No bench takes a run from another.
+
+| Bench | Runs at a corner | Corners | CPU s a corner | CPU minutes |
+|---|---|---|---|---|
+| lane | 11 or 12 DCO table runs (six anchors on a coarse step), 3 eq decks, 15 sampler runs, the eqos deck, the lane case's training, one clock run of 4 ns, the lane deck of 215 bits at 3 ps | 5 | 968 to 1121 | 86.1 |
+| model | the same block runs, then 97 training cases | 5 | 711 to 845 | 63.4 |
+| sampler | 29 decision decks over 20 seeds | 5 | 265 to 331 | 24.5 |
+| dco | 19 to 28 ring runs and the stage-gain deck | 5 | 163 to 317 | 19.7 |
+| ctle | the AC sweep, the eqos runs and a full-swing transient | 3 | 182 to 203 | 9.6 |
+| logic | 16 cases, the reset test and the logic depth | 1 | 102 | 1.7 |
+| faults | the calibration bench at tt clean and planted (232 s), the DCO bench's fine-step scope at tt clean and planted (200 s), the logic bench planted (135 s) | | | 9.5 |
+| tests, packages and the co-simulation build | | | | 2.1 |
+
+The floor of this work lies above the aim. At tt each of the lane and model benches spends about 140 CPU s on its DCO table, 240 to 260 on its three eq decks and 80 to 90 on its sampler runs, which is 78 CPU minutes over both benches and the five corners, and the sign-off's rule that no bench takes another's result fixes that. The lane decks take about 39 CPU minutes, the model's 97 training cases a corner about 19, the sampler bench's 20 seeds 24.5 and the flow's reserve 15, so about 175 CPU minutes are fixed before the DCO, ctle and logic benches, the clock runs and the faults. CPU time also moves with the load on the machine: the same benches read about 18% less in the CI run of commit 3f8bfe5, where the ctle bench took 488 CPU s against 576 here. On 2 cores this run needs at least 108 minutes, inside CI's 120 only with little to spare, so `ci_cpu_budget` stays in `signoff/pending`.
+
+These cuts brought the run from about 380 CPU minutes: the lane deck, its clock runs and the model's operating-band DCO points at a 3 ps largest step instead of 2 ps, the lane deck solved with KLU, the model's anchor bands on one window of a coarse step, one clock run that ends the search within two codes of the target, a DCO bench whose runs settle without reruns, and the two circuit faults aimed at one-corner commands instead of the model bench at tt twice and the DCO bench at five corners. `doc/design-notes.md` gives the runs behind each cut.
 
 ## Getting started
 

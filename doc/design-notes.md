@@ -278,4 +278,4 @@ The lane now runs at 3 ps, where no figure moved by more than its spread between
 
 **DCO bench.** Most of the DCO bench's 559 CPU s at tt went to reruns. A crossing taken on a straight line between samples moved a one-cycle window by 10 to 40 ppm, which the 5 ppm residual test read as a ring still settling, and each supply run started its tail mirrors 400 ppm off and was refused up to three times. The crossings are now taken on a cubic through two samples either side, the table runs take a fiftieth of the period, each supply run leaves the tail mirrors to the operating point, and every run from a settled state guesses the bias block's nets with `.nodeset`, which saves the gmin stepping of its operating point. The bench then cost 192 CPU s at tt and 131 CPU s at ss_hot, and every fine step at tt moved by at most 5.6 ppm. At ss_hot `fine_step_ppm` rose from 419.5 to 427.7 ppm, because the old run accepted band 31 at fine 255 on its third attempt with 7.5 ppm still to come.
 
-**Faults.** The inverted-trim fault ran the whole model bench at tt twice, clean and planted, one after the other (about 2 × 1260 CPU s), and the crossed-fine-bits fault reran the whole DCO bench at the five corners on two cores (383 to 604 CPU s a corner). Both ran after every other check, for 39 of the 90 minutes of the CI run. The inverted trim now runs the calibration bench at tt (the sampler runs and five cases of the link model, 80 CPU s clean and 72 planted), and the crossed bits the DCO bench's fine-step scope at tt (80 CPU s clean and 82 planted). Each still fails through the figure that it names.
+**Faults.** The inverted-trim fault ran the whole model bench at tt twice, clean and planted, one after the other (about 2 × 1260 CPU s), and the crossed-fine-bits fault reran the whole DCO bench at the five corners on two cores (383 to 604 CPU s a corner). Both ran after every other check, for 39 of the 90 minutes of the CI run. The inverted trim now runs the calibration bench at tt (the sampler runs and five cases of the link model, 80 CPU s clean and 72 planted in single runs on an idle machine), and the crossed bits the DCO bench's fine-step scope at tt (80 CPU s clean and 82 planted, where `fine_step_ppm` reads 404.4 and 48533 ppm). In the CI run of commit 6625d89 the three faults took 568 CPU s and 236 s of wall time together, and each was caught through the figure that it names.
