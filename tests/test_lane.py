@@ -591,3 +591,18 @@ def test_ber_log10_refuses_missing_or_garbled_phases(phases):
         run.ber_log10({"model": RampModel(7e-3, 0.0)}, {"phases": phases, "offset_mv": 0.0})
     with pytest.raises(run.BenchError):
         run.ber_log10({"model": RampModel(7e-3, 0.0)}, {"offset_mv": 0.0})
+
+
+def test_calibration_cases_take_the_measured_sampler_and_the_stated_link(monkeypatch, tmp_path):
+    print("the calibration run trains the lane case and one lock case at 0 ppm in each of bands 0, 10, 21 and 31")
+    measured = {"trim_step": -2.5e-3, "nominal_offset": 1.5e-3, "seed_offsets": [1e-3 * k for k in range(8)],
+                "history_shift": 0.0, "runs": 9}
+    monkeypatch.setattr(run.sampler, "calibration_figures", lambda env, folder: measured)
+    figures, cases = run.calibration_steps({"dir": tmp_path})
+    assert figures["trim_step"] == -2.5e-3
+    assert figures["eqos_step"] == bitlink.EQOS_STEP
+    assert sorted({(band, fine) for band, fine, _ in figures["points"]}) == [(0, 0), (0, 255), (31, 0), (31, 255)]
+    assert cases[0]["name"] == "lane"
+    assert cases[0]["sampler_offsets"] == [1.5e-3] * 8
+    assert [case["band"] for case in cases[1:]] == [0, 10, 21, 31]
+    assert all(case["ppm"] == 0 for case in cases[1:])
