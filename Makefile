@@ -57,7 +57,7 @@ SHIFT_RUN ?= build/signoff/launch_shift
 launch-shift: deps cosim
 	rm -rf $(SHIFT_RUN)
 	mkdir -p $(SHIFT_RUN)
-	@echo "launch shift: two ss_hot lanes, about 16 CPU minutes each, console in $(SHIFT_RUN)/unshifted.log and shifted.log"
+	@echo "launch shift: two ss_hot lanes, about 17 CPU minutes each, console in $(SHIFT_RUN)/unshifted.log and shifted.log"
 	$(SIGNOFF) sim -j 1 --out $(SHIFT_RUN)/unshifted $(CONFIG) lane --corner ss_hot > $(SHIFT_RUN)/unshifted.log 2>&1 & unshifted=$$!; \
 	RX16_LAUNCH_SHIFT_UI=0.2 $(SIGNOFF) sim -j 1 --out $(SHIFT_RUN)/shifted $(CONFIG) lane --corner ss_hot > $(SHIFT_RUN)/shifted.log 2>&1 & shifted=$$!; \
 	wait $$unshifted; unshifted_status=$$?; wait $$shifted; shifted_status=$$?; \
