@@ -50,7 +50,7 @@ Every row of the lane, the model and the blocks is met at every corner of its ro
 
 The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.003 to 0.028 UI from the lane's, so its eye at its own instants reads 9.9 to 22.2% below the lane's. The lane's ring ran 599 ppm fast at ss_cold over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
 
-`make launch-shift` runs the ss_hot lane bench twice side by side, once as placed and once with its launch 0.2 UI later than the lock phase puts it, each into its own folder under `build/signoff/launch_shift`. The target fails when either run fails, and otherwise `tools/launch_shift.py` prints both vote balances and fails unless they have opposite signs. Each run cost about 17 CPU minutes on commit 6625d89, the balance was −0.250 as placed and +0.312 with the shift, with no errors in 127 bits in either lane and an eye of 195.2 and 187.1 mV (schematic).
+`make launch-shift` runs the ss_hot lane bench twice side by side, once as placed and once with its launch 0.2 UI later than the lock phase puts it, each into its own folder under `build/signoff/launch_shift`. The target fails when either run fails, and otherwise `tools/launch_shift.py` prints both vote balances and fails unless they have opposite signs. On commit 6625d89 each run cost about 17 CPU minutes, and the balance was −0.250 as placed and +0.312 with the shift, with no errors in 127 bits in either lane and an eye of 195.2 and 187.1 mV (schematic).
 
 ## Sign-off cost
 
