@@ -274,7 +274,7 @@ The converter now has two mirror amplifiers on one 200 Ω tail, one following ea
 
 The lane now runs at 3 ps, where no figure moved by more than its spread between corners. At 4 ps the eye fell by 4% and the first clock run missed its code window, so 4 ps saves nothing. The lane deck also failed to use KLU, which every other deck uses. With KLU the ss_hot lane deck at 3 ps gives the same waveforms within 0.2 µV and the same clock edges for 342 CPU s against 375 CPU s.
 
-**Clock run refused at ff_cold.** At 3 ps the ff_cold lane stopped with "the ring still moves in the clock run", its last window 157 ppm from the one before. The DCO periods of that run repeat 250.065, 249.960 and 249.982 ps, because 3 ps steps beat with a 250 ps period every three periods, and a window of two periods cannot average that out. Windows of four periods read −9 ppm on that run, but in the first whole CI run the ss_hot_rclow clock run read 141 ppm, because its earlier window reached into the first half nanosecond, where the ring still settled, and in the next run, with the clock run lengthened to 3 ns, the ff_cold clock run read 112 ppm, because four periods do not hold whole cycles of the beat. A window now holds six periods, which cancel both the beat and the divider's alternation of about 0.4 ps between periods, and the clock run lasts 4 ns, so both windows miss its first nanosecond. With the same settled clock edges the ss_hot_rclow lane compared 127 bits with no errors (3 ns run, windows of four periods, drift +40 ppm).
+**Clock run refused at ff_cold.** At 3 ps the ff_cold lane stopped with "the ring still moves in the clock run", its last window 157 ppm from the one before. The DCO periods of that run repeat 250.065, 249.960 and 249.982 ps, because 3 ps steps beat with a 250 ps period every three periods, and a window of two periods cannot average that out. Windows of four periods read −9 ppm on that run, but in the first whole CI run the ss_hot_rclow clock run read 141 ppm, because its earlier window reached into the first half nanosecond, where the ring still settled, and in the next run, with the clock run lengthened to 3 ns, the ff_cold clock run read 112 ppm, because four periods do not hold whole cycles of the beat. A window now holds six periods, which cancel both the beat and the divider's alternation of about 0.4 ps between periods, and the clock run lasts 4 ns, so both windows miss its first nanosecond. In the CI run of commit 6625d89 the five clock runs then read −1.7 to +14.5 ppm, and every lane compared 127 bits with no errors.
 
 **DCO bench.** Most of the DCO bench's 559 CPU s at tt went to reruns. A crossing taken on a straight line between samples moved a one-cycle window by 10 to 40 ppm, which the 5 ppm residual test read as a ring still settling, and each supply run started its tail mirrors 400 ppm off and was refused up to three times. The crossings are now taken on a cubic through two samples either side, the table runs take a fiftieth of the period, each supply run leaves the tail mirrors to the operating point, and every run from a settled state guesses the bias block's nets with `.nodeset`, which saves the gmin stepping of its operating point. The bench then cost 192 CPU s at tt and 131 CPU s at ss_hot, and every fine step at tt moved by at most 5.6 ppm. At ss_hot `fine_step_ppm` rose from 419.5 to 427.7 ppm, because the old run accepted band 31 at fine 255 on its third attempt with 7.5 ppm still to come.
 
