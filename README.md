@@ -172,13 +172,13 @@ The BER estimate takes every bit of a PRBS7 period at 64 of the lane case's trac
 
 ## Lane bench
 
-The lane bench runs the model bench's block runs itself and trains the lane case alone. No bench takes a run or a result from another, so the model and lane benches each run their own DCO, eq, sampler and eqos decks. Short runs of the whole front end with the transmitter idle then give the clock edges at the samplers, and a run counts only when the frequency of its last six DCO periods lies within 100 ppm of the six before. A clock run whose ring lies within two codes of the target ends the search, and the lane then starts at the target's code with the run's clock spacing moved by the fine gain. The first bit is launched so that each data clock's crossing plus the sampler's decision delay falls at the lock phase after the bit's best instant.
+The lane bench runs the model bench's block runs itself and trains the lane case alone. No bench takes a run or a result from another, so the model and lane benches each run their own DCO, eq, sampler and eqos decks. Runs of 4 ns of the whole front end with the transmitter idle then give the clock edges at the samplers, and a run counts only when the frequency of its last six DCO periods lies within 100 ppm of the six before. A clock run whose ring lies within two codes of the target ends the search, and the lane then starts at the target's code with the run's clock spacing moved by the fine gain. The first bit is launched so that each data clock's crossing plus the sampler's decision delay falls at the lock phase after the bit's best instant.
 
-The lane deck holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, integrator, trims, eqos and boost. Its largest time step is 3 ps, as in the clock runs and the model's DCO points, because the trapezoidal rule runs the ring slow by about 1300 ppm at 5 ps and an idle clock run then misjudges the ring that the data's edges hold to shorter steps. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). The logic's codes reach the analog side 8 to 9 ps into the transient, because `d_cosim` drives its outputs to zero in the operating point, so the set bits of the trained band and fine codes are ORed with a hold that falls when the reset ends, and the ring and its capacitor plates start at their codes. After 64 bits to settle, 127 bits are compared with those sent.
+The lane deck holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, integrator, trims, eqos and boost. Its largest time step is 3 ps, as in the clock runs and the model's DCO points, because the trapezoidal rule runs the ring slow by about 1300 ppm at 5 ps and an idle clock run then misjudges the ring that the data's edges hold to shorter steps. The deck is solved with KLU, as every other deck of the project is. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). The logic's codes reach the analog side 8 to 9 ps into the transient, because `d_cosim` drives its outputs to zero in the operating point, so the set bits of the trained band and fine codes are ORed with a hold that falls when the reset ends, and the ring and its capacitor plates start at their codes. After 64 bits to settle, 127 bits are compared with those sent.
 
 The bench prints the errors, the eye at the sampler inputs (its height at the samplers' decision instants, a decision delay after the data clocks' crossings, its width, and the offset of its centre from those instants), the energy per bit from both supplies, the vote balance, the ring's frequency error over the compared bits and the DC left on the eq input at the first compared bit. The vote balance is (early − late)/(early + late), so it is negative when late votes dominate and the clocks sample late. `model_eye_error_pct` compares the lane's eye height with the model's at the lane's own decision instants, which the model's data delay places on its bit grid. `model_tracked_eye_error_pct` compares it with the model's eye at the instants where the model's loop sampled, and `lock_phase_error_ui` gives the lane's mean sampling phase less the model's lock phase. `clock_drift_ppm` is the frequency of the last clock run's last six DCO periods against the six before. The DC is fitted with the channel's cursors over the first 64 compared bits. The bench fails if that DC exceeds 5 mV or a clk2g edge is missing.
 
-`make launch-shift` runs the ss_hot lane with its launch 0.2 UI later than the model's lock phase puts it, and its vote balance must change sign against the lane bench's.
+`make launch-shift` runs the ss_hot lane as placed and with its launch 0.2 UI later than the model's lock phase puts it, and the two vote balances must have opposite signs.
 
 ## Calibration bench
 
