@@ -505,12 +505,17 @@ def model_decision_delay(env, folder):
     return delay, after, bench.runs
 
 
+def model_offsets_of(bench, env):
+    """Trim step, nominal offset and the first MODEL_SEEDS seed offsets of the link model, from bench's runs."""
+    devices = sampler_devices(pathlib.Path(env["netlist"]).read_text())
+    mismatches = [draw_mismatch(devices, seed) for seed in range(MODEL_SEEDS)]
+    return measure_offsets(bench.decide_levels, mismatches)
+
+
 def calibration_figures(env, folder):
     """Trim step and offsets of the link model at a corner, without the decision instant."""
     bench = Bench({**env, "dir": folder})
-    devices = sampler_devices(pathlib.Path(env["netlist"]).read_text())
-    mismatches = [draw_mismatch(devices, seed) for seed in range(MODEL_SEEDS)]
-    return {**measure_offsets(bench.decide_levels, mismatches), "runs": bench.runs}
+    return {**model_offsets_of(bench, env), "runs": bench.runs}
 
 
 def model_figures(env, folder):
@@ -521,9 +526,7 @@ def model_figures(env, folder):
     of the first MODEL_SEEDS seeds of this bench, untrimmed.
     """
     bench = Bench({**env, "dir": folder})
-    devices = sampler_devices(pathlib.Path(env["netlist"]).read_text())
-    mismatches = [draw_mismatch(devices, seed) for seed in range(MODEL_SEEDS)]
-    figures = measure_offsets(bench.decide_levels, mismatches)
+    figures = model_offsets_of(bench, env)
     delay, after = bench.instant(steps=MODEL_INSTANT_STEPS)
     return {**figures, "decision_delay": delay, "decision_after": [float(value) for value in after],
             "runs": bench.runs, "unresolved": bench.unresolved}
