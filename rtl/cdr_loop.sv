@@ -60,23 +60,23 @@ module cdr_loop #(
   function automatic logic signed [7:0] product(input logic signed [4:0] votes,
                                                 input logic [7:0][7:0] odd);
     case (votes)
-      -5'sd8:  return $signed(odd[3]) <<< 3;
-      -5'sd7:  return $signed(odd[0]);
-      -5'sd6:  return $signed(odd[2]) <<< 1;
-      -5'sd5:  return $signed(odd[1]);
-      -5'sd4:  return $signed(odd[3]) <<< 2;
-      -5'sd3:  return $signed(odd[2]);
-      -5'sd2:  return $signed(odd[3]) <<< 1;
-      -5'sd1:  return $signed(odd[3]);
-      5'sd1:   return $signed(odd[4]);
-      5'sd2:   return $signed(odd[4]) <<< 1;
-      5'sd3:   return $signed(odd[5]);
-      5'sd4:   return $signed(odd[4]) <<< 2;
-      5'sd5:   return $signed(odd[6]);
-      5'sd6:   return $signed(odd[5]) <<< 1;
-      5'sd7:   return $signed(odd[7]);
-      5'sd8:   return $signed(odd[4]) <<< 3;
-      default: return 8'sd0;
+      -5'sd8:  product = $signed(odd[3]) <<< 3;
+      -5'sd7:  product = $signed(odd[0]);
+      -5'sd6:  product = $signed(odd[2]) <<< 1;
+      -5'sd5:  product = $signed(odd[1]);
+      -5'sd4:  product = $signed(odd[3]) <<< 2;
+      -5'sd3:  product = $signed(odd[2]);
+      -5'sd2:  product = $signed(odd[3]) <<< 1;
+      -5'sd1:  product = $signed(odd[3]);
+      5'sd1:   product = $signed(odd[4]);
+      5'sd2:   product = $signed(odd[4]) <<< 1;
+      5'sd3:   product = $signed(odd[5]);
+      5'sd4:   product = $signed(odd[4]) <<< 2;
+      5'sd5:   product = $signed(odd[6]);
+      5'sd6:   product = $signed(odd[5]) <<< 1;
+      5'sd7:   product = $signed(odd[7]);
+      5'sd8:   product = $signed(odd[4]) <<< 3;
+      default: product = 8'sd0;
     endcase
   endfunction
 
@@ -199,11 +199,11 @@ module cdr_loop #(
   // Clamp a code to the fine range
   function automatic logic [7:0] clamp(input logic signed [9:0] code);
     if (code[9])
-      return 8'h00;
+      clamp = 8'h00;
     else if (code[8])
-      return 8'hff;
+      clamp = 8'hff;
     else
-      return code[7:0];
+      clamp = code[7:0];
   endfunction
 
   // Step the integrator and load fine

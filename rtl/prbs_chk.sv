@@ -21,7 +21,7 @@ module prbs_chk #(
     bits[6:0] = history;
     for (int n = 7; n < 39; n++)
       bits[n] = bits[n-6] ^ bits[n-7];
-    return bits[38:7];
+    reference = bits[38:7];
   endfunction
 
   // Check each bit against the history, or against the reference once synchronised

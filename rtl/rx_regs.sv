@@ -159,7 +159,7 @@ module rx_regs (
     packed_trims = '0;
     for (int k = 0; k < 4; k++)
       packed_trims[8*k +: 5] = four[5*k +: 5];
-    return packed_trims;
+    trim_bytes = packed_trims;
   endfunction
 
   logic [31:0] trims_low, trims_high;

@@ -74,7 +74,7 @@ module train_seq #(
   localparam int TIMER_WIDTH = 16;
 
   function automatic logic [TIMER_WIDTH-1:0] quarters(input int cycles);
-    return TIMER_WIDTH'((cycles + 3) / 4 + 1);
+    quarters = TIMER_WIDTH'((cycles + 3) / 4 + 1);
   endfunction
 
   logic [1:0]             phase;
@@ -116,13 +116,13 @@ module train_seq #(
   // Pick the time-out of the next state
   function automatic logic [TIMER_WIDTH-1:0] limit_of(input logic [3:0] next);
     case (next)
-      RESET:        return quarters(RESET_LIMIT);
-      BAND_SEARCH:  return quarters(BAND_SEARCH_LIMIT);
-      OFFSET_CAL:   return quarters(OFFSET_CAL_LIMIT);
-      FINE_SEARCH:  return quarters(FINE_SEARCH_LIMIT);
-      PHASE_SETTLE: return quarters(PHASE_SETTLE_LIMIT);
-      PRBS_CHECK:   return quarters(PRBS_CHECK_LIMIT);
-      default:      return '1;
+      RESET:        limit_of = quarters(RESET_LIMIT);
+      BAND_SEARCH:  limit_of = quarters(BAND_SEARCH_LIMIT);
+      OFFSET_CAL:   limit_of = quarters(OFFSET_CAL_LIMIT);
+      FINE_SEARCH:  limit_of = quarters(FINE_SEARCH_LIMIT);
+      PHASE_SETTLE: limit_of = quarters(PHASE_SETTLE_LIMIT);
+      PRBS_CHECK:   limit_of = quarters(PRBS_CHECK_LIMIT);
+      default:      limit_of = '1;
     endcase
   endfunction
 
@@ -136,11 +136,11 @@ module train_seq #(
                                                input logic second_flag, input logic [3:0] second_cause,
                                                input logic [3:0] onward);
     if (first_flag)
-      return {FAILED, first_cause};
+      block_outcome = {FAILED, first_cause};
     else if (second_flag)
-      return {FAILED, second_cause};
+      block_outcome = {FAILED, second_cause};
     else
-      return {onward, CAUSE_NONE};
+      block_outcome = {onward, CAUSE_NONE};
   endfunction
 
   always_comb begin

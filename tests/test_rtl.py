@@ -224,6 +224,29 @@ def test_yosys_synthesis(top):
     assert int(counts[-1]) > 0
 
 
+
+def stock_frontend_script(sources, top):
+    reads = " ".join(f"read_verilog -defer -sv {path};" for path in sources)
+    return f"{reads} hierarchy -check -top {top}; proc; stat"
+
+
+def test_stock_frontend_reads_the_logic():
+    # The flow's default frontend reads each file on its own with read_verilog -defer -sv
+    result = run(["yosys", "-q", "-p", stock_frontend_script(SOURCES, "rx_digital")])
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+
+
+def test_stock_frontend_check_rejects_a_return(tmp_path):
+    # A function that returns with the return statement stops read_verilog, as it did in four modules
+    text = (RTL / "prbs_chk.sv").read_text()
+    broken = text.replace("reference = bits[38:7];", "return bits[38:7];")
+    assert broken != text
+    planted = tmp_path / "prbs_chk.sv"
+    planted.write_text("// Deliberate test bug: a return statement in a function\n" + broken)
+    sources = [planted if path.name == "prbs_chk.sv" else path for path in SOURCES]
+    result = run(["yosys", "-q", "-p", stock_frontend_script(sources, "rx_digital")])
+    assert result.returncode != 0
+
 # Logic depth at the kit's slow library
 
 DEPTH_LIMIT = 9
