@@ -11,7 +11,9 @@ module prbs_chk #(
   input  logic        word_valid,
   output logic [15:0] error_count,
   output logic        synchronised,
-  output logic [7:0]  clean_words
+  output logic [7:0]  clean_words,
+  output logic        sync_lost,
+  output logic [7:0]  sync_losses
 );
 
   // Extend the last seven bits by the recurrence b[n] = b[n-6] ^ b[n-7]
@@ -120,6 +122,7 @@ module prbs_chk #(
       pairs         <= '0;
       summed        <= 1'b0;
       summed_locked <= 1'b0;
+      sync_lost     <= 1'b0;
     end else if (clear) begin
       synchronised  <= 1'b0;
       clean_words   <= '0;
@@ -127,8 +130,10 @@ module prbs_chk #(
       pairs         <= '0;
       summed        <= 1'b0;
       summed_locked <= 1'b0;
+      sync_lost     <= 1'b0;
     end else begin
-      summed <= counted;
+      summed    <= counted;
+      sync_lost <= 1'b0;
       if (counted) begin
         for (int k = 0; k < 4; k++)
           pairs[4*k +: 4] <= 4'(eighths[6*k +: 3]) + 4'(eighths[6*k+3 +: 3]);
@@ -141,6 +146,7 @@ module prbs_chk #(
           clean_words <= '0;
           if (32'(bad_words) == LOSS_WORDS - 1) begin
             synchronised <= 1'b0;
+            sync_lost    <= 1'b1;
             bad_words    <= '0;
           end else begin
             bad_words <= bad_words + 1'b1;
@@ -151,6 +157,14 @@ module prbs_chk #(
         end
       end
     end
+  end
+
+  // Count the losses of sync, kept through a clear so that a retrain never hides one
+  always_ff @(posedge clk2g or negedge rst_n) begin
+    if (!rst_n)
+      sync_losses <= '0;
+    else if (sync_lost && sync_losses != 8'hff)
+      sync_losses <= sync_losses + 8'd1;
   end
 
   // Add the word's errors to the saturating count in two halves

@@ -78,10 +78,15 @@ module rx_digital #(
 
   // Host registers
   logic [3:0]  config_boost, config_kp, config_ki;
+  logic        check_pattern;
   logic [7:0]  trim_saturated;
   logic        eqos_saturated;
   logic [15:0] error_count;
   logic        synchronised;
+  logic [7:0]  sync_losses, losses;
+  logic        sampled, resumed, training;
+  logic [3:0]  kp, ki;
+  logic [3:0]  boost;
 
   rx_regs registers (
     .pclk           (pclk),
@@ -98,9 +103,15 @@ module rx_digital #(
     .config_boost   (config_boost),
     .config_kp      (config_kp),
     .config_ki      (config_ki),
+    .check_pattern  (check_pattern),
+    .running        (sampled),
+    .boost_in_use   (boost),
+    .kp_in_use      (kp),
+    .ki_in_use      (ki),
     .state          (state),
     .cause          (cause),
     .locked         (locked),
+    .losses         (losses),
     .band           (band),
     .fine           (fine),
     .eqos           (eqos),
@@ -108,15 +119,13 @@ module rx_digital #(
     .trim_saturated (trim_saturated),
     .eqos_saturated (eqos_saturated),
     .error_count    (error_count),
-    .synchronised   (synchronised)
+    .synchronised   (synchronised),
+    .sync_losses    (sync_losses)
   );
 
   // Sample the resume straps or the configuration
-  logic                sampled, resumed, training;
-  logic                resume_track;
+  logic                resume_track, retrain;
   logic [7+FRACTION:0] resume_start;
-  logic [3:0]          kp, ki;
-  logic [3:0]          boost;
   logic [7:0]          loop_fine;
   logic [4:0]          resume_band;
   logic [7:0]          resume_fine;
@@ -138,6 +147,7 @@ module rx_digital #(
     .config_kp    (config_kp),
     .config_ki    (config_ki),
     .loop_fine    (loop_fine),
+    .retrain      (retrain),
     .sampled      (sampled),
     .resumed      (resumed),
     .track        (resume_track),
@@ -156,25 +166,30 @@ module rx_digital #(
   // Acquire the frequency
   logic       start_band, start_fine, acq_done;
   logic       no_signal, band_top, fine_rail, freq_check;
+  logic       watch, signal_seen, watch_quiet, watch_noisy;
   logic [4:0] acq_band;
   logic [7:0] acq_fine;
   logic       force_high, force_low;
 
   freq_acq acquisition (
-    .clk2g      (clk2g),
-    .rst_n      (lane_rst_n),
-    .q          (q),
-    .start_band (start_band),
-    .start_fine (start_fine),
-    .band       (acq_band),
-    .fine       (acq_fine),
-    .force_high (force_high),
-    .force_low  (force_low),
-    .done       (acq_done),
-    .no_signal  (no_signal),
-    .band_top   (band_top),
-    .fine_rail  (fine_rail),
-    .freq_check (freq_check)
+    .clk2g       (clk2g),
+    .rst_n       (lane_rst_n),
+    .q           (q),
+    .start_band  (start_band),
+    .start_fine  (start_fine),
+    .watch       (watch),
+    .band        (acq_band),
+    .fine        (acq_fine),
+    .force_high  (force_high),
+    .force_low   (force_low),
+    .done        (acq_done),
+    .no_signal   (no_signal),
+    .band_top    (band_top),
+    .fine_rail   (fine_rail),
+    .freq_check  (freq_check),
+    .signal_seen (signal_seen),
+    .watch_quiet (watch_quiet),
+    .watch_noisy (watch_noisy)
   );
 
   // Calibrate the offsets
@@ -195,7 +210,7 @@ module rx_digital #(
   );
 
   // Check the PRBS7 word
-  logic       prbs_enable, prbs_clear;
+  logic       prbs_enable, prbs_clear, sync_lost;
   logic [7:0] clean_words;
 
   prbs_chk prbs_checker (
@@ -207,7 +222,9 @@ module rx_digital #(
     .word_valid   (word_valid),
     .error_count  (error_count),
     .synchronised (synchronised),
-    .clean_words  (clean_words)
+    .clean_words  (clean_words),
+    .sync_lost    (sync_lost),
+    .sync_losses  (sync_losses)
   );
 
   // Sequence the training
@@ -230,6 +247,10 @@ module rx_digital #(
     .band_top       (band_top),
     .fine_rail      (fine_rail),
     .freq_check     (freq_check),
+    .signal_seen    (signal_seen),
+    .watch_quiet    (watch_quiet),
+    .watch_noisy    (watch_noisy),
+    .watch          (watch),
     .acq_band       (acq_band),
     .acq_fine       (acq_fine),
     .force_high     (force_high),
@@ -242,6 +263,8 @@ module rx_digital #(
     .cal_trims      (cal_trims),
     .loop_fine      (loop_fine),
     .clean_words    (clean_words),
+    .sync_lost      (sync_lost),
+    .check_pattern  (check_pattern),
     .prbs_enable    (prbs_enable),
     .prbs_clear     (prbs_clear),
     .track          (seq_track),
@@ -253,7 +276,9 @@ module rx_digital #(
     .cal            (seq_cal),
     .state          (state),
     .cause          (cause),
-    .locked         (locked)
+    .locked         (locked),
+    .retrain        (retrain),
+    .losses         (losses)
   );
 
   // Filter the votes into the fine code

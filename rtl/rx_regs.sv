@@ -17,9 +17,15 @@ module rx_regs (
   output logic [3:0]  config_boost,
   output logic [3:0]  config_kp,
   output logic [3:0]  config_ki,
+  output logic        check_pattern,
+  input  logic        running,
+  input  logic [3:0]  boost_in_use,
+  input  logic [3:0]  kp_in_use,
+  input  logic [3:0]  ki_in_use,
   input  logic [3:0]  state,
   input  logic [3:0]  cause,
   input  logic        locked,
+  input  logic [7:0]  losses,
   input  logic [4:0]  band,
   input  logic [7:0]  fine,
   input  logic [5:0]  eqos,
@@ -27,7 +33,8 @@ module rx_regs (
   input  logic [7:0]  trim_saturated,
   input  logic        eqos_saturated,
   input  logic [15:0] error_count,
-  input  logic        synchronised
+  input  logic        synchronised,
+  input  logic [7:0]  sync_losses
 );
 
   localparam logic [7:0] CONFIG = 8'h00;
@@ -37,16 +44,22 @@ module rx_regs (
   localparam logic [7:0] TRIMS1 = 8'h10;
   localparam logic [7:0] FLAGS  = 8'h14;
   localparam logic [7:0] ERRORS = 8'h18;
+  localparam logic [7:0] CONTROL = 8'h1c;
 
   localparam logic [11:0] CONFIG_RESET = {4'd1, 4'd1, 4'd12};
 
+  // Stable gains, from the loop study
+  localparam logic [3:0] KP_LOW  = 4'd1;
+  localparam logic [3:0] KP_HIGH = 4'd4;
+  localparam logic [3:0] KI_HIGH = 4'd4;
+
   // Gather the read-back fields
-  localparam int SNAPSHOT_WIDTH = 4 + 4 + 1 + 5 + 8 + 6 + 40 + 8 + 1 + 16 + 1;
+  localparam int SNAPSHOT_WIDTH = 12 + 4 + 4 + 1 + 8 + 5 + 8 + 6 + 40 + 8 + 1 + 16 + 1 + 8;
 
   logic [SNAPSHOT_WIDTH-1:0] fields;
 
-  assign fields = {state, cause, locked, band, fine, eqos, trims, trim_saturated, eqos_saturated,
-                   error_count, synchronised};
+  assign fields = {ki_in_use, kp_in_use, boost_in_use, state, cause, locked, losses, band, fine, eqos, trims,
+                   trim_saturated, eqos_saturated, error_count, synchronised, sync_losses};
 
   // Release the clk2g side of the registers from the host reset
   // This side runs while the lane is in reset, so that configuration
@@ -63,23 +76,56 @@ module rx_regs (
 
   assign host_rst_n = host_reset_sync[1];
 
+  // Bring the lane's run level to pclk
+  logic [1:0] running_sync;
+  logic       busy;
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn)
+      running_sync <= '0;
+    else
+      running_sync <= {running_sync[0], running};
+  end
+
+  assign busy = running_sync[1];
+
+  // Refuse a CONFIG write while the lane runs or with gains outside the stable range
+  // The lane samples CONFIG once at reset release, so a later write could not take effect.
+  logic        access, mapped, writable, gains_stable, refused;
+  logic [3:0]  written_kp, written_ki;
+
+  assign access       = psel && penable;
+  assign mapped       = paddr == CONFIG || paddr == STATUS || paddr == CODES || paddr == TRIMS0
+                     || paddr == TRIMS1 || paddr == FLAGS || paddr == ERRORS || paddr == CONTROL;
+  assign writable     = paddr == CONFIG || paddr == CONTROL;
+  assign written_kp   = pwdata[7:4];
+  assign written_ki   = pwdata[11:8];
+  assign gains_stable = written_kp >= KP_LOW && written_kp <= KP_HIGH && written_ki <= KI_HIGH;
+  assign refused      = pwrite && (!writable || (paddr == CONFIG && (busy || !gains_stable)));
+
   // Write the configuration and toggle its strobe
   logic [11:0] config_word;
   logic        config_toggle;
-  logic        access, mapped;
-
-  assign access = psel && penable;
-  assign mapped = paddr == CONFIG || paddr == STATUS || paddr == CODES || paddr == TRIMS0
-               || paddr == TRIMS1 || paddr == FLAGS || paddr == ERRORS;
 
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
       config_word   <= CONFIG_RESET;
       config_toggle <= 1'b0;
-    end else if (access && pwrite && paddr == CONFIG) begin
+    end else if (access && pwrite && paddr == CONFIG && !refused) begin
       config_word   <= pwdata[11:0];
       config_toggle <= !config_toggle;
     end
+  end
+
+  // Write the run-time control, which the lane takes at once
+  logic       control_pattern;
+  logic [1:0] pattern_sync;
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn)
+      control_pattern <= 1'b0;
+    else if (access && pwrite && paddr == CONTROL)
+      control_pattern <= pwdata[0];
   end
 
   // Take the configuration on clk2g when the synchronised strobe toggles
@@ -102,6 +148,15 @@ module rx_regs (
   assign config_boost = config_lane[3:0];
   assign config_kp    = config_lane[7:4];
   assign config_ki    = config_lane[11:8];
+
+  always_ff @(posedge clk2g or negedge host_rst_n) begin
+    if (!host_rst_n)
+      pattern_sync <= '0;
+    else
+      pattern_sync <= {pattern_sync[0], control_pattern};
+  end
+
+  assign check_pattern = pattern_sync[1];
 
   // Capture the fields on clk2g for each request from pclk
   // A two-phase handshake holds the snapshot still from its capture until
@@ -140,8 +195,10 @@ module rx_regs (
   end
 
   // Decode reads
+  logic [11:0] shown_config;
   logic [3:0]  shown_state, shown_cause;
   logic        shown_locked;
+  logic [7:0]  shown_losses, shown_sync_losses;
   logic [4:0]  shown_band;
   logic [7:0]  shown_fine;
   logic [5:0]  shown_eqos;
@@ -151,8 +208,9 @@ module rx_regs (
   logic [15:0] shown_errors;
   logic        shown_synchronised;
 
-  assign {shown_state, shown_cause, shown_locked, shown_band, shown_fine, shown_eqos, shown_trims,
-          shown_trim_saturated, shown_eqos_saturated, shown_errors, shown_synchronised} = shown;
+  assign {shown_config, shown_state, shown_cause, shown_locked, shown_losses, shown_band, shown_fine, shown_eqos,
+          shown_trims, shown_trim_saturated, shown_eqos_saturated, shown_errors, shown_synchronised,
+          shown_sync_losses} = shown;
 
   function automatic logic [31:0] trim_bytes(input logic [19:0] four);
     logic [31:0] packed_trims;
@@ -171,19 +229,20 @@ module rx_regs (
     prdata = '0;
     if (psel && !pwrite) begin
       case (paddr)
-        CONFIG: prdata = {20'd0, config_word};
-        STATUS: prdata = {23'd0, shown_locked, shown_cause, shown_state};
-        CODES:  prdata = {10'd0, shown_eqos, shown_fine, 3'd0, shown_band};
-        TRIMS0: prdata = trims_low;
-        TRIMS1: prdata = trims_high;
-        FLAGS:  prdata = {23'd0, shown_eqos_saturated, shown_trim_saturated};
-        ERRORS: prdata = {15'd0, shown_synchronised, shown_errors};
+        CONFIG:  prdata = {20'd0, busy ? shown_config : config_word};
+        STATUS:  prdata = {8'd0, shown_losses, 7'd0, shown_locked, shown_cause, shown_state};
+        CODES:   prdata = {10'd0, shown_eqos, shown_fine, 3'd0, shown_band};
+        TRIMS0:  prdata = trims_low;
+        TRIMS1:  prdata = trims_high;
+        FLAGS:   prdata = {23'd0, shown_eqos_saturated, shown_trim_saturated};
+        ERRORS:  prdata = {shown_sync_losses, 7'd0, shown_synchronised, shown_errors};
+        CONTROL: prdata = {31'd0, control_pattern};
         default: prdata = '0;
       endcase
     end
   end
 
   assign pready  = 1'b1;
-  assign pslverr = access && !mapped;
+  assign pslverr = access && (!mapped || refused);
 
 endmodule

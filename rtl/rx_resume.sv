@@ -17,6 +17,7 @@ module rx_resume #(
   input  logic [3:0]          config_kp,
   input  logic [3:0]          config_ki,
   input  logic [7:0]          loop_fine,
+  input  logic                retrain,
   output logic                sampled,
   output logic                resumed,
   output logic                track,
@@ -36,6 +37,16 @@ module rx_resume #(
   logic [5:0]  eqos_held;
   logic [3:0]  boost_held;
 
+  // Hold the gains inside the range that the loop study shows stable
+  localparam logic [3:0] KP_LOW  = 4'd1;
+  localparam logic [3:0] KP_HIGH = 4'd4;
+  localparam logic [3:0] KI_HIGH = 4'd4;
+
+  logic [3:0] strap_kp, strap_ki;
+
+  assign strap_kp = (preset_kp < KP_LOW) ? KP_LOW : ((preset_kp > KP_HIGH) ? KP_HIGH : preset_kp);
+  assign strap_ki = (preset_ki > KI_HIGH) ? KI_HIGH : preset_ki;
+
   // Sample the straps, or the configuration for training, on the first cycle out of reset
   // Tracking starts two cycles later, once the loop has loaded the preset
   // integrator and its output register holds the preset code.
@@ -52,6 +63,10 @@ module rx_resume #(
       boost_held <= '0;
       kp         <= '0;
       ki         <= '0;
+    end else if (retrain) begin
+      resumed <= 1'b0;
+      armed   <= 1'b0;
+      track   <= 1'b0;
     end else begin
       sampled <= 1'b1;
       armed   <= sampled && resumed;
@@ -64,8 +79,8 @@ module rx_resume #(
           trims_held <= preset_trims;
           eqos_held  <= preset_eqos;
           boost_held <= preset_boost;
-          kp         <= preset_kp;
-          ki         <= preset_ki;
+          kp         <= strap_kp;
+          ki         <= strap_ki;
         end else begin
           boost_held <= config_boost;
           kp         <= config_kp;
