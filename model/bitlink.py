@@ -224,6 +224,7 @@ class Link:
             if not np.all(np.isfinite(wave)):
                 raise ValueError("the measured wave holds a value that is not finite")
             self.waves = {levels: (wave, np.roll(wave, -1) - wave) for levels in range(TOP_LEVELS + 1)}
+            self.shapes = []
         self.instants = np.arange(2 * PHASES, dtype=float)
         skews = np.zeros(PHASES) if clock_skews is None else np.asarray(clock_skews, dtype=float)
         if skews.shape != (PHASES,) or not np.all(np.isfinite(skews)) or np.any(np.abs(skews) >= UI / 4):
@@ -235,6 +236,29 @@ class Link:
         self.period_key = None
         self.dco_period = None
         self.offset_per_sample = None
+
+    def retune(self, ppm):
+        """Move the transmitter to a new offset from the nominal rate, keeping the bit grid continuous.
+
+        The sample position (t - launch) / bit_period stays where it is at the present time, so the
+        data neither jumps nor slips when the rate steps.
+        """
+        if not math.isfinite(ppm) or abs(ppm) >= 1e5:
+            raise ValueError(f"transmitter offset {ppm} ppm is out of range")
+        period = UI / (1 + ppm * 1e-6)
+        self.launch = self.time - (self.time - self.launch) * period / self.bit_period
+        self.skews = self.skews * self.bit_period / period
+        self.bit_period = period
+
+    def send(self, bits):
+        """Send a new repeating pattern from now on, in place of the present one."""
+        if self.waves and not self.shapes:
+            raise ValueError("a measured wave holds its own pattern")
+        bits = np.array(bits, dtype=int)
+        if bits.ndim != 1 or bits.size < 2 or not np.all((bits == 0) | (bits == 1)):
+            raise ValueError("pattern must be one stream of at least two bits of 0 or 1")
+        self.symbols = 2.0 * bits - 1
+        self.waves = {}
 
     def sampling_phase(self):
         """Position of the next phase-0 sample on the bit grid, in UI from bit 0's centre."""

@@ -16,17 +16,19 @@ sys.path.insert(0, str(ROOT))
 from model import bitlink  # noqa: E402
 
 # Sequencer states
-RESET, BAND_SEARCH, OFFSET_CAL, FINE_SEARCH, PHASE_SETTLE, PRBS_CHECK, LOCKED, TRACKING = range(8)
+RESET, BAND_SEARCH, OFFSET_CAL, FINE_SEARCH, PHASE_SETTLE, PRBS_CHECK, LOCKED, TRACKING, SIGNAL_WAIT = range(9)
 FAILED = 15
 STATE_NAMES = {RESET: "RESET", BAND_SEARCH: "BAND_SEARCH", OFFSET_CAL: "OFFSET_CAL", FINE_SEARCH: "FINE_SEARCH",
                PHASE_SETTLE: "PHASE_SETTLE", PRBS_CHECK: "PRBS_CHECK", LOCKED: "LOCKED", TRACKING: "TRACKING",
-               FAILED: "FAILED"}
+               SIGNAL_WAIT: "SIGNAL_WAIT", FAILED: "FAILED"}
 
-# Failure causes
-NONE, BAND_TOP, NO_SIGNAL, EQOS_RAIL, TRIM_RAIL, FINE_RAIL, FREQ_CHECK, PRBS_TIMEOUT, STATE_TIMEOUT = range(9)
+# Failure and lock-loss causes
+(NONE, BAND_TOP, NO_SIGNAL, EQOS_RAIL, TRIM_RAIL, FINE_RAIL, FREQ_CHECK, PRBS_TIMEOUT, STATE_TIMEOUT, SIGNAL_LOST,
+ FINE_HELD, SYNC_LOST, LOCK_LOST) = range(13)
 CAUSE_NAMES = {NONE: "none", BAND_TOP: "BAND_TOP", NO_SIGNAL: "NO_SIGNAL", EQOS_RAIL: "EQOS_RAIL",
                TRIM_RAIL: "TRIM_RAIL", FINE_RAIL: "FINE_RAIL", FREQ_CHECK: "FREQ_CHECK",
-               PRBS_TIMEOUT: "PRBS_TIMEOUT", STATE_TIMEOUT: "STATE_TIMEOUT"}
+               PRBS_TIMEOUT: "PRBS_TIMEOUT", STATE_TIMEOUT: "STATE_TIMEOUT", SIGNAL_LOST: "SIGNAL_LOST",
+               FINE_HELD: "FINE_HELD", SYNC_LOST: "SYNC_LOST", LOCK_LOST: "LOCK_LOST"}
 
 LOCK_LIMIT = 50e-6
 SHORTEST_PERIOD = 440e-12
@@ -275,6 +277,9 @@ class Trainer:
         else:
             codes["band"] = self.read("band")
             codes["fine"] = self.read("fine")
+            # The quiet checks force the trims to a rail and back
+            if state in (BAND_SEARCH, SIGNAL_WAIT):
+                codes["trims"] = tuple(bitlink.unpack_trims(self.read("trims")))
         return q, period
 
     def trace_row(self, link, release_time, q, previous_q):

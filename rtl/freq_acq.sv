@@ -3,7 +3,7 @@
 module freq_acq #(
   parameter int GAP_CYCLES      = 32,
   parameter int NO_SIGNAL_COUNT = 128,
-  parameter int NOISY_COUNT     = 128
+  parameter int NOISY_COUNT     = 16
 ) (
   input  logic        clk2g,
   input  logic        rst_n,

@@ -80,6 +80,7 @@ module train_seq #(
   localparam logic [3:0] CAUSE_SIGNAL_LOST   = 4'd9;
   localparam logic [3:0] CAUSE_FINE_HELD     = 4'd10;
   localparam logic [3:0] CAUSE_SYNC_LOST     = 4'd11;
+  localparam logic [3:0] CAUSE_LOCK_LOST     = 4'd12;
 
   // Time each state in units of four cycles
   // The first unit after entry can be short, so a limit counts one unit more
@@ -170,6 +171,17 @@ module train_seq #(
     end
   end
 
+  // Note a rail touched since lock, because clocks that slip off a railed
+  // loop give the same edge errors as noise
+  logic rail_touched;
+
+  always_ff @(posedge clk2g or negedge rst_n) begin
+    if (!rst_n)
+      rail_touched <= 1'b0;
+    else
+      rail_touched <= watch && (rail_touched || loop_on_rail);
+  end
+
   // Gather the signs that end lock, each registered on its own
   logic       lost;
   logic [3:0] lost_cause;
@@ -180,10 +192,12 @@ module train_seq #(
       lost_cause <= CAUSE_NONE;
     end else begin
       lost <= watch_quiet || watch_noisy || rail_held || (sync_lost && check_pattern);
-      if (watch_quiet || watch_noisy)
+      if (watch_quiet)
         lost_cause <= CAUSE_SIGNAL_LOST;
-      else if (rail_held)
+      else if (rail_held || (watch_noisy && rail_touched))
         lost_cause <= CAUSE_FINE_HELD;
+      else if (watch_noisy)
+        lost_cause <= CAUSE_LOCK_LOST;
       else
         lost_cause <= CAUSE_SYNC_LOST;
     end
@@ -259,7 +273,7 @@ module train_seq #(
       // sync while the host asks for the pattern to be checked
       LOCKED, TRACKING:
         if (lost)
-          {next_state, next_cause} = {SIGNAL_WAIT, lost_cause};
+          next_state = SIGNAL_WAIT;
 
       // Search again once the samplers toggle with the trims at both extremes
       SIGNAL_WAIT:
@@ -308,7 +322,9 @@ module train_seq #(
         if (losses != 8'hff)
           losses <= losses + 8'd1;
       end
-      if (next_cause != CAUSE_NONE)
+      if (lost && (state == LOCKED || state == TRACKING))
+        cause <= lost_cause;
+      else if (next_cause != CAUSE_NONE)
         cause <= next_cause;
     end
   end

@@ -290,3 +290,56 @@ def test_clock_skews_refuse_a_wrong_count_or_size():
         bitlink.Link(table, clock_skews=[0, 0, 0, 20e-12, 0, 0, 0, 0])
     with pytest.raises(ValueError):
         bitlink.Link(table, clock_skews=[0, 0, 0, float("nan"), 0, 0, 0, 0])
+
+
+# Rate steps and pattern changes while the lane runs
+
+@pytest.mark.parametrize("step_ppm", [1000, -1000])
+def test_retune_keeps_the_bit_grid_and_moves_the_rate(step_ppm):
+    print(f"a {step_ppm:+} ppm step keeps the sample position and then moves it {step_ppm:+} ppm a cycle")
+    link = bitlink.Link(table_at(0), **QUIET)
+    for _ in range(5):
+        link.advance(0, 0)
+    before = link.sampling_phase()
+    link.retune(step_ppm)
+    assert link.sampling_phase() == pytest.approx(before, abs=1e-12)
+    link.advance(0, 0)
+    expected = 8 * (1 + step_ppm * 1e-6)
+    assert link.sampling_phase() - before == pytest.approx(expected, abs=1e-9)
+
+
+def test_retune_keeps_each_clock_skew_in_seconds():
+    skews = np.array([0, 0, 0, 1.5, 0, 0, 0, 0]) * 1e-12
+    link = bitlink.Link(table_at(0), clock_skews=skews, **QUIET)
+    link.retune(50000)
+    shift = (link.sample_positions(4 * UI)[3] - link.sample_positions(4 * UI)[2]) * link.bit_period
+    assert shift == pytest.approx(4 * UI / 8 + 1.5e-12, abs=1e-18)
+
+
+def test_retune_refuses_an_offset_out_of_range():
+    link = bitlink.Link(table_at(0), **QUIET)
+    for ppm in (1e5, float("nan")):
+        with pytest.raises(ValueError):
+            link.retune(ppm)
+
+
+def test_send_changes_the_data_from_now_on():
+    print("all ones sent after PRBS7 read +main cursor plus ISI on every data sample")
+    link = bitlink.Link(table_at(0), launch=-0.5 * UI, **QUIET)
+    link.send([1] * 64)
+    q, _ = link.advance(0, 0)
+    assert q & 0x5555 == 0x5555
+    link.send([0] * 64)
+    q, _ = link.advance(0, 0)
+    assert q == 0
+
+
+def test_send_refuses_a_garbled_pattern_or_a_measured_wave():
+    link = bitlink.Link(table_at(0), **QUIET)
+    for bits in ([1], [0, 2, 1], [[0, 1], [1, 0]]):
+        with pytest.raises(ValueError):
+            link.send(bits)
+    wave = np.zeros(127 * bitlink.WAVE_RESOLUTION)
+    measured = bitlink.Link(table_at(0), wave=wave, **QUIET)
+    with pytest.raises(ValueError, match="measured"):
+        measured.send([0, 1] * 64)

@@ -4,6 +4,7 @@ import json
 import os
 import resource
 
+import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model import bitlink
@@ -34,6 +35,15 @@ class Lane:
         self.training = False
         self.words = None
         self.on_cycle = None
+        # Read the simulator's value strings directly, because a LogicArray for every read costs
+        # about as much as the link model's whole cycle
+        self.raw = {name: getattr(dut, name)._handle for name in
+                    ("band", "fine", "trims", "eqos", "cal", "lvl", "state", "cause", "locked", "word_valid",
+                     "word")}
+
+    def read(self, name):
+        """Unsigned value of an output; an unknown or high-impedance bit raises ValueError."""
+        return int(self.raw[name].get_signal_val_binstr(), 2)
 
     async def start(self, resume=0, presets=None):
         """Drive every input to a known value with rst_n low and read the outputs."""
@@ -68,16 +78,16 @@ class Lane:
     # Output codes
 
     def read_outputs(self):
-        dut = self.dut
-        self.band = dut.band.value.to_unsigned()
-        self.fine = dut.fine.value.to_unsigned()
-        self.trims = bitlink.unpack_trims(dut.trims.value.to_unsigned())
-        self.eqos = bitlink.signed(dut.eqos.value.to_unsigned(), 6)
-        self.cal = int(dut.cal.value)
-        self.lvl = dut.lvl.value.to_unsigned()
-        self.state = dut.state.value.to_unsigned()
-        self.cause = dut.cause.value.to_unsigned()
-        self.locked = int(dut.locked.value)
+        read = self.read
+        self.band = read("band")
+        self.fine = read("fine")
+        self.trims = bitlink.unpack_trims(read("trims"))
+        self.eqos = bitlink.signed(read("eqos"), 6)
+        self.cal = read("cal")
+        self.lvl = read("lvl")
+        self.state = read("state")
+        self.cause = read("cause")
+        self.locked = read("locked")
 
     # One clk2g cycle
 
@@ -98,8 +108,8 @@ class Lane:
         self.read_outputs()
         if not self.states or self.states[-1][1] != self.state:
             self.states.append((self.cycle, self.state, self.link.time))
-        if self.words is not None and int(dut.word_valid.value):
-            self.words.append(dut.word.value.to_unsigned())
+        if self.words is not None and self.read("word_valid"):
+            self.words.append(self.read("word"))
         if self.on_cycle is not None:
             self.on_cycle(self)
 
@@ -128,6 +138,21 @@ class Lane:
     async def run_for(self, cycles):
         for _ in range(cycles):
             await self.step()
+
+    async def run_within(self, until, cycles):
+        """Step until the condition holds, at most a number of cycles from now."""
+        for _ in range(cycles):
+            await self.step()
+            if until(self):
+                return True
+        return False
+
+    async def alongside(self, work):
+        """Step the lane until a host coroutine has finished, and return its result."""
+        task = cocotb.start_soon(work)
+        while not task.done():
+            await self.step()
+        return task.result()
 
     def entered(self, state):
         """Model time at which the sequencer first entered a state, or None."""
