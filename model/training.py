@@ -139,6 +139,7 @@ class Trainer:
         self.dut = dut
         self.edge = FallingEdge(dut.clk2g)
         self.codes = None
+        self.settling = False
         # Read the simulator's value strings directly, because building a LogicArray for every
         # read costs about 10 us, as much as the link model's whole cycle
         self.raw = {name: getattr(dut, name)._handle for name in
@@ -272,8 +273,12 @@ class Trainer:
         self.q.value = q
         await self.edge
         state = self.read("state")
-        if state != codes["state"] or state in (RESET, OFFSET_CAL):
+        # Read every code for two cycles after a state change, because cal and the block starts
+        # follow the state by one cycle
+        changed = state != codes["state"]
+        if changed or self.settling or state in (RESET, OFFSET_CAL):
             self.read_codes()
+            self.settling = changed
         else:
             codes["band"] = self.read("band")
             codes["fine"] = self.read("fine")
