@@ -97,6 +97,9 @@ PLANTED_BUGS = {
                        "tb_prbs_chk", "stuck at zero: never synchronised"),
     "train_seq_cause": ("train_seq", "|trim_saturated, CAUSE_TRIM_RAIL", "|trim_saturated, CAUSE_EQOS_RAIL",
                         "a trim rail reports EQOS_RAIL", "tb_train_seq", "FAIL trim rail: ends in state 15 cause 4"),
+    "train_seq_rail_hold": ("train_seq", "watch_noisy || rail_held || (sync_lost", "watch_noisy || (sync_lost",
+                            "a fine code held on a rail never ends lock", "tb_train_seq",
+                            "FAIL fine held: SIGNAL_WAIT with FINE_HELD"),
 }
 
 

@@ -14,8 +14,26 @@ module tb_prbs_chk;
   logic [15:0] error_count;
   logic        synchronised;
   logic [7:0]  clean_words;
+  logic        sync_lost;
+  logic [7:0]  sync_losses;
 
   prbs_chk dut (.*);
+
+  // Count the sync_lost pulses and check each against a fall of synchronised
+  // Take clear as the edge sees it and the outputs just after the edge.
+  int   lost_pulses, lost_wrong;
+  logic was_synchronised = 1'b0;
+
+  always @(posedge clk2g) begin
+    logic cleared;
+    cleared = clear;
+    #1;
+    if (rst_n === 1'b1) begin
+      lost_pulses += sync_lost;
+      if (sync_lost !== (was_synchronised && !synchronised && !cleared)) lost_wrong++;
+    end
+    was_synchronised = synchronised;
+  end
 
   // PRBS7 source, earliest bit in word[0]
   logic [6:0] source = 7'h7f;
@@ -48,6 +66,8 @@ module tb_prbs_chk;
     rst_n  = 1'b0;
     enable = 1'b0;
     source = 7'h7f;
+    lost_pulses = 0;
+    lost_wrong  = 0;
     repeat (2) @(negedge clk2g);
     rst_n = 1'b1;
     @(negedge clk2g);
@@ -60,6 +80,13 @@ module tb_prbs_chk;
   // Let the last word pass through the count
   task automatic drain();
     repeat (12) @(negedge clk2g);
+  endtask
+
+  // Synchronise on clean words, then lose the lock on LOSS_WORDS inverted words
+  task automatic lose_sync();
+    for (int index = 0; index < 5; index++) send(next_word());
+    for (int index = 0; index < 8; index++) send(~next_word());
+    drain();
   endtask
 
   int first_sync, injected, seed, last_error;
@@ -146,6 +173,9 @@ module tb_prbs_chk;
     drain();
     check(first_sync >= 7 && first_sync <= 10, $sformatf("slip: lock dropped after %0d words", first_sync));
     check(synchronised && clean_words >= 8'd20, $sformatf("slip: synchronised again, %0d clean words", clean_words));
+    check(lost_pulses == 1 && lost_wrong == 0 && sync_losses == 8'd1,
+          $sformatf("slip: one sync_lost pulse as the lock drops, sync_losses 1 (%0d pulses, %0d wrong, %0d)",
+                    lost_pulses, lost_wrong, sync_losses));
 
     $display("case saturation: the count stops at 65535");
     restart();
@@ -181,6 +211,28 @@ module tb_prbs_chk;
     @(negedge clk2g) clear = 1'b0;
     drain();
     check(error_count == 0 && !synchronised && clean_words == 0, "enable: clear empties the checker");
+    check(lost_pulses == 0 && sync_losses == 8'd0, "enable: a clear is no loss of sync");
+
+    $display("case sync losses: counted, kept through clear, saturating at 255");
+    restart();
+    lose_sync();
+    check(!synchronised && lost_pulses == 1 && sync_losses == 8'd1,
+          $sformatf("sync losses: one loss after eight bad words (%0d pulses, count %0d)", lost_pulses, sync_losses));
+    lose_sync();
+    check(sync_losses == 8'd2, $sformatf("sync losses: two losses (%0d)", sync_losses));
+    @(negedge clk2g) clear = 1'b1;
+    @(negedge clk2g) clear = 1'b0;
+    drain();
+    check(sync_losses == 8'd2 && !synchronised, $sformatf("sync losses: count kept through clear (%0d)", sync_losses));
+    for (int loss = 2; loss < 256; loss++)
+      lose_sync();
+    check(sync_losses == 8'd255 && lost_pulses == 256 && lost_wrong == 0,
+          $sformatf("sync losses: saturate at 255 after 256 losses (%0d, %0d pulses, %0d wrong)", sync_losses,
+                    lost_pulses, lost_wrong));
+    enable = 1'b0;
+    rst_n  = 1'b0;
+    @(negedge clk2g);
+    check(sync_losses == 8'd0, "sync losses: reset clears the count");
 
     finish_bench();
   end

@@ -142,7 +142,7 @@ module tb_rx16;
   logic [15:0] sent [$];
   always @(posedge clk2g) sent.push_back(q);
 
-  int first_change, latency_edges;
+  int first_change, latency_edges, rail_edge, held_edges;
   logic [7:0] previous_fine;
 
   initial begin
@@ -311,25 +311,59 @@ module tb_rx16;
     end
 
     // Clamp at both rails
+    // The resume port now clamps the straps kp 15 and ki 15 to 4 and 4, so the
+    // integrator needs about 520 cycles to reach each rail where it took under 300.
+    // Each hold stays below the 1024 cycles after which a held rail ends TRACKING.
     $display("case loop: clamp at both rails");
     start_lane(1'b1, 8'd250, 4'd15, 4'd15, late_q);
     preset_fine = {8'd250, 12'hfff};
     repeat (3) @(negedge clk2g);
     rst_n = 1'b1;
-    repeat (300) begin
+    rail_edge = -1;
+    for (int edge_index = 0; edge_index < 800; edge_index++) begin
       @(negedge clk2g);
       check(fine >= 8'd250, "fine stays at the top rail");
+      if (rail_edge < 0 && fine == 8'd255) rail_edge = edge_index;
     end
     check(fine == 8'd255 && dut.loop_filter.integer_part == 8'd255, "top rail holds 255");
+    check(dut.kp == 4'd4 && dut.ki == 4'd4, $sformatf("straps kp 15, ki 15 clamped to 4, 4 (%0d, %0d)",
+                                                      dut.kp, dut.ki));
+    check(state === 4'd7 && locked === 1'b1, "top rail: still TRACKING within the rail hold");
+
+    // A rail held for 1024 cycles ends TRACKING, and the lane trains again from band 0
+    $display("case loop: a held rail ends tracking");
+    held_edges = 800 - rail_edge;
+    while (state === 4'd7 && held_edges < 1200) begin
+      @(negedge clk2g);
+      held_edges++;
+    end
+    check(state === 4'd8 && cause === 4'd10 && locked === 1'b0,
+          $sformatf("held rail: SIGNAL_WAIT with FINE_HELD (state %0d cause %0d)", state, cause));
+    check(held_edges >= 1024 && held_edges <= 1024 + 12,
+          $sformatf("held rail: TRACKING ends %0d cycles after fine reaches 255", held_edges));
+    repeat (3) @(negedge clk2g);
+    check(dut.resume_port.resumed === 1'b0 && dut.resume_port.track === 1'b0 && dut.losses === 8'd1,
+          "held rail: resumed and track cleared, one loss counted");
+    check(band === 5'd0 && fine === 8'd0 && trims === {8{5'd15}},
+          $sformatf("held rail: band search from band 0, fine 0, trims forced high (%0d, %0d)", band, fine));
+    held_edges = 0;
+    while (state === 4'd8 && held_edges < 3 * 300) begin
+      @(negedge clk2g);
+      held_edges++;
+    end
+    check(state === 4'd1 && cause === 4'd10 && band === 5'd0,
+          $sformatf("held rail: BAND_SEARCH once the samplers toggle at both trims (state %0d)", state));
+
     start_lane(1'b1, 8'd5, 4'd15, 4'd15, early_q);
     preset_fine = {8'd5, 12'h000};
     repeat (3) @(negedge clk2g);
     rst_n = 1'b1;
-    repeat (300) begin
+    repeat (800) begin
       @(negedge clk2g);
       check(fine <= 8'd5, "fine stays at the bottom rail");
     end
     check(fine == 8'd0 && dut.loop_filter.integer_part == 8'd0, "bottom rail holds 0");
+    check(state === 4'd7 && locked === 1'b1, "bottom rail: still TRACKING within the rail hold");
 
     // Boost map
     $display("case boost: all sixteen codes");

@@ -19,8 +19,12 @@ module tb_rx_regs;
   logic [31:0] prdata;
   logic        pready, pslverr;
   logic [3:0]  config_boost, config_kp, config_ki;
+  logic        check_pattern;
+  logic        running = 1'b0;
+  logic [3:0]  boost_in_use = '0, kp_in_use = '0, ki_in_use = '0;
   logic [3:0]  state = '0, cause = '0;
   logic        locked = 1'b0;
+  logic [7:0]  losses = '0, sync_losses = '0;
   logic [4:0]  band = '0;
   logic [7:0]  fine = '0;
   logic [5:0]  eqos = '0;
@@ -93,7 +97,39 @@ module tb_rx_regs;
     repeat (8) @(posedge pclk);
   endtask
 
-  logic [7:0] unmapped [5] = '{8'h1c, 8'h20, 8'hfc, 8'h02, 8'h05};
+  // 0x1C holds CONTROL in this revision, so 0x24 takes its place among the unmapped addresses
+  logic [7:0] unmapped [5] = '{8'h24, 8'h20, 8'hfc, 8'h02, 8'h05};
+  logic [7:0] read_only [6] = '{8'h04, 8'h08, 8'h0c, 8'h10, 8'h14, 8'h18};
+
+  // Write CONFIG and expect it refused, with the lane still on the word before
+  task automatic expect_refused(input logic [31:0] word, input logic [31:0] shown, input string name);
+    logic error;
+    logic [11:0] lane_before;
+    lane_before = {config_ki, config_kp, config_boost};
+    apb_write(8'h00, word, error);
+    check(error === 1'b1, $sformatf("%s: CONFIG write %08h gives pslverr", name, word));
+    repeat (6) @(posedge clk2g);
+    check({config_ki, config_kp, config_boost} == lane_before,
+          $sformatf("%s: config on clk2g unchanged by %08h", name, word));
+    expect_read(8'h00, shown, {name, ": CONFIG read unchanged"});
+  endtask
+
+  // Write CONFIG and expect it taken on clk2g
+  task automatic expect_taken(input logic [31:0] word, input string name);
+    logic error;
+    apb_write(8'h00, word, error);
+    check(error === 1'b0, $sformatf("%s: CONFIG write %08h has no error", name, word));
+    repeat (6) @(posedge clk2g);
+    check({config_ki, config_kp, config_boost} == word[11:0],
+          $sformatf("%s: config on clk2g follows %08h", name, word));
+  endtask
+
+  // Drive the lane's run level on clk2g and let it reach pclk
+  task automatic set_running(input logic level);
+    @(negedge clk2g);
+    running = level;
+    repeat (4) @(posedge pclk);
+  endtask
 
   task automatic run_cases(input string period);
     logic [31:0] data, previous;
@@ -101,21 +137,27 @@ module tb_rx_regs;
 
     $display("case reset (%s): reset values and configuration", period);
     counting = 1'b0;
+    running  = 1'b0;
+    losses      = '0;
+    sync_losses = '0;
     presetn  = 1'b0;
     repeat (3) @(negedge pclk);
     repeat (3) @(negedge clk2g);
     check(config_boost == 4'd12 && config_kp == 4'd1 && config_ki == 4'd1, "config reset values on clk2g");
+    check(check_pattern === 1'b0, "check_pattern low in reset");
     presetn = 1'b1;
     wait_crossing();
     expect_read(8'h00, 32'h0000_011c, "reset CONFIG");
+    expect_read(8'h1c, 32'h0000_0000, "reset CONTROL");
 
+    // The gains kp 5 and ki 10 are now refused, so the write carries the highest stable gains
     $display("case config (%s): write crosses on the toggle strobe", period);
-    apb_write(8'h00, 32'hffff_fa53, error);
+    apb_write(8'h00, 32'hffff_f443, error);
     check(!error, "CONFIG write has no error");
     repeat (6) @(posedge clk2g);
-    check(config_boost == 4'd3 && config_kp == 4'd5 && config_ki == 4'ha,
-          $sformatf("config on clk2g is 3, 5, 10 (%0d, %0d, %0d)", config_boost, config_kp, config_ki));
-    expect_read(8'h00, 32'h0000_0a53, "CONFIG read-back");
+    check(config_boost == 4'd3 && config_kp == 4'd4 && config_ki == 4'd4,
+          $sformatf("config on clk2g is 3, 4, 4 (%0d, %0d, %0d)", config_boost, config_kp, config_ki));
+    expect_read(8'h00, 32'h0000_0443, "CONFIG read-back");
     apb_write(8'h00, 32'h0000_0217, error);
     repeat (6) @(posedge clk2g);
     check(config_boost == 4'd7 && config_kp == 4'd1 && config_ki == 4'd2, "second write crosses");
@@ -175,6 +217,66 @@ module tb_rx_regs;
       previous = data;
     end
     counting = 1'b0;
+
+    $display("case gains (%s): CONFIG refuses unstable gains in reset", period);
+    expect_refused(32'h0000_0107, 32'h0000_0217, "kp 0");
+    expect_refused(32'h0000_0157, 32'h0000_0217, "kp 5");
+    expect_refused(32'h0000_0517, 32'h0000_0217, "ki 5");
+    expect_refused(32'hffff_fa53, 32'h0000_0217, "kp 5 ki 10");
+    expect_taken(32'h0000_0018, "kp 1 ki 0");
+    expect_taken(32'h0000_044c, "kp 4 ki 4");
+    expect_read(8'h00, 32'h0000_044c, "stable gains: CONFIG read-back");
+
+    $display("case running (%s): CONFIG shows the gains in use and refuses writes", period);
+    @(negedge clk2g);
+    boost_in_use = 4'd9;
+    kp_in_use    = 4'd2;
+    ki_in_use    = 4'd3;
+    set_running(1'b1);
+    wait_crossing();
+    expect_read(8'h00, 32'h0000_0329, "running: CONFIG reads the value in use");
+    expect_refused(32'h0000_0123, 32'h0000_0329, "running");
+    check(check_pattern === 1'b0, "running: check_pattern low before CONTROL is written");
+    apb_write(8'h1c, 32'hffff_ffff, error);
+    check(error === 1'b0, "running: CONTROL write has no error");
+    repeat (3) @(posedge clk2g);
+    check(check_pattern === 1'b1, "running: check_pattern follows CONTROL within three clk2g cycles");
+    expect_read(8'h1c, 32'h0000_0001, "running: CONTROL read-back");
+    apb_write(8'h1c, 32'h0000_0000, error);
+    repeat (3) @(posedge clk2g);
+    check(error === 1'b0 && check_pattern === 1'b0, "running: check_pattern falls with CONTROL");
+    set_running(1'b0);
+    expect_read(8'h00, 32'h0000_044c, "back in reset: CONFIG reads the written word");
+    expect_taken(32'h0000_0217, "back in reset");
+
+    $display("case read-only (%s): writes to the status registers give pslverr", period);
+    for (int index = 0; index < 6; index++) begin
+      apb_write(read_only[index], 32'hffff_ffff, error);
+      check(error === 1'b1, $sformatf("write %02h gives pslverr", read_only[index]));
+    end
+    expect_read(8'h00, 32'h0000_0217, "CONFIG unchanged by read-only writes");
+
+    $display("case losses (%s): STATUS and ERRORS carry the loss counts", period);
+    @(negedge clk2g);
+    state        = 4'd8;
+    cause        = 4'd10;
+    locked       = 1'b0;
+    losses       = 8'h5a;
+    sync_losses  = 8'hc3;
+    synchronised = 1'b1;
+    error_count  = 16'h1234;
+    wait_crossing();
+    expect_read(8'h04, 32'h005a_00a8, "STATUS in SIGNAL_WAIT with FINE_HELD after 90 losses");
+    expect_read(8'h18, 32'hc301_1234, "ERRORS with 195 sync losses");
+    @(negedge clk2g);
+    losses      = 8'hff;
+    sync_losses = 8'hff;
+    locked      = 1'b1;
+    state       = 4'd6;
+    cause       = 4'd9;
+    wait_crossing();
+    expect_read(8'h04, 32'h00ff_0196, "STATUS locked again with SIGNAL_LOST after 255 losses");
+    expect_read(8'h18, 32'hff01_1234, "ERRORS with 255 sync losses");
   endtask
 
   initial begin

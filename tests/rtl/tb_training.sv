@@ -77,14 +77,18 @@ module tb_training;
   end
 
   // Record the states in order and watch cal
+  // cal follows the state a cycle late in this revision, so it may stay high
+  // for the cycle after OFFSET_CAL.
   logic [3:0] visited [$];
+  logic [3:0] prior_state = 4'd0;
   int         cal_outside;
 
   always @(negedge clk2g) begin
     if (rst_n === 1'b1 && (visited.size() == 0 || visited[visited.size() - 1] != state))
       visited.push_back(state);
-    if (cal && state != 4'd2)
+    if (cal && state != 4'd2 && prior_state != 4'd2)
       cal_outside++;
+    prior_state = state;
   end
 
   function automatic string path();
@@ -129,9 +133,22 @@ module tb_training;
     end
   endtask
 
+  // Wait at most a number of cycles for a state
+  task automatic wait_state(input logic [3:0] wanted, input int limit, output int cycles);
+    cycles = 0;
+    while (state != wanted && cycles < limit) begin
+      @(negedge clk2g);
+      cycles++;
+    end
+  endtask
+
   int cycles;
   logic [31:0] data;
   real ideal;
+  logic [4:0]  trained_band;
+  logic [7:0]  trained_fine;
+  logic [39:0] trained_trims;
+  logic [5:0]  trained_eqos;
 
   initial begin
     rst_n = 1'b0;
@@ -156,6 +173,10 @@ module tb_training;
       check(residual(sampler) >= -4000 && residual(sampler) <= 4000,
             $sformatf("train: sampler %0d residual %0d uV", sampler, residual(sampler)));
     $display("train: locked after %0d cycles at band %0d fine %0d eqos %0d", cycles, band, fine, $signed(eqos));
+    trained_band  = band;
+    trained_fine  = fine;
+    trained_trims = trims;
+    trained_eqos  = eqos;
 
     // Stay locked and count no errors
     repeat (4000) @(negedge clk2g);
@@ -189,6 +210,51 @@ module tb_training;
     check(data == 32'h0000_0008, $sformatf("trim rail: FLAGS reads sampler 3 saturated (%08h)", data));
     apb_read(8'h04, data);
     check(data == 32'h0000_004f, $sformatf("trim rail: STATUS reads FAILED, TRIM_RAIL (%08h)", data));
+
+    // Resume on the trained codes, lose the data and train again from band 0
+    // Sampler noise on the trained offsets gives edge errors, so the lock ends as LOCK_LOST.
+    $display("case resume lost: a resumed lane loses its data and trains again");
+    sampler_offset = '{4000, -7000, 2000, 9000, -5000, -12000, 1000, 6000};
+    resume       = 1'b1;
+    preset_band  = trained_band;
+    preset_fine  = {trained_fine, 12'h800};
+    preset_trims = trained_trims;
+    preset_eqos  = trained_eqos;
+    preset_boost = 4'd6;
+    preset_kp    = 4'd2;
+    preset_ki    = 4'd1;
+    rst_n   = 1'b0;
+    visited = {};
+    cal_outside = 0;
+    repeat (4) @(negedge clk2g);
+    rst_n = 1'b1;
+    wait_state(4'd7, 20, cycles);
+    repeat (2000) @(negedge clk2g);
+    check(state == 4'd7 && locked && dut.resume_port.resumed,
+          $sformatf("resume lost: still TRACKING on clean data after 2000 cycles (state %0d cause %0d)", state, cause));
+    data_on = 1'b0;
+    wait_state(4'd8, 600, cycles);
+    $display("resume lost: left TRACKING %0d cycles after the data stopped, cause %0d", cycles, cause);
+    check(state == 4'd8 && cause == 4'd12 && !locked,
+          $sformatf("resume lost: SIGNAL_WAIT with LOCK_LOST within two windows (state %0d cause %0d)", state, cause));
+    repeat (4) @(negedge clk2g);
+    check(!dut.resume_port.resumed && !dut.resume_port.track && band == 5'd0 && fine == 8'd0,
+          $sformatf("resume lost: resumed cleared, band %0d fine %0d from the band search", band, fine));
+    repeat (1500) @(negedge clk2g);
+    check(state == 4'd8 && cause == 4'd12, $sformatf("resume lost: waits while the data is off (state %0d)", state));
+    data_on = 1'b1;
+    wait_state(4'd6, 120000, cycles);
+    @(negedge clk2g);
+    check(state == 4'd6 && locked && path() == " 0 7 8 1 2 3 4 6",
+          $sformatf("resume lost: locked again without PRBS_CHECK (states%s)", path()));
+    ideal = (data_rate / dco(band, 0) - 1.0) / fine_step;
+    check(band == 5'd9 && $abs(real'(fine) - ideal) <= 12.0,
+          $sformatf("resume lost: band %0d fine %0d near band 9 fine %0.1f", band, fine, ideal));
+    check(cal_outside == 0, "resume lost: cal high only in OFFSET_CAL");
+    repeat (40) @(negedge pclk);
+    apb_read(8'h04, data);
+    check(data == 32'h0001_01c6, $sformatf("resume lost: STATUS reads locked, LOCK_LOST, one loss (%08h)", data));
+    $display("resume lost: locked again after %0d cycles at band %0d fine %0d", cycles, band, fine);
 
     finish_bench();
   end
