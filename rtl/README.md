@@ -278,16 +278,16 @@ Generic Yosys synthesis (`synth -flatten`) gives these cell counts, flops includ
 
 | Module | Cells | Flops | Cells between flops |
 |---|---|---|---|
-| rx_deser | 62 | 59 | |
-| cdr_pd | 144 | 28 | |
-| cdr_loop | 1485 | 276 | |
-| rx_resume | 310 | 87 | 3 |
-| rx_boost | 13 | 0 | |
-| freq_acq | 639 | 112 | 7 |
-| offset_cal | 616 | 145 | 7 |
-| prbs_chk | 857 | 146 | 8 |
-| train_seq | 385 | 41 | 7 |
-| rx_regs | 468 | 224 | 4 |
-| rx_digital | 5178 | 1133 | 8 |
+| rx_deser | 62 | 59 |  |
+| cdr_pd | 144 | 28 |  |
+| cdr_loop | 1499 | 277 |  |
+| rx_resume | 326 | 87 | 4 |
+| rx_boost | 13 | 0 |  |
+| freq_acq | 871 | 154 | 7 |
+| offset_cal | 621 | 144 | 7 |
+| prbs_chk | 890 | 155 | 9 |
+| train_seq | 546 | 74 | 6 |
+| rx_regs | 586 | 285 | 4 |
+| rx_digital | 5719 | 1277 | 9 |
 
 Every path stays within nine cells, including the paths behind the one-in-four enables, so the flow needs no multicycle exceptions for them. Timing closure at 440 ps is judged by the flow's STA.
