@@ -123,7 +123,7 @@ Cases from the second reading
      - Lock can settle next to the low rail of fine, and a later drift of temperature or supply pushes fine onto the rail with no rule to change band.
      - bit slips after lock
      - Rule for ``freq_acq`` and the DCO: after the fine search, a fine code outside the middle half of its range moves band one step towards the centre and searches again, and the fine range is sized for the measured drift.
-     - Not built yet (``review_fine_rail_drift``).
+     - Built with R20: the logic bench's case ``fine_near_rail_drift`` and ``tests/rtl/tb_freq_acq.sv``. A drift beyond the band's reach ends lock with FINE_HELD and retrains (R19).
    * - S4
      - An NMOS calibration short at 0.665 V cannot silence a live 50 Ω line at a 0.45 V common mode, so offset calibration accepts a wrong trim.
      - wrong trims on silicon
@@ -232,6 +232,41 @@ Findings of the review of the model and corner landings
      - nothing lands
      - The lane deck, its clock runs and the model's DCO points run at a 3 ps largest step, and the lane deck with KLU. The model's anchor bands take one window on a coarse step. A clock run within two codes of the target ends the search. The DCO bench takes its crossings on a cubic and guesses each operating point, so its runs settle without reruns. The inverted-trim fault runs the rowless calibration bench at tt, and the crossed-fine-bits fault the DCO bench's fine-step scope at tt.
      - ``tools/bench_times.py`` (``tests/test_bench_times.py``) prints each bench's CPU time at every corner and each fault's CPU and wall time, and ``tools/check.sh`` the whole run's CPU minutes and wall time, in every CI run. The whole CI run of commit 6625d89 took 216.5 CPU minutes and 37 minutes on 8 cores, with every row and fault that was met still met. It stays above the aim of 200 CPU minutes (``ci_cpu_budget``).
+   * - R19
+     - LOCKED was final. With the input removed for 2 µs during tracking the lane stayed LOCKED with no cause while the checker counted 138 errors and lost sync, and with the rate moved 0.1% after lock at fine 3 fine ran onto its rail with thousands of errors, still LOCKED.
+     - fails on silicon
+     - LOCKED and TRACKING end on a lock-watch window that reads fewer than 128 transitions (SIGNAL_LOST) or 16 or more edge errors (LOCK_LOST), on fine held on a rail for 1024 cycles (FINE_HELD), or on a checked sync loss (SYNC_LOST, R31). The lane records the cause, counts the loss, waits in SIGNAL_WAIT and trains again by itself. Edge errors were added to the quiet window because calibrated samplers with no input toggle on their own noise, so a gap rarely reads quiet.
+     - Logic bench cases ``signal_gap_2us``, ``signal_gap_100us``, ``drift_onto_fine_rail`` and ``rate_step_beyond_reach``, each of which fails on the logic before the fix; ``tests/rtl/tb_train_seq.sv`` and ``tests/rtl/tb_freq_acq.sv``.
+   * - R20
+     - The band search takes the band below the first fast band and one window cannot see 750 ppm, so the rate could land at fine 3, where a 0.1% drift puts fine on its rail.
+     - fails on silicon
+     - After the fine search, a code outside the middle half of the fine range moves band one step toward the middle and searches fine again. A fine range spans about two band steps, so the code lands near mid-range.
+     - Logic bench case ``fine_near_rail_drift`` (code 3 of band 12 at the rate, handed over in band 11 at code 122, then a −1000 ppm drift with error-free words), which fails on the logic before the fix; ``tests/rtl/tb_freq_acq.sv``.
+   * - R21
+     - A CONFIG write in FINE_SEARCH read back the new value and took effect only at the next reset, and kp 6 with ki 4 trained, passed PRBS_CHECK and then made errors.
+     - misleads the host
+     - A CONFIG write is refused with ``pslverr`` while the lane is out of reset, and CONFIG then reads the boost and gains in use. Gains outside kp 1 to 4 and ki 0 to 4, the range that ``make loop-gains`` passed, are refused over APB and clamped on the straps.
+     - Logic bench case ``config_refused_while_running``, which fails on the logic before the fix; ``tests/rtl/tb_rx_regs.sv``.
+   * - R22
+     - Errors count only while the checker is in sync, so a 20 µs outage read as 129 errors, and a resumed lane at −600 ppm read 0 while 170 words were wrong.
+     - hides outages
+     - The checker counts its losses of sync in ERRORS [31:24], saturating at 255 and kept through a retrain until the lane is reset, whether or not the pattern check ends lock.
+     - Logic bench cases ``mission_data_after_lock``, ``pattern_check_on`` and the two gap cases, which read the count over APB; ``tests/rtl/tb_prbs_chk.sv``.
+   * - R23
+     - The stock flow's default Verilog frontend (``read_verilog -defer -sv``) stopped at ``return`` in ``cdr_loop``, ``prbs_chk``, ``train_seq`` and ``rx_regs``.
+     - blocks the flow
+     - Every function assigns its result to its name, so both the default frontend and ``read_slang``, which ``tools/logic_depth.py`` and ``make rtl-synth`` use, read the logic.
+     - ``tests/test_rtl.py`` reads every module with ``read_verilog -defer -sv`` and elaborates ``rx_digital``, and a copy with one ``return`` put back must fail. The flow bench is not built yet (``rx16:spec:flow_*``).
+   * - R31
+     - Ending LOCKED on the PRBS checker's sync loss would drop the link as soon as mission data replaces PRBS7, and a retrain would then fail PRBS_CHECK.
+     - fails on silicon
+     - The checker's sync loss ends lock only while the pattern check in CONTROL is set, a bit the host can write at any time and which takes effect at once. A retrain with the bit clear locks on the settled phase without PRBS_CHECK.
+     - Logic bench cases ``mission_data_after_lock`` (50 µs of random data keep ``locked`` high) and ``pattern_check_on``.
+   * - R34
+     - A retrain into a gap that outlasts one window would end in NO_SIGNAL, which is final, and a resumed lane in TRACKING had no exit.
+     - fails on silicon
+     - After a loss of lock the lane waits in SIGNAL_WAIT, repeating the no-signal check window by window, and every failure of a retrain returns there. NO_SIGNAL is final only in the first training after reset. TRACKING ends on the same signs as LOCKED and clears ``resumed``, so the retrain runs from band 0 in training mode.
+     - Logic bench cases ``signal_gap_100us`` and ``resume_then_gap``, which fail on the logic before the fix; ``tests/rtl/tb_train_seq.sv``.
    * - R35
      - 200 CPU minutes lies below the floor of the lane and model benches' fixed runs unless a large item is cut.
      - CI time

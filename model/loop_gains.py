@@ -220,7 +220,8 @@ def grid():
 
 def simulate(folder, runs):
     """Build rx_digital and run the grid in one simulator; return one record a run."""
-    simulator = runner.build(folder / "verilator")
+    # Open the strap clamp, which holds the shipped logic to the range that this study sets
+    simulator = runner.build(folder / "verilator", {"KP_HIGH": max(PROPORTIONAL_GAINS), "KI_HIGH": max(INTEGRAL_GAINS)})
     results = folder / "runs.jsonl"
     results.unlink(missing_ok=True)
     xml = folder / "results.xml"

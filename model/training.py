@@ -64,10 +64,10 @@ def cpu_seconds():
 
 
 def config_word(boost, kp, ki):
-    """CONFIG register value: boost in bits 3:0, kp in 7:4, ki in 11:8."""
-    for name, value in (("boost", boost), ("kp", kp), ("ki", ki)):
-        if not 0 <= value < 16:
-            raise ValueError(f"{name} {value} does not fit in four bits")
+    """CONFIG register value: boost in bits 3:0, kp in 7:4, ki in 11:8, within the gains that CONFIG accepts."""
+    for name, value, low, high in (("boost", boost, 0, 15), ("kp", kp, 1, 4), ("ki", ki, 0, 4)):
+        if not low <= value <= high:
+            raise ValueError(f"{name} {value} lies outside the {low} to {high} that CONFIG accepts")
     return boost | kp << 4 | ki << 8
 
 
@@ -306,6 +306,8 @@ def judge(record, limit=LOCK_LIMIT):
         failed.append(f"bands {record['reset_bands']} in reset")
     if record["offset_mv"] * 1e-3 > RESIDUAL_OFFSET_LIMIT:
         failed.append(f"residual offset {record['offset_mv']:.1f} mV")
+    if record.get("unlocked_cycles", 0) > 0:
+        failed.append(f"lock fell for {record['unlocked_cycles']} cycles while tracking")
     return failed
 
 
@@ -343,8 +345,8 @@ if os.environ.get(CASES_VARIABLE):
 
 # Build and run
 
-def build(folder):
-    """Verilate rx_digital for cocotb in folder, with one make job."""
+def build(folder, parameters=None):
+    """Verilate rx_digital for cocotb in folder, with one make job and any parameters of its top."""
     from cocotb_tools import runner
     runner.MAX_PARALLEL_BUILD_JOBS = 1
     folder = pathlib.Path(folder)
@@ -356,7 +358,7 @@ def build(folder):
         raise TrainingError(f"no SystemVerilog sources in {ROOT / 'rtl'}")
     try:
         simulator.build(sources=sources, hdl_toplevel=TOP, build_dir=folder, always=True,
-                        timescale=("1ps", "1ps"), log_file=log)
+                        timescale=("1ps", "1ps"), log_file=log, parameters=parameters or {})
     except (Exception, SystemExit) as error:
         tail = log.read_text()[-3000:] if log.exists() else ""
         raise TrainingError(f"Verilator build of {TOP} failed: {error}\n{tail}") from None

@@ -1,7 +1,9 @@
 // RX16 lane logic
 
 module rx_digital #(
-  parameter int FRACTION = 12
+  parameter int FRACTION = 12,
+  parameter int KP_HIGH  = 4,
+  parameter int KI_HIGH  = 4
 ) (
   input  logic                clk2g,
   input  logic                rst_n,
@@ -88,7 +90,7 @@ module rx_digital #(
   logic [3:0]  kp, ki;
   logic [3:0]  boost;
 
-  rx_regs registers (
+  rx_regs #(.KP_HIGH(KP_HIGH), .KI_HIGH(KI_HIGH)) registers (
     .pclk           (pclk),
     .presetn        (presetn),
     .psel           (psel),
@@ -132,7 +134,7 @@ module rx_digital #(
   logic [39:0]         resume_trims;
   logic [5:0]          resume_eqos;
 
-  rx_resume #(.FRACTION(FRACTION)) resume_port (
+  rx_resume #(.FRACTION(FRACTION), .KP_HIGH(KP_HIGH), .KI_HIGH(KI_HIGH)) resume_port (
     .clk2g        (clk2g),
     .rst_n        (lane_rst_n),
     .resume       (resume),

@@ -1,6 +1,9 @@
 // Host registers
 
-module rx_regs (
+module rx_regs #(
+  parameter int KP_HIGH = 4,
+  parameter int KI_HIGH = 4
+) (
   input  logic        pclk,
   input  logic        presetn,
   input  logic        psel,
@@ -49,9 +52,7 @@ module rx_regs (
   localparam logic [11:0] CONFIG_RESET = {4'd1, 4'd1, 4'd12};
 
   // Stable gains, from the loop study
-  localparam logic [3:0] KP_LOW  = 4'd1;
-  localparam logic [3:0] KP_HIGH = 4'd4;
-  localparam logic [3:0] KI_HIGH = 4'd4;
+  localparam logic [3:0] KP_LOW = 4'd1;
 
   // Gather the read-back fields
   localparam int SNAPSHOT_WIDTH = 12 + 4 + 4 + 1 + 8 + 5 + 8 + 6 + 40 + 8 + 1 + 16 + 1 + 8;
@@ -100,7 +101,7 @@ module rx_regs (
   assign writable     = paddr == CONFIG || paddr == CONTROL;
   assign written_kp   = pwdata[7:4];
   assign written_ki   = pwdata[11:8];
-  assign gains_stable = written_kp >= KP_LOW && written_kp <= KP_HIGH && written_ki <= KI_HIGH;
+  assign gains_stable = written_kp >= KP_LOW && written_kp <= 4'(KP_HIGH) && written_ki <= 4'(KI_HIGH);
   assign refused      = pwrite && (!writable || (paddr == CONFIG && (busy || !gains_stable)));
 
   // Write the configuration and toggle its strobe

@@ -1,7 +1,9 @@
 // Fast-resume port
 
 module rx_resume #(
-  parameter int FRACTION = 12
+  parameter int FRACTION = 12,
+  parameter int KP_HIGH  = 4,
+  parameter int KI_HIGH  = 4
 ) (
   input  logic                clk2g,
   input  logic                rst_n,
@@ -38,14 +40,12 @@ module rx_resume #(
   logic [3:0]  boost_held;
 
   // Hold the gains inside the range that the loop study shows stable
-  localparam logic [3:0] KP_LOW  = 4'd1;
-  localparam logic [3:0] KP_HIGH = 4'd4;
-  localparam logic [3:0] KI_HIGH = 4'd4;
+  localparam logic [3:0] KP_LOW = 4'd1;
 
   logic [3:0] strap_kp, strap_ki;
 
-  assign strap_kp = (preset_kp < KP_LOW) ? KP_LOW : ((preset_kp > KP_HIGH) ? KP_HIGH : preset_kp);
-  assign strap_ki = (preset_ki > KI_HIGH) ? KI_HIGH : preset_ki;
+  assign strap_kp = (preset_kp < KP_LOW) ? KP_LOW : ((preset_kp > 4'(KP_HIGH)) ? 4'(KP_HIGH) : preset_kp);
+  assign strap_ki = (preset_ki > 4'(KI_HIGH)) ? 4'(KI_HIGH) : preset_ki;
 
   // Sample the straps, or the configuration for training, on the first cycle out of reset
   // Tracking starts two cycles later, once the loop has loaded the preset

@@ -189,8 +189,10 @@ def test_wrapped_phase_across_the_wrap():
 
 def test_config_word_fields():
     assert training.config_word(10, 1, 2) == 0x21A
-    with pytest.raises(ValueError):
-        training.config_word(16, 1, 1)
+    assert training.config_word(0, 4, 0) == 0x040
+    for fields in ((16, 1, 1), (12, 0, 1), (12, 5, 1), (12, 1, 5), (-1, 1, 1)):
+        with pytest.raises(ValueError):
+            training.config_word(*fields)
 
 
 def lock_record(**changes):
@@ -202,7 +204,8 @@ def lock_record(**changes):
 @pytest.mark.parametrize("changes, words", [
     ({}, []), ({"state": "FAILED", "cause": "TRIM_RAIL", "lock_us": None}, ["FAILED"]),
     ({"lock_us": 50.5}, ["50.50 us"]), ({"shortest_ps": 430.0}, ["430.0 ps"]),
-    ({"reset_bands": [0, 3]}, ["in reset"]), ({"offset_mv": 10.5}, ["10.5 mV"])])
+    ({"reset_bands": [0, 3]}, ["in reset"]), ({"offset_mv": 10.5}, ["10.5 mV"]),
+    ({"unlocked_cycles": 3}, ["3 cycles while tracking"]), ({"unlocked_cycles": 0}, [])])
 def test_judge_names_each_failure(changes, words):
     failed = training.judge(lock_record(**changes))
     assert len(failed) == len(words)

@@ -27,10 +27,10 @@ def rtl_sources(rtl=ROOT / "rtl"):
     return sources
 
 
-def build(folder):
+def build(folder, parameters=None):
     """Verilate rx_digital for cocotb in folder, as the model bench's training does."""
     try:
-        return training.build(folder)
+        return training.build(folder, parameters)
     except training.TrainingError as error:
         raise BenchError(str(error)) from None
 

@@ -191,7 +191,7 @@ module tb_freq_acq;
 
     // Data exactly on the first trial code
     // Fine 128 of band 10 lies above band 11, so the band search ends at 11 and the fine
-    // search now re-centres from about fine 8 there to band 10.
+    // search re-centres from about fine 8 there to band 10.
     $display("case exact: data rate on fine 128 of band 10");
     restart(dco(10, 128), STIMULUS_DATA);
     run_search(1'b0, cycles);

@@ -311,9 +311,9 @@ module tb_rx16;
     end
 
     // Clamp at both rails
-    // The resume port now clamps the straps kp 15 and ki 15 to 4 and 4, so the
-    // integrator needs about 520 cycles to reach each rail where it took under 300.
-    // Each hold stays below the 1024 cycles after which a held rail ends TRACKING.
+    // The resume port clamps the straps kp 15 and ki 15 to 4 and 4, so the
+    // integrator needs about 520 cycles to reach each rail. Each hold stays below
+    // the 1024 cycles after which a held rail ends TRACKING.
     $display("case loop: clamp at both rails");
     start_lane(1'b1, 8'd250, 4'd15, 4'd15, late_q);
     preset_fine = {8'd250, 12'hfff};

@@ -97,7 +97,7 @@ module tb_rx_regs;
     repeat (8) @(posedge pclk);
   endtask
 
-  // 0x1C holds CONTROL in this revision, so 0x24 takes its place among the unmapped addresses
+  // Take 0x24 as an unmapped address, because 0x1C holds CONTROL
   logic [7:0] unmapped [5] = '{8'h24, 8'h20, 8'hfc, 8'h02, 8'h05};
   logic [7:0] read_only [6] = '{8'h04, 8'h08, 8'h0c, 8'h10, 8'h14, 8'h18};
 
@@ -150,7 +150,7 @@ module tb_rx_regs;
     expect_read(8'h00, 32'h0000_011c, "reset CONFIG");
     expect_read(8'h1c, 32'h0000_0000, "reset CONTROL");
 
-    // The gains kp 5 and ki 10 are now refused, so the write carries the highest stable gains
+    // Write the highest stable gains, because larger ones are refused
     $display("case config (%s): write crosses on the toggle strobe", period);
     apb_write(8'h00, 32'hffff_f443, error);
     check(!error, "CONFIG write has no error");

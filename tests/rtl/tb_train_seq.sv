@@ -143,9 +143,9 @@ module tb_train_seq;
   end
 
   // Check the outputs on every cycle
-  // The starts and enables follow the state a cycle late in this revision, so
-  // they are compared with the state of the cycle before. cause is now also
-  // set in SIGNAL_WAIT and keeps a loss's cause through the retrain.
+  // Compare the starts and enables with the state of the cycle before, because
+  // they follow the state by one cycle. A cause is also set in SIGNAL_WAIT and
+  // kept through the retrain.
   int         cal_wrong, codes_wrong, cause_wrong, starts_wrong;
   logic [3:0] prior_state = RESET, older_state = RESET;
   logic       prior_done = 1'b0, prior_no_signal = 1'b0;

@@ -77,8 +77,8 @@ module tb_training;
   end
 
   // Record the states in order and watch cal
-  // cal follows the state a cycle late in this revision, so it may stay high
-  // for the cycle after OFFSET_CAL.
+  // Allow cal high for the cycle after OFFSET_CAL, because it follows the
+  // state by one cycle.
   logic [3:0] visited [$];
   logic [3:0] prior_state = 4'd0;
   int         cal_outside;

@@ -92,6 +92,12 @@ Each note gives a failure met during design, its cause and its fix. Figures are 
 
 **Training could not end in band 31.** The band search stops at the first band that is fast at fine 0 and takes the band below, so a data rate above band 31 at fine 0 ended in `BAND_TOP`, although band 31 could reach it with fine. The lock cases of the model bench place the rate at fine 128 of every band, and at tt the six cases at bands 30 and 31 failed that way, because a band step of 3.1% is less than half the fine range of band 31 (9.3%). The band search now runs one more window at band 31 with fine at 255 and keeps band 31 when that window reads fast. The logic bench has a case for a rate in band 31, which locks there, and one above band 31 at fine 255, which ends in `BAND_TOP`.
 
+**A gap rarely reads quiet.** The first loss-of-lock watch ended lock only on a window with fewer than 128 transitions. With the input removed, the calibrated samplers sit within about one trim step of zero and toggle on their own 1 mV of noise, so a gap in the link model gave 1600 to 2500 transitions a window, as busy as data. The watch now also counts edge errors, an edge sample that differs from the two equal data samples beside it. In the link model a locked lane gives none, a gap gives 140 to 750 a window with the trims as trained or off by one step, and clocks that slip through the eye at 1000 to 40000 ppm give 21 to 52 (a probe of `model/bitlink.py` at fixed codes). The threshold is 16 a window, so slipping clocks end lock as well.
+
+**A fast drift slips without railing.** A ramp of +4% in 12.8 µs after lock left `fine` at 181 in band 9 while the words failed. The integral path moves `fine` by at most 1/512 code a cycle, about 0.5 ppm, so the loop lost the ramp early, the clocks slipped with balanced votes, and fine never reached a rail to be held there. The edge-error threshold above now ends such a lock (LOCK_LOST), and edge errors after the loop has touched a rail count as FINE_HELD, because a railed loop lets the clocks slip before 1024 cycles on the rail have passed. The logic bench's drift case drifts 0.25 ppm a cycle, which the loop follows onto its rail.
+
+**Sequencer depth.** With the loss-of-lock signs and the retrain's redirects, the next-state logic of `train_seq` fed its outputs through 10 to 12 cells. The block starts, the checker's clear and enable, `track`, `cal`, the watch and the state timer's restart now follow a state change by one cycle, decoded from the state and a registered last state, and the loss signs are registered before the state logic reads them. The deepest path of `rx_digital` is back at nine cells.
+
 ## Sampler figures for the link model
 
 The link model takes its sampler figures at a corner from `sampler.model_figures(env, folder)`, which runs the sampler through the corner's header and netlist. It returns these keys.

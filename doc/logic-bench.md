@@ -28,15 +28,17 @@ The model takes stated typical block figures, so the logic bench shares no resul
 
 Bit `q[i]` is sampler i mod 8, taken i eighths of a DCO period after phase 0 at the start of the cycle. So `q[2j]` is data bit j of the cycle and `q[2j+1]` is the edge after it.
 
-A case puts the data rate in band b by scaling the DCO table so that a quarter of the rate lies halfway between band b and band b + 1 at fine 0. Training always starts from reset at band 0. The band search stops at the first band that is fast at fine 0 and takes the band below. When band 31 is still slow at fine 0, one more window at fine 255 decides whether band 31 can reach the rate, so only a rate above band 31 at fine 255 ends in `BAND_TOP`.
+A case puts the data rate in band b by scaling the DCO table so that a quarter of the rate lies halfway between band b and band b + 1 at fine 0. That is 1.5% above band b at fine 0, or fine 60, below the middle half of the fine range, so the fine search re-centres such a rate to band b − 1 near fine 180, except in band 0. Training always starts from reset at band 0. The band search stops at the first band that is fast at fine 0 and takes the band below. When band 31 is still slow at fine 0, one more window at fine 255 decides whether band 31 can reach the rate, so only a rate above band 31 at fine 255 ends in `BAND_TOP`.
+
+A case can also remove the input (the sampler inputs then see their offsets and noise alone), step or ramp the transmitter's rate with the bit grid kept continuous, send 16384 random bits in place of PRBS7 as the far end's own data, and read or write the registers over APB while the lane runs.
 
 ## Cases
 
 | Case | Set-up | Expected outcome |
 |---|---|---|
 | band_low_0ppm, band_low_plus300ppm, band_low_minus300ppm | rate in band 0, transmitter at 0, +300 and −300 ppm | LOCKED in band 0 |
-| band_high_0ppm, band_high_plus300ppm, band_high_minus300ppm | rate in band 30, transmitter at 0, +300 and −300 ppm | LOCKED in band 30 |
-| rate_in_band_31 | rate 1.5% above band 31 at fine 0 | LOCKED in band 31 |
+| band_high_0ppm, band_high_plus300ppm, band_high_minus300ppm | rate in band 30, transmitter at 0, +300 and −300 ppm | LOCKED in band 29, re-centred |
+| rate_in_band_31 | rate 4% above band 31 at fine 0, beyond band 30's reach | LOCKED in band 31 |
 | rate_above_band_31 | the same table 8% slower, so the rate lies above band 31 at fine 255 | FAILED with `BAND_TOP` |
 | count_exactly_1024 | band 3 at fine 0x55 runs at exactly a quarter of the rate, so the last fine bit sees 16 windows of exactly 1024 | LOCKED, fine handed over within one code of 0x55 |
 | fine_rail_band_gap | the step from band 15 to band 16 is 8%, wider than the fine range, and the rate lies in the gap | fine reaches 255 in band 15, band steps to 16 for a new search, FAILED with `FINE_RAIL` |
@@ -46,6 +48,14 @@ A case puts the data rate in band b by scaling the DCO table so that a quarter o
 | signal_lost_in_settle | input lost once the sequencer enters PHASE_SETTLE | FAILED with `PRBS_TIMEOUT` |
 | resume_tracking | `resume` high with presets at the trained codes | outputs equal the presets through reset, TRACKING and locked from release on, `cal` never rises |
 | apb_configuration | pclk at 7.322 ns, CONFIG written in reset to boost 8, kp 4 and ki 2 | CONFIG reads back, an unmapped read gives `pslverr`, `lvl` follows the boost, LOCKED, and STATUS, CODES, TRIMS0, TRIMS1 and ERRORS agree with the lane |
+| signal_gap_2us, signal_gap_100us | lock in band 0, then the input removed for 2 µs or 100 µs and restored | lock left in the gap with SIGNAL_LOST or LOCK_LOST, SIGNAL_WAIT at the gap's end, LOCKED again from the band search within 50 µs of the signal's return with no host write, one loss in STATUS, a sync loss in ERRORS, then error-free tracking |
+| mission_data_after_lock | lock, then 50 µs of random data with the pattern check off | `locked` high throughout, ERRORS shows a sync loss and the checker out of sync, no loss of lock counted |
+| pattern_check_on | lock, CONTROL's pattern check written while locked, then random data, then PRBS7 again | lock left with SYNC_LOST, a retrain through PRBS_CHECK, LOCKED again within 50 µs, both counts raised |
+| drift_onto_fine_rail | resumed at code 250 of band 9, then a drift of +3000 ppm at 0.25 ppm a cycle | TRACKING left with FINE_HELD, LOCKED again in a faster band within 50 µs, error-free tracking |
+| rate_step_beyond_reach | lock, then a +2% step, beyond the loop's slew | lock left with LOCK_LOST, LOCKED again within 50 µs, error-free tracking |
+| fine_near_rail_drift | code 3 of band 12 at the rate, then a drift of −1000 ppm after lock | fine handed over in the middle half, in band 11, still LOCKED with error-free words and the frequency within one code |
+| resume_then_gap | resumed at the trained codes, then a 2 µs gap | TRACKING left, a retrain from the band search with `cal` high, so `resumed` is cleared, LOCKED within 50 µs |
+| config_refused_while_running | CONFIG written in reset with kp 6 ki 4, kp 0 ki 1 and kp 2 ki 5, then with kp 2 ki 1, then written again in FINE_SEARCH | the three unstable writes refused with `pslverr` and CONFIG unchanged, the stable write taken, the write in training refused while CONFIG reads the gains in use, LOCKED with the boost in use |
 
 A training case also checks the following, from reset release until the lane locks or fails:
 

@@ -58,12 +58,16 @@ A pair passes when it has an integral gain and each of the three offsets holds f
 | 4 | 1 | 0.661 | 0.158 | 0.016 | 255 | 38 to 81 | yes | 0 |
 | 4 | 2 | 0.661 | 0.159 | 0.007 | 255 | 38 to 81 | yes | 0 |
 | 4 | 4 | 0.661 | 0.160 | 0.004 | 255 | 38 to 81 | yes | 0 |
-| 8 | 0 | 31.209 | 8.747 | 1.520 | 26000 | 19 to 99 | no | 30127 |
-| 8 | 1 | 19.209 | 5.759 | 1.104 | 26000 | 19 to 100 | no | 28730 |
-| 8 | 2 | 5.242 | 1.285 | 0.465 | 26000 | 18 to 101 | no | 28597 |
-| 8 | 4 | 5.267 | 1.439 | 0.215 | 26000 | 18 to 101 | no | 29304 |
+| 8 | 0 | 952.861 | 277.036 | 66.153 | 26000 | 0 to 128 | no | 124954 |
+| 8 | 1 | 952.861 | 277.036 | 66.153 | 26000 | 0 to 128 | no | 124954 |
+| 8 | 2 | 952.861 | 277.036 | 66.153 | 26000 | 0 to 128 | no | 124954 |
+| 8 | 4 | 952.861 | 277.036 | 66.153 | 26000 | 0 to 128 | no | 124954 |
+
+The rows for kp 1 to 4 are the same as before the logic could leave lock. At kp 8 the clocks slip from the start, the edge errors end TRACKING, and the lane spends the run retraining from band 0, so its rows are the same for every ki and their phase figures measure that retraining rather than a dither.
 
 The study chooses kp 1 and ki 1, which CONFIG takes at reset and the lane bench presets. At tt the transistor lane then compared 127 bits with no errors and a vote balance of −0.34 (`make lane`, schematic). The sampling phase then dithers by 0.089 UI peak to peak (5.6 ps) and 0.021 UI rms (1.3 ps) about the eye centre, and `fine` moves over 55 to 64 at ±300 ppm. With ki 2 or 4 the dither is within 0.005 UI of that. Each doubling of kp multiplies the dither by two to three, because the phase that a bang-bang loop overshoots by grows with its proportional step times its latency of 9 cycles. At kp 8 the loop slips bits at every offset.
+
+The shipped logic refuses a CONFIG write with kp outside 1 to 4 or ki above 4 and clamps the straps to that range (`KP_HIGH` and `KI_HIGH` of `rx_digital`, both 4). The study builds `rx_digital` with both at 8, so that the straps reach every pair of the grid.
 
 Pairs with ki 0 are left out although kp 1 with ki 0 has the least dither. Without the integral path the loop holds a frequency offset only through a standing phase offset, which is 0.049 UI at +300 ppm and grows with the offset.
 

@@ -25,6 +25,8 @@ In the lane deck the logic runs inside ngspice through `d_cosim` as the library 
 | prdata, pready, pslverr | out | 32, 1, 1 | APB3 read data and response |
 | state, cause, locked | out | 4, 4, 1 | sequencer state, last failure or lock-loss cause, and lock on `clk2g` |
 
+`rx_digital` has three parameters. `FRACTION` (12) is the width of the fine integrator's fraction. `KP_HIGH` and `KI_HIGH` (both 4) are the largest gains that CONFIG accepts and that the straps are clamped to. Only the loop-gain study builds the logic with other values.
+
 ## Co-simulation ports
 
 The tables below give every field of the input vector `din[101:0]` and the output vector `dout[83:0]` of `rx16_cosim`. In a `d_cosim` instance you list `din[101]` first and `din[0]` last, and the same for `dout`. `cosim_ports.py` holds the same fields as `DIN_FIELDS` and `DOUT_FIELDS` for the deck generator.
