@@ -42,7 +42,7 @@ The model knows where every sample falls on the transmitted bit grid. After each
 
 ## Choice
 
-A pair passes when it has an integral gain and each of the three offsets holds frequency, gives no word error, stays in TRACKING and settles within 2048 cycles, the time that PHASE_SETTLE allows. Among the pairs that pass, the study takes the one with the smallest worst-case peak-to-peak error. The table gives the worst case over the three offsets, from the model run of `make loop-gains`.
+A pair passes when it has an integral gain and each of the three offsets holds frequency, gives no word error, stays in TRACKING and settles within 2048 cycles, the time that PHASE_SETTLE allows. Among the pairs that pass, the study takes the one with the smallest worst-case peak-to-peak error. The table gives the worst case over the three offsets, from the model run of `make loop-gains` on commit 244df94.
 
 | kp | ki | pk-pk (UI) | rms (UI) | \|mean\| (UI) | settle (cycles) | fine | held | word errors |
 |---|---|---|---|---|---|---|---|---|
