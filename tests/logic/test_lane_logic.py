@@ -317,6 +317,15 @@ async def signal_lost_in_settle(dut):
 
 # Resume straight to tracking
 
+def resume_presets(link, band, code, boost=12):
+    """Straps that a training would have found at a band and fine code."""
+    eqos = int(round(-link.chain_offset / bitlink.EQOS_STEP))
+    trims = [int(round(-(offset + link.chain_offset + eqos * bitlink.EQOS_STEP) / bitlink.TRIM_STEP))
+             for offset in link.sampler_offsets]
+    return {"band": band, "fine": int(code * 4096), "eqos": eqos & 0x3F, "boost": boost, "kp": 1, "ki": 1,
+            "trims": sum((trim & 0x1F) << (5 * sampler) for sampler, trim in enumerate(trims))}
+
+
 @cocotb.test()
 async def resume_tracking(dut):
     case = Case("resume_tracking", dut._log)
@@ -325,13 +334,9 @@ async def resume_tracking(dut):
 
     # Take presets that a training would have found
     code = table.fine_code(LOW_BAND, RATE / 4)
-    eqos = int(round(-link.chain_offset / bitlink.EQOS_STEP))
-    trims = [int(round(-(offset + link.chain_offset + eqos * bitlink.EQOS_STEP) / bitlink.TRIM_STEP))
-             for offset in link.sampler_offsets]
-    trims_word = sum((trim & 0x1F) << (5 * sampler) for sampler, trim in enumerate(trims))
-    presets = {"band": LOW_BAND, "fine": int(code * 4096), "trims": trims_word, "eqos": eqos & 0x3F,
-               "boost": 9, "kp": 1, "ki": 1}
-    expected = {"band": LOW_BAND, "fine": int(code), "trims": trims, "eqos": eqos, "lvl": lvl_of(9)}
+    presets = resume_presets(link, LOW_BAND, code, boost=9)
+    expected = {"band": LOW_BAND, "fine": int(code), "trims": bitlink.unpack_trims(presets["trims"]),
+                "eqos": bitlink.signed(presets["eqos"], 6), "lvl": lvl_of(9)}
 
     # Watch the outputs through reset and cal on every cycle
     lane = Lane(dut, link)
@@ -626,15 +631,6 @@ async def pattern_check_on(dut):
     assert not case.finish()
 
 
-def resume_presets(link, table, band, code, boost=12):
-    """Straps that a training would have found at a band and fine code."""
-    eqos = int(round(-link.chain_offset / bitlink.EQOS_STEP))
-    trims = [int(round(-(offset + link.chain_offset + eqos * bitlink.EQOS_STEP) / bitlink.TRIM_STEP))
-             for offset in link.sampler_offsets]
-    return {"band": band, "fine": int(code * 4096), "eqos": eqos & 0x3F, "boost": boost, "kp": 1, "ki": 1,
-            "trims": sum((trim & 0x1F) << (5 * sampler) for sampler, trim in enumerate(trims))}
-
-
 def ramp(target_ppm, step_cycles):
     """A drift of the transmitter by RAMP_STEP_PPM every step_cycles up to target_ppm."""
     drift = {"ppm": 0}
@@ -657,7 +653,7 @@ async def drift_onto_fine_rail(dut):
     table = bitlink.DcoTable.exact(band, code)
     link = bitlink.Link(table, seed=35, launch=0.33 * bitlink.UI)
     lane = Lane(dut, link)
-    await lane.start(1, resume_presets(link, table, band, code))
+    await lane.start(1, resume_presets(link, band, code))
     await lane.reset()
     await lane.run_for(512)
     case.check("TRACKING at the presets", lane.state == checks.TRACKING and abs(lane.fine - code) <= 4,
@@ -733,7 +729,7 @@ async def resume_then_gap(dut):
     case = Case("resume_then_gap", dut._log)
     table = bitlink.DcoTable.holding(LOW_BAND)
     link = bitlink.Link(table, seed=37, launch=0.71 * bitlink.UI)
-    presets = resume_presets(link, table, LOW_BAND, table.fine_code(LOW_BAND, RATE / 4))
+    presets = resume_presets(link, LOW_BAND, table.fine_code(LOW_BAND, RATE / 4))
     lane = Lane(dut, link)
     await lane.start(1, presets)
     await lane.reset()
