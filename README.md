@@ -149,7 +149,7 @@ The model bench builds the link model from block runs at the corner and trains t
 
 `rx_digital` is then built with Verilator and trained in cocotb, one clk2g cycle at a time, from reset at band 0. The logic only counts cycles, so clk2g runs at a fixed period while the link model keeps the real time of each DCO period. The first case, the lane case, runs on the measured table with the transmitter on the bit rate and the lane's own samplers, and tracks for 2048 cycles after lock. Its band, fine code with the integrator's fraction, trims and eqos are the lane's start, and the mean sampling phase of its data samplers while tracking is the lock phase. The 96 lock cases follow. Each scales the measured table, as process and temperature move the ring, so that a quarter of the bit rate lies at fine 128 of one band, and runs the transmitter at −300, 0 or +300 ppm. The samplers take the seed offsets in a rotating order, and the eq chain a stated offset of ±25 mV. Each case prints one line with its band, lock time and residual offset as it runs.
 
-A case passes when it locks within 50 µs, the clk2g period never falls below 440 ps, band stays 0 through reset and every residual offset is within 10 mV. The bench fails when a case does not pass.
+A case passes when it locks within 50 µs, the clk2g period never falls below 440 ps, band stays 0 through reset, every residual offset is within 10 mV and, in the lane case, `locked` stays high while it tracks. The bench fails when a case does not pass.
 
 | Figure | Meaning |
 |---|---|
@@ -186,4 +186,4 @@ The calibration bench has no row, and the sign-off runs it only for the inverted
 
 ## Logic bench
 
-The logic bench trains the whole of `rx_digital` from reset around a bit-by-bit link model with stated typical figures, and checks each case's outcome, as `doc/logic-bench.md` describes. It also runs an Icarus reset test that counts unknown outputs, and prints the deepest path of the logic mapped to the kit's slow library.
+The logic bench trains the whole of `rx_digital` from reset around a bit-by-bit link model with stated typical figures, and checks each case's outcome, as `doc/logic-bench.md` describes. Its cases include signal gaps, mission data after training, drifts and steps of the data rate, and host writes while the lane runs, from which the lane must find its way back to LOCKED by itself. The states, causes and registers of the logic are described in `rtl/README.md`. It also runs an Icarus reset test that counts unknown outputs, and prints the deepest path of the logic mapped to the kit's slow library.
