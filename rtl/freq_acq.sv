@@ -122,21 +122,21 @@ module freq_acq #(
 
   always_ff @(posedge clk2g or negedge rst_n) begin
     if (!rst_n) begin
-      engine      <= ENGINE_IDLE;
-      span        <= '0;
-      span_last   <= 1'b0;
-      count_low   <= '0;
-      count_high  <= '0;
-      count_carry <= 1'b0;
+      engine       <= ENGINE_IDLE;
+      span         <= '0;
+      span_last    <= 1'b0;
+      count_low    <= '0;
+      count_high   <= '0;
+      count_carry  <= 1'b0;
       glitch_low   <= '0;
       glitch_high  <= '0;
       glitch_carry <= 1'b0;
-      measured    <= 1'b0;
-      above       <= 1'b0;
-      exact       <= 1'b0;
-      in_range    <= 1'b0;
-      quiet       <= 1'b0;
-      noisy       <= 1'b0;
+      measured     <= 1'b0;
+      above        <= 1'b0;
+      exact        <= 1'b0;
+      in_range     <= 1'b0;
+      quiet        <= 1'b0;
+      noisy        <= 1'b0;
     end else begin
       span_last <= (span == 12'd1);
       measured  <= 1'b0;
