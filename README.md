@@ -16,26 +16,26 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-The figures below come from the whole CI run of commit 6625d89 (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and a read-only copy of the shared folder beside it), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
+The figures below come from the whole CI run of commit b698d41 (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and a read-only copy of the shared folder beside it), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| trained band, fine + fraction (model) | none | 23, 36 + 21/4096 | 31, 111 + 742/4096 | 12, 42 + 3/4096 | 31, 84 + 748/4096 | 8, 93 + 17/4096 |
+| trained band, fine + fraction (model) | none | 22, 131 + 19/4096 | 31, 111 + 2954/4096 | 11, 132 + 9/4096 | 31, 84 + 3301/4096 | 8, 92 + 4083/4096 |
 | boost code (model) | none | 10 | 10 | 10 | 8 | 10 |
-| lock phase after the best instant (model) | none | +0.208 UI | +0.124 UI | +0.157 UI | +0.161 UI | +0.243 UI |
-| worst lock time of 96 cases (model) | ≤ 50 µs | 27.5 µs | 27.7 µs | 26.9 µs | 27.8 µs | 27.2 µs |
+| lock phase after the best instant (model) | none | +0.216 UI | +0.124 UI | +0.169 UI | +0.160 UI | +0.246 UI |
+| worst lock time of 96 cases (model) | ≤ 50 µs | 37.9 µs | 36.7 µs | 35.9 µs | 37.3 µs | 36.4 µs |
 | lane errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 284.9 mV | 195.2 mV | 143.5 mV | 273.8 mV | 275.4 mV |
+| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 288.3 mV | 195.0 mV | 144.3 mV | 274.1 mV | 276.0 mV |
 | lane eye width | ≥ 0.4 UI at the slow corners | 0.62 UI | 0.52 UI | 0.71 UI | 0.54 UI | 0.71 UI |
 | vote balance, (early − late)/(early + late) | none | +0.00 | −0.25 | +0.00 | −0.25 | +0.00 |
-| ring against the bit rate over the compared bits | none | −47 ppm | −111 ppm | +84 ppm | +599 ppm | +118 ppm |
-| lane's phase less the model's lock phase | none | +0.003 UI | −0.011 UI | −0.003 UI | −0.028 UI | −0.018 UI |
-| clock runs before the lane | none | 1 | 1 | 1 | 1 | 1 |
-| model eye at the lane's decision instants | none (model) | 275.7 mV | 191.8 mV | 143.6 mV | 265.6 mV | 272.6 mV |
-| model eye against the lane's | ≤ 20% | 3.2% | 1.8% | 0.0% | 3.0% | 1.0% |
-| model eye at the model loop's own instants | none (model) | 221.5 mV | 165.3 mV | 125.0 mV | 246.6 mV | 224.9 mV |
+| ring against the bit rate over the compared bits | none | +1 ppm | −110 ppm | +92 ppm | +598 ppm | +120 ppm |
+| lane's phase less the model's lock phase | none | −0.014 UI | −0.011 UI | −0.019 UI | −0.028 UI | −0.026 UI |
+| clock runs before the lane | none | 2 | 1 | 2 | 1 | 1 |
+| model eye at the lane's decision instants | none (model) | 279.6 mV | 191.5 mV | 144.4 mV | 265.9 mV | 274.3 mV |
+| model eye against the lane's | ≤ 20% | 3.0% | 1.8% | 0.1% | 3.0% | 0.6% |
+| model eye at the model loop's own instants | none (model) | 223.5 mV | 165.0 mV | 125.2 mV | 249.9 mV | 222.1 mV |
 | lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.91 pJ/bit | 0.70 pJ/bit | 0.79 pJ/bit | 0.68 pJ/bit | 1.18 pJ/bit |
-| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −233 | −219 | −285 | −289 | −296 |
+| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −265 | −223 | −266 | −289 | −261 |
 | boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners |  | 20.35 dB | 17.08 dB | 23.06 dB |  |
 | boost at 8 GHz, code 0 | ≤ 0 dB at the slow corners |  | −1.10 dB | −0.57 dB | −1.22 dB |  |
 | sampler offset after trim, worst of 20 seeds and both histories | ≤ 10 mV | 4.25 mV | 5.25 mV | 5.25 mV | 4.75 mV | 4.25 mV |
@@ -46,28 +46,28 @@ The figures below come from the whole CI run of commit 6625d89 (`bash .ci/run` o
 | sampler clock duty cycle, loaded DCO run | none | 50.2 to 50.6% | 50.1 to 50.5% | 48.8 to 49.2% | 50.3 to 50.6% | 50.3 to 50.6% |
 | sampler clock phase error, loaded DCO run | none | 0.62 ps | 0.70 ps | 0.70 ps | 0.62 ps | 0.57 ps |
 
-Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The three faults were caught. The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 16 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
+Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The three faults were caught. The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 25 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. Re-centring moved the trained tt lane from band 23 at fine 36 to band 22 at fine 131 and the ss_hot_rclow lane from band 12 at fine 42 to band 11 at fine 132, and the second fine search raised the worst lock time from 26.9 to 27.8 µs in the run of commit 6625d89 to 35.9 to 37.9 µs. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
 
-The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.003 to 0.028 UI from the lane's, so its eye at its own instants reads 9.9 to 22.2% below the lane's. The lane's ring ran 599 ppm fast at ss_cold over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
+The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.011 to 0.028 UI from the lane's, so its eye at its own instants reads 8.8 to 22.5% below the lane's. The lane's ring ran 598 ppm fast at ss_cold over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
 
 `make launch-shift` runs the ss_hot lane bench twice side by side, once as placed and once with its launch 0.2 UI later than the lock phase puts it, each into its own folder under `build/signoff/launch_shift`. The target fails when either run fails, and otherwise `tools/launch_shift.py` prints both vote balances and fails unless they have opposite signs. On commit 6625d89 each run cost about 17 CPU minutes, and the balance was −0.250 as placed and +0.312 with the shift, with no errors in 127 bits in either lane and an eye of 195.2 and 187.1 mV (schematic).
 
 ## Sign-off cost
 
-The whole CI run of commit 6625d89 took 37 minutes on 8 cores and 216.5 CPU minutes (12992 CPU s, from the shell's own account of every step it ran), against an aim of 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes with about 15 CPU minutes left for the logic's flow and its fault. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time. No bench takes a run from another.
+The whole CI run of commit b698d41 took 41 minutes on 8 cores and 235.2 CPU minutes (14112 CPU s, from the shell's own account of every step it ran), against an aim of 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes with about 15 CPU minutes left for the logic's flow and its fault. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time. No bench takes a run from another.
 
 | Bench | Runs at a corner | Corners | CPU s a corner | CPU minutes |
 |---|---|---|---|---|
-| lane | 11 or 12 DCO table runs (six anchors on a coarse step), 3 eq decks, 15 sampler runs, the eqos deck, the lane case's training, one clock run of 4 ns, the lane deck of 215 bits at 3 ps | 5 | 968 to 1121 | 86.1 |
-| model | the same block runs, then 97 training cases | 5 | 711 to 845 | 63.4 |
-| sampler | 29 decision decks over 20 seeds | 5 | 265 to 331 | 24.5 |
-| dco | 19 to 28 ring runs and the stage-gain deck | 5 | 163 to 317 | 19.7 |
-| ctle | the AC sweep, the eqos runs and a full-swing transient | 3 | 182 to 203 | 9.6 |
-| logic | 16 cases, the reset test and the logic depth | 1 | 102 | 1.7 |
-| faults | the calibration bench at tt clean and planted (232 s), the DCO bench's fine-step scope at tt clean and planted (200 s), the logic bench planted (135 s) | | | 9.5 |
-| tests, packages and the co-simulation build | | | | 2.1 |
+| lane | 11 or 12 DCO table runs (six anchors on a coarse step), 3 eq decks, 15 sampler runs, the eqos deck, the lane case's training, one or two clock runs of 4 ns, the lane deck of 215 bits at 3 ps | 5 | 949 to 1189 | 89.5 |
+| model | the same block runs, then 97 training cases | 5 | 860 to 1036 | 77.2 |
+| sampler | 29 decision decks over 20 seeds | 5 | 265 to 349 | 25.4 |
+| dco | 19 to 28 ring runs and the stage-gain deck | 5 | 166 to 316 | 19.6 |
+| ctle | the AC sweep, the eqos runs and a full-swing transient | 3 | 175 to 182 | 9.0 |
+| logic | 25 cases, the reset test and the logic depth | 1 | 198 | 3.3 |
+| faults | the calibration bench at tt clean and planted (194 s), the DCO bench's fine-step scope at tt clean and planted (152 s), the logic bench planted (140 s) | | | 8.1 |
+| tests, packages and the co-simulation build | | | | 3.2 |
 
-The floor of this work lies above the aim. At tt each of the lane and model benches spends about 140 CPU s on its DCO table, 240 to 260 on its three eq decks and 80 to 90 on its sampler runs, which is 78 CPU minutes over both benches and the five corners, and the sign-off's rule that no bench takes another's result fixes that. The lane decks take about 39 CPU minutes, the model's 97 training cases a corner about 19, the sampler bench's 20 seeds 24.5 and the flow's reserve 15, so about 175 CPU minutes are fixed before the DCO, ctle and logic benches, the clock runs and the faults. CPU time also moves with the load on the machine: the same benches read about 18% less in the CI run of commit 3f8bfe5, where the ctle bench took 488 CPU s against 576 here. On 2 cores this run needs at least 108 minutes, inside CI's 120 only with little to spare, so `ci_cpu_budget` stays in `signoff/pending`.
+The floor of this work lies above the aim. At tt each of the lane and model benches spends about 140 CPU s on its DCO table, 240 to 260 on its three eq decks and 80 to 90 on its sampler runs, which is 78 CPU minutes over both benches and the five corners, and the sign-off's rule that no bench takes another's result fixes that. The lane decks take about 39 CPU minutes, the model's 97 training cases a corner about 28 (19 before re-centring added a second fine search to nearly every case), the sampler bench's 20 seeds 24.5 and the flow's reserve 15, so about 185 CPU minutes are fixed before the DCO, ctle and logic benches, the clock runs and the faults. CPU time also moves with the load on the machine: the same benches read about 18% less in the CI run of commit 3f8bfe5, where the ctle bench took 488 CPU s against 537 here. On 2 cores this run needs at least 118 minutes, at the edge of CI's 120, so `ci_cpu_budget` stays in `signoff/pending`.
 
 These cuts brought the run from about 380 CPU minutes: the lane deck, its clock runs and the model's operating-band DCO points at a 3 ps largest step instead of 2 ps, the lane deck solved with KLU, the model's anchor bands on one window of a coarse step, one clock run that ends the search within two codes of the target, a DCO bench whose runs settle without reruns, and the two circuit faults aimed at one-corner commands instead of the model bench at tt twice and the DCO bench at five corners. `doc/design-notes.md` gives the runs behind each cut.
 
