@@ -67,7 +67,7 @@ The rows for kp 1 to 4 are the same as before the logic could leave lock. At kp 
 
 The study chooses kp 1 and ki 1, which CONFIG takes at reset and the lane bench presets. At tt the transistor lane then compared 127 bits with no errors and a vote balance of −0.34 (`make lane`, schematic). The sampling phase then dithers by 0.089 UI peak to peak (5.6 ps) and 0.021 UI rms (1.3 ps) about the eye centre, and `fine` moves over 55 to 64 at ±300 ppm. With ki 2 or 4 the dither is within 0.005 UI of that. Each doubling of kp multiplies the dither by two to three, because the phase that a bang-bang loop overshoots by grows with its proportional step times its latency of 9 cycles. At kp 8 the loop slips bits at every offset.
 
-The shipped logic refuses a CONFIG write with kp outside 1 to 4 or ki above 4 and clamps the straps to that range (`KP_HIGH` and `KI_HIGH` of `rx_digital`, both 4). The study builds `rx_digital` with both at 8, so that the straps reach every pair of the grid.
+The shipped logic refuses a CONFIG write with kp outside 1 to 4 or ki above 4 and clamps the straps to that range (`KP_HIGH` and `KI_HIGH` of `rx_digital`, both 4). The study builds `rx_digital` with `KP_HIGH` at 8 and `KI_HIGH` at 4, the largest gains of its grid, so that the straps reach every pair.
 
 Pairs with ki 0 are left out although kp 1 with ki 0 has the least dither. Without the integral path the loop holds a frequency offset only through a standing phase offset, which is 0.049 UI at +300 ppm and grows with the offset.
 
