@@ -131,6 +131,16 @@ def link_for(figures, case):
 
 # Harness around rx_digital
 
+def raw_reader(dut, names):
+    """Read unsigned outputs of dut straight from the simulator's value strings.
+
+    Building a LogicArray for every read costs about 10 us, as much as the link model's whole
+    cycle. An unknown or high-impedance bit raises ValueError.
+    """
+    handles = {name: getattr(dut, name)._handle for name in names}
+    return lambda name: int(handles[name].get_signal_val_binstr(), 2)
+
+
 class Trainer:
     """rx_digital clocked at a fixed period, its q taken from the link model one clk2g cycle at a time."""
 
@@ -140,15 +150,8 @@ class Trainer:
         self.edge = FallingEdge(dut.clk2g)
         self.codes = None
         self.settling = False
-        # Read the simulator's value strings directly, because building a LogicArray for every
-        # read costs about 10 us, as much as the link model's whole cycle
-        self.raw = {name: getattr(dut, name)._handle for name in
-                    ("band", "fine", "trims", "eqos", "cal", "lvl", "state", "cause", "locked")}
+        self.read = raw_reader(dut, ("band", "fine", "trims", "eqos", "cal", "lvl", "state", "cause", "locked"))
         self.q = dut.q
-
-    def read(self, name):
-        """Unsigned value of an output; an unknown or high-impedance bit raises ValueError."""
-        return int(self.raw[name].get_signal_val_binstr(), 2)
 
     async def start(self):
         import cocotb

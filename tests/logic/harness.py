@@ -7,7 +7,7 @@ import resource
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from model import bitlink
+from model import bitlink, training
 from tests.logic import checks
 
 RESET_CYCLES = 8
@@ -35,15 +35,8 @@ class Lane:
         self.training = False
         self.words = None
         self.on_cycle = None
-        # Read the simulator's value strings directly, because a LogicArray for every read costs
-        # about as much as the link model's whole cycle
-        self.raw = {name: getattr(dut, name)._handle for name in
-                    ("band", "fine", "trims", "eqos", "cal", "lvl", "state", "cause", "locked", "word_valid",
-                     "word")}
-
-    def read(self, name):
-        """Unsigned value of an output; an unknown or high-impedance bit raises ValueError."""
-        return int(self.raw[name].get_signal_val_binstr(), 2)
+        self.read = training.raw_reader(dut, ("band", "fine", "trims", "eqos", "cal", "lvl", "state", "cause",
+                                              "locked", "word_valid", "word"))
 
     async def start(self, resume=0, presets=None):
         """Drive every input to a known value with rst_n low and read the outputs."""
@@ -129,11 +122,7 @@ class Lane:
 
     async def run(self, until, limit=CYCLE_LIMIT):
         """Step until the condition holds or the lane has run limit cycles since reset release."""
-        while self.cycle - self.release_cycle < limit:
-            await self.step()
-            if until(self):
-                return True
-        return False
+        return await self.run_within(until, limit - (self.cycle - self.release_cycle))
 
     async def run_for(self, cycles):
         for _ in range(cycles):
