@@ -118,6 +118,8 @@ CLOCK_GENERATOR = "clockgen"
 CLOCK_INSTANCE = "xclk"
 RAILS = {"vdd", "vddd", "vss", "0"}
 BIAS_INSTANCE = "xbias iref nbias pbias vcm vdd vss bias"
+# The clock path's tails mirror the bias block's reference diode
+CLOCK_BIAS = "iref"
 BIAS_PORTS = [net for net in BIAS_INSTANCE.split()[1:-1] if net not in RAILS]
 # The stage gain deck copies the nets inside the ring's first stage and first buffer
 RING_STAGE = "xdco.xstage0."
@@ -714,7 +716,7 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
         "* codes",
         *control_sources(band, fine, vdd),
         "",
-        f"{CLOCK_INSTANCE} nbias {bands} {fines} {' '.join(reversed(clocks))} vclock vss {CLOCK_GENERATOR}",
+        f"{CLOCK_INSTANCE} {CLOCK_BIAS} {bands} {fines} {' '.join(reversed(clocks))} vclock vss {CLOCK_GENERATOR}",
         "",
         "* clock loads",
         *loads,
@@ -1527,15 +1529,15 @@ def stage_gain_deck(environment, folder, codes, guesses=None):
             "",
             f"* band {band} fine {fine}",
             *control_sources(band, fine, vdd, suffix),
-            f"xreference{suffix} common{suffix} common{suffix} common{suffix} commonn{suffix} nbias {code_nets} "
+            f"xreference{suffix} common{suffix} common{suffix} common{suffix} commonn{suffix} {CLOCK_BIAS} {code_nets} "
             "vdd vss dco_stage",
             f"Vinput_p{suffix} inp{suffix} common{suffix} dc 0 ac 0.5",
             f"Vinput_n{suffix} inn{suffix} common{suffix} dc 0 ac -0.5",
-            f"xstage{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} nbias {code_nets} vdd vss dco_stage",
-            f"xnext{suffix} outp{suffix} outn{suffix} nextp{suffix} nextn{suffix} nbias {code_nets} "
+            f"xstage{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} {CLOCK_BIAS} {code_nets} vdd vss dco_stage",
+            f"xnext{suffix} outp{suffix} outn{suffix} nextp{suffix} nextn{suffix} {CLOCK_BIAS} {code_nets} "
             "vdd vss dco_stage",
-            f"xbuffer{suffix} outp{suffix} outn{suffix} bufp{suffix} bufn{suffix} nbias vdd vss clk_buf",
-            f"xinverse{suffix} outn{suffix} outp{suffix} invp{suffix} invn{suffix} nbias vdd vss clk_buf",
+            f"xbuffer{suffix} outp{suffix} outn{suffix} bufp{suffix} bufn{suffix} {CLOCK_BIAS} vdd vss clk_buf",
+            f"xinverse{suffix} outn{suffix} outp{suffix} invp{suffix} invn{suffix} {CLOCK_BIAS} vdd vss clk_buf",
         ]
         control += [f"let balance{suffix} = v(common{suffix}) - v(commonn{suffix})",
                     f"print balance{suffix}"]

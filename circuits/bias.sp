@@ -2,13 +2,16 @@
 .subckt bias iref nbias pbias vcm vdd vss
 
 * reference diode
-Nref_diode iref iref vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin at 20 uA, the density other blocks size against
+* The clock path's tails mirror this diode straight from the reference, so no
+* copy that follows vdd sets the ring's current.
+Nref_diode iref iref vss vss nmos_lvt l=20n nfin=7 asej=7e-15 adej=7e-15 psej=7e-7 pdej=7e-7 $ 2.9 uA a fin, the density of the ring's tails
+Ciref iref vss {200f*cspread}
 
 * buffered nbias copy
-Nref_sink pref iref vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ 20 uA copy
+Nref_sink pref iref vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 16.8 to 17.9 uA into pref
 Nref_pdiode pref pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
 Nref_pcopy nbias pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
-Nbias_diode nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin at 20 uA
+Nbias_diode nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 14.3 to 18 uA
 Cnbias nbias vss {1p*cspread}
 
 * low-density tail bias, as in every eq_cell
@@ -56,6 +59,7 @@ Cmiller pbias oout {500f*cspread}
 Cpbias pbias vdd {200f*cspread}
 
 * wire load
+Cw_iref iref vss {cwire}
 Cw_pref pref vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_ntail ntail vss {cwire}

@@ -2,13 +2,13 @@
 .subckt clk_buf inp inn outp outn nbias vdd vss
 
 * load resistors
-Rload_p vdd outp {1200*rspread} $ gain on the least ring swing, so the converter switches fully; output common mode 0.45 V or more
-Rload_n vdd outn {1200*rspread} $ gain on the least ring swing, so the converter switches fully; output common mode 0.45 V or more
+Rload_p vdd outp {1200*rspread} $ gain on the least ring swing, so the converter switches fully; output common mode 0.43 V or more
+Rload_n vdd outn {1200*rspread} $ gain on the least ring swing, so the converter switches fully; output common mode 0.43 V or more
 
 * input pair and tail
 Npair_p outn inp tail vss nmos_slvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ full switching on 0.15 V a side, light load on the ring
 Npair_n outp inn tail vss nmos_slvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ full switching on 0.15 V a side, light load on the ring
-Ntail tail nbias vss vss nmos_lvt l=20n nfin=30 asej=30e-15 adej=30e-15 psej=30e-7 pdej=30e-7 $ 0.5 mA, 20 uA a fin less the loss at low drain voltage
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=130 asej=130e-15 adej=130e-15 psej=130e-7 pdej=130e-7 $ 19 times the reference diode, 0.32 to 0.37 mA, 39 mV or more above Vdsat
 
 * wire load
 Cw_outp outp vss {cwire}

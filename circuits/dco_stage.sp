@@ -9,7 +9,7 @@ Rload_n vdd outn {200*rspread}
 * input pair and tail
 Npair_p outn inp tail vss nmos_slvt l=20n nfin=160 asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 6 uA a fin at tt, gm/ID 11 to 14
 Npair_n outp inn tail vss nmos_slvt l=20n nfin=160 asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 6 uA a fin at tt, gm/ID 11 to 14
-Ntail tail ntail vss vss nmos_lvt l=20n nfin=480 asej=480e-15 adej=480e-15 psej=480e-7 pdej=480e-7 $ 120 times the diode, 1.5 to 2.3 mA, 40 mV above Vdsat at ss_hot
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=588 asej=588e-15 adej=588e-15 psej=588e-7 pdej=588e-7 $ 84 times the reference diode, 1.52 to 1.69 mA, 71 mV above Vdsat at ss_hot
 
 * cross-coupled pair
 * Its negative conductance lifts the gain at ss_hot_rclow, where the loads are
@@ -17,16 +17,13 @@ Ntail tail ntail vss vss nmos_lvt l=20n nfin=480 asej=480e-15 adej=480e-15 psej=
 * corner, so the stage does not latch.
 Ncross_p outp outn ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4 to 6 uA a fin
 Ncross_n outn outp ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4 to 6 uA a fin
-Ncross_tail ctail ntail vss vss nmos_lvt l=20n nfin=80 asej=80e-15 adej=80e-15 psej=80e-7 pdej=80e-7 $ 20 times the diode, 0.26 to 0.38 mA
+Ncross_tail ctail nbias vss vss nmos_lvt l=20n nfin=98 asej=98e-15 adej=98e-15 psej=98e-7 pdej=98e-7 $ 14 times the reference diode, 0.26 to 0.28 mA
 
-* tail bias from nbias
-* nbias runs its diode near 20 uA a fin, whose Vdsat would put a tail in
-* triode at ss_hot, so the stage copies it into its own low-density diode.
-Nmirror_sink pmirror nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 20 uA from nbias
-Nmirror_diode pmirror pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
-Nmirror_copy ntail pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
-Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
-Cntail ntail vss {100f*cspread}
+* tail bias
+* nbias is the bias block's reference diode, so the tails copy it with no
+* mirror between that follows vdd. The capacitor holds the shared gate line
+* against the tails' coupling.
+Cnbias nbias vss {100f*cspread}
 
 * fixed load
 * Kept small because the cross-coupled pair's capacitance and negative
@@ -200,8 +197,6 @@ Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_ctail ctail vss {cwire}
-Cw_ntail ntail vss {cwire}
-Cw_pmirror pmirror vss {cwire}
 Cw_fine7_bar fine7_bar vss {cwire}
 Cw_fine6_bar fine6_bar vss {cwire}
 Cw_fine5_bar fine5_bar vss {cwire}

@@ -110,7 +110,7 @@ def eq_deck(env, code, bits, launch, stop, wrdata):
     lines += ["", "* Ring phases at 4 GHz", *clock_sources(vdd, centres[0], clock_begin(centres[0])), "",
               "* Clock buffers and converters"]
     for phase in range(PHASES):
-        lines += [f"xbuf{phase} ring{phase}p ring{phase}n buf{phase}p buf{phase}n nbias vdd 0 clk_buf",
+        lines += [f"xbuf{phase} ring{phase}p ring{phase}n buf{phase}p buf{phase}n iref vdd 0 clk_buf",
                   f"xconv{phase} buf{phase}p buf{phase}n clk{phase} vdd 0 cml2cmos"]
     lines += ["", "* Sampler bank, data on even phases and edges on odd"]
     lines += [f"xs{phase} eqp eqn clk{phase} 0 0 0 0 0 bank_p{phase} bank_n{phase} vdd 0 sampler"

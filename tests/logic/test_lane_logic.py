@@ -86,13 +86,18 @@ def check_failure_cause(case, lane, *causes):
     case.check(f"failed with {expected}", lane.state == checks.FAILED and lane.cause in causes, outcome(lane))
 
 
-async def check_tracking(case, lane, table, cycles=TRACK_CYCLES):
-    """Track after lock: stay locked, hold the rate and deliver error-free words."""
+async def check_tracking(case, lane, table, cycles=TRACK_CYCLES, event=None):
+    """Track after lock: stay locked, hold the rate and deliver error-free words.
+
+    event, if given, is called on every cycle of the tracking run before it is judged.
+    """
     lane.training = False
     lane.words = []
     drops, cal_high, fines = [], [], []
 
     def watch(seen):
+        if event is not None:
+            event(seen)
         fines.append(seen.fine)
         if not seen.locked:
             drops.append(seen.cycle)
@@ -692,6 +697,39 @@ async def rate_step_beyond_reach(dut):
     if await relock(case, lane, (checks.LOCK_LOST,)):
         case.notes["band"] = lane.band
         await check_tracking(case, lane, table)
+    assert not case.finish()
+
+
+# A supply step moves the ring at once by the DCO's supply row at its limit
+SUPPLY_STEP_MV = 10
+SUPPLY_PPM_PER_MV = 100
+
+
+@cocotb.test()
+async def supply_step_while_tracking(dut):
+    # A 10 mV step of the supply moves the ring by up to 1000 ppm at once, which the loop must take up
+    # through its latency with no word error, the ring stepping faster and then back.
+    case = Case("supply_step_while_tracking", dut._log)
+    table = bitlink.DcoTable.holding(LOW_BAND)
+    lane = await locked_lane(dut, case, table, LOW_BAND, 40, 0.27, host=False)
+    if lane is None:
+        assert not case.finish()
+        return
+    await lane.run_for(512)
+    step_ppm = SUPPLY_STEP_MV * SUPPLY_PPM_PER_MV
+
+    # Step the ring faster, then back, each as its tracking run starts
+    for label, ppm in (("up", -step_ppm), ("back", 0)):
+        at = lane.cycle + 2
+
+        def step(seen, at=at, ppm=ppm):
+            if seen.cycle == at:
+                seen.link.retune(ppm)
+
+        await check_tracking(case, lane, table, event=step)
+        case.notes[f"fine_{label}"] = case.notes["fine_range"]
+        case.check(f"still LOCKED after the step {label}", lane.state == checks.LOCKED and lane.cause == checks.NONE,
+                   lane.state_path())
     assert not case.finish()
 
 
