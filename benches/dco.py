@@ -76,6 +76,10 @@ NEAR_STEP = 0.01
 SAME_CYCLES = 0.5
 STOP_MARGIN = 1.05
 ATTEMPTS = 3
+# A run still outside its residual after ATTEMPTS goes on at most this many more times and then
+# fails, because a figure must never take a frequency that has not settled. At ss_hot band 31 fine
+# 255 was once 7.5 ppm short after three runs.
+FURTHER_ATTEMPTS = 2
 MAX_RUNS = 60
 
 # Rough period law for stop times and time steps only: the period falls by PERIOD_PER_BAND and
@@ -1187,9 +1191,12 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
 
     A run refused as still moving, or whose last window may still lie more than
     residual ppm from the settled frequency, goes on from its own last state, up
-    to ATTEMPTS runs a code. The first run of a corner with timing.restep goes
-    on as well once its period is known, and its cold start does not count
-    against ATTEMPTS. A ring that does not oscillate fails at once. allowance
+    to ATTEMPTS runs a code. A run still outside residual then goes on up to
+    FURTHER_ATTEMPTS more times, and fails if it has not settled by then, so a
+    returned run always lies within residual. The first run of a corner with
+    timing.restep goes on as well once its period is known, and its cold start
+    does not count against ATTEMPTS. A ring that does not oscillate fails at
+    once, and a run refused on its last attempt fails. allowance
     replaces the settling allowance of the plan in cycles, and the state nets
     that released matches are left to the operating point.
     """
@@ -1206,9 +1213,8 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
     levels = plate_levels(history, layout.plates)
     stepped = step_period(code, history)
     cold = state is None and timing.restep and not timing.lane
-    result = None
     attempts = ATTEMPTS + 1 if cold else ATTEMPTS
-    for attempt in range(1, attempts + 1):
+    for attempt in range(1, attempts + FURTHER_ATTEMPTS + 1):
         start = allowance * period
         windows = max(period, COLD_SLOWEST_PERIOD) if state is None else period
         stop = start + (2 * timing.cycles + 0.6) * windows * STOP_MARGIN
@@ -1225,7 +1231,7 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
         except RingStopped as error:
             raise RingStopped(f"band {band} fine {fine}: {error}") from error
         except MeasurementError as error:
-            if attempt == attempts:
+            if attempt >= attempts:
                 raise MeasurementError(f"band {band} fine {fine}: {error}") from error
             print(f"run {number}: band {band} fine {fine} refused ({error}), "
                   f"going on from its last state", flush=True)
@@ -1248,8 +1254,18 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
               f"swing {result['swing'] * 1e3:.0f} mV, {stop * 1e9:.2f} ns in steps up to {steps} "
               f"from {describe_start(plan, attempt)}", flush=True)
         restep = timing.restep and not history and (cold or abs(stepped * result["frequency"] - 1) > 0.01)
-        if attempt == attempts or (result["residual_ppm"] <= residual and not restep):
+        settled = result["residual_ppm"] <= residual
+        if settled and (attempt >= attempts or not restep):
             return result
+
+        # Refuse a run that is still outside its residual after every further attempt
+        if attempt == attempts + FURTHER_ATTEMPTS:
+            raise MeasurementError(f"band {band} fine {fine} has not settled after {attempt} runs: its last "
+                                   f"window may lie {result['residual_ppm']:.1f} ppm from the settled "
+                                   f"frequency, {residual:g} ppm allowed")
+        if attempt >= attempts:
+            print(f"run {number}: band {band} fine {fine} is {result['residual_ppm']:.1f} ppm outside "
+                  f"{residual:g} ppm after {attempt} runs, going on from its last state", flush=True)
         if restep:
             stepped, allowance, cold = 1 / result["frequency"], NEAR_CYCLES, False
         else:
@@ -1258,7 +1274,6 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
                 budget.lengthen(kind)
         state, period = own_state, 1 / result["frequency"]
         levels = plate_levels(history + [{"state": own_state}], layout.plates)
-    return result
 
 
 def measured_period(time, columns, expected):
@@ -1650,9 +1665,9 @@ def supply_runs(environment, folder, code, history, budget):
     Each run starts from the settled runs of history with the stages' tail
     mirrors left to the operating point and SUPPLY_CYCLES to settle, and runs
     in a folder of its own so that it keeps the deck and waveform of the run at
-    the corner's supply. A run that has not settled within RESIDUAL_PPM after
-    its attempts goes on from its own state once more. Returns the two (vdd,
-    frequency) pairs, lower supply first.
+    the corner's supply. Each must settle within RESIDUAL_PPM as run_code
+    holds it, or the bench fails. Returns the two (vdd, frequency) pairs, lower
+    supply first.
     """
     pairs = []
     for sign in (-1, 1):
@@ -1660,9 +1675,7 @@ def supply_runs(environment, folder, code, history, budget):
         shifted = dict(environment, vdd=vdd)
         supply_folder = pathlib.Path(folder) / f"supply_{vdd * 1e3:.0f}mv"
         result = simulate(shifted, supply_folder, [code], history=list(history), budget=budget,
-                          allowance=SUPPLY_CYCLES, released=TAIL_MIRROR_NET)[0]
-        if result["residual_ppm"] > RESIDUAL_PPM:
-            result = simulate(shifted, supply_folder, [code], history=[result], budget=budget)[0]
+                          residual=RESIDUAL_PPM, allowance=SUPPLY_CYCLES, released=TAIL_MIRROR_NET)[0]
         pairs.append((vdd, result["frequency"]))
     return pairs
 

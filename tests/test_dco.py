@@ -826,17 +826,26 @@ def test_model_table_refuses_a_target_out_of_reach(monkeypatch, tmp_path):
 def fake_runs(monkeypatch, frequency_of, residuals=()):
     """Stand in for the simulator under run_code and record each deck it writes.
 
-    Each run settles at frequency_of(deck) with the next of residuals still to come.
+    Each run settles at frequency_of(deck) with the next of residuals still to come, or
+    residuals(deck) where it is a function. An exception among them refuses that run.
     """
-    decks, residuals = [], list(residuals)
+    decks = []
+    residual_of = residuals if callable(residuals) else None
+    residuals = [] if residual_of else list(residuals)
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
                    layout=None, levels=None):
-        decks.append({"code": (band, fine), "stop": stop, "step": step, "largest": largest_step, "state": state})
+        decks.append({"code": (band, fine), "stop": stop, "step": step, "largest": largest_step, "state": state,
+                      "vdd": environment.get("vdd")})
         return pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.sp"
 
     def measure(time, columns, vdd, start=0.0, cycles=1, clock=False):
-        residual = residuals.pop(0) if residuals else 0.0
+        if residual_of:
+            residual = residual_of(decks[-1])
+        else:
+            residual = residuals.pop(0) if residuals else 0.0
+        if isinstance(residual, Exception):
+            raise residual
         return {"frequency": frequency_of(decks[-1]), "moved_ppm": 0.0, "residual_ppm": residual, "swing": 0.3}
 
     def read_state(log_text, code, nodes, bias_nets=()):
@@ -867,10 +876,16 @@ def test_cold_start_runs_coarsely_and_then_on_the_step_of_its_period(monkeypatch
 
 
 def test_cold_start_does_not_count_against_the_attempts(monkeypatch, tmp_path):
-    decks = fake_runs(monkeypatch, lambda deck: 5.8e9, residuals=[0.0, 30.0, 20.0, 9.0, 1.0])
+    decks = fake_runs(monkeypatch, lambda deck: 5.8e9, residuals=[0.0, 30.0, 20.0, 4.0])
     result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), layout=LAYOUT)
     assert len(decks) == 1 + dco.ATTEMPTS
-    assert result["residual_ppm"] == 9.0
+    assert result["residual_ppm"] == 4.0 and result["runs"] == 1 + dco.ATTEMPTS
+
+    # A cold start that never settles has its further attempts after the attempts of its own
+    decks = fake_runs(monkeypatch, lambda deck: 5.8e9, residuals=[0.0] + [9.0] * 10)
+    with pytest.raises(MeasurementError, match="not settled"):
+        dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), layout=LAYOUT)
+    assert len(decks) == 1 + dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
 
 
 def test_anchor_cold_start_takes_no_second_step(monkeypatch, tmp_path):
@@ -915,6 +930,150 @@ def test_a_run_can_release_nets_and_lengthen_its_allowance(monkeypatch, tmp_path
     # The run that goes on holds its own state in full, with the short allowance of the same code
     assert "xdco.xstage0.ntail" in second["state"].nodes
     assert second["stop"] == pytest.approx((dco.SAME_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
+
+
+# Settling rule
+
+def run_near(monkeypatch, tmp_path, residuals, residual=dco.RESIDUAL_PPM, frequency_of=lambda deck: 4.0e9):
+    """Run band 20 fine 63 from a settled neighbour on fake runs; return the result, the decks and the budget."""
+    decks = fake_runs(monkeypatch, frequency_of, residuals)
+    budget = dco.RunBudget()
+    result = dco.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], budget,
+                          layout=LAYOUT, residual=residual)
+    return result, decks, budget
+
+
+def test_a_settled_first_run_takes_exactly_one_run(monkeypatch, tmp_path):
+    for first in (0.0, 1.0, float(dco.RESIDUAL_PPM)):
+        result, decks, budget = run_near(monkeypatch, tmp_path, [first, 0.0])
+        print(f"{first} ppm to come: {len(decks)} runs")
+        assert len(decks) == budget.used == result["runs"] == 1
+        assert result["residual_ppm"] == first
+
+
+def test_a_run_that_settles_on_its_second_attempt_takes_two_runs(monkeypatch, tmp_path):
+    result, decks, budget = run_near(monkeypatch, tmp_path, [dco.RESIDUAL_PPM + 0.1, 1.0, 0.0])
+    assert len(decks) == budget.used == result["runs"] == 2
+    assert result["residual_ppm"] == 1.0
+    assert decks[1]["state"].code == (20, 63)
+
+
+def test_a_run_outside_its_residual_after_its_attempts_goes_on(monkeypatch, tmp_path, capsys):
+    result, decks, budget = run_near(monkeypatch, tmp_path, [30.0, 20.0, 9.0, 2.0])
+    assert len(decks) == budget.used == result["runs"] == dco.ATTEMPTS + 1
+    assert result["residual_ppm"] == 2.0
+    assert "band 20 fine 63 is 9.0 ppm outside 5 ppm after 3 runs, going on" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("residual, left, allowed", [
+    (dco.RESIDUAL_PPM, 9.0, "9.0 ppm from the settled frequency, 5 ppm allowed"),
+    (dco.COARSE_RESIDUAL_PPM, 60.0, "60.0 ppm from the settled frequency, 50 ppm allowed"),
+    (dco.MODEL_RESIDUAL_PPM, float("nan"), "nan ppm from the settled frequency, 25 ppm allowed"),
+])
+def test_a_run_that_never_settles_fails_and_says_why(monkeypatch, tmp_path, residual, left, allowed):
+    runs = dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+    with pytest.raises(MeasurementError) as refusal:
+        run_near(monkeypatch, tmp_path, [left] * runs + [0.0], residual)
+    print(refusal.value)
+    assert str(refusal.value) == f"band 20 fine 63 has not settled after {runs} runs: its last window may lie {allowed}"
+
+
+def test_a_run_that_never_settles_takes_its_further_attempts_and_no_more(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, lambda deck: 4.0e9, [9.0] * 10)
+    budget = dco.RunBudget()
+    with pytest.raises(MeasurementError, match="not settled"):
+        dco.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], budget, layout=LAYOUT)
+    assert len(decks) == budget.used == dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+    assert all(deck["state"].code == (20, 63) for deck in decks[1:])
+
+
+def test_a_refused_run_fails_on_its_last_attempt_as_before(monkeypatch, tmp_path):
+    moving = MeasurementError("still moving: the last two windows differ by +146 ppm")
+    with pytest.raises(MeasurementError, match="band 20 fine 63: still moving") as refusal:
+        run_near(monkeypatch, tmp_path, [moving] * 10)
+    assert "not settled" not in str(refusal.value)
+    _, decks, _ = run_near(monkeypatch, tmp_path, [moving, moving, 1.0])
+    assert len(decks) == dco.ATTEMPTS
+
+    # A refusal on a further attempt fails at once
+    decks = fake_runs(monkeypatch, lambda deck: 4.0e9, [9.0] * dco.ATTEMPTS + [moving, 0.0])
+    with pytest.raises(MeasurementError, match="still moving"):
+        dco.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], dco.RunBudget(),
+                     layout=LAYOUT)
+    assert len(decks) == dco.ATTEMPTS + 1
+
+
+def test_a_stopped_ring_fails_at_once(monkeypatch, tmp_path):
+    with pytest.raises(dco.RingStopped, match="band 20 fine 63"):
+        run_near(monkeypatch, tmp_path, [dco.RingStopped("the ring does not oscillate"), 0.0])
+
+
+def test_only_settled_runs_reach_the_fine_steps(monkeypatch, tmp_path):
+    # Each unsettled run reads 500 ppm fast, which would move every fine step
+    count = {}
+
+    def residual_of(deck):
+        count[deck["code"]] = count.get(deck["code"], 0) + 1
+        return 9.0 if deck["code"] == (31, 128) and count[deck["code"]] <= dco.ATTEMPTS else 0.0
+
+    def frequency_of(deck):
+        unsettled = deck["code"] == (31, 128) and count[deck["code"]] <= dco.ATTEMPTS
+        return synthetic_frequency(*deck["code"]) * (1.0005 if unsettled else 1.0)
+
+    monkeypatch.setattr(dco, "ring_layout", lambda environment: LAYOUT)
+    fake_runs(monkeypatch, frequency_of, residual_of)
+    frequency = dco.fine_step_sweep({"vdd": 0.7}, tmp_path, [], dco.RunBudget())
+    assert count[(31, 128)] == dco.ATTEMPTS + 1
+    assert frequency[(31, 128)] == synthetic_frequency(31, 128)
+    assert dco.fine_steps(frequency, 31)[(127, 128)] == pytest.approx(2e-4, rel=1e-9)
+
+
+def model_runs(monkeypatch, residual_of, unsettled_factor=1.0):
+    """Fake every run of the model table; a run outside its tolerance reads unsettled_factor fast."""
+    count = {}
+
+    def residual(deck):
+        count[deck["code"]] = count.get(deck["code"], 0) + 1
+        deck["residual"] = residual_of(deck, count[deck["code"]])
+        return deck["residual"]
+
+    def frequency_of(deck):
+        tolerance = dco.MODEL_RESIDUAL_PPM if deck["largest"] == lane.TMAX else dco.COARSE_RESIDUAL_PPM
+        return synthetic_frequency(*deck["code"]) * (unsettled_factor if deck["residual"] > tolerance else 1.0)
+
+    monkeypatch.setattr(dco, "ring_layout", lambda environment: LAYOUT)
+    return fake_runs(monkeypatch, frequency_of, residual), count
+
+
+def test_model_table_takes_no_anchor_outside_its_tolerance(monkeypatch, tmp_path, capsys):
+    # Band 31 fine 255 stays 60 ppm short on the coarse step, and every other anchor is 40 ppm short
+    coarse = dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+
+    def residual_of(deck, number):
+        if deck["largest"] == lane.TMAX:
+            return 1.0
+        if deck["code"] == (31, 255):
+            return 60.0 if number <= coarse else 1.0
+        return 40.0
+
+    decks, count = model_runs(monkeypatch, residual_of, unsettled_factor=1.002)
+    found = dco.model_table({"vdd": 0.7}, tmp_path, target=4e9)
+    print(count)
+    assert found.table[(31, 255)] == synthetic_frequency(31, 255)
+    # Its coarse runs, then a cold start and one run on the bench's step
+    assert count[(31, 255)] == coarse + 2
+    anchor_runs = [deck["code"] for deck in decks if deck["largest"] != lane.TMAX and deck["code"] != (31, 255)]
+    assert sorted(anchor_runs) == sorted({(31, 0), (16, 0), (16, 255), (0, 0), (0, 255)})
+    assert all(deck["residual"] <= dco.MODEL_RESIDUAL_PPM for deck in decks if deck["largest"] == lane.TMAX)
+    assert ("model: band 31 fine 255 has not settled after 5 runs: its last window may lie 60.0 ppm from the "
+            "settled frequency, 50 ppm allowed; band 31 fine 255 runs again on the bench's step") in capsys.readouterr().out
+
+
+def test_model_table_refuses_a_point_outside_the_models_tolerance(monkeypatch, tmp_path):
+    # 30 ppm would pass as an anchor but not as a point of the target band
+    model_runs(monkeypatch, lambda deck, number: 30.0)
+    with pytest.raises(MeasurementError, match="30.0 ppm from the settled frequency, 25 ppm allowed"):
+        dco.model_table({"vdd": 0.7}, tmp_path, target=4e9)
 
 
 def sweep_residuals(monkeypatch, band_law=1.03):
@@ -1256,7 +1415,8 @@ def test_supply_runs_move_ring_and_bias_together(tmp_path, monkeypatch):
 
     def fake_simulate(environment, folder, codes, history=None, budget=None, **options):
         seen.append((environment["vdd"], pathlib.Path(folder).name, list(codes), len(history)))
-        assert options == {"allowance": dco.SUPPLY_CYCLES, "released": dco.TAIL_MIRROR_NET}
+        assert options == {"residual": dco.RESIDUAL_PPM, "allowance": dco.SUPPLY_CYCLES,
+                           "released": dco.TAIL_MIRROR_NET}
         history.append({"frequency": 0.0})
         return [{"frequency": 4e9 * (1 + (environment["vdd"] - 0.7) * 0.16), "residual_ppm": 1.0}]
 
@@ -1304,18 +1464,29 @@ def test_settling_time_refuses_garbled_edges(sequences):
         dco.settling_time(sequences)
 
 
-def test_supply_runs_go_on_from_a_run_that_has_not_settled(tmp_path, monkeypatch):
-    seen = []
+def supply_decks(monkeypatch, residuals, frequencies):
+    """Fake the runs under supply_runs: each run reads the next of frequencies."""
+    monkeypatch.setattr(dco, "ring_layout", lambda environment: LAYOUT)
+    frequencies = list(frequencies)
+    return fake_runs(monkeypatch, lambda deck: frequencies.pop(0), residuals)
 
-    def fake_simulate(environment, folder, codes, history=None, budget=None, **options):
-        settled = bool(history) and history[-1].get("tag") == "first"
-        seen.append((environment["vdd"], settled))
-        tag = "second" if settled else "first"
-        frequency = 4e9 * (1 + (environment["vdd"] - 0.7) * (0.16 if settled else 0.1))
-        return [{"frequency": frequency, "residual_ppm": 1.0 if settled else 30.0, "tag": tag}]
 
-    monkeypatch.setattr(dco, "simulate", fake_simulate)
-    low, high = dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [{"frequency": 4e9}], dco.RunBudget())
-    assert seen == [(pytest.approx(0.695), False), (pytest.approx(0.695), True),
-                    (pytest.approx(0.705), False), (pytest.approx(0.705), True)]
-    assert dco.supply_sensitivity(low, high) == pytest.approx(160, rel=1e-3)
+def test_supply_runs_take_only_settled_runs(tmp_path, monkeypatch):
+    # The high supply's first run is 9 ppm short and 0.1% fast, its second settled
+    low, high = 4e9 * (1 - 0.005 * 0.16), 4e9 * (1 + 0.005 * 0.16)
+    decks = supply_decks(monkeypatch, [1.0, 9.0, 1.0], [low, high * 1.001, high])
+    pairs = dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 63), 4e9)], dco.RunBudget())
+    assert [deck["vdd"] for deck in decks] == pytest.approx([0.695, 0.705, 0.705])
+    assert decks[2]["state"].code == (20, 63) and decks[2]["state"] is not decks[1]["state"]
+    assert pairs == [(pytest.approx(0.695), low), (pytest.approx(0.705), high)]
+    assert dco.supply_sensitivity(*pairs) == pytest.approx(160, rel=1e-3)
+
+
+@pytest.mark.parametrize("unsettled", ["low", "high"])
+def test_supply_runs_refuse_a_run_that_never_settles(tmp_path, monkeypatch, unsettled):
+    runs = dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+    residuals = [9.0] * runs + [0.0] if unsettled == "low" else [1.0] + [9.0] * runs + [0.0]
+    decks = supply_decks(monkeypatch, residuals, [4e9] * (runs + 2))
+    with pytest.raises(MeasurementError, match=f"band 20 fine 63 has not settled after {runs} runs.*5 ppm allowed"):
+        dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 63), 4e9)], dco.RunBudget())
+    assert len(decks) == runs + (unsettled == "high")
