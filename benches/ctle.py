@@ -16,6 +16,9 @@ CELLS = 4
 HIGH_FREQUENCY = 8e9
 LOW_FREQUENCY = 1e6
 SAMPLERS = 8
+# Sampler clocks high under each loading, by phase. In the lane four adjacent phases are high at any time.
+LOADINGS = {"precharged": (), "evaluating": (0, 1, 2, 3)}
+CODES = range(13)
 IREF = 20e-6
 SOURCE_OHMS = 50.0
 
@@ -169,10 +172,12 @@ def deck_body(env, code, stimulus, eqos=0, cal=0):
         "xc padp padn outp outn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0",
         "+ eqos5 eqos4 eqos3 eqos2 eqos1 eqos0 vdd 0 eq_chain",
         "",
-        "* sampler bank, clock held low",
+        "* sampler bank, every clock low",
     ]
     for index in range(SAMPLERS):
-        lines.append(f"xs{index} outp outn 0 0 0 0 0 0 sp{index} sn{index} vdd 0 sampler")
+        lines.append(f"vclk{index} clk{index} 0 0")
+    for index in range(SAMPLERS):
+        lines.append(f"xs{index} outp outn clk{index} 0 0 0 0 0 sp{index} sn{index} vdd 0 sampler")
     return lines
 
 
@@ -188,27 +193,70 @@ def operating_point_lines():
 
 
 def ac_deck(env):
-    """Deck of the small-signal sweep over every code."""
+    """Deck of the small-signal sweep over every code under every sampler loading."""
     stimulus = ["vsource_p srcp vtx dc 0 ac 0.5", "vsource_n srcn vtx dc 0 ac -0.5", "vtx vtx 0 {vdd/2}",
                 f"rsource_p srcp padp {SOURCE_OHMS}", f"rsource_n srcn padn {SOURCE_OHMS}"]
     lines = ["CTLE small-signal response", *deck_body(env, 0, stimulus), "", *OPERATING_POINT_OPTIONS, "",
-             ".control", *OPERATING_POINT_CONTROL, "set wr_vecnames", "set wr_singlescale", "op",
-             *operating_point_lines()]
-    for code in range(13):
-        for position, bit in enumerate(boost.lvl_bits(code)):
-            lines.append(f"alter vlvl{7 - position} dc = {bit * env['vdd']}")
-        lines += [
-            "ac dec 40 1e6 20e9",
-            "let input = v(xc.eq0p) - v(xc.eq0n)",
-            "let chain = (v(outp) - v(outn)) / input",
-            "let first = (v(xc.eq1p) - v(xc.eq1n)) / input",
-            "let chain_re = real(chain)",
-            "let chain_im = imag(chain)",
-            "let first_mag = mag(first)",
-            f"wrdata ac_code{code}.txt chain_re chain_im first_mag",
-        ]
+             ".control", *OPERATING_POINT_CONTROL, "set wr_vecnames", "set wr_singlescale"]
+    # Set the clocks of each loading
+    # An evaluating latch settles at its balance point in the operating point. Its input
+    # capacitance there is within 1% of a resolved latch's, so the AC load stands.
+    for loading, phases in LOADINGS.items():
+        lines.append(f"* {loading} samplers")
+        for index in range(SAMPLERS):
+            lines.append(f"alter vclk{index} dc = {env['vdd'] if index in phases else 0}")
+        lines.append("op")
+        for cell in range(CELLS):
+            lines.append(f'echo "cm.{loading}.{cell} = $&v({cell_nodes(cell)[1][0]})"')
+        for code in CODES:
+            for position, bit in enumerate(boost.lvl_bits(code)):
+                lines.append(f"alter vlvl{7 - position} dc = {bit * env['vdd']}")
+            lines += [
+                "ac dec 40 1e6 20e9",
+                "let input = v(xc.eq0p) - v(xc.eq0n)",
+                "let chain = (v(outp) - v(outn)) / input",
+                "let first = (v(xc.eq1p) - v(xc.eq1n)) / input",
+                "let chain_re = real(chain)",
+                "let chain_im = imag(chain)",
+                "let first_mag = mag(first)",
+                f"wrdata ac_{loading}_code{code}.txt chain_re chain_im first_mag",
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def worst_boosts(boosts):
+    """Boost of every code under the worse sampler loading, in dB.
+
+    boosts maps each loading to the boost of every code. Code 0 takes the higher
+    of the loadings, because it must stay flat, and every other code the lower,
+    because it must deliver its boost.
+    """
+    missing = [loading for loading in LOADINGS if loading not in boosts]
+    if missing:
+        raise ValueError(f"no sweep with {', '.join(missing)} samplers")
+    worst = {}
+    for code in CODES:
+        values = []
+        for loading in LOADINGS:
+            value = boosts[loading].get(code)
+            if value is None or not math.isfinite(value):
+                raise ValueError(f"no boost at code {code} with {loading} samplers")
+            values.append(value)
+        worst[code] = max(values) if code == 0 else min(values)
+    return worst
+
+
+def common_mode_range(operating):
+    """Lowest and highest cell output common mode over every loading, in volts."""
+    values = []
+    for loading in LOADINGS:
+        for cell in range(CELLS):
+            value = operating.get(f"cm.{loading}.{cell}")
+            if value is None or not math.isfinite(value):
+                raise ValueError(f"no common mode of cell {cell} with {loading} samplers")
+            values.append(value)
+    return min(values), max(values)
 
 
 def eqos_deck(env, codes):
@@ -278,15 +326,15 @@ def model_eqos(env, folder):
 
 
 def run_ac(env, folder):
-    """Small-signal response of the chain at every code."""
+    """Small-signal response of the chain at every code under every loading, keyed by loading and code."""
     deck = folder / "ctle_ac.sp"
     deck.write_text(ac_deck(env))
     text = ngspice.run(deck, folder)
     found = ngspice.figures(text)
     response = {}
-    for code in range(13):
-        table = read_table(folder / f"ac_code{code}.txt")
-        response[code] = table
+    for loading in LOADINGS:
+        for code in CODES:
+            response[loading, code] = read_table(folder / f"ac_{loading}_code{code}.txt")
     return found, response
 
 
@@ -333,20 +381,30 @@ def main():
     # Boost is 20 log10(|H(8 GHz)| / |H(DC)|) from the term output to the last
     # cell output. The 1 MHz point stands for DC, because the coupling corner
     # lies ahead of the term output and cancels in the ratio.
-    print(f"ctle: small-signal sweep of codes 0..12 at {corner}", flush=True)
+    print(f"ctle: small-signal sweep of codes 0..12 at {corner}, samplers precharged and then phases "
+          f"{', '.join(str(phase) for phase in LOADINGS['evaluating'])} evaluating", flush=True)
     operating, response = run_ac(env, folder)
-    for code in range(13):
-        table = response[code]
+    boosts = {loading: {} for loading in LOADINGS}
+    for (loading, code), table in response.items():
         chain = table["chain_re"] + 1j * table["chain_im"]
-        results[f"boost_db_code{code}"] = boost_db(table["frequency"], chain)
-        print(f"ctle: code {code:2d} levels {boost.levels(code)} boost {results[f'boost_db_code{code}']:+.2f} dB",
+        boosts[loading][code] = boost_db(table["frequency"], chain)
+    worst = worst_boosts(boosts)
+    for code in CODES:
+        each = ", ".join(f"{boosts[loading][code]:+.2f} dB {loading}" for loading in LOADINGS)
+        print(f"ctle: code {code:2d} levels {boost.levels(code)} boost {each}, worse {worst[code]:+.2f} dB",
               flush=True)
-    results["boost_max_db"] = results["boost_db_code12"]
-    results["boost_min_db"] = results["boost_db_code0"]
-    common_modes = [operating[f"cm.{cell}"] for cell in range(CELLS)]
-    results["output_cm_min_v"] = min(common_modes)
-    results["output_cm_max_v"] = max(common_modes)
-    first_gain = float(response[12]["first_mag"][0])
+        results[f"boost_db_code{code}"] = worst[code]
+    results["boost_max_db"] = worst[CODES[-1]]
+    results["boost_min_db"] = worst[0]
+
+    # Take the common mode range over both loadings
+    results["output_cm_min_v"], results["output_cm_max_v"] = common_mode_range(operating)
+    for loading in LOADINGS:
+        levels = " ".join(f"{operating[f'cm.{loading}.{cell}']:.4f}" for cell in range(CELLS))
+        print(f"ctle: cell output common modes {levels} V with {loading} samplers", flush=True)
+
+    # Take the first cell's gain with the samplers precharged, as in the transient that it is compared with.
+    first_gain = float(response["precharged", CODES[-1]]["first_mag"][0])
 
     # Step the offset DAC
     # The DAC is measured as offset_cal uses it, with the cal short on and boost 0.

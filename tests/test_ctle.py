@@ -1,6 +1,7 @@
 """CTLE bench measurements and boost map"""
 
 import math
+import pathlib
 
 import numpy
 import pytest
@@ -8,6 +9,9 @@ import pytest
 from benches import ctle
 from model import boost, ngspice
 from tests.deck_checks import check_operating_point
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ENVIRONMENT = {"header": "header.spice", "netlist": "netlist.sp", "vdd": 0.7}
 
 
 # Boost map
@@ -172,6 +176,161 @@ def test_read_table_refuses_garbled_file(tmp_path):
     path.write_text("frequency chain_re\n")
     with pytest.raises(ngspice.SimulationError):
         ctle.read_table(path)
+
+
+# Worse sampler loading
+
+def flat_boosts(value=5.0):
+    return {loading: {code: value for code in ctle.CODES} for loading in ctle.LOADINGS}
+
+
+@pytest.mark.parametrize("worse", ["precharged", "evaluating"])
+def test_worst_boosts_take_the_lower_at_the_top_code(worse):
+    print(f"code 12 gives 16.5 dB {worse} and 17.0 dB otherwise")
+    boosts = flat_boosts(17.0)
+    boosts[worse][12] = 16.5
+    assert ctle.worst_boosts(boosts)[12] == pytest.approx(16.5)
+
+
+@pytest.mark.parametrize("worse", ["precharged", "evaluating"])
+def test_worst_boosts_take_the_higher_at_code_zero(worse):
+    print(f"code 0 gives -0.5 dB {worse} and -1.0 dB otherwise")
+    boosts = flat_boosts(-1.0)
+    boosts[worse][0] = -0.5
+    assert ctle.worst_boosts(boosts)[0] == pytest.approx(-0.5)
+
+
+def test_worst_boosts_take_the_lower_at_a_middle_code():
+    print("code 6 gives 12 dB precharged and 11 dB evaluating")
+    boosts = flat_boosts()
+    boosts["precharged"][6], boosts["evaluating"][6] = 12.0, 11.0
+    assert ctle.worst_boosts(boosts)[6] == pytest.approx(11.0)
+
+
+@pytest.mark.parametrize("loading", ["precharged", "evaluating"])
+def test_worst_boosts_refuse_a_missing_loading(loading):
+    print(f"a sweep without {loading} samplers fails")
+    boosts = flat_boosts()
+    del boosts[loading]
+    with pytest.raises(ValueError):
+        ctle.worst_boosts(boosts)
+
+
+@pytest.mark.parametrize("code, value", [(0, None), (12, None), (12, float("nan"))])
+def test_worst_boosts_refuse_a_missing_code(code, value):
+    print(f"code {code} without a boost ({value}) under the evaluating samplers fails")
+    boosts = flat_boosts()
+    if value is None:
+        del boosts["evaluating"][code]
+    else:
+        boosts["evaluating"][code] = value
+    with pytest.raises(ValueError):
+        ctle.worst_boosts(boosts)
+
+
+def common_modes(precharged, evaluating):
+    found = {}
+    for loading, levels in (("precharged", precharged), ("evaluating", evaluating)):
+        for cell, level in enumerate(levels):
+            found[f"cm.{loading}.{cell}"] = level
+    return found
+
+
+def test_common_mode_range_spans_both_loadings_in_either_order():
+    print("lowest and highest common mode from either loading")
+    one = [0.47, 0.48, 0.48, 0.48]
+    other = [0.48, 0.48, 0.48, 0.49]
+    assert ctle.common_mode_range(common_modes(one, other)) == pytest.approx((0.47, 0.49))
+    assert ctle.common_mode_range(common_modes(other, one)) == pytest.approx((0.47, 0.49))
+
+
+def test_common_mode_range_refuses_a_missing_loading():
+    print("an operating point without the evaluating samplers fails")
+    found = common_modes([0.48] * 4, [0.48] * 4)
+    del found["cm.evaluating.3"]
+    with pytest.raises(ValueError):
+        ctle.common_mode_range(found)
+
+
+def copy_tables(folder, loadings):
+    table = (CASES / "ctle_ac_table.txt").read_text()
+    for loading in loadings:
+        for code in ctle.CODES:
+            (folder / f"ac_{loading}_code{code}.txt").write_text(table)
+
+
+def test_run_ac_reads_every_loading(tmp_path, monkeypatch):
+    print("26 tables, each with a 6 dB boost")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder: "")
+    copy_tables(tmp_path, ctle.LOADINGS)
+    _, response = ctle.run_ac(ENVIRONMENT, tmp_path)
+    assert sorted(response) == sorted((loading, code) for loading in ctle.LOADINGS for code in ctle.CODES)
+    table = response["evaluating", 12]
+    chain = table["chain_re"] + 1j * table["chain_im"]
+    assert ctle.boost_db(table["frequency"], chain) == pytest.approx(6.02, abs=0.01)
+
+
+def test_run_ac_fails_without_the_evaluating_tables(tmp_path, monkeypatch):
+    print("a run that wrote only the precharged tables fails")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder: "")
+    copy_tables(tmp_path, ["precharged"])
+    with pytest.raises(OSError):
+        ctle.run_ac(ENVIRONMENT, tmp_path)
+
+
+def loading_blocks(text):
+    """Control lines of each loading, from its comment to the next."""
+    control = text.split(".control")[1].splitlines()
+    starts = [index for index, line in enumerate(control) if line.endswith(" samplers") and line.startswith("* ")]
+    ends = starts[1:] + [len(control)]
+    return {control[start][2:-len(" samplers")]: control[start:end] for start, end in zip(starts, ends)}
+
+
+def clock_levels(block):
+    levels = {}
+    for line in block:
+        words = line.split()
+        if words[:1] == ["alter"] and words[1].startswith("vclk"):
+            levels[int(words[1][4:])] = float(words[-1])
+    return levels
+
+
+def test_ac_deck_clocks_four_adjacent_samplers_in_the_evaluating_sweep():
+    print("AC deck: no clock high with the samplers precharged, phases 0..3 high when evaluating")
+    text = ctle.ac_deck(ENVIRONMENT)
+    netlist = text.split(".control")[0].splitlines()
+    for index in range(ctle.SAMPLERS):
+        assert f"vclk{index} clk{index} 0 0" in netlist
+        assert next(line for line in netlist if line.startswith(f"xs{index} ")).split()[3] == f"clk{index}"
+    blocks = loading_blocks(text)
+    assert list(blocks) == ["precharged", "evaluating"]
+    precharged = clock_levels(blocks["precharged"])
+    evaluating = clock_levels(blocks["evaluating"])
+    assert precharged == {index: 0.0 for index in range(8)}
+    assert [index for index, level in evaluating.items() if level == 0.7] == [0, 1, 2, 3]
+    assert [index for index, level in evaluating.items() if level == 0.0] == [4, 5, 6, 7]
+
+
+@pytest.mark.parametrize("loading", ["precharged", "evaluating"])
+def test_ac_deck_sweeps_every_code_after_its_clocks(loading):
+    print(f"AC deck: {loading} op after the clocks, then 13 sweeps with their own tables")
+    block = loading_blocks(ctle.ac_deck(ENVIRONMENT))[loading]
+    last_clock = max(index for index, line in enumerate(block) if line.startswith("alter vclk"))
+    operating_point = block.index("op")
+    sweeps = [index for index, line in enumerate(block) if line.startswith("ac ")]
+    assert last_clock < operating_point < sweeps[0]
+    assert len(sweeps) == 13
+    assert [line for line in block if line.startswith("wrdata")] == [
+        f"wrdata ac_{loading}_code{code}.txt chain_re chain_im first_mag" for code in range(13)]
+    outputs = ["xc.eq1p", "xc.eq2p", "xc.eq3p", "outp"]
+    assert [line for line in block if line.startswith("echo")] == [
+        f'echo "cm.{loading}.{cell} = $&v({net})"' for cell, net in enumerate(outputs)]
+
+
+def test_ac_deck_holds_one_bias_instance():
+    print("AC deck: one bias instance")
+    lines = ctle.ac_deck(ENVIRONMENT).splitlines()
+    assert len([line for line in lines if line.split()[-1:] == ["bias"]]) == 1
 
 
 # Operating point settings
