@@ -3,9 +3,10 @@
 
 * reference diode
 * The clock path's tails mirror this diode straight from the reference, so no
-* copy that follows vdd sets the ring's current.
+* copy that follows vdd sets the ring's current. The line carries no
+* decoupling, because its 20 uA would take nanoseconds to settle it; the
+* ripple of the four stages and eight buffers cancels on it.
 Nref_diode iref iref vss vss nmos_lvt l=20n nfin=7 asej=7e-15 adej=7e-15 psej=7e-7 pdej=7e-7 $ 2.9 uA a fin, the density of the ring's tails
-Ciref iref vss {200f*cspread}
 
 * buffered nbias copy
 Nref_sink pref iref vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 16.8 to 17.9 uA into pref
