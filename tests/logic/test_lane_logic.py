@@ -700,14 +700,14 @@ async def rate_step_beyond_reach(dut):
     assert not case.finish()
 
 
-# A supply step moves the ring at once by the DCO's supply row at its limit
+# A supply step moves the ring at once, here by the DCO's supply limit of 100 ppm/mV
 SUPPLY_STEP_MV = 10
 SUPPLY_PPM_PER_MV = 100
 
 
 @cocotb.test()
 async def supply_step_while_tracking(dut):
-    # A 10 mV step of the supply moves the ring by up to 1000 ppm at once, which the loop must take up
+    # A 10 mV step of the supply moves the ring by 1000 ppm at once, which the loop must take up
     # through its latency with no word error, the ring stepping faster and then back.
     case = Case("supply_step_while_tracking", dut._log)
     table = bitlink.DcoTable.holding(LOW_BAND)
