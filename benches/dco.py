@@ -107,10 +107,7 @@ FINE_STEP_SCOPE = "fine-steps"
 
 # Supply sensitivity: two runs at the operating code, this far either side of the corner's supply
 SUPPLY_STEP = 5e-3
-# The tail mirror of every stage moves with the supply and settles over about a nanosecond, so
-# a supply run leaves it to the operating point. Held at the corner's supply it started the ring
-# 400 ppm off at tt, and released the ring came within about 10 ppm in six cycles.
-TAIL_MIRROR_NET = re.compile(r"(?:^|\.)(?:ntail|pmirror)$")
+# A supply run starts from the settled state at the corner's supply with this allowance
 SUPPLY_CYCLES = 6
 
 SAMPLER_COMMON_MODE = 0.45
@@ -1188,7 +1185,7 @@ def time_steps(timing, period, cold=False):
 
 
 def run_code(environment, folder, code, history, budget, loaded=False, timing=BENCH_TIMING, layout=None,
-             residual=RESIDUAL_PPM, allowance=None, released=None):
+             residual=RESIDUAL_PPM, allowance=None):
     """Run one code until its frequency has settled, and return its measurement.
 
     A run refused as still moving, or whose last window may still lie more than
@@ -1199,17 +1196,13 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
     timing.restep goes on as well once its period is known, and its cold start
     does not count against ATTEMPTS. A ring that does not oscillate fails at
     once, and a run refused on its last attempt fails. allowance
-    replaces the settling allowance of the plan in cycles, and the state nets
-    that released matches are left to the operating point.
+    replaces the settling allowance of the plan in cycles.
     """
     band, fine = code
     if layout is None:
         layout = ring_layout(environment)
     plan = start_of(code, history, budget.allowances)
     state, period = plan.state, plan.period
-    if state is not None and released is not None:
-        state = state._replace(nodes={node: value for node, value in state.nodes.items()
-                                      if not released.search(node)})
     allowance = plan.allowance_cycles if allowance is None else allowance
     kind = plan.kind if plan.kind in budget.allowances else None
     levels = plate_levels(history, layout.plates)
@@ -1302,7 +1295,7 @@ def simulate(environment, folder, codes, history=None, budget=None, loaded=False
     history holds earlier results of the same corner, whose states start the
     new runs; the new results are added to it. residual is the ppm that a
     table point may still lie from its settled frequency. start passes the
-    allowance and the released nets of run_code.
+    allowance of run_code.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1664,8 +1657,8 @@ def supply_sensitivity(low, high):
 def supply_runs(environment, folder, code, history, budget):
     """Run code at SUPPLY_STEP below and above the corner's supply, ring and bias alike.
 
-    Each run starts from the settled runs of history with the stages' tail
-    mirrors left to the operating point and SUPPLY_CYCLES to settle, and runs
+    Each run starts from the settled runs of history with SUPPLY_CYCLES to
+    settle, and runs
     in a folder of its own so that it keeps the deck and waveform of the run at
     the corner's supply. Each must settle within RESIDUAL_PPM as run_code
     holds it, or the bench fails. Returns the two (vdd, frequency) pairs, lower
@@ -1677,7 +1670,7 @@ def supply_runs(environment, folder, code, history, budget):
         shifted = dict(environment, vdd=vdd)
         supply_folder = pathlib.Path(folder) / f"supply_{vdd * 1e3:.0f}mv"
         result = simulate(shifted, supply_folder, [code], history=list(history), budget=budget,
-                          residual=RESIDUAL_PPM, allowance=SUPPLY_CYCLES, released=TAIL_MIRROR_NET)[0]
+                          residual=RESIDUAL_PPM, allowance=SUPPLY_CYCLES)[0]
         pairs.append((vdd, result["frequency"]))
     return pairs
 

@@ -9,16 +9,16 @@ Rload_n vdd outn {200*rspread}
 * input pair and tail
 * nbias is the bias block's reference diode, so the tails copy it with no
 * mirror between that follows vdd.
-Npair_p outn inp tail vss nmos_slvt l=20n nfin=160 asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 6 uA a fin at tt, gm/ID 11 to 14
-Npair_n outp inn tail vss nmos_slvt l=20n nfin=160 asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 6 uA a fin at tt, gm/ID 11 to 14
+Npair_p outn inp tail vss nmos_slvt l=20n nfin=160 asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 4.8 to 5.3 uA a fin, gm/ID 11 to 16
+Npair_n outp inn tail vss nmos_slvt l=20n nfin=160 asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 4.8 to 5.3 uA a fin, gm/ID 11 to 16
 Ntail tail nbias vss vss nmos_lvt l=20n nfin=588 asej=588e-15 adej=588e-15 psej=588e-7 pdej=588e-7 $ 84 times the reference diode, 1.52 to 1.69 mA, 71 mV above Vdsat at ss_hot
 
 * cross-coupled pair
 * Its negative conductance lifts the gain at ss_hot_rclow, where the loads are
 * 160 ohm, from 1.4 to 1.8. It stays below the load conductance at every
 * corner, so the stage does not latch.
-Ncross_p outp outn ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4 to 6 uA a fin
-Ncross_n outn outp ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4 to 6 uA a fin
+Ncross_p outp outn ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4.0 to 4.4 uA a fin
+Ncross_n outn outp ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4.0 to 4.4 uA a fin
 Ncross_tail ctail nbias vss vss nmos_lvt l=20n nfin=98 asej=98e-15 adej=98e-15 psej=98e-7 pdej=98e-7 $ 14 times the reference diode, 0.26 to 0.28 mA
 
 * fixed load

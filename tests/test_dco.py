@@ -912,23 +912,15 @@ def test_model_runs_take_the_lanes_step(monkeypatch, tmp_path):
     assert [(deck["step"], deck["largest"]) for deck in decks] == [(dco.LANE_STEP, lane.TMAX)]
 
 
-def test_a_run_can_release_nets_and_lengthen_its_allowance(monkeypatch, tmp_path):
+def test_a_run_can_lengthen_its_allowance(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 4.0e9, residuals=[8.0, 1.0])
     entry = history_entry((20, 63), 4.0e9)
-    nodes = dict(entry["state"].nodes, **{"xdco.xstage0.ntail": 0.33, "xdco.xstage0.pmirror": 0.35,
-                                        "xdco.xstage0.tail": 0.2})
-    entry["state"] = dco.RingState((20, 63), nodes, {"nbias": 0.47})
     dco.run_code({"vdd": 0.705}, tmp_path, (20, 63), [entry], dco.RunBudget(), layout=LAYOUT,
-                 allowance=dco.SUPPLY_CYCLES, released=dco.TAIL_MIRROR_NET)
+                 allowance=dco.SUPPLY_CYCLES)
     first, second = decks
-    assert not dco.TAIL_MIRROR_NET.search("xconv0.mirror") and not dco.TAIL_MIRROR_NET.search("xdco.xstage0.tail")
-    assert "xdco.xstage0.tail" in first["state"].nodes
-    assert not {"xdco.xstage0.ntail", "xdco.xstage0.pmirror"} & set(first["state"].nodes)
-    assert first["state"].bias == {"nbias": 0.47}
     period = 1 / 4.0e9
     assert first["stop"] == pytest.approx((dco.SUPPLY_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
-    # The run that goes on holds its own state in full, with the short allowance of the same code
-    assert "xdco.xstage0.ntail" in second["state"].nodes
+    # The run that goes on takes the short allowance of the same code
     assert second["stop"] == pytest.approx((dco.SAME_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
 
 
@@ -1341,8 +1333,8 @@ def test_stage_gain_deck_loads_the_stage_as_the_ring_does(tmp_path):
     assert lines[0] == "DCO stage gain"
     assert "set num_threads=1" in lines
     assert any(line.startswith("xnext_0 outp_0 outn_0 ") and line.endswith(" dco_stage") for line in lines)
-    assert "xbuffer_0 outp_0 outn_0 bufp_0 bufn_0 nbias vdd vss clk_buf" in lines
-    assert "xinverse_0 outn_0 outp_0 invp_0 invn_0 nbias vdd vss clk_buf" in lines
+    assert "xbuffer_0 outp_0 outn_0 bufp_0 bufn_0 iref vdd vss clk_buf" in lines
+    assert "xinverse_0 outn_0 outp_0 invp_0 invn_0 iref vdd vss clk_buf" in lines
     assert "Vband2_0 band2_0 vss 0.7" in lines and "Vband0_0 band0_0 vss 0" in lines
     assert "Vfine5_0 fine5_0 vss 0.7" in lines and "Vfine6_0 fine6_0 vss 0" in lines
 
@@ -1415,8 +1407,7 @@ def test_supply_runs_move_ring_and_bias_together(tmp_path, monkeypatch):
 
     def fake_simulate(environment, folder, codes, history=None, budget=None, **options):
         seen.append((environment["vdd"], pathlib.Path(folder).name, list(codes), len(history)))
-        assert options == {"residual": dco.RESIDUAL_PPM, "allowance": dco.SUPPLY_CYCLES,
-                           "released": dco.TAIL_MIRROR_NET}
+        assert options == {"residual": dco.RESIDUAL_PPM, "allowance": dco.SUPPLY_CYCLES}
         history.append({"frequency": 0.0})
         return [{"frequency": 4e9 * (1 + (environment["vdd"] - 0.7) * 0.16), "residual_ppm": 1.0}]
 

@@ -128,7 +128,7 @@ The bench also prints each seed's trim step with its sign, from the seed's offse
 
 ## DCO bench
 
-The DCO bench runs the ring with the lane's bias block, the clock buffers and converters, and on each clock every gate that `rx_afe` hangs on it. Every off capacitor plate of `dco_stage` is held to a fixed level through a weak resistor, so no plate floats. A run starts from the state in which the nearest code already run ended (the ring, the tails, the buffers and converters, and every capacitor plate), with the ring's swing scaled to the new code. A frequency counts only once two successive windows of the eight ring crossings agree within 100 ppm, and each crossing is taken on a cubic through two samples either side, because a straight line between samples moved one-cycle windows by 10 to 40 ppm. The largest time step of the table runs is a fiftieth of the expected period, so the integration error is the same at every code and cancels from the fine steps. The loaded run, its unloaded reference and the two ends of the range take a hundredth, because the clock phase error and the reach are absolute figures. Every run from a settled state guesses the bias block's nets and the code-held nets with `.nodeset`, which saves the gmin stepping of each operating point, and the supply runs leave each stage's tail mirror to the operating point, so they settle in one run.
+The DCO bench runs the ring with the lane's bias block, the clock buffers and converters, and on each clock every gate that `rx_afe` hangs on it. Every off capacitor plate of `dco_stage` is held to a fixed level through a weak resistor, so no plate floats. A run starts from the state in which the nearest code already run ended (the ring, the tails, the buffers and converters, and every capacitor plate), with the ring's swing scaled to the new code. A frequency counts only once two successive windows of the eight ring crossings agree within 100 ppm, and each crossing is taken on a cubic through two samples either side, because a straight line between samples moved one-cycle windows by 10 to 40 ppm. The largest time step of the table runs is a fiftieth of the expected period, so the integration error is the same at every code and cancels from the fine steps. The loaded run, its unloaded reference and the two ends of the range take a hundredth, because the clock phase error and the reach are absolute figures. Every run from a settled state guesses the bias block's nets and the code-held nets with `.nodeset`, which saves the gmin stepping of each operating point, and a supply run must settle within 5 ppm like every other run.
 
 | Figure | Meaning |
 |---|---|

@@ -32,12 +32,12 @@ Every block has `vdd` and `vss` as its last two ports. Buses are expanded most s
 | Block | Ports | Function |
 |---|---|---|
 | term | padp padn outp outn vcm cal vdd vss | 2×50 Ω to a decoupled termination node, 1 pF series coupling, 50 kΩ bias to `vcm`, calibration short |
-| bias | iref nbias pbias vcm vdd vss | tail and load biases, eq input common mode |
+| bias | iref nbias pbias vcm vdd vss | reference diode on `iref` for the clock path's tails, eq tail and load biases, eq input common mode |
 | eq_cell | inp inn outp outn nbias pbias lvl1 lvl0 vdd vss | CML delay cell with RC source degeneration in four levels |
 | eq_offset | outp outn nbias eqos5..eqos0 vdd vss | lane offset DAC on the last eq cell's outputs, (code + 1/2) steps of about 3 mV, two's complement code |
 | sampler | inp inn clk trim4..trim0 outp outn vdd vss | StrongARM with signed trim DAC and SR latch |
-| dco_stage | inp inn outp outn nbias band4..band0 fine7..fine0 vdd vss | CML ring stage with a cross-coupled pair, its own tail diode and switched load capacitors |
-| clk_buf | inp inn outp outn nbias vdd vss | CML buffer between ring and converters |
+| dco_stage | inp inn outp outn nbias band4..band0 fine7..fine0 vdd vss | CML ring stage with a cross-coupled pair and switched load capacitors, tails mirrored from the reference diode on `nbias` |
+| clk_buf | inp inn outp outn nbias vdd vss | CML buffer between ring and converters, tail mirrored from the reference diode on `nbias` |
 | cml2cmos | inp inn out vdd vss | DC-coupled CML to rail-to-rail converter, two mirror amplifiers whose edges a cross-coupled inverter pair averages |
 | div2 | clk clkb out outb vdd vss | TSPC divide-by-two |
 | demux2 | d7..d0 clk7..clk0 clk2g q15..q0 vdd vss | re-timing and 1:2 demultiplexer |
