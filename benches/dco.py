@@ -80,6 +80,10 @@ ATTEMPTS = 3
 # fails, because a figure must never take a frequency that has not settled. At ss_hot band 31 fine
 # 255 was once 7.5 ppm short after three runs.
 FURTHER_ATTEMPTS = 2
+# A further attempt measures over windows of this many cycles. On a fiftieth of the period
+# one-cycle windows wobble by up to 25 ppm about a settled ring (ff_cold, band 11 fine 254, against
+# 0.2 ppm on a 1.2 ps step), and two moves of one sign in that wobble read as a ring still settling.
+FURTHER_WINDOW_CYCLES = 8
 MAX_RUNS = 60
 
 # Rough period law for stop times and time steps only: the period falls by PERIOD_PER_BAND and
@@ -1191,8 +1195,8 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
     A run refused as still moving, or whose last window may still lie more than
     residual ppm from the settled frequency, goes on from its own last state, up
     to ATTEMPTS runs a code. A run still outside residual then goes on up to
-    FURTHER_ATTEMPTS more times, and fails if it has not settled by then, so a
-    returned run always lies within residual. The first run of a corner with
+    FURTHER_ATTEMPTS more times on windows of FURTHER_WINDOW_CYCLES, and fails
+    if it has not settled by then, so a returned run always lies within residual. The first run of a corner with
     timing.restep goes on as well once its period is known, and its cold start
     does not count against ATTEMPTS. A ring that does not oscillate fails at
     once, and a run refused on its last attempt fails. allowance
@@ -1210,9 +1214,10 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
     cold = state is None and timing.restep and not timing.lane
     attempts = ATTEMPTS + 1 if cold else ATTEMPTS
     for attempt in range(1, attempts + FURTHER_ATTEMPTS + 1):
+        cycles = timing.cycles if attempt <= attempts else max(timing.cycles, FURTHER_WINDOW_CYCLES)
         start = allowance * period
         windows = max(period, COLD_SLOWEST_PERIOD) if state is None else period
-        stop = start + (2 * timing.cycles + 0.6) * windows * STOP_MARGIN
+        stop = start + (2 * cycles + 0.6) * windows * STOP_MARGIN
         if not timing.law:
             stepped = period
         step, largest = time_steps(timing, stepped, cold)
@@ -1222,7 +1227,7 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
         time, columns = read_waveforms(pathlib.Path(folder) / f"{deck.stem}.txt")
         own_state = read_state(log_text, code, layout.nodes, layout.bias)
         try:
-            result = measure(time, columns, environment["vdd"], start, timing.cycles, clock=loaded)
+            result = measure(time, columns, environment["vdd"], start, cycles, clock=loaded)
         except RingStopped as error:
             raise RingStopped(f"band {band} fine {fine}: {error}") from error
         except MeasurementError as error:

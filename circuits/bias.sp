@@ -6,10 +6,18 @@
 * copy that follows vdd sets the ring's current. The line carries no
 * decoupling, because its 20 uA would take nanoseconds to settle it; the
 * ripple of the four stages and eight buffers cancels on it.
-Nref_diode iref iref vss vss nmos_lvt l=20n nfin=7 asej=7e-15 adej=7e-15 psej=7e-7 pdej=7e-7 $ 2.9 uA a fin, the density of the ring's tails
+Nref_diode iref iref vss vss nmos_lvt l=20n nfin=7 asej=7e-15 adej=7e-15 psej=7e-7 pdej=7e-7 $ 18.1 to 18.9 uA, 2.6 uA a fin, the density of the ring's tails
+
+* supply compensation
+* The ring's own current path speeds it up with vdd at the slow corners. A
+* current that rises with vdd is taken from the reference diode, so the tails
+* fall by about 170 ppm a millivolt and cancel part of it.
+Rsteal vdd nsteal {300k*rspread} $ 3.3 uA/V of slope, 1.1 to 1.9 uA
+Nsteal_diode nsteal nsteal vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same density as the copy
+Nsteal iref nsteal vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ 1:1 copy out of the reference diode
 
 * buffered nbias copy
-Nref_sink pref iref vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 16.8 to 17.9 uA into pref
+Nref_sink pref iref vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 15.8 to 16.3 uA into pref
 Nref_pdiode pref pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
 Nref_pcopy nbias pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
 Nbias_diode nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 14.3 to 18 uA
@@ -61,6 +69,7 @@ Cpbias pbias vdd {200f*cspread}
 
 * wire load
 Cw_iref iref vss {cwire}
+Cw_nsteal nsteal vss {cwire}
 Cw_pref pref vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_ntail ntail vss {cwire}

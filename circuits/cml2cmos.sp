@@ -2,8 +2,8 @@
 .subckt cml2cmos inp inn out vdd vss
 
 * amplifier following inp
-Npair_p mirror inp tail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 71 to 178 uA each, 114 uA at tt, full switching on the buffer swing
-Npair_n amp inn tail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 71 to 178 uA each, 114 uA at tt, full switching on the buffer swing
+Npair_p mirror inp tail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 71 to 180 uA each, 115 uA at tt, full switching on the buffer swing
+Npair_n amp inn tail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 71 to 180 uA each, 115 uA at tt, full switching on the buffer swing
 Nmirror_in mirror mirror vdd vdd pmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ mirror pole well above 4 GHz
 Nmirror_out amp mirror vdd vdd pmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ mirror pole well above 4 GHz
 
@@ -15,7 +15,7 @@ Nmirror_nout amp_n mirror_n vdd vdd pmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15
 
 * shared resistor tail
 * The block has no bias port, so the tail current is set by a resistor and
-* follows the corner, 0.29 to 0.71 mA for both amplifiers and 0.45 mA at tt.
+* follows the corner, 0.29 to 0.72 mA for both amplifiers and 0.46 mA at tt.
 Rtail tail vss {200*rspread}
 
 * first inverters

@@ -970,6 +970,27 @@ def test_a_run_that_never_settles_fails_and_says_why(monkeypatch, tmp_path, resi
     assert str(refusal.value) == f"band 20 fine 63 has not settled after {runs} runs: its last window may lie {allowed}"
 
 
+def test_a_further_attempt_measures_over_longer_windows(monkeypatch, tmp_path):
+    seen = []
+    decks = fake_runs(monkeypatch, lambda deck: 4.0e9, [9.0] * dco.ATTEMPTS + [1.0])
+    measure = dco.measure
+
+    def recording(time, columns, vdd, start=0.0, cycles=1, clock=False):
+        seen.append(cycles)
+        return measure(time, columns, vdd, start, cycles, clock)
+
+    monkeypatch.setattr(dco, "measure", recording)
+    result = dco.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], dco.RunBudget(),
+                          layout=LAYOUT)
+    print(f"window cycles {seen}")
+    assert seen == [dco.WINDOW_CYCLES] * dco.ATTEMPTS + [dco.FURTHER_WINDOW_CYCLES]
+    assert result["residual_ppm"] == 1.0
+    period = 1 / 4.0e9
+    assert decks[-2]["stop"] == pytest.approx((dco.SAME_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
+    assert decks[-1]["stop"] == pytest.approx(
+        (dco.SAME_CYCLES + (2 * dco.FURTHER_WINDOW_CYCLES + 0.6) * dco.STOP_MARGIN) * period, rel=1e-3)
+
+
 def test_a_run_that_never_settles_takes_its_further_attempts_and_no_more(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 4.0e9, [9.0] * 10)
     budget = dco.RunBudget()
