@@ -15,8 +15,10 @@ Nbias_diode nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej
 Cnbias nbias vss {1p*cspread}
 
 * low-density tail bias, as in every eq_cell
-Ntail_pcopy ntail pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
-Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
+Nmirror_sink pmirror nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 14 to 18 uA from nbias
+Nmirror_diode pmirror pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 3.4 to 4.5 uA a fin
+Nmirror_copy ntail pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
+Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 3.4 to 4.6 uA a fin
 Cntail ntail vss {200f*cspread}
 
 * reference divider
@@ -24,37 +26,40 @@ Cntail ntail vss {200f*cspread}
 * corner, because nbias rises at the slow corners where vdd falls.
 Rref_top vdd vref {110k*rspread}
 Rref_mix nbias vref {154k*rspread}
-Rref_bottom vref vss {226k*rspread}
+Rref_bottom vref vss {236k*rspread}
 Cref vref vss {500f*cspread}
 
 * eq input common mode
 Rvcm_top vdd vcm {110k*rspread}
 Rvcm_mix nbias vcm {154k*rspread}
-Rvcm_bottom vcm vss {226k*rspread}
+Rvcm_bottom vcm vss {236k*rspread}
 Cvcm vcm vss {2p*cspread}
 
 * replica half cell at one eighth
 * The replica input sits at its own output, as every later cell input sits at
-* the previous cell's output common mode.
+* the previous cell's output common mode. Its tail hangs on the same mirror
+* chain from nbias as a cell's tail, so the two carry one current to within 1%.
 Nrep_tail rtail ntail vss vss nmos_lvt l=20n nfin=22 asej=22e-15 adej=22e-15 psej=22e-7 pdej=22e-7 $ one eighth of the eq tail
 Nrep_input rep rep rtail vss nmos_lvt l=20n nfin=20 asej=20e-15 adej=20e-15 psej=20e-7 pdej=20e-7 $ one eighth of the eq input device
-Rrep_load vdd rep {3.6k*rspread}
-Nrep_load rep pbias vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ one eighth of the eq load
+Rrep_load vdd rep {4.2k*rspread} $ eight times rload
+Nrep_load rep pbias vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ one eighth of the eq load, 6 to 26 uA
 
 * error amplifier
 * pbias rises when the replica output rises, which weakens the PMOS loads and
 * pulls the replica back to vref. The second stage lets pbias swing close to
-* either rail, which the loads need between ss_hot with R at 1.2 and ff_cold
-* with R at 0.8.
-Nota_tail otail ntail vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 40 uA
+* either rail, which the loads need between ss_hot with R at 1.2 (0.18 V) and
+* ss_hot_rclow (0.36 V).
+Nota_tail otail ntail vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 24 to 35 uA
 Nota_ref omirror vref otail vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ gm/ID near 15
 Nota_rep oout rep otail vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ gm/ID near 15
 Nota_pdiode omirror omirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ mirror load
 Nota_pout oout omirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ mirror load
 
 * output stage
-Ndrive pbias oout vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ pulls pbias to 50 mV
-Ndrive_load pbias pref vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 40 uA source
+* Ndrive runs at the current density of the mirror diode, so oout rests at
+* omirror and the first stage has no systematic offset at any corner.
+Ndrive pbias oout vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ twice the mirror diode
+Ndrive_load pbias ntail vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ as Nota_tail, 25 to 38 uA
 Cmiller pbias oout {500f*cspread}
 Cpbias pbias vdd {200f*cspread}
 
@@ -62,6 +67,7 @@ Cpbias pbias vdd {200f*cspread}
 Cw_iref iref vss {cwire}
 Cw_pref pref vss {cwire}
 Cw_nbias nbias vss {cwire}
+Cw_pmirror pmirror vss {cwire}
 Cw_ntail ntail vss {cwire}
 Cw_vref vref vss {cwire}
 Cw_vcm vcm vss {cwire}

@@ -1,6 +1,6 @@
 * Equaliser delay cell
 .subckt eq_cell inp inn outp outn nbias pbias lvl1 lvl0 vdd vss
-+ rdeg=1080 rload=450 delvt_input_p=0 delvt_input_n=0
++ rdeg=1080 rload=525 delvt_input_p=0 delvt_input_n=0
 + delvt_tail_p=0 delvt_tail_n=0 delvt_load_p=0 delvt_load_n=0
 
 * input pair
@@ -23,6 +23,9 @@ Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej
 Cntail ntail vss {200f*cspread}
 
 * loads
+* rload keeps the resistor drop above vdd - vref at ss_hot_rclow, where R and
+* the tails are lowest, so the PMOS loads still carry about a tenth of the tail
+* there and the replica can hold the common mode at vref.
 Rload_p vdd outp {rload*rspread}
 Rload_n vdd outn {rload*rspread}
 Nload_p outp pbias vdd vdd pmos_lvt l=20n nfin=24 delvtrand={delvt_load_p} asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ makes up the current the resistor cannot carry at ss_hot with R at 1.2
