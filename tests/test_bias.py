@@ -126,7 +126,9 @@ def test_deck_settings():
         f"alter vlvl{bit} dc = 0.0" for bit in range(7, -1, -1)]
     assert "vcal cal 0 {0*vdd}" in text
     assert all(f"veqos{bit} eqos{bit} 0 {{0*vdd}}" in text for bit in range(6))
-    assert sum(line.startswith("xs") and " 0 0 0 0 0 0 " in line for line in text.splitlines()) == ctle.SAMPLERS
+    lines = text.splitlines()
+    assert all(f"vclk{index} clk{index} 0 0" in lines for index in range(ctle.SAMPLERS))
+    assert not any(line.startswith("alter vclk") for line in control)
     assert 'echo "cm.0.3 = $&middle"' in control
 
 
