@@ -83,7 +83,8 @@ FURTHER_ATTEMPTS = 2
 # A further attempt measures over windows of this many cycles. On a fiftieth of the period
 # one-cycle windows wobble by up to 25 ppm about a settled ring (ff_cold, band 11 fine 254, against
 # 0.2 ppm on a 1.2 ps step), and two moves of one sign in that wobble read as a ring still settling.
-FURTHER_WINDOW_CYCLES = 8
+# Windows of eight cycles there still moved by 4.7 ppm against the 5 ppm allowed.
+FURTHER_WINDOW_CYCLES = 16
 MAX_RUNS = 60
 
 # Rough period law for stop times and time steps only: the period falls by PERIOD_PER_BAND and
