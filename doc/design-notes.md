@@ -202,7 +202,7 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 
 ## DCO stage gain
 
-Each ring stage now carries a cross-coupled NMOS pair on its outputs and takes both of its tails from a four-fin diode of its own, which copies the 20 µA of `nbias` at 5 µA a fin. The input pair grew from 120 to 160 SLVT fins for a higher gm/ID, and the fixed load fell from 55 to 40 fF, so the top code still clears 4.04 GHz at ss_hot. The DCO bench prints two figures beside its rows:
+Each ring stage now carries a cross-coupled NMOS pair on its outputs. Its tails first took a four-fin diode of its own, which copied the 20 µA of `nbias` at 5 µA a fin; they now mirror the bias block's reference diode (Supply rejection, below). The input pair grew from 120 to 160 SLVT fins for a higher gm/ID, and the fixed load fell from 55 to 40 fF, so the top code still clears 4.04 GHz at ss_hot. The DCO bench prints two figures beside its rows:
 
 | Figure | Meaning |
 |---|---|
@@ -233,7 +233,7 @@ At tt the clock generator draws 14.60 mA in the clock run against 13.00 mA befor
 
 **Supply sensitivity rose.** The ring now moves by 380 ppm/mV at tt and 516 ppm/mV at ss_hot, against 162 ppm/mV at tt before. The tail current moves by about 0.23% a millivolt at tt, from one-stage operating points at 0.695 and 0.705 V, close to the old stage's. The cross-coupled pair cancels much of the load conductance, so the same move changes the net conductance, and with it the delay, by more. Each millivolt of supply error is now about one fine step at tt, where the step from fine 254 to 255 at band 23 is 335 ppm.
 
-**Settling at ss_hot.** A cold start now puts the ring at 300 mV of differential amplitude, near its settled swing at every corner but ss_hot_rclow. At ss_hot the one-cycle windows of the first run, at band 31 fine 255, agree within 100 ppm after 1.33 ns and stay so, where the old ring still moved after 15 ns. The cold starts at the other corners agree after 0.67 to 1.26 ns. A warm start 5 mV off the supply at ss_hot is refused in its first run of about three cycles (217 and 223 ppm between the last windows), agrees within 100 ppm in its second, and comes within 5 ppm in its fifth or sixth. Three attempts left it about 30 ppm short, so a supply run goes on from its own state once more when that happens.
+**Settling at ss_hot.** A cold start now puts the ring at 300 mV of differential amplitude, near its settled swing at every corner but ss_hot_rclow. At ss_hot the one-cycle windows of the first run, at band 31 fine 255, agree within 100 ppm after 1.33 ns and stay so, where the old ring still moved after 15 ns. The cold starts at the other corners agree after 0.67 to 1.26 ns. A warm start 5 mV off the supply at ss_hot is refused in its first run of about three cycles (217 and 223 ppm between the last windows), agrees within 100 ppm in its second, and comes within 5 ppm in its fifth or sixth. Three attempts left it about 30 ppm short, so a supply run then went on from its own state once more. A supply run now settles within 5 ppm like every other run or the bench fails (DCO runs accepted unsettled, below).
 
 ## Clock path
 
@@ -265,6 +265,34 @@ The converter now has two mirror amplifiers on one 200 Ω tail, one following ea
 **Unequal phase loads.** The demux flops loaded phases 3 and 7 with 12 PMOS and 12 NMOS gate fins each, phases 1 and 5 carried one flop, phases 2 and 6 two clock gates, phase 0 the divider and phase 4 nothing, because `div2` left `clkb` unconnected. With the old clock path the demux2 bench read phases 3 and 7 1.51 ps late and phase 4 1.17 ps early at ss_hot, a spread of 2.7 ps (same run as above). Every phase now carries 12 PMOS and 12 NMOS gate fins. `div2` puts dummy gates on `clk` and `clkb` up to that load, and `demux2` does the same on phases 1, 2, 5 and 6. Each dummy has its drain, source and body on its own rail. Phases 3 and 7 now lead the others by about 0.8 ps, so such a gate loads a phase slightly more than a flop's clock gate, whose source is often an internal node.
 
 **Clock path window ends.** The first ff_cold run stopped with "clock 7 does not rise in every period", because the check asked for a rise within one period of each end of the measured window. Phase 7 rose 0.1 ps after the window opened, before its first time point, so its first rise counted was 250.1 ps in. The check now allows a quarter period at each end, and a test holds a rise at that place.
+
+## Supply rejection and analog margins
+
+Figures here are from the schematic, from `signoff sim -j 1 --out DIR signoff/rx16.toml BENCH --corner C` on the netlists of the commit named, or from operating-point and short transient decks cut from those runs where a note says so.
+
+**Ring moved with the supply.** The ring moved by 358 to 515 ppm for each millivolt of a supply shared by ring and bias (DCO bench, every corner), about one fine step a millivolt. The tails' current moved by 0.21 to 0.28% a millivolt, and most of it came from the bias chain: the 1-fin sinks and the PMOS copies in the bias block and in each stage ran at drain voltages that follow vdd, so each copy carried more current as vdd rose. The clock path's tails now mirror the bias block's reference diode directly, with no copy between the 20 µA reference and the ring. `iref` is that diode, and `rx_afe` hands it to `clockgen` as the tail bias. The diode runs at 2.6 µA a fin, the density at which the stage's own diode ran at ss_hot, so the ring's 618-fin tail keeps 73 mV above Vdsat there. With only the bias block's supply moved, the ring did not move at all (a deck cut from the ss_hot DCO run of commit 4bcdb23).
+
+**The ring's own path moves it both ways.** With the copies gone (commit 4bcdb23) the ring moved by +14.9, +103.6, −113.3, +102.0 and +27.2 ppm/mV at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold. Decks cut from those runs split the move. At ss_hot, band 31 fine 127, the ring's own supply gave +124.5 ppm/mV, mostly through the tail's output conductance as the ring's common mode follows vdd, and the code drivers moving with it took 26 ppm/mV off that. At ss_hot_rclow, band 12 fine 63, the ring's own supply gave −109.5 ppm/mV: the band switches that are on there pass their capacitors through about 80 Ω at ss_hot (0.27 rad at 4 GHz), and their resistance falls as vdd raises their gate drive, so the capacitors load the ring more. The top bands, where ss_hot and ss_cold run, have every band switch off. The changes were taken in three recorded attempts:
+
+| Attempt | Change | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| 1, commit 4bcdb23 | tails on the reference diode, 200 fF on its line and 100 fF in each stage | +14.9 | +103.6 | −113.3 | +102.0 | +27.2 |
+| 2, commit 6ee3604 | the same with no capacitor on the line | +9.3 | +100.0 | −113.3 | +104.0 | +23.3 |
+| 3, commit d120feb | SLVT band switches, 1.05 µA of off leakage held by plate resistors 0.3 times as large, a 300 kΩ steal, tails 5% larger | +5.4 | +80.0 | −85.0 | +86.9 | FF_SUPPLY |
+
+Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the decks but slowed band 31 by 3.8% at ss_hot, which the reach at ss_hot cannot spare. SLVT switches of the same size gave −58.8 ppm/mV there with band 31 unchanged. The steal is a 1-fin copy out of the reference diode of a current set by 300 kΩ from vdd, 1.1 to 1.9 µA with a slope of 3.3 µA/V, so the tails fall by about 170 ppm a millivolt and every corner moves down by about 20 ppm/mV. A 385 kΩ steal gave +75.6 and −82.4 ppm/mV at ss_hot and ss_hot_rclow, but it took 5% of the tails and the stage gain at ss_hot_rclow fell from 1.81 to 1.76. The tails grew by 5% to win it back (1.78 in attempt 3), which raised ss_cold to +95.4 ppm/mV, and the 300 kΩ steal centres the spread.
+
+**Bias line without decoupling.** The reference diode's 20 µA drives the gate line of about 2800 tail fins, so 600 fF of decoupling gave it a time constant of a few nanoseconds. Every supply run then needed a second run to settle, and at ff_cold the top-code step read 511 ppm against the row's 500 (attempt 1). The line now carries no capacitor. The ripple of the four stages, 90 degrees apart at twice the ring frequency, and of the eight buffers cancels on it, and the same step read 435.5 ppm (attempt 2).
+
+**A supply step through the loop.** The logic bench's case `supply_step_while_tracking` steps the transmitter by 1000 ppm each way while the lane tracks, which is a 10 mV supply step at the DCO's 100 ppm/mV. The loop takes it with no word error. Run at 1140 and 1200 ppm, the same case lost lock and retrained, so the loop's margin for a step lies between 1000 and 1140 ppm (logic bench runs of the case alone on commit 4bcdb23).
+
+**Clock buffer tail in triode.** `clk_buf`'s 30-fin tail sat on `nbias` at about 0.2 V of overdrive with its drain at 0.125 to 0.185 V, so it ran in triode at 0.31 to 0.41 mA, set by the ring's common mode and vdd. Its tail now has 137 fins on the reference diode: 0.32 to 0.35 mA, at least 40 mV above Vdsat (ss_hot) and 56 mV at ss_cold (operating points at the five corners). Its output common mode now moves 0.7 to 0.9 mV for each millivolt of supply, against 0.5, because its current no longer rises with vdd. `cml2cmos`'s resistor tail carries 0.29 to 0.72 mA over the corners and 0.46 mA at tt, which its size comments now say.
+
+**Fine step above the plan's 250 ppm.** The largest fine step is the LSB at the top code of band 31, 403 to 445 ppm at the five corners (attempt 3), where the capacitance is least. The carries at mid-range read 175 to 300 ppm. A fine range spans 2.40 to 2.51 band steps, and a band step at the top bands is 4.0 to 4.4% because the band capacitors are binary and the top band has the least capacitance, so 255 codes cover about 10%, an average of about 400 ppm a code. A 250 ppm step over 255 codes would span 6.4%, 1.5 band steps, so with eight fine bits the plan's step and its two-band-step range cannot both hold. It takes a ninth fine bit or a proportional path of less than a code, each of which changes the logic, the model and the lane's interface, so the plan's step stays open (`dco_fine_step_plan` in the pending list). One-cycle windows on the table runs' step of a fiftieth of the period wobble by up to 25 ppm about a settled ring, so each step carries up to about 35 ppm of it.
+
+**DCO runs accepted unsettled.** `run_code` returned its third attempt whatever its residual, and the supply runs took a fourth run with no check. A run still outside its residual after its attempts now goes on at most twice more and then fails the bench. The further runs measure over windows of eight cycles, because at ff_cold band 11 fine 254 the one-cycle windows of a settled ring wobbled by up to 25 ppm on the fiftieth-period step (0.2 ppm on a 1.2 ps step, the same deck), and two moves of one sign in that wobble read as a ring still settling, so five runs failed the bench there (run of the netlists of commit d120feb before the eight-cycle windows). The model table keeps its looser tolerances, and an anchor or point outside them fails the table.
+
+**ctle sweep saw precharged samplers only.** The AC sweep held every sampler clock low. At ss_hot_rclow, with four adjacent sampler clocks high, code 12 gave 16.67 dB against 17.08 dB and code 0 −0.99 dB against −0.57 dB. The sweep now runs every code twice in one deck, with the samplers precharged and with phases 0 to 3 evaluating, and reports the lower boost at every code from 1 to 12 and the higher one at code 0. An evaluating sampler's operating point leaves its latch at the balance point, and its input capacitance there lay within 0.5% of a resolved latch's at 8 GHz, so the AC loading stands. The second loading costs 12 to 15 CPU s a corner, almost all of it in operating points.
 
 ## Sign-off cost
 
