@@ -290,7 +290,7 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 
 **Fine step above the plan's 250 ppm.** The largest fine step is the LSB at the top code of band 31, 403 to 445 ppm at the five corners (attempt 3), where the capacitance is least. The carries at mid-range read 175 to 300 ppm. A fine range spans 2.40 to 2.51 band steps, and a band step at the top bands is 4.0 to 4.4% because the band capacitors are binary and the top band has the least capacitance, so 255 codes cover about 10%, an average of about 400 ppm a code. A 250 ppm step over 255 codes would span 6.4%, 1.5 band steps, so with eight fine bits the plan's step and its two-band-step range cannot both hold. It takes a ninth fine bit or a proportional path of less than a code, each of which changes the logic, the model and the lane's interface, so the plan's step stays open (`dco_fine_step_plan` in the pending list). One-cycle windows on the table runs' step of a fiftieth of the period wobble by up to 25 ppm about a settled ring, so each step carries up to about 35 ppm of it.
 
-**DCO runs accepted unsettled.** `run_code` returned its third attempt whatever its residual, and the supply runs took a fourth run with no check. A run still outside its residual after its attempts now goes on at most twice more and then fails the bench. The further runs measure over windows of eight cycles, because at ff_cold band 11 fine 254 the one-cycle windows of a settled ring wobbled by up to 25 ppm on the fiftieth-period step (0.2 ppm on a 1.2 ps step, the same deck), and two moves of one sign in that wobble read as a ring still settling, so five runs failed the bench there (run of the netlists of commit d120feb before the eight-cycle windows). The model table keeps its looser tolerances, and an anchor or point outside them fails the table.
+**DCO runs accepted unsettled.** `run_code` returned its third attempt whatever its residual, and the supply runs took a fourth run with no check. A run still outside its residual after its attempts now goes on at most twice more and then fails the bench. The further runs measure over windows of 16 cycles, because at ff_cold band 11 fine 254 the one-cycle windows of a settled ring wobbled by up to 25 ppm on the fiftieth-period step (0.2 ppm on a 1.2 ps step, the same deck), and two moves of one sign in that wobble read as a ring still settling, so five runs failed the bench there (run of the netlists of commit d120feb before the longer windows). On windows of eight cycles the same code settled in its fourth run with 4.7 ppm to come, too close to the 5 ppm allowed, so the windows are 16 cycles. The model table keeps its looser tolerances, and an anchor or point outside them fails the table.
 
 **ctle sweep saw precharged samplers only.** The AC sweep held every sampler clock low. At ss_hot_rclow, with four adjacent sampler clocks high, code 12 gave 16.67 dB against 17.08 dB and code 0 −0.99 dB against −0.57 dB. The sweep now runs every code twice in one deck, with the samplers precharged and with phases 0 to 3 evaluating, and reports the lower boost at every code from 1 to 12 and the higher one at code 0. An evaluating sampler's operating point leaves its latch at the balance point, and its input capacitance there lay within 0.5% of a resolved latch's at 8 GHz, so the AC loading stands. The second loading costs 12 to 15 CPU s a corner, almost all of it in operating points.
 
