@@ -278,7 +278,7 @@ Figures here are from the schematic, from `signoff sim -j 1 --out DIR signoff/rx
 |---|---|---|---|---|---|---|
 | 1, commit 4bcdb23 | tails on the reference diode, 200 fF on its line and 100 fF in each stage | +14.9 | +103.6 | −113.3 | +102.0 | +27.2 |
 | 2, commit 6ee3604 | the same with no capacitor on the line | +9.3 | +100.0 | −113.3 | +104.0 | +23.3 |
-| 3, commit d120feb | SLVT band switches, 1.05 µA of off leakage held by plate resistors 0.3 times as large, a 300 kΩ steal, tails 5% larger | +5.4 | +80.0 | −85.0 | +86.9 | FF_SUPPLY |
+| 3, commit d120feb | SLVT band switches, 1.05 µA of off leakage held by plate resistors 0.3 times as large, a 300 kΩ steal, tails 5% larger | +5.4 | +80.0 | −85.0 | +86.9 | +8.6 |
 
 Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the decks but slowed band 31 by 3.8% at ss_hot, which the reach at ss_hot cannot spare. SLVT switches of the same size gave −58.8 ppm/mV there with band 31 unchanged. The steal is a 1-fin copy out of the reference diode of a current set by 300 kΩ from vdd, 1.1 to 1.9 µA with a slope of 3.3 µA/V, so the tails fall by about 170 ppm a millivolt and every corner moves down by about 20 ppm/mV. A 385 kΩ steal gave +75.6 and −82.4 ppm/mV at ss_hot and ss_hot_rclow, but it took 5% of the tails and the stage gain at ss_hot_rclow fell from 1.81 to 1.76. The tails grew by 5% to win it back (1.78 in attempt 3), which raised ss_cold to +95.4 ppm/mV, and the 300 kΩ steal centres the spread.
 
@@ -288,7 +288,7 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 
 **Clock buffer tail in triode.** `clk_buf`'s 30-fin tail sat on `nbias` at about 0.2 V of overdrive with its drain at 0.125 to 0.185 V, so it ran in triode at 0.31 to 0.41 mA, set by the ring's common mode and vdd. Its tail now has 137 fins on the reference diode: 0.32 to 0.35 mA, at least 40 mV above Vdsat (ss_hot) and 56 mV at ss_cold (operating points at the five corners). Its output common mode now moves 0.7 to 0.9 mV for each millivolt of supply, against 0.5, because its current no longer rises with vdd. `cml2cmos`'s resistor tail carries 0.29 to 0.72 mA over the corners and 0.46 mA at tt, which its size comments now say.
 
-**Fine step above the plan's 250 ppm.** The largest fine step is the LSB at the top code of band 31, 403 to 445 ppm at the five corners (attempt 3), where the capacitance is least. The carries at mid-range read 175 to 300 ppm. A fine range spans 2.40 to 2.51 band steps, and a band step at the top bands is 4.0 to 4.4% because the band capacitors are binary and the top band has the least capacitance, so 255 codes cover about 10%, an average of about 400 ppm a code. A 250 ppm step over 255 codes would span 6.4%, 1.5 band steps, so with eight fine bits the plan's step and its two-band-step range cannot both hold. It takes a ninth fine bit or a proportional path of less than a code, each of which changes the logic, the model and the lane's interface, so the plan's step stays open (`dco_fine_step_plan` in the pending list). One-cycle windows on the table runs' step of a fiftieth of the period wobble by up to 25 ppm about a settled ring, so each step carries up to about 35 ppm of it.
+**Fine step above the plan's 250 ppm.** The largest fine step is the LSB at the top code of band 31, 403 to 481 ppm at the five corners (attempt 3), where the capacitance is least. At ff_cold it read 377 ppm before the tails moved to the reference diode, when they ran 2.27 mA there against 1.62 mA now, so the row keeps 19 ppm of margin at ff_cold. The carries at mid-range read 175 to 300 ppm. A fine range spans 2.40 to 2.51 band steps, and a band step at the top bands is 4.0 to 4.4% because the band capacitors are binary and the top band has the least capacitance, so 255 codes cover about 10%, an average of about 400 ppm a code. A 250 ppm step over 255 codes would span 6.4%, 1.5 band steps, so with eight fine bits the plan's step and its two-band-step range cannot both hold. It takes a ninth fine bit or a proportional path of less than a code, each of which changes the logic, the model and the lane's interface, so the plan's step stays open (`dco_fine_step_plan` in the pending list). One-cycle windows on the table runs' step of a fiftieth of the period wobble by up to 25 ppm about a settled ring, so each step carries up to about 35 ppm of it.
 
 **DCO runs accepted unsettled.** `run_code` returned its third attempt whatever its residual, and the supply runs took a fourth run with no check. A run still outside its residual after its attempts now goes on at most twice more and then fails the bench. The further runs measure over windows of 16 cycles, because at ff_cold band 11 fine 254 the one-cycle windows of a settled ring wobbled by up to 25 ppm on the fiftieth-period step (0.2 ppm on a 1.2 ps step, the same deck), and two moves of one sign in that wobble read as a ring still settling, so five runs failed the bench there (run of the netlists of commit d120feb before the longer windows). On windows of eight cycles the same code settled in its fourth run with 4.7 ppm to come, too close to the 5 ppm allowed, so the windows are 16 cycles. The model table keeps its looser tolerances, and an anchor or point outside them fails the table.
 
