@@ -20,14 +20,14 @@ Nsteal iref nsteal vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7
 Nref_sink pref iref vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 15.8 to 16.3 uA into pref
 Nref_pdiode pref pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
 Nref_pcopy nbias pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
-Nbias_diode nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 14.3 to 18 uA
+Nbias_diode nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 13.6 to 16.8 uA
 Cnbias nbias vss {1p*cspread}
 
 * low-density tail bias, as in every eq_cell
-Nmirror_sink pmirror nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 14 to 18 uA from nbias
-Nmirror_diode pmirror pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 3.4 to 4.5 uA a fin
+Nmirror_sink pmirror nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 13.0 to 16.6 uA from nbias
+Nmirror_diode pmirror pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 3.3 to 4.2 uA a fin
 Nmirror_copy ntail pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
-Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 3.4 to 4.6 uA a fin
+Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 3.2 to 4.4 uA a fin
 Cntail ntail vss {200f*cspread}
 
 * reference divider
@@ -51,14 +51,14 @@ Cvcm vcm vss {2p*cspread}
 Nrep_tail rtail ntail vss vss nmos_lvt l=20n nfin=22 asej=22e-15 adej=22e-15 psej=22e-7 pdej=22e-7 $ one eighth of the eq tail
 Nrep_input rep rep rtail vss nmos_lvt l=20n nfin=20 asej=20e-15 adej=20e-15 psej=20e-7 pdej=20e-7 $ one eighth of the eq input device
 Rrep_load vdd rep {4.2k*rspread} $ eight times rload
-Nrep_load rep pbias vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ one eighth of the eq load, 6 to 26 uA
+Nrep_load rep pbias vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ one eighth of the eq load, 3 to 24 uA
 
 * error amplifier
 * pbias rises when the replica output rises, which weakens the PMOS loads and
 * pulls the replica back to vref. The second stage lets pbias swing close to
-* either rail, which the loads need between ss_hot with R at 1.2 (0.18 V) and
-* ss_hot_rclow (0.36 V).
-Nota_tail otail ntail vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 24 to 35 uA
+* either rail, which the loads need between ss_hot with R at 1.2 (0.20 V) and
+* ss_hot_rclow (0.41 V).
+Nota_tail otail ntail vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 23 to 33 uA
 Nota_ref omirror vref otail vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ gm/ID near 15
 Nota_rep oout rep otail vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ gm/ID near 15
 Nota_pdiode omirror omirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ mirror load
@@ -68,7 +68,7 @@ Nota_pout oout omirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=
 * Ndrive runs at the current density of the mirror diode, so oout rests at
 * omirror and the first stage has no systematic offset at any corner.
 Ndrive pbias oout vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ twice the mirror diode
-Ndrive_load pbias ntail vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ as Nota_tail, 25 to 38 uA
+Ndrive_load pbias ntail vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ as Nota_tail, 25 to 36 uA
 Cmiller pbias oout {500f*cspread}
 Cpbias pbias vdd {200f*cspread}
 

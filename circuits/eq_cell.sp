@@ -24,8 +24,8 @@ Cntail ntail vss {200f*cspread}
 
 * loads
 * rload keeps the resistor drop above vdd - vref at ss_hot_rclow, where R and
-* the tails are lowest, so the PMOS loads still carry about a tenth of the tail
-* there and the replica can hold the common mode at vref.
+* the tails are lowest, so the PMOS loads still carry about a twentieth of the
+* tail there and the replica can hold the common mode at vref.
 Rload_p vdd outp {rload*rspread}
 Rload_n vdd outn {rload*rspread}
 Nload_p outp pbias vdd vdd pmos_lvt l=20n nfin=24 delvtrand={delvt_load_p} asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ makes up the current the resistor cannot carry at ss_hot with R at 1.2

@@ -257,11 +257,41 @@ Findings of the review of the model and corner landings
      - blocks the flow
      - Every function assigns its result to its name, so both the default frontend and ``read_slang``, which ``tools/logic_depth.py`` and ``make rtl-synth`` use, read the logic.
      - ``tests/test_rtl.py`` reads every module with ``read_verilog -defer -sv`` and elaborates ``rx_digital``, and a copy with one ``return`` put back must fail. The flow bench is not built yet (``rx16:spec:flow_*``).
+   * - R24
+     - The ring moved by 358 to 515 ppm for each millivolt of supply at the five corners. The loop cannot act for about 104 UI, so a 4.5 mV step used the half eye at ss_hot.
+     - fails on silicon
+     - The clock path's tails mirror the bias block's reference diode on ``iref`` with no copy between, the band switches are SLVT with plate holds scaled to their leakage, and a 300 kΩ steal from the reference diode cancels part of the ring's own move. The ring now moves by +5.4 to +86.9 and −85.0 ppm/mV (ss_hot_rclow) at the five corners.
+     - The DCO bench's ``supply_ppm_per_mv`` at every corner, and the logic bench case ``supply_step_while_tracking``, which steps the ring by 1000 ppm each way while tracking with no word error (design notes, "Supply rejection and analog margins").
+   * - R25
+     - The replica's load was 4 fins against 3 for one eighth of a cell, and its tail skipped a copy, so the cells sat 18 to 24 mV above the reference at ss_hot_rclow.
+     - erodes headroom
+     - The replica is one eighth of a cell in load (3 fins and eight times ``rload``) and in tail chain (a 1-fin sink from ``nbias``, a PMOS diode and copy). The error amplifier's output stage runs at its mirror's density, so it has no systematic offset, and ``rload`` is 525 Ω so that the PMOS loads still carry current at ss_hot_rclow. Every cell lies within 1.5 mV of the reference.
+     - ``tests/test_bias.py`` (operating points at the five corners, codes 12 and 0, each cell within 10 mV of ``vref``) and the ctle bench's ``output_cm_min_v`` and ``output_cm_max_v``.
+   * - R26
+     - ``clk_buf``'s tail sat on ``nbias`` in triode and carried 0.31 to 0.41 mA, set by the ring's common mode and vdd.
+     - supply and corner drift of the clock path
+     - The tail is 137 fins on the reference diode, 0.32 to 0.35 mA and at least 40 mV above Vdsat at every corner, and the size comments of the clock path are restated from the operating points.
+     - Operating points of the clock generator at the five corners (design notes, "Clock buffer tail in triode"), and the DCO bench's duty cycle and phase error.
+   * - R27
+     - The DCO bench returned the third attempt of a code whatever its residual, and the supply runs took a fourth run with no check.
+     - erodes the fine-step margin
+     - A run still outside its residual after its attempts goes on at most twice more, measured over windows of 16 cycles, and then fails the bench. The supply runs and the model's table take the same rule at their own tolerances.
+     - ``tests/test_dco.py`` (a run that settles on its second attempt, one that never settles, the supply pair and the model table refusing unsettled runs, the longer windows of a further attempt).
+   * - R28
+     - The ctle AC sweep held every sampler clock low, so at ss_hot_rclow code 12 read 0.41 dB more boost and code 0 0.42 dB less than with four samplers evaluating.
+     - erodes the boost margin
+     - The sweep runs every code with the samplers precharged and with phases 0 to 3 evaluating, and reports the lower boost at codes 1 to 12 and the higher one at code 0.
+     - The ctle bench's ``boost_max_db`` and ``boost_min_db``, and ``tests/test_ctle.py``.
    * - R31
      - Ending LOCKED on the PRBS checker's sync loss would drop the link as soon as mission data replaces PRBS7, and a retrain would then fail PRBS_CHECK.
      - fails on silicon
      - The checker's sync loss ends lock only while the pattern check in CONTROL is set, a bit the host can write at any time and which takes effect at once. A retrain with the bit clear locks on the settled phase without PRBS_CHECK.
      - Logic bench cases ``mission_data_after_lock`` (50 µs of random data keep ``locked`` high) and ``pattern_check_on``.
+   * - R33
+     - Cascoding the two 1-fin sinks left the ring at about 406 ppm/mV, because the PMOS copies carried the move.
+     - a fix that misses
+     - No copy stands between the reference and the ring's tails (R24). With the copies gone the ring's own path moved it by −113 to +104 ppm/mV, through its tail's output conductance at the top bands and its on band switches at ss_hot_rclow, which the SLVT switches and the steal take in.
+     - The DCO bench's ``supply_ppm_per_mv``, three recorded attempts in the design notes.
    * - R34
      - A retrain into a gap that outlasts one window would end in NO_SIGNAL, which is final, and a resumed lane in TRACKING had no exit.
      - fails on silicon
