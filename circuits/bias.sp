@@ -31,7 +31,7 @@ Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej
 Cntail ntail vss {200f*cspread}
 
 * reference divider
-* Mixing vdd with nbias keeps the reference between 0.46 and 0.48 V at every
+* Mixing vdd with nbias keeps the reference between 0.459 and 0.477 V at every
 * corner, because nbias rises at the slow corners where vdd falls.
 Rref_top vdd vref {110k*rspread}
 Rref_mix nbias vref {154k*rspread}
