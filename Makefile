@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift record loop-gains clean
 
 all: cosim
 
@@ -64,6 +64,38 @@ launch-shift: deps cosim
 	echo "launch shift: unshifted lane exit $$unshifted_status, shifted lane exit $$shifted_status"; \
 	test $$unshifted_status -eq 0 && test $$shifted_status -eq 0
 	$(PYTHON) tools/launch_shift.py $(SHIFT_RUN)/unshifted $(SHIFT_RUN)/shifted
+
+# Run the ss_hot lane over three PRBS7 periods and summarise its errors, eye width and ring rate
+# The summary is written even when the bench fails, so that it records why, and the target then fails.
+# The recipe calls no sub-make, because make -n runs such lines and would start the 40-minute lane.
+LANE_LONG_RUN ?= build/signoff/lane_long
+LANE_LONG_PERIODS := 3
+LANE_LONG_LOG = $(LANE_LONG_RUN)/spec/lane/ss_hot/command.log
+LANE_LONG_FIGURES = errors bits eye_width_ui ring_error_ppm \
+	$(foreach stretch,$(shell seq 1 $(LANE_LONG_PERIODS)),eye_width_ui_stretch$(stretch) ring_error_ppm_stretch$(stretch)) cpu_s
+
+define lane_long_summary
+@test -f $(LANE_LONG_LOG) || { echo "lane-long: $(LANE_LONG_LOG) is missing"; exit 1; }
+@summary=$(LANE_LONG_RUN)/summary.txt; \
+echo "ss_hot lane over $(LANE_LONG_PERIODS) PRBS7 periods, commit $$(git rev-parse --short HEAD), schematic" > $$summary; \
+if grep '^lane: failed' $(LANE_LONG_LOG) >> $$summary; then cat $$summary; exit 1; fi; \
+for name in $(LANE_LONG_FIGURES); do \
+	grep -m 1 "^$$name = " $(LANE_LONG_LOG) >> $$summary || { echo "lane-long: $(LANE_LONG_LOG) has no $$name"; exit 1; }; \
+done; \
+echo "lane-long: summary in $$summary"; \
+cat $$summary
+endef
+
+lane-long: deps cosim
+	@echo "lane-long: ss_hot lane over $(LANE_LONG_PERIODS) PRBS7 periods, about 40 CPU minutes, in $(LANE_LONG_RUN)"
+	RX16_LANE_PERIODS=$(LANE_LONG_PERIODS) $(SIGNOFF) sim -j 1 --out $(LANE_LONG_RUN) $(CONFIG) lane --corner ss_hot; \
+	echo $$? > $(LANE_LONG_RUN)/sim_status
+	$(lane_long_summary)
+	@test "$$(cat $(LANE_LONG_RUN)/sim_status)" -eq 0 || { echo "lane-long: signoff sim exited $$(cat $(LANE_LONG_RUN)/sim_status)"; exit 1; }
+
+# Summarise the last long lane again
+lane-long-summary:
+	$(lane_long_summary)
 
 # Choose the CDR loop gains from runs of the logic on the link model
 loop-gains: deps

@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -24,8 +25,10 @@ BOOST_START = 10
 BOOST_STEP = 2
 BOOST_RAILS = (0, 12)
 SETTLE_BITS = 64
-COMPARE_BITS = 127
+COMPARE_BITS = measure.PRBS7_PERIOD
 SPARE_BITS = 24
+# A longer lane compares up to LONGEST_LANE whole PRBS7 periods, asked by RX16_LANE_PERIODS
+LONGEST_LANE = 4
 RESET_RELEASE = 0.5e-9
 # A clock run settles within about 0.6 ns of its start and then needs two windows of six DCO periods
 CLOCK_RUN = 4.0e-9
@@ -359,8 +362,8 @@ def shifted_period(period, shift, gain):
     return 1 / (4 * frequency)
 
 
-def launch_steps(env, found):
-    """Clock runs at the trained codes, and the launch that meets their data clocks.
+def launch_steps(env, found, periods=1):
+    """Clock runs at the trained codes, and the launch that meets their data clocks over a lane of periods.
 
     The deck's operating point holds the trained band and fine bits, so the ring and its
     capacitor plates start at the codes that the clock run measures. Each clock run measures the
@@ -408,7 +411,7 @@ def launch_steps(env, found):
     print(f"lane: {len(runs)} clock runs", flush=True)
     codes = trained_codes(found["band"], fine, found["boost"], found["codes"]["trims"], found["codes"]["eqos"])
     return place_launch({**found, "fine": fine, "codes": codes, "clock_runs": len(runs), "clock_drift_ppm": drift},
-                        edges, period)
+                        edges, period, periods)
 
 
 def nearest_clock_run(runs, tolerance):
@@ -421,14 +424,14 @@ def nearest_clock_run(runs, tolerance):
     return nearest
 
 
-def place_launch(found, edges, period):
-    """Extend the measured data clock edges over the lane and place the first bit.
+def place_launch(found, edges, period, periods=1):
+    """Extend the measured data clock edges over a lane of periods compared PRBS7 periods and place the first bit.
 
     Each data clock's 50% crossing plus the sampler's decision delay falls at the lock phase
     that the model's loop settled to, lock_phase UI after the bit's best sampling instant. The
     decision delay counts because the StrongARM takes its input after the crossing.
     """
-    count = int((SETTLE_BITS + COMPARE_BITS + SPARE_BITS + 80) * UI / period) + 8
+    count = int((SETTLE_BITS + periods * COMPARE_BITS + SPARE_BITS + 80) * UI / period) + 8
     extended = edges[0] + period * np.arange(count)
     centre = tx.EDGE / 2 + UI / 2
     arrival = found["data_delay"] + centre + found.get("lock_phase", 0.0) * UI
@@ -436,12 +439,38 @@ def place_launch(found, edges, period):
     return {**found, "period": period, "edges": extended, "launch": launch, "first_edge": first_edge}
 
 
-def lane_steps(env, found):
+def lane_periods():
+    """PRBS7 periods that the lane compares, from RX16_LANE_PERIODS, one when it is unset."""
+    text = os.environ.get("RX16_LANE_PERIODS")
+    if text is None:
+        return 1
+    if not re.fullmatch(r"[0-9]+", text.strip()) or not 1 <= int(text) <= LONGEST_LANE:
+        raise ValueError(f"RX16_LANE_PERIODS must be a whole number from 1 to {LONGEST_LANE}, not '{text}'")
+    return int(text)
+
+
+def lane_bits(periods=1):
+    """Sent bits of a lane that compares periods PRBS7 periods after its settling bits."""
+    if not 1 <= periods <= LONGEST_LANE:
+        raise BenchError(f"a lane compares 1 to {LONGEST_LANE} PRBS7 periods, not {periods}")
+    return tx.prbs7(SETTLE_BITS + periods * COMPARE_BITS + SPARE_BITS, state=LANE_STATE)
+
+
+def compared_bits(bits):
+    """Count of compared bits in a lane that sent bits: whole PRBS7 periods after the settling bits."""
+    periods, rest = divmod(len(bits) - SETTLE_BITS - SPARE_BITS, COMPARE_BITS)
+    if rest or not 1 <= periods <= LONGEST_LANE:
+        raise BenchError(f"{len(bits)} sent bits do not hold {SETTLE_BITS} settling bits, 1 to {LONGEST_LANE} "
+                         f"PRBS7 periods and {SPARE_BITS} spare bits")
+    return periods * COMPARE_BITS
+
+
+def lane_steps(env, found, periods=1):
     """The corner's whole transistor deck with the trained codes, and its figures."""
     folder = env["dir"] / "lane"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
-    bits = tx.prbs7(SETTLE_BITS + COMPARE_BITS + SPARE_BITS, state=LANE_STATE)
+    bits = lane_bits(periods)
     arrival = found["launch"] + found["data_delay"]
     stop = arrival + (len(bits) + 20) * UI
     ring = dco.ring_ic("xafe.xclk.xdco", vdd, found.get("ring_state"))
@@ -466,6 +495,7 @@ def lane_steps(env, found):
 def lane_window(waves, bits, centres, found, vdd):
     """Align the received stream with the sent bits and find the compared window.
 
+    The compared bits are the whole PRBS7 periods that the sent bits hold after the settling bits.
     Returns the compare result, the slices of the compared bits in the sent bits and in the
     received stream, the data clock instants of the compared bits, the received data and edge
     streams, and the differential at the sampler inputs.
@@ -473,6 +503,7 @@ def lane_window(waves, bits, centres, found, vdd):
     missing = [name for name in ["time", *lane.PROBES] if name not in waves]
     if missing:
         raise BenchError(f"the lane waveforms lack {', '.join(missing)}")
+    count = compared_bits(bits)
     time_axis = waves["time"]
     rows = measure.sample_bits(time_axis, [waves[f"q{k}"] for k in range(16)], waves["clk2g"], vdd / 2)
     data, edges = measure.unpack_q(rows)
@@ -486,16 +517,16 @@ def lane_window(waves, bits, centres, found, vdd):
     start = first - shift
     if start < 0:
         raise BenchError("the first bit arrived before the demux delivered data")
-    result = measure.compare(bits, data[start:], settle=SETTLE_BITS, count=COMPARE_BITS)
+    result = measure.compare(bits, data[start:], settle=SETTLE_BITS, count=count)
     if result.lag != 0:
         print(f"lane: the compare aligned at a lag of {result.lag} bits", flush=True)
 
     # Index the compared bits in the sent bits, the received stream and the data clocks
-    sent = slice(SETTLE_BITS - result.lag, SETTLE_BITS - result.lag + COMPARE_BITS)
-    received = slice(start + SETTLE_BITS, start + SETTLE_BITS + COMPARE_BITS)
-    sampled = clocks[first + SETTLE_BITS:first + SETTLE_BITS + COMPARE_BITS]
-    if sampled.size != COMPARE_BITS:
-        raise BenchError(f"{sampled.size} data clock edges over the {COMPARE_BITS} compared bits")
+    sent = slice(SETTLE_BITS - result.lag, SETTLE_BITS - result.lag + count)
+    received = slice(start + SETTLE_BITS, start + SETTLE_BITS + count)
+    sampled = clocks[first + SETTLE_BITS:first + SETTLE_BITS + count]
+    if sampled.size != count:
+        raise BenchError(f"{sampled.size} data clock edges over the {count} compared bits")
     return {"result": result, "sent": sent, "received": received, "sampled": sampled, "data": data,
             "edges": edges, "differential": differential}
 
@@ -571,12 +602,8 @@ def lane_figures(waves, bits, centres, found, vdd):
     dc_offset = measure.pattern_dc(time_axis, waves["inp"] - waves["inn"], upstream, pattern,
                                    history=STARTUP_HISTORY, preview=STARTUP_PREVIEW)
 
-    # Time the ring over the compared bits against the bit rate
-    spacing = np.polyfit(np.arange(sampled.size), sampled, 1)[0]
-    ring_ppm = (UI / spacing - 1) * 1e6
-
-    return {
-        "errors": result.errors, "bits": result.bits, "ring_error_ppm": ring_ppm,
+    figures = {
+        "errors": result.errors, "bits": result.bits, "ring_error_ppm": ring_rate(sampled),
         "eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
         "energy_pj_per_bit": energy * 1e12,
         "model_eye_error_pct": abs(model_height - eye.height) / abs(eye.height) * 100,
@@ -585,7 +612,35 @@ def lane_figures(waves, bits, centres, found, vdd):
         "lane_phase_ui": lane_phase, "lock_phase_error_ui": lane_phase - found["lock_phase"],
         "vote_balance": votes.balance, "eye_centre_offset_ps": eye.centre_offset * 1e12,
         "dc_offset_mv": dc_offset * 1e3,
-    }, abs(dc_offset) <= DC_LIMIT
+    }
+    if result.bits > COMPARE_BITS:
+        figures |= stretch_figures(time_axis, window["differential"], instants, np.asarray(bits[sent]), sampled)
+    return figures, abs(dc_offset) <= DC_LIMIT
+
+
+def ring_rate(sampled):
+    """Rate of the ring against the bit rate in ppm, from the fitted spacing of the data clock instants."""
+    spacing = np.polyfit(np.arange(sampled.size), sampled, 1)[0]
+    return (UI / spacing - 1) * 1e6
+
+
+def stretch_figures(time_axis, differential, instants, bits, sampled):
+    """Eye width and ring rate over each PRBS7 period of the compared bits, numbered from 1.
+
+    The CDR's proportional step dithers the ring by about a fine code, so a whole lane's figures
+    can hide a stretch whose eye is narrower or whose rate lies further off.
+    """
+    periods, rest = divmod(len(bits), COMPARE_BITS)
+    if rest or periods < 2 or len(instants) != len(bits) or len(sampled) != len(bits):
+        raise BenchError(f"{len(bits)} compared bits with {len(instants)} instants and {len(sampled)} clocks "
+                         f"are not whole PRBS7 periods of one instant and one clock a bit")
+    figures = {}
+    for index in range(periods):
+        stretch = slice(index * COMPARE_BITS, (index + 1) * COMPARE_BITS)
+        eye = measure.eye(time_axis, differential, instants[stretch], bits[stretch])
+        figures[f"eye_width_ui_stretch{index + 1}"] = eye.width
+        figures[f"ring_error_ppm_stretch{index + 1}"] = ring_rate(sampled[stretch])
+    return figures
 
 
 def launch_shift():
@@ -621,6 +676,9 @@ def main():
     try:
         env = ngspice.environment()
         print(f"{args.bench}: corner {env['corner']}", flush=True)
+        periods = lane_periods() if args.bench == "lane" else 1
+        if periods > 1:
+            print(f"lane: comparing {periods} PRBS7 periods, {periods * COMPARE_BITS} bits", flush=True)
         if args.bench == "calibration":
             return report(args.bench, calibrate(env), started)
         found = model_steps(env)
@@ -642,12 +700,12 @@ def main():
             figures |= lock
             figures["ber_log10"] = ber_log10(found, record)
         else:
-            placed = launch_steps(env, found)
+            placed = launch_steps(env, found, periods)
             shift = launch_shift()
             if shift:
                 print(f"lane: launch moved {shift:+.3f} UI from the model's lock phase", flush=True)
                 placed = {**placed, "launch": placed["launch"] + shift * UI}
-            figures, startup_ok = lane_steps(env, placed)
+            figures, startup_ok = lane_steps(env, placed, periods)
             figures["clock_runs"] = placed["clock_runs"]
             figures["clock_drift_ppm"] = placed["clock_drift_ppm"]
             if shift:
