@@ -71,13 +71,14 @@ launch-shift: deps cosim
 LANE_LONG_RUN ?= build/signoff/lane_long
 LANE_LONG_PERIODS := 3
 LANE_LONG_LOG = $(LANE_LONG_RUN)/spec/lane/ss_hot/command.log
+LANE_LONG_COMMIT := $(shell git describe --always --dirty)
 LANE_LONG_FIGURES = errors bits eye_width_ui ring_error_ppm \
 	$(foreach stretch,$(shell seq 1 $(LANE_LONG_PERIODS)),eye_width_ui_stretch$(stretch) ring_error_ppm_stretch$(stretch)) cpu_s
 
 define lane_long_summary
 @test -f $(LANE_LONG_LOG) || { echo "lane-long: $(LANE_LONG_LOG) is missing"; exit 1; }
 @summary=$(LANE_LONG_RUN)/summary.txt; \
-echo "ss_hot lane over $(LANE_LONG_PERIODS) PRBS7 periods, commit $$(git rev-parse --short HEAD), schematic" > $$summary; \
+echo "ss_hot lane over $(LANE_LONG_PERIODS) PRBS7 periods, commit $(LANE_LONG_COMMIT), schematic" > $$summary; \
 if grep '^lane: failed' $(LANE_LONG_LOG) >> $$summary; then cat $$summary; exit 1; fi; \
 for name in $(LANE_LONG_FIGURES); do \
 	grep -m 1 "^$$name = " $(LANE_LONG_LOG) >> $$summary || { echo "lane-long: $(LANE_LONG_LOG) has no $$name"; exit 1; }; \

@@ -171,15 +171,16 @@ def isolated_bits(bits, low, high, count):
     return [found[round(index)] for index in np.linspace(0, len(found) - 1, count)]
 
 
-def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3, spacing=UI):
+def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3, spacing=UI, periods=1):
     """Waveforms of a lane run as measure.read_wrdata gives them, the sent bits, their centres and found.
 
     The data clocks' rising edges fall at FIRST_EDGE + m UI. Sent bit s reaches the sampler inputs
     centred at edge EXPECTED_EDGE + LAG + s plus centre, one UI after the model's data delay puts it,
     and the demux delivers each decision DEMUX_ROWS clk2g cycles late. The data clocks and the
-    sent bits both step by spacing.
+    sent bits both step by spacing, and the lane compares periods PRBS7 periods.
     """
-    bits = np.array(tx.prbs7(run.SETTLE_BITS + run.COMPARE_BITS + run.SPARE_BITS, state=run.LANE_STATE))
+    bits = np.array(run.lane_bits(periods))
+    compared = periods * run.COMPARE_BITS
     edge_count = EXPECTED_EDGE + LAG + bits.size + 16
     time = np.arange(0, FIRST_EDGE + edge_count * spacing, PS)
     edges = FIRST_EDGE + spacing * np.arange(edge_count)
@@ -208,7 +209,7 @@ def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3, spacing=UI):
     # are flipped, because each then removes two votes of the clocks' own kind and adds none of the other.
     data = (np.interp(edges, time, differential) > 0).astype(int)
     boundary = (np.interp(edges + spacing / 2, time, differential) > 0).astype(int)
-    flipped = isolated_bits(bits, run.SETTLE_BITS - LAG, run.SETTLE_BITS - LAG + run.COMPARE_BITS, flips)
+    flipped = isolated_bits(bits, run.SETTLE_BITS - LAG, run.SETTLE_BITS - LAG + compared, flips)
     data[[arrival + s for s in flipped]] ^= 1
 
     # Deliver the decisions on q, DEMUX_ROWS cycles of clk2g late
@@ -222,7 +223,7 @@ def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3, spacing=UI):
 
     # Drop the analog current to WINDOW_CURRENT from half a UI before the compared bits to half a UI after
     window = (edges[EXPECTED_EDGE + run.SETTLE_BITS] - spacing / 2,
-              edges[EXPECTED_EDGE + run.SETTLE_BITS + run.COMPARE_BITS - 1] + spacing / 2)
+              edges[EXPECTED_EDGE + run.SETTLE_BITS + compared - 1] + spacing / 2)
     waves["supply"] = np.where((time > window[0]) & (time < window[1]), WINDOW_CURRENT, HIGH_CURRENT)
     waves["digital_supply"] = np.full(time.size, DIGITAL_CURRENT)
 
