@@ -67,7 +67,7 @@ launch-shift: deps cosim
 
 # Run the ss_hot lane over three PRBS7 periods and summarise its errors, eye width and ring rate
 # The summary is written even when the bench fails, so that it records why, and the target then fails.
-# The recipe calls no sub-make, because make -n runs such lines and would start the 40-minute lane.
+# The recipe calls no sub-make, because make -n runs such lines and would start the long lane.
 LANE_LONG_RUN ?= build/signoff/lane_long
 LANE_LONG_PERIODS := 3
 LANE_LONG_LOG = $(LANE_LONG_RUN)/spec/lane/ss_hot/command.log
@@ -88,7 +88,7 @@ cat $$summary
 endef
 
 lane-long: deps cosim
-	@echo "lane-long: ss_hot lane over $(LANE_LONG_PERIODS) PRBS7 periods, about 40 CPU minutes, in $(LANE_LONG_RUN)"
+	@echo "lane-long: ss_hot lane over $(LANE_LONG_PERIODS) PRBS7 periods, about 22 CPU minutes, in $(LANE_LONG_RUN)"
 	RX16_LANE_PERIODS=$(LANE_LONG_PERIODS) $(SIGNOFF) sim -j 1 --out $(LANE_LONG_RUN) $(CONFIG) lane --corner ss_hot; \
 	echo $$? > $(LANE_LONG_RUN)/sim_status
 	$(lane_long_summary)
