@@ -348,6 +348,9 @@ if os.environ.get(CASES_VARIABLE):
 
 # Build and run
 
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")
+
+
 def build(folder, parameters=None):
     """Verilate rx_digital for cocotb in folder, with one make job and any parameters of its top."""
     from cocotb_tools import runner
@@ -359,12 +362,17 @@ def build(folder, parameters=None):
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise TrainingError(f"no SystemVerilog sources in {ROOT / 'rtl'}")
+    # Build without the flags of any make that started the bench, since a dry run's -n reaches
+    # the Verilator make through MAKEFLAGS and leaves no executable
+    inherited = {name: os.environ.pop(name) for name in MAKE_VARIABLES if name in os.environ}
     try:
         simulator.build(sources=sources, hdl_toplevel=TOP, build_dir=folder, always=True,
                         timescale=("1ps", "1ps"), log_file=log, parameters=parameters or {})
     except (Exception, SystemExit) as error:
         tail = log.read_text()[-3000:] if log.exists() else ""
         raise TrainingError(f"Verilator build of {TOP} failed: {error}\n{tail}") from None
+    finally:
+        os.environ.update(inherited)
     if not (folder / TOP).exists():
         raise TrainingError(f"Verilator build left no executable {folder / TOP}")
     return simulator

@@ -322,3 +322,35 @@ def test_boost_search_climbs_the_way_the_eye_rises():
     # A tie keeps the lower code, whichever order the codes ran in
     assert run.boost_codes({10: 0.30, 12: 0.30, 8: 0.29}) is None
     assert run.boost_codes({8: 0.30, 10: 0.30}) == 6
+
+
+def test_build_runs_without_the_flags_of_a_calling_make(monkeypatch, tmp_path):
+    from cocotb_tools import runner
+    seen = {}
+
+    class FakeSimulator:
+        def build(self, build_dir, **options):
+            seen["flags"] = {name: training.os.environ.get(name) for name in training.MAKE_VARIABLES}
+            (pathlib.Path(build_dir) / training.TOP).write_text("")
+
+    monkeypatch.setattr(runner, "get_runner", lambda name: FakeSimulator())
+    monkeypatch.setenv("MAKEFLAGS", "n")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    training.build(tmp_path)
+    print(f"flags seen by the build: {seen['flags']}")
+    assert seen["flags"] == dict.fromkeys(training.MAKE_VARIABLES)
+    assert training.os.environ["MAKEFLAGS"] == "n" and training.os.environ["MAKELEVEL"] == "1"
+
+
+def test_build_restores_the_flags_when_it_fails(monkeypatch, tmp_path):
+    from cocotb_tools import runner
+
+    class FailingSimulator:
+        def build(self, build_dir, **options):
+            raise RuntimeError("verilator stopped")
+
+    monkeypatch.setattr(runner, "get_runner", lambda name: FailingSimulator())
+    monkeypatch.setenv("MAKEFLAGS", "n")
+    with pytest.raises(training.TrainingError, match="verilator stopped"):
+        training.build(tmp_path)
+    assert training.os.environ["MAKEFLAGS"] == "n"
