@@ -290,6 +290,10 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 
 **Fine step above the plan's 250 ppm.** The largest fine step is the LSB at the top code of band 31, 403 to 481 ppm at the five corners (attempt 3), where the capacitance is least. At ff_cold it read 377 ppm before the tails moved to the reference diode, when they ran 2.27 mA there against 1.62 mA now, so the row keeps 19 ppm of margin at ff_cold. The carries at mid-range read 175 to 300 ppm. A fine range spans 2.40 to 2.51 band steps, and a band step at the top bands is 4.0 to 4.4% because the band capacitors are binary and the top band has the least capacitance, so 255 codes cover about 10%, an average of about 400 ppm a code. A 250 ppm step over 255 codes would span 6.4%, 1.5 band steps, so with eight fine bits the plan's step and its two-band-step range cannot both hold. It takes a ninth fine bit or a proportional path of less than a code, each of which changes the logic, the model and the lane's interface, so the plan's step stays open (`dco_fine_step_plan` in the pending list). One-cycle windows on the table runs' step of a fiftieth of the period wobble by up to 25 ppm about a settled ring, so each step carries up to about 35 ppm of it.
 
+**Eq replica matched no cell.** The replica's load was 4 fins against 3 for one eighth of a cell, and its tail came from `pref` through one copy fewer than a cell's, so at ss_hot it carried 76.5 µA against 66.0 µA for one eighth of a cell's half tail and the cells sat 18 to 24 mV above the reference at ss_hot_rclow. The replica is now one eighth of a cell in load (3 fins and 4.2 kΩ) and in tail chain (a 1-fin sink from `nbias`, a 4-fin PMOS diode and copy into a 4-fin diode), and the two tails agree within 1%. Two more changes were needed. The error amplifier's NMOS output stage needed `oout` 80 mV above `omirror` at ss_hot, an offset that left the replica 6 to 9 mV below `vref` at the slow corners, so the stage is now an 8-fin PMOS from vdd at the mirror diode's density with an 8-fin sink on `ntail`. At ss_hot_rclow, where the load resistors and the tails are lowest, the resistors alone dropped less than vdd − vref, so the PMOS loads were cut off and no bias could pull the common mode down to `vref`. `rload` rose from 450 to 525 Ω (at 575 Ω the top code's boost at ss_hot_rclow fell to 14.88 dB), and the divider's bottom resistors from 226 to 236 kΩ to bring `vref` back to 0.459 to 0.477 V. Every cell now lies within 1.8 mV of `vref` at the five corners at codes 12 and 0 (`tests/test_bias.py`). At ss_hot_rclow the top code's boost fell from 17.08 to 15.26 dB with four samplers evaluating, mostly because the cells now sit at `vref` and not 18 mV above it, while the compression fell from 3.19 to 2.72 dB (ctle bench runs at ss_hot_rclow on commits 9a245b9 and d049737). With the supply steal the replica's PMOS carries 3 of its 66 µA there.
+
+**Long lane at ss_hot.** `make lane-long` runs the ss_hot lane over three PRBS7 periods (`doc/long-lane.md`). On the circuits of commit 9a245b9 it compared 381 bits with no errors, an eye width of 0.499 UI over all of them and 0.520, 0.522 and 0.522 UI over each period, and a ring rate of −92 ppm over all bits and −109, −249 and −182 ppm over each period (run of commit 6c9c23e, schematic). The earlier reading of 0.41 UI over 381 bits against 0.47 UI over the first 127 did not come back on that commit.
+
 **DCO runs accepted unsettled.** `run_code` returned its third attempt whatever its residual, and the supply runs took a fourth run with no check. A run still outside its residual after its attempts now goes on at most twice more and then fails the bench. The further runs measure over windows of 16 cycles, because at ff_cold band 11 fine 254 the one-cycle windows of a settled ring wobbled by up to 25 ppm on the fiftieth-period step (0.2 ppm on a 1.2 ps step, the same deck), and two moves of one sign in that wobble read as a ring still settling, so five runs failed the bench there (run of the netlists of commit d120feb before the longer windows). On windows of eight cycles the same code settled in its fourth run with 4.7 ppm to come, too close to the 5 ppm allowed, so the windows are 16 cycles. The model table keeps its looser tolerances, and an anchor or point outside them fails the table.
 
 **ctle sweep saw precharged samplers only.** The AC sweep held every sampler clock low. At ss_hot_rclow, with four adjacent sampler clocks high, code 12 gave 16.67 dB against 17.08 dB and code 0 −0.99 dB against −0.57 dB. The sweep now runs every code twice in one deck, with the samplers precharged and with phases 0 to 3 evaluating, and reports the lower boost at every code from 1 to 12 and the higher one at code 0. An evaluating sampler's operating point leaves its latch at the balance point, and its input capacitance there lay within 0.5% of a resolved latch's at 8 GHz, so the AC loading stands. The second loading costs 12 to 15 CPU s a corner, almost all of it in operating points.
