@@ -6,20 +6,20 @@
 * input pair
 * Fins are counted in nfin alone, with no m, because ngspice multiplies the
 * junction areas by m as well as the fins.
-Ninput_p outn inp sp vss nmos_lvt l=20n nfin=160 delvtrand={delvt_input_p} asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 4.5 uA a fin, gm/ID near 15 for headroom
-Ninput_n outp inn sn vss nmos_lvt l=20n nfin=160 delvtrand={delvt_input_n} asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 4.5 uA a fin, gm/ID near 15 for headroom
+Ninput_p outn inp sp vss nmos_lvt l=20n nfin=160 delvtrand={delvt_input_p} asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 3.1 to 4.4 uA a fin, gm/ID 14 to 18 for headroom
+Ninput_n outp inn sn vss nmos_lvt l=20n nfin=160 delvtrand={delvt_input_n} asej=160e-15 adej=160e-15 psej=160e-7 pdej=160e-7 $ 3.1 to 4.4 uA a fin, gm/ID 14 to 18 for headroom
 
 * split tails
-Ntail_p sp ntail vss vss nmos_lvt l=20n nfin=176 delvtrand={delvt_tail_p} asej=176e-15 adej=176e-15 psej=176e-7 pdej=176e-7 $ 0.67 mA at 3.8 uA a fin at tt, low Vdsat
-Ntail_n sn ntail vss vss nmos_lvt l=20n nfin=176 delvtrand={delvt_tail_n} asej=176e-15 adej=176e-15 psej=176e-7 pdej=176e-7 $ 0.67 mA at 3.8 uA a fin at tt, low Vdsat
+Ntail_p sp ntail vss vss nmos_lvt l=20n nfin=176 delvtrand={delvt_tail_p} asej=176e-15 adej=176e-15 psej=176e-7 pdej=176e-7 $ 0.49 to 0.70 mA, 3.5 uA a fin at tt, low Vdsat
+Ntail_n sn ntail vss vss nmos_lvt l=20n nfin=176 delvtrand={delvt_tail_n} asej=176e-15 adej=176e-15 psej=176e-7 pdej=176e-7 $ 0.49 to 0.70 mA, 3.5 uA a fin at tt, low Vdsat
 
 * tail bias from nbias
-* nbias runs 20 uA a fin with about 0.2 V of Vdsat, too much for a tail under
+* nbias runs 14 to 17 uA a fin with about 0.2 V of Vdsat, too much for a tail under
 * the pair, so each cell copies it into its own low-density diode.
-Nmirror_sink pmirror nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 20 uA from nbias
-Nmirror_diode pmirror pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
+Nmirror_sink pmirror nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 13 to 17 uA from nbias
+Nmirror_diode pmirror pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 3.2 to 4.4 uA a fin
 Nmirror_copy ntail pmirror vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
-Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin, tails 44:1
+Ntail_diode ntail ntail vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 3.2 to 4.4 uA a fin, tails 44:1
 Cntail ntail vss {200f*cspread}
 
 * loads

@@ -9,17 +9,17 @@
 * and the two ends reach +-31.5 steps. A positive code pulls current from outn,
 * which raises outp - outn. Idle bits draw nothing, so the common mode at the
 * sampler inputs falls with the size of the code, by about 12 mV at a code of 8
-* and 47 mV at either end at tt.
+* and 50 mV at either end at tt.
 
 * bias from nbias
-* nbias runs 20 uA a fin with about 0.2 V of Vdsat. The sources copy it into
+* nbias runs 14 to 17 uA a fin with about 0.2 V of Vdsat. The sources copy it into
 * their own low-density diode, as the eq tails do. The copy ratio sets a step of
-* 2.4 mV at ss_hot_rclow, where the load is lowest, so the ends still reach
-* 60 mV there, and keeps the step below 3.4 mV at tt.
-Nmirror_sink pmirror nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 20 uA from nbias
-Nmirror_diode pmirror pmirror vdd vdd pmos_lvt l=20n nfin=7 asej=7e-15 adej=7e-15 psej=7e-7 pdej=7e-7 $ 2.9 uA a fin
-Nmirror_copy nunit pmirror vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 8:7 copy, 23 uA, which sets the step
-Nunit_diode nunit nunit vss vss nmos_lvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=5e-7 pdej=5e-7 $ 4.6 uA a fin, so one source fin is half a step
+* 2.3 mV at ss_hot_rclow, where the load is lowest, so the ends still span
+* 71 mV there, and keeps the largest step at 3.5 mV at tt.
+Nmirror_sink pmirror nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 13 to 17 uA from nbias
+Nmirror_diode pmirror pmirror vdd vdd pmos_lvt l=20n nfin=7 asej=7e-15 adej=7e-15 psej=7e-7 pdej=7e-7 $ 1.9 to 2.4 uA a fin
+Nmirror_copy nunit pmirror vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 8:7 copy, 15 to 21 uA, which sets the step
+Nunit_diode nunit nunit vss vss nmos_lvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=5e-7 pdej=5e-7 $ 3.1 to 4.1 uA a fin, so one source fin is half a step
 Cnunit nunit vss {200f*cspread}
 
 * sign inverter
