@@ -53,6 +53,7 @@ A case can also remove the input (the sampler inputs then see their offsets and 
 | pattern_check_on | lock, CONTROL's pattern check written while locked, then random data, then PRBS7 again | lock left with SYNC_LOST, a retrain through PRBS_CHECK, LOCKED again within 50 µs, both counts raised |
 | drift_onto_fine_rail | resumed at code 250 of band 9, then a drift of +3000 ppm at 0.25 ppm a cycle | TRACKING left with FINE_HELD, LOCKED again in a faster band within 50 µs, error-free tracking |
 | rate_step_beyond_reach | lock, then a +2% step, beyond the loop's slew | lock left with LOCK_LOST, LOCKED again within 50 µs, error-free tracking |
+| supply_step_while_tracking | lock, then the transmitter stepped by −1000 ppm as a tracking run starts and back by +1000 ppm as the next one starts, a 10 mV supply step at the DCO's 100 ppm/mV | both tracking runs stay locked with error-free words and the frequency within one code, still LOCKED |
 | fine_near_rail_drift | code 3 of band 12 at the rate, then a drift of −1000 ppm after lock | fine handed over in the middle half, in band 11, still LOCKED with error-free words and the frequency within one code |
 | resume_then_gap | resumed at the trained codes, then a 2 µs gap | TRACKING left, a retrain from the band search with `cal` high, so `resumed` is cleared, LOCKED within 50 µs |
 | config_refused_while_running | CONFIG written in reset with kp 6 ki 4, kp 0 ki 1 and kp 2 ki 5, then with kp 2 ki 1, then written again in FINE_SEARCH | the three unstable writes refused with `pslverr` and CONFIG unchanged, the stable write taken, the write in training refused while CONFIG reads the gains in use, LOCKED with the boost in use |
