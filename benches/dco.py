@@ -1197,11 +1197,12 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
     residual ppm from the settled frequency, goes on from its own last state, up
     to ATTEMPTS runs a code. A run still outside residual then goes on up to
     FURTHER_ATTEMPTS more times on windows of FURTHER_WINDOW_CYCLES, and fails
-    if it has not settled by then, so a returned run always lies within residual. The first run of a corner with
-    timing.restep goes on as well once its period is known, and its cold start
-    does not count against ATTEMPTS. A ring that does not oscillate fails at
-    once, and a run refused on its last attempt fails. allowance
-    replaces the settling allowance of the plan in cycles.
+    if it has not settled by then, so a returned run always lies within
+    residual. The first run of a corner with timing.restep goes on as well once
+    its period is known, and its cold start does not count against ATTEMPTS. A
+    ring that does not oscillate fails at once, and a run refused on its last
+    attempt fails. allowance replaces the settling allowance of the plan in
+    cycles.
     """
     band, fine = code
     if layout is None:

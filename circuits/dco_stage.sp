@@ -17,8 +17,8 @@ Ntail tail nbias vss vss nmos_lvt l=20n nfin=618 asej=618e-15 adej=618e-15 psej=
 * Its negative conductance lifts the gain at ss_hot_rclow, where the loads are
 * 160 ohm, from 1.4 to 1.8. It stays below the load conductance at every
 * corner, so the stage does not latch.
-Ncross_p outp outn ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4.0 to 4.4 uA a fin
-Ncross_n outn outp ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4.0 to 4.4 uA a fin
+Ncross_p outp outn ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4.0 to 4.2 uA a fin
+Ncross_n outn outp ctail vss nmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ 4.0 to 4.2 uA a fin
 Ncross_tail ctail nbias vss vss nmos_lvt l=20n nfin=103 asej=103e-15 adej=103e-15 psej=103e-7 pdej=103e-7 $ 15 times the reference diode, 0.25 to 0.27 mA
 
 * fixed load
