@@ -79,11 +79,12 @@ ATTEMPTS = 3
 # A run still outside its residual after ATTEMPTS goes on at most this many more times and then
 # fails, because a figure must never take a frequency that has not settled. At ss_hot band 31 fine
 # 255 was once 7.5 ppm short after three runs.
-FURTHER_ATTEMPTS = 2
-# A further attempt measures over windows of this many cycles. On a fiftieth of the period
-# one-cycle windows wobble by up to 25 ppm about a settled ring (ff_cold, band 11 fine 254, against
-# 0.2 ppm on a 1.2 ps step), and two moves of one sign in that wobble read as a ring still settling.
-# Windows of eight cycles there still moved by 4.7 ppm against the 5 ppm allowed.
+FURTHER_ATTEMPTS = 4
+# A further attempt settles for one window and then measures over two windows of this many cycles.
+# On a fiftieth of the period one-cycle windows wobble by up to 25 ppm about a settled ring (ff_cold,
+# band 11 fine 254, against 0.2 ppm on a 1.2 ps step), and two moves of one sign in that wobble read
+# as a ring still settling; windows of eight cycles there still moved by 4.7 ppm. After a cold start
+# or a supply step the band plates settle over a few nanoseconds, which a long window also lets pass.
 FURTHER_WINDOW_CYCLES = 16
 MAX_RUNS = 60
 
@@ -1196,7 +1197,8 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
     A run refused as still moving, or whose last window may still lie more than
     residual ppm from the settled frequency, goes on from its own last state, up
     to ATTEMPTS runs a code. A run still outside residual then goes on up to
-    FURTHER_ATTEMPTS more times on windows of FURTHER_WINDOW_CYCLES, and fails
+    FURTHER_ATTEMPTS more times, each settling for FURTHER_WINDOW_CYCLES and
+    measuring over windows of as many cycles, and fails
     if it has not settled by then, so a returned run always lies within
     residual. The first run of a corner with timing.restep goes on as well once
     its period is known, and its cold start does not count against ATTEMPTS. A
@@ -1216,7 +1218,9 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
     cold = state is None and timing.restep and not timing.lane
     attempts = ATTEMPTS + 1 if cold else ATTEMPTS
     for attempt in range(1, attempts + FURTHER_ATTEMPTS + 1):
-        cycles = timing.cycles if attempt <= attempts else max(timing.cycles, FURTHER_WINDOW_CYCLES)
+        cycles = timing.cycles
+        if attempt > attempts:
+            cycles = allowance = max(timing.cycles, FURTHER_WINDOW_CYCLES)
         start = allowance * period
         windows = max(period, COLD_SLOWEST_PERIOD) if state is None else period
         stop = start + (2 * cycles + 0.6) * windows * STOP_MARGIN

@@ -32,39 +32,40 @@ Cfixed_n outn vss {40f*cspread}
 * Every off plate is held low by a resistor, so no plate floats and the off
 * PMOS never conducts on the swing. Each resistor scales inversely with its
 * switch's fins, so the 1.05 uA that 128 off fins leak at ss_hot drops the same
-* 0.38 V on every plate, which keeps the plate below vdd over its swing.
+* 0.06 V on every plate. A larger drop would follow the leakage and so the
+* supply, and move the ring over the tens of nanoseconds the plate takes.
 * The switches are SLVT because an on switch's resistance moves less with vdd
 * at its larger overdrive, and the ring at low bands slows with vdd through it.
 Cband4_p outp plate_band4_p {121.6f*cspread}
 Nband4_p plate_band4_p band4 vdd vdd pmos_slvt l=20n nfin=128 asej=128e-15 adej=128e-15 psej=128e-7 pdej=128e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band4_p plate_band4_p vss {300k*rspread} $ 3.3 uS of loss against the 5 mS load when off
+Rhold_band4_p plate_band4_p vss {50k*rspread} $ 20 uS of loss against the 5 mS load when off
 Cband3_p outp plate_band3_p {60.8f*cspread}
 Nband3_p plate_band3_p band3 vdd vdd pmos_slvt l=20n nfin=64 asej=64e-15 adej=64e-15 psej=64e-7 pdej=64e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band3_p plate_band3_p vss {600k*rspread} $ 1.7 uS of loss against the 5 mS load when off
+Rhold_band3_p plate_band3_p vss {100k*rspread} $ 10 uS of loss against the 5 mS load when off
 Cband2_p outp plate_band2_p {30.4f*cspread}
 Nband2_p plate_band2_p band2 vdd vdd pmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band2_p plate_band2_p vss {1.2meg*rspread} $ 0.8 uS of loss against the 5 mS load when off
+Rhold_band2_p plate_band2_p vss {200k*rspread} $ 5 uS of loss against the 5 mS load when off
 Cband1_p outp plate_band1_p {15.2f*cspread}
 Nband1_p plate_band1_p band1 vdd vdd pmos_slvt l=20n nfin=16 asej=16e-15 adej=16e-15 psej=16e-7 pdej=16e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band1_p plate_band1_p vss {2.4meg*rspread} $ 0.4 uS of loss against the 5 mS load when off
+Rhold_band1_p plate_band1_p vss {400k*rspread} $ 2.5 uS of loss against the 5 mS load when off
 Cband0_p outp plate_band0_p {7.6f*cspread}
 Nband0_p plate_band0_p band0 vdd vdd pmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band0_p plate_band0_p vss {4.8meg*rspread} $ 0.2 uS of loss against the 5 mS load when off
+Rhold_band0_p plate_band0_p vss {800k*rspread} $ 1.3 uS of loss against the 5 mS load when off
 Cband4_n outn plate_band4_n {121.6f*cspread}
 Nband4_n plate_band4_n band4 vdd vdd pmos_slvt l=20n nfin=128 asej=128e-15 adej=128e-15 psej=128e-7 pdej=128e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band4_n plate_band4_n vss {300k*rspread} $ 3.3 uS of loss against the 5 mS load when off
+Rhold_band4_n plate_band4_n vss {50k*rspread} $ 20 uS of loss against the 5 mS load when off
 Cband3_n outn plate_band3_n {60.8f*cspread}
 Nband3_n plate_band3_n band3 vdd vdd pmos_slvt l=20n nfin=64 asej=64e-15 adej=64e-15 psej=64e-7 pdej=64e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band3_n plate_band3_n vss {600k*rspread} $ 1.7 uS of loss against the 5 mS load when off
+Rhold_band3_n plate_band3_n vss {100k*rspread} $ 10 uS of loss against the 5 mS load when off
 Cband2_n outn plate_band2_n {30.4f*cspread}
 Nband2_n plate_band2_n band2 vdd vdd pmos_slvt l=20n nfin=32 asej=32e-15 adej=32e-15 psej=32e-7 pdej=32e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band2_n plate_band2_n vss {1.2meg*rspread} $ 0.8 uS of loss against the 5 mS load when off
+Rhold_band2_n plate_band2_n vss {200k*rspread} $ 5 uS of loss against the 5 mS load when off
 Cband1_n outn plate_band1_n {15.2f*cspread}
 Nband1_n plate_band1_n band1 vdd vdd pmos_slvt l=20n nfin=16 asej=16e-15 adej=16e-15 psej=16e-7 pdej=16e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band1_n plate_band1_n vss {2.4meg*rspread} $ 0.4 uS of loss against the 5 mS load when off
+Rhold_band1_n plate_band1_n vss {400k*rspread} $ 2.5 uS of loss against the 5 mS load when off
 Cband0_n outn plate_band0_n {7.6f*cspread}
 Nband0_n plate_band0_n band0 vdd vdd pmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
-Rhold_band0_n plate_band0_n vss {4.8meg*rspread} $ 0.2 uS of loss against the 5 mS load when off
+Rhold_band0_n plate_band0_n vss {800k*rspread} $ 1.3 uS of loss against the 5 mS load when off
 
 * fine control inverters
 Ninv7_p fine7_bar fine7 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control

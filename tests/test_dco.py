@@ -988,7 +988,7 @@ def test_a_further_attempt_measures_over_longer_windows(monkeypatch, tmp_path):
     period = 1 / 4.0e9
     assert decks[-2]["stop"] == pytest.approx((dco.SAME_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
     assert decks[-1]["stop"] == pytest.approx(
-        (dco.SAME_CYCLES + (2 * dco.FURTHER_WINDOW_CYCLES + 0.6) * dco.STOP_MARGIN) * period, rel=1e-3)
+        (dco.FURTHER_WINDOW_CYCLES + (2 * dco.FURTHER_WINDOW_CYCLES + 0.6) * dco.STOP_MARGIN) * period, rel=1e-3)
 
 
 def test_a_run_that_never_settles_takes_its_further_attempts_and_no_more(monkeypatch, tmp_path):
@@ -1078,8 +1078,8 @@ def test_model_table_takes_no_anchor_outside_its_tolerance(monkeypatch, tmp_path
     anchor_runs = [deck["code"] for deck in decks if deck["largest"] != lane.TMAX and deck["code"] != (31, 255)]
     assert sorted(anchor_runs) == sorted({(31, 0), (16, 0), (16, 255), (0, 0), (0, 255)})
     assert all(deck["residual"] <= dco.MODEL_RESIDUAL_PPM for deck in decks if deck["largest"] == lane.TMAX)
-    assert ("model: band 31 fine 255 has not settled after 5 runs: its last window may lie 60.0 ppm from the "
-            "settled frequency, 50 ppm allowed; band 31 fine 255 runs again on the bench's step") in capsys.readouterr().out
+    assert (f"model: band 31 fine 255 has not settled after {coarse} runs: its last window may lie 60.0 ppm from "
+            "the settled frequency, 50 ppm allowed; band 31 fine 255 runs again on the bench's step") in capsys.readouterr().out
 
 
 def test_model_table_refuses_a_point_outside_the_models_tolerance(monkeypatch, tmp_path):
