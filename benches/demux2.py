@@ -18,25 +18,53 @@ from model.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 PHASES = 8
 BITS = 16
 CYCLE = 250e-12
-PHASE_STEP = CYCLE / PHASES
+TARGET_FREQUENCY = 1 / CYCLE
 
 # Sources and loads
-# The 1 kohm drive stands in for the clock converters and the sampler latches.
-# The clk2g load adds the clock root of the logic, and each q carries one logic
-# flop input with its wire.
+# Each sampler decision reaches the demux through 1 kohm a latch delay after
+# its own phase rises. The clk2g load adds the clock root of the logic, and
+# each q carries one logic flop input with its wire.
 EDGE = 15e-12
 DRIVE_OHMS = 1000.0
 LATCH_DELAY = 30e-12
-FIRST_EDGE = 100e-12
 LOGIC_CLOCK_LOAD = 2e-15
 Q_LOAD = 1e-15
+
+# Divider clocks
+# The nominal run takes copies of clk0 and clk4. Every other run replays them
+# from the nominal run, moved by its offset, because an ideal line there cost
+# half as much again and stopped on a time step. Each run's own clk0 must stay
+# within REPLAY_TOLERANCE of the nominal run's, so the replay still follows
+# the ring. It stayed within 0.03 ps at tt.
+REPLAY_FILE = "divider_clocks.txt"
+REPLAY_TOLERANCE = 0.25e-12
+
+# Bias block and clock generator
+# Both runs take the clock path's tail bias from the bias block's net named
+# here, so a move of that bias is a change of one line.
+BIAS_INSTANCE = "xbias iref nbias pbias vcm vdd vss bias"
+CLOCK_BIAS = "nbias"
+CLOCK_INSTANCE = "xclk"
+WINDOW_LEAVES = ("dco_stage", "clk_buf", "cml2cmos", "bias", "sampler", "div2", "demux2")
+LEVELS = ("dco", "clockgen")
+
+# Sampler decisions
+# Rows of eight PRBS7 bits step on clk0 and each phase takes its bit on its
+# own rise, so the data follow the ring at any frequency. The threshold bridge
+# sees a crossing at the first time point past it, so a launch comes up to one
+# time step late.
+PRBS_LENGTH = 7
+THRESHOLD_DELAY = 1e-12
+LOGIC_DELAY = 1e-12
 
 # Transient
 STEP = 2e-12
 RAMP = 50e-12
 SETTLE = 1.0e-9
 WORDS = 8
-STOP = SETTLE + (WORDS + 1) * 2 * CYCLE
+# Run an eighth of a cycle beyond the last word, so a ring up to 0.7% slower
+# than 4 GHz still leaves every word inside the run.
+STOP = SETTLE + (WORDS + 1) * 2 * CYCLE + CYCLE / 8
 
 # Word sampling, as fractions of the clk2g period after its rising edge
 SAMPLE_FRACTIONS = (0.5, 0.94)
@@ -46,6 +74,16 @@ HIGH_LEVEL = 0.7
 # Offset sweep
 COARSE_OFFSETS = (-60e-12, -30e-12, 0.0, 30e-12, 60e-12)
 REFINE_STEPS = 2
+
+# Ring code
+# Short runs of the clock generator with the lane's gates on every clock pick
+# the code. The first starts cold at band acquisition's band at tt, and each
+# later one from the ring's last state, which settles within two cycles.
+FIRST_CODE = (23, 0)
+RING_STOP = 1.5e-9
+RING_SETTLE = 0.5e-9
+RING_TOLERANCE = 1e-3
+RING_ATTEMPTS = 5
 
 # Clock path run
 # Bench ring phases drive clk_buf and cml2cmos as in clockgen, and each clock
@@ -70,6 +108,14 @@ LATEST_EDGE = CYCLE / 16
 def sampler_decisions(cycles):
     """Return the decision of sampler K in 4 GHz cycle n as row n, column K."""
     return np.array(tx.prbs7(cycles * PHASES), dtype=np.int8).reshape(cycles, PHASES)
+
+
+def prbs_masks(count):
+    """Return PRBS7 bits 7 to 6 + count, each as the mask of the first seven bits whose XOR gives it."""
+    masks = [1 << bit for bit in range(PRBS_LENGTH)]
+    while len(masks) < PRBS_LENGTH + count:
+        masks.append(masks[-7] ^ masks[-6])
+    return masks[PRBS_LENGTH:]
 
 
 # Checks
@@ -265,96 +311,236 @@ def clock_figures(time, clocks, vdd, period, start):
     return np.array(duties), phase_errors(rising, period)
 
 
+def clock_period(time, clock, vdd, start):
+    """Return the period of a clock from a straight line through its rises at half the supply after start.
+
+    Every interval between rises must lie within an eighth of the mean, so a
+    missing or extra edge fails.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    settled = time >= start
+    if np.count_nonzero(settled) < 2:
+        raise MeasurementError(f"the waveform ends before {start * 1e9:.2f} ns")
+    rises = crossings(time[settled], clock[settled], vdd / 2, +1)
+    if rises.size < 3:
+        raise MeasurementError(f"{rises.size} rising edges after {start * 1e9:.2f} ns, need three")
+    intervals = np.diff(rises)
+    if np.any(np.abs(intervals - intervals.mean()) > intervals.mean() / 8):
+        raise MeasurementError(f"rises come {intervals.min() * 1e12:.1f} to {intervals.max() * 1e12:.1f} ps apart")
+    return float(np.polyfit(np.arange(rises.size), rises, 1)[0])
+
+
 # Deck
 
-def source_line(name, node, points):
-    """Return a PWL source through the drive resistance."""
-    pairs = " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
-    return (f"v{name} {node}_source 0 pwl({pairs})\n"
-            f"r{name} {node}_source {node} {DRIVE_OHMS:g}\n")
+def cell_files(env, leaves):
+    """Return the files that a deck includes after its header, and the leaves taken from circuits/.
 
-
-def clock_points(delay, stop, skipped=0):
-    """Return PWL points of a 50% duty clock whose first rise is centred on delay.
-
-    The first `skipped` pulses are left out.
+    The bench's netlist comes first, then the leaves that it lacks from their
+    schematics, then the dco and clockgen levels.
     """
-    points = [(0.0, 0)]
-    start = delay + skipped * CYCLE
-    while start - EDGE / 2 < stop:
-        points.append((start - EDGE / 2, 0))
-        points.append((start + EDGE / 2, "{vdd}"))
-        points.append((start + CYCLE / 2 - EDGE / 2, "{vdd}"))
-        points.append((start + CYCLE / 2 + EDGE / 2, 0))
-        start += CYCLE
-    return points
+    netlist = env["netlist"].read_text().lower()
+    missing = [cell for cell in leaves if f".subckt {cell} " not in netlist]
+    files = [env["netlist"], *(ROOT / "circuits" / f"{cell}.sp" for cell in missing),
+             *(ROOT / "circuits" / f"{level}.sp" for level in LEVELS)]
+    return files, missing
 
 
-def data_points(phase, bits):
-    """Return PWL points of sampler data that changes a latch delay after its phase rises."""
-    points = [(0.0, 0)]
-    level = 0
-    for cycle, bit in enumerate(bits):
-        if bit == level:
-            continue
-        centre = FIRST_EDGE + phase * PHASE_STEP + cycle * CYCLE + LATCH_DELAY
-        points.append((centre - EDGE / 2, "{vdd}" if level else 0))
-        points.append((centre + EDGE / 2, "{vdd}" if bit else 0))
-        level = bit
-    return points
+def gate_loads(cells_text, clocks, real=()):
+    """Return the gates that rx_afe's instances hang on the clocks, leaving out the cells in real."""
+    afe_text = (ROOT / "circuits" / "rx_afe.sp").read_text()
+    kept = [line for line in dco.logical_lines(afe_text)
+            if line[0] not in "xX" or dco.instance_of(line)[2] not in real]
+    return dco.input_device_loads("\n".join(kept), cells_text, clocks)
 
 
-def write_deck(folder, header, netlist, name, offset, decisions, state):
-    """Write one transient with the divider clock moved by offset.
+def clock_generator_lines(code, vdd, ring_state=None):
+    """Return the bias block, the ring code, the clock generator and the ring's start.
 
-    State 1 leaves out the divider's first clock pulse, so clk2g takes the other phase.
+    ring_state holds the ring nets o0p to o3n, as a ring run leaves them;
+    without it the ring starts cold as in the DCO bench.
     """
-    lines = [f"* demux2 at clk2g offset {offset * 1e12:+.2f} ps\n",
-             f".include {header}\n", f".include {netlist}\n\n"]
-
-    # Supplies, ramped because the run starts from zero
-    ramp = f"pwl(0 0 {RAMP * 1e12:g}p {{vdd}})"
-    lines.append(f"vdemux vdd_demux 0 {ramp}\nvdivider vdd_divider 0 {ramp}\n\n")
-
-    # Clock phases
-    for phase in range(PHASES):
-        points = clock_points(FIRST_EDGE + phase * PHASE_STEP, STOP)
-        lines.append(source_line(f"clk{phase}", f"clk{phase}", points))
-
-    # Divider clocks, moved by the offset
-    # The divider has its own copy of phases 0 and 4, so clk2g moves against the
-    # sampler phases while it still drives its real load.
-    start = FIRST_EDGE + offset
-    lines.append(source_line("divclk", "divider_clk", clock_points(start, STOP, state)))
-    lines.append(source_line("divclkb", "divider_clkb", clock_points(start + CYCLE / 2, STOP, state)))
-
-    # Sampler decisions
-    for phase in range(PHASES):
-        lines.append(source_line(f"d{phase}", f"d{phase}", data_points(phase, decisions[:, phase])))
-
-    # Blocks and loads
+    band, fine = code
+    bands = " ".join(f"band{bit}" for bit in reversed(range(dco.BAND_BITS)))
+    fines = " ".join(f"fine{bit}" for bit in reversed(range(dco.FINE_BITS)))
     clocks = " ".join(f"clk{phase}" for phase in reversed(range(PHASES)))
+    return ["* bias from the lane's reference current", "Iref vdd iref 20u", BIAS_INSTANCE, "",
+            "* ring code", *dco.control_sources(band, fine, vdd), "",
+            "* clock generator", f"{CLOCK_INSTANCE} {CLOCK_BIAS} {bands} {fines} {clocks} vdd vss clockgen", "",
+            "* ring start", *dco.ring_ic(f"{CLOCK_INSTANCE}.xdco", vdd, ring_state)]
+
+
+def decision_lines(vdd):
+    """Return the XSPICE lines that drive d0 to d7 with the rows of sampler_decisions.
+
+    A register on clk0 holds the first seven bits of a row, and XOR gates give
+    its last bit and the next row. Phase k takes bit k on its own rise, except
+    phase 0, whose rise steps the register, so it takes the first bit of the
+    next row. Each bit then ramps over EDGE behind DRIVE_OHMS, centred a latch
+    delay after its phase crosses half the supply.
+    """
+    seed = tx.prbs7(PRBS_LENGTH)
+    masks = prbs_masks(PHASES)
+    capture = LATCH_DELAY - THRESHOLD_DELAY - LOGIC_DELAY - EDGE / 2
+    timing = (f"set_delay={LOGIC_DELAY:g} reset_delay={LOGIC_DELAY:g} "
+              f"rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g}")
+    phases = [f"phase{phase}" for phase in reversed(range(PHASES))]
+    lines = [
+        f".model decision_threshold adc_bridge in_low={vdd / 2:.5g} in_high={vdd / 2:.5g} "
+        f"rise_delay={THRESHOLD_DELAY:g} fall_delay={THRESHOLD_DELAY:g}",
+        f".model decision_gate d_xor rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g}",
+        f".model decision_low d_dff ic=0 clk_delay={LOGIC_DELAY:g} {timing}",
+        f".model decision_high d_dff ic=1 clk_delay={LOGIC_DELAY:g} {timing}",
+        f".model decision_capture d_dff ic=0 clk_delay={capture:g} {timing}",
+        f".model decision_output dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 "
+        f"t_rise={EDGE:g} t_fall={EDGE:g}",
+        f"Athreshold [{' '.join(f'clk{phase}' for phase in reversed(range(PHASES)))}] [{' '.join(phases)}] "
+        "decision_threshold",
+    ]
+
+    # Row register and gates
+    for bit in range(PRBS_LENGTH):
+        model = "decision_high" if seed[bit] else "decision_low"
+        lines.append(f"Arow{bit} next{bit} phase0 NULL NULL row{bit} NULL {model}")
+    for index, mask in enumerate(masks):
+        output = "row7" if index == 0 else f"next{index - 1}"
+        inputs = " ".join(f"row{bit}" for bit in range(PRBS_LENGTH) if mask >> bit & 1)
+        lines.append(f"Agate_{output} [{inputs}] {output} decision_gate")
+
+    # Bit of each phase
+    sources = ["next0", *(f"row{phase}" for phase in range(1, PHASES))]
+    for phase, source in enumerate(sources):
+        lines.append(f"Acapture{phase} {source} phase{phase} NULL NULL bit{phase} NULL decision_capture")
+    bits = " ".join(f"bit{phase}" for phase in reversed(range(PHASES)))
+    drives = " ".join(f"d{phase}_source" for phase in reversed(range(PHASES)))
+    lines.append(f"Aoutput [{bits}] [{drives}] decision_output")
+    lines += [f"Rd{phase} d{phase}_source d{phase} {DRIVE_OHMS:g}" for phase in range(PHASES)]
+    return lines
+
+
+def divider_delay(offset, state, period=None):
+    """Return how far the divider's clocks lag clk0 and clk4 for an offset and a divider state.
+
+    A negative offset lags by a ring period more, and state 1 adds a period, so
+    that clk2g takes the other phase of clk0. Only these need the period.
+    """
+    if state not in (0, 1):
+        raise MeasurementError(f"divider state {state!r}, not 0 or 1")
+    if not math.isfinite(offset):
+        raise MeasurementError(f"offset {offset} is not finite")
+    if offset >= 0 and state == 0 and period is None:
+        return offset
+    if period is None or not period > 0:
+        raise MeasurementError(f"a ring period of {period} s cannot place offset {offset} in state {state}")
+    if abs(offset) >= period / 2:
+        raise MeasurementError(f"offset {offset * 1e12:.1f} ps is half a ring period or more")
+    return offset + (period if offset < 0 else 0.0) + state * period
+
+
+def divider_clock_lines(delay, replay=None):
+    """Return the divider's clocks: copies of clk0 and clk4, or the nominal run's clk0 and clk4 played delay later.
+
+    replay names the file that replay_text wrote from the nominal run.
+    """
+    if delay == 0 and replay is None:
+        return ["Edivider_clk divider_clk vss clk0 vss 1", "Edivider_clkb divider_clkb vss clk4 vss 1"]
+    if replay is None or not delay >= 0:
+        raise MeasurementError(f"a divider clock delay of {delay} s needs the nominal run's clocks")
+    return [f".model divider_replay filesource file=\"{replay}\" amploffset=[0 0] amplscale=[1 1] "
+            f"timeoffset={delay:.6e} timescale=1 timerelative=false amplstep=false",
+            "Adivider_clocks %vd([divider_clk vss divider_clkb vss]) divider_replay"]
+
+
+def replay_text(waves):
+    """Return the file that replays clk0 and clk4 of a run, a line of time, clk0 and clk4 for each point."""
+    time_axis = np.asarray(waves["time"], dtype=float)
+    columns = [np.asarray(waves[clock], dtype=float) for clock in ("clk0", "clk4")]
+    if time_axis.size < 2 or any(column.shape != time_axis.shape for column in columns):
+        raise MeasurementError("the nominal run's clocks do not share one time axis of two points or more")
+    if not (np.all(np.isfinite(time_axis)) and all(np.all(np.isfinite(column)) for column in columns)):
+        raise MeasurementError("the nominal run's clocks hold a value that is not finite")
+    if time_axis[0] != 0 or np.any(np.diff(time_axis) <= 0):
+        raise MeasurementError("the nominal run's time axis does not rise from zero")
+    return "".join(f"{moment:.9e} {first:.6e} {second:.6e}\n"
+                   for moment, first, second in zip(time_axis, *columns))
+
+
+def tracking_error(reference, waves, vdd, start):
+    """Return the largest distance between the clk0 rises of a run and those of the reference run after start."""
+    rises = []
+    for run in (reference, waves):
+        settled = run["time"] >= start
+        rises.append(crossings(run["time"][settled], run["clk0"][settled], vdd / 2, +1))
+    if rises[0].size < 2 or rises[0].size != rises[1].size:
+        raise MeasurementError(f"clk0 rises {rises[1].size} times after {start * 1e9:.2f} ns against "
+                               f"{rises[0].size} in the nominal run")
+    return float(np.abs(rises[1] - rises[0]).max())
+
+
+def ramp(start, vdd):
+    """Return a PWL supply that rises over RAMP from start."""
+    points = [(0.0, 0.0)] + ([(start, 0.0)] if start > 0 else []) + [(start + RAMP, vdd)]
+    return "pwl(" + " ".join(f"{time * 1e12:.3f}p {level:.4g}" for time, level in points) + ")"
+
+
+def control_lines(stop, name, saved, extra=()):
+    """Return the options and control block of a transient that writes saved and echoes its end."""
+    return [".options minbreak=1e-15", *OPERATING_POINT_OPTIONS, "", ".control", "set num_threads=1",
+            "option klu", *OPERATING_POINT_CONTROL,
+            f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",
+            f"wrdata {name}.txt {saved}", *extra,
+            "let reached = time[length(time) - 1]", "echo \"reached = $&reached\"", ".endc", ".end", ""]
+
+
+def write_deck(env, folder, name, code, delay, ring_state=None, replay=None):
+    """Write one window run: the clock generator clocks the demux, and the divider's clocks lag by delay.
+
+    The demux, divider and samplers load the clocks as in the lane: the demux
+    itself, and the gates of the others. The divider's supply rises as its
+    clocks arrive, so a delay moves its whole start.
+    """
+    vdd = env["vdd"]
+    files, _ = cell_files(env, WINDOW_LEAVES)
+    cells_text = "\n".join(path.read_text() for path in files)
+    clocks = [f"clk{phase}" for phase in range(PHASES)]
     data = " ".join(f"d{phase}" for phase in reversed(range(PHASES)))
     outputs = " ".join(f"q{bit}" for bit in reversed(range(BITS)))
-    lines.append("\nxdivider divider_clk divider_clkb clk2g clk2gb vdd_divider 0 div2\n")
-    lines.append(f"xdemux {data} {clocks} clk2g {outputs} vdd_demux 0 demux2\n")
-    lines.append(f"clogic clk2g 0 {LOGIC_CLOCK_LOAD:g}\n")
-    for bit in range(BITS):
-        lines.append(f"cq{bit} q{bit} 0 {Q_LOAD:g}\n")
-
-    # Run and save
-    # The run starts from zero with uic, because the operating point of so many
-    # dynamic nodes at rest does not converge.
-    vectors = ["clk0", "divider_clk", "clk2g"] + [f"q{bit}" for bit in range(BITS)]
+    vectors = ["clk0", "clk4", "divider_clk", "clk2g"] + [f"q{bit}" for bit in range(BITS)]
     saved = " ".join(f"v({vector})" for vector in vectors) + " i(vdemux) i(vdivider)"
-    lines.append(f"\n.tran {STEP * 1e12:g}p {STOP * 1e9:.4f}n uic\n")
-    lines.append(".control\nset num_threads=1\nrun\n"
-                 f"wrdata {name}.txt {saved}\n"
-                 "let reached = time[length(time) - 1]\n"
-                 "echo \"reached = $&reached\"\n.endc\n.end\n")
+    lines = [f"* demux2 with the divider's clocks {delay * 1e12:.2f} ps behind the ring",
+             f".include {env['header']}", *(f".include {path}" for path in files), "",
+             "* supplies", f"Vdd vdd vss {vdd:.4g}", "Vss vss 0 0", "",
+             *clock_generator_lines(code, vdd, ring_state), "",
+             "* gates of the samplers and the divider on the clocks", *gate_loads(cells_text, clocks, ("demux2",)), "",
+             "* sampler decisions", *decision_lines(vdd), "",
+             "* divider clocks", *divider_clock_lines(delay, replay), "",
+             "* divider and demux, powered after the operating point",
+             f"Vdemux vdd_demux vss {ramp(0.0, vdd)}", f"Vdivider vdd_divider vss {ramp(delay, vdd)}",
+             "xdivider divider_clk divider_clkb clk2g clk2gb vdd_divider vss div2",
+             f"xdemux {data} {' '.join(reversed(clocks))} clk2g {outputs} vdd_demux vss demux2",
+             f"Clogic clk2g vss {LOGIC_CLOCK_LOAD:g}", *(f"Cq{bit} q{bit} vss {Q_LOAD:g}" for bit in range(BITS)), "",
+             *control_lines(STOP, name, saved)]
     deck = pathlib.Path(folder, f"{name}.sp")
-    deck.write_text("".join(lines))
+    deck.write_text("\n".join(lines))
     return deck, vectors + ["idemux", "idivider"]
+
+
+def ring_deck(env, folder, code, ring_state=None):
+    """Write a run of the clock generator alone at code, with the gates of the lane on every clock."""
+    vdd = env["vdd"]
+    files, _ = cell_files(env, WINDOW_LEAVES)
+    cells_text = "\n".join(path.read_text() for path in files)
+    clocks = [f"clk{phase}" for phase in range(PHASES)]
+    name = f"ring_b{code[0]:02d}_f{code[1]:03d}"
+    lines = [f"* ring at band {code[0]} fine {code[1]}",
+             f".include {env['header']}", *(f".include {path}" for path in files), "",
+             "* supplies", f"Vdd vdd vss {vdd:.4g}", "Vss vss 0 0", "",
+             *clock_generator_lines(code, vdd, ring_state), "",
+             "* gates of the lane on the clocks", *gate_loads(cells_text, clocks), "",
+             *control_lines(RING_STOP, name, "v(clk0)", dco.state_lines(f"{CLOCK_INSTANCE}.", dco.RING_NODES))]
+    deck = pathlib.Path(folder, f"{name}.sp")
+    deck.write_text("\n".join(lines))
+    return deck, name
 
 
 def clock_path_deck(env, folder):
@@ -363,14 +549,11 @@ def clock_path_deck(env, folder):
     lines = ["* clock path with the lane's loads", f".include {env['header']}", f".include {env['netlist']}"]
 
     # Take the leaves that the bench's netlist lacks from circuits/
-    # The bench's cell list names div2, demux2 and cml2cmos only, so clk_buf, the
-    # sampler and the bias block come from their schematics until it names them.
     missing = [cell for cell in CLOCK_PATH_LEAVES if f".subckt {cell} " not in netlist]
     lines += [f".include {ROOT / 'circuits' / f'{cell}.sp'}" for cell in missing]
 
     # Supplies and bias
-    lines += ["", f"Vdd vdd vss {env['vdd']:.4g}", "Vss vss 0 0", "Iref vdd iref 20u",
-              "xbias iref nbias pbias vcm vdd vss bias", ""]
+    lines += ["", f"Vdd vdd vss {env['vdd']:.4g}", "Vss vss 0 0", "Iref vdd iref 20u", BIAS_INSTANCE, ""]
 
     # Ring phases 45 degrees apart
     lines.append("* ring phases")
@@ -386,7 +569,7 @@ def clock_path_deck(env, folder):
     # Buffers and converters
     lines += ["", "* clock path"]
     for phase in range(PHASES):
-        lines += [f"xbuf{phase} ring{phase}p ring{phase}n buf{phase}p buf{phase}n nbias vdd vss clk_buf",
+        lines += [f"xbuf{phase} ring{phase}p ring{phase}n buf{phase}p buf{phase}n {CLOCK_BIAS} vdd vss clk_buf",
                   f"xconv{phase} buf{phase}p buf{phase}n clk{phase} vdd vss cml2cmos"]
 
     # Loads of the lane
@@ -419,6 +602,79 @@ def run_clock_path(env):
         print(f"clk{phase}: duty cycle {duties[phase] * 100:.2f}%, phase error {errors[phase] * 1e12:+.2f} ps",
               flush=True)
     return duties, errors
+
+
+# Ring code
+
+def law_code(code, frequency, target=TARGET_FREQUENCY):
+    """Return the code that the DCO bench's rough period law puts at target, from a run at code.
+
+    The band is the highest whose fine-0 frequency the law puts at or below
+    target, as band acquisition leaves it, and fine is rounded within its rails.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasurementError(f"ring frequency of {frequency} Hz")
+    top = 1 / frequency / dco.relative_period(code)
+    slower = [band for band in range(dco.TOP_BAND + 1)
+              if top * dco.relative_period((band, dco.FINE_RAILS[0])) >= 1 / target]
+    band = max(slower) if slower else 0
+    fine = (dco.relative_period((band, dco.FINE_RAILS[0])) - 1 / (target * top)) / dco.PERIOD_PER_CODE
+    return band, int(min(max(round(fine), dco.FINE_RAILS[0]), dco.FINE_RAILS[1]))
+
+
+def next_code(runs, target=TARGET_FREQUENCY):
+    """Return the code to run next, from runs that map the codes run so far, in order, to their frequencies.
+
+    The latest run's band stays while a fine code within the rails reaches
+    target. The fine step comes from the band's two runs nearest target, or from
+    the rough period law with one. Otherwise law_code picks the band afresh.
+    """
+    if not runs:
+        raise MeasurementError("no ring run to start from")
+    if not all(math.isfinite(frequency) and frequency > 0 for frequency in runs.values()):
+        raise MeasurementError(f"ring frequencies {list(runs.values())}")
+    latest = list(runs)[-1]
+    band = latest[0]
+    points = sorted(((fine, 1 / frequency) for (run_band, fine), frequency in runs.items() if run_band == band),
+                    key=lambda point: abs(point[1] - 1 / target))
+    fine, period = points[0]
+    if len(points) > 1:
+        slope = (points[1][1] - period) / (points[1][0] - fine)
+    else:
+        slope = -dco.PERIOD_PER_CODE * period / dco.relative_period((band, fine))
+    if not slope < 0:
+        raise MeasurementError(f"band {band} does not speed up with fine: {points}")
+    wanted = fine + (1 / target - period) / slope
+    if dco.FINE_RAILS[0] - 0.5 <= wanted <= dco.FINE_RAILS[1] + 0.5:
+        return band, int(min(max(round(wanted), dco.FINE_RAILS[0]), dco.FINE_RAILS[1]))
+    return law_code(latest, runs[latest], target)
+
+
+def run_ring(env, code, ring_state=None):
+    """Simulate the clock generator at code and return its frequency and the ring's last state."""
+    deck, name = ring_deck(env, env["dir"], code, ring_state)
+    log_text = ngspice.run(deck, env["dir"], stop_time=RING_STOP)
+    waves = read_wrdata(pathlib.Path(env["dir"], f"{name}.txt"), ["clk0"])
+    frequency = 1 / clock_period(waves["time"], waves["clk0"], env["vdd"], RING_SETTLE)
+    print(f"ring at band {code[0]} fine {code[1]}: {frequency / 1e9:.4f} GHz", flush=True)
+    return frequency, dco.read_state(log_text, code, dco.RING_NODES)
+
+
+def find_code(env):
+    """Return a code within RING_TOLERANCE of 4 GHz, its frequency and the ring's state there."""
+    runs = {}
+    code, ring_state = FIRST_CODE, None
+    for _ in range(RING_ATTEMPTS):
+        frequency, ring_state = run_ring(env, code, ring_state)
+        runs[code] = frequency
+        if abs(frequency / TARGET_FREQUENCY - 1) <= RING_TOLERANCE:
+            return code, frequency, ring_state
+        code = next_code(runs)
+        if code in runs:
+            break
+    tried = ", ".join(f"band {band} fine {fine} at {value / 1e9:.4f} GHz" for (band, fine), value in runs.items())
+    raise MeasurementError(f"no code came within {RING_TOLERANCE * 1e6:.0f} ppm of "
+                           f"{TARGET_FREQUENCY / 1e9:g} GHz: {tried}")
 
 
 # Measurement
@@ -487,22 +743,32 @@ def timing(waves, vdd):
     return divider, output, supply
 
 
-def run_offset(env, decisions, offset, state, label):
-    """Simulate one offset and return whether every word matched, the cycle shift and the waveforms."""
+def run_offset(env, plan, decisions, offset, state, label):
+    """Simulate one offset and return whether every word matched, the cycle shift and the waveforms.
+
+    plan holds the ring's code and start, and once the nominal run has given
+    them, its waveforms, its replay file and the ring period.
+    """
     name = f"demux2_{label}"
-    deck, vectors = write_deck(env["dir"], env["header"], env["netlist"], name, offset, decisions, state)
+    delay = divider_delay(offset, state, plan.get("period"))
+    deck, vectors = write_deck(env, env["dir"], name, plan["code"], delay, plan["ring_state"], plan.get("replay"))
     ngspice.run(deck, env["dir"], stop_time=STOP)
     waves = read_wrdata(pathlib.Path(env["dir"], f"{name}.txt"), vectors)
+    if "nominal" in plan:
+        error = tracking_error(plan["nominal"], waves, env["vdd"], SETTLE)
+        if error > REPLAY_TOLERANCE:
+            raise MeasurementError(f"clk0 moved {error * 1e12:.3f} ps from the nominal run, so the divider's "
+                                   "replayed clocks no longer follow the ring")
     words, _ = capture_words(waves, env["vdd"])
     shift, errors = word_errors(words[:WORDS], decisions)
     passed = errors == 0
     verdict = "pass" if passed else f"fail, {errors} wrong bits"
     print(f"offset {offset * 1e12:+7.2f} ps, divider state {state}: {verdict} "
-          f"over {WORDS} words (cycle shift {shift})", flush=True)
+          f"over {WORDS} words (cycle shift {shift}, divider clocks {delay * 1e12:.2f} ps late)", flush=True)
     return passed, shift, waves
 
 
-def refine(env, decisions, results, nominal_pass):
+def refine(env, plan, decisions, results, nominal_pass):
     """Bisect each edge of the passing run that lies inside the sweep."""
     if not nominal_pass:
         return
@@ -514,7 +780,7 @@ def refine(env, decisions, results, nominal_pass):
             if not outside:
                 break
             middle = round((inner + outside[0]) / 2, 15)
-            results[middle], _, _ = run_offset(env, decisions, middle, 0, f"{middle * 1e12:+.2f}ps")
+            results[middle], _, _ = run_offset(env, plan, decisions, middle, 0, f"{middle * 1e12:+.2f}ps")
 
 
 def main():
@@ -522,26 +788,39 @@ def main():
     env = ngspice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     print(f"demux2 bench at {env['corner']}: vdd {env['vdd']} V, {env['temp']} C", flush=True)
-    cycles = int(math.ceil((STOP - FIRST_EDGE) / CYCLE)) + 2
-    decisions = sampler_decisions(cycles)
+    _, missing = cell_files(env, WINDOW_LEAVES)
+    if missing:
+        print(f"window runs: {', '.join(missing)} from circuits/, not in the bench's netlist", flush=True)
+    decisions = sampler_decisions(int(math.ceil(STOP / CYCLE)) + 4)
 
     # Clock path into the lane's loads
     lowest_duty, highest_duty, phase_error = clock_summary(*run_clock_path(env))
 
-    # Coarse sweep from one divider state
+    # Ring code near 4 GHz
+    code, frequency, ring_state = find_code(env)
+    plan = {"code": code, "ring_state": ring_state}
+    print(f"window runs at band {code[0]} fine {code[1]}, {frequency / 1e9:.4f} GHz", flush=True)
+
+    # Nominal offset, whose clocks and ring period the other runs replay
     results = {}
-    for offset in COARSE_OFFSETS:
-        results[offset], shift, waves = run_offset(env, decisions, offset, 0, f"{offset * 1e12:+.0f}ps")
-        if offset == 0.0:
-            nominal_shift, nominal_waves = shift, waves
+    results[0.0], nominal_shift, nominal_waves = run_offset(env, plan, decisions, 0.0, 0, "+0ps")
+    plan["period"] = clock_period(nominal_waves["time"], nominal_waves["clk0"], env["vdd"], SETTLE)
+    pathlib.Path(env["dir"], REPLAY_FILE).write_text(replay_text(nominal_waves))
+    plan.update(nominal=nominal_waves, replay=REPLAY_FILE)
+    print(f"ring period {plan['period'] * 1e12:.3f} ps over the words", flush=True)
 
     # Other divider state at the nominal offset
-    other_pass, other_shift, _ = run_offset(env, decisions, 0.0, 1, "state1")
+    other_pass, other_shift, _ = run_offset(env, plan, decisions, 0.0, 1, "state1")
     if (other_shift - nominal_shift) % 2 != 1:
         raise MeasurementError("both divider runs put clk2g on the same phase of clk0")
 
+    # Coarse sweep from one divider state
+    for offset in COARSE_OFFSETS:
+        if offset not in results:
+            results[offset], _, _ = run_offset(env, plan, decisions, offset, 0, f"{offset * 1e12:+.0f}ps")
+
     # Edges of the window
-    refine(env, decisions, results, results[0.0])
+    refine(env, plan, decisions, results, results[0.0])
     low, high = passing_window(results.items())
     if not other_pass:
         print("the other divider state fails at the nominal offset, so the window is empty")
@@ -553,7 +832,7 @@ def main():
 
     # Delays and current at the nominal offset
     divider, output, supply = timing(nominal_waves, env["vdd"])
-    print(f"{len(results) + 2} transients, {time.time() - began:.0f} s wall", flush=True)
+    print(f"{len(results) + 1} window transients, {time.time() - began:.0f} s wall", flush=True)
 
     print(f"window_ps = {(high - low) * 1e12:.2f}")
     print(f"supply_ua = {supply * 1e6:.1f}")

@@ -1,14 +1,17 @@
 """Demux bench measurement tests."""
 
+import pathlib
+
 import numpy as np
 
 from model import tx
 import pytest
 
-from benches import demux2
+from benches import dco, demux2
 from model.measure import MeasurementError
 from tests.deck_checks import check_operating_point
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 PS = 1e-12
 VDD = 0.7
 PERIOD = 2 * demux2.CYCLE
@@ -399,3 +402,417 @@ def test_clock_figures_with_rises_on_the_window_ends():
     duties, errors = demux2.clock_figures(time, clocks, VDD, CLOCK_PERIOD, 1.5e-9)
     assert duties == pytest.approx(np.full(8, 0.5), abs=2e-4)
     assert np.abs(errors).max() < 0.01 * PS
+
+
+# Sampler decisions
+
+def generator_rows(count):
+    """Step the decision generator's logic as the deck wires it, from its seed."""
+    masks = demux2.prbs_masks(demux2.PHASES)
+    state = tx.prbs7(demux2.PRBS_LENGTH)
+    rows = []
+    for _ in range(count):
+        values = [sum(state[bit] for bit in range(7) if mask >> bit & 1) % 2 for mask in masks]
+        rows.append(state + values[:1])
+        state = values[1:]
+    return np.array(rows)
+
+
+def test_generator_logic_gives_the_sampler_decisions():
+    assert np.array_equal(generator_rows(300), demux2.sampler_decisions(300))
+
+
+def test_masks_of_known_bits():
+    masks = demux2.prbs_masks(8)
+    assert masks[0] == 0b0000011
+    assert masks[6] == 0b1000011
+    assert masks[7] == 0b0000101
+
+
+def deck_lines(text, prefix):
+    return [line.split() for line in text.splitlines() if line.startswith(prefix)]
+
+
+def test_decision_deck_wires_the_generator():
+    text = "\n".join(demux2.decision_lines(VDD))
+    seed = tx.prbs7(7)
+    rows = {fields[0]: fields for fields in deck_lines(text, "Arow")}
+    for bit in range(7):
+        assert rows[f"Arow{bit}"][1:6] == [f"next{bit}", "phase0", "NULL", "NULL", f"row{bit}"]
+        assert rows[f"Arow{bit}"][-1] == ("decision_high" if seed[bit] else "decision_low")
+    gates = {fields[-2]: fields for fields in deck_lines(text, "Agate_")}
+    for index, mask in enumerate(demux2.prbs_masks(8)):
+        output = "row7" if index == 0 else f"next{index - 1}"
+        inputs = " ".join(gates[output][1:-2]).strip("[]").split()
+        assert inputs == [f"row{bit}" for bit in range(7) if mask >> bit & 1]
+        assert len(inputs) >= 2
+    captures = {fields[0]: fields[1:6] for fields in deck_lines(text, "Acapture")}
+    assert captures["Acapture0"] == ["next0", "phase0", "NULL", "NULL", "bit0"]
+    for phase in range(1, 8):
+        assert captures[f"Acapture{phase}"] == [f"row{phase}", f"phase{phase}", "NULL", "NULL", f"bit{phase}"]
+    for phase in range(8):
+        assert f"Rd{phase} d{phase}_source d{phase} 1000" in text
+
+
+def test_decisions_launch_a_latch_delay_after_half_the_supply():
+    text = "\n".join(demux2.decision_lines(VDD))
+    threshold = next(line for line in text.splitlines() if "adc_bridge" in line)
+    assert "in_low=0.35 " in threshold and "in_high=0.35 " in threshold
+    capture = next(line for line in text.splitlines() if line.startswith(".model decision_capture"))
+    delay = float(capture.split("clk_delay=")[1].split()[0])
+    total = delay + demux2.THRESHOLD_DELAY + demux2.LOGIC_DELAY + demux2.EDGE / 2
+    assert total / PS == pytest.approx(demux2.LATCH_DELAY / PS)
+    output = next(line for line in text.splitlines() if "dac_bridge" in line)
+    assert "t_rise=1.5e-11" in output and "out_high=0.7" in output
+
+
+# Ring period
+
+def test_period_of_a_known_clock():
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    clock = square(time, 37 * PS, 251.3 * PS)
+    assert demux2.clock_period(time, clock, VDD, 1e-9) / PS == pytest.approx(251.3, abs=0.01)
+
+
+def test_period_ignores_edges_before_the_start():
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    clock = np.where(time < 0.8e-9, square(time, 10 * PS, 200 * PS), square(time, 10 * PS, 250 * PS))
+    assert demux2.clock_period(time, clock, VDD, 1e-9) / PS == pytest.approx(250, abs=0.01)
+
+
+def test_period_with_a_missing_rise_raises():
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    clock = square(time, 10 * PS, 250 * PS)
+    clock[(time > 1.7e-9) & (time < 1.95e-9)] = 0.0
+    with pytest.raises(MeasurementError):
+        demux2.clock_period(time, clock, VDD, 1e-9)
+
+
+@pytest.mark.parametrize("start", [2.9e-9, 3.5e-9])
+def test_period_with_too_few_rises_raises(start):
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    with pytest.raises(MeasurementError):
+        demux2.clock_period(time, square(time, 10 * PS, 250 * PS), VDD, start)
+
+
+def test_period_of_a_garbled_clock_raises():
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    clock = square(time, 10 * PS, 250 * PS)
+    clock[4000] = np.nan
+    with pytest.raises(MeasurementError):
+        demux2.clock_period(time, clock, VDD, 1e-9)
+
+
+# Divider clocks
+
+def test_divider_delays_of_known_offsets():
+    period = 251 * PS
+    assert demux2.divider_delay(30 * PS, 0) == pytest.approx(30 * PS)
+    assert demux2.divider_delay(30 * PS, 0, period) == pytest.approx(30 * PS)
+    assert demux2.divider_delay(-60 * PS, 0, period) == pytest.approx(191 * PS)
+    assert demux2.divider_delay(0.0, 1, period) == pytest.approx(251 * PS)
+    assert demux2.divider_delay(-30 * PS, 1, period) == pytest.approx(472 * PS)
+
+
+@pytest.mark.parametrize("offset, state, period", [
+    (-30 * PS, 0, None),
+    (0.0, 1, None),
+    (0.0, 2, 250 * PS),
+    (130 * PS, 0, 250 * PS),
+    (-125 * PS, 0, 250 * PS),
+    (float("nan"), 0, 250 * PS),
+    (-30 * PS, 0, -250 * PS),
+])
+def test_bad_divider_delays_raise(offset, state, period):
+    with pytest.raises(MeasurementError):
+        demux2.divider_delay(offset, state, period)
+
+
+def test_nominal_divider_clocks_copy_clk0_and_clk4():
+    assert demux2.divider_clock_lines(0.0) == ["Edivider_clk divider_clk vss clk0 vss 1",
+                                               "Edivider_clkb divider_clkb vss clk4 vss 1"]
+
+
+def test_moved_divider_clocks_replay_the_nominal_run():
+    lines = demux2.divider_clock_lines(205.03 * PS, "divider_clocks.txt")
+    model = lines[0].split()
+    assert model[:3] == [".model", "divider_replay", "filesource"]
+    assert 'file="divider_clocks.txt"' in model
+    assert "timeoffset=2.050300e-10" in model and "amplscale=[1" in model
+    assert lines[1] == "Adivider_clocks %vd([divider_clk vss divider_clkb vss]) divider_replay"
+
+
+@pytest.mark.parametrize("delay, replay", [(42.5 * PS, None), (-1 * PS, "divider_clocks.txt"),
+                                           (float("nan"), "divider_clocks.txt")])
+def test_divider_clocks_without_a_replay_or_with_a_bad_delay_raise(delay, replay):
+    with pytest.raises(MeasurementError):
+        demux2.divider_clock_lines(delay, replay)
+
+
+def replay_waves():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    return {"time": time, "clk0": square(time, 30 * PS, CLOCK_PERIOD), "clk4": square(time, 155 * PS, CLOCK_PERIOD)}
+
+
+def test_replay_holds_time_clk0_and_clk4_in_order():
+    waves = replay_waves()
+    rows = np.array([[float(value) for value in line.split()] for line in demux2.replay_text(waves).splitlines()])
+    assert rows.shape == (waves["time"].size, 3)
+    assert rows[:, 0] == pytest.approx(waves["time"], abs=1e-20)
+    assert rows[:, 1] == pytest.approx(waves["clk0"], abs=1e-6)
+    assert rows[:, 2] == pytest.approx(waves["clk4"], abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "reversed", "late start", "one point"])
+def test_garbled_replay_raises(change):
+    waves = replay_waves()
+    if change == "nan":
+        waves["clk4"][100] = np.nan
+    elif change == "short":
+        waves["clk0"] = waves["clk0"][:-1]
+    elif change == "reversed":
+        waves["time"] = waves["time"].copy()
+        waves["time"][[10, 11]] = waves["time"][[11, 10]]
+    elif change == "late start":
+        waves["time"] = waves["time"] + 1 * PS
+    else:
+        waves = {key: value[:1] for key, value in waves.items()}
+    with pytest.raises(MeasurementError):
+        demux2.replay_text(waves)
+
+
+def test_tracking_error_of_a_known_shift():
+    reference = replay_waves()
+    later = dict(reference, clk0=square(reference["time"], 30.3 * PS, CLOCK_PERIOD))
+    assert demux2.tracking_error(reference, later, VDD, 0.5e-9) / PS == pytest.approx(0.3, abs=0.01)
+    assert demux2.tracking_error(later, reference, VDD, 0.5e-9) / PS == pytest.approx(0.3, abs=0.01)
+    assert demux2.tracking_error(reference, reference, VDD, 0.5e-9) == 0.0
+
+
+def test_tracking_error_of_a_missing_rise_raises():
+    reference = replay_waves()
+    broken = dict(reference, clk0=np.where(reference["time"] > 1.5e-9, 0.0, reference["clk0"]))
+    with pytest.raises(MeasurementError):
+        demux2.tracking_error(reference, broken, VDD, 0.5e-9)
+
+
+# Ring code
+
+@pytest.mark.parametrize("wanted", [(23, 40), (31, 200), (8, 3), (16, 119)])
+def test_law_code_lands_where_the_law_puts_the_target(wanted):
+    frequency = 4e9 * dco.relative_period(wanted) / dco.relative_period((31, 0))
+    assert demux2.law_code((31, 0), frequency) == wanted
+    assert demux2.law_code((5, 77), frequency * dco.relative_period((31, 0)) / dco.relative_period((5, 77))) == wanted
+
+
+def test_law_code_takes_the_highest_band_below_the_target():
+    low = 5e9 / dco.relative_period((20, 0))
+    assert demux2.law_code((20, 0), low, target=low * 1.0001) == (20, 0)
+    band, fine = demux2.law_code((20, 0), low, target=low * 0.9999)
+    assert band == 19 and fine > 100
+
+
+@pytest.mark.parametrize("frequency, code", [(1e9, (31, 255)), (20e9, (0, 0))])
+def test_law_code_stops_at_the_rails(frequency, code):
+    assert demux2.law_code((16, 128), frequency) == code
+
+
+@pytest.mark.parametrize("frequency", [0.0, -4e9, float("nan")])
+def test_law_code_of_a_stopped_ring_raises(frequency):
+    with pytest.raises(MeasurementError):
+        demux2.law_code((16, 128), frequency)
+
+
+def test_next_code_steps_fine_by_the_law_from_one_run():
+    frequency = 4e9 * (1 - 10 * dco.PERIOD_PER_CODE / dco.relative_period((20, 50)))
+    assert demux2.next_code({(20, 50): frequency}) == (20, 60)
+    assert demux2.next_code({(20, 50): 4e9 ** 2 / frequency}) == (20, 40)
+
+
+def test_next_code_steps_fine_between_two_runs():
+    periods = {40: 251.0 * PS, 60: 249.0 * PS}
+    runs = {(20, fine): 1 / period for fine, period in periods.items()}
+    assert demux2.next_code(runs) == (20, 50)
+    assert demux2.next_code(dict(reversed(list(runs.items())))) == (20, 50)
+    runs = {(20, fine): 1 / period for fine, period in {40: 252.0 * PS, 60: 251.0 * PS}.items()}
+    assert demux2.next_code(runs) == (20, 80)
+
+
+def test_next_code_keeps_the_two_runs_nearest_the_target():
+    runs = {(20, 0): 1 / (262 * PS), (20, 60): 1 / (249 * PS), (20, 40): 1 / (251 * PS)}
+    assert demux2.next_code(runs) == (20, 50)
+
+
+def test_next_code_leaves_a_band_that_cannot_reach_the_target():
+    runs = {(20, 200): 1 / (262 * PS)}
+    assert demux2.next_code(runs) == demux2.law_code((20, 200), 1 / (262 * PS))
+    assert demux2.next_code(runs)[0] > 20
+
+
+def test_next_code_follows_the_latest_band():
+    runs = {(16, 128): 3.5e9, (21, 100): 3.99e9}
+    assert demux2.next_code(runs)[0] == 21
+
+
+@pytest.mark.parametrize("runs", [{}, {(20, 40): 0.0}, {(20, 40): 4e9, (20, 60): 3.9e9}])
+def test_bad_ring_runs_raise(runs):
+    with pytest.raises(MeasurementError):
+        demux2.next_code(runs)
+
+
+def fake_ring(monkeypatch, frequency_of):
+    runs = []
+
+    def run_ring(env, code, ring_state=None):
+        runs.append((code, ring_state))
+        return frequency_of(code), {"after": code}
+
+    monkeypatch.setattr(demux2, "run_ring", run_ring)
+    return runs
+
+
+def test_code_search_follows_a_ring_off_the_law(monkeypatch):
+    # The ring's fine step is 15% steeper than the law's and its band step 10% shallower
+    def frequency_of(code):
+        return 5.3e9 / (1 + 0.038 * (31 - code[0]) - 0.0004 * code[1])
+
+    runs = fake_ring(monkeypatch, frequency_of)
+    code, frequency, state = demux2.find_code({})
+    assert abs(frequency / 4e9 - 1) <= demux2.RING_TOLERANCE
+    assert frequency == frequency_of(code)
+    assert state == {"after": code}
+    assert runs[0] == (demux2.FIRST_CODE, None)
+    assert all(runs[index][1] == {"after": runs[index - 1][0]} for index in range(1, len(runs)))
+    assert len(runs) <= demux2.RING_ATTEMPTS
+
+
+def test_code_search_of_a_ring_that_cannot_reach_4_ghz_raises(monkeypatch):
+    fake_ring(monkeypatch, lambda code: 3.5e9 * (1 + 0.0001 * code[1]))
+    with pytest.raises(MeasurementError, match="no code came within"):
+        demux2.find_code({})
+
+
+# Window and ring decks
+
+CELLS = ("bias", "clk_buf", "cml2cmos", "demux2", "div2", "sampler")
+
+
+def lane_env(tmp_path, cells=CELLS):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells))
+    return {"header": tmp_path / "header.spice", "netlist": netlist, "vdd": VDD, "dir": tmp_path}
+
+
+def source_nodes(text):
+    """Return the nodes of every independent or controlled source and behavioural element."""
+    nodes = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "VvIiEeBbGgHhFf":
+            nodes.update(fields[1:3])
+    return nodes
+
+
+def test_window_deck_clocks_the_demux_from_the_clock_generator(tmp_path):
+    env = lane_env(tmp_path)
+    deck, vectors = demux2.write_deck(env, tmp_path, "window", (23, 40), 0.0)
+    text = deck.read_text()
+    lines = text.splitlines()
+    check_operating_point(text)
+    assert "set num_threads=1" in text
+    assert ".include " + str(ROOT / "circuits" / "dco_stage.sp") in lines
+    assert ".include " + str(ROOT / "circuits" / "clockgen.sp") in lines
+    assert demux2.BIAS_INSTANCE in lines
+    clock_generator = next(line for line in lines if line.startswith("xclk "))
+    assert clock_generator.split() == ["xclk", "nbias", "band4", "band3", "band2", "band1", "band0",
+                                       *(f"fine{bit}" for bit in range(7, -1, -1)),
+                                       *(f"clk{phase}" for phase in range(7, -1, -1)), "vdd", "vss", "clockgen"]
+    assert any(line.startswith(".ic v(xclk.o0p)=") for line in lines)
+    assert not any(clock in source_nodes(text) for clock in (f"clk{phase}" for phase in range(8)))
+    assert "pulse" not in text.lower()
+    touching = {line.split()[0] for line in lines
+                if not line.startswith(("*", ".")) and set(line.replace("[", " ").replace("]", " ").split())
+                & {f"clk{phase}" for phase in range(8)}}
+    assert {name for name in touching if not name.startswith("Nload")} == {
+        "xclk", "xdemux", "Athreshold", "Edivider_clk", "Edivider_clkb"}
+    demux = next(line for line in lines if line.startswith("xdemux "))
+    assert demux.split()[9:18] == [*(f"clk{phase}" for phase in range(7, -1, -1)), "clk2g"]
+    assert "xdivider divider_clk divider_clkb clk2g clk2gb vdd_divider vss div2" in lines
+    assert vectors[:4] == ["clk0", "clk4", "divider_clk", "clk2g"]
+    assert "Edivider_clk divider_clk vss clk0 vss 1" in lines
+
+
+def gate_fins(text, clock):
+    """Return the gate fins that the load lines hang on a clock, by flavour and rail."""
+    fins = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("Nload") and fields[2] == clock:
+            count = int(next(field for field in fields if field.startswith("m=")).split("=")[1])
+            nfin = int(next(field for field in fields if field.startswith("nfin=")).split("=")[1])
+            key = (fields[5], fields[1])
+            fins[key] = fins.get(key, 0) + count * nfin
+    return fins
+
+
+def test_window_deck_loads_the_clocks_with_the_samplers_and_the_divider(tmp_path):
+    env = lane_env(tmp_path)
+    text = demux2.write_deck(env, tmp_path, "window", (23, 40), 0.0)[0].read_text()
+    sampler = {("nmos_lvt", "vss"): 32, ("pmos_lvt", "vdd"): 24}
+    for phase in (1, 2, 3, 5, 6, 7):
+        assert gate_fins(text, f"clk{phase}") == sampler
+    # div2 takes 12 PMOS and 12 NMOS gate fins on each of its clocks
+    assert gate_fins(text, "clk0") == {("nmos_lvt", "vss"): 44, ("pmos_lvt", "vdd"): 36}
+    assert gate_fins(text, "clk4") == {("nmos_lvt", "vss"): 44, ("pmos_lvt", "vdd"): 36}
+
+
+def test_window_deck_delays_the_divider_and_its_supply(tmp_path):
+    env = lane_env(tmp_path)
+    text = demux2.write_deck(env, tmp_path, "window", (23, 40), 191 * PS, replay="divider_clocks.txt")[0].read_text()
+    lines = text.splitlines()
+    assert "Adivider_clocks %vd([divider_clk vss divider_clkb vss]) divider_replay" in lines
+    assert "timeoffset=1.910000e-10" in text
+    assert not any(line.startswith("Edivider") for line in lines)
+    assert "Vdivider vdd_divider vss pwl(0.000p 0 191.000p 0 241.000p 0.7)" in lines
+    assert "Vdemux vdd_demux vss pwl(0.000p 0 50.000p 0.7)" in lines
+
+
+def test_window_deck_starts_the_ring_from_a_given_state(tmp_path):
+    env = lane_env(tmp_path)
+    state = {f"o{stage}{side}": 0.4 + 0.01 * stage + (0.05 if side == "p" else 0) for stage in range(4) for side in "pn"}
+    text = demux2.write_deck(env, tmp_path, "window", (23, 40), 0.0, state)[0].read_text()
+    assert ".ic v(xclk.o2p)=0.4700 v(xclk.o2n)=0.4200" in text.splitlines()
+
+
+def test_ring_deck_runs_the_clock_generator_with_every_lane_gate(tmp_path):
+    env = lane_env(tmp_path)
+    deck, name = demux2.ring_deck(env, tmp_path, (12, 7))
+    text = deck.read_text()
+    check_operating_point(text)
+    assert name == "ring_b12_f007"
+    assert "Vband3 band3 vss 0.7" in text and "Vband2 band2 vss 0" in text and "Vfine0 fine0 vss 0.7" in text
+    assert not any(line.startswith(("xdemux", "xdivider", "A")) for line in text.splitlines())
+    # Every phase carries a sampler and 12 PMOS and 12 NMOS gate fins of the demux or the divider
+    for phase in range(8):
+        assert gate_fins(text, f"clk{phase}") == {("nmos_lvt", "vss"): 44, ("pmos_lvt", "vdd"): 36}
+    assert 'echo "state o3n = $&state_value"' in text
+    assert f"wrdata {name}.txt v(clk0)" in text
+
+
+def test_bias_net_of_the_clock_path_is_named_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(demux2, "CLOCK_BIAS", "cbias")
+    env = lane_env(tmp_path)
+    window = demux2.write_deck(env, tmp_path, "window", (23, 40), 0.0)[0].read_text()
+    assert next(line for line in window.splitlines() if line.startswith("xclk ")).split()[1] == "cbias"
+    path = demux2.clock_path_deck(env, tmp_path)[0].read_text()
+    buffers = [line.split() for line in path.splitlines() if line.startswith("xbuf")]
+    assert len(buffers) == 8 and all(fields[5] == "cbias" for fields in buffers)
+
+
+def test_leaves_missing_from_the_netlist_come_from_circuits(tmp_path):
+    env = lane_env(tmp_path, ("demux2", "div2", "cml2cmos"))
+    files, missing = demux2.cell_files(env, demux2.WINDOW_LEAVES)
+    assert missing == ["dco_stage", "clk_buf", "bias", "sampler"]
+    assert files[0] == env["netlist"]
+    assert files[-2:] == [ROOT / "circuits" / "dco.sp", ROOT / "circuits" / "clockgen.sp"]
+    assert ROOT / "circuits" / "sampler.sp" in files
