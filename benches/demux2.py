@@ -78,9 +78,10 @@ REFINE_STEPS = 2
 # Ring code
 # Short runs of the clock generator with the lane's gates on every clock pick
 # the code. The first starts cold at band acquisition's band at tt, and each
-# later one from the ring's last state, which settles within two cycles.
+# later one from the ring's last state, which settles within two cycles. The
+# period comes from the rises after RING_SETTLE, at least three down to 2.4 GHz.
 FIRST_CODE = (23, 0)
-RING_STOP = 1.5e-9
+RING_STOP = 1.75e-9
 RING_SETTLE = 0.5e-9
 RING_TOLERANCE = 1e-3
 RING_ATTEMPTS = 5
