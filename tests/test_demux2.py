@@ -419,10 +419,12 @@ def generator_rows(count):
 
 
 def test_generator_logic_gives_the_sampler_decisions():
+    print("the generator's register and gates step through 300 rows of the sampler decisions")
     assert np.array_equal(generator_rows(300), demux2.sampler_decisions(300))
 
 
 def test_masks_of_known_bits():
+    print("bits 7, 13 and 14 of PRBS7 are b0^b1, b0^b1^b6 and b0^b2")
     masks = demux2.prbs_masks(8)
     assert masks[0] == 0b0000011
     assert masks[6] == 0b1000011
@@ -434,6 +436,7 @@ def deck_lines(text, prefix):
 
 
 def test_decision_deck_wires_the_generator():
+    print("the deck's register, gates and captures follow the masks, phase 0 taking the next row")
     text = "\n".join(demux2.decision_lines(VDD))
     seed = tx.prbs7(7)
     rows = {fields[0]: fields for fields in deck_lines(text, "Arow")}
@@ -455,6 +458,7 @@ def test_decision_deck_wires_the_generator():
 
 
 def test_decisions_launch_a_latch_delay_after_half_the_supply():
+    print("a decision's edge is centred 30 ps after its phase crosses half the supply")
     text = "\n".join(demux2.decision_lines(VDD))
     threshold = next(line for line in text.splitlines() if "adc_bridge" in line)
     assert "in_low=0.35 " in threshold and "in_high=0.35 " in threshold
@@ -469,18 +473,21 @@ def test_decisions_launch_a_latch_delay_after_half_the_supply():
 # Ring period
 
 def test_period_of_a_known_clock():
+    print("a 251.3 ps clock reads 251.3 ps")
     time = np.arange(0, 3e-9, 0.5 * PS)
     clock = square(time, 37 * PS, 251.3 * PS)
     assert demux2.clock_period(time, clock, VDD, 1e-9) / PS == pytest.approx(251.3, abs=0.01)
 
 
 def test_period_ignores_edges_before_the_start():
+    print("a 200 ps start before the window does not move a 250 ps period")
     time = np.arange(0, 3e-9, 0.5 * PS)
     clock = np.where(time < 0.8e-9, square(time, 10 * PS, 200 * PS), square(time, 10 * PS, 250 * PS))
     assert demux2.clock_period(time, clock, VDD, 1e-9) / PS == pytest.approx(250, abs=0.01)
 
 
 def test_period_with_a_missing_rise_raises():
+    print("a clock with a missing rise fails")
     time = np.arange(0, 3e-9, 0.5 * PS)
     clock = square(time, 10 * PS, 250 * PS)
     clock[(time > 1.7e-9) & (time < 1.95e-9)] = 0.0
@@ -490,12 +497,14 @@ def test_period_with_a_missing_rise_raises():
 
 @pytest.mark.parametrize("start", [2.9e-9, 3.5e-9])
 def test_period_with_too_few_rises_raises(start):
+    print("a window with fewer than three rises fails")
     time = np.arange(0, 3e-9, 0.5 * PS)
     with pytest.raises(MeasurementError):
         demux2.clock_period(time, square(time, 10 * PS, 250 * PS), VDD, start)
 
 
 def test_period_of_a_garbled_clock_raises():
+    print("a clock with a NaN sample fails")
     time = np.arange(0, 3e-9, 0.5 * PS)
     clock = square(time, 10 * PS, 250 * PS)
     clock[4000] = np.nan
@@ -506,6 +515,7 @@ def test_period_of_a_garbled_clock_raises():
 # Divider clocks
 
 def test_divider_delays_of_known_offsets():
+    print("offsets and divider states map to their delays behind clk0")
     period = 251 * PS
     assert demux2.divider_delay(30 * PS, 0) == pytest.approx(30 * PS)
     assert demux2.divider_delay(30 * PS, 0, period) == pytest.approx(30 * PS)
@@ -524,16 +534,19 @@ def test_divider_delays_of_known_offsets():
     (-30 * PS, 0, -250 * PS),
 ])
 def test_bad_divider_delays_raise(offset, state, period):
+    print("a delay that needs a missing period, a bad state or too large an offset fails")
     with pytest.raises(MeasurementError):
         demux2.divider_delay(offset, state, period)
 
 
 def test_nominal_divider_clocks_copy_clk0_and_clk4():
+    print("the nominal run copies clk0 and clk4 to the divider")
     assert demux2.divider_clock_lines(0.0) == ["Edivider_clk divider_clk vss clk0 vss 1",
                                                "Edivider_clkb divider_clkb vss clk4 vss 1"]
 
 
 def test_moved_divider_clocks_replay_the_nominal_run():
+    print("a moved run replays the nominal clocks at its delay")
     lines = demux2.divider_clock_lines(205.03 * PS, "divider_clocks.txt")
     model = lines[0].split()
     assert model[:3] == [".model", "divider_replay", "filesource"]
@@ -545,6 +558,7 @@ def test_moved_divider_clocks_replay_the_nominal_run():
 @pytest.mark.parametrize("delay, replay", [(42.5 * PS, None), (-1 * PS, "divider_clocks.txt"),
                                            (float("nan"), "divider_clocks.txt")])
 def test_divider_clocks_without_a_replay_or_with_a_bad_delay_raise(delay, replay):
+    print("a moved run without a replay, or a negative delay, fails")
     with pytest.raises(MeasurementError):
         demux2.divider_clock_lines(delay, replay)
 
@@ -555,6 +569,7 @@ def replay_waves():
 
 
 def test_replay_holds_time_clk0_and_clk4_in_order():
+    print("the replay file holds time, clk0 and clk4 in that order")
     waves = replay_waves()
     rows = np.array([[float(value) for value in line.split()] for line in demux2.replay_text(waves).splitlines()])
     assert rows.shape == (waves["time"].size, 3)
@@ -565,6 +580,7 @@ def test_replay_holds_time_clk0_and_clk4_in_order():
 
 @pytest.mark.parametrize("change", ["nan", "short", "reversed", "late start", "one point"])
 def test_garbled_replay_raises(change):
+    print("a garbled nominal run gives no replay")
     waves = replay_waves()
     if change == "nan":
         waves["clk4"][100] = np.nan
@@ -582,6 +598,7 @@ def test_garbled_replay_raises(change):
 
 
 def test_tracking_error_of_a_known_shift():
+    print("a clk0 0.3 ps late reads 0.3 ps either way round")
     reference = replay_waves()
     later = dict(reference, clk0=square(reference["time"], 30.3 * PS, CLOCK_PERIOD))
     assert demux2.tracking_error(reference, later, VDD, 0.5e-9) / PS == pytest.approx(0.3, abs=0.01)
@@ -590,6 +607,7 @@ def test_tracking_error_of_a_known_shift():
 
 
 def test_tracking_error_of_a_missing_rise_raises():
+    print("a clk0 that stops fails")
     reference = replay_waves()
     broken = dict(reference, clk0=np.where(reference["time"] > 1.5e-9, 0.0, reference["clk0"]))
     with pytest.raises(MeasurementError):
@@ -600,12 +618,14 @@ def test_tracking_error_of_a_missing_rise_raises():
 
 @pytest.mark.parametrize("wanted", [(23, 40), (31, 200), (8, 3), (16, 119)])
 def test_law_code_lands_where_the_law_puts_the_target(wanted):
+    print("a ring that follows the law lands on the code that makes 4 GHz")
     frequency = 4e9 * dco.relative_period(wanted) / dco.relative_period((31, 0))
     assert demux2.law_code((31, 0), frequency) == wanted
     assert demux2.law_code((5, 77), frequency * dco.relative_period((31, 0)) / dco.relative_period((5, 77))) == wanted
 
 
 def test_law_code_takes_the_highest_band_below_the_target():
+    print("the band whose fine 0 lies just below the target is taken")
     low = 5e9 / dco.relative_period((20, 0))
     assert demux2.law_code((20, 0), low, target=low * 1.0001) == (20, 0)
     band, fine = demux2.law_code((20, 0), low, target=low * 0.9999)
@@ -614,22 +634,26 @@ def test_law_code_takes_the_highest_band_below_the_target():
 
 @pytest.mark.parametrize("frequency, code", [(1e9, (31, 255)), (20e9, (0, 0))])
 def test_law_code_stops_at_the_rails(frequency, code):
+    print("a ring too slow or too fast for any code ends on a rail")
     assert demux2.law_code((16, 128), frequency) == code
 
 
 @pytest.mark.parametrize("frequency", [0.0, -4e9, float("nan")])
 def test_law_code_of_a_stopped_ring_raises(frequency):
+    print("a stopped ring gives no code")
     with pytest.raises(MeasurementError):
         demux2.law_code((16, 128), frequency)
 
 
 def test_next_code_steps_fine_by_the_law_from_one_run():
+    print("one run 10 codes slow or fast moves fine by 10")
     frequency = 4e9 * (1 - 10 * dco.PERIOD_PER_CODE / dco.relative_period((20, 50)))
     assert demux2.next_code({(20, 50): frequency}) == (20, 60)
     assert demux2.next_code({(20, 50): 4e9 ** 2 / frequency}) == (20, 40)
 
 
 def test_next_code_steps_fine_between_two_runs():
+    print("two runs either side of the target, in both orders, put fine between them")
     periods = {40: 251.0 * PS, 60: 249.0 * PS}
     runs = {(20, fine): 1 / period for fine, period in periods.items()}
     assert demux2.next_code(runs) == (20, 50)
@@ -639,23 +663,27 @@ def test_next_code_steps_fine_between_two_runs():
 
 
 def test_next_code_keeps_the_two_runs_nearest_the_target():
+    print("a far run of the band is left out of the step")
     runs = {(20, 0): 1 / (262 * PS), (20, 60): 1 / (249 * PS), (20, 40): 1 / (251 * PS)}
     assert demux2.next_code(runs) == (20, 50)
 
 
 def test_next_code_leaves_a_band_that_cannot_reach_the_target():
+    print("a band whose top fine is too slow gives way to the law's band")
     runs = {(20, 200): 1 / (262 * PS)}
     assert demux2.next_code(runs) == demux2.law_code((20, 200), 1 / (262 * PS))
     assert demux2.next_code(runs)[0] > 20
 
 
 def test_next_code_follows_the_latest_band():
+    print("the latest run's band is kept")
     runs = {(16, 128): 3.5e9, (21, 100): 3.99e9}
     assert demux2.next_code(runs)[0] == 21
 
 
 @pytest.mark.parametrize("runs", [{}, {(20, 40): 0.0}, {(20, 40): 4e9, (20, 60): 3.9e9}])
 def test_bad_ring_runs_raise(runs):
+    print("no run, a stopped ring or a band that slows with fine fails")
     with pytest.raises(MeasurementError):
         demux2.next_code(runs)
 
@@ -672,6 +700,7 @@ def fake_ring(monkeypatch, frequency_of):
 
 
 def test_code_search_follows_a_ring_off_the_law(monkeypatch):
+    print("the search comes within 0.1% of 4 GHz on a ring off the law")
     # The ring's fine step is 15% steeper than the law's and its band step 10% shallower
     def frequency_of(code):
         return 5.3e9 / (1 + 0.038 * (31 - code[0]) - 0.0004 * code[1])
@@ -687,6 +716,7 @@ def test_code_search_follows_a_ring_off_the_law(monkeypatch):
 
 
 def test_code_search_of_a_ring_that_cannot_reach_4_ghz_raises(monkeypatch):
+    print("a ring that cannot reach 4 GHz fails the search")
     fake_ring(monkeypatch, lambda code: 3.5e9 * (1 + 0.0001 * code[1]))
     with pytest.raises(MeasurementError, match="no code came within"):
         demux2.find_code({})
@@ -714,6 +744,7 @@ def source_nodes(text):
 
 
 def test_window_deck_clocks_the_demux_from_the_clock_generator(tmp_path):
+    print("the window deck clocks the demux from clockgen with no ideal clock")
     env = lane_env(tmp_path)
     deck, vectors = demux2.write_deck(env, tmp_path, "window", (23, 40), 0.0)
     text = deck.read_text()
@@ -756,6 +787,7 @@ def gate_fins(text, clock):
 
 
 def test_window_deck_loads_the_clocks_with_the_samplers_and_the_divider(tmp_path):
+    print("each clock carries a sampler's gates, and clk0 and clk4 the divider's")
     env = lane_env(tmp_path)
     text = demux2.write_deck(env, tmp_path, "window", (23, 40), 0.0)[0].read_text()
     sampler = {("nmos_lvt", "vss"): 32, ("pmos_lvt", "vdd"): 24}
@@ -767,6 +799,7 @@ def test_window_deck_loads_the_clocks_with_the_samplers_and_the_divider(tmp_path
 
 
 def test_window_deck_delays_the_divider_and_its_supply(tmp_path):
+    print("a moved run delays the divider's clocks and supply alike")
     env = lane_env(tmp_path)
     text = demux2.write_deck(env, tmp_path, "window", (23, 40), 191 * PS, replay="divider_clocks.txt")[0].read_text()
     lines = text.splitlines()
@@ -778,13 +811,16 @@ def test_window_deck_delays_the_divider_and_its_supply(tmp_path):
 
 
 def test_window_deck_starts_the_ring_from_a_given_state(tmp_path):
+    print("the ring starts from the state it is given")
     env = lane_env(tmp_path)
-    state = {f"o{stage}{side}": 0.4 + 0.01 * stage + (0.05 if side == "p" else 0) for stage in range(4) for side in "pn"}
+    state = {f"o{stage}{side}": 0.4 + 0.01 * stage + (0.05 if side == "p" else 0)
+             for stage in range(4) for side in "pn"}
     text = demux2.write_deck(env, tmp_path, "window", (23, 40), 0.0, state)[0].read_text()
     assert ".ic v(xclk.o2p)=0.4700 v(xclk.o2n)=0.4200" in text.splitlines()
 
 
 def test_ring_deck_runs_the_clock_generator_with_every_lane_gate(tmp_path):
+    print("the ring deck holds clockgen, the code and every lane gate")
     env = lane_env(tmp_path)
     deck, name = demux2.ring_deck(env, tmp_path, (12, 7))
     text = deck.read_text()
@@ -800,6 +836,7 @@ def test_ring_deck_runs_the_clock_generator_with_every_lane_gate(tmp_path):
 
 
 def test_bias_net_of_the_clock_path_is_named_once(tmp_path, monkeypatch):
+    print("a new clock bias net reaches both the window deck and the clock path")
     monkeypatch.setattr(demux2, "CLOCK_BIAS", "cbias")
     env = lane_env(tmp_path)
     window = demux2.write_deck(env, tmp_path, "window", (23, 40), 0.0)[0].read_text()
@@ -810,6 +847,7 @@ def test_bias_net_of_the_clock_path_is_named_once(tmp_path, monkeypatch):
 
 
 def test_leaves_missing_from_the_netlist_come_from_circuits(tmp_path):
+    print("leaves that the netlist lacks come from circuits/")
     env = lane_env(tmp_path, ("demux2", "div2", "cml2cmos"))
     files, missing = demux2.cell_files(env, demux2.WINDOW_LEAVES)
     assert missing == ["dco_stage", "clk_buf", "bias", "sampler"]
