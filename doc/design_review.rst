@@ -260,7 +260,7 @@ Findings of the review of the model and corner landings
    * - R24
      - The ring moved by 358 to 515 ppm for each millivolt of supply at the five corners. The loop cannot act for about 104 UI, so a 4.5 mV step used the half eye at ss_hot.
      - fails on silicon
-     - The clock path's tails mirror the bias block's reference diode on ``iref`` with no copy between, the band switches are SLVT with plate holds scaled to their leakage, and a 300 kΩ steal from the reference diode cancels part of the ring's own move. The ring now moves by +5.4 to +86.9 and −85.0 ppm/mV (ss_hot_rclow) at the five corners.
+     - The clock path's tails mirror the bias block's reference diode on ``iref`` with no copy between, the band switches are SLVT with plate holds small enough that their leakage barely moves the plates, and a 300 kΩ steal from the reference diode cancels part of the ring's own move. The ring now moves by +6.4 to +89.6 and −82.6 ppm/mV (ss_hot_rclow) at the five corners.
      - The DCO bench's ``supply_ppm_per_mv`` at every corner, and the logic bench case ``supply_step_while_tracking``, which steps the ring by 1000 ppm each way while tracking with no word error (design notes, "Supply rejection and analog margins").
    * - R25
      - The replica's load was 4 fins against 3 for one eighth of a cell, and its tail skipped a copy, so the cells sat 18 to 24 mV above the reference at ss_hot_rclow.
@@ -275,7 +275,7 @@ Findings of the review of the model and corner landings
    * - R27
      - The DCO bench returned the third attempt of a code whatever its residual, and the supply runs took a fourth run with no check.
      - erodes the fine-step margin
-     - A run still outside its residual after its attempts goes on at most twice more, measured over windows of 16 cycles, and then fails the bench. The supply runs and the model's table take the same rule at their own tolerances.
+     - A run still outside its residual after its attempts goes on at most four times more, each settling for 16 cycles and measured over windows of 16 cycles, and then fails the bench. The supply runs and the model's table take the same rule at their own tolerances.
      - ``tests/test_dco.py`` (a run that settles on its second attempt, one that never settles, the supply pair and the model table refusing unsettled runs, the longer windows of a further attempt).
    * - R28
      - The ctle AC sweep held every sampler clock low, so at ss_hot_rclow code 12 read 0.41 dB more boost and code 0 0.42 dB less than with four samplers evaluating.

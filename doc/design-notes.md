@@ -278,9 +278,12 @@ Figures here are from the schematic, from `signoff sim -j 1 --out DIR signoff/rx
 |---|---|---|---|---|---|---|
 | 1, commit 4bcdb23 | tails on the reference diode, 200 fF on its line and 100 fF in each stage | +14.9 | +103.6 | −113.3 | +102.0 | +27.2 |
 | 2, commit 6ee3604 | the same with no capacitor on the line | +9.3 | +100.0 | −113.3 | +104.0 | +23.3 |
-| 3, commit d120feb | SLVT band switches, 1.05 µA of off leakage held by plate resistors 0.3 times as large, a 300 kΩ steal, tails 5% larger | +5.4 | +80.0 | −85.0 | +86.9 | +8.6 |
+| 3, commit d120feb | SLVT band switches, their 1.05 µA of off leakage held by plate resistors 0.3 times as large, a 300 kΩ steal, tails 5% larger | +5.4 | +80.0 | −85.0 | +86.9 | +8.6 |
+| 3, commit 87173df | the same with plate resistors 0.05 times as large (below) | +6.4 | +82.0 | −82.6 | +89.6 | +9.5 |
 
 Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the decks but slowed band 31 by 3.8% at ss_hot, which the reach at ss_hot cannot spare. SLVT switches of the same size gave −58.8 ppm/mV there with band 31 unchanged. The steal is a 1-fin copy out of the reference diode of a current set by 300 kΩ from vdd, 1.1 to 1.9 µA with a slope of 3.3 µA/V, so the tails fall by about 170 ppm a millivolt and every corner moves down by about 20 ppm/mV. A 385 kΩ steal gave +75.6 and −82.4 ppm/mV at ss_hot and ss_hot_rclow, but it took 5% of the tails and the stage gain at ss_hot_rclow fell from 1.81 to 1.76. The tails grew by 5% to win it back (1.78 in attempt 3), which raised ss_cold to +95.4 ppm/mV, and the 300 kΩ steal centres the spread.
+
+**Band plates that follow the supply.** With SLVT switches held by resistors 0.3 times the old ones, an off plate sat at 0.38 V at ss_hot, its switch's leakage over its resistor, so the plate followed the supply through the leakage and settled over about 40 ns. In the whole CI run of commit 973f620 a supply run at ss_hot drifted by −110, −45, −26 and −22 ppm in successive runs and one at ss_hot_rclow did not settle either, so the DCO bench failed at both corners. The plate resistors are now 50 kΩ to 800 kΩ, a sixth as large again: the plates sit at about 0.06 V at ss_hot and settle within a few nanoseconds, for 20 µS of loss on the largest plate against the 4 mS load. A run that has not settled after its attempts now settles for a 16-cycle window before each of up to four further runs (DCO runs accepted unsettled, below). The ring's move and every DCO row held (last row of the table, DCO bench runs of commit 87173df).
 
 **Bias line without decoupling.** The reference diode's 20 µA drives the gate line of about 2800 tail fins, so 600 fF of decoupling gave it a time constant of a few nanoseconds. Every supply run then needed a second run to settle, and at ff_cold the top-code step read 511 ppm against the row's 500 (attempt 1). The line now carries no capacitor. The ripple of the four stages, 90 degrees apart at twice the ring frequency, and of the eight buffers cancels on it, and the same step read 435.5 ppm (attempt 2).
 
@@ -288,7 +291,7 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 
 **Clock buffer tail in triode.** `clk_buf`'s 30-fin tail sat on `nbias` at about 0.2 V of overdrive with its drain at 0.125 to 0.185 V, so it ran in triode at 0.31 to 0.41 mA, set by the ring's common mode and vdd. Its tail now has 137 fins on the reference diode: 0.32 to 0.35 mA, at least 40 mV above Vdsat (ss_hot) and 56 mV at ss_cold (operating points at the five corners). Its output common mode now moves 0.7 to 0.9 mV for each millivolt of supply, against 0.5, because its current no longer rises with vdd. `cml2cmos`'s resistor tail carries 0.29 to 0.72 mA over the corners and 0.46 mA at tt, which its size comments now say.
 
-**Fine step above the plan's 250 ppm.** The largest fine step is the LSB at the top code of band 31, 403 to 481 ppm at the five corners (attempt 3), where the capacitance is least. At ff_cold it read 377 ppm before the tails moved to the reference diode, when they ran 2.27 mA there against 1.62 mA now, so the row keeps 19 ppm of margin at ff_cold. The carries at mid-range read 175 to 300 ppm. A fine range spans 2.40 to 2.51 band steps, and a band step at the top bands is 4.0 to 4.4% because the band capacitors are binary and the top band has the least capacitance, so 255 codes cover about 10%, an average of about 400 ppm a code. A 250 ppm step over 255 codes would span 6.4%, 1.5 band steps, so with eight fine bits the plan's step and its two-band-step range cannot both hold. It takes a ninth fine bit or a proportional path of less than a code, each of which changes the logic, the model and the lane's interface, so the plan's step stays open (`dco_fine_step_plan` in the pending list). One-cycle windows on the table runs' step of a fiftieth of the period wobble by up to 25 ppm about a settled ring, so each step carries up to about 35 ppm of it.
+**Fine step above the plan's 250 ppm.** The largest fine step is the LSB at the top code of band 31, 378 to 444 ppm at the five corners (DCO bench runs of commit 87173df), where the capacitance is least. With the 300 kΩ plate resistors it read 481 ppm at ff_cold, where the first runs after the cold start had not yet settled, against 377 ppm before the tails moved to the reference diode. The carries at mid-range read 175 to 300 ppm. A fine range spans 2.40 to 2.51 band steps, and a band step at the top bands is 4.0 to 4.4% because the band capacitors are binary and the top band has the least capacitance, so 255 codes cover about 10%, an average of about 400 ppm a code. A 250 ppm step over 255 codes would span 6.4%, 1.5 band steps, so with eight fine bits the plan's step and its two-band-step range cannot both hold. It takes a ninth fine bit or a proportional path of less than a code, each of which changes the logic, the model and the lane's interface, so the plan's step stays open (`dco_fine_step_plan` in the pending list). One-cycle windows on the table runs' step of a fiftieth of the period wobble by up to 25 ppm about a settled ring, so each step carries up to about 35 ppm of it.
 
 **Demux2 window runs on ideal clocks.** The demux2 bench's window runs drove the eight phases with ideal 15 ps pulses through 1 kΩ and the data with fixed sines, while in the lane the converters drive about 80 gate fins each. Each window run now holds the bias block, the ring at a code within 0.1% of 4 GHz (found by short ring runs from the DCO bench's band rule), the clock generator and every gate that `rx_afe` hangs on the clocks. PRBS7 data launched 30 ps after each phase go through 1 kΩ with 15 ps edges. A run at another offset of `clk2g` replays the nominal run's `clk0` and `clk4` into the divider, moved by the offset, and its own `clk0` must stay within 0.25 ps of the nominal run's. The window stayed at 90.0 ps at tt and 82.5 ps at ss_hot, and `clk0` to `clk2g` grew by 2.0 and 3.6 ps on the converters' real edges, while the bench's CPU time rose from 766 to 1331 s at tt and from 763 to 1260 s at ss_hot (demux2 bench runs on commit 9a245b9 and on the change, schematic). The bench is not part of CI.
 
@@ -296,7 +299,7 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 
 **Long lane at ss_hot.** `make lane-long` runs the ss_hot lane over three PRBS7 periods (`doc/long-lane.md`). On the circuits of commit 9a245b9 it compared 381 bits with no errors, an eye width of 0.499 UI over all of them and 0.520, 0.522 and 0.522 UI over each period, and a ring rate of −92 ppm over all bits and −109, −249 and −182 ppm over each period (run of commit 6c9c23e, schematic). The earlier reading of 0.41 UI over 381 bits against 0.47 UI over the first 127 did not come back on that commit.
 
-**DCO runs accepted unsettled.** `run_code` returned its third attempt whatever its residual, and the supply runs took a fourth run with no check. A run still outside its residual after its attempts now goes on at most twice more and then fails the bench. The further runs measure over windows of 16 cycles, because at ff_cold band 11 fine 254 the one-cycle windows of a settled ring wobbled by up to 25 ppm on the fiftieth-period step (0.2 ppm on a 1.2 ps step, the same deck), and two moves of one sign in that wobble read as a ring still settling, so five runs failed the bench there (run of the netlists of commit d120feb before the longer windows). On windows of eight cycles the same code settled in its fourth run with 4.7 ppm to come, too close to the 5 ppm allowed, so the windows are 16 cycles. The model table keeps its looser tolerances, and an anchor or point outside them fails the table.
+**DCO runs accepted unsettled.** `run_code` returned its third attempt whatever its residual, and the supply runs took a fourth run with no check. A run still outside its residual after its attempts now goes on at most four times more and then fails the bench. Each further run settles for 16 cycles and measures over windows of 16 cycles, because at ff_cold band 11 fine 254 the one-cycle windows of a settled ring wobbled by up to 25 ppm on the fiftieth-period step (0.2 ppm on a 1.2 ps step, the same deck), and two moves of one sign in that wobble read as a ring still settling, so five runs failed the bench there (run of the netlists of commit d120feb before the longer windows). On windows of eight cycles the same code settled in its fourth run with 4.7 ppm to come, too close to the 5 ppm allowed, so the windows are 16 cycles. The model table keeps its looser tolerances, and an anchor or point outside them fails the table.
 
 **ctle sweep saw precharged samplers only.** The AC sweep held every sampler clock low. At ss_hot_rclow, with four adjacent sampler clocks high, code 12 gave 16.67 dB against 17.08 dB and code 0 −0.99 dB against −0.57 dB. The sweep now runs every code twice in one deck, with the samplers precharged and with phases 0 to 3 evaluating, and reports the lower boost at every code from 1 to 12 and the higher one at code 0. An evaluating sampler's operating point leaves its latch at the balance point, and its input capacitance there lay within 0.5% of a resolved latch's at 8 GHz, so the AC loading stands. The second loading costs 12 to 15 CPU s a corner, almost all of it in operating points.
 
