@@ -18,7 +18,7 @@ Nsteal iref nsteal vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7
 
 * buffered nbias copy
 Nref_sink pref iref vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 15.8 to 16.3 uA into pref
-Nref_pdiode pref pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 5 uA a fin
+Nref_pdiode pref pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 4.0 uA a fin
 Nref_pcopy nbias pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
 Nbias_diode nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 13.6 to 16.8 uA
 Cnbias nbias vss {1p*cspread}
