@@ -16,58 +16,58 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-The figures below come from the whole CI run of commit b698d41 (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and a read-only copy of the shared folder beside it), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
+The figures below come from the whole CI run of commit 3df44a7 (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and a read-only copy of the shared folder beside it), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| trained band, fine + fraction (model) | none | 22, 131 + 19/4096 | 31, 111 + 2954/4096 | 11, 132 + 9/4096 | 31, 84 + 3301/4096 | 8, 92 + 4083/4096 |
-| boost code (model) | none | 10 | 10 | 10 | 8 | 10 |
-| lock phase after the best instant (model) | none | +0.216 UI | +0.124 UI | +0.169 UI | +0.160 UI | +0.246 UI |
-| worst lock time of 96 cases (model) | ≤ 50 µs | 37.9 µs | 36.7 µs | 35.9 µs | 37.3 µs | 36.4 µs |
+| trained band, fine + fraction (model) | none | 23, 108 + 594/4096 | 31, 94 + 0/4096 | 12, 91 + 4039/4096 | 30, 136 + 4092/4096 | 10, 98 + 14/4096 |
+| boost code (model) | none | 8 | 10 | 12 | 12 | 10 |
+| lock phase after the best instant (model) | none | +0.237 UI | +0.078 UI | +0.202 UI | +0.090 UI | +0.191 UI |
+| worst lock time of 96 cases (model) | ≤ 50 µs | 38.0 µs | 36.8 µs | 37.1 µs | 37.8 µs | 37.3 µs |
 | lane errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 288.3 mV | 195.0 mV | 144.3 mV | 274.1 mV | 276.0 mV |
-| lane eye width | ≥ 0.4 UI at the slow corners | 0.62 UI | 0.52 UI | 0.71 UI | 0.54 UI | 0.71 UI |
-| vote balance, (early − late)/(early + late) | none | +0.00 | −0.25 | +0.00 | −0.25 | +0.00 |
-| ring against the bit rate over the compared bits | none | +1 ppm | −110 ppm | +92 ppm | +598 ppm | +120 ppm |
-| lane's phase less the model's lock phase | none | −0.014 UI | −0.011 UI | −0.019 UI | −0.028 UI | −0.026 UI |
-| clock runs before the lane | none | 2 | 1 | 2 | 1 | 1 |
-| model eye at the lane's decision instants | none (model) | 279.6 mV | 191.5 mV | 144.4 mV | 265.9 mV | 274.3 mV |
-| model eye against the lane's | ≤ 20% | 3.0% | 1.8% | 0.1% | 3.0% | 0.6% |
-| model eye at the model loop's own instants | none (model) | 223.5 mV | 165.0 mV | 125.2 mV | 249.9 mV | 222.1 mV |
-| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.91 pJ/bit | 0.70 pJ/bit | 0.79 pJ/bit | 0.68 pJ/bit | 1.18 pJ/bit |
-| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −265 | −223 | −266 | −289 | −261 |
-| boost at 8 GHz, code 12 | ≥ 15 dB at the slow corners |  | 20.35 dB | 17.08 dB | 23.06 dB |  |
-| boost at 8 GHz, code 0 | ≤ 0 dB at the slow corners |  | −1.10 dB | −0.57 dB | −1.22 dB |  |
+| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 398.1 mV | 262.7 mV | 232.9 mV | 397.3 mV | 396.7 mV |
+| lane eye width | ≥ 0.4 UI at the slow corners | 0.48 UI | 0.51 UI | 0.66 UI | 0.46 UI | 0.71 UI |
+| vote balance, (early − late)/(early + late) | none | +0.22 | −0.09 | −0.44 | −0.41 | +0.00 |
+| ring against the bit rate over the compared bits | none | +969 ppm | +575 ppm | +157 ppm | +152 ppm | −93 ppm |
+| lane's phase less the model's lock phase | none | −0.135 UI | −0.046 UI | −0.016 UI | −0.006 UI | +0.010 UI |
+| clock runs before the lane | none | 2 | 1 | 1 | 2 | 2 |
+| model eye at the lane's decision instants | none (model) | 391.0 mV | 256.7 mV | 230.7 mV | 386.7 mV | 382.8 mV |
+| model eye against the lane's | ≤ 20% | 1.8% | 2.3% | 0.9% | 2.7% | 3.5% |
+| model eye at the model loop's own instants | none (model) | 339.9 mV | 200.4 mV | 216.2 mV | 335.0 mV | 341.4 mV |
+| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.83 pJ/bit | 0.68 pJ/bit | 0.76 pJ/bit | 0.66 pJ/bit | 1.02 pJ/bit |
+| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −439 | −158 | −281 | −193 | −439 |
+| boost at 8 GHz, code 12, worse of precharged and evaluating samplers | ≥ 15 dB at the slow corners |  | 19.34 dB | 15.26 dB | 21.39 dB |  |
+| boost at 8 GHz, code 0, worse of precharged and evaluating samplers | ≤ 0 dB at the slow corners |  | −1.63 dB | −1.33 dB | −2.13 dB |  |
 | sampler offset after trim, worst of 20 seeds and both histories | ≤ 10 mV | 4.25 mV | 5.25 mV | 5.25 mV | 4.75 mV | 4.25 mV |
-| DCO fine step, operating band and band 31 | ≤ 500 ppm | 404.4 ppm | 427.7 ppm | 381.2 ppm | 444.3 ppm | 376.8 ppm |
-| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.20 to 5.87 GHz | 1.54 to 4.24 GHz | 3.06 to 7.48 GHz | 1.53 to 4.30 GHz | 3.33 to 8.39 GHz |
-| DCO stage gain | none | 3.70 | 3.03 | 1.81 | 4.00 | 3.96 |
-| DCO supply sensitivity | none | +379 ppm/mV | +516 ppm/mV | +183 ppm/mV | +428 ppm/mV | +354 ppm/mV |
-| sampler clock duty cycle, loaded DCO run | none | 50.2 to 50.6% | 50.1 to 50.5% | 48.8 to 49.2% | 50.3 to 50.6% | 50.3 to 50.6% |
-| sampler clock phase error, loaded DCO run | none | 0.62 ps | 0.70 ps | 0.70 ps | 0.62 ps | 0.57 ps |
+| DCO fine step, operating band and band 31 | ≤ 500 ppm | 439.3 ppm | 415.6 ppm | 377.7 ppm | 443.8 ppm | 439.6 ppm |
+| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.12 to 5.77 GHz | 1.52 to 4.28 GHz | 3.02 to 7.52 GHz | 1.53 to 4.36 GHz | 3.16 to 8.16 GHz |
+| DCO stage gain | none | 3.31 | 3.01 | 1.78 | 4.01 | 3.17 |
+| DCO supply sensitivity | none | +6.4 ppm/mV | +82.0 ppm/mV | −82.6 ppm/mV | +89.6 ppm/mV | +9.5 ppm/mV |
+| sampler clock duty cycle, loaded DCO run | none | 50.1 to 50.5% | 50.2 to 50.5% | 48.5 to 48.9% | 50.3 to 50.6% | 50.0 to 50.4% |
+| sampler clock phase error, loaded DCO run | none | 0.59 ps | 0.69 ps | 0.68 ps | 0.62 ps | 0.54 ps |
 
-Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The three faults were caught. The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 25 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. Re-centring moved the trained tt lane from band 23 at fine 36 to band 22 at fine 131 and the ss_hot_rclow lane from band 12 at fine 42 to band 11 at fine 132, and the second fine search raised the worst lock time from 26.9 to 27.8 µs in the run of commit 6625d89 to 35.9 to 37.9 µs. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
+Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The three faults were caught. The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 26 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. The clock path's tails now mirror the bias block's reference diode, so the ring moves by +6.4 to +89.6 and −82.6 ppm for a millivolt of supply, against +183 to +516 ppm/mV in the run of commit b698d41. The eq replica now matches a cell, so every eq cell sits within 2 mV of its reference, and the eq's higher gain moved the model's boost at tt from 10 to 8. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
 
-The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.011 to 0.028 UI from the lane's, so its eye at its own instants reads 8.8 to 22.5% below the lane's. The lane's ring ran 598 ppm fast at ss_cold over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
+The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.006 to 0.135 UI from the lane's, so its eye at its own instants reads 7.2 to 23.7% below the lane's. The lane's ring ran 969 ppm fast at tt and 575 ppm fast at ss_hot over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
 
 `make launch-shift` runs the ss_hot lane bench twice side by side, once as placed and once with its launch 0.2 UI later than the lock phase puts it, each into its own folder under `build/signoff/launch_shift`. The target fails when either run fails, and otherwise `tools/launch_shift.py` prints both vote balances and fails unless they have opposite signs. On commit 6625d89 each run cost about 17 CPU minutes, and the balance was −0.250 as placed and +0.312 with the shift, with no errors in 127 bits in either lane and an eye of 195.2 and 187.1 mV (schematic).
 
 ## Sign-off cost
 
-The whole CI run of commit b698d41 took 41 minutes on 8 cores and 235.2 CPU minutes (14112 CPU s, from the shell's own account of every step it ran), against an aim of 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes with about 15 CPU minutes left for the logic's flow and its fault. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time. No bench takes a run from another.
+The whole CI run of commit 3df44a7 took 50 minutes on 8 cores and 295.2 CPU minutes (17712 CPU s, from the shell's own account of every step it ran), against an aim of 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes with about 15 CPU minutes left for the logic's flow and its fault. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time. No bench takes a run from another.
 
 | Bench | Runs at a corner | Corners | CPU s a corner | CPU minutes |
 |---|---|---|---|---|
-| lane | 11 or 12 DCO table runs (six anchors on a coarse step), 3 eq decks, 15 sampler runs, the eqos deck, the lane case's training, one or two clock runs of 4 ns, the lane deck of 215 bits at 3 ps | 5 | 949 to 1189 | 89.5 |
-| model | the same block runs, then 97 training cases | 5 | 860 to 1036 | 77.2 |
-| sampler | 29 decision decks over 20 seeds | 5 | 265 to 349 | 25.4 |
-| dco | 19 to 28 ring runs and the stage-gain deck | 5 | 166 to 316 | 19.6 |
-| ctle | the AC sweep, the eqos runs and a full-swing transient | 3 | 175 to 182 | 9.0 |
-| logic | 25 cases, the reset test and the logic depth | 1 | 198 | 3.3 |
-| faults | the calibration bench at tt clean and planted (194 s), the DCO bench's fine-step scope at tt clean and planted (152 s), the logic bench planted (140 s) | | | 8.1 |
-| tests, packages and the co-simulation build | | | | 3.2 |
+| lane | 11 or 12 DCO table runs (six anchors on a coarse step), 3 eq decks, 15 sampler runs, the eqos deck, the lane case's training, one or two clock runs of 4 ns, the lane deck of 215 bits at 3 ps | 5 | 1222 to 1520 | 114.2 |
+| model | the same block runs, then 97 training cases | 5 | 947 to 1031 | 83.0 |
+| sampler | 29 decision decks over 20 seeds | 5 | 321 to 388 | 29.9 |
+| dco | 23 to 40 ring runs, a few of them further runs on 16-cycle windows, and the stage-gain deck | 5 | 227 to 542 | 33.8 |
+| ctle | the AC sweep with two sampler loadings, the eqos runs and a full-swing transient | 3 | 283 to 413 | 16.8 |
+| logic | 26 cases, the reset test and the logic depth | 1 | 192 | 3.2 |
+| faults | the calibration bench at tt clean and planted (256 s), the DCO bench's fine-step scope at tt clean and planted (213 s), the logic bench planted (172 s) | | | 10.7 |
+| tests, packages and the co-simulation build | | | | 3.7 |
 
-The floor of this work lies above the aim. At tt each of the lane and model benches spends about 140 CPU s on its DCO table, 240 to 260 on its three eq decks and 80 to 90 on its sampler runs, which is 78 CPU minutes over both benches and the five corners, and the sign-off's rule that no bench takes another's result fixes that. The lane decks take about 39 CPU minutes, the model's 97 training cases a corner about 28 (19 before re-centring added a second fine search to nearly every case), the sampler bench's 20 seeds 24.5 and the flow's reserve 15, so about 185 CPU minutes are fixed before the DCO, ctle and logic benches, the clock runs and the faults. CPU time also moves with the load on the machine: the same benches read about 18% less in the CI run of commit 3f8bfe5, where the ctle bench took 488 CPU s against 537 here. On 2 cores this run needs at least 118 minutes, at the edge of CI's 120, so `ci_cpu_budget` stays in `signoff/pending`.
+The floor of this work lies above the aim. At tt each of the lane and model benches spends about 140 CPU s on its DCO table, 240 to 260 on its three eq decks and 80 to 90 on its sampler runs, which is 78 CPU minutes over both benches and the five corners, and the sign-off's rule that no bench takes another's result fixes that. The lane decks take about 39 CPU minutes, the model's 97 training cases a corner about 28 (19 before re-centring added a second fine search to nearly every case), the sampler bench's 20 seeds 24.5 and the flow's reserve 15, so about 185 CPU minutes are fixed before the DCO, ctle and logic benches, the clock runs and the faults. CPU time also moves with the load on the machine: the sampler bench, which did not change, read 253 to 308 CPU s a corner in the CI run of commit 973f620 and 321 to 388 here, 20 to 27% more, and the lane bench 917 to 1165 s there. The DCO bench's further runs cost up to 250 CPU s a corner at ss_hot_rclow and ss_cold, and the ctle bench's second loading about 15. On 2 cores this run needs about 148 minutes, above CI's 120, so `ci_cpu_budget` stays in `signoff/pending`.
 
 These cuts brought the run from about 380 CPU minutes: the lane deck, its clock runs and the model's operating-band DCO points at a 3 ps largest step instead of 2 ps, the lane deck solved with KLU, the model's anchor bands on one window of a coarse step, one clock run that ends the search within two codes of the target, a DCO bench whose runs settle without reruns, and the two circuit faults aimed at one-corner commands instead of the model bench at tt twice and the DCO bench at five corners. `doc/design-notes.md` gives the runs behind each cut.
 

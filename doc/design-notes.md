@@ -287,7 +287,7 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 
 **Bias line without decoupling.** The reference diode's 20 µA drives the gate line of about 2800 tail fins, so 600 fF of decoupling gave it a time constant of a few nanoseconds. Every supply run then needed a second run to settle, and at ff_cold the top-code step read 511 ppm against the row's 500 (attempt 1). The line now carries no capacitor. The ripple of the four stages, 90 degrees apart at twice the ring frequency, and of the eight buffers cancels on it, and the same step read 435.5 ppm (attempt 2).
 
-**A supply step through the loop.** The logic bench's case `supply_step_while_tracking` steps the transmitter by 1000 ppm each way while the lane tracks, which is a 10 mV supply step at the DCO's 100 ppm/mV. The loop takes it with no word error. Run at 1140 and 1200 ppm, the same case lost lock and retrained, so the loop's margin for a step lies between 1000 and 1140 ppm (logic bench runs of the case alone on commit 4bcdb23).
+**A supply step through the loop.** The logic bench's case `supply_step_while_tracking` steps the transmitter by 1000 ppm each way while the lane tracks, which is a 10 mV supply step at the DCO's 100 ppm/mV. The loop takes it with no word error. Run at 1140 and 1200 ppm, the same case lost lock and retrained, so the loop's margin for a step lies between 1000 and 1140 ppm (logic bench runs of the case alone on commit 4bcdb23, with its step raised in a working copy for the two larger steps). The ring now moves by at most 90 ppm/mV, so a 10 mV step stays inside that margin.
 
 **Clock buffer tail in triode.** `clk_buf`'s 30-fin tail sat on `nbias` at about 0.2 V of overdrive with its drain at 0.125 to 0.185 V, so it ran in triode at 0.31 to 0.41 mA, set by the ring's common mode and vdd. Its tail now has 137 fins on the reference diode: 0.32 to 0.35 mA, at least 40 mV above Vdsat (ss_hot) and 56 mV at ss_cold (operating points at the five corners). Its output common mode now moves 0.7 to 0.9 mV for each millivolt of supply, against 0.5, because its current no longer rises with vdd. `cml2cmos`'s resistor tail carries 0.29 to 0.72 mA over the corners and 0.46 mA at tt, which its size comments now say.
 

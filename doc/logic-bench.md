@@ -88,16 +88,16 @@ Once a case is locked, it tracks for 2048 cycles. The mean DCO frequency must th
 
 ## Results
 
-The figures below come from the logic bench in the whole CI run of commit b698d41. They are figures of the RTL on the link model with the stated typical figures above, not of transistors. The training cases ran at the reset gains, kp 1 and ki 1.
+The figures below come from the logic bench in the whole CI run of commit 3df44a7. They are figures of the RTL on the link model with the stated typical figures above, not of transistors. The training cases ran at the reset gains, kp 1 and ki 1.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 25 |
+| cases | 26 |
 | cal_fail_cases | 2 |
 | reset_unknown_outputs | 0 |
 | logic_depth | 9 |
-| cpu_s | 198 |
+| cpu_s | 192 |
 
 | Cases | Band | Lock time |
 |---|---|---|
@@ -107,6 +107,6 @@ The figures below come from the logic bench in the whole CI run of commit b698d4
 | rate_in_band_31 | 31 | 27.21 µs |
 | band_high_0ppm, band_high_plus300ppm, band_high_minus300ppm | 29 | 33.24 to 35.28 µs |
 
-Both gap cases left lock 0.04 µs into the gap, because the edge errors of the sampler noise filled the watch window already under way. They, resume_then_gap and rate_step_beyond_reach ended lock as LOCK_LOST, pattern_check_on as SYNC_LOST and drift_onto_fine_rail as FINE_HELD, at +1400 ppm once fine had touched its top rail. Each locked again from the band search 16.56 to 16.82 µs after the signal returned, or after the loss in pattern_check_on, and 25.07 and 25.82 µs after the rate step and the drift, which moved the lane to fine 139 to 144 of band 0 and to band 10. Every lane that locked again then tracked with no word error and within 3 ppm of the rate. Through 50 µs of mission data `locked` stayed high, and ERRORS counted one sync loss.
+Both gap cases left lock 0.04 µs into the gap, because the edge errors of the sampler noise filled the watch window already under way. They, resume_then_gap and rate_step_beyond_reach ended lock as LOCK_LOST, pattern_check_on as SYNC_LOST and drift_onto_fine_rail as FINE_HELD, at +1400 ppm once fine had touched its top rail. Each locked again from the band search 16.56 to 16.82 µs after the signal returned, or after the loss in pattern_check_on, and 25.07 and 25.82 µs after the rate step and the drift, which moved the lane to fine 139 to 144 of band 0 and to band 10. Every lane that locked again then tracked with no word error and within 3 ppm of the rate. In supply_step_while_tracking the loop moved fine between codes 53 and 63 through the two 1000 ppm steps with no word error. Through 50 µs of mission data `locked` stayed high, and ERRORS counted one sync loss.
 
 While tracking at kp 1 and ki 1, fine stayed within 2 to 7 codes in each case that reports its range, for example 57 to 62 in band_low_0ppm. In apb_configuration, which writes kp 4 and ki 2, it moved over 41 codes, from 39 to 79. The reset gains are chosen in CDR loop gains, section Choice.
