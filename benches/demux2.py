@@ -39,12 +39,10 @@ Q_LOAD = 1e-15
 REPLAY_FILE = "divider_clocks.txt"
 REPLAY_TOLERANCE = 0.25e-12
 
-# Bias block and clock generator
-# Both runs take the clock path's tail bias from the bias block's net named
-# here, so a move of that bias is a change of one line.
-BIAS_INSTANCE = "xbias iref nbias pbias vcm vdd vss bias"
-CLOCK_BIAS = "nbias"
-CLOCK_INSTANCE = "xclk"
+# Bias block and clock generator, wired as in the DCO bench
+BIAS_INSTANCE = dco.BIAS_INSTANCE
+CLOCK_BIAS = dco.CLOCK_BIAS
+CLOCK_INSTANCE = dco.CLOCK_INSTANCE
 WINDOW_LEAVES = ("dco_stage", "clk_buf", "cml2cmos", "bias", "sampler", "div2", "demux2")
 LEVELS = ("dco", "clockgen")
 
