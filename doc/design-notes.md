@@ -293,7 +293,7 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 
 **Fine step above the plan's 250 ppm.** The largest fine step is the LSB at the top code of band 31, 378 to 444 ppm at the five corners (DCO bench runs of commit 87173df), where the capacitance is least. With the 300 kΩ plate resistors it read 481 ppm at ff_cold, where the first runs after the cold start had not yet settled, against 377 ppm before the tails moved to the reference diode. The carries at mid-range read 175 to 300 ppm. A fine range spans 2.40 to 2.51 band steps, and a band step at the top bands is 4.0 to 4.4% because the band capacitors are binary and the top band has the least capacitance, so 255 codes cover about 10%, an average of about 400 ppm a code. A 250 ppm step over 255 codes would span 6.4%, 1.5 band steps, so with eight fine bits the plan's step and its two-band-step range cannot both hold. It takes a ninth fine bit or a proportional path of less than a code, each of which changes the logic, the model and the lane's interface, so the plan's step stays open (`dco_fine_step_plan` in the pending list). One-cycle windows on the table runs' step of a fiftieth of the period wobble by up to 25 ppm about a settled ring, so each step carries up to about 35 ppm of it.
 
-**Demux2 window runs on ideal clocks.** The demux2 bench's window runs drove the eight phases with ideal 15 ps pulses through 1 kΩ and the data with fixed sines, while in the lane the converters drive about 80 gate fins each. Each window run now holds the bias block, the ring at a code within 0.1% of 4 GHz (found by short ring runs from the DCO bench's band rule), the clock generator and every gate that `rx_afe` hangs on the clocks. PRBS7 data launched 30 ps after each phase go through 1 kΩ with 15 ps edges. A run at another offset of `clk2g` replays the nominal run's `clk0` and `clk4` into the divider, moved by the offset, and its own `clk0` must stay within 0.25 ps of the nominal run's. The window stayed at 90.0 ps at tt and 82.5 ps at ss_hot, and `clk0` to `clk2g` grew by 2.0 and 3.6 ps on the converters' real edges, while the bench's CPU time rose from 766 to 1331 s at tt and from 763 to 1260 s at ss_hot (demux2 bench runs on the circuits of commit 9a245b9, before and after the change to the bench, schematic). The bench is not part of CI. Its clock path first kept its own copy of the bias wiring and still biased the clock path's tails from `nbias` once they moved to `iref`; it now takes the DCO bench's wiring.
+**Demux2 window runs on ideal clocks.** The demux2 bench's window runs drove the eight phases with ideal 15 ps pulses through 1 kΩ and the data with fixed sines, while in the lane the converters drive about 80 gate fins each. Each window run now holds the bias block, the ring at a code within 0.1% of 4 GHz (found by short ring runs from the DCO bench's band rule), the clock generator and every gate that `rx_afe` hangs on the clocks. PRBS7 data launched 30 ps after each phase go through 1 kΩ with 15 ps edges. A run at another offset of `clk2g` replays the nominal run's `clk0` and `clk4` into the divider, moved by the offset, and its own `clk0` must stay within 0.25 ps of the nominal run's. The window stayed at 90.0 ps at tt and 82.5 ps at ss_hot, and `clk0` to `clk2g` grew by 2.0 and 3.6 ps on the converters' real edges, while the bench's CPU time rose from 766 to 1331 s at tt and from 763 to 1260 s at ss_hot (demux2 bench runs on the circuits of commit 9a245b9, before and after the change to the bench, schematic). The bench is not part of CI. Its clock path first kept its own copy of the bias wiring and still biased the clock path's tails from `nbias` once they moved to `iref`; it now takes the DCO bench's wiring. On the circuits of commit 6b40482 the bench read a window of 90.0 ps and `clk0` to `clk2g` of 42.3 ps at tt, for 1711 CPU s (schematic).
 
 **Eq replica matched no cell.** The replica's load was 4 fins against 3 for one eighth of a cell, and its tail came from `pref` through one copy fewer than a cell's, so at ss_hot it carried 76.5 µA against 66.0 µA for one eighth of a cell's half tail and the cells sat 18 to 24 mV above the reference at ss_hot_rclow. The replica is now one eighth of a cell in load (3 fins and 4.2 kΩ) and in tail chain (a 1-fin sink from `nbias`, a 4-fin PMOS diode and copy into a 4-fin diode), and the two tails agree within 1%. Two more changes were needed. The error amplifier's NMOS output stage needed `oout` 80 mV above `omirror` at ss_hot, an offset that left the replica 6 to 9 mV below `vref` at the slow corners, so the stage is now an 8-fin PMOS from vdd at the mirror diode's density with an 8-fin sink on `ntail`. At ss_hot_rclow, where the load resistors and the tails are lowest, the resistors alone dropped less than vdd − vref, so the PMOS loads were cut off and no bias could pull the common mode down to `vref`. `rload` rose from 450 to 525 Ω (at 575 Ω the top code's boost at ss_hot_rclow fell to 14.88 dB), and the divider's bottom resistors from 226 to 236 kΩ to bring `vref` back to 0.459 to 0.477 V. Every cell now lies within 1.8 mV of `vref` at the five corners at codes 12 and 0 (`tests/test_bias.py`). At ss_hot_rclow the top code's boost fell from 17.08 to 15.26 dB with four samplers evaluating, mostly because the cells now sit at `vref` and not 18 mV above it, while the compression fell from 3.19 to 2.72 dB (ctle bench runs at ss_hot_rclow on commits 9a245b9 and d049737). With the supply steal the replica's PMOS carries 3 of its 66 µA there.
 
