@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift record loop-gains clean
 
 all: cosim
 
@@ -28,13 +28,13 @@ signoff:
 	@cat signoff/pending
 
 # Run one bench at one corner
-lane: deps cosim
+lane: deps cosim cocotb
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 
-model: deps cosim
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+calibration: deps cocotb
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-ctle sampler dco demux2 calibration: deps
+ctle sampler dco demux2: deps
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run the logic bench, which has no corner
@@ -46,15 +46,15 @@ LANE_RUN ?= build/signoff/rx16/spec/lane/tt/lane
 eye-plot:
 	$(PYTHON) tools/plot_eye.py $(LANE_RUN) doc/eye_tt.png
 
-# Plot the training trace of the lane case from a model bench run
-MODEL_RUN ?= build/signoff/rx16/spec/model/tt
+# Plot the training trace of the lane case from the last whole sign-off run
+TRAINING_RUN ?= build/signoff/rx16/spec/lane/tt
 training-plot:
-	$(PYTHON) tools/plot_training.py $(MODEL_RUN) doc/training_tt.png --corner tt
+	$(PYTHON) tools/plot_training.py $(TRAINING_RUN) doc/training_tt.png --corner tt
 
 # Run the ss_hot lane as placed and 0.2 UI late, side by side, and check that the vote balance changes sign
 # Each run's console goes to a file beside its folder, because the two would interleave.
 SHIFT_RUN ?= build/signoff/launch_shift
-launch-shift: deps cosim
+launch-shift: deps cosim cocotb
 	rm -rf $(SHIFT_RUN)
 	mkdir -p $(SHIFT_RUN)
 	@echo "launch shift: two ss_hot lanes, about 17 CPU minutes each, console in $(SHIFT_RUN)/unshifted.log and shifted.log"
@@ -87,7 +87,7 @@ echo "lane-long: summary in $$summary"; \
 cat $$summary
 endef
 
-lane-long: deps cosim
+lane-long: deps cosim cocotb
 	@echo "lane-long: ss_hot lane over $(LANE_LONG_PERIODS) PRBS7 periods, about 22 CPU minutes, in $(LANE_LONG_RUN)"
 	RX16_LANE_PERIODS=$(LANE_LONG_PERIODS) $(SIGNOFF) sim -j 1 --out $(LANE_LONG_RUN) $(CONFIG) lane --corner ss_hot; \
 	echo $$? > $(LANE_LONG_RUN)/sim_status

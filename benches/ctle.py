@@ -10,7 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds  # noqa: E402
-from model import boost, ngspice, tx  # noqa: E402
+from benches import ngspice  # noqa: E402
+from model import boost, tx  # noqa: E402
 
 CELLS = 4
 HIGH_FREQUENCY = 8e9

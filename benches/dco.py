@@ -13,9 +13,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds  # noqa: E402
-from model import lane, ngspice  # noqa: E402
-from model.measure import MeasurementError  # noqa: E402
-from model.measure import crossings as level_crossings  # noqa: E402
+from benches import lane_deck, ngspice  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
+from benches.measure import crossings as level_crossings  # noqa: E402
 
 BAND_BITS = 5
 FINE_BITS = 8
@@ -1186,7 +1186,7 @@ def time_steps(timing, period, cold=False):
     settled swing.
     """
     if timing.lane:
-        return LANE_STEP, lane.TMAX
+        return LANE_STEP, lane_deck.TMAX
     return period / (COARSE_STEPS_PER_CYCLE if cold else timing.steps_per_cycle), None
 
 

@@ -12,8 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds  # noqa: E402
 from benches import dco  # noqa: E402
-from model import ngspice, tx  # noqa: E402
-from model.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
+from benches import ngspice  # noqa: E402
+from model import tx  # noqa: E402
+from benches.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 PHASES = 8
 BITS = 16

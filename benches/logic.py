@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import cpu_seconds  # noqa: E402
-from tests.logic import runner  # noqa: E402
+from benches.lane_logic import runner  # noqa: E402
 from tools import logic_depth  # noqa: E402
 
 RESET_TEST = ROOT / "tests" / "rtl" / "reset_test.sv"

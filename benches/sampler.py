@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import cpu_seconds  # noqa: E402
-from model import ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 
 SEEDS = 20
 SEED_BASE = 7000

@@ -8,10 +8,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import lane, measure, ngspice, tx  # noqa: E402
+from benches import lane_deck, measure, ngspice  # noqa: E402
+from model import tx  # noqa: E402
 from benches import dco  # noqa: E402
 
-UI = lane.UI
+UI = lane_deck.UI
 
 
 def header(folder, corner="TT", vdd=0.7, temp=25):
@@ -75,14 +76,14 @@ def main():
     if "clockgen" in real:
         levels = [ROOT / "circuits" / name for name in ("dco.sp", "clockgen.sp")] + levels
         ic_lines = dco.ring_ic("xafe.xclk.xdco", 0.7)
-    text, centres = lane.deck(header(folder), cells_file(folder, real), codes, args.launch, bits, stop, ic_lines, 0.7,
+    text, centres = lane_deck.deck(header(folder), cells_file(folder, real), codes, args.launch, bits, stop, ic_lines, 0.7,
                               levels=levels, title="RX16 lane bring-up")
     (folder / "lane.cir").write_text(text)
     print("running", folder / "lane.cir", flush=True)
     ngspice.run(folder / "lane.cir", folder, stop_time=stop)
 
     # Compare the bits
-    names = list(lane.PROBES)
+    names = list(lane_deck.PROBES)
     waves = measure.read_wrdata(folder / "lane.txt", names)
     samples = measure.sample_bits(waves["time"], [waves[f"q{k}"] for k in range(16)], waves["clk2g"], 0.35)
     data, edges = measure.unpack_q(samples)

@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 
 SUBCIRCUIT = ROOT / "channel" / "trace.sp"
 LOSS_PLOT = ROOT / "doc" / "channel_loss.png"

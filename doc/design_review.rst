@@ -302,3 +302,59 @@ Findings of the review of the model and corner landings
      - CI time
      - A costed floor in the README. The large item cut is the lane deck's step, from 2 to 3 ps with the clock runs and the model's operating-band DCO points, checked on the ss_hot lane at 2, 3 and 4 ps, then at ss_cold and ff_cold.
      - The ss_hot lane at 3 ps kept 0 errors, 207.9 mV and 0.490 UI against 206.5 mV and 0.477 UI at 2 ps (design notes, "Lane step"), and the whole CI run (CPU total above).
+
+
+Findings of the review of the budget, logic and analog-margin landings
+----------------------------------------------------------------------
+
+The findings R36 to R46 of this review belong to the clock path, the eq chain and the logic, and are entered with the parts that mend them. Their parts stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R47
+     - Re-centring moved tt from band 24 to 23, ss_cold from 31 to 30 and ff_cold from 11 to 10, but the model's table simulated only the band that holds the rate at fine 0 and interpolated band 23 from band 16 (3.8588 GHz in the model, 3.8380 GHz on transistors). The lane's first clock run missed by 17.5, 20.1 and 10.1 codes, and the tt lane ran fine 125 where the logic trained 108.
+     - a row read off the wrong codes
+     - The table applies the logic's re-centring rule to its own target code and then simulates the trained band's fine 0 and 255 and its target code on the lane's step, so the model trains where it simulated.
+     - ``tests/test_dco.py`` (the rule in both directions and at bands 0 and 31); the lane bench prints each clock run's distance from the target, within two codes at every corner in the whole CI run.
+   * - R48
+     - The inverted trim DAC ran a bench with no row and was caught by a message, so no circuit fault moved a row of the model.
+     - a requirement unmet
+     - The calibration bench holds the row ``calibration_lock_time`` at tt, and the fault ``sampler_trim_inverted`` must fail it.
+     - The sign-off's fault check on ``spec:calibration_lock_time``.
+   * - R49
+     - The sign-off took 249 to 295 CPU minutes, because the model and lane benches each ran the DCO table, the boost search and the sampler runs at every corner, and the logic was built for cocotb 14 times. On two cores it passed CI's 120 minutes.
+     - nothing lands on 2 cores
+     - One lane bench runs the block runs once a corner, the lane case and the 96 lock cases, then the lane deck. ``make cocotb`` builds the logic once for every bench that trains it on the link model, and a bench whose sources differ from that build's builds its own. The DCO supply runs and the ctle full-swing transient, which feed no row, moved to make targets, and the boost search takes fewer full-swing transients.
+     - ``.ci/run`` prints the CPU time of every bench and the whole run (README, "Sign-off cost"); ``ci_cpu_budget`` in ``signoff/pending`` until a whole run meets it.
+   * - R50
+     - At ss_hot_rclow band 31 fine 255 from a cold start, run 2 read 7.1 ppm to come, and runs 5 and 6 then moved the point by 225 ppm, because short follow-on runs cannot see a slow drift.
+     - a row's figure
+     - After a cold start a point is accepted only after one run of 16 cycles.
+     - ``tests/test_dco.py`` (a drift slower than the short window, which the old rule accepts).
+   * - R51
+     - ``benches/dco.py`` imported ``model.lane``, which imported ``benches``; two product files imported ``tests.logic``; ``model/run.py`` held three benches with the clock search, the launch placement and the lane's measurements.
+     - structure
+     - Every bench and its deck writers are in ``benches/`` (``lane.py``, ``calibration.py``, ``launch.py``, ``lane_measure.py``, ``lane_deck.py``, ``blocks.py``, ``measure.py``, ``ngspice.py``), the cocotb harness of the logic is in ``benches/lane_logic/``, and ``model/`` holds the link model alone. The DCO bench is split into its deck writer, its measurements, its run planning, the model's table and the bench.
+     - The test suite.
+   * - R52
+     - In one lane bench a lock case that did not lock, or a clock run that was refused, ended the bench, and the sign-off then discarded every figure of the corner.
+     - rows mask each other
+     - A lock case that does not lock prints ``lock_time_us = nan``; a refused clock run, a failed lane measurement or DC left at the first compared bit prints the lane's rows as ``nan``; the bench goes on and exits 0. It exits non-zero only when a simulation itself fails or cannot run.
+     - ``tests/test_lane.py`` (a refused clock run, DC at the first compared bit, a garbled wave, a lane case that does not lock) and ``tests/test_training.py`` (the lock figures with a failed case in both orders).
+   * - R53
+     - The merged bench costs 1320 to 1545 CPU s a corner in one process, so the slowest corner alone took about 26 minutes.
+     - CI time
+     - Once the lane case has trained, the 96 lock cases run in a second process beside the clock runs and the lane deck, on the same build.
+     - The wall time of each lane bench in the whole CI run.
+   * - R54
+     - The calibration bench exited 1 when a case did not lock, so the fault left its row with no value, which is no catch.
+     - a required fault uncaught
+     - Once its simulations have run, the bench prints ``lock_time_us = nan`` for a case that did not lock and exits 0.
+     - ``signoff sim`` of the calibration bench at tt on a copy with the patch (the row fails with no finite value, the bench exits 0), and the sign-off's fault check.

@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import cpu_seconds  # noqa: E402
 from model import bitlink  # noqa: E402
-from tests.logic import checks, runner  # noqa: E402
-from tests.logic.harness import Lane  # noqa: E402
+from benches.lane_logic import checks, runner  # noqa: E402
+from benches.lane_logic.harness import Lane  # noqa: E402
 
 PROPORTIONAL_GAINS = (1, 2, 4, 8)
 INTEGRAL_GAINS = (0, 1, 2, 4)

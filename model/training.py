@@ -1,5 +1,6 @@
 """Lane logic trained on the link model"""
 
+import hashlib
 import json
 import math
 import os
@@ -349,6 +350,37 @@ if os.environ.get(CASES_VARIABLE):
 # Build and run
 
 MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")
+# make cocotb builds rx_digital here once, before the benches that train on it
+PREBUILT = ROOT / "build" / "cocotb"
+STAMP = "sources.sha256"
+
+
+def sources_digest(sources, parameters=None):
+    """Digest of the RTL sources and top parameters that a build was made from."""
+    digest = hashlib.sha256()
+    for source in sources:
+        digest.update(pathlib.Path(source).name.encode() + b"\0" + pathlib.Path(source).read_bytes() + b"\0")
+    digest.update(json.dumps(parameters or {}, sort_keys=True).encode())
+    return digest.hexdigest()
+
+
+def rtl_sources():
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise TrainingError(f"no SystemVerilog sources in {ROOT / 'rtl'}")
+    return sources
+
+
+def prebuilt(folder=PREBUILT):
+    """A runner on the build in folder, or None when it is missing or was built from other sources."""
+    from cocotb_tools import runner
+    folder = pathlib.Path(folder)
+    stamp = folder / STAMP
+    if not (folder / TOP).exists() or not stamp.exists():
+        return None
+    if stamp.read_text().strip() != sources_digest(rtl_sources()):
+        return None
+    return runner.get_runner("verilator")
 
 
 def build(folder, parameters=None):
@@ -359,9 +391,7 @@ def build(folder, parameters=None):
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "build.log"
     simulator = runner.get_runner("verilator")
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        raise TrainingError(f"no SystemVerilog sources in {ROOT / 'rtl'}")
+    sources = rtl_sources()
     # Build without the flags of any make that started the bench, since a dry run's -n reaches
     # the Verilator make through MAKEFLAGS and leaves no executable
     inherited = {name: os.environ.pop(name) for name in MAKE_VARIABLES if name in os.environ}
@@ -375,12 +405,17 @@ def build(folder, parameters=None):
         os.environ.update(inherited)
     if not (folder / TOP).exists():
         raise TrainingError(f"Verilator build left no executable {folder / TOP}")
+    (folder / STAMP).write_text(sources_digest(sources, parameters) + "\n")
     return simulator
 
 
-def run(simulator, folder, plan):
-    """Train on every case of plan in one simulation; return the records in case order."""
+def run(simulator, folder, plan, build_dir=None):
+    """Train on every case of plan in one simulation, on the build in build_dir (folder when None).
+
+    Returns the records in case order.
+    """
     folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     cases_path, results = folder / "cases.json", folder / "results.jsonl"
     cases_path.write_text(json.dumps(plan))
     results.unlink(missing_ok=True)
@@ -390,8 +425,9 @@ def run(simulator, folder, plan):
         sys.path.insert(0, str(ROOT))
     environment = {CASES_VARIABLE: str(cases_path), RESULTS_VARIABLE: str(results)}
     try:
-        simulator.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder, test_dir=folder, seed=1,
-                       extra_env=environment, results_xml=str(xml))
+        simulator.test(test_module=MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+                       build_dir=build_dir or folder, test_dir=folder, seed=1, extra_env=environment,
+                       results_xml=str(xml))
     except (Exception, SystemExit) as error:
         raise TrainingError(f"the training run failed to complete: {error!r}") from None
     if not xml.exists():
@@ -399,8 +435,47 @@ def run(simulator, folder, plan):
     for test in ElementTree.parse(xml).getroot().iter("testcase"):
         if test.find("failure") is not None or test.find("error") is not None:
             raise TrainingError("the training test stopped with an error; see the simulator output")
-    records = [json.loads(line) for line in results.read_text().splitlines()] if results.exists() else []
+    records = read_records(folder, len(plan["cases"]))
     names = [case["name"] for case in plan["cases"]]
     if [record["case"] for record in records] != names:
-        raise TrainingError(f"{len(records)} training records for {len(names)} cases")
+        raise TrainingError(f"training records of cases {[record['case'] for record in records]}, not {names}")
     return records
+
+
+def read_records(folder, count):
+    """The training records that a run left in folder, which must be count."""
+    results = pathlib.Path(folder) / "results.jsonl"
+    if not results.exists():
+        raise TrainingError(f"{results} is missing")
+    try:
+        records = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    except json.JSONDecodeError as error:
+        raise TrainingError(f"{results} is garbled: {error}") from None
+    if len(records) != count:
+        raise TrainingError(f"{len(records)} training records for {count} cases")
+    return records
+
+
+def main(argv):
+    """Build rx_digital for cocotb, or train on a plan with a build made before."""
+    usage = "usage: training.py build FOLDER | training.py run BUILD FOLDER PLAN"
+    try:
+        if len(argv) == 3 and argv[1] == "build":
+            build(argv[2])
+            print(f"training: built {TOP} for cocotb in {argv[2]}", flush=True)
+            return 0
+        if len(argv) == 5 and argv[1] == "run":
+            from cocotb_tools import runner
+            plan = json.loads(pathlib.Path(argv[4]).read_text())
+            records = run(runner.get_runner("verilator"), argv[3], plan, build_dir=argv[2])
+            print(f"training: {len(records)} cases ran", flush=True)
+            return 0
+    except (TrainingError, OSError, ValueError, KeyError) as error:
+        print(f"training: failed: {error}", flush=True)
+        return 1
+    print(usage, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

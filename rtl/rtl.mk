@@ -9,9 +9,21 @@ RTL_SOURCES := $(RTL_DIR)/rx_deser.sv $(RTL_DIR)/cdr_pd.sv $(RTL_DIR)/cdr_loop.s
 COSIM_TOP  := $(RTL_DIR)/rx16_cosim.v
 COSIM_LIB  := $(COSIM_DIR)/rx16_cosim.so
 
-.PHONY: cosim rtl-lint rtl-synth rtl-test
+COCOTB_DIR := build/cocotb
+COCOTB_EXE := $(COCOTB_DIR)/rx_digital
+
+.PHONY: cosim cocotb rtl-lint rtl-synth rtl-test
 
 cosim: $(COSIM_LIB)
+
+# Build rx_digital for cocotb once, for every bench that trains the logic on the link model
+cocotb: $(COCOTB_EXE)
+
+$(COCOTB_EXE): $(RTL_DIR)/*.sv model/training.py $(RTL_DIR)/rtl.mk
+	rm -rf $(COCOTB_DIR)
+	mkdir -p build
+	python3 model/training.py build $(COCOTB_DIR) > $(COCOTB_DIR).log 2>&1 || { tail -20 $(COCOTB_DIR).log; exit 1; }
+	@echo "built $@"
 
 # Build in a clean folder, because vlnggen refuses to run beside an old
 # inputs.h, and check for the library, because ngspice exits 0 when the

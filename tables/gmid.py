@@ -12,7 +12,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 
 MODELS = "asap7/models/ngspice/7nm_{}.pm"
 

@@ -7,7 +7,8 @@ import tomllib
 import pytest
 
 from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, ctle
-from model import boost, ngspice
+from benches import ngspice
+from model import boost
 from tests.deck_checks import check_operating_point
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

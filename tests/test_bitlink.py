@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from model import bitlink  # noqa: E402
-from tests.logic import checks  # noqa: E402
+from benches.lane_logic import checks  # noqa: E402
 
 UI = bitlink.UI
 QUIET = {"chain_offset": 0.0, "sampler_offsets": (0.0,) * 8, "noise": 0.0}

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from benches import ctle
-from model import blocks, lane, measure, tx
+from benches import blocks, lane_deck, measure
+from model import tx
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ENVIRONMENT = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
@@ -39,7 +40,7 @@ def pulse_deck(code=12, bits=40):
 
 def test_eq_chain_carries_the_offset_code():
     print("eq_chain ends with eqos5..eqos0 before the supplies")
-    assert subckt_ports("eq_chain")[-8:] == [*lane.bus("eqos", 5), "vdd", "vss"]
+    assert subckt_ports("eq_chain")[-8:] == [*lane_deck.bus("eqos", 5), "vdd", "vss"]
 
 
 @pytest.mark.parametrize("deck", ["pulse", "ac", "eqos", "transient"])
@@ -52,7 +53,7 @@ def test_every_eq_chain_instance_matches_its_ports(deck):
     assert len(found) == 1
     ports = subckt_ports("eq_chain")
     assert len(found[0]) == len(ports)
-    assert found[0][ports.index("eqos5"):ports.index("eqos0") + 1] == lane.bus("eqos", 5)
+    assert found[0][ports.index("eqos5"):ports.index("eqos0") + 1] == lane_deck.bus("eqos", 5)
 
 
 def test_eq_chain_instance_in_rx_afe_matches_its_ports():
@@ -60,28 +61,28 @@ def test_eq_chain_instance_in_rx_afe_matches_its_ports():
     found = instances((ROOT / "circuits" / "rx_afe.sp").read_text(), "eq_chain")
     ports = subckt_ports("eq_chain")
     assert len(found) == 1 and len(found[0]) == len(ports)
-    assert found[0][ports.index("eqos5"):ports.index("eqos0") + 1] == lane.bus("eqos", 5)
-    assert lane.bus("eqos", 5) == [port for port in subckt_ports("rx_afe") if port.startswith("eqos")]
+    assert found[0][ports.index("eqos5"):ports.index("eqos0") + 1] == lane_deck.bus("eqos", 5)
+    assert lane_deck.bus("eqos", 5) == [port for port in subckt_ports("rx_afe") if port.startswith("eqos")]
 
 
 def test_offset_dac_sits_on_the_chain_outputs():
     print("eq_chain drives eq_offset from its outputs and eqos ports")
     found = instances((ROOT / "circuits" / "eq_chain.sp").read_text(), "eq_offset")
-    assert found == [["outp", "outn", "nbias", *lane.bus("eqos", 5), "vdd", "vss"]]
+    assert found == [["outp", "outn", "nbias", *lane_deck.bus("eqos", 5), "vdd", "vss"]]
     assert len(subckt_ports("eq_offset")) == len(found[0])
 
 
 def test_lane_instance_matches_rx_afe_and_the_logic_drives_eqos():
     print("afe_instance has one net a port and eqos5..eqos0 come from the logic's bridge")
-    nets = lane.afe_instance().split()[1:-1]
+    nets = lane_deck.afe_instance().split()[1:-1]
     ports = subckt_ports("rx_afe")
     assert len(nets) == len(ports)
-    assert [nets[ports.index(name)] for name in lane.bus("eqos", 5)] == lane.bus("eqos", 5)
-    bridge = next(line for line in lane.logic_lines({"band": 1, "fine": 2, "fraction": 0, "boost": 3, "kp": 1,
+    assert [nets[ports.index(name)] for name in lane_deck.bus("eqos", 5)] == lane_deck.bus("eqos", 5)
+    bridge = next(line for line in lane_deck.logic_lines({"band": 1, "fine": 2, "fraction": 0, "boost": 3, "kp": 1,
                                                      "ki": 1, "trims": [0] * 8}, "lib.so", 0.5e-9, 0.7)
                   if line.startswith("Abridge_out"))
     analog = bridge.split("] [")[1].split("]")[0].split()
-    assert all(net in analog for net in lane.bus("eqos", 5))
+    assert all(net in analog for net in lane_deck.bus("eqos", 5))
 
 
 # Clocked pulse deck
@@ -116,7 +117,7 @@ def test_pulse_deck_has_no_source_inside_the_front_end():
 
 def test_pulse_deck_holds_the_offset_dac_at_zero():
     text, _ = pulse_deck()
-    for net in lane.bus("eqos", 5):
+    for net in lane_deck.bus("eqos", 5):
         assert f"V{net} {net} 0 0" in text
 
 

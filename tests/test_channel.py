@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from channel import channel  # noqa: E402
-from model import ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 
 # Agreement of the ngspice pulse response with the FFT of the model S21
 PEAK_TOLERANCE = 0.01

@@ -7,7 +7,8 @@ import numpy
 import pytest
 
 from benches import ctle
-from model import boost, ngspice
+from benches import ngspice
+from model import boost
 from tests.deck_checks import check_operating_point
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"

@@ -9,7 +9,7 @@ import pytest
 
 from benches import dco
 from benches.dco import MeasurementError
-from model import lane, ngspice
+from benches import lane_deck, ngspice
 from tests.deck_checks import check_operating_point
 
 ROOT = dco.ROOT
@@ -566,12 +566,12 @@ def test_time_steps_of_each_timing():
     assert dco.time_steps(dco.BENCH_TIMING, period) == (pytest.approx(period / dco.STEPS_PER_CYCLE), None)
     assert dco.time_steps(dco.BENCH_TIMING, period, cold=True) == (pytest.approx(period / 40), None)
     assert dco.time_steps(dco.ANCHOR_TIMING, period) == (pytest.approx(period / 40), None)
-    assert dco.time_steps(dco.MODEL_TIMING, period) == (dco.LANE_STEP, lane.TMAX)
-    assert dco.time_steps(dco.MODEL_TIMING, period, cold=True) == (dco.LANE_STEP, lane.TMAX)
+    assert dco.time_steps(dco.MODEL_TIMING, period) == (dco.LANE_STEP, lane_deck.TMAX)
+    assert dco.time_steps(dco.MODEL_TIMING, period, cold=True) == (dco.LANE_STEP, lane_deck.TMAX)
 
 
 def test_model_timing_is_the_lanes():
-    assert dco.LANE_STEP == inspect.signature(lane.deck).parameters["step"].default
+    assert dco.LANE_STEP == inspect.signature(lane_deck.deck).parameters["step"].default
     assert dco.MODEL_TIMING.lane and not dco.BENCH_TIMING.lane
 
 
@@ -909,7 +909,7 @@ def test_model_runs_take_the_lanes_step(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 4.0e9)
     history = [history_entry((20, 0), 3.96e9)]
     dco.run_code({"vdd": 0.7}, tmp_path, (20, 40), history, dco.RunBudget(), timing=dco.MODEL_TIMING, layout=LAYOUT)
-    assert [(deck["step"], deck["largest"]) for deck in decks] == [(dco.LANE_STEP, lane.TMAX)]
+    assert [(deck["step"], deck["largest"]) for deck in decks] == [(dco.LANE_STEP, lane_deck.TMAX)]
 
 
 def test_a_run_can_lengthen_its_allowance(monkeypatch, tmp_path):
@@ -1051,7 +1051,7 @@ def model_runs(monkeypatch, residual_of, unsettled_factor=1.0):
         return deck["residual"]
 
     def frequency_of(deck):
-        tolerance = dco.MODEL_RESIDUAL_PPM if deck["largest"] == lane.TMAX else dco.COARSE_RESIDUAL_PPM
+        tolerance = dco.MODEL_RESIDUAL_PPM if deck["largest"] == lane_deck.TMAX else dco.COARSE_RESIDUAL_PPM
         return synthetic_frequency(*deck["code"]) * (unsettled_factor if deck["residual"] > tolerance else 1.0)
 
     monkeypatch.setattr(dco, "ring_layout", lambda environment: LAYOUT)
@@ -1063,7 +1063,7 @@ def test_model_table_takes_no_anchor_outside_its_tolerance(monkeypatch, tmp_path
     coarse = dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
 
     def residual_of(deck, number):
-        if deck["largest"] == lane.TMAX:
+        if deck["largest"] == lane_deck.TMAX:
             return 1.0
         if deck["code"] == (31, 255):
             return 60.0 if number <= coarse else 1.0
@@ -1075,9 +1075,9 @@ def test_model_table_takes_no_anchor_outside_its_tolerance(monkeypatch, tmp_path
     assert found.table[(31, 255)] == synthetic_frequency(31, 255)
     # Its coarse runs, then a cold start and one run on the bench's step
     assert count[(31, 255)] == coarse + 2
-    anchor_runs = [deck["code"] for deck in decks if deck["largest"] != lane.TMAX and deck["code"] != (31, 255)]
+    anchor_runs = [deck["code"] for deck in decks if deck["largest"] != lane_deck.TMAX and deck["code"] != (31, 255)]
     assert sorted(anchor_runs) == sorted({(31, 0), (16, 0), (16, 255), (0, 0), (0, 255)})
-    assert all(deck["residual"] <= dco.MODEL_RESIDUAL_PPM for deck in decks if deck["largest"] == lane.TMAX)
+    assert all(deck["residual"] <= dco.MODEL_RESIDUAL_PPM for deck in decks if deck["largest"] == lane_deck.TMAX)
     assert (f"model: band 31 fine 255 has not settled after {coarse} runs: its last window may lie 60.0 ppm from "
             "the settled frequency, 50 ppm allowed; band 31 fine 255 runs again on the bench's step") in capsys.readouterr().out
 
@@ -1245,10 +1245,10 @@ def test_deck_from_a_state_and_with_the_lane_step(tmp_path):
     environment = real_environment(tmp_path)
     layout = dco.ring_layout(environment)
     state = ring_state((16, 127), layout.plates, lambda node, plate: 0.0 if plate.is_on((16, 127)) else 0.6)
-    text = dco.write_deck(environment, tmp_path, 16, 128, 3e-9, dco.LANE_STEP, state, largest_step=lane.TMAX,
+    text = dco.write_deck(environment, tmp_path, 16, 128, 3e-9, dco.LANE_STEP, state, largest_step=lane_deck.TMAX,
                           layout=layout, levels={}).read_text()
     check_operating_point(text)
-    assert f"tran 1e-12 3e-09 0 {lane.TMAX}" in text
+    assert f"tran 1e-12 3e-09 0 {lane_deck.TMAX}" in text
     held = held_values([line for line in text.splitlines() if line.startswith(".ic")])
     assert held["xclk.o0p"] == pytest.approx(0.55) and held["xclk.xbuf0.tail"] == pytest.approx(0.19)
     # The code's static nets guess the operating point, and no net is both held and guessed

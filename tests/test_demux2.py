@@ -8,7 +8,7 @@ from model import tx
 import pytest
 
 from benches import dco, demux2
-from model.measure import MeasurementError
+from benches.measure import MeasurementError
 from tests.deck_checks import check_operating_point
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -5,7 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from model import bitlink, lane, measure, run, tx
+from benches import calibration, lane, lane_deck, lane_measure, launch, measure
+from model import bitlink, tx
 from rtl import cosim_ports
 from tests.deck_checks import check_operating_point
 
@@ -20,19 +21,19 @@ def library(tmp_path):
 
 
 def make_deck(library, bits):
-    text, centres = lane.deck("header.spice", "cells.spice", CODES, 1e-9, bits, 20e-9, [".ic v(a)=0"], 0.7,
+    text, centres = lane_deck.deck("header.spice", "cells.spice", CODES, 1e-9, bits, 20e-9, [".ic v(a)=0"], 0.7,
                               library=library)
     return text, centres
 
 
 def test_bits_of_twos_complement_and_range():
-    assert lane.bits_of(5, 5) == [0, 0, 1, 0, 1]
-    assert lane.bits_of(-1, 5) == [1, 1, 1, 1, 1]
-    assert lane.bits_of(-16, 5) == [1, 0, 0, 0, 0]
+    assert lane_deck.bits_of(5, 5) == [0, 0, 1, 0, 1]
+    assert lane_deck.bits_of(-1, 5) == [1, 1, 1, 1, 1]
+    assert lane_deck.bits_of(-16, 5) == [1, 0, 0, 0, 0]
     with pytest.raises(ValueError):
-        lane.bits_of(16, 4)
+        lane_deck.bits_of(16, 4)
     with pytest.raises(ValueError):
-        lane.bits_of(-17, 5)
+        lane_deck.bits_of(-17, 5)
 
 
 def test_straps_carry_the_trained_codes(library):
@@ -105,13 +106,13 @@ def test_deck_refuses_a_missing_logic_library(tmp_path):
 
 def test_presets_need_eight_trims():
     with pytest.raises(ValueError):
-        lane.presets({**CODES, "trims": [0] * 7})
+        lane_deck.presets({**CODES, "trims": [0] * 7})
 
 
 # Lane figures
 
 VDD = 0.7
-UI = lane.UI
+UI = lane_deck.UI
 PS = 1e-12
 CLOCK_RAMP = 10 * PS
 FIRST_EDGE = 25 * PS
@@ -179,8 +180,8 @@ def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3, spacing=UI, periods=1)
     and the demux delivers each decision DEMUX_ROWS clk2g cycles late. The data clocks and the
     sent bits both step by spacing, and the lane compares periods PRBS7 periods.
     """
-    bits = np.array(run.lane_bits(periods))
-    compared = periods * run.COMPARE_BITS
+    bits = np.array(lane_measure.lane_bits(periods))
+    compared = periods * lane_measure.COMPARE_BITS
     edge_count = EXPECTED_EDGE + LAG + bits.size + 16
     time = np.arange(0, FIRST_EDGE + edge_count * spacing, PS)
     edges = FIRST_EDGE + spacing * np.arange(edge_count)
@@ -209,7 +210,7 @@ def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3, spacing=UI, periods=1)
     # are flipped, because each then removes two votes of the clocks' own kind and adds none of the other.
     data = (np.interp(edges, time, differential) > 0).astype(int)
     boundary = (np.interp(edges + spacing / 2, time, differential) > 0).astype(int)
-    flipped = isolated_bits(bits, run.SETTLE_BITS - LAG, run.SETTLE_BITS - LAG + compared, flips)
+    flipped = isolated_bits(bits, lane_measure.SETTLE_BITS - LAG, lane_measure.SETTLE_BITS - LAG + compared, flips)
     data[[arrival + s for s in flipped]] ^= 1
 
     # Deliver the decisions on q, DEMUX_ROWS cycles of clk2g late
@@ -222,8 +223,8 @@ def lane_waves(dc=np.zeros_like, centre=15 * PS, flips=3, spacing=UI, periods=1)
             waves[name] = logic_wave(time, zip(instants, values))
 
     # Drop the analog current to WINDOW_CURRENT from half a UI before the compared bits to half a UI after
-    window = (edges[EXPECTED_EDGE + run.SETTLE_BITS] - spacing / 2,
-              edges[EXPECTED_EDGE + run.SETTLE_BITS + compared - 1] + spacing / 2)
+    window = (edges[EXPECTED_EDGE + lane_measure.SETTLE_BITS] - spacing / 2,
+              edges[EXPECTED_EDGE + lane_measure.SETTLE_BITS + compared - 1] + spacing / 2)
     waves["supply"] = np.where((time > window[0]) & (time < window[1]), WINDOW_CURRENT, HIGH_CURRENT)
     waves["digital_supply"] = np.full(time.size, DIGITAL_CURRENT)
 
@@ -247,8 +248,8 @@ def slanted_wave(level, slant):
 
 def startup_instants(centres):
     """Instants at the eq input of the bits that the start-up DC is fitted over."""
-    first = run.SETTLE_BITS - LAG
-    return centres[first:first + run.STARTUP_BITS] + INPUT_DELAY
+    first = lane_measure.SETTLE_BITS - LAG
+    return centres[first:first + lane_measure.STARTUP_BITS] + INPUT_DELAY
 
 
 # A clock 15 ps off the centre of the 0.68 UI eye sits on a 20 ps crossing ramp at 62.5 mV a side.
@@ -256,7 +257,7 @@ def startup_instants(centres):
 def test_lane_figures_of_a_known_run(centre, balance):
     print(f"lane figures with the eye centre {centre / PS:+.0f} ps from the clocks and 3 mV of DC")
     waves, bits, centres, found = lane_waves(dc=lambda t: np.full(t.size, 3e-3), centre=centre)
-    figures, startup_ok = run.lane_figures(waves, bits, centres, found, VDD)
+    figures, startup_ok = lane_measure.lane_figures(waves, bits, centres, found, VDD)
     assert figures["errors"] == 3
     assert figures["bits"] == 127
     assert figures["eye_height_mv"] == pytest.approx(125.0, abs=1e-6)
@@ -279,7 +280,7 @@ def test_lane_eye_is_taken_at_the_decision_instant(decision_delay):
     print(f"eye centre 15 ps after the clocks, sampler deciding {decision_delay / PS:.0f} ps after them")
     waves, bits, centres, found = lane_waves(centre=15 * PS)
     found = {**found, "decision_delay": decision_delay}
-    figures, _ = run.lane_figures(waves, bits, centres, found, VDD)
+    figures, _ = lane_measure.lane_figures(waves, bits, centres, found, VDD)
     assert figures["eye_centre_offset_ps"] == pytest.approx((15 * PS - decision_delay) / PS, abs=1e-3)
     assert figures["eye_width_ui"] == pytest.approx(42.5 / 62.5, abs=1e-6)
     if decision_delay == 15 * PS:
@@ -290,13 +291,13 @@ def test_lane_figures_need_the_decision_delay():
     waves, bits, centres, found = lane_waves()
     found = {key: value for key, value in found.items() if key != "decision_delay"}
     with pytest.raises(KeyError):
-        run.lane_figures(waves, bits, centres, found, VDD)
+        lane_measure.lane_figures(waves, bits, centres, found, VDD)
 
 
 def test_lane_figures_fail_a_dc_beyond_the_limit():
     print("start-up DC of -7 mV against the 5 mV limit")
     waves, bits, centres, found = lane_waves(dc=lambda t: np.full(t.size, -7e-3))
-    figures, startup_ok = run.lane_figures(waves, bits, centres, found, VDD)
+    figures, startup_ok = lane_measure.lane_figures(waves, bits, centres, found, VDD)
     assert figures["dc_offset_mv"] == pytest.approx(-7.0, abs=1e-6)
     assert not startup_ok
 
@@ -306,7 +307,7 @@ def test_lane_startup_dc_is_taken_at_the_first_compared_bit():
     _, _, centres, _ = lane_waves()
     first = startup_instants(centres)[0]
     waves, bits, centres, found = lane_waves(dc=lambda t: 12e-3 * np.exp(-(t - first) / 2e-9))
-    figures, startup_ok = run.lane_figures(waves, bits, centres, found, VDD)
+    figures, startup_ok = lane_measure.lane_figures(waves, bits, centres, found, VDD)
     assert 12.0 * np.exp(-0.5) < figures["dc_offset_mv"] < 12.0
     assert not startup_ok
 
@@ -316,7 +317,7 @@ def test_lane_parked_tx_case():
     # Keep the sampler inputs clean so that only the start-up gate can fail the case. The coupling
     # capacitors hold the parked one, so the eq input starts 400 mV low once the bits begin.
     waves, bits, centres, found = lane_waves(dc=lambda t: -0.4 * np.exp(-t / COUPLING_TAU))
-    figures, startup_ok = run.lane_figures(waves, bits, centres, found, VDD)
+    figures, startup_ok = lane_measure.lane_figures(waves, bits, centres, found, VDD)
     expected = -0.4 * np.exp(-startup_instants(centres)[0] / COUPLING_TAU)
     assert figures["dc_offset_mv"] == pytest.approx(expected * 1e3, abs=1.0)
     assert figures["errors"] == 3
@@ -330,15 +331,15 @@ def test_lane_figures_fail_a_missing_clk2g_edge():
     pulse = (waves["time"] > edge - 2 * UI) & (waves["time"] < edge + 6 * UI)
     waves["clk2g"] = np.where(pulse, 0.0, waves["clk2g"])
     with pytest.raises(measure.MeasurementError, match="clock period"):
-        run.lane_figures(waves, bits, centres, found, VDD)
+        lane_measure.lane_figures(waves, bits, centres, found, VDD)
 
 
 def test_lane_figures_fail_a_missing_vector():
     print("lane figures without the digital supply current")
     waves, bits, centres, found = lane_waves()
     del waves["digital_supply"]
-    with pytest.raises(run.BenchError, match="digital_supply"):
-        run.lane_figures(waves, bits, centres, found, VDD)
+    with pytest.raises(lane_measure.BenchError, match="digital_supply"):
+        lane_measure.lane_figures(waves, bits, centres, found, VDD)
 
 
 def test_lane_figures_fail_a_value_that_is_not_finite():
@@ -346,7 +347,7 @@ def test_lane_figures_fail_a_value_that_is_not_finite():
     waves, bits, centres, found = lane_waves()
     waves["eqp"][len(waves["time"]) // 2] = np.nan
     with pytest.raises(measure.MeasurementError, match="not finite"):
-        run.lane_figures(waves, bits, centres, found, VDD)
+        lane_measure.lane_figures(waves, bits, centres, found, VDD)
 
 
 # Eye plot
@@ -366,38 +367,38 @@ def test_eye_plot_refuses_a_folder_without_a_run(tmp_path):
 def test_fine_step_takes_the_loaded_gain_after_two_runs():
     print("a loaded ring at 1 MHz a code, 4 GHz at fine 70, against a table gain of 1.3 MHz a code")
     ring = lambda fine: 4e9 + 1e6 * (fine - 70)
-    first, gain = run.fine_step([(20.0, ring(20.0))], 1.3e6)
+    first, gain = launch.fine_step([(20.0, ring(20.0))], 1.3e6)
     assert gain == 1.3e6 and first == pytest.approx(50 / 1.3, rel=1e-9)
     points = [(20.0, ring(20.0)), (20.0 + first, ring(20.0 + first))]
-    second, gain = run.fine_step(points, 1.3e6)
+    second, gain = launch.fine_step(points, 1.3e6)
     assert gain == pytest.approx(1e6, rel=1e-9)
     assert 20.0 + first + second == pytest.approx(70.0, abs=1e-6)
 
 
 def test_fine_step_falls_back_on_a_flat_or_falling_secant():
-    slow, fast = run.TARGET - 2e6, run.TARGET + 2e6
+    slow, fast = launch.TARGET - 2e6, launch.TARGET + 2e6
     for points in ([(10.0, slow), (10.0, slow)], [(10.0, slow), (20.0, slow - 1e6)]):
-        step, gain = run.fine_step(points, 1e6)
+        step, gain = launch.fine_step(points, 1e6)
         assert gain == 1e6
-    step, _ = run.fine_step([(10.0, slow), (20.0, fast)], 1e6)
+    step, _ = launch.fine_step([(10.0, slow), (20.0, fast)], 1e6)
     assert step < 0 and step == pytest.approx(-5.0, rel=1e-9)
 
 
 def test_next_fine_keeps_the_measured_code():
     print("clock runs at code 64 with the target 0.4 above, 0.3 below, 1.4 above and 0.7 below")
-    assert run.next_fine(64.0, 0.4) == (True, 64.4)
-    assert run.next_fine(64.0, -0.3) == (True, 64.0)
-    assert run.next_fine(64.0, 1.4) == (False, 65.4)
-    done, fine = run.next_fine(64.0, -0.7)
+    assert launch.next_fine(64.0, 0.4) == (True, 64.4)
+    assert launch.next_fine(64.0, -0.3) == (True, 64.0)
+    assert launch.next_fine(64.0, 1.4) == (False, 65.4)
+    done, fine = launch.next_fine(64.0, -0.7)
     assert not done and fine == pytest.approx(63.3)
-    assert int(np.floor(run.next_fine(64.0, 0.99)[1])) == 64
+    assert int(np.floor(launch.next_fine(64.0, 0.99)[1])) == 64
 
 
 @pytest.mark.parametrize("ppm", [300, -450])
 def test_lane_ring_error_over_the_compared_bits(ppm):
     print(f"data clocks and bits {ppm:+} ppm off the bit rate")
     waves, bits, centres, found = lane_waves(spacing=UI / (1 + ppm * 1e-6))
-    figures, _ = run.lane_figures(waves, bits, centres, found, VDD)
+    figures, _ = lane_measure.lane_figures(waves, bits, centres, found, VDD)
     assert figures["errors"] == 3
     assert figures["ring_error_ppm"] == pytest.approx(ppm, abs=0.5)
 
@@ -413,18 +414,18 @@ def test_launch_puts_the_best_instant_on_the_decision(decision_delay):
     print(f"a sampler deciding {decision_delay / PS:+.0f} ps after its clock's 50% crossing")
     spacing = UI * (1 + 300e-6)
     edges = 0.3e-9 + spacing * np.arange(40)
-    placed = run.place_launch(launch_found(decision_delay), edges, spacing)
+    placed = launch.place_launch(launch_found(decision_delay), edges, spacing)
     best = placed["launch"] + 1.2e-9 + tx.EDGE / 2 + UI / 2
     assert best == pytest.approx(placed["first_edge"] + decision_delay, abs=1e-15)
     assert np.min(np.abs(placed["edges"] - placed["first_edge"])) < 1e-15
-    assert placed["launch"] >= run.EARLIEST_LAUNCH
+    assert placed["launch"] >= launch.EARLIEST_LAUNCH
 
 
 @pytest.mark.parametrize("lock_phase", [0.25, -0.1])
 def test_launch_puts_the_decision_at_the_lock_phase(lock_phase):
     print(f"a loop that settles {lock_phase:+.2f} UI after the best instant")
     edges = 0.3e-9 + UI * np.arange(40)
-    placed = run.place_launch({**launch_found(6 * PS), "lock_phase": lock_phase}, edges, UI)
+    placed = launch.place_launch({**launch_found(6 * PS), "lock_phase": lock_phase}, edges, UI)
     best = placed["launch"] + 1.2e-9 + tx.EDGE / 2 + UI / 2
     assert placed["first_edge"] + 6 * PS - best == pytest.approx(lock_phase * UI, abs=1e-15)
 
@@ -432,8 +433,8 @@ def test_launch_puts_the_decision_at_the_lock_phase(lock_phase):
 def test_launch_moves_later_with_a_later_decision():
     print("a decision 10 ps later moves the launch 10 ps later at the same clock edge")
     edges = 0.3e-9 + UI * np.arange(40)
-    early = run.place_launch(launch_found(0.0), edges, UI)
-    late = run.place_launch(launch_found(10 * PS), edges, UI)
+    early = launch.place_launch(launch_found(0.0), edges, UI)
+    late = launch.place_launch(launch_found(10 * PS), edges, UI)
     assert late["first_edge"] == early["first_edge"]
     assert late["launch"] - early["launch"] == pytest.approx(10 * PS, abs=1e-15)
 
@@ -441,17 +442,17 @@ def test_launch_moves_later_with_a_later_decision():
 def test_launch_needs_the_decision_delay():
     print("a found set without the decision delay must raise")
     with pytest.raises(KeyError):
-        run.place_launch({"data_delay": 1.2e-9}, 0.3e-9 + UI * np.arange(40), UI)
+        launch.place_launch({"data_delay": 1.2e-9}, 0.3e-9 + UI * np.arange(40), UI)
 
 
 def test_nearest_clock_run_in_both_orders_and_out_of_reach():
     runs = [{"applied": 41.0, "error": 17.2}, {"applied": 59.0, "error": 2.6}, {"applied": 61.0, "error": -0.7}]
-    assert run.nearest_clock_run(runs, 2.0)["applied"] == 61.0
-    assert run.nearest_clock_run(runs[::-1], 2.0)["applied"] == 61.0
-    with pytest.raises(run.BenchError):
-        run.nearest_clock_run(runs[:2], 2.0)
-    with pytest.raises(run.BenchError):
-        run.nearest_clock_run([], 2.0)
+    assert launch.nearest_clock_run(runs, 2.0)["applied"] == 61.0
+    assert launch.nearest_clock_run(runs[::-1], 2.0)["applied"] == 61.0
+    with pytest.raises(lane_measure.BenchError):
+        launch.nearest_clock_run(runs[:2], 2.0)
+    with pytest.raises(lane_measure.BenchError):
+        launch.nearest_clock_run([], 2.0)
 
 
 # Model eye at the lane's instants
@@ -468,11 +469,11 @@ def test_model_eye_at_the_lane_instants_known_answer(phase, height):
     centres = 0.3e-9 + np.arange(bits.size) * UI
     delay = 2.0e-9
     instants = centres + delay + phase * UI
-    found, mean = run.model_eye_at(slanted_model(), instants, bits, centres, delay)
+    found, mean = lane_measure.model_eye_at(slanted_model(), instants, bits, centres, delay)
     assert found == pytest.approx(height, abs=1e-9)
     assert mean == pytest.approx(phase, abs=1e-12)
     # A lane whose bits come a whole UI later than the model's delay reads the same bits
-    assert run.model_eye_at(slanted_model(), instants + UI, bits, centres, delay)[0] == pytest.approx(height, abs=1e-9)
+    assert lane_measure.model_eye_at(slanted_model(), instants + UI, bits, centres, delay)[0] == pytest.approx(height, abs=1e-9)
 
 
 def test_model_eye_at_takes_the_worst_instant_in_both_orders():
@@ -480,7 +481,7 @@ def test_model_eye_at_takes_the_worst_instant_in_both_orders():
     centres = 0.3e-9 + np.arange(bits.size) * UI
     spread = np.where(np.arange(bits.size) < bits.size // 2, 0.2, -0.2) * UI
     for order in (spread, spread[::-1]):
-        height, _ = run.model_eye_at(slanted_model(), centres + 2e-9 + order, bits, centres, 2e-9)
+        height, _ = lane_measure.model_eye_at(slanted_model(), centres + 2e-9 + order, bits, centres, 2e-9)
         assert height == pytest.approx(0.16, abs=1e-9)
 
 
@@ -489,12 +490,12 @@ def test_model_eye_at_refuses_bits_off_the_pattern_or_mismatched():
     centres = 0.3e-9 + np.arange(bits.size) * UI
     garbled = bits.copy()
     garbled[50] ^= 1
-    with pytest.raises(run.BenchError, match="pattern"):
-        run.model_eye_at(slanted_model(), centres + 2e-9, garbled, centres, 2e-9)
-    with pytest.raises(run.BenchError):
-        run.model_eye_at(slanted_model(), centres[:-1] + 2e-9, bits, centres, 2e-9)
-    with pytest.raises(run.BenchError):
-        run.model_eye_at(slanted_model(), centres[:5] + 2e-9, bits[:5], centres[:5], 2e-9)
+    with pytest.raises(lane_measure.BenchError, match="pattern"):
+        lane_measure.model_eye_at(slanted_model(), centres + 2e-9, garbled, centres, 2e-9)
+    with pytest.raises(lane_measure.BenchError):
+        lane_measure.model_eye_at(slanted_model(), centres[:-1] + 2e-9, bits, centres, 2e-9)
+    with pytest.raises(lane_measure.BenchError):
+        lane_measure.model_eye_at(slanted_model(), centres[:5] + 2e-9, bits[:5], centres[:5], 2e-9)
 
 
 # Settling of the clock runs
@@ -511,10 +512,10 @@ def test_window_drift_known_answer_and_sign():
     print("a ring whose last six periods are 500 ppm faster, or slower, than the six before")
     base = 250e-12
     faster = four_phase_edges([base] * 8 + [base / 1.0005] * 6)
-    assert run.window_drift(faster) == pytest.approx(500.0, abs=1.0)
+    assert launch.window_drift(faster) == pytest.approx(500.0, abs=1.0)
     slower = four_phase_edges([base] * 8 + [base * 1.0005] * 6)
-    assert run.window_drift(slower) == pytest.approx(-500.0, abs=1.0)
-    assert run.window_drift(four_phase_edges([base] * 6 + [base / 1.0005] * 2), periods=2) == pytest.approx(500.0,
+    assert launch.window_drift(slower) == pytest.approx(-500.0, abs=1.0)
+    assert launch.window_drift(four_phase_edges([base] * 6 + [base / 1.0005] * 2), periods=2) == pytest.approx(500.0,
                                                                                                              abs=1.0)
 
 
@@ -522,43 +523,43 @@ def test_window_drift_known_answer_and_sign():
 def test_window_drift_of_a_period_beat_is_zero(start):
     print("periods that repeat 250.065, 249.960 and 249.982 ps, as the 3 ps step gave at ff_cold, read no drift")
     beat = ([250.065e-12, 249.960e-12, 249.982e-12] * 6)[start:start + 14]
-    assert run.window_drift(four_phase_edges(beat)) == pytest.approx(0.0, abs=1.0)
-    assert max(abs(run.window_drift(four_phase_edges(beat[:length]), periods=4)) for length in (10, 11, 12)) > 100.0
+    assert launch.window_drift(four_phase_edges(beat)) == pytest.approx(0.0, abs=1.0)
+    assert max(abs(launch.window_drift(four_phase_edges(beat[:length]), periods=4)) for length in (10, 11, 12)) > 100.0
 
 
 def test_window_drift_of_a_beat_and_alternating_periods_is_zero():
     print("a three-period beat on periods that alternate by 0.46 ps reads no drift")
     periods = [base + (0.23e-12 if k % 2 else -0.23e-12) + [0.05e-12, -0.06e-12, 0.01e-12][k % 3]
                for k, base in enumerate([250e-12] * 14)]
-    assert run.window_drift(four_phase_edges(periods)) == pytest.approx(0.0, abs=1.0)
+    assert launch.window_drift(four_phase_edges(periods)) == pytest.approx(0.0, abs=1.0)
 
 
 def test_window_drift_of_a_steady_ring_with_alternating_periods_is_zero():
     print("periods alternating by 0.42 ps and four phases with a static spread read no drift")
-    assert run.window_drift(four_phase_edges([250.22e-12, 249.80e-12] * 7)) == pytest.approx(0.0, abs=1.0)
+    assert launch.window_drift(four_phase_edges([250.22e-12, 249.80e-12] * 7)) == pytest.approx(0.0, abs=1.0)
 
 
 def test_window_drift_refuses_too_few_or_garbled_edges():
     edges = four_phase_edges([250e-12] * 3)
-    with pytest.raises(run.BenchError):
-        run.window_drift(edges)
+    with pytest.raises(lane_measure.BenchError):
+        launch.window_drift(edges)
     garbled = four_phase_edges([250e-12] * 8)
     garbled[20] = np.nan
-    with pytest.raises(run.BenchError):
-        run.window_drift(garbled)
-    with pytest.raises(run.BenchError):
-        run.window_drift(four_phase_edges([250e-12] * 8), periods=3)
+    with pytest.raises(lane_measure.BenchError):
+        launch.window_drift(garbled)
+    with pytest.raises(lane_measure.BenchError):
+        launch.window_drift(four_phase_edges([250e-12] * 8), periods=3)
 
 
 def test_shifted_period_follows_the_fine_gain():
     print("one code up at 1.6 MHz a code shortens a 62.5 ps spacing to that of 4.0016 GHz")
-    assert run.shifted_period(62.5e-12, 1, 1.6e6) == pytest.approx(1 / (4 * 4.0016e9), rel=1e-9)
-    assert run.shifted_period(62.5e-12, -2, 1.6e6) == pytest.approx(1 / (4 * 3.9968e9), rel=1e-9)
-    assert run.shifted_period(62.5e-12, 0, 1.6e6) == pytest.approx(62.5e-12)
-    with pytest.raises(run.BenchError):
-        run.shifted_period(62.5e-12, 1, 0.0)
-    with pytest.raises(run.BenchError):
-        run.shifted_period(62.5e-12, -3000, 1.6e6)
+    assert launch.shifted_period(62.5e-12, 1, 1.6e6) == pytest.approx(1 / (4 * 4.0016e9), rel=1e-9)
+    assert launch.shifted_period(62.5e-12, -2, 1.6e6) == pytest.approx(1 / (4 * 3.9968e9), rel=1e-9)
+    assert launch.shifted_period(62.5e-12, 0, 1.6e6) == pytest.approx(62.5e-12)
+    with pytest.raises(lane_measure.BenchError):
+        launch.shifted_period(62.5e-12, 1, 0.0)
+    with pytest.raises(lane_measure.BenchError):
+        launch.shifted_period(62.5e-12, -3000, 1.6e6)
 
 
 class RampModel:
@@ -577,29 +578,29 @@ def test_ber_log10_known_answers():
     from scipy.special import log_ndtr
     print("7 mV of margin and 1 mV of noise give log10 Q(7); a slope whose jitter term equals the noise gives Q(7/sqrt 2)")
     record = {"phases": [3.0, 4.0, 5.0], "offset_mv": 0.0}
-    flat = run.ber_log10({"model": RampModel(7e-3, 0.0)}, record)
+    flat = lane.ber_log10({"model": RampModel(7e-3, 0.0)}, record)
     assert flat == pytest.approx(log_ndtr(-7.0) / np.log(10), abs=0.01)
-    jitter = np.hypot(run.TX_JITTER, run.DCO_JITTER)
-    sloped = run.ber_log10({"model": RampModel(7e-3, run.SAMPLER_NOISE * run.UI / jitter)}, record)
+    jitter = np.hypot(lane.TX_JITTER, lane.DCO_JITTER)
+    sloped = lane.ber_log10({"model": RampModel(7e-3, lane.SAMPLER_NOISE * lane_measure.UI / jitter)}, record)
     assert sloped == pytest.approx(log_ndtr(-7.0 / np.sqrt(2)) / np.log(10), abs=0.01)
-    offset = run.ber_log10({"model": RampModel(7e-3, 0.0)}, {**record, "offset_mv": -2.0})
+    offset = lane.ber_log10({"model": RampModel(7e-3, 0.0)}, {**record, "offset_mv": -2.0})
     assert offset == pytest.approx(log_ndtr(-5.0) / np.log(10), abs=0.01)
 
 
 @pytest.mark.parametrize("phases", [[], [0.1, np.nan], [[0.1, 0.2]]])
 def test_ber_log10_refuses_missing_or_garbled_phases(phases):
-    with pytest.raises(run.BenchError):
-        run.ber_log10({"model": RampModel(7e-3, 0.0)}, {"phases": phases, "offset_mv": 0.0})
-    with pytest.raises(run.BenchError):
-        run.ber_log10({"model": RampModel(7e-3, 0.0)}, {"offset_mv": 0.0})
+    with pytest.raises(lane_measure.BenchError):
+        lane.ber_log10({"model": RampModel(7e-3, 0.0)}, {"phases": phases, "offset_mv": 0.0})
+    with pytest.raises(lane_measure.BenchError):
+        lane.ber_log10({"model": RampModel(7e-3, 0.0)}, {"offset_mv": 0.0})
 
 
 def test_calibration_cases_take_the_measured_sampler_and_the_stated_link(monkeypatch, tmp_path):
     print("the calibration run trains the lane case and one lock case at 0 ppm in each of bands 0, 10, 21 and 31")
     measured = {"trim_step": -2.5e-3, "nominal_offset": 1.5e-3, "seed_offsets": [1e-3 * k for k in range(8)],
                 "history_shift": 0.0, "runs": 9}
-    monkeypatch.setattr(run.sampler, "calibration_figures", lambda env, folder: measured)
-    figures, cases = run.calibration_steps({"dir": tmp_path})
+    monkeypatch.setattr(calibration.sampler, "calibration_figures", lambda env, folder: measured)
+    figures, cases = calibration.calibration_steps({"dir": tmp_path})
     assert figures["trim_step"] == -2.5e-3
     assert figures["eqos_step"] == bitlink.EQOS_STEP
     assert sorted({(band, fine) for band, fine, _ in figures["points"]}) == [(0, 0), (0, 255), (31, 0), (31, 255)]
@@ -607,3 +608,70 @@ def test_calibration_cases_take_the_measured_sampler_and_the_stated_link(monkeyp
     assert cases[0]["sampler_offsets"] == [1.5e-3] * 8
     assert [case["band"] for case in cases[1:]] == [0, 10, 21, 31]
     assert all(case["ppm"] == 0 for case in cases[1:])
+
+
+# Rows that do not mask each other
+
+def test_a_refused_clock_run_leaves_the_lane_rows_nan(monkeypatch, tmp_path, capsys):
+    print("a clock run refused as still moving gives nan lane rows, and the bench goes on")
+
+    def refused(env, found, periods):
+        raise lane_measure.BenchError("the ring still moves in the clock run at fine 120")
+
+    monkeypatch.setattr(lane.launch, "launch_steps", refused)
+    monkeypatch.setattr(lane, "lane_steps", lambda *args: pytest.fail("the lane deck ran"))
+    figures = lane.lane_run({"dir": tmp_path}, {}, 1)
+    assert set(figures) == set(lane.LANE_ROW_FIGURES)
+    assert all(np.isnan(value) for value in figures.values())
+    assert "the lane deck does not run" in capsys.readouterr().out
+
+
+def test_dc_left_at_the_first_compared_bit_voids_the_compare(monkeypatch, tmp_path):
+    print("14 mV of DC at the first compared bit: errors and bits nan, the eye still printed")
+    placed = {"launch": 1e-9, "clock_runs": 1, "clock_drift_ppm": 3.0}
+    monkeypatch.setattr(lane.launch, "launch_steps", lambda env, found, periods: placed)
+    measured = {"errors": 0, "bits": 127, "eye_height_mv": 250.0, "dc_offset_mv": 14.0}
+    monkeypatch.setattr(lane, "lane_steps", lambda env, found, periods: (dict(measured), False))
+    figures = lane.lane_run({"dir": tmp_path}, {}, 1)
+    assert np.isnan(figures["errors"]) and np.isnan(figures["bits"])
+    assert figures["eye_height_mv"] == 250.0 and figures["clock_runs"] == 1
+    monkeypatch.setattr(lane, "lane_steps", lambda env, found, periods: (dict(measured), True))
+    assert lane.lane_run({"dir": tmp_path}, {}, 1)["errors"] == 0
+
+
+def test_a_garbled_lane_wave_leaves_the_lane_rows_nan(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane.launch, "launch_steps", lambda env, found, periods: {"launch": 1e-9})
+
+    def garbled(env, found, periods):
+        raise measure.MeasurementError("lane.txt: row 12 has 40 values, expected 41")
+
+    monkeypatch.setattr(lane, "lane_steps", garbled)
+    figures = lane.lane_run({"dir": tmp_path}, {}, 1)
+    assert all(np.isnan(figures[name]) for name in lane.LANE_ROW_FIGURES)
+
+
+def test_a_lane_case_that_does_not_lock_leaves_the_lock_rows_to_the_lock_cases(monkeypatch, tmp_path):
+    print("the lane case ends in FAILED: model and lane figures nan, the lock cases still judged")
+    found = {"boost": 8, "figures": {"nominal_offset": 1e-3, "seed_offsets": [0.0] * 8,
+                                     "points": [[0, 0, 3.0e9], [0, 255, 3.2e9], [31, 0, 5.0e9], [31, 255, 5.3e9]]}}
+    monkeypatch.setattr(lane, "model_steps", lambda env: found)
+    monkeypatch.setattr(lane, "rx_digital", lambda folder: (None, tmp_path / "build"))
+    failed = {"case": "lane", "failed": ["ended in FAILED (TRIM_RAIL)"]}
+    monkeypatch.setattr(lane.training, "run", lambda simulator, folder, plan, build_dir=None: [failed])
+
+    class Finished:
+        def __init__(self, folder, plan, build):
+            self.cases = plan["cases"]
+
+        def finish(self):
+            return [{"case": case["name"], "lock_us": 20.0 + index / 10, "failed": []}
+                    for index, case in enumerate(self.cases)]
+
+        def stop(self):
+            pass
+
+    monkeypatch.setattr(lane, "LockCases", Finished)
+    monkeypatch.setattr(lane, "lane_run", lambda *args: pytest.fail("the lane deck ran"))
+    figures = lane.bench({"dir": tmp_path}, 1)
+    assert all(np.isnan(figures[name]) for name in lane.MODEL_FIGURES + lane.LANE_ROW_FIGURES)
+    assert figures["lock_cases"] == 96 and figures["lock_time_us"] == pytest.approx(29.5)

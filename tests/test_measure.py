@@ -5,8 +5,9 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import measure, tx
-from model.measure import MeasurementError
+from benches import measure
+from model import tx
+from benches.measure import MeasurementError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 UI = 62.5e-12

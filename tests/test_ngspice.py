@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from model import ngspice
+from benches import ngspice
 
 CORNER = {"SIGNOFF_HEADER": "/x/header.spice", "SIGNOFF_NETLIST": "/x/cells.spice", "SIGNOFF_DIR": "/x",
           "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "85", "SIGNOFF_RSPREAD": "1.2",

@@ -11,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 from rtl import cosim_ports  # noqa: E402
 
 RTL = ROOT / "rtl"

@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import benches  # noqa: E402
 import sampler  # noqa: E402
 from benches import ctle, dco, demux2  # noqa: E402
-from model import ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 
 
 def comparator(offsets, lsb=0.0, codes=None):

@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from model import bitlink, link, run, training  # noqa: E402
+from benches import lane, lane_measure  # noqa: E402
+from model import bitlink, link, training  # noqa: E402
 
 UI = bitlink.UI
 
@@ -223,7 +224,7 @@ def figures_of(points):
 
 def test_lock_cases_place_the_rate_in_every_band():
     points = corner_points()
-    cases = run.lock_cases(figures_of(points))
+    cases = lane.lock_cases(figures_of(points))
     table = bitlink.DcoTable.from_points(points)
     assert len(cases) == 96
     assert len({case["name"] for case in cases}) == 96
@@ -231,26 +232,41 @@ def test_lock_cases_place_the_rate_in_every_band():
     assert {case["ppm"] for case in cases} == {-300, 0, 300}
     for case in cases:
         scaled = table.scaled(case["scale"])
-        assert scaled.frequency(case["band"], run.LOCK_FINE) == pytest.approx(bitlink.DCO_RATE, rel=1e-12)
+        assert scaled.frequency(case["band"], lane.LOCK_FINE) == pytest.approx(bitlink.DCO_RATE, rel=1e-12)
         # Training starts at band 0, which must not run faster than the logic's 440 ps clk2g allows
         assert 2 / scaled.frequency(0, 0) >= training.SHORTEST_PERIOD
         assert 0 <= case["launch"] < 1
     # The eq deck's wave carries the chain's own offset, so the cases add only the stated one
     assert {round(case["chain_offset"], 6) for case in cases} == {0.025, -0.025}
-    lane = run.lane_case(figures_of(points))
-    assert lane["sampler_offsets"] == [1e-3] * 8 and lane["chain_offset"] == 0.0
+    case = lane.lane_case(figures_of(points))
+    assert case["sampler_offsets"] == [1e-3] * 8 and case["chain_offset"] == 0.0
 
 
 def test_lock_figures_take_the_worst_in_both_orders():
     records = [{**lock_record(lock_us=value), "case": f"c{index}", "failed": []}
                for index, value in enumerate((18.0, 31.5, 22.0))]
-    assert run.lock_figures(records) == {"lock_time_us": 31.5, "lock_cases": 3}
-    assert run.lock_figures(records[::-1]) == {"lock_time_us": 31.5, "lock_cases": 3}
-    records[2]["failed"] = ["ended in FAILED (TRIM_RAIL)"]
-    with pytest.raises(run.BenchError, match="1 of 3 lock cases did not lock"):
-        run.lock_figures(records)
-    with pytest.raises(run.BenchError):
-        run.lock_figures([])
+    assert lane.lock_figures(records, 3) == {"lock_time_us": 31.5, "lock_cases": 3}
+    assert lane.lock_figures(records[::-1], 3) == {"lock_time_us": 31.5, "lock_cases": 3}
+
+
+def test_lock_figures_print_nan_for_a_case_that_did_not_lock(capsys):
+    print("a case that ends in TRIM_RAIL leaves the lock time nan and the case count as run")
+    records = [{**lock_record(lock_us=value), "case": f"c{index}", "failed": []}
+               for index, value in enumerate((18.0, 31.5, 22.0))]
+    records[2] = {**records[2], "lock_us": None, "failed": ["ended in FAILED (TRIM_RAIL)"]}
+    figures = lane.lock_figures(records, 3)
+    assert math.isnan(figures["lock_time_us"]) and figures["lock_cases"] == 3
+    assert "1 of 3 lock cases did not lock" in capsys.readouterr().out
+    figures = lane.lock_figures(records[::-1], 3)
+    assert math.isnan(figures["lock_time_us"])
+
+
+def test_lock_figures_refuse_missing_records():
+    records = [{**lock_record(lock_us=20.0), "case": "c0", "failed": []}]
+    with pytest.raises(lane_measure.BenchError):
+        lane.lock_figures(records, 2)
+    with pytest.raises(lane_measure.BenchError):
+        lane.lock_figures([], 0)
 
 
 # Training trace plot
@@ -282,13 +298,13 @@ def test_training_plot_refuses_a_missing_or_short_trace(tmp_path):
 
 def test_launch_shift_reads_its_variable(monkeypatch):
     monkeypatch.delenv("RX16_LAUNCH_SHIFT_UI", raising=False)
-    assert run.launch_shift() == 0.0
+    assert lane.launch_shift() == 0.0
     monkeypatch.setenv("RX16_LAUNCH_SHIFT_UI", "0.2")
-    assert run.launch_shift() == pytest.approx(0.2)
+    assert lane.launch_shift() == pytest.approx(0.2)
     for garbled in ("0.2ui", "1.5", "nan"):
         monkeypatch.setenv("RX16_LAUNCH_SHIFT_UI", garbled)
         with pytest.raises(ValueError):
-            run.launch_shift()
+            lane.launch_shift()
 
 
 def test_tracked_eye_at_known_instants():
@@ -298,30 +314,30 @@ def test_tracked_eye_at_known_instants():
                          sampler_offsets=(0.0,) * 8, noise=0.0)
     # Eight data bits a cycle, every one on its bit centre
     centred = np.arange(0, 8 * 40, 8, dtype=float)
-    assert run.tracked_eye(model, centred) == pytest.approx(model.eye_at(0.0), abs=1e-9)
+    assert lane.tracked_eye(model, centred) == pytest.approx(model.eye_at(0.0), abs=1e-9)
     # A loop 0.2 UI late gives the eye 0.2 UI after the centres, whichever way it drifts there
-    assert run.tracked_eye(model, centred + 0.2) == pytest.approx(model.eye_at(0.2), abs=1e-9)
+    assert lane.tracked_eye(model, centred + 0.2) == pytest.approx(model.eye_at(0.2), abs=1e-9)
     dithered = centred + np.where(np.arange(centred.size) % 2, 0.2, -0.2)
-    assert run.tracked_eye(model, dithered) < model.eye_at(0.0)
-    with pytest.raises(run.BenchError):
-        run.tracked_eye(model, [3.0])
-    with pytest.raises(run.BenchError):
-        run.tracked_eye(model, centred[::-1])
+    assert lane.tracked_eye(model, dithered) < model.eye_at(0.0)
+    with pytest.raises(lane_measure.BenchError):
+        lane.tracked_eye(model, [3.0])
+    with pytest.raises(lane_measure.BenchError):
+        lane.tracked_eye(model, centred[::-1])
 
 
 def test_boost_search_climbs_the_way_the_eye_rises():
     print("start at 10, run both neighbours, go on while the eye rises, stop at a rail")
-    assert run.boost_codes({}) == run.BOOST_START == 10
-    assert run.boost_codes({10: 0.30}) == 8
-    assert run.boost_codes({10: 0.30, 8: 0.31}) == 6
-    assert run.boost_codes({10: 0.30, 8: 0.31, 6: 0.29}) is None
-    assert run.boost_codes({10: 0.31, 8: 0.30}) == 12
-    assert run.boost_codes({10: 0.31, 8: 0.30, 12: 0.29}) is None
-    assert run.boost_codes({10: 0.29, 8: 0.30, 12: 0.31}) is None
-    assert run.boost_codes({2: 0.30, 0: 0.31}) is None
+    assert lane.boost_codes({}) == lane.BOOST_START == 10
+    assert lane.boost_codes({10: 0.30}) == 8
+    assert lane.boost_codes({10: 0.30, 8: 0.31}) == 6
+    assert lane.boost_codes({10: 0.30, 8: 0.31, 6: 0.29}) is None
+    assert lane.boost_codes({10: 0.31, 8: 0.30}) == 12
+    assert lane.boost_codes({10: 0.31, 8: 0.30, 12: 0.29}) is None
+    assert lane.boost_codes({10: 0.29, 8: 0.30, 12: 0.31}) is None
+    assert lane.boost_codes({2: 0.30, 0: 0.31}) is None
     # A tie keeps the lower code, whichever order the codes ran in
-    assert run.boost_codes({10: 0.30, 12: 0.30, 8: 0.29}) is None
-    assert run.boost_codes({8: 0.30, 10: 0.30}) == 6
+    assert lane.boost_codes({10: 0.30, 12: 0.30, 8: 0.29}) is None
+    assert lane.boost_codes({8: 0.30, 10: 0.30}) == 6
 
 
 def test_build_runs_without_the_flags_of_a_calling_make(monkeypatch, tmp_path):
@@ -354,3 +370,43 @@ def test_build_restores_the_flags_when_it_fails(monkeypatch, tmp_path):
     with pytest.raises(training.TrainingError, match="verilator stopped"):
         training.build(tmp_path)
     assert training.os.environ["MAKEFLAGS"] == "n"
+
+
+# The build that make cocotb leaves
+
+def test_prebuilt_is_refused_when_missing_or_built_from_other_sources(tmp_path):
+    print("a build counts only with its executable and a stamp of the present RTL")
+    assert training.prebuilt(tmp_path) is None
+    (tmp_path / training.TOP).write_text("")
+    assert training.prebuilt(tmp_path) is None
+    (tmp_path / training.STAMP).write_text(training.sources_digest(training.rtl_sources(), {"SHORT": 1}) + "\n")
+    assert training.prebuilt(tmp_path) is None
+    (tmp_path / training.STAMP).write_text(training.sources_digest(training.rtl_sources()) + "\n")
+    assert training.prebuilt(tmp_path) is not None
+
+
+def test_sources_digest_follows_every_byte(tmp_path):
+    first, second = tmp_path / "a.sv", tmp_path / "b.sv"
+    first.write_text("module a; endmodule\n")
+    second.write_text("module b; endmodule\n")
+    digest = training.sources_digest([first, second])
+    second.write_text("module b; wire w; endmodule\n")
+    assert training.sources_digest([first, second]) != digest
+
+
+@pytest.mark.parametrize("text", [None, '{"case": "lane"}\n{"case": \n', '{"case": "lane"}\n'])
+def test_read_records_refuses_missing_garbled_or_short_results(tmp_path, text):
+    if text is not None:
+        (tmp_path / "results.jsonl").write_text(text)
+    with pytest.raises(training.TrainingError):
+        training.read_records(tmp_path, 2)
+
+
+def test_read_records_of_a_whole_run(tmp_path):
+    (tmp_path / "results.jsonl").write_text('{"case": "lane"}\n{"case": "band00_m300ppm"}\n')
+    assert [record["case"] for record in training.read_records(tmp_path, 2)] == ["lane", "band00_m300ppm"]
+
+
+def test_training_command_refuses_unknown_words(capsys):
+    assert training.main(["training.py", "rebuild", "folder"]) == 2
+    assert "usage" in capsys.readouterr().err

@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from model import ngspice, tx  # noqa: E402
+from benches import ngspice  # noqa: E402
+from model import tx  # noqa: E402
 
 
 def waveforms(lines):

@@ -24,6 +24,7 @@ step() {
 
 step "python packages" "$PYTHON" -m pip install --quiet --disable-pip-version-check -r requirements.txt
 step "co-simulation library" make --no-print-directory cosim
+step "cocotb build of the logic" make --no-print-directory cocotb
 step "tests" "$PYTHON" -m pytest -q tests
 
 # Run the sign-off on every configuration, the locked limits files aside

@@ -11,9 +11,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import lane, measure, run  # noqa: E402
+from benches import lane_deck, lane_measure, measure  # noqa: E402
 
-UI = run.UI
+UI = lane_measure.UI
 
 
 def load(folder):
@@ -23,7 +23,7 @@ def load(folder):
         if not (folder / name).is_file():
             raise FileNotFoundError(f"{folder / name} is missing; run the lane bench first")
     record = json.loads((folder / "record.json").read_text())
-    waves = measure.read_wrdata(folder / "lane.txt", list(lane.PROBES))
+    waves = measure.read_wrdata(folder / "lane.txt", list(lane_deck.PROBES))
     return waves, record
 
 
@@ -32,7 +32,7 @@ def traces(waves, record):
     bits = record["bits"]
     found = {"data_delay": record["data_delay"], "input_delay": record["input_delay"],
              "pulse": {"height": record["model_height"]}}
-    window = run.lane_window(waves, bits, record["centres"], found, record["vdd"])
+    window = lane_measure.lane_window(waves, bits, record["centres"], found, record["vdd"])
     # Centre the traces on the samplers' decision instants
     decisions = window["sampled"] + record["decision_delay"]
     offsets = np.linspace(-UI, UI, 201)
@@ -70,7 +70,7 @@ def main():
     try:
         waves, record = load(args.folder)
         offsets, levels, labels, eye = traces(waves, record)
-    except (OSError, ValueError, KeyError, run.BenchError) as error:
+    except (OSError, ValueError, KeyError, lane_measure.BenchError) as error:
         print(f"plot_eye: failed: {error}", file=sys.stderr)
         return 1
     plot(args.output, offsets, levels, labels, eye, record["corner"])

@@ -25,7 +25,7 @@ def read_trace(path):
     """Trace rows of the lane case: time (us), band, fine, early, late and state."""
     path = pathlib.Path(path)
     if not path.exists():
-        raise PlotError(f"{path} does not exist; run the model bench first")
+        raise PlotError(f"{path} does not exist; run the lane bench first")
     record = json.loads(path.read_text())
     rows = np.array(record.get("trace") or [], dtype=float)
     if rows.ndim != 2 or rows.shape[1] != 6 or rows.shape[0] < 2 * WINDOW:
@@ -78,7 +78,7 @@ def plot(record, rows, output, corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the model bench's run folder, holding training/lane_case.json")
+    parser.add_argument("run", help="the lane bench's run folder, holding training/lane_case.json")
     parser.add_argument("output")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()

@@ -11,7 +11,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 
 FAILURE = re.compile(r"\bfailed: ")
 

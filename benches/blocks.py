@@ -8,7 +8,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import bitlink, boost, lane, link, measure, ngspice, tx  # noqa: E402
+from benches import lane_deck, measure, ngspice  # noqa: E402
+from model import bitlink, boost, link, tx  # noqa: E402
 
 UI = link.UI
 LAUNCH = 100e-12
@@ -96,15 +97,15 @@ def eq_deck(env, code, bits, launch, stop, wrdata):
     vdd = env["vdd"]
     source, centres = tx.nrz_source(bits, launch)
     lines = [f"Eq chain at boost {code}", f".include {env['header']}", f".include {env['netlist']}",
-             f".include {ROOT / 'circuits' / 'eq_chain.sp'}", f".include {lane.CHANNEL}", "",
+             f".include {ROOT / 'circuits' / 'eq_chain.sp'}", f".include {lane_deck.CHANNEL}", "",
              "* Bench transmitter and channel", *source, "xchannel txp txn padp padn channel", "",
              "* Front end", f"Vdd vdd 0 {vdd:.4g}", "Iref vdd iref 20u", "xbias iref nbias pbias vcm vdd 0 bias",
              "Vcal cal 0 0",
              "xeq padp padn eqp eqn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0",
              "+ eqos5 eqos4 eqos3 eqos2 eqos1 eqos0 vdd 0 eq_chain"]
-    for net, bit in zip(lane.bus("lvl", 7), boost.lvl_bits(code)):
+    for net, bit in zip(lane_deck.bus("lvl", 7), boost.lvl_bits(code)):
         lines.append(f"V{net} {net} 0 {vdd * bit:.4g}")
-    lines += [f"V{net} {net} 0 0" for net in lane.bus("eqos", 5)]
+    lines += [f"V{net} {net} 0 0" for net in lane_deck.bus("eqos", 5)]
 
     # Clock the sampler bank through the clock path
     lines += ["", "* Ring phases at 4 GHz", *clock_sources(vdd, centres[0], clock_begin(centres[0])), "",

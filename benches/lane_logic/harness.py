@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model import bitlink, training
-from tests.logic import checks
+from benches.lane_logic import checks
 
 RESET_CYCLES = 8
 CYCLE_LIMIT = 100000

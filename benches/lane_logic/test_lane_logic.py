@@ -6,8 +6,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge
 
 from model import bitlink
-from tests.logic import checks
-from tests.logic.harness import TRACK_CYCLES, Case, Lane, apb_read, apb_write
+from benches.lane_logic import checks
+from benches.lane_logic.harness import TRACK_CYCLES, Case, Lane, apb_read, apb_write
 
 RATE = bitlink.BIT_RATE
 LOW_BAND = 0

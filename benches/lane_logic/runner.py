@@ -44,7 +44,7 @@ def run(simulator, folder):
     xml.unlink(missing_ok=True)
 
     # The runner hands its own sys.path to the simulator as PYTHONPATH
-    for entry in (ROOT / "tests" / "logic", ROOT):
+    for entry in (ROOT / "benches" / "lane_logic", ROOT):
         if str(entry) not in sys.path:
             sys.path.insert(0, str(entry))
     environment = {"LOGIC_RESULTS": str(results)}

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""RX16 calibration bench"""
+
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import cpu_seconds, ngspice, sampler  # noqa: E402
+from benches.lane import BOOST_START, SAMPLER_NOISE, lane_case, lock_cases, lock_figures, report, rx_digital  # noqa: E402
+from benches.lane_measure import BenchError  # noqa: E402
+from benches.launch import GAINS  # noqa: E402
+from model import bitlink, training  # noqa: E402
+
+# Train the lane case and the lock cases of these bands at the bit rate, on the stated DCO table
+BANDS = (0, 10, 21, 31)
+TABLE_BAND = 16
+
+
+def calibration_steps(env):
+    """Sampler runs at the corner, and the stated DCO table and eq pulse of the logic bench."""
+    samplers = sampler.calibration_figures(env, env["dir"] / "sampler")
+    print(f"calibration: trim step {samplers['trim_step'] * 1e3:+.3f} mV a code, nominal offset "
+          f"{samplers['nominal_offset'] * 1e3:+.2f} mV, seed offsets "
+          f"{' '.join(f'{value * 1e3:+.2f}' for value in samplers['seed_offsets'])} mV, {samplers['runs']} runs",
+          flush=True)
+    table = bitlink.DcoTable.holding(TABLE_BAND)
+    points = [[band, fine, table.frequency(band, fine)] for band in (0, bitlink.BANDS - 1) for fine in (0, 255)]
+    figures = {"points": points, "trim_step": samplers["trim_step"], "eqos_step": bitlink.EQOS_STEP,
+               "noise": SAMPLER_NOISE, "nominal_offset": samplers["nominal_offset"],
+               "seed_offsets": [float(value) for value in samplers["seed_offsets"]]}
+    cases = [case for case in lock_cases(figures) if case["band"] in BANDS and case["ppm"] == 0]
+    return figures, [lane_case(figures)] + cases
+
+
+def calibrate(env):
+    """Train the logic on the calibration run's model; the lock time is nan when a case does not lock."""
+    figures, cases = calibration_steps(env)
+    folder = env["dir"] / "training"
+    simulator, build = rx_digital(folder)
+    plan = {"boost": BOOST_START, **GAINS, "figures": figures, "cases": cases}
+    print(f"training: {len(cases)} cases at boost {BOOST_START}", flush=True)
+    locks = lock_figures(training.run(simulator, folder, plan, build_dir=build), len(cases))
+    return {"lock_time_us": locks["lock_time_us"], "cases": locks["lock_cases"],
+            "trim_step_mv": figures["trim_step"] * 1e3}
+
+
+def main():
+    started = time.time()
+    try:
+        env = ngspice.environment()
+        print(f"calibration: corner {env['corner']}", flush=True)
+        figures = calibrate(env)
+    except (ngspice.SimulationError, training.TrainingError, BenchError, ValueError, OSError) as error:
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        print(f"calibration: failed: {error}", flush=True)
+        return 1
+    report(figures)
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"calibration: {time.time() - started:.0f} s wall", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
