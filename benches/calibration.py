@@ -3,14 +3,12 @@
 
 import pathlib
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import cpu_seconds, ngspice, sampler  # noqa: E402
-from benches.lane import BOOST_START, SAMPLER_NOISE, lane_case, lock_cases, lock_figures, report, rx_digital  # noqa: E402
-from benches.lane_measure import BenchError  # noqa: E402
+from benches import sampler  # noqa: E402
+from benches.lane import BOOST_START, SAMPLER_NOISE, lane_case, lock_cases, lock_figures, run_bench, rx_digital  # noqa: E402
 from benches.launch import GAINS  # noqa: E402
 from model import bitlink, training  # noqa: E402
 
@@ -48,19 +46,7 @@ def calibrate(env):
 
 
 def main():
-    started = time.time()
-    try:
-        env = ngspice.environment()
-        print(f"calibration: corner {env['corner']}", flush=True)
-        figures = calibrate(env)
-    except (ngspice.SimulationError, training.TrainingError, BenchError, ValueError, OSError) as error:
-        print(f"cpu_s = {cpu_seconds():.0f}")
-        print(f"calibration: failed: {error}", flush=True)
-        return 1
-    report(figures)
-    print(f"cpu_s = {cpu_seconds():.0f}")
-    print(f"calibration: {time.time() - started:.0f} s wall", flush=True)
-    return 0
+    return run_bench("calibration", calibrate)
 
 
 if __name__ == "__main__":

@@ -368,24 +368,34 @@ def bench(env, periods):
     return figures
 
 
-def main():
+def lane_body(env):
+    """The lane bench at the corner of env, over the PRBS7 periods that RX16_LANE_PERIODS asks."""
+    periods = lane_periods()
+    if periods > 1:
+        print(f"lane: comparing {periods} PRBS7 periods, {periods * COMPARE_BITS} bits", flush=True)
+    return bench(env, periods)
+
+
+def run_bench(name, body):
+    """Run body at the sign-off's corner and print its figures, CPU and wall time; 1 when it fails."""
     started = time.time()
     try:
         env = ngspice.environment()
-        print(f"lane: corner {env['corner']}", flush=True)
-        periods = lane_periods()
-        if periods > 1:
-            print(f"lane: comparing {periods} PRBS7 periods, {periods * COMPARE_BITS} bits", flush=True)
-        figures = bench(env, periods)
+        print(f"{name}: corner {env['corner']}", flush=True)
+        figures = body(env)
     except (ngspice.SimulationError, measure.MeasurementError, dco.MeasurementError, training.TrainingError,
             BenchError, ValueError, OSError) as error:
         print(f"cpu_s = {cpu_seconds():.0f}")
-        print(f"lane: failed: {error}", flush=True)
+        print(f"{name}: failed: {error}", flush=True)
         return 1
     report(figures)
     print(f"cpu_s = {cpu_seconds():.0f}")
-    print(f"lane: {time.time() - started:.0f} s wall", flush=True)
+    print(f"{name}: {time.time() - started:.0f} s wall", flush=True)
     return 0
+
+
+def main():
+    return run_bench("lane", lane_body)
 
 
 def report(figures):

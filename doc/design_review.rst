@@ -74,13 +74,13 @@ Findings of the plan review
    * - R12
      - A fault on a model row reruns the model bench at every corner after the other checks, which triples its time in CI.
      - CI time
-     - The fault that moves the model's lock cases is a one-corner ``command`` fault.
-     - The fault ``sampler_trim_inverted`` in ``signoff/rx16.toml`` runs the ``calibration`` bench at tt on the patched sampler: the corner's sampler runs, the logic bench's stated DCO and eq, and the lane case and four lock cases trained on them, which must report that lock cases did not lock. The model bench runs 96 lock cases at every corner.
+     - The fault that moves the model's lock cases aims at a row held at tt alone, ``calibration_lock_time``, on a short bench.
+     - The fault ``sampler_trim_inverted`` in ``signoff/rx16.toml`` fails ``spec:calibration_lock_time``: the calibration bench at tt runs the patched sampler, the logic bench's stated DCO and eq, and the lane case and four lock cases trained on them, and prints the lock time as ``nan``. The lane bench runs 96 lock cases at every corner.
    * - R13
      - Training always starts at band 0, so lock "from every start band" is the same run every time, and a start at band 31 runs clk2g beyond its timing.
      - blocks the lock rows
      - The lock cases shift the corner's DCO table so that the data rate lies in each of the 32 bands, at −300, 0 and +300 ppm, each from reset.
-     - The model bench's 96 lock cases a corner (rows ``lock_time`` and ``lock_cases``). In the sign-off run of commit 8e0b992 every corner ran 96 cases, with a worst lock time of 26.9 to 27.8 µs (model).
+     - The lane bench's 96 lock cases a corner (rows ``lock_time`` and ``lock_cases``, the model bench's until the two benches merged). In the sign-off run of commit 8e0b992 every corner ran 96 cases, with a worst lock time of 26.9 to 27.8 µs (model).
    * - R14
      - Crossed fine bits 7 and 6 do not move the lock time, because the search lands on the physical code and the loop's dither rarely crosses a carry.
      - a fault that is never caught

@@ -1,4 +1,4 @@
-"""Training on the link model and the model bench's figures"""
+"""Training on the link model and the lane bench's model figures"""
 
 import math
 import pathlib

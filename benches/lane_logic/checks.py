@@ -4,7 +4,7 @@ import numpy as np
 
 from model import bitlink
 
-# Sequencer states, causes and limits, shared with the model bench's training
+# Sequencer states, causes and limits, shared with the lane bench's training
 from model.training import (  # noqa: E402,F401
     BAND_SEARCH, BAND_TOP, CAUSE_NAMES, EQOS_RAIL, FAILED, FINE_HELD, FINE_RAIL, FINE_SEARCH, FREQ_CHECK, LOCK_LIMIT,
     LOCK_LOST, LOCKED, NO_SIGNAL, NONE, OFFSET_CAL, PHASE_SETTLE, PRBS_CHECK, PRBS_TIMEOUT, RESET, RESIDUAL_OFFSET_LIMIT,

@@ -28,7 +28,7 @@ def rtl_sources(rtl=ROOT / "rtl"):
 
 
 def build(folder, parameters=None):
-    """Verilate rx_digital for cocotb in folder, as the model bench's training does."""
+    """Verilate rx_digital for cocotb in folder, as the lane bench's training does."""
     try:
         return training.build(folder, parameters)
     except training.TrainingError as error:

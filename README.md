@@ -96,16 +96,16 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `circuits/` | one subcircuit a block, and the levels `dco`, `clockgen`, `eq_chain` and `rx_afe` |
 | `channel/` | the RLGC board trace model and its generated ngspice subcircuit |
 | `rtl/` | the lane logic and its co-simulation build |
-| `model/` | the link models, the lane deck, the measurements and the two benches `model` and `lane` |
-| `benches/` | the block benches `ctle`, `sampler`, `dco` and `demux2`, and the `logic` bench |
+| `model/` | the link model, the logic's training on it and the loop-gain study |
+| `benches/` | the benches `lane`, `calibration`, `ctle`, `sampler`, `dco`, `demux2` and `logic`, their deck writers and measurements, and the cocotb harness of the logic in `benches/lane_logic/` |
 | `tables/` | generated gm/ID and delay tables that the circuits are sized from |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tools/` | the CI steps, the logic depth, the run record, the eye plot and the training plot |
 | `doc/` | the design review, the design notes, the logic bench, the recorded results and the plots |
 | `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
-| `tests/` | the project's tests, with the cocotb logic bench in `tests/logic/` and the Icarus benches in `tests/rtl/` |
+| `tests/` | the project's tests, with the Icarus benches in `tests/rtl/` |
 
-You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration`, `model` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`).
+You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`).
 
 ## Sampler bench
 
@@ -143,24 +143,38 @@ The model's DCO points come from the same runs. The operating band's points take
 
 With `RX16_DCO_SCOPE=fine-steps` the bench runs band 31's fine steps and the two ends of the range alone, in about 80 CPU seconds at tt, and prints `fine_step_ppm` of band 31, `f_min_ghz` and `f_max_ghz`. The crossed-fine-bits fault runs that scope at tt.
 
-## Model bench
+## Lane bench
 
-The model bench builds the link model from block runs at the corner and trains the real logic on it. The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31 and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. Full-swing PRBS7 transients of the channel and eq chain, with the eight samplers clocked on their phases, give the received wave at the sampler inputs. The chain compresses large swings, so the model takes one period of that wave as it is rather than a superposition of pulses. The boost search starts at code 10, runs the codes two either side and goes on the way the eye rises, and the model takes the code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing. The DCO run nearest 4 GHz, which carries the lane's clock loads, gives each sampler clock's static skew, and the model samples each phase at its own place.
+The lane bench runs every block run that the link model needs at the corner once, trains the real logic on the model, runs the 96 lock cases and then the whole lane on transistors. No bench takes a run or a result from another.
 
-`rx_digital` is then built with Verilator and trained in cocotb, one clk2g cycle at a time, from reset at band 0. The logic only counts cycles, so clk2g runs at a fixed period while the link model keeps the real time of each DCO period. The first case, the lane case, runs on the measured table with the transmitter on the bit rate and the lane's own samplers, and tracks for 2048 cycles after lock. Its band, fine code with the integrator's fraction, trims and eqos are the lane's start, and the mean sampling phase of its data samplers while tracking is the lock phase. The 96 lock cases follow. Each scales the measured table, as process and temperature move the ring, so that a quarter of the bit rate lies at fine 128 of one band, and runs the transmitter at −300, 0 or +300 ppm. The samplers take the seed offsets in a rotating order, and the eq chain a stated offset of ±25 mV. Each case prints one line with its band, lock time and residual offset as it runs.
+The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31, and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. The logic re-centres a fine code outside the middle half of its range by one band, so the table applies the same rule to its own target code and then simulates the band that the logic will train in, at fine 0, 255 and the target code. Full-swing PRBS7 transients of the channel and eq chain, with the eight samplers clocked on their phases, give the received wave at the sampler inputs. The chain compresses large swings, so the model takes one period of that wave as it is rather than a superposition of pulses, and the boost search takes the code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing. The DCO run nearest 4 GHz, which carries the lane's clock loads, gives each sampler clock's static skew, and the model samples each phase at its own place.
 
-A case passes when it locks within 50 µs, the clk2g period never falls below 440 ps, band stays 0 through reset, every residual offset is within 10 mV and, in the lane case, `locked` stays high while it tracks. The bench fails when a case does not pass.
+`rx_digital` is built for cocotb once by `make cocotb`, and every bench that trains it uses that build. A bench that finds the build missing or made from other RTL sources builds its own and says so. The logic is trained one clk2g cycle at a time, from reset at band 0. It only counts cycles, so clk2g runs at a fixed period while the link model keeps the real time of each DCO period. The lane case runs on the measured table with the transmitter on the bit rate and the lane's own samplers, and tracks for 2048 cycles after lock. Its band, fine code with the integrator's fraction, trims and eqos are the lane's start, and the mean sampling phase of its data samplers while tracking is the lock phase.
+
+The 96 lock cases then run in a second process beside the clock runs and the lane deck. Each scales the measured table, as process and temperature move the ring, so that a quarter of the bit rate lies at fine 128 of one band, and runs the transmitter at −300, 0 or +300 ppm. The samplers take the seed offsets in a rotating order, and the eq chain a stated offset of ±25 mV. A case passes when it locks within 50 µs, the clk2g period never falls below 440 ps, band stays 0 through reset, every residual offset is within 10 mV and, in the lane case, `locked` stays high while it tracks.
+
+Runs of 4 ns of the whole front end with the transmitter idle then give the clock edges at the samplers, and a run counts only when the frequency of its last six DCO periods lies within 100 ppm of the six before. A clock run whose ring lies within two codes of the target ends the search, and the lane then starts at the target's code with the run's clock spacing moved by the fine gain. The first bit is launched so that each data clock's crossing plus the sampler's decision delay falls at the lock phase after the bit's best instant.
+
+The lane deck holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, integrator, trims, eqos and boost. Its largest time step is 3 ps, as in the clock runs and the model's DCO points, because the trapezoidal rule runs the ring slow by about 1300 ppm at 5 ps and an idle clock run then misjudges the ring that the data's edges hold to shorter steps. The deck is solved with KLU, as every other deck of the project is. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). The logic's codes reach the analog side 8 to 9 ps into the transient, because `d_cosim` drives its outputs to zero in the operating point, so the set bits of the trained band and fine codes are ORed with a hold that falls when the reset ends, and the ring and its capacitor plates start at their codes. After 64 bits to settle, 127 bits are compared with those sent.
+
+A failure of the design does not hide the other rows of the corner. A lock case that does not lock prints `lock_time_us = nan`. A lane case that does not lock prints the model's and the lane's figures as `nan`. A refused clock run or a failed lane measurement prints the lane's rows as `nan`, and DC left on the eq input beyond 5 mV at the first compared bit prints `errors` and `bits` as `nan`. The bench then goes on and exits 0. It exits non-zero only when a simulation fails or cannot run.
 
 | Figure | Meaning |
 |---|---|
-| `lock_time_us` | worst time from reset release to LOCKED over the lock cases (row `lock_time`, at most 50 µs) |
+| `lock_time_us` | worst time from reset release to LOCKED over the lock cases (row `lock_time`, at most 50 µs, model) |
 | `lock_cases` | lock cases run (row `lock_cases`, at least 48) |
-| `ber_log10` | BER estimate of the lane case with the noise and jitter below (stretch row `ber`) |
-| `eye_height_mv` | noise-free model eye at the data instants where the model's loop sampled while tracking |
-| `lock_phase_eye_mv`, `best_eye_height_mv` | model eye at the mean lock phase and at the best phase of the wave |
-| `linear_eye_height_mv` | eye of the least-squares pulse response superposed, for comparison |
-| `lock_phase_ui` | mean data sampling instant after the best instant, in UI |
+| `ber_log10` | BER estimate of the lane case with the noise and jitter below (stretch row `ber`, model) |
+| `errors`, `bits` | bit errors in the compared bits and the bits compared (rows `prbs_errors` and `prbs_bits`) |
+| `eye_height_mv`, `eye_width_ui` | the lane's eye at the sampler inputs, its height at the samplers' decision instants (a decision delay after the data clocks' crossings) |
+| `energy_pj_per_bit` | energy per bit from both supplies over the compared bits |
+| `model_eye_error_pct` | the lane's eye height against the model's at the lane's own decision instants, which the model's data delay places on its bit grid (row `model_agreement`) |
+| `model_tracked_eye_error_pct`, `lock_phase_error_ui` | the same against the model's eye at the instants where its own loop sampled, and the lane's mean sampling phase less the model's lock phase |
+| `model_tracked_eye_mv`, `model_lock_phase_eye_mv`, `model_best_eye_mv`, `model_linear_eye_mv` | model eyes at the model loop's instants, at its mean lock phase, at the best phase of the wave, and of the superposed pulses |
+| `lock_phase_ui` | mean data sampling instant after the best instant, in UI (model) |
 | `band`, `fine`, `boost` | the lane case's trained codes |
+| `vote_balance` | (early − late)/(early + late) over the compared bits, negative when the clocks sample late |
+| `ring_error_ppm`, `clock_runs`, `clock_drift_ppm` | the ring against the bit rate over the compared bits, the clock runs before the lane, and the last clock run's last six DCO periods against the six before |
+| `dc_offset_mv` | DC on the eq input at the first compared bit, fitted with the channel's cursors over the first 64 compared bits |
 
 The BER estimate takes every bit of a PRBS7 period at 64 of the lane case's tracked sampling phases and its residual offset against the bit, with Gaussian noise and jitter. ngspice's devices are silent in transient, so the noise and jitter are stated, not simulated.
 
@@ -170,19 +184,11 @@ The BER estimate takes every bit of a PRBS7 period at 64 of the lane case's trac
 | transmitter random jitter | 0.3 ps rms |
 | ring jitter against the data inside the loop bandwidth | 0.5 ps rms |
 
-## Lane bench
-
-The lane bench runs the model bench's block runs itself and trains the lane case alone. No bench takes a run or a result from another, so the model and lane benches each run their own DCO, eq, sampler and eqos decks. Runs of 4 ns of the whole front end with the transmitter idle then give the clock edges at the samplers, and a run counts only when the frequency of its last six DCO periods lies within 100 ppm of the six before. A clock run whose ring lies within two codes of the target ends the search, and the lane then starts at the target's code with the run's clock spacing moved by the fine gain. The first bit is launched so that each data clock's crossing plus the sampler's decision delay falls at the lock phase after the bit's best instant.
-
-The lane deck holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, integrator, trims, eqos and boost. Its largest time step is 3 ps, as in the clock runs and the model's DCO points, because the trapezoidal rule runs the ring slow by about 1300 ppm at 5 ps and an idle clock run then misjudges the ring that the data's edges hold to shorter steps. The deck is solved with KLU, as every other deck of the project is. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). The logic's codes reach the analog side 8 to 9 ps into the transient, because `d_cosim` drives its outputs to zero in the operating point, so the set bits of the trained band and fine codes are ORed with a hold that falls when the reset ends, and the ring and its capacitor plates start at their codes. After 64 bits to settle, 127 bits are compared with those sent.
-
-The bench prints the errors, the eye at the sampler inputs (its height at the samplers' decision instants, a decision delay after the data clocks' crossings, its width, and the offset of its centre from those instants), the energy per bit from both supplies, the vote balance, the ring's frequency error over the compared bits and the DC left on the eq input at the first compared bit. The vote balance is (early − late)/(early + late), so it is negative when late votes dominate and the clocks sample late. `model_eye_error_pct` compares the lane's eye height with the model's at the lane's own decision instants, which the model's data delay places on its bit grid. `model_tracked_eye_error_pct` compares it with the model's eye at the instants where the model's loop sampled, and `lock_phase_error_ui` gives the lane's mean sampling phase less the model's lock phase. `clock_drift_ppm` is the frequency of the last clock run's last six DCO periods against the six before. The DC is fitted with the channel's cursors over the first 64 compared bits. The bench fails if that DC exceeds 5 mV or a clk2g edge is missing.
-
 `make launch-shift` runs the ss_hot lane as placed and with its launch 0.2 UI later than the model's lock phase puts it, and the two vote balances must have opposite signs.
 
 ## Calibration bench
 
-The calibration bench has no row, and the sign-off runs it only for the inverted-trim fault. It runs the sampler's offset and trim-step decks at the corner, builds the link model from them with the logic bench's stated DCO table and eq pulse, and trains `rx_digital` from reset on the lane case and on lock cases in bands 0, 10, 21 and 31. It fails when a case does not lock. With the trim DAC's sign inverted in `circuits/sampler.sp`, offset calibration runs every trim to a rail and the first case ends in `TRIM_RAIL`. A run costs about 80 CPU seconds at tt.
+The calibration bench holds the row `calibration_lock_time` at tt. It runs the sampler's offset and trim-step decks at the corner, builds the link model from them with the logic bench's stated DCO table and eq pulse, and trains `rx_digital` from reset on the lane case and on lock cases in bands 0, 10, 21 and 31. It prints the worst lock time, or `nan` when a case does not lock. With the trim DAC's sign inverted in `circuits/sampler.sp`, offset calibration runs every trim to a rail and the cases end in `TRIM_RAIL`, so the fault `sampler_trim_inverted` fails the row. A run costs about 80 CPU seconds at tt.
 
 ## Logic bench
 
