@@ -85,6 +85,9 @@ FURTHER_ATTEMPTS = 4
 # band 11 fine 254, against 0.2 ppm on a 1.2 ps step), and two moves of one sign in that wobble read
 # as a ring still settling; windows of eight cycles there still moved by 4.7 ppm. After a cold start
 # or a supply step the band plates settle over a few nanoseconds, which a long window also lets pass.
+# Every run that goes on from a cold start takes these windows too, because a drift that one-cycle
+# windows cannot see moved band 31 fine 255 at ss_hot_rclow by 225 ppm after its short runs read
+# 7.1 ppm to come.
 FURTHER_WINDOW_CYCLES = 16
 MAX_RUNS = 60
 
@@ -1202,9 +1205,10 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
     if it has not settled by then, so a returned run always lies within
     residual. The first run of a corner with timing.restep goes on as well once
     its period is known, and its cold start does not count against ATTEMPTS. A
-    ring that does not oscillate fails at once, and a run refused on its last
-    attempt fails. allowance replaces the settling allowance of the plan in
-    cycles.
+    cold start is never returned: every run that goes on from it settles and
+    measures as a further attempt does. A ring that does not oscillate fails at
+    once, and a run refused on its last attempt fails. allowance replaces the
+    settling allowance of the plan in cycles.
     """
     band, fine = code
     if layout is None:
@@ -1215,11 +1219,12 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
     kind = plan.kind if plan.kind in budget.allowances else None
     levels = plate_levels(history, layout.plates)
     stepped = step_period(code, history)
-    cold = state is None and timing.restep and not timing.lane
+    cold_start = state is None
+    cold = cold_start and timing.restep and not timing.lane
     attempts = ATTEMPTS + 1 if cold else ATTEMPTS
     for attempt in range(1, attempts + FURTHER_ATTEMPTS + 1):
         cycles = timing.cycles
-        if attempt > attempts:
+        if attempt > attempts or (cold_start and attempt > 1):
             cycles = allowance = max(timing.cycles, FURTHER_WINDOW_CYCLES)
         start = allowance * period
         windows = max(period, COLD_SLOWEST_PERIOD) if state is None else period
@@ -1261,8 +1266,11 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
               f"from {describe_start(plan, attempt)}", flush=True)
         restep = timing.restep and not history and (cold or abs(stepped * result["frequency"] - 1) > 0.01)
         settled = result["residual_ppm"] <= residual
-        if settled and (attempt >= attempts or not restep):
+        if settled and (attempt >= attempts or not restep) and not (cold_start and attempt == 1):
             return result
+        if cold_start and attempt == 1:
+            print(f"run {number}: band {band} fine {fine} goes on from the cold start over windows of "
+                  f"{max(timing.cycles, FURTHER_WINDOW_CYCLES)} cycles", flush=True)
 
         # Refuse a run that is still outside its residual after every further attempt
         if attempt == attempts + FURTHER_ATTEMPTS:
@@ -1691,9 +1699,10 @@ def supply_runs(environment, folder, code, history, budget):
 class ModelTable(NamedTuple):
     """The DCO points of the link model at a corner.
 
-    table maps (band, fine) to Hz; band holds the target (the highest band whose
-    fine-0 frequency lies below it); runs counts the transients; state is the
-    settled ring state of the run nearest the target, for ring_ic.
+    table maps (band, fine) to Hz; band is the band that the logic trains in
+    (trained_band of the band that holds the target); runs counts the
+    transients; state is the settled ring state of the run in that band nearest
+    the target, for ring_ic.
     """
     table: dict
     band: int
@@ -1702,6 +1711,19 @@ class ModelTable(NamedTuple):
 
 
 MODEL_ANCHORS = (0, 16, TOP_BAND)
+# Fine codes outside the middle half of the range: the two top bits of fine
+OUTER_FIELDS = {0b00: -1, 0b11: +1}
+
+
+def trained_band(band, fine):
+    """Return the band that frequency acquisition trains in after its fine search ends at fine in band.
+
+    A fine code outside the middle half of its range (fine[7:6] of 00 or 11)
+    steps band once toward the middle, band - 1 or band + 1, unless band is at
+    that end of its range, and fine is searched again in the new band.
+    """
+    step = OUTER_FIELDS.get(int(fine) >> (FINE_BITS - 2), 0)
+    return min(max(band + step, 0), TOP_BAND)
 
 
 def target_code(table, band, target):
@@ -1721,8 +1743,10 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
 
     The runs take the real bias block and the lane's gates on every clock and start
     from settled states. The points are bands 0, 16 and 31 at fine 0 and 255, and the
-    band that holds target at fine 0, 255 and its interpolated target code. The
-    anchor bands 0, 16 and 31 only shape the table away from the target, so they
+    band that holds target at fine 0, 255 and its interpolated target code. Where
+    that code lies outside the middle half of the fine range, the band that the
+    logic steps to (trained_band) runs at fine 0, 255 and its own target code as
+    well, and is the returned band. The anchor bands 0, 16 and 31 only shape the table away from the target, so they
     run on ANCHOR_TIMING within COARSE_RESIDUAL_PPM, and an anchor that does not
     settle there, or whose transient stops on too small a time step, runs again
     on the bench's own step. Every point of the target's band and of the band
@@ -1773,8 +1797,21 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
         raise MeasurementError(f"no band holds {target / 1e9:g} GHz: band {band} spans "
                                f"{table[(band, 0)] / 1e9:.5f} to {table[(band, 255)] / 1e9:.5f} GHz")
     code = int(round(target_code(table, band, target)))
+
+    # Step band as the logic does when the target code lies outside the middle half
+    trained = trained_band(band, code)
+    if trained != band:
+        print(f"model: band {band} meets {target / 1e9:g} GHz near fine {code}, outside the middle half of "
+              f"the fine range, so the logic trains in band {trained}", flush=True)
+        band = trained
+        run([(band, FINE_RAILS[1]), (band, FINE_RAILS[0])])
+        if not table[(band, FINE_RAILS[0])] <= target <= table[(band, FINE_RAILS[1])]:
+            raise MeasurementError(f"band {band}, where the logic trains, spans {table[(band, 0)] / 1e9:.5f} "
+                                   f"to {table[(band, 255)] / 1e9:.5f} GHz and misses {target / 1e9:g} GHz")
+        code = int(round(target_code(table, band, target)))
     run([(band, code)])
-    nearest = min(history, key=lambda result: abs(result["frequency"] - target))
+    nearest = min((result for result in history if result["band"] == band),
+                  key=lambda result: abs(result["frequency"] - target))
     print(f"model: band {band} holds {target / 1e9:g} GHz near fine {code}, {budget.used} transients",
           flush=True)
     return ModelTable(table, band, budget.used, nearest["state"])

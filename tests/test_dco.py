@@ -9,7 +9,7 @@ import pytest
 
 from benches import dco
 from benches.dco import MeasurementError
-from model import lane, ngspice
+from model import bitlink, lane, ngspice
 from tests.deck_checks import check_operating_point
 
 ROOT = dco.ROOT
@@ -741,6 +741,51 @@ def test_model_table_runs_the_anchors_and_the_target_band(monkeypatch, tmp_path)
     assert band_again == band and runs == found.runs
 
 
+def test_trained_band_steps_once_toward_the_middle():
+    assert [dco.trained_band(20, fine) for fine in (0, 63, 64, 128, 191, 192, 255)] == [19, 19, 20, 20, 20, 21, 21]
+    assert dco.trained_band(0, 10) == 0 and dco.trained_band(0, 200) == 1
+    assert dco.trained_band(31, 250) == 31 and dco.trained_band(31, 10) == 30
+
+
+@pytest.mark.parametrize("held, fine, trained", [
+    (15, 20, 14),    # low in its band: the band below holds the target near fine 168
+    (15, 240, 16),   # high in its band: the band above holds it near fine 92
+    (15, 128, 15),
+    (0, 30, 0),      # low in band 0, which has no band below
+    (31, 230, 31),   # high in band 31, which has no band above
+])
+def test_model_table_trains_in_the_band_the_logic_steps_to(monkeypatch, tmp_path, held, fine, trained):
+    calls = []
+    monkeypatch.setattr(dco, "simulate", fake_simulate(synthetic_frequency, calls))
+    target = synthetic_frequency(held, fine + 0.4)
+    found = dco.model_table({}, tmp_path, target=target)
+    code = round(math.log(target / synthetic_frequency(trained, 0)) / math.log(1.0002))
+    print(held, fine, "->", found.band, sorted(code for code in found.table if code[0] == found.band))
+    assert found.band == trained
+    assert 64 <= code < 192 or trained == held
+    # The trained band's rails and its target code run last on the lane's step, and its target run is the state
+    last = {code: timing for code, timing, _ in calls}
+    points = sorted(fine for band, fine in found.table if band == trained)
+    assert points[0] == 0 and points[-1] == 255 and len(points) == 3
+    assert points[1] == pytest.approx(code, abs=3)
+    assert all(last[(trained, fine)] == dco.MODEL_TIMING for fine in points)
+    assert found.state.code == (trained, points[1])
+    # The link model's row of the trained band passes through its measured points
+    row = bitlink.DcoTable.from_points(found.table).frequencies[trained]
+    assert [row[fine] for fine in points] == [found.table[(trained, fine)] for fine in points]
+    assert bitlink.DcoTable.from_points(found.table).fine_code(trained, target) == pytest.approx(code, abs=3)
+
+
+def test_model_table_refuses_a_trained_band_that_misses_the_target(monkeypatch, tmp_path):
+    # Band 14 ends below band 15's fine 20, so the band the logic steps to cannot reach the target
+    def frequency_of(band, fine):
+        return synthetic_frequency(band, fine) * (0.97 if band <= 14 else 1.0)
+
+    monkeypatch.setattr(dco, "simulate", fake_simulate(frequency_of, []))
+    with pytest.raises(MeasurementError, match="band 14, where the logic trains"):
+        dco.model_table({}, tmp_path, target=synthetic_frequency(15, 20))
+
+
 def test_anchor_timing_is_one_coarse_window():
     assert dco.ANCHOR_TIMING == dco.Timing(lane=False, cycles=1, steps_per_cycle=40, restep=False, law=False)
     assert dco.COARSE_STEPS_PER_CYCLE == 40 and dco.COARSE_STEPS_PER_CYCLE < dco.STEPS_PER_CYCLE
@@ -888,19 +933,26 @@ def test_cold_start_does_not_count_against_the_attempts(monkeypatch, tmp_path):
     assert len(decks) == 1 + dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
 
 
-def test_anchor_cold_start_takes_no_second_step(monkeypatch, tmp_path):
+def test_anchor_cold_start_goes_on_once_over_long_windows(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 5.8e9)
     result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), timing=dco.ANCHOR_TIMING,
                           layout=LAYOUT, residual=dco.COARSE_RESIDUAL_PPM)
-    assert len(decks) == 1
+    assert len(decks) == result["runs"] == 2
     assert decks[0]["step"] == pytest.approx(dco.COLD_PERIOD / 40) and decks[0]["largest"] is None
-    assert result["step_period"] == dco.COLD_PERIOD
+    # The run that goes on settles and measures over FURTHER_WINDOW_CYCLES on a fortieth of the measured period
+    period = 1 / 5.8e9
+    cycles = dco.FURTHER_WINDOW_CYCLES
+    assert decks[1]["step"] == pytest.approx(period / 40) and decks[1]["state"].code == (31, 255)
+    assert decks[1]["stop"] == pytest.approx((cycles + (2 * cycles + 0.6) * dco.STOP_MARGIN) * period, rel=1e-3)
+    assert result["step_period"] == pytest.approx(period)
+
     # A later anchor takes a fortieth of its expected period, and of its measured period when it goes on
+    first = dict(history_entry((31, 255), 5.8e9), step_period=1 / 5.7e9)
     decks = fake_runs(monkeypatch, lambda deck: 3.2e9, residuals=[80.0, 1.0])
-    later = dco.run_code({"vdd": 0.7}, tmp_path, (16, 255), [result], dco.RunBudget(), timing=dco.ANCHOR_TIMING,
+    later = dco.run_code({"vdd": 0.7}, tmp_path, (16, 255), [first], dco.RunBudget(), timing=dco.ANCHOR_TIMING,
                          layout=LAYOUT, residual=dco.COARSE_RESIDUAL_PPM)
-    expected = dco.start_of((16, 255), [result]).period
-    assert expected != pytest.approx(dco.step_period((16, 255), [result]), rel=1e-3)
+    expected = dco.start_of((16, 255), [first]).period
+    assert expected != pytest.approx(dco.step_period((16, 255), [first]), rel=1e-3)
     assert [deck["step"] for deck in decks] == [pytest.approx(expected / 40), pytest.approx(1 / 3.2e9 / 40)]
     assert later["step_period"] == pytest.approx(1 / 3.2e9)
 
@@ -1019,6 +1071,74 @@ def test_a_refused_run_fails_on_its_last_attempt_as_before(monkeypatch, tmp_path
 def test_a_stopped_ring_fails_at_once(monkeypatch, tmp_path):
     with pytest.raises(dco.RingStopped, match="band 20 fine 63"):
         run_near(monkeypatch, tmp_path, [dco.RingStopped("the ring does not oscillate"), 0.0])
+
+
+# Cold start
+
+def drifting_columns(start, stop, settled, drift_ppm, time_constant, step=1 * PS):
+    """Columns of a run from start to stop of a ring whose frequency rises to settled as exp(-t / time_constant)."""
+    time = np.arange(0.0, stop, step)
+    frequency = settled * (1 - drift_ppm * 1e-6 * np.exp(-(start + time) / time_constant))
+    ring = ring_columns(time, None, 0.3, phase=chirp_phase(time, frequency))
+    return time, np.column_stack([np.zeros((time.size, 8)), ring, np.zeros(time.size)])
+
+
+def drifting_runs(monkeypatch, settled, drift_ppm, time_constant):
+    """Run the real measurement on a drifting ring that each run continues; return the decks."""
+    decks = []
+
+    def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
+                   layout=None, levels=None):
+        decks.append({"code": (band, fine), "stop": stop, "state": state})
+        return pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.sp"
+
+    def read_waveforms(path):
+        start = sum(deck["stop"] for deck in decks[:-1])
+        return drifting_columns(start, decks[-1]["stop"], settled, drift_ppm, time_constant)
+
+    def read_state(log_text, code, nodes, bias_nets=()):
+        return dco.RingState(tuple(code), {node: 0.5 for node in nodes})
+
+    monkeypatch.setattr(dco, "write_deck", write_deck)
+    monkeypatch.setattr(dco.ngspice, "run", lambda deck, folder, stop=None: "")
+    monkeypatch.setattr(dco, "read_waveforms", read_waveforms)
+    monkeypatch.setattr(dco, "read_state", read_state)
+    return decks
+
+
+def test_a_cold_start_takes_a_long_run_that_sees_a_slow_drift(monkeypatch, tmp_path):
+    # The ring creeps up 1000 ppm over 100 ns, which one-cycle windows read as about 2 ppm a window
+    settled, drift_ppm, time_constant = 5e9, 1000.0, 100e-9
+    decks = drifting_runs(monkeypatch, settled, drift_ppm, time_constant)
+    with pytest.raises(MeasurementError, match="has not settled") as refusal:
+        dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), layout=LAYOUT)
+    print(refusal.value)
+    runs = 1 + dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+    assert len(decks) == runs
+    cycles = dco.FURTHER_WINDOW_CYCLES
+    assert all(deck["stop"] * settled > cycles + 2 * cycles * dco.STOP_MARGIN for deck in decks[1:])
+
+    # The short run that once followed the cold start reads within RESIDUAL_PPM, 950 ppm from the settled ring
+    period = 1 / settled
+    stop = (dco.NEAR_CYCLES + (2 * dco.WINDOW_CYCLES + 0.6) * dco.STOP_MARGIN) * period
+    time, columns = drifting_columns(decks[0]["stop"], stop, settled, drift_ppm, time_constant)
+    short = dco.measure(time, columns, 0.7, start=dco.NEAR_CYCLES * period)
+    error_ppm = (short["frequency"] / settled - 1) * 1e6
+    print(f"short run: {short['residual_ppm']:.2f} ppm to come, {error_ppm:+.0f} ppm from the settled ring")
+    assert short["residual_ppm"] <= dco.RESIDUAL_PPM
+    assert -1000 < error_ppm < -900
+
+
+def test_a_cold_start_that_settles_is_taken_from_its_long_run(monkeypatch, tmp_path):
+    settled = 5e9
+    decks = drifting_runs(monkeypatch, settled, 1000.0, 1e-9)
+    result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), layout=LAYOUT)
+    print(f"{result['runs']} runs, {result['residual_ppm']:.2f} ppm to come, "
+          f"{(result['frequency'] / settled - 1) * 1e6:+.2f} ppm from the settled ring")
+    assert len(decks) == result["runs"] == 2
+    assert decks[1]["state"].code == (31, 255)
+    assert result["residual_ppm"] <= dco.RESIDUAL_PPM
+    assert result["frequency"] == pytest.approx(settled, abs=2e-6 * settled)
 
 
 def test_only_settled_runs_reach_the_fine_steps(monkeypatch, tmp_path):
