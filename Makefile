@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply record loop-gains clean
 
 all: cosim
 
@@ -97,6 +97,39 @@ lane-long: deps cosim
 # Summarise the last long lane again
 lane-long-summary:
 	$(lane_long_summary)
+
+# Run the DCO bench's supply scope at the five corners, two at a time, and summarise its figure
+# Each corner's console goes to a file beside its folder, because two would interleave.
+DCO_SUPPLY_RUN ?= build/signoff/dco_supply
+DCO_SUPPLY_CORNERS := tt ss_hot ss_hot_rclow ss_cold ff_cold
+DCO_SUPPLY_COMMIT := $(shell git describe --always --dirty)
+
+dco-supply: deps
+	rm -rf $(DCO_SUPPLY_RUN)
+	mkdir -p $(DCO_SUPPLY_RUN)
+	@echo "dco-supply: DCO supply scope at $(DCO_SUPPLY_CORNERS), two at a time, about 150 CPU s a corner, console in $(DCO_SUPPLY_RUN)/CORNER.log"
+	printf '%s\n' $(DCO_SUPPLY_CORNERS) | xargs -P 2 -I CORNER sh -c \
+		'echo "dco-supply: CORNER started"; \
+		RX16_DCO_SCOPE=supply $(SIGNOFF) sim -j 1 --out $(DCO_SUPPLY_RUN)/CORNER $(CONFIG) dco --corner CORNER \
+			> $(DCO_SUPPLY_RUN)/CORNER.log 2>&1; \
+		echo $$? > $(DCO_SUPPLY_RUN)/CORNER.status; \
+		echo "dco-supply: CORNER ended with exit $$(cat $(DCO_SUPPLY_RUN)/CORNER.status)"'
+	@summary=$(DCO_SUPPLY_RUN)/summary.txt; failed=0; \
+	echo "DCO supply sensitivity (RX16_DCO_SCOPE=supply), commit $(DCO_SUPPLY_COMMIT), schematic" > $$summary; \
+	for corner in $(DCO_SUPPLY_CORNERS); do \
+		log=$(DCO_SUPPLY_RUN)/$$corner/spec/dco/$$corner/command.log; \
+		figure=$$(grep -m 1 '^supply_ppm_per_mv = ' $$log 2>/dev/null | cut -d ' ' -f 3); \
+		code=$$(grep -m 1 'is the operating code' $$log 2>/dev/null | cut -d ' ' -f 1-4); \
+		cpu=$$(grep -m 1 '^cpu_s = ' $$log 2>/dev/null | cut -d ' ' -f 3); \
+		if [ -n "$$figure" ]; then \
+			echo "$$corner supply_ppm_per_mv = $$figure at $$code, cpu_s = $$cpu" >> $$summary; \
+		else \
+			echo "$$corner failed: no supply_ppm_per_mv in $$log" >> $$summary; failed=1; \
+		fi; \
+	done; \
+	echo "dco-supply: summary in $$summary"; \
+	cat $$summary; \
+	test $$failed -eq 0
 
 # Choose the CDR loop gains from runs of the logic on the link model
 loop-gains: deps

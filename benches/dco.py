@@ -110,9 +110,12 @@ GAIN_FREQUENCY = 1e6
 BALANCE_TOLERANCE = 1e-3
 
 # The whole bench runs without this variable or with it empty; fine-steps runs band 31's fine steps
-# and the two ends of the range alone, for the crossed fine bits fault
+# and the two ends of the range alone, for the crossed fine bits fault, and supply runs the supply
+# sensitivity at the operating code, which no row binds, outside CI
 SCOPE_VARIABLE = "RX16_DCO_SCOPE"
 FINE_STEP_SCOPE = "fine-steps"
+SUPPLY_SCOPE = "supply"
+SCOPES = (FINE_STEP_SCOPE, SUPPLY_SCOPE)
 
 # Supply sensitivity: two runs at the operating code, this far either side of the corner's supply
 SUPPLY_STEP = 5e-3
@@ -1818,13 +1821,14 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
 
 
 def bench_scope(environ=None):
-    """Return the scope that SCOPE_VARIABLE asks for: None for the whole bench, or FINE_STEP_SCOPE."""
+    """Return the scope that SCOPE_VARIABLE asks for: None for the whole bench, or one of SCOPES."""
     environ = os.environ if environ is None else environ
     value = environ.get(SCOPE_VARIABLE, "")
     if value == "":
         return None
-    if value != FINE_STEP_SCOPE:
-        raise MeasurementError(f"{SCOPE_VARIABLE} = {value!r} names no scope: set it to {FINE_STEP_SCOPE!r}, "
+    if value not in SCOPES:
+        names = " or ".join(repr(scope) for scope in SCOPES)
+        raise MeasurementError(f"{SCOPE_VARIABLE} = {value!r} names no scope: set it to {names}, "
                                "or leave it unset or empty for the whole bench")
     return value
 
@@ -1887,11 +1891,59 @@ def whole_bench(environment, history, budget):
                              budget=budget, loaded=True, timing=REFERENCE_TIMING)
     figures = bench_figures(history, clock_results, band, references)
     figures["stage_gain"] = worst(gains.values(), largest=False)
-
-    # Move the supply that ring and bias share
-    low, high = supply_runs(environment, environment["dir"], nearest["code"], history, budget)
-    figures["supply_ppm_per_mv"] = supply_sensitivity(low, high)
     return figures
+
+
+def operating_code(environment, folder, history, budget, target=TARGET_FREQUENCY):
+    """Find the code that the logic trains the ring to at target, and return it.
+
+    The band search runs fine 0 down from band 31 as far as operating_band
+    needs, then the band's fine 255 within COARSE_RESIDUAL_PPM. The target code
+    is interpolated between the band's rails, and trained_band moves it to the
+    band beside it as the logic does, whose rails then run too. The code itself
+    settles within RESIDUAL_PPM, so that a supply run can start from it.
+    """
+    frequency = {}
+
+    def run(codes, residual=COARSE_RESIDUAL_PPM):
+        for code in codes:
+            if code not in frequency:
+                frequency[code] = simulate(environment, folder, [code], history, budget,
+                                           residual=residual)[0]["frequency"]
+
+    # Search the bands at fine 0 and span the operating band
+    run([(TOP_BAND, FINE_RAILS[0])])
+    while True:
+        band, next_band = operating_band(frequency, target)
+        if band is not None:
+            break
+        run([(next_band, FINE_RAILS[0])])
+    run([(band, FINE_RAILS[1])])
+
+    # Step band as the logic does when the target code lies outside the middle half
+    code = int(round(target_code(frequency, band, target)))
+    trained = trained_band(band, code)
+    if trained != band:
+        print(f"band {band} meets {target / 1e9:g} GHz near fine {code}, so the logic trains in band {trained}",
+              flush=True)
+        band = trained
+        run([(band, FINE_RAILS[1]), (band, FINE_RAILS[0])])
+        code = int(round(target_code(frequency, band, target)))
+    if not frequency[(band, FINE_RAILS[0])] <= target <= frequency[(band, FINE_RAILS[1])]:
+        raise MeasurementError(f"band {band} spans {frequency[(band, FINE_RAILS[0])] / 1e9:.5f} to "
+                               f"{frequency[(band, FINE_RAILS[1])] / 1e9:.5f} GHz and misses {target / 1e9:g} GHz")
+    run([(band, code)], RESIDUAL_PPM)
+    print(f"band {band} fine {code} is the operating code at {frequency[(band, code)] / 1e9:.6f} GHz", flush=True)
+    return band, code
+
+
+def supply_bench(environment, history, budget):
+    """Run the supply scope: find the operating code, move the supply about it and return the figures."""
+    code = operating_code(environment, environment["dir"], history, budget)
+    low, high = supply_runs(environment, environment["dir"], code, history, budget)
+    for vdd, frequency in (low, high):
+        print(f"band {code[0]} fine {code[1]} at {vdd * 1e3:.0f} mV: {frequency / 1e9:.6f} GHz", flush=True)
+    return {"supply_band": code[0], "supply_fine": code[1], "supply_ppm_per_mv": supply_sensitivity(low, high)}
 
 
 def main():
@@ -1904,6 +1956,8 @@ def main():
         history, budget = [], RunBudget()
         if scope == FINE_STEP_SCOPE:
             figures = fine_step_bench(environment, history, budget)
+        elif scope == SUPPLY_SCOPE:
+            figures = supply_bench(environment, history, budget)
         else:
             figures = whole_bench(environment, history, budget)
     except (ngspice.SimulationError, MeasurementError, OSError) as error:

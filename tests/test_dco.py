@@ -1245,7 +1245,8 @@ def test_scope_from_the_environment():
     assert dco.bench_scope({}) is None
     assert dco.bench_scope({"RX16_DCO_SCOPE": ""}) is None
     assert dco.bench_scope({"RX16_DCO_SCOPE": "fine-steps"}) == "fine-steps"
-    for value in ("fine_steps", "Fine-steps", " fine-steps", "all"):
+    assert dco.bench_scope({"RX16_DCO_SCOPE": "supply"}) == "supply"
+    for value in ("fine_steps", "Fine-steps", " fine-steps", "all", "Supply", "supply "):
         with pytest.raises(MeasurementError, match="RX16_DCO_SCOPE"):
             dco.bench_scope({"RX16_DCO_SCOPE": value})
 
@@ -1259,7 +1260,7 @@ def test_a_bad_scope_fails_before_any_run(monkeypatch, capsys):
     assert dco.main() == 1
     error = capsys.readouterr().err
     print(error)
-    assert "RX16_DCO_SCOPE = 'fine'" in error and "fine-steps" in error
+    assert "RX16_DCO_SCOPE = 'fine'" in error and "'fine-steps' or 'supply'" in error
 
 
 def scope_environment(monkeypatch, tmp_path):
@@ -1302,6 +1303,87 @@ def test_whole_bench_runs_without_a_scope(monkeypatch, tmp_path, capsys, value):
     assert dco.main() == 0
     assert ran == ["whole"]
     assert "band_4ghz = 23" in capsys.readouterr().out
+
+
+def supply_scope_runs(monkeypatch, tmp_path, frequency_of):
+    """Run the supply scope on stated frequencies that move by 160 ppm/mV; return the calls and the output."""
+    scope_environment(monkeypatch, tmp_path)
+    calls = []
+
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
+                 residual=dco.RESIDUAL_PPM, **start):
+        results = []
+        for code in codes:
+            calls.append((code, environment["vdd"], residual, start))
+            budget.take()
+            frequency = frequency_of(*code) * (1 + (environment["vdd"] - 0.7) * 0.16)
+            result = history_entry(code, frequency)
+            history.append(result)
+            results.append(result)
+        return results
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "whole_bench", lambda *args: pytest.fail("the whole bench ran"))
+    monkeypatch.setattr(dco, "fine_step_bench", lambda *args: pytest.fail("the fine-steps scope ran"))
+    monkeypatch.setenv("RX16_DCO_SCOPE", "supply")
+    assert dco.main() == 0
+    return calls
+
+
+def test_supply_scope_finds_its_own_operating_code(monkeypatch, tmp_path, capsys):
+    calls = supply_scope_runs(monkeypatch, tmp_path, synthetic_frequency)
+    output = capsys.readouterr().out
+    print(output)
+    code = round(np.interp(4e9, [synthetic_frequency(15, 0), synthetic_frequency(15, 255)], [0, 255]))
+    at_supply = [call for call in calls if call[1] == 0.7]
+    # A cold start at band 31 fine 0, the band search, the band's top rail and the code, all at the corner's supply
+    assert at_supply[0][0] == (31, 0)
+    assert {(15, 0), (16, 0), (15, 255)} <= {call[0] for call in at_supply}
+    assert at_supply[-1][0] == (15, code) and at_supply[-1][2] == dco.RESIDUAL_PPM
+    assert all(residual == dco.COARSE_RESIDUAL_PPM for _, _, residual, _ in at_supply[:-1])
+    moved = [call for call in calls if call[1] != 0.7]
+    assert [(call[0], call[1]) for call in moved] == [((15, code), pytest.approx(0.695)), ((15, code), pytest.approx(0.705))]
+    assert all(call[3] == {"allowance": dco.SUPPLY_CYCLES} for call in moved)
+    printed = ngspice.figures(output)
+    assert list(printed) == ["supply_band", "supply_fine", "supply_ppm_per_mv", "cpu_s"]
+    assert printed["supply_band"] == 15 and printed["supply_fine"] == code
+    assert printed["supply_ppm_per_mv"] == pytest.approx(160, rel=1e-3)
+
+
+def test_supply_scope_moves_its_code_as_the_logic_does(monkeypatch, tmp_path, capsys):
+    # Band 15 meets the target near fine 20, so the logic and the scope take band 14
+    def frequency_of(band, fine):
+        return synthetic_frequency(band, fine) * 4e9 / synthetic_frequency(15, 20)
+
+    calls = supply_scope_runs(monkeypatch, tmp_path, frequency_of)
+    output = capsys.readouterr().out
+    print(output)
+    assert "band 15 meets 4 GHz near fine 20, so the logic trains in band 14" in output
+    printed = ngspice.figures(output)
+    code = round(np.interp(4e9, [frequency_of(14, 0), frequency_of(14, 255)], [0, 255]))
+    assert printed["supply_band"] == 14 and printed["supply_fine"] == code
+    assert {(14, 0), (14, 255)} <= {call[0] for call in calls}
+
+
+def test_whole_bench_takes_no_supply_run(monkeypatch, tmp_path):
+    def sweep(environment, folder, history, budget):
+        for result in synthetic_results():
+            history.append(dict(history_entry((result["band"], result["fine"]), result["frequency"])))
+        return 16, {(result["band"], result["fine"]): result["frequency"] for result in synthetic_results()}
+
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, **options):
+        assert loaded and list(codes) == [(16, 0)]
+        return [clock_result(code=(16, 0))]
+
+    monkeypatch.setattr(dco, "sweep", sweep)
+    monkeypatch.setattr(dco, "stage_gains", lambda environment, folder, codes, history: {code: 1.9 for code in codes})
+    monkeypatch.setattr(dco, "range_ends", lambda environment, history, budget, codes=(): [])
+    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "supply_runs", lambda *args: pytest.fail("the whole bench moved the supply"))
+    figures = dco.whole_bench({"dir": tmp_path, "vdd": 0.7}, [], dco.RunBudget())
+    print(figures)
+    assert "supply_ppm_per_mv" not in figures
+    assert figures["stage_gain"] == 1.9 and figures["band_4ghz"] == 16
 
 
 def fine_step_table(moved=None):

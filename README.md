@@ -128,20 +128,21 @@ The bench also prints each seed's trim step with its sign, from the seed's offse
 
 ## DCO bench
 
-The DCO bench runs the ring with the lane's bias block, the clock buffers and converters, and on each clock every gate that `rx_afe` hangs on it. Every off capacitor plate of `dco_stage` is held to a fixed level through a weak resistor, so no plate floats. A run starts from the state in which the nearest code already run ended (the ring, the tails, the buffers and converters, and every capacitor plate), with the ring's swing scaled to the new code. A frequency counts only once two successive windows of the eight ring crossings agree within 100 ppm, and each crossing is taken on a cubic through two samples either side, because a straight line between samples moved one-cycle windows by 10 to 40 ppm. The largest time step of the table runs is a fiftieth of the expected period, so the integration error is the same at every code and cancels from the fine steps. The loaded run, its unloaded reference and the two ends of the range take a hundredth, because the clock phase error and the reach are absolute figures. Every run from a settled state guesses the bias block's nets and the code-held nets with `.nodeset`, which saves the gmin stepping of each operating point, and a supply run must settle within 5 ppm like every other run.
+The DCO bench runs the ring with the lane's bias block, the clock buffers and converters, and on each clock every gate that `rx_afe` hangs on it. Every off capacitor plate of `dco_stage` is held to a fixed level through a weak resistor, so no plate floats. A run starts from the state in which the nearest code already run ended (the ring, the tails, the buffers and converters, and every capacitor plate), with the ring's swing scaled to the new code. A frequency counts only once two successive windows of the eight ring crossings agree within 100 ppm, and each crossing is taken on a cubic through two samples either side, because a straight line between samples moved one-cycle windows by 10 to 40 ppm. The largest time step of the table runs is a fiftieth of the expected period, so the integration error is the same at every code and cancels from the fine steps. The loaded run, its unloaded reference and the two ends of the range take a hundredth, because the clock phase error and the reach are absolute figures. Every run from a settled state guesses the bias block's nets and the code-held nets with `.nodeset`, which saves the gmin stepping of each operating point. A point is never taken from a cold start: every run that goes on from one settles and measures over windows of 16 cycles, because one-cycle windows cannot see a slow drift.
 
 | Figure | Meaning |
 |---|---|
 | `fine_step_ppm` | largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, at the band that holds 4 GHz and at band 31 (row `dco_fine_step`, at most 500 ppm) |
 | `f_min_ghz`, `f_max_ghz` | band 0 at fine 0 and band 31 at fine 255 (rows `dco_reach_low` and `dco_reach_high`) |
 | `stage_gain` | least differential gain of one stage at 1 MHz, with the next stage and two clock buffers as its load, at the operating code and at both ends of the range |
-| `supply_ppm_per_mv` | move of the ring at the operating code for a millivolt of the supply that ring and bias share |
 | `duty_pct_min`, `duty_pct_max`, `phase_error_ps` | duty cycle and largest static phase error of the eight sampler clocks in the loaded run |
 | `loaded_ring_ppm` | move of the ring at the operating code when the lane's loads are added, against an unloaded run on the same step |
 
-The model's DCO points come from the same runs. The operating band's points take the lane's own 3 ps largest time step, so that the model's table is the ring that the lane runs, and the anchor bands 0, 16 and 31, which only shape the table away from the target, take one window on a fortieth of the expected period, which reads them 1400 to 2700 ppm slow.
+The model's DCO points come from the same runs. The operating band's points take the lane's own 3 ps largest time step, so that the model's table is the ring that the lane runs, and the anchor bands 0, 16 and 31, which only shape the table away from the target, take one window on a fortieth of the expected period, which reads them 1400 to 2700 ppm slow. When the target code of the operating band lies outside the middle half of the fine range, the logic's frequency acquisition steps one band toward the middle and searches fine again, so the table then runs that band at fine 0, 255 and its own target code on the lane's step, and the model trains there on measured points.
 
 With `RX16_DCO_SCOPE=fine-steps` the bench runs band 31's fine steps and the two ends of the range alone, in about 80 CPU seconds at tt, and prints `fine_step_ppm` of band 31, `f_min_ghz` and `f_max_ghz`. The crossed-fine-bits fault runs that scope at tt.
+
+With `RX16_DCO_SCOPE=supply` the bench finds its own operating code (the band search at fine 0, the band's fine 255, the interpolated target code and the band step of the logic) and runs that code 5 mV below and above the corner's supply, ring and bias alike. It prints the code as `supply_band` and `supply_fine`, and `supply_ppm_per_mv`, the move of the ring for a millivolt against the mean of the two frequencies, positive when the ring runs faster on the higher supply. No row binds the figure, so CI does not run it. `make dco-supply` runs the scope at the five corners, two at a time, each into its own folder under `build/signoff/dco_supply/`, and writes the commit and each corner's figure to `build/signoff/dco_supply/summary.txt`. Any other value of `RX16_DCO_SCOPE` fails the bench before it runs.
 
 ## Model bench
 
