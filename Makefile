@@ -99,7 +99,8 @@ lane-long-summary:
 	$(lane_long_summary)
 
 # Run the DCO bench's supply scope at the five corners, two at a time, and summarise its figure
-# Each corner's console goes to a file beside its folder, because two would interleave.
+# Each corner's console goes to a file beside its folder, because two would interleave. signoff sim
+# exits 1 on the scope, which leaves the bench's rows unmeasured, so each corner is judged by its figure.
 DCO_SUPPLY_RUN ?= build/signoff/dco_supply
 DCO_SUPPLY_CORNERS := tt ss_hot ss_hot_rclow ss_cold ff_cold
 DCO_SUPPLY_COMMIT := $(shell git describe --always --dirty)

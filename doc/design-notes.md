@@ -166,6 +166,18 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 
 **Bench cost.** The bench runs 21 table codes and one run with the lane's loads, going on from a run's own state where it has not settled: 22 transients and 232 CPU s at tt, 31 and 291 s at ss_hot, 19 and 198 s at ss_cold, 29 and 349 s at ff_cold, and 263 s at tt with the crossed fine bits. At ss_hot_rclow it stops after its first run, because the ring does not oscillate. The loads copied from rx_afe are one FinFET with a multiplier for each kind of gate on a clock (drain, source and body on one rail, so the junction areas that m multiplies load nothing), which clocks the same edges as separate copies to 0.1 fs and saves 9% of each run. The CPU time of the same tt bench rose to 375 to 385 s with four or five benches on the machine's eight cores. The operating point of each run, 1.5 to 3 s of dynamic gmin stepping even from a full set of node values, is a fixed cost. `model_table` took 10 transients and 126 CPU s at tt.
 
+**The model's table in the band the logic trains in.** Frequency acquisition re-centres fine. When its fine search ends outside the middle half of the range (fine[7:6] of 00 with band above 0, or 11 with band below 31), it steps band once toward the middle and searches fine again. The table took its points in the band that holds 4 GHz, so the model trained in a band whose row it had interpolated from band 16 and the band above, 11 to 20 codes off at 4 GHz (table below). `model_table` now applies the same rule to its interpolated target code. When the band moves, it runs the new band at fine 0, 255 and its own target code on the lane's step, so the model's row of that band passes through measured points, `ModelTable.band` is the band that the logic trains in and `ModelTable.state` is the run in that band nearest 4 GHz. The table below comes from runs of the table alone, a scratch command bench that calls `model_table` under `signoff sim -j 1 --corner C` (schematic, commit 59553f4 at tt and d47b253 at ss_cold and ff_cold, which hold the same table code):
+
+| Corner | Band that holds 4 GHz, its code | Trained band | Run code | Target code on the measured row | Target code on the interpolated row | Runs | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 24, fine 12 | 23 | 122 | 126.5 | 108.0 | 13 | 180 |
+| ss_cold | 31, fine 48 | 30 | 152 | 156.9 | 136.7 | 16 | 295 |
+| ff_cold | 11, fine 2 | 10 | 105 | 108.7 | 97.9 | 15 | 255 |
+
+The run code lies on the straight line between the band's rails, and the model's row through the three points puts the target 3.7 to 4.9 codes above it, because the fine curve bends. The interpolated row is the same table without the trained band's points, as the model had it before. At tt the trained band's fine 0 reads 3.84221 GHz, where the interpolation put 3.85887 GHz. The band step costs two more runs, the new band's rails, at every corner where it happens.
+
+**Long windows after a cold start.** One-cycle windows cannot see a slow drift. A ring whose frequency rises by 1000 ppm with a time constant of 100 ns moves by about 2 ppm from one 200 ps window to the next, inside the 5 ppm allowed, while it still lies about 960 ppm below its settled frequency (known-answer case in the DCO tests). Every run that goes on from a cold start now settles for 16 cycles and measures over two windows of 16 cycles, as a further attempt does, so a point is never taken before such a run. In the ff_cold table run above, band 31 fine 255 read 86 ppm to come after its cold start and 107 ppm on its first 16-cycle windows, which differed by 46 ppm, and came within 3 ppm in the next run. The rule costs one run of about 50 cycles for each cold start.
+
 ## Link model against the lane
 
 **Model eye above the lane's.** The first model eye was the best-phase eye of pulse responses taken with the sampler clocks held low, and at tt it stood 34.7% above the lane's eye at the decision instants (405.0 against 300.7 mV, sign-off run of commit 210f769). Two causes were taken out in turn, each in a tt model and lane run of its own (schematic). The model now takes its eye at the instants where its own loop sampled while tracking, because the lane's loop dithers by about 0.13 UI peak to peak and its eye is read at those dithered instants, and this alone gave 31.0% (373.7 against 285.4 mV, commit 7af06a0). The pulse decks then clocked the samplers on their phases, so that the kickback of a deciding sampler, which follows its decision and so acts like a smaller main cursor, is in the pulse response, and this gave 20.4% (351.4 against 291.8 mV, commit a26899a), against the limit of 20%.
@@ -302,6 +314,18 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 **DCO runs accepted unsettled.** `run_code` returned its third attempt whatever its residual, and the supply runs took a fourth run with no check. A run still outside its residual after its attempts now goes on at most four times more and then fails the bench. Each further run settles for 16 cycles and measures over windows of 16 cycles, because at ff_cold band 11 fine 254 the one-cycle windows of a settled ring wobbled by up to 25 ppm on the fiftieth-period step (0.2 ppm on a 1.2 ps step, the same deck), and two moves of one sign in that wobble read as a ring still settling, so five runs failed the bench there (run of the netlists of commit d120feb before the longer windows). On windows of eight cycles the same code settled in its fourth run with 4.7 ppm to come, too close to the 5 ppm allowed, so the windows are 16 cycles. The model table keeps its looser tolerances, and an anchor or point outside them fails the table.
 
 **ctle sweep saw precharged samplers only.** The AC sweep held every sampler clock low. At ss_hot_rclow, with four adjacent sampler clocks high, code 12 gave 16.67 dB against 17.08 dB and code 0 −0.99 dB against −0.57 dB. The sweep now runs every code twice in one deck, with the samplers precharged and with phases 0 to 3 evaluating, and reports the lower boost at every code from 1 to 12 and the higher one at code 0. An evaluating sampler's operating point leaves its latch at the balance point, and its input capacitance there lay within 0.5% of a resolved latch's at 8 GHz, so the AC loading stands. The second loading costs 12 to 15 CPU s a corner, almost all of it in operating points.
+
+**Supply runs outside CI.** No row binds `supply_ppm_per_mv`, and its two supply runs cost about 85 CPU s a corner, so the CI bench no longer takes them. `RX16_DCO_SCOPE=supply` finds its own operating code, the band that the logic trains in and the target code interpolated between that band's rails, and runs it 5 mV either side of the corner's supply. `make dco-supply` ran the scope at the five corners at commit d47b253 (schematic):
+
+| Corner | Operating code | Supply (ppm/mV) | CPU s |
+|---|---|---|---|
+| tt | band 23 fine 125 | +5.3 | 153 |
+| ss_hot | band 31 fine 92 | +79.6 | 176 |
+| ss_hot_rclow | band 12 fine 92 | −83.5 | 277 |
+| ss_cold | band 30 fine 155 | +84.3 | 223 |
+| ff_cold | band 10 fine 110 | +12.6 | 242 |
+
+The whole bench of commit 3df44a7 read +6.4, +82.0, −82.6, +89.6 and +9.5 ppm/mV at the code of its operating band nearest 4 GHz. The scope's code lies one band lower at tt, ss_cold and ff_cold, where the logic steps band, and the figures moved by 0.9 to 5.3 ppm/mV.
 
 ## Sign-off cost
 
