@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds  # noqa: E402
-from benches import dco  # noqa: E402
+from benches import dco_deck, dco_runs  # noqa: E402
 from model import ngspice, tx  # noqa: E402
 from model.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
@@ -40,9 +40,9 @@ REPLAY_FILE = "divider_clocks.txt"
 REPLAY_TOLERANCE = 0.25e-12
 
 # Bias block and clock generator, wired as in the DCO bench
-BIAS_INSTANCE = dco.BIAS_INSTANCE
-CLOCK_BIAS = dco.CLOCK_BIAS
-CLOCK_INSTANCE = dco.CLOCK_INSTANCE
+BIAS_INSTANCE = dco_deck.BIAS_INSTANCE
+CLOCK_BIAS = dco_deck.CLOCK_BIAS
+CLOCK_INSTANCE = dco_deck.CLOCK_INSTANCE
 WINDOW_LEAVES = ("dco_stage", "clk_buf", "cml2cmos", "bias", "sampler", "div2", "demux2")
 LEVELS = ("dco", "clockgen")
 
@@ -348,9 +348,9 @@ def cell_files(env, leaves):
 def gate_loads(cells_text, clocks, real=()):
     """Return the gates that rx_afe's instances hang on the clocks, leaving out the cells in real."""
     afe_text = (ROOT / "circuits" / "rx_afe.sp").read_text()
-    kept = [line for line in dco.logical_lines(afe_text)
-            if line[0] not in "xX" or dco.instance_of(line)[2] not in real]
-    return dco.input_device_loads("\n".join(kept), cells_text, clocks)
+    kept = [line for line in dco_deck.logical_lines(afe_text)
+            if line[0] not in "xX" or dco_deck.instance_of(line)[2] not in real]
+    return dco_deck.input_device_loads("\n".join(kept), cells_text, clocks)
 
 
 def clock_generator_lines(code, vdd, ring_state=None):
@@ -360,13 +360,13 @@ def clock_generator_lines(code, vdd, ring_state=None):
     without it the ring starts cold as in the DCO bench.
     """
     band, fine = code
-    bands = " ".join(f"band{bit}" for bit in reversed(range(dco.BAND_BITS)))
-    fines = " ".join(f"fine{bit}" for bit in reversed(range(dco.FINE_BITS)))
+    bands = " ".join(f"band{bit}" for bit in reversed(range(dco_deck.BAND_BITS)))
+    fines = " ".join(f"fine{bit}" for bit in reversed(range(dco_deck.FINE_BITS)))
     clocks = " ".join(f"clk{phase}" for phase in reversed(range(PHASES)))
     return ["* bias from the lane's reference current", "Iref vdd iref 20u", BIAS_INSTANCE, "",
-            "* ring code", *dco.control_sources(band, fine, vdd), "",
+            "* ring code", *dco_deck.control_sources(band, fine, vdd), "",
             "* clock generator", f"{CLOCK_INSTANCE} {CLOCK_BIAS} {bands} {fines} {clocks} vdd vss clockgen", "",
-            "* ring start", *dco.ring_ic(f"{CLOCK_INSTANCE}.xdco", vdd, ring_state)]
+            "* ring start", *dco_deck.ring_ic(f"{CLOCK_INSTANCE}.xdco", vdd, ring_state)]
 
 
 def decision_lines(vdd):
@@ -536,7 +536,8 @@ def ring_deck(env, folder, code, ring_state=None):
              "* supplies", f"Vdd vdd vss {vdd:.4g}", "Vss vss 0 0", "",
              *clock_generator_lines(code, vdd, ring_state), "",
              "* gates of the lane on the clocks", *gate_loads(cells_text, clocks), "",
-             *control_lines(RING_STOP, name, "v(clk0)", dco.state_lines(f"{CLOCK_INSTANCE}.", dco.RING_NODES))]
+             *control_lines(RING_STOP, name, "v(clk0)",
+                            dco_deck.state_lines(f"{CLOCK_INSTANCE}.", dco_deck.RING_NODES))]
     deck = pathlib.Path(folder, f"{name}.sp")
     deck.write_text("\n".join(lines))
     return deck, name
@@ -574,7 +575,7 @@ def clock_path_deck(env, folder):
     # Loads of the lane
     clocks = [f"clk{phase}" for phase in range(PHASES)]
     afe_text = (ROOT / "circuits" / "rx_afe.sp").read_text()
-    lines += ["", "* loads", *dco.lane_loads(afe_text, clocks, env["vdd"])]
+    lines += ["", "* loads", *dco_deck.lane_loads(afe_text, clocks, env["vdd"])]
 
     # Run and save
     saved = " ".join(f"v({clock})" for clock in clocks)
@@ -613,12 +614,12 @@ def law_code(code, frequency, target=TARGET_FREQUENCY):
     """
     if not (math.isfinite(frequency) and frequency > 0):
         raise MeasurementError(f"ring frequency of {frequency} Hz")
-    top = 1 / frequency / dco.relative_period(code)
-    slower = [band for band in range(dco.TOP_BAND + 1)
-              if top * dco.relative_period((band, dco.FINE_RAILS[0])) >= 1 / target]
+    top = 1 / frequency / dco_runs.relative_period(code)
+    slower = [band for band in range(dco_deck.TOP_BAND + 1)
+              if top * dco_runs.relative_period((band, dco_deck.FINE_RAILS[0])) >= 1 / target]
     band = max(slower) if slower else 0
-    fine = (dco.relative_period((band, dco.FINE_RAILS[0])) - 1 / (target * top)) / dco.PERIOD_PER_CODE
-    return band, int(min(max(round(fine), dco.FINE_RAILS[0]), dco.FINE_RAILS[1]))
+    fine = (dco_runs.relative_period((band, dco_deck.FINE_RAILS[0])) - 1 / (target * top)) / dco_runs.PERIOD_PER_CODE
+    return band, int(min(max(round(fine), dco_deck.FINE_RAILS[0]), dco_deck.FINE_RAILS[1]))
 
 
 def next_code(runs, target=TARGET_FREQUENCY):
@@ -640,12 +641,12 @@ def next_code(runs, target=TARGET_FREQUENCY):
     if len(points) > 1:
         slope = (points[1][1] - period) / (points[1][0] - fine)
     else:
-        slope = -dco.PERIOD_PER_CODE * period / dco.relative_period((band, fine))
+        slope = -dco_runs.PERIOD_PER_CODE * period / dco_runs.relative_period((band, fine))
     if not slope < 0:
         raise MeasurementError(f"band {band} does not speed up with fine: {points}")
     wanted = fine + (1 / target - period) / slope
-    if dco.FINE_RAILS[0] - 0.5 <= wanted <= dco.FINE_RAILS[1] + 0.5:
-        return band, int(min(max(round(wanted), dco.FINE_RAILS[0]), dco.FINE_RAILS[1]))
+    if dco_deck.FINE_RAILS[0] - 0.5 <= wanted <= dco_deck.FINE_RAILS[1] + 0.5:
+        return band, int(min(max(round(wanted), dco_deck.FINE_RAILS[0]), dco_deck.FINE_RAILS[1]))
     return law_code(latest, runs[latest], target)
 
 
@@ -656,7 +657,7 @@ def run_ring(env, code, ring_state=None):
     waves = read_wrdata(pathlib.Path(env["dir"], f"{name}.txt"), ["clk0"])
     frequency = 1 / clock_period(waves["time"], waves["clk0"], env["vdd"], RING_SETTLE)
     print(f"ring at band {code[0]} fine {code[1]}: {frequency / 1e9:.4f} GHz", flush=True)
-    return frequency, dco.read_state(log_text, code, dco.RING_NODES)
+    return frequency, dco_deck.read_state(log_text, code, dco_deck.RING_NODES)
 
 
 def find_code(env):

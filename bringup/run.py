@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import lane, measure, ngspice, tx  # noqa: E402
-from benches import dco  # noqa: E402
+from benches import dco_deck  # noqa: E402
 
 UI = lane.UI
 
@@ -74,7 +74,7 @@ def main():
     ic_lines = [".ic v(xafe.xclk.phase)=0"]
     if "clockgen" in real:
         levels = [ROOT / "circuits" / name for name in ("dco.sp", "clockgen.sp")] + levels
-        ic_lines = dco.ring_ic("xafe.xclk.xdco", 0.7)
+        ic_lines = dco_deck.ring_ic("xafe.xclk.xdco", 0.7)
     text, centres = lane.deck(header(folder), cells_file(folder, real), codes, args.launch, bits, stop, ic_lines, 0.7,
                               levels=levels, title="RX16 lane bring-up")
     (folder / "lane.cir").write_text(text)

@@ -7,12 +7,12 @@ import pathlib
 import numpy as np
 import pytest
 
-from benches import dco
-from benches.dco import MeasurementError
+from benches import dco, dco_deck, dco_measure, dco_runs, dco_table
+from model.measure import MeasurementError
 from model import bitlink, lane, ngspice
 from tests.deck_checks import check_operating_point
 
-ROOT = dco.ROOT
+ROOT = dco_deck.ROOT
 
 PS = 1e-12
 VDD = 0.7
@@ -54,8 +54,8 @@ def chirp_phase(time, frequency):
 def test_crossings_known_times():
     time = np.array([0, 1, 2, 3, 4, 5], dtype=float)
     value = np.array([0, 1, 0, 1, 0, 1], dtype=float)
-    np.testing.assert_allclose(dco.crossings(time, value, 0.5, rising=True), [0.5, 2.5, 4.5])
-    np.testing.assert_allclose(dco.crossings(time, value, 0.5, rising=False), [1.5, 3.5])
+    np.testing.assert_allclose(dco_measure.crossings(time, value, 0.5, rising=True), [0.5, 2.5, 4.5])
+    np.testing.assert_allclose(dco_measure.crossings(time, value, 0.5, rising=False), [1.5, 3.5])
 
 
 @pytest.mark.parametrize("time, value", [
@@ -67,7 +67,7 @@ def test_crossings_known_times():
 ])
 def test_crossings_refuse_garbled_input(time, value):
     with pytest.raises(MeasurementError):
-        dco.crossings(time, value, 0.5)
+        dco_measure.crossings(time, value, 0.5)
 
 
 def test_smooth_crossings_follow_a_coarsely_sampled_edge():
@@ -78,8 +78,8 @@ def test_smooth_crossings_follow_a_coarsely_sampled_edge():
     angle = 2 * math.pi * time / period
     value = np.sin(angle) - 0.4 * np.sin(angle) ** 2
     for rising, exact in ((True, np.arange(1, 4) * period), (False, (np.arange(4) + 0.5) * period)):
-        linear = dco.crossings(time, value, 0.0, rising)
-        smooth = dco.smooth_crossings(time, value, 0.0, rising)
+        linear = dco_measure.crossings(time, value, 0.0, rising)
+        smooth = dco_measure.smooth_crossings(time, value, 0.0, rising)
         print(f"rising {rising}: linear off by {np.max(np.abs(linear - exact)) / PS:.4f} ps, "
               f"cubic by {np.max(np.abs(smooth - exact)) / PS:.5f} ps")
         assert np.max(np.abs(linear - exact)) > 0.04 * PS
@@ -91,30 +91,30 @@ def test_smooth_crossings_keep_the_straight_line_where_the_cubic_cannot_go():
     time = np.arange(8, dtype=float)
     value = np.array([-1.0, 1.0, 2.0, 3.0, 2.5, -0.5, 0.5, -3.0])
     for rising in (True, False):
-        np.testing.assert_allclose(dco.smooth_crossings(time, value, 0.0, rising),
-                                   dco.crossings(time, value, 0.0, rising))
+        np.testing.assert_allclose(dco_measure.smooth_crossings(time, value, 0.0, rising),
+                                   dco_measure.crossings(time, value, 0.0, rising))
     with pytest.raises(MeasurementError):
-        dco.smooth_crossings(np.array([0.0, 1.0, 1.0]), np.array([0.0, 1.0, 2.0]), 0.5)
+        dco_measure.smooth_crossings(np.array([0.0, 1.0, 1.0]), np.array([0.0, 1.0, 2.0]), 0.5)
 
 
 def test_ring_sequences_hold_both_directions_of_every_stage():
     time = time_axis(stop=2e-9)
-    sequences = dco.ring_sequences(time, ring_columns(time, 250 * PS, 0.2))
+    sequences = dco_measure.ring_sequences(time, ring_columns(time, 250 * PS, 0.2))
     assert len(sequences) == 8
     for edges in sequences:
         np.testing.assert_allclose(np.diff(edges), 250 * PS, rtol=1e-6)
     # Stage 1 lags stage 0 by an eighth of a period
     assert (sequences[2][0] - sequences[0][0]) % (250 * PS) == pytest.approx(250 * PS / 8, rel=1e-4)
     with pytest.raises(MeasurementError):
-        dco.ring_sequences(time, ring_columns(time, 250 * PS, 0.2)[:, :6])
+        dco_measure.ring_sequences(time, ring_columns(time, 250 * PS, 0.2)[:, :6])
 
 
 # Settled frequency
 
 def test_settled_frequency_reads_a_known_frequency():
     time = time_axis(stop=3e-9, step=0.2 * PS)
-    sequences = dco.ring_sequences(time, ring_columns(time, 1 / 4.0123e9, 0.2))
-    value, moved = dco.settled_frequency(sequences, cycles=1, least=8)
+    sequences = dco_measure.ring_sequences(time, ring_columns(time, 1 / 4.0123e9, 0.2))
+    value, moved = dco_measure.settled_frequency(sequences, cycles=1, least=8)
     print(f"settled at {value / 1e9:.7f} GHz, windows {moved:+.3f} ppm apart")
     assert value == pytest.approx(4.0123e9, rel=1e-6)
     assert abs(moved) < 1
@@ -123,8 +123,8 @@ def test_settled_frequency_reads_a_known_frequency():
 def test_settled_frequency_reads_a_ring_that_has_settled():
     time = time_axis(stop=12e-9, step=0.2 * PS)
     frequency = 4e9 * (1 + 0.02 * np.exp(-time / 0.8e-9))
-    sequences = dco.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
-    value, moved = dco.settled_frequency(sequences, cycles=1, least=8)
+    sequences = dco_measure.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
+    value, moved = dco_measure.settled_frequency(sequences, cycles=1, least=8)
     assert value == pytest.approx(4e9, rel=5e-6)
     assert abs(moved) < 5
 
@@ -133,9 +133,9 @@ def test_settled_frequency_refuses_a_drifting_ring_either_way():
     time = time_axis(stop=4e-9, step=0.2 * PS)
     for sign in (1, -1):
         frequency = 4e9 * (1 + sign * 0.01 * np.exp(-time / 3e-9))
-        sequences = dco.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
+        sequences = dco_measure.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
         with pytest.raises(MeasurementError, match="still moving"):
-            dco.settled_frequency(sequences, cycles=1)
+            dco_measure.settled_frequency(sequences, cycles=1)
 
 
 def test_settled_frequency_tolerance_edges():
@@ -144,26 +144,26 @@ def test_settled_frequency_tolerance_edges():
         later = 250 * PS / (1 + faster_ppm * 1e-6)
         edges = np.concatenate((np.arange(5) * 250 * PS, 1000 * PS + np.arange(1, 5) * later))
         if accepted:
-            value, moved = dco.settled_frequency(edges, cycles=4)
+            value, moved = dco_measure.settled_frequency(edges, cycles=4)
             assert moved == pytest.approx(faster_ppm, rel=1e-6)
             assert value == pytest.approx(4e9 * (1 + faster_ppm * 1e-6), rel=1e-9)
         else:
             with pytest.raises(MeasurementError, match="still moving"):
-                dco.settled_frequency(edges, cycles=4)
+                dco_measure.settled_frequency(edges, cycles=4)
 
 
 def test_settled_frequency_averages_the_sequences_that_are_long_enough():
     long = np.arange(5) * 250 * PS
     faster = np.arange(5) * 250 * PS / (1 + 50e-6)
     short = np.arange(2) * 250 * PS
-    value, _ = dco.settled_frequency([long, faster, short], cycles=2, least=2)
+    value, _ = dco_measure.settled_frequency([long, faster, short], cycles=2, least=2)
     assert value == pytest.approx(4e9 * (1 + 25e-6), rel=1e-7)
     with pytest.raises(MeasurementError, match="need 3"):
-        dco.settled_frequency([long, faster, short], cycles=2, least=3)
+        dco_measure.settled_frequency([long, faster, short], cycles=2, least=3)
 
 
 @pytest.mark.parametrize("edges", [
-    np.arange(2 * dco.WINDOW_CYCLES) * 250 * PS,
+    np.arange(2 * dco_measure.WINDOW_CYCLES) * 250 * PS,
     np.array([0, 250, 500, 750, 1000, 1250, 1200, 1750, 2000]) * PS,
     np.array([0, 250, 500, 750, np.nan, 1250, 1500, 1750, 2000]) * PS,
     np.array([]),
@@ -172,36 +172,36 @@ def test_settled_frequency_averages_the_sequences_that_are_long_enough():
 ])
 def test_settled_frequency_refuses_missing_or_garbled_edges(edges):
     with pytest.raises(MeasurementError):
-        dco.settled_frequency(edges, cycles=4)
+        dco_measure.settled_frequency(edges, cycles=4)
 
 
 def test_residual_follows_a_geometric_settling():
     # Windows 1000, 400 and 160 ppm above 4 GHz: ratio 0.4, so 107 ppm are still to come
     periods = [250 * PS / (1 + error * 1e-6) for error in (1000, 400, 160)]
     edges = np.concatenate(([0.0], np.cumsum(periods)))
-    assert dco.residual_ppm(edges, cycles=1) == pytest.approx(240 * 0.4 / 0.6, rel=1e-2)
+    assert dco_measure.residual_ppm(edges, cycles=1) == pytest.approx(240 * 0.4 / 0.6, rel=1e-2)
     steady = np.arange(4) * 250 * PS
-    assert dco.residual_ppm(steady, cycles=1) == pytest.approx(0, abs=1e-6)
+    assert dco_measure.residual_ppm(steady, cycles=1) == pytest.approx(0, abs=1e-6)
     # Windows 20 ppm above, 20 below and 20 above: noise about a settled ring
     noisy = np.concatenate(([0.0], np.cumsum([250 * PS / (1 + error * 1e-6) for error in (20, -20, 20)])))
-    assert dco.residual_ppm(noisy, cycles=1) == 0
+    assert dco_measure.residual_ppm(noisy, cycles=1) == 0
     # Moves of 4 and then 3.6 ppm are noise as well, not a slow settling with 32 ppm to come
     small = np.concatenate(([0.0], np.cumsum([250 * PS / (1 + error * 1e-6) for error in (0, 4, 7.6)])))
-    assert dco.residual_ppm(small, cycles=1) == pytest.approx(3.6, rel=1e-2)
+    assert dco_measure.residual_ppm(small, cycles=1) == pytest.approx(3.6, rel=1e-2)
     # Two windows alone count their move in full
-    assert dco.residual_ppm(edges[1:], cycles=1) == pytest.approx(240 / 1.0004, rel=1e-3)
+    assert dco_measure.residual_ppm(edges[1:], cycles=1) == pytest.approx(240 / 1.0004, rel=1e-3)
 
 
 # Period, phase error and duty cycle
 
 def eight_phases(time, period, offsets):
-    return [dco.crossings(time, clock(time, period, 100 * PS + phase * period / 8 + offsets[phase]), VDD / 2)
+    return [dco_measure.crossings(time, clock(time, period, 100 * PS + phase * period / 8 + offsets[phase]), VDD / 2)
             for phase in range(8)]
 
 
 def test_phase_error_zero_for_even_phases():
     time = time_axis()
-    errors = dco.phase_errors(eight_phases(time, 250 * PS, [0.0] * 8), 250 * PS)
+    errors = dco_measure.phase_errors(eight_phases(time, 250 * PS, [0.0] * 8), 250 * PS)
     assert np.max(np.abs(errors)) < 0.01 * PS
 
 
@@ -209,12 +209,12 @@ def test_phase_error_known_offset_and_sign():
     time = time_axis()
     offsets = [0.0] * 8
     offsets[3] = 4 * PS
-    errors = dco.phase_errors(eight_phases(time, 250 * PS, offsets), 250 * PS)
+    errors = dco_measure.phase_errors(eight_phases(time, 250 * PS, offsets), 250 * PS)
     assert errors[3] == pytest.approx(3.5 * PS, abs=0.01 * PS)
     assert errors[0] == pytest.approx(-0.5 * PS, abs=0.01 * PS)
     early = [0.0] * 8
     early[5] = -2 * PS
-    errors = dco.phase_errors(eight_phases(time, 250 * PS, early), 250 * PS)
+    errors = dco_measure.phase_errors(eight_phases(time, 250 * PS, early), 250 * PS)
     assert errors[5] == pytest.approx(-1.75 * PS, abs=0.01 * PS)
 
 
@@ -223,40 +223,40 @@ def test_phase_error_refuses_missing_phase():
     edges = eight_phases(time, 250 * PS, [0.0] * 8)
     edges[6] = np.array([])
     with pytest.raises(MeasurementError):
-        dco.phase_errors(edges, 250 * PS)
+        dco_measure.phase_errors(edges, 250 * PS)
 
 
 def test_duty_cycle_known_answer_and_swapped_edges():
     time = time_axis()
     value = clock(time, 250 * PS, 40 * PS, duty=0.3)
-    rising = dco.crossings(time, value, VDD / 2, rising=True)
-    falling = dco.crossings(time, value, VDD / 2, rising=False)
-    assert dco.duty_cycle(rising, falling, 250 * PS) == pytest.approx(0.3, abs=1e-3)
-    assert dco.duty_cycle(falling, rising, 250 * PS) == pytest.approx(0.7, abs=1e-3)
+    rising = dco_measure.crossings(time, value, VDD / 2, rising=True)
+    falling = dco_measure.crossings(time, value, VDD / 2, rising=False)
+    assert dco_measure.duty_cycle(rising, falling, 250 * PS) == pytest.approx(0.3, abs=1e-3)
+    assert dco_measure.duty_cycle(falling, rising, 250 * PS) == pytest.approx(0.7, abs=1e-3)
     with pytest.raises(MeasurementError, match="high phases"):
-        dco.duty_cycle(np.array([0.0, 250.0]) * PS, np.array([125.0]) * PS, 250 * PS, cycles=2)
+        dco_measure.duty_cycle(np.array([0.0, 250.0]) * PS, np.array([125.0]) * PS, 250 * PS, cycles=2)
 
 
 def test_worst_in_both_orders_and_refusals():
-    assert dco.worst([1.0, 3.0, 2.0]) == dco.worst([3.0, 1.0, 2.0]) == 3.0
-    assert dco.worst([1.0, 3.0, 2.0], largest=False) == dco.worst([2.0, 3.0, 1.0], largest=False) == 1.0
+    assert dco_measure.worst([1.0, 3.0, 2.0]) == dco_measure.worst([3.0, 1.0, 2.0]) == 3.0
+    assert dco_measure.worst([1.0, 3.0, 2.0], largest=False) == dco_measure.worst([2.0, 3.0, 1.0], largest=False) == 1.0
     for values in ([], [1.0, float("nan")], [float("inf")]):
         with pytest.raises(MeasurementError):
-            dco.worst(values)
+            dco_measure.worst(values)
 
 
 # Waveform file and run measurement
 
 def table_header():
     return " ".join(["time"] + [f"v(clk{phase})" for phase in range(8)]
-                    + [f"v(xclk.{node})" for node in dco.RING_NODES] + ["i(vclock)"])
+                    + [f"v(xclk.{node})" for node in dco_deck.RING_NODES] + ["i(vclock)"])
 
 
 def test_read_waveforms_refuses_garbled_file(tmp_path):
     good = "\n".join(" ".join(str(step * 1e-12 + column) for column in range(18)) for step in range(12))
     path = tmp_path / "good.txt"
     path.write_text(table_header() + "\n" + good + "\n")
-    time, columns = dco.read_waveforms(path)
+    time, columns = dco_measure.read_waveforms(path)
     assert time.size == 12 and columns.shape == (12, 17)
 
     garbled = tmp_path / "garbled.txt"
@@ -265,7 +265,7 @@ def test_read_waveforms_refuses_garbled_file(tmp_path):
     short.write_text(table_header() + "\n" + "\n".join(" ".join(line.split()[:11]) for line in good.splitlines()))
     for path in (garbled, short, tmp_path / "missing.txt"):
         with pytest.raises(MeasurementError):
-            dco.read_waveforms(path)
+            dco_measure.read_waveforms(path)
 
 
 def run_columns(time, period, ring_lead, duty=0.5, swing=0.2):
@@ -277,7 +277,7 @@ def run_columns(time, period, ring_lead, duty=0.5, swing=0.2):
 
 def test_measure_known_run():
     time = time_axis()
-    result = dco.measure(time, run_columns(time, 250 * PS, 40 * PS), VDD, clock=True)
+    result = dco_measure.measure(time, run_columns(time, 250 * PS, 40 * PS), VDD, clock=True)
     print(f"frequency {result['frequency'] / 1e9:.6f} GHz, ring to clk {result['ring_to_clk'] / PS:.3f} ps")
     assert result["frequency"] == pytest.approx(4e9, rel=1e-6)
     assert result["ring_to_clk"] == pytest.approx(40 * PS, abs=0.05 * PS)
@@ -285,7 +285,7 @@ def test_measure_known_run():
     assert min(result["duty"]) == pytest.approx(0.5, abs=1e-3)
     assert result["swing"] == pytest.approx(0.2, rel=1e-3)
     assert np.max(np.abs(result["phase_error"])) < 0.01 * PS
-    assert "duty" not in dco.measure(time, run_columns(time, 250 * PS, 40 * PS), VDD)
+    assert "duty" not in dco_measure.measure(time, run_columns(time, 250 * PS, 40 * PS), VDD)
 
 
 def test_measure_counts_no_edge_before_start_and_refuses_a_moving_ring():
@@ -293,19 +293,19 @@ def test_measure_counts_no_edge_before_start_and_refuses_a_moving_ring():
     columns = run_columns(time, 250 * PS, 40 * PS)
     slow = time < 0.6e-9
     columns[slow, 8:16] = ring_columns(time[slow] * 0.95, 250 * PS, 0.2)
-    assert dco.measure(time, columns, VDD, start=0.6e-9)["frequency"] == pytest.approx(4e9, rel=1e-6)
+    assert dco_measure.measure(time, columns, VDD, start=0.6e-9)["frequency"] == pytest.approx(4e9, rel=1e-6)
     short = time < 1.1e-9
     with pytest.raises(MeasurementError, match="still moving"):
-        dco.measure(time[short], columns[short], VDD, start=0.3e-9)
+        dco_measure.measure(time[short], columns[short], VDD, start=0.3e-9)
     with pytest.raises(MeasurementError, match="windows"):
-        dco.measure(time[short], columns[short], VDD, start=0.7e-9)
+        dco_measure.measure(time[short], columns[short], VDD, start=0.7e-9)
 
 
 def test_measure_fails_at_once_on_a_stopped_ring():
     time = time_axis(stop=2e-9)
     columns = run_columns(time, 250 * PS, 40 * PS, swing=0.01)
-    with pytest.raises(dco.RingStopped, match="does not oscillate"):
-        dco.measure(time, columns, VDD)
+    with pytest.raises(dco_measure.RingStopped, match="does not oscillate"):
+        dco_measure.measure(time, columns, VDD)
 
 
 # Netlist reading
@@ -338,7 +338,7 @@ xc b q vdd vss leaf
 
 
 def test_input_device_loads_merge_identical_gates():
-    lines = dco.input_device_loads(AFE, CELLS, ["clk0", "clk1"])
+    lines = dco_deck.input_device_loads(AFE, CELLS, ["clk0", "clk1"])
     print("\n".join(lines))
     assert lines == [
         "Nload0_clk0 vss clk0 vss vss nmos_lvt l=20n nfin=32 asej=32e-15 m=2",
@@ -350,13 +350,13 @@ def test_input_device_loads_merge_identical_gates():
 
 def test_input_device_loads_refuse_a_missing_cell():
     with pytest.raises(MeasurementError, match="pair"):
-        dco.input_device_loads(AFE, CELLS.split(".subckt pair")[0], ["clk0", "clk1"])
+        dco_deck.input_device_loads(AFE, CELLS.split(".subckt pair")[0], ["clk0", "clk1"])
     with pytest.raises(MeasurementError):
-        dco.subcircuits(".subckt open a b\nR1 a b 1\n")
+        dco_deck.subcircuits(".subckt open a b\nR1 a b 1\n")
 
 
 def test_lane_loads_copy_the_afe_instances():
-    lines = dco.lane_loads(AFE, ["clk0", "clk1"], 0.7)
+    lines = dco_deck.lane_loads(AFE, ["clk0", "clk1"], 0.7)
     assert "xs0 in clk0 out0 vdd vss probe" in lines
     assert "xd clk0 clk1 q vddd vss pair" in lines
     assert not any(line.startswith("xclk") for line in lines)
@@ -376,7 +376,7 @@ def real_text():
 def test_real_afe_loads_every_phase():
     afe = (ROOT / "circuits" / "rx_afe.sp").read_text()
     clocks = [f"clk{phase}" for phase in range(8)]
-    lines = dco.input_device_loads(afe, real_cells(), clocks)
+    lines = dco_deck.input_device_loads(afe, real_cells(), clocks)
     gates = {clock: sum(int(line.split("m=")[1]) for line in lines if line.split()[2] == clock) for clock in clocks}
     print(gates)
     assert all(count >= 5 for count in gates.values())
@@ -384,8 +384,8 @@ def test_real_afe_loads_every_phase():
 
 
 def test_state_nodes_hold_the_ring_and_leave_the_static_nets():
-    nodes = dco.state_nodes(real_text())
-    assert nodes[:8] == dco.RING_NODES
+    nodes = dco_deck.state_nodes(real_text())
+    assert nodes[:8] == dco_deck.RING_NODES
     assert "xdco.xstage2.tail" in nodes and "xbuf5.tail" in nodes and "xconv7.amp_bar" in nodes
     assert "xdco.xstage0.plate_band4_p" in nodes and "xdco.xstage3.plate_fine0_set_n" in nodes
     assert not any(node.endswith("fine3_bar") for node in nodes)
@@ -393,7 +393,7 @@ def test_state_nodes_hold_the_ring_and_leave_the_static_nets():
 
 
 def test_plates_read_their_outputs_switches_and_twins():
-    plates = dco.plates(real_text())
+    plates = dco_deck.plates(real_text())
     assert len(plates) == 4 * 2 * (5 + 2 * 8)
     band = plates["xdco.xstage1.plate_band4_n"]
     assert (band.output, band.partner, band.fins, band.rail) == ("o1n", "o1p", 128, "vdd")
@@ -411,32 +411,32 @@ def test_plates_read_their_outputs_switches_and_twins():
 
 
 def test_capacitor_values():
-    assert dco.capacitor_value("{121.6f*cspread}") == pytest.approx(121.6e-15)
-    assert dco.capacitor_value("3f") == pytest.approx(3e-15)
+    assert dco_deck.capacitor_value("{121.6f*cspread}") == pytest.approx(121.6e-15)
+    assert dco_deck.capacitor_value("3f") == pytest.approx(3e-15)
     with pytest.raises(MeasurementError):
-        dco.capacitor_value("{cwire}")
+        dco_deck.capacitor_value("{cwire}")
 
 
 # Starts
 
 def test_ring_ic_default_and_settled_states():
-    lines = dco.ring_ic("xclk.xdco", 0.7)
+    lines = dco_deck.ring_ic("xclk.xdco", 0.7)
     print("\n".join(lines))
     assert len(lines) == 4
-    half = dco.RING_SWING / 2
+    half = dco_deck.RING_SWING / 2
     assert lines[0] == f".ic v(xclk.o0p)={0.5 + half:.4f} v(xclk.o0n)={0.5 - half:.4f}"
     assert "v(xclk.o2p)=0.5000 v(xclk.o2n)=0.5000" in lines[2]
-    assert dco.ring_ic("xdco", 0.7)[0].startswith(".ic v(o0p)=")
-    nodes = {node: 0.4 + 0.01 * index for index, node in enumerate(dco.RING_NODES)}
+    assert dco_deck.ring_ic("xdco", 0.7)[0].startswith(".ic v(o0p)=")
+    nodes = {node: 0.4 + 0.01 * index for index, node in enumerate(dco_deck.RING_NODES)}
     nodes["xdco.xstage0.tail"] = 0.2
-    state = dco.RingState((20, 64), nodes)
+    state = dco_deck.RingState((20, 64), nodes)
     for given in (state, nodes):
-        lines = dco.ring_ic("xafe.xclk.xdco", 0.7, given)
+        lines = dco_deck.ring_ic("xafe.xclk.xdco", 0.7, given)
         assert lines[3] == ".ic v(xafe.xclk.o3p)=0.4600 v(xafe.xclk.o3n)=0.4700"
         assert not any("tail" in line for line in lines)
     del nodes["o1n"]
     with pytest.raises(MeasurementError, match="o1n"):
-        dco.ring_ic("xclk.xdco", 0.7, nodes)
+        dco_deck.ring_ic("xclk.xdco", 0.7, nodes)
 
 
 def held_values(lines):
@@ -451,20 +451,20 @@ def held_values(lines):
 
 def ring_state(code, plates, plate_value):
     """A state at code whose ring sits at 0.5 V common mode with 0.1 V on each p side."""
-    nodes = {node: 0.5 + (0.05 if node.endswith("p") else -0.05) for node in dco.RING_NODES}
+    nodes = {node: 0.5 + (0.05 if node.endswith("p") else -0.05) for node in dco_deck.RING_NODES}
     nodes["xbuf0.tail"] = 0.19
     for node, plate in plates.items():
         nodes[node] = plate_value(node, plate)
-    return dco.RingState(code, nodes)
+    return dco_deck.RingState(code, nodes)
 
 
 def test_state_ic_sets_every_plate_as_a_settled_plate():
-    plates = dco.plates(real_text())
+    plates = dco_deck.plates(real_text())
     start = ring_state((20, 64), plates, lambda node, plate: 0.011 if plate.is_on((20, 64)) and plate.rail == "vss"
                        else (0.69 if plate.is_on((20, 64)) else 0.6))
     levels = {plate.kind: 0.58 if plate.code == "fine" else 0.22 for plate in plates.values()}
     environment = {"vdd": 0.7, "cwire": 0.15e-15, "cspread": 1.0}
-    values = held_values(dco.state_ic("xclk.", start, (20, 63), plates, levels, environment))
+    values = held_values(dco_deck.state_ic("xclk.", start, (20, 63), plates, levels, environment))
     assert values["xclk.o0p"] == pytest.approx(0.55) and values["xclk.xbuf0.tail"] == pytest.approx(0.19)
     # Off at 63: its level plus its share of the output's 50 mV above the common mode
     off = plates["xdco.xstage0.plate_fine0_clear_p"]
@@ -481,9 +481,9 @@ def test_state_ic_sets_every_plate_as_a_settled_plate():
 
 
 def test_state_ic_leaves_plates_it_cannot_place_to_the_operating_point():
-    plates = dco.plates(real_text())
+    plates = dco_deck.plates(real_text())
     start = ring_state((31, 255), plates, lambda node, plate: 0.3)
-    values = held_values(dco.state_ic("xclk.", start, (30, 0), plates, {}, {"vdd": 0.7}))
+    values = held_values(dco_deck.state_ic("xclk.", start, (30, 0), plates, {}, {"vdd": 0.7}))
     # band0 turns on with no band plate on to lend its ripple, and the fine set plates turn off at no known level
     assert "xclk.xdco.xstage0.plate_band0_p" not in values
     assert "xclk.xdco.xstage0.plate_fine3_set_n" not in values
@@ -492,16 +492,16 @@ def test_state_ic_leaves_plates_it_cannot_place_to_the_operating_point():
     # Off plates of unknown level keep their value when they were off before
     assert values["xclk.xdco.xstage0.plate_band4_p"] == pytest.approx(0.3)
     # Without a plate map, a plate whose switch flips is left out by its name
-    named = dco.RingState((20, 64), {"o0p": 0.5, "xdco.xstage0.plate_fine0_set_p": 0.6,
-                                     "xdco.xstage0.plate_fine1_set_p": 0.6})
-    assert held_values(dco.state_ic("", named, (20, 65))) == {"o0p": 0.5, "xdco.xstage0.plate_fine1_set_p": 0.6}
+    named = dco_deck.RingState((20, 64), {"o0p": 0.5, "xdco.xstage0.plate_fine0_set_p": 0.6,
+                                          "xdco.xstage0.plate_fine1_set_p": 0.6})
+    assert held_values(dco_deck.state_ic("", named, (20, 65))) == {"o0p": 0.5, "xdco.xstage0.plate_fine1_set_p": 0.6}
 
 
 def test_plate_levels_take_the_latest_state_with_the_plate_off():
-    plates = dco.plates(real_text())
+    plates = dco_deck.plates(real_text())
     older = ring_state((0, 0), plates, lambda node, plate: 0.30 if node.endswith("_p") else 0.20)
     newer = ring_state((31, 255), plates, lambda node, plate: 0.62 if node.endswith("_p") else 0.56)
-    levels = dco.plate_levels([{"state": older}, {"state": newer}], plates)
+    levels = dco_deck.plate_levels([{"state": older}, {"state": newer}], plates)
     assert levels["plate_band2"] == pytest.approx(0.59)      # off at band 31
     assert levels["plate_fine5_clear"] == pytest.approx(0.59)  # off at fine 255
     assert levels["plate_fine5_set"] == pytest.approx(0.25)    # off only at fine 0
@@ -509,70 +509,72 @@ def test_plate_levels_take_the_latest_state_with_the_plate_off():
 
 def test_read_state_and_state_lines(tmp_path):
     nodes = ["o0p", "xdco.xstage0.tail"]
-    lines = dco.state_lines("xclk.", nodes)
+    lines = dco_deck.state_lines("xclk.", nodes)
     assert lines[0] == "let state_value = v(xclk.o0p)[length(time) - 1]"
     assert lines[1] == 'echo "state o0p = $&state_value"'
-    state = dco.read_state("state o0p = 0.5771\nstate xdco.xstage0.tail = 2.0e-01\nreached = 1e-9\n", (20, 64), nodes)
-    assert state == dco.RingState((20, 64), {"o0p": 0.5771, "xdco.xstage0.tail": 0.2})
+    log_text = "state o0p = 0.5771\nstate xdco.xstage0.tail = 2.0e-01\nreached = 1e-9\n"
+    state = dco_deck.read_state(log_text, (20, 64), nodes)
+    assert state == dco_deck.RingState((20, 64), {"o0p": 0.5771, "xdco.xstage0.tail": 0.2})
     with pytest.raises(MeasurementError, match="tail"):
-        dco.read_state("state o0p = 0.5771\n", (20, 64), nodes)
+        dco_deck.read_state("state o0p = 0.5771\n", (20, 64), nodes)
     with pytest.raises(MeasurementError):
-        dco.read_state("state o0p = nan\nstate xdco.xstage0.tail = 0.2\n", (20, 64), nodes)
+        dco_deck.read_state("state o0p = nan\nstate xdco.xstage0.tail = 0.2\n", (20, 64), nodes)
 
 
 def history_entry(code, frequency, swing=0.2, offset=0.0):
-    nodes = {node: 0.5 + (swing / 2 if node.endswith("p") else -swing / 2) + offset for node in dco.RING_NODES}
+    nodes = {node: 0.5 + (swing / 2 if node.endswith("p") else -swing / 2) + offset for node in dco_deck.RING_NODES}
     return {"code": code, "band": code[0], "fine": code[1], "frequency": frequency, "swing": swing,
-            "state": dco.RingState(code, nodes)}
+            "state": dco_deck.RingState(code, nodes)}
 
 
 def test_start_of_takes_the_nearest_frequency_and_scales_the_swing():
-    assert dco.start_of((31, 255), []) == dco.RunPlan(None, dco.COLD_CYCLES, dco.COLD_PERIOD)
+    assert dco_runs.start_of((31, 255), []) == dco_runs.RunPlan(None, dco_runs.COLD_CYCLES, dco_runs.COLD_PERIOD)
     history = [history_entry((31, 255), 6.2e9, 0.24), history_entry((20, 0), 3.96e9, 0.22)]
-    plan = dco.start_of((20, 1), history)
-    assert plan.source == (20, 0) and plan.allowance_cycles == dco.NEAR_CYCLES
-    assert 1 / plan.period == pytest.approx(3.96e9 * (1 + dco.PERIOD_PER_CODE / dco.relative_period((20, 0))),
+    plan = dco_runs.start_of((20, 1), history)
+    assert plan.source == (20, 0) and plan.allowance_cycles == dco_runs.NEAR_CYCLES
+    assert 1 / plan.period == pytest.approx(3.96e9 * (1 + dco_runs.PERIOD_PER_CODE / dco_runs.relative_period((20, 0))),
                                             rel=1e-4)
-    plan = dco.start_of((25, 0), history)
-    assert plan.allowance_cycles == dco.FAR_CYCLES
+    plan = dco_runs.start_of((25, 0), history)
+    assert plan.allowance_cycles == dco_runs.FAR_CYCLES
     # The swing expected between the two runs, interpolated in log frequency
     expected = 1 / plan.period
     share = math.log(expected / 3.96e9) / math.log(6.2e9 / 3.96e9)
     swing = 0.22 + share * 0.02
     differential = plan.state.nodes["o0p"] - plan.state.nodes["o0n"]
     assert differential == pytest.approx(swing, rel=1e-6)
-    assert dco.start_of((20, 0), history).allowance_cycles == dco.SAME_CYCLES
+    assert dco_runs.start_of((20, 0), history).allowance_cycles == dco_runs.SAME_CYCLES
 
 
 def test_step_follows_the_first_run_of_the_corner():
     history = [history_entry((31, 255), 6.2e9)]
-    assert dco.step_period((31, 255), []) == dco.COLD_PERIOD
-    assert dco.step_period((31, 255), history) == pytest.approx(1 / 6.2e9)
+    assert dco_runs.step_period((31, 255), []) == dco_runs.COLD_PERIOD
+    assert dco_runs.step_period((31, 255), history) == pytest.approx(1 / 6.2e9)
     # Both codes of a fine step take steps within their period ratio
-    ratio = dco.step_period((20, 64), history) / dco.step_period((20, 63), history)
-    assert ratio == pytest.approx(1 - dco.PERIOD_PER_CODE / dco.relative_period((20, 63)), rel=1e-9)
+    ratio = dco_runs.step_period((20, 64), history) / dco_runs.step_period((20, 63), history)
+    assert ratio == pytest.approx(1 - dco_runs.PERIOD_PER_CODE / dco_runs.relative_period((20, 63)), rel=1e-9)
 
 
 def test_step_follows_the_step_period_of_the_first_run():
     # The first run settled 0.2% above the period its step was taken from
     first = dict(history_entry((31, 255), 6.2e9 * 1.002), step_period=1 / 6.2e9)
-    assert dco.step_period((31, 255), [first]) == pytest.approx(1 / 6.2e9, rel=1e-12)
-    ratio = dco.step_period((20, 64), [first]) / dco.step_period((20, 64), [history_entry((31, 255), 6.2e9)])
+    assert dco_runs.step_period((31, 255), [first]) == pytest.approx(1 / 6.2e9, rel=1e-12)
+    ratio = dco_runs.step_period((20, 64), [first]) / dco_runs.step_period((20, 64), [history_entry((31, 255), 6.2e9)])
     assert ratio == pytest.approx(1, rel=1e-12)
 
 
 def test_time_steps_of_each_timing():
     period = 250 * PS
-    assert dco.time_steps(dco.BENCH_TIMING, period) == (pytest.approx(period / dco.STEPS_PER_CYCLE), None)
-    assert dco.time_steps(dco.BENCH_TIMING, period, cold=True) == (pytest.approx(period / 40), None)
-    assert dco.time_steps(dco.ANCHOR_TIMING, period) == (pytest.approx(period / 40), None)
-    assert dco.time_steps(dco.MODEL_TIMING, period) == (dco.LANE_STEP, lane.TMAX)
-    assert dco.time_steps(dco.MODEL_TIMING, period, cold=True) == (dco.LANE_STEP, lane.TMAX)
+    steps = dco_runs.STEPS_PER_CYCLE
+    assert dco_runs.time_steps(dco_runs.BENCH_TIMING, period) == (pytest.approx(period / steps), None)
+    assert dco_runs.time_steps(dco_runs.BENCH_TIMING, period, cold=True) == (pytest.approx(period / 40), None)
+    assert dco_runs.time_steps(dco_runs.ANCHOR_TIMING, period) == (pytest.approx(period / 40), None)
+    assert dco_runs.time_steps(dco_runs.MODEL_TIMING, period) == (dco_runs.LANE_STEP, lane.TMAX)
+    assert dco_runs.time_steps(dco_runs.MODEL_TIMING, period, cold=True) == (dco_runs.LANE_STEP, lane.TMAX)
 
 
 def test_model_timing_is_the_lanes():
-    assert dco.LANE_STEP == inspect.signature(lane.deck).parameters["step"].default
-    assert dco.MODEL_TIMING.lane and not dco.BENCH_TIMING.lane
+    assert dco_runs.LANE_STEP == inspect.signature(lane.deck).parameters["step"].default
+    assert dco_runs.MODEL_TIMING.lane and not dco_runs.BENCH_TIMING.lane
 
 
 # Figures
@@ -584,7 +586,7 @@ def synthetic_frequency(band, fine, fine_lsb=2.0e-4, band_step=0.03):
 def synthetic_results(band=16, fine_lsb=2.0e-4, moved=None):
     """Frequencies of a linear DCO at the codes the figures need, with optional codes moved by a factor."""
     moved = moved or {}
-    codes = dco.band_codes(band) + dco.step_codes(band) + dco.step_codes(dco.TOP_BAND)
+    codes = dco.band_codes(band) + dco.step_codes(band) + dco.step_codes(dco_deck.TOP_BAND)
     results = []
     for code in dict.fromkeys(codes):
         frequency = synthetic_frequency(*code, fine_lsb=fine_lsb) * moved.get(code, 1.0)
@@ -680,7 +682,7 @@ def test_operating_band_is_highest_band_below_target_from_any_start(start):
     frequency = fine_zero_table(start)
     runs = 0
     while True:
-        band, next_band = dco.operating_band(frequency)
+        band, next_band = dco_table.operating_band(frequency)
         if band is not None:
             break
         assert (next_band, 0) not in frequency
@@ -692,20 +694,20 @@ def test_operating_band_is_highest_band_below_target_from_any_start(start):
 
 
 def test_operating_band_at_the_ends():
-    assert dco.operating_band(fine_zero_table([0, 1, 30, 31], scale=2.0)) == (0, None)
-    assert dco.operating_band(fine_zero_table([0, 1, 30, 31], scale=0.5)) == (31, None)
-    assert dco.operating_band(fine_zero_table([30, 31], scale=2.0))[1] is not None
+    assert dco_table.operating_band(fine_zero_table([0, 1, 30, 31], scale=2.0)) == (0, None)
+    assert dco_table.operating_band(fine_zero_table([0, 1, 30, 31], scale=0.5)) == (31, None)
+    assert dco_table.operating_band(fine_zero_table([30, 31], scale=2.0))[1] is not None
     with pytest.raises(MeasurementError):
-        dco.operating_band({(16, 255): 4e9})
+        dco_table.operating_band({(16, 255): 4e9})
     with pytest.raises(MeasurementError, match="faster"):
-        dco.operating_band({(1, 0): 4.2e9, (30, 0): 3.8e9})
+        dco_table.operating_band({(1, 0): 4.2e9, (30, 0): 3.8e9})
 
 
 # Model table
 
 def fake_simulate(frequency_of, calls):
-    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
-                 residual=dco.RESIDUAL_PPM, **start):
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco_runs.BENCH_TIMING,
+                 residual=dco_runs.RESIDUAL_PPM, **start):
         results = []
         for code in codes:
             calls.append((code, timing, residual))
@@ -719,8 +721,8 @@ def fake_simulate(frequency_of, calls):
 
 def test_model_table_runs_the_anchors_and_the_target_band(monkeypatch, tmp_path):
     calls = []
-    monkeypatch.setattr(dco, "simulate", fake_simulate(synthetic_frequency, calls))
-    found = dco.model_table({}, tmp_path, target=4e9)
+    monkeypatch.setattr(dco_runs, "simulate", fake_simulate(synthetic_frequency, calls))
+    found = dco_table.model_table({}, tmp_path, target=4e9)
     band = int(math.floor(math.log(4e9 / 2.5e9) / math.log(1.03)))
     code = round(math.log(4e9 / synthetic_frequency(band, 0)) / math.log(1.0002))
     print(found.band, sorted(found.table), found.runs)
@@ -732,19 +734,21 @@ def test_model_table_runs_the_anchors_and_the_target_band(monkeypatch, tmp_path)
     assert found.runs == len(calls) <= 13
     # The anchors run coarsely, and every point of the band search and the target band on the lane's step
     anchors = [(anchor, fine) for anchor in (31, 16, 0) for fine in (255, 0)]
-    assert calls[:6] == [(anchor, dco.ANCHOR_TIMING, dco.COARSE_RESIDUAL_PPM) for anchor in anchors]
-    assert all(timing == dco.MODEL_TIMING and residual == dco.MODEL_RESIDUAL_PPM for _, timing, residual in calls[6:])
+    assert calls[:6] == [(anchor, dco_runs.ANCHOR_TIMING, dco_runs.COARSE_RESIDUAL_PPM) for anchor in anchors]
+    assert all(timing == dco_runs.MODEL_TIMING and residual == dco_runs.MODEL_RESIDUAL_PPM
+               for _, timing, residual in calls[6:])
     last = {code: timing for code, timing, _ in calls}
-    assert all(last[code] == dco.MODEL_TIMING for code in found.table if code[0] == band or code == (band + 1, 0))
+    assert all(last[code] == dco_runs.MODEL_TIMING for code in found.table if code[0] == band or code == (band + 1, 0))
     assert found.state.code in found.table
     table, band_again, runs, state = found
     assert band_again == band and runs == found.runs
 
 
 def test_trained_band_steps_once_toward_the_middle():
-    assert [dco.trained_band(20, fine) for fine in (0, 63, 64, 128, 191, 192, 255)] == [19, 19, 20, 20, 20, 21, 21]
-    assert dco.trained_band(0, 10) == 0 and dco.trained_band(0, 200) == 1
-    assert dco.trained_band(31, 250) == 31 and dco.trained_band(31, 10) == 30
+    fines = (0, 63, 64, 128, 191, 192, 255)
+    assert [dco_table.trained_band(20, fine) for fine in fines] == [19, 19, 20, 20, 20, 21, 21]
+    assert dco_table.trained_band(0, 10) == 0 and dco_table.trained_band(0, 200) == 1
+    assert dco_table.trained_band(31, 250) == 31 and dco_table.trained_band(31, 10) == 30
 
 
 @pytest.mark.parametrize("held, fine, trained", [
@@ -756,9 +760,9 @@ def test_trained_band_steps_once_toward_the_middle():
 ])
 def test_model_table_trains_in_the_band_the_logic_steps_to(monkeypatch, tmp_path, held, fine, trained):
     calls = []
-    monkeypatch.setattr(dco, "simulate", fake_simulate(synthetic_frequency, calls))
+    monkeypatch.setattr(dco_runs, "simulate", fake_simulate(synthetic_frequency, calls))
     target = synthetic_frequency(held, fine + 0.4)
-    found = dco.model_table({}, tmp_path, target=target)
+    found = dco_table.model_table({}, tmp_path, target=target)
     code = round(math.log(target / synthetic_frequency(trained, 0)) / math.log(1.0002))
     print(held, fine, "->", found.band, sorted(code for code in found.table if code[0] == found.band))
     assert found.band == trained
@@ -768,7 +772,7 @@ def test_model_table_trains_in_the_band_the_logic_steps_to(monkeypatch, tmp_path
     points = sorted(fine for band, fine in found.table if band == trained)
     assert points[0] == 0 and points[-1] == 255 and len(points) == 3
     assert points[1] == pytest.approx(code, abs=3)
-    assert all(last[(trained, fine)] == dco.MODEL_TIMING for fine in points)
+    assert all(last[(trained, fine)] == dco_runs.MODEL_TIMING for fine in points)
     assert found.state.code == (trained, points[1])
     # The link model's row of the trained band passes through its measured points
     row = bitlink.DcoTable.from_points(found.table).frequencies[trained]
@@ -781,32 +785,32 @@ def test_model_table_refuses_a_trained_band_that_misses_the_target(monkeypatch, 
     def frequency_of(band, fine):
         return synthetic_frequency(band, fine) * (0.97 if band <= 14 else 1.0)
 
-    monkeypatch.setattr(dco, "simulate", fake_simulate(frequency_of, []))
+    monkeypatch.setattr(dco_runs, "simulate", fake_simulate(frequency_of, []))
     with pytest.raises(MeasurementError, match="band 14, where the logic trains"):
-        dco.model_table({}, tmp_path, target=synthetic_frequency(15, 20))
+        dco_table.model_table({}, tmp_path, target=synthetic_frequency(15, 20))
 
 
 def test_anchor_timing_is_one_coarse_window():
-    assert dco.ANCHOR_TIMING == dco.Timing(lane=False, cycles=1, steps_per_cycle=40, restep=False, law=False)
-    assert dco.COARSE_STEPS_PER_CYCLE == 40 and dco.COARSE_STEPS_PER_CYCLE < dco.STEPS_PER_CYCLE
-    assert dco.MODEL_TIMING.lane and dco.MODEL_TIMING.cycles == 3 and not dco.MODEL_TIMING.restep
-    assert dco.BENCH_TIMING.restep and dco.BENCH_TIMING.steps_per_cycle == dco.STEPS_PER_CYCLE
+    assert dco_runs.ANCHOR_TIMING == dco_runs.Timing(lane=False, cycles=1, steps_per_cycle=40, restep=False, law=False)
+    assert dco_runs.COARSE_STEPS_PER_CYCLE == 40 and dco_runs.COARSE_STEPS_PER_CYCLE < dco_runs.STEPS_PER_CYCLE
+    assert dco_runs.MODEL_TIMING.lane and dco_runs.MODEL_TIMING.cycles == 3 and not dco_runs.MODEL_TIMING.restep
+    assert dco_runs.BENCH_TIMING.restep and dco_runs.BENCH_TIMING.steps_per_cycle == dco_runs.STEPS_PER_CYCLE
 
 
 def test_model_table_reruns_an_anchor_of_the_target_band_on_the_lanes_step(monkeypatch, tmp_path):
     # Band 16 holds the target, so both its anchors and band 17 at fine 0 are points of the target band
     calls = []
-    monkeypatch.setattr(dco, "simulate", fake_simulate(synthetic_frequency, calls))
-    found = dco.model_table({}, tmp_path, target=synthetic_frequency(16, 100))
+    monkeypatch.setattr(dco_runs, "simulate", fake_simulate(synthetic_frequency, calls))
+    found = dco_table.model_table({}, tmp_path, target=synthetic_frequency(16, 100))
     print([(code, timing.lane) for code, timing, _ in calls])
     assert found.band == 16
     first = {}
     for code, timing, _ in calls:
         first.setdefault(code, timing)
     last = {code: timing for code, timing, _ in calls}
-    assert first[(16, 0)] == first[(16, 255)] == dco.ANCHOR_TIMING
-    assert last[(16, 0)] == last[(16, 255)] == last[(17, 0)] == dco.MODEL_TIMING
-    assert last[(31, 255)] == last[(0, 0)] == dco.ANCHOR_TIMING
+    assert first[(16, 0)] == first[(16, 255)] == dco_runs.ANCHOR_TIMING
+    assert last[(16, 0)] == last[(16, 255)] == last[(17, 0)] == dco_runs.MODEL_TIMING
+    assert last[(31, 255)] == last[(0, 0)] == dco_runs.ANCHOR_TIMING
     assert [held for held, timing, _ in calls].count((16, 0)) == 2
 
 
@@ -814,56 +818,56 @@ def test_model_table_reruns_an_unsettled_anchor_on_the_bench_step(monkeypatch, t
     calls = []
     settled = fake_simulate(synthetic_frequency, calls)
 
-    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
-                 residual=dco.RESIDUAL_PPM):
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco_runs.BENCH_TIMING,
+                 residual=dco_runs.RESIDUAL_PPM):
         # Band 31 never settles on the coarse step, and band 16 at fine 0 decides the target band
-        if timing == dco.ANCHOR_TIMING and any(code[0] == 31 for code in codes):
+        if timing == dco_runs.ANCHOR_TIMING and any(code[0] == 31 for code in codes):
             calls.append((codes[0], timing, residual))
             raise MeasurementError("still moving: the last two windows differ by +146 ppm")
         return settled(environment, folder, codes, history, budget, loaded, timing, residual)
 
-    monkeypatch.setattr(dco, "simulate", simulate)
-    found = dco.model_table({}, tmp_path, target=4e9)
-    refused = [code for code, timing, _ in calls if timing == dco.ANCHOR_TIMING and code[0] == 31]
-    rerun = [(code, residual) for code, timing, residual in calls if timing == dco.BENCH_TIMING]
+    monkeypatch.setattr(dco_runs, "simulate", simulate)
+    found = dco_table.model_table({}, tmp_path, target=4e9)
+    refused = [code for code, timing, _ in calls if timing == dco_runs.ANCHOR_TIMING and code[0] == 31]
+    rerun = [(code, residual) for code, timing, residual in calls if timing == dco_runs.BENCH_TIMING]
     assert refused == [(31, 255), (31, 0)]
-    assert rerun == [((31, 255), dco.COARSE_RESIDUAL_PPM), ((31, 0), dco.COARSE_RESIDUAL_PPM)]
+    assert rerun == [((31, 255), dco_runs.COARSE_RESIDUAL_PPM), ((31, 0), dco_runs.COARSE_RESIDUAL_PPM)]
     assert {(31, 0), (31, 255)} <= set(found.table)
     last = {code: timing for code, timing, _ in calls}
-    assert all(last[code] == dco.ANCHOR_TIMING for code in found.table if code[0] in (0, 16) and code != (16, 0))
-    assert all(last[code] == dco.MODEL_TIMING for code in found.table if code[0] in (15, 16) and code != (16, 255))
+    assert all(last[code] == dco_runs.ANCHOR_TIMING for code in found.table if code[0] in (0, 16) and code != (16, 0))
+    assert all(last[code] == dco_runs.MODEL_TIMING for code in found.table if code[0] in (15, 16) and code != (16, 255))
 
 
 def test_model_table_reruns_an_anchor_whose_transient_stops(monkeypatch, tmp_path):
     calls = []
     settled = fake_simulate(synthetic_frequency, calls)
 
-    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
-                 residual=dco.RESIDUAL_PPM):
-        if timing == dco.ANCHOR_TIMING and codes[0] == (0, 255):
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco_runs.BENCH_TIMING,
+                 residual=dco_runs.RESIDUAL_PPM):
+        if timing == dco_runs.ANCHOR_TIMING and codes[0] == (0, 255):
             calls.append((codes[0], timing, residual))
             raise ngspice.SimulationError("dco_b00_f255.sp stopped at 2.6e-10 s before 2e-09 s")
         return settled(environment, folder, codes, history, budget, loaded, timing, residual)
 
-    monkeypatch.setattr(dco, "simulate", simulate)
-    found = dco.model_table({}, tmp_path, target=4e9)
+    monkeypatch.setattr(dco_runs, "simulate", simulate)
+    found = dco_table.model_table({}, tmp_path, target=4e9)
     assert [(code, timing) for code, timing, _ in calls if code == (0, 255)] == [
-        ((0, 255), dco.ANCHOR_TIMING), ((0, 255), dco.BENCH_TIMING)]
+        ((0, 255), dco_runs.ANCHOR_TIMING), ((0, 255), dco_runs.BENCH_TIMING)]
     assert (0, 255) in found.table
 
 
 def test_model_table_stops_on_a_ring_that_does_not_oscillate(monkeypatch, tmp_path):
     def simulate(*args, **kwargs):
-        raise dco.RingStopped("band 31 fine 255: the ring does not oscillate")
-    monkeypatch.setattr(dco, "simulate", simulate)
-    with pytest.raises(dco.RingStopped):
-        dco.model_table({}, tmp_path, target=4e9)
+        raise dco_measure.RingStopped("band 31 fine 255: the ring does not oscillate")
+    monkeypatch.setattr(dco_runs, "simulate", simulate)
+    with pytest.raises(dco_measure.RingStopped):
+        dco_table.model_table({}, tmp_path, target=4e9)
 
 
 def test_model_table_refuses_a_target_out_of_reach(monkeypatch, tmp_path):
-    monkeypatch.setattr(dco, "simulate", fake_simulate(lambda band, fine: synthetic_frequency(band, fine) / 3, []))
+    monkeypatch.setattr(dco_runs, "simulate", fake_simulate(lambda band, fine: synthetic_frequency(band, fine) / 3, []))
     with pytest.raises(MeasurementError, match="holds"):
-        dco.model_table({}, tmp_path, target=4e9)
+        dco_table.model_table({}, tmp_path, target=4e9)
 
 
 # Runs
@@ -894,65 +898,65 @@ def fake_runs(monkeypatch, frequency_of, residuals=()):
         return {"frequency": frequency_of(decks[-1]), "moved_ppm": 0.0, "residual_ppm": residual, "swing": 0.3}
 
     def read_state(log_text, code, nodes, bias_nets=()):
-        return dco.RingState(tuple(code), {node: 0.5 for node in nodes}, {net: 0.4 for net in bias_nets} or None)
+        return dco_deck.RingState(tuple(code), {node: 0.5 for node in nodes}, {net: 0.4 for net in bias_nets} or None)
 
-    monkeypatch.setattr(dco, "write_deck", write_deck)
-    monkeypatch.setattr(dco.ngspice, "run", lambda deck, folder, stop=None: "")
-    monkeypatch.setattr(dco, "read_waveforms", lambda path: (np.arange(2.0), np.zeros((2, 17))))
-    monkeypatch.setattr(dco, "read_state", read_state)
-    monkeypatch.setattr(dco, "measure", measure)
-    monkeypatch.setattr(dco, "settling_time", lambda *args, **kwargs: 1e-9)
+    monkeypatch.setattr(dco_deck, "write_deck", write_deck)
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, stop=None: "")
+    monkeypatch.setattr(dco_measure, "read_waveforms", lambda path: (np.arange(2.0), np.zeros((2, 17))))
+    monkeypatch.setattr(dco_deck, "read_state", read_state)
+    monkeypatch.setattr(dco_measure, "measure", measure)
+    monkeypatch.setattr(dco_measure, "settling_time", lambda *args, **kwargs: 1e-9)
     return decks
 
 
-LAYOUT = dco.RingLayout(list(dco.RING_NODES) + ["xdco.xstage0.ntail", "xdco.xstage0.pmirror", "xdco.xstage0.tail"],
-                        {}, [], ["nbias"])
+LAYOUT = dco_deck.RingLayout(
+    list(dco_deck.RING_NODES) + ["xdco.xstage0.ntail", "xdco.xstage0.pmirror", "xdco.xstage0.tail"], {}, [], ["nbias"])
 
 
 def test_cold_start_runs_coarsely_and_then_on_the_step_of_its_period(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 5.8e9)
-    budget = dco.RunBudget()
-    result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], budget, layout=LAYOUT)
+    budget = dco_runs.RunBudget()
+    result = dco_runs.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], budget, layout=LAYOUT)
     print([(deck["step"] / PS, deck["state"] is None) for deck in decks])
     assert len(decks) == budget.used == 2
-    assert decks[0]["state"] is None and decks[0]["step"] == pytest.approx(dco.COLD_PERIOD / 40)
-    assert decks[1]["state"] is not None and decks[1]["step"] == pytest.approx(1 / 5.8e9 / dco.STEPS_PER_CYCLE)
+    assert decks[0]["state"] is None and decks[0]["step"] == pytest.approx(dco_runs.COLD_PERIOD / 40)
+    assert decks[1]["state"] is not None and decks[1]["step"] == pytest.approx(1 / 5.8e9 / dco_runs.STEPS_PER_CYCLE)
     assert result["step_period"] == pytest.approx(1 / 5.8e9) and result["runs"] == 2
 
 
 def test_cold_start_does_not_count_against_the_attempts(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 5.8e9, residuals=[0.0, 30.0, 20.0, 4.0])
-    result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), layout=LAYOUT)
-    assert len(decks) == 1 + dco.ATTEMPTS
-    assert result["residual_ppm"] == 4.0 and result["runs"] == 1 + dco.ATTEMPTS
+    result = dco_runs.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco_runs.RunBudget(), layout=LAYOUT)
+    assert len(decks) == 1 + dco_runs.ATTEMPTS
+    assert result["residual_ppm"] == 4.0 and result["runs"] == 1 + dco_runs.ATTEMPTS
 
     # A cold start that never settles has its further attempts after the attempts of its own
     decks = fake_runs(monkeypatch, lambda deck: 5.8e9, residuals=[0.0] + [9.0] * 10)
     with pytest.raises(MeasurementError, match="not settled"):
-        dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), layout=LAYOUT)
-    assert len(decks) == 1 + dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+        dco_runs.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco_runs.RunBudget(), layout=LAYOUT)
+    assert len(decks) == 1 + dco_runs.ATTEMPTS + dco_runs.FURTHER_ATTEMPTS
 
 
 def test_anchor_cold_start_goes_on_once_over_long_windows(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 5.8e9)
-    result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), timing=dco.ANCHOR_TIMING,
-                          layout=LAYOUT, residual=dco.COARSE_RESIDUAL_PPM)
+    result = dco_runs.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco_runs.RunBudget(),
+                               timing=dco_runs.ANCHOR_TIMING, layout=LAYOUT, residual=dco_runs.COARSE_RESIDUAL_PPM)
     assert len(decks) == result["runs"] == 2
-    assert decks[0]["step"] == pytest.approx(dco.COLD_PERIOD / 40) and decks[0]["largest"] is None
+    assert decks[0]["step"] == pytest.approx(dco_runs.COLD_PERIOD / 40) and decks[0]["largest"] is None
     # The run that goes on settles and measures over FURTHER_WINDOW_CYCLES on a fortieth of the measured period
     period = 1 / 5.8e9
-    cycles = dco.FURTHER_WINDOW_CYCLES
+    cycles = dco_runs.FURTHER_WINDOW_CYCLES
     assert decks[1]["step"] == pytest.approx(period / 40) and decks[1]["state"].code == (31, 255)
-    assert decks[1]["stop"] == pytest.approx((cycles + (2 * cycles + 0.6) * dco.STOP_MARGIN) * period, rel=1e-3)
+    assert decks[1]["stop"] == pytest.approx((cycles + (2 * cycles + 0.6) * dco_runs.STOP_MARGIN) * period, rel=1e-3)
     assert result["step_period"] == pytest.approx(period)
 
     # A later anchor takes a fortieth of its expected period, and of its measured period when it goes on
     first = dict(history_entry((31, 255), 5.8e9), step_period=1 / 5.7e9)
     decks = fake_runs(monkeypatch, lambda deck: 3.2e9, residuals=[80.0, 1.0])
-    later = dco.run_code({"vdd": 0.7}, tmp_path, (16, 255), [first], dco.RunBudget(), timing=dco.ANCHOR_TIMING,
-                         layout=LAYOUT, residual=dco.COARSE_RESIDUAL_PPM)
-    expected = dco.start_of((16, 255), [first]).period
-    assert expected != pytest.approx(dco.step_period((16, 255), [first]), rel=1e-3)
+    later = dco_runs.run_code({"vdd": 0.7}, tmp_path, (16, 255), [first], dco_runs.RunBudget(),
+                              timing=dco_runs.ANCHOR_TIMING, layout=LAYOUT, residual=dco_runs.COARSE_RESIDUAL_PPM)
+    expected = dco_runs.start_of((16, 255), [first]).period
+    assert expected != pytest.approx(dco_runs.step_period((16, 255), [first]), rel=1e-3)
     assert [deck["step"] for deck in decks] == [pytest.approx(expected / 40), pytest.approx(1 / 3.2e9 / 40)]
     assert later["step_period"] == pytest.approx(1 / 3.2e9)
 
@@ -960,35 +964,36 @@ def test_anchor_cold_start_goes_on_once_over_long_windows(monkeypatch, tmp_path)
 def test_model_runs_take_the_lanes_step(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 4.0e9)
     history = [history_entry((20, 0), 3.96e9)]
-    dco.run_code({"vdd": 0.7}, tmp_path, (20, 40), history, dco.RunBudget(), timing=dco.MODEL_TIMING, layout=LAYOUT)
-    assert [(deck["step"], deck["largest"]) for deck in decks] == [(dco.LANE_STEP, lane.TMAX)]
+    dco_runs.run_code({"vdd": 0.7}, tmp_path, (20, 40), history, dco_runs.RunBudget(), timing=dco_runs.MODEL_TIMING,
+                      layout=LAYOUT)
+    assert [(deck["step"], deck["largest"]) for deck in decks] == [(dco_runs.LANE_STEP, lane.TMAX)]
 
 
 def test_a_run_can_lengthen_its_allowance(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 4.0e9, residuals=[8.0, 1.0])
     entry = history_entry((20, 63), 4.0e9)
-    dco.run_code({"vdd": 0.705}, tmp_path, (20, 63), [entry], dco.RunBudget(), layout=LAYOUT,
-                 allowance=dco.SUPPLY_CYCLES)
+    dco_runs.run_code({"vdd": 0.705}, tmp_path, (20, 63), [entry], dco_runs.RunBudget(), layout=LAYOUT,
+                      allowance=dco.SUPPLY_CYCLES)
     first, second = decks
     period = 1 / 4.0e9
-    assert first["stop"] == pytest.approx((dco.SUPPLY_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
+    assert first["stop"] == pytest.approx((dco.SUPPLY_CYCLES + 2.6 * dco_runs.STOP_MARGIN) * period, rel=1e-3)
     # The run that goes on takes the short allowance of the same code
-    assert second["stop"] == pytest.approx((dco.SAME_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
+    assert second["stop"] == pytest.approx((dco_runs.SAME_CYCLES + 2.6 * dco_runs.STOP_MARGIN) * period, rel=1e-3)
 
 
 # Settling rule
 
-def run_near(monkeypatch, tmp_path, residuals, residual=dco.RESIDUAL_PPM, frequency_of=lambda deck: 4.0e9):
+def run_near(monkeypatch, tmp_path, residuals, residual=dco_runs.RESIDUAL_PPM, frequency_of=lambda deck: 4.0e9):
     """Run band 20 fine 63 from a settled neighbour on fake runs; return the result, the decks and the budget."""
     decks = fake_runs(monkeypatch, frequency_of, residuals)
-    budget = dco.RunBudget()
-    result = dco.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], budget,
-                          layout=LAYOUT, residual=residual)
+    budget = dco_runs.RunBudget()
+    result = dco_runs.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], budget,
+                               layout=LAYOUT, residual=residual)
     return result, decks, budget
 
 
 def test_a_settled_first_run_takes_exactly_one_run(monkeypatch, tmp_path):
-    for first in (0.0, 1.0, float(dco.RESIDUAL_PPM)):
+    for first in (0.0, 1.0, float(dco_runs.RESIDUAL_PPM)):
         result, decks, budget = run_near(monkeypatch, tmp_path, [first, 0.0])
         print(f"{first} ppm to come: {len(decks)} runs")
         assert len(decks) == budget.used == result["runs"] == 1
@@ -996,7 +1001,7 @@ def test_a_settled_first_run_takes_exactly_one_run(monkeypatch, tmp_path):
 
 
 def test_a_run_that_settles_on_its_second_attempt_takes_two_runs(monkeypatch, tmp_path):
-    result, decks, budget = run_near(monkeypatch, tmp_path, [dco.RESIDUAL_PPM + 0.1, 1.0, 0.0])
+    result, decks, budget = run_near(monkeypatch, tmp_path, [dco_runs.RESIDUAL_PPM + 0.1, 1.0, 0.0])
     assert len(decks) == budget.used == result["runs"] == 2
     assert result["residual_ppm"] == 1.0
     assert decks[1]["state"].code == (20, 63)
@@ -1004,18 +1009,18 @@ def test_a_run_that_settles_on_its_second_attempt_takes_two_runs(monkeypatch, tm
 
 def test_a_run_outside_its_residual_after_its_attempts_goes_on(monkeypatch, tmp_path, capsys):
     result, decks, budget = run_near(monkeypatch, tmp_path, [30.0, 20.0, 9.0, 2.0])
-    assert len(decks) == budget.used == result["runs"] == dco.ATTEMPTS + 1
+    assert len(decks) == budget.used == result["runs"] == dco_runs.ATTEMPTS + 1
     assert result["residual_ppm"] == 2.0
     assert "band 20 fine 63 is 9.0 ppm outside 5 ppm after 3 runs, going on" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("residual, left, allowed", [
-    (dco.RESIDUAL_PPM, 9.0, "9.0 ppm from the settled frequency, 5 ppm allowed"),
-    (dco.COARSE_RESIDUAL_PPM, 60.0, "60.0 ppm from the settled frequency, 50 ppm allowed"),
-    (dco.MODEL_RESIDUAL_PPM, float("nan"), "nan ppm from the settled frequency, 25 ppm allowed"),
+    (dco_runs.RESIDUAL_PPM, 9.0, "9.0 ppm from the settled frequency, 5 ppm allowed"),
+    (dco_runs.COARSE_RESIDUAL_PPM, 60.0, "60.0 ppm from the settled frequency, 50 ppm allowed"),
+    (dco_runs.MODEL_RESIDUAL_PPM, float("nan"), "nan ppm from the settled frequency, 25 ppm allowed"),
 ])
 def test_a_run_that_never_settles_fails_and_says_why(monkeypatch, tmp_path, residual, left, allowed):
-    runs = dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+    runs = dco_runs.ATTEMPTS + dco_runs.FURTHER_ATTEMPTS
     with pytest.raises(MeasurementError) as refusal:
         run_near(monkeypatch, tmp_path, [left] * runs + [0.0], residual)
     print(refusal.value)
@@ -1024,31 +1029,31 @@ def test_a_run_that_never_settles_fails_and_says_why(monkeypatch, tmp_path, resi
 
 def test_a_further_attempt_measures_over_longer_windows(monkeypatch, tmp_path):
     seen = []
-    decks = fake_runs(monkeypatch, lambda deck: 4.0e9, [9.0] * dco.ATTEMPTS + [1.0])
-    measure = dco.measure
+    decks = fake_runs(monkeypatch, lambda deck: 4.0e9, [9.0] * dco_runs.ATTEMPTS + [1.0])
+    measure = dco_measure.measure
 
     def recording(time, columns, vdd, start=0.0, cycles=1, clock=False):
         seen.append(cycles)
         return measure(time, columns, vdd, start, cycles, clock)
 
-    monkeypatch.setattr(dco, "measure", recording)
-    result = dco.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], dco.RunBudget(),
-                          layout=LAYOUT)
+    monkeypatch.setattr(dco_measure, "measure", recording)
+    result = dco_runs.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], dco_runs.RunBudget(),
+                               layout=LAYOUT)
     print(f"window cycles {seen}")
-    assert seen == [dco.WINDOW_CYCLES] * dco.ATTEMPTS + [dco.FURTHER_WINDOW_CYCLES]
+    assert seen == [dco_measure.WINDOW_CYCLES] * dco_runs.ATTEMPTS + [dco_runs.FURTHER_WINDOW_CYCLES]
     assert result["residual_ppm"] == 1.0
-    period = 1 / 4.0e9
-    assert decks[-2]["stop"] == pytest.approx((dco.SAME_CYCLES + 2.6 * dco.STOP_MARGIN) * period, rel=1e-3)
+    period, further = 1 / 4.0e9, dco_runs.FURTHER_WINDOW_CYCLES
+    assert decks[-2]["stop"] == pytest.approx((dco_runs.SAME_CYCLES + 2.6 * dco_runs.STOP_MARGIN) * period, rel=1e-3)
     assert decks[-1]["stop"] == pytest.approx(
-        (dco.FURTHER_WINDOW_CYCLES + (2 * dco.FURTHER_WINDOW_CYCLES + 0.6) * dco.STOP_MARGIN) * period, rel=1e-3)
+        (further + (2 * further + 0.6) * dco_runs.STOP_MARGIN) * period, rel=1e-3)
 
 
 def test_a_run_that_never_settles_takes_its_further_attempts_and_no_more(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, lambda deck: 4.0e9, [9.0] * 10)
-    budget = dco.RunBudget()
+    budget = dco_runs.RunBudget()
     with pytest.raises(MeasurementError, match="not settled"):
-        dco.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], budget, layout=LAYOUT)
-    assert len(decks) == budget.used == dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+        dco_runs.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], budget, layout=LAYOUT)
+    assert len(decks) == budget.used == dco_runs.ATTEMPTS + dco_runs.FURTHER_ATTEMPTS
     assert all(deck["state"].code == (20, 63) for deck in decks[1:])
 
 
@@ -1058,19 +1063,19 @@ def test_a_refused_run_fails_on_its_last_attempt_as_before(monkeypatch, tmp_path
         run_near(monkeypatch, tmp_path, [moving] * 10)
     assert "not settled" not in str(refusal.value)
     _, decks, _ = run_near(monkeypatch, tmp_path, [moving, moving, 1.0])
-    assert len(decks) == dco.ATTEMPTS
+    assert len(decks) == dco_runs.ATTEMPTS
 
     # A refusal on a further attempt fails at once
-    decks = fake_runs(monkeypatch, lambda deck: 4.0e9, [9.0] * dco.ATTEMPTS + [moving, 0.0])
+    decks = fake_runs(monkeypatch, lambda deck: 4.0e9, [9.0] * dco_runs.ATTEMPTS + [moving, 0.0])
     with pytest.raises(MeasurementError, match="still moving"):
-        dco.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], dco.RunBudget(),
-                     layout=LAYOUT)
-    assert len(decks) == dco.ATTEMPTS + 1
+        dco_runs.run_code({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 64), 4.0e9)], dco_runs.RunBudget(),
+                          layout=LAYOUT)
+    assert len(decks) == dco_runs.ATTEMPTS + 1
 
 
 def test_a_stopped_ring_fails_at_once(monkeypatch, tmp_path):
-    with pytest.raises(dco.RingStopped, match="band 20 fine 63"):
-        run_near(monkeypatch, tmp_path, [dco.RingStopped("the ring does not oscillate"), 0.0])
+    with pytest.raises(dco_measure.RingStopped, match="band 20 fine 63"):
+        run_near(monkeypatch, tmp_path, [dco_measure.RingStopped("the ring does not oscillate"), 0.0])
 
 
 # Cold start
@@ -1097,12 +1102,12 @@ def drifting_runs(monkeypatch, settled, drift_ppm, time_constant):
         return drifting_columns(start, decks[-1]["stop"], settled, drift_ppm, time_constant)
 
     def read_state(log_text, code, nodes, bias_nets=()):
-        return dco.RingState(tuple(code), {node: 0.5 for node in nodes})
+        return dco_deck.RingState(tuple(code), {node: 0.5 for node in nodes})
 
-    monkeypatch.setattr(dco, "write_deck", write_deck)
-    monkeypatch.setattr(dco.ngspice, "run", lambda deck, folder, stop=None: "")
-    monkeypatch.setattr(dco, "read_waveforms", read_waveforms)
-    monkeypatch.setattr(dco, "read_state", read_state)
+    monkeypatch.setattr(dco_deck, "write_deck", write_deck)
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, stop=None: "")
+    monkeypatch.setattr(dco_measure, "read_waveforms", read_waveforms)
+    monkeypatch.setattr(dco_deck, "read_state", read_state)
     return decks
 
 
@@ -1111,33 +1116,33 @@ def test_a_cold_start_takes_a_long_run_that_sees_a_slow_drift(monkeypatch, tmp_p
     settled, drift_ppm, time_constant = 5e9, 1000.0, 100e-9
     decks = drifting_runs(monkeypatch, settled, drift_ppm, time_constant)
     with pytest.raises(MeasurementError, match="has not settled") as refusal:
-        dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), layout=LAYOUT)
+        dco_runs.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco_runs.RunBudget(), layout=LAYOUT)
     print(refusal.value)
-    runs = 1 + dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+    runs = 1 + dco_runs.ATTEMPTS + dco_runs.FURTHER_ATTEMPTS
     assert len(decks) == runs
-    cycles = dco.FURTHER_WINDOW_CYCLES
-    assert all(deck["stop"] * settled > cycles + 2 * cycles * dco.STOP_MARGIN for deck in decks[1:])
+    cycles = dco_runs.FURTHER_WINDOW_CYCLES
+    assert all(deck["stop"] * settled > cycles + 2 * cycles * dco_runs.STOP_MARGIN for deck in decks[1:])
 
     # The short run that once followed the cold start reads within RESIDUAL_PPM, 950 ppm from the settled ring
     period = 1 / settled
-    stop = (dco.NEAR_CYCLES + (2 * dco.WINDOW_CYCLES + 0.6) * dco.STOP_MARGIN) * period
+    stop = (dco_runs.NEAR_CYCLES + (2 * dco_measure.WINDOW_CYCLES + 0.6) * dco_runs.STOP_MARGIN) * period
     time, columns = drifting_columns(decks[0]["stop"], stop, settled, drift_ppm, time_constant)
-    short = dco.measure(time, columns, 0.7, start=dco.NEAR_CYCLES * period)
+    short = dco_measure.measure(time, columns, 0.7, start=dco_runs.NEAR_CYCLES * period)
     error_ppm = (short["frequency"] / settled - 1) * 1e6
     print(f"short run: {short['residual_ppm']:.2f} ppm to come, {error_ppm:+.0f} ppm from the settled ring")
-    assert short["residual_ppm"] <= dco.RESIDUAL_PPM
+    assert short["residual_ppm"] <= dco_runs.RESIDUAL_PPM
     assert -1000 < error_ppm < -900
 
 
 def test_a_cold_start_that_settles_is_taken_from_its_long_run(monkeypatch, tmp_path):
     settled = 5e9
     decks = drifting_runs(monkeypatch, settled, 1000.0, 1e-9)
-    result = dco.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco.RunBudget(), layout=LAYOUT)
+    result = dco_runs.run_code({"vdd": 0.7}, tmp_path, (31, 255), [], dco_runs.RunBudget(), layout=LAYOUT)
     print(f"{result['runs']} runs, {result['residual_ppm']:.2f} ppm to come, "
           f"{(result['frequency'] / settled - 1) * 1e6:+.2f} ppm from the settled ring")
     assert len(decks) == result["runs"] == 2
     assert decks[1]["state"].code == (31, 255)
-    assert result["residual_ppm"] <= dco.RESIDUAL_PPM
+    assert result["residual_ppm"] <= dco_runs.RESIDUAL_PPM
     assert result["frequency"] == pytest.approx(settled, abs=2e-6 * settled)
 
 
@@ -1147,16 +1152,16 @@ def test_only_settled_runs_reach_the_fine_steps(monkeypatch, tmp_path):
 
     def residual_of(deck):
         count[deck["code"]] = count.get(deck["code"], 0) + 1
-        return 9.0 if deck["code"] == (31, 128) and count[deck["code"]] <= dco.ATTEMPTS else 0.0
+        return 9.0 if deck["code"] == (31, 128) and count[deck["code"]] <= dco_runs.ATTEMPTS else 0.0
 
     def frequency_of(deck):
-        unsettled = deck["code"] == (31, 128) and count[deck["code"]] <= dco.ATTEMPTS
+        unsettled = deck["code"] == (31, 128) and count[deck["code"]] <= dco_runs.ATTEMPTS
         return synthetic_frequency(*deck["code"]) * (1.0005 if unsettled else 1.0)
 
-    monkeypatch.setattr(dco, "ring_layout", lambda environment: LAYOUT)
+    monkeypatch.setattr(dco_deck, "ring_layout", lambda environment: LAYOUT)
     fake_runs(monkeypatch, frequency_of, residual_of)
-    frequency = dco.fine_step_sweep({"vdd": 0.7}, tmp_path, [], dco.RunBudget())
-    assert count[(31, 128)] == dco.ATTEMPTS + 1
+    frequency = dco.fine_step_sweep({"vdd": 0.7}, tmp_path, [], dco_runs.RunBudget())
+    assert count[(31, 128)] == dco_runs.ATTEMPTS + 1
     assert frequency[(31, 128)] == synthetic_frequency(31, 128)
     assert dco.fine_steps(frequency, 31)[(127, 128)] == pytest.approx(2e-4, rel=1e-9)
 
@@ -1171,16 +1176,16 @@ def model_runs(monkeypatch, residual_of, unsettled_factor=1.0):
         return deck["residual"]
 
     def frequency_of(deck):
-        tolerance = dco.MODEL_RESIDUAL_PPM if deck["largest"] == lane.TMAX else dco.COARSE_RESIDUAL_PPM
+        tolerance = dco_runs.MODEL_RESIDUAL_PPM if deck["largest"] == lane.TMAX else dco_runs.COARSE_RESIDUAL_PPM
         return synthetic_frequency(*deck["code"]) * (unsettled_factor if deck["residual"] > tolerance else 1.0)
 
-    monkeypatch.setattr(dco, "ring_layout", lambda environment: LAYOUT)
+    monkeypatch.setattr(dco_deck, "ring_layout", lambda environment: LAYOUT)
     return fake_runs(monkeypatch, frequency_of, residual), count
 
 
 def test_model_table_takes_no_anchor_outside_its_tolerance(monkeypatch, tmp_path, capsys):
     # Band 31 fine 255 stays 60 ppm short on the coarse step, and every other anchor is 40 ppm short
-    coarse = dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+    coarse = dco_runs.ATTEMPTS + dco_runs.FURTHER_ATTEMPTS
 
     def residual_of(deck, number):
         if deck["largest"] == lane.TMAX:
@@ -1190,14 +1195,14 @@ def test_model_table_takes_no_anchor_outside_its_tolerance(monkeypatch, tmp_path
         return 40.0
 
     decks, count = model_runs(monkeypatch, residual_of, unsettled_factor=1.002)
-    found = dco.model_table({"vdd": 0.7}, tmp_path, target=4e9)
+    found = dco_table.model_table({"vdd": 0.7}, tmp_path, target=4e9)
     print(count)
     assert found.table[(31, 255)] == synthetic_frequency(31, 255)
     # Its coarse runs, then a cold start and one run on the bench's step
     assert count[(31, 255)] == coarse + 2
     anchor_runs = [deck["code"] for deck in decks if deck["largest"] != lane.TMAX and deck["code"] != (31, 255)]
     assert sorted(anchor_runs) == sorted({(31, 0), (16, 0), (16, 255), (0, 0), (0, 255)})
-    assert all(deck["residual"] <= dco.MODEL_RESIDUAL_PPM for deck in decks if deck["largest"] == lane.TMAX)
+    assert all(deck["residual"] <= dco_runs.MODEL_RESIDUAL_PPM for deck in decks if deck["largest"] == lane.TMAX)
     assert (f"model: band 31 fine 255 has not settled after {coarse} runs: its last window may lie 60.0 ppm from "
             "the settled frequency, 50 ppm allowed; band 31 fine 255 runs again on the bench's step") in capsys.readouterr().out
 
@@ -1206,14 +1211,14 @@ def test_model_table_refuses_a_point_outside_the_models_tolerance(monkeypatch, t
     # 30 ppm would pass as an anchor but not as a point of the target band
     model_runs(monkeypatch, lambda deck, number: 30.0)
     with pytest.raises(MeasurementError, match="30.0 ppm from the settled frequency, 25 ppm allowed"):
-        dco.model_table({"vdd": 0.7}, tmp_path, target=4e9)
+        dco_table.model_table({"vdd": 0.7}, tmp_path, target=4e9)
 
 
 def sweep_residuals(monkeypatch, band_law=1.03):
     calls = []
 
-    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
-                 residual=dco.RESIDUAL_PPM, **start):
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco_runs.BENCH_TIMING,
+                 residual=dco_runs.RESIDUAL_PPM, **start):
         results = []
         for code in codes:
             calls.append((tuple(code), residual))
@@ -1222,18 +1227,18 @@ def sweep_residuals(monkeypatch, band_law=1.03):
             results.append(result)
         return results
 
-    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco_runs, "simulate", simulate)
     return calls
 
 
 def test_sweep_holds_only_the_fine_step_codes_to_the_tight_residual(monkeypatch, tmp_path):
     calls = sweep_residuals(monkeypatch)
-    band, frequency = dco.sweep({}, tmp_path, [], dco.RunBudget())
+    band, frequency = dco.sweep({}, tmp_path, [], dco_runs.RunBudget())
     print(band, calls)
-    tight = {code for code, residual in calls if residual == dco.RESIDUAL_PPM}
+    tight = {code for code, residual in calls if residual == dco_runs.RESIDUAL_PPM}
     assert band == 15
     assert tight == set(dco.step_codes(31) + dco.step_codes(15))
-    assert {code for code, residual in calls if residual == dco.COARSE_RESIDUAL_PPM} >= {
+    assert {code for code, residual in calls if residual == dco_runs.COARSE_RESIDUAL_PPM} >= {
         (30, 255), (0, 255), (0, 0), (1, 0), (31, 0), (30, 0), (15, 0), (16, 0)}
     assert len(calls) == len(set(calls))
     assert set(dco.band_codes(band) + dco.step_codes(band) + dco.step_codes(31)) <= set(frequency)
@@ -1255,7 +1260,7 @@ def test_a_bad_scope_fails_before_any_run(monkeypatch, capsys):
     def simulate(*args, **kwargs):
         raise AssertionError("the bench ran a code")
 
-    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco_runs, "simulate", simulate)
     monkeypatch.setenv("RX16_DCO_SCOPE", "fine")
     assert dco.main() == 1
     error = capsys.readouterr().err
@@ -1265,23 +1270,23 @@ def test_a_bad_scope_fails_before_any_run(monkeypatch, capsys):
 
 def scope_environment(monkeypatch, tmp_path):
     environment = {"corner": "tt", "dir": tmp_path, "vdd": 0.7}
-    monkeypatch.setattr(dco.ngspice, "environment", lambda: environment)
+    monkeypatch.setattr(ngspice, "environment", lambda: environment)
     return environment
 
 
 def test_fine_steps_scope_runs_band_31_steps_and_both_ends(monkeypatch, tmp_path, capsys):
     scope_environment(monkeypatch, tmp_path)
     calls = []
-    monkeypatch.setattr(dco, "simulate", fake_simulate(synthetic_frequency, calls))
+    monkeypatch.setattr(dco_runs, "simulate", fake_simulate(synthetic_frequency, calls))
     monkeypatch.setattr(dco, "whole_bench", lambda *args: pytest.fail("the whole bench ran"))
     monkeypatch.setenv("RX16_DCO_SCOPE", "fine-steps")
     assert dco.main() == 0
     output = capsys.readouterr().out
     print(output)
     assert [code for code, _, _ in calls] == dco.step_codes(31)[::-1] + [(0, 0), (0, 0), (31, 255)]
-    assert [residual for _, _, residual in calls] == [dco.RESIDUAL_PPM] * 6 + [dco.COARSE_RESIDUAL_PPM] + [
-        dco.RESIDUAL_PPM] * 2
-    assert [timing for _, timing, _ in calls] == [dco.BENCH_TIMING] * 7 + [dco.REFERENCE_TIMING] * 2
+    assert [residual for _, _, residual in calls] == [dco_runs.RESIDUAL_PPM] * 6 + [dco_runs.COARSE_RESIDUAL_PPM] + [
+        dco_runs.RESIDUAL_PPM] * 2
+    assert [timing for _, timing, _ in calls] == [dco_runs.BENCH_TIMING] * 7 + [dco_runs.REFERENCE_TIMING] * 2
     printed = ngspice.figures(output)
     assert list(printed) == ["fine_step_ppm", "f_min_ghz", "f_max_ghz", "cpu_s"]
     assert printed["fine_step_ppm"] == pytest.approx(200, rel=1e-5)
@@ -1310,8 +1315,8 @@ def supply_scope_runs(monkeypatch, tmp_path, frequency_of):
     scope_environment(monkeypatch, tmp_path)
     calls = []
 
-    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco.BENCH_TIMING,
-                 residual=dco.RESIDUAL_PPM, **start):
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco_runs.BENCH_TIMING,
+                 residual=dco_runs.RESIDUAL_PPM, **start):
         results = []
         for code in codes:
             calls.append((code, environment["vdd"], residual, start))
@@ -1322,7 +1327,7 @@ def supply_scope_runs(monkeypatch, tmp_path, frequency_of):
             results.append(result)
         return results
 
-    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco_runs, "simulate", simulate)
     monkeypatch.setattr(dco, "whole_bench", lambda *args: pytest.fail("the whole bench ran"))
     monkeypatch.setattr(dco, "fine_step_bench", lambda *args: pytest.fail("the fine-steps scope ran"))
     monkeypatch.setenv("RX16_DCO_SCOPE", "supply")
@@ -1339,10 +1344,11 @@ def test_supply_scope_finds_its_own_operating_code(monkeypatch, tmp_path, capsys
     # A cold start at band 31 fine 0, the band search, the band's top rail and the code, all at the corner's supply
     assert at_supply[0][0] == (31, 0)
     assert {(15, 0), (16, 0), (15, 255)} <= {call[0] for call in at_supply}
-    assert at_supply[-1][0] == (15, code) and at_supply[-1][2] == dco.RESIDUAL_PPM
-    assert all(residual == dco.COARSE_RESIDUAL_PPM for _, _, residual, _ in at_supply[:-1])
+    assert at_supply[-1][0] == (15, code) and at_supply[-1][2] == dco_runs.RESIDUAL_PPM
+    assert all(residual == dco_runs.COARSE_RESIDUAL_PPM for _, _, residual, _ in at_supply[:-1])
     moved = [call for call in calls if call[1] != 0.7]
-    assert [(call[0], call[1]) for call in moved] == [((15, code), pytest.approx(0.695)), ((15, code), pytest.approx(0.705))]
+    assert [(call[0], call[1]) for call in moved] == [((15, code), pytest.approx(0.695)),
+                                                      ((15, code), pytest.approx(0.705))]
     assert all(call[3] == {"allowance": dco.SUPPLY_CYCLES} for call in moved)
     printed = ngspice.figures(output)
     assert list(printed) == ["supply_band", "supply_fine", "supply_ppm_per_mv", "cpu_s"]
@@ -1378,9 +1384,9 @@ def test_whole_bench_takes_no_supply_run(monkeypatch, tmp_path):
     monkeypatch.setattr(dco, "sweep", sweep)
     monkeypatch.setattr(dco, "stage_gains", lambda environment, folder, codes, history: {code: 1.9 for code in codes})
     monkeypatch.setattr(dco, "range_ends", lambda environment, history, budget, codes=(): [])
-    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco_runs, "simulate", simulate)
     monkeypatch.setattr(dco, "supply_runs", lambda *args: pytest.fail("the whole bench moved the supply"))
-    figures = dco.whole_bench({"dir": tmp_path, "vdd": 0.7}, [], dco.RunBudget())
+    figures = dco.whole_bench({"dir": tmp_path, "vdd": 0.7}, [], dco_runs.RunBudget())
     print(figures)
     assert "supply_ppm_per_mv" not in figures
     assert figures["stage_gain"] == 1.9 and figures["band_4ghz"] == 16
@@ -1429,26 +1435,26 @@ def real_environment(tmp_path):
 
 def test_deck_holds_ring_bias_and_operating_point(tmp_path):
     print("DCO deck: ring .ic held, real bias, clock loads, 10 Gohm shunt and no fallback ahead of the tran")
-    deck = dco.write_deck(real_environment(tmp_path), tmp_path, 16, 128, 3e-9, 2.5e-12)
+    deck = dco_deck.write_deck(real_environment(tmp_path), tmp_path, 16, 128, 3e-9, 2.5e-12)
     text = deck.read_text()
     check_operating_point(text)
-    assert text.count(".ic v(xclk.o") == dco.PHASES // 2
+    assert text.count(".ic v(xclk.o") == dco_deck.PHASES // 2
     assert "xbias iref nbias pbias vcm vdd vss bias" in text
     assert "Iref vdd iref 20u" in text
     assert "Ndiode" not in text
     assert sum(int(line.split("m=")[1]) for line in text.splitlines() if line.startswith("Nload")) >= 8 * 5
     assert "tran 2.5e-12 3e-09 0 2.5e-12" in text
-    assert text.count('echo "state ') == len(dco.state_nodes(real_text()))
-    assert text.count('echo "bias ') == len(dco.ring_layout(real_environment(tmp_path)).bias)
+    assert text.count('echo "state ') == len(dco_deck.state_nodes(real_text()))
+    assert text.count('echo "bias ') == len(dco_deck.ring_layout(real_environment(tmp_path)).bias)
     assert ".nodeset" not in text
 
 
 def test_deck_from_a_state_and_with_the_lane_step(tmp_path):
     environment = real_environment(tmp_path)
-    layout = dco.ring_layout(environment)
+    layout = dco_deck.ring_layout(environment)
     state = ring_state((16, 127), layout.plates, lambda node, plate: 0.0 if plate.is_on((16, 127)) else 0.6)
-    text = dco.write_deck(environment, tmp_path, 16, 128, 3e-9, dco.LANE_STEP, state, largest_step=lane.TMAX,
-                          layout=layout, levels={}).read_text()
+    text = dco_deck.write_deck(environment, tmp_path, 16, 128, 3e-9, dco_runs.LANE_STEP, state, largest_step=lane.TMAX,
+                               layout=layout, levels={}).read_text()
     check_operating_point(text)
     assert f"tran 1e-12 3e-09 0 {lane.TMAX}" in text
     held = held_values([line for line in text.splitlines() if line.startswith(".ic")])
@@ -1462,48 +1468,48 @@ def test_deck_from_a_state_and_with_the_lane_step(tmp_path):
 
 
 def test_layout_knows_the_static_and_bias_nets(tmp_path):
-    layout = dco.ring_layout(real_environment(tmp_path))
+    layout = dco_deck.ring_layout(real_environment(tmp_path))
     assert layout.bias[:4] == ["iref", "nbias", "pbias", "vcm"]
     assert "xbias.pref" in layout.bias and "xbias.oout" in layout.bias
-    assert not set(layout.bias) & dco.RAILS
+    assert not set(layout.bias) & dco_deck.RAILS
     assert len(layout.static) == 4 * 8 and "xdco.xstage3.fine5_bar" in layout.static
     assert not set(layout.static) & set(layout.nodes)
 
 
 def test_static_levels_and_guesses():
-    assert dco.static_level("xdco.xstage0.fine7_bar", (3, 0b10000000), 0.7) == 0.0
-    assert dco.static_level("xdco.xstage0.fine6_bar", (3, 0b10000000), 0.7) == 0.7
-    assert dco.static_level("band2_bar", (0b00100, 0), 0.665) == 0.0
+    assert dco_deck.static_level("xdco.xstage0.fine7_bar", (3, 0b10000000), 0.7) == 0.0
+    assert dco_deck.static_level("xdco.xstage0.fine6_bar", (3, 0b10000000), 0.7) == 0.7
+    assert dco_deck.static_level("band2_bar", (0b00100, 0), 0.665) == 0.0
     with pytest.raises(MeasurementError):
-        dco.static_level("xdco.xstage0.tail", (3, 0), 0.7)
-    layout = dco.RingLayout([], {}, ["xdco.xstage0.fine1_bar"], ["nbias"])
-    state = dco.RingState((20, 0), {}, {"nbias": 0.468})
-    assert dco.operating_guesses("xclk.", layout, (20, 2), 0.7, state) == {"xclk.xdco.xstage0.fine1_bar": 0.0,
+        dco_deck.static_level("xdco.xstage0.tail", (3, 0), 0.7)
+    layout = dco_deck.RingLayout([], {}, ["xdco.xstage0.fine1_bar"], ["nbias"])
+    state = dco_deck.RingState((20, 0), {}, {"nbias": 0.468})
+    assert dco_deck.operating_guesses("xclk.", layout, (20, 2), 0.7, state) == {"xclk.xdco.xstage0.fine1_bar": 0.0,
                                                                           "nbias": 0.468}
-    assert dco.operating_guesses("xclk.", layout, (20, 0), 0.7) == {"xclk.xdco.xstage0.fine1_bar": 0.7}
-    lines = dco.guess_lines({f"n{index}": 0.1 * index for index in range(8)})
+    assert dco_deck.operating_guesses("xclk.", layout, (20, 0), 0.7) == {"xclk.xdco.xstage0.fine1_bar": 0.7}
+    lines = dco_deck.guess_lines({f"n{index}": 0.1 * index for index in range(8)})
     assert lines == [".nodeset v(n0)=0.0000 v(n1)=0.1000 v(n2)=0.2000 v(n3)=0.3000 v(n4)=0.4000 v(n5)=0.5000",
                      ".nodeset v(n6)=0.6000 v(n7)=0.7000"]
 
 
 def test_read_state_takes_the_bias_nets():
     log = "state o0p = 0.5771\nbias nbias = 0.4681\nbias xbias.pref = 3.4e-01\n"
-    state = dco.read_state(log, (20, 64), ["o0p"], ["nbias", "xbias.pref"])
-    assert state == dco.RingState((20, 64), {"o0p": 0.5771}, {"nbias": 0.4681, "xbias.pref": 0.34})
-    assert dco.read_state(log, (20, 64), ["o0p"]).bias is None
-    assert dco.bias_lines(["nbias"]) == ["let bias_value = v(nbias)[length(time) - 1]",
-                                         'echo "bias nbias = $&bias_value"']
+    state = dco_deck.read_state(log, (20, 64), ["o0p"], ["nbias", "xbias.pref"])
+    assert state == dco_deck.RingState((20, 64), {"o0p": 0.5771}, {"nbias": 0.4681, "xbias.pref": 0.34})
+    assert dco_deck.read_state(log, (20, 64), ["o0p"]).bias is None
+    assert dco_deck.bias_lines(["nbias"]) == ["let bias_value = v(nbias)[length(time) - 1]",
+                                              'echo "bias nbias = $&bias_value"']
     with pytest.raises(MeasurementError, match="vcm"):
-        dco.read_state(log, (20, 64), ["o0p"], ["nbias", "vcm"])
+        dco_deck.read_state(log, (20, 64), ["o0p"], ["nbias", "vcm"])
     with pytest.raises(MeasurementError):
-        dco.read_state(log.replace("0.4681", "nan"), (20, 64), ["o0p"], ["nbias"])
+        dco_deck.read_state(log.replace("0.4681", "nan"), (20, 64), ["o0p"], ["nbias"])
     # A scaled state keeps its bias nets
-    assert dco.scaled(dco.RingState((20, 64), dict.fromkeys(dco.RING_NODES, 0.5), {"nbias": 0.47}), 1.1).bias == {
-        "nbias": 0.47}
+    state = dco_deck.RingState((20, 64), dict.fromkeys(dco_deck.RING_NODES, 0.5), {"nbias": 0.47})
+    assert dco_runs.scaled(state, 1.1).bias == {"nbias": 0.47}
 
 
 def test_loaded_deck_carries_the_lane_loads(tmp_path):
-    text = dco.write_deck(real_environment(tmp_path), tmp_path, 16, 128, 3e-9, 2.5e-12, loaded=True).read_text()
+    text = dco_deck.write_deck(real_environment(tmp_path), tmp_path, 16, 128, 3e-9, 2.5e-12, loaded=True).read_text()
     check_operating_point(text)
     assert "Nload" not in text
     assert sum(line.startswith("xs") and line.split()[-1] == "sampler" for line in text.splitlines()) == 8
@@ -1513,17 +1519,17 @@ def test_loaded_deck_carries_the_lane_loads(tmp_path):
 
 
 def test_control_sources_bit_order():
-    lines = dco.control_sources(0b10010, 0b00000011, 0.7)
+    lines = dco_deck.control_sources(0b10010, 0b00000011, 0.7)
     assert lines[0] == "Vband4 band4 vss 0.7"
     assert lines[1] == "Vband3 band3 vss 0"
     assert lines[-1] == "Vfine0 fine0 vss 0.7"
     assert lines[-3] == "Vfine2 fine2 vss 0"
     with pytest.raises(MeasurementError):
-        dco.control_sources(32, 0, 0.7)
+        dco_deck.control_sources(32, 0, 0.7)
 
 
 def test_budget_counts_transients():
-    budget = dco.RunBudget(limit=2)
+    budget = dco_runs.RunBudget(limit=2)
     assert budget.take() == 1 and budget.take() == 2
     with pytest.raises(MeasurementError, match="more than 2"):
         budget.take()
@@ -1547,7 +1553,7 @@ def test_stage_gains_read_a_known_gain_at_each_code(tmp_path):
     assert gains[(16, 0)] == pytest.approx(5.0, rel=1e-3)
     assert gains[(0, 0)] == pytest.approx(2.5, rel=1e-3)
     for order in (codes, codes[::-1]):
-        assert dco.worst([gains[code] for code in order], largest=False) == pytest.approx(2.5, rel=1e-3)
+        assert dco_measure.worst([gains[code] for code in order], largest=False) == pytest.approx(2.5, rel=1e-3)
 
 
 def test_stage_gain_deck_loads_the_stage_as_the_ring_does(tmp_path):
@@ -1571,11 +1577,11 @@ def test_stage_gains_refuse_a_missing_cell(tmp_path):
 
 def test_stage_gain_guesses_copy_the_ring_run_at_each_code(tmp_path):
     environment = real_environment(tmp_path)
-    nodes = {node: 0.45 + (0.05 if node.endswith("p") else -0.05) for node in dco.RING_NODES}
+    nodes = {node: 0.45 + (0.05 if node.endswith("p") else -0.05) for node in dco_deck.RING_NODES}
     nodes.update({"xdco.xstage0.tail": 0.2, "xdco.xstage0.plate_fine7_set_p": 0.01, "xdco.xstage1.tail": 0.3,
                   "xbuf0.tail": 0.155, "buf0p": 0.40, "buf0n": 0.50})
-    run = {"code": (20, 63), "state": dco.RingState((20, 63), nodes, {"nbias": 0.468})}
-    loaded = {"code": (20, 63), "loaded": True, "state": dco.RingState((20, 63), {}, {"nbias": 0.9})}
+    run = {"code": (20, 63), "state": dco_deck.RingState((20, 63), nodes, {"nbias": 0.468})}
+    loaded = {"code": (20, 63), "loaded": True, "state": dco_deck.RingState((20, 63), {}, {"nbias": 0.9})}
     guesses = dco.stage_gain_guesses(environment, [(0, 0), (20, 63)], [run, loaded])
     print(sorted(guesses))
     assert guesses["nbias"] == 0.468
@@ -1630,13 +1636,13 @@ def test_supply_runs_move_ring_and_bias_together(tmp_path, monkeypatch):
 
     def fake_simulate(environment, folder, codes, history=None, budget=None, **options):
         seen.append((environment["vdd"], pathlib.Path(folder).name, list(codes), len(history)))
-        assert options == {"residual": dco.RESIDUAL_PPM, "allowance": dco.SUPPLY_CYCLES}
+        assert options == {"residual": dco_runs.RESIDUAL_PPM, "allowance": dco.SUPPLY_CYCLES}
         history.append({"frequency": 0.0})
         return [{"frequency": 4e9 * (1 + (environment["vdd"] - 0.7) * 0.16), "residual_ppm": 1.0}]
 
-    monkeypatch.setattr(dco, "simulate", fake_simulate)
+    monkeypatch.setattr(dco_runs, "simulate", fake_simulate)
     history = [{"frequency": 4e9}]
-    low, high = dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), history, dco.RunBudget())
+    low, high = dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), history, dco_runs.RunBudget())
     assert [entry[0] for entry in seen] == pytest.approx([0.695, 0.705])
     assert [entry[1] for entry in seen] == ["supply_695mv", "supply_705mv"]
     assert all(entry[2] == [(20, 63)] and entry[3] == 1 for entry in seen)
@@ -1649,7 +1655,7 @@ def test_supply_runs_move_ring_and_bias_together(tmp_path, monkeypatch):
 def settling_sequences(sign, stop=8e-9, rate=1e-9):
     time = time_axis(stop=stop, step=0.2 * PS)
     frequency = 4e9 * (1 + sign * 0.02 * np.exp(-time / rate))
-    return dco.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
+    return dco_measure.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
 
 
 def test_settling_time_known_answer_either_way():
@@ -1658,14 +1664,14 @@ def test_settling_time_known_answer_either_way():
     period = 250 * PS
     crossing = 1e-9 * math.log(0.02 * period / 1e-9 / 100e-6)
     for sign in (1, -1):
-        value = dco.settling_time(settling_sequences(sign), least=8)
+        value = dco_measure.settling_time(settling_sequences(sign), least=8)
         print(f"sign {sign:+d}: settled after {value * 1e9:.3f} ns, moves reach 100 ppm at {crossing * 1e9:.3f} ns")
         assert crossing + 0.9 * period <= value <= crossing + 2.1 * period
 
 
 def test_settling_time_refuses_a_ring_still_moving():
     with pytest.raises(MeasurementError, match="still moving"):
-        dco.settling_time(settling_sequences(1, stop=3e-9), least=8)
+        dco_measure.settling_time(settling_sequences(1, stop=3e-9), least=8)
 
 
 @pytest.mark.parametrize("sequences", [
@@ -1675,12 +1681,12 @@ def test_settling_time_refuses_a_ring_still_moving():
 ])
 def test_settling_time_refuses_garbled_edges(sequences):
     with pytest.raises(MeasurementError):
-        dco.settling_time(sequences)
+        dco_measure.settling_time(sequences)
 
 
 def supply_decks(monkeypatch, residuals, frequencies):
     """Fake the runs under supply_runs: each run reads the next of frequencies."""
-    monkeypatch.setattr(dco, "ring_layout", lambda environment: LAYOUT)
+    monkeypatch.setattr(dco_deck, "ring_layout", lambda environment: LAYOUT)
     frequencies = list(frequencies)
     return fake_runs(monkeypatch, lambda deck: frequencies.pop(0), residuals)
 
@@ -1689,7 +1695,7 @@ def test_supply_runs_take_only_settled_runs(tmp_path, monkeypatch):
     # The high supply's first run is 9 ppm short and 0.1% fast, its second settled
     low, high = 4e9 * (1 - 0.005 * 0.16), 4e9 * (1 + 0.005 * 0.16)
     decks = supply_decks(monkeypatch, [1.0, 9.0, 1.0], [low, high * 1.001, high])
-    pairs = dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 63), 4e9)], dco.RunBudget())
+    pairs = dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 63), 4e9)], dco_runs.RunBudget())
     assert [deck["vdd"] for deck in decks] == pytest.approx([0.695, 0.705, 0.705])
     assert decks[2]["state"].code == (20, 63) and decks[2]["state"] is not decks[1]["state"]
     assert pairs == [(pytest.approx(0.695), low), (pytest.approx(0.705), high)]
@@ -1698,9 +1704,9 @@ def test_supply_runs_take_only_settled_runs(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("unsettled", ["low", "high"])
 def test_supply_runs_refuse_a_run_that_never_settles(tmp_path, monkeypatch, unsettled):
-    runs = dco.ATTEMPTS + dco.FURTHER_ATTEMPTS
+    runs = dco_runs.ATTEMPTS + dco_runs.FURTHER_ATTEMPTS
     residuals = [9.0] * runs + [0.0] if unsettled == "low" else [1.0] + [9.0] * runs + [0.0]
     decks = supply_decks(monkeypatch, residuals, [4e9] * (runs + 2))
     with pytest.raises(MeasurementError, match=f"band 20 fine 63 has not settled after {runs} runs.*5 ppm allowed"):
-        dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 63), 4e9)], dco.RunBudget())
+        dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 63), 4e9)], dco_runs.RunBudget())
     assert len(decks) == runs + (unsettled == "high")

@@ -7,7 +7,7 @@ import numpy as np
 from model import tx
 import pytest
 
-from benches import dco, demux2
+from benches import dco_runs, demux2
 from model.measure import MeasurementError
 from tests.deck_checks import check_operating_point
 
@@ -619,14 +619,15 @@ def test_tracking_error_of_a_missing_rise_raises():
 @pytest.mark.parametrize("wanted", [(23, 40), (31, 200), (8, 3), (16, 119)])
 def test_law_code_lands_where_the_law_puts_the_target(wanted):
     print("a ring that follows the law lands on the code that makes 4 GHz")
-    frequency = 4e9 * dco.relative_period(wanted) / dco.relative_period((31, 0))
+    frequency = 4e9 * dco_runs.relative_period(wanted) / dco_runs.relative_period((31, 0))
     assert demux2.law_code((31, 0), frequency) == wanted
-    assert demux2.law_code((5, 77), frequency * dco.relative_period((31, 0)) / dco.relative_period((5, 77))) == wanted
+    scale = dco_runs.relative_period((31, 0)) / dco_runs.relative_period((5, 77))
+    assert demux2.law_code((5, 77), frequency * scale) == wanted
 
 
 def test_law_code_takes_the_highest_band_below_the_target():
     print("the band whose fine 0 lies just below the target is taken")
-    low = 5e9 / dco.relative_period((20, 0))
+    low = 5e9 / dco_runs.relative_period((20, 0))
     assert demux2.law_code((20, 0), low, target=low * 1.0001) == (20, 0)
     band, fine = demux2.law_code((20, 0), low, target=low * 0.9999)
     assert band == 19 and fine > 100
@@ -647,7 +648,7 @@ def test_law_code_of_a_stopped_ring_raises(frequency):
 
 def test_next_code_steps_fine_by_the_law_from_one_run():
     print("one run 10 codes slow or fast moves fine by 10")
-    frequency = 4e9 * (1 - 10 * dco.PERIOD_PER_CODE / dco.relative_period((20, 50)))
+    frequency = 4e9 * (1 - 10 * dco_runs.PERIOD_PER_CODE / dco_runs.relative_period((20, 50)))
     assert demux2.next_code({(20, 50): frequency}) == (20, 60)
     assert demux2.next_code({(20, 50): 4e9 ** 2 / frequency}) == (20, 40)
 
