@@ -97,7 +97,7 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `channel/` | the RLGC board trace model and its generated ngspice subcircuit |
 | `rtl/` | the lane logic and its co-simulation build |
 | `model/` | the link models, the lane deck, the measurements and the two benches `model` and `lane` |
-| `benches/` | the block benches `ctle`, `sampler`, `dco` and `demux2`, and the `logic` bench |
+| `benches/` | the block benches `ctle`, `sampler`, `dco` and `demux2`, the DCO bench's decks, measurements, runs and model table (`dco_deck`, `dco_measure`, `dco_runs`, `dco_table`), and the `logic` bench |
 | `tables/` | generated gm/ID and delay tables that the circuits are sized from |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tools/` | the CI steps, the logic depth, the run record, the eye plot and the training plot |
@@ -105,7 +105,7 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
 | `tests/` | the project's tests, with the cocotb logic bench in `tests/logic/` and the Icarus benches in `tests/rtl/` |
 
-You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration`, `model` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`).
+You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration`, `model` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`). `make dco-supply` runs the DCO bench's supply scope at the five corners outside CI (DCO bench, below).
 
 ## Sampler bench
 

@@ -148,7 +148,7 @@ The DAC's switch drains cost 0.18 to 0.25 dB of boost at codes 0 and 12, against
 
 ## DCO measurement
 
-These notes cover the DCO bench and `dco.model_table`. A first version of the plate holds, the bias-block ring and the settled-frequency rule cost 547 CPU s at tt and 845 at ss_hot, which the warm starts below cut by more than half. Figures are schematic, from `signoff sim -j 1 signoff/rx16.toml dco --corner C` unless a note says otherwise.
+These notes cover the DCO bench and `dco_table.model_table`. A first version of the plate holds, the bias-block ring and the settled-frequency rule cost 547 CPU s at tt and 845 at ss_hot, which the warm starts below cut by more than half. Figures are schematic, from `signoff sim -j 1 signoff/rx16.toml dco --corner C` unless a note says otherwise.
 
 **Off capacitor plates floated.** An off band or fine switch left its plate with no DC path, so the plate followed its output's mean and drifted. Every plate now has a resistor to the rail opposite its switch (1 to 16 MΩ, scaled inversely with the switch fins; one fin is about 7 kΩ, so a weak device would load the ring too much). The settled plate level is the hold level less the switch's leakage over the resistor: 0.21 to 0.23 V for band plates and 0.59 V for fine plates at ss_hot.
 
