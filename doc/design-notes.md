@@ -176,7 +176,7 @@ These notes cover the DCO bench and `dco_table.model_table`. A first version of 
 
 The run code lies on the straight line between the band's rails, and the model's row through the three points puts the target 3.7 to 4.9 codes above it, because the fine curve bends. The interpolated row is the same table without the trained band's points, as the model had it before. At tt the trained band's fine 0 reads 3.84221 GHz, where the interpolation put 3.85887 GHz. The band step costs two more runs, the new band's rails, at every corner where it happens.
 
-**Long windows after a cold start.** One-cycle windows cannot see a slow drift. A ring whose frequency rises by 1000 ppm with a time constant of 100 ns moves by about 2 ppm from one 200 ps window to the next, inside the 5 ppm allowed, while it still lies about 960 ppm below its settled frequency (known-answer case in the DCO tests). Every run that goes on from a cold start now settles for 16 cycles and measures over two windows of 16 cycles, as a further attempt does, so a point is never taken before such a run. In the ff_cold table run above, band 31 fine 255 read 86 ppm to come after its cold start and 107 ppm on its first 16-cycle windows, which differed by 46 ppm, and came within 3 ppm in the next run. The rule costs one run of about 50 cycles for each cold start.
+**Long windows after a cold start.** One-cycle windows cannot see a slow drift. A ring whose frequency rises by 1000 ppm with a time constant of 100 ns moves by about 2 ppm from one 200 ps window to the next, inside the 5 ppm allowed, while it still lies about 960 ppm below its settled frequency (known-answer case in the DCO tests). Every run that goes on from a cold start now settles for 16 cycles and measures over two windows of 16 cycles, as a further attempt does, so a point is never taken before such a run. In the ff_cold table run above, band 31 fine 255 read 86 ppm to come after its cold start and 107 ppm on its first 16-cycle windows, which differed by 46 ppm, and came within 3 ppm in the next run. The rule costs one run of about 50 cycles for each cold start. In the whole DCO bench at tt (`signoff sim -j 1 --out build/signoff/dco_after signoff/rx16.toml dco --corner tt`, commit 06faef7, schematic) band 31 fine 255 read 36 ppm to come on its first 16-cycle windows and settled 35 ppm above the short run that the run of commit a1b2140 had taken, and every later code of band 31, started from it, read 40 to 67 ppm higher. `fine_step_ppm` fell from 439.3 to 416.8 ppm, and the bench took 28 transients and 325 CPU s without its supply runs, against 33 transients and 281 CPU s with them.
 
 ## Link model against the lane
 
