@@ -146,7 +146,7 @@ With `RX16_DCO_SCOPE=supply` the bench finds its own operating code (the band se
 
 ## Model bench
 
-The model bench builds the link model from block runs at the corner and trains the real logic on it. The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31 and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. Full-swing PRBS7 transients of the channel and eq chain, with the eight samplers clocked on their phases, give the received wave at the sampler inputs. The chain compresses large swings, so the model takes one period of that wave as it is rather than a superposition of pulses. The boost search starts at code 10, runs the codes two either side and goes on the way the eye rises, and the model takes the code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing. The DCO run nearest 4 GHz, which carries the lane's clock loads, gives each sampler clock's static skew, and the model samples each phase at its own place.
+The model bench builds the link model from block runs at the corner and trains the real logic on it. The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31 and of the band that holds 4 GHz, and at fine 0, 255 and the target code of the band that the logic trains in where it steps band, and the model's table runs geometric in band and linear in fine between them. Full-swing PRBS7 transients of the channel and eq chain, with the eight samplers clocked on their phases, give the received wave at the sampler inputs. The chain compresses large swings, so the model takes one period of that wave as it is rather than a superposition of pulses. The boost search starts at code 10, runs the codes two either side and goes on the way the eye rises, and the model takes the code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing. The DCO run nearest 4 GHz, which carries the lane's clock loads, gives each sampler clock's static skew, and the model samples each phase at its own place.
 
 `rx_digital` is then built with Verilator and trained in cocotb, one clk2g cycle at a time, from reset at band 0. The logic only counts cycles, so clk2g runs at a fixed period while the link model keeps the real time of each DCO period. The first case, the lane case, runs on the measured table with the transmitter on the bit rate and the lane's own samplers, and tracks for 2048 cycles after lock. Its band, fine code with the integrator's fraction, trims and eqos are the lane's start, and the mean sampling phase of its data samplers while tracking is the lock phase. The 96 lock cases follow. Each scales the measured table, as process and temperature move the ring, so that a quarter of the bit rate lies at fine 128 of one band, and runs the transmitter at −300, 0 or +300 ppm. The samplers take the seed offsets in a rotating order, and the eq chain a stated offset of ±25 mV. Each case prints one line with its band, lock time and residual offset as it runs.
 
