@@ -13,7 +13,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, cpu_seconds, ctle, dco, lane_deck, launch, measure, ngspice, sampler  # noqa: E402
+from benches import (blocks, cpu_seconds, ctle, dco_deck, dco_measure, dco_table, lane_deck, launch,  # noqa: E402
+                     measure, ngspice, sampler)
 from benches.lane_measure import (COMPARE_BITS, UI, BenchError, lane_bits, lane_figures,  # noqa: E402
                                   lane_periods)
 from benches.launch import GAINS, RESET_RELEASE, TARGET, trained_codes  # noqa: E402
@@ -83,7 +84,7 @@ def wave_width(pulse):
 def model_steps(env):
     """Block runs at the corner and the link model's figures."""
     folder = env["dir"]
-    measured = dco.model_table(env, folder / "dco", TARGET)
+    measured = dco_table.model_table(env, folder / "dco", TARGET)
     table, band = measured.table, measured.band
     gain = (table[(band, 255)] - table[(band, 0)]) / 255
     boost, pulse = eq_model(env, folder / "eq")
@@ -112,7 +113,7 @@ def run_skews(folder, code, vdd):
     """Static skews of the eight sampler clocks in the DCO run at code, which carries the lane's loads."""
     band, fine = code
     path = pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.txt"
-    time_axis, columns = dco.read_waveforms(path)
+    time_axis, columns = dco_measure.read_waveforms(path)
     return measure.clock_skews(time_axis, [columns[:, phase] for phase in range(bitlink.PHASES)], vdd / 2)
 
 
@@ -263,7 +264,7 @@ def lane_steps(env, found, periods=1):
     bits = lane_bits(periods)
     arrival = found["launch"] + found["data_delay"]
     stop = arrival + (len(bits) + 20) * UI
-    ring = dco.ring_ic("xafe.xclk.xdco", vdd, found.get("ring_state"))
+    ring = dco_deck.ring_ic("xafe.xclk.xdco", vdd, found.get("ring_state"))
     text, centres = lane_deck.deck(env["header"], env["netlist"], found["codes"], found["launch"], bits, stop, ring,
                                    vdd, release=RESET_RELEASE)
     (folder / "lane.cir").write_text(text)
@@ -383,8 +384,8 @@ def run_bench(name, body):
         env = ngspice.environment()
         print(f"{name}: corner {env['corner']}", flush=True)
         figures = body(env)
-    except (ngspice.SimulationError, measure.MeasurementError, dco.MeasurementError, training.TrainingError,
-            BenchError, ValueError, OSError) as error:
+    except (ngspice.SimulationError, measure.MeasurementError, training.TrainingError, BenchError, ValueError,
+            OSError) as error:
         print(f"cpu_s = {cpu_seconds():.0f}")
         print(f"{name}: failed: {error}", flush=True)
         return 1

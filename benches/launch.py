@@ -8,7 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco, lane_deck, measure, ngspice  # noqa: E402
+from benches import dco_deck, lane_deck, measure, ngspice  # noqa: E402
 from benches.lane_measure import (COMPARE_BITS, SETTLE_BITS, SPARE_BITS, UI, BenchError,  # noqa: E402
                                   data_clock_edges)
 from model import link, tx  # noqa: E402
@@ -44,7 +44,7 @@ def clock_run(env, folder, codes, state=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = lane_deck.deck(env["header"], env["netlist"], codes, 0.0, None, CLOCK_RUN,
-                        dco.ring_ic("xafe.xclk.xdco", env["vdd"], state), env["vdd"], release=RESET_RELEASE,
+                        dco_deck.ring_ic("xafe.xclk.xdco", env["vdd"], state), env["vdd"], release=RESET_RELEASE,
                         wrdata="clock.txt", title="RX16 clock run")
     (folder / "clock.cir").write_text(text)
     ngspice.run(folder / "clock.cir", folder, stop_time=CLOCK_RUN)

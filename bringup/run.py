@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import lane_deck, measure, ngspice  # noqa: E402
 from model import tx  # noqa: E402
-from benches import dco  # noqa: E402
+from benches import dco_deck  # noqa: E402
 
 UI = lane_deck.UI
 
@@ -75,7 +75,7 @@ def main():
     ic_lines = [".ic v(xafe.xclk.phase)=0"]
     if "clockgen" in real:
         levels = [ROOT / "circuits" / name for name in ("dco.sp", "clockgen.sp")] + levels
-        ic_lines = dco.ring_ic("xafe.xclk.xdco", 0.7)
+        ic_lines = dco_deck.ring_ic("xafe.xclk.xdco", 0.7)
     text, centres = lane_deck.deck(header(folder), cells_file(folder, real), codes, args.launch, bits, stop, ic_lines, 0.7,
                               levels=levels, title="RX16 lane bring-up")
     (folder / "lane.cir").write_text(text)

@@ -261,7 +261,7 @@ Findings of the review of the model and corner landings
      - The ring moved by 358 to 515 ppm for each millivolt of supply at the five corners. The loop cannot act for about 104 UI, so a 4.5 mV step used the half eye at ss_hot.
      - fails on silicon
      - The clock path's tails mirror the bias block's reference diode on ``iref`` with no copy between, the band switches are SLVT with plate holds small enough that their leakage barely moves the plates, and a 300 kΩ steal from the reference diode cancels part of the ring's own move. The ring now moves by +6.4 to +89.6 and −82.6 ppm/mV (ss_hot_rclow) at the five corners.
-     - The DCO bench's ``supply_ppm_per_mv`` at every corner, and the logic bench case ``supply_step_while_tracking``, which steps the ring by 1000 ppm each way while tracking with no word error (design notes, "Supply rejection and analog margins").
+     - The DCO bench's ``supply_ppm_per_mv`` at every corner (the supply scope, ``make dco-supply``, outside CI since the merged lane bench), and the logic bench case ``supply_step_while_tracking``, which steps the ring by 1000 ppm each way while tracking with no word error (design notes, "Supply rejection and analog margins").
    * - R25
      - The replica's load was 4 fins against 3 for one eighth of a cell, and its tail skipped a copy, so the cells sat 18 to 24 mV above the reference at ss_hot_rclow.
      - erodes headroom
@@ -291,7 +291,7 @@ Findings of the review of the model and corner landings
      - Cascoding the two 1-fin sinks left the ring at about 406 ppm/mV, because the PMOS copies carried the move.
      - a fix that misses
      - No copy stands between the reference and the ring's tails (R24). With the copies gone the ring's own path moved it by −113 to +104 ppm/mV, through its tail's output conductance at the top bands and its on band switches at ss_hot_rclow, which the SLVT switches and the steal take in.
-     - The DCO bench's ``supply_ppm_per_mv``, three recorded attempts in the design notes.
+     - The DCO bench's ``supply_ppm_per_mv`` (``make dco-supply``), three recorded attempts in the design notes.
    * - R34
      - A retrain into a gap that outlasts one window would end in NO_SIGNAL, which is final, and a resumed lane in TRACKING had no exit.
      - fails on silicon
