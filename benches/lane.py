@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """RX16 lane bench"""
 
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -81,12 +82,8 @@ def wave_width(pulse):
     return link.eye_width(pulse["curve"], step=UI / bitlink.WAVE_RESOLUTION)
 
 
-def model_steps(env):
-    """Block runs at the corner and the link model's figures."""
-    folder = env["dir"]
-    measured = dco_table.model_table(env, folder / "dco", TARGET)
-    table, band = measured.table, measured.band
-    gain = (table[(band, 255)] - table[(band, 0)]) / 255
+def data_path_runs(env, folder):
+    """The eq chain's wave at the chosen boost, the sampler figures and the eqos step at the corner."""
     boost, pulse = eq_model(env, folder / "eq")
     samplers = sampler.model_figures(env, folder / "sampler")
     decision_delay, after = samplers["decision_delay"], samplers["decision_after"]
@@ -97,6 +94,23 @@ def model_steps(env):
           f"{' '.join(f'{value * 1e3:+.2f}' for value in samplers['seed_offsets'])} mV", flush=True)
     eqos_step = ctle.model_eqos(env, folder / "eqos")
     print(f"model: eqos step {eqos_step * 1e3:+.3f} mV a code", flush=True)
+    return boost, pulse, samplers, eqos_step
+
+
+def model_steps(env):
+    """Block runs at the corner and the link model's figures.
+
+    The DCO table runs in a thread of its own beside the data path's runs, because the two share
+    nothing and each waits on ngspice.
+    """
+    folder = env["dir"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        table_runs = pool.submit(dco_table.model_table, env, folder / "dco", TARGET)
+        data_runs = pool.submit(data_path_runs, env, folder)
+        measured = table_runs.result()
+        boost, pulse, samplers, eqos_step = data_runs.result()
+    table, band = measured.table, measured.band
+    gain = (table[(band, 255)] - table[(band, 0)]) / 255
     skews = run_skews(folder / "dco", measured.state.code, env["vdd"])
     print("model: clock skews " + " ".join(f"{value * 1e12:+.2f}" for value in skews) + " ps", flush=True)
     figures = {"points": [[b, f, frequency] for (b, f), frequency in sorted(table.items())],
@@ -105,7 +119,7 @@ def model_steps(env):
                "seed_offsets": [float(value) for value in samplers["seed_offsets"]],
                "clock_skews": [float(value) for value in skews]}
     return {"band": band, "fine_gain": gain, "boost": boost, "pulse": pulse, "data_delay": pulse["delay"],
-            "input_delay": pulse["input_delay"], "decision_delay": decision_delay, "figures": figures,
+            "input_delay": pulse["input_delay"], "decision_delay": samplers["decision_delay"], "figures": figures,
             "ring_state": measured.state}
 
 

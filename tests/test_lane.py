@@ -675,3 +675,30 @@ def test_a_lane_case_that_does_not_lock_leaves_the_lock_rows_to_the_lock_cases(m
     figures = lane.bench({"dir": tmp_path}, 1)
     assert all(np.isnan(figures[name]) for name in lane.MODEL_FIGURES + lane.LANE_ROW_FIGURES)
     assert figures["lock_cases"] == 96 and figures["lock_time_us"] == pytest.approx(29.5)
+
+
+def test_model_steps_join_the_table_and_the_data_path_runs(monkeypatch, tmp_path):
+    print("the table's band 23 spans 3.8 to 4.2 GHz over 255 codes, so the fine gain is 400 MHz / 255")
+    table = {(23, 0): 3.8e9, (23, 255): 4.2e9, (23, 126): 3.997e9}
+    state = lane.dco_deck.RingState((23, 126), {})
+    monkeypatch.setattr(lane.dco_table, "model_table",
+                        lambda env, folder, target: lane.dco_table.ModelTable(table, 23, 3, state))
+    pulse = {"wave": [0.1, -0.1], "delay": 2.03e-9, "input_delay": 0.15e-9}
+    samplers = {"decision_delay": 8.8e-12, "trim_step": 2.6e-3, "nominal_offset": 1.5e-3, "seed_offsets": [0.0] * 8}
+    monkeypatch.setattr(lane, "data_path_runs", lambda env, folder: (8, pulse, samplers, 3.2e-3))
+    monkeypatch.setattr(lane, "run_skews", lambda folder, code, vdd: [0.0] * 8)
+    found = lane.model_steps({"dir": tmp_path, "vdd": 0.7})
+    assert found["fine_gain"] == pytest.approx(0.4e9 / 255)
+    assert found["band"] == 23 and found["boost"] == 8 and found["decision_delay"] == 8.8e-12
+    assert found["figures"]["points"][0] == [23, 0, 3.8e9] and found["figures"]["eqos_step"] == 3.2e-3
+    assert found["ring_state"] is state
+
+
+def test_model_steps_fail_when_a_block_run_fails(monkeypatch, tmp_path):
+    def stopped(env, folder, target):
+        raise lane.ngspice.SimulationError("dco_b00_f000.sp stopped at 1.2 ns of 2.3 ns")
+
+    monkeypatch.setattr(lane.dco_table, "model_table", stopped)
+    monkeypatch.setattr(lane, "data_path_runs", lambda env, folder: (8, {}, {}, 0.0))
+    with pytest.raises(lane.ngspice.SimulationError):
+        lane.model_steps({"dir": tmp_path, "vdd": 0.7})
