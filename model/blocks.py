@@ -23,6 +23,14 @@ PATTERN = 127
 # Largest time step; the edges still set the step where the waveforms move
 TMAX = "5p"
 
+# The boost search starts at SEARCH_START and steps SEARCH_STEP codes the way that the start deck's
+# first post-cursor points: up while it exceeds POST_CURSOR_SPLIT of the main cursor, else down. It
+# goes on while the eye rises, until it falls or meets a rail. The chain compresses, so the tallest
+# full-swing eye lies where the fitted pulse is already over-equalised.
+SEARCH_START = 10
+SEARCH_STEP = 2
+POST_CURSOR_SPLIT = -0.07
+
 # Sampler clocks
 PHASES = 8
 CLOCK_PERIOD = 4 * UI
@@ -238,3 +246,61 @@ def sampling_offset(rises, best):
     # Average on the circle, so offsets near half a UI do not cancel
     angle = np.angle(np.mean(np.exp(2j * np.pi * folded / UI)))
     return float(angle / (2 * np.pi) * UI)
+
+
+def post_cursor_ratio(pulse):
+    """First post-cursor over the main cursor of an eq deck's fitted pulse, at its best phase."""
+    response = np.asarray(pulse["response"], float)
+    main, best = pulse["main"], pulse["best"]
+    if response.ndim != 2 or not 0 <= main < response.shape[0] - 1 or not 0 <= best < response.shape[1]:
+        raise measure.MeasurementError("the pulse response has no first post-cursor at its best phase")
+    cursors = response[main:main + 2, best]
+    if not np.all(np.isfinite(cursors)) or cursors[0] <= 0:
+        raise measure.MeasurementError("the pulse response's main cursor is not a positive number")
+    return float(cursors[1] / cursors[0])
+
+
+def search_direction(ratio):
+    """+1 to raise the boost from the start code, -1 to lower it, from the start deck's post-cursor ratio."""
+    if not np.isfinite(ratio):
+        raise measure.MeasurementError("the post-cursor ratio is not a number")
+    return 1 if ratio > POST_CURSOR_SPLIT else -1
+
+
+def wave_width(pulse):
+    """Open width (UI) of the eye curve of an eq deck's wave."""
+    return link.eye_width(pulse["curve"], step=UI / bitlink.WAVE_RESOLUTION)
+
+
+def boost_search(env, folder):
+    """Boost code with the tallest full-swing eye, its eq_pulse, and the eye of every code run.
+
+    The start code runs first. Its fitted pulse sets the direction, and the search runs the
+    codes that way while the eye rises, so it runs two decks when the start code or its first
+    neighbour is the tallest.
+    """
+    folder = pathlib.Path(folder)
+    pulses = {}
+
+    def run(code):
+        pulse = eq_pulse(env, folder, code)
+        pulses[code] = pulse
+        print(f"model: boost {code} eye {pulse['height'] * 1e3:.1f} mV (superposed pulses "
+              f"{pulse['linear_height'] * 1e3:.1f} mV), width {wave_width(pulse):.3f} UI, "
+              f"swing {pulse['swing'] * 1e3:.0f} mVppd, delay {pulse['delay'] * 1e12:.1f} ps, "
+              f"post-cursor {post_cursor_ratio(pulse):+.3f} of the main", flush=True)
+        return pulse["height"]
+
+    # Step from the start code while the eye rises
+    code = SEARCH_START
+    height = run(code)
+    step = SEARCH_STEP * search_direction(post_cursor_ratio(pulses[code]))
+    while code + step in boost.CODES:
+        if run(code + step) <= height:
+            break
+        code += step
+        height = pulses[code]["height"]
+
+    eyes = {each: pulse["height"] for each, pulse in pulses.items()}
+    best = link.pick_boost(eyes)
+    return best, pulses[best], eyes

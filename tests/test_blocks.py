@@ -243,3 +243,101 @@ def test_periodic_wave_refuses_a_short_waveform_or_bits_that_do_not_repeat():
         blocks.periodic_wave(time, signal, origin, bits[:140])
     with pytest.raises(measure.MeasurementError):
         blocks.wave_eye(np.zeros(127 * 128), [1] * 127)
+
+
+# Boost search
+
+def fitted_pulse(main, post, height=0.3):
+    """An eq_pulse result whose fitted pulse has the given main and first post-cursor at phase 5."""
+    response = np.zeros((blocks.PRE + blocks.POST + 1, 62))
+    response[blocks.PRE, 5] = main
+    response[blocks.PRE + 1, 5] = post
+    response[blocks.PRE + 1, 6] = 10 * main
+    return {"response": response, "main": blocks.PRE, "best": 5, "height": height, "linear_height": height,
+            "curve": np.full(128, height), "swing": 0.8, "delay": 2.03e-9}
+
+
+def test_post_cursor_ratio_known_answer_and_sign():
+    print("first post-cursor -30 mV on a 300 mV main cursor reads -0.1, and +30 mV +0.1")
+    assert blocks.post_cursor_ratio(fitted_pulse(0.3, -0.03)) == pytest.approx(-0.1)
+    assert blocks.post_cursor_ratio(fitted_pulse(0.3, 0.03)) == pytest.approx(0.1)
+    assert blocks.post_cursor_ratio(fitted_pulse(0.15, -0.03)) == pytest.approx(-0.2)
+
+
+def test_post_cursor_ratio_refuses_a_garbled_pulse():
+    for pulse in (fitted_pulse(0.0, 0.01), fitted_pulse(-0.3, 0.01), fitted_pulse(float("nan"), 0.01),
+                  fitted_pulse(0.3, float("nan"))):
+        with pytest.raises(measure.MeasurementError):
+            blocks.post_cursor_ratio(pulse)
+    last = fitted_pulse(0.3, 0.0)
+    last["main"] = last["response"].shape[0] - 1
+    with pytest.raises(measure.MeasurementError):
+        blocks.post_cursor_ratio(last)
+    with pytest.raises(KeyError):
+        blocks.post_cursor_ratio({"main": 3, "best": 5})
+
+
+def test_search_direction_splits_at_the_ratio():
+    print(f"up above {blocks.POST_CURSOR_SPLIT}, down at or below it")
+    assert blocks.search_direction(0.05) == 1
+    assert blocks.search_direction(blocks.POST_CURSOR_SPLIT / 2) == 1
+    assert blocks.search_direction(blocks.POST_CURSOR_SPLIT * 2) == -1
+    assert blocks.search_direction(blocks.POST_CURSOR_SPLIT) == -1
+    with pytest.raises(measure.MeasurementError):
+        blocks.search_direction(float("nan"))
+
+
+def search(monkeypatch, eyes, ratio):
+    """Run boost_search on fake decks with these eyes; every deck's post-cursor ratio is ratio."""
+    runs = []
+
+    def eq_pulse(env, folder, code):
+        runs.append(code)
+        return fitted_pulse(0.3, 0.3 * ratio, eyes[code])
+
+    monkeypatch.setattr(blocks, "eq_pulse", eq_pulse)
+    code, pulse, found = blocks.boost_search({}, "unused")
+    assert pulse["height"] == eyes[code]
+    assert found == {run: eyes[run] for run in runs}
+    return code, runs
+
+
+def rising_to(peak):
+    """Eyes that rise by 5 mV a code up to peak and fall by 5 mV a code after it."""
+    return {code: 0.4 - 0.005 * abs(code - peak) for code in range(13)}
+
+
+@pytest.mark.parametrize("peak, ratio, runs", [
+    (8, -0.10, [10, 8, 6]), (6, -0.10, [10, 8, 6, 4]), (0, -0.10, [10, 8, 6, 4, 2, 0]),
+    (10, -0.10, [10, 8]), (10, -0.01, [10, 12]), (12, -0.01, [10, 12]), (11, -0.01, [10, 12])])
+def test_boost_search_steps_the_way_of_the_post_cursor_while_the_eye_rises(monkeypatch, capsys, peak, ratio, runs):
+    code, ran = search(monkeypatch, rising_to(peak), ratio)
+    print(capsys.readouterr().out)
+    assert ran == runs
+    assert code == max(runs, key=rising_to(peak).get)
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.31), (0.31, 0.30)])
+def test_boost_search_takes_the_taller_of_start_and_neighbour_in_either_order(monkeypatch, first, second):
+    print(f"start eye {first * 1e3:.0f} mV, neighbour {second * 1e3:.0f} mV")
+    eyes = {10: first, 12: second, 8: 0.1}
+    eyes.update({code: 0.0 for code in range(13) if code not in eyes})
+    code, ran = search(monkeypatch, eyes, 0.0)
+    assert code == (10 if first > second else 12)
+    assert ran == [10, 12]
+
+
+def test_boost_search_stops_on_a_tie_and_keeps_the_lower_code(monkeypatch):
+    print("equal eyes: the search stops at the first neighbour and keeps the lower code for headroom")
+    eyes = {code: 0.3 for code in range(13)}
+    assert search(monkeypatch, eyes, -0.2) == (8, [10, 8])
+    assert search(monkeypatch, eyes, 0.0) == (10, [10, 12])
+
+
+def test_boost_search_fails_on_a_failed_deck(monkeypatch):
+    def eq_pulse(env, folder, code):
+        raise measure.MeasurementError("the waveform does not cover the pattern period")
+
+    monkeypatch.setattr(blocks, "eq_pulse", eq_pulse)
+    with pytest.raises(measure.MeasurementError):
+        blocks.boost_search({}, "unused")
