@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift ctle-swing record loop-gains clean
 
 all: cosim
 
@@ -97,6 +97,37 @@ lane-long: deps cosim
 # Summarise the last long lane again
 lane-long-summary:
 	$(lane_long_summary)
+
+# Run the ctle bench's full-swing transient at the three slow corners, two at a time, and summarise it
+# No row binds its figures, so CI leaves it out. signoff sim also judges the boost rows, which this
+# scope does not print, so each corner is judged by its own log: every figure present and no failure.
+SWING_RUN ?= build/signoff/ctle_swing
+SWING_CORNERS := ss_hot ss_hot_rclow ss_cold
+SWING_COMMIT := $(shell git describe --always --dirty)
+SWING_FIGURES := first_cell_input_mvppd compression_db vds_margin_mv output_swing_mvppd cpu_s
+
+ctle-swing: deps
+	rm -rf $(SWING_RUN)
+	mkdir -p $(SWING_RUN)
+	@echo "ctle-swing: full-swing PRBS7 at $(SWING_CORNERS), two at a time, console in $(SWING_RUN)/CORNER.log"
+	printf '%s\n' $(SWING_CORNERS) | xargs -P 2 -I {} sh -c \
+		'echo "ctle-swing: {} started"; RX16_CTLE_SCOPE=swing $(SIGNOFF) sim -j 1 --out $(SWING_RUN)/{} $(CONFIG) ctle --corner {} > $(SWING_RUN)/{}.log 2>&1; echo "ctle-swing: {} done"'
+	@summary=$(SWING_RUN)/summary.txt; \
+	echo "ctle full-swing PRBS7 at code 12, commit $(SWING_COMMIT), schematic" > $$summary; \
+	status=0; \
+	for corner in $(SWING_CORNERS); do \
+		log=$(SWING_RUN)/$$corner/spec/ctle/$$corner/command.log; \
+		if ! test -f $$log; then echo "$$corner: $$log is missing" >> $$summary; status=1; continue; fi; \
+		failure=$$(grep '^ctle: failed' $$log); \
+		if test -n "$$failure"; then echo "$$corner: $$failure" >> $$summary; status=1; fi; \
+		for name in $(SWING_FIGURES); do \
+			if line=$$(grep -m 1 "^$$name = " $$log); then echo "$$corner: $$line" >> $$summary; \
+			else echo "$$corner: no $$name" >> $$summary; status=1; fi; \
+		done; \
+	done; \
+	echo "ctle-swing: summary in $$summary"; \
+	cat $$summary; \
+	exit $$status
 
 # Choose the CDR loop gains from runs of the logic on the link model
 loop-gains: deps

@@ -1,6 +1,7 @@
 """CTLE bench"""
 
 import math
+import os
 import pathlib
 import sys
 
@@ -31,7 +32,14 @@ LEAD_BITS = 16
 CHANNEL_DELAY = 2.03e-9
 PATTERN_BITS = 127
 LONG_RUN = 5
-TIME_STEP = 1e-12
+# Solved with KLU at a 3 ps largest step, which moved the compression by 0.014 dB and the least
+# Vds - Vdsat by 0.01 mV at ss_hot_rclow against a 1 ps step without KLU
+TIME_STEP = 3e-12
+SWING_CODE = 12
+
+# The full-swing transient runs outside CI, asked for by RX16_CTLE_SCOPE=swing
+SCOPE_VARIABLE = "RX16_CTLE_SCOPE"
+SWING_SCOPE = "swing"
 
 # Offset DAC
 EQOS_BITS = 6
@@ -192,8 +200,8 @@ def operating_point_lines():
     return lines
 
 
-def ac_deck(env):
-    """Deck of the small-signal sweep over every code under every sampler loading."""
+def ac_deck(env, loadings=tuple(LOADINGS), codes=CODES):
+    """Deck of the small-signal sweep over the codes under the sampler loadings."""
     stimulus = ["vsource_p srcp vtx dc 0 ac 0.5", "vsource_n srcn vtx dc 0 ac -0.5", "vtx vtx 0 {vdd/2}",
                 f"rsource_p srcp padp {SOURCE_OHMS}", f"rsource_n srcn padn {SOURCE_OHMS}"]
     lines = ["CTLE small-signal response", *deck_body(env, 0, stimulus), "", *OPERATING_POINT_OPTIONS, "",
@@ -201,14 +209,15 @@ def ac_deck(env):
     # Set the clocks of each loading
     # An evaluating latch settles at its balance point in the operating point. Its input
     # capacitance there is within 1% of a resolved latch's, so the AC load stands.
-    for loading, phases in LOADINGS.items():
+    for loading in loadings:
+        phases = LOADINGS[loading]
         lines.append(f"* {loading} samplers")
         for index in range(SAMPLERS):
             lines.append(f"alter vclk{index} dc = {env['vdd'] if index in phases else 0}")
         lines.append("op")
         for cell in range(CELLS):
             lines.append(f'echo "cm.{loading}.{cell} = $&v({cell_nodes(cell)[1][0]})"')
-        for code in CODES:
+        for code in codes:
             for position, bit in enumerate(boost.lvl_bits(code)):
                 lines.append(f"alter vlvl{7 - position} dc = {bit * env['vdd']}")
             lines += [
@@ -325,21 +334,21 @@ def model_eqos(env, folder):
     return eqos_figures(levels)["step"]
 
 
-def run_ac(env, folder):
-    """Small-signal response of the chain at every code under every loading, keyed by loading and code."""
+def run_ac(env, folder, loadings=tuple(LOADINGS), codes=CODES):
+    """Small-signal response of the chain at the codes under the loadings, keyed by loading and code."""
     deck = folder / "ctle_ac.sp"
-    deck.write_text(ac_deck(env))
+    deck.write_text(ac_deck(env, loadings, codes))
     text = ngspice.run(deck, folder)
     found = ngspice.figures(text)
     response = {}
-    for loading in LOADINGS:
-        for code in CODES:
+    for loading in loadings:
+        for code in codes:
             response[loading, code] = read_table(folder / f"ac_{loading}_code{code}.txt")
     return found, response
 
 
 def transient_deck(env):
-    """Deck of the full-swing PRBS7 at code 12, with its bits, first sampled time and stop time."""
+    """Deck of the full-swing PRBS7 at SWING_CODE, with its bits, first sampled time and stop time."""
     bits = tx.prbs7(LEAD_BITS + PATTERN_BITS)
     launch = 200e-12
     source, centres = tx.nrz_source(bits, launch)
@@ -351,18 +360,18 @@ def transient_deck(env):
         inputs, outputs, sources, tail = cell_nodes(cell)
         saved += [f"v({node})" for node in (*outputs, *sources, tail)]
     saved = list(dict.fromkeys(saved))
-    lines = ["CTLE full-swing transient", *deck_body(env, 12, stimulus), "",
+    lines = ["CTLE full-swing transient", *deck_body(env, SWING_CODE, stimulus), "",
              f".tran {TIME_STEP} {stop} 0 {TIME_STEP}",
              "* Keep the time step from collapsing one rounding step short of a PWL corner.",
              ".options minbreak=1e-15", *OPERATING_POINT_OPTIONS, "", ".control", *OPERATING_POINT_CONTROL,
-             "set wr_vecnames", "set wr_singlescale", "op", *operating_point_lines(), "run",
+             "set wr_vecnames", "set wr_singlescale", "option klu", "op", *operating_point_lines(), "run",
              f"wrdata tran.txt {' '.join(saved)}", "let last = time[length(time) - 1]", 'echo "reached = $&last"',
              ".endc", ".end", ""]
     return "\n".join(lines), bits, start, stop
 
 
 def run_transient(env, folder):
-    """Full-swing PRBS7 at code 12 from the bench transmitter through the channel."""
+    """Full-swing PRBS7 at SWING_CODE from the bench transmitter through the channel."""
     text, bits, start, stop = transient_deck(env)
     deck = folder / "ctle_tran.sp"
     deck.write_text(text)
@@ -370,10 +379,20 @@ def run_transient(env, folder):
     return ngspice.figures(text), read_table(folder / "tran.txt"), bits, start
 
 
-def main():
-    env = ngspice.environment()
-    folder = env["dir"] / "ctle"
-    folder.mkdir(parents=True, exist_ok=True)
+def bench_scope(environ=None):
+    """Return the scope that SCOPE_VARIABLE asks for: None for the CI bench, or SWING_SCOPE."""
+    environ = os.environ if environ is None else environ
+    value = environ.get(SCOPE_VARIABLE, "")
+    if value == "":
+        return None
+    if value != SWING_SCOPE:
+        raise ValueError(f"{SCOPE_VARIABLE} = {value!r} names no scope: set it to {SWING_SCOPE!r}, "
+                         "or leave it unset or empty for the CI bench")
+    return value
+
+
+def boost_bench(env, folder):
+    """Boost of every code, the cell output common modes and the offset DAC."""
     corner = env["corner"]
     results = {}
 
@@ -403,9 +422,6 @@ def main():
         levels = " ".join(f"{operating[f'cm.{loading}.{cell}']:.4f}" for cell in range(CELLS))
         print(f"ctle: cell output common modes {levels} V with {loading} samplers", flush=True)
 
-    # Take the first cell's gain with the samplers precharged, as in the transient that it is compared with.
-    first_gain = float(response["precharged", CODES[-1]]["first_mag"][0])
-
     # Step the offset DAC
     # The DAC is measured as offset_cal uses it, with the cal short on and boost 0.
     print(f"ctle: offset DAC at {len(EQOS_SWEEP)} codes", flush=True)
@@ -418,9 +434,20 @@ def main():
     results["eqos_range_mv"] = 1000 * dac["range"]
     results["eqos_step_max_mv"] = 1000 * dac["largest_step"]
     results["eqos_cm_drop_mv"] = 1000 * (common_modes[0] - min(common_modes.values()))
+    return results
+
+
+def swing_bench(env, folder):
+    """Compression of the first cell and the least Vds - Vdsat of the chain on a full-swing PRBS7."""
+    results = {}
+
+    # Take the first cell's small-signal gain with the samplers precharged, as in the transient
+    print(f"ctle: small-signal gain of the first cell at code {SWING_CODE} with precharged samplers", flush=True)
+    _, response = run_ac(env, folder, ("precharged",), (SWING_CODE,))
+    first_gain = float(response["precharged", SWING_CODE]["first_mag"][0])
 
     # Drive full swing
-    print("ctle: full-swing PRBS7 at code 12 through the channel", flush=True)
+    print(f"ctle: full-swing PRBS7 at code {SWING_CODE} through the channel", flush=True)
     tran_operating, wave, bits, start = run_transient(env, folder)
     time = wave["time"]
     pattern = bits[LEAD_BITS:]
@@ -457,6 +484,15 @@ def main():
     results["vds_margin_mv"] = 1000 * margins[worst]
     chain_output = (wave["v(outp)"] - wave["v(outn)"])[window]
     results["output_swing_mvppd"] = 1000 * float(chain_output.max() - chain_output.min())
+    return results
+
+
+def main():
+    env = ngspice.environment()
+    folder = env["dir"] / "ctle"
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = swing_bench if bench_scope() == SWING_SCOPE else boost_bench
+    results = bench(env, folder)
 
     # Report
     for name, value in results.items():

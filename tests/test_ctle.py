@@ -351,6 +351,14 @@ def test_transient_deck_operating_point():
     assert start < stop
 
 
+def test_transient_deck_solves_with_klu_at_its_largest_step():
+    print("transient deck: KLU before the op and the run, 3 ps largest step")
+    text, _, _, stop = ctle.transient_deck(ENVIRONMENT)
+    control = text.split(".control")[1].splitlines()
+    assert control.index("option klu") < control.index("op") < control.index("run")
+    assert f".tran 3e-12 {stop} 0 3e-12" in text.splitlines()
+
+
 # Offset DAC
 
 def test_eqos_bits_in_twos_complement():
@@ -451,3 +459,129 @@ def test_model_eqos_returns_the_signed_step(tmp_path, monkeypatch):
         text = f"eqos_level.0 = {-sign * 0.0945}\neqos_cm.0 = 0.45\neqos_level.1 = {sign * 0.0945}\neqos_cm.1 = 0.45\n"
         monkeypatch.setattr(ngspice, "run", lambda deck, folder, text=text: text)
         assert ctle.model_eqos(environment, tmp_path) == pytest.approx(sign * 3e-3)
+
+
+# Scope
+
+def test_scope_from_the_environment():
+    assert ctle.bench_scope({}) is None
+    assert ctle.bench_scope({"RX16_CTLE_SCOPE": ""}) is None
+    assert ctle.bench_scope({"RX16_CTLE_SCOPE": "swing"}) == "swing"
+    for value in ("Swing", " swing", "transient", "all"):
+        with pytest.raises(ValueError, match="RX16_CTLE_SCOPE"):
+            ctle.bench_scope({"RX16_CTLE_SCOPE": value})
+
+
+def bench_environment(monkeypatch, tmp_path):
+    environment = {**ENVIRONMENT, "corner": "ss_hot", "dir": tmp_path, "temp": 85.0}
+    monkeypatch.setattr(ngspice, "environment", lambda: environment)
+    return environment
+
+
+def refuse(name):
+    def run(*args, **kwargs):
+        pytest.fail(f"the bench ran {name}")
+    return run
+
+
+def test_a_bad_scope_fails_before_any_run(monkeypatch, tmp_path):
+    print("RX16_CTLE_SCOPE=transient stops the bench before a deck")
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(ngspice, "run", refuse("a deck"))
+    monkeypatch.setenv("RX16_CTLE_SCOPE", "transient")
+    with pytest.raises(ValueError, match="'transient'"):
+        ctle.main()
+
+
+def fake_ac(calls):
+    def run_ac(env, folder, loadings=tuple(ctle.LOADINGS), codes=ctle.CODES):
+        calls.append(("ac", tuple(loadings), tuple(codes)))
+        frequency = numpy.array([1e6, 1e9, 8e9, 20e9])
+        response = {}
+        for loading in loadings:
+            for code in codes:
+                chain = numpy.array([1.0, 1.0, 2.0 + code / 10, 1.0])
+                response[loading, code] = {"frequency": frequency, "chain_re": chain, "chain_im": 0 * chain,
+                                           "first_mag": numpy.array([1.5, 1.5, 2.0, 1.0])}
+        operating = {f"cm.{loading}.{cell}": 0.45 for loading in ctle.LOADINGS for cell in range(ctle.CELLS)}
+        return operating, response
+    return run_ac
+
+
+def fake_eqos(env, folder, codes):
+    return {code: 2e-3 * (code + 0.5) for code in codes}, {code: 0.45 - abs(code) * 1e-4 for code in codes}
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_ci_bench_prints_the_boost_rows_and_runs_no_transient(monkeypatch, tmp_path, capsys, value):
+    bench_environment(monkeypatch, tmp_path)
+    calls = []
+    monkeypatch.setattr(ctle, "run_ac", fake_ac(calls))
+    monkeypatch.setattr(ctle, "run_eqos", fake_eqos)
+    monkeypatch.setattr(ctle, "run_transient", refuse("the full-swing transient"))
+    if value is None:
+        monkeypatch.delenv("RX16_CTLE_SCOPE", raising=False)
+    else:
+        monkeypatch.setenv("RX16_CTLE_SCOPE", value)
+    ctle.main()
+    output = capsys.readouterr().out
+    print(output)
+    printed = ngspice.figures(output)
+    assert calls == [("ac", ("precharged", "evaluating"), tuple(ctle.CODES))]
+    assert list(printed) == [*(f"boost_db_code{code}" for code in ctle.CODES), "boost_max_db", "boost_min_db",
+                             "output_cm_min_v", "output_cm_max_v", "eqos_step_mv", "eqos_range_mv",
+                             "eqos_step_max_mv", "eqos_cm_drop_mv", "cpu_s"]
+    assert printed["boost_max_db"] == pytest.approx(20 * math.log10(3.2), abs=0.01)
+    assert printed["boost_min_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+    assert "full-swing" not in output
+
+
+def fake_transient(env, folder):
+    """Square bits with no delay: 400 mVppd into cell 0, 600 mVppd out of every cell, 3.ninput_n the worst device."""
+    bits = [int(bit) for bit in numpy.resize([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0],
+                                             ctle.LEAD_BITS + ctle.PATTERN_BITS)]
+    start = 1e-9
+    time = numpy.arange(0, start + (len(bits) + 1) * ctle.UI, 1e-12)
+    index = numpy.clip(numpy.floor((time - start) / ctle.UI).astype(int), 0, len(bits) - 1)
+    sign = 2.0 * numpy.array(bits)[index] - 1
+    wave = {"time": time}
+    for cell in range(ctle.CELLS):
+        inputs, outputs, sources, tail = ctle.cell_nodes(cell)
+        half = 0.1 if cell == 0 else 0.15
+        wave[f"v({inputs[0]})"], wave[f"v({inputs[1]})"] = 0.45 + half * sign, 0.45 - half * sign
+        wave[f"v({outputs[0]})"], wave[f"v({outputs[1]})"] = 0.45 + 0.15 * sign, 0.45 - 0.15 * sign
+        for node in sources:
+            wave[f"v({node})"] = numpy.full(time.size, 0.2)
+        wave[f"v({tail})"] = numpy.full(time.size, 0.3)
+    operating = {f"vth.{cell}.{device}": 0.25 for cell in range(ctle.CELLS)
+                 for device in ("ninput_p", "ninput_n", "ntail_p", "ntail_n")}
+    operating["vth.3.ninput_n"] = 0.2
+    return operating, wave, bits, start
+
+
+def test_swing_scope_sweeps_one_code_and_runs_the_transient(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    calls = []
+    run_ac = fake_ac(calls)
+
+    def first_cell_gain(env, folder, loadings, codes):
+        operating, response = run_ac(env, folder, loadings, codes)
+        response["precharged", 12]["first_mag"] = numpy.array([3.0, 3.0, 2.0, 1.0])
+        return operating, response
+
+    monkeypatch.setattr(ctle, "run_ac", first_cell_gain)
+    monkeypatch.setattr(ctle, "run_eqos", refuse("the offset DAC"))
+    monkeypatch.setattr(ctle, "run_transient", fake_transient)
+    monkeypatch.setenv("RX16_CTLE_SCOPE", "swing")
+    ctle.main()
+    output = capsys.readouterr().out
+    print(output)
+    printed = ngspice.figures(output)
+    assert calls == [("ac", ("precharged",), (12,))]
+    assert list(printed) == ["first_cell_input_mvppd", "compression_db", "vds_margin_mv", "output_swing_mvppd",
+                             "cpu_s"]
+    assert printed["first_cell_input_mvppd"] == pytest.approx(400, abs=0.05)
+    assert printed["compression_db"] == pytest.approx(20 * math.log10(3 * 0.4 / 0.6), abs=1e-3)
+    assert printed["vds_margin_mv"] == pytest.approx(-100, abs=0.05)
+    assert printed["output_swing_mvppd"] == pytest.approx(600, abs=0.05)
+    assert "least Vds - Vdsat in cell 3.ninput_n" in output
