@@ -23,10 +23,10 @@ PATTERN = 127
 # Largest time step; the edges still set the step where the waveforms move
 TMAX = "5p"
 
-# The boost search starts at SEARCH_START and steps SEARCH_STEP codes the way that the start deck's
-# first post-cursor points: up while it exceeds POST_CURSOR_SPLIT of the main cursor, else down. It
-# goes on while the eye rises, until it falls or meets a rail. The chain compresses, so the tallest
-# full-swing eye lies where the fitted pulse is already over-equalised.
+# Boost search
+# The chain compresses, so the tallest full-swing eye lies where the fitted pulse is already
+# over-equalised. The split lies between the start deck's ratios at tt (-0.104, tallest eye at
+# code 8) and ss_cold (-0.044, tallest at code 12).
 SEARCH_START = 10
 SEARCH_STEP = 2
 POST_CURSOR_SPLIT = -0.07
@@ -275,9 +275,9 @@ def wave_width(pulse):
 def boost_search(env, folder):
     """Boost code with the tallest full-swing eye, its eq_pulse, and the eye of every code run.
 
-    The start code runs first. Its fitted pulse sets the direction, and the search runs the
-    codes that way while the eye rises, so it runs two decks when the start code or its first
-    neighbour is the tallest.
+    The start code runs first. The search steps up when the first post-cursor of its fitted
+    pulse lies above POST_CURSOR_SPLIT of the main cursor and down otherwise, and goes on that
+    way while the eye rises, until it falls or meets a rail. It never runs the other side.
     """
     folder = pathlib.Path(folder)
     pulses = {}
