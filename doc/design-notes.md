@@ -186,6 +186,18 @@ These notes cover the DCO bench and `dco.model_table`. A first version of the pl
 
 **More boost narrows the compressed eye.** On the deck's wave the eye no longer grows with boost: at tt codes 8, 10 and 12 give 322.0, 325.2 and 318.5 mV with widths of 0.66, 0.62 and 0.56 UI, and at ss_cold 315.2, 314.7 and 304.7 mV (0.58, 0.51 and 0.44 UI). The boost search now starts at code 10, runs the codes two either side, and goes on the way the eye rises until it falls or meets a rail, so ss_cold runs four codes and picks 8.
 
+**Boost search from the start deck's post-cursor.** The search above runs three decks at every corner, and one more for every further step that raises the eye. `blocks.boost_search` runs code 10 first and reads the first post-cursor of its fitted pulse at the best phase against the main cursor. When that ratio lies above −0.07 it steps two codes up, otherwise two down, and it goes on while the eye rises, so it never runs the side that the ratio points away from. The chain compresses, so the tallest full-swing eye lies where the fitted pulse is already over-equalised, and the split is negative. These are the model's eq decks at each corner, run by `run.eq_model` and by `blocks.boost_search` through `signoff sim` on commit 4b7e7ff (eyes in mV, CPU s of each whole search):
+
+| Corner | Ratio at code 10 | Code 6 | Code 8 | Code 10 | Code 12 | Pick, old and new | Decks, old and new | CPU s, old and new |
+|---|---|---|---|---|---|---|---|---|
+| tt | −0.104 | 409.9 | 423.2 | 421.8 | | 8, 8 | 3, 3 | 236, 274 |
+| ss_hot | −0.030 | | 265.9 | 269.5 | 267.2 | 10, 10 | 3, 2 | 237, 163 |
+| ss_hot_rclow | −0.009 | | 264.5 | 272.9 | 274.0 | 12, 12 | 3, 2 | 265, 170 |
+| ss_cold | −0.044 | | 435.6 | 442.4 | 449.9 | 12, 12 | 3, 2 | 275, 185 |
+| ff_cold | −0.132 | | 426.5 | 428.4 | 424.0 | 10, 10 | 3, 2 | 305, 212 |
+
+Both searches pick the same code at every corner, and the figures come from the same deck at the chosen code. The new search runs 11 decks over the five corners against 15, and its CPU time fell by 30 to 36% at the four corners where it ran two decks. At tt both ran the same three decks, and the new run read 16% more CPU time, which is how far the machine's load moves it. At tt the ratio lies 0.034 below the split and at ss_cold 0.026 above it, and those are the two corners where the direction decides the pick. A first pick from the small-signal response does not work on this chain. An AC deck of channel, chain and the sampler bank (phases 0 to 3 evaluating), swept at the harmonics of one PRBS7 period and turned into a periodic pulse and a linear eye for every code, put the tallest linear eye at code 5 at tt (418.9 mV) and 33.8 mV at code 12 (AC deck on the netlists of commit a1b2140, 40 CPU s, not kept). Its linear main cursor at code 12 is 877 mV, which the chain limits, so it ranks the codes as an unlimited chain would.
+
 **Model and lane settle at different places of the vote plateau.** The bang-bang votes of the tt wave balance over a plateau from about +0.17 to +0.27 UI after the best instant, and the lane's own waveform gives the same plateau within 0.02 UI. The eye falls from 276 to 206 mV across it at tt. The model's loop settled at its late side (+0.282 UI) and the lane's at its early side (+0.196 UI), so the eye at the model loop's own instants stood 26.8% below the lane's, although the two waveforms agree. `lane.model_eye_error_pct` now compares the lane's eye with the model's eye at the lane's own decision instants, placed on the model's bit grid by its data delay, which is the same sampling instant for both. The bench prints the old comparison as `model_tracked_eye_error_pct`, and the distance of the lane's mean phase from the model's lock phase as `lock_phase_error_ui`. This is the fourth attempt on the row, after the three above. In lane bench runs on the model and deck code of commit a10928c (schematic) it read 3.4% at tt and 1.6% at ss_hot, and 1.2% at ss_cold in a run that differed only by the lane's 5 ps step.
 
 **The lane's ring held at code 0 through the operating point.** `d_cosim` gives its outputs as zero in the operating point, so the set band and fine bits of the trained code started off and their plates at the wrong level. The lane deck now ORs each set bit of the trained band and fine codes with a hold that falls when the reset ends, while the logic already shows its presets. With it the ss_hot lane compared 127 bits with no errors, against 2 before, and the first clock run landed within a code at tt, ss_hot and ss_cold.
@@ -318,6 +330,16 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 The lane now runs at 3 ps, where no figure moved by more than its spread between corners. At 4 ps the eye fell by 4% and the first clock run missed its code window, so 4 ps saves nothing. The lane deck also failed to use KLU, which every other deck uses. With KLU the ss_hot lane deck at 3 ps gives the same waveforms within 0.2 µV and the same clock edges for 342 CPU s against 375 CPU s.
 
 **Clock run refused at ff_cold.** At 3 ps the ff_cold lane stopped with "the ring still moves in the clock run", its last window 157 ppm from the one before. The DCO periods of that run repeat 250.065, 249.960 and 249.982 ps, because 3 ps steps beat with a 250 ps period every three periods, and a window of two periods cannot average that out. Windows of four periods read −9 ppm on that run, but in the first whole CI run the ss_hot_rclow clock run read 141 ppm, because its earlier window reached into the first half nanosecond, where the ring still settled, and in the next run, with the clock run lengthened to 3 ns, the ff_cold clock run read 112 ppm, because four periods do not hold whole cycles of the beat. A window now holds six periods, which cancel both the beat and the divider's alternation of about 0.4 ps between periods, and the clock run lasts 4 ns, so both windows miss its first nanosecond. In the CI run of commit 6625d89 the five clock runs then read −1.7 to +14.5 ppm, and every lane compared 127 bits with no errors.
+
+**ctle full-swing transient outside CI.** No row binds the ctle bench's compression and least Vds − Vdsat, so the CI bench now runs only the boost sweep with both sampler loadings and the offset DAC, and prints every other figure as before. `make ctle-swing` runs the bench with `RX16_CTLE_SCOPE=swing` at ss_hot, ss_hot_rclow and ss_cold, two at a time, each into its own folder under `build/signoff/ctle_swing`, and writes `summary.txt` with the commit. The scope takes the first cell's gain from a small-signal sweep of code 12 with precharged samplers and then runs the full-swing transient, which now solves with KLU at a 3 ps largest step. At ss_hot_rclow with KLU the transient gave 2.723 dB and −27.73 mV at 1 ps, 2.718 dB and −27.73 mV at 2 ps and 2.709 dB and −27.72 mV at 3 ps, for 133, 98 and 67 CPU s of the scope (its code on the netlists of commit a1b2140, with only the step and the solver changed). The bench at 1 ps without KLU gave 2.723 dB and −27.73 mV there, and the CI bench at ss_hot_rclow fell from 253 to 49 CPU s with the same boost, common-mode and DAC figures (`signoff sim -j 1 --out build/signoff/ctle_before signoff/rx16.toml ctle --corner ss_hot_rclow` on commit a1b2140, and the same command on commit 048f53c). The target's run on commit 9c502fe (`make ctle-swing`, schematic) gave these figures, against the CI run of commit 3df44a7 at a 1 ps step without KLU:
+
+| Corner | Compression (dB) | Least Vds − Vdsat (mV) | First cell input (mVppd) | Chain output (mVppd) | CPU s |
+|---|---|---|---|---|---|
+| ss_hot | 1.758 (1.762) | −115.0 (−114.9) | 515.1 (514.7) | 809.4 (809.3) | 65 |
+| ss_hot_rclow | 2.709 (2.723) | −27.72 (−27.73) | 404.5 (404.2) | 665.0 (664.7) | 68 |
+| ss_cold | 1.834 (1.839) | −145.4 (−145.3) | 515.1 (514.7) | 880.3 (880.2) | 93 |
+
+The CI run's figures are in brackets. The whole target took about 230 CPU s and 2 minutes 41 s of wall time.
 
 **DCO bench.** Most of the DCO bench's 559 CPU s at tt went to reruns. A crossing taken on a straight line between samples moved a one-cycle window by 10 to 40 ppm, which the 5 ppm residual test read as a ring still settling, and each supply run started its tail mirrors 400 ppm off and was refused up to three times. The crossings are now taken on a cubic through two samples either side, the table runs take a fiftieth of the period, each supply run leaves the tail mirrors to the operating point, and every run from a settled state guesses the bias block's nets with `.nodeset`, which saves the gmin stepping of its operating point. The bench then cost 192 CPU s at tt and 131 CPU s at ss_hot, and every fine step at tt moved by at most 5.6 ppm. At ss_hot `fine_step_ppm` rose from 419.5 to 427.7 ppm, because the old run accepted band 31 at fine 255 on its third attempt with 7.5 ppm still to come.
 
