@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift ctle-swing record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary model logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift ctle-swing ctle-swing-summary record loop-gains clean
 
 all: cosim
 
@@ -106,28 +106,39 @@ SWING_CORNERS := ss_hot ss_hot_rclow ss_cold
 SWING_COMMIT := $(shell git describe --always --dirty)
 SWING_FIGURES := first_cell_input_mvppd compression_db vds_margin_mv output_swing_mvppd cpu_s
 
+define ctle_swing_summary
+@summary=$(SWING_RUN)/summary.txt; \
+mkdir -p $(SWING_RUN); \
+status=0; \
+commit=$$(cat $(SWING_RUN)/commit 2>/dev/null) || { commit="unknown"; status=1; }; \
+echo "ctle full-swing PRBS7 at code 12, commit $$commit, schematic" > $$summary; \
+for corner in $(SWING_CORNERS); do \
+	log=$(SWING_RUN)/$$corner/spec/ctle/$$corner/command.log; \
+	if ! test -f $$log; then echo "$$corner: $$log is missing" >> $$summary; status=1; continue; fi; \
+	failure=$$(grep '^ctle: failed' $$log); \
+	if test -n "$$failure"; then echo "$$corner: $$failure" >> $$summary; status=1; fi; \
+	for name in $(SWING_FIGURES); do \
+		if line=$$(grep -m 1 "^$$name = " $$log); then echo "$$corner: $$line" >> $$summary; \
+		else echo "$$corner: no $$name" >> $$summary; status=1; fi; \
+	done; \
+done; \
+echo "ctle-swing: summary in $$summary"; \
+cat $$summary; \
+exit $$status
+endef
+
 ctle-swing: deps
 	rm -rf $(SWING_RUN)
 	mkdir -p $(SWING_RUN)
+	echo $(SWING_COMMIT) > $(SWING_RUN)/commit
 	@echo "ctle-swing: full-swing PRBS7 at $(SWING_CORNERS), two at a time, console in $(SWING_RUN)/CORNER.log"
 	printf '%s\n' $(SWING_CORNERS) | xargs -P 2 -I {} sh -c \
 		'echo "ctle-swing: {} started"; RX16_CTLE_SCOPE=swing $(SIGNOFF) sim -j 1 --out $(SWING_RUN)/{} $(CONFIG) ctle --corner {} > $(SWING_RUN)/{}.log 2>&1; echo "ctle-swing: {} done"'
-	@summary=$(SWING_RUN)/summary.txt; \
-	echo "ctle full-swing PRBS7 at code 12, commit $(SWING_COMMIT), schematic" > $$summary; \
-	status=0; \
-	for corner in $(SWING_CORNERS); do \
-		log=$(SWING_RUN)/$$corner/spec/ctle/$$corner/command.log; \
-		if ! test -f $$log; then echo "$$corner: $$log is missing" >> $$summary; status=1; continue; fi; \
-		failure=$$(grep '^ctle: failed' $$log); \
-		if test -n "$$failure"; then echo "$$corner: $$failure" >> $$summary; status=1; fi; \
-		for name in $(SWING_FIGURES); do \
-			if line=$$(grep -m 1 "^$$name = " $$log); then echo "$$corner: $$line" >> $$summary; \
-			else echo "$$corner: no $$name" >> $$summary; status=1; fi; \
-		done; \
-	done; \
-	echo "ctle-swing: summary in $$summary"; \
-	cat $$summary; \
-	exit $$status
+	$(ctle_swing_summary)
+
+# Summarise the last full-swing run again, with the commit that it ran on
+ctle-swing-summary:
+	$(ctle_swing_summary)
 
 # Choose the CDR loop gains from runs of the logic on the link model
 loop-gains: deps

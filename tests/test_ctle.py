@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import subprocess
 
 import numpy
 import pytest
@@ -10,7 +11,8 @@ from benches import ctle
 from model import boost, ngspice
 from tests.deck_checks import check_operating_point
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 ENVIRONMENT = {"header": "header.spice", "netlist": "netlist.sp", "vdd": 0.7}
 
 
@@ -585,3 +587,61 @@ def test_swing_scope_sweeps_one_code_and_runs_the_transient(monkeypatch, tmp_pat
     assert printed["vds_margin_mv"] == pytest.approx(-100, abs=0.05)
     assert printed["output_swing_mvppd"] == pytest.approx(600, abs=0.05)
     assert "least Vds - Vdsat in cell 3.ninput_n" in output
+
+
+# Summary of the ctle-swing target
+
+SWING_CORNERS = ("ss_hot", "ss_hot_rclow", "ss_cold")
+SWING_FIGURES = {"first_cell_input_mvppd": "515.1", "compression_db": "1.758", "vds_margin_mv": "-115",
+                 "output_swing_mvppd": "809.4", "cpu_s": "65"}
+
+
+def swing_summary(folder, consoles, commit="9c502fe"):
+    """Write each corner's bench console into a ctle-swing run folder and run the summary target on it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if commit is not None:
+        (folder / "commit").write_text(commit + "\n")
+    for corner, lines in consoles.items():
+        log = folder / corner / "spec" / "ctle" / corner / "command.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text("".join(line + "\n" for line in lines))
+    result = subprocess.run(["make", "-s", "-C", str(ROOT), "ctle-swing-summary", f"SWING_RUN={folder}"],
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def whole_console():
+    return ["ctle: full-swing PRBS7 at code 12 through the channel", "ctle: cell 0 least Vds - Vdsat -115.0 mV",
+            *(f"{name} = {value}" for name, value in SWING_FIGURES.items())]
+
+
+def test_swing_summary_keeps_every_figure_of_every_corner(tmp_path):
+    result = swing_summary(tmp_path, {corner: whole_console() for corner in SWING_CORNERS})
+    assert result.returncode == 0
+    lines = (tmp_path / "summary.txt").read_text().splitlines()
+    assert lines[0] == "ctle full-swing PRBS7 at code 12, commit 9c502fe, schematic"
+    assert lines[1:] == [f"{corner}: {name} = {value}" for corner in SWING_CORNERS
+                         for name, value in SWING_FIGURES.items()]
+
+
+def test_swing_summary_records_a_failed_corner_and_fails(tmp_path):
+    consoles = {corner: whole_console() for corner in SWING_CORNERS}
+    consoles["ss_cold"] = ["ctle: full-swing PRBS7 at code 12 through the channel",
+                           "ctle: failed: ctle_tran.sp stopped at 5e-09 s before 1.1e-08 s"]
+    result = swing_summary(tmp_path, consoles)
+    assert result.returncode != 0
+    summary = (tmp_path / "summary.txt").read_text()
+    assert "ss_cold: ctle: failed: ctle_tran.sp stopped" in summary and "ss_cold: no compression_db" in summary
+
+
+def test_swing_summary_fails_a_missing_figure_console_or_commit(tmp_path):
+    consoles = {corner: whole_console() for corner in SWING_CORNERS}
+    consoles["ss_hot_rclow"] = [line for line in consoles["ss_hot_rclow"] if not line.startswith("vds_margin_mv")]
+    short = swing_summary(tmp_path / "short", consoles)
+    assert short.returncode != 0 and "ss_hot_rclow: no vds_margin_mv" in short.stdout
+    absent = swing_summary(tmp_path / "absent", {corner: whole_console() for corner in SWING_CORNERS[:2]})
+    assert absent.returncode != 0 and "ss_cold/command.log is missing" in absent.stdout
+    unknown = swing_summary(tmp_path / "unknown", {corner: whole_console() for corner in SWING_CORNERS},
+                            commit=None)
+    assert unknown.returncode != 0 and "commit unknown" in unknown.stdout
