@@ -331,15 +331,15 @@ The lane now runs at 3 ps, where no figure moved by more than its spread between
 
 **Clock run refused at ff_cold.** At 3 ps the ff_cold lane stopped with "the ring still moves in the clock run", its last window 157 ppm from the one before. The DCO periods of that run repeat 250.065, 249.960 and 249.982 ps, because 3 ps steps beat with a 250 ps period every three periods, and a window of two periods cannot average that out. Windows of four periods read −9 ppm on that run, but in the first whole CI run the ss_hot_rclow clock run read 141 ppm, because its earlier window reached into the first half nanosecond, where the ring still settled, and in the next run, with the clock run lengthened to 3 ns, the ff_cold clock run read 112 ppm, because four periods do not hold whole cycles of the beat. A window now holds six periods, which cancel both the beat and the divider's alternation of about 0.4 ps between periods, and the clock run lasts 4 ns, so both windows miss its first nanosecond. In the CI run of commit 6625d89 the five clock runs then read −1.7 to +14.5 ppm, and every lane compared 127 bits with no errors.
 
-**ctle full-swing transient outside CI.** No row binds the ctle bench's compression and least Vds − Vdsat, so the CI bench now runs only the boost sweep with both sampler loadings and the offset DAC, and prints every other figure as before. `make ctle-swing` runs the bench with `RX16_CTLE_SCOPE=swing` at ss_hot, ss_hot_rclow and ss_cold, two at a time, each into its own folder under `build/signoff/ctle_swing`, and writes `summary.txt` with the commit. The scope takes the first cell's gain from a small-signal sweep of code 12 with precharged samplers and then runs the full-swing transient, which now solves with KLU at a 3 ps largest step. At ss_hot_rclow with KLU the transient gave 2.723 dB and −27.73 mV at 1 ps, 2.718 dB and −27.73 mV at 2 ps and 2.709 dB and −27.72 mV at 3 ps, for 133, 98 and 67 CPU s of the scope (its code on the netlists of commit a1b2140, with only the step and the solver changed). The bench at 1 ps without KLU gave 2.723 dB and −27.73 mV there, and the CI bench at ss_hot_rclow fell from 253 to 49 CPU s with the same boost, common-mode and DAC figures (`signoff sim -j 1 --out build/signoff/ctle_before signoff/rx16.toml ctle --corner ss_hot_rclow` on commit a1b2140, and the same command on commit 048f53c). The target's run on commit 9c502fe (`make ctle-swing`, schematic) gave these figures, against the CI run of commit 3df44a7 at a 1 ps step without KLU:
+**ctle full-swing transient outside CI.** No row binds the ctle bench's compression and least Vds − Vdsat, so the CI bench now runs only the boost sweep with both sampler loadings and the offset DAC, and prints every other figure as before. `make ctle-swing` runs the bench with `RX16_CTLE_SCOPE=swing` at ss_hot, ss_hot_rclow and ss_cold, two at a time, each into its own folder under `build/signoff/ctle_swing`, and writes `summary.txt` with the commit that it ran on. `make ctle-swing-summary` writes it again from the last run. The scope takes the first cell's gain from a small-signal sweep of code 12 with precharged samplers and then runs the full-swing transient, which now solves with KLU at a 3 ps largest step. At ss_hot_rclow with KLU the transient gave 2.723 dB and −27.73 mV at 1 ps, 2.718 dB and −27.73 mV at 2 ps and 2.709 dB and −27.72 mV at 3 ps, for 133, 98 and 67 CPU s of the scope (its code on the netlists of commit a1b2140, with only the step and the solver changed). The bench at 1 ps without KLU gave 2.723 dB and −27.73 mV there, and the CI bench at ss_hot_rclow fell from 253 to 49 CPU s with the same boost, common-mode and DAC figures (`signoff sim -j 1 --out build/signoff/ctle_before signoff/rx16.toml ctle --corner ss_hot_rclow` on commit a1b2140, and the same command on commit 048f53c). The target's run on commit a01bee2 (`make ctle-swing`, schematic) gave these figures, against the CI run of commit 3df44a7 at a 1 ps step without KLU:
 
 | Corner | Compression (dB) | Least Vds − Vdsat (mV) | First cell input (mVppd) | Chain output (mVppd) | CPU s |
 |---|---|---|---|---|---|
-| ss_hot | 1.758 (1.762) | −115.0 (−114.9) | 515.1 (514.7) | 809.4 (809.3) | 65 |
-| ss_hot_rclow | 2.709 (2.723) | −27.72 (−27.73) | 404.5 (404.2) | 665.0 (664.7) | 68 |
-| ss_cold | 1.834 (1.839) | −145.4 (−145.3) | 515.1 (514.7) | 880.3 (880.2) | 93 |
+| ss_hot | 1.758 (1.762) | −115.0 (−114.9) | 515.1 (514.7) | 809.4 (809.3) | 74 |
+| ss_hot_rclow | 2.709 (2.723) | −27.72 (−27.73) | 404.5 (404.2) | 665.0 (664.7) | 67 |
+| ss_cold | 1.834 (1.839) | −145.4 (−145.3) | 515.1 (514.7) | 880.3 (880.2) | 78 |
 
-The CI run's figures are in brackets. The whole target took about 230 CPU s and 2 minutes 41 s of wall time.
+The CI run's figures are in brackets. The whole target took about 224 CPU s and 2 minutes 28 s of wall time.
 
 **DCO bench.** Most of the DCO bench's 559 CPU s at tt went to reruns. A crossing taken on a straight line between samples moved a one-cycle window by 10 to 40 ppm, which the 5 ppm residual test read as a ring still settling, and each supply run started its tail mirrors 400 ppm off and was refused up to three times. The crossings are now taken on a cubic through two samples either side, the table runs take a fiftieth of the period, each supply run leaves the tail mirrors to the operating point, and every run from a settled state guesses the bias block's nets with `.nodeset`, which saves the gmin stepping of its operating point. The bench then cost 192 CPU s at tt and 131 CPU s at ss_hot, and every fine step at tt moved by at most 5.6 ppm. At ss_hot `fine_step_ppm` rose from 419.5 to 427.7 ppm, because the old run accepted band 31 at fine 255 on its third attempt with 7.5 ppm still to come.
 
