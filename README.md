@@ -105,7 +105,7 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
 | `tests/` | the project's tests, with the cocotb logic bench in `tests/logic/` and the Icarus benches in `tests/rtl/` |
 
-You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration`, `model` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`).
+You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration`, `model` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`). `make ctle-swing` runs the ctle bench's full-swing transient at ss_hot, ss_hot_rclow and ss_cold outside CI, two at a time, and writes the chain's compression and its least Vds − Vdsat with the commit to `build/signoff/ctle_swing/summary.txt`.
 
 ## Sampler bench
 
