@@ -24,6 +24,14 @@ PATTERN = 127
 # Largest time step; the edges still set the step where the waveforms move
 TMAX = "5p"
 
+# Boost search
+# The chain compresses, so the tallest full-swing eye lies where the fitted pulse is already
+# over-equalised. The split lies between the start deck's ratios at tt (-0.104, tallest eye at
+# code 8) and ss_cold (-0.044, tallest at code 12).
+SEARCH_START = 10
+SEARCH_STEP = 2
+POST_CURSOR_SPLIT = -0.07
+
 # Sampler clocks
 PHASES = 8
 CLOCK_PERIOD = 4 * UI
@@ -239,3 +247,65 @@ def sampling_offset(rises, best):
     # Average on the circle, so offsets near half a UI do not cancel
     angle = np.angle(np.mean(np.exp(2j * np.pi * folded / UI)))
     return float(angle / (2 * np.pi) * UI)
+
+
+def post_cursor_ratio(pulse):
+    """First post-cursor over the main cursor of an eq deck's fitted pulse, at its best phase."""
+    response = np.asarray(pulse["response"], float)
+    main, best = pulse["main"], pulse["best"]
+    if response.ndim != 2 or not 0 <= main < response.shape[0] - 1 or not 0 <= best < response.shape[1]:
+        raise measure.MeasurementError("the pulse response has no first post-cursor at its best phase")
+    cursors = response[main:main + 2, best]
+    if not np.all(np.isfinite(cursors)) or cursors[0] <= 0:
+        raise measure.MeasurementError("the pulse response's main cursor is not a positive number")
+    return float(cursors[1] / cursors[0])
+
+
+def search_direction(ratio):
+    """+1 to raise the boost from the start code, -1 to lower it, from the start deck's post-cursor ratio."""
+    if not np.isfinite(ratio):
+        raise measure.MeasurementError("the post-cursor ratio is not a number")
+    return 1 if ratio > POST_CURSOR_SPLIT else -1
+
+
+def wave_width(pulse):
+    """Open width (UI) of the eye curve of an eq deck's wave."""
+    return link.eye_width(pulse["curve"], step=UI / bitlink.WAVE_RESOLUTION)
+
+
+def boost_search(env, folder):
+    """Boost code with the tallest full-swing eye, its eq_pulse, and the eye of every code run.
+
+    The start code runs first. The search steps first up when the first post-cursor of its fitted
+    pulse lies above POST_CURSOR_SPLIT of the main cursor and down otherwise, and goes on that way
+    while the eye rises. When the first step does not raise the eye, it steps the other way in the
+    same manner, so the post-cursor only orders the search and the tallest eye always has a lower
+    eye or a rail on each side.
+    """
+    folder = pathlib.Path(folder)
+    pulses = {}
+
+    def run(code):
+        pulse = eq_pulse(env, folder, code)
+        pulses[code] = pulse
+        print(f"model: boost {code} eye {pulse['height'] * 1e3:.1f} mV (superposed pulses "
+              f"{pulse['linear_height'] * 1e3:.1f} mV), width {wave_width(pulse):.3f} UI, "
+              f"swing {pulse['swing'] * 1e3:.0f} mVppd, delay {pulse['delay'] * 1e12:.1f} ps, "
+              f"post-cursor {post_cursor_ratio(pulse):+.3f} of the main", flush=True)
+        return pulse["height"]
+
+    # Step from the start code while the eye rises, the way the post-cursor points first
+    run(SEARCH_START)
+    first = SEARCH_STEP * search_direction(post_cursor_ratio(pulses[SEARCH_START]))
+    for step in (first, -first):
+        code = SEARCH_START
+        while code + step in boost.CODES and code + step not in pulses:
+            if run(code + step) <= pulses[code]["height"]:
+                break
+            code += step
+        if code != SEARCH_START:
+            break
+
+    eyes = {each: pulse["height"] for each, pulse in pulses.items()}
+    best = link.pick_boost(eyes)
+    return best, pulses[best], eyes

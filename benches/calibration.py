@@ -7,8 +7,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import sampler  # noqa: E402
-from benches.lane import BOOST_START, SAMPLER_NOISE, lane_case, lock_cases, lock_figures, run_bench, rx_digital  # noqa: E402
+from benches import blocks, sampler  # noqa: E402
+from benches.lane import SAMPLER_NOISE, lane_case, lock_cases, lock_figures, run_bench, rx_digital  # noqa: E402
 from benches.launch import GAINS  # noqa: E402
 from model import bitlink, training  # noqa: E402
 
@@ -38,8 +38,8 @@ def calibrate(env):
     figures, cases = calibration_steps(env)
     folder = env["dir"] / "training"
     simulator, build = rx_digital(folder)
-    plan = {"boost": BOOST_START, **GAINS, "figures": figures, "cases": cases}
-    print(f"training: {len(cases)} cases at boost {BOOST_START}", flush=True)
+    plan = {"boost": blocks.SEARCH_START, **GAINS, "figures": figures, "cases": cases}
+    print(f"training: {len(cases)} cases at boost {blocks.SEARCH_START}", flush=True)
     locks = lock_figures(training.run(simulator, folder, plan, build_dir=build), len(cases))
     return {"lock_time_us": locks["lock_time_us"], "cases": locks["lock_cases"],
             "trim_step_mv": figures["trim_step"] * 1e3}

@@ -21,12 +21,6 @@ from benches.lane_measure import (COMPARE_BITS, UI, BenchError, lane_bits, lane_
 from benches.launch import GAINS, RESET_RELEASE, TARGET, trained_codes  # noqa: E402
 from model import bitlink, link, training  # noqa: E402
 
-# The boost search starts at BOOST_START, runs the codes BOOST_STEP either side, and goes on the
-# way the eye rises until it falls or meets a rail; the chain compresses more at higher boost.
-BOOST_START = 10
-BOOST_STEP = 2
-BOOST_RAILS = (0, 12)
-
 # Lock cases: the rate placed at fine 128 of every band, with the transmitter off by each offset
 LOCK_FINE = 128
 LOCK_PPM = (-300, 0, 300)
@@ -48,43 +42,9 @@ LANE_ROW_FIGURES = ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_p
 MODEL_FIGURES = ("ber_log10", "model_tracked_eye_mv", "model_lock_phase_eye_mv", "lock_phase_ui", "band", "fine")
 
 
-def boost_codes(eyes):
-    """Next boost code to run, or None once the tallest eye has a lower eye or a rail on each side.
-
-    eyes maps each code run so far to its eye height.
-    """
-    if not eyes:
-        return BOOST_START
-    best = link.pick_boost(eyes)
-    for code in (best - BOOST_STEP, best + BOOST_STEP):
-        if BOOST_RAILS[0] <= code <= BOOST_RAILS[1] and code not in eyes:
-            return code
-    return None
-
-
-def eq_model(env, folder):
-    """The eq deck's wave at the boost codes that the search runs, and the code with the tallest eye."""
-    pulses, eyes = {}, {}
-    code = boost_codes(eyes)
-    while code is not None:
-        pulse = blocks.eq_pulse(env, folder, code)
-        pulses[code], eyes[code] = pulse, pulse["height"]
-        print(f"model: boost {code} eye {pulse['height'] * 1e3:.1f} mV (superposed pulses "
-              f"{pulse['linear_height'] * 1e3:.1f} mV), width {wave_width(pulse):.3f} UI, "
-              f"swing {pulse['swing'] * 1e3:.0f} mVppd, delay {pulse['delay'] * 1e12:.1f} ps", flush=True)
-        code = boost_codes(eyes)
-    code = link.pick_boost(eyes)
-    return code, pulses[code]
-
-
-def wave_width(pulse):
-    """Open width (UI) of the eye curve of an eq deck's wave."""
-    return link.eye_width(pulse["curve"], step=UI / bitlink.WAVE_RESOLUTION)
-
-
 def data_path_runs(env, folder):
     """The eq chain's wave at the chosen boost, the sampler figures and the eqos step at the corner."""
-    boost, pulse = eq_model(env, folder / "eq")
+    boost, pulse, _ = blocks.boost_search(env, folder / "eq")
     samplers = sampler.model_figures(env, folder / "sampler")
     decision_delay, after = samplers["decision_delay"], samplers["decision_after"]
     print(f"model: the sampler decides {decision_delay * 1e12:.2f} ps after its clock's 50% crossing "
@@ -264,7 +224,7 @@ def model_figures(found):
                "model_lock_phase_eye_mv": found["phase_height"] * 1e3,
                "model_best_eye_mv": found["pulse"]["height"] * 1e3,
                "model_linear_eye_mv": found["pulse"]["linear_height"] * 1e3,
-               "model_eye_width_ui": wave_width(found["pulse"]), "boost": found["boost"],
+               "model_eye_width_ui": blocks.wave_width(found["pulse"]), "boost": found["boost"],
                "band": found["band"], "fine": found["fine"], "lock_phase_ui": found["lock_phase"],
                "data_delay_ps": found["data_delay"] * 1e12, "decision_delay_ps": found["decision_delay"] * 1e12}
     return figures

@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import subprocess
 
 import numpy
 import pytest
@@ -11,7 +12,8 @@ from benches import ngspice
 from model import boost
 from tests.deck_checks import check_operating_point
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 ENVIRONMENT = {"header": "header.spice", "netlist": "netlist.sp", "vdd": 0.7}
 
 
@@ -352,6 +354,14 @@ def test_transient_deck_operating_point():
     assert start < stop
 
 
+def test_transient_deck_solves_with_klu_at_its_largest_step():
+    print("transient deck: KLU before the op and the run, 3 ps largest step")
+    text, _, _, stop = ctle.transient_deck(ENVIRONMENT)
+    control = text.split(".control")[1].splitlines()
+    assert control.index("option klu") < control.index("op") < control.index("run")
+    assert f".tran 3e-12 {stop} 0 3e-12" in text.splitlines()
+
+
 # Offset DAC
 
 def test_eqos_bits_in_twos_complement():
@@ -452,3 +462,187 @@ def test_model_eqos_returns_the_signed_step(tmp_path, monkeypatch):
         text = f"eqos_level.0 = {-sign * 0.0945}\neqos_cm.0 = 0.45\neqos_level.1 = {sign * 0.0945}\neqos_cm.1 = 0.45\n"
         monkeypatch.setattr(ngspice, "run", lambda deck, folder, text=text: text)
         assert ctle.model_eqos(environment, tmp_path) == pytest.approx(sign * 3e-3)
+
+
+# Scope
+
+def test_scope_from_the_environment():
+    assert ctle.bench_scope({}) is None
+    assert ctle.bench_scope({"RX16_CTLE_SCOPE": ""}) is None
+    assert ctle.bench_scope({"RX16_CTLE_SCOPE": "swing"}) == "swing"
+    for value in ("Swing", " swing", "transient", "all"):
+        with pytest.raises(ValueError, match="RX16_CTLE_SCOPE"):
+            ctle.bench_scope({"RX16_CTLE_SCOPE": value})
+
+
+def bench_environment(monkeypatch, tmp_path):
+    environment = {**ENVIRONMENT, "corner": "ss_hot", "dir": tmp_path, "temp": 85.0}
+    monkeypatch.setattr(ngspice, "environment", lambda: environment)
+    return environment
+
+
+def refuse(name):
+    def run(*args, **kwargs):
+        pytest.fail(f"the bench ran {name}")
+    return run
+
+
+def test_a_bad_scope_fails_before_any_run(monkeypatch, tmp_path):
+    print("RX16_CTLE_SCOPE=transient stops the bench before a deck")
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(ngspice, "run", refuse("a deck"))
+    monkeypatch.setenv("RX16_CTLE_SCOPE", "transient")
+    with pytest.raises(ValueError, match="'transient'"):
+        ctle.main()
+
+
+def fake_ac(calls):
+    def run_ac(env, folder, loadings=tuple(ctle.LOADINGS), codes=ctle.CODES):
+        calls.append(("ac", tuple(loadings), tuple(codes)))
+        frequency = numpy.array([1e6, 1e9, 8e9, 20e9])
+        response = {}
+        for loading in loadings:
+            for code in codes:
+                chain = numpy.array([1.0, 1.0, 2.0 + code / 10, 1.0])
+                response[loading, code] = {"frequency": frequency, "chain_re": chain, "chain_im": 0 * chain,
+                                           "first_mag": numpy.array([1.5, 1.5, 2.0, 1.0])}
+        operating = {f"cm.{loading}.{cell}": 0.45 for loading in ctle.LOADINGS for cell in range(ctle.CELLS)}
+        return operating, response
+    return run_ac
+
+
+def fake_eqos(env, folder, codes):
+    return {code: 2e-3 * (code + 0.5) for code in codes}, {code: 0.45 - abs(code) * 1e-4 for code in codes}
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_ci_bench_prints_the_boost_rows_and_runs_no_transient(monkeypatch, tmp_path, capsys, value):
+    bench_environment(monkeypatch, tmp_path)
+    calls = []
+    monkeypatch.setattr(ctle, "run_ac", fake_ac(calls))
+    monkeypatch.setattr(ctle, "run_eqos", fake_eqos)
+    monkeypatch.setattr(ctle, "run_transient", refuse("the full-swing transient"))
+    if value is None:
+        monkeypatch.delenv("RX16_CTLE_SCOPE", raising=False)
+    else:
+        monkeypatch.setenv("RX16_CTLE_SCOPE", value)
+    ctle.main()
+    output = capsys.readouterr().out
+    print(output)
+    printed = ngspice.figures(output)
+    assert calls == [("ac", ("precharged", "evaluating"), tuple(ctle.CODES))]
+    assert list(printed) == [*(f"boost_db_code{code}" for code in ctle.CODES), "boost_max_db", "boost_min_db",
+                             "output_cm_min_v", "output_cm_max_v", "eqos_step_mv", "eqos_range_mv",
+                             "eqos_step_max_mv", "eqos_cm_drop_mv", "cpu_s"]
+    assert printed["boost_max_db"] == pytest.approx(20 * math.log10(3.2), abs=0.01)
+    assert printed["boost_min_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+    assert "full-swing" not in output
+
+
+def fake_transient(env, folder):
+    """Square bits with no delay: 400 mVppd into cell 0, 600 mVppd out of every cell, 3.ninput_n the worst device."""
+    bits = [int(bit) for bit in numpy.resize([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0],
+                                             ctle.LEAD_BITS + ctle.PATTERN_BITS)]
+    start = 1e-9
+    time = numpy.arange(0, start + (len(bits) + 1) * ctle.UI, 1e-12)
+    index = numpy.clip(numpy.floor((time - start) / ctle.UI).astype(int), 0, len(bits) - 1)
+    sign = 2.0 * numpy.array(bits)[index] - 1
+    wave = {"time": time}
+    for cell in range(ctle.CELLS):
+        inputs, outputs, sources, tail = ctle.cell_nodes(cell)
+        half = 0.1 if cell == 0 else 0.15
+        wave[f"v({inputs[0]})"], wave[f"v({inputs[1]})"] = 0.45 + half * sign, 0.45 - half * sign
+        wave[f"v({outputs[0]})"], wave[f"v({outputs[1]})"] = 0.45 + 0.15 * sign, 0.45 - 0.15 * sign
+        for node in sources:
+            wave[f"v({node})"] = numpy.full(time.size, 0.2)
+        wave[f"v({tail})"] = numpy.full(time.size, 0.3)
+    operating = {f"vth.{cell}.{device}": 0.25 for cell in range(ctle.CELLS)
+                 for device in ("ninput_p", "ninput_n", "ntail_p", "ntail_n")}
+    operating["vth.3.ninput_n"] = 0.2
+    return operating, wave, bits, start
+
+
+def test_swing_scope_sweeps_one_code_and_runs_the_transient(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    calls = []
+    run_ac = fake_ac(calls)
+
+    def first_cell_gain(env, folder, loadings, codes):
+        operating, response = run_ac(env, folder, loadings, codes)
+        response["precharged", 12]["first_mag"] = numpy.array([3.0, 3.0, 2.0, 1.0])
+        return operating, response
+
+    monkeypatch.setattr(ctle, "run_ac", first_cell_gain)
+    monkeypatch.setattr(ctle, "run_eqos", refuse("the offset DAC"))
+    monkeypatch.setattr(ctle, "run_transient", fake_transient)
+    monkeypatch.setenv("RX16_CTLE_SCOPE", "swing")
+    ctle.main()
+    output = capsys.readouterr().out
+    print(output)
+    printed = ngspice.figures(output)
+    assert calls == [("ac", ("precharged",), (12,))]
+    assert list(printed) == ["first_cell_input_mvppd", "compression_db", "vds_margin_mv", "output_swing_mvppd",
+                             "cpu_s"]
+    assert printed["first_cell_input_mvppd"] == pytest.approx(400, abs=0.05)
+    assert printed["compression_db"] == pytest.approx(20 * math.log10(3 * 0.4 / 0.6), abs=1e-3)
+    assert printed["vds_margin_mv"] == pytest.approx(-100, abs=0.05)
+    assert printed["output_swing_mvppd"] == pytest.approx(600, abs=0.05)
+    assert "least Vds - Vdsat in cell 3.ninput_n" in output
+
+
+# Summary of the ctle-swing target
+
+SWING_CORNERS = ("ss_hot", "ss_hot_rclow", "ss_cold")
+SWING_FIGURES = {"first_cell_input_mvppd": "515.1", "compression_db": "1.758", "vds_margin_mv": "-115",
+                 "output_swing_mvppd": "809.4", "cpu_s": "65"}
+
+
+def swing_summary(folder, consoles, commit="9c502fe"):
+    """Write each corner's bench console into a ctle-swing run folder and run the summary target on it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if commit is not None:
+        (folder / "commit").write_text(commit + "\n")
+    for corner, lines in consoles.items():
+        log = folder / corner / "spec" / "ctle" / corner / "command.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text("".join(line + "\n" for line in lines))
+    result = subprocess.run(["make", "-s", "-C", str(ROOT), "ctle-swing-summary", f"SWING_RUN={folder}"],
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def whole_console():
+    return ["ctle: full-swing PRBS7 at code 12 through the channel", "ctle: cell 0 least Vds - Vdsat -115.0 mV",
+            *(f"{name} = {value}" for name, value in SWING_FIGURES.items())]
+
+
+def test_swing_summary_keeps_every_figure_of_every_corner(tmp_path):
+    result = swing_summary(tmp_path, {corner: whole_console() for corner in SWING_CORNERS})
+    assert result.returncode == 0
+    lines = (tmp_path / "summary.txt").read_text().splitlines()
+    assert lines[0] == "ctle full-swing PRBS7 at code 12, commit 9c502fe, schematic"
+    assert lines[1:] == [f"{corner}: {name} = {value}" for corner in SWING_CORNERS
+                         for name, value in SWING_FIGURES.items()]
+
+
+def test_swing_summary_records_a_failed_corner_and_fails(tmp_path):
+    consoles = {corner: whole_console() for corner in SWING_CORNERS}
+    consoles["ss_cold"] = ["ctle: full-swing PRBS7 at code 12 through the channel",
+                           "ctle: failed: ctle_tran.sp stopped at 5e-09 s before 1.1e-08 s"]
+    result = swing_summary(tmp_path, consoles)
+    assert result.returncode != 0
+    summary = (tmp_path / "summary.txt").read_text()
+    assert "ss_cold: ctle: failed: ctle_tran.sp stopped" in summary and "ss_cold: no compression_db" in summary
+
+
+def test_swing_summary_fails_a_missing_figure_console_or_commit(tmp_path):
+    consoles = {corner: whole_console() for corner in SWING_CORNERS}
+    consoles["ss_hot_rclow"] = [line for line in consoles["ss_hot_rclow"] if not line.startswith("vds_margin_mv")]
+    short = swing_summary(tmp_path / "short", consoles)
+    assert short.returncode != 0 and "ss_hot_rclow: no vds_margin_mv" in short.stdout
+    absent = swing_summary(tmp_path / "absent", {corner: whole_console() for corner in SWING_CORNERS[:2]})
+    assert absent.returncode != 0 and "ss_cold/command.log is missing" in absent.stdout
+    unknown = swing_summary(tmp_path / "unknown", {corner: whole_console() for corner in SWING_CORNERS},
+                            commit=None)
+    assert unknown.returncode != 0 and "commit unknown" in unknown.stdout

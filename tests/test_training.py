@@ -325,21 +325,6 @@ def test_tracked_eye_at_known_instants():
         lane.tracked_eye(model, centred[::-1])
 
 
-def test_boost_search_climbs_the_way_the_eye_rises():
-    print("start at 10, run both neighbours, go on while the eye rises, stop at a rail")
-    assert lane.boost_codes({}) == lane.BOOST_START == 10
-    assert lane.boost_codes({10: 0.30}) == 8
-    assert lane.boost_codes({10: 0.30, 8: 0.31}) == 6
-    assert lane.boost_codes({10: 0.30, 8: 0.31, 6: 0.29}) is None
-    assert lane.boost_codes({10: 0.31, 8: 0.30}) == 12
-    assert lane.boost_codes({10: 0.31, 8: 0.30, 12: 0.29}) is None
-    assert lane.boost_codes({10: 0.29, 8: 0.30, 12: 0.31}) is None
-    assert lane.boost_codes({2: 0.30, 0: 0.31}) is None
-    # A tie keeps the lower code, whichever order the codes ran in
-    assert lane.boost_codes({10: 0.30, 12: 0.30, 8: 0.29}) is None
-    assert lane.boost_codes({8: 0.30, 10: 0.30}) == 6
-
-
 def test_build_runs_without_the_flags_of_a_calling_make(monkeypatch, tmp_path):
     from cocotb_tools import runner
     seen = {}

@@ -105,7 +105,7 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
 | `tests/` | the project's tests, with the Icarus benches in `tests/rtl/` |
 
-You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`).
+You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`). `make ctle-swing` runs the ctle bench's full-swing transient at ss_hot, ss_hot_rclow and ss_cold outside CI, two at a time, and writes the chain's compression and its least Vds − Vdsat with the commit to `build/signoff/ctle_swing/summary.txt`. `make dco-supply` runs the DCO bench's supply scope at the five corners outside CI and writes each corner's `supply_ppm_per_mv` with the commit to `build/signoff/dco_supply/summary.txt`.
 
 ## Sampler bench
 
@@ -148,7 +148,7 @@ With `RX16_DCO_SCOPE=supply` the bench finds its own operating code (the band se
 
 The lane bench runs every block run that the link model needs at the corner once, trains the real logic on the model, runs the 96 lock cases and then the whole lane on transistors. No bench takes a run or a result from another.
 
-The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31, and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. The logic re-centres a fine code outside the middle half of its range by one band, so the table applies the same rule to its own target code and then simulates the band that the logic will train in, at fine 0, 255 and the target code. Full-swing PRBS7 transients of the channel and eq chain, with the eight samplers clocked on their phases, give the received wave at the sampler inputs. The chain compresses large swings, so the model takes one period of that wave as it is rather than a superposition of pulses, and the boost search takes the code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing. The DCO run nearest 4 GHz, which carries the lane's clock loads, gives each sampler clock's static skew, and the model samples each phase at its own place.
+The DCO runs give the ring's frequency at fine 0 and 255 of bands 0, 16 and 31, and of the band that holds 4 GHz, and the model's table runs geometric in band and linear in fine between them. The logic re-centres a fine code outside the middle half of its range by one band, so the table applies the same rule to its own target code and then simulates the band that the logic will train in, at fine 0, 255 and the target code. Full-swing PRBS7 transients of the channel and eq chain, with the eight samplers clocked on their phases, give the received wave at the sampler inputs. The chain compresses large swings, so the model takes one period of that wave as it is rather than a superposition of pulses. The boost search runs code 10 first and steps by two codes while the eye rises, first up when the first post-cursor of that deck's fitted pulse lies above −0.07 of the main cursor and first down otherwise. When the first step does not raise the eye it goes the other way, so the post-cursor only orders the search, and the model takes the code with the tallest eye. The sampler runs give the trim DAC's step with its sign, the offsets of eight mismatch seeds and of the sampler without mismatch, and the decision instant after the clock's crossing. The DCO run nearest 4 GHz, which carries the lane's clock loads, gives each sampler clock's static skew, and the model samples each phase at its own place.
 
 `rx_digital` is built for cocotb once by `make cocotb`, and every bench that trains it uses that build. A bench that finds the build missing or made from other RTL sources builds its own and says so. The logic is trained one clk2g cycle at a time, from reset at band 0. It only counts cycles, so clk2g runs at a fixed period while the link model keeps the real time of each DCO period. The lane case runs on the measured table with the transmitter on the bit rate and the lane's own samplers, and tracks for 2048 cycles after lock. Its band, fine code with the integrator's fraction, trims and eqos are the lane's start, and the mean sampling phase of its data samplers while tracking is the lock phase.
 
