@@ -39,7 +39,7 @@ Findings of the plan review
      - Long runs reach about 760 mVppd at cell 1, the cells compress, and with a fixed tail the output common mode falls at ss_hot.
      - degrades eye and model agreement
      - Replica-biased loads hold I·RL, cell 1 carries the most degeneration, every pair keeps Vds ≥ Vdsat at the slow corners, and the model's equaliser is the transistor pulse response from a full-swing transient.
-     - The ctle bench prints ``compression_db`` and ``vds_margin_mv``; the model bench takes its pulse response from a full-swing transient. Still open: through the channel at ss_hot_rclow the chain compresses by 3.2 dB and the least Vds − Vdsat is −30 mV (``eq_headroom``).
+     - The ctle bench's swing scope (``make ctle-swing``) prints ``compression_db`` and ``vds_margin_mv``; the lane bench takes the model's pulse response from a full-swing transient. Still open: through the channel at ss_hot_rclow the chain compresses by 2.7 dB and the least Vds − Vdsat is −28 mV (``eq_headroom``).
    * - R6
      - One clk2g rank cannot catch sixteen launches 31.25 ps apart at the slow library.
      - blocks PRBS rows at the slow corners
