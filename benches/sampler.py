@@ -26,13 +26,20 @@ LOAD_FARADS = 1e-15
 CLOCK_PERIOD = 250e-12
 CLOCK_FINS = 8
 DRIVE_DELAY = 5e-12
-DECISION_STOP = 300e-12
 DECISION_STEP = 2e-12
 TIMING_CYCLES = 5
 TIMING_INPUT = 0.020
 
 # Drive falls through half the supply here, and clk rises an inverter delay later
 DRIVE_CROSSING = DRIVE_DELAY + 15e-12 + 110e-12 + 7.5e-12
+
+# Decision reads
+# Read a deck before clk falls again near 262 ps, because the reset edge and what follows
+# cost 20 to 40% of a run to 300 ps. A deck with a decision under half swing at the read runs
+# again to DECISION_STOP, where the SR latch has completed it through the next precharge, as
+# the demux sees it in the lane.
+DECISION_READ = 250e-12
+DECISION_STOP = 300e-12
 
 # Previous decisions held through the operating point
 HISTORIES = (1, 0)
@@ -318,13 +325,26 @@ def measure_offsets(decide_levels, mismatches):
     return model_offsets(-thresholds, len(mismatches))
 
 
-def parse_decisions(text, count):
-    """Return outp > outn for each instance from the 'decision_i = value' lines."""
+def decision_values(text, count):
+    """Return outp - outn of each instance from the 'decision_i = value' lines."""
     found = ngspice.figures(text)
     missing = [index for index in range(count) if f"decision_{index}" not in found]
     if missing:
         raise ngspice.SimulationError(f"no decision for instances {missing}")
-    return numpy.array([found[f"decision_{index}"] > 0 for index in range(count)])
+    return numpy.array([found[f"decision_{index}"] for index in range(count)])
+
+
+def parse_decisions(text, count):
+    """Return outp > outn for each instance from the 'decision_i = value' lines."""
+    return decision_values(text, count) > 0
+
+
+def unsettled(values, vdd):
+    """Whether any decision of a read lies under half swing, so its deck must run on."""
+    values = numpy.asarray(values, float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise ngspice.SimulationError(f"decisions {values.tolist()} are empty or not finite")
+    return bool(numpy.any(numpy.abs(values) < vdd / 2))
 
 
 def code_bits(code):
@@ -348,6 +368,7 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = setup["vdd"]
         self.runs = 0
+        self.late = 0
         self.unresolved = 0
         self.crossings = None
 
@@ -387,7 +408,8 @@ class Bench:
         """One clock edge for each case with its (inp, inn) sources.
 
         Returns outp > outn for each case, and with crossings the instant at which each
-        sampler's clock rises through half the supply before that decision.
+        sampler's clock rises through half the supply before that decision. The deck is
+        read at DECISION_READ, and run again to DECISION_STOP when a decision is unsettled.
         """
         lines = self.preamble(f"sampler decisions, {name}")
         # Start at the end of an evaluation, so the floating tail and finger nodes enter
@@ -396,24 +418,32 @@ class Bench:
         for index, ((mismatch, code, _), (source_p, source_n)) in enumerate(zip(cases, sources)):
             lines += self.instance(index, mismatch, code, source_p, source_n, clock_fins=clock_fins)
         lines += [self.history(index, previous) for index, (_, _, previous) in enumerate(cases)]
-        # Solve with KLU, because Sparse spent a third of a 40-sampler deck reordering in the
-        # gmin stepping of the operating point, and KLU gives the same decisions.
-        lines += [".control", "option klu", f"tran {DECISION_STEP:.4g} {DECISION_STOP:.4g}",
-                  "let last = time[length(time)-1]"]
-        for index in range(len(cases)):
-            lines.append(f"let decision_{index} = v(outp{index})[length(time)-1] - v(outn{index})[length(time)-1]")
-            lines.append(f'echo "decision_{index} = $&decision_{index}"')
-            if crossings:
-                lines.append(f"meas tran clock_{index} when v(clk{index})={self.vdd / 2:.4f} rise=1 "
-                             f"td={DRIVE_CROSSING - 40e-12:.4g}")
-                lines.append(f'echo "clock_{index} = $&clock_{index}"')
-        lines += ['echo "reached = $&last"', ".endc", ".end"]
-        text = self.run(name, lines, DECISION_STOP)
-        found = ngspice.figures(text)
-        self.unresolved += sum(abs(found.get(f"decision_{index}", 0.0)) < self.vdd / 2 for index in range(len(cases)))
-        decisions = parse_decisions(text, len(cases))
+
+        def control(stop):
+            # Solve with KLU, because Sparse spent a third of a 40-sampler deck reordering in the
+            # gmin stepping of the operating point, and KLU gives the same decisions.
+            steps = [".control", "option klu", f"tran {DECISION_STEP:.4g} {stop:.4g}",
+                     "let last = time[length(time)-1]"]
+            for index in range(len(cases)):
+                steps.append(f"let decision_{index} = v(outp{index})[length(time)-1] - v(outn{index})[length(time)-1]")
+                steps.append(f'echo "decision_{index} = $&decision_{index}"')
+                if crossings:
+                    steps.append(f"meas tran clock_{index} when v(clk{index})={self.vdd / 2:.4f} rise=1 "
+                                 f"td={DRIVE_CROSSING - 40e-12:.4g}")
+                    steps.append(f'echo "clock_{index} = $&clock_{index}"')
+            return steps + ['echo "reached = $&last"', ".endc", ".end"]
+
+        text = self.run(name, lines + control(DECISION_READ), DECISION_READ)
+        values = decision_values(text, len(cases))
+        if unsettled(values, self.vdd):
+            self.late += 1
+            text = self.run(name, lines + control(DECISION_STOP), DECISION_STOP)
+            values = decision_values(text, len(cases))
+        self.unresolved += int(numpy.sum(numpy.abs(values) < self.vdd / 2))
+        decisions = values > 0
         if not crossings:
             return decisions
+        found = ngspice.figures(text)
         missing = [index for index in range(len(cases)) if f"clock_{index}" not in found]
         if missing:
             raise ngspice.SimulationError(f"no clock crossing for instances {missing}")
@@ -589,7 +619,9 @@ def main():
     steps = seed_steps(offsets, after_one, codes)
     print("trim steps (mV a code, positive when a positive code acts as a positive input): "
           + " ".join("-" if value is None else f"{value * 1e3:+.2f}" for value in steps), flush=True)
-    print(f"{bench.runs} runs, {bench.unresolved} decisions under half swing at the read time", flush=True)
+    print(f"{bench.runs} runs, {bench.late} of them again to {DECISION_STOP * 1e12:.0f} ps for a decision under half "
+          f"swing at {DECISION_READ * 1e12:.0f} ps, {bench.unresolved} decisions under half swing at the last read",
+          flush=True)
 
     # Report
     print(f"offset_trimmed_mv = {worst_magnitude(residuals) * 1e3:.3f}")
