@@ -463,3 +463,65 @@ def test_model_figures_reject_a_netlist_without_a_sampler(tmp_path):
         sampler.model_figures(env, tmp_path / "run")
     with pytest.raises(OSError):
         sampler.model_figures({**env, "netlist": tmp_path / "missing.spice"}, tmp_path / "run")
+
+
+def test_unsettled_at_half_swing_of_either_sign():
+    print("a decision under half the supply, of either sign, keeps its deck running")
+    assert not sampler.unsettled([0.70, -0.69], 0.7)
+    assert sampler.unsettled([0.70, 0.34], 0.7)
+    assert sampler.unsettled([-0.34, 0.70], 0.7)
+    assert not sampler.unsettled([0.36, -0.36], 0.7)
+    print("half of the swing that settles a 0.7 V read does not settle a 1.4 V one")
+    assert sampler.unsettled([0.36, -0.70], 1.4)
+
+
+def test_unsettled_rejects_empty_or_garbled_decisions():
+    print("no decisions or a value that is not finite must raise")
+    with pytest.raises(ngspice.SimulationError):
+        sampler.unsettled([], 0.7)
+    with pytest.raises(ngspice.SimulationError):
+        sampler.unsettled([0.70, float("nan")], 0.7)
+
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def scripted_bench(tmp_path, monkeypatch, logs):
+    """A bench whose ngspice runs answer with a case log chosen by the deck's stop time."""
+    stops = []
+
+    def run(deck, folder, stop_time=None):
+        text = pathlib.Path(deck).read_text()
+        stop = float(text.split("\ntran ")[1].split()[1])
+        stops.append((stop, stop_time))
+        return (CASES / logs[stop]).read_text()
+    monkeypatch.setattr(ngspice, "run", run)
+    bench = sampler.Bench({"dir": tmp_path, "vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"})
+    return bench, stops
+
+
+def test_decide_reads_a_settled_deck_once(tmp_path, monkeypatch):
+    print("a deck settled at the read runs once, to 250 ps")
+    bench, stops = scripted_bench(tmp_path, monkeypatch, {2.5e-10: "sampler_read_settled.txt"})
+    decisions = bench.decide([({}, 0, 1), ({}, 0, 0)], [("0.46", "0.44"), ("0.44", "0.46")])
+    assert decisions.tolist() == [True, False]
+    assert stops == [(2.5e-10, sampler.DECISION_READ)]
+    assert (bench.runs, bench.late, bench.unresolved) == (1, 0, 0)
+
+
+def test_decide_runs_an_unsettled_deck_on_to_300_ps(tmp_path, monkeypatch):
+    print("a decision under half swing at 250 ps takes the whole deck again to 300 ps")
+    bench, stops = scripted_bench(tmp_path, monkeypatch, {2.5e-10: "sampler_read_unsettled.txt",
+                                                          3e-10: "sampler_stop.txt"})
+    decisions = bench.decide([({}, 0, 1), ({}, 0, 0)], [("0.46", "0.44"), ("0.4501", "0.4499")])
+    assert decisions.tolist() == [True, False]
+    assert stops == [(2.5e-10, sampler.DECISION_READ), (3e-10, sampler.DECISION_STOP)]
+    assert (bench.runs, bench.late, bench.unresolved) == (2, 1, 0)
+
+
+def test_decide_rejects_a_garbled_late_run(tmp_path, monkeypatch):
+    print("a run to 300 ps that lost a decision must raise")
+    bench, _ = scripted_bench(tmp_path, monkeypatch, {2.5e-10: "sampler_read_unsettled.txt",
+                                                      3e-10: "sampler_stop_garbled.txt"})
+    with pytest.raises(ngspice.SimulationError):
+        bench.decide([({}, 0, 1), ({}, 0, 0)], [("0.46", "0.44"), ("0.4501", "0.4499")])
