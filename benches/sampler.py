@@ -47,8 +47,8 @@ HISTORIES = (1, 0)
 # Offset search
 SEARCH_LIMIT = 0.064
 SEARCH_STEPS = 8
-RESIDUAL_LIMIT = 0.016
-RESIDUAL_STEPS = 6
+RESIDUAL_LIMIT = 0.008
+RESIDUAL_STEPS = 5
 WIDE_LIMIT = 0.128
 WIDE_STEPS = 9
 
@@ -347,6 +347,12 @@ def unsettled(values, vdd):
     return bool(numpy.any(numpy.abs(values) < vdd / 2))
 
 
+def case_key(case, source):
+    """Identity of a decision: the mismatch, trim code, history and both source levels."""
+    mismatch, code, previous = case
+    return tuple(sorted(mismatch.items())), int(code), int(previous), tuple(source)
+
+
 def code_bits(code):
     """Trim bit levels trim4..trim0 of a two's complement code, as vdd or vss nodes."""
     if not TRIM_MINIMUM <= code <= TRIM_MAXIMUM:
@@ -371,6 +377,7 @@ class Bench:
         self.late = 0
         self.unresolved = 0
         self.crossings = None
+        self.decided = {}
 
     def preamble(self, title):
         return [f"* {title}", f".include {self.setup['header']}", f".include {self.setup['netlist']}",
@@ -450,9 +457,23 @@ class Bench:
         return decisions, numpy.array([found[f"clock_{index}"] for index in range(len(cases))])
 
     def decide_levels(self, cases, levels):
-        """Decisions at a constant differential input level for each case."""
+        """Decisions at a constant differential input level for each case.
+
+        A case that this bench has already decided at the same source levels is not run
+        again, so a deck holds only the new ones and none runs when every case is known.
+        """
         sources = [(f"{COMMON_MODE + level / 2:.7f}", f"{COMMON_MODE - level / 2:.7f}") for level in levels]
-        return self.decide(cases, sources)
+        keys = [case_key(case, source) for case, source in zip(cases, sources)]
+        first = {}
+        for index, key in enumerate(keys):
+            if key not in self.decided:
+                first.setdefault(key, index)
+        new = list(first.values())
+        if new:
+            decisions = decision_vector(self.decide([cases[index] for index in new], [sources[index] for index in new]),
+                                        len(new))
+            self.decided.update(zip((keys[index] for index in new), decisions))
+        return numpy.array([self.decided[key] for key in keys], bool)
 
     def decide_steps(self, cases, rising, times):
         """Whether each decision took the input after a step at the given time.
@@ -582,8 +603,18 @@ def main():
     print(f"decision instant: {after[0] * 1e12:.2f} ps after the clock on a rising step, "
           f"{after[1] * 1e12:.2f} ps on a falling step", flush=True)
 
-    # Find untrimmed offsets and the nominal DAC after a one
+    # Trim at zero input after both histories
+    # Trim first, because its first trial is code 0 at zero input, which is also the first
+    # step of the untrimmed search after a one, and every trial may be a residual's first step.
     mismatches = [draw_mismatch(devices, seed) for seed in range(SEEDS)]
+
+    def history_cases(codes):
+        return [(mismatch, int(code), previous) for previous in HISTORIES for mismatch, code in zip(mismatches, codes)]
+
+    codes = trim_search(lambda trial: both_histories(
+        bench.decide_levels(history_cases(trial), numpy.zeros(2 * SEEDS)), SEEDS), SEEDS)
+
+    # Find untrimmed offsets and the nominal DAC after a one
     cases = [(mismatch, 0, 1) for mismatch in mismatches] + [({}, code, 1) for code in DAC_CODES]
     thresholds = threshold_search(lambda levels: bench.decide_levels(cases, levels), len(cases))
     offsets = -thresholds[:SEEDS]
@@ -596,12 +627,7 @@ def main():
     if not monotonic:
         print("trim DAC is not monotonic over the measured codes", flush=True)
 
-    # Trim at zero input after both histories
-    def history_cases(codes):
-        return [(mismatch, int(code), previous) for previous in HISTORIES for mismatch, code in zip(mismatches, codes)]
-
-    codes = trim_search(lambda trial: both_histories(
-        bench.decide_levels(history_cases(trial), numpy.zeros(2 * SEEDS)), SEEDS), SEEDS)
+    # Report the trim
     print("trim codes: " + " ".join(str(code) for code in codes), flush=True)
     saturated = [seed for seed, code in enumerate(codes) if code in (TRIM_MINIMUM, TRIM_MAXIMUM)]
     if saturated:

@@ -525,3 +525,46 @@ def test_decide_rejects_a_garbled_late_run(tmp_path, monkeypatch):
                                                       3e-10: "sampler_stop_garbled.txt"})
     with pytest.raises(ngspice.SimulationError):
         bench.decide([({}, 0, 1), ({}, 0, 0)], [("0.46", "0.44"), ("0.4501", "0.4499")])
+
+
+def recording_bench(tmp_path, monkeypatch, offsets):
+    """A bench whose decide answers level + offset > 0 from the source levels and records each deck."""
+    decks = []
+
+    def decide(self, cases, sources):
+        decks.append([(mismatch.get("seed"), code, previous, float(source_p) - float(source_n))
+                      for (mismatch, code, previous), (source_p, source_n) in zip(cases, sources)])
+        self.runs += 1
+        return numpy.array([float(source_p) - float(source_n) + offsets[mismatch.get("seed")] + 0.003 * code > 0
+                            for (mismatch, code, _), (source_p, source_n) in zip(cases, sources)])
+    monkeypatch.setattr(sampler.Bench, "decide", decide)
+    return sampler.Bench({"dir": tmp_path, "vdd": 0.7}), decks
+
+
+def test_decide_levels_runs_only_cases_not_yet_decided(tmp_path, monkeypatch):
+    print("a case decided before at the same levels is taken from this bench's own earlier deck")
+    bench, decks = recording_bench(tmp_path, monkeypatch, {1: 0.004, 2: -0.004, 3: 0.0005})
+    one, two, three = ({"seed": 1}, 0, 1), ({"seed": 2}, 0, 1), ({"seed": 3}, 0, 1)
+    assert bench.decide_levels([one, two], [0.0, 0.0]).tolist() == [True, False]
+    assert bench.decide_levels([two, three, one], [0.0, 0.0, -0.005]).tolist() == [False, True, False]
+    assert decks[1] == [(3, 0, 1, pytest.approx(0.0)), (1, 0, 1, pytest.approx(-0.005))]
+    print("the same cases in the other order keep their own decisions, and no deck runs")
+    assert bench.decide_levels([two, one], [0.0, 0.0]).tolist() == [False, True]
+    assert bench.runs == 2 and len(decks) == 2
+
+
+def test_decide_levels_runs_again_at_another_code_history_or_level(tmp_path, monkeypatch):
+    print("a case that differs in code, history or level by 0.2 uV is a new decision")
+    bench, decks = recording_bench(tmp_path, monkeypatch, {1: -0.002})
+    bench.decide_levels([({"seed": 1}, 0, 1)], [0.0])
+    assert bench.decide_levels([({"seed": 1}, 1, 1), ({"seed": 1}, 0, 0), ({"seed": 1}, 0, 1)],
+                               [0.0, 0.0, 2e-7]).tolist() == [True, False, False]
+    assert len(decks[1]) == 3
+
+
+def test_decide_levels_rejects_a_short_deck(tmp_path, monkeypatch):
+    print("a deck that answers fewer cases than it ran must raise")
+    monkeypatch.setattr(sampler.Bench, "decide", lambda self, cases, sources: numpy.array([True]))
+    bench = sampler.Bench({"dir": tmp_path, "vdd": 0.7})
+    with pytest.raises(ValueError):
+        bench.decide_levels([({"seed": 1}, 0, 1), ({"seed": 2}, 0, 1)], [0.0, 0.0])
