@@ -69,6 +69,8 @@ DAC_CODES = (TRIM_MINIMUM, -1, 0, 1, TRIM_MAXIMUM)
 # Link model figures
 MODEL_SEEDS = 8
 MODEL_TRIM_CODES = (-8, 0, 8)
+MODEL_LIMIT = 0.032
+MODEL_STEPS = 7
 
 DEVICE = re.compile(r"^(N\w+)\s.*?\bnfin=(\d+)(?:\s+m=(\d+))?.*?\bdelvtrand=\{(\w+)\}", re.IGNORECASE)
 
@@ -142,18 +144,30 @@ def threshold_search(decide, count, limit=SEARCH_LIMIT, steps=SEARCH_STEPS):
     return thresholds
 
 
+def narrow_search(decide_for, count, narrow, wide):
+    """Thresholds within the narrow (limit, steps), and the few outside it again within the wide one.
+
+    decide_for(indices) returns a decide function over those cases. Both searches must end
+    on cells of the same width, so that a case gets the same cell from either. A threshold
+    outside the wide range raises.
+    """
+    if narrow[0] / 2 ** narrow[1] != wide[0] / 2 ** wide[1]:
+        raise ValueError(f"searches of +-{narrow[0] * 1e3:g} mV in {narrow[1]} steps and +-{wide[0] * 1e3:g} mV "
+                         f"in {wide[1]} steps end on different cells")
+    thresholds, outside = threshold_bracket(decide_for(numpy.arange(count)), count, *narrow)
+    again = numpy.flatnonzero(outside)
+    if again.size:
+        thresholds[again] = threshold_search(decide_for(again), again.size, *wide)
+    return thresholds
+
+
 def residual_search(decide_for, count):
     """Thresholds near zero at RESIDUAL_LIMIT, and the few outside it again at WIDE_LIMIT.
 
-    decide_for(indices) returns a decide function over those cases. A trimmed comparator
-    lies within a few steps of zero, so only a failed trim pays for the wide search, which
-    reaches past a trim at a rail.
+    A trimmed comparator lies within a few steps of zero, so only a failed trim pays for
+    the wide search, which reaches past a trim at a rail.
     """
-    thresholds, outside = threshold_bracket(decide_for(numpy.arange(count)), count, RESIDUAL_LIMIT, RESIDUAL_STEPS)
-    wide = numpy.flatnonzero(outside)
-    if wide.size:
-        thresholds[wide] = threshold_search(decide_for(wide), wide.size, WIDE_LIMIT, WIDE_STEPS)
-    return thresholds
+    return narrow_search(decide_for, count, (RESIDUAL_LIMIT, RESIDUAL_STEPS), (WIDE_LIMIT, WIDE_STEPS))
 
 
 def instant_search(decide, count, early=INSTANT_EARLY, late=INSTANT_LATE, steps=INSTANT_STEPS):
@@ -319,9 +333,14 @@ def model_offsets(offsets, seeds):
 
 
 def measure_offsets(decide_levels, mismatches):
-    """Model offsets by threshold search, decide_levels(cases, levels) giving the decisions of model_cases."""
+    """Model offsets by threshold search, decide_levels(cases, levels) giving the decisions of model_cases.
+
+    The cases are searched over MODEL_LIMIT, which holds the nominal sampler at codes -8
+    and +8, and the few outside it again over SEARCH_LIMIT.
+    """
     cases = model_cases(mismatches)
-    thresholds = threshold_search(lambda levels: decide_levels(cases, levels), len(cases))
+    thresholds = narrow_search(lambda indices: lambda levels: decide_levels([cases[index] for index in indices], levels),
+                               len(cases), (MODEL_LIMIT, MODEL_STEPS), (SEARCH_LIMIT, SEARCH_STEPS))
     return model_offsets(-thresholds, len(mismatches))
 
 

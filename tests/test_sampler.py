@@ -451,7 +451,7 @@ def test_model_figures_take_the_bench_seeds_and_the_decision_delay(tmp_path, mon
     assert figures["nominal_offset"] == pytest.approx(0.001, abs=0.00026)
     assert figures["decision_delay"] == pytest.approx(8.8e-12)
     assert figures["decision_after"] == pytest.approx([8.5e-12, 9.1e-12])
-    assert figures["runs"] == sampler.SEARCH_STEPS + 7
+    assert figures["runs"] == sampler.MODEL_STEPS + 7
 
 
 def test_model_figures_reject_a_netlist_without_a_sampler(tmp_path):
@@ -568,3 +568,36 @@ def test_decide_levels_rejects_a_short_deck(tmp_path, monkeypatch):
     bench = sampler.Bench({"dir": tmp_path, "vdd": 0.7})
     with pytest.raises(ValueError):
         bench.decide_levels([({"seed": 1}, 0, 1), ({"seed": 2}, 0, 1)], [0.0, 0.0])
+
+
+def test_narrow_search_ends_on_the_cells_of_the_one_wide_search():
+    print("+-32 mV in seven steps, then +-64 mV in eight for the rest, gives every offset of a +-60 mV spread "
+          "the cell of one +-64 mV search")
+    offsets = numpy.linspace(-0.060, 0.060, 241) + 0.0001234
+    asked = []
+
+    def decide_for(indices):
+        asked.append(len(indices))
+        return comparator(offsets[indices])
+    found = sampler.narrow_search(decide_for, offsets.size, (0.032, 7), (0.064, 8))
+    assert found.tolist() == sampler.threshold_search(comparator(offsets), offsets.size, 0.064, 8).tolist()
+    assert asked == [241, int(numpy.sum(numpy.abs(offsets) > 0.0315))]
+
+
+def test_narrow_search_rejects_searches_on_different_cells():
+    print("a narrow search on 1 mV cells against a wide one on 0.5 mV cells must raise")
+    with pytest.raises(ValueError):
+        sampler.narrow_search(lambda indices: comparator(numpy.zeros(len(indices))), 1, (0.032, 6), (0.064, 8))
+
+
+def test_measure_offsets_search_a_far_seed_again_over_64_mv():
+    print("a seed offset of +45 mV lies beyond +-32 mV and is found by the second search, in its two histories only")
+    sizes = []
+    stand_in = model_sampler(0.0015, 0.0027, 0.0035)
+
+    def decide_levels(cases, levels):
+        sizes.append(len(cases))
+        return stand_in(cases, levels)
+    figures = sampler.measure_offsets(decide_levels, [{"seed": 0.045}, {"seed": -0.004}])
+    assert figures["seed_offsets"] == pytest.approx([0.0465, -0.0025], abs=0.00026)
+    assert sizes == [10] * sampler.MODEL_STEPS + [2] * sampler.SEARCH_STEPS
