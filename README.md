@@ -111,6 +111,8 @@ You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH
 
 The sampler bench runs the StrongARM alone at the corner over 20 fixed mismatch seeds, each of which sets a threshold offset on every device (σ = 30 mV/√fins). Every decision is one clock edge after a full precharge, and the SR latch holds the previous decision through the operating point. Transients are noiseless, so each offset is found by a binary search on a constant input with one decision a step. Each seed is trimmed by successive approximation at zero input, in one deck with a previous one and a previous zero. A trial bit is dropped only when both histories decide one, because the ones density that `offset_cal` counts then lies above half. The residual offset is searched after both histories, and the worse one counts.
 
+Each decision deck is read at 250 ps, before the sampler's clock falls again. A deck with a decision still under half swing there runs again to 300 ps, where the SR latch has completed it through the next precharge, and the bench prints how many decks did. The trim search runs before the offset search, and a decision that the bench has already taken at the same levels is not simulated again, so the trim's first trial at code 0 is also the first step of the untrimmed search, and the trial of a seed's final code is the first step of its residual search.
+
 The decision instant is found by bisection on the time of a ±50 mV input step, one decision a step, against the 50% crossing of the clock at the sampler's pin. A rising step follows a zero and a falling step a one, so the offset and the history cancel in their mean.
 
 | Figure | Meaning |

@@ -111,7 +111,7 @@ The link model takes its sampler figures at a corner from `sampler.model_figures
 | `decision_delay`, `decision_after` | The decision delay after the clock's 50% crossing as `model_decision_delay` finds it, and its rising and falling instants. |
 | `runs`, `unresolved` | ngspice runs, and decisions under half swing when read. |
 
-Every offset is the mean of the offsets after a one and after a zero, because the model gives each sampler one threshold. All 22 cases share each deck of the sampler bench's binary search (±64 mV in eight one-edge decks), so an offset is good to 0.25 mV and the step to about 0.03 mV a code. A failed run, a missing decision or a threshold outside the search range raises.
+Every offset is the mean of the offsets after a one and after a zero, because the model gives each sampler one threshold. All 22 cases share each deck of a binary search over ±32 mV in seven one-edge decks, which holds the nominal sampler at codes −8 and +8, and a case outside it is searched again over ±64 mV in eight. Both searches end on the same 0.5 mV cells, so an offset is good to 0.25 mV and the step to about 0.03 mV a code. A failed run, a missing decision or a threshold outside the search range raises.
 
 A slow staircase across the threshold was measured against the search and dropped. At tt a one-edge deck of the 22 cases took 11 CPU s, and a 16-level staircase of the same cases in one transient took 104 CPU s. Two staircase rounds for 0.5 mV would cost about 210 CPU s against 88 CPU s for the search.
 
@@ -322,3 +322,23 @@ The lane now runs at 3 ps, where no figure moved by more than its spread between
 **DCO bench.** Most of the DCO bench's 559 CPU s at tt went to reruns. A crossing taken on a straight line between samples moved a one-cycle window by 10 to 40 ppm, which the 5 ppm residual test read as a ring still settling, and each supply run started its tail mirrors 400 ppm off and was refused up to three times. The crossings are now taken on a cubic through two samples either side, the table runs take a fiftieth of the period, each supply run leaves the tail mirrors to the operating point, and every run from a settled state guesses the bias block's nets with `.nodeset`, which saves the gmin stepping of its operating point. The bench then cost 192 CPU s at tt and 131 CPU s at ss_hot, and every fine step at tt moved by at most 5.6 ppm. At ss_hot `fine_step_ppm` rose from 419.5 to 427.7 ppm, because the old run accepted band 31 at fine 255 on its third attempt with 7.5 ppm still to come.
 
 **Faults.** The inverted-trim fault ran the whole model bench at tt twice, clean and planted, one after the other (about 2 × 1260 CPU s), and the crossed-fine-bits fault reran the whole DCO bench at the five corners on two cores (383 to 604 CPU s a corner). Both ran after every other check, for 39 of the 90 minutes of the CI run. The inverted trim now runs the calibration bench at tt (the sampler runs and five cases of the link model, 80 CPU s clean and 72 planted in single runs on an idle machine), and the crossed bits the DCO bench's fine-step scope at tt (80 CPU s clean and 82 planted, where `fine_step_ppm` reads 404.4 and 48533 ppm). In the CI run of commit 6625d89 the three faults took 568 CPU s and 236 s of wall time together, and each was caught through the figure that it names.
+
+**Sampler decision decks.** The sampler bench made 29 ngspice runs a corner: the timing deck (about 3 CPU s), nine step decks of two to four samplers for the decision instant (about 0.4 CPU s each) and 19 decision decks of 25 or 40 samplers, 640 sampler instances in all, which took nearly all of its time. In a 40-sampler deck at tt the operating point took 80 Newton iterations in dynamic gmin stepping and the transient 533 over 175 time points, of which 84 fell before 137 ps, where the drive falls and the clock rises, 59 between 137 and 250 ps, and 32 after the clock fell again near 262 ps. Loading the BSIM-CMG devices took 93% of the analysis time, and starting ngspice and reading a deck about 0.2 s. Python costs less than a CPU second a run.
+
+Every decision deck is now read at 250 ps, and a deck with a decision still under half swing there runs again to 300 ps, which no deck needed at tt or ss_cold. This takes a 40-sampler deck from 613 to 517 iterations. The bench also trims before it searches the untrimmed offsets and never runs a decision twice, so the trim's first trial at code 0 is the first step of the untrimmed search, and the trial of each seed's final code is the first step of its residual search. The residual is searched over ±8 mV in five steps, which ends on the same 0.5 mV cells as ±16 mV in six. That leaves 17 decision decks with 528 instances. The link model's sampler runs search ±32 mV in seven steps and take a case outside it again over ±64 mV in eight.
+
+Every figure that the sampler bench prints is the same as before at tt and ss_cold, and so are the link model's figures (schematic, `signoff sim -j 1 --out build/signoff/NAME signoff/rx16.toml sampler --corner CORNER` at commits a1b2140 and cfb1920, and one call of each function at each corner on the header and netlist of those runs). The machine was shared and CPU time moved with its load, so the second table also counts device loads, the sum over the runs of Newton iterations times sampler instances. The bench's decision decks now make about 30% fewer, 528 instances at about 517 iterations a deck against 640 at about 613.
+
+| Corner | Runs before | Runs after | CPU s before | CPU s after |
+|---|---|---|---|---|
+| tt | 29 | 27 | 283 | 163 |
+| ss_cold | 29 | 27 | 295 | 219 |
+
+| Function | Corner | Runs before | Runs after | CPU s before | CPU s after | Device loads before | Device loads after |
+|---|---|---|---|---|---|---|---|
+| `model_figures` | tt | 15 | 14 | 66.5 | 41.3 | 117926 | 88856 |
+| `model_figures` | ss_cold | 15 | 14 | 81.7 | 59.5 | 130346 | 99956 |
+| `calibration_figures` | tt | 8 | 7 | 63.3 | 34.8 | 106700 | 79112 |
+| `calibration_figures` | ss_cold | 8 | 7 | 77.3 | 40.9 | 119152 | 90266 |
+
+Other levers were tried on decks of ten seeds and the nominal sampler, bisected to 8 µV at tt, and dropped. A 5 ps largest step moved thresholds by up to 0.55 mV and a precharge 50 ps shorter by up to 0.11 mV, so the 2 ps step and the whole precharge stay. A second transient in the same deck with its inputs changed by `alter` repeated the 72 iterations of the operating point, so a loop inside one deck saves only the reading of the deck. Guesses with `.nodeset` for every sampler net still needed gmin stepping and took 95 iterations, and `rshunt=1e10` took the same 72. With `gminfactor=100` and `noopiter` the operating point took 48 iterations and gave the same thresholds, but it was left out, because a stepping that fails falls back to the transient operating point, which drops the `.ic` holds of the histories. With the inverted-trim fault applied to a copy, the bench still reads an `offset_trimmed_mv` of 58.25 mV at tt, and `calibration_figures` a trim step of −2.656 mV a code.
