@@ -35,9 +35,9 @@ DRIVE_CROSSING = DRIVE_DELAY + 15e-12 + 110e-12 + 7.5e-12
 
 # Decision reads
 # Read a deck before clk falls again near 262 ps, because the reset edge and what follows
-# cost 20 to 40% of a run to 300 ps. A deck with a decision under half swing at the read runs
-# again to DECISION_STOP, where the SR latch has completed it through the next precharge, as
-# the demux sees it in the lane.
+# cost a sixth of the Newton iterations of a run to 300 ps. A deck with a decision under half
+# swing at the read runs again to DECISION_STOP, where the SR latch has completed it through
+# the next precharge, as the demux sees it in the lane.
 DECISION_READ = 250e-12
 DECISION_STOP = 300e-12
 
