@@ -327,7 +327,7 @@ The lane now runs at 3 ps, where no figure moved by more than its spread between
 
 Every decision deck is now read at 250 ps, and a deck with a decision still under half swing there runs again to 300 ps, which no deck needed at tt or ss_cold. This takes a 40-sampler deck from 613 to 517 iterations. The bench also trims before it searches the untrimmed offsets and never runs a decision twice, so the trim's first trial at code 0 is the first step of the untrimmed search, and the trial of each seed's final code is the first step of its residual search. The residual is searched over ±8 mV in five steps, which ends on the same 0.5 mV cells as ±16 mV in six. That leaves 17 decision decks with 528 instances. The link model's sampler runs search ±32 mV in seven steps and take a case outside it again over ±64 mV in eight.
 
-Every figure that the sampler bench prints is the same as before at tt and ss_cold, and so are the link model's figures (schematic, `signoff sim -j 1 --out build/signoff/NAME signoff/rx16.toml sampler --corner CORNER` at commits a1b2140 and cfb1920, and one call of each function at each corner on the header and netlist of those runs). The machine was shared and CPU time moved with its load, so the second table also counts device loads, the sum over the runs of Newton iterations times sampler instances. The bench's decision decks now make about 30% fewer, 528 instances at about 517 iterations a deck against 640 at about 613.
+Every figure that the sampler bench prints is the same as before at tt and ss_cold, and so are the link model's figures (schematic, `signoff sim -j 1 --out build/signoff/NAME signoff/rx16.toml sampler --corner CORNER` at commits a1b2140 and cfb1920, and one call of each function at each corner on the header and netlist of those runs). The machine was shared and CPU time moved with its load, so the second table also counts device loads, the sum over the runs of Newton iterations times sampler instances. The bench's decision decks now make about 30% fewer, 528 instances at about 517 iterations a deck against 640 at about 613. Run back to back at tt on the loaded machine, the bench took 285 CPU s at commit a1b2140 and 216 CPU s at commit 3ef2a0f, which differs from cfb1920 only in a comment.
 
 | Corner | Runs before | Runs after | CPU s before | CPU s after |
 |---|---|---|---|---|
@@ -341,4 +341,4 @@ Every figure that the sampler bench prints is the same as before at tt and ss_co
 | `calibration_figures` | tt | 8 | 7 | 63.3 | 34.8 | 106700 | 79112 |
 | `calibration_figures` | ss_cold | 8 | 7 | 77.3 | 40.9 | 119152 | 90266 |
 
-Other levers were tried on decks of ten seeds and the nominal sampler, bisected to 8 µV at tt, and dropped. A 5 ps largest step moved thresholds by up to 0.55 mV and a precharge 50 ps shorter by up to 0.11 mV, so the 2 ps step and the whole precharge stay. A second transient in the same deck with its inputs changed by `alter` repeated the 72 iterations of the operating point, so a loop inside one deck saves only the reading of the deck. Guesses with `.nodeset` for every sampler net still needed gmin stepping and took 95 iterations, and `rshunt=1e10` took the same 72. With `gminfactor=100` and `noopiter` the operating point took 48 iterations and gave the same thresholds, but it was left out, because a stepping that fails falls back to the transient operating point, which drops the `.ic` holds of the histories. With the inverted-trim fault applied to a copy, the bench still reads an `offset_trimmed_mv` of 58.25 mV at tt, and `calibration_figures` a trim step of −2.656 mV a code.
+Other levers were tried on decks of ten seeds and the nominal sampler, bisected to 8 µV at tt, and dropped. A 5 ps largest step moved thresholds by up to 0.55 mV and a precharge 50 ps shorter by up to 0.11 mV, so the 2 ps step and the whole precharge stay. A second transient in the same deck with its inputs changed by `alter` repeated the 72 iterations of the operating point, so a loop inside one deck saves only the reading of the deck. Guesses with `.nodeset` for every sampler net still needed gmin stepping and took 95 iterations, and `rshunt=1e10` took the same 72. With `gminfactor=100` and `noopiter` the operating point took 48 iterations and gave the same thresholds, but it was left out, because a stepping that fails falls back to the transient operating point, which drops the `.ic` holds of the histories. With the inverted-trim fault applied to a copy, the bench still reads an `offset_trimmed_mv` of 58.25 mV at tt, `calibration_figures` gives a trim step of −2.656 mV a code, and the calibration bench reports that 5 of 5 lock cases did not lock, the first ending on a trim at a rail.
