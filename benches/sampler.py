@@ -26,7 +26,6 @@ LOAD_FARADS = 1e-15
 CLOCK_PERIOD = 250e-12
 CLOCK_FINS = 8
 DRIVE_DELAY = 5e-12
-DECISION_STOP = 300e-12
 DECISION_STEP = 2e-12
 TIMING_CYCLES = 5
 TIMING_INPUT = 0.020
@@ -34,14 +33,22 @@ TIMING_INPUT = 0.020
 # Drive falls through half the supply here, and clk rises an inverter delay later
 DRIVE_CROSSING = DRIVE_DELAY + 15e-12 + 110e-12 + 7.5e-12
 
+# Decision reads
+# Read a deck before clk falls again near 262 ps, because the reset edge and what follows
+# cost a sixth of the Newton iterations of a run to 300 ps. A deck with a decision under half
+# swing at the read runs again to DECISION_STOP, where the SR latch has completed it through
+# the next precharge, as the demux sees it in the lane.
+DECISION_READ = 250e-12
+DECISION_STOP = 300e-12
+
 # Previous decisions held through the operating point
 HISTORIES = (1, 0)
 
 # Offset search
 SEARCH_LIMIT = 0.064
 SEARCH_STEPS = 8
-RESIDUAL_LIMIT = 0.016
-RESIDUAL_STEPS = 6
+RESIDUAL_LIMIT = 0.008
+RESIDUAL_STEPS = 5
 WIDE_LIMIT = 0.128
 WIDE_STEPS = 9
 
@@ -62,6 +69,8 @@ DAC_CODES = (TRIM_MINIMUM, -1, 0, 1, TRIM_MAXIMUM)
 # Link model figures
 MODEL_SEEDS = 8
 MODEL_TRIM_CODES = (-8, 0, 8)
+MODEL_LIMIT = 0.032
+MODEL_STEPS = 7
 
 DEVICE = re.compile(r"^(N\w+)\s.*?\bnfin=(\d+)(?:\s+m=(\d+))?.*?\bdelvtrand=\{(\w+)\}", re.IGNORECASE)
 
@@ -135,18 +144,30 @@ def threshold_search(decide, count, limit=SEARCH_LIMIT, steps=SEARCH_STEPS):
     return thresholds
 
 
+def narrow_search(decide_for, count, narrow, wide):
+    """Thresholds within the narrow (limit, steps), and the few outside it again within the wide one.
+
+    decide_for(indices) returns a decide function over those cases. Both searches must end
+    on cells of the same width, so that a case gets the same cell from either. A threshold
+    outside the wide range raises.
+    """
+    if narrow[0] / 2 ** narrow[1] != wide[0] / 2 ** wide[1]:
+        raise ValueError(f"searches of +-{narrow[0] * 1e3:g} mV in {narrow[1]} steps and +-{wide[0] * 1e3:g} mV "
+                         f"in {wide[1]} steps end on different cells")
+    thresholds, outside = threshold_bracket(decide_for(numpy.arange(count)), count, *narrow)
+    again = numpy.flatnonzero(outside)
+    if again.size:
+        thresholds[again] = threshold_search(decide_for(again), again.size, *wide)
+    return thresholds
+
+
 def residual_search(decide_for, count):
     """Thresholds near zero at RESIDUAL_LIMIT, and the few outside it again at WIDE_LIMIT.
 
-    decide_for(indices) returns a decide function over those cases. A trimmed comparator
-    lies within a few steps of zero, so only a failed trim pays for the wide search, which
-    reaches past a trim at a rail.
+    A trimmed comparator lies within a few steps of zero, so only a failed trim pays for
+    the wide search, which reaches past a trim at a rail.
     """
-    thresholds, outside = threshold_bracket(decide_for(numpy.arange(count)), count, RESIDUAL_LIMIT, RESIDUAL_STEPS)
-    wide = numpy.flatnonzero(outside)
-    if wide.size:
-        thresholds[wide] = threshold_search(decide_for(wide), wide.size, WIDE_LIMIT, WIDE_STEPS)
-    return thresholds
+    return narrow_search(decide_for, count, (RESIDUAL_LIMIT, RESIDUAL_STEPS), (WIDE_LIMIT, WIDE_STEPS))
 
 
 def instant_search(decide, count, early=INSTANT_EARLY, late=INSTANT_LATE, steps=INSTANT_STEPS):
@@ -312,19 +333,43 @@ def model_offsets(offsets, seeds):
 
 
 def measure_offsets(decide_levels, mismatches):
-    """Model offsets by threshold search, decide_levels(cases, levels) giving the decisions of model_cases."""
+    """Model offsets by threshold search, decide_levels(cases, levels) giving the decisions of model_cases.
+
+    The cases are searched over MODEL_LIMIT, which holds the nominal sampler at codes -8
+    and +8, and the few outside it again over SEARCH_LIMIT.
+    """
     cases = model_cases(mismatches)
-    thresholds = threshold_search(lambda levels: decide_levels(cases, levels), len(cases))
+    thresholds = narrow_search(lambda indices: lambda levels: decide_levels([cases[index] for index in indices], levels),
+                               len(cases), (MODEL_LIMIT, MODEL_STEPS), (SEARCH_LIMIT, SEARCH_STEPS))
     return model_offsets(-thresholds, len(mismatches))
 
 
-def parse_decisions(text, count):
-    """Return outp > outn for each instance from the 'decision_i = value' lines."""
+def decision_values(text, count):
+    """Return outp - outn of each instance from the 'decision_i = value' lines."""
     found = ngspice.figures(text)
     missing = [index for index in range(count) if f"decision_{index}" not in found]
     if missing:
         raise ngspice.SimulationError(f"no decision for instances {missing}")
-    return numpy.array([found[f"decision_{index}"] > 0 for index in range(count)])
+    return numpy.array([found[f"decision_{index}"] for index in range(count)])
+
+
+def parse_decisions(text, count):
+    """Return outp > outn for each instance from the 'decision_i = value' lines."""
+    return decision_values(text, count) > 0
+
+
+def unsettled(values, vdd):
+    """Whether any decision of a read lies under half swing, so its deck must run on."""
+    values = numpy.asarray(values, float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise ngspice.SimulationError(f"decisions {values.tolist()} are empty or not finite")
+    return bool(numpy.any(numpy.abs(values) < vdd / 2))
+
+
+def case_key(case, source):
+    """Identity of a decision: the mismatch, trim code, history and both source levels."""
+    mismatch, code, previous = case
+    return tuple(sorted(mismatch.items())), int(code), int(previous), tuple(source)
 
 
 def code_bits(code):
@@ -348,8 +393,10 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = setup["vdd"]
         self.runs = 0
+        self.late = 0
         self.unresolved = 0
         self.crossings = None
+        self.decided = {}
 
     def preamble(self, title):
         return [f"* {title}", f".include {self.setup['header']}", f".include {self.setup['netlist']}",
@@ -387,7 +434,8 @@ class Bench:
         """One clock edge for each case with its (inp, inn) sources.
 
         Returns outp > outn for each case, and with crossings the instant at which each
-        sampler's clock rises through half the supply before that decision.
+        sampler's clock rises through half the supply before that decision. The deck is
+        read at DECISION_READ, and run again to DECISION_STOP when a decision is unsettled.
         """
         lines = self.preamble(f"sampler decisions, {name}")
         # Start at the end of an evaluation, so the floating tail and finger nodes enter
@@ -396,33 +444,55 @@ class Bench:
         for index, ((mismatch, code, _), (source_p, source_n)) in enumerate(zip(cases, sources)):
             lines += self.instance(index, mismatch, code, source_p, source_n, clock_fins=clock_fins)
         lines += [self.history(index, previous) for index, (_, _, previous) in enumerate(cases)]
-        # Solve with KLU, because Sparse spent a third of a 40-sampler deck reordering in the
-        # gmin stepping of the operating point, and KLU gives the same decisions.
-        lines += [".control", "option klu", f"tran {DECISION_STEP:.4g} {DECISION_STOP:.4g}",
-                  "let last = time[length(time)-1]"]
-        for index in range(len(cases)):
-            lines.append(f"let decision_{index} = v(outp{index})[length(time)-1] - v(outn{index})[length(time)-1]")
-            lines.append(f'echo "decision_{index} = $&decision_{index}"')
-            if crossings:
-                lines.append(f"meas tran clock_{index} when v(clk{index})={self.vdd / 2:.4f} rise=1 "
-                             f"td={DRIVE_CROSSING - 40e-12:.4g}")
-                lines.append(f'echo "clock_{index} = $&clock_{index}"')
-        lines += ['echo "reached = $&last"', ".endc", ".end"]
-        text = self.run(name, lines, DECISION_STOP)
-        found = ngspice.figures(text)
-        self.unresolved += sum(abs(found.get(f"decision_{index}", 0.0)) < self.vdd / 2 for index in range(len(cases)))
-        decisions = parse_decisions(text, len(cases))
+
+        def control(stop):
+            # Solve with KLU, because Sparse spent a third of a 40-sampler deck reordering in the
+            # gmin stepping of the operating point, and KLU gives the same decisions.
+            steps = [".control", "option klu", f"tran {DECISION_STEP:.4g} {stop:.4g}",
+                     "let last = time[length(time)-1]"]
+            for index in range(len(cases)):
+                steps.append(f"let decision_{index} = v(outp{index})[length(time)-1] - v(outn{index})[length(time)-1]")
+                steps.append(f'echo "decision_{index} = $&decision_{index}"')
+                if crossings:
+                    steps.append(f"meas tran clock_{index} when v(clk{index})={self.vdd / 2:.4f} rise=1 "
+                                 f"td={DRIVE_CROSSING - 40e-12:.4g}")
+                    steps.append(f'echo "clock_{index} = $&clock_{index}"')
+            return steps + ['echo "reached = $&last"', ".endc", ".end"]
+
+        text = self.run(name, lines + control(DECISION_READ), DECISION_READ)
+        values = decision_values(text, len(cases))
+        if unsettled(values, self.vdd):
+            self.late += 1
+            text = self.run(name, lines + control(DECISION_STOP), DECISION_STOP)
+            values = decision_values(text, len(cases))
+        self.unresolved += int(numpy.sum(numpy.abs(values) < self.vdd / 2))
+        decisions = values > 0
         if not crossings:
             return decisions
+        found = ngspice.figures(text)
         missing = [index for index in range(len(cases)) if f"clock_{index}" not in found]
         if missing:
             raise ngspice.SimulationError(f"no clock crossing for instances {missing}")
         return decisions, numpy.array([found[f"clock_{index}"] for index in range(len(cases))])
 
     def decide_levels(self, cases, levels):
-        """Decisions at a constant differential input level for each case."""
+        """Decisions at a constant differential input level for each case.
+
+        A case that this bench has already decided at the same source levels is not run
+        again, so a deck holds only the new ones and none runs when every case is known.
+        """
         sources = [(f"{COMMON_MODE + level / 2:.7f}", f"{COMMON_MODE - level / 2:.7f}") for level in levels]
-        return self.decide(cases, sources)
+        keys = [case_key(case, source) for case, source in zip(cases, sources)]
+        first = {}
+        for index, key in enumerate(keys):
+            if key not in self.decided:
+                first.setdefault(key, index)
+        new = list(first.values())
+        if new:
+            decisions = decision_vector(self.decide([cases[index] for index in new], [sources[index] for index in new]),
+                                        len(new))
+            self.decided.update(zip((keys[index] for index in new), decisions))
+        return numpy.array([self.decided[key] for key in keys], bool)
 
     def decide_steps(self, cases, rising, times):
         """Whether each decision took the input after a step at the given time.
@@ -552,8 +622,18 @@ def main():
     print(f"decision instant: {after[0] * 1e12:.2f} ps after the clock on a rising step, "
           f"{after[1] * 1e12:.2f} ps on a falling step", flush=True)
 
-    # Find untrimmed offsets and the nominal DAC after a one
+    # Trim at zero input after both histories
+    # Trim first, because its first trial is code 0 at zero input, which is also the first
+    # step of the untrimmed search after a one, and every trial may be a residual's first step.
     mismatches = [draw_mismatch(devices, seed) for seed in range(SEEDS)]
+
+    def history_cases(codes):
+        return [(mismatch, int(code), previous) for previous in HISTORIES for mismatch, code in zip(mismatches, codes)]
+
+    codes = trim_search(lambda trial: both_histories(
+        bench.decide_levels(history_cases(trial), numpy.zeros(2 * SEEDS)), SEEDS), SEEDS)
+
+    # Find untrimmed offsets and the nominal DAC after a one
     cases = [(mismatch, 0, 1) for mismatch in mismatches] + [({}, code, 1) for code in DAC_CODES]
     thresholds = threshold_search(lambda levels: bench.decide_levels(cases, levels), len(cases))
     offsets = -thresholds[:SEEDS]
@@ -566,12 +646,7 @@ def main():
     if not monotonic:
         print("trim DAC is not monotonic over the measured codes", flush=True)
 
-    # Trim at zero input after both histories
-    def history_cases(codes):
-        return [(mismatch, int(code), previous) for previous in HISTORIES for mismatch, code in zip(mismatches, codes)]
-
-    codes = trim_search(lambda trial: both_histories(
-        bench.decide_levels(history_cases(trial), numpy.zeros(2 * SEEDS)), SEEDS), SEEDS)
+    # Report the trim
     print("trim codes: " + " ".join(str(code) for code in codes), flush=True)
     saturated = [seed for seed, code in enumerate(codes) if code in (TRIM_MINIMUM, TRIM_MAXIMUM)]
     if saturated:
@@ -589,7 +664,9 @@ def main():
     steps = seed_steps(offsets, after_one, codes)
     print("trim steps (mV a code, positive when a positive code acts as a positive input): "
           + " ".join("-" if value is None else f"{value * 1e3:+.2f}" for value in steps), flush=True)
-    print(f"{bench.runs} runs, {bench.unresolved} decisions under half swing at the read time", flush=True)
+    print(f"{bench.runs} runs, {bench.late} of them again to {DECISION_STOP * 1e12:.0f} ps for a decision under half "
+          f"swing at {DECISION_READ * 1e12:.0f} ps, {bench.unresolved} decisions under half swing at the last read",
+          flush=True)
 
     # Report
     print(f"offset_trimmed_mv = {worst_magnitude(residuals) * 1e3:.3f}")

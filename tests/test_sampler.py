@@ -451,7 +451,7 @@ def test_model_figures_take_the_bench_seeds_and_the_decision_delay(tmp_path, mon
     assert figures["nominal_offset"] == pytest.approx(0.001, abs=0.00026)
     assert figures["decision_delay"] == pytest.approx(8.8e-12)
     assert figures["decision_after"] == pytest.approx([8.5e-12, 9.1e-12])
-    assert figures["runs"] == sampler.SEARCH_STEPS + 7
+    assert figures["runs"] == sampler.MODEL_STEPS + 7
 
 
 def test_model_figures_reject_a_netlist_without_a_sampler(tmp_path):
@@ -463,3 +463,141 @@ def test_model_figures_reject_a_netlist_without_a_sampler(tmp_path):
         sampler.model_figures(env, tmp_path / "run")
     with pytest.raises(OSError):
         sampler.model_figures({**env, "netlist": tmp_path / "missing.spice"}, tmp_path / "run")
+
+
+def test_unsettled_at_half_swing_of_either_sign():
+    print("a decision under half the supply, of either sign, keeps its deck running")
+    assert not sampler.unsettled([0.70, -0.69], 0.7)
+    assert sampler.unsettled([0.70, 0.34], 0.7)
+    assert sampler.unsettled([-0.34, 0.70], 0.7)
+    assert not sampler.unsettled([0.36, -0.36], 0.7)
+    print("half of the swing that settles a 0.7 V read does not settle a 1.4 V one")
+    assert sampler.unsettled([0.36, -0.70], 1.4)
+
+
+def test_unsettled_rejects_empty_or_garbled_decisions():
+    print("no decisions or a value that is not finite must raise")
+    with pytest.raises(ngspice.SimulationError):
+        sampler.unsettled([], 0.7)
+    with pytest.raises(ngspice.SimulationError):
+        sampler.unsettled([0.70, float("nan")], 0.7)
+
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def scripted_bench(tmp_path, monkeypatch, logs):
+    """A bench whose ngspice runs answer with a case log chosen by the deck's stop time."""
+    stops = []
+
+    def run(deck, folder, stop_time=None):
+        text = pathlib.Path(deck).read_text()
+        stop = float(text.split("\ntran ")[1].split()[1])
+        stops.append((stop, stop_time))
+        return (CASES / logs[stop]).read_text()
+    monkeypatch.setattr(ngspice, "run", run)
+    bench = sampler.Bench({"dir": tmp_path, "vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"})
+    return bench, stops
+
+
+def test_decide_reads_a_settled_deck_once(tmp_path, monkeypatch):
+    print("a deck settled at the read runs once, to 250 ps")
+    bench, stops = scripted_bench(tmp_path, monkeypatch, {2.5e-10: "sampler_read_settled.txt"})
+    decisions = bench.decide([({}, 0, 1), ({}, 0, 0)], [("0.46", "0.44"), ("0.44", "0.46")])
+    assert decisions.tolist() == [True, False]
+    assert stops == [(2.5e-10, sampler.DECISION_READ)]
+    assert (bench.runs, bench.late, bench.unresolved) == (1, 0, 0)
+
+
+def test_decide_runs_an_unsettled_deck_on_to_300_ps(tmp_path, monkeypatch):
+    print("a decision under half swing at 250 ps takes the whole deck again to 300 ps")
+    bench, stops = scripted_bench(tmp_path, monkeypatch, {2.5e-10: "sampler_read_unsettled.txt",
+                                                          3e-10: "sampler_stop.txt"})
+    decisions = bench.decide([({}, 0, 1), ({}, 0, 0)], [("0.46", "0.44"), ("0.4501", "0.4499")])
+    assert decisions.tolist() == [True, False]
+    assert stops == [(2.5e-10, sampler.DECISION_READ), (3e-10, sampler.DECISION_STOP)]
+    assert (bench.runs, bench.late, bench.unresolved) == (2, 1, 0)
+
+
+def test_decide_rejects_a_garbled_late_run(tmp_path, monkeypatch):
+    print("a run to 300 ps that lost a decision must raise")
+    bench, _ = scripted_bench(tmp_path, monkeypatch, {2.5e-10: "sampler_read_unsettled.txt",
+                                                      3e-10: "sampler_stop_garbled.txt"})
+    with pytest.raises(ngspice.SimulationError):
+        bench.decide([({}, 0, 1), ({}, 0, 0)], [("0.46", "0.44"), ("0.4501", "0.4499")])
+
+
+def recording_bench(tmp_path, monkeypatch, offsets):
+    """A bench whose decide answers level + offset > 0 from the source levels and records each deck."""
+    decks = []
+
+    def decide(self, cases, sources):
+        decks.append([(mismatch.get("seed"), code, previous, float(source_p) - float(source_n))
+                      for (mismatch, code, previous), (source_p, source_n) in zip(cases, sources)])
+        self.runs += 1
+        return numpy.array([float(source_p) - float(source_n) + offsets[mismatch.get("seed")] + 0.003 * code > 0
+                            for (mismatch, code, _), (source_p, source_n) in zip(cases, sources)])
+    monkeypatch.setattr(sampler.Bench, "decide", decide)
+    return sampler.Bench({"dir": tmp_path, "vdd": 0.7}), decks
+
+
+def test_decide_levels_runs_only_cases_not_yet_decided(tmp_path, monkeypatch):
+    print("a case decided before at the same levels is taken from this bench's own earlier deck")
+    bench, decks = recording_bench(tmp_path, monkeypatch, {1: 0.004, 2: -0.004, 3: 0.0005})
+    one, two, three = ({"seed": 1}, 0, 1), ({"seed": 2}, 0, 1), ({"seed": 3}, 0, 1)
+    assert bench.decide_levels([one, two], [0.0, 0.0]).tolist() == [True, False]
+    assert bench.decide_levels([two, three, one], [0.0, 0.0, -0.005]).tolist() == [False, True, False]
+    assert decks[1] == [(3, 0, 1, pytest.approx(0.0)), (1, 0, 1, pytest.approx(-0.005))]
+    print("the same cases in the other order keep their own decisions, and no deck runs")
+    assert bench.decide_levels([two, one], [0.0, 0.0]).tolist() == [False, True]
+    assert bench.runs == 2 and len(decks) == 2
+
+
+def test_decide_levels_runs_again_at_another_code_history_or_level(tmp_path, monkeypatch):
+    print("a case that differs in code, history or level by 0.2 uV is a new decision")
+    bench, decks = recording_bench(tmp_path, monkeypatch, {1: -0.002})
+    bench.decide_levels([({"seed": 1}, 0, 1)], [0.0])
+    assert bench.decide_levels([({"seed": 1}, 1, 1), ({"seed": 1}, 0, 0), ({"seed": 1}, 0, 1)],
+                               [0.0, 0.0, 2e-7]).tolist() == [True, False, False]
+    assert len(decks[1]) == 3
+
+
+def test_decide_levels_rejects_a_short_deck(tmp_path, monkeypatch):
+    print("a deck that answers fewer cases than it ran must raise")
+    monkeypatch.setattr(sampler.Bench, "decide", lambda self, cases, sources: numpy.array([True]))
+    bench = sampler.Bench({"dir": tmp_path, "vdd": 0.7})
+    with pytest.raises(ValueError):
+        bench.decide_levels([({"seed": 1}, 0, 1), ({"seed": 2}, 0, 1)], [0.0, 0.0])
+
+
+def test_narrow_search_ends_on_the_cells_of_the_one_wide_search():
+    print("+-32 mV in seven steps, then +-64 mV in eight for the rest, gives every offset of a +-60 mV spread "
+          "the cell of one +-64 mV search")
+    offsets = numpy.linspace(-0.060, 0.060, 241) + 0.0001234
+    asked = []
+
+    def decide_for(indices):
+        asked.append(len(indices))
+        return comparator(offsets[indices])
+    found = sampler.narrow_search(decide_for, offsets.size, (0.032, 7), (0.064, 8))
+    assert found.tolist() == sampler.threshold_search(comparator(offsets), offsets.size, 0.064, 8).tolist()
+    assert asked == [241, int(numpy.sum(numpy.abs(offsets) > 0.0315))]
+
+
+def test_narrow_search_rejects_searches_on_different_cells():
+    print("a narrow search on 1 mV cells against a wide one on 0.5 mV cells must raise")
+    with pytest.raises(ValueError):
+        sampler.narrow_search(lambda indices: comparator(numpy.zeros(len(indices))), 1, (0.032, 6), (0.064, 8))
+
+
+def test_measure_offsets_search_a_far_seed_again_over_64_mv():
+    print("a seed offset of +45 mV lies beyond +-32 mV and is found by the second search, in its two histories only")
+    sizes = []
+    stand_in = model_sampler(0.0015, 0.0027, 0.0035)
+
+    def decide_levels(cases, levels):
+        sizes.append(len(cases))
+        return stand_in(cases, levels)
+    figures = sampler.measure_offsets(decide_levels, [{"seed": 0.045}, {"seed": -0.004}])
+    assert figures["seed_offsets"] == pytest.approx([0.0465, -0.0025], abs=0.00026)
+    assert sizes == [10] * sampler.MODEL_STEPS + [2] * sampler.SEARCH_STEPS
