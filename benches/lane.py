@@ -306,6 +306,9 @@ def lane_run(env, found, periods):
         figures |= {"errors": NAN, "bits": NAN}
     figures["clock_runs"] = placed["clock_runs"]
     figures["clock_drift_ppm"] = placed["clock_drift_ppm"]
+    figures["first_clock_error_codes"] = placed["first_clock_error"]
+    figures["lane_band"] = placed["band"]
+    figures["lane_fine"] = placed["fine"]
     if shift:
         figures["launch_shift_ui"] = shift
     return figures

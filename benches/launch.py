@@ -162,7 +162,8 @@ def launch_steps(env, found, periods=1):
         drift = nearest["drift"]
     print(f"lane: {len(runs)} clock runs", flush=True)
     codes = trained_codes(found["band"], fine, found["boost"], found["codes"]["trims"], found["codes"]["eqos"])
-    return place_launch({**found, "fine": fine, "codes": codes, "clock_runs": len(runs), "clock_drift_ppm": drift},
+    return place_launch({**found, "fine": fine, "codes": codes, "clock_runs": len(runs), "clock_drift_ppm": drift,
+                         "first_clock_error": runs[0]["error"]},
                         edges, period, periods)
 
 

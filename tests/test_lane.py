@@ -628,13 +628,15 @@ def test_a_refused_clock_run_leaves_the_lane_rows_nan(monkeypatch, tmp_path, cap
 
 def test_dc_left_at_the_first_compared_bit_voids_the_compare(monkeypatch, tmp_path):
     print("14 mV of DC at the first compared bit: errors and bits nan, the eye still printed")
-    placed = {"launch": 1e-9, "clock_runs": 1, "clock_drift_ppm": 3.0}
+    placed = {"launch": 1e-9, "clock_runs": 1, "clock_drift_ppm": 3.0, "first_clock_error": 0.4, "band": 23,
+              "fine": 108.25}
     monkeypatch.setattr(lane.launch, "launch_steps", lambda env, found, periods: placed)
     measured = {"errors": 0, "bits": 127, "eye_height_mv": 250.0, "dc_offset_mv": 14.0}
     monkeypatch.setattr(lane, "lane_steps", lambda env, found, periods: (dict(measured), False))
     figures = lane.lane_run({"dir": tmp_path}, {}, 1)
     assert np.isnan(figures["errors"]) and np.isnan(figures["bits"])
     assert figures["eye_height_mv"] == 250.0 and figures["clock_runs"] == 1
+    assert figures["first_clock_error_codes"] == 0.4 and figures["lane_band"] == 23 and figures["lane_fine"] == 108.25
     monkeypatch.setattr(lane, "lane_steps", lambda env, found, periods: (dict(measured), True))
     assert lane.lane_run({"dir": tmp_path}, {}, 1)["errors"] == 0
 
@@ -702,3 +704,23 @@ def test_model_steps_fail_when_a_block_run_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(lane, "data_path_runs", lambda env, folder: (8, {}, {}, 0.0))
     with pytest.raises(lane.ngspice.SimulationError):
         lane.model_steps({"dir": tmp_path, "vdd": 0.7})
+
+
+def test_launch_steps_report_the_first_clock_runs_distance(monkeypatch, tmp_path):
+    print("a ring 17.5 codes slow at 1.4 MHz a code, then on its code: the first run's distance is printed")
+    gain = 1.4e6
+    rings = []
+
+    def clock_run(env, folder, codes, state=None):
+        frequency = launch.TARGET + (codes["fine"] - 125.2) * gain
+        rings.append(codes["fine"])
+        period = 1 / (4 * frequency)
+        return 0.5e-9 + period * np.arange(64), period, 3.0
+
+    monkeypatch.setattr(launch, "clock_run", clock_run)
+    found = {"band": 23, "fine": 107.7, "boost": 8, "codes": {"trims": [0] * 8, "eqos": 0}, "fine_gain": gain,
+             "data_delay": 2.03e-9, "decision_delay": 8.8e-12, "lock_phase": 0.2}
+    placed = launch.launch_steps({"dir": tmp_path}, found)
+    assert rings == [107, 125]
+    assert placed["first_clock_error"] == pytest.approx(18.2)
+    assert placed["clock_runs"] == 2 and int(placed["fine"]) == 125

@@ -177,6 +177,7 @@ A failure of the design does not hide the other rows of the corner. A lock case 
 | `band`, `fine`, `boost` | the lane case's trained codes |
 | `vote_balance` | (early − late)/(early + late) over the compared bits, negative when the clocks sample late |
 | `ring_error_ppm`, `clock_runs`, `clock_drift_ppm` | the ring against the bit rate over the compared bits, the clock runs before the lane, and the last clock run's last six DCO periods against the six before |
+| `first_clock_error_codes`, `lane_band`, `lane_fine` | the first clock run's distance from the target in fine codes, and the band and fine code (with the integrator's fraction) that the lane starts at |
 | `dc_offset_mv` | DC on the eq input at the first compared bit, fitted with the channel's cursors over the first 64 compared bits |
 
 The BER estimate takes every bit of a PRBS7 period at 64 of the lane case's tracked sampling phases and its residual offset against the bit, with Gaussian noise and jitter. ngspice's devices are silent in transient, so the noise and jitter are stated, not simulated.
