@@ -314,9 +314,27 @@ def lane_run(env, found, periods):
     return figures
 
 
+class Costs:
+    """CPU time of each step of the bench, printed as each ends."""
+
+    def __init__(self):
+        self.last = cpu_seconds()
+
+    def mark(self, step):
+        now = cpu_seconds()
+        print(f"lane: {step} took {now - self.last:.0f} CPU s", flush=True)
+        self.last = now
+
+
 def bench(env, periods):
-    """Block runs, training on the link model, lock cases beside the lane deck; the printed figures."""
+    """Block runs, training on the link model, lock cases beside the lane deck; the printed figures.
+
+    The lock cases' CPU time reaches this process when their process is waited for, so the last
+    step's cost is theirs alone.
+    """
+    costs = Costs()
     found = model_steps(env)
+    costs.mark("the block runs")
     folder = env["dir"] / "training"
     folder.mkdir(parents=True, exist_ok=True)
     simulator, build = rx_digital(folder)
@@ -324,6 +342,7 @@ def bench(env, periods):
     print(f"training: the lane case at boost {found['boost']}", flush=True)
     record = training.run(simulator, folder, plan, build_dir=build)[0]
     (folder / "lane_case.json").write_text(json.dumps(record) + "\n")
+    costs.mark("the lane case's training")
 
     cases = lock_cases(found["figures"])
     locks = LockCases(env["dir"] / "lock_cases", {**plan, "cases": cases}, build)
@@ -340,7 +359,10 @@ def bench(env, periods):
             figures["ber_log10"] = ber_log10(found, record)
             report(figures)
             figures = lane_run(env, found, periods)
-        figures |= lock_figures(locks.finish(), len(cases))
+            costs.mark("the clock runs and the lane deck")
+        records = locks.finish()
+        costs.mark("the lock cases")
+        figures |= lock_figures(records, len(cases))
     finally:
         locks.stop()
     return figures
