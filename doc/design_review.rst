@@ -322,7 +322,7 @@ The findings R36 to R46 of this review belong to the clock path, the eq chain an
      - Re-centring moved tt from band 24 to 23, ss_cold from 31 to 30 and ff_cold from 11 to 10, but the model's table simulated only the band that holds the rate at fine 0 and interpolated band 23 from band 16 (3.8588 GHz in the model, 3.8380 GHz on transistors). The lane's first clock run missed by 17.5, 20.1 and 10.1 codes, and the tt lane ran fine 125 where the logic trained 108.
      - a row read off the wrong codes
      - The table applies the logic's re-centring rule to its own target code and then simulates the trained band's fine 0 and 255 and its target code on the lane's step, so the model trains where it simulated.
-     - ``tests/test_dco.py`` (the rule in both directions and at bands 0 and 31); the lane bench prints each clock run's distance from the target, within two codes at every corner in the whole CI run.
+     - ``tests/test_dco.py`` (the rule in both directions and at bands 0 and 31); the lane bench prints the first clock run's distance from the target (``first_clock_error_codes``), −0.39 to +0.48 codes at the five corners in the CI run of commit 386638b, one clock run each.
    * - R48
      - The inverted trim DAC ran a bench with no row and was caught by a message, so no circuit fault moved a row of the model.
      - a requirement unmet
@@ -332,7 +332,7 @@ The findings R36 to R46 of this review belong to the clock path, the eq chain an
      - The sign-off took 249 to 295 CPU minutes, because the model and lane benches each ran the DCO table, the boost search and the sampler runs at every corner, and the logic was built for cocotb 14 times. On two cores it passed CI's 120 minutes.
      - nothing lands on 2 cores
      - One lane bench runs the block runs once a corner, the lane case and the 96 lock cases, then the lane deck. ``make cocotb`` builds the logic once for every bench that trains it on the link model, and a bench whose sources differ from that build's builds its own. The DCO supply runs and the ctle full-swing transient, which feed no row, moved to make targets, and the boost search takes fewer full-swing transients.
-     - ``.ci/run`` prints the CPU time of every bench and the whole run (README, "Sign-off cost"); ``ci_cpu_budget`` in ``signoff/pending`` until a whole run meets it.
+     - ``.ci/run`` prints the CPU time of every bench and the whole run (README, "Sign-off cost"). The CI run of commit 386638b took 163.5 CPU minutes and 29 minutes on 8 cores, with 15 CPU minutes of 180 kept for the flow.
    * - R50
      - At ss_hot_rclow band 31 fine 255 from a cold start, run 2 read 7.1 ppm to come, and runs 5 and 6 then moved the point by 225 ppm, because short follow-on runs cannot see a slow drift.
      - a row's figure
@@ -352,9 +352,9 @@ The findings R36 to R46 of this review belong to the clock path, the eq chain an
      - The merged bench costs 1320 to 1545 CPU s a corner in one process, so the slowest corner alone took about 26 minutes.
      - CI time
      - Once the lane case has trained, the 96 lock cases run in a second process beside the clock runs and the lane deck, on the same build.
-     - The wall time of each lane bench in the whole CI run.
+     - The lane bench prints the CPU time of each step; in the CI run of commit 386638b each corner took 976 to 1164 s of wall time for 1168 to 1383 CPU s, 289 to 322 of them in the lock cases.
    * - R54
      - The calibration bench exited 1 when a case did not lock, so the fault left its row with no value, which is no catch.
      - a required fault uncaught
      - Once its simulations have run, the bench prints ``lock_time_us = nan`` for a case that did not lock and exits 0.
-     - ``signoff sim`` of the calibration bench at tt on a copy with the patch (the row fails with no finite value, the bench exits 0), and the sign-off's fault check.
+     - ``signoff sim`` of the calibration bench at tt on a copy with the patch (the row fails with no finite value, the bench exits 0), and the sign-off's fault check, which counted the fault as caught in the CI run of commit 386638b.

@@ -16,60 +16,62 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-The figures below come from the whole CI run of commit 3df44a7 (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and a read-only copy of the shared folder beside it), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
+The figures below come from the whole CI run of commit 386638b (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and a copy of the shared folder beside it), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. The supply sensitivity comes from the DCO bench's supply scope, which runs outside CI. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| trained band, fine + fraction (model) | none | 23, 108 + 594/4096 | 31, 94 + 0/4096 | 12, 91 + 4039/4096 | 30, 136 + 4092/4096 | 10, 98 + 14/4096 |
+| trained band, fine + fraction (model) | none | 23, 127 + 8/4096 | 31, 94 + 5/4096 | 12, 91 + 4005/4096 | 30, 157 + 16/4096 | 10, 109 + 16/4096 |
+| band, fine + fraction that the lane starts at | none | 23, 127 + 0/4096 | 31, 94 + 429/4096 | 12, 91 + 1950/4096 | 30, 157 + 0/4096 | 10, 109 + 106/4096 |
+| first clock run from the target | within 2 codes | −0.39 codes | +0.10 codes | +0.48 codes | −0.03 codes | +0.03 codes |
 | boost code (model) | none | 8 | 10 | 12 | 12 | 10 |
-| lock phase after the best instant (model) | none | +0.237 UI | +0.078 UI | +0.202 UI | +0.090 UI | +0.191 UI |
-| worst lock time of 96 cases (model) | ≤ 50 µs | 38.0 µs | 36.8 µs | 37.1 µs | 37.8 µs | 37.3 µs |
+| lock phase after the best instant (model) | none | +0.200 UI | +0.079 UI | +0.202 UI | +0.089 UI | +0.197 UI |
+| worst lock time of 96 cases (model) | ≤ 50 µs | 38.0 µs | 37.2 µs | 36.7 µs | 37.3 µs | 36.9 µs |
 | lane errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 398.1 mV | 262.7 mV | 232.9 mV | 397.3 mV | 396.7 mV |
-| lane eye width | ≥ 0.4 UI at the slow corners | 0.48 UI | 0.51 UI | 0.66 UI | 0.46 UI | 0.71 UI |
-| vote balance, (early − late)/(early + late) | none | +0.22 | −0.09 | −0.44 | −0.41 | +0.00 |
-| ring against the bit rate over the compared bits | none | +969 ppm | +575 ppm | +157 ppm | +152 ppm | −93 ppm |
-| lane's phase less the model's lock phase | none | −0.135 UI | −0.046 UI | −0.016 UI | −0.006 UI | +0.010 UI |
-| clock runs before the lane | none | 2 | 1 | 1 | 2 | 2 |
-| model eye at the lane's decision instants | none (model) | 391.0 mV | 256.7 mV | 230.7 mV | 386.7 mV | 382.8 mV |
-| model eye against the lane's | ≤ 20% | 1.8% | 2.3% | 0.9% | 2.7% | 3.5% |
-| model eye at the model loop's own instants | none (model) | 339.9 mV | 200.4 mV | 216.2 mV | 335.0 mV | 341.4 mV |
-| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.83 pJ/bit | 0.68 pJ/bit | 0.76 pJ/bit | 0.66 pJ/bit | 1.02 pJ/bit |
-| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −439 | −158 | −281 | −193 | −439 |
+| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 390.6 mV | 256.3 mV | 225.9 mV | 381.3 mV | 404.3 mV |
+| lane eye width | ≥ 0.4 UI at the slow corners | 0.67 UI | 0.50 UI | 0.66 UI | 0.48 UI | 0.70 UI |
+| vote balance, (early − late)/(early + late) | none | +0.00 | −0.16 | −0.50 | −0.50 | +0.00 |
+| ring against the bit rate over the compared bits | none | +26 ppm | +484 ppm | +14 ppm | −68 ppm | +116 ppm |
+| lane's phase less the model's lock phase | none | −0.026 UI | −0.034 UI | −0.005 UI | +0.025 UI | −0.017 UI |
+| clock runs before the lane | none | 1 | 1 | 1 | 1 | 1 |
+| model eye at the lane's decision instants | none (model) | 379.6 mV | 249.9 mV | 224.7 mV | 371.6 mV | 393.0 mV |
+| model eye against the lane's | ≤ 20% | 2.8% | 2.5% | 0.6% | 2.5% | 2.8% |
+| model eye at the model loop's own instants | none (model) | 330.1 mV | 210.3 mV | 214.8 mV | 370.7 mV | 335.6 mV |
+| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.82 pJ/bit | 0.68 pJ/bit | 0.76 pJ/bit | 0.66 pJ/bit | 1.02 pJ/bit |
+| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −388 | −242 | −277 | −300 | −257 |
 | boost at 8 GHz, code 12, worse of precharged and evaluating samplers | ≥ 15 dB at the slow corners |  | 19.34 dB | 15.26 dB | 21.39 dB |  |
 | boost at 8 GHz, code 0, worse of precharged and evaluating samplers | ≤ 0 dB at the slow corners |  | −1.63 dB | −1.33 dB | −2.13 dB |  |
 | sampler offset after trim, worst of 20 seeds and both histories | ≤ 10 mV | 4.25 mV | 5.25 mV | 5.25 mV | 4.75 mV | 4.25 mV |
-| DCO fine step, operating band and band 31 | ≤ 500 ppm | 439.3 ppm | 415.6 ppm | 377.7 ppm | 443.8 ppm | 439.6 ppm |
+| DCO fine step, operating band and band 31 | ≤ 500 ppm | 416.8 ppm | 431.6 ppm | 374.8 ppm | 439.2 ppm | 416.1 ppm |
 | DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.12 to 5.77 GHz | 1.52 to 4.28 GHz | 3.02 to 7.52 GHz | 1.53 to 4.36 GHz | 3.16 to 8.16 GHz |
 | DCO stage gain | none | 3.31 | 3.01 | 1.78 | 4.01 | 3.17 |
-| DCO supply sensitivity | none | +6.4 ppm/mV | +82.0 ppm/mV | −82.6 ppm/mV | +89.6 ppm/mV | +9.5 ppm/mV |
+| DCO supply sensitivity (`make dco-supply`, commit d47b253) | none | +5.3 ppm/mV | +79.6 ppm/mV | −83.5 ppm/mV | +84.3 ppm/mV | +12.6 ppm/mV |
 | sampler clock duty cycle, loaded DCO run | none | 50.1 to 50.5% | 50.2 to 50.5% | 48.5 to 48.9% | 50.3 to 50.6% | 50.0 to 50.4% |
-| sampler clock phase error, loaded DCO run | none | 0.59 ps | 0.69 ps | 0.68 ps | 0.62 ps | 0.54 ps |
+| sampler clock phase error, loaded DCO run | none | 0.61 ps | 0.70 ps | 0.70 ps | 0.61 ps | 0.54 ps |
 
-Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The three faults were caught. The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 26 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. The clock path's tails now mirror the bias block's reference diode, so the ring moves by +6.4 to +89.6 and −82.6 ppm for a millivolt of supply, against +183 to +516 ppm/mV in the run of commit b698d41. The eq replica now matches a cell, so every eq cell sits within 2 mV of its reference, and the eq's higher gain moved the model's boost at tt from 10 to 8. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
+Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The three faults were caught, the inverted trim DAC through `calibration_lock_time`, whose bench read `nan` for its five cases on the patched copy. The calibration bench read 32.4 µs at tt (model). The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 26 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
 
-The model's eye is compared with the lane's at the lane's own decision instants. The model's loop settles elsewhere in the plateau where the bang-bang votes balance, 0.006 to 0.135 UI from the lane's, so its eye at its own instants reads 7.2 to 23.7% below the lane's. The lane's ring ran 969 ppm fast at tt and 575 ppm fast at ss_hot over the compared bits, where the loop still pulled the phase toward its own balance point, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
+The model's table now simulates the band that the logic trains in, so every lane's first clock run lay within half a code of the target and the lane starts at the code that the logic trained, with the clock run's error in the integrator's fraction. The tt lane's ring ran 26 ppm from the bit rate over the compared bits, against 969 ppm when the table interpolated the trained band. The model's eye is compared with the lane's at the lane's own decision instants. The loops' mean sampling phases lie 0.005 to 0.034 UI apart, and the model's eye at its own loop's instants reads 2.8 to 17.9% below the lane's. The ss_hot ring still ran 484 ppm fast over the compared bits, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
 
 `make launch-shift` runs the ss_hot lane bench twice side by side, once as placed and once with its launch 0.2 UI later than the lock phase puts it, each into its own folder under `build/signoff/launch_shift`. The target fails when either run fails, and otherwise `tools/launch_shift.py` prints both vote balances and fails unless they have opposite signs. On commit 6625d89 each run cost about 17 CPU minutes, and the balance was −0.250 as placed and +0.312 with the shift, with no errors in 127 bits in either lane and an eye of 195.2 and 187.1 mV (schematic).
 
 ## Sign-off cost
 
-The whole CI run of commit 3df44a7 took 50 minutes on 8 cores and 295.2 CPU minutes (17712 CPU s, from the shell's own account of every step it ran), against an aim of 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes with about 15 CPU minutes left for the logic's flow and its fault. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time. No bench takes a run from another.
+The whole CI run of commit 386638b took 29 minutes on 8 cores and 163.5 CPU minutes (9809 CPU s, from the shell's own account of every step it ran), against an aim of 180 CPU minutes with 15 of them kept for the logic's flow and its fault, so that a 2-core machine finishes inside CI's 120 minutes. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time, and the lane bench prints the CPU time of each of its steps. No bench takes a run from another.
 
 | Bench | Runs at a corner | Corners | CPU s a corner | CPU minutes |
 |---|---|---|---|---|
-| lane | 11 or 12 DCO table runs (six anchors on a coarse step), 3 eq decks, 15 sampler runs, the eqos deck, the lane case's training, one or two clock runs of 4 ns, the lane deck of 215 bits at 3 ps | 5 | 1222 to 1520 | 114.2 |
-| model | the same block runs, then 97 training cases | 5 | 947 to 1031 | 83.0 |
-| sampler | 29 decision decks over 20 seeds | 5 | 321 to 388 | 29.9 |
-| dco | 23 to 40 ring runs, a few of them further runs on 16-cycle windows, and the stage-gain deck | 5 | 227 to 542 | 33.8 |
-| ctle | the AC sweep with two sampler loadings, the eqos runs and a full-swing transient | 3 | 283 to 413 | 16.8 |
-| logic | 26 cases, the reset test and the logic depth | 1 | 192 | 3.2 |
-| faults | the calibration bench at tt clean and planted (256 s), the DCO bench's fine-step scope at tt clean and planted (213 s), the logic bench planted (172 s) | | | 10.7 |
-| tests, packages and the co-simulation build | | | | 3.7 |
+| lane | 12 to 16 DCO table runs (six anchors on a coarse step) beside 2 or 3 eq decks, 14 sampler runs and the eqos deck, 404 to 576 CPU s in all; the lane case's training, 4 to 5; one clock run of 4 ns and the lane deck of 215 bits at 3 ps, 438 to 499; the 96 lock cases in a second process, 289 to 322 | 5 | 1168 to 1383 | 105.8 |
+| dco | 18 to 32 ring runs, a cold start settled over 16-cycle windows, and the stage-gain deck | 5 | 211 to 349 | 23.0 |
+| sampler | 17 decision decks over 20 seeds and the decision instant, 27 runs | 5 | 175 to 218 | 16.7 |
+| ctle | the AC sweep with two sampler loadings and the eqos runs | 3 | 42 to 144 | 4.0 |
+| logic | 26 cases, the reset test and the logic depth | 1 | 169 | 2.8 |
+| calibration | 7 sampler runs and 5 cases on the link model | 1 | 66 | 1.1 |
+| faults | the DCO bench's fine-step scope at tt clean and planted (265 s), the logic bench planted (124 s), the calibration bench at tt planted (38 s) | | | 7.1 |
+| tests, packages and the two builds of the logic | | | | 2.9 |
 
-The floor of this work lies above the aim. At tt each of the lane and model benches spends about 140 CPU s on its DCO table, 240 to 260 on its three eq decks and 80 to 90 on its sampler runs, which is 78 CPU minutes over both benches and the five corners, and the sign-off's rule that no bench takes another's result fixes that. The lane decks take about 39 CPU minutes, the model's 97 training cases a corner about 28 (19 before re-centring added a second fine search to nearly every case), the sampler bench's 20 seeds 24.5 and the flow's reserve 15, so about 185 CPU minutes are fixed before the DCO, ctle and logic benches, the clock runs and the faults. CPU time also moves with the load on the machine: the sampler bench, which did not change, read 253 to 308 CPU s a corner in the CI run of commit 973f620 and 321 to 388 here, 20 to 27% more, and the lane bench 917 to 1165 s there. The DCO bench's further runs cost up to 250 CPU s a corner at ss_hot_rclow and ss_cold, and the ctle bench's second loading about 15. On 2 cores this run needs about 148 minutes, above CI's 120, so `ci_cpu_budget` stays in `signoff/pending`.
+Each corner's lane bench took 976 to 1164 s of wall time, which sets the run's length together with the tests before it (about 2 minutes) and the faults after it (about 4.5). The lane decks and clock runs take 39 CPU minutes and the lock cases 25, so about 64 CPU minutes of the lane bench are fixed by its rows. CPU time moves with the load on the machine. The CI run of commit 67d2610, which ran beside other bench runs on the same machine and before the sampler cuts, read 196.3 CPU minutes and 38 minutes, and its DCO bench, whose code did not change, read 11 to 24% more CPU time a corner. The margin to 180 is therefore thin, and a run on a loaded machine can pass it.
 
-These cuts brought the run from about 380 CPU minutes: the lane deck, its clock runs and the model's operating-band DCO points at a 3 ps largest step instead of 2 ps, the lane deck solved with KLU, the model's anchor bands on one window of a coarse step, one clock run that ends the search within two codes of the target, a DCO bench whose runs settle without reruns, and the two circuit faults aimed at one-corner commands instead of the model bench at tt twice and the DCO bench at five corners. `doc/design-notes.md` gives the runs behind each cut.
+These cuts took the run from 248.6 CPU minutes in the run of commit 8ac47bb. The model and lane benches became one lane bench that runs each block run once a corner (about 47 CPU minutes). The model's table simulates the band that the logic trains in, so one clock run a corner lands on the target. The DCO bench's supply runs and the ctle bench's full-swing transient feed no row and run as `make dco-supply` and `make ctle-swing`. `make cocotb` builds the logic once for every bench that trains it on the link model. The boost search takes 13 full-swing decks over the five corners instead of 15, and the sampler decks are read before the second clock edge and no decision is simulated twice in a run. The rule that a DCO point after a cold start settles over 16-cycle windows added about 40 CPU s a corner to the DCO bench and the lane's table. `doc/design-notes.md` gives the runs behind each cut.
 
 ## Getting started
 

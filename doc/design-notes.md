@@ -388,3 +388,9 @@ Every figure that the sampler bench prints is the same as before at tt and ss_co
 | `calibration_figures` | ss_cold | 8 | 7 | 77.3 | 40.9 | 119152 | 90266 |
 
 Other levers were tried on decks of ten seeds and the nominal sampler, bisected to 8 µV at tt, and dropped. A 5 ps largest step moved thresholds by up to 0.55 mV and a precharge 50 ps shorter by up to 0.11 mV, so the 2 ps step and the whole precharge stay. A second transient in the same deck with its inputs changed by `alter` repeated the 72 iterations of the operating point, so a loop inside one deck saves only the reading of the deck. Guesses with `.nodeset` for every sampler net still needed gmin stepping and took 95 iterations, and `rshunt=1e10` took the same 72. With `gminfactor=100` and `noopiter` the operating point took 48 iterations and gave the same thresholds, but it was left out, because a stepping that fails falls back to the transient operating point, which drops the `.ic` holds of the histories. With the inverted-trim fault applied to a copy, the bench still reads an `offset_trimmed_mv` of 58.25 mV at tt, `calibration_figures` gives a trim step of −2.656 mV a code, and the calibration bench reports that 5 of 5 lock cases did not lock, the first ending on a trim at a rail.
+
+**One lane bench.** The model and lane benches each ran the DCO table, the boost search, the sampler runs and the eqos deck at every corner, about 47 CPU minutes of a CI run, and the logic was built for cocotb 14 times. The lane bench now runs those block runs once a corner, trains the lane case, starts the 96 lock cases in a second process and runs the clock runs and the lane deck beside them. `make cocotb` builds `rx_digital` once before the sign-off, with a digest of the RTL it was built from, and a bench that finds no build of the present RTL builds its own. The DCO table runs in a thread beside the eq, sampler and eqos decks. At tt the merged bench on the old table and boost search (commit 9767470, `signoff sim -j 1 signoff/rx16.toml lane --corner tt`, schematic) gave the same lane as the CI run of commit 3df44a7 to the last digit (0 errors, 398.1 mV, 0.482 UI, 0.827 pJ/bit, worst lock 37.99 µs) in 1419 CPU s and 1171 s of wall time, against 1408 and 1001 CPU s for the two benches before.
+
+**Rows that masked each other.** One failed lock case raised out of the bench, and the sign-off discards every figure of a command that exits non-zero, so it would have voided the errors, eye, energy and agreement rows of its corner. A refused clock run or the start-up DC check did the same to the lock rows. Each of these now prints its own figures as `nan`, and the bench exits 0 unless a simulation fails or cannot run. The calibration bench does the same, so the inverted trim DAC now fails `calibration_lock_time` on its figure. On a copy with the patch the bench read `lock_time_us = nan` for 5 of 5 cases in `TRIM_RAIL` and exited 0 (`signoff sim` at tt on commit 9767470, 81 CPU s), and the sign-off's fault check of the CI run of commit 67d2610 counts the fault as caught.
+
+**The table where the logic trains.** In the CI run of commit 67d2610 the table re-centred tt from band 24 to 23, ss_cold from 31 to 30 and ff_cold from 11 to 10, as the logic does, and each lane's first clock run lay 0.03 to 0.48 codes from the target (−0.39 at tt, +0.10 at ss_hot, +0.48 at ss_hot_rclow, −0.03 at ss_cold, +0.03 at ff_cold), so every corner took one clock run. The tt lane now runs fine 127, the code the logic trained, where it ran fine 125 against a trained 108 before.
