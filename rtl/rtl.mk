@@ -22,7 +22,7 @@ cocotb: $(COCOTB_EXE)
 $(COCOTB_EXE): $(RTL_DIR)/*.sv model/training.py $(RTL_DIR)/rtl.mk
 	rm -rf $(COCOTB_DIR)
 	mkdir -p build
-	python3 model/training.py build $(COCOTB_DIR) > $(COCOTB_DIR).log 2>&1 || { tail -20 $(COCOTB_DIR).log; exit 1; }
+	$(PYTHON) model/training.py build $(COCOTB_DIR) > $(COCOTB_DIR).log 2>&1 || { tail -20 $(COCOTB_DIR).log; exit 1; }
 	@echo "built $@"
 
 # Build in a clean folder, because vlnggen refuses to run beside an old
