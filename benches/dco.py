@@ -472,14 +472,7 @@ def operating_code(environment, folder, history, budget, target=TARGET_FREQUENCY
     run([(band, FINE_RAILS[1])])
 
     # Step band as the logic does when the target code lies outside the middle half
-    code = int(round(dco_table.target_code(frequency, band, target)))
-    trained = dco_table.trained_band(band, code)
-    if trained != band:
-        print(f"band {band} meets {target / 1e9:g} GHz near fine {code}, so the logic trains in band {trained}",
-              flush=True)
-        band = trained
-        run([(band, FINE_RAILS[1]), (band, FINE_RAILS[0])])
-        code = int(round(dco_table.target_code(frequency, band, target)))
+    band, code = dco_table.trained_code(frequency, band, target, run)
     if not frequency[(band, FINE_RAILS[0])] <= target <= frequency[(band, FINE_RAILS[1])]:
         raise MeasurementError(f"band {band} spans {frequency[(band, FINE_RAILS[0])] / 1e9:.5f} to "
                                f"{frequency[(band, FINE_RAILS[1])] / 1e9:.5f} GHz and misses {target / 1e9:g} GHz")

@@ -92,6 +92,26 @@ def trained_band(band, fine):
     return min(max(band + step, 0), TOP_BAND)
 
 
+def trained_code(table, band, target, run, prefix=""):
+    """Return the band and fine code that the logic trains the ring to, from the band that holds target.
+
+    table maps (band, fine) to Hz and holds both rails of band; run(codes) adds the codes to it.
+    When the target code lies outside the middle half of the fine range, the logic steps band
+    toward the middle, so that band's rails run and the code is taken there.
+    """
+    code = int(round(target_code(table, band, target)))
+    trained = trained_band(band, code)
+    if trained == band:
+        return band, code
+    print(f"{prefix}band {band} meets {target / 1e9:g} GHz near fine {code}, so the logic trains in band {trained}",
+          flush=True)
+    run([(trained, FINE_RAILS[1]), (trained, FINE_RAILS[0])])
+    if not table[(trained, FINE_RAILS[0])] <= target <= table[(trained, FINE_RAILS[1])]:
+        raise MeasurementError(f"band {trained}, where the logic trains, spans {table[(trained, 0)] / 1e9:.5f} "
+                               f"to {table[(trained, 255)] / 1e9:.5f} GHz and misses {target / 1e9:g} GHz")
+    return trained, int(round(target_code(table, trained, target)))
+
+
 def target_code(table, band, target):
     """Return the fine code of band that meets target, interpolated between its nearest runs."""
     points = sorted((fine, frequency) for (code_band, fine), frequency in table.items() if code_band == band)
@@ -163,19 +183,7 @@ def model_table(environment, folder, target=TARGET_FREQUENCY):
     if not table[(band, FINE_RAILS[0])] <= target <= table[(band, FINE_RAILS[1])]:
         raise MeasurementError(f"no band holds {target / 1e9:g} GHz: band {band} spans "
                                f"{table[(band, 0)] / 1e9:.5f} to {table[(band, 255)] / 1e9:.5f} GHz")
-    code = int(round(target_code(table, band, target)))
-
-    # Step band as the logic does when the target code lies outside the middle half
-    trained = trained_band(band, code)
-    if trained != band:
-        print(f"model: band {band} meets {target / 1e9:g} GHz near fine {code}, outside the middle half of "
-              f"the fine range, so the logic trains in band {trained}", flush=True)
-        band = trained
-        run([(band, FINE_RAILS[1]), (band, FINE_RAILS[0])])
-        if not table[(band, FINE_RAILS[0])] <= target <= table[(band, FINE_RAILS[1])]:
-            raise MeasurementError(f"band {band}, where the logic trains, spans {table[(band, 0)] / 1e9:.5f} "
-                                   f"to {table[(band, 255)] / 1e9:.5f} GHz and misses {target / 1e9:g} GHz")
-        code = int(round(target_code(table, band, target)))
+    band, code = trained_code(table, band, target, run, "model: ")
     run([(band, code)])
     nearest = min((result for result in history if result["band"] == band),
                   key=lambda result: abs(result["frequency"] - target))
