@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply ctle-swing ctle-swing-summary record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot margin-plot training-plot launch-shift dco-supply ctle-swing ctle-swing-summary record loop-gains clean
 
 all: cosim
 
@@ -41,10 +41,16 @@ ctle sampler dco demux2: deps
 logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic
 
-# Plot the eye of the tt lane from the last whole sign-off run
-LANE_RUN ?= build/signoff/rx16/spec/lane/tt/lane
+# Plot the eye of a corner's lane from the last whole sign-off run, tt and the slowest eye by default
+EYE_CORNERS ?= tt ss_hot_rclow
 eye-plot:
-	$(PYTHON) tools/plot_eye.py $(LANE_RUN) doc/eye_tt.png
+	for corner in $(EYE_CORNERS); do \
+		$(PYTHON) tools/plot_eye.py build/signoff/rx16/spec/lane/$$corner/lane doc/eye_$$corner.png || exit 1; \
+	done
+
+# Plot the margin of every binding row over the corners from the last whole sign-off run
+margin-plot:
+	$(PYTHON) tools/plot_margins.py build/signoff/rx16/spec/values.csv signoff/rx16.limits.toml doc/margins.png
 
 # Plot the training trace of the lane case from the last whole sign-off run
 TRAINING_RUN ?= build/signoff/rx16/spec/lane/tt
