@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply ctle-swing ctle-swing-summary record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply clock-mismatch ctle-swing ctle-swing-summary record loop-gains clean
 
 all: cosim
 
@@ -129,6 +129,48 @@ dco-supply: deps
 		fi; \
 	done; \
 	echo "dco-supply: summary in $$summary"; \
+	cat $$summary; \
+	test $$failed -eq 0
+
+# Run the clock path mismatch bench over 50 seeds at the three slow corners, two at a time, and summarise it
+# Each corner's console goes to a file beside its folder, because two would interleave. A corner with a
+# failed seed prints no worst-seed figures, so the summary gives its failed seeds and the target fails.
+CLOCK_MISMATCH_RUN ?= build/signoff/clock_mismatch
+CLOCK_MISMATCH_CORNERS := ss_hot ss_hot_rclow ss_cold
+CLOCK_MISMATCH_SEEDS := 50
+CLOCK_MISMATCH_COMMIT := $(shell git describe --always --dirty)
+CLOCK_MISMATCH_FIGURES := seeds swing_ratio_min swing_mv_min duty_pct_min duty_pct_max phase_error_ps_max \
+	frequency_ppm_max
+
+clock-mismatch: deps
+	rm -rf $(CLOCK_MISMATCH_RUN)
+	mkdir -p $(CLOCK_MISMATCH_RUN)
+	@echo "clock-mismatch: $(CLOCK_MISMATCH_SEEDS) seeds at $(CLOCK_MISMATCH_CORNERS), two at a time, about 50 CPU minutes a corner, console in $(CLOCK_MISMATCH_RUN)/CORNER.log"
+	printf '%s\n' $(CLOCK_MISMATCH_CORNERS) | xargs -P 2 -I CORNER sh -c \
+		'echo "clock-mismatch: CORNER started"; \
+		RX16_CLOCK_SEEDS=$(CLOCK_MISMATCH_SEEDS) $(SIGNOFF) sim -j 1 --out $(CLOCK_MISMATCH_RUN)/CORNER $(CONFIG) clock \
+			--corner CORNER > $(CLOCK_MISMATCH_RUN)/CORNER.log 2>&1; \
+		echo $$? > $(CLOCK_MISMATCH_RUN)/CORNER.status; \
+		echo "clock-mismatch: CORNER ended with exit $$(cat $(CLOCK_MISMATCH_RUN)/CORNER.status)"'
+	@summary=$(CLOCK_MISMATCH_RUN)/summary.txt; failed=0; \
+	echo "Clock path mismatch over $(CLOCK_MISMATCH_SEEDS) seeds (RX16_CLOCK_SEEDS), commit $(CLOCK_MISMATCH_COMMIT), schematic" > $$summary; \
+	for corner in $(CLOCK_MISMATCH_CORNERS); do \
+		log=$(CLOCK_MISMATCH_RUN)/$$corner/spec/clock/$$corner/command.log; \
+		code=$$(grep -m 1 'is the operating code' $$log 2>/dev/null | cut -d ' ' -f 1-4); \
+		cpu=$$(grep -m 1 '^cpu_s = ' $$log 2>/dev/null | cut -d ' ' -f 3); \
+		figures=""; missing=""; \
+		for name in $(CLOCK_MISMATCH_FIGURES); do \
+			value=$$(grep -m 1 "^$$name = " $$log 2>/dev/null | cut -d ' ' -f 3); \
+			if [ -n "$$value" ]; then figures="$$figures $$name = $$value,"; else missing="$$missing $$name"; fi; \
+		done; \
+		if [ -z "$$missing" ]; then \
+			echo "$$corner at $$code:$$figures cpu_s = $$cpu" >> $$summary; \
+		else \
+			echo "$$corner failed at $${code:-no operating code}: no$$missing in $$log, cpu_s = $${cpu:-none}" >> $$summary; failed=1; \
+		fi; \
+		grep '^seed [0-9]*: failed' $$log 2>/dev/null | sed "s/^/$$corner /" >> $$summary; \
+	done; \
+	echo "clock-mismatch: summary in $$summary"; \
 	cat $$summary; \
 	test $$failed -eq 0
 
