@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply clock-mismatch ctle-swing ctle-swing-summary record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply clock-mismatch clock-mismatch-summary ctle-swing ctle-swing-summary record loop-gains clean
 
 all: cosim
 
@@ -134,7 +134,7 @@ dco-supply: deps
 
 # Run the clock path mismatch bench over 50 seeds at the three slow corners, two at a time, and summarise it
 # Each corner's console goes to a file beside its folder, because two would interleave. A corner with a
-# failed seed prints no worst-seed figures, so the summary gives its failed seeds and the target fails.
+# failed seed prints its figures over the seeds that ran and fails, so the summary gives both.
 CLOCK_MISMATCH_RUN ?= build/signoff/clock_mismatch
 CLOCK_MISMATCH_CORNERS := ss_hot ss_hot_rclow ss_cold
 CLOCK_MISMATCH_SEEDS := 50
@@ -142,9 +142,38 @@ CLOCK_MISMATCH_COMMIT := $(shell git describe --always --dirty)
 CLOCK_MISMATCH_FIGURES := seeds swing_ratio_min swing_mv_min duty_pct_min duty_pct_max phase_error_ps_max \
 	frequency_ppm_max
 
+define clock_mismatch_summary
+@summary=$(CLOCK_MISMATCH_RUN)/summary.txt; failed=0; \
+commit=$$(cat $(CLOCK_MISMATCH_RUN)/commit 2>/dev/null) || { commit="unknown"; failed=1; }; \
+echo "Clock path mismatch over $(CLOCK_MISMATCH_SEEDS) seeds (RX16_CLOCK_SEEDS), commit $$commit, schematic" > $$summary; \
+for corner in $(CLOCK_MISMATCH_CORNERS); do \
+	log=$(CLOCK_MISMATCH_RUN)/$$corner/spec/clock/$$corner/command.log; \
+	code=$$(grep -m 1 'is the operating code' $$log 2>/dev/null | cut -d ' ' -f 1-4); \
+	cpu=$$(grep -m 1 '^cpu_s = ' $$log 2>/dev/null | cut -d ' ' -f 3); \
+	figures=""; missing=""; \
+	for name in $(CLOCK_MISMATCH_FIGURES); do \
+		value=$$(grep -m 1 "^$$name = " $$log 2>/dev/null | cut -d ' ' -f 3); \
+		if [ -n "$$value" ]; then figures="$$figures $$name = $$value,"; else missing="$$missing $$name"; fi; \
+	done; \
+	failure=$$(grep -m 1 '^clock bench failed' $$log 2>/dev/null); \
+	if [ -z "$$missing" ] && [ -z "$$failure" ]; then \
+		echo "$$corner at $$code:$$figures cpu_s = $$cpu" >> $$summary; \
+	else \
+		failed=1; \
+		echo "$$corner failed at $${code:-no operating code}: $${failure:-no$$missing in $$log}, cpu_s = $${cpu:-none}" >> $$summary; \
+		test -z "$$figures" || echo "$$corner over the seeds that ran:$$figures" | sed 's/,$$//' >> $$summary; \
+	fi; \
+	grep '^seed [0-9]*: failed' $$log 2>/dev/null | sed "s/^/$$corner /" >> $$summary; \
+done; \
+echo "clock-mismatch: summary in $$summary"; \
+cat $$summary; \
+test $$failed -eq 0
+endef
+
 clock-mismatch: deps
 	rm -rf $(CLOCK_MISMATCH_RUN)
 	mkdir -p $(CLOCK_MISMATCH_RUN)
+	echo $(CLOCK_MISMATCH_COMMIT) > $(CLOCK_MISMATCH_RUN)/commit
 	@echo "clock-mismatch: $(CLOCK_MISMATCH_SEEDS) seeds at $(CLOCK_MISMATCH_CORNERS), two at a time, about 50 CPU minutes a corner, console in $(CLOCK_MISMATCH_RUN)/CORNER.log"
 	printf '%s\n' $(CLOCK_MISMATCH_CORNERS) | xargs -P 2 -I CORNER sh -c \
 		'echo "clock-mismatch: CORNER started"; \
@@ -152,27 +181,11 @@ clock-mismatch: deps
 			--corner CORNER > $(CLOCK_MISMATCH_RUN)/CORNER.log 2>&1; \
 		echo $$? > $(CLOCK_MISMATCH_RUN)/CORNER.status; \
 		echo "clock-mismatch: CORNER ended with exit $$(cat $(CLOCK_MISMATCH_RUN)/CORNER.status)"'
-	@summary=$(CLOCK_MISMATCH_RUN)/summary.txt; failed=0; \
-	echo "Clock path mismatch over $(CLOCK_MISMATCH_SEEDS) seeds (RX16_CLOCK_SEEDS), commit $(CLOCK_MISMATCH_COMMIT), schematic" > $$summary; \
-	for corner in $(CLOCK_MISMATCH_CORNERS); do \
-		log=$(CLOCK_MISMATCH_RUN)/$$corner/spec/clock/$$corner/command.log; \
-		code=$$(grep -m 1 'is the operating code' $$log 2>/dev/null | cut -d ' ' -f 1-4); \
-		cpu=$$(grep -m 1 '^cpu_s = ' $$log 2>/dev/null | cut -d ' ' -f 3); \
-		figures=""; missing=""; \
-		for name in $(CLOCK_MISMATCH_FIGURES); do \
-			value=$$(grep -m 1 "^$$name = " $$log 2>/dev/null | cut -d ' ' -f 3); \
-			if [ -n "$$value" ]; then figures="$$figures $$name = $$value,"; else missing="$$missing $$name"; fi; \
-		done; \
-		if [ -z "$$missing" ]; then \
-			echo "$$corner at $$code:$$figures cpu_s = $$cpu" >> $$summary; \
-		else \
-			echo "$$corner failed at $${code:-no operating code}: no$$missing in $$log, cpu_s = $${cpu:-none}" >> $$summary; failed=1; \
-		fi; \
-		grep '^seed [0-9]*: failed' $$log 2>/dev/null | sed "s/^/$$corner /" >> $$summary; \
-	done; \
-	echo "clock-mismatch: summary in $$summary"; \
-	cat $$summary; \
-	test $$failed -eq 0
+	$(clock_mismatch_summary)
+
+# Summarise the last clock path mismatch run again
+clock-mismatch-summary:
+	$(clock_mismatch_summary)
 
 # Run the ctle bench's full-swing transient at the three slow corners, two at a time, and summarise it
 # No row binds its figures, so CI leaves it out. signoff sim also judges the boost rows, which this

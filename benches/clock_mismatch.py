@@ -19,6 +19,9 @@ from benches.measure import MeasurementError  # noqa: E402
 
 SEEDS_VARIABLE = "RX16_CLOCK_SEEDS"
 DEFAULT_SEEDS = 4
+# Offsets on part of the path only, to find which devices set a figure: the devices whose paths begin
+# with one of the listed prefixes keep their offsets, for example "xclk.xconv xclk.xbuf"
+PARTS_VARIABLE = "RX16_CLOCK_OFFSETS"
 SEED_BASE = 9000
 SIGMA_PER_FIN = 0.030
 
@@ -50,6 +53,27 @@ def seed_count(environ=None):
     if not text.isdigit() or int(text) < 1:
         raise MeasurementError(f"{SEEDS_VARIABLE} = {text!r} is not a positive whole number of seeds")
     return int(text)
+
+
+def offset_parts(environ=None):
+    """Return the path prefixes that PARTS_VARIABLE lists, or None for every device when unset or empty."""
+    environ = os.environ if environ is None else environ
+    parts = environ.get(PARTS_VARIABLE, "").replace(",", " ").split()
+    return parts or None
+
+
+def kept_offsets(offsets, parts):
+    """Return offsets with every device whose path begins with none of parts set to zero.
+
+    The draws are those of every device, so each seed keeps the same offsets on
+    the parts it holds. A part that begins no device's path fails.
+    """
+    if parts is None:
+        return dict(offsets)
+    unmatched = [part for part in parts if not any(device.startswith(part) for device in offsets)]
+    if unmatched:
+        raise MeasurementError(f"{PARTS_VARIABLE} names {unmatched}, which begin no device's path")
+    return {device: value if device.startswith(tuple(parts)) else 0.0 for device, value in offsets.items()}
 
 
 # Per-instance copies
@@ -269,8 +293,11 @@ def run_seed(environment, folder, code, frequency, layout, cells, offsets=None):
         raise MeasurementError(f"{error}, least stage swing {swing * 1e3:.1f} mV") from error
 
 
-def bench(environment, seeds):
-    """Find the operating code, run the nominal clock path and every seed there; return figures and failures."""
+def bench(environment, seeds, parts=None):
+    """Find the operating code, run the nominal clock path and every seed there; return figures and failures.
+
+    parts limits the offsets to the devices whose paths begin with one of them.
+    """
     folder = pathlib.Path(environment["dir"])
     history, budget = [], dco_runs.RunBudget()
     code = dco.operating_code(environment, folder / "operating_code", history, budget)
@@ -278,16 +305,20 @@ def bench(environment, seeds):
     layout = dco_deck.ring_layout(environment)
     cells = dco_deck.subcircuits(dco_deck.netlist_text(environment))
     devices = clock_path_devices(cells)
-    print(f"band {code[0]} fine {code[1]}: {len(devices)} devices with offsets, {seeds} seeds from a cold start, "
-          f"{SETTLE_CYCLES} cycles to settle and windows of {WINDOW_CYCLES}", flush=True)
+    held = sum(1 for value in kept_offsets({device: 1.0 for device, _ in devices}, parts).values() if value)
+    scope = "" if parts is None else f" ({' '.join(parts)} only)"
+    print(f"band {code[0]} fine {code[1]}: {held} of {len(devices)} devices with offsets{scope}, {seeds} seeds "
+          f"from a cold start, {SETTLE_CYCLES} cycles to settle and windows of {WINDOW_CYCLES}", flush=True)
 
+    started = cpu_seconds()
     nominal = run_seed(environment, folder / "nominal", code, frequency, layout, cells)
-    print(f"nominal: {describe(nominal)}", flush=True)
+    print(f"nominal: {describe(nominal)}, {cpu_seconds() - started:.0f} CPU s", flush=True)
 
     # Run every seed, keeping a failed one as a failure
     results, failures = {}, {}
     for seed in range(seeds):
-        offsets = draw_offsets(devices, seed)
+        offsets = kept_offsets(draw_offsets(devices, seed), parts)
+        started = cpu_seconds()
         try:
             results[seed] = run_seed(environment, folder / f"seed_{seed:03d}", code, frequency, layout, cells,
                                      offsets)
@@ -295,28 +326,31 @@ def bench(environment, seeds):
             failures[seed] = str(error)
             print(f"seed {seed}: failed, {error}", flush=True)
             continue
-        print(f"seed {seed}: {describe(results[seed], nominal)}", flush=True)
+        print(f"seed {seed}: {describe(results[seed], nominal)}, {cpu_seconds() - started:.0f} CPU s", flush=True)
     return code, nominal, results, failures
 
 
 def main():
     try:
-        seeds = seed_count()
+        seeds, parts = seed_count(), offset_parts()
         environment = ngspice.environment()
         print(f"clock bench at {environment['corner']}: bias block and clock path with threshold offsets, "
               f"the lane's loads on every clock", flush=True)
-        code, nominal, results, failures = bench(environment, seeds)
-        if failures:
-            raise MeasurementError(f"{len(failures)} of {seeds} seeds failed: {sorted(failures)}")
-        figures = seed_figures(nominal, results)
+        code, nominal, results, failures = bench(environment, seeds, parts)
+        figures = seed_figures(nominal, results) if results else {}
     except (ngspice.SimulationError, MeasurementError, OSError) as error:
         print(f"clock bench failed: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}", flush=True)
         return 1
-    figures["band"], figures["fine"] = code
+
+    # Print the figures, over the seeds that ran when any failed
+    figures.update(band=code[0], fine=code[1])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.0f}", flush=True)
+    if failures:
+        print(f"clock bench failed: {len(failures)} of {seeds} seeds failed: {sorted(failures)}", file=sys.stderr)
+        return 1
     return 0
 
 

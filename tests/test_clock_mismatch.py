@@ -255,3 +255,96 @@ def test_seed_figures_refuse_no_seed_or_a_value_that_is_not_finite():
         clock_mismatch.seed_figures(nominal, {0: result(0.1, 4e9, (0.5, float("nan")))})
     with pytest.raises(MeasurementError):
         clock_mismatch.seed_figures(result(0.150, 0.0), {0: result(0.1, 4e9)})
+
+
+# Bench
+
+def fake_bench(monkeypatch, tmp_path, outcomes):
+    """Stand in for the runs: the operating code, and each run's figures or failure from outcomes."""
+    def operating_code(environment, folder, history, budget):
+        history.append({"code": (12, 92), "frequency": 4e9})
+        return 12, 92
+
+    def run_seed(environment, folder, code, frequency, layout, cells, offsets=None):
+        assert code == (12, 92) and frequency == 4e9
+        outcome = outcomes["nominal" if offsets is None else int(folder.name.split("_")[1])]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return dict(outcome, swings=[outcome["swing"]] * 4)
+
+    environment = {"corner": "ss_hot_rclow", "dir": tmp_path, "netlist": tmp_path / "cells.spice", "vdd": 0.665}
+    (tmp_path / "cells.spice").write_text(real_cells())
+    monkeypatch.setattr(clock_mismatch.ngspice, "environment", lambda: environment)
+    monkeypatch.setattr(clock_mismatch.dco, "operating_code", operating_code)
+    monkeypatch.setattr(clock_mismatch.dco_deck, "ring_layout", lambda environment: None)
+    monkeypatch.setattr(clock_mismatch.dco_deck, "netlist_text", lambda environment: real_cells())
+    monkeypatch.setattr(clock_mismatch, "run_seed", run_seed)
+
+
+def test_bench_prints_every_seed_and_the_worst(monkeypatch, tmp_path, capsys):
+    outcomes = {"nominal": result(0.150, 4e9), 0: result(0.140, 4.001e9, (0.48, 0.51)),
+                1: result(0.120, 3.998e9, (0.46, 0.50))}
+    fake_bench(monkeypatch, tmp_path, outcomes)
+    monkeypatch.setenv("RX16_CLOCK_SEEDS", "2")
+    assert clock_mismatch.main() == 0
+    out = capsys.readouterr().out
+    assert "seed 0: swing 140.0 mV" in out and "seed 1: swing 120.0 mV" in out
+    assert "\nseeds = 2\n" in out
+    assert "\nswing_mv_min = 120\n" in out
+    assert "\nduty_pct_min = 46\n" in out
+    assert "\nfrequency_ppm_max = 500\n" in out
+
+
+def test_a_stopped_ring_fails_its_seed_and_the_bench_without_a_crash(monkeypatch, tmp_path, capsys):
+    outcomes = {"nominal": result(0.150, 4e9), 0: result(0.140, 4.001e9),
+                1: dco_measure.RingStopped("the ring does not oscillate: 3.10 mV of differential amplitude"),
+                2: result(0.130, 4.002e9)}
+    fake_bench(monkeypatch, tmp_path, outcomes)
+    monkeypatch.setenv("RX16_CLOCK_SEEDS", "3")
+    assert clock_mismatch.main() == 1
+    captured = capsys.readouterr()
+    assert "seed 1: failed, the ring does not oscillate: 3.10 mV" in captured.out
+    assert "seed 2: swing 130.0 mV" in captured.out
+    assert "\nseeds = 2\n" in captured.out
+    assert "1 of 3 seeds failed: [1]" in captured.err
+
+
+def test_a_failed_nominal_run_or_a_bad_seed_count_fails_the_bench(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, {"nominal": MeasurementError("clk0: 0 complete high phases")})
+    assert clock_mismatch.main() == 1
+    assert "clk0" in capsys.readouterr().err
+    monkeypatch.setenv("RX16_CLOCK_SEEDS", "none")
+    assert clock_mismatch.main() == 1
+    assert "RX16_CLOCK_SEEDS" in capsys.readouterr().err
+
+
+# Offsets on part of the path
+
+def test_offset_parts_read_a_list_or_every_device():
+    assert clock_mismatch.offset_parts({}) is None
+    assert clock_mismatch.offset_parts({"RX16_CLOCK_OFFSETS": " "}) is None
+    assert clock_mismatch.offset_parts({"RX16_CLOCK_OFFSETS": "xclk.xconv, xbias"}) == ["xclk.xconv", "xbias"]
+
+
+def test_kept_offsets_zero_every_other_device_and_keep_the_draws():
+    offsets = {"xbias.Nref_diode": 0.011, "xclk.xconv0.Npair_p": -0.004, "xclk.xconv7.Nlatch_n": 0.02,
+               "xclk.xbuf0.Ntail": 0.002}
+    kept = clock_mismatch.kept_offsets(offsets, ["xclk.xconv"])
+    assert kept == {"xbias.Nref_diode": 0.0, "xclk.xconv0.Npair_p": -0.004, "xclk.xconv7.Nlatch_n": 0.02,
+                    "xclk.xbuf0.Ntail": 0.0}
+    assert clock_mismatch.kept_offsets(offsets, ["xbias", "xclk.xbuf0"]) == {
+        "xbias.Nref_diode": 0.011, "xclk.xconv0.Npair_p": 0.0, "xclk.xconv7.Nlatch_n": 0.0, "xclk.xbuf0.Ntail": 0.002}
+    assert clock_mismatch.kept_offsets(offsets, None) == offsets
+    with pytest.raises(MeasurementError, match="xclk.xconverter"):
+        clock_mismatch.kept_offsets(offsets, ["xclk.xconverter"])
+
+
+def test_bench_with_part_of_the_path_says_so(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, {"nominal": result(0.150, 4e9), 0: result(0.140, 4.001e9)})
+    monkeypatch.setenv("RX16_CLOCK_SEEDS", "1")
+    monkeypatch.setenv("RX16_CLOCK_OFFSETS", "xclk.xconv")
+    assert clock_mismatch.main() == 0
+    assert f"{8 * device_lines('cml2cmos')} of " in capsys.readouterr().out
+    monkeypatch.setenv("RX16_CLOCK_OFFSETS", "xclk.xconverter")
+    assert clock_mismatch.main() == 1
+    assert "begin no device" in capsys.readouterr().err
