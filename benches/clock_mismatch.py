@@ -17,6 +17,7 @@ from benches.dco_measure import LEAST_SEQUENCES  # noqa: E402
 from benches import ngspice  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 
+# Four seeds keep the bench at ss_hot_rclow near 6 CPU minutes, the operating code search included
 SEEDS_VARIABLE = "RX16_CLOCK_SEEDS"
 DEFAULT_SEEDS = 4
 # Offsets on part of the path only, to find which devices set a figure: the devices whose paths begin
