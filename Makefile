@@ -174,7 +174,7 @@ clock-mismatch: deps
 	rm -rf $(CLOCK_MISMATCH_RUN)
 	mkdir -p $(CLOCK_MISMATCH_RUN)
 	echo $(CLOCK_MISMATCH_COMMIT) > $(CLOCK_MISMATCH_RUN)/commit
-	@echo "clock-mismatch: $(CLOCK_MISMATCH_SEEDS) seeds at $(CLOCK_MISMATCH_CORNERS), two at a time, about 50 CPU minutes a corner, console in $(CLOCK_MISMATCH_RUN)/CORNER.log"
+	@echo "clock-mismatch: $(CLOCK_MISMATCH_SEEDS) seeds at $(CLOCK_MISMATCH_CORNERS), two at a time, about 30 CPU minutes a corner, console in $(CLOCK_MISMATCH_RUN)/CORNER.log"
 	printf '%s\n' $(CLOCK_MISMATCH_CORNERS) | xargs -P 2 -I CORNER sh -c \
 		'echo "clock-mismatch: CORNER started"; \
 		RX16_CLOCK_SEEDS=$(CLOCK_MISMATCH_SEEDS) $(SIGNOFF) sim -j 1 --out $(CLOCK_MISMATCH_RUN)/CORNER $(CONFIG) clock \

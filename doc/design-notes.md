@@ -290,6 +290,36 @@ The converter now has two mirror amplifiers on one 200 Ω tail, one following ea
 
 **Clock path window ends.** The first ff_cold run stopped with "clock 7 does not rise in every period", because the check asked for a rise within one period of each end of the measured window. Phase 7 rose 0.1 ps after the window opened, before its first time point, so its first rise counted was 250.1 ps in. The check now allows a quarter period at each end, and a test holds a rise at that place.
 
+## Clock path mismatch
+
+The clock bench (`benches/clock_mismatch.py`) runs the bias block and the clock path with a threshold offset on every device, σ = 30 mV/√(fins × m), each of the four stages, eight buffers and eight converters drawn on its own. Every run starts cold at the corner's operating code with the lane's loads on every clock, and is measured over its last four cycles, about 5 ns after the start. The figures below are from the schematic at ss_hot_rclow, band 12 fine 92, each from one `signoff sim -j 1 --out DIR CONFIG clock --corner ss_hot_rclow` run at commit 5bcab4f with the default four seeds, where CONFIG is `signoff/rx16.toml` with the bench's entry added. `RX16_CLOCK_OFFSETS` keeps the offsets of the listed instances only, and the seeds keep the same draws.
+
+| Offsets on | Least swing (mV) | Duty cycle (%) | Phase error (ps) | CPU (s) |
+|---|---|---|---|---|
+| none (nominal) | 145.1 | 48.4 to 48.8 | 0.72 | 25 |
+| every device | 106.3, seed 3 failed | 34.6 to 64.2 | 26.3 | 224 |
+| clock path (`xclk`) | 144.6 | 38.5 to 62.1 | 17.7 | 236 |
+| converters (`xclk.xconv`) | 145.1 | 39.2 to 58.8 | 13.6 | 230 |
+| buffers (`xclk.xbuf`) | 145.1 | 44.4 to 53.9 | 8.4 | 227 |
+
+**Duty cycle fails on the converters and buffers at ss_hot_rclow.** With the bias block's offsets left out, the clocks ran at 38.5 to 62.1% over four seeds, so a duty row of 45 to 55% fails at ss_hot_rclow whatever the bias block holds. The converters alone give 39.2 to 58.8% and the buffers alone 44.4 to 53.9%. The converter's amplifier pairs have 8 fins (σ = 10.6 mV), its first inverters 2 fins and its latch 1 fin, and the buffer's pair 24 fins (6.1 mV), against a ring swing of 145 mV there. At ss_hot and ss_cold, where the ring swings 319 and 337 mV, one seed with every offset gave 47.8 to 52.4% and 48.2 to 52.0% (`make clock-mismatch` with one seed and the same configuration at commit 51f4c8d). The fix lies in the converters and buffers at the low swing of ss_hot_rclow, not in the bias block.
+
+**The bias block stops the ring.** With every offset, seed 3's ring fell to 21.7 mV and clk0 gave one complete high phase in the window, so the seed failed. Seed 2 swung 106 mV and seed 0 228 mV, 35,000 ppm fast. With the clock path's offsets alone the same seed swung 144.6 mV, so the stop comes from the bias block, where seed 3 drew +10.9 mV on the 7-fin reference diode and +33.5 mV on the 1-fin steal copy beside it.
+
+**Least ring swing.** Decks of the bench's nominal run at commit 05209b3 with the 20 µA reference lowered show where the clocks fail:
+
+| Reference (µA) | Swing (mV) | Duty cycle (%) | Phase error (ps) |
+|---|---|---|---|
+| 20 | 145.1 | 48.4 to 48.8 | 0.72 |
+| 19 | 126.8 | 47.8 to 48.4 | 0.82 |
+| 18.5 | 116.4 | 47.4 to 48.0 | 0.77 |
+| 18 | 105.2 | 46.7 to 47.4 | 0.93 |
+| 17.5 | 92.6 | 45.1 to 46.0 | 1.11 |
+| 17 | 78.2 | clk6 misses edges | |
+| 16.5 | 61.4 | 26.8 to 45.1 | 42.7 |
+
+The duty cycle leaves 45 to 55% near 93 mV and the converters stop switching fully near 78 mV, so the ring must keep 100 mV at its worst seed.
+
 ## Supply rejection and analog margins
 
 Figures here are from the schematic, from `signoff sim -j 1 --out DIR signoff/rx16.toml BENCH --corner C` on the netlists of the commit named, or from operating-point and short transient decks cut from those runs where a note says so.
