@@ -28,7 +28,7 @@ SIGMA_PER_FIN = 0.030
 
 # Every run starts cold, so a seed whose ring cannot start fails here as it would at power-up. It
 # settles for SETTLE_CYCLES of the nominal period and is measured over the last of two windows of
-# WINDOW_CYCLES, about 5 ns in all. From a cold start at ss_hot_rclow the nominal swing, duty and
+# WINDOW_CYCLES, about 4.4 ns in all. From a cold start at ss_hot_rclow the nominal swing, duty and
 # phase error were within 2 mV, 0.1% and 0.1 ps of their values at 9 ns after 3 ns. A seed may run
 # slower than the nominal ring, so its stop time has STOP_MARGIN on the nominal period.
 SETTLE_CYCLES = 12

@@ -292,7 +292,7 @@ The converter now has two mirror amplifiers on one 200 Ω tail, one following ea
 
 ## Clock path mismatch
 
-The clock bench (`benches/clock_mismatch.py`) runs the bias block and the clock path with a threshold offset on every device, σ = 30 mV/√(fins × m), each of the four stages, eight buffers and eight converters drawn on its own. Every run starts cold at the corner's operating code with the lane's loads on every clock, and is measured over its last four cycles, about 5 ns after the start. The figures below are from the schematic at ss_hot_rclow, band 12 fine 92, each from one `signoff sim -j 1 --out DIR CONFIG clock --corner ss_hot_rclow` run at commit 5bcab4f with the default four seeds, where CONFIG is `signoff/rx16.toml` with the bench's entry added. `RX16_CLOCK_OFFSETS` keeps the offsets of the listed instances only, and the seeds keep the same draws.
+The clock bench (`benches/clock_mismatch.py`) runs the bias block and the clock path with a threshold offset on every device, σ = 30 mV/√(fins × m), each of the four stages, eight buffers and eight converters drawn on its own. Every run starts cold at the corner's operating code with the lane's loads on every clock, and is measured over its last four cycles, which end 4.4 ns after the start. The figures below are from the schematic at ss_hot_rclow, band 12 fine 92, each from one `signoff sim -j 1 --out DIR CONFIG clock --corner ss_hot_rclow` run at commit 5bcab4f with the default four seeds, where CONFIG is `signoff/rx16.toml` with the bench's entry added. `RX16_CLOCK_OFFSETS` keeps the offsets of the listed instances only, and the seeds keep the same draws.
 
 | Offsets on | Least swing (mV) | Duty cycle (%) | Phase error (ps) | CPU (s) |
 |---|---|---|---|---|
