@@ -18,3 +18,18 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+# Reference current and the least output resistance of the reference source
+REFERENCE_CURRENT = 20e-6
+REFERENCE_OHMS = 0.6e6
+
+
+def reference_source(corner_vdd, supply="vdd", node="iref"):
+    """Return the lines of the reference source: REFERENCE_CURRENT from supply into node at corner_vdd.
+
+    The current moves by the supply's move from corner_vdd over REFERENCE_OHMS,
+    as a real source of that output resistance would, whatever node does.
+    """
+    return [f"Iref {supply} {node} {REFERENCE_CURRENT:g}",
+            f"Vref_level ref_level 0 {corner_vdd:.6g}",
+            f"Gref {supply} {node} {supply} ref_level {1 / REFERENCE_OHMS:.6g}"]

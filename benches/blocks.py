@@ -8,7 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import lane_deck, measure, ngspice  # noqa: E402
+from benches import lane_deck, measure, ngspice, reference_source  # noqa: E402
 from model import bitlink, boost, link, tx  # noqa: E402
 
 UI = link.UI
@@ -107,7 +107,7 @@ def eq_deck(env, code, bits, launch, stop, wrdata):
     lines = [f"Eq chain at boost {code}", f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT / 'circuits' / 'eq_chain.sp'}", f".include {lane_deck.CHANNEL}", "",
              "* Bench transmitter and channel", *source, "xchannel txp txn padp padn channel", "",
-             "* Front end", f"Vdd vdd 0 {vdd:.4g}", "Iref vdd iref 20u", "xbias iref nbias pbias vcm vdd 0 bias",
+             "* Front end", f"Vdd vdd 0 {vdd:.4g}", *reference_source(vdd), "xbias iref nclk nbias pbias vcm vdd 0 bias",
              "Vcal cal 0 0",
              "xeq padp padn eqp eqn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0",
              "+ eqos5 eqos4 eqos3 eqos2 eqos1 eqos0 vdd 0 eq_chain"]
@@ -119,7 +119,7 @@ def eq_deck(env, code, bits, launch, stop, wrdata):
     lines += ["", "* Ring phases at 4 GHz", *clock_sources(vdd, centres[0], clock_begin(centres[0])), "",
               "* Clock buffers and converters"]
     for phase in range(PHASES):
-        lines += [f"xbuf{phase} ring{phase}p ring{phase}n buf{phase}p buf{phase}n iref vdd 0 clk_buf",
+        lines += [f"xbuf{phase} ring{phase}p ring{phase}n buf{phase}p buf{phase}n nclk vdd 0 clk_buf",
                   f"xconv{phase} buf{phase}p buf{phase}n clk{phase} vdd 0 cml2cmos"]
     lines += ["", "* Sampler bank, data on even phases and edges on odd"]
     lines += [f"xs{phase} eqp eqn clk{phase} 0 0 0 0 0 bank_p{phase} bank_n{phase} vdd 0 sampler"

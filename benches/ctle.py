@@ -10,7 +10,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds  # noqa: E402
+from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, cpu_seconds, reference_source  # noqa: E402
 from benches import ngspice  # noqa: E402
 from model import boost, tx  # noqa: E402
 
@@ -21,7 +21,6 @@ SAMPLERS = 8
 # Sampler clocks high under each loading, by phase. In the lane four adjacent phases are high at any time.
 LOADINGS = {"precharged": (), "evaluating": (0, 1, 2, 3)}
 CODES = range(13)
-IREF = 20e-6
 SOURCE_OHMS = 50.0
 
 # Transient stimulus
@@ -161,8 +160,8 @@ def deck_body(env, code, stimulus, eqos=0, cal=0):
         "",
         "* supply and reference",
         "vdd vdd 0 {vdd}",
-        f"iref vdd iref {IREF}",
-        "xbias iref nbias pbias vcm vdd 0 bias",
+        *reference_source(env["vdd"]),
+        "xbias iref nclk nbias pbias vcm vdd 0 bias",
         f"vcal cal 0 {{{cal}*vdd}}",
         "",
         "* boost code",

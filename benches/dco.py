@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import cpu_seconds, dco_deck, dco_measure, dco_runs, dco_table  # noqa: E402
+from benches import cpu_seconds, dco_deck, dco_measure, dco_runs, dco_table, reference_source  # noqa: E402
 from benches.dco_deck import (BAND_BITS, BIAS_INSTANCE, CLOCK_BIAS, FINE_BITS, FINE_RAILS, RING_NODES,  # noqa: E402
                               STATIC_NET, TOP_BAND)
 from benches.dco_runs import COARSE_RESIDUAL_PPM, REFERENCE_TIMING, RESIDUAL_PPM  # noqa: E402
@@ -222,7 +222,7 @@ def stage_gain_deck(environment, folder, codes, guesses=None):
         "Vss vss 0 0",
         "",
         "* bias from the lane's reference current",
-        "Iref vdd iref 20u",
+        *reference_source(environment.get("corner_vdd", vdd)),
         BIAS_INSTANCE,
     ]
     control = []
@@ -363,7 +363,7 @@ def supply_runs(environment, folder, code, history, budget):
     pairs = []
     for sign in (-1, 1):
         vdd = environment["vdd"] + sign * SUPPLY_STEP
-        shifted = dict(environment, vdd=vdd)
+        shifted = dict(environment, vdd=vdd, corner_vdd=environment["vdd"])
         supply_folder = pathlib.Path(folder) / f"supply_{vdd * 1e3:.0f}mv"
         result = dco_runs.simulate(shifted, supply_folder, [code], history=list(history), budget=budget,
                                    residual=RESIDUAL_PPM, allowance=SUPPLY_CYCLES)[0]

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS
+from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, reference_source
 from benches.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -32,9 +32,9 @@ RING_NODES = [f"o{stage}{side}" for stage in range(STAGES) for side in "pn"]
 CLOCK_GENERATOR = "clockgen"
 CLOCK_INSTANCE = "xclk"
 RAILS = {"vdd", "vddd", "vss", "0"}
-BIAS_INSTANCE = "xbias iref nbias pbias vcm vdd vss bias"
-# The clock path's tails mirror the bias block's reference diode
-CLOCK_BIAS = "iref"
+BIAS_INSTANCE = "xbias iref nclk nbias pbias vcm vdd vss bias"
+# The clock path's tails mirror the bias block's clock reference diode
+CLOCK_BIAS = "nclk"
 BIAS_PORTS = [net for net in BIAS_INSTANCE.split()[1:-1] if net not in RAILS]
 # An off plate follows its output through its capacitor against the wire and the off switch,
 # about 0.054 fF a fin (fitted to the plates' swings at ss_hot, 0.88 to 0.95 of the output's)
@@ -622,7 +622,7 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
         "Vss vss 0 0",
         "",
         "* bias from the lane's reference current",
-        "Iref vdd iref 20u",
+        *reference_source(environment.get("corner_vdd", vdd)),
         BIAS_INSTANCE,
         "",
         "* codes",

@@ -9,7 +9,7 @@
 + vdd vddd vss
 
 * Termination, bias and equaliser
-xbias iref nbias pbias vcm vdd vss bias
+xbias iref nclk nbias pbias vcm vdd vss bias
 xeq padp padn eqp eqn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0
 + eqos5 eqos4 eqos3 eqos2 eqos1 eqos0 vdd vss eq_chain
 
@@ -24,10 +24,10 @@ xs6 eqp eqn clk6 trim6_4 trim6_3 trim6_2 trim6_1 trim6_0 d6 db6 vdd vss sampler
 xs7 eqp eqn clk7 trim7_4 trim7_3 trim7_2 trim7_1 trim7_0 d7 db7 vdd vss sampler
 
 * Clock generation and division
-* The clock path's tails take the reference diode, iref, as their bias.
+* The clock path's tails take the clock reference diode, nclk, as their bias.
 * Division and demultiplexing sit on their own supply, vddd, which the lane brings up
 * after the operating point because the dynamic flops have no DC solution.
-xclk iref band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 clk7 clk6 clk5 clk4 clk3 clk2 clk1 clk0 vdd vss clockgen
+xclk nclk band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 clk7 clk6 clk5 clk4 clk3 clk2 clk1 clk0 vdd vss clockgen
 xdiv clk0 clk4 clk2g clk2gb vddd vss div2
 
 * Re-timing and demultiplexing

@@ -1440,8 +1440,9 @@ def test_deck_holds_ring_bias_and_operating_point(tmp_path):
     text = deck.read_text()
     check_operating_point(text)
     assert text.count(".ic v(xclk.o") == dco_deck.PHASES // 2
-    assert "xbias iref nbias pbias vcm vdd vss bias" in text
-    assert "Iref vdd iref 20u" in text
+    assert "xbias iref nclk nbias pbias vcm vdd vss bias" in text
+    assert "Iref vdd iref 2e-05" in text
+    assert "Gref vdd iref vdd ref_level 1.66667e-06" in text
     assert "Ndiode" not in text
     assert sum(int(line.split("m=")[1]) for line in text.splitlines() if line.startswith("Nload")) >= 8 * 5
     assert "tran 2.5e-12 3e-09 0 2.5e-12" in text
@@ -1470,7 +1471,7 @@ def test_deck_from_a_state_and_with_the_lane_step(tmp_path):
 
 def test_layout_knows_the_static_and_bias_nets(tmp_path):
     layout = dco_deck.ring_layout(real_environment(tmp_path))
-    assert layout.bias[:4] == ["iref", "nbias", "pbias", "vcm"]
+    assert layout.bias[:5] == ["iref", "nclk", "nbias", "pbias", "vcm"]
     assert "xbias.pref" in layout.bias and "xbias.oout" in layout.bias
     assert not set(layout.bias) & dco_deck.RAILS
     assert len(layout.static) == 4 * 8 and "xdco.xstage3.fine5_bar" in layout.static
@@ -1563,8 +1564,8 @@ def test_stage_gain_deck_loads_the_stage_as_the_ring_does(tmp_path):
     assert lines[0] == "DCO stage gain"
     assert "set num_threads=1" in lines
     assert any(line.startswith("xnext_0 outp_0 outn_0 ") and line.endswith(" dco_stage") for line in lines)
-    assert "xbuffer_0 outp_0 outn_0 bufp_0 bufn_0 iref vdd vss clk_buf" in lines
-    assert "xinverse_0 outn_0 outp_0 invp_0 invn_0 iref vdd vss clk_buf" in lines
+    assert "xbuffer_0 outp_0 outn_0 bufp_0 bufn_0 nclk vdd vss clk_buf" in lines
+    assert "xinverse_0 outn_0 outp_0 invp_0 invn_0 nclk vdd vss clk_buf" in lines
     assert "Vband2_0 band2_0 vss 0.7" in lines and "Vband0_0 band0_0 vss 0" in lines
     assert "Vfine5_0 fine5_0 vss 0.7" in lines and "Vfine6_0 fine6_0 vss 0" in lines
 

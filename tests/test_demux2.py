@@ -756,7 +756,7 @@ def test_window_deck_clocks_the_demux_from_the_clock_generator(tmp_path):
     assert ".include " + str(ROOT / "circuits" / "clockgen.sp") in lines
     assert demux2.BIAS_INSTANCE in lines
     clock_generator = next(line for line in lines if line.startswith("xclk "))
-    assert clock_generator.split() == ["xclk", "iref", "band4", "band3", "band2", "band1", "band0",
+    assert clock_generator.split() == ["xclk", "nclk", "band4", "band3", "band2", "band1", "band0",
                                        *(f"fine{bit}" for bit in range(7, -1, -1)),
                                        *(f"clk{phase}" for phase in range(7, -1, -1)), "vdd", "vss", "clockgen"]
     assert any(line.startswith(".ic v(xclk.o0p)=") for line in lines)

@@ -14,8 +14,9 @@ Cgate_n inn vss 1f
 Rload_p vdd outp 600
 Rload_n vdd outn 600
 .ends clk_buf
-.subckt bias iref nbias pbias vcm vdd vss
+.subckt bias iref nclk nbias pbias vcm vdd vss
 Rref iref vss 10k
+Rclk nclk vss 10k
 Rnbias nbias vss 10k
 Rpbias pbias vss 10k
 Rvcm vcm vss 10k
