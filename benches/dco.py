@@ -41,6 +41,13 @@ SCOPES = (FINE_STEP_SCOPE, SUPPLY_SCOPE)
 SUPPLY_STEP = 5e-3
 # A supply run starts from the settled state at the corner's supply with this allowance
 SUPPLY_CYCLES = 6
+# Supply step: the ring settled at the operating code, then vdd up by this much, its phase read
+# this long after the step against the frequency of two windows before it
+SUPPLY_STEP_SIZE = 10e-3
+STEP_DELAY = 6.5e-9
+STEP_WINDOW_CYCLES = 8
+# The two windows before the step must agree within this, 0.13 ps over STEP_DELAY
+STEP_SETTLED_PPM = 20
 
 # The stage gain deck copies the nets inside the ring's first stage and first buffer
 RING_STAGE = "xdco.xstage0."
@@ -371,6 +378,48 @@ def supply_runs(environment, folder, code, history, budget):
     return pairs
 
 
+def supply_step_run(environment, folder, code, history, budget):
+    """Step vdd by SUPPLY_STEP_SIZE at code, ring, bias and buffers alike, and return the phase moved in s.
+
+    The run starts from the latest settled run of history at code, measures the
+    ring's frequency over two windows of STEP_WINDOW_CYCLES before the step, and
+    returns the phase that step_phase reads STEP_DELAY after the step's start.
+    """
+    settled = [result for result in history if result["code"] == tuple(code) and not result.get("loaded")]
+    if not settled:
+        raise MeasurementError(f"no settled run at band {code[0]} fine {code[1]} to start the supply step from")
+    period = 1 / settled[-1]["frequency"]
+    start = dco_runs.SAME_CYCLES * period
+    step_time = start + (2 * STEP_WINDOW_CYCLES + 0.5) * period
+    stop = step_time + STEP_DELAY + 2 * period
+    tran_step, largest = dco_runs.time_steps(dco_runs.BENCH_TIMING, dco_runs.step_period(code, history))
+    layout = dco_deck.ring_layout(environment)
+    levels = dco_deck.plate_levels(history, layout.plates)
+    step_folder = pathlib.Path(folder) / "supply_step"
+    step_folder.mkdir(parents=True, exist_ok=True)
+    number = budget.take()
+    deck = dco_deck.write_deck(environment, step_folder, code[0], code[1], stop, tran_step, settled[-1]["state"],
+                               largest_step=largest, layout=layout, levels=levels,
+                               supply_step=(step_time, SUPPLY_STEP_SIZE))
+    ngspice.run(deck, step_folder, stop)
+    time, columns = dco_measure.read_waveforms(step_folder / f"{deck.stem}.txt")
+
+    # Take the held frequency from the windows before the step
+    sequences = dco_measure.ring_sequences(time, columns[:, dco_deck.PHASES:dco_deck.PHASES + len(RING_NODES)])
+    sequences = [edges[edges >= start] for edges in sequences]
+    before = [edges[edges < step_time] for edges in sequences]
+    frequency, moved = dco_measure.settled_frequency(before, STEP_WINDOW_CYCLES, STEP_SETTLED_PPM,
+                                                     least=dco_measure.LEAST_SEQUENCES)
+    print(f"run {number}: band {code[0]} fine {code[1]} at {frequency / 1e9:.6f} GHz before the step, windows "
+          f"{moved:+.1f} ppm apart, vdd up {SUPPLY_STEP_SIZE * 1e3:g} mV at {step_time * 1e9:.2f} ns", flush=True)
+
+    # Report the phase each nanosecond after the step
+    for delay in [*np.arange(1, STEP_DELAY * 1e9) * 1e-9, STEP_DELAY]:
+        phase = dco_measure.step_phase(sequences, step_time, frequency, delay, least=dco_measure.LEAST_SEQUENCES)
+        print(f"phase {delay * 1e9:.1f} ns after the step: {phase * 1e12:+.3f} ps", flush=True)
+    return phase
+
+
 def bench_scope(environ=None):
     """Return the scope that SCOPE_VARIABLE asks for: None for the whole bench, or one of SCOPES."""
     environ = os.environ if environ is None else environ
@@ -482,12 +531,16 @@ def operating_code(environment, folder, history, budget, target=TARGET_FREQUENCY
 
 
 def supply_bench(environment, history, budget):
-    """Run the supply scope: find the operating code, move the supply about it and return the figures."""
+    """Run the supply scope: find the operating code, move the supply about it, step it, and return the figures."""
     code = operating_code(environment, environment["dir"], history, budget)
     low, high = supply_runs(environment, environment["dir"], code, history, budget)
     for vdd, frequency in (low, high):
         print(f"band {code[0]} fine {code[1]} at {vdd * 1e3:.0f} mV: {frequency / 1e9:.6f} GHz", flush=True)
-    return {"supply_band": code[0], "supply_fine": code[1], "supply_ppm_per_mv": supply_sensitivity(low, high)}
+    sensitivity = supply_sensitivity(low, high)
+    print(f"supply sensitivity {sensitivity:+.1f} ppm/mV", flush=True)
+    phase = supply_step_run(environment, environment["dir"], code, history, budget)
+    return {"supply_band": code[0], "supply_fine": code[1], "supply_ppm_per_mv": sensitivity,
+            "supply_step_phase_ps": phase * 1e12}
 
 
 def main():

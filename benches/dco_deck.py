@@ -40,6 +40,8 @@ BIAS_PORTS = [net for net in BIAS_INSTANCE.split()[1:-1] if net not in RAILS]
 # about 0.054 fF a fin (fitted to the plates' swings at ss_hot, 0.88 to 0.95 of the output's)
 OFF_SWITCH_CAPACITANCE = 0.054e-15
 CWIRE = 0.15e-15
+# A supply step rises over this time
+SUPPLY_RAMP = 50e-12
 
 # Nets inside the clock generator that the codes hold, which the operating point sets
 STATIC_NET = re.compile(r"(?:^|\.)(?:band|fine)\d+_bar$")
@@ -539,6 +541,16 @@ def operating_guesses(prefix, layout, code, vdd, state=None):
 
 # Deck
 
+def supply_level(vdd, supply_step=None):
+    """Return a supply source's value: vdd, or with a (time, size) step a ramp by size over SUPPLY_RAMP at time."""
+    if supply_step is None:
+        return f"{vdd}"
+    begin, size = supply_step
+    if not begin > 0 or not math.isfinite(size):
+        raise MeasurementError(f"supply step {supply_step} must start after 0 and be finite")
+    return f"pwl(0 {vdd} {begin:.6g} {vdd} {begin + SUPPLY_RAMP:.6g} {vdd + size:.6g})"
+
+
 def control_sources(band, fine, vdd, suffix=""):
     """Return the sources that hold band and fine at full CMOS levels, on nets named with suffix."""
     if not 0 <= band < 1 << BAND_BITS or not 0 <= fine < 1 << FINE_BITS:
@@ -579,7 +591,7 @@ def netlist_text(environment):
 
 
 def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-               layout=None, levels=None):
+               layout=None, levels=None, supply_step=None):
     """Write the transient deck of one code and return its path.
 
     The clocks carry the gates that the lane hangs on them, or with loaded the
@@ -587,7 +599,8 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
     largest step is largest_step, or step itself. The deck echoes the state
     nets at its last time point. layout is the corner's RingLayout, and levels
     the plate levels that state_ic takes. A run from a state also guesses the
-    operating point from it.
+    operating point from it. supply_step, a (time, size) pair, ramps the ring's
+    and the bias block's supply by size over SUPPLY_RAMP from time on.
     """
     vdd = environment["vdd"]
     clocks = [f"clk{phase}" for phase in range(PHASES)]
@@ -607,7 +620,7 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
     bands = " ".join(f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1))
     fines = " ".join(f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1))
     saved = " ".join([f"v({clock})" for clock in clocks] + [f"v({prefix}{node})" for node in RING_NODES])
-    name = f"dco_b{band:02d}_f{fine:03d}" + ("_loaded" if loaded else "")
+    name = f"dco_b{band:02d}_f{fine:03d}" + ("_loaded" if loaded else "") + ("_step" if supply_step else "")
     largest = f"{step:.4g}" if largest_step is None else str(largest_step)
     lines = [
         f"DCO band {band} fine {fine}",
@@ -617,8 +630,8 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
         f".include {ROOT / 'circuits' / 'clockgen.sp'}",
         "",
         "* supplies",
-        f"Vdd vdd vss {vdd}",
-        f"Vclock vclock vss {vdd}",
+        f"Vdd vdd vss {supply_level(vdd, supply_step)}",
+        f"Vclock vclock vss {supply_level(vdd, supply_step)}",
         "Vss vss 0 0",
         "",
         "* bias from the lane's reference current",

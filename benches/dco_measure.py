@@ -259,6 +259,39 @@ def average_over(time, value, start, stop):
     return float(np.trapezoid(window_value, window_time) / (stop - start))
 
 
+def step_phase(sequences, step_time, frequency, delay, least=1):
+    """Return how far the ring's edges have moved at delay after step_time against a ring held at frequency, in s.
+
+    Each sequence holds one crossing a cycle. Its held ring runs at frequency
+    through the mean phase of its edges before step_time, and its move at
+    step_time + delay is interpolated between the moves of the edges either
+    side. The result is the mean over the sequences, of which at least least
+    must hold edges on both sides, and it is negative when the ring has run
+    ahead of the held one.
+    """
+    if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(delay) and delay > 0
+            and math.isfinite(step_time)):
+        raise MeasurementError(f"step at {step_time} s, {frequency} Hz and {delay} s must be finite and positive")
+    if isinstance(sequences, np.ndarray) and sequences.ndim == 1:
+        sequences = [sequences]
+    moves, at = [], step_time + delay
+    for edges in sequences:
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError("edges are not finite and in time order")
+        before = edges < step_time
+        if np.count_nonzero(before) < 2 or edges[-1] < at or edges[0] > step_time:
+            continue
+        count = np.arange(edges.size) / frequency
+        held = np.mean(edges[before] - count[before])
+        moved = edges - count - held
+        moves.append(float(np.interp(at, edges, moved)))
+    if len(moves) < max(least, 1):
+        raise MeasurementError(f"{len(moves)} crossing sequences span the step and {delay * 1e9:.2f} ns after it, "
+                               f"need {max(least, 1)}")
+    return float(np.mean(moves))
+
+
 def worst(values, largest=True):
     """Return the largest or smallest of values, refusing an empty or non-finite set."""
     values = [float(value) for value in values]

@@ -1712,3 +1712,62 @@ def test_supply_runs_refuse_a_run_that_never_settles(tmp_path, monkeypatch, unse
     with pytest.raises(MeasurementError, match=f"band 20 fine 63 has not settled after {runs} runs.*5 ppm allowed"):
         dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 63), 4e9)], dco_runs.RunBudget())
     assert len(decks) == runs + (unsettled == "high")
+
+
+# Supply step
+
+def stepped_sequences(move_ppm, step_time=2e-9, stop=9.5e-9):
+    """Ring sequences of a 4 GHz ring that runs move_ppm faster from step_time on."""
+    time = time_axis(stop=stop, step=0.5 * PS)
+    frequency = 4e9 * np.where(time >= step_time, 1 + move_ppm * 1e-6, 1.0)
+    return dco_measure.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
+
+
+def test_step_phase_known_answer_either_way():
+    # A ring 1000 ppm fast for 6.5 ns runs 6.5 ns * 1000e-6 / (1 + 1000e-6) ahead of the held one
+    for move in (1000, -1000):
+        expected = -6.5e-9 * move * 1e-6 / (1 + move * 1e-6)
+        value = dco_measure.step_phase(stepped_sequences(move), 2e-9, 4e9, 6.5e-9, least=8)
+        print(f"{move:+d} ppm after the step: {value / PS:+.4f} ps, expected {expected / PS:+.4f} ps")
+        assert value == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_step_phase_is_zero_for_a_held_ring_and_grows_with_the_delay():
+    held = dco_measure.step_phase(stepped_sequences(0), 2e-9, 4e9, 6.5e-9, least=8)
+    half = dco_measure.step_phase(stepped_sequences(1000), 2e-9, 4e9, 3.25e-9, least=8)
+    print(f"held ring {held / PS:+.4f} ps, 1000 ppm over 3.25 ns {half / PS:+.4f} ps")
+    assert abs(held) < 0.02 * PS
+    assert half == pytest.approx(-3.25e-9 * 1000e-6 / 1.001, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("case", ["short", "late", "frequency", "delay", "order", "empty"])
+def test_step_phase_refuses_missing_or_garbled_input(case):
+    sequences, step_time, frequency, delay = stepped_sequences(1000), 2e-9, 4e9, 6.5e-9
+    if case == "short":
+        delay = 8e-9
+    elif case == "late":
+        step_time = 0.1e-9
+    elif case == "frequency":
+        frequency = float("nan")
+    elif case == "delay":
+        delay = -1e-9
+    elif case == "order":
+        sequences = [np.array([0, 250, 500, 450, 1000, 9000]) * PS]
+    else:
+        sequences = []
+    with pytest.raises(MeasurementError):
+        dco_measure.step_phase(sequences, step_time, frequency, delay, least=1 if case == "order" else 8)
+
+
+def test_supply_step_deck_ramps_ring_and_bias_and_holds_the_reference_level(tmp_path):
+    environment = dict(real_environment(tmp_path), corner_vdd=0.7)
+    deck = dco_deck.write_deck(environment, tmp_path, 16, 128, 12e-9, 2.5e-12, supply_step=(4e-9, 0.01))
+    lines = deck.read_text().splitlines()
+    print("supply lines:", [line for line in lines if line.startswith(("Vdd", "Vclock", "Vref_level"))])
+    assert deck.name == "dco_b16_f128_step.sp"
+    assert "Vdd vdd vss pwl(0 0.7 4e-09 0.7 4.05e-09 0.71)" in lines
+    assert "Vclock vclock vss pwl(0 0.7 4e-09 0.7 4.05e-09 0.71)" in lines
+    assert "Vref_level ref_level 0 0.7" in lines
+    with pytest.raises(MeasurementError):
+        dco_deck.supply_level(0.7, (0.0, 0.01))
+    assert dco_deck.supply_level(0.7) == "0.7"
