@@ -1328,7 +1328,12 @@ def supply_scope_runs(monkeypatch, tmp_path, frequency_of):
             results.append(result)
         return results
 
+    def supply_step_run(environment, folder, code, history, budget):
+        calls.append((code, environment["vdd"], "step", history[-1]["code"]))
+        return -2.5e-12
+
     monkeypatch.setattr(dco_runs, "simulate", simulate)
+    monkeypatch.setattr(dco, "supply_step_run", supply_step_run)
     monkeypatch.setattr(dco, "whole_bench", lambda *args: pytest.fail("the whole bench ran"))
     monkeypatch.setattr(dco, "fine_step_bench", lambda *args: pytest.fail("the fine-steps scope ran"))
     monkeypatch.setenv("RX16_DCO_SCOPE", "supply")
@@ -1341,18 +1346,21 @@ def test_supply_scope_finds_its_own_operating_code(monkeypatch, tmp_path, capsys
     output = capsys.readouterr().out
     print(output)
     code = round(np.interp(4e9, [synthetic_frequency(15, 0), synthetic_frequency(15, 255)], [0, 255]))
-    at_supply = [call for call in calls if call[1] == 0.7]
+    at_supply = [call for call in calls if call[1] == 0.7 and call[2] != "step"]
     # A cold start at band 31 fine 0, the band search, the band's top rail and the code, all at the corner's supply
     assert at_supply[0][0] == (31, 0)
     assert {(15, 0), (16, 0), (15, 255)} <= {call[0] for call in at_supply}
     assert at_supply[-1][0] == (15, code) and at_supply[-1][2] == dco_runs.RESIDUAL_PPM
     assert all(residual == dco_runs.COARSE_RESIDUAL_PPM for _, _, residual, _ in at_supply[:-1])
-    moved = [call for call in calls if call[1] != 0.7]
+    moved = [call for call in calls if call[1] != 0.7 and call[2] != "step"]
     assert [(call[0], call[1]) for call in moved] == [((15, code), pytest.approx(0.695)),
                                                       ((15, code), pytest.approx(0.705))]
     assert all(call[3] == {"allowance": dco.SUPPLY_CYCLES} for call in moved)
+    # The step starts from the code's settled run at the corner's supply
+    assert calls[-1] == ((15, code), 0.7, "step", (15, code))
     printed = ngspice.figures(output)
-    assert list(printed) == ["supply_band", "supply_fine", "supply_ppm_per_mv", "cpu_s"]
+    assert list(printed) == ["supply_band", "supply_fine", "supply_ppm_per_mv", "supply_step_phase_ps", "cpu_s"]
+    assert printed["supply_step_phase_ps"] == pytest.approx(-2.5)
     assert printed["supply_band"] == 15 and printed["supply_fine"] == code
     assert printed["supply_ppm_per_mv"] == pytest.approx(160, rel=1e-3)
 
