@@ -21,7 +21,7 @@ def cpu_seconds():
 
 # Reference current and the least output resistance of the reference source
 REFERENCE_CURRENT = 20e-6
-REFERENCE_OHMS = 0.6e6
+REFERENCE_OHMS = 5e6
 
 
 def reference_source(corner_vdd, supply="vdd", node="iref"):

@@ -33,9 +33,10 @@ class Copy(NamedTuple):
 COPIES = {
     "input": Copy("xbias.nin_diode", REFERENCE_CURRENT, None,
                   "the reference current, exact at the corner's own supply"),
-    "copy_up": Copy("xbias.nup_copy", 632 / 42, "xbias.nin_diode",
-                    "632 against 42 fins, and Rin over Rup 15.06"),
+    "copy_up": Copy("xbias.nup_copy", 614 / 42, "xbias.nin_diode",
+                    "614 against 42 fins, and Rin over Rup 14.66"),
     "pmos_copy": Copy("xbias.np_copy", 1.0, "xbias.np_diode", "1:1 PMOS mirror on equal resistors"),
+    "cascode_bias": Copy("xbias.nbias_sink", 1.0, "xbias.nin_diode", "1:1 copy of the input"),
     "clock_diode": Copy("xbias.nclk_diode", 264e-6, None,
                         "100 fins at 2.64 uA a fin, the density of the 7-fin diode it replaces (2.58 to 2.70)"),
     "steal": Copy("xbias.nsteal", 1.0, "xbias.nsteal_diode", "1:1 copy of the steal diode"),

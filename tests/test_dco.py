@@ -1450,7 +1450,7 @@ def test_deck_holds_ring_bias_and_operating_point(tmp_path):
     assert text.count(".ic v(xclk.o") == dco_deck.PHASES // 2
     assert "xbias iref nclk nbias pbias vcm vdd vss bias" in text
     assert "Iref vdd iref 2e-05" in text
-    assert "Gref vdd iref vdd ref_level 1.66667e-06" in text
+    assert "Gref vdd iref vdd ref_level 2e-07" in text
     assert "Ndiode" not in text
     assert sum(int(line.split("m=")[1]) for line in text.splitlines() if line.startswith("Nload")) >= 8 * 5
     assert "tran 2.5e-12 3e-09 0 2.5e-12" in text
