@@ -12,10 +12,10 @@ Nin_diode_low nin_mid iref sin vss nmos_lvt l=20n nfin=42 asej=42e-15 adej=42e-1
 Rin sin vss {5k*rspread} $ 0.1 V at 20 uA
 
 * copy up
-Nup_cas pup iref nup_top vss nmos_slvt l=20n nfin=614 asej=614e-15 adej=614e-15 psej=614e-7 pdej=614e-7
-Nup_copy nup_top iref nup_mid vss nmos_lvt l=20n nfin=614 asej=614e-15 adej=614e-15 psej=614e-7 pdej=614e-7 $ two in series, 14.6 times the input
-Nup_copy_low nup_mid iref sup vss nmos_lvt l=20n nfin=614 asej=614e-15 adej=614e-15 psej=614e-7 pdej=614e-7 $ sigma 0.9 mV, 0.6% with Rup
-Rup sup vss {341*rspread} $ 0.29 mA
+Nup_cas pup iref nup_top vss nmos_slvt l=20n nfin=617 asej=617e-15 adej=617e-15 psej=617e-7 pdej=617e-7
+Nup_copy nup_top iref nup_mid vss nmos_lvt l=20n nfin=617 asej=617e-15 adej=617e-15 psej=617e-7 pdej=617e-7 $ two in series, 14.7 times the input
+Nup_copy_low nup_mid iref sup vss nmos_lvt l=20n nfin=617 asej=617e-15 adej=617e-15 psej=617e-7 pdej=617e-7 $ sigma 0.9 mV, 0.6% with Rup
+Rup sup vss {339*rspread} $ 0.29 mA
 
 * PMOS mirror
 * Cpup carries every supply step onto the mirror's gates. Without it the
@@ -48,12 +48,20 @@ Nclk_diode nclk nclk vss vss nmos_lvt l=20n nfin=100 asej=100e-15 adej=100e-15 p
 Cclk nclk vss {2p*cspread}
 
 * supply compensation
-* The ring's own current path speeds it up with vdd at the slow corners. A
-* current that rises with vdd is taken from the clock reference diode, so the
-* tails fall with vdd and cancel part of it.
-Rsteal vdd nsteal {16.67k*rspread} $ 50 to 75 uA/V of slope, 19 to 34 uA
-Nsteal_diode nsteal nsteal vss vss nmos_lvt l=20n nfin=18 asej=18e-15 adej=18e-15 psej=18e-7 pdej=18e-7 $ the density of the old 1-fin steal
-Nsteal nclk nsteal vss vss nmos_lvt l=20n nfin=18 asej=18e-15 adej=18e-15 psej=18e-7 pdej=18e-7 $ 1:1 copy
+* The ring's own current path speeds it up with vdd at the slow corners. Two
+* currents that rise with vdd are taken from the clock reference diode, so the
+* tails fall with vdd and cancel part of it. The resistor's share keeps the
+* tails' current at every corner as the 7-fin diode set it. The pair compares
+* 0.45 vdd with nclk and adds the same slope at ss_hot and ss_hot_rclow, where
+* a resistor's would grow as R falls.
+Rsteal vdd nsteal {21.43k*rspread} $ 16 to 27 uA
+Nsteal_diode nsteal nsteal vss vss nmos_lvt l=20n nfin=14 asej=14e-15 adej=14e-15 psej=14e-7 pdej=14e-7 $ the density of the old 1-fin steal
+Nsteal nclk nsteal vss vss nmos_lvt l=20n nfin=14 asej=14e-15 adej=14e-15 psej=14e-7 pdej=14e-7 $ 1:1 copy
+Rsense_top vdd vsense {220k*rspread}
+Rsense_bottom vsense vss {180k*rspread}
+Nsense_steal nclk vsense stail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 4 to 10 uA, most slope at the slow corners
+Nsense_dump vdd nclk stail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7
+Nsense_tail stail nclk vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 16 uA at the clock density
 
 * buffered nbias copy
 Nref_sink pref nclk vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 15.8 to 16.3 uA into pref
@@ -132,6 +140,8 @@ Cw_sbias_mid sbias_mid vss {cwire}
 Cw_sbias sbias vss {cwire}
 Cw_nclk nclk vss {cwire}
 Cw_nsteal nsteal vss {cwire}
+Cw_vsense vsense vss {cwire}
+Cw_stail stail vss {cwire}
 Cw_pref pref vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_pmirror pmirror vss {cwire}
