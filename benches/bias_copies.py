@@ -33,8 +33,8 @@ class Copy(NamedTuple):
 COPIES = {
     "input": Copy("xbias.nin_diode", REFERENCE_CURRENT, None,
                   "the reference current, exact at the corner's own supply"),
-    "copy_up": Copy("xbias.nup_copy", 617 / 42, "xbias.nin_diode",
-                    "617 against 42 fins, and Rin over Rup 14.75"),
+    "copy_up": Copy("xbias.nup_copy", 622 / 42, "xbias.nin_diode",
+                    "622 against 42 fins, and Rin over Rup 14.84"),
     "pmos_copy": Copy("xbias.np_copy", 1.0, "xbias.np_diode", "1:1 PMOS mirror on equal resistors"),
     "cascode_bias": Copy("xbias.nbias_sink", 1.0, "xbias.nin_diode", "1:1 copy of the input"),
     "clock_diode": Copy("xbias.nclk_diode", 264e-6, None,

@@ -12,10 +12,10 @@ Nin_diode_low nin_mid iref sin vss nmos_lvt l=20n nfin=42 asej=42e-15 adej=42e-1
 Rin sin vss {5k*rspread} $ 0.1 V at 20 uA
 
 * copy up
-Nup_cas pup iref nup_top vss nmos_slvt l=20n nfin=617 asej=617e-15 adej=617e-15 psej=617e-7 pdej=617e-7
-Nup_copy nup_top iref nup_mid vss nmos_lvt l=20n nfin=617 asej=617e-15 adej=617e-15 psej=617e-7 pdej=617e-7 $ two in series, 14.7 times the input
-Nup_copy_low nup_mid iref sup vss nmos_lvt l=20n nfin=617 asej=617e-15 adej=617e-15 psej=617e-7 pdej=617e-7 $ sigma 0.9 mV, 0.6% with Rup
-Rup sup vss {339*rspread} $ 0.29 mA
+Nup_cas pup iref nup_top vss nmos_slvt l=20n nfin=622 asej=622e-15 adej=622e-15 psej=622e-7 pdej=622e-7
+Nup_copy nup_top iref nup_mid vss nmos_lvt l=20n nfin=622 asej=622e-15 adej=622e-15 psej=622e-7 pdej=622e-7 $ two in series, 14.8 times the input
+Nup_copy_low nup_mid iref sup vss nmos_lvt l=20n nfin=622 asej=622e-15 adej=622e-15 psej=622e-7 pdej=622e-7 $ sigma 0.9 mV, 0.6% with Rup
+Rup sup vss {337*rspread} $ 0.29 mA
 
 * PMOS mirror
 * Cpup carries every supply step onto the mirror's gates. Without it the
@@ -59,9 +59,9 @@ Nsteal_diode nsteal nsteal vss vss nmos_lvt l=20n nfin=14 asej=14e-15 adej=14e-1
 Nsteal nclk nsteal vss vss nmos_lvt l=20n nfin=14 asej=14e-15 adej=14e-15 psej=14e-7 pdej=14e-7 $ 1:1 copy
 Rsense_top vdd vsense {220k*rspread}
 Rsense_bottom vsense vss {180k*rspread}
-Nsense_steal nclk vsense stail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 4 to 10 uA, most slope at the slow corners
+Nsense_steal nclk vsense stail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 5 to 13 uA, most slope at the slow corners
 Nsense_dump vdd nclk stail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7
-Nsense_tail stail nclk vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 16 uA at the clock density
+Nsense_tail stail nclk vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 21 uA at the clock density
 
 * buffered nbias copy
 Nref_sink pref nclk vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 15.8 to 16.3 uA into pref
