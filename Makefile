@@ -98,7 +98,7 @@ lane-long: deps cosim cocotb
 lane-long-summary:
 	$(lane_long_summary)
 
-# Run the DCO bench's supply scope at the five corners, two at a time, and summarise its figure
+# Run the DCO bench's supply scope at the five corners, two at a time, and summarise its figures
 # Each corner's console goes to a file beside its folder, because two would interleave. signoff sim
 # exits 1 on the scope, which leaves the bench's rows unmeasured, so each corner is judged by its figure.
 DCO_SUPPLY_RUN ?= build/signoff/dco_supply
@@ -108,7 +108,7 @@ DCO_SUPPLY_COMMIT := $(shell git describe --always --dirty)
 dco-supply: deps
 	rm -rf $(DCO_SUPPLY_RUN)
 	mkdir -p $(DCO_SUPPLY_RUN)
-	@echo "dco-supply: DCO supply scope at $(DCO_SUPPLY_CORNERS), two at a time, about 150 CPU s a corner, console in $(DCO_SUPPLY_RUN)/CORNER.log"
+	@echo "dco-supply: DCO supply scope at $(DCO_SUPPLY_CORNERS), two at a time, about 100 to 200 CPU s a corner, console in $(DCO_SUPPLY_RUN)/CORNER.log"
 	printf '%s\n' $(DCO_SUPPLY_CORNERS) | xargs -P 2 -I CORNER sh -c \
 		'echo "dco-supply: CORNER started"; \
 		RX16_DCO_SCOPE=supply $(SIGNOFF) sim -j 1 --out $(DCO_SUPPLY_RUN)/CORNER $(CONFIG) dco --corner CORNER \
@@ -120,12 +120,13 @@ dco-supply: deps
 	for corner in $(DCO_SUPPLY_CORNERS); do \
 		log=$(DCO_SUPPLY_RUN)/$$corner/spec/dco/$$corner/command.log; \
 		figure=$$(grep -m 1 '^supply_ppm_per_mv = ' $$log 2>/dev/null | cut -d ' ' -f 3); \
+		step=$$(grep -m 1 '^supply_step_phase_ps = ' $$log 2>/dev/null | cut -d ' ' -f 3); \
 		code=$$(grep -m 1 'is the operating code' $$log 2>/dev/null | cut -d ' ' -f 1-4); \
 		cpu=$$(grep -m 1 '^cpu_s = ' $$log 2>/dev/null | cut -d ' ' -f 3); \
-		if [ -n "$$figure" ]; then \
-			echo "$$corner supply_ppm_per_mv = $$figure at $$code, cpu_s = $$cpu" >> $$summary; \
+		if [ -n "$$figure" ] && [ -n "$$step" ]; then \
+			echo "$$corner supply_ppm_per_mv = $$figure, supply_step_phase_ps = $$step at $$code, cpu_s = $$cpu" >> $$summary; \
 		else \
-			echo "$$corner failed: no supply_ppm_per_mv in $$log" >> $$summary; failed=1; \
+			echo "$$corner failed: no supply_ppm_per_mv or supply_step_phase_ps in $$log" >> $$summary; failed=1; \
 		fi; \
 	done; \
 	echo "dco-supply: summary in $$summary"; \

@@ -57,6 +57,11 @@ Cclk nclk vss {2p*cspread}
 Rsteal vdd nsteal {21.43k*rspread} $ 16 to 27 uA
 Nsteal_diode nsteal nsteal vss vss nmos_lvt l=20n nfin=14 asej=14e-15 adej=14e-15 psej=14e-7 pdej=14e-7 $ the density of the old 1-fin steal
 Nsteal nclk nsteal vss vss nmos_lvt l=20n nfin=14 asej=14e-15 adej=14e-15 psej=14e-7 pdej=14e-7 $ 1:1 copy
+* Csteal puts a step of vdd on the steal at once. The pulse takes off nclk the
+* charge that the tails' gate-drain capacitance puts on it, and more, because
+* the ring itself runs ahead for a few nanoseconds after a step at ss_hot and
+* ss_cold.
+Csteal vdd nsteal {200f*cspread}
 Rsense_top vdd vsense {220k*rspread}
 Rsense_bottom vsense vss {180k*rspread}
 Nsense_steal nclk vsense stail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 5 to 13 uA, most slope at the slow corners

@@ -99,7 +99,7 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `channel/` | the RLGC board trace model and its generated ngspice subcircuit |
 | `rtl/` | the lane logic and its co-simulation build |
 | `model/` | the link model, the logic's training on it and the loop-gain study |
-| `benches/` | the benches `lane`, `calibration`, `ctle`, `sampler`, `dco`, `demux2` and `logic`, their deck writers and measurements (the DCO bench's in `dco_deck`, `dco_measure`, `dco_runs` and `dco_table`), and the cocotb harness of the logic in `benches/lane_logic/` |
+| `benches/` | the benches `lane`, `calibration`, `ctle`, `sampler`, `dco`, `demux2`, `bias_copies` and `logic`, their deck writers and measurements (the DCO bench's in `dco_deck`, `dco_measure`, `dco_runs` and `dco_table`), and the cocotb harness of the logic in `benches/lane_logic/` |
 | `tables/` | generated gm/ID and delay tables that the circuits are sized from |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tools/` | the CI steps, the logic depth, the run record, the eye plot and the training plot |
@@ -146,7 +146,19 @@ The model's DCO points come from the same runs. The operating band's points take
 
 With `RX16_DCO_SCOPE=fine-steps` the bench runs band 31's fine steps and the two ends of the range alone, in about 80 CPU seconds at tt, and prints `fine_step_ppm` of band 31, `f_min_ghz` and `f_max_ghz`. The crossed-fine-bits fault runs that scope at tt.
 
-With `RX16_DCO_SCOPE=supply` the bench finds its own operating code (the band search at fine 0, the band's fine 255, the interpolated target code and the band step of the logic) and runs that code 5 mV below and above the corner's supply, ring and bias alike. It prints the code as `supply_band` and `supply_fine`, and `supply_ppm_per_mv`, the move of the ring for a millivolt against the mean of the two frequencies, positive when the ring runs faster on the higher supply. No row binds the figure, so CI does not run it. `make dco-supply` runs the scope at the five corners, two at a time, each into its own folder under `build/signoff/dco_supply/`, and writes the commit and each corner's figure to `build/signoff/dco_supply/summary.txt`. Any other value of `RX16_DCO_SCOPE` fails the bench before it runs.
+With `RX16_DCO_SCOPE=supply` the bench finds its own operating code (the band search at fine 0, the band's fine 255, the interpolated target code and the band step of the logic) and runs that code 5 mV below and above the corner's supply, ring and bias alike. It then starts the code from its settled run, measures the ring over two windows of 8 cycles, raises vdd by 10 mV in 50 ps (ring, bias and buffers alike) and reads how far the ring's crossings have moved 6.5 ns after the step against a ring held at the frequency before it. No row binds these figures, so CI does not run the scope. `make dco-supply` runs the scope at the five corners, two at a time, each into its own folder under `build/signoff/dco_supply/`, and writes the commit and each corner's figures to `build/signoff/dco_supply/summary.txt`. Any other value of `RX16_DCO_SCOPE` fails the bench before it runs.
+
+| Figure | Meaning |
+|---|---|
+| `supply_band`, `supply_fine` | the operating code of the scope |
+| `supply_ppm_per_mv` | move of the ring for a millivolt against the mean of the two frequencies, positive when the ring runs faster on the higher supply (at most 100 ppm/mV at every corner) |
+| `supply_step_phase_ps` | phase of the ring 6.5 ns after the 10 mV step against the held ring, negative when the ring has run ahead (at most 6.5 ps either way at every corner) |
+
+Every bench feeds `iref` from `reference_source` in `benches/__init__.py`: 20 µA at the corner's own supply, in parallel with the least output resistance that the reference source must have, 5 MΩ, so the current moves by the supply's move over 5 MΩ. The bench runs hold the source's level at the corner's supply, also in the supply runs.
+
+## Bias copies bench
+
+The bias copies bench (`benches/bias_copies.py`) runs the operating point of the bias block at the corner with the lane's loads on it: the eq chain with its offset DAC and the sampler bank on `nbias`, `pbias` and `vcm`, as in the ctle bench, and the clock generator's tails on `nclk`. It prints each copy's current against its stated current and the error in %, and `worst_error_pct`, the largest error in magnitude (at most 5% at every corner). The table `COPIES` in the bench states each copy's current once, as a current or as a ratio of the current of the device that it copies, with the reason. The bench costs a few CPU seconds a corner.
 
 ## Lane bench
 
