@@ -398,10 +398,9 @@ def supply_step_run(environment, folder, code, history, budget):
     step_folder = pathlib.Path(folder) / "supply_step"
     step_folder.mkdir(parents=True, exist_ok=True)
     number = budget.take()
-    deck = dco_deck.write_deck(environment, step_folder, code[0], code[1], stop, tran_step, settled[-1]["state"],
-                               largest_step=largest, layout=layout, levels=levels,
-                               supply_step=(step_time, SUPPLY_STEP_SIZE))
-    ngspice.run(deck, step_folder, stop)
+    deck, _ = dco_runs.run_deck(environment, step_folder, code, stop, tran_step, settled[-1]["state"],
+                                largest=largest, layout=layout, levels=levels,
+                                supply_step=(step_time, SUPPLY_STEP_SIZE))
     time, columns = dco_measure.read_waveforms(step_folder / f"{deck.stem}.txt")
 
     # Take the held frequency from the windows before the step

@@ -254,8 +254,7 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
             stepped = period
         step, largest = time_steps(timing, stepped, cold)
         number = budget.take()
-        deck = dco_deck.write_deck(environment, folder, band, fine, stop, step, state, loaded, largest, layout, levels)
-        log_text = ngspice.run(deck, folder, stop)
+        deck, log_text = run_deck(environment, folder, (band, fine), stop, step, state, loaded, largest, layout, levels)
         time, columns = dco_measure.read_waveforms(pathlib.Path(folder) / f"{deck.stem}.txt")
         own_state = dco_deck.read_state(log_text, code, layout.nodes, layout.bias)
         try:
@@ -309,6 +308,29 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
                 budget.lengthen(kind)
         state, period = own_state, 1 / result["frequency"]
         levels = dco_deck.plate_levels(history + [{"state": own_state}], layout.plates)
+
+
+def run_deck(environment, folder, code, stop, step, state=None, loaded=False, largest=None, layout=None, levels=None,
+             supply_step=None):
+    """Write and run the deck of one code, and return the deck and its log.
+
+    A deck whose operating point fails with the bias block's guesses runs once
+    more without them. The guesses only start the iteration, but with the
+    stacked mirrors of the reference chain they have stopped gmin and source
+    stepping after a band change (tt, band 30 fine 255 from band 31).
+    """
+    deck = dco_deck.write_deck(environment, folder, code[0], code[1], stop, step, state, loaded, largest, layout,
+                               levels, supply_step)
+    try:
+        return deck, ngspice.run(deck, folder, stop)
+    except ngspice.SimulationError as error:
+        if state is None or not state.bias:
+            raise
+        print(f"band {code[0]} fine {code[1]}: no operating point with the bias block's guesses ({error}), "
+              f"running again without them", flush=True)
+    deck = dco_deck.write_deck(environment, folder, code[0], code[1], stop, step, state._replace(bias=None), loaded,
+                               largest, layout, levels, supply_step)
+    return deck, ngspice.run(deck, folder, stop)
 
 
 def measured_period(time, columns, expected):

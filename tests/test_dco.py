@@ -884,7 +884,7 @@ def fake_runs(monkeypatch, frequency_of, residuals=()):
     residuals = [] if residual_of else list(residuals)
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-                   layout=None, levels=None):
+                   layout=None, levels=None, supply_step=None):
         decks.append({"code": (band, fine), "stop": stop, "step": step, "largest": largest_step, "state": state,
                       "vdd": environment.get("vdd")})
         return pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.sp"
@@ -1094,7 +1094,7 @@ def drifting_runs(monkeypatch, settled, drift_ppm, time_constant):
     decks = []
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-                   layout=None, levels=None):
+                   layout=None, levels=None, supply_step=None):
         decks.append({"code": (band, fine), "stop": stop, "state": state})
         return pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.sp"
 
@@ -1779,3 +1779,31 @@ def test_supply_step_deck_ramps_ring_and_bias_and_holds_the_reference_level(tmp_
     with pytest.raises(MeasurementError):
         dco_deck.supply_level(0.7, (0.0, 0.01))
     assert dco_deck.supply_level(0.7) == "0.7"
+
+
+def test_run_deck_drops_the_bias_guesses_once_when_the_operating_point_fails(tmp_path, monkeypatch):
+    written, runs = [], []
+
+    def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
+                   layout=None, levels=None, supply_step=None):
+        written.append(None if state is None else state.bias)
+        return pathlib.Path(folder) / f"deck_{len(written)}.sp"
+
+    def run(deck, folder, stop=None):
+        runs.append(deck.name)
+        if written[-1]:
+            raise ngspice.SimulationError("no operating point")
+        return "reached = 1e-9"
+
+    monkeypatch.setattr(dco_deck, "write_deck", write_deck)
+    monkeypatch.setattr(ngspice, "run", run)
+    state = dco_deck.RingState((20, 63), {"o0p": 0.5}, {"nclk": 0.3})
+    deck, log = dco_runs.run_deck({"vdd": 0.7}, tmp_path, (20, 63), 1e-9, 1e-12, state)
+    print(f"decks written with bias guesses {written}, runs {runs}")
+    assert written == [{"nclk": 0.3}, None] and deck.name == "deck_2.sp" and log == "reached = 1e-9"
+
+    # A cold start has no guesses to drop, so its failure stands
+    with pytest.raises(ngspice.SimulationError):
+        monkeypatch.setattr(ngspice, "run", lambda deck, folder, stop=None: (_ for _ in ()).throw(
+            ngspice.SimulationError("no operating point")))
+        dco_runs.run_deck({"vdd": 0.7}, tmp_path, (20, 63), 1e-9, 1e-12, None)

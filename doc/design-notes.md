@@ -339,6 +339,47 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 
 The whole bench of commit 3df44a7 read +6.4, +82.0, −82.6, +89.6 and +9.5 ppm/mV at the code of its operating band nearest 4 GHz. The scope's code lies one band lower at tt, ss_cold and ff_cold, where the logic steps band, and the figures moved by 0.9 to 5.3 ppm/mV.
 
+## Clock reference
+
+Figures here are from the schematic, from `make dco-supply` and `signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner C` on the commits named, from operating points of the bias block alone at the five corners beside the 7-fin diode that it replaces, or from step decks cut from the supply scope's runs where a note says so.
+
+The clock path's tails mirror `nclk`, a 100-fin diode in the bias block at the density of the 7-fin diode that fed them from `iref` before, so every tail carries the current it carried then. `rx_afe` hands `nclk` to `clockgen`, and the eq side's `Nref_sink` takes its gate from it at the same density. A chain of degenerated mirrors copies the 20 µA input up to the diode:
+
+| Stage | Devices | Current | σ of its current |
+|---|---|---|---|
+| input | two 42-fin LVT in series under a 42-fin SLVT cascode, 5 kΩ | 20 µA, 0.48 µA a fin | 2.5% |
+| copy up | two 622-fin LVT in series under a 622-fin SLVT cascode, 337 Ω | 293 µA | 0.6% |
+| PMOS mirror | three 600-fin SLVT in series on each side, 170 Ω each, a 600-fin SLVT cascode on the copy | 1:1 | 1.1% |
+| clock reference diode | 100 LVT fins, 2 pF to vss | 255 to 271 µA | 3 mV, 4.6% on each tail |
+| resistor steal | 21.43 kΩ into a 14-fin diode, 1:1 copy | 16 to 27 µA | |
+| sensing pair | 8-fin SLVT pair on 0.45 vdd and `nclk`, 8-fin tail | 5 to 13 µA | |
+
+The chain's error is about 2.8% per σ at 30 mV/√fins, against 17% for the 7-fin diode. `iref` sits 0.26 V below vdd at ss_cold and further at every other corner. Each cascode holds its copy's drain where its diode's drain sits, so the ratio holds as vdd moves. `Cpup` (6 pF from the PMOS gates to vdd) and `Csteal` (200 fF from vdd to the steal diode) set the response to a supply step. The block draws about 0.65 mA more than before from vdd.
+
+The reference source must have an output resistance of 5 MΩ or more. Every bench models it with `reference_source` as 20 µA at the corner's supply in parallel with 5 MΩ, so the current moves by 10 ppm/mV of supply. At 0.6 MΩ it would move by 83 ppm/mV, which raised the ring's figure at ss_hot by about 10 ppm/mV.
+
+`make dco-supply` at commit 94dbd1f (schematic):
+
+| Corner | Operating code | Supply (ppm/mV) | Step phase at 6.5 ns (ps) | CPU s |
+|---|---|---|---|---|
+| tt | band 23 fine 127 | −21.5 | +0.28 | 96 |
+| ss_hot | band 31 fine 89 | +66.6 | −5.41 | 78 |
+| ss_hot_rclow | band 12 fine 84 | −94.7 | +4.83 | 93 |
+| ss_cold | band 30 fine 153 | +71.5 | −5.77 | 140 |
+| ff_cold | band 10 fine 121 | −13.6 | −0.01 | 152 |
+
+The operating codes lie within 8 fine codes of those of commit d47b253, except at ff_cold, where the tails carry 1.8% less and the code moved from fine 110 to 121 in the same band.
+
+**Copies that followed vdd.** The first chain had no cascodes (commit 5143e26, two-fin stacks under 0.1 V of degeneration). Its copy up and its PMOS copy each added about 100 ppm/mV to the diode's current, because their drains follow vdd, and the ring moved by +108.8 ppm/mV at ss_hot and +99.7 at ss_cold, against +79.6 and +84.3 before (supply scope on commits 5143e26 and edeeed9). Each copy now has a cascode. On the input side the SLVT cascode's gate sits on `iref`, so the copy up's drain and the input's drain both sit about 0.1 V above their stacks. The PMOS cascode's gate comes from a 5-fin RVT diode on a copy of the input, which leaves the PMOS copy 0.15 to 0.2 V. The chain's own move fell to 20 to 60 ppm/mV.
+
+**The PMOS gates lagged a step.** In a deck cut from the tt supply step of commit 5143e26, with the ring's supply held and only the bias block's supply stepped, the ring's phase moved by −0.88 ps within 1 ns. The gates of the 3600 PMOS fins lagged vdd by about 0.1 ns, so the copy's current rose by several percent until they caught up. With 6 pF from the gates to vdd the same deck read −0.18 ps at its worst and −0.05 ps at 6.5 ns.
+
+**The ring itself runs ahead after a step.** With `nclk` held by an ideal source (deck cut from the ss_hot step of commit 5143e26), a 10 mV step moved the ring's phase by −7.55 ps at 6.5 ns, beyond the 6.5 ps allowed. So the bias must slow the ring. A resistor steal cannot do it alone, because its slope grows by half from ss_hot to ss_hot_rclow as R falls, and ss_hot_rclow already sat at −84.4 ppm/mV (commit 0f2283d). The sensing pair adds about the same slope at both corners and most at ss_cold. Capacitance on `nclk` cannot help, because the phase that the tails' gate-drain charge leaves on the ring does not depend on it: a larger capacitor lowers the bump on the line and lengthens it by the same factor. `Csteal` takes that charge back through the steal. At ss_cold it moved the step's phase from −6.54 to −5.77 ps (commits bdcccca and 94dbd1f).
+
+**Tails and the steal's share.** The old steal's current differs from corner to corner with R and vdd, so the tails keep their current only while the resistor steal keeps its share, 14.3 times the old. The sensing pair's own current, 5 to 13 µA, is largest at ff_cold, so the tails differ from the 7-fin diode's by −0.4, +0.9, +1.6, +0.8 and −1.8% at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold (operating points of the bias block alone).
+
+**nbias copy outside 5%.** The bias copies bench finds `nbias` 13 to 15% below `pref` at ss_hot, ss_hot_rclow and ss_cold and 5% below at tt. The 4-fin PMOS copy that feeds it runs with about 0.2 V across it, against 0.3 V or more across its diode. This is not mended here, because a mended copy would raise every eq tail by up to 15% at the slow corners and move the eq.
+
 ## Sign-off cost
 
 **Runs shared between benches.** The model and lane benches took each other's DCO, eq, sampler and eqos decks from a store of finished decks in the sign-off's output folder. Its key was the deck's text with its included files, which left out the co-simulation library and the OSDI model, so a changed build could take an old result, and the sign-off's rules allow no result to pass between benches at all. The store is removed and every bench runs every deck that its figures come from. Without the store, single runs of commit a25fc1d on this machine cost 797 CPU s for the model bench at tt and 1235 and 1259 CPU s for the lane bench at tt and ss_hot, and the whole CI run would have cost about 380 CPU minutes.
