@@ -19,6 +19,7 @@ def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
+
 # Reference current and the least output resistance of the reference source
 REFERENCE_CURRENT = 20e-6
 REFERENCE_OHMS = 5e6

@@ -370,6 +370,15 @@ The reference source must have an output resistance of 5 MΩ or more. Every benc
 
 The operating codes lie within 8 fine codes of those of commit d47b253, except at ff_cold, where the tails carry 1.8% less and the code moved from fine 110 to 121 in the same band.
 
+The DCO bench moved little (schematic, `signoff sim` at tt on commit acfcd0d and at ss_hot_rclow on commit 94dbd1f, the same circuits, against the CI run of commit 386638b):
+
+| Corner | Band at 4 GHz | f_min (GHz) | f_max (GHz) | Fine step (ppm) | CPU s |
+|---|---|---|---|---|---|
+| tt | 24, was 24 | 2.1148, was 2.1161 | 5.7693, was 5.7725 | 427.9, was 416.8 | 196 |
+| ss_hot_rclow | 12, was 12 | 3.0206, was 3.0154 | 7.5331, was 7.5200 | 375.2, was 374.8 | 178 |
+
+The bias copies bench read a worst error of 4.8, 14.7, 14.5, 13.3 and 3.9% at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold on commit 94dbd1f, from `nbias` at the first four corners and from the clock reference diode against its stated 264 µA at ff_cold. Every copy of the reference chain lies within 3.2% of its stated current.
+
 **Copies that followed vdd.** The first chain had no cascodes (commit 5143e26, two-fin stacks under 0.1 V of degeneration). Its copy up and its PMOS copy each added about 100 ppm/mV to the diode's current, because their drains follow vdd, and the ring moved by +108.8 ppm/mV at ss_hot and +99.7 at ss_cold, against +79.6 and +84.3 before (supply scope on commits 5143e26 and edeeed9). Each copy now has a cascode. On the input side the SLVT cascode's gate sits on `iref`, so the copy up's drain and the input's drain both sit about 0.1 V above their stacks. The PMOS cascode's gate comes from a 5-fin RVT diode on a copy of the input, which leaves the PMOS copy 0.15 to 0.2 V. The chain's own move fell to 20 to 60 ppm/mV.
 
 **The PMOS gates lagged a step.** In a deck cut from the tt supply step of commit 5143e26, with the ring's supply held and only the bias block's supply stepped, the ring's phase moved by −0.88 ps within 1 ns. The gates of the 3600 PMOS fins lagged vdd by about 0.1 ns, so the copy's current rose by several percent until they caught up. With 6 pF from the gates to vdd the same deck read −0.18 ps at its worst and −0.05 ps at 6.5 ns.
@@ -377,6 +386,8 @@ The operating codes lie within 8 fine codes of those of commit d47b253, except a
 **The ring itself runs ahead after a step.** With `nclk` held by an ideal source (deck cut from the ss_hot step of commit 5143e26), a 10 mV step moved the ring's phase by −7.55 ps at 6.5 ns, beyond the 6.5 ps allowed. So the bias must slow the ring. A resistor steal cannot do it alone, because its slope grows by half from ss_hot to ss_hot_rclow as R falls, and ss_hot_rclow already sat at −84.4 ppm/mV (commit 0f2283d). The sensing pair adds about the same slope at both corners and most at ss_cold. Capacitance on `nclk` cannot help, because the phase that the tails' gate-drain charge leaves on the ring does not depend on it: a larger capacitor lowers the bump on the line and lengthens it by the same factor. `Csteal` takes that charge back through the steal. At ss_cold it moved the step's phase from −6.54 to −5.77 ps (commits bdcccca and 94dbd1f).
 
 **Tails and the steal's share.** The old steal's current differs from corner to corner with R and vdd, so the tails keep their current only while the resistor steal keeps its share, 14.3 times the old. The sensing pair's own current, 5 to 13 µA, is largest at ff_cold, so the tails differ from the 7-fin diode's by −0.4, +0.9, +1.6, +0.8 and −1.8% at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold (operating points of the bias block alone).
+
+**Operating points after a band change.** At tt the DCO bench's first run at band 30, started from band 31 with every net of the bias block guessed, found no operating point: gmin and source stepping both failed. The same deck converged without the guesses of the stacked nodes, or of the steal's nodes, so the guesses of the new chain leave little margin there. A deck whose operating point fails with the bias block's guesses now runs once more without them (`run_deck`), which the tt run of commit acfcd0d needed once. The guesses stay, because a run at the same code then needs no stepping (0.9 against 3.2 CPU s for the operating point).
 
 **nbias copy outside 5%.** The bias copies bench finds `nbias` 13 to 15% below `pref` at ss_hot, ss_hot_rclow and ss_cold and 5% below at tt. The 4-fin PMOS copy that feeds it runs with about 0.2 V across it, against 0.3 V or more across its diode. This is not mended here, because a mended copy would raise every eq tail by up to 15% at the slow corners and move the eq.
 
