@@ -377,7 +377,7 @@ The DCO bench moved little (schematic, `signoff sim` at tt on commit acfcd0d and
 | tt | 24, was 24 | 2.1148, was 2.1161 | 5.7693, was 5.7725 | 427.9, was 416.8 | 196 |
 | ss_hot_rclow | 12, was 12 | 3.0206, was 3.0154 | 7.5331, was 7.5200 | 375.2, was 374.8 | 178 |
 
-`pref` now follows the clock reference diode, so the eq tails move with it by −0.4 to +1.5%. The ctle bench at ss_hot_rclow on commit 282ba1c read 15.24 dB at code 12 and −1.33 dB at code 0, against 15.26 and −1.33 dB in the CI run of commit 386638b (schematic).
+`pref` now follows the clock reference diode, so the eq tails move with it by −1.7 to +1.5%. The ctle bench at ss_hot_rclow on commit 282ba1c read 15.24 dB at code 12 and −1.33 dB at code 0, against 15.26 and −1.33 dB in the CI run of commit 386638b (schematic).
 
 The bias copies bench read a worst error of 4.8, 14.7, 14.5, 13.3 and 3.9% at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold on commit 94dbd1f, from `nbias` at the first four corners and from the clock reference diode against its stated 264 µA at ff_cold. Every copy of the reference chain lies within 3.2% of its stated current.
 
