@@ -1,23 +1,75 @@
 * Equaliser bias and replica
-.subckt bias iref nbias pbias vcm vdd vss
+.subckt bias iref nclk nbias pbias vcm vdd vss
 
-* reference diode
-* The clock path's tails mirror this diode straight from the reference, so no
-* copy that follows vdd sets the ring's current. The line carries no
-* decoupling, because its 20 uA would take nanoseconds to settle it; the
-* ripple of the four stages and eight buffers cancels on it.
-Nref_diode iref iref vss vss nmos_lvt l=20n nfin=7 asej=7e-15 adej=7e-15 psej=7e-7 pdej=7e-7 $ 18.1 to 18.9 uA, 2.6 uA a fin, the density of the ring's tails
+* reference input
+* Every mirror of the chain is degenerated, so its ratio is set by its
+* resistors, and runs at a low density on stacked fins. The SLVT cascode on
+* the input holds its drain where the copy's cascode holds the copy's, about
+* 0.2 V, so the ratio does not move with vdd.
+Nin_cas iref iref nin_top vss nmos_slvt l=20n nfin=42 asej=42e-15 adej=42e-15 psej=42e-7 pdej=42e-7 $ iref 0.34 to 0.41 V
+Nin_diode nin_top iref nin_mid vss nmos_lvt l=20n nfin=42 asej=42e-15 adej=42e-15 psej=42e-7 pdej=42e-7 $ two in series, 0.48 uA a fin
+Nin_diode_low nin_mid iref sin vss nmos_lvt l=20n nfin=42 asej=42e-15 adej=42e-15 psej=42e-7 pdej=42e-7 $ sigma 3.3 mV, 2.5% with Rin
+Rin sin vss {5k*rspread} $ 0.1 V at 20 uA
+
+* copy up
+Nup_cas pup iref nup_top vss nmos_slvt l=20n nfin=622 asej=622e-15 adej=622e-15 psej=622e-7 pdej=622e-7
+Nup_copy nup_top iref nup_mid vss nmos_lvt l=20n nfin=622 asej=622e-15 adej=622e-15 psej=622e-7 pdej=622e-7 $ two in series, 14.8 times the input
+Nup_copy_low nup_mid iref sup vss nmos_lvt l=20n nfin=622 asej=622e-15 adej=622e-15 psej=622e-7 pdej=622e-7 $ sigma 0.9 mV, 0.6% with Rup
+Rup sup vss {337*rspread} $ 0.29 mA
+
+* PMOS mirror
+* Cpup carries every supply step onto the mirror's gates. Without it the
+* copy's gate lagged a 10 mV step of vdd by about 0.1 ns, and the current
+* pulse moved the ring by 0.9 ps.
+Rp_diode vdd sp_diode {170*rspread}
+Np_diode pup pup sp_diode_1 vdd pmos_slvt l=20n nfin=600 asej=600e-15 adej=600e-15 psej=600e-7 pdej=600e-7 $ three in series, 0.5 uA a fin
+Np_diode_1 sp_diode_1 pup sp_diode_2 vdd pmos_slvt l=20n nfin=600 asej=600e-15 adej=600e-15 psej=600e-7 pdej=600e-7
+Np_diode_2 sp_diode_2 pup sp_diode vdd pmos_slvt l=20n nfin=600 asej=600e-15 adej=600e-15 psej=600e-7 pdej=600e-7 $ sigma 0.7 mV, 0.8% with Rp_diode
+Rp_copy vdd sp_copy {170*rspread}
+Np_copy pcopy pup sp_copy_1 vdd pmos_slvt l=20n nfin=600 asej=600e-15 adej=600e-15 psej=600e-7 pdej=600e-7 $ 1:1 copy
+Np_copy_1 sp_copy_1 pup sp_copy_2 vdd pmos_slvt l=20n nfin=600 asej=600e-15 adej=600e-15 psej=600e-7 pdej=600e-7
+Np_copy_2 sp_copy_2 pup sp_copy vdd pmos_slvt l=20n nfin=600 asej=600e-15 adej=600e-15 psej=600e-7 pdej=600e-7 $ sigma 0.7 mV, 0.8% with Rp_copy
+Np_cas nclk pcas pcopy vdd pmos_slvt l=20n nfin=600 asej=600e-15 adej=600e-15 psej=600e-7 pdej=600e-7 $ 0.1 V or more across it at ss_cold
+Cpup pup vdd {6p*cspread}
+
+* cascode bias
+* The RVT diode sits about 0.2 V deeper than the SLVT cascode at the same
+* current, which leaves the copy 0.15 to 0.2 V.
+Np_bias pcas pcas vdd vdd pmos_rvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=5e-7 pdej=5e-7 $ 4 uA a fin
+Nbias_sink pcas iref sbias_mid vss nmos_lvt l=20n nfin=42 asej=42e-15 adej=42e-15 psej=42e-7 pdej=42e-7 $ two in series, a copy of the input
+Nbias_sink_low sbias_mid iref sbias vss nmos_lvt l=20n nfin=42 asej=42e-15 adej=42e-15 psej=42e-7 pdej=42e-7
+Rbias sbias vss {5k*rspread}
+
+* clock reference diode
+* The clock path's tails mirror this diode, so no copy that follows vdd sets
+* the ring's current. It runs at the density of the 7-fin diode that fed the
+* tails from 20 uA.
+Nclk_diode nclk nclk vss vss nmos_lvt l=20n nfin=100 asej=100e-15 adej=100e-15 psej=100e-7 pdej=100e-7 $ 2.55 to 2.70 uA a fin, sigma 3 mV, 4.6% on every tail
+Cclk nclk vss {2p*cspread}
 
 * supply compensation
-* The ring's own current path speeds it up with vdd at the slow corners. A
-* current that rises with vdd is taken from the reference diode, so the tails
-* fall by about 170 ppm a millivolt and cancel part of it.
-Rsteal vdd nsteal {300k*rspread} $ 3.3 uA/V of slope, 1.1 to 1.9 uA
-Nsteal_diode nsteal nsteal vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same density as the copy
-Nsteal iref nsteal vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ 1:1 copy out of the reference diode
+* The ring's own current path speeds it up with vdd at the slow corners. Two
+* currents that rise with vdd are taken from the clock reference diode, so the
+* tails fall with vdd and cancel part of it. The resistor's share keeps the
+* tails' current at every corner as the 7-fin diode set it. The pair compares
+* 0.45 vdd with nclk and adds the same slope at ss_hot and ss_hot_rclow, where
+* a resistor's would grow as R falls.
+Rsteal vdd nsteal {21.43k*rspread} $ 16 to 27 uA
+Nsteal_diode nsteal nsteal vss vss nmos_lvt l=20n nfin=14 asej=14e-15 adej=14e-15 psej=14e-7 pdej=14e-7 $ the density of the old 1-fin steal
+Nsteal nclk nsteal vss vss nmos_lvt l=20n nfin=14 asej=14e-15 adej=14e-15 psej=14e-7 pdej=14e-7 $ 1:1 copy
+* Csteal puts a step of vdd on the steal at once. The pulse takes off nclk the
+* charge that the tails' gate-drain capacitance puts on it, and more, because
+* the ring itself runs ahead for a few nanoseconds after a step at ss_hot and
+* ss_cold.
+Csteal vdd nsteal {200f*cspread}
+Rsense_top vdd vsense {220k*rspread}
+Rsense_bottom vsense vss {180k*rspread}
+Nsense_steal nclk vsense stail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 5 to 13 uA, most slope at the slow corners
+Nsense_dump vdd nclk stail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7
+Nsense_tail stail nclk vss vss nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 21 uA at the clock density
 
 * buffered nbias copy
-Nref_sink pref iref vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 15.8 to 16.3 uA into pref
+Nref_sink pref nclk vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ 15.8 to 16.3 uA into pref
 Nref_pdiode pref pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 4.0 uA a fin
 Nref_pcopy nbias pref vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ 1:1 copy
 Nbias_diode nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ one fin, 13.6 to 16.8 uA
@@ -74,7 +126,27 @@ Cpbias pbias vdd {200f*cspread}
 
 * wire load
 Cw_iref iref vss {cwire}
+Cw_nin_top nin_top vss {cwire}
+Cw_nin_mid nin_mid vss {cwire}
+Cw_sin sin vss {cwire}
+Cw_nup_top nup_top vss {cwire}
+Cw_nup_mid nup_mid vss {cwire}
+Cw_sup sup vss {cwire}
+Cw_pup pup vss {cwire}
+Cw_sp_diode_1 sp_diode_1 vss {cwire}
+Cw_sp_diode_2 sp_diode_2 vss {cwire}
+Cw_sp_diode sp_diode vss {cwire}
+Cw_pcopy pcopy vss {cwire}
+Cw_sp_copy_1 sp_copy_1 vss {cwire}
+Cw_sp_copy_2 sp_copy_2 vss {cwire}
+Cw_sp_copy sp_copy vss {cwire}
+Cw_pcas pcas vss {cwire}
+Cw_sbias_mid sbias_mid vss {cwire}
+Cw_sbias sbias vss {cwire}
+Cw_nclk nclk vss {cwire}
 Cw_nsteal nsteal vss {cwire}
+Cw_vsense vsense vss {cwire}
+Cw_stail stail vss {cwire}
 Cw_pref pref vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_pmirror pmirror vss {cwire}

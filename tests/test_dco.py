@@ -884,7 +884,7 @@ def fake_runs(monkeypatch, frequency_of, residuals=()):
     residuals = [] if residual_of else list(residuals)
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-                   layout=None, levels=None):
+                   layout=None, levels=None, supply_step=None):
         decks.append({"code": (band, fine), "stop": stop, "step": step, "largest": largest_step, "state": state,
                       "vdd": environment.get("vdd")})
         return pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.sp"
@@ -1094,7 +1094,7 @@ def drifting_runs(monkeypatch, settled, drift_ppm, time_constant):
     decks = []
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-                   layout=None, levels=None):
+                   layout=None, levels=None, supply_step=None):
         decks.append({"code": (band, fine), "stop": stop, "state": state})
         return pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.sp"
 
@@ -1328,7 +1328,12 @@ def supply_scope_runs(monkeypatch, tmp_path, frequency_of):
             results.append(result)
         return results
 
+    def supply_step_run(environment, folder, code, history, budget):
+        calls.append((code, environment["vdd"], "step", history[-1]["code"]))
+        return -2.5e-12
+
     monkeypatch.setattr(dco_runs, "simulate", simulate)
+    monkeypatch.setattr(dco, "supply_step_run", supply_step_run)
     monkeypatch.setattr(dco, "whole_bench", lambda *args: pytest.fail("the whole bench ran"))
     monkeypatch.setattr(dco, "fine_step_bench", lambda *args: pytest.fail("the fine-steps scope ran"))
     monkeypatch.setenv("RX16_DCO_SCOPE", "supply")
@@ -1341,18 +1346,21 @@ def test_supply_scope_finds_its_own_operating_code(monkeypatch, tmp_path, capsys
     output = capsys.readouterr().out
     print(output)
     code = round(np.interp(4e9, [synthetic_frequency(15, 0), synthetic_frequency(15, 255)], [0, 255]))
-    at_supply = [call for call in calls if call[1] == 0.7]
+    at_supply = [call for call in calls if call[1] == 0.7 and call[2] != "step"]
     # A cold start at band 31 fine 0, the band search, the band's top rail and the code, all at the corner's supply
     assert at_supply[0][0] == (31, 0)
     assert {(15, 0), (16, 0), (15, 255)} <= {call[0] for call in at_supply}
     assert at_supply[-1][0] == (15, code) and at_supply[-1][2] == dco_runs.RESIDUAL_PPM
     assert all(residual == dco_runs.COARSE_RESIDUAL_PPM for _, _, residual, _ in at_supply[:-1])
-    moved = [call for call in calls if call[1] != 0.7]
+    moved = [call for call in calls if call[1] != 0.7 and call[2] != "step"]
     assert [(call[0], call[1]) for call in moved] == [((15, code), pytest.approx(0.695)),
                                                       ((15, code), pytest.approx(0.705))]
     assert all(call[3] == {"allowance": dco.SUPPLY_CYCLES} for call in moved)
+    # The step starts from the code's settled run at the corner's supply
+    assert calls[-1] == ((15, code), 0.7, "step", (15, code))
     printed = ngspice.figures(output)
-    assert list(printed) == ["supply_band", "supply_fine", "supply_ppm_per_mv", "cpu_s"]
+    assert list(printed) == ["supply_band", "supply_fine", "supply_ppm_per_mv", "supply_step_phase_ps", "cpu_s"]
+    assert printed["supply_step_phase_ps"] == pytest.approx(-2.5)
     assert printed["supply_band"] == 15 and printed["supply_fine"] == code
     assert printed["supply_ppm_per_mv"] == pytest.approx(160, rel=1e-3)
 
@@ -1440,8 +1448,9 @@ def test_deck_holds_ring_bias_and_operating_point(tmp_path):
     text = deck.read_text()
     check_operating_point(text)
     assert text.count(".ic v(xclk.o") == dco_deck.PHASES // 2
-    assert "xbias iref nbias pbias vcm vdd vss bias" in text
-    assert "Iref vdd iref 20u" in text
+    assert "xbias iref nclk nbias pbias vcm vdd vss bias" in text
+    assert "Iref vdd iref 2e-05" in text
+    assert "Gref vdd iref vdd ref_level 2e-07" in text
     assert "Ndiode" not in text
     assert sum(int(line.split("m=")[1]) for line in text.splitlines() if line.startswith("Nload")) >= 8 * 5
     assert "tran 2.5e-12 3e-09 0 2.5e-12" in text
@@ -1470,7 +1479,7 @@ def test_deck_from_a_state_and_with_the_lane_step(tmp_path):
 
 def test_layout_knows_the_static_and_bias_nets(tmp_path):
     layout = dco_deck.ring_layout(real_environment(tmp_path))
-    assert layout.bias[:4] == ["iref", "nbias", "pbias", "vcm"]
+    assert layout.bias[:5] == ["iref", "nclk", "nbias", "pbias", "vcm"]
     assert "xbias.pref" in layout.bias and "xbias.oout" in layout.bias
     assert not set(layout.bias) & dco_deck.RAILS
     assert len(layout.static) == 4 * 8 and "xdco.xstage3.fine5_bar" in layout.static
@@ -1563,8 +1572,8 @@ def test_stage_gain_deck_loads_the_stage_as_the_ring_does(tmp_path):
     assert lines[0] == "DCO stage gain"
     assert "set num_threads=1" in lines
     assert any(line.startswith("xnext_0 outp_0 outn_0 ") and line.endswith(" dco_stage") for line in lines)
-    assert "xbuffer_0 outp_0 outn_0 bufp_0 bufn_0 iref vdd vss clk_buf" in lines
-    assert "xinverse_0 outn_0 outp_0 invp_0 invn_0 iref vdd vss clk_buf" in lines
+    assert "xbuffer_0 outp_0 outn_0 bufp_0 bufn_0 nclk vdd vss clk_buf" in lines
+    assert "xinverse_0 outn_0 outp_0 invp_0 invn_0 nclk vdd vss clk_buf" in lines
     assert "Vband2_0 band2_0 vss 0.7" in lines and "Vband0_0 band0_0 vss 0" in lines
     assert "Vfine5_0 fine5_0 vss 0.7" in lines and "Vfine6_0 fine6_0 vss 0" in lines
 
@@ -1711,3 +1720,90 @@ def test_supply_runs_refuse_a_run_that_never_settles(tmp_path, monkeypatch, unse
     with pytest.raises(MeasurementError, match=f"band 20 fine 63 has not settled after {runs} runs.*5 ppm allowed"):
         dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 63), 4e9)], dco_runs.RunBudget())
     assert len(decks) == runs + (unsettled == "high")
+
+
+# Supply step
+
+def stepped_sequences(move_ppm, step_time=2e-9, stop=9.5e-9):
+    """Ring sequences of a 4 GHz ring that runs move_ppm faster from step_time on."""
+    time = time_axis(stop=stop, step=0.5 * PS)
+    frequency = 4e9 * np.where(time >= step_time, 1 + move_ppm * 1e-6, 1.0)
+    return dco_measure.ring_sequences(time, ring_columns(time, None, 0.2, phase=chirp_phase(time, frequency)))
+
+
+def test_step_phase_known_answer_either_way():
+    # A ring 1000 ppm fast for 6.5 ns runs 6.5 ns * 1000e-6 / (1 + 1000e-6) ahead of the held one
+    for move in (1000, -1000):
+        expected = -6.5e-9 * move * 1e-6 / (1 + move * 1e-6)
+        value = dco_measure.step_phase(stepped_sequences(move), 2e-9, 4e9, 6.5e-9, least=8)
+        print(f"{move:+d} ppm after the step: {value / PS:+.4f} ps, expected {expected / PS:+.4f} ps")
+        assert value == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_step_phase_is_zero_for_a_held_ring_and_grows_with_the_delay():
+    held = dco_measure.step_phase(stepped_sequences(0), 2e-9, 4e9, 6.5e-9, least=8)
+    half = dco_measure.step_phase(stepped_sequences(1000), 2e-9, 4e9, 3.25e-9, least=8)
+    print(f"held ring {held / PS:+.4f} ps, 1000 ppm over 3.25 ns {half / PS:+.4f} ps")
+    assert abs(held) < 0.02 * PS
+    assert half == pytest.approx(-3.25e-9 * 1000e-6 / 1.001, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("case", ["short", "late", "frequency", "delay", "order", "empty"])
+def test_step_phase_refuses_missing_or_garbled_input(case):
+    sequences, step_time, frequency, delay = stepped_sequences(1000), 2e-9, 4e9, 6.5e-9
+    if case == "short":
+        delay = 8e-9
+    elif case == "late":
+        step_time = 0.1e-9
+    elif case == "frequency":
+        frequency = float("nan")
+    elif case == "delay":
+        delay = -1e-9
+    elif case == "order":
+        sequences = [np.array([0, 250, 500, 450, 1000, 9000]) * PS]
+    else:
+        sequences = []
+    with pytest.raises(MeasurementError):
+        dco_measure.step_phase(sequences, step_time, frequency, delay, least=1 if case == "order" else 8)
+
+
+def test_supply_step_deck_ramps_ring_and_bias_and_holds_the_reference_level(tmp_path):
+    environment = dict(real_environment(tmp_path), corner_vdd=0.7)
+    deck = dco_deck.write_deck(environment, tmp_path, 16, 128, 12e-9, 2.5e-12, supply_step=(4e-9, 0.01))
+    lines = deck.read_text().splitlines()
+    print("supply lines:", [line for line in lines if line.startswith(("Vdd", "Vclock", "Vref_level"))])
+    assert deck.name == "dco_b16_f128_step.sp"
+    assert "Vdd vdd vss pwl(0 0.7 4e-09 0.7 4.05e-09 0.71)" in lines
+    assert "Vclock vclock vss pwl(0 0.7 4e-09 0.7 4.05e-09 0.71)" in lines
+    assert "Vref_level ref_level 0 0.7" in lines
+    with pytest.raises(MeasurementError):
+        dco_deck.supply_level(0.7, (0.0, 0.01))
+    assert dco_deck.supply_level(0.7) == "0.7"
+
+
+def test_run_deck_drops_the_bias_guesses_once_when_the_operating_point_fails(tmp_path, monkeypatch):
+    written, runs = [], []
+
+    def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
+                   layout=None, levels=None, supply_step=None):
+        written.append(None if state is None else state.bias)
+        return pathlib.Path(folder) / f"deck_{len(written)}.sp"
+
+    def run(deck, folder, stop=None):
+        runs.append(deck.name)
+        if written[-1]:
+            raise ngspice.SimulationError("no operating point")
+        return "reached = 1e-9"
+
+    monkeypatch.setattr(dco_deck, "write_deck", write_deck)
+    monkeypatch.setattr(ngspice, "run", run)
+    state = dco_deck.RingState((20, 63), {"o0p": 0.5}, {"nclk": 0.3})
+    deck, log = dco_runs.run_deck({"vdd": 0.7}, tmp_path, (20, 63), 1e-9, 1e-12, state)
+    print(f"decks written with bias guesses {written}, runs {runs}")
+    assert written == [{"nclk": 0.3}, None] and deck.name == "deck_2.sp" and log == "reached = 1e-9"
+
+    # A cold start has no guesses to drop, so its failure stands
+    with pytest.raises(ngspice.SimulationError):
+        monkeypatch.setattr(ngspice, "run", lambda deck, folder, stop=None: (_ for _ in ()).throw(
+            ngspice.SimulationError("no operating point")))
+        dco_runs.run_deck({"vdd": 0.7}, tmp_path, (20, 63), 1e-9, 1e-12, None)
