@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply ctle-swing ctle-swing-summary record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply dco-clock ctle-swing ctle-swing-summary record loop-gains clean
 
 all: cosim
 
@@ -129,6 +129,41 @@ dco-supply: deps
 		fi; \
 	done; \
 	echo "dco-supply: summary in $$summary"; \
+	cat $$summary; \
+	test $$failed -eq 0
+
+# Run the DCO bench's clock scope at the five corners, two at a time, and summarise its figures
+# No row binds the stage gain or the loaded clock run, so CI leaves them out. signoff sim exits 1 on
+# the scope, which leaves the bench's rows unmeasured, so each corner is judged by its own figures.
+DCO_CLOCK_RUN ?= build/signoff/dco_clock
+DCO_CLOCK_CORNERS := tt ss_hot ss_hot_rclow ss_cold ff_cold
+DCO_CLOCK_COMMIT := $(shell git describe --always --dirty)
+DCO_CLOCK_FIGURES := band_4ghz stage_gain loaded_ring_ppm phase_error_ps duty_pct_min duty_pct_max supply_ma \
+	ring_to_clk_ps cpu_s
+
+dco-clock: deps
+	rm -rf $(DCO_CLOCK_RUN)
+	mkdir -p $(DCO_CLOCK_RUN)
+	@echo "dco-clock: DCO clock scope at $(DCO_CLOCK_CORNERS), two at a time, console in $(DCO_CLOCK_RUN)/CORNER.log"
+	printf '%s\n' $(DCO_CLOCK_CORNERS) | xargs -P 2 -I CORNER sh -c \
+		'echo "dco-clock: CORNER started"; \
+		RX16_DCO_SCOPE=clock $(SIGNOFF) sim -j 1 --out $(DCO_CLOCK_RUN)/CORNER $(CONFIG) dco --corner CORNER \
+			> $(DCO_CLOCK_RUN)/CORNER.log 2>&1; \
+		echo $$? > $(DCO_CLOCK_RUN)/CORNER.status; \
+		echo "dco-clock: CORNER ended with exit $$(cat $(DCO_CLOCK_RUN)/CORNER.status)"'
+	@summary=$(DCO_CLOCK_RUN)/summary.txt; failed=0; \
+	echo "DCO stage gain and loaded clock run (RX16_DCO_SCOPE=clock), commit $(DCO_CLOCK_COMMIT), schematic" > $$summary; \
+	for corner in $(DCO_CLOCK_CORNERS); do \
+		log=$(DCO_CLOCK_RUN)/$$corner/spec/dco/$$corner/command.log; \
+		if ! test -f $$log; then echo "$$corner failed: $$log is missing" >> $$summary; failed=1; continue; fi; \
+		failure=$$(grep -m 1 '^dco bench failed' $$log); \
+		if test -n "$$failure"; then echo "$$corner: $$failure" >> $$summary; failed=1; fi; \
+		for name in $(DCO_CLOCK_FIGURES); do \
+			if line=$$(grep -m 1 "^$$name = " $$log); then echo "$$corner $$line" >> $$summary; \
+			else echo "$$corner failed: no $$name in $$log" >> $$summary; failed=1; fi; \
+		done; \
+	done; \
+	echo "dco-clock: summary in $$summary"; \
 	cat $$summary; \
 	test $$failed -eq 0
 

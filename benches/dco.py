@@ -12,8 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import cpu_seconds, dco_deck, dco_measure, dco_runs, dco_table  # noqa: E402
-from benches.dco_deck import (BAND_BITS, BIAS_INSTANCE, CLOCK_BIAS, FINE_BITS, FINE_RAILS, RING_NODES,  # noqa: E402
-                              STATIC_NET, TOP_BAND)
+from benches.dco_deck import (BAND_BITS, BIAS_INSTANCE, CLOCK_BIAS, FINE_BITS, FINE_RAILS, PHASES,  # noqa: E402
+                              RING_NODES, STATIC_NET, TOP_BAND)
 from benches.dco_runs import COARSE_RESIDUAL_PPM, REFERENCE_TIMING, RESIDUAL_PPM  # noqa: E402
 from benches.dco_table import TARGET_FREQUENCY  # noqa: E402
 from benches import ngspice  # noqa: E402
@@ -23,6 +23,10 @@ from benches.measure import MeasurementError  # noqa: E402
 # capacitance is least and an LSB moves the frequency most
 FINE_PAIRS = [(63, 64), (127, 128), (254, 255)]
 
+# Mid-run fine steps: the held window ahead of the change, and the run after it
+HELD_WINDOW = 2e-9
+AFTER_CHANGE = 6e-9
+
 # Stage gain at the ring's balanced operating point, read well below the stage's pole
 GAIN_FREQUENCY = 1e6
 # A reference stage with its inputs on its own output sets the input common mode; its two
@@ -30,12 +34,14 @@ GAIN_FREQUENCY = 1e6
 BALANCE_TOLERANCE = 1e-3
 
 # The whole bench runs without this variable or with it empty; fine-steps runs band 31's fine steps
-# and the two ends of the range alone, for the crossed fine bits fault, and supply runs the supply
-# sensitivity at the operating code, which no row binds, outside CI
+# and the two ends of the range alone, for the crossed fine bits fault. No row binds the supply
+# sensitivity at the operating code (supply) or the stage gain and the loaded clock run (clock), so
+# those two scopes run outside CI.
 SCOPE_VARIABLE = "RX16_DCO_SCOPE"
 FINE_STEP_SCOPE = "fine-steps"
 SUPPLY_SCOPE = "supply"
-SCOPES = (FINE_STEP_SCOPE, SUPPLY_SCOPE)
+CLOCK_SCOPE = "clock"
+SCOPES = (FINE_STEP_SCOPE, SUPPLY_SCOPE, CLOCK_SCOPE)
 
 # Supply sensitivity: two runs at the operating code, this far either side of the corner's supply
 SUPPLY_STEP = 5e-3
@@ -52,6 +58,12 @@ RING_BUFFER = "xbuf0."
 def step_codes(band):
     """Return the fine codes of the steps measured at a band."""
     return list(dict.fromkeys((band, fine) for pair in FINE_PAIRS for fine in pair))
+
+
+def step_pairs():
+    """Return the (from, to) fine codes of the mid-run steps: every pair upward, and each carry downward too."""
+    carries = [(upper, lower) for lower, upper in FINE_PAIRS if bin(lower ^ upper).count("1") > 1]
+    return list(FINE_PAIRS) + carries
 
 
 def band_pairs(band):
@@ -93,14 +105,13 @@ def band_overlap(frequency, band):
     return (frequency[(band, FINE_RAILS[1])] - frequency[(band, FINE_RAILS[0])]) / step
 
 
-def bench_figures(results, clock_results, band, references=None):
-    """Reduce the table runs and the loaded clock runs to the printed figures.
+def table_figures(results, band, references=None):
+    """Reduce the table runs to the fine step, the ends of the range and the band figures.
 
     band is the operating band. The fine step is the largest step of FINE_PAIRS
     at the operating band and at the top band, in either direction. references
-    are unloaded runs on the clock runs' step: a clock run is compared with the
-    one at its code, and the ends of the range come from them where they hold
-    those codes. The table runs stand in for any that is missing.
+    are runs on REFERENCE_TIMING, and the ends of the range come from them where
+    they hold those codes. The table runs stand in for any that is missing.
     """
     frequency = {(result["band"], result["fine"]): result["frequency"] for result in results}
     unloaded = dict(frequency)
@@ -109,14 +120,33 @@ def bench_figures(results, clock_results, band, references=None):
     missing = sorted(code for code in set(needed) if code not in frequency)
     if missing:
         raise MeasurementError(f"codes not simulated: {missing}")
-    if not clock_results:
-        raise MeasurementError("no clock run")
 
     steps = [abs(step) for step_band in dict.fromkeys((band, TOP_BAND))
              for step in fine_steps(frequency, step_band).values()]
     band_steps = [relative_step(frequency[(lower, FINE_RAILS[0])], frequency[(upper, FINE_RAILS[0])])
                   for lower, upper in band_pairs(band)]
     overlaps = [band_overlap(frequency, lower) for lower, _ in band_pairs(band)]
+    return {
+        "fine_step_ppm": dco_measure.worst(steps) * 1e6,
+        "f_min_ghz": unloaded[(0, FINE_RAILS[0])] / 1e9,
+        "f_max_ghz": unloaded[(TOP_BAND, FINE_RAILS[1])] / 1e9,
+        "band_4ghz": band,
+        "band_step_pct": dco_measure.worst(band_steps) * 100,
+        "band_overlap": dco_measure.worst(overlaps, largest=False),
+    }
+
+
+def clock_figures(results, clock_results, references=None):
+    """Reduce the loaded clock runs to the clock figures.
+
+    A clock run is compared with the unloaded run at its code, taken from
+    references (runs on the clock runs' step) where they hold it and from the
+    table runs otherwise.
+    """
+    unloaded = {(result["band"], result["fine"]): result["frequency"] for result in results}
+    unloaded.update({(result["band"], result["fine"]): result["frequency"] for result in references or []})
+    if not clock_results:
+        raise MeasurementError("no clock run")
     errors = [abs(error) for result in clock_results for error in result["phase_error"]]
     duties = [duty for result in clock_results for duty in result["duty"]]
     agreement = []
@@ -126,14 +156,7 @@ def bench_figures(results, clock_results, band, references=None):
             raise MeasurementError(f"clock run at band {code[0]} fine {code[1]} has no table run")
         agreement.append(abs(relative_step(unloaded[code], result["frequency"])))
     nearest = min(clock_results, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
-
     return {
-        "fine_step_ppm": dco_measure.worst(steps) * 1e6,
-        "f_min_ghz": unloaded[(0, FINE_RAILS[0])] / 1e9,
-        "f_max_ghz": unloaded[(TOP_BAND, FINE_RAILS[1])] / 1e9,
-        "band_4ghz": band,
-        "band_step_pct": dco_measure.worst(band_steps) * 100,
-        "band_overlap": dco_measure.worst(overlaps, largest=False),
         "loaded_ring_ppm": dco_measure.worst(agreement) * 1e6,
         "phase_error_ps": dco_measure.worst(errors) * 1e12,
         "duty_pct_min": dco_measure.worst(duties, largest=False) * 100,
@@ -195,6 +218,73 @@ def fine_step_sweep(environment, folder, history, budget):
         result = dco_runs.simulate(environment, folder, [code], history, budget, residual=residual)[0]
         frequency[code] = result["frequency"]
     return frequency
+
+
+# Mid-run fine steps
+
+def step_run(environment, folder, band, before, after, history, budget, layout=None):
+    """Change fine from before to after mid-run at band and return the held frequency and the steps.
+
+    The run starts from the latest settled run at (band, before) on its step,
+    holds the code for HELD_WINDOW after half a cycle, and then changes every
+    differing bit at once through the code sources. The steps are those of
+    dco_measure.step_in_time, up to AFTER_CHANGE after the change.
+    """
+    code = (band, before)
+    settled = [result for result in history if result["code"] == code and not result.get("loaded")]
+    if not settled:
+        raise MeasurementError(f"no settled run at band {band} fine {before} to start a step from")
+    start = settled[-1]
+    if layout is None:
+        layout = dco_deck.ring_layout(environment)
+    held_start = dco_runs.SAME_CYCLES / start["frequency"]
+    change = held_start + HELD_WINDOW
+    stop = change + AFTER_CHANGE
+    step, largest = dco_runs.time_steps(dco_runs.BENCH_TIMING, dco_runs.step_period(code, history))
+    levels = dco_deck.plate_levels(history, layout.plates)
+    number = budget.take()
+    deck = dco_deck.write_deck(environment, folder, band, before, stop, step, start["state"], largest_step=largest,
+                               layout=layout, levels=levels, change=(after, change))
+    ngspice.run(deck, folder, stop)
+    time, columns = dco_measure.read_waveforms(pathlib.Path(folder) / f"{deck.stem}.txt")
+    ring = columns[:, PHASES:PHASES + len(RING_NODES)]
+    swing = dco_measure.swing_of(time, ring)
+    if swing < dco_measure.STOPPED_SWING:
+        raise dco_measure.RingStopped(f"band {band} fine {before} to {after}: the ring does not oscillate")
+    result = dco_measure.step_in_time(dco_measure.ring_sequences(time, ring), held_start, change, stop)
+    held_ppm = relative_step(start["frequency"], result["held"]) * 1e6
+    print(f"run {number}: band {band} fine {before} to {after} at {change * 1e9:.2f} ns, held at "
+          f"{result['held'] / 1e9:.6f} GHz ({held_ppm:+.1f} ppm from its table run), {stop * 1e9:.2f} ns in steps "
+          f"up to {step * 1e12:.2f} ps", flush=True)
+    return result
+
+
+def mid_run_steps(environment, folder, frequency, bands, history, budget):
+    """Run every step of step_pairs at each band mid-run and return them with the static steps.
+
+    frequency holds the table runs. Each entry maps (band, before, after) to
+    the static step and the early and late steps of step_run, as fractions.
+    """
+    plan = [(band, before, after) for band in dict.fromkeys(bands) for before, after in step_pairs()]
+    for band, before, after in plan:
+        if (band, before) not in frequency or (band, after) not in frequency:
+            raise MeasurementError(f"band {band} lacks the table run at fine {before} or {after}")
+    layout = dco_deck.ring_layout(environment)
+    steps = {}
+    for band, before, after in plan:
+        static = relative_step(frequency[(band, before)], frequency[(band, after)])
+        result = step_run(environment, folder, band, before, after, history, budget, layout)
+        steps[(band, before, after)] = {"static": static, "early": result["early"], "late": result["late"]}
+    return steps
+
+
+def report_steps(steps):
+    """Print each mid-run step beside its static step and return the count of early steps of the wrong sign."""
+    for (band, before, after), step in steps.items():
+        print(f"band {band} fine {before} to {after} mid-run: {step['early'] * 1e6:+.1f} ppm within "
+              f"{dco_measure.EARLY_WINDOW * 1e9:g} ns, {step['late'] * 1e6:+.1f} ppm after "
+              f"{dco_measure.LATE_START * 1e9:g} ns, static {step['static'] * 1e6:+.1f} ppm", flush=True)
+    return dco_measure.wrong_signs((step["static"], step["early"]) for step in steps.values())
 
 
 # Stage gain and supply
@@ -426,6 +516,22 @@ def whole_bench(environment, history, budget):
         for (lower, upper), step in fine_steps(frequency, step_band).items():
             print(f"band {step_band} fine {lower} to {upper}: {step * 1e6:+.1f} ppm", flush=True)
 
+    # Change the code mid-run at every step
+    started = cpu_seconds()
+    steps = mid_run_steps(environment, environment["dir"], frequency, (band, TOP_BAND), history, budget)
+    wrong = report_steps(steps)
+    print(f"mid-run steps: {len(steps)} runs in {cpu_seconds() - started:.0f} CPU s", flush=True)
+
+    references = range_ends(environment, history, budget)
+    figures = table_figures(history, band, references)
+    figures["fine_step_early_wrong_sign"] = wrong
+    return figures
+
+
+def clock_bench(environment, history, budget):
+    """Run the clock scope: the stage gain and the loaded clock run at the code nearest the target."""
+    band, _ = sweep(environment, environment["dir"], history, budget)
+
     # Pick the code of the operating band nearest the target
     table = [result for result in history if result["band"] == band]
     nearest = min(table, key=lambda result: abs(result["frequency"] - TARGET_FREQUENCY))
@@ -437,11 +543,12 @@ def whole_bench(environment, history, budget):
         print(f"stage gain at band {gain_band} fine {gain_fine}: {gain:.4f}", flush=True)
 
     # Take the clock figures with the lane loads at that code, against an unloaded run on the same step
-    references = range_ends(environment, history, budget, [nearest["code"]])
+    references = dco_runs.simulate(environment, pathlib.Path(environment["dir"]) / "reference_step",
+                                   [nearest["code"]], history=list(history), budget=budget, timing=REFERENCE_TIMING)
     clock_results = dco_runs.simulate(environment, environment["dir"], [nearest["code"]], history=list(history),
                                       budget=budget, loaded=True, timing=REFERENCE_TIMING)
-    figures = bench_figures(history, clock_results, band, references)
-    figures["stage_gain"] = dco_measure.worst(gains.values(), largest=False)
+    figures = {"band_4ghz": band, "stage_gain": dco_measure.worst(gains.values(), largest=False)}
+    figures.update(clock_figures(history, clock_results, references))
     return figures
 
 
@@ -502,6 +609,8 @@ def main():
             figures = fine_step_bench(environment, history, budget)
         elif scope == SUPPLY_SCOPE:
             figures = supply_bench(environment, history, budget)
+        elif scope == CLOCK_SCOPE:
+            figures = clock_bench(environment, history, budget)
         else:
             figures = whole_bench(environment, history, budget)
     except (ngspice.SimulationError, MeasurementError, OSError) as error:

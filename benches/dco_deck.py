@@ -27,6 +27,8 @@ RING_DROP = 0.2
 SAMPLER_COMMON_MODE = 0.45
 SAMPLER_DIFFERENCE = 0.02
 DIGITAL_RAMP = 50e-12
+# A code bit that changes mid-run switches in the lane's bridge time from the logic
+CODE_EDGE = 10e-12
 
 RING_NODES = [f"o{stage}{side}" for stage in range(STAGES) for side in "pn"]
 CLOCK_GENERATOR = "clockgen"
@@ -413,8 +415,10 @@ def state_ic(prefix, state, code, plate_map=None, levels=None, environment=None)
     """Return the .ic lines that start a run at code from a state settled at another code.
 
     Every plate whose switch is off at code starts at its level plus its share of
-    its output's swing about the stage's common mode, as a settled plate would.
-    A plate whose switch is on keeps its value if its switch was on in state;
+    its output's swing about the stage's common mode, as a settled plate would,
+    except a fine plate that was off in state as well, which keeps its value.
+    A fine plate's level is vdd, where its pull-up holds it, if no state has it
+    off. A plate whose switch is on keeps its value if its switch was on in state;
     one whose switch turns on takes its twin's ripple about the rail, scaled by
     their capacitances, since the twins' switches match. Any other plate is left
     to the operating point, which puts an on plate on its rail and an off plate
@@ -433,9 +437,14 @@ def state_ic(prefix, state, code, plate_map=None, levels=None, environment=None)
             if plate is not None and plate.is_on(state.code) != plate.is_on(code):
                 continue
         elif not plate.is_on(code):
-            if plate.kind in levels:
+            # Keep an off fine plate as it was, because its pull-up settles it within a nanosecond and its
+            # ripple lags its output through the pull-up's resistor, which a share of the swing misses
+            if plate.code == "fine" and not plate.is_on(state.code):
+                pass
+            elif plate.kind in levels or plate.code == "fine":
                 common = (state.nodes[plate.output] + state.nodes[plate.partner]) / 2
-                value = levels[plate.kind] + plate.coupling(cwire, cspread) * (state.nodes[plate.output] - common)
+                level = levels.get(plate.kind, vdd)
+                value = level + plate.coupling(cwire, cspread) * (state.nodes[plate.output] - common)
             elif plate.is_on(state.code):
                 continue
         elif not plate.is_on(state.code):
@@ -539,15 +548,28 @@ def operating_guesses(prefix, layout, code, vdd, state=None):
 
 # Deck
 
-def control_sources(band, fine, vdd, suffix=""):
-    """Return the sources that hold band and fine at full CMOS levels, on nets named with suffix."""
+def control_sources(band, fine, vdd, suffix="", change=None):
+    """Return the sources that hold band and fine at full CMOS levels, on nets named with suffix.
+
+    change is (fine, time): every fine bit that differs then switches to the new
+    code at time, all at once, over CODE_EDGE.
+    """
     if not 0 <= band < 1 << BAND_BITS or not 0 <= fine < 1 << FINE_BITS:
         raise MeasurementError(f"code out of range: band {band} fine {fine}")
+    if change is not None:
+        after, time = change
+        if not 0 <= after < 1 << FINE_BITS or after == fine or not time > 0:
+            raise MeasurementError(f"cannot change fine {fine} to {after} at {time} s")
     lines = []
     for name, value, width in (("band", band, BAND_BITS), ("fine", fine, FINE_BITS)):
         for bit in range(width - 1, -1, -1):
             level = vdd if (value >> bit) & 1 else 0
-            lines.append(f"V{name}{bit}{suffix} {name}{bit}{suffix} vss {level}")
+            if name == "fine" and change is not None and (after >> bit) & 1 != (value >> bit) & 1:
+                final = vdd if (after >> bit) & 1 else 0
+                lines.append(f"V{name}{bit}{suffix} {name}{bit}{suffix} vss pwl(0 {level} {time:.6g} {level} "
+                             f"{time + CODE_EDGE:.6g} {final})")
+            else:
+                lines.append(f"V{name}{bit}{suffix} {name}{bit}{suffix} vss {level}")
     return lines
 
 
@@ -579,7 +601,7 @@ def netlist_text(environment):
 
 
 def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-               layout=None, levels=None):
+               layout=None, levels=None, change=None):
     """Write the transient deck of one code and return its path.
 
     The clocks carry the gates that the lane hangs on them, or with loaded the
@@ -587,7 +609,8 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
     largest step is largest_step, or step itself. The deck echoes the state
     nets at its last time point. layout is the corner's RingLayout, and levels
     the plate levels that state_ic takes. A run from a state also guesses the
-    operating point from it.
+    operating point from it. change is the (fine, time) that control_sources
+    moves the code to mid-run.
     """
     vdd = environment["vdd"]
     clocks = [f"clk{phase}" for phase in range(PHASES)]
@@ -608,6 +631,8 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
     fines = " ".join(f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1))
     saved = " ".join([f"v({clock})" for clock in clocks] + [f"v({prefix}{node})" for node in RING_NODES])
     name = f"dco_b{band:02d}_f{fine:03d}" + ("_loaded" if loaded else "")
+    if change is not None:
+        name += f"_to_f{change[0]:03d}"
     largest = f"{step:.4g}" if largest_step is None else str(largest_step)
     lines = [
         f"DCO band {band} fine {fine}",
@@ -626,7 +651,7 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
         BIAS_INSTANCE,
         "",
         "* codes",
-        *control_sources(band, fine, vdd),
+        *control_sources(band, fine, vdd, change=change),
         "",
         f"{CLOCK_INSTANCE} {CLOCK_BIAS} {bands} {fines} {' '.join(reversed(clocks))} vclock vss {CLOCK_GENERATOR}",
         "",

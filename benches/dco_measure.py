@@ -21,6 +21,10 @@ SLOWEST_RATIO = 0.7
 # Crossing sequences (four stages, both directions) that a window must average at least
 LEAST_SEQUENCES = 4
 
+# Windows of a mid-run fine step after the code changes, in seconds
+EARLY_WINDOW = 2e-9
+LATE_START = 4e-9
+
 
 # Waveforms
 
@@ -184,6 +188,57 @@ def residual_ppm(sequences, cycles=WINDOW_CYCLES, least=1):
         return 0.0
     ratio = min(ratio, SLOWEST_RATIO)
     return abs(moves[1] * ratio / (1 - ratio))
+
+
+def mean_frequency(sequences, start, stop, least=1):
+    """Return the mean frequency over the whole cycles that each sequence holds between start and stop.
+
+    Each sequence with two edges or more in the window gives its edge count less
+    one over the time from its first to its last edge there, and the result is
+    the mean over those sequences, of which there must be at least least.
+    """
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise MeasurementError(f"window from {start} s to {stop} s is empty")
+    if isinstance(sequences, np.ndarray) and sequences.ndim == 1:
+        sequences = [sequences]
+    frequencies = []
+    for edges in sequences:
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError("edges are not finite and in time order")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size >= 2:
+            frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    if len(frequencies) < max(least, 1):
+        raise MeasurementError(f"{len(frequencies)} crossing sequences hold a whole cycle from "
+                               f"{start * 1e9:.3f} to {stop * 1e9:.3f} ns, need {max(least, 1)}")
+    return float(np.mean(frequencies))
+
+
+def step_in_time(sequences, held_start, change, stop, least=LEAST_SEQUENCES):
+    """Return a mid-run step: the held frequency, and the steps early and late after the change as fractions.
+
+    The held frequency is the mean from held_start to the change. The early
+    step takes the mean over EARLY_WINDOW after the change, the late step the
+    mean from LATE_START after it to stop, each against the held frequency.
+    """
+    if not held_start < change < change + LATE_START < stop:
+        raise MeasurementError(f"a held window from {held_start * 1e9:.3f} ns, a change at {change * 1e9:.3f} ns "
+                               f"and a stop at {stop * 1e9:.3f} ns leave no late window")
+    held = mean_frequency(sequences, held_start, change, least)
+    early = mean_frequency(sequences, change, change + EARLY_WINDOW, least)
+    late = mean_frequency(sequences, change + LATE_START, stop, least)
+    return {"held": held, "early": (early - held) / held, "late": (late - held) / held}
+
+
+def wrong_signs(pairs):
+    """Count the (static, early) step pairs of opposite signs, refusing a static step that is zero or not finite."""
+    count = 0
+    for static, early in pairs:
+        if not (math.isfinite(static) and math.isfinite(early)) or static == 0:
+            raise MeasurementError(f"cannot compare an early step of {early} with a static step of {static}")
+        count += (early > 0) != (static > 0)
+    return count
 
 
 def swing_of(time, ring_columns):

@@ -90,106 +90,142 @@ Ninv0_n fine0_bar fine0 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej
 * switch capacitance of the two plates cancel and a fine step stays near one LSB.
 * The clear capacitors of fine5 to fine7 sit a fraction below the binary weight
 * because their wider switches load the plates relatively less.
-* Every off plate is held high by a resistor, so no plate floats and the off
-* NMOS never conducts on the swing. The resistors scale inversely with the
-* switch fins, so the 34 nA that 48 off fins leak at ss_hot drops 0.08 V.
-* An on switch passes 0.7 V over its resistor, under 5 uA in all for the stage.
+* Every off plate is pulled to vdd through a PMOS on its switch's gate and a
+* resistor, so the off NMOS never conducts on the swing and an on plate draws
+* no current. A plate that has just turned off starts at 0 V, and a weak hold
+* would leave its NMOS conducting for tens of nanoseconds, so the ring would
+* step the wrong way after every code change. Each resistor makes 0.4 ns with
+* its capacitor, so every bit settles alike and an off plate stays a high
+* impedance at 4 GHz (wRC of 7 to 16 over the corners). The off plates of one
+* output add at most 184 uS of loss, 3.7% of the load's conductance.
 Cfine7_clear_p outp plate_fine7_clear_p {32.38f*cspread}
 Nfine7_clear_p plate_fine7_clear_p fine7_bar vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine7_clear_p plate_fine7_clear_p vdd {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
+Npull_fine7_clear_p pull_fine7_clear_p fine7_bar vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine7_clear_p pull_fine7_clear_p plate_fine7_clear_p {12.4k*rspread} $ 0.4 ns on its plate, 81 uS of loss against the 5 mS load when off
 Cfine7_set_p outp plate_fine7_set_p {24f*cspread}
 Nfine7_set_p plate_fine7_set_p fine7 vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine7_set_p plate_fine7_set_p vdd {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
+Npull_fine7_set_p pull_fine7_set_p fine7 vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine7_set_p pull_fine7_set_p plate_fine7_set_p {16.7k*rspread} $ 0.4 ns on its plate, 60 uS of loss against the 5 mS load when off
 Cfine6_clear_p outp plate_fine6_clear_p {16.2f*cspread}
 Nfine6_clear_p plate_fine6_clear_p fine6_bar vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine6_clear_p plate_fine6_clear_p vdd {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
+Npull_fine6_clear_p pull_fine6_clear_p fine6_bar vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine6_clear_p pull_fine6_clear_p plate_fine6_clear_p {24.7k*rspread} $ 0.4 ns on its plate, 40 uS of loss against the 5 mS load when off
 Cfine6_set_p outp plate_fine6_set_p {12f*cspread}
 Nfine6_set_p plate_fine6_set_p fine6 vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine6_set_p plate_fine6_set_p vdd {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
+Npull_fine6_set_p pull_fine6_set_p fine6 vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine6_set_p pull_fine6_set_p plate_fine6_set_p {33.3k*rspread} $ 0.4 ns on its plate, 30 uS of loss against the 5 mS load when off
 Cfine5_clear_p outp plate_fine5_clear_p {8.106f*cspread}
 Nfine5_clear_p plate_fine5_clear_p fine5_bar vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine5_clear_p plate_fine5_clear_p vdd {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
+Npull_fine5_clear_p pull_fine5_clear_p fine5_bar vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine5_clear_p pull_fine5_clear_p plate_fine5_clear_p {49.3k*rspread} $ 0.4 ns on its plate, 20 uS of loss against the 5 mS load when off
 Cfine5_set_p outp plate_fine5_set_p {6f*cspread}
 Nfine5_set_p plate_fine5_set_p fine5 vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine5_set_p plate_fine5_set_p vdd {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
+Npull_fine5_set_p pull_fine5_set_p fine5 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine5_set_p pull_fine5_set_p plate_fine5_set_p {66.7k*rspread} $ 0.4 ns on its plate, 15 uS of loss against the 5 mS load when off
 Cfine4_clear_p outp plate_fine4_clear_p {4.056f*cspread}
 Nfine4_clear_p plate_fine4_clear_p fine4_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine4_clear_p plate_fine4_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine4_clear_p pull_fine4_clear_p fine4_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine4_clear_p pull_fine4_clear_p plate_fine4_clear_p {98.6k*rspread} $ 0.4 ns on its plate, 10 uS of loss against the 5 mS load when off
 Cfine4_set_p outp plate_fine4_set_p {3f*cspread}
 Nfine4_set_p plate_fine4_set_p fine4 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine4_set_p plate_fine4_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine4_set_p pull_fine4_set_p fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine4_set_p pull_fine4_set_p plate_fine4_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine3_clear_p outp plate_fine3_clear_p {3.528f*cspread}
 Nfine3_clear_p plate_fine3_clear_p fine3_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine3_clear_p plate_fine3_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine3_clear_p pull_fine3_clear_p fine3_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine3_clear_p pull_fine3_clear_p plate_fine3_clear_p {113k*rspread} $ 0.4 ns on its plate, 9 uS of loss against the 5 mS load when off
 Cfine3_set_p outp plate_fine3_set_p {3f*cspread}
 Nfine3_set_p plate_fine3_set_p fine3 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine3_set_p plate_fine3_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine3_set_p pull_fine3_set_p fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine3_set_p pull_fine3_set_p plate_fine3_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine2_clear_p outp plate_fine2_clear_p {3.264f*cspread}
 Nfine2_clear_p plate_fine2_clear_p fine2_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine2_clear_p plate_fine2_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine2_clear_p pull_fine2_clear_p fine2_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine2_clear_p pull_fine2_clear_p plate_fine2_clear_p {123k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine2_set_p outp plate_fine2_set_p {3f*cspread}
 Nfine2_set_p plate_fine2_set_p fine2 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine2_set_p plate_fine2_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine2_set_p pull_fine2_set_p fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine2_set_p pull_fine2_set_p plate_fine2_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine1_clear_p outp plate_fine1_clear_p {3.132f*cspread}
 Nfine1_clear_p plate_fine1_clear_p fine1_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine1_clear_p plate_fine1_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine1_clear_p pull_fine1_clear_p fine1_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine1_clear_p pull_fine1_clear_p plate_fine1_clear_p {128k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine1_set_p outp plate_fine1_set_p {3f*cspread}
 Nfine1_set_p plate_fine1_set_p fine1 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine1_set_p plate_fine1_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine1_set_p pull_fine1_set_p fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine1_set_p pull_fine1_set_p plate_fine1_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine0_clear_p outp plate_fine0_clear_p {3.066f*cspread}
 Nfine0_clear_p plate_fine0_clear_p fine0_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine0_clear_p plate_fine0_clear_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine0_clear_p pull_fine0_clear_p fine0_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine0_clear_p pull_fine0_clear_p plate_fine0_clear_p {130k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine0_set_p outp plate_fine0_set_p {3f*cspread}
 Nfine0_set_p plate_fine0_set_p fine0 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine0_set_p plate_fine0_set_p vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine0_set_p pull_fine0_set_p fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine0_set_p pull_fine0_set_p plate_fine0_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine7_clear_n outn plate_fine7_clear_n {32.38f*cspread}
 Nfine7_clear_n plate_fine7_clear_n fine7_bar vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine7_clear_n plate_fine7_clear_n vdd {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
+Npull_fine7_clear_n pull_fine7_clear_n fine7_bar vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine7_clear_n pull_fine7_clear_n plate_fine7_clear_n {12.4k*rspread} $ 0.4 ns on its plate, 81 uS of loss against the 5 mS load when off
 Cfine7_set_n outn plate_fine7_set_n {24f*cspread}
 Nfine7_set_n plate_fine7_set_n fine7 vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine7_set_n plate_fine7_set_n vdd {2meg*rspread} $ 0.5 uS of loss against the 5 mS load when off
+Npull_fine7_set_n pull_fine7_set_n fine7 vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine7_set_n pull_fine7_set_n plate_fine7_set_n {16.7k*rspread} $ 0.4 ns on its plate, 60 uS of loss against the 5 mS load when off
 Cfine6_clear_n outn plate_fine6_clear_n {16.2f*cspread}
 Nfine6_clear_n plate_fine6_clear_n fine6_bar vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine6_clear_n plate_fine6_clear_n vdd {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
+Npull_fine6_clear_n pull_fine6_clear_n fine6_bar vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine6_clear_n pull_fine6_clear_n plate_fine6_clear_n {24.7k*rspread} $ 0.4 ns on its plate, 40 uS of loss against the 5 mS load when off
 Cfine6_set_n outn plate_fine6_set_n {12f*cspread}
 Nfine6_set_n plate_fine6_set_n fine6 vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine6_set_n plate_fine6_set_n vdd {4meg*rspread} $ 0.25 uS of loss against the 5 mS load when off
+Npull_fine6_set_n pull_fine6_set_n fine6 vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine6_set_n pull_fine6_set_n plate_fine6_set_n {33.3k*rspread} $ 0.4 ns on its plate, 30 uS of loss against the 5 mS load when off
 Cfine5_clear_n outn plate_fine5_clear_n {8.106f*cspread}
 Nfine5_clear_n plate_fine5_clear_n fine5_bar vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine5_clear_n plate_fine5_clear_n vdd {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
+Npull_fine5_clear_n pull_fine5_clear_n fine5_bar vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine5_clear_n pull_fine5_clear_n plate_fine5_clear_n {49.3k*rspread} $ 0.4 ns on its plate, 20 uS of loss against the 5 mS load when off
 Cfine5_set_n outn plate_fine5_set_n {6f*cspread}
 Nfine5_set_n plate_fine5_set_n fine5 vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine5_set_n plate_fine5_set_n vdd {8meg*rspread} $ 0.13 uS of loss against the 5 mS load when off
+Npull_fine5_set_n pull_fine5_set_n fine5 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine5_set_n pull_fine5_set_n plate_fine5_set_n {66.7k*rspread} $ 0.4 ns on its plate, 15 uS of loss against the 5 mS load when off
 Cfine4_clear_n outn plate_fine4_clear_n {4.056f*cspread}
 Nfine4_clear_n plate_fine4_clear_n fine4_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine4_clear_n plate_fine4_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine4_clear_n pull_fine4_clear_n fine4_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine4_clear_n pull_fine4_clear_n plate_fine4_clear_n {98.6k*rspread} $ 0.4 ns on its plate, 10 uS of loss against the 5 mS load when off
 Cfine4_set_n outn plate_fine4_set_n {3f*cspread}
 Nfine4_set_n plate_fine4_set_n fine4 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine4_set_n plate_fine4_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine4_set_n pull_fine4_set_n fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine4_set_n pull_fine4_set_n plate_fine4_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine3_clear_n outn plate_fine3_clear_n {3.528f*cspread}
 Nfine3_clear_n plate_fine3_clear_n fine3_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine3_clear_n plate_fine3_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine3_clear_n pull_fine3_clear_n fine3_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine3_clear_n pull_fine3_clear_n plate_fine3_clear_n {113k*rspread} $ 0.4 ns on its plate, 9 uS of loss against the 5 mS load when off
 Cfine3_set_n outn plate_fine3_set_n {3f*cspread}
 Nfine3_set_n plate_fine3_set_n fine3 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine3_set_n plate_fine3_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine3_set_n pull_fine3_set_n fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine3_set_n pull_fine3_set_n plate_fine3_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine2_clear_n outn plate_fine2_clear_n {3.264f*cspread}
 Nfine2_clear_n plate_fine2_clear_n fine2_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine2_clear_n plate_fine2_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine2_clear_n pull_fine2_clear_n fine2_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine2_clear_n pull_fine2_clear_n plate_fine2_clear_n {123k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine2_set_n outn plate_fine2_set_n {3f*cspread}
 Nfine2_set_n plate_fine2_set_n fine2 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine2_set_n plate_fine2_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine2_set_n pull_fine2_set_n fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine2_set_n pull_fine2_set_n plate_fine2_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine1_clear_n outn plate_fine1_clear_n {3.132f*cspread}
 Nfine1_clear_n plate_fine1_clear_n fine1_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine1_clear_n plate_fine1_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine1_clear_n pull_fine1_clear_n fine1_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine1_clear_n pull_fine1_clear_n plate_fine1_clear_n {128k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine1_set_n outn plate_fine1_set_n {3f*cspread}
 Nfine1_set_n plate_fine1_set_n fine1 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine1_set_n plate_fine1_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine1_set_n pull_fine1_set_n fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine1_set_n pull_fine1_set_n plate_fine1_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine0_clear_n outn plate_fine0_clear_n {3.066f*cspread}
 Nfine0_clear_n plate_fine0_clear_n fine0_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine0_clear_n plate_fine0_clear_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine0_clear_n pull_fine0_clear_n fine0_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine0_clear_n pull_fine0_clear_n plate_fine0_clear_n {130k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine0_set_n outn plate_fine0_set_n {3f*cspread}
 Nfine0_set_n plate_fine0_set_n fine0 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Rhold_fine0_set_n plate_fine0_set_n vdd {16meg*rspread} $ 0.06 uS of loss against the 5 mS load when off
+Npull_fine0_set_n pull_fine0_set_n fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Rpull_fine0_set_n pull_fine0_set_n plate_fine0_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 
 * wire load
 Cw_outp outp vss {cwire}
@@ -246,5 +282,37 @@ Cw_plate_fine1_clear_n plate_fine1_clear_n vss {cwire}
 Cw_plate_fine1_set_n plate_fine1_set_n vss {cwire}
 Cw_plate_fine0_clear_n plate_fine0_clear_n vss {cwire}
 Cw_plate_fine0_set_n plate_fine0_set_n vss {cwire}
+Cw_pull_fine7_clear_p pull_fine7_clear_p vss {cwire}
+Cw_pull_fine7_set_p pull_fine7_set_p vss {cwire}
+Cw_pull_fine6_clear_p pull_fine6_clear_p vss {cwire}
+Cw_pull_fine6_set_p pull_fine6_set_p vss {cwire}
+Cw_pull_fine5_clear_p pull_fine5_clear_p vss {cwire}
+Cw_pull_fine5_set_p pull_fine5_set_p vss {cwire}
+Cw_pull_fine4_clear_p pull_fine4_clear_p vss {cwire}
+Cw_pull_fine4_set_p pull_fine4_set_p vss {cwire}
+Cw_pull_fine3_clear_p pull_fine3_clear_p vss {cwire}
+Cw_pull_fine3_set_p pull_fine3_set_p vss {cwire}
+Cw_pull_fine2_clear_p pull_fine2_clear_p vss {cwire}
+Cw_pull_fine2_set_p pull_fine2_set_p vss {cwire}
+Cw_pull_fine1_clear_p pull_fine1_clear_p vss {cwire}
+Cw_pull_fine1_set_p pull_fine1_set_p vss {cwire}
+Cw_pull_fine0_clear_p pull_fine0_clear_p vss {cwire}
+Cw_pull_fine0_set_p pull_fine0_set_p vss {cwire}
+Cw_pull_fine7_clear_n pull_fine7_clear_n vss {cwire}
+Cw_pull_fine7_set_n pull_fine7_set_n vss {cwire}
+Cw_pull_fine6_clear_n pull_fine6_clear_n vss {cwire}
+Cw_pull_fine6_set_n pull_fine6_set_n vss {cwire}
+Cw_pull_fine5_clear_n pull_fine5_clear_n vss {cwire}
+Cw_pull_fine5_set_n pull_fine5_set_n vss {cwire}
+Cw_pull_fine4_clear_n pull_fine4_clear_n vss {cwire}
+Cw_pull_fine4_set_n pull_fine4_set_n vss {cwire}
+Cw_pull_fine3_clear_n pull_fine3_clear_n vss {cwire}
+Cw_pull_fine3_set_n pull_fine3_set_n vss {cwire}
+Cw_pull_fine2_clear_n pull_fine2_clear_n vss {cwire}
+Cw_pull_fine2_set_n pull_fine2_set_n vss {cwire}
+Cw_pull_fine1_clear_n pull_fine1_clear_n vss {cwire}
+Cw_pull_fine1_set_n pull_fine1_set_n vss {cwire}
+Cw_pull_fine0_clear_n pull_fine0_clear_n vss {cwire}
+Cw_pull_fine0_set_n pull_fine0_set_n vss {cwire}
 
 .ends dco_stage

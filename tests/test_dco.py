@@ -475,6 +475,9 @@ def test_state_ic_sets_every_plate_as_a_settled_plate():
     assert values["xclk.xdco.xstage0.plate_fine0_set_p"] == pytest.approx(0.011 * 3 / 3.066, abs=1e-5)
     # Kept on: its own value
     assert values["xclk.xdco.xstage0.plate_fine7_clear_p"] == pytest.approx(0.011)
+    # Kept off: a fine plate keeps its own value, which its pull-up has settled
+    assert values["xclk.xdco.xstage0.plate_fine7_set_p"] == pytest.approx(0.6)
+    assert values["xclk.xdco.xstage0.plate_fine7_set_n"] == pytest.approx(0.6)
     # Band plates keep their state and are off at band 20's set bits
     assert values["xclk.xdco.xstage0.plate_band4_p"] == pytest.approx(0.22 + plates[
         "xdco.xstage0.plate_band4_p"].coupling() * 0.05, abs=1e-5)
@@ -485,9 +488,12 @@ def test_state_ic_leaves_plates_it_cannot_place_to_the_operating_point():
     plates = dco_deck.plates(real_text())
     start = ring_state((31, 255), plates, lambda node, plate: 0.3)
     values = held_values(dco_deck.state_ic("xclk.", start, (30, 0), plates, {}, {"vdd": 0.7}))
-    # band0 turns on with no band plate on to lend its ripple, and the fine set plates turn off at no known level
+    # band0 turns on with no band plate on to lend its ripple
     assert "xclk.xdco.xstage0.plate_band0_p" not in values
-    assert "xclk.xdco.xstage0.plate_fine3_set_n" not in values
+    # The fine set plates turn off with no state to give their level, so they start on their pull-up's vdd
+    share = plates["xdco.xstage0.plate_fine3_set_n"].coupling()
+    assert values["xclk.xdco.xstage0.plate_fine3_set_n"] == pytest.approx(0.7 - share * 0.05, abs=1e-5)
+    assert values["xclk.xdco.xstage0.plate_fine3_set_p"] == pytest.approx(0.7 + share * 0.05, abs=1e-5)
     # The fine clear plates turn on beside their twins, which were on
     assert values["xclk.xdco.xstage0.plate_fine3_clear_n"] == pytest.approx(0.3 * 3.528 / 3, abs=1e-5)
     # Off plates of unknown level keep their value when they were off before
@@ -602,16 +608,18 @@ def clock_result(errors=(0.0,) * 8, duties=(0.5,) * 8, code=(16, 128), scale=1.0
 
 
 def test_figures_of_linear_dco():
-    figures = dco.bench_figures(synthetic_results(), [clock_result()], 16)
+    figures = dco.table_figures(synthetic_results(), 16)
     print(figures)
     assert figures["fine_step_ppm"] == pytest.approx(200, rel=1e-6)
     assert figures["band_step_pct"] == pytest.approx(3.0, rel=1e-6)
     assert figures["band_overlap"] == pytest.approx((1.0002 ** 255 - 1) / 0.03, rel=1e-6)
     assert figures["f_min_ghz"] == pytest.approx(2.5)
     assert figures["f_max_ghz"] == pytest.approx(synthetic_frequency(31, 255) / 1e9)
-    assert figures["supply_ma"] == pytest.approx(13.5)
-    assert figures["loaded_ring_ppm"] == pytest.approx(0, abs=1e-6)
     assert figures["band_4ghz"] == 16
+    clock = dco.clock_figures(synthetic_results(), [clock_result()])
+    assert clock["supply_ma"] == pytest.approx(13.5)
+    assert clock["loaded_ring_ppm"] == pytest.approx(0, abs=1e-6)
+    assert not set(figures) & set(clock)
 
 
 def test_fine_steps_are_carries_and_the_top_plain_step():
@@ -622,7 +630,7 @@ def test_fine_steps_are_carries_and_the_top_plain_step():
 @pytest.mark.parametrize("band", [16, 31])
 @pytest.mark.parametrize("code, factor", [(64, 1 + 1e-3), (127, 1 - 1e-3), (128, 0.99), (254, 1.02)])
 def test_figures_catch_a_wrong_step_at_either_band_and_sign(band, code, factor):
-    figures = dco.bench_figures(synthetic_results(moved={(band, code): factor}), [clock_result()], 16)
+    figures = dco.table_figures(synthetic_results(moved={(band, code): factor}), 16)
     print(band, code, factor, figures["fine_step_ppm"])
     assert figures["fine_step_ppm"] > 700
 
@@ -630,7 +638,7 @@ def test_figures_catch_a_wrong_step_at_either_band_and_sign(band, code, factor):
 def test_crossed_fine_bits_read_as_a_carry_of_65_codes():
     # fine6 switching fine7's pair turns 64 into 128
     moved = {(16, 64): (1.0002 ** 128) / (1.0002 ** 64)}
-    figures = dco.bench_figures(synthetic_results(moved=moved), [clock_result()], 16)
+    figures = dco.table_figures(synthetic_results(moved=moved), 16)
     assert figures["fine_step_ppm"] == pytest.approx((1.0002 ** 65 - 1) * 1e6, rel=1e-6)
     assert figures["fine_step_ppm"] > 500
 
@@ -640,7 +648,7 @@ def test_figures_take_worst_clock_in_both_orders():
     second = clock_result(errors=(2.0, 0, 0, 0, 0, 0, -2.5, 0.5), duties=(0.53, 0.5, 0.47) + (0.5,) * 5,
                           code=(16, 254), scale=1 + 40e-6)
     for order in ([first, second], [second, first]):
-        figures = dco.bench_figures(synthetic_results(), order, 16)
+        figures = dco.clock_figures(synthetic_results(), order)
         assert figures["phase_error_ps"] == pytest.approx(2.5)
         assert figures["duty_pct_min"] == pytest.approx(47)
         assert figures["duty_pct_max"] == pytest.approx(53)
@@ -651,24 +659,25 @@ def test_clock_runs_compare_with_the_unloaded_run_on_their_step():
     # The table run reads 1400 ppm slow against a finer step, which the unloaded runs beside the clock run share
     references = [{"band": band, "fine": fine, "frequency": synthetic_frequency(band, fine) * 1.0014}
                   for band, fine in ((16, 128), (0, 0), (31, 255))]
-    figures = dco.bench_figures(synthetic_results(), [clock_result(scale=1.0014 * (1 + 3e-6))], 16, references)
+    figures = dco.clock_figures(synthetic_results(), [clock_result(scale=1.0014 * (1 + 3e-6))], references)
     assert figures["loaded_ring_ppm"] == pytest.approx(3, rel=1e-3)
+    figures = dco.table_figures(synthetic_results(), 16, references)
     assert figures["f_min_ghz"] == pytest.approx(2.5 * 1.0014)
     assert figures["f_max_ghz"] == pytest.approx(synthetic_frequency(31, 255) * 1.0014 / 1e9)
     assert figures["fine_step_ppm"] == pytest.approx(200, rel=1e-6)
-    assert dco.bench_figures(synthetic_results(), [clock_result(scale=1.0014)], 16)["loaded_ring_ppm"] == \
+    assert dco.clock_figures(synthetic_results(), [clock_result(scale=1.0014)])["loaded_ring_ppm"] == \
         pytest.approx(1400, rel=1e-6)
-    assert dco.bench_figures(synthetic_results(), [clock_result()], 16, [])["loaded_ring_ppm"] == pytest.approx(0)
+    assert dco.clock_figures(synthetic_results(), [clock_result()], [])["loaded_ring_ppm"] == pytest.approx(0)
 
 
 def test_figures_refuse_missing_code():
     results = [result for result in synthetic_results() if (result["band"], result["fine"]) != (31, 127)]
     with pytest.raises(MeasurementError, match="not simulated"):
-        dco.bench_figures(results, [clock_result()], 16)
+        dco.table_figures(results, 16)
     with pytest.raises(MeasurementError, match="clock run"):
-        dco.bench_figures(synthetic_results(), [], 16)
+        dco.clock_figures(synthetic_results(), [])
     with pytest.raises(MeasurementError, match="no table run"):
-        dco.bench_figures(synthetic_results(), [clock_result(code=(16, 100))], 16)
+        dco.clock_figures(synthetic_results(), [clock_result(code=(16, 100))])
 
 
 # Operating band
@@ -1252,7 +1261,8 @@ def test_scope_from_the_environment():
     assert dco.bench_scope({"RX16_DCO_SCOPE": ""}) is None
     assert dco.bench_scope({"RX16_DCO_SCOPE": "fine-steps"}) == "fine-steps"
     assert dco.bench_scope({"RX16_DCO_SCOPE": "supply"}) == "supply"
-    for value in ("fine_steps", "Fine-steps", " fine-steps", "all", "Supply", "supply "):
+    assert dco.bench_scope({"RX16_DCO_SCOPE": "clock"}) == "clock"
+    for value in ("fine_steps", "Fine-steps", " fine-steps", "all", "Supply", "supply ", "Clock", "clocks"):
         with pytest.raises(MeasurementError, match="RX16_DCO_SCOPE"):
             dco.bench_scope({"RX16_DCO_SCOPE": value})
 
@@ -1266,7 +1276,7 @@ def test_a_bad_scope_fails_before_any_run(monkeypatch, capsys):
     assert dco.main() == 1
     error = capsys.readouterr().err
     print(error)
-    assert "RX16_DCO_SCOPE = 'fine'" in error and "'fine-steps' or 'supply'" in error
+    assert "RX16_DCO_SCOPE = 'fine'" in error and "'fine-steps' or 'supply' or 'clock'" in error
 
 
 def scope_environment(monkeypatch, tmp_path):
@@ -1372,25 +1382,69 @@ def test_supply_scope_moves_its_code_as_the_logic_does(monkeypatch, tmp_path, ca
     assert {(14, 0), (14, 255)} <= {call[0] for call in calls}
 
 
-def test_whole_bench_takes_no_supply_run(monkeypatch, tmp_path):
-    def sweep(environment, folder, history, budget):
-        for result in synthetic_results():
-            history.append(dict(history_entry((result["band"], result["fine"]), result["frequency"])))
-        return 16, {(result["band"], result["fine"]): result["frequency"] for result in synthetic_results()}
+def fake_sweep(environment, folder, history, budget):
+    for result in synthetic_results():
+        history.append(dict(history_entry((result["band"], result["fine"]), result["frequency"])))
+    return 16, {(result["band"], result["fine"]): result["frequency"] for result in synthetic_results()}
 
-    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, **options):
-        assert loaded and list(codes) == [(16, 0)]
-        return [clock_result(code=(16, 0))]
 
-    monkeypatch.setattr(dco, "sweep", sweep)
-    monkeypatch.setattr(dco, "stage_gains", lambda environment, folder, codes, history: {code: 1.9 for code in codes})
-    monkeypatch.setattr(dco, "range_ends", lambda environment, history, budget, codes=(): [])
-    monkeypatch.setattr(dco_runs, "simulate", simulate)
+def test_whole_bench_takes_no_supply_or_clock_run(monkeypatch, tmp_path, capsys):
+    print("whole bench: the table, the mid-run steps and the ends of the range, no stage gain and no clock run")
+    stepped = []
+
+    def step_run(environment, folder, band, before, after, history, budget, layout=None):
+        stepped.append((band, before, after))
+        static = synthetic_frequency(band, after) / synthetic_frequency(band, before) - 1
+        return {"held": synthetic_frequency(band, before), "early": static * 0.9, "late": static}
+
+    def range_ends(environment, history, budget, codes=()):
+        assert not codes
+        return [{"band": 0, "fine": 0, "frequency": 2.5e9 * 1.0013}]
+
+    monkeypatch.setattr(dco, "sweep", fake_sweep)
+    monkeypatch.setattr(dco, "step_run", step_run)
+    monkeypatch.setattr(dco_deck, "ring_layout", lambda environment: LAYOUT)
+    monkeypatch.setattr(dco, "stage_gains", lambda *args: pytest.fail("the whole bench took the stage gain"))
+    monkeypatch.setattr(dco, "range_ends", range_ends)
+    monkeypatch.setattr(dco_runs, "simulate", lambda *args, **kwargs: pytest.fail("the whole bench ran a clock run"))
     monkeypatch.setattr(dco, "supply_runs", lambda *args: pytest.fail("the whole bench moved the supply"))
     figures = dco.whole_bench({"dir": tmp_path, "vdd": 0.7}, [], dco_runs.RunBudget())
-    print(figures)
-    assert "supply_ppm_per_mv" not in figures
-    assert figures["stage_gain"] == 1.9 and figures["band_4ghz"] == 16
+    output = capsys.readouterr().out
+    print(output, figures)
+    assert set(figures) == {"fine_step_ppm", "f_min_ghz", "f_max_ghz", "band_4ghz", "band_step_pct", "band_overlap",
+                            "fine_step_early_wrong_sign"}
+    assert figures["fine_step_early_wrong_sign"] == 0 and figures["band_4ghz"] == 16
+    assert figures["f_min_ghz"] == pytest.approx(2.5 * 1.0013)
+    assert stepped == [(band, before, after) for band in (16, 31) for before, after in dco.step_pairs()]
+    assert "band 31 fine 128 to 127 mid-run: -180.0 ppm within 2 ns, -200.0 ppm after 4 ns, static -200.0 ppm" in output
+
+
+def test_clock_scope_takes_the_stage_gain_and_the_loaded_run(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def simulate(environment, folder, codes, history=None, budget=None, loaded=False, timing=dco_runs.BENCH_TIMING,
+                 **options):
+        calls.append((list(codes), loaded, timing))
+        if loaded:
+            return [clock_result(code=(16, 0), scale=1 + 5e-6)]
+        return [dict(history_entry(code, synthetic_frequency(*code))) for code in codes]
+
+    monkeypatch.setattr(dco, "sweep", fake_sweep)
+    monkeypatch.setattr(dco, "stage_gains", lambda environment, folder, codes, history: {
+        code: 1.9 - 0.1 * index for index, code in enumerate(codes)})
+    monkeypatch.setattr(dco_runs, "simulate", simulate)
+    monkeypatch.setattr(dco, "step_run", lambda *args, **kwargs: pytest.fail("the clock scope ran a mid-run step"))
+    monkeypatch.setenv("RX16_DCO_SCOPE", "clock")
+    scope_environment(monkeypatch, tmp_path)
+    assert dco.main() == 0
+    output = capsys.readouterr().out
+    print(output)
+    printed = ngspice.figures(output)
+    assert list(printed) == ["band_4ghz", "stage_gain", "loaded_ring_ppm", "phase_error_ps", "duty_pct_min",
+                             "duty_pct_max", "supply_ma", "ring_to_clk_ps", "cpu_s"]
+    assert printed["stage_gain"] == pytest.approx(1.7)
+    assert printed["loaded_ring_ppm"] == pytest.approx(5, rel=1e-3)
+    assert calls == [([(16, 0)], False, dco_runs.REFERENCE_TIMING), ([(16, 0)], True, dco_runs.REFERENCE_TIMING)]
 
 
 def fine_step_table(moved=None):
@@ -1711,3 +1765,167 @@ def test_supply_runs_refuse_a_run_that_never_settles(tmp_path, monkeypatch, unse
     with pytest.raises(MeasurementError, match=f"band 20 fine 63 has not settled after {runs} runs.*5 ppm allowed"):
         dco.supply_runs({"vdd": 0.7}, tmp_path, (20, 63), [history_entry((20, 63), 4e9)], dco_runs.RunBudget())
     assert len(decks) == runs + (unsettled == "high")
+
+
+# Mid-run fine steps
+
+def ring_edges(frequency_of, stop, sequences=8, points=400001):
+    """Edges of a ring's crossing sequences, each a cycle apart, whose frequency follows frequency_of(time)."""
+    time = np.linspace(0.0, stop, points)
+    phase = chirp_phase(time, frequency_of(time)) / (2 * math.pi)
+    return [np.interp(np.arange(index / sequences, phase[-1], 1.0), phase, time) for index in range(sequences)]
+
+
+def stepped_ring(held=4.0e9, step=400e-6, change=2.1e-9, wrong=None, wrong_for=1e-9):
+    """A ring held at held that steps by step at change, running by wrong instead for wrong_for after it if given."""
+    def frequency_of(time):
+        after = np.where(time < change + wrong_for, 1 + (step if wrong is None else wrong), 1 + step)
+        return held * np.where(time < change, 1.0, after)
+    return frequency_of
+
+
+def test_mean_frequency_reads_a_known_ring_and_a_factor_of_two():
+    edges = ring_edges(lambda time: np.full_like(time, 4.0e9), 4e-9)
+    assert dco_measure.mean_frequency(edges, 0.5e-9, 3.5e-9, least=8) == pytest.approx(4.0e9, rel=1e-6)
+    # Every other edge of one sequence is a ring at half the frequency
+    assert dco_measure.mean_frequency([edges[0][::2]], 0.5e-9, 3.5e-9) == pytest.approx(2.0e9, rel=1e-6)
+    assert dco_measure.mean_frequency(edges[0], 0.5e-9, 3.5e-9) == pytest.approx(4.0e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("sequences, start, stop, message", [
+    ([np.array([1e-9, 0.5e-9, 2e-9])], 0.0, 3e-9, "time order"),
+    ([np.array([1e-9, np.nan, 2e-9])], 0.0, 3e-9, "time order"),
+    ([np.ones((2, 3))], 0.0, 3e-9, "time order"),
+    ([np.array([1e-9, 2e-9])], 3e-9, 1e-9, "empty"),
+    ([np.array([1e-9, 2e-9])], 0.0, float("nan"), "empty"),
+    ([np.array([1e-9, 4e-9])], 0.0, 3e-9, "need 1"),
+    ([], 0.0, 3e-9, "need 1"),
+])
+def test_mean_frequency_refuses_garbled_or_missing_edges(sequences, start, stop, message):
+    with pytest.raises(MeasurementError, match=message):
+        dco_measure.mean_frequency(sequences, start, stop)
+
+
+def test_mean_frequency_needs_enough_sequences():
+    edges = ring_edges(lambda time: np.full_like(time, 4.0e9), 4e-9)
+    with pytest.raises(MeasurementError, match="3 crossing sequences"):
+        dco_measure.mean_frequency(edges[:3], 0.5e-9, 3.5e-9, least=4)
+
+
+@pytest.mark.parametrize("step", [400e-6, -400e-6, 800e-6])
+def test_step_in_time_reads_a_known_step_of_either_sign(step):
+    change, stop = 2.1e-9, 8.1e-9
+    edges = ring_edges(stepped_ring(step=step, change=change), stop)
+    result = dco_measure.step_in_time(edges, 0.1e-9, change, stop)
+    print(step, result)
+    assert result["held"] == pytest.approx(4.0e9, rel=1e-6)
+    assert result["early"] * 1e6 == pytest.approx(step * 1e6, abs=5)
+    assert result["late"] * 1e6 == pytest.approx(step * 1e6, abs=5)
+
+
+def test_step_in_time_sees_a_ring_that_runs_the_wrong_way_at_first():
+    # -900 ppm for the first nanosecond, then +400 ppm: the early window averages about -250 ppm
+    change, stop = 2.1e-9, 8.1e-9
+    edges = ring_edges(stepped_ring(step=400e-6, change=change, wrong=-900e-6, wrong_for=1e-9), stop)
+    result = dco_measure.step_in_time(edges, 0.1e-9, change, stop)
+    print(result)
+    assert result["early"] * 1e6 == pytest.approx(-250, abs=40)
+    assert result["late"] * 1e6 == pytest.approx(400, abs=5)
+    assert dco_measure.wrong_signs([(400e-6, result["early"])]) == 1
+
+
+def test_step_in_time_refuses_windows_that_do_not_fit():
+    edges = ring_edges(stepped_ring(), 8.1e-9)
+    for held_start, change, stop in ((0.1e-9, 2.1e-9, 6.0e-9), (2.2e-9, 2.1e-9, 8.1e-9), (0.1e-9, 2.1e-9, 2.0e-9)):
+        with pytest.raises(MeasurementError, match="late window"):
+            dco_measure.step_in_time(edges, held_start, change, stop)
+    # A run that stops short of its stated end leaves the late window without edges
+    short = [sequence[sequence < 5.9e-9] for sequence in edges]
+    with pytest.raises(MeasurementError, match="crossing sequences"):
+        dco_measure.step_in_time(short, 0.1e-9, 2.1e-9, 8.1e-9)
+
+
+def test_wrong_signs_count_in_either_order_and_refuse_a_zero_static_step():
+    pairs = [(200e-6, 150e-6), (-200e-6, 120e-6), (300e-6, -50e-6), (-250e-6, -260e-6)]
+    for order in (pairs, pairs[::-1]):
+        assert dco_measure.wrong_signs(order) == 2
+    assert dco_measure.wrong_signs([]) == 0
+    for bad in ((0.0, 1e-4), (float("nan"), 1e-4), (1e-4, float("inf"))):
+        with pytest.raises(MeasurementError, match="static step"):
+            dco_measure.wrong_signs([bad])
+
+
+def test_step_pairs_run_every_pair_upward_and_the_carries_down():
+    assert dco.step_pairs() == [(63, 64), (127, 128), (254, 255), (64, 63), (128, 127)]
+
+
+def test_control_sources_change_the_differing_fine_bits_at_once():
+    lines = dco_deck.control_sources(31, 127, 0.7, change=(128, 2.2e-9))
+    changed = [line for line in lines if "pwl" in line]
+    print(changed)
+    assert len(changed) == 8
+    assert "Vfine7 fine7 vss pwl(0 0 2.2e-09 0 2.21e-09 0.7)" in changed
+    assert "Vfine0 fine0 vss pwl(0 0.7 2.2e-09 0.7 2.21e-09 0)" in changed
+    assert lines[:5] == dco_deck.control_sources(31, 127, 0.7)[:5]
+    lines = dco_deck.control_sources(31, 95, 0.7, change=(94, 2e-9))
+    assert [line.split()[0] for line in lines if "pwl" in line] == ["Vfine0"]
+    for change in ((95, 2e-9), (256, 2e-9), (96, 0.0), (-1, 2e-9)):
+        with pytest.raises(MeasurementError, match="cannot change"):
+            dco_deck.control_sources(31, 95, 0.7, change=change)
+
+
+def test_deck_changes_the_code_mid_run(tmp_path):
+    deck = dco_deck.write_deck(real_environment(tmp_path), tmp_path, 31, 64, 8e-9, 3e-12, change=(63, 2.1e-9))
+    assert deck.name == "dco_b31_f064_to_f063.sp"
+    text = deck.read_text()
+    check_operating_point(text)
+    assert "Vfine6 fine6 vss pwl(0 0.7 2.1e-09 0.7 2.11e-09 0)" in text
+    assert "Vfine5 fine5 vss pwl(0 0 2.1e-09 0 2.11e-09 0.7)" in text
+    assert "Vfine7 fine7 vss 0\n" in text and "tran 3e-12 8e-09 0 3e-12" in text
+
+
+def test_step_run_holds_the_settled_code_and_changes_it_mid_run(monkeypatch, tmp_path, capsys):
+    written = []
+    frequency = {}
+
+    def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
+                   layout=None, levels=None, change=None):
+        written.append({"code": (band, fine), "stop": stop, "step": step, "state": state, "change": change})
+        frequency["edges"] = ring_edges(stepped_ring(held=4.0e9, step=-300e-6, change=change[1]), stop)
+        return pathlib.Path(folder) / "dco_b20_f064_to_f063.sp"
+
+    def read_waveforms(path):
+        time = np.linspace(0, written[-1]["stop"], 40001)
+        edges = frequency["edges"][0]
+        phase = 2 * math.pi * np.interp(time, edges, np.arange(edges.size), left=np.nan)
+        phase = np.where(np.isnan(phase), 2 * math.pi * (time - edges[0]) * 4.0e9, phase)
+        return time, np.column_stack([np.zeros((time.size, 8)), ring_columns(time, 0.25e-9, 0.3, phase=phase),
+                                      np.zeros(time.size)])
+
+    monkeypatch.setattr(dco_deck, "write_deck", write_deck)
+    monkeypatch.setattr(dco_deck, "plate_levels", lambda history, plates: {})
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, stop=None: "")
+    monkeypatch.setattr(dco_measure, "read_waveforms", read_waveforms)
+    first = dict(history_entry((31, 255), 6.2e9), step_period=1 / 6.1e9)
+    history = [first, history_entry((20, 64), 4.0e9), history_entry((20, 63), 3.9988e9)]
+    budget = dco_runs.RunBudget()
+    result = dco.step_run({"vdd": 0.7}, tmp_path, 20, 64, 63, history, budget, LAYOUT)
+    print(capsys.readouterr().out, written[0]["change"], result)
+    deck = written[0]
+    assert budget.used == 1 and len(history) == 3
+    assert deck["code"] == (20, 64) and deck["state"] is history[1]["state"] and deck["change"][0] == 63
+    assert deck["change"][1] == pytest.approx(dco_runs.SAME_CYCLES / 4.0e9 + dco.HELD_WINDOW)
+    assert deck["stop"] == pytest.approx(deck["change"][1] + dco.AFTER_CHANGE)
+    assert deck["step"] == pytest.approx(dco_runs.step_period((20, 64), history) / dco_runs.STEPS_PER_CYCLE)
+    assert result["held"] == pytest.approx(4.0e9, rel=5e-6)
+    assert result["early"] * 1e6 == pytest.approx(-300, abs=10) and result["late"] * 1e6 == pytest.approx(-300, abs=10)
+    with pytest.raises(MeasurementError, match="no settled run"):
+        dco.step_run({"vdd": 0.7}, tmp_path, 20, 128, 127, history, budget, LAYOUT)
+
+
+def test_mid_run_steps_refuse_a_band_without_its_table_runs(monkeypatch, tmp_path):
+    monkeypatch.setattr(dco_deck, "ring_layout", lambda environment: LAYOUT)
+    monkeypatch.setattr(dco, "step_run", lambda *args, **kwargs: pytest.fail("a step ran without its table runs"))
+    frequency = {code: synthetic_frequency(*code) for code in dco.step_codes(31) if code != (31, 127)}
+    with pytest.raises(MeasurementError, match="band 31 lacks"):
+        dco.mid_run_steps({"vdd": 0.7}, tmp_path, frequency, (31,), [], dco_runs.RunBudget())
