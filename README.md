@@ -107,7 +107,7 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
 | `tests/` | the project's tests, with the Icarus benches in `tests/rtl/` |
 
-You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`). `make ctle-swing` runs the ctle bench's full-swing transient at ss_hot, ss_hot_rclow and ss_cold outside CI, two at a time, and writes the chain's compression and its least Vds − Vdsat with the commit to `build/signoff/ctle_swing/summary.txt`. `make dco-supply` runs the DCO bench's supply scope at the five corners outside CI and writes each corner's `supply_ppm_per_mv` with the commit to `build/signoff/dco_supply/summary.txt`.
+You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`). `make ctle-swing` runs the ctle bench's full-swing transient at ss_hot, ss_hot_rclow and ss_cold outside CI, two at a time, and writes the chain's compression and its least Vds − Vdsat with the commit to `build/signoff/ctle_swing/summary.txt`. `make dco-supply` runs the DCO bench's supply scope at the five corners outside CI and writes each corner's `supply_ppm_per_mv` with the commit to `build/signoff/dco_supply/summary.txt`, and `make dco-clock` does the same with its clock scope (`stage_gain` and the loaded clock run) into `build/signoff/dco_clock/summary.txt`.
 
 ## Sampler bench
 
@@ -132,17 +132,20 @@ The bench also prints each seed's trim step with its sign, from the seed's offse
 
 ## DCO bench
 
-The DCO bench runs the ring with the lane's bias block, the clock buffers and converters, and on each clock every gate that `rx_afe` hangs on it. Every off capacitor plate of `dco_stage` is held to a fixed level through a weak resistor, so no plate floats. A run starts from the state in which the nearest code already run ended (the ring, the tails, the buffers and converters, and every capacitor plate), with the ring's swing scaled to the new code. A frequency counts only once two successive windows of the eight ring crossings agree within 100 ppm, and each crossing is taken on a cubic through two samples either side, because a straight line between samples moved one-cycle windows by 10 to 40 ppm. The largest time step of the table runs is a fiftieth of the expected period, so the integration error is the same at every code and cancels from the fine steps. The loaded run, its unloaded reference and the two ends of the range take a hundredth, because the clock phase error and the reach are absolute figures. Every run from a settled state guesses the bias block's nets and the code-held nets with `.nodeset`, which saves the gmin stepping of each operating point. A point is never taken from a cold start: every run that goes on from one settles and measures over windows of 16 cycles, because one-cycle windows cannot see a slow drift.
+The DCO bench runs the ring with the lane's bias block, the clock buffers and converters, and on each clock every gate that `rx_afe` hangs on it. Every off band plate of `dco_stage` is held low through a weak resistor, and every off fine plate is pulled to vdd through a PMOS on its switch's gate and a resistor, so no plate floats. A run starts from the state in which the nearest code already run ended (the ring, the tails, the buffers and converters, and every capacitor plate), with the ring's swing scaled to the new code. A frequency counts only once two successive windows of the eight ring crossings agree within 100 ppm, and each crossing is taken on a cubic through two samples either side, because a straight line between samples moved one-cycle windows by 10 to 40 ppm. The largest time step of the table runs is a fiftieth of the expected period, so the integration error is the same at every code and cancels from the fine steps. The loaded run, its unloaded reference and the two ends of the range take a hundredth, because the clock phase error and the reach are absolute figures. Every run from a settled state guesses the bias block's nets and the code-held nets with `.nodeset`, which saves the gmin stepping of each operating point. A point is never taken from a cold start: every run that goes on from one settles and measures over windows of 16 cycles, because one-cycle windows cannot see a slow drift.
 
 | Figure | Meaning |
 |---|---|
 | `fine_step_ppm` | largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, at the band that holds 4 GHz and at band 31 (row `dco_fine_step`, at most 500 ppm) |
 | `f_min_ghz`, `f_max_ghz` | band 0 at fine 0 and band 31 at fine 255 (rows `dco_reach_low` and `dco_reach_high`) |
-| `stage_gain` | least differential gain of one stage at 1 MHz, with the next stage and two clock buffers as its load, at the operating code and at both ends of the range |
-| `duty_pct_min`, `duty_pct_max`, `phase_error_ps` | duty cycle and largest static phase error of the eight sampler clocks in the loaded run |
-| `loaded_ring_ppm` | move of the ring at the operating code when the lane's loads are added, against an unloaded run on the same step |
+| `band_step_pct`, `band_overlap` | largest step at fine 0 from band 0 to 1, 30 to 31 and the band that holds 4 GHz to the next, and the least fine range of those lower bands over their step, from the table runs |
+| `fine_step_early_wrong_sign` | count of mid-run fine steps whose mean within 2 ns of the change has the opposite sign to the static step |
 
 The model's DCO points come from the same runs. The operating band's points take the lane's own 3 ps largest time step, so that the model's table is the ring that the lane runs, and the anchor bands 0, 16 and 31, which only shape the table away from the target, take one window on a fortieth of the expected period, which reads them 1400 to 2700 ppm slow. When the target code of the operating band lies outside the middle half of the fine range, the logic's frequency acquisition steps one band toward the middle and searches fine again, so the table then runs that band at fine 0, 255 and its own target code on the lane's step, and the model trains there on measured points.
+
+The bench then changes fine mid-run at every step of `fine_step_ppm`, upward, and at the carries 64 to 63 and 128 to 127 downward too. Each run starts from the settled table run at the first code, holds it for 2 ns to measure the held frequency, and then switches every differing bit at once in 10 ps, as the lane's bridge does. It prints the mean frequency within 2 ns of the change and from 4 ns to the end of the run, 6 ns after the change, each against the held frequency and beside the static step, and the CPU time of these runs.
+
+With `RX16_DCO_SCOPE=clock` the bench runs the table, then `stage_gain`, the least differential gain of one stage at 1 MHz with the next stage and two clock buffers as its load, at the code nearest 4 GHz and at both ends of the range, and the loaded clock run at that code against an unloaded run on its step. It prints `duty_pct_min`, `duty_pct_max` and `phase_error_ps` of the eight sampler clocks, `loaded_ring_ppm`, the ring's move when the lane's loads are added, `supply_ma` and `ring_to_clk_ps`. No row binds them, so CI does not run the scope. `make dco-clock` runs it at the five corners, two at a time, and writes the commit and each corner's figures to `build/signoff/dco_clock/summary.txt`.
 
 With `RX16_DCO_SCOPE=fine-steps` the bench runs band 31's fine steps and the two ends of the range alone, in about 80 CPU seconds at tt, and prints `fine_step_ppm` of band 31, `f_min_ghz` and `f_max_ghz`. The crossed-fine-bits fault runs that scope at tt.
 

@@ -230,7 +230,7 @@ Each ring stage now carries a cross-coupled NMOS pair on its outputs. Its tails 
 
 | Figure | Meaning |
 |---|---|
-| `stage_gain` | Least differential gain of one stage at 1 MHz, at the operating code and at band 0 fine 0 and band 31 fine 255. The stage drives the next stage and the two clock buffers of its ring pair. A reference stage with both inputs on its own positive output sets the input common mode, the ring's balanced operating point, and the deck fails if its two outputs differ by more than 1 mV. |
+| `stage_gain` | Least differential gain of one stage at 1 MHz, at the operating code and at band 0 fine 0 and band 31 fine 255. The stage drives the next stage and the two clock buffers of its ring pair. A reference stage with both inputs on its own positive output sets the input common mode, the ring's balanced operating point, and the deck fails if its two outputs differ by more than 1 mV. The bench prints it only with `RX16_DCO_SCOPE=clock` (`make dco-clock`). |
 | `supply_ppm_per_mv` | Move of the ring at the operating code between two runs at 5 mV below and above the corner's supply, which ring and bias share, against the mean of the two frequencies. It is positive when the ring runs faster on the higher supply. The bench prints it only with `RX16_DCO_SCOPE=supply` (`make dco-supply`). |
 
 The bench also logs when the windows of the cold start first agree within 100 ppm and stay so.
