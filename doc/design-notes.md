@@ -154,6 +154,36 @@ These notes cover the DCO bench and `dco_table.model_table`. A first version of 
 
 **A warm start was only as good as its plates.** A run started from another code's ring nodes alone, with the operating point setting every plate, began 1060 to 1260 ppm slow at tt and took three cycles to settle, because the operating point put every plate on its DC level with the ring frozen. A plate whose switch is on really ripples about its rail by 11 to 15% of its output's swing, and an off plate follows its output by 0.88 to 0.95 of its swing (its capacitor against the wire and about 0.054 fF of off switch a fin). With every plate carried over, the same restart began 3 ppm off. A run now starts from the end state of the run nearest its expected frequency: the ring, the tails, buffers and converters, every off plate at its level plus its share of its output's swing about the stage's common mode, every plate that stays on at its own value, and every plate that turns on with the ripple of its twin (the other plate of its bit, on the same switch size), scaled by their capacitances. At ss_hot the carry from 64 to 63 at band 31 then began 39 ppm slow, against 178 ppm with the operating point setting the plates, and 63 to 64 began 17 ppm fast against 114 ppm slow. Plates carried from an earlier operating point kept differential offsets of up to ±0.07 V at ss_hot, which moved the frequency by about 25 ppm and the carries by up to 8 ppm; setting every off plate afresh removes them.
 
+**Off fine plates after a code change.** Every off fine plate was held high by a 2 to 16 MΩ resistor. A plate that has just turned off starts at 0 V, and its NMOS conducts on the negative swing until the resistor has charged it, tens of nanoseconds later, so after a code change the ring ran on a capacitance between the two codes. At ss_hot, band 31, fine changed mid-run from 95 to 96 read −964 ppm from 4 to 6 ns after the change, where the static step is +243 ppm, and 95 to 94 read −594 ppm against −425 ppm. Every off fine plate is now pulled to vdd through a PMOS whose gate is the switch's own, so it conducts only while the plate is off and no current flows through an on plate. A resistor in series makes 0.4 ns with the plate's capacitor (12.4 to 133 kΩ, times `rspread`), so every bit settles alike and an off plate stays a high impedance at 4 GHz (ωRC of 7 to 16 over the corners). The PMOS fins follow the plate (8 for fine7, 4 for fine6, 2 for fine5 and 1 below), so each adds about a tenth to its resistor. With it the same two steps read +254 and −451 ppm from 4 ns on, against static steps of +273 and −445 ppm. These four figures come from `dco.step_run` called at ss_hot on the netlists of commits d2825e3 and 6bb3a29 (schematic).
+
+The off plates of one output add at most 184 µS to the load's 5 mS, 3.7% at every corner, because the resistors and the loads both scale with `rspread`. `stage_gain` cannot see it, because at 1 MHz the plate branches carry no current: it read 1.7827 at ss_hot_rclow before and after (`make dco-clock`, below). The stage gain deck read at 4 GHz instead gave 1.095, 0.925 and 1.491 at band 12 fine 64, band 0 fine 0 and band 31 fine 255 before, and 1.082, 0.917 and 1.456 after, 0.9 to 2.4% less (the deck alone at ss_hot_rclow on the netlists of commits d2825e3 and 6bb3a29). The ring's swing at ss_hot_rclow fell from 145 to 130 mV at band 12 fine 64, and the converters still switch there (duty cycle 48.3 to 48.7%). The loss shortens each stage's delay, so a code runs 1.2 to 2.0% faster, and `fine_step_ppm` moved by −18 to +35 ppm (table below).
+
+A run's start had to follow the plates, because they now settle within a nanosecond, inside the run. A start that set every off plate afresh from its kind's level read band 31 fine 95 at ss_hot as settled 328 ppm slow, and a fine plate that turned off with no state to give its level was left to the operating point, which put it on vdd without its ripple: band 31 fine 127 and 128 then read as settled 276 and 293 ppm slow, and the largest step as 513 ppm (trial runs at ss_hot on working copies). A fine plate that was off in the start state now keeps its own value, and one that turns off with no level known starts at vdd plus its share of its output's swing. The held frequency of every mid-run run at the five corners then lies within 24 ppm of its table run.
+
+**Mid-run fine steps.** The whole bench changes fine mid-run at every step of `fine_step_ppm`, upward, and at the carries 64 to 63 and 128 to 127 downward too. Each run starts from the settled table run at its first code on the same step, holds it for 2 ns to measure the held frequency, and then switches every differing bit at once in 10 ps, as the lane's bridge drives them. The mean frequency over whole cycles of the eight crossing sequences within 2 ns of the change and from 4 ns to the run's end, 6 ns after the change, are each taken against the held frequency. `fine_step_early_wrong_sign` counts the steps whose first mean has the opposite sign to the static step. The DCO bench runs of commit 6bb3a29 (`signoff sim -j 1 --out build/signoff/final_C signoff/rx16.toml dco --corner C`, schematic) read:
+
+| Corner | Band | Late step against static (ppm) | Early step (ppm) | Wrong sign | Mid-run CPU s |
+|---|---|---|---|---|---|
+| tt | 23 and 31 | within 21 | +492 to +7344 | 4 | 288 |
+| ss_hot | 31 | within 37 | +624 to +11004 | 2 | 119 |
+| ss_hot_rclow | 12 and 31 | within 8 | +450 to +10031 | 4 | 330 |
+| ss_cold | 31 | within 18 | +624 to +10043 | 2 | 168 |
+| ff_cold | 10 and 31 | within 38 | +331 to +4036 | 4 | 418 |
+
+The rows' figures of the same runs, against the CI run of commit 386638b, whose DCO stage and bench are those of commit d2825e3:
+
+| Corner | `fine_step_ppm` | `f_min_ghz` | `f_max_ghz` | Band at 4 GHz | CPU s |
+|---|---|---|---|---|---|
+| tt | 416.8 to 436.8 | 2.116 to 2.142 | 5.772 to 5.877 | 24 to 23 | 276 to 460 |
+| ss_hot | 431.6 to 459.9 | 1.523 to 1.541 | 4.276 to 4.354 | 31 | 211 to 328 |
+| ss_hot_rclow | 374.8 to 377.6 | 3.015 to 3.051 | 7.520 to 7.644 | 12 | 246 to 563 |
+| ss_cold | 439.2 to 474.4 | 1.525 to 1.545 | 4.364 to 4.449 | 31 | 299 to 454 |
+| ff_cold | 416.1 to 398.3 | 3.161 to 3.198 | 8.161 to 8.298 | 11 to 10 | 349 to 676 |
+
+The late steps now follow the static steps, where the stage of commit d2825e3 read −1744 to −3730 ppm at the four carries at ss_hot (the same bench on that stage in a working copy), against static steps of ±217 to ±301 ppm. The early steps are positive in both directions, so the count is the downward carries and is not 0 at any corner (next note).
+
+**A phase step at every carry.** Within about 300 ps of a code change the ring's edges move early and then run on at the new frequency. The step is −0.3 to −0.9 ps at 254 to 255, +0.1 to −14 ps at the carries between 63 and 64 and at 127 to 128, and −8 to −39 ps at 128 to 127 (edges 0.5 to 1 ns after the change against the held grid, in the runs above). Over a 2 ns window that reads as +1100 to +11000 ppm at the carries, far above any fine step, so a downward carry reads with the wrong sign. The stage of commit d2825e3 gave −10, −13, −12 and −27 ps at the four carries at ss_hot, so the step comes from the switching itself and not from the plate drive, and its cause is not isolated yet. At 16 Gb/s a step of 39 ps is 0.6 UI, which the loop sees at every carry as a phase error.
+
 **The ring's frequency follows its swing at ss_hot.** At ss_hot, band 31, a start from fine 254's state at fine 128, where the ring settles 5% smaller, began 1240 ppm slow and recovered by 0.35 a cycle; with the start's differentials scaled by 0.955 it began 240 ppm slow, and the kick crossed zero near 0.943. The frequency moves by about 200 ppm for each percent of swing there. A run now scales the start's ring differentials to the swing expected at its frequency, interpolated in log frequency over the runs so far. Going down in frequency from band 31 keeps each start near; the jumps to the operating band and to band 0 remain the slow runs at ss_hot.
 
 **Settled frequency.** Each window is one cycle of the eight zero crossings of the four stage differentials (rising and falling), averaged over every crossing sequence that holds both windows; a frequency counts only when the last two windows agree within 100 ppm. A run goes on from its own last state while its last window may still lie more than 5 ppm from settled (50 ppm at the band rails, 25 ppm for the model's points), as judged from the last three windows' geometric settling; moves of opposite signs are read as noise. A near or far start that has to go on lengthens its kind's allowance by a cycle for the rest of the corner (at ss_hot the near allowance reaches 3 cycles and the far 6). A ring whose differential amplitude ends below 20 mV fails at once.
@@ -338,6 +368,20 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 | ff_cold | band 10 fine 110 | +12.6 | 242 |
 
 The whole bench of commit 3df44a7 read +6.4, +82.0, −82.6, +89.6 and +9.5 ppm/mV at the code of its operating band nearest 4 GHz. The scope's code lies one band lower at tt, ss_cold and ff_cold, where the logic steps band, and the figures moved by 0.9 to 5.3 ppm/mV.
+
+**Stage gain and clock run outside CI.** No row binds `stage_gain` or the figures of the loaded clock run, so the whole bench no longer takes them. `RX16_DCO_SCOPE=clock` runs the table, the stage gain deck at the code of the operating band nearest 4 GHz and at both ends of the range, and the loaded clock run at that code beside an unloaded run on its step. `make dco-clock` ran it at the five corners on commit 7ffdccf, whose circuits and benches are those of commit 6bb3a29 (schematic):
+
+| Corner | Stage gain | Loaded ring (ppm) | Phase error (ps) | Duty cycle (%) | Clock generator (mA) | Ring to clk0 (ps) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 3.307 | 0.01 | 0.59 | 50.1 to 50.5 | 13.17 | 35.7 | 231 |
+| ss_hot | 3.014 | 0.01 | 0.71 | 50.2 to 50.5 | 11.57 | 42.5 | 251 |
+| ss_hot_rclow | 1.783 | 0.43 | 0.71 | 48.3 to 48.7 | 13.42 | 68.5 | 266 |
+| ss_cold | 4.008 | 0.06 | 0.62 | 50.3 to 50.6 | 11.38 | 37.6 | 376 |
+| ff_cold | 3.173 | 0.01 | 0.59 | 50.0 to 50.4 | 15.65 | 34.2 | 310 |
+
+The stage gains are those of the CI run of commit 386638b within 0.001, because at 1 MHz the fine plates' pull-ups carry no current.
+
+The band figures stay in the whole bench. They come from the table sweep, in which only band 0 fine 255, band 1 fine 0 and band 30 fine 255 serve no row, three short runs that also carry the starts down the bands. The mid-run steps cost more than the clock runs saved: the whole bench took 460 CPU s at tt and 328 at ss_hot, against 249 and 230 for the bench of commit d2825e3 with its clock run and stage gain on the same machine, and 328 to 676 CPU s over the five corners, about 41 CPU minutes against 23 in the CI run of commit 386638b. The mid-run runs take 119 to 418 CPU s a corner of it, 10 runs of 8.1 ns where the operating band is not 31 and 5 where it is.
 
 ## Sign-off cost
 
