@@ -182,7 +182,7 @@ The rows' figures of the same runs, against the CI run of commit 386638b, whose 
 
 The late steps now follow the static steps, where the stage of commit d2825e3 read −1744 to −3730 ppm at the four carries at ss_hot (the same bench on that stage in a working copy), against static steps of ±217 to ±301 ppm. The early steps are positive in both directions, so the count is the downward carries and is not 0 at any corner (next note).
 
-**A phase step at every carry.** Within about 300 ps of a code change the ring's edges move early and then run on at the new frequency. The step is −0.3 to −0.9 ps at 254 to 255, +0.1 to −14 ps at the carries between 63 and 64 and at 127 to 128, and −8 to −39 ps at 128 to 127 (edges 0.5 to 1 ns after the change against the held grid, in the runs above). Over a 2 ns window that reads as +1100 to +11000 ppm at the carries, far above any fine step, so a downward carry reads with the wrong sign. The stage of commit d2825e3 gave −10, −13, −12 and −27 ps at the four carries at ss_hot, so the step comes from the switching itself and not from the plate drive, and its cause is not isolated yet. At 16 Gb/s a step of 39 ps is 0.6 UI, which the loop sees at every carry as a phase error.
+**A phase step at every carry.** Within about 300 ps of a code change the ring's edges move early and then run on at the new frequency. The step is −0.3 to −0.9 ps at 254 to 255, +0.1 to −14 ps at the carries between 63 and 64 and at 127 to 128, and −8 to −39 ps at 128 to 127 (edges 0.5 to 1 ns after the change against the held grid, in the runs above). Over a 2 ns window that reads as +1100 to +11000 ppm at the carries, far above any fine step, so a downward carry reads with the wrong sign. The stage of commit d2825e3 gave −10, −13, −12 and −27 ps at the four carries at ss_hot, so the step comes from the switching itself and not from the plate drive. It grows as the switches change more slowly. At ss_hot, 128 to 127 gave −41 and −62 ps with code edges of 100 ps and 1 ns, against −39 ps at 10 ps, and −23 ps with control inverters of 8 fins in place of 1, whose slow edges switch the clear plates (runs of `dco.step_run` on working copies of commit 6bb3a29). Its cause is not isolated further yet. At 16 Gb/s a step of 39 ps is 0.6 UI, which the loop sees at every carry as a phase error.
 
 **The ring's frequency follows its swing at ss_hot.** At ss_hot, band 31, a start from fine 254's state at fine 128, where the ring settles 5% smaller, began 1240 ppm slow and recovered by 0.35 a cycle; with the start's differentials scaled by 0.955 it began 240 ppm slow, and the kick crossed zero near 0.943. The frequency moves by about 200 ppm for each percent of swing there. A run now scales the start's ring differentials to the swing expected at its frequency, interpolated in log frequency over the runs so far. Going down in frequency from band 31 keeps each start near; the jumps to the operating band and to band 0 remain the slow runs at ss_hot.
 
