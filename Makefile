@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply ctle-swing ctle-swing-summary record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot training-plot launch-shift dco-supply ctle-swing ctle-swing-summary crossed crossed-summary record loop-gains clean
 
 all: cosim
 
@@ -173,6 +173,24 @@ ctle-swing: deps
 # Summarise the last full-swing run again, with the commit that it ran on
 ctle-swing-summary:
 	$(ctle_swing_summary)
+
+# Run the blocks' shortest benches at the crossed corners, two at a time, and judge them against the rows
+# The summary is written even when a bench fails, so that it records why, and the target then fails.
+CROSSED_RUN ?= build/signoff/crossed
+CROSSED_COMMIT := $(shell git describe --always --dirty)
+CROSSED_SUMMARY = $(PYTHON) tools/crossed.py summary $(CROSSED_RUN) signoff/rx16.limits.toml $(CONFIG)
+
+crossed: deps
+	rm -rf $(CROSSED_RUN)
+	mkdir -p $(CROSSED_RUN)
+	echo $(CROSSED_COMMIT) > $(CROSSED_RUN)/commit
+	@echo "crossed: ctle, sampler, dco and demux2 at five crossings, two at a time, about 60 CPU minutes, console in $(CROSSED_RUN)/CROSSING/BENCH.log"
+	-$(PYTHON) tools/crossed.py run $(CROSSED_RUN) $(CONFIG) --signoff $(SIGNOFF) --jobs 2
+	$(CROSSED_SUMMARY)
+
+# Summarise the last crossed run again, with the commit that it ran on
+crossed-summary:
+	$(CROSSED_SUMMARY)
 
 # Choose the CDR loop gains from runs of the logic on the link model
 loop-gains: deps
