@@ -191,3 +191,28 @@ def test_summary_without_commit_fails(tmp_path):
         write_run(tmp_path, crossing, bench, logs[bench])
     lines, failures = crossed.summarise(tmp_path, LIMITS, CONFIG)
     assert failures == ["commit"]
+
+
+def test_failure_line_is_shown_and_fails(tmp_path):
+    print("a sampler log with every figure inside its row and a failure line")
+    write_run(tmp_path, "ff_rc_high", "sampler",
+              case("crossed_sampler_log.txt") + "sampler bench failed: trim search left seed 4 unresolved\n")
+    lines, failed = judge(tmp_path, "ff_rc_high", "sampler")
+    assert failed
+    assert lines[1] == "    sampler bench failed: trim search left seed 4 unresolved"
+
+
+def test_run_records_status_and_cpu(tmp_path):
+    print("a stand-in signoff that prints its arguments and exits 3")
+    signoff = tmp_path / "signoff"
+    signoff.write_text("#!/bin/sh\necho \"$@\"\nexit 3\n")
+    signoff.chmod(0o755)
+    status = crossed.run_one(tmp_path / "run", "signoff/rx16.toml", str(signoff), "ff_hot_vdd_low", "ctle",
+                             "ff_cold", {"temp": 85, "vdd": 0.665})
+    place = tmp_path / "run" / "ff_hot_vdd_low"
+    assert status == 3
+    assert (place / "ctle.status").read_text() == "3\n"
+    assert float((place / "ctle.cpu").read_text()) >= 0
+    assert (place / "ctle.log").read_text().split() == [
+        "sim", "-j", "1", "--out", str(place / "ctle"), "signoff/rx16.toml", "ctle", "--corner", "ff_cold",
+        "--at", "temp=85", "--at", "vdd=0.665"]

@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -23,6 +24,7 @@ CROSSINGS = (
 BENCHES = ("dco", "sampler", "demux2", "ctle")
 
 FIGURE = re.compile(r"^(\w+) = (.*?)\s*$", re.MULTILINE)
+FAILURE = re.compile(r"^.*\bfailed: .*$", re.MULTILINE)
 HEADER_SETTINGS = {
     "temp": re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE),
     "vdd": re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.MULTILINE),
@@ -56,9 +58,15 @@ def run_one(folder, config, signoff, crossing, bench, corner, settings):
                *at_flags(settings)]
     print(f"crossed: {crossing} {bench} started: {' '.join(command)}", flush=True)
     with open(place / f"{bench}.log", "w") as log:
-        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+
+        # Wait on this child alone, because RUSAGE_CHILDREN would mix the two workers' runs
+        _, wait_status, usage = os.wait4(process.pid, 0)
+    status = os.waitstatus_to_exitcode(wait_status)
+    cpu = usage.ru_utime + usage.ru_stime
+    (place / f"{bench}.cpu").write_text(f"{cpu:.1f}\n")
     (place / f"{bench}.status").write_text(f"{status}\n")
-    print(f"crossed: {crossing} {bench} ended with exit {status}", flush=True)
+    print(f"crossed: {crossing} {bench} ended with exit {status} after {cpu:.0f} CPU s", flush=True)
     return status
 
 
@@ -172,7 +180,15 @@ def judge_run(folder, crossing, bench, expected, rows, as_printed):
         return lines, True
     cpu = figures.get("cpu_s")
     cpu_text = f"cpu_s {cpu:g}" if cpu is not None else "no cpu_s"
+    try:
+        cpu_text += f", signoff sim {float((place / f'{bench}.cpu').read_text()):.0f} CPU s"
+    except (OSError, ValueError):
+        pass
     lines.append(f"  {bench}: exit {status}, {cpu_text}{', failed' if status != 0 else ''}")
+    failures = FAILURE.findall(logs[0].read_text(errors="replace"))
+    if failures:
+        lines.append(f"    {failures[-1].strip()}")
+        failed = True
 
     # Judge every row on this bench's figures
     bound = [row for row in rows if row["figure"].split(".", 1)[0] == bench]
