@@ -84,6 +84,7 @@ RING_STOP = 1.75e-9
 RING_SETTLE = 0.5e-9
 RING_TOLERANCE = 1e-3
 RING_ATTEMPTS = 5
+NO_OPERATING_POINT = "The operating point could not be simulated successfully"
 
 # Clock path run
 # Bench ring phases drive clk_buf and cml2cmos as in clockgen, and each clock
@@ -652,9 +653,23 @@ def next_code(runs, target=TARGET_FREQUENCY):
 
 
 def run_ring(env, code, ring_state=None):
-    """Simulate the clock generator at code and return its frequency and the ring's last state."""
+    """Simulate the clock generator at code and return its frequency and the ring's last state.
+
+    A warm start whose operating point fails runs again from the cold start of the first code,
+    because gmin stepping can fail with the ring held at another code's state (seen at ff_cold
+    with R and C at 1.2).
+    """
     deck, name = ring_deck(env, env["dir"], code, ring_state)
-    log_text = ngspice.run(deck, env["dir"], stop_time=RING_STOP)
+    try:
+        log_text = ngspice.run(deck, env["dir"], stop_time=RING_STOP)
+    except ngspice.SimulationError:
+        log = pathlib.Path(env["dir"], f"{name}.log")
+        if ring_state is None or NO_OPERATING_POINT not in log.read_text(errors="replace"):
+            raise
+        print(f"ring at band {code[0]} fine {code[1]}: no operating point from the last ring state, "
+              "starting cold", flush=True)
+        deck, name = ring_deck(env, env["dir"], code)
+        log_text = ngspice.run(deck, env["dir"], stop_time=RING_STOP)
     waves = read_wrdata(pathlib.Path(env["dir"], f"{name}.txt"), ["clk0"])
     frequency = 1 / clock_period(waves["time"], waves["clk0"], env["vdd"], RING_SETTLE)
     print(f"ring at band {code[0]} fine {code[1]}: {frequency / 1e9:.4f} GHz", flush=True)

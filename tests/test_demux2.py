@@ -855,3 +855,44 @@ def test_leaves_missing_from_the_netlist_come_from_circuits(tmp_path):
     assert files[0] == env["netlist"]
     assert files[-2:] == [ROOT / "circuits" / "dco.sp", ROOT / "circuits" / "clockgen.sp"]
     assert ROOT / "circuits" / "sampler.sp" in files
+
+
+# Ring runs
+
+def ring_runs(tmp_path, monkeypatch, failing_log):
+    """Run run_ring from a warm state with decks that fail while warm, and return the states they started from."""
+    starts = []
+
+    def deck(env, folder, code, ring_state=None):
+        starts.append(ring_state)
+        return tmp_path / "ring_b31_f082.sp", "ring_b31_f082"
+
+    def run(deck, folder, stop_time=None):
+        if starts[-1] is not None:
+            (tmp_path / "ring_b31_f082.log").write_text(failing_log)
+            raise demux2.ngspice.SimulationError(f"ngspice exited 1 on {deck}")
+        return "state o0p = 0.66\n"
+
+    monkeypatch.setattr(demux2, "ring_deck", deck)
+    monkeypatch.setattr(demux2.ngspice, "run", run)
+    monkeypatch.setattr(demux2, "read_wrdata", lambda path, names: {"time": None, "clk0": None})
+    monkeypatch.setattr(demux2, "clock_period", lambda *arguments: 250e-12)
+    monkeypatch.setattr(demux2.dco_deck, "read_state", lambda *arguments: {"o0p": 0.66})
+    frequency, state = demux2.run_ring({"dir": tmp_path, "vdd": VDD}, (31, 82), {"o0p": 0.5})
+    return starts, frequency, state
+
+
+def test_warm_ring_without_operating_point_starts_cold(tmp_path, monkeypatch):
+    print("a warm ring run whose operating point fails runs again from the cold start")
+    log = "Warning: source stepping failed\nError: " + demux2.NO_OPERATING_POINT + ".\n"
+    starts, frequency, state = ring_runs(tmp_path, monkeypatch, log)
+    assert starts == [{"o0p": 0.5}, None]
+    assert frequency == pytest.approx(4e9)
+    assert state == {"o0p": 0.66}
+
+
+def test_warm_ring_with_another_failure_raises(tmp_path, monkeypatch):
+    print("a warm ring run that stops on a time step is not run again")
+    log = "doAnalyses: TRAN:  Timestep too small; time = 1.7e-10\n"
+    with pytest.raises(demux2.ngspice.SimulationError):
+        ring_runs(tmp_path, monkeypatch, log)
