@@ -184,7 +184,7 @@ crossed: deps
 	rm -rf $(CROSSED_RUN)
 	mkdir -p $(CROSSED_RUN)
 	echo $(CROSSED_COMMIT) > $(CROSSED_RUN)/commit
-	@echo "crossed: ctle, sampler, dco and demux2 at five crossings, two at a time, about 60 CPU minutes, console in $(CROSSED_RUN)/CROSSING/BENCH.log"
+	@echo "crossed: ctle, sampler, dco and demux2 at five crossings, two at a time, about 100 CPU minutes and 50 minutes, console in $(CROSSED_RUN)/CROSSING/BENCH.log"
 	-$(PYTHON) tools/crossed.py run $(CROSSED_RUN) $(CONFIG) --signoff $(SIGNOFF) --jobs 2
 	$(CROSSED_SUMMARY)
 

@@ -102,12 +102,12 @@ After a whole sign-off run, `make record` writes every figure that the benches p
 | `benches/` | the benches `lane`, `calibration`, `ctle`, `sampler`, `dco`, `demux2` and `logic`, their deck writers and measurements (the DCO bench's in `dco_deck`, `dco_measure`, `dco_runs` and `dco_table`), and the cocotb harness of the logic in `benches/lane_logic/` |
 | `tables/` | generated gm/ID and delay tables that the circuits are sized from |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tools/` | the CI steps, the logic depth, the run record, the eye plot and the training plot |
+| `tools/` | the CI steps, the logic depth, the run record, the crossed-corner runs and summary, the eye plot and the training plot |
 | `doc/` | the design review, the design notes, the logic bench, the recorded results and the plots |
 | `bringup/` | behavioural stand-ins used to close the lane before the transistor blocks existed |
 | `tests/` | the project's tests, with the Icarus benches in `tests/rtl/` |
 
-You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`). `make ctle-swing` runs the ctle bench's full-swing transient at ss_hot, ss_hot_rclow and ss_cold outside CI, two at a time, and writes the chain's compression and its least Vds − Vdsat with the commit to `build/signoff/ctle_swing/summary.txt`. `make dco-supply` runs the DCO bench's supply scope at the five corners outside CI and writes each corner's `supply_ppm_per_mv` with the commit to `build/signoff/dco_supply/summary.txt`.
+You can run one bench at one corner with `make BENCH CORNER=ss_hot`, where BENCH is `ctle`, `sampler`, `dco`, `demux2`, `calibration` or `lane`. `make logic` runs the logic bench, which has no corner. `make lane-long` runs the ss_hot lane over three PRBS7 periods outside CI and writes its errors, eye width and ring rate, whole and for each period, to `build/signoff/lane_long/summary.txt` (`doc/long-lane.md`). `make ctle-swing` runs the ctle bench's full-swing transient at ss_hot, ss_hot_rclow and ss_cold outside CI, two at a time, and writes the chain's compression and its least Vds − Vdsat with the commit to `build/signoff/ctle_swing/summary.txt`. `make dco-supply` runs the DCO bench's supply scope at the five corners outside CI and writes each corner's `supply_ppm_per_mv` with the commit to `build/signoff/dco_supply/summary.txt`. `make crossed` runs the ctle, sampler, dco and demux2 benches outside CI at five crossings of process, supply, temperature and the passives, two at a time, and writes each run's exit status and every figure that a row binds, with its limit, to `build/signoff/crossed/summary.txt` (Design notes, Crossed corners).
 
 ## Sampler bench
 

@@ -339,6 +339,45 @@ Band switches of 1.5 times the fins took ss_hot_rclow to −29.1 ppm/mV in the d
 
 The whole bench of commit 3df44a7 read +6.4, +82.0, −82.6, +89.6 and +9.5 ppm/mV at the code of its operating band nearest 4 GHz. The scope's code lies one band lower at tt, ss_cold and ff_cold, where the logic steps band, and the figures moved by 0.9 to 5.3 ppm/mV.
 
+## Crossed corners
+
+The five locked corners move process, supply, temperature and the passives together. `make crossed` runs the shortest bench of each block (`ctle`, `sampler`, `dco` and `demux2`) once at each of five crossings that the specification's ranges allow, with `signoff sim -j 1 signoff/rx16.toml BENCH --corner CORNER --at NAME=VALUE`, two benches at a time. It runs outside CI.
+
+| Crossing | Corner | Settings moved |
+|---|---|---|
+| `ss_cold_vdd_high` | ss_cold | vdd 0.735 V |
+| `ff_hot_vdd_low` | ff_cold | 85 °C, vdd 0.665 V |
+| `ff_rc_high` | ff_cold | rspread 1.2, cspread 1.2 |
+| `ss_hot_r_low_c_high` | ss_hot | rspread 0.8, cspread 1.2 |
+| `ss_hot_r_high_c_low` | ss_hot | rspread 1.2, cspread 0.8 |
+
+Each run goes into `build/signoff/crossed/CROSSING/BENCH`, with its console, exit status and CPU time beside it in `BENCH.log`, `BENCH.status` and `BENCH.cpu`. `tools/crossed.py` then writes `build/signoff/crossed/summary.txt`: the commit and, for every crossing and bench, the exit status, the bench's failure line if it printed one, and every figure that a row of the limits file binds, with the row's limit and whether it holds. Every row is judged at every crossing, as `signoff sim --corner` judges a row at the corner that it is given. A run fails when it exited non-zero, printed a failure, printed no figure for one of its rows or a figure that is not a finite number, or when the header that its decks include does not hold the crossing's process card, supply, temperature and spreads. No row binds a demux2 figure, so the summary lists the demux2 figures and judges that bench by its run alone. The target fails after the summary is written when any run fails, and `make crossed-summary` writes the summary again from the last run.
+
+The run of commit e4b1fda, whose design is that of commit d2825e3, gave these figures (`make crossed`, schematic, 46 minutes of wall time). The CPU time is the bench's own `cpu_s`, which a bench that stops does not print.
+
+| Crossing | DCO fine step | DCO reach | Sampler offset | Boost, code 12 and code 0 | demux2 window | CPU s: dco, sampler, demux2, ctle |
+|---|---|---|---|---|---|---|
+| `ss_cold_vdd_high` | 474.4 ppm | 1.53 to 4.39 GHz | 4.75 mV | 24.34 and −1.71 dB | 90.0 ps | 339, 244, 711, 52 |
+| `ff_hot_vdd_low` | 389.7 ppm | 3.10 to 7.83 GHz | 5.25 mV | 19.50 and −1.35 dB | 97.5 ps | 243, 203, 677, 29 |
+| `ff_rc_high` | no figure | no figure | 4.25 mV | 29.65 and −1.89 dB | no figure | none, 150, none, 50 |
+| `ss_hot_r_low_c_high` | 421.1 ppm | 2.09 to 5.74 GHz | 5.25 mV | 15.47 and −1.63 dB | 82.5 ps | 292, 182, 622, 24 |
+| `ss_hot_r_high_c_low` | 379.7 ppm | 2.21 to 5.66 GHz | 5.25 mV | 19.23 and −1.24 dB | 82.5 ps | 226, 184, 638, 33 |
+
+Every row holds at every crossing where its bench ran to the end. Two margins are thin. At ss_cold on 0.735 V the plain step from fine 254 to 255 at band 31 reads 474.4 ppm, against 439.2 ppm at ss_cold on 0.665 V in the CI run of commit 386638b. At ss_hot with R at 0.8 and C at 1.2 code 12 boosts 15.47 dB, against 15.26 dB at ss_hot_rclow in the same CI run.
+
+**demux2 ring run without an operating point (mended).** At `ff_rc_high` the demux2 bench stopped in its second ring run, band 31 fine 82, because dynamic gmin, true gmin and source stepping all failed ("The operating point could not be simulated successfully"), so it printed no figure. That run started warm, with the ring held at the last state of band 23 fine 0 (2.908 GHz). Run again alone, the same deck converged by dynamic gmin stepping with the ring held at the bench's cold start or with no ring hold, and the warm deck converged on a header with R and C at 0.8, as at ff_cold. Why stepping fails from that state was not found. A warm ring run whose operating point fails now runs again from the cold start, which the first ring run of every corner uses, and the bench logs the restart. With the change (commit 9b900e9, `signoff sim -j 1 --out build/signoff/crossed_mend/NAME signoff/rx16.toml demux2 --corner CORNER`, with `--at rspread=1.2 --at cspread=1.2` for the crossing, schematic), the bench at `ff_rc_high` restarted that run cold, read 4.1843 GHz there, ran its windows at band 30 fine 82 (4.0026 GHz) and passed from −45.00 to +52.50 ps, a window of 97.5 ps, in 794 CPU s. No ring run restarted at the five locked corners, so they ran the same decks as before the change.
+
+| Corner | Passing offsets | Window | CPU s |
+|---|---|---|---|
+| `ff_rc_high` | −45.00 to +52.50 ps | 97.5 ps | 794 |
+| tt | −45.00 to +45.00 ps | 90.0 ps | 756 |
+| ss_hot | −37.50 to +45.00 ps | 82.5 ps | 739 |
+| ss_hot_rclow | −37.50 to +45.00 ps | 82.5 ps | 722 |
+| ss_cold | −37.50 to +45.00 ps | 82.5 ps | 729 |
+| ff_cold | −45.00 to +52.50 ps | 97.5 ps | 789 |
+
+**No DCO figures at ff_cold with R and C at 1.2 (open).** The DCO bench stopped in its nineteenth run, band 0 fine 255. The first attempt held too few windows, and its continuation from its own last state stopped with "Timestep too small" at 0.174 ns (a step of 1.3e-23 s), naming the bias block's reference node `iref`. Run again alone, the deck stopped at the same instant with KLU and with the sparse solver, and it ran to its stop time of 1.958 ns with a largest step of 10.70 ps in place of 10.75 ps. The failure therefore depends on where the time points fall, as the ff_cold lane's once did (Devices and kit, Time step too small in the ff_cold lane). Before it stopped, the bench read band 31 from 4.041 GHz at fine 0 to 4.519 GHz at fine 255 and band 30 from 3.863 to 4.305 GHz. Its largest fine step there was 461.8 ppm, from fine 254 to 255 at band 30 (330.9 and 226.4 ppm at the carries), and band 31 gave 457.6, 330.2 and 240.6 ppm. The bias block and the DCO stage are being changed, so this run is not mended here.
+
 ## Sign-off cost
 
 **Runs shared between benches.** The model and lane benches took each other's DCO, eq, sampler and eqos decks from a store of finished decks in the sign-off's output folder. Its key was the deck's text with its included files, which left out the co-simulation library and the OSDI model, so a changed build could take an old result, and the sign-off's rules allow no result to pass between benches at all. The store is removed and every bench runs every deck that its figures come from. Without the store, single runs of commit a25fc1d on this machine cost 797 CPU s for the model bench at tt and 1235 and 1259 CPU s for the lane bench at tt and ss_hot, and the whole CI run would have cost about 380 CPU minutes.
