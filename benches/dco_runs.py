@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -317,8 +318,23 @@ def run_deck(environment, folder, code, stop, step, state=None, loaded=False, la
     A deck whose operating point fails with the bias block's guesses runs once
     more without them. The guesses only start the iteration, but with the
     stacked mirrors of the reference chain they have stopped gmin and source
-    stepping after a band change (tt, band 30 fine 255 from band 31).
+    stepping after a band change (tt, band 30 fine 255 from band 31). A deck
+    that ngspice aborts on too small a time step runs once more with half its
+    largest step.
     """
+    try:
+        return guessed_run(environment, folder, code, stop, step, state, loaded, largest, layout, levels, supply_step)
+    except ngspice.SimulationError as error:
+        if not aborted_on_step(folder, error):
+            raise
+        halved = (step if largest is None else float(largest)) / 2
+        print(f"band {code[0]} fine {code[1]}: ngspice aborted on its time step ({error}), running again in "
+              f"steps up to {halved * 1e12:.3g} ps", flush=True)
+    return guessed_run(environment, folder, code, stop, step, state, loaded, halved, layout, levels, supply_step)
+
+
+def guessed_run(environment, folder, code, stop, step, state, loaded, largest, layout, levels, supply_step):
+    """Run one deck, and once more without the bias block's guesses if it fails with them."""
     deck = dco_deck.write_deck(environment, folder, code[0], code[1], stop, step, state, loaded, largest, layout,
                                levels, supply_step)
     try:
@@ -331,6 +347,17 @@ def run_deck(environment, folder, code, stop, step, state=None, loaded=False, la
     deck = dco_deck.write_deck(environment, folder, code[0], code[1], stop, step, state._replace(bias=None), loaded,
                                largest, layout, levels, supply_step)
     return deck, ngspice.run(deck, folder, stop)
+
+
+def aborted_on_step(folder, error):
+    """Return whether the log that error names reports ngspice's abort on too small a time step."""
+    match = re.search(r"\(see (\S+\.log)\)", str(error))
+    if not match:
+        return False
+    log = pathlib.Path(match.group(1))
+    if not log.is_absolute():
+        log = pathlib.Path(folder) / log
+    return log.is_file() and "Timestep too small" in log.read_text(errors="replace")
 
 
 def measured_period(time, columns, expected):

@@ -1863,6 +1863,54 @@ def test_run_deck_drops_the_bias_guesses_once_when_the_operating_point_fails(tmp
         dco_runs.run_deck({"vdd": 0.7}, tmp_path, (20, 63), 1e-9, 1e-12, None)
 
 
+
+def test_run_deck_halves_the_largest_step_once_when_ngspice_aborts_on_its_step(tmp_path, monkeypatch):
+    written = []
+
+    def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
+                   layout=None, levels=None, supply_step=None):
+        written.append(largest_step)
+        return pathlib.Path(folder) / f"deck_{len(written)}.sp"
+
+    def aborting(message):
+        def run(deck, folder, stop=None):
+            log = pathlib.Path(folder) / f"{deck.stem}.log"
+            log.write_text(message if len(written) == 1 else "reached = 1e-9\n")
+            if len(written) == 1:
+                raise ngspice.SimulationError(f"ngspice exited 1 on {deck} (see {log})")
+            return "reached = 1e-9"
+        return run
+
+    monkeypatch.setattr(dco_deck, "write_deck", write_deck)
+    monkeypatch.setattr(ngspice, "run", aborting("doAnalyses: TRAN:  Timestep too small; time = 8.7e-11"))
+    deck, log = dco_runs.run_deck({"vdd": 0.7}, tmp_path, (1, 0), 2e-9, 1e-12, None, largest=10e-12)
+    print(f"largest steps written {written}")
+    assert written == [10e-12, 5e-12] and deck.name == "deck_2.sp" and log == "reached = 1e-9"
+
+    # Without a largest step the tran step is halved
+    written.clear()
+    dco_runs.run_deck({"vdd": 0.7}, tmp_path, (1, 0), 2e-9, 4e-12, None)
+    assert written == [None, 2e-12]
+
+    # Any other failure stands, and so does a second abort
+    written.clear()
+    monkeypatch.setattr(ngspice, "run", aborting("Error: no such vector"))
+    with pytest.raises(ngspice.SimulationError):
+        dco_runs.run_deck({"vdd": 0.7}, tmp_path, (1, 0), 2e-9, 1e-12, None)
+    assert written == [None]
+
+    def always(deck, folder, stop=None):
+        log = pathlib.Path(folder) / f"{deck.stem}.log"
+        log.write_text("Timestep too small")
+        raise ngspice.SimulationError(f"ngspice exited 1 on {deck} (see {log})")
+
+    written.clear()
+    monkeypatch.setattr(ngspice, "run", always)
+    with pytest.raises(ngspice.SimulationError):
+        dco_runs.run_deck({"vdd": 0.7}, tmp_path, (1, 0), 2e-9, 1e-12, None)
+    assert written == [None, 0.5e-12]
+
+
 # Mid-run fine steps
 
 def ring_edges(frequency_of, stop, sequences=8, points=400001):
