@@ -23,9 +23,10 @@ from benches.measure import MeasurementError  # noqa: E402
 # capacitance is least and an LSB moves the frequency most
 FINE_PAIRS = [(63, 64), (127, 128), (254, 255)]
 
-# Mid-run fine steps: the held window ahead of the change, and the run after it
-HELD_WINDOW = 2e-9
-AFTER_CHANGE = 6e-9
+# Mid-run fine steps: the held window ahead of the change, and the run after it. The late
+# window of dco_measure starts 4 ns after the change, so 5 ns leaves it four cycles at 4 GHz.
+HELD_WINDOW = 1e-9
+AFTER_CHANGE = 5e-9
 
 # Stage gain at the ring's balanced operating point, read well below the stage's pole
 GAIN_FREQUENCY = 1e6
@@ -516,9 +517,10 @@ def whole_bench(environment, history, budget):
         for (lower, upper), step in fine_steps(frequency, step_band).items():
             print(f"band {step_band} fine {lower} to {upper}: {step * 1e6:+.1f} ppm", flush=True)
 
-    # Change the code mid-run at every step
+    # Change the code mid-run at the operating band only
+    # Those are the steps the loop makes. Band 31 keeps its static steps in fine_step_ppm.
     started = cpu_seconds()
-    steps = mid_run_steps(environment, environment["dir"], frequency, (band, TOP_BAND), history, budget)
+    steps = mid_run_steps(environment, environment["dir"], frequency, (band,), history, budget)
     wrong = report_steps(steps)
     print(f"mid-run steps: {len(steps)} runs in {cpu_seconds() - started:.0f} CPU s", flush=True)
 

@@ -44,7 +44,9 @@ OFF_SWITCH_CAPACITANCE = 0.054e-15
 CWIRE = 0.15e-15
 
 # Nets inside the clock generator that the codes hold, which the operating point sets
-STATIC_NET = re.compile(r"(?:^|\.)(?:band|fine)\d+_bar$")
+# Nets that a code bit holds: its complement, and the fine drivers' set, clear and pass nets
+STATIC_NET = re.compile(r"(?:^|\.)(?:band|fine)\d+_(?:bar|set|clear|pass)$")
+INVERTED_SUFFIXES = ("_bar", "_clear")
 PLATE_NET = re.compile(r"(?:^|\.)plate_(band|fine)(\d+)_")
 
 
@@ -211,10 +213,10 @@ def plates(cells_text):
             if len(others) != 1:
                 raise MeasurementError(f"{cell} has outputs {outputs}, not a pair")
             gate, model, fins, rail = parts["switch"]
-            field = re.fullmatch(r"(band|fine)(\d+)(_bar)?", gate)
+            field = re.fullmatch(r"(band|fine)(\d+)(_bar|_set|_clear)?", gate)
             if not field:
                 raise MeasurementError(f"the switch of {plate_net} in {cell} has its gate on {gate}")
-            high_when = 0 if field.group(3) else 1
+            high_when = 0 if field.group(3) in INVERTED_SUFFIXES else 1
             on_when = high_when if "nmos" in model.lower() else 1 - high_when
             kind = re.sub(r"_[pn]$", "", plate_net)
             found[prefix + plate_net] = Plate(kind, net_map[output], net_map[others[0]], capacitance, fins,
@@ -519,12 +521,13 @@ def read_state(log_text, code, nodes, bias_nets=()):
 
 
 def static_level(net, code, vdd):
-    """Return the level of a net that a code bit holds through an inverter, such as xdco.xstage0.fine7_bar."""
-    match = re.search(r"(?:^|\.)(band|fine)(\d+)_bar$", net)
+    """Return the level of a net that a code bit holds, such as xdco.xstage0.fine7_bar or fine7_set."""
+    match = re.search(r"(?:^|\.)(band|fine)(\d+)(_bar|_set|_clear|_pass)$", net)
     if not match:
-        raise MeasurementError(f"{net} is not the complement of a code bit")
+        raise MeasurementError(f"{net} is not held by a code bit")
     value = code[0] if match.group(1) == "band" else code[1]
-    return 0.0 if (value >> int(match.group(2))) & 1 else vdd
+    high = bool((value >> int(match.group(2))) & 1) != (match.group(3) in INVERTED_SUFFIXES)
+    return vdd if high else 0.0
 
 
 def guess_lines(guesses):

@@ -67,23 +67,77 @@ Cband0_n outn plate_band0_n {7.6f*cspread}
 Nband0_n plate_band0_n band0 vdd vdd pmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ on-resistance against its capacitor, 0.16 rad at 4 GHz at tt and 0.27 at ss_hot
 Rhold_band0_n plate_band0_n vss {800k*rspread} $ 1.3 uS of loss against the 5 mS load when off
 
-* fine control inverters
-Ninv7_p fine7_bar fine7 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv7_n fine7_bar fine7 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv6_p fine6_bar fine6 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv6_n fine6_bar fine6 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv5_p fine5_bar fine5 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv5_n fine5_bar fine5 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv4_p fine4_bar fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv4_n fine4_bar fine4 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv3_p fine3_bar fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv3_n fine3_bar fine3 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv2_p fine2_bar fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv2_n fine2_bar fine2 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv1_p fine1_bar fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv1_n fine1_bar fine1 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv0_p fine0_bar fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
-Ninv0_n fine0_bar fine0 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ static control
+* fine control drivers
+* Each bit drives its set and clear plates through two stages of equal delay, so that both
+* plates change within 3 ps of each other at every corner. The single inverter on the clear
+* side that they replace lagged the set side by up to 60 ps at ss_hot, and in that time both
+* plates of a bit were off or both were on, which moved the ring's phase at every carry.
+* The set side inverts twice. The clear side passes a pass gate, whose delay stands in for
+* the first inverter's, and inverts once.
+Nfirst7_p fine7_bar fine7 vdd vdd pmos_lvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=5e-7 pdej=5e-7 $ sets the set side's delay to the pass gate's
+Nfirst7_n fine7_bar fine7 vss vss nmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ sets the set side's delay to the pass gate's
+Npass7_p fine7 vss fine7_pass vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ always on, matches the first inverter's delay
+Npass7_n fine7 vdd fine7_pass vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ always on, matches the first inverter's delay
+Nset7_p fine7_set fine7_bar vdd vdd pmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ fanout 9 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nset7_n fine7_set fine7_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ fanout 9 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nclear7_p fine7_clear fine7_pass vdd vdd pmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as the set driver, on the clear plates
+Nclear7_n fine7_clear fine7_pass vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as the set driver, on the clear plates
+Nfirst6_p fine6_bar fine6 vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ sets the set side's delay to the pass gate's
+Nfirst6_n fine6_bar fine6 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ sets the set side's delay to the pass gate's
+Npass6_p fine6 vss fine6_pass vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ always on, matches the first inverter's delay
+Npass6_n fine6 vdd fine6_pass vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Nset6_p fine6_set fine6_bar vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ fanout 9 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nset6_n fine6_set fine6_bar vss vss nmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ fanout 9 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nclear6_p fine6_clear fine6_pass vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ same as the set driver, on the clear plates
+Nclear6_n fine6_clear fine6_pass vss vss nmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ same as the set driver, on the clear plates
+Nfirst5_p fine5_bar fine5 vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ sets the set side's delay to the pass gate's
+Nfirst5_n fine5_bar fine5 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ sets the set side's delay to the pass gate's
+Npass5_p fine5 vss fine5_pass vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Npass5_n fine5 vdd fine5_pass vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Nset5_p fine5_set fine5_bar vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nset5_n fine5_set fine5_bar vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nclear5_p fine5_clear fine5_pass vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ same as the set driver, on the clear plates
+Nclear5_n fine5_clear fine5_pass vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ same as the set driver, on the clear plates
+Nfirst4_p fine4_bar fine4 vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ sets the set side's delay to the pass gate's
+Nfirst4_n fine4_bar fine4 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ sets the set side's delay to the pass gate's
+Npass4_p fine4 vss fine4_pass vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Npass4_n fine4 vdd fine4_pass vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Nset4_p fine4_set fine4_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nset4_n fine4_set fine4_bar vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nclear4_p fine4_clear fine4_pass vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
+Nclear4_n fine4_clear fine4_pass vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
+Nfirst3_p fine3_bar fine3 vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ sets the set side's delay to the pass gate's
+Nfirst3_n fine3_bar fine3 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ sets the set side's delay to the pass gate's
+Npass3_p fine3 vss fine3_pass vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Npass3_n fine3 vdd fine3_pass vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Nset3_p fine3_set fine3_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nset3_n fine3_set fine3_bar vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nclear3_p fine3_clear fine3_pass vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
+Nclear3_n fine3_clear fine3_pass vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
+Nfirst2_p fine2_bar fine2 vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ sets the set side's delay to the pass gate's
+Nfirst2_n fine2_bar fine2 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ sets the set side's delay to the pass gate's
+Npass2_p fine2 vss fine2_pass vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Npass2_n fine2 vdd fine2_pass vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Nset2_p fine2_set fine2_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nset2_n fine2_set fine2_bar vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nclear2_p fine2_clear fine2_pass vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
+Nclear2_n fine2_clear fine2_pass vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
+Nfirst1_p fine1_bar fine1 vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ sets the set side's delay to the pass gate's
+Nfirst1_n fine1_bar fine1 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ sets the set side's delay to the pass gate's
+Npass1_p fine1 vss fine1_pass vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Npass1_n fine1 vdd fine1_pass vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Nset1_p fine1_set fine1_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nset1_n fine1_set fine1_bar vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nclear1_p fine1_clear fine1_pass vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
+Nclear1_n fine1_clear fine1_pass vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
+Nfirst0_p fine0_bar fine0 vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=3e-7 pdej=3e-7 $ sets the set side's delay to the pass gate's
+Nfirst0_n fine0_bar fine0 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ sets the set side's delay to the pass gate's
+Npass0_p fine0 vss fine0_pass vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Npass0_n fine0 vdd fine0_pass vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ always on, matches the first inverter's delay
+Nset0_p fine0_set fine0_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nset0_n fine0_set fine0_bar vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fanout 7 on the switches and pull-ups of its two plates, PMOS as NMOS so the gates cross mid-rail
+Nclear0_p fine0_clear fine0_pass vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
+Nclear0_n fine0_clear fine0_pass vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ same as the set driver, on the clear plates
 
 * fine capacitor pairs
 * Each bit swaps two capacitors that differ by its weight, so the wire load and
@@ -99,132 +153,132 @@ Ninv0_n fine0_bar fine0 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej
 * impedance at 4 GHz (wRC of 7 to 16 over the corners). The off plates of one
 * output add at most 184 uS of loss, 3.7% of the load's conductance.
 Cfine7_clear_p outp plate_fine7_clear_p {32.38f*cspread}
-Nfine7_clear_p plate_fine7_clear_p fine7_bar vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine7_clear_p pull_fine7_clear_p fine7_bar vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine7_clear_p plate_fine7_clear_p fine7_clear vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine7_clear_p pull_fine7_clear_p fine7_clear vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine7_clear_p pull_fine7_clear_p plate_fine7_clear_p {12.4k*rspread} $ 0.4 ns on its plate, 81 uS of loss against the 5 mS load when off
 Cfine7_set_p outp plate_fine7_set_p {24f*cspread}
-Nfine7_set_p plate_fine7_set_p fine7 vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine7_set_p pull_fine7_set_p fine7 vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine7_set_p plate_fine7_set_p fine7_set vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine7_set_p pull_fine7_set_p fine7_set vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine7_set_p pull_fine7_set_p plate_fine7_set_p {16.7k*rspread} $ 0.4 ns on its plate, 60 uS of loss against the 5 mS load when off
 Cfine6_clear_p outp plate_fine6_clear_p {16.2f*cspread}
-Nfine6_clear_p plate_fine6_clear_p fine6_bar vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine6_clear_p pull_fine6_clear_p fine6_bar vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine6_clear_p plate_fine6_clear_p fine6_clear vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine6_clear_p pull_fine6_clear_p fine6_clear vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine6_clear_p pull_fine6_clear_p plate_fine6_clear_p {24.7k*rspread} $ 0.4 ns on its plate, 40 uS of loss against the 5 mS load when off
 Cfine6_set_p outp plate_fine6_set_p {12f*cspread}
-Nfine6_set_p plate_fine6_set_p fine6 vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine6_set_p pull_fine6_set_p fine6 vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine6_set_p plate_fine6_set_p fine6_set vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine6_set_p pull_fine6_set_p fine6_set vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine6_set_p pull_fine6_set_p plate_fine6_set_p {33.3k*rspread} $ 0.4 ns on its plate, 30 uS of loss against the 5 mS load when off
 Cfine5_clear_p outp plate_fine5_clear_p {8.106f*cspread}
-Nfine5_clear_p plate_fine5_clear_p fine5_bar vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine5_clear_p pull_fine5_clear_p fine5_bar vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine5_clear_p plate_fine5_clear_p fine5_clear vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine5_clear_p pull_fine5_clear_p fine5_clear vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine5_clear_p pull_fine5_clear_p plate_fine5_clear_p {49.3k*rspread} $ 0.4 ns on its plate, 20 uS of loss against the 5 mS load when off
 Cfine5_set_p outp plate_fine5_set_p {6f*cspread}
-Nfine5_set_p plate_fine5_set_p fine5 vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine5_set_p pull_fine5_set_p fine5 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine5_set_p plate_fine5_set_p fine5_set vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine5_set_p pull_fine5_set_p fine5_set vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine5_set_p pull_fine5_set_p plate_fine5_set_p {66.7k*rspread} $ 0.4 ns on its plate, 15 uS of loss against the 5 mS load when off
 Cfine4_clear_p outp plate_fine4_clear_p {4.056f*cspread}
-Nfine4_clear_p plate_fine4_clear_p fine4_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine4_clear_p pull_fine4_clear_p fine4_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine4_clear_p plate_fine4_clear_p fine4_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine4_clear_p pull_fine4_clear_p fine4_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine4_clear_p pull_fine4_clear_p plate_fine4_clear_p {98.6k*rspread} $ 0.4 ns on its plate, 10 uS of loss against the 5 mS load when off
 Cfine4_set_p outp plate_fine4_set_p {3f*cspread}
-Nfine4_set_p plate_fine4_set_p fine4 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine4_set_p pull_fine4_set_p fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine4_set_p plate_fine4_set_p fine4_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine4_set_p pull_fine4_set_p fine4_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine4_set_p pull_fine4_set_p plate_fine4_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine3_clear_p outp plate_fine3_clear_p {3.528f*cspread}
-Nfine3_clear_p plate_fine3_clear_p fine3_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine3_clear_p pull_fine3_clear_p fine3_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine3_clear_p plate_fine3_clear_p fine3_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine3_clear_p pull_fine3_clear_p fine3_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine3_clear_p pull_fine3_clear_p plate_fine3_clear_p {113k*rspread} $ 0.4 ns on its plate, 9 uS of loss against the 5 mS load when off
 Cfine3_set_p outp plate_fine3_set_p {3f*cspread}
-Nfine3_set_p plate_fine3_set_p fine3 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine3_set_p pull_fine3_set_p fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine3_set_p plate_fine3_set_p fine3_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine3_set_p pull_fine3_set_p fine3_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine3_set_p pull_fine3_set_p plate_fine3_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine2_clear_p outp plate_fine2_clear_p {3.264f*cspread}
-Nfine2_clear_p plate_fine2_clear_p fine2_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine2_clear_p pull_fine2_clear_p fine2_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine2_clear_p plate_fine2_clear_p fine2_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine2_clear_p pull_fine2_clear_p fine2_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine2_clear_p pull_fine2_clear_p plate_fine2_clear_p {123k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine2_set_p outp plate_fine2_set_p {3f*cspread}
-Nfine2_set_p plate_fine2_set_p fine2 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine2_set_p pull_fine2_set_p fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine2_set_p plate_fine2_set_p fine2_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine2_set_p pull_fine2_set_p fine2_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine2_set_p pull_fine2_set_p plate_fine2_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine1_clear_p outp plate_fine1_clear_p {3.132f*cspread}
-Nfine1_clear_p plate_fine1_clear_p fine1_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine1_clear_p pull_fine1_clear_p fine1_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine1_clear_p plate_fine1_clear_p fine1_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine1_clear_p pull_fine1_clear_p fine1_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine1_clear_p pull_fine1_clear_p plate_fine1_clear_p {128k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine1_set_p outp plate_fine1_set_p {3f*cspread}
-Nfine1_set_p plate_fine1_set_p fine1 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine1_set_p pull_fine1_set_p fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine1_set_p plate_fine1_set_p fine1_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine1_set_p pull_fine1_set_p fine1_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine1_set_p pull_fine1_set_p plate_fine1_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine0_clear_p outp plate_fine0_clear_p {3.066f*cspread}
-Nfine0_clear_p plate_fine0_clear_p fine0_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine0_clear_p pull_fine0_clear_p fine0_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine0_clear_p plate_fine0_clear_p fine0_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine0_clear_p pull_fine0_clear_p fine0_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine0_clear_p pull_fine0_clear_p plate_fine0_clear_p {130k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine0_set_p outp plate_fine0_set_p {3f*cspread}
-Nfine0_set_p plate_fine0_set_p fine0 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine0_set_p pull_fine0_set_p fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine0_set_p plate_fine0_set_p fine0_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine0_set_p pull_fine0_set_p fine0_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine0_set_p pull_fine0_set_p plate_fine0_set_p {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine7_clear_n outn plate_fine7_clear_n {32.38f*cspread}
-Nfine7_clear_n plate_fine7_clear_n fine7_bar vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine7_clear_n pull_fine7_clear_n fine7_bar vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine7_clear_n plate_fine7_clear_n fine7_clear vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine7_clear_n pull_fine7_clear_n fine7_clear vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine7_clear_n pull_fine7_clear_n plate_fine7_clear_n {12.4k*rspread} $ 0.4 ns on its plate, 81 uS of loss against the 5 mS load when off
 Cfine7_set_n outn plate_fine7_set_n {24f*cspread}
-Nfine7_set_n plate_fine7_set_n fine7 vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine7_set_n pull_fine7_set_n fine7 vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine7_set_n plate_fine7_set_n fine7_set vss vss nmos_lvt l=20n nfin=48 asej=48e-15 adej=48e-15 psej=48e-7 pdej=48e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine7_set_n pull_fine7_set_n fine7_set vdd vdd pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine7_set_n pull_fine7_set_n plate_fine7_set_n {16.7k*rspread} $ 0.4 ns on its plate, 60 uS of loss against the 5 mS load when off
 Cfine6_clear_n outn plate_fine6_clear_n {16.2f*cspread}
-Nfine6_clear_n plate_fine6_clear_n fine6_bar vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine6_clear_n pull_fine6_clear_n fine6_bar vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine6_clear_n plate_fine6_clear_n fine6_clear vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine6_clear_n pull_fine6_clear_n fine6_clear vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine6_clear_n pull_fine6_clear_n plate_fine6_clear_n {24.7k*rspread} $ 0.4 ns on its plate, 40 uS of loss against the 5 mS load when off
 Cfine6_set_n outn plate_fine6_set_n {12f*cspread}
-Nfine6_set_n plate_fine6_set_n fine6 vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine6_set_n pull_fine6_set_n fine6 vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine6_set_n plate_fine6_set_n fine6_set vss vss nmos_lvt l=20n nfin=24 asej=24e-15 adej=24e-15 psej=24e-7 pdej=24e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine6_set_n pull_fine6_set_n fine6_set vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=4e-7 pdej=4e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine6_set_n pull_fine6_set_n plate_fine6_set_n {33.3k*rspread} $ 0.4 ns on its plate, 30 uS of loss against the 5 mS load when off
 Cfine5_clear_n outn plate_fine5_clear_n {8.106f*cspread}
-Nfine5_clear_n plate_fine5_clear_n fine5_bar vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine5_clear_n pull_fine5_clear_n fine5_bar vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine5_clear_n plate_fine5_clear_n fine5_clear vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine5_clear_n pull_fine5_clear_n fine5_clear vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine5_clear_n pull_fine5_clear_n plate_fine5_clear_n {49.3k*rspread} $ 0.4 ns on its plate, 20 uS of loss against the 5 mS load when off
 Cfine5_set_n outn plate_fine5_set_n {6f*cspread}
-Nfine5_set_n plate_fine5_set_n fine5 vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine5_set_n pull_fine5_set_n fine5 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine5_set_n plate_fine5_set_n fine5_set vss vss nmos_lvt l=20n nfin=12 asej=12e-15 adej=12e-15 psej=12e-7 pdej=12e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine5_set_n pull_fine5_set_n fine5_set vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=2e-7 pdej=2e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine5_set_n pull_fine5_set_n plate_fine5_set_n {66.7k*rspread} $ 0.4 ns on its plate, 15 uS of loss against the 5 mS load when off
 Cfine4_clear_n outn plate_fine4_clear_n {4.056f*cspread}
-Nfine4_clear_n plate_fine4_clear_n fine4_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine4_clear_n pull_fine4_clear_n fine4_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine4_clear_n plate_fine4_clear_n fine4_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine4_clear_n pull_fine4_clear_n fine4_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine4_clear_n pull_fine4_clear_n plate_fine4_clear_n {98.6k*rspread} $ 0.4 ns on its plate, 10 uS of loss against the 5 mS load when off
 Cfine4_set_n outn plate_fine4_set_n {3f*cspread}
-Nfine4_set_n plate_fine4_set_n fine4 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine4_set_n pull_fine4_set_n fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine4_set_n plate_fine4_set_n fine4_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine4_set_n pull_fine4_set_n fine4_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine4_set_n pull_fine4_set_n plate_fine4_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine3_clear_n outn plate_fine3_clear_n {3.528f*cspread}
-Nfine3_clear_n plate_fine3_clear_n fine3_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine3_clear_n pull_fine3_clear_n fine3_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine3_clear_n plate_fine3_clear_n fine3_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine3_clear_n pull_fine3_clear_n fine3_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine3_clear_n pull_fine3_clear_n plate_fine3_clear_n {113k*rspread} $ 0.4 ns on its plate, 9 uS of loss against the 5 mS load when off
 Cfine3_set_n outn plate_fine3_set_n {3f*cspread}
-Nfine3_set_n plate_fine3_set_n fine3 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine3_set_n pull_fine3_set_n fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine3_set_n plate_fine3_set_n fine3_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine3_set_n pull_fine3_set_n fine3_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine3_set_n pull_fine3_set_n plate_fine3_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine2_clear_n outn plate_fine2_clear_n {3.264f*cspread}
-Nfine2_clear_n plate_fine2_clear_n fine2_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine2_clear_n pull_fine2_clear_n fine2_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine2_clear_n plate_fine2_clear_n fine2_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine2_clear_n pull_fine2_clear_n fine2_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine2_clear_n pull_fine2_clear_n plate_fine2_clear_n {123k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine2_set_n outn plate_fine2_set_n {3f*cspread}
-Nfine2_set_n plate_fine2_set_n fine2 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine2_set_n pull_fine2_set_n fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine2_set_n plate_fine2_set_n fine2_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine2_set_n pull_fine2_set_n fine2_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine2_set_n pull_fine2_set_n plate_fine2_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine1_clear_n outn plate_fine1_clear_n {3.132f*cspread}
-Nfine1_clear_n plate_fine1_clear_n fine1_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine1_clear_n pull_fine1_clear_n fine1_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine1_clear_n plate_fine1_clear_n fine1_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine1_clear_n pull_fine1_clear_n fine1_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine1_clear_n pull_fine1_clear_n plate_fine1_clear_n {128k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine1_set_n outn plate_fine1_set_n {3f*cspread}
-Nfine1_set_n plate_fine1_set_n fine1 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine1_set_n pull_fine1_set_n fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine1_set_n plate_fine1_set_n fine1_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine1_set_n pull_fine1_set_n fine1_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine1_set_n pull_fine1_set_n plate_fine1_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine0_clear_n outn plate_fine0_clear_n {3.066f*cspread}
-Nfine0_clear_n plate_fine0_clear_n fine0_bar vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine0_clear_n pull_fine0_clear_n fine0_bar vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine0_clear_n plate_fine0_clear_n fine0_clear vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine0_clear_n pull_fine0_clear_n fine0_clear vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine0_clear_n pull_fine0_clear_n plate_fine0_clear_n {130k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 Cfine0_set_n outn plate_fine0_set_n {3f*cspread}
-Nfine0_set_n plate_fine0_set_n fine0 vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
-Npull_fine0_set_n pull_fine0_set_n fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
+Nfine0_set_n plate_fine0_set_n fine0_set vss vss nmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=6e-7 pdej=6e-7 $ same as its partner, 0.07 rad at 4 GHz
+Npull_fine0_set_n pull_fine0_set_n fine0_set vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7 $ fins follow the plate, about a tenth of its resistor
 Rpull_fine0_set_n pull_fine0_set_n plate_fine0_set_n {133k*rspread} $ 0.4 ns on its plate, 8 uS of loss against the 5 mS load when off
 
 * wire load
@@ -240,6 +294,30 @@ Cw_fine3_bar fine3_bar vss {cwire}
 Cw_fine2_bar fine2_bar vss {cwire}
 Cw_fine1_bar fine1_bar vss {cwire}
 Cw_fine0_bar fine0_bar vss {cwire}
+Cw_fine7_set fine7_set vss {cwire}
+Cw_fine7_clear fine7_clear vss {cwire}
+Cw_fine7_pass fine7_pass vss {cwire}
+Cw_fine6_set fine6_set vss {cwire}
+Cw_fine6_clear fine6_clear vss {cwire}
+Cw_fine6_pass fine6_pass vss {cwire}
+Cw_fine5_set fine5_set vss {cwire}
+Cw_fine5_clear fine5_clear vss {cwire}
+Cw_fine5_pass fine5_pass vss {cwire}
+Cw_fine4_set fine4_set vss {cwire}
+Cw_fine4_clear fine4_clear vss {cwire}
+Cw_fine4_pass fine4_pass vss {cwire}
+Cw_fine3_set fine3_set vss {cwire}
+Cw_fine3_clear fine3_clear vss {cwire}
+Cw_fine3_pass fine3_pass vss {cwire}
+Cw_fine2_set fine2_set vss {cwire}
+Cw_fine2_clear fine2_clear vss {cwire}
+Cw_fine2_pass fine2_pass vss {cwire}
+Cw_fine1_set fine1_set vss {cwire}
+Cw_fine1_clear fine1_clear vss {cwire}
+Cw_fine1_pass fine1_pass vss {cwire}
+Cw_fine0_set fine0_set vss {cwire}
+Cw_fine0_clear fine0_clear vss {cwire}
+Cw_fine0_pass fine0_pass vss {cwire}
 Cw_plate_band4_p plate_band4_p vss {cwire}
 Cw_plate_band3_p plate_band3_p vss {cwire}
 Cw_plate_band2_p plate_band2_p vss {cwire}

@@ -1415,8 +1415,9 @@ def test_whole_bench_takes_no_supply_or_clock_run(monkeypatch, tmp_path, capsys)
                             "fine_step_early_wrong_sign"}
     assert figures["fine_step_early_wrong_sign"] == 0 and figures["band_4ghz"] == 16
     assert figures["f_min_ghz"] == pytest.approx(2.5 * 1.0013)
-    assert stepped == [(band, before, after) for band in (16, 31) for before, after in dco.step_pairs()]
-    assert "band 31 fine 128 to 127 mid-run: -180.0 ppm within 2 ns, -200.0 ppm after 4 ns, static -200.0 ppm" in output
+    assert stepped == [(16, before, after) for before, after in dco.step_pairs()]
+    assert "band 16 fine 128 to 127 mid-run: -180.0 ppm within 2 ns, -200.0 ppm after 4 ns, static -200.0 ppm" in output
+    assert "band 31 fine 128 to 127 mid-run" not in output
 
 
 def test_clock_scope_takes_the_stage_gain_and_the_loaded_run(monkeypatch, tmp_path, capsys):
@@ -1517,9 +1518,11 @@ def test_deck_from_a_state_and_with_the_lane_step(tmp_path):
     # The code's static nets guess the operating point, and no net is both held and guessed
     guessed = held_values([line.replace(".nodeset", ".ic", 1) for line in text.splitlines()
                            if line.startswith(".nodeset")])
-    assert len(guessed) == 4 * 8 and not set(guessed) & set(held)
+    assert len(guessed) == 4 * 8 * 4 and not set(guessed) & set(held)
     assert guessed["xclk.xdco.xstage2.fine7_bar"] == 0.0 and guessed["xclk.xdco.xstage2.fine6_bar"] == 0.7
     assert guessed["xclk.xdco.xstage2.fine0_bar"] == 0.7
+    assert guessed["xclk.xdco.xstage2.fine7_set"] == 0.7 and guessed["xclk.xdco.xstage2.fine7_clear"] == 0.0
+    assert guessed["xclk.xdco.xstage2.fine6_pass"] == 0.0 and guessed["xclk.xdco.xstage2.fine6_clear"] == 0.7
 
 
 def test_layout_knows_the_static_and_bias_nets(tmp_path):
@@ -1527,7 +1530,8 @@ def test_layout_knows_the_static_and_bias_nets(tmp_path):
     assert layout.bias[:4] == ["iref", "nbias", "pbias", "vcm"]
     assert "xbias.pref" in layout.bias and "xbias.oout" in layout.bias
     assert not set(layout.bias) & dco_deck.RAILS
-    assert len(layout.static) == 4 * 8 and "xdco.xstage3.fine5_bar" in layout.static
+    assert len(layout.static) == 4 * 8 * 4 and "xdco.xstage3.fine5_bar" in layout.static
+    assert {"xdco.xstage3.fine5_set", "xdco.xstage3.fine5_clear", "xdco.xstage3.fine5_pass"} <= set(layout.static)
     assert not set(layout.static) & set(layout.nodes)
 
 
@@ -1535,6 +1539,14 @@ def test_static_levels_and_guesses():
     assert dco_deck.static_level("xdco.xstage0.fine7_bar", (3, 0b10000000), 0.7) == 0.0
     assert dco_deck.static_level("xdco.xstage0.fine6_bar", (3, 0b10000000), 0.7) == 0.7
     assert dco_deck.static_level("band2_bar", (0b00100, 0), 0.665) == 0.0
+    # The fine drivers' set and pass nets follow the bit, the clear net its complement
+    assert dco_deck.static_level("xdco.xstage0.fine7_set", (3, 0b10000000), 0.7) == 0.7
+    assert dco_deck.static_level("xdco.xstage0.fine6_set", (3, 0b10000000), 0.7) == 0.0
+    assert dco_deck.static_level("xdco.xstage0.fine7_pass", (3, 0b10000000), 0.7) == 0.7
+    assert dco_deck.static_level("xdco.xstage0.fine7_clear", (3, 0b10000000), 0.7) == 0.0
+    assert dco_deck.static_level("xdco.xstage0.fine6_clear", (3, 0b10000000), 0.7) == 0.7
+    with pytest.raises(MeasurementError):
+        dco_deck.static_level("xdco.xstage0.fine7_hold", (3, 0), 0.7)
     with pytest.raises(MeasurementError):
         dco_deck.static_level("xdco.xstage0.tail", (3, 0), 0.7)
     layout = dco_deck.RingLayout([], {}, ["xdco.xstage0.fine1_bar"], ["nbias"])
