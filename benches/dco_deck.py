@@ -44,7 +44,6 @@ OFF_SWITCH_CAPACITANCE = 0.054e-15
 CWIRE = 0.15e-15
 
 # Nets inside the clock generator that the codes hold, which the operating point sets
-# Nets that a code bit holds: its complement, and the fine drivers' set, clear and pass nets
 STATIC_NET = re.compile(r"(?:^|\.)(?:band|fine)\d+_(?:bar|set|clear|pass)$")
 INVERTED_SUFFIXES = ("_bar", "_clear")
 PLATE_NET = re.compile(r"(?:^|\.)plate_(band|fine)(\d+)_")
