@@ -160,7 +160,7 @@ The off plates of one output add at most 184 µS to the load's 5 mS, 3.7% at eve
 
 A run's start had to follow the plates, because they now settle within a nanosecond, inside the run. A start that set every off plate afresh from its kind's level read band 31 fine 95 at ss_hot as settled 328 ppm slow, and a fine plate that turned off with no state to give its level was left to the operating point, which put it on vdd without its ripple: band 31 fine 127 and 128 then read as settled 276 and 293 ppm slow, and the largest step as 513 ppm (trial runs at ss_hot on working copies). A fine plate that was off in the start state now keeps its own value, and one that turns off with no level known starts at vdd plus its share of its output's swing. The held frequency of every mid-run run at the five corners then lies within 24 ppm of its table run.
 
-**Mid-run fine steps.** The whole bench changes fine mid-run at every step of `fine_step_ppm`, upward, and at the carries 64 to 63 and 128 to 127 downward too. Each run starts from the settled table run at its first code on the same step, holds it for 2 ns to measure the held frequency, and then switches every differing bit at once in 10 ps, as the lane's bridge drives them. The mean frequency over whole cycles of the eight crossing sequences within 2 ns of the change and from 4 ns to the run's end, 6 ns after the change, are each taken against the held frequency. `fine_step_early_wrong_sign` counts the steps whose first mean has the opposite sign to the static step. The DCO bench runs of commit 6bb3a29 (`signoff sim -j 1 --out build/signoff/final_C signoff/rx16.toml dco --corner C`, schematic) read:
+**Mid-run fine steps.** The whole bench changes fine mid-run at the operating band, at every step of `fine_step_ppm` upward and at the carries 64 to 63 and 128 to 127 downward too, because these are the steps that the loop makes. Band 31 keeps its static steps in `fine_step_ppm`. Each run starts from the settled table run at its first code on the same step, holds it for 1 ns to measure the held frequency, and then switches every differing bit at once in 10 ps, as the lane's bridge drives them. The mean frequency over whole cycles of the eight crossing sequences within 2 ns of the change and from 4 ns to the run's end, 5 ns after the change, are each taken against the held frequency. `fine_step_early_wrong_sign` counts the steps whose first mean has the opposite sign to the static step. The DCO bench runs of commit 6bb3a29 (`signoff sim -j 1 --out build/signoff/final_C signoff/rx16.toml dco --corner C`, schematic), which stepped band 31 as well, with 2 ns held and 6 ns after the change, read:
 
 | Corner | Band | Late step against static (ppm) | Early step (ppm) | Wrong sign | Mid-run CPU s |
 |---|---|---|---|---|---|
@@ -182,7 +182,46 @@ The rows' figures of the same runs, against the CI run of commit 386638b, whose 
 
 The late steps now follow the static steps, where the stage of commit d2825e3 read −1744 to −3730 ppm at the four carries at ss_hot (the same bench on that stage in a working copy), against static steps of ±217 to ±301 ppm. The early steps are positive in both directions, so the count is the downward carries and is not 0 at any corner (next note).
 
-**A phase step at every carry.** Within about 300 ps of a code change the ring's edges move early and then run on at the new frequency. The step is −0.3 to −0.9 ps at 254 to 255, +0.1 to −14 ps at the carries between 63 and 64 and at 127 to 128, and −8 to −39 ps at 128 to 127 (edges 0.5 to 1 ns after the change against the held grid, in the runs above). Over a 2 ns window that reads as +1100 to +11000 ppm at the carries, far above any fine step, so a downward carry reads with the wrong sign. The stage of commit d2825e3 gave −10, −13, −12 and −27 ps at the four carries at ss_hot, so the step comes from the switching itself and not from the plate drive. It grows as the switches change more slowly. At ss_hot, 128 to 127 gave −41 and −62 ps with code edges of 100 ps and 1 ns, against −39 ps at 10 ps, and −23 ps with control inverters of 8 fins in place of 1, whose slow edges switch the clear plates (runs of `dco.step_run` on working copies of commit 6bb3a29). Its cause is not isolated further yet. At 16 Gb/s a step of 39 ps is 0.6 UI, which the loop sees at every carry as a phase error.
+**A phase step at every carry.** Within one cycle of a code change the ring's edges move early and then run on at the new frequency. With the stage of commit 6bb3a29 the step was −0.3 to −0.9 ps at 254 to 255, +0.1 to −14 ps at the carries between 63 and 64 and at 127 to 128, and −8 to −39 ps at 128 to 127 (edges 0.5 to 1 ns after the change against the held grid, in the runs above). Over a 2 ns window a step of 1 ps reads as 500 ppm, against a static step of about 250 ppm, so every carry must move the phase by well under 0.5 ps before a downward carry reads with the right sign. At 16 Gb/s a step of 39 ps is 0.6 UI, which the loop sees at every carry that it dithers across as a phase error.
+
+**Cause of the phase step.** The step was taken apart at ss_hot, band 31, in runs of `dco.step_run` on working copies of commit 5504c69 (schematic). Each figure below is the offset at the change between the straight line through the ring's crossings over the last 0.9 ns before it and the line through those from 0.5 ns after it, averaged over the eight crossing sequences, so the change of frequency does not enter it. The step builds up within 0.3 ns, about one cycle, and then stays.
+
+| Stage | 127 to 128 (ps) | 128 to 127 (ps) | Early steps (ppm) |
+|---|---|---|---|
+| Commit 5504c69 | −12.6 | −39.7 | +5001, +10655 |
+| Each `fineK_bar` from a controlled source that mirrors `fineK`, no skew | −18.7 | −18.6 | +5949, +5590 |
+| As above, and every off fine plate held at vss through its resistor | −18.8 | −19.2 | +2721, +3427 |
+| As in the second row, with code edges of 300 ps | −27.5 | not run | |
+| As in the second row, fine7 alone from 128 to 0 | | −10.1 | |
+| Commit 5504c69, code sources stepped to their own levels | −0.02 | not run | |
+
+The step has two parts. The first is the skew between a bit's plates. The 1-fin inverter takes `fine7_bar` to mid-rail 57 to 70 ps after `fine7` at ss_hot and rises over 190 ps from 10 to 90%, while `fine0_bar` lags by 12.7 to 13.5 ps (one stage driven by code sources, same netlist). At 128 to 127, fine7's set plate turns off with the code and its clear plate turns on about 60 ps later, so both are off and the ring runs fast. The lower bits' set plates turn on at once while their clear plates turn off late, so they are both on for a shorter time. Without the skew, 128 to 127 moves from −39.7 to −18.6 ps, and 127 to 128 from −12.6 to −18.7 ps, where the lower bits' both-off time had partly offset fine7's.
+
+The second part, about −19 ps at a 127 to 128 carry in either direction, remains with simultaneous edges. It does not come from the pull-ups. They drop the outputs' common mode by about 50 mV over the first 125 ps, but the step is the same with every off plate held at vss, where no plate moves by vdd (that stage's static step is 1076 ppm, because an off NMOS with its plate at 0 V conducts on the swing, so it cannot be used). It grows as the edges slow, and it scales with the capacitance that turns on: fine7 alone turns on 32 of the 65 fF (before `cspread`) that turn on at this carry and gives −10.1 ps, and 254 to 255 turns on 3 fF and gives −0.3 to −0.9 ps. An off plate follows its output at 0.88 to 0.95 of its swing (Off fine plates after a code change, above). The switch that closes on it pulls it to ground at whatever point of the cycle its output is, so its capacitor takes that charge from the output at once. At a carry about half of the fine capacitance of every stage does so, the ring leaves the change with its swing disturbed, and at ss_hot its frequency follows its swing (next note).
+
+**Matched fine drivers.** Each bit now drives its set and clear plates through two stages of equal delay. The set side inverts twice. The clear side passes an always-on pass gate, whose delay stands in for the first inverter's, and inverts once. The final drivers have equal PMOS and NMOS fins, so the two gates cross mid-rail, and a fanout of 7 to 9 on the switches and pull-ups of their two plates (6 fins for fine7, 3 for fine6, 2 for fine5 and 1 below). With a 10 ps code edge, the set and clear gates of fine7 and fine0 cross mid-rail within −1.8 to +3.3 ps of each other at ss_hot, tt and ff_cold, and 11 to 21 ps after the code (one stage driven by code sources, commit 7fd634a). The drivers load only the code lines, so the ring's figures stay as they were (table below).
+
+With the drivers the step no longer depends on the direction, but its second part remains, so the bound of 0.5 ps is not met. In the DCO bench of commit 7fd634a at ss_hot (next note), 127 to 128 moves from −12.6 to −25.0 ps and 128 to 127 from −39.7 to −24.6 ps, read with the offset above from the bench's own step runs. The drivers' edges take about 30 ps from 0.1 to 0.55 V at ss_hot, against the controlled sources' 10 ps for the whole swing, and slower edges give a larger step (table above). Three attempts are recorded, and the row stays open:
+
+| Attempt | 128 to 127 at ss_hot, band 31 | Why it falls short |
+|---|---|---|
+| Control inverters of 8 fins (commit 6bb3a29, working copy) | −23 ps | removes most of the skew, not the charge taken by the plates that turn on |
+| Off fine plates held at vss, controlled complements (commit 5504c69, working copy) | −19.2 ps | no plate moves by vdd, but the step stays and the static step grows to 1076 ppm |
+| Matched two-stage drivers (commit 7fd634a) | −24.6 ps | as the first, and the drivers' slower edges add to it |
+
+The next step is to change each stage's plates where its own output crosses its common mode, where an off plate carries no charge from the swing, for example by retiming each stage's fine code to a crossing of the ring. Fewer plates turning on at a carry would also cut the step, but every bit of a swap pair turns one plate on, so this needs a different fine array.
+
+**DCO bench on the matched drivers.** These are the figures of the whole DCO bench at commit 7fd634a (`signoff sim -j 1 --out build/signoff/kick_C signoff/rx16.toml dco --corner C`, schematic). The early steps are those of the operating band's mid-run runs, in the order 63 to 64, 127 to 128, 254 to 255, 64 to 63 and 128 to 127, and the phase steps are read from the same runs as above. The late steps lie within 48 ppm of the static steps.
+
+| Corner | `fine_step_ppm` | `f_min_ghz` | `f_max_ghz` | Band at 4 GHz | Early steps (ppm) | Phase steps (ps) | Wrong sign | Mid-run CPU s | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 436.9 | 2.142 | 5.877 | 23 | +2353, +4460, +533, +1828, +4323 | −6.3, −11.2, −0.5, −6.4, −10.9 | 2 | 137 | 393 |
+| ss_hot | 453.3 | 1.541 | 4.354 | 31 | +4341, +7799, +706, +3377, +7422 | −12.8, −25.0, −0.9, −13.0, −24.6 | 2 | 133 | 381 |
+| ss_hot_rclow | 378.0 | 3.051 | 7.644 | 12 | +3253, +5996, +479, +2731, +5523 | −4.9, −8.9, −0.4, −5.0, −8.8 | 2 | 116 | 442 |
+| ss_cold | 474.5 | 1.545 | 4.449 | 31 | +3306, +7330, +662, +3023, +6922 | −12.9, −24.7, −1.0, −12.9, −24.3 | 2 | 172 | 576 |
+| ff_cold | 396.2 | 3.198 | 8.298 | 10 | +1605, +2566, +345, +1153, +2292 | −2.6, −4.4, −0.2, −2.7, −4.2 | 2 | 158 | 629 |
+
+The static figures lie within 2.1 ppm of the range of the runs of commit 6bb3a29 and the reach within it, so the drivers leave the ring as it was. The count of wrong signs is 2 at every corner, the two downward carries, because only the operating band is stepped. The clock scope at ss_hot_rclow (`make dco-clock DCO_CLOCK_CORNERS=ss_hot_rclow` on commit a967433, whose circuits are those of commit 7fd634a, schematic) gave a stage gain of 1.7828, duty cycles of 48.3 to 48.7%, a loaded phase error of 0.71 ps and a ring swing of 130 mV at band 12 fine 63 in 325 CPU s, as on commit 7ffdccf. The crossed fine bits patch now crosses the set and clear nets of fine7 and fine6 at their switches and pull-ups. Applied to a copy of commit a967433, the fine-steps scope at tt (the fault's own command) read +27121 ppm at 63 to 64 and −51588 ppm at 127 to 128, so `fine_step_ppm` is 51588 ppm and the row fails, in 201 CPU s.
 
 **The ring's frequency follows its swing at ss_hot.** At ss_hot, band 31, a start from fine 254's state at fine 128, where the ring settles 5% smaller, began 1240 ppm slow and recovered by 0.35 a cycle; with the start's differentials scaled by 0.955 it began 240 ppm slow, and the kick crossed zero near 0.943. The frequency moves by about 200 ppm for each percent of swing there. A run now scales the start's ring differentials to the swing expected at its frequency, interpolated in log frequency over the runs so far. Going down in frequency from band 31 keeps each start near; the jumps to the operating band and to band 0 remain the slow runs at ss_hot.
 
@@ -382,6 +421,8 @@ The whole bench of commit 3df44a7 read +6.4, +82.0, −82.6, +89.6 and +9.5 ppm/
 The stage gains are those of the CI run of commit 386638b within 0.001, because at 1 MHz the fine plates' pull-ups carry no current.
 
 The band figures stay in the whole bench. They come from the table sweep, in which only band 0 fine 255, band 1 fine 0 and band 30 fine 255 serve no row, three short runs that also carry the starts down the bands. The mid-run steps cost more than the clock runs saved: the whole bench took 460 CPU s at tt and 328 at ss_hot, against 249 and 230 for the bench of commit d2825e3 with its clock run and stage gain on the same machine, and 328 to 676 CPU s over the five corners, about 41 CPU minutes against 23 in the CI run of commit 386638b. The mid-run runs take 119 to 418 CPU s a corner of it, 10 runs of 8.1 ns where the operating band is not 31 and 5 where it is.
+
+**Mid-run steps at the operating band.** The mid-run runs now step the operating band alone, the five steps that the loop makes, over 1 ns held and 5 ns after the change, 6.1 ns a run. In the runs of commit 7fd634a they took 116 to 172 CPU s a corner (DCO bench on the matched drivers, above), and the whole bench 393 CPU s at tt and 381 at ss_hot. The machine carried other benches then: the table runs and the ends of the range took 256 CPU s at tt and 248 at ss_hot, against 172 and 209 for the same runs of commit 6bb3a29. Scaled by those ratios, the bench costs about 264 CPU s at tt and 321 at ss_hot on the machine of the earlier runs, against 460 and 328 before. At ss_hot band 31 is the operating band, so the bench stepped one band there already, and the shorter runs save little.
 
 ## Sign-off cost
 
