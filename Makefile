@@ -143,6 +143,7 @@ dco-supply: deps
 # Each corner's console goes to a file beside its folder, because two would interleave. A corner with a
 # failed seed prints its figures over the seeds that ran and fails, so the summary gives both.
 CLOCK_MISMATCH_RUN ?= build/signoff/clock_mismatch
+CLOCK_MISMATCH_JOBS ?= 2
 CLOCK_MISMATCH_CORNERS := ss_hot ss_hot_rclow ss_cold
 CLOCK_MISMATCH_SEEDS := 50
 CLOCK_MISMATCH_COMMIT := $(shell git describe --always --dirty)
@@ -182,7 +183,7 @@ clock-mismatch: deps
 	mkdir -p $(CLOCK_MISMATCH_RUN)
 	echo $(CLOCK_MISMATCH_COMMIT) > $(CLOCK_MISMATCH_RUN)/commit
 	@echo "clock-mismatch: $(CLOCK_MISMATCH_SEEDS) seeds at $(CLOCK_MISMATCH_CORNERS), two at a time, about 30 CPU minutes a corner, console in $(CLOCK_MISMATCH_RUN)/CORNER.log"
-	printf '%s\n' $(CLOCK_MISMATCH_CORNERS) | xargs -P 2 -I CORNER sh -c \
+	printf '%s\n' $(CLOCK_MISMATCH_CORNERS) | xargs -P $(CLOCK_MISMATCH_JOBS) -I CORNER sh -c \
 		'echo "clock-mismatch: CORNER started"; \
 		RX16_CLOCK_SEEDS=$(CLOCK_MISMATCH_SEEDS) $(SIGNOFF) sim -j 1 --out $(CLOCK_MISMATCH_RUN)/CORNER $(CONFIG) clock \
 			--corner CORNER > $(CLOCK_MISMATCH_RUN)/CORNER.log 2>&1; \
@@ -274,6 +275,7 @@ ctle-swing-summary:
 # Run the blocks' shortest benches at the crossed corners, two at a time, and judge them against the rows
 # The summary is written even when a bench fails, so that it records why, and the target then fails.
 CROSSED_RUN ?= build/signoff/crossed
+CROSSED_JOBS ?= 2
 CROSSED_COMMIT := $(shell git describe --always --dirty)
 CROSSED_SUMMARY = $(PYTHON) tools/crossed.py summary $(CROSSED_RUN) signoff/rx16.limits.toml $(CONFIG)
 
@@ -282,7 +284,7 @@ crossed: deps
 	mkdir -p $(CROSSED_RUN)
 	echo $(CROSSED_COMMIT) > $(CROSSED_RUN)/commit
 	@echo "crossed: ctle, sampler, dco and demux2 at five crossings, two at a time, about 100 CPU minutes and 50 minutes, console in $(CROSSED_RUN)/CROSSING/BENCH.log"
-	-$(PYTHON) tools/crossed.py run $(CROSSED_RUN) $(CONFIG) --signoff $(SIGNOFF) --jobs 2
+	-$(PYTHON) tools/crossed.py run $(CROSSED_RUN) $(CONFIG) --signoff $(SIGNOFF) --jobs $(CROSSED_JOBS)
 	$(CROSSED_SUMMARY)
 
 # Summarise the last crossed run again, with the commit that it ran on

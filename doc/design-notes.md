@@ -389,6 +389,90 @@ The clock bench (`benches/clock_mismatch.py`) runs the bias block and the clock 
 
 The duty cycle leaves 45 to 55% near 93 mV and the converters stop switching fully near 78 mV, so the ring must keep 100 mV at its worst seed.
 
+**Which devices set the spread.** Single runs of the bench's cold start at ss_hot_rclow, band 12 fine 92, with a threshold offset of +1σ and then −1σ on one device of `xconv0` or `xbuf0` and none elsewhere, give the share of each device (the bench's `run_seed` on the netlists of commit bd6d7d1, schematic). Every device moved clk0's duty cycle from its nominal 48.50% by nearly the same amount in both signs:
+
+| Device | Fins | σ (mV) | Move at +1σ (%) | Move at −1σ (%) |
+|---|---|---|---|---|
+| `xconv0.Npair_p` | 8 | 10.6 | +0.73 | −0.77 |
+| `xconv0.Npair_n` | 8 | 10.6 | −2.00 | +1.88 |
+| `xconv0.Npair_np` | 8 | 10.6 | −0.44 | +0.48 |
+| `xconv0.Npair_nn` | 8 | 10.6 | +1.54 | −1.42 |
+| `xconv0.Nmirror_in` | 8 | 10.6 | −1.01 | +1.00 |
+| `xconv0.Nmirror_out` | 8 | 10.6 | +1.76 | −1.85 |
+| `xconv0.Nmirror_nin` | 8 | 10.6 | +0.71 | −0.68 |
+| `xconv0.Nmirror_nout` | 8 | 10.6 | −1.25 | +1.38 |
+| `xconv0.Nfirst_p` | 2 | 21.2 | −1.42 | +1.41 |
+| `xconv0.Nfirst_n` | 2 | 21.2 | +1.14 | −1.14 |
+| `xconv0.Nfirst_np` | 2 | 21.2 | +0.83 | −0.80 |
+| `xconv0.Nfirst_nn` | 2 | 21.2 | −0.83 | +0.86 |
+| `xconv0.Nlatch_p` | 1 | 30.0 | +0.19 | −0.17 |
+| `xconv0.Nlatch_n` | 1 | 30.0 | −0.55 | +0.52 |
+| `xconv0.Nlatch_np` | 1 | 30.0 | −0.35 | +0.32 |
+| `xconv0.Nlatch_nn` | 1 | 30.0 | +1.03 | −1.00 |
+| `xconv0.Nout_p` | 4 | 15.0 | +0.33 | −0.34 |
+| `xconv0.Nout_n` | 4 | 15.0 | −0.36 | +0.36 |
+| `xconv0.Ntwin_p` and `Ntwin_n` together | 4 | 15.0 | −0.01 | +0.01 |
+| `xbuf0.Npair_p` | 24 | 6.1 | +1.76 | −1.71 |
+| `xbuf0.Npair_n` | 24 | 6.1 | −1.71 | +1.76 |
+| `xbuf0.Ntail` | 137 | 2.6 | +0.20 | −0.17 |
+
+Summed in quadrature, the converter's devices give a σ of 4.4% of duty cycle and the buffer's 2.5%. The amplifiers' pairs and mirrors carry 67% of the converter's variance, the 2-fin first inverters 24% and the latch 8%. The buffer's share is its input pair's offset, which the DC-coupled converter reads as a shift of the crossing on a slope of 0.15 V of swing. A duty cycle within 45 to 55% at the worst of 50 seeds needs a σ near 1.7%. Sizing alone would take about seven times the fins of every converter device and larger pairs in the buffers, which load the ring.
+
+**Self-biased converter (tried, not in the lane).** A `cml2cmos` was tried that couples each buffer output through 20 fF into an inverter whose input a 20 kΩ resistor from its output holds on the inverter's own switching threshold. In it every DC offset ahead of the capacitors, in the buffer and the ring, stops there, and a threshold offset of a first inverter moves its own input's bias with it, so it changes the duty cycle far less. It has no amplifiers or resistor tail. Its cross-coupled latch still averages the two sides' edges, and its output inverter and twin keep their 4 fins, so the samplers see the driver that the sampler bench models. In the same single runs on the new converter (+1σ only, the netlists of commit 313e2e4), each first-inverter device moved clk0 by 0.25 to 0.49%, each latch device by 0.15 to 0.29% and each output device by 0.39%, 1.05% in quadrature. The buffers no longer count, because the converters' offsets alone gave the spread of the whole clock path's within 0.1% (seeds 0 to 4 of the first attempt below). The attempts ran the bench's seeds with the offsets of `RX16_CLOCK_OFFSETS=xclk` at ss_hot_rclow, band 12 fine 92, through the bench's `run_seed` on copies of the netlists with each converter:
+
+| Converter | Seeds | Duty cycle (%) | Phase error (ps) |
+|---|---|---|---|
+| DC-coupled amplifiers, 2-fin first inverters, 1-fin latch (commit bd6d7d1) | 0 to 19 | 28.8 to 63.9, seed 4 lost clk6's edges | 26.8 |
+| self-biased 4-fin first inverters, 2-fin latch | 0 to 4 | 46.3 to 53.6 | 7.4 |
+| self-biased 8-fin first inverters, 4-fin latch | 0 to 15 | 47.8 to 52.5 | 5.1 |
+
+The last is the converter that was carried into the lane. The whole bench's figures before and after follow (`signoff sim -j 1 --out DIR CONFIG clock --corner ss_hot_rclow`, with CONFIG as above, schematic):
+
+| Offsets on | Commit | Seeds | Least swing (mV) | Duty cycle (%) | Phase error (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| every device | 5bcab4f (above) | 0 to 3 | 106.3, seed 3 failed | 34.6 to 64.2 | 26.3 | 224 |
+| every device | 313e2e4 | 0 to 3 | 22.2 | 47.7 to 54.2 | 20.4 | 211 |
+| clock path (`xclk`) | bd6d7d1 | 0 to 19 | 136.0, seed 4 failed | 28.8 to 63.9 | 26.8 | 632 |
+| clock path (`xclk`) | a3f7de4 | 0 to 49 | 136.0 | 47.2 to 52.7 | 6.3 | 1607 |
+
+With the offsets on the clock path alone, the 400 clocks of the 50 seeds have a mean duty cycle of 49.90% and a σ of 1.01%, so the worst lies 2.8σ from 50% and within the 45 to 55% that the requirement sets, with 2.2% to spare. Seed 4, whose clk6 lost its edges before, now gives 48.5 to 50.7%. The bench's operating code is now band 12 fine 88, against fine 92 before. With every offset, seed 3's ring still falls to 22.2 mV through the bias block's offsets (above), and the converters still make clocks of it, 48.2 to 54.2% with a phase error of 20.4 ps. A ring close to stopping therefore no longer shows as a missing clock edge, and only the bench's least swing finds it.
+
+**What the rest of the lane saw.** The self-biased converter draws less current and delays the clocks less. The DCO bench's loaded clock run gives the nominal duty cycle, the phase error, the clock generator's supply current and the delay from a ring crossing to its clock (`signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner C`, schematic, commit bd6d7d1 before and 313e2e4 after):
+
+| Corner | Top of the reach (GHz) | Fine step (ppm) | Duty cycle (%) | Phase error (ps) | Clock supply (mA) | Ring to clock (ps) |
+|---|---|---|---|---|---|---|
+| tt | 5.777 (5.772) | 417.8 (416.8) | 50.0 to 50.4 (50.1 to 50.5) | 0.60 (0.61) | 10.92 (13.15) | 26.2 (35.5) |
+| ss_hot | 4.2787 (4.2765) | 443.6 (431.6) | 49.8 to 50.2 (50.2 to 50.5) | 0.69 (0.70) | 10.30 (11.56) | 35.5 (42.2) |
+| ss_hot_rclow | 7.524 (7.520) | 374.2 (374.8) | 49.7 to 50.1 (48.5 to 48.9) | 0.71 (0.70) | 10.89 (13.38) | 34.0 (65.5) |
+| ss_cold | 4.366 (4.364) | 432.7 (439.2) | 50.0 to 50.4 (50.3 to 50.6) | 0.65 (0.61) | 10.22 (11.38) | 32.4 (37.7) |
+| ff_cold | 8.171 (8.161) | 409.5 (416.1) | 50.2 to 50.5 (50.0 to 50.4) | 0.58 (0.54) | 11.54 (15.63) | 16.8 (34.2) |
+
+The figures before the change are in brackets. At ss_hot and ss_hot_rclow they come from runs of commit bd6d7d1, and at the other corners from the CI run of commit 386638b, whose figures at ss_hot and ss_hot_rclow are the same to the last digit. The fine steps moved by −6.6 to +12.0 ppm, within the wobble of about 35 ppm that each step carries (DCO fine step, above), and every step stays under 500 ppm. The buffers' input pairs are unchanged, and the reach at ss_hot rose by 0.05% to 4.2787 GHz.
+
+**Start-up, demux2, samplers and energy.** The operating point sets every coupling capacitor, so the converter needs no start-up of its own beyond the resistor's settling as the ring's first swings arrive. From the bench's cold start at ss_hot_rclow, every cycle of clk0, clk2, clk4 and clk6 from 0.55 ns on lay within 0.2% of its settled duty cycle (the bench's nominal deck at band 12 fine 92 on the circuit of commit 313e2e4, read cycle by cycle). The demux2 bench's clock path and window runs read as follows (`signoff sim -j 1 --out DIR signoff/rx16.toml demux2 --corner C`, schematic):
+
+| Corner | Commit | Window (ps) | `clk0` to `clk2g` (ps) | Duty cycle (%) | Phase error (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | bd6d7d1 | 90.0 | 42.26 | 50.07 to 50.40 | 0.59 | 734 |
+| tt | 313e2e4 | 97.5 | 42.28 | 50.03 to 50.37 | 0.61 | 678 |
+| ss_hot_rclow | 313e2e4 | 82.5 | 56.59 | 49.78 to 50.14 | 0.73 | 650 |
+
+The output inverter and its twin, which set the sampler clock's edges, keep their 4 fins, and the sampler bench clocks its decision decks from an inverter of the same size, so its decision delay cannot move and the bench was not run. Under the lane's loads at ss_hot_rclow, clk0's 20 to 80% rise went from 24.5 to 26.1 ps and its fall from 18.4 to 19.0 ps, because `amp_bar` now swings from 0.03 to 0.62 V and not from rail to rail (the bench's nominal run before and after, crossings interpolated on its 6.3 ps step). The clock generator draws 1.2 to 4.1 mA less at the five corners (table above), because the amplifiers' resistor tail is gone. At tt that is 2.23 mA, or 0.10 pJ/bit at 0.7 V and 16 Gb/s.
+
+**Lane clock run refused at tt.** With the self-biased converter, the lane bench at tt did not run its lane deck, so it gave no errors, eye or energy: its clock run at band 23 fine 124 read 3.99953 GHz, and its last window of the data clocks lay −386 ppm from the one before, beyond the 100 ppm that a clock run allows (`signoff sim -j 1 --out DIR signoff/rx16.toml lane --corner tt` at commit 321dd21, 550 CPU s, schematic). The model's figures moved against the CI run of commit 386638b: boost code 10 against 8, lock phase +0.240 against +0.200 UI, eye at the lock phase 351.6 against 367.0 mV, eye width 0.617 against 0.672 UI and BER estimate −309 against −388, with the worst lock time at 38.0 µs in both. The eq pulse deck's clocks moved with the converter (below), which can account for part of that. In that run the data clocks' periods started 12 ps apart and took about 1.5 ns to settle, because each converter's input starts from the coupling charge that the operating point left with the ring held at its start. The same deck with other converters gave these drifts:
+
+| Converter in the lane's clock run | Drift of the last window (ppm) | Data clock period at the end (ps) |
+|---|---|---|
+| DC-coupled amplifiers (commit bd6d7d1) | +60.4 | 250.2 |
+| self-biased, 20 kΩ | −386.0 | 250.0 |
+| self-biased, 12 kΩ | −94.4 | 249.85 |
+| self-biased, 8 kΩ | −144.7 | 249.65 |
+| self-biased, 5 kΩ | −168.2 | 249.45 |
+
+At ss_hot_rclow the same bench ran its clock run with +16 ppm of drift and compared 127 bits with no errors, with an eye of 252.9 mV and 0.661 UI, 0.658 pJ/bit and the model's eye 2.4% from the lane's, against 225.9 mV, 0.66 UI, 0.762 pJ/bit and 0.6% in the CI run of commit 386638b (656 CPU s, commit 65813df). With a smaller resistor the clocks' own delay settles within two periods, but the ring then runs 0.2 to 0.3% faster than with the old converter and its period still creeps by 0.03 to 0.05 ps a nanosecond to the end of the 4 ns run, which the DCO bench's longer settling does not see. The cause of that creep was not found, so `cml2cmos` keeps its DC-coupled amplifiers, and the clock bench's duty rows stay open with these attempts (`signoff/pending`). The lane's clock run must start the coupling capacitors from their settled charge, and the creep must be found, before the self-biased converter can stand in the lane.
+
+**The eq pulse deck's clock delay.** The eq pulse deck places each data clock from `CLOCK_PATH_DELAY`, 32 ps from a ring crossing to the clock pin at tt. On the bench's 0.4 V sines at tt, clk0 now follows its ring crossing by 22.3 ps, against 31.4 ps before (the deck of `blocks.eq_deck` at code 12 on 40 bits, run at commits bd6d7d1 and 313e2e4 with the ring nodes written out). The deck holds every phase low until the clocks start, which leaves each coupling capacitor charged to a buffer output at its rail. The first ring rise after the hold then gives no clock edge, and the next four come 15.8, 19.7, 21.4 and 22.0 ps after their ring crossings, with duty cycles of 53.8 to 50.4%. The fit reads bits from eight UI, two clock periods, after the clocks start, so its data clocks decide about 9 ps earlier than the deck intends, and the clocks of its first periods up to 6.5 ps earlier still. With the self-biased converter `CLOCK_PATH_DELAY` would be 22 ps, and a lead of four clock periods before the fit would let the converters settle.
+
 ## Supply rejection and analog margins
 
 Figures here are from the schematic, from `signoff sim -j 1 --out DIR signoff/rx16.toml BENCH --corner C` on the netlists of the commit named, or from operating-point and short transient decks cut from those runs where a note says so.
