@@ -160,6 +160,18 @@ With `RX16_DCO_SCOPE=supply` the bench finds its own operating code (the band se
 
 Every bench feeds `iref` from `reference_source` in `benches/__init__.py`: 20 µA at the corner's own supply, in parallel with the least output resistance that the reference source must have, 5 MΩ, so the current moves by the supply's move over 5 MΩ. The bench runs hold the source's level at the corner's supply, also in the supply runs.
 
+## Clock bench
+
+The clock bench (`benches/clock_mismatch.py`) runs the bias block and the clock path (ring, eight clock buffers and eight converters) with a threshold offset on every device, drawn for each instance from its own seeded generator with σ = 30 mV/√fins. It finds the corner's operating code as the DCO bench's supply scope does, then starts the nominal circuit and each seed cold at that code with the lane's loads on every clock, lets it settle for 12 cycles and measures the last of two windows of 2 cycles. A seed whose ring stops or whose clock stops switching fails the bench. CI runs 4 seeds at ss_hot_rclow, where the ring swings least, and `make clock-mismatch` runs 50 seeds at ss_hot, ss_hot_rclow and ss_cold and writes the worst seed of each corner with the commit to `build/signoff/clock_mismatch/summary.txt`. `RX16_CLOCK_SEEDS` sets the count, and `RX16_CLOCK_OFFSETS` keeps the offsets of the listed instance paths alone (for example `xclk.xconv`).
+
+| Figure | Meaning |
+|---|---|
+| `seeds` | seeds run (row `clock_seeds`, at least 4) |
+| `swing_mv_min`, `swing_ratio_min` | least differential swing of any ring stage at the worst seed, and over the nominal swing (row `clock_swing`, at least 100 mV, above the 93 mV where the nominal clocks leave 45 to 55%) |
+| `duty_pct_min`, `duty_pct_max` | least and greatest duty cycle of the eight clocks at the worst seed (rows `clock_duty_min` and `clock_duty_max`, 45 to 55%) |
+| `phase_error_ps_max` | largest phase error of the eight clocks against an even grid |
+| `frequency_ppm_max` | largest move of a seed's ring from the nominal ring, which the loop takes up with fine |
+
 ## Bias copies bench
 
 The bias copies bench (`benches/bias_copies.py`) runs the operating point of the bias block at the corner with the lane's loads on it: the eq chain with its offset DAC and the sampler bank on `nbias`, `pbias` and `vcm`, as in the ctle bench, and the clock generator's tails on `nclk`. It prints each copy's current against its stated current and the error in %, and `worst_error_pct`, the largest error in magnitude (at most 5% at every corner). The table `COPIES` in the bench states each copy's current once, as a current or as a ratio of the current of the device that it copies, with the reason. The bench costs a few CPU seconds a corner.
