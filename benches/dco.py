@@ -251,9 +251,8 @@ def step_run(environment, folder, band, before, after, history, budget, layout=N
     step, largest = dco_runs.time_steps(dco_runs.BENCH_TIMING, dco_runs.step_period(code, history))
     levels = dco_deck.plate_levels(history, layout.plates)
     number = budget.take()
-    deck = dco_deck.write_deck(environment, folder, band, before, stop, step, start["state"], largest_step=largest,
-                               layout=layout, levels=levels, change=(after, change))
-    ngspice.run(deck, folder, stop)
+    deck, _ = dco_runs.run_deck(environment, folder, code, stop, step, start["state"], largest=largest, layout=layout,
+                                levels=levels, change=(after, change))
     time, columns = dco_measure.read_waveforms(pathlib.Path(folder) / f"{deck.stem}.txt")
     ring = columns[:, PHASES:PHASES + len(RING_NODES)]
     swing = dco_measure.swing_of(time, ring)

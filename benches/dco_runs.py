@@ -312,7 +312,7 @@ def run_code(environment, folder, code, history, budget, loaded=False, timing=BE
 
 
 def run_deck(environment, folder, code, stop, step, state=None, loaded=False, largest=None, layout=None, levels=None,
-             supply_step=None):
+             supply_step=None, change=None):
     """Write and run the deck of one code, and return the deck and its log.
 
     A deck whose operating point fails with the bias block's guesses runs once
@@ -323,20 +323,21 @@ def run_deck(environment, folder, code, stop, step, state=None, loaded=False, la
     largest step.
     """
     try:
-        return guessed_run(environment, folder, code, stop, step, state, loaded, largest, layout, levels, supply_step)
+        return guessed_run(environment, folder, code, stop, step, state, loaded, largest, layout, levels, supply_step,
+                           change)
     except ngspice.SimulationError as error:
         if not aborted_on_step(folder, error):
             raise
         halved = (step if largest is None else float(largest)) / 2
         print(f"band {code[0]} fine {code[1]}: ngspice aborted on its time step ({error}), running again in "
               f"steps up to {halved * 1e12:.3g} ps", flush=True)
-    return guessed_run(environment, folder, code, stop, step, state, loaded, halved, layout, levels, supply_step)
+    return guessed_run(environment, folder, code, stop, step, state, loaded, halved, layout, levels, supply_step, change)
 
 
-def guessed_run(environment, folder, code, stop, step, state, loaded, largest, layout, levels, supply_step):
+def guessed_run(environment, folder, code, stop, step, state, loaded, largest, layout, levels, supply_step, change):
     """Run one deck, and once more without the bias block's guesses if it fails with them."""
     deck = dco_deck.write_deck(environment, folder, code[0], code[1], stop, step, state, loaded, largest, layout,
-                               levels, supply_step)
+                               levels, supply_step, change)
     try:
         return deck, ngspice.run(deck, folder, stop)
     except ngspice.SimulationError as error:
@@ -345,7 +346,7 @@ def guessed_run(environment, folder, code, stop, step, state, loaded, largest, l
         print(f"band {code[0]} fine {code[1]}: no operating point with the bias block's guesses ({error}), "
               f"running again without them", flush=True)
     deck = dco_deck.write_deck(environment, folder, code[0], code[1], stop, step, state._replace(bias=None), loaded,
-                               largest, layout, levels, supply_step)
+                               largest, layout, levels, supply_step, change)
     return deck, ngspice.run(deck, folder, stop)
 
 

@@ -893,7 +893,7 @@ def fake_runs(monkeypatch, frequency_of, residuals=()):
     residuals = [] if residual_of else list(residuals)
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-                   layout=None, levels=None, supply_step=None):
+                   layout=None, levels=None, supply_step=None, change=None):
         decks.append({"code": (band, fine), "stop": stop, "step": step, "largest": largest_step, "state": state,
                       "vdd": environment.get("vdd")})
         return pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.sp"
@@ -1103,7 +1103,7 @@ def drifting_runs(monkeypatch, settled, drift_ppm, time_constant):
     decks = []
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-                   layout=None, levels=None, supply_step=None):
+                   layout=None, levels=None, supply_step=None, change=None):
         decks.append({"code": (band, fine), "stop": stop, "state": state})
         return pathlib.Path(folder) / f"dco_b{band:02d}_f{fine:03d}.sp"
 
@@ -1851,7 +1851,7 @@ def test_run_deck_drops_the_bias_guesses_once_when_the_operating_point_fails(tmp
     written, runs = [], []
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-                   layout=None, levels=None, supply_step=None):
+                   layout=None, levels=None, supply_step=None, change=None):
         written.append(None if state is None else state.bias)
         return pathlib.Path(folder) / f"deck_{len(written)}.sp"
 
@@ -1880,7 +1880,7 @@ def test_run_deck_halves_the_largest_step_once_when_ngspice_aborts_on_its_step(t
     written = []
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-                   layout=None, levels=None, supply_step=None):
+                   layout=None, levels=None, supply_step=None, change=None):
         written.append(largest_step)
         return pathlib.Path(folder) / f"deck_{len(written)}.sp"
 
@@ -2045,7 +2045,7 @@ def test_step_run_holds_the_settled_code_and_changes_it_mid_run(monkeypatch, tmp
     frequency = {}
 
     def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=False, largest_step=None,
-                   layout=None, levels=None, change=None):
+                   layout=None, levels=None, supply_step=None, change=None):
         written.append({"code": (band, fine), "stop": stop, "step": step, "state": state, "change": change})
         frequency["edges"] = ring_edges(stepped_ring(held=4.0e9, step=-300e-6, change=change[1]), stop)
         return pathlib.Path(folder) / "dco_b20_f064_to_f063.sp"
