@@ -629,7 +629,21 @@ Every row holds at every crossing where its bench ran to the end. Two margins ar
 | ss_cold | −37.50 to +45.00 ps | 82.5 ps | 729 |
 | ff_cold | −45.00 to +52.50 ps | 97.5 ps | 789 |
 
-**No DCO figures at ff_cold with R and C at 1.2 (open).** The DCO bench stopped in its nineteenth run, band 0 fine 255. The first attempt held too few windows, and its continuation from its own last state stopped with "Timestep too small" at 0.174 ns (a step of 1.3e-23 s), naming the bias block's reference node `iref`. Run again alone, the deck stopped at the same instant with KLU and with the sparse solver, and it ran to its stop time of 1.958 ns with a largest step of 10.70 ps in place of 10.75 ps. The failure therefore depends on where the time points fall, as the ff_cold lane's once did (Devices and kit, Time step too small in the ff_cold lane). Before it stopped, the bench read band 31 from 4.041 GHz at fine 0 to 4.519 GHz at fine 255 and band 30 from 3.863 to 4.305 GHz. Its largest fine step there was 461.8 ppm, from fine 254 to 255 at band 30 (330.9 and 226.4 ppm at the carries), and band 31 gave 457.6, 330.2 and 240.6 ppm. The bias block and the DCO stage are being changed, so this run is not mended here.
+**No DCO figures at ff_cold with R and C at 1.2 (mended).** On the design of commit d2825e3 the DCO bench stopped in its nineteenth run, band 0 fine 255, with "Timestep too small" at 0.174 ns (a step of 1.3e-23 s) on the bias block's reference node `iref`. Run again alone, the deck stopped at the same instant with KLU and with the sparse solver, and it ran to its stop time with a largest step of 10.70 ps in place of 10.75 ps, so the failure depends on where the time points fall. On the new bias block the same crossing stopped at band 1 fine 0, on the cascode node `pcopy`. A DCO deck that ngspice aborts on its time step now runs once more with half its largest step, and the bench then ran to its end there (commit 368c486 and before it 4fdf5b1).
+
+**Mid-run step without an operating point at ss_cold on 0.735 V (mended).** In the run of commit 4fdf5b1 the DCO bench stopped at `ss_cold_vdd_high` in its mid-run step from fine 64 to 63 at band 31, because gmin and source stepping failed from the bias block's guesses. The mid-run steps wrote and ran their decks themselves, so they missed the fallback of the table runs. They now go through the same deck runner, which runs a deck once more without the bias block's guesses and once more on half its largest step.
+
+**Fine step over 500 ppm at ff_cold with R and C at 1.2 (listed).** With the off fine plates pulled up through switches and matched fine drivers, the plain step from fine 254 to 255 at band 31 reads 501.1 ppm at `ff_rc_high` (commit 4fdf5b1), against 491.3 ppm on the stage with switched pull-ups and the old control inverters, and the bench on the stage of commit d2825e3 stopped before it (above). The ring runs 1.2 to 2.0% faster at a code than with the hold resistors, and the top of band 31 carries the least capacitance. The miss stands in `signoff/pending` (`crossed_fine_step`) with the fine-step plan, whose fix is a ninth fine bit or a proportional path of less than a code.
+
+The run of commit 4fdf5b1, the design of the clock path's changes (the clock reference, the switched fine-plate pull-ups and the matched fine drivers), gave these figures (`make crossed CROSSED_JOBS=4`, schematic). Every DCO run exited 1 because its mid-run steps miss the row `dco_fine_step_early_sign` of the project's own, which stands in `signoff/pending` at the locked corners too.
+
+| Crossing | DCO fine step | DCO reach | Sampler offset | Boost, code 12 and code 0 | demux2 window | CPU s: dco, sampler, demux2, ctle |
+|---|---|---|---|---|---|---|
+| `ss_cold_vdd_high` | stopped (above) | stopped | 4.75 mV | 24.33 and −1.72 dB | 90.0 ps | 540, 145, 1068, 58 |
+| `ff_hot_vdd_low` | 395.7 ppm | 3.14 to 7.97 GHz | 5.25 mV | 19.50 and −1.35 dB | 97.5 ps | 433, 132, 1025, 20 |
+| `ff_rc_high` | 501.1 ppm, missed | 1.59 to 4.61 GHz | 4.25 mV | 29.60 and −1.95 dB | 97.5 ps | 718, 115, 1132, 56 |
+| `ss_hot_r_low_c_high` | 423.1 ppm | 2.12 to 5.86 GHz | 5.25 mV | 15.45 and −1.63 dB | 82.5 ps | 502, 151, 1001, 28 |
+| `ss_hot_r_high_c_low` | 405.3 ppm | 2.24 to 5.75 GHz | 5.25 mV | 19.25 and −1.22 dB | 82.5 ps | 418, 144, 1005, 48 |
 
 ## Sign-off cost
 
