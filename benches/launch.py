@@ -15,8 +15,10 @@ from model import link, tx  # noqa: E402
 
 TARGET = 4e9
 RESET_RELEASE = 0.5e-9
-# A clock run settles within about 0.6 ns of its start and then needs two windows of six DCO periods
-CLOCK_RUN = 4.0e-9
+# A clock run needs two windows of six DCO periods after the ring has settled. The clock reference's
+# decoupling settles over a few ns from the operating point: at tt the last two windows of a 4 ns run
+# lay 115 ppm apart, of a 5 ns run 31 ppm and of a 6 ns run 7.6 ppm.
+CLOCK_RUN = 6.0e-9
 CLOCK_ATTEMPTS = 4
 CLOCK_TOLERANCE = 2.0
 # A clock run counts only when its last two windows agree, as a DCO point does. A window holds six

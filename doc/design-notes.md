@@ -592,6 +592,8 @@ The bias copies bench read a worst error of 4.8, 14.7, 14.5, 13.3 and 3.9% at tt
 
 **nbias copy outside 5%.** The bias copies bench finds `nbias` 13 to 15% below `pref` at ss_hot, ss_hot_rclow and ss_cold and 5% below at tt. The 4-fin PMOS copy that feeds it runs with about 0.2 V across it, against 0.3 V or more across its diode. This is not mended here, because a mended copy would raise every eq tail by up to 15% at the slow corners and move the eq.
 
+**Lane clock runs refused after the clock reference (mended).** In the CI run of commit 59eb9bf the lane bench refused its clock run at tt, ss_hot and ss_cold, so those lanes printed `nan` rows: the last two windows of six DCO periods lay +115, +119 and +161 ppm apart, against the 100 ppm that a clock run allows. The clock run starts the ring from its settled nodes and everything else from the operating point, and the new reference's decoupling (2 pF on `nclk`, 6 pF on the PMOS gates) settles over a few nanoseconds once the ring swings. The tt clock deck of that run, run on to 10 ns, read 115.2 ppm between the last windows at 4 ns, 31.2 at 5 ns, 7.6 at 6 ns and 2.8 at 10 ns (schematic), so a clock run now lasts 6 ns.
+
 ## Crossed corners
 
 The five locked corners move process, supply, temperature and the passives together. `make crossed` runs the shortest bench of each block (`ctle`, `sampler`, `dco` and `demux2`) once at each of five crossings that the specification's ranges allow, with `signoff sim -j 1 signoff/rx16.toml BENCH --corner CORNER --at NAME=VALUE`, two benches at a time. It runs outside CI.
