@@ -633,7 +633,7 @@ Every row holds at every crossing where its bench ran to the end. Two margins ar
 
 **No DCO figures at ff_cold with R and C at 1.2 (mended).** On the design of commit d2825e3 the DCO bench stopped in its nineteenth run, band 0 fine 255, with "Timestep too small" at 0.174 ns (a step of 1.3e-23 s) on the bias block's reference node `iref`. Run again alone, the deck stopped at the same instant with KLU and with the sparse solver, and it ran to its stop time with a largest step of 10.70 ps in place of 10.75 ps, so the failure depends on where the time points fall. On the new bias block the same crossing stopped at band 1 fine 0, on the cascode node `pcopy`. A DCO deck that ngspice aborts on its time step now runs once more with half its largest step, and the bench then ran to its end there (commit 368c486 and before it 4fdf5b1).
 
-**Mid-run step without an operating point at ss_cold on 0.735 V (mended).** In the run of commit 4fdf5b1 the DCO bench stopped at `ss_cold_vdd_high` in its mid-run step from fine 64 to 63 at band 31, because gmin and source stepping failed from the bias block's guesses. The mid-run steps wrote and ran their decks themselves, so they missed the fallback of the table runs. They now go through the same deck runner, which runs a deck once more without the bias block's guesses and once more on half its largest step.
+**Mid-run step without an operating point at ss_cold on 0.735 V (mended).** In the run of commit 4fdf5b1 the DCO bench stopped at `ss_cold_vdd_high` in its mid-run step from fine 64 to 63 at band 31, because gmin and source stepping failed from the bias block's guesses. The mid-run steps wrote and ran their decks themselves, so they missed the fallback of the table runs. They now go through the same deck runner, which runs a deck once more without the bias block's guesses and once more on half its largest step. Run again on commit 368c486 (`signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner ss_cold --at vdd=0.735`, 604 CPU s, schematic), the bench fell back twice, at fine 63 and fine 64 of band 31, and ran to its end with a largest fine step of 476.1 ppm and a reach of 1.547 to 4.473 GHz.
 
 **Fine step over 500 ppm at ff_cold with R and C at 1.2 (listed).** With the off fine plates pulled up through switches and matched fine drivers, the plain step from fine 254 to 255 at band 31 reads 501.1 ppm at `ff_rc_high` (commit 4fdf5b1), against 491.3 ppm on the stage with switched pull-ups and the old control inverters, and the bench on the stage of commit d2825e3 stopped before it (above). The ring runs 1.2 to 2.0% faster at a code than with the hold resistors, and the top of band 31 carries the least capacitance. The miss stands in `signoff/pending` (`crossed_fine_step`) with the fine-step plan, whose fix is a ninth fine bit or a proportional path of less than a code.
 
@@ -641,7 +641,7 @@ The run of commit 4fdf5b1, the design of the clock path's changes (the clock ref
 
 | Crossing | DCO fine step | DCO reach | Sampler offset | Boost, code 12 and code 0 | demux2 window | CPU s: dco, sampler, demux2, ctle |
 |---|---|---|---|---|---|---|
-| `ss_cold_vdd_high` | stopped (above) | stopped | 4.75 mV | 24.33 and −1.72 dB | 90.0 ps | 540, 145, 1068, 58 |
+| `ss_cold_vdd_high` | stopped (above), 476.1 ppm on commit 368c486 | 1.55 to 4.47 GHz on commit 368c486 | 4.75 mV | 24.33 and −1.72 dB | 90.0 ps | 540, 145, 1068, 58 |
 | `ff_hot_vdd_low` | 395.7 ppm | 3.14 to 7.97 GHz | 5.25 mV | 19.50 and −1.35 dB | 97.5 ps | 433, 132, 1025, 20 |
 | `ff_rc_high` | 501.1 ppm, missed | 1.59 to 4.61 GHz | 4.25 mV | 29.60 and −1.95 dB | 97.5 ps | 718, 115, 1132, 56 |
 | `ss_hot_r_low_c_high` | 423.1 ppm | 2.12 to 5.86 GHz | 5.25 mV | 15.45 and −1.63 dB | 82.5 ps | 502, 151, 1001, 28 |
