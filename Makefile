@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/rx16.toml
 
-.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot margin-plot training-plot launch-shift dco-supply dco-clock clock-mismatch clock-mismatch-summary ctle-swing ctle-swing-summary crossed crossed-summary record loop-gains clean
+.PHONY: all deps cosim test pytest signoff lane lane-long lane-long-summary logic ctle sampler dco demux2 calibration eye-plot margin-plot training-plot launch-shift dco-supply dco-clock dco-steps clock-mismatch clock-mismatch-summary ctle-swing ctle-swing-summary crossed crossed-summary record loop-gains clean
 
 all: cosim
 
@@ -227,6 +227,40 @@ dco-clock: deps
 		done; \
 	done; \
 	echo "dco-clock: summary in $$summary"; \
+	cat $$summary; \
+	test $$failed -eq 0
+
+# Run the DCO bench's mid-run fine steps at the five corners, two at a time, and summarise them
+# No row binds them until the carries keep their sign, so CI leaves them out. signoff sim exits 1 on
+# the scope, which leaves the bench's rows unmeasured, so each corner is judged by its own figures.
+DCO_STEPS_RUN ?= build/signoff/dco_steps
+DCO_STEPS_CORNERS := tt ss_hot ss_hot_rclow ss_cold ff_cold
+DCO_STEPS_COMMIT := $(shell git describe --always --dirty)
+DCO_STEPS_FIGURES := band_4ghz fine_step_ppm fine_step_early_wrong_sign cpu_s
+
+dco-steps: deps
+	rm -rf $(DCO_STEPS_RUN)
+	mkdir -p $(DCO_STEPS_RUN)
+	@echo "dco-steps: DCO steps scope at $(DCO_STEPS_CORNERS), two at a time, console in $(DCO_STEPS_RUN)/CORNER.log"
+	printf '%s\n' $(DCO_STEPS_CORNERS) | xargs -P 2 -I CORNER sh -c \
+		'echo "dco-steps: CORNER started"; \
+		RX16_DCO_SCOPE=steps $(SIGNOFF) sim -j 1 --out $(DCO_STEPS_RUN)/CORNER $(CONFIG) dco --corner CORNER \
+			> $(DCO_STEPS_RUN)/CORNER.log 2>&1; \
+		echo $$? > $(DCO_STEPS_RUN)/CORNER.status; \
+		echo "dco-steps: CORNER ended with exit $$(cat $(DCO_STEPS_RUN)/CORNER.status)"'
+	@summary=$(DCO_STEPS_RUN)/summary.txt; failed=0; \
+	echo "DCO mid-run fine steps (RX16_DCO_SCOPE=steps), commit $(DCO_STEPS_COMMIT), schematic" > $$summary; \
+	for corner in $(DCO_STEPS_CORNERS); do \
+		log=$(DCO_STEPS_RUN)/$$corner/spec/dco/$$corner/command.log; \
+		if ! test -f $$log; then echo "$$corner failed: $$log is missing" >> $$summary; failed=1; continue; fi; \
+		failure=$$(grep -m 1 '^dco bench failed' $$log); \
+		if test -n "$$failure"; then echo "$$corner: $$failure" >> $$summary; failed=1; fi; \
+		for name in $(DCO_STEPS_FIGURES); do \
+			if line=$$(grep -m 1 "^$$name = " $$log); then echo "$$corner $$line" >> $$summary; \
+			else echo "$$corner failed: no $$name in $$log" >> $$summary; failed=1; fi; \
+		done; \
+	done; \
+	echo "dco-steps: summary in $$summary"; \
 	cat $$summary; \
 	test $$failed -eq 0
 

@@ -42,7 +42,8 @@ SCOPE_VARIABLE = "RX16_DCO_SCOPE"
 FINE_STEP_SCOPE = "fine-steps"
 SUPPLY_SCOPE = "supply"
 CLOCK_SCOPE = "clock"
-SCOPES = (FINE_STEP_SCOPE, SUPPLY_SCOPE, CLOCK_SCOPE)
+STEPS_SCOPE = "steps"
+SCOPES = (FINE_STEP_SCOPE, SUPPLY_SCOPE, CLOCK_SCOPE, STEPS_SCOPE)
 
 # Supply sensitivity: two runs at the operating code, this far either side of the corner's supply
 SUPPLY_STEP = 5e-3
@@ -555,8 +556,8 @@ def fine_step_bench(environment, history, budget):
     return fine_step_figures(frequency, ends)
 
 
-def whole_bench(environment, history, budget):
-    """Run the whole bench and return its figures."""
+def whole_bench(environment, history, budget, mid_run=False):
+    """Run the whole bench and return its figures, with the mid-run fine steps when mid_run is set."""
     band, frequency = sweep(environment, environment["dir"], history, budget)
 
     # Report every fine step
@@ -566,14 +567,17 @@ def whole_bench(environment, history, budget):
 
     # Change the code mid-run at the operating band only
     # Those are the steps the loop makes. Band 31 keeps its static steps in fine_step_ppm.
-    started = cpu_seconds()
-    steps = mid_run_steps(environment, environment["dir"], frequency, (band,), history, budget)
-    wrong = report_steps(steps)
-    print(f"mid-run steps: {len(steps)} runs in {cpu_seconds() - started:.0f} CPU s", flush=True)
+    wrong = None
+    if mid_run:
+        started = cpu_seconds()
+        steps = mid_run_steps(environment, environment["dir"], frequency, (band,), history, budget)
+        wrong = report_steps(steps)
+        print(f"mid-run steps: {len(steps)} runs in {cpu_seconds() - started:.0f} CPU s", flush=True)
 
     references = range_ends(environment, history, budget)
     figures = table_figures(history, band, references)
-    figures["fine_step_early_wrong_sign"] = wrong
+    if mid_run:
+        figures["fine_step_early_wrong_sign"] = wrong
     return figures
 
 
@@ -664,6 +668,8 @@ def main():
             figures = supply_bench(environment, history, budget)
         elif scope == CLOCK_SCOPE:
             figures = clock_bench(environment, history, budget)
+        elif scope == STEPS_SCOPE:
+            figures = whole_bench(environment, history, budget, mid_run=True)
         else:
             figures = whole_bench(environment, history, budget)
     except (ngspice.SimulationError, MeasurementError, OSError) as error:

@@ -322,22 +322,22 @@ The findings R36 to R46 of this review belong to the clock path, the eq chain an
      - One 7-fin reference diode (σ 11.3 mV, about 17% of every tail per σ) set the ring, cross-coupled and clock-buffer tails. At ss_hot_rclow, band 11 fine 132, from a cold start, the ring swung 146 mV with 48.5% clocks, 77 mV and falling at 1σ on that diode, and stopped at 2σ.
      - fails on silicon
      - The clock path's tails mirror ``nclk``, a 100-fin diode at the old density (255 to 271 µA), fed from the 20 µA input through cascoded, degenerated mirrors of many fins at a low density, about 2.8% of the tails' current per σ in all. The clock bench runs the bias block and clock path with a threshold offset on every device (30 mV/√fins), from a cold start at the operating code with the lane's loads.
-     - The clock bench at ss_hot_rclow inside CI (rows ``clock_duty_min``, ``clock_duty_max``, ``clock_swing``, ``clock_seeds``), and ``make clock-mismatch`` with 50 seeds at the three slow corners (design notes, "Clock path mismatch").
+     - The clock bench at ss_hot_rclow inside CI (rows ``clock_duty_min``, ``clock_duty_max``, ``clock_swing``, ``clock_seeds``), and ``make clock-mismatch`` with 50 seeds at the three slow corners. With the offsets on the bias block alone, four seeds at ss_hot_rclow kept 119.6 mV of swing (0.80 of nominal) and 47.6 to 49.1% duty. With every offset (commit 4fdf5b1) the least swing was 105.3, 286.8 and 298.6 mV at ss_hot_rclow, ss_hot and ss_cold over the seeds that ran, but the converters' own mismatch spreads the duty to 24.2 to 72.4% at ss_hot_rclow, so the duty rows stay open in ``signoff/pending`` with their attempts (design notes, "Clock path mismatch").
    * - R37
      - The off fine plates were held by 2 to 16 MΩ, so a plate that turned off started at 0 V and its NMOS conducted on the negative swing for tens of ns. At ss_hot band 31, fine 95 to 96 ran −964 ppm after 4 ns where the static step is +243 ppm.
      - loop on the wrong gain
      - Every off fine plate is pulled to vdd by a PMOS switch on its NMOS switch's gate, in series with a resistor of 0.4 ns over its capacitance, so it settles in well under a nanosecond and draws nothing while on. The DCO bench changes the code mid-run at the operating band and prints each step within 2 ns and after 4 ns beside the static one.
-     - The DCO bench's mid-run steps at every corner (row ``dco_fine_step_early_sign``) and ``tests/test_dco.py`` (a ring that runs the wrong way at first, a known step of either sign).
+     - The DCO bench's mid-run steps at every corner (row ``dco_fine_step_early_sign``) and ``tests/test_dco.py`` (a ring that runs the wrong way at first, a known step of either sign). After 4 ns every step has its static sign; within 2 ns the two 127/128 carries still read the wrong sign at every corner, because the ring's edges jump early by up to 25 ps at a carry, so the row stays open with three recorded attempts.
    * - R39
      - The benches fed ``iref`` from an ideal 20 µA source, so the ring's supply figure held only for an ideal reference (+136 ppm/mV at ss_cold through a 1:1 8-fin PMOS mirror on vdd).
      - a budget on an ideal part
      - The IP needs a reference of 5 MΩ or more output resistance, stated in the README. Every bench feeds ``iref`` through ``reference_source``, 20 µA at the corner's supply in parallel with 5 MΩ. At 0.6 MΩ the reference would move by 83 ppm/mV and ss_hot_rclow would have no margin left.
-     - ``make dco-supply`` at the five corners through that source (design notes, "Clock reference").
+     - ``make dco-supply`` at the five corners through that source: −19.7, +62.0, −96.6, +73.3 and −12.4 ppm/mV at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold (commit 4fdf5b1, schematic).
    * - R40
      - About 46 fF of tail gate-drain capacitance hung on the undecoupled reference line, so a 10 mV supply step in 50 ps moved the ring's phase by −3.4 ps in 3 ns at tt and −7.1 ps at ss_cold.
      - margin
      - The clock reference diode carries 2 pF to vss, the PMOS mirror's gates 6 pF to vdd, and the steal 200 fF from vdd with a supply-sensing pair, so the bias slows the ring after a step as much as the ring itself runs ahead.
-     - The DCO bench's supply scope steps vdd by 10 mV in 50 ps at the operating code and prints the phase moved 6.5 ns later (``supply_step_phase_ps``, ``make dco-supply``), and ``tests/test_dco.py`` (a known phase step of either sign).
+     - The DCO bench's supply scope steps vdd by 10 mV in 50 ps at the operating code and prints the phase moved 6.5 ns later (``supply_step_phase_ps``, ``make dco-supply``): +0.64, −4.09, +5.15, −4.54 and −0.01 ps at the five corners (commit 4fdf5b1, schematic), and ``tests/test_dco.py`` (a known phase step of either sign).
    * - R56
      - 100 fins at 20 µA would copy a tenth of the ring's tail current, and tails 14 times larger would put 1.3 pF on a 1.9 kΩ diode.
      - the ring stops

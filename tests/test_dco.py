@@ -1416,7 +1416,7 @@ def test_whole_bench_takes_no_supply_or_clock_run(monkeypatch, tmp_path, capsys)
     monkeypatch.setattr(dco, "range_ends", range_ends)
     monkeypatch.setattr(dco_runs, "simulate", lambda *args, **kwargs: pytest.fail("the whole bench ran a clock run"))
     monkeypatch.setattr(dco, "supply_runs", lambda *args: pytest.fail("the whole bench moved the supply"))
-    figures = dco.whole_bench({"dir": tmp_path, "vdd": 0.7}, [], dco_runs.RunBudget())
+    figures = dco.whole_bench({"dir": tmp_path, "vdd": 0.7}, [], dco_runs.RunBudget(), mid_run=True)
     output = capsys.readouterr().out
     print(output, figures)
     assert set(figures) == {"fine_step_ppm", "f_min_ghz", "f_max_ghz", "band_4ghz", "band_step_pct", "band_overlap",
@@ -1426,6 +1426,14 @@ def test_whole_bench_takes_no_supply_or_clock_run(monkeypatch, tmp_path, capsys)
     assert stepped == [(16, before, after) for before, after in dco.step_pairs()]
     assert "band 16 fine 128 to 127 mid-run: -180.0 ppm within 2 ns, -200.0 ppm after 4 ns, static -200.0 ppm" in output
     assert "band 31 fine 128 to 127 mid-run" not in output
+
+
+def test_whole_bench_without_the_steps_scope_runs_no_mid_run_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(dco, "sweep", fake_sweep)
+    monkeypatch.setattr(dco, "step_run", lambda *args, **kwargs: pytest.fail("the whole bench stepped mid-run"))
+    monkeypatch.setattr(dco, "range_ends", lambda *args, **kwargs: [{"band": 0, "fine": 0, "frequency": 2.5e9}])
+    figures = dco.whole_bench({"dir": tmp_path, "vdd": 0.7}, [], dco_runs.RunBudget())
+    assert "fine_step_early_wrong_sign" not in figures and figures["band_4ghz"] == 16
 
 
 def test_clock_scope_takes_the_stage_gain_and_the_loaded_run(monkeypatch, tmp_path, capsys):

@@ -140,11 +140,11 @@ The DCO bench runs the ring with the lane's bias block, the clock buffers and co
 | `fine_step_ppm` | largest of the carries 63 to 64 and 127 to 128 and the plain step 254 to 255, at the band that holds 4 GHz and at band 31 (row `dco_fine_step`, at most 500 ppm) |
 | `f_min_ghz`, `f_max_ghz` | band 0 at fine 0 and band 31 at fine 255 (rows `dco_reach_low` and `dco_reach_high`) |
 | `band_step_pct`, `band_overlap` | largest step at fine 0 from band 0 to 1, 30 to 31 and the band that holds 4 GHz to the next, and the least fine range of those lower bands over their step, from the table runs |
-| `fine_step_early_wrong_sign` | count of mid-run fine steps whose mean within 2 ns of the change has the opposite sign to the static step |
+| `fine_step_early_wrong_sign` | with `RX16_DCO_SCOPE=steps`, count of mid-run fine steps whose mean within 2 ns of the change has the opposite sign to the static step |
 
 The model's DCO points come from the same runs. The operating band's points take the lane's own 3 ps largest time step, so that the model's table is the ring that the lane runs, and the anchor bands 0, 16 and 31, which only shape the table away from the target, take one window on a fortieth of the expected period, which reads them 1400 to 2700 ppm slow. When the target code of the operating band lies outside the middle half of the fine range, the logic's frequency acquisition steps one band toward the middle and searches fine again, so the table then runs that band at fine 0, 255 and its own target code on the lane's step, and the model trains there on measured points.
 
-The bench then changes fine mid-run at the operating band, the band that holds 4 GHz, at every step of `fine_step_ppm` upward, and at the carries 64 to 63 and 128 to 127 downward too, because these are the steps that the loop makes. Band 31 keeps its static steps in `fine_step_ppm` and is not stepped mid-run. Each run starts from the settled table run at the first code, holds it for 1 ns to measure the held frequency, and then switches every differing bit at once in 10 ps, as the lane's bridge does. It prints the mean frequency within 2 ns of the change and from 4 ns to the end of the run, 5 ns after the change, each against the held frequency and beside the static step, and the CPU time of these runs.
+With `RX16_DCO_SCOPE=steps` (`make dco-steps`, outside CI, because no row can bind the steps until the carries keep their sign) the bench also changes fine mid-run at the operating band, the band that holds 4 GHz, at every step of `fine_step_ppm` upward, and at the carries 64 to 63 and 128 to 127 downward too, because these are the steps that the loop makes. Band 31 keeps its static steps in `fine_step_ppm` and is not stepped mid-run. Each run starts from the settled table run at the first code, holds it for 1 ns to measure the held frequency, and then switches every differing bit at once in 10 ps, as the lane's bridge does. It prints the mean frequency within 2 ns of the change and from 4 ns to the end of the run, 5 ns after the change, each against the held frequency and beside the static step, and the CPU time of these runs.
 
 With `RX16_DCO_SCOPE=clock` the bench runs the table, then `stage_gain`, the least differential gain of one stage at 1 MHz with the next stage and two clock buffers as its load, at the code nearest 4 GHz and at both ends of the range, and the loaded clock run at that code against an unloaded run on its step. It prints `duty_pct_min`, `duty_pct_max` and `phase_error_ps` of the eight sampler clocks, `loaded_ring_ppm`, the ring's move when the lane's loads are added, `supply_ma` and `ring_to_clk_ps`. No row binds them, so CI does not run the scope. `make dco-clock` runs it at the five corners, two at a time, and writes the commit and each corner's figures to `build/signoff/dco_clock/summary.txt`.
 
