@@ -16,6 +16,8 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
+The last whole CI run, of commit c343f12 (clean clone, `CI=true`, an empty home), ended in SIGNOFF FAIL. Its five lanes compared 127 bits with no errors, with eyes of 394.0, 264.9, 242.4, 413.3 and 376.4 mV at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold (schematic), but two items failed outside the pending list: `model_agreement` read 40.6% at ss_cold, where the model's fitted pulses at code 12 superpose to 416.3 mV against 542.8 mV in the run of commit 386638b (design notes, Clock reference, "Model eye at ss_cold"), and the crossed-fine-bits fault's clean run failed, because the DCO bench then carried a row of the project's own that its fine-steps scope does not print. The mid-run steps have since moved to `make dco-steps`. The lanes' rings ran +71, +902, +840, +486 and +846 ppm from the bit rate over the compared bits. `doc/margins.png` shows the margin of every binding row at every corner of that run, and `doc/eye_ss_hot_rclow.png` the eye of its ss_hot_rclow lane, the least eye of the five, beside `doc/eye_tt.png`. The table below is still that of the last green run.
+
 The figures below come from the whole CI run of commit 386638b (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and a copy of the shared folder beside it), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. The supply sensitivity comes from the DCO bench's supply scope, which runs outside CI. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
