@@ -25,12 +25,12 @@ REFERENCE_CURRENT = 20e-6
 REFERENCE_OHMS = 5e6
 
 
-def reference_source(corner_vdd, supply="vdd", node="iref"):
-    """Return the lines of the reference source: REFERENCE_CURRENT from supply into node at corner_vdd.
+def reference_source(supply="vdd", node="iref"):
+    """Return the lines of the reference source: REFERENCE_CURRENT from supply into node, in parallel
+    with REFERENCE_OHMS, the Norton model of a source of that output resistance.
 
-    The current moves by the supply's move from corner_vdd over REFERENCE_OHMS,
-    as a real source of that output resistance would, whatever node does.
+    The current moves by the supply's move over REFERENCE_OHMS, and the resistor carries about
+    50 nA beside the 20 uA, a quarter of a percent, at the 0.25 V from vdd to iref.
     """
     return [f"Iref {supply} {node} {REFERENCE_CURRENT:g}",
-            f"Vref_level ref_level 0 {corner_vdd:.6g}",
-            f"Gref {supply} {node} {supply} ref_level {1 / REFERENCE_OHMS:.6g}"]
+            f"Rref {supply} {node} {REFERENCE_OHMS:g}"]

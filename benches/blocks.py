@@ -8,7 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import lane_deck, measure, ngspice, reference_source  # noqa: E402
+from benches import OPERATING_POINT_CONTROL, OPERATING_POINT_OPTIONS, lane_deck, measure, ngspice, reference_source  # noqa: E402
 from model import bitlink, boost, link, tx  # noqa: E402
 
 UI = link.UI
@@ -107,7 +107,7 @@ def eq_deck(env, code, bits, launch, stop, wrdata):
     lines = [f"Eq chain at boost {code}", f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT / 'circuits' / 'eq_chain.sp'}", f".include {lane_deck.CHANNEL}", "",
              "* Bench transmitter and channel", *source, "xchannel txp txn padp padn channel", "",
-             "* Front end", f"Vdd vdd 0 {vdd:.4g}", *reference_source(vdd), "xbias iref nclk nbias pbias vcm vdd 0 bias",
+             "* Front end", f"Vdd vdd 0 {vdd:.4g}", *reference_source(), "xbias iref nclk nbias pbias vcm vdd 0 bias",
              "Vcal cal 0 0",
              "xeq padp padn eqp eqn vcm cal nbias pbias lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0",
              "+ eqos5 eqos4 eqos3 eqos2 eqos1 eqos0 vdd 0 eq_chain"]
@@ -126,7 +126,8 @@ def eq_deck(env, code, bits, launch, stop, wrdata):
               for phase in range(PHASES)]
     probes = "v(eqp) v(eqn) v(xeq.eq0p) v(xeq.eq0n) v(clk0)"
     lines += ["",
-              ".options minbreak=1e-15", ".control", "set num_threads=1", "option klu", f"tran 1p {stop:.4g} 0 {TMAX}",
+              ".options minbreak=1e-15", *OPERATING_POINT_OPTIONS, ".control", "set num_threads=1", "option klu",
+              *OPERATING_POINT_CONTROL, f"tran 1p {stop:.4g} 0 {TMAX}",
               "let last = time[length(time) - 1]", "echo \"reached = $&last\"",
               f"linearize {probes}", f"wrdata {wrdata} {probes}", ".endc", ".end", ""]
     return "\n".join(lines), centres

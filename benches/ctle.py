@@ -160,7 +160,7 @@ def deck_body(env, code, stimulus, eqos=0, cal=0):
         "",
         "* supply and reference",
         "vdd vdd 0 {vdd}",
-        *reference_source(env["vdd"]),
+        *reference_source(),
         "xbias iref nclk nbias pbias vcm vdd 0 bias",
         f"vcal cal 0 {{{cal}*vdd}}",
         "",

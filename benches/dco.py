@@ -320,7 +320,7 @@ def stage_gain_deck(environment, folder, codes, guesses=None):
         "Vss vss 0 0",
         "",
         "* bias from the lane's reference current",
-        *reference_source(environment.get("corner_vdd", vdd)),
+        *reference_source(),
         BIAS_INSTANCE,
     ]
     control = []
@@ -461,7 +461,7 @@ def supply_runs(environment, folder, code, history, budget):
     pairs = []
     for sign in (-1, 1):
         vdd = environment["vdd"] + sign * SUPPLY_STEP
-        shifted = dict(environment, vdd=vdd, corner_vdd=environment["vdd"])
+        shifted = dict(environment, vdd=vdd)
         supply_folder = pathlib.Path(folder) / f"supply_{vdd * 1e3:.0f}mv"
         result = dco_runs.simulate(shifted, supply_folder, [code], history=list(history), budget=budget,
                                    residual=RESIDUAL_PPM, allowance=SUPPLY_CYCLES)[0]

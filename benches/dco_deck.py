@@ -662,7 +662,7 @@ def write_deck(environment, folder, band, fine, stop, step, state=None, loaded=F
         "Vss vss 0 0",
         "",
         "* bias from the lane's reference current",
-        *reference_source(environment.get("corner_vdd", vdd)),
+        *reference_source(),
         BIAS_INSTANCE,
         "",
         "* codes",

@@ -365,7 +365,7 @@ def clock_generator_lines(code, vdd, ring_state=None):
     bands = " ".join(f"band{bit}" for bit in reversed(range(dco_deck.BAND_BITS)))
     fines = " ".join(f"fine{bit}" for bit in reversed(range(dco_deck.FINE_BITS)))
     clocks = " ".join(f"clk{phase}" for phase in reversed(range(PHASES)))
-    return ["* bias from the lane's reference current", *reference_source(vdd), BIAS_INSTANCE, "",
+    return ["* bias from the lane's reference current", *reference_source(), BIAS_INSTANCE, "",
             "* ring code", *dco_deck.control_sources(band, fine, vdd), "",
             "* clock generator", f"{CLOCK_INSTANCE} {CLOCK_BIAS} {bands} {fines} {clocks} vdd vss clockgen", "",
             "* ring start", *dco_deck.ring_ic(f"{CLOCK_INSTANCE}.xdco", vdd, ring_state)]
@@ -555,7 +555,7 @@ def clock_path_deck(env, folder):
     lines += [f".include {ROOT / 'circuits' / f'{cell}.sp'}" for cell in missing]
 
     # Supplies and bias
-    lines += ["", f"Vdd vdd vss {env['vdd']:.4g}", "Vss vss 0 0", *reference_source(env["vdd"]), BIAS_INSTANCE, ""]
+    lines += ["", f"Vdd vdd vss {env['vdd']:.4g}", "Vss vss 0 0", *reference_source(), BIAS_INSTANCE, ""]
 
     # Ring phases 45 degrees apart
     lines.append("* ring phases")

@@ -152,7 +152,7 @@ def deck(header, cells, codes, launch, bits, stop, ic_lines, vdd, release=0.5e-9
     lines = [title, f".include {header}", f".include {cells}"]
     lines += [f".include {path}" for path in (*levels, CHANNEL)]
     lines += ["", "* Bench transmitter and channel", *source, "xchannel txp txn padp padn channel",
-              "", "* Receiver", afe_instance(), f"Vdd vdd 0 {vdd:.4g}", *reference_source(vdd),
+              "", "* Receiver", afe_instance(), f"Vdd vdd 0 {vdd:.4g}", *reference_source(),
               "* The divider and demux supply rises after the operating point.",
               f"Vddd vddd 0 pwl(0 0 {DIGITAL_RAMP * 1e12:.0f}p {vdd:.4g})", "",
               *logic_lines(codes, library, release, vdd), "", *ic_lines, *latch_ic(vdd), *options, "",

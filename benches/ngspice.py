@@ -7,6 +7,10 @@ import subprocess
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# ngspice's note when gmin and source stepping have failed and a pseudo-transient takes over the
+# operating point. In the eq deck at ss_cold it left the pads 155 mV off their operating point, and
+# the eq input's common mode 140 mV high, decaying with the coupling's 50 ns.
+TRANSIENT_OPERATING_POINT = "Transient op started"
 
 
 class SimulationError(RuntimeError):
@@ -78,6 +82,10 @@ def check_run(returncode, deck, folder, stop_time):
     for pattern in ("Error:", "error on line", "simulation aborted", "Timestep too small", "doAnalyses: "):
         if pattern in text:
             raise SimulationError(f"ngspice reported '{pattern.strip()}' on {deck} (see {log})")
+    if TRANSIENT_OPERATING_POINT in text:
+        raise SimulationError(f"{deck} found its operating point only by ngspice's transient fallback, which "
+                              f"does not settle the slow nets, so its transient starts off the operating point "
+                              f"(see {log})")
     if stop_time is not None:
         reached = figures(text).get("reached")
         if reached is None or reached < stop_time * (1 - 1e-3):

@@ -9,6 +9,7 @@ import pytest
 from benches import ctle
 from benches import blocks, lane_deck, measure
 from model import tx
+from tests.deck_checks import check_operating_point
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ENVIRONMENT = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
@@ -108,8 +109,7 @@ def test_pulse_deck_has_no_source_inside_the_front_end():
         words = line.split()
         if not words or words[0][0] not in "VvIiEeGgFfHhBb":
             continue
-        # Pass the reference source's output resistance, a bench source like Iref
-        assert words[0][0] in "VvIi" or words[0] == "Gref", line
+        assert words[0][0] in "VvIi", line
         assert not any(re.fullmatch(r"clk\d|buf\d[pn]|ring\d[pn]|eq[pn]|nbias|pbias|vcm", net)
                        for net in words[1:3]), line
     for phase in range(8):
@@ -344,3 +344,8 @@ def test_boost_search_fails_on_a_failed_deck(monkeypatch):
     monkeypatch.setattr(blocks, "eq_pulse", eq_pulse)
     with pytest.raises(measure.MeasurementError):
         blocks.boost_search({}, "unused")
+
+
+def test_the_pulse_deck_refuses_the_transient_operating_point():
+    print("the eq pulse deck shunts its nodes and switches off ngspice's transient fallback, as the lane deck does")
+    check_operating_point(pulse_deck()[0])

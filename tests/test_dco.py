@@ -1513,7 +1513,7 @@ def test_deck_holds_ring_bias_and_operating_point(tmp_path):
     assert text.count(".ic v(xclk.o") == dco_deck.PHASES // 2
     assert "xbias iref nclk nbias pbias vcm vdd vss bias" in text
     assert "Iref vdd iref 2e-05" in text
-    assert "Gref vdd iref vdd ref_level 2e-07" in text
+    assert "Rref vdd iref 5e+06" in text
     assert "Ndiode" not in text
     assert sum(int(line.split("m=")[1]) for line in text.splitlines() if line.startswith("Nload")) >= 8 * 5
     assert "tran 2.5e-12 3e-09 0 2.5e-12" in text
@@ -1841,15 +1841,15 @@ def test_step_phase_refuses_missing_or_garbled_input(case):
         dco_measure.step_phase(sequences, step_time, frequency, delay, least=1 if case == "order" else 8)
 
 
-def test_supply_step_deck_ramps_ring_and_bias_and_holds_the_reference_level(tmp_path):
-    environment = dict(real_environment(tmp_path), corner_vdd=0.7)
+def test_supply_step_deck_ramps_ring_and_bias_and_feeds_the_reference_from_vdd(tmp_path):
+    environment = real_environment(tmp_path)
     deck = dco_deck.write_deck(environment, tmp_path, 16, 128, 12e-9, 2.5e-12, supply_step=(4e-9, 0.01))
     lines = deck.read_text().splitlines()
-    print("supply lines:", [line for line in lines if line.startswith(("Vdd", "Vclock", "Vref_level"))])
+    print("supply lines:", [line for line in lines if line.startswith(("Vdd", "Vclock", "Iref", "Rref"))])
     assert deck.name == "dco_b16_f128_step.sp"
     assert "Vdd vdd vss pwl(0 0.7 4e-09 0.7 4.05e-09 0.71)" in lines
     assert "Vclock vclock vss pwl(0 0.7 4e-09 0.7 4.05e-09 0.71)" in lines
-    assert "Vref_level ref_level 0 0.7" in lines
+    assert ["Iref vdd iref 2e-05", "Rref vdd iref 5e+06"] == [line for line in lines if line.startswith(("Iref", "Rref"))]
     with pytest.raises(MeasurementError):
         dco_deck.supply_level(0.7, (0.0, 0.01))
     assert dco_deck.supply_level(0.7) == "0.7"

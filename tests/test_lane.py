@@ -62,9 +62,6 @@ def test_deck_has_no_behavioural_element_but_the_logic(library):
     netlist = text.split(".control")[0]
     for line in netlist.splitlines()[1:]:
         word = line.split()[0] if line.split() else ""
-        # Pass the reference source's output resistance, a bench source like Iref
-        if word == "Gref":
-            continue
         assert not word[:1].lower() in ("b", "e", "g", "f", "h", "s", "w"), line
         if word[:1].lower() == "a":
             assert word in ("Abridge_in", "Alogic", "Abridge_out") or word.startswith("Ahold_"), line

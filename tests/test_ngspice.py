@@ -96,3 +96,23 @@ def test_a_nonzero_exit_fails(deck, monkeypatch):
     monkeypatch.setattr(ngspice, "simulate", fake_simulator([], "reached = 1e-09\n", code=1))
     with pytest.raises(ngspice.SimulationError, match="exited 1"):
         ngspice.run(deck, deck.parent, stop_time=1e-9)
+
+
+# Logs as ngspice 45 prints an operating point found by gmin stepping and by the transient fallback
+GMIN_LOG = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nreached = 1e-09\n")
+FALLBACK_LOG = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                "Note: Starting source stepping\nWarning: source stepping failed\n"
+                "Note: Transient op started\nNote: Transient op finished successfully\nreached = 1e-09\n")
+
+
+def test_an_operating_point_from_gmin_stepping_runs(deck, monkeypatch):
+    monkeypatch.setattr(ngspice, "simulate", fake_simulator([], GMIN_LOG))
+    assert "reached" in ngspice.run(deck, deck.parent, stop_time=1e-9)
+
+
+def test_an_operating_point_from_the_transient_fallback_fails(deck, monkeypatch):
+    print("a transient that starts from the pseudo-transient's state is refused, though ngspice calls it a success")
+    monkeypatch.setattr(ngspice, "simulate", fake_simulator([], FALLBACK_LOG))
+    with pytest.raises(ngspice.SimulationError, match="transient fallback"):
+        ngspice.run(deck, deck.parent, stop_time=1e-9)

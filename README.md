@@ -160,7 +160,7 @@ With `RX16_DCO_SCOPE=supply` the bench finds its own operating code (the band se
 | `supply_ppm_per_mv` | move of the ring for a millivolt against the mean of the two frequencies, positive when the ring runs faster on the higher supply (at most 100 ppm/mV at every corner) |
 | `supply_step_phase_ps` | phase of the ring 6.5 ns after the 10 mV step against the held ring, negative when the ring has run ahead (at most 6.5 ps either way at every corner) |
 
-Every bench feeds `iref` from `reference_source` in `benches/__init__.py`: 20 µA at the corner's own supply, in parallel with the least output resistance that the reference source must have, 5 MΩ, so the current moves by the supply's move over 5 MΩ. The bench runs hold the source's level at the corner's supply, also in the supply runs.
+Every bench feeds `iref` from `reference_source` in `benches/__init__.py`: a 20 µA source from vdd in parallel with the least output resistance that the reference source must have, 5 MΩ, the Norton model of a real source. The current moves by the supply's move over 5 MΩ, and the resistor adds about 50 nA, a quarter of a percent, at the 0.25 V or more from vdd to `iref`.
 
 ## Clock bench
 

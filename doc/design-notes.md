@@ -555,7 +555,7 @@ The clock path's tails mirror `nclk`, a 100-fin diode in the bias block at the d
 
 The chain's error is about 2.8% per σ at 30 mV/√fins, against 17% for the 7-fin diode. `iref` sits 0.26 V below vdd at ss_cold and further at every other corner. Each cascode holds its copy's drain where its diode's drain sits, so the ratio holds as vdd moves. `Cpup` (6 pF from the PMOS gates to vdd) and `Csteal` (200 fF from vdd to the steal diode) set the response to a supply step. The block draws about 0.65 mA more than before from vdd.
 
-The reference source must have an output resistance of 5 MΩ or more. Every bench models it with `reference_source` as 20 µA at the corner's supply in parallel with 5 MΩ, so the current moves by 10 ppm/mV of supply. At 0.6 MΩ it would move by 83 ppm/mV, which raised the ring's figure at ss_hot by about 10 ppm/mV.
+The reference source must have an output resistance of 5 MΩ or more. Every bench models it with `reference_source` as 20 µA in parallel with 5 MΩ from vdd, so the current moves by 10 ppm/mV of supply. Until commit 7485642 the benches held the source's level at the corner's supply with a voltage-controlled current source, which moved the same 10 ppm/mV and left out the resistor's 50 nA; the Norton model has no controlled source in the lane deck. At 0.6 MΩ it would move by 83 ppm/mV, which raised the ring's figure at ss_hot by about 10 ppm/mV.
 
 `make dco-supply` at commit 94dbd1f (schematic):
 
