@@ -594,7 +594,7 @@ The bias copies bench read a worst error of 4.8, 14.7, 14.5, 13.3 and 3.9% at tt
 
 **Lane clock runs refused after the clock reference (mended).** In the CI run of commit 59eb9bf the lane bench refused its clock run at tt, ss_hot and ss_cold, so those lanes printed `nan` rows: the last two windows of six DCO periods lay +115, +119 and +161 ppm apart, against the 100 ppm that a clock run allows. The clock run starts the ring from its settled nodes and everything else from the operating point, and the new reference's decoupling (2 pF on `nclk`, 6 pF on the PMOS gates) settles over a few nanoseconds once the ring swings. The tt clock deck of that run, run on to 10 ns, read 115.2 ppm between the last windows at 4 ns, 31.2 at 5 ns, 7.6 at 6 ns and 2.8 at 10 ns (schematic), so a clock run now lasts 6 ns.
 
-**Model eye at ss_cold (open).** In the CI run of commit c343f12 `model_agreement` read 40.6% at ss_cold, against 2.5% in the run of commit 386638b: the lane's eye rose from 381.3 to 413.3 mV, and the model's eye at the lane's instants fell from 371.6 to 245.6 mV. The model's fitted pulses at code 12 superpose to 416.3 mV against 542.8 mV, and at code 10 to 395.2 against 514.2 mV, so the model trained at boost 8. ss_hot moved by under 1%. The eq pulse deck's output at ss_cold, code 12, differs from that of the earlier run by 33 mV rms over its bits, with the same mean common mode and clock edges within 0.2 ps, so the deck's wave changed little and the fit changed much. Fitted again offline from the two runs' waves, the pulse at its best phase has a main cursor of 349.3 mV against 368.1 mV and first and second post-cursors of −23.4 and −50.9 mV against −16.4 and −33.8 mV, so the chain now leaves a longer negative tail at ss_cold. The cause was not found. The clock reference is the only change in that deck's circuit, and at ss_cold its input sits 0.26 V below vdd, so the chain's cascodes have the least room there.
+**Model eye at ss_cold (mended).** In the CI run of commit c343f12 `model_agreement` read 40.6% at ss_cold, against 2.5% in the run of commit 386638b: the lane's eye rose from 381.3 to 413.3 mV, and the model's eye at the lane's instants fell from 371.6 to 245.6 mV, because the eq pulse deck's eye at code 12 fell from 449.9 to 282.1 mV and the model trained at boost 8. The eq pulse deck had no `rshunt` and kept ngspice's transient fallback for its operating point. With the new clock reference in the deck, dynamic gmin, true gmin and source stepping all failed at ss_cold, and the fallback's pseudo-transient ended with the pads at 0.195 V against their operating point of 0.350 V. The transient started from there, so the eq input's common mode rose by 96 mV in the first 50 ps and 143 mV by 1 ns, and was still 132 mV high 10 ns later, on the 50 ns of the input coupling, and the first eq cell worked the whole pattern off its common mode. No other corner and no other deck of that CI run took the fallback. The eq pulse deck now shunts every node with 10 GΩ and switches the fallback off, as every other deck with an operating point does, and its operating point converges by dynamic gmin stepping at every corner and code in about 1.3 s (the fifteen pulse decks of that CI run, operating point alone). `ngspice.run` now refuses any run whose log shows the fallback, so a deck whose operating point fails stops openly, the sampler bench's decision decks among them, which keep the fallback on. With that change alone (the tree of commit 7485642 with the changes of commit 824c7d1 to `benches/blocks.py` and `benches/ngspice.py`), the lane bench at ss_cold (`signoff sim -j 1 --out DIR signoff/rx16.toml lane --corner ss_cold`, schematic) gave a pulse-deck eye of 446.1 mV at code 12, trained at boost 12, and read 0 errors, a lane eye of 448.1 mV, a model eye of 438.0 mV and `model_agreement` of 2.23%, in 915 CPU s against 1208 s, since the boost search ran two codes and not four.
 
 ## Crossed corners
 
