@@ -64,6 +64,9 @@ FURTHER_ATTEMPTS = 4
 FURTHER_WINDOW_CYCLES = 16
 MAX_RUNS = 60
 
+# ngspice's error when gmin and source stepping both fail and the transient fallback is off
+NO_OPERATING_POINT = "The operating point could not be simulated successfully"
+
 # Rough period law for stop times and time steps only: the period falls by PERIOD_PER_BAND and
 # PERIOD_PER_CODE of the band-31 fine-0 period for each band and fine code
 PERIOD_PER_BAND = 0.042
@@ -316,7 +319,7 @@ def run_deck(environment, folder, code, stop, step, state=None, loaded=False, la
     """Write and run the deck of one code, and return the deck and its log.
 
     A deck whose operating point fails with the bias block's guesses runs once
-    more without them. The guesses only start the iteration, but with the
+    more without them; any other failure stands. The guesses only start the iteration, but with the
     stacked mirrors of the reference chain they have stopped gmin and source
     stepping after a band change (tt, band 30 fine 255 from band 31). A deck
     that ngspice aborts on too small a time step runs once more with half its
@@ -341,7 +344,7 @@ def guessed_run(environment, folder, code, stop, step, state, loaded, largest, l
     try:
         return deck, ngspice.run(deck, folder, stop)
     except ngspice.SimulationError as error:
-        if state is None or not state.bias:
+        if state is None or not state.bias or not logged(folder, error, NO_OPERATING_POINT):
             raise
         print(f"band {code[0]} fine {code[1]}: no operating point with the bias block's guesses ({error}), "
               f"running again without them", flush=True)
@@ -352,13 +355,18 @@ def guessed_run(environment, folder, code, stop, step, state, loaded, largest, l
 
 def aborted_on_step(folder, error):
     """Return whether the log that error names reports ngspice's abort on too small a time step."""
+    return logged(folder, error, "Timestep too small")
+
+
+def logged(folder, error, phrase):
+    """Return whether the log that error names holds phrase."""
     match = re.search(r"\(see (\S+\.log)\)", str(error))
     if not match:
         return False
     log = pathlib.Path(match.group(1))
     if not log.is_absolute():
         log = pathlib.Path(folder) / log
-    return log.is_file() and "Timestep too small" in log.read_text(errors="replace")
+    return log.is_file() and phrase in log.read_text(errors="replace")
 
 
 def measured_period(time, columns, expected):

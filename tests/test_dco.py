@@ -1863,18 +1863,30 @@ def test_run_deck_drops_the_bias_guesses_once_when_the_operating_point_fails(tmp
         written.append(None if state is None else state.bias)
         return pathlib.Path(folder) / f"deck_{len(written)}.sp"
 
-    def run(deck, folder, stop=None):
-        runs.append(deck.name)
-        if written[-1]:
-            raise ngspice.SimulationError("no operating point")
-        return "reached = 1e-9"
+    def failing(message):
+        def run(deck, folder, stop=None):
+            runs.append(deck.name)
+            if written[-1]:
+                log = pathlib.Path(folder) / f"{deck.stem}.log"
+                log.write_text(message)
+                raise ngspice.SimulationError(f"ngspice exited 1 on {deck} (see {log})")
+            return "reached = 1e-9"
+        return run
 
     monkeypatch.setattr(dco_deck, "write_deck", write_deck)
-    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(ngspice, "run", failing("Warning: source stepping failed\nError: "
+                                                 + dco_runs.NO_OPERATING_POINT + ".\n"))
     state = dco_deck.RingState((20, 63), {"o0p": 0.5}, {"nclk": 0.3})
     deck, log = dco_runs.run_deck({"vdd": 0.7}, tmp_path, (20, 63), 1e-9, 1e-12, state)
     print(f"decks written with bias guesses {written}, runs {runs}")
     assert written == [{"nclk": 0.3}, None] and deck.name == "deck_2.sp" and log == "reached = 1e-9"
+
+    # Another failure with guesses stands, so a broken deck does not run twice
+    written.clear()
+    monkeypatch.setattr(ngspice, "run", failing("Error: no such vector\n"))
+    with pytest.raises(ngspice.SimulationError):
+        dco_runs.run_deck({"vdd": 0.7}, tmp_path, (20, 63), 1e-9, 1e-12, state)
+    assert written == [{"nclk": 0.3}]
 
     # A cold start has no guesses to drop, so its failure stands
     with pytest.raises(ngspice.SimulationError):

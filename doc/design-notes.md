@@ -588,7 +588,7 @@ The bias copies bench read a worst error of 4.8, 14.7, 14.5, 13.3 and 3.9% at tt
 
 **Tails and the steal's share.** The old steal's current differs from corner to corner with R and vdd, so the tails keep their current only while the resistor steal keeps its share, 14.3 times the old. The sensing pair's own current, 5 to 13 µA, is largest at ff_cold, so the tails differ from the 7-fin diode's by −0.4, +0.9, +1.6, +0.8 and −1.8% at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold (operating points of the bias block alone).
 
-**Operating points after a band change.** At tt the DCO bench's first run at band 30, started from band 31 with every net of the bias block guessed, found no operating point: gmin and source stepping both failed. The same deck converged without the guesses of the stacked nodes, or of the steal's nodes, so the guesses of the new chain leave little margin there. A deck whose operating point fails with the bias block's guesses now runs once more without them (`run_deck`), which the tt run of commit acfcd0d needed once. The guesses stay, because a run at the same code then needs no stepping (0.9 against 3.2 CPU s for the operating point).
+**Operating points after a band change.** At tt the DCO bench's first run at band 30, started from band 31 with every net of the bias block guessed, found no operating point: gmin and source stepping both failed. The same deck converged without the guesses of the stacked nodes, or of the steal's nodes, so the guesses of the new chain leave little margin there. A deck whose operating point fails with the bias block's guesses now runs once more without them (`run_deck`), which the tt run of commit acfcd0d needed once. Only ngspice's own report that the operating point could not be simulated starts that second run, so a deck that fails in any other way is not run twice. The guesses stay, because a run at the same code then needs no stepping (0.9 against 3.2 CPU s for the operating point).
 
 **nbias copy outside 5%.** The bias copies bench finds `nbias` 13 to 15% below `pref` at ss_hot, ss_hot_rclow and ss_cold and 5% below at tt. The 4-fin PMOS copy that feeds it runs with about 0.2 V across it, against 0.3 V or more across its diode. This is not mended here, because a mended copy would raise every eq tail by up to 15% at the slow corners and move the eq.
 
