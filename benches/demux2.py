@@ -84,7 +84,7 @@ RING_STOP = 1.75e-9
 RING_SETTLE = 0.5e-9
 RING_TOLERANCE = 1e-3
 RING_ATTEMPTS = 5
-NO_OPERATING_POINT = "The operating point could not be simulated successfully"
+NO_OPERATING_POINT = dco_runs.NO_OPERATING_POINT
 
 # Clock path run
 # Bench ring phases drive clk_buf and cml2cmos as in clockgen, and each clock
