@@ -331,7 +331,7 @@ The findings R36 to R46 of this review belong to the clock path, the eq chain an
    * - R39
      - The benches fed ``iref`` from an ideal 20 µA source, so the ring's supply figure held only for an ideal reference (+136 ppm/mV at ss_cold through a 1:1 8-fin PMOS mirror on vdd).
      - a budget on an ideal part
-     - The IP needs a reference of 5 MΩ or more output resistance, stated in the README. Every bench feeds ``iref`` through ``reference_source``, 20 µA at the corner's supply in parallel with 5 MΩ. At 0.6 MΩ the reference would move by 83 ppm/mV and ss_hot_rclow would have no margin left.
+     - The IP needs a reference of 5 MΩ or more output resistance, stated in the README. Every bench feeds ``iref`` through ``reference_source``, 20 µA in parallel with 5 MΩ from vdd. At 0.6 MΩ the reference would move by 83 ppm/mV and ss_hot_rclow would have no margin left.
      - ``make dco-supply`` at the five corners through that source: −19.7, +62.0, −96.6, +73.3 and −12.4 ppm/mV at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold (commit 4fdf5b1, schematic).
    * - R40
      - About 46 fF of tail gate-drain capacitance hung on the undecoupled reference line, so a 10 mV supply step in 50 ps moved the ring's phase by −3.4 ps in 3 ns at tt and −7.1 ps at ss_cold.
