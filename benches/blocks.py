@@ -45,7 +45,10 @@ CLOCK_OHMS = 200.0
 # pin, all at tt. They place every data clock on its bit as the lane does, within a few ps.
 DATA_DELAY = 2035e-12
 DECISION_DELAY = 8.8e-12
-CLOCK_PATH_DELAY = 32e-12
+# Mean of the eight phases' settled edges on this deck's sines at tt, boost 10, from the ring's
+# differential zero crossing to the clock pin at half the supply. The first edges after the hold
+# come up to 12 ps earlier while the converters' coupling capacitors settle.
+CLOCK_PATH_DELAY = 22.4e-12
 
 
 def clock_rise(phase, first_centre):

@@ -238,7 +238,7 @@ def lane_steps(env, found, periods=1):
     bits = lane_bits(periods)
     arrival = found["launch"] + found["data_delay"]
     stop = arrival + (len(bits) + 20) * UI
-    ring = dco_deck.ring_ic("xafe.xclk.xdco", vdd, found.get("ring_state"))
+    ring = launch.clock_start(vdd, found.get("ring_state"))
     text, centres = lane_deck.deck(env["header"], env["netlist"], found["codes"], found["launch"], bits, stop, ring,
                                    vdd, release=RESET_RELEASE)
     (folder / "lane.cir").write_text(text)

@@ -32,6 +32,9 @@ CLOCK_WINDOW_PERIODS = 6
 CODE_WINDOW = (-0.5, 1.0)
 EARLIEST_LAUNCH = 0.6e-9
 GAINS = {"kp": 1, "ki": 1}
+CLOCK_GENERATOR = "xafe.xclk"
+# Converter nets behind the coupling capacitors, which a start state must hold
+COUPLING_NODES = [f"xconv{phase}.in_{side}" for phase in range(dco_deck.PHASES) for side in "pn"]
 
 
 def trained_codes(band, fine, boost, trims=(0,) * 8, eqos=0):
@@ -41,12 +44,36 @@ def trained_codes(band, fine, boost, trims=(0,) * 8, eqos=0):
 
 
 
+def clock_start(vdd, state=None):
+    """.ic lines that start the lane's clock generator from a settled ring state.
+
+    The ring starts as ring_ic starts it. Every other net of state outside the ring's
+    stages, the buffers' and the converters', starts where the settled run left it,
+    and the ring's plates and tails are left to the operating point at the lane's codes.
+    Without a state only the ring is started.
+    """
+    ring = dco_deck.ring_ic(f"{CLOCK_GENERATOR}.xdco", vdd, state)
+    if state is None:
+        return ring
+    nodes = getattr(state, "nodes", state)
+    missing = [node for node in COUPLING_NODES if node not in nodes]
+    if missing:
+        raise measure.MeasurementError(f"ring state lacks the converter nets {missing[:4]}")
+
+    # Start the buffers and converters where the settled run left them. The operating point holds the
+    # ring still, so it would charge each coupling capacitor to its buffer's held output, and the
+    # converters' self-bias would then move the clock edges by up to 20 ps over the first 1.5 ns.
+    held = [f"v({CLOCK_GENERATOR}.{node})={value:.5f}" for node, value in nodes.items()
+            if not node.startswith("xdco.") and node not in dco_deck.RING_NODES]
+    return ring + [".ic " + " ".join(held[index:index + 6]) for index in range(0, len(held), 6)]
+
+
 def clock_run(env, folder, codes, state=None):
     """The whole front end with the transmitter idle: the clock edges at the samplers."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = lane_deck.deck(env["header"], env["netlist"], codes, 0.0, None, CLOCK_RUN,
-                        dco_deck.ring_ic("xafe.xclk.xdco", env["vdd"], state), env["vdd"], release=RESET_RELEASE,
+                        clock_start(env["vdd"], state), env["vdd"], release=RESET_RELEASE,
                         wrdata="clock.txt", title="RX16 clock run")
     (folder / "clock.cir").write_text(text)
     ngspice.run(folder / "clock.cir", folder, stop_time=CLOCK_RUN)

@@ -86,6 +86,53 @@ def test_lane_instance_matches_rx_afe_and_the_logic_drives_eqos():
     assert all(net in analog for net in lane_deck.bus("eqos", 5))
 
 
+# Converter coupling
+
+def coupling_paths(text):
+    """Map each input of cml2cmos to its inverter's input and output behind a coupling capacitor.
+
+    An input must reach one capacitor and nothing else, and the inverter behind it
+    must carry a resistor from its output to its input.
+    """
+    lines = [line.split() for line in text.replace("\n+", " ").splitlines() if line[:1] in ("C", "R", "N")]
+    paths = {}
+    for port in ("inp", "inn"):
+        touching = [words for words in lines if port in words[1:3 if words[0][0] in "CR" else 5]]
+        if len(touching) != 1 or touching[0][0][0] != "C":
+            raise ValueError(f"{port} reaches {[words[0] for words in touching]}, not one coupling capacitor")
+        gate = next(node for node in touching[0][1:3] if node != port)
+        outputs = {words[1] for words in lines if words[0][0] == "N" and words[2] == gate}
+        if len(outputs) != 1:
+            raise ValueError(f"{gate} drives {sorted(outputs)}, not one inverter")
+        output = outputs.pop()
+        if not any(words[0][0] == "R" and {words[1], words[2]} == {gate, output} for words in lines):
+            raise ValueError(f"no resistor holds {gate} on {output}")
+        paths[port] = (gate, output)
+    return paths
+
+
+def test_converter_couples_each_input_into_a_self_biased_inverter():
+    print("cml2cmos: inp and inn each reach one capacitor, and its inverter holds itself on its threshold")
+    paths = coupling_paths((ROOT / "circuits" / "cml2cmos.sp").read_text())
+    assert paths == {"inp": ("in_p", "amp_bar"), "inn": ("in_n", "amp_n_bar")}
+
+
+@pytest.mark.parametrize("case, message", [("cml2cmos_dc_coupled.sp", "not one coupling capacitor"),
+                                           ("cml2cmos_no_self_bias.sp", "no resistor holds in_n")])
+def test_converter_coupling_refuses_a_dc_path_or_a_missing_resistor(case, message):
+    print(f"{case}: refused")
+    with pytest.raises(ValueError, match=message):
+        coupling_paths((ROOT / "tests" / "cases" / case).read_text())
+
+
+def test_converter_drives_each_clock_from_four_fins():
+    print("cml2cmos: the output inverter and its twin keep 4 fins a device, the driver the sampler bench models")
+    lines = [line.split() for line in (ROOT / "circuits" / "cml2cmos.sp").read_text().splitlines() if line[:1] == "N"]
+    drivers = {words[0]: int(re.search(r"nfin=(\d+)", " ".join(words)).group(1)) for words in lines
+               if words[1] in ("out", "twin")}
+    assert drivers == {"Nout_p": 4, "Nout_n": 4, "Ntwin_p": 4, "Ntwin_n": 4}
+
+
 # Clocked pulse deck
 
 def test_pulse_deck_clocks_every_sampler_through_the_clock_path():

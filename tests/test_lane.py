@@ -551,6 +551,94 @@ def test_window_drift_refuses_too_few_or_garbled_edges():
         launch.window_drift(four_phase_edges([250e-12] * 8), periods=3)
 
 
+# Start of the clock generator
+
+def settled_state(missing=()):
+    """A settled clock generator state with a distinct value on every net, as a DCO run echoes it."""
+    nets = [f"o{stage}{side}" for stage in range(4) for side in "pn"]
+    nets += [f"buf{phase}{side}" for phase in range(8) for side in "pn"] + [f"xbuf{phase}.tail" for phase in range(8)]
+    nets += [f"xconv{phase}.{node}" for phase in range(8) for node in ("in_p", "in_n", "amp_bar", "amp_n_bar", "twin")]
+    nets += ["xdco.xstage0.tail", "xdco.xstage0.ctail", "xdco.xstage2.plate_fine2_set_p", "xdco.xstage3.plate_band4_n"]
+    nodes = {net: round(0.1 + 0.005 * index, 4) for index, net in enumerate(nets) if net not in missing}
+    return launch.dco_deck.RingState((23, 74), nodes)
+
+
+def held_values(lines):
+    """Node and value of every .ic entry."""
+    held = {}
+    for line in lines:
+        assert line.startswith(".ic ")
+        for entry in line.split()[1:]:
+            node, value = re.fullmatch(r"v\((\S+)\)=(\S+)", entry).groups()
+            assert node not in held
+            held[node] = float(value)
+    return held
+
+
+def test_clock_start_holds_the_buffers_and_converters_where_the_state_left_them():
+    print("every buffer and converter net starts at its settled value, the ring as ring_ic starts it, no plate or tail")
+    state = settled_state()
+    held = held_values(launch.clock_start(0.7, state))
+    assert not [node for node in held if node.startswith("xafe.xclk.xdco.")]
+    expected = {f"xafe.xclk.{net}": value for net, value in state.nodes.items() if not net.startswith("xdco.")}
+    assert held == pytest.approx(expected, abs=1e-9)
+    assert held["xafe.xclk.xconv3.in_p"] != held["xafe.xclk.xconv3.in_n"]
+    assert held_values(launch.clock_start(0.7, state)[:4]) == held_values(launch.dco_deck.ring_ic("xafe.xclk.xdco",
+                                                                                                   0.7, state))
+
+
+def test_clock_start_swaps_with_the_state():
+    print("a state with every converter's inputs swapped starts them swapped")
+    state = settled_state()
+    swapped = dict(state.nodes)
+    for phase in range(8):
+        swapped[f"xconv{phase}.in_p"], swapped[f"xconv{phase}.in_n"] = state.nodes[f"xconv{phase}.in_n"], \
+            state.nodes[f"xconv{phase}.in_p"]
+    plain = held_values(launch.clock_start(0.7, state))
+    turned = held_values(launch.clock_start(0.7, state._replace(nodes=swapped)))
+    for phase in range(8):
+        assert turned[f"xafe.xclk.xconv{phase}.in_p"] == plain[f"xafe.xclk.xconv{phase}.in_n"]
+        assert turned[f"xafe.xclk.xconv{phase}.in_n"] == plain[f"xafe.xclk.xconv{phase}.in_p"]
+
+
+@pytest.mark.parametrize("missing", [("xconv5.in_p",), ("xconv0.in_n", "xconv7.in_n")])
+def test_clock_start_refuses_a_state_without_a_coupling_node(missing):
+    print(f"a state without {', '.join(missing)} must fail")
+    with pytest.raises(measure.MeasurementError, match=missing[0].replace(".", r"\.")):
+        launch.clock_start(0.7, settled_state(missing))
+
+
+def test_clock_start_without_a_state_starts_the_ring_alone():
+    print("without a state the ring starts at its default and the clock path is left to the operating point")
+    assert launch.clock_start(0.7) == launch.dco_deck.ring_ic("xafe.xclk.xdco", 0.7)
+
+
+class DeckWritten(Exception):
+    pass
+
+
+def test_clock_run_and_lane_deck_start_the_converters_from_the_state(monkeypatch, tmp_path):
+    print("the clock run and the lane deck both hold every converter's coupling nodes from the ring state")
+    starts = []
+
+    def deck(header, cells, codes, launch_time, bits, stop, ic_lines, vdd, **options):
+        starts.append(held_values(ic_lines))
+        raise DeckWritten
+
+    monkeypatch.setattr(lane_deck, "deck", deck)
+    state = settled_state()
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7, "dir": tmp_path}
+    with pytest.raises(DeckWritten):
+        launch.clock_run(env, tmp_path / "clock0", CODES, state)
+    found = {"launch": 1e-9, "data_delay": 2e-9, "codes": CODES, "ring_state": state}
+    with pytest.raises(DeckWritten):
+        lane.lane_steps(env, found)
+    for held in starts:
+        assert held["xafe.xclk.xconv6.in_n"] == state.nodes["xconv6.in_n"]
+        assert held["xafe.xclk.xconv1.in_p"] == state.nodes["xconv1.in_p"]
+    assert len(starts) == 2 and starts[0] == starts[1]
+
+
 def test_shifted_period_follows_the_fine_gain():
     print("one code up at 1.6 MHz a code shortens a 62.5 ps spacing to that of 4.0016 GHz")
     assert launch.shifted_period(62.5e-12, 1, 1.6e6) == pytest.approx(1 / (4 * 4.0016e9), rel=1e-9)
