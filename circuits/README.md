@@ -38,6 +38,6 @@ Every block has `vdd` and `vss` as its last two ports. Buses are expanded most s
 | sampler | inp inn clk trim4..trim0 outp outn vdd vss | StrongARM with signed trim DAC and SR latch |
 | dco_stage | inp inn outp outn nbias band4..band0 fine7..fine0 vdd vss | CML ring stage with a cross-coupled pair and switched load capacitors, tails mirrored from the reference diode on `nbias` |
 | clk_buf | inp inn outp outn nbias vdd vss | CML buffer between ring and converters, tail mirrored from the reference diode on `nbias` |
-| cml2cmos | inp inn out vdd vss | DC-coupled CML to rail-to-rail converter, two mirror amplifiers whose edges a cross-coupled inverter pair averages |
+| cml2cmos | inp inn out vdd vss | AC-coupled CML to rail-to-rail converter, two self-biased inverters whose edges a cross-coupled inverter pair averages |
 | div2 | clk clkb out outb vdd vss | TSPC divide-by-two |
 | demux2 | d7..d0 clk7..clk0 clk2g q15..q0 vdd vss | re-timing and 1:2 demultiplexer |

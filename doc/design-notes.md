@@ -353,7 +353,7 @@ The figures are from the schematic, one `signoff sim -j 1 --out build/signoff/de
 | 800 Ω buffer loads | 29.5% at ss_hot_rclow | the buffer still swings only 0.14 V peak to peak a side |
 | two converter amplifiers and a latch, 800 Ω buffer loads | 40.6% at ss_hot_rclow | the amplifiers still do not switch fully on the buffer swing |
 
-The converter now has two mirror amplifiers on one 200 Ω tail, one following each input. Both swing about the same midpoint, so an inverter threshold away from it moves their edges in opposite senses, and a cross-coupled pair of half-size inverters between the two first-inverter outputs averages them. The buffer loads are 1200 Ω, which give the gain to switch the amplifiers fully on 156 mV and keep the buffer's output common mode at 0.45 V or more. The buffer's input pair is unchanged, so its load on the ring stays the same. On the single phase the converter draws 0.337 mA at tt against 0.275 mA before, within its 0.5 mA budget.
+The converter then took two mirror amplifiers on one 200 Ω tail, one following each input. Both swing about the same midpoint, so an inverter threshold away from it moves their edges in opposite senses, and a cross-coupled pair of half-size inverters between the two first-inverter outputs averages them. The buffer loads are 1200 Ω, which give the gain to switch the amplifiers fully on 156 mV and keep the buffer's output common mode at 0.45 V or more. The buffer's input pair is unchanged, so its load on the ring stays the same. On the single phase the converter draws 0.337 mA at tt against 0.275 mA before, within its 0.5 mA budget. The self-biased converter (Clock path mismatch, below) has since replaced the amplifiers.
 
 **Unequal phase loads.** The demux flops loaded phases 3 and 7 with 12 PMOS and 12 NMOS gate fins each, phases 1 and 5 carried one flop, phases 2 and 6 two clock gates, phase 0 the divider and phase 4 nothing, because `div2` left `clkb` unconnected. With the old clock path the demux2 bench read phases 3 and 7 1.51 ps late and phase 4 1.17 ps early at ss_hot, a spread of 2.7 ps (same run as above). Every phase now carries 12 PMOS and 12 NMOS gate fins. `div2` puts dummy gates on `clk` and `clkb` up to that load, and `demux2` does the same on phases 1, 2, 5 and 6. Each dummy has its drain, source and body on its own rail. Phases 3 and 7 now lead the others by about 0.8 ps, so such a gate loads a phase slightly more than a flop's clock gate, whose source is often an internal node.
 
@@ -418,7 +418,7 @@ The duty cycle leaves 45 to 55% near 93 mV and the converters stop switching ful
 
 Summed in quadrature, the converter's devices give a σ of 4.4% of duty cycle and the buffer's 2.5%. The amplifiers' pairs and mirrors carry 67% of the converter's variance, the 2-fin first inverters 24% and the latch 8%. The buffer's share is its input pair's offset, which the DC-coupled converter reads as a shift of the crossing on a slope of 0.15 V of swing. A duty cycle within 45 to 55% at the worst of 50 seeds needs a σ near 1.7%. Sizing alone would take about seven times the fins of every converter device and larger pairs in the buffers, which load the ring.
 
-**Self-biased converter (tried, not in the lane).** A `cml2cmos` was tried that couples each buffer output through 20 fF into an inverter whose input a 20 kΩ resistor from its output holds on the inverter's own switching threshold. In it every DC offset ahead of the capacitors, in the buffer and the ring, stops there, and a threshold offset of a first inverter moves its own input's bias with it, so it changes the duty cycle far less. It has no amplifiers or resistor tail. Its cross-coupled latch still averages the two sides' edges, and its output inverter and twin keep their 4 fins, so the samplers see the driver that the sampler bench models. In the same single runs on the new converter (+1σ only, the netlists of commit 313e2e4), each first-inverter device moved clk0 by 0.25 to 0.49%, each latch device by 0.15 to 0.29% and each output device by 0.39%, 1.05% in quadrature. The buffers no longer count, because the converters' offsets alone gave the spread of the whole clock path's within 0.1% (seeds 0 to 4 of the first attempt below). The attempts ran the bench's seeds with the offsets of `RX16_CLOCK_OFFSETS=xclk` at ss_hot_rclow, band 12 fine 92, through the bench's `run_seed` on copies of the netlists with each converter:
+**Self-biased converter.** `cml2cmos` couples each buffer output through 20 fF into an inverter whose input a 20 kΩ resistor from its output holds on the inverter's own switching threshold. In it every DC offset ahead of the capacitors, in the buffer and the ring, stops there, and a threshold offset of a first inverter moves its own input's bias with it, so it changes the duty cycle far less. It has no amplifiers or resistor tail. Its cross-coupled latch still averages the two sides' edges, and its output inverter and twin keep their 4 fins, so the samplers see the driver that the sampler bench models. In the same single runs on the new converter (+1σ only, the netlists of commit 313e2e4), each first-inverter device moved clk0 by 0.25 to 0.49%, each latch device by 0.15 to 0.29% and each output device by 0.39%, 1.05% in quadrature. The buffers no longer count, because the converters' offsets alone gave the spread of the whole clock path's within 0.1% (seeds 0 to 4 of the first attempt below). The attempts ran the bench's seeds with the offsets of `RX16_CLOCK_OFFSETS=xclk` at ss_hot_rclow, band 12 fine 92, through the bench's `run_seed` on copies of the netlists with each converter:
 
 | Converter | Seeds | Duty cycle (%) | Phase error (ps) |
 |---|---|---|---|
@@ -459,7 +459,7 @@ The figures before the change are in brackets. At ss_hot and ss_hot_rclow they c
 
 The output inverter and its twin, which set the sampler clock's edges, keep their 4 fins, and the sampler bench clocks its decision decks from an inverter of the same size, so its decision delay cannot move and the bench was not run. Under the lane's loads at ss_hot_rclow, clk0's 20 to 80% rise went from 24.5 to 26.1 ps and its fall from 18.4 to 19.0 ps, because `amp_bar` now swings from 0.03 to 0.62 V and not from rail to rail (the bench's nominal run before and after, crossings interpolated on its 6.3 ps step). The clock generator draws 1.2 to 4.1 mA less at the five corners (table above), because the amplifiers' resistor tail is gone. At tt that is 2.23 mA, or 0.10 pJ/bit at 0.7 V and 16 Gb/s.
 
-**Lane clock run refused at tt.** With the self-biased converter, the lane bench at tt did not run its lane deck, so it gave no errors, eye or energy: its clock run at band 23 fine 124 read 3.99953 GHz, and its last window of the data clocks lay −386 ppm from the one before, beyond the 100 ppm that a clock run allows (`signoff sim -j 1 --out DIR signoff/rx16.toml lane --corner tt` at commit 321dd21, 550 CPU s, schematic). The model's figures moved against the CI run of commit 386638b: boost code 10 against 8, lock phase +0.240 against +0.200 UI, eye at the lock phase 351.6 against 367.0 mV, eye width 0.617 against 0.672 UI and BER estimate −309 against −388, with the worst lock time at 38.0 µs in both. The eq pulse deck's clocks moved with the converter (below), which can account for part of that. In that run the data clocks' periods started 12 ps apart and took about 1.5 ns to settle, because each converter's input starts from the coupling charge that the operating point left with the ring held at its start. The same deck with other converters gave these drifts:
+**Lane clock run refused at tt (mended).** With the self-biased converter, the lane bench at tt did not run its lane deck, so it gave no errors, eye or energy: its clock run at band 23 fine 124 read 3.99953 GHz, and its last window of the data clocks lay −386 ppm from the one before, beyond the 100 ppm that a clock run allows (`signoff sim -j 1 --out DIR signoff/rx16.toml lane --corner tt` at commit 321dd21, 550 CPU s, schematic). The model's figures moved against the CI run of commit 386638b: boost code 10 against 8, lock phase +0.240 against +0.200 UI, eye at the lock phase 351.6 against 367.0 mV, eye width 0.617 against 0.672 UI and BER estimate −309 against −388, with the worst lock time at 38.0 µs in both. The eq pulse deck's clocks moved with the converter (below), which can account for part of that. In that run the data clocks' periods started 12 ps apart and took about 1.5 ns to settle, because each converter's input starts from the coupling charge that the operating point left with the ring held at its start. The same deck with other converters gave these drifts:
 
 | Converter in the lane's clock run | Drift of the last window (ppm) | Data clock period at the end (ps) |
 |---|---|---|
@@ -469,9 +469,27 @@ The output inverter and its twin, which set the sampler clock's edges, keep thei
 | self-biased, 8 kΩ | −144.7 | 249.65 |
 | self-biased, 5 kΩ | −168.2 | 249.45 |
 
-At ss_hot_rclow the same bench ran its clock run with +16 ppm of drift and compared 127 bits with no errors, with an eye of 252.9 mV and 0.661 UI, 0.658 pJ/bit and the model's eye 2.4% from the lane's, against 225.9 mV, 0.66 UI, 0.762 pJ/bit and 0.6% in the CI run of commit 386638b (656 CPU s, commit 65813df). With a smaller resistor the clocks' own delay settles within two periods, but the ring then runs 0.2 to 0.3% faster than with the old converter and its period still creeps by 0.03 to 0.05 ps a nanosecond to the end of the 4 ns run, which the DCO bench's longer settling does not see. The cause of that creep was not found, so `cml2cmos` keeps its DC-coupled amplifiers, and the clock bench's duty rows stay open with these attempts (`signoff/pending`). The lane's clock run must start the coupling capacitors from their settled charge, and the creep must be found, before the self-biased converter can stand in the lane.
+At ss_hot_rclow the same bench ran its clock run with +16 ppm of drift and compared 127 bits with no errors, with an eye of 252.9 mV and 0.661 UI, 0.658 pJ/bit and the model's eye 2.4% from the lane's, against 225.9 mV, 0.66 UI, 0.762 pJ/bit and 0.6% in the CI run of commit 386638b (656 CPU s, commit 65813df). With a smaller resistor the clocks' own delay settles within two periods, but the ring then runs 0.2 to 0.3% faster than with the old converter and its period still creeps by 0.03 to 0.05 ps a nanosecond to the end of the 4 ns run, which the DCO bench's longer settling does not see. The next note takes the drift apart on the 20 kΩ converter, which the lane now runs.
 
-**The eq pulse deck's clock delay.** The eq pulse deck places each data clock from `CLOCK_PATH_DELAY`, 32 ps from a ring crossing to the clock pin at tt. On the bench's 0.4 V sines at tt, clk0 now follows its ring crossing by 22.3 ps, against 31.4 ps before (the deck of `blocks.eq_deck` at code 12 on 40 bits, run at commits bd6d7d1 and 313e2e4 with the ring nodes written out). The deck holds every phase low until the clocks start, which leaves each coupling capacitor charged to a buffer output at its rail. The first ring rise after the hold then gives no clock edge, and the next four come 15.8, 19.7, 21.4 and 22.0 ps after their ring crossings, with duty cycles of 53.8 to 50.4%. The fit reads bits from eight UI, two clock periods, after the clocks start, so its data clocks decide about 9 ps earlier than the deck intends, and the clocks of its first periods up to 6.5 ps earlier still. With the self-biased converter `CLOCK_PATH_DELAY` would be 22 ps, and a lead of four clock periods before the fit would let the converters settle.
+**Clock run start.** Once a clock run lasted 6 ns, the tt lane on the self-biased converter ran its clock run with +4.8 ppm of drift and compared 127 bits with no errors (first row of the lane table below). Its clock deck, run on to 8 ns with the ring's nodes and the converters' inputs written out, shows where the drift of a 4 ns run came from. Each figure is `launch.window_drift` over the two windows of six periods that end at the time given, from the data clocks and from the ring's own differential zero crossings (the clock deck of the tt lane of commit 3b73553, band 23 fine 78, schematic):
+
+| Start of the clock path | Data clocks at 4 ns (ppm) | Ring at 4 ns (ppm) | Data clocks at 6 ns (ppm) | Ring at 6 ns (ppm) | First delay of clk0 and clk4 (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| operating point, ring from the DCO state | −305.9 | +98.0 | +4.8 | +9.7 | 38.9, 6.4 | 92 |
+| buffers and converters from the DCO state too | +58.2 | +151.3 | +4.5 | +9.7 | 26.4, 26.8 | 106 |
+| every plate from the DCO state too, by `state_ic` | +49.9 | +52.1 | +0.4 | +0.4 | 26.4, 26.7 | 101 |
+
+A delay is taken from the ring's crossing to the clock's rise at half the supply, and both clocks settle at 26.6 ps. Two causes add up. The larger is the converters' coupling charge. The operating point holds the ring at its start state, where stage 0 sits 0.25 V from its crossing, so buffers 0 and 4 sit near their rails and their coupling capacitors take that level. The inputs of `xconv0` then started 87 mV below and 77 mV above their settled means, clk0's first edge came 12 ps late and clk4's 20 ps early, and the data clocks settled over about 1.25 ns. Stage 2 sat near its crossing, so clk2 and clk6 started within 0.1 ps of their settled periods. The smaller cause is the ring itself, whose period shortened by 57 ppm from 3 to 8 ns while its plates settled from the operating point. With the plates started from the DCO state as well, its windows agreed within 0.4 ppm from 5.5 ns on. `nclk` moved by less than 2 µV after the first nanosecond, so the clock reference plays no part in it here.
+
+The lane's clock run and its lane deck now start the ring, every buffer net and every converter net from the settled state of the model's DCO run nearest 4 GHz (`launch.clock_start`). The plates and tails stay with the operating point at the lane's codes. A state that lacks a converter's inputs stops the bench. The lane bench read as follows (`signoff sim -j 1 --out DIR signoff/rx16.toml lane --corner C`, schematic). The eq pulse deck's clock delay changed between the two tt runs as well (next note):
+
+| Corner | Commit | Errors | Eye (mV) | Eye width (UI) | Clock run drift (ppm) | Clock runs | Ring over the compare (ppm) | Lane less lock phase (UI) | Model eye error (%) | Boost | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3b73553 | 0 of 127 | 392.9 | 0.549 | +4.8 | 1 | +1115 | −0.085 | 0.8 | 10 | 831 |
+| tt | 71a4aa8 | 0 of 127 | 364.3 | 0.615 | +4.5 | 1 | +590 | −0.010 | 2.7 | 8 | 965 |
+| ss_hot_rclow | 71a4aa8 | 0 of 127 | 249.8 | 0.658 | −1.7 | 1 | +131 | −0.029 | 1.4 | 12 | 930 |
+
+**The eq pulse deck's clock delay.** The eq pulse deck places each data clock from `CLOCK_PATH_DELAY`, 32 ps from a ring crossing to the clock pin at tt. On the bench's 0.4 V sines at tt, clk0 now follows its ring crossing by 22.3 ps, against 31.4 ps before (the deck of `blocks.eq_deck` at code 12 on 40 bits, run at commits bd6d7d1 and 313e2e4 with the ring nodes written out). The deck holds every phase low until the clocks start, which leaves each coupling capacitor charged to a buffer output at its rail. The first ring rise after the hold then gives no clock edge, and the next four come 15.8, 19.7, 21.4 and 22.0 ps after their ring crossings, with duty cycles of 53.8 to 50.4%. The fit reads bits from eight UI, two clock periods, after the clocks start, so its data clocks decide about 9 ps earlier than the deck intends, and the clocks of its first periods up to 6.5 ps earlier still. `CLOCK_PATH_DELAY` is now 22.4 ps, the mean of the last six edges of the eight phases on the deck's sines at tt, boost 10, which lie within 0.29 ps of each other (the deck of `blocks.eq_deck` on 60 bits with every phase's ring pair and clock written out, commit 3b73553, 20 CPU s, schematic). In that deck the first edge after the hold comes 10.5 to 17.8 ps after its ring crossing, so the clocks of the first two periods that the fit reads still decide 0.2 to 2.7 ps early. A lead of four clock periods before the fit would remove that, and is not taken yet. With the new delay the tt lane bench's model trained at boost 8 again, with an eye of 424.4 mV against 412.0 mV at boost 10, a lock phase of +0.235 against +0.237 UI and a BER estimate of −477 against −320 (the tt lane runs in the table above).
 
 ## Supply rejection and analog margins
 
