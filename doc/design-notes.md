@@ -479,7 +479,7 @@ At ss_hot_rclow the same bench ran its clock run with +16 ppm of drift and compa
 | buffers and converters from the DCO state too | +58.2 | +151.3 | +4.5 | +9.7 | 26.4, 26.8 | 106 |
 | every plate from the DCO state too, by `state_ic` | +49.9 | +52.1 | +0.4 | +0.4 | 26.4, 26.7 | 101 |
 
-A delay is taken from the ring's crossing to the clock's rise at half the supply, and both clocks settle at 26.6 ps. Two causes add up. The larger is the converters' coupling charge. The operating point holds the ring at its start state, where stage 0 sits 0.25 V from its crossing, so buffers 0 and 4 sit near their rails and their coupling capacitors take that level. The inputs of `xconv0` then started 87 mV below and 77 mV above their settled means, clk0's first edge came 12 ps late and clk4's 20 ps early, and the data clocks settled over about 1.25 ns. Stage 2 sat near its crossing, so clk2 and clk6 started within 0.1 ps of their settled periods. The smaller cause is the ring itself, whose period shortened by 57 ppm from 3 to 8 ns while its plates settled from the operating point. With the plates started from the DCO state as well, its windows agreed within 0.4 ppm from 5.5 ns on. `nclk` moved by less than 2 µV after the first nanosecond, so the clock reference plays no part in it here.
+A delay is taken from the ring's crossing to the clock's rise at half the supply, and both clocks settle at 26.6 ps. Two causes add up. The larger is the converters' coupling charge. The operating point holds the ring at its start state, where stage 0 sits 0.25 V from its crossing, so buffers 0 and 4 sit near their rails and their coupling capacitors take that level. The inputs of `xconv0` then started 87 mV below and 77 mV above their settled means, clk0's first edge came 12 ps late and clk4's 20 ps early, and the data clocks settled over about 1.25 ns. Stage 2 sat near its crossing, so clk2 and clk6 started within 0.1 ps of their settled periods. The smaller cause is the ring itself, whose period shortened by 57 ppm from 3 to 8 ns while its plates settled from the operating point. With the plates started from the DCO state as well, its windows agreed within 0.4 ppm from 5.5 ns on. `nclk` moved by less than 2 µV after the first nanosecond, so the clock reference plays no part in it here. Note that a clock run cannot simply be made longer. With the buffers and converters started from the state, the logic moved fine from 78 to 74 at 6.02 ns of the same deck (its bridges written out in a second run, 106 CPU s), and the ring's windows then read −1342 ppm at 8 ns.
 
 The lane's clock run and its lane deck now start the ring, every buffer net and every converter net from the settled state of the model's DCO run nearest 4 GHz (`launch.clock_start`). The plates and tails stay with the operating point at the lane's codes. A state that lacks a converter's inputs stops the bench. The lane bench read as follows (`signoff sim -j 1 --out DIR signoff/rx16.toml lane --corner C`, schematic). The eq pulse deck's clock delay changed between the two tt runs as well (next note):
 
@@ -489,7 +489,17 @@ The lane's clock run and its lane deck now start the ring, every buffer net and 
 | tt | 71a4aa8 | 0 of 127 | 364.3 | 0.615 | +4.5 | 1 | +590 | −0.010 | 2.7 | 8 | 965 |
 | ss_hot_rclow | 71a4aa8 | 0 of 127 | 249.8 | 0.658 | −1.7 | 1 | +131 | −0.029 | 1.4 | 12 | 930 |
 
-**The eq pulse deck's clock delay.** The eq pulse deck places each data clock from `CLOCK_PATH_DELAY`, 32 ps from a ring crossing to the clock pin at tt. On the bench's 0.4 V sines at tt, clk0 now follows its ring crossing by 22.3 ps, against 31.4 ps before (the deck of `blocks.eq_deck` at code 12 on 40 bits, run at commits bd6d7d1 and 313e2e4 with the ring nodes written out). The deck holds every phase low until the clocks start, which leaves each coupling capacitor charged to a buffer output at its rail. The first ring rise after the hold then gives no clock edge, and the next four come 15.8, 19.7, 21.4 and 22.0 ps after their ring crossings, with duty cycles of 53.8 to 50.4%. The fit reads bits from eight UI, two clock periods, after the clocks start, so its data clocks decide about 9 ps earlier than the deck intends, and the clocks of its first periods up to 6.5 ps earlier still. `CLOCK_PATH_DELAY` is now 22.4 ps, the mean of the last six edges of the eight phases on the deck's sines at tt, boost 10, which lie within 0.29 ps of each other (the deck of `blocks.eq_deck` on 60 bits with every phase's ring pair and clock written out, commit 3b73553, 20 CPU s, schematic). In that deck the first edge after the hold comes 10.5 to 17.8 ps after its ring crossing, so the clocks of the first two periods that the fit reads still decide 0.2 to 2.7 ps early. A lead of four clock periods before the fit would remove that, and is not taken yet. With the new delay the tt lane bench's model trained at boost 8 again, with an eye of 424.4 mV against 412.0 mV at boost 10, a lock phase of +0.235 against +0.237 UI and a BER estimate of −477 against −320 (the tt lane runs in the table above).
+**The eq pulse deck's clock delay.** The eq pulse deck places each data clock from `CLOCK_PATH_DELAY`, which was 32 ps from a ring crossing to the clock pin at tt on the DC-coupled converter. On the bench's 0.4 V sines at tt, clk0 now follows its ring crossing by 22.3 ps, against 31.4 ps before (the deck of `blocks.eq_deck` at code 12 on 40 bits, run at commits bd6d7d1 and 313e2e4 with the ring nodes written out). The deck holds every phase low until the clocks start, which leaves each coupling capacitor charged to a buffer output at its rail. The first ring rise after the hold then gives no clock edge, and the next four come 15.8, 19.7, 21.4 and 22.0 ps after their ring crossings, with duty cycles of 53.8 to 50.4%. The fit reads bits from eight UI, two clock periods, after the clocks start, so with 32 ps its data clocks decided about 9 ps earlier than the deck intended, and the clocks of its first periods up to 6.5 ps earlier still. `CLOCK_PATH_DELAY` is now 22.4 ps, the mean of the last six edges of the eight phases on the deck's sines at tt, boost 10, which lie within 0.29 ps of each other (the deck of `blocks.eq_deck` on 60 bits with every phase's ring pair and clock written out, commit 3b73553, 20 CPU s, schematic). In that deck the first edge after the hold comes 10.5 to 17.8 ps after its ring crossing, so the clocks of the first two periods that the fit reads still decide 0.2 to 2.7 ps early. A lead of four clock periods before the fit would remove that, and is not taken yet. With the new delay the tt lane bench's model trained at boost 8 again, with an eye of 424.4 mV against 412.0 mV at boost 10, a lock phase of +0.235 against +0.237 UI and a BER estimate of −477 against −320 (the tt lane runs in the table above).
+
+**Clock path checks with the self-biased converter in the lane.** These runs hold the circuits of commit 3b73553 and start every seed cold with a threshold offset on every device of the bias block and the clock path (schematic):
+
+| Bench | Corner | Commit and command | Figures | CPU (s) |
+|---|---|---|---|---|
+| clock, seeds 0 to 3 | ss_hot_rclow | 07104a5, `signoff sim -j 1 --out DIR signoff/rx16.toml clock --corner ss_hot_rclow` | duty cycle 47.33 to 52.93%, phase error 6.71 ps, least swing 94.7 mV | 321 |
+| clock, 50 seeds | ss_hot_rclow | 07104a5, `make clock-mismatch CLOCK_MISMATCH_CORNERS=ss_hot_rclow` | duty cycle 47.33 to 52.93%, phase error 6.71 ps, least swing 94.7 mV, every seed ran | 1957 |
+| dco | ss_hot | 07104a5, `signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner ss_hot` | reach 1.5448 to 4.3634 GHz, fine step 457.1 ppm | 208 |
+
+Both duty rows now hold at the worst of 50 seeds, against 24.2 to 72.4% over the 43 seeds of 50 that ran on the DC-coupled converter (commit 4fdf5b1). Seed 2 sets every worst figure but the frequency, and `clock_swing` misses: its ring swings 94.7 mV, 0.70 of the nominal 135.0 mV, and runs 9238 ppm slow. Seeds 30 and 6 swing 97.7 and 98.9 mV, and the other 47 swing 106.8 mV or more. The clock path's offsets alone kept 136.0 mV over 50 seeds (commit a3f7de4, above), so the lost swing comes from the bias block's offsets. The converter's output inverter and its twin keep their 4 fins, so the sampler clock's edges and the sampler bench's figures stand.
 
 ## Supply rejection and analog margins
 
