@@ -498,8 +498,10 @@ The lane's clock run and its lane deck now start the ring, every buffer net and 
 | clock, seeds 0 to 3 | ss_hot_rclow | 07104a5, `signoff sim -j 1 --out DIR signoff/rx16.toml clock --corner ss_hot_rclow` | duty cycle 47.33 to 52.93%, phase error 6.71 ps, least swing 94.7 mV | 321 |
 | clock, 50 seeds | ss_hot_rclow | 07104a5, `make clock-mismatch CLOCK_MISMATCH_CORNERS=ss_hot_rclow` | duty cycle 47.33 to 52.93%, phase error 6.71 ps, least swing 94.7 mV, every seed ran | 1957 |
 | dco | ss_hot | 07104a5, `signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner ss_hot` | reach 1.5448 to 4.3634 GHz, fine step 457.1 ppm | 208 |
+| clock, seeds 0 to 3, offsets on `xclk` only | ss_hot_rclow | 69115d2, the clock bench's command with `RX16_CLOCK_OFFSETS=xclk` | duty cycle 47.33 to 52.85%, phase error 5.04 ps, least swing 128.0 mV | 329 |
+| clock, seeds 0 to 3, offsets on `xbias` only | ss_hot_rclow | 69115d2, the clock bench's command with `RX16_CLOCK_OFFSETS=xbias` | duty cycle 49.70 to 50.06%, phase error 0.82 ps, least swing 101.4 mV | 397 |
 
-Both duty rows now hold at the worst of 50 seeds, against 24.2 to 72.4% over the 43 seeds of 50 that ran on the DC-coupled converter (commit 4fdf5b1). Seed 2 sets every worst figure but the frequency, and `clock_swing` misses: its ring swings 94.7 mV, 0.70 of the nominal 135.0 mV, and runs 9238 ppm slow. Seeds 30 and 6 swing 97.7 and 98.9 mV, and the other 47 swing 106.8 mV or more. The clock path's offsets alone kept 136.0 mV over 50 seeds (commit a3f7de4, above), so the lost swing comes from the bias block's offsets. The converter's output inverter and its twin keep their 4 fins, so the sampler clock's edges and the sampler bench's figures stand.
+Both duty rows now hold at the worst of 50 seeds, against 24.2 to 72.4% over the 43 seeds of 50 that ran on the DC-coupled converter (commit 4fdf5b1). Seed 2 sets every worst figure but the frequency, and `clock_swing` misses: its ring swings 94.7 mV, 0.70 of the nominal 135.0 mV, and runs 9238 ppm slow. Seeds 30 and 6 swing 97.7 and 98.9 mV, and the other 47 swing 106.8 mV or more. With the clock path's offsets alone seed 2 swings 129.4 mV, and with the bias block's alone 101.4 mV and 8865 ppm slow, so the lost swing comes from the bias block's offsets, and the duty cycle and phase error from the converters'. The converter's output inverter and its twin keep their 4 fins, so the sampler clock's edges and the sampler bench's figures stand.
 
 ## Supply rejection and analog margins
 
