@@ -503,6 +503,22 @@ The lane's clock run and its lane deck now start the ring, every buffer net and 
 
 Both duty rows now hold at the worst of 50 seeds, against 24.2 to 72.4% over the 43 seeds of 50 that ran on the DC-coupled converter (commit 4fdf5b1). Seed 2 sets every worst figure but the frequency, and `clock_swing` misses: its ring swings 94.7 mV, 0.70 of the nominal 135.0 mV, and runs 9238 ppm slow. Seeds 30 and 6 swing 97.7 and 98.9 mV, and the other 47 swing 106.8 mV or more. With the clock path's offsets alone seed 2 swings 129.4 mV, and with the bias block's alone 101.4 mV and 8865 ppm slow, so the lost swing comes from the bias block's offsets, and the duty cycle and phase error from the converters'. The converter's output inverter and its twin keep their 4 fins, so the sampler clock's edges and the sampler bench's figures stand.
 
+**Which bias devices take seed 2's swing.** Seed 2's deck with the bias block's offsets alone was run again with the offsets of one group of the bias block removed at a time (the deck of the `xbias` run above, each run alone, schematic). The swing is half the peak-to-peak differential of stage 0 over the last nanosecond:
+
+| Offsets removed | Swing (mV) | Given back (mV) |
+|---|---|---|
+| none (seed 2, bias block only) | 101.4 | |
+| input chain (`Nin_cas`, `Nin_diode`, `Nin_diode_low`, 42 fins, +0.6 to +0.9σ) | 115.2 | 13.8 |
+| steal (`Nsteal_diode` at −2.6σ and `Nsteal`, 14 fins) | 110.9 | 9.5 |
+| clock diode (`Nclk_diode`, 100 fins, +0.3σ) | 107.8 | 6.4 |
+| PMOS mirror (`Np_diode*`, `Np_copy*`, `Np_cas`, 600 fins) | 107.3 | 5.9 |
+| copy-up chain (`Nup_*`, 622 fins) | 105.0 | 3.6 |
+| supply-sensing pair (`Nsense_*`, 8 fins) | 102.5 | 1.1 |
+| cascode bias (`Np_bias`, `Nbias_sink*`) | 99.4 | −2.0 |
+| every device of the bias block | 135.0 | 33.6 |
+
+No group stands out, and the losses add up. At ss_hot_rclow the ring's swing moves by 2.5 to 3 times its tail current's move (Least ring swing, above), and the four seeds of the `xbias` run swing 0.75 to 1.10 of nominal. The swing row needs a reference chain that matches about twice as well, the input chain and the steal first.
+
 ## Supply rejection and analog margins
 
 Figures here are from the schematic, from `signoff sim -j 1 --out DIR signoff/rx16.toml BENCH --corner C` on the netlists of the commit named, or from operating-point and short transient decks cut from those runs where a note says so.
