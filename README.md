@@ -16,64 +16,64 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-The last whole CI run, of commit c343f12 (clean clone, `CI=true`, an empty home), ended in SIGNOFF FAIL. Its five lanes compared 127 bits with no errors, with eyes of 394.0, 264.9, 242.4, 413.3 and 376.4 mV at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold (schematic), but two items failed outside the pending list: `model_agreement` read 40.6% at ss_cold, where the model's fitted pulses at code 12 superpose to 416.3 mV against 542.8 mV in the run of commit 386638b (design notes, Clock reference, "Model eye at ss_cold"), and the crossed-fine-bits fault's clean run failed, because the DCO bench then carried a row of the project's own that its fine-steps scope does not print. The mid-run steps have since moved to `make dco-steps`. The lanes' rings ran +71, +902, +840, +486 and +846 ppm from the bit rate over the compared bits. `doc/margins.png` shows the margin of every binding row at every corner of that run, and `doc/eye_ss_hot_rclow.png` the eye of its ss_hot_rclow lane, the least eye of the five, beside `doc/eye_tt.png`. The table below is still that of the last green run.
-
-The figures below come from the whole CI run of commit 386638b (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and a copy of the shared folder beside it), whose printed figures `tools/record_run.py` wrote to `doc/results.csv`. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. The supply sensitivity comes from the DCO bench's supply scope, which runs outside CI. `signoff/pending` lists what is not met yet.
+The figures below come from the whole CI run of commit 2bf19c6 (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and the shared folder beside it), which ended in SIGNOFF OPEN with exit status 0. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| trained band, fine + fraction (model) | none | 23, 127 + 8/4096 | 31, 94 + 5/4096 | 12, 91 + 4005/4096 | 30, 157 + 16/4096 | 10, 109 + 16/4096 |
-| band, fine + fraction that the lane starts at | none | 23, 127 + 0/4096 | 31, 94 + 429/4096 | 12, 91 + 1950/4096 | 30, 157 + 0/4096 | 10, 109 + 106/4096 |
-| first clock run from the target | within 2 codes | −0.39 codes | +0.10 codes | +0.48 codes | −0.03 codes | +0.03 codes |
+| trained band, fine + fraction (model) | none | 23, 78 + 275/4096 | 30, 153 + 0/4096 | 11, 126 + 4/4096 | 30, 112 + 33/4096 | 9, 156 + 0/4096 |
+| band, fine + fraction that the lane starts at | none | 23, 78 + 340/4096 | 30, 152 + 3490/4096 | 11, 126 + 0/4096 | 30, 112 + 1401/4096 | 9, 156 + 0/4096 |
+| first clock run from the target | within 2 codes | +0.08 codes | +0.85 codes | −0.46 codes | +0.34 codes | −0.15 codes |
 | boost code (model) | none | 8 | 10 | 12 | 12 | 10 |
-| lock phase after the best instant (model) | none | +0.200 UI | +0.079 UI | +0.202 UI | +0.089 UI | +0.197 UI |
-| worst lock time of 96 cases (model) | ≤ 50 µs | 38.0 µs | 37.2 µs | 36.7 µs | 37.3 µs | 36.9 µs |
+| lock phase after the best instant (model) | none | +0.235 UI | +0.084 UI | +0.156 UI | +0.086 UI | +0.239 UI |
+| worst lock time of 96 cases (model) | ≤ 50 µs | 37.5 µs | 36.1 µs | 35.6 µs | 38.2 µs | 36.1 µs |
 | lane errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 390.6 mV | 256.3 mV | 225.9 mV | 381.3 mV | 404.3 mV |
-| lane eye width | ≥ 0.4 UI at the slow corners | 0.67 UI | 0.50 UI | 0.66 UI | 0.48 UI | 0.70 UI |
-| vote balance, (early − late)/(early + late) | none | +0.00 | −0.16 | −0.50 | −0.50 | +0.00 |
-| ring against the bit rate over the compared bits | none | +26 ppm | +484 ppm | +14 ppm | −68 ppm | +116 ppm |
-| lane's phase less the model's lock phase | none | −0.026 UI | −0.034 UI | −0.005 UI | +0.025 UI | −0.017 UI |
+| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 364.3 mV | 239.6 mV | 249.8 mV | 444.4 mV | 406.1 mV |
+| lane eye width | ≥ 0.4 UI at the slow corners | 0.62 UI | 0.52 UI | 0.66 UI | 0.47 UI | 0.70 UI |
+| vote balance, (early − late)/(early + late) | none | −0.44 | −0.28 | +0.00 | −0.06 | +0.00 |
+| ring against the bit rate over the compared bits | none | +590 ppm | +227 ppm | +131 ppm | +668 ppm | +192 ppm |
+| lane's phase less the model's lock phase | none | −0.010 UI | +0.000 UI | −0.029 UI | −0.065 UI | −0.024 UI |
 | clock runs before the lane | none | 1 | 1 | 1 | 1 | 1 |
-| model eye at the lane's decision instants | none (model) | 379.6 mV | 249.9 mV | 224.7 mV | 371.6 mV | 393.0 mV |
-| model eye against the lane's | ≤ 20% | 2.8% | 2.5% | 0.6% | 2.5% | 2.8% |
-| model eye at the model loop's own instants | none (model) | 330.1 mV | 210.3 mV | 214.8 mV | 370.7 mV | 335.6 mV |
-| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.82 pJ/bit | 0.68 pJ/bit | 0.76 pJ/bit | 0.66 pJ/bit | 1.02 pJ/bit |
-| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −388 | −242 | −277 | −300 | −257 |
-| boost at 8 GHz, code 12, worse of precharged and evaluating samplers | ≥ 15 dB at the slow corners |  | 19.34 dB | 15.26 dB | 21.39 dB |  |
-| boost at 8 GHz, code 0, worse of precharged and evaluating samplers | ≤ 0 dB at the slow corners |  | −1.63 dB | −1.33 dB | −2.13 dB |  |
+| model eye at the lane's decision instants | none (model) | 354.4 mV | 233.7 mV | 246.2 mV | 434.5 mV | 393.4 mV |
+| model eye against the lane's | ≤ 20% | 2.7% | 2.5% | 1.4% | 2.2% | 3.1% |
+| model eye at the model loop's own instants | none (model) | 339.9 mV | 190.5 mV | 209.6 mV | 324.0 mV | 340.4 mV |
+| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.76 pJ/bit | 0.66 pJ/bit | 0.69 pJ/bit | 0.65 pJ/bit | 0.85 pJ/bit |
+| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −477 | −217 | −294 | −183 | −333 |
+| boost at 8 GHz, code 12, worse of precharged and evaluating samplers | ≥ 15 dB at the slow corners |  | 19.37 dB | 15.24 dB | 21.41 dB |  |
+| boost at 8 GHz, code 0, worse of precharged and evaluating samplers | ≤ 0 dB at the slow corners |  | −1.60 dB | −1.33 dB | −2.09 dB |  |
 | sampler offset after trim, worst of 20 seeds and both histories | ≤ 10 mV | 4.25 mV | 5.25 mV | 5.25 mV | 4.75 mV | 4.25 mV |
-| DCO fine step, operating band and band 31 | ≤ 500 ppm | 416.8 ppm | 431.6 ppm | 374.8 ppm | 439.2 ppm | 416.1 ppm |
-| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.12 to 5.77 GHz | 1.52 to 4.28 GHz | 3.02 to 7.52 GHz | 1.53 to 4.36 GHz | 3.16 to 8.16 GHz |
-| DCO stage gain | none | 3.31 | 3.01 | 1.78 | 4.01 | 3.17 |
-| DCO supply sensitivity (`make dco-supply`, commit d47b253) | none | +5.3 ppm/mV | +79.6 ppm/mV | −83.5 ppm/mV | +84.3 ppm/mV | +12.6 ppm/mV |
-| sampler clock duty cycle, loaded DCO run | none | 50.1 to 50.5% | 50.2 to 50.5% | 48.5 to 48.9% | 50.3 to 50.6% | 50.0 to 50.4% |
-| sampler clock phase error, loaded DCO run | none | 0.61 ps | 0.70 ps | 0.70 ps | 0.61 ps | 0.54 ps |
+| DCO fine step, operating band and band 31 | ≤ 500 ppm | 442.9 ppm | 457.1 ppm | 377.6 ppm | 471.7 ppm | 409.1 ppm |
+| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.14 to 5.88 GHz | 1.54 to 4.36 GHz | 3.06 to 7.66 GHz | 1.55 to 4.46 GHz | 3.19 to 8.29 GHz |
+| largest bias copy error | ≤ 5% (own row) | 4.9% | 14.8% | 14.6% | 13.3% | 3.5% |
+| clock path under mismatch, least duty at the worst seed | ≥ 45% (own row) |  |  | 47.3% |  |  |
+| clock path under mismatch, greatest duty at the worst seed | ≤ 55% (own row) |  |  | 52.9% |  |  |
+| clock path under mismatch, least ring swing | ≥ 100 mV (own row) |  |  | 94.7 mV |  |  |
 
-Every row of the lane, the model and the blocks is met at every corner of its row in this run, and the sign-off's only failing items are the six rows of the logic's flow, which is not built yet and is on the pending list. The three faults were caught, the inverted trim DAC through `calibration_lock_time`, whose bench read `nan` for its five cases on the patched copy. The calibration bench read 32.4 µs at tt (model). The logic bench (`make logic`, RTL on the link model with stated typical figures) ran 26 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells. `doc/eye_tt.png` shows the tt eye and `doc/training_tt.png` the tt model's training of the lane case (band, fine and vote balance against time), both from the same run.
+Every row of the lane, the model and the blocks is met at every corner of its row in this run. The sign-off's failing items are all on the pending list: the six rows of the logic's flow, which is not built yet, `bias_copies` at the three slow corners, where the `nbias` copy runs 13 to 15% low, and `clock_swing`, where seed 2 of the clock bench's four swings 94.7 mV. The three faults were caught, the inverted trim DAC through `calibration_lock_time`, whose bench read `nan` on the patched copy. The calibration bench read 32.4 µs at tt (model). The logic bench (RTL on the link model with stated typical figures) ran 26 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells.
 
-The model's table now simulates the band that the logic trains in, so every lane's first clock run lay within half a code of the target and the lane starts at the code that the logic trained, with the clock run's error in the integrator's fraction. The tt lane's ring ran 26 ppm from the bit rate over the compared bits, against 969 ppm when the table interpolated the trained band. The model's eye is compared with the lane's at the lane's own decision instants. The loops' mean sampling phases lie 0.005 to 0.034 UI apart, and the model's eye at its own loop's instants reads 2.8 to 17.9% below the lane's. The ss_hot ring still ran 484 ppm fast over the compared bits, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`).
+The clock path now ends in the self-biased converter, so its duty holds 47.3 to 52.9% at the worst of the clock bench's seeds, and the lane's clock run and lane deck start every buffer and converter net from the settled state of the model's DCO run (design notes, Clock path mismatch). The eq pulse deck now shunts its nodes and has no transient fallback for its operating point, which had left the ss_cold deck's eq input 140 mV off its common mode in the run of commit c343f12 and the model eye there 40.6% from the lane's (design notes, Clock reference, "Model eye at ss_cold"). The lanes' rings ran +131 to +668 ppm from the bit rate over the compared bits, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`). The stage gain, the supply sensitivity and the loaded duty cycle of the DCO feed no row and run outside CI as `make dco-clock` and `make dco-supply`, with their last runs in the design notes. `doc/margins.png` shows the margin of every binding row at every corner of this run, `doc/eye_ss_hot_rclow.png` the eye of its ss_hot_rclow lane beside `doc/eye_tt.png`, and `doc/training_tt.png` the tt model's training of the lane case, and `tools/record_run.py` wrote the run's printed figures to `doc/results.csv`.
 
 `make launch-shift` runs the ss_hot lane bench twice side by side, once as placed and once with its launch 0.2 UI later than the lock phase puts it, each into its own folder under `build/signoff/launch_shift`. The target fails when either run fails, and otherwise `tools/launch_shift.py` prints both vote balances and fails unless they have opposite signs. On commit 6625d89 each run cost about 17 CPU minutes, and the balance was −0.250 as placed and +0.312 with the shift, with no errors in 127 bits in either lane and an eye of 195.2 and 187.1 mV (schematic).
 
 ## Sign-off cost
 
-The whole CI run of commit 386638b took 29 minutes on 8 cores and 163.5 CPU minutes (9809 CPU s, from the shell's own account of every step it ran), against an aim of 180 CPU minutes with 15 of them kept for the logic's flow and its fault, so that a 2-core machine finishes inside CI's 120 minutes. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time, and the lane bench prints the CPU time of each of its steps. No bench takes a run from another.
+The whole CI run of commit 2bf19c6 took 27 minutes on 8 cores and 147.2 CPU minutes (8834 CPU s, from the shell's own account of every step it ran), against 30 minutes and 180 CPU minutes with 15 of them kept for the logic's flow and its fault, so that a 2-core machine finishes inside CI's 120 minutes. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time, and the lane bench prints the CPU time of each of its steps. No bench takes a run from another.
 
 | Bench | Runs at a corner | Corners | CPU s a corner | CPU minutes |
 |---|---|---|---|---|
-| lane | 12 to 16 DCO table runs (six anchors on a coarse step) beside 2 or 3 eq decks, 14 sampler runs and the eqos deck, 404 to 576 CPU s in all; the lane case's training, 4 to 5; one clock run of 4 ns and the lane deck of 215 bits at 3 ps, 438 to 499; the 96 lock cases in a second process, 289 to 322 | 5 | 1168 to 1383 | 105.8 |
-| dco | 18 to 32 ring runs, a cold start settled over 16-cycle windows, and the stage-gain deck | 5 | 211 to 349 | 23.0 |
-| sampler | 17 decision decks over 20 seeds and the decision instant, 27 runs | 5 | 175 to 218 | 16.7 |
-| ctle | the AC sweep with two sampler loadings and the eqos runs | 3 | 42 to 144 | 4.0 |
-| logic | 26 cases, the reset test and the logic depth | 1 | 169 | 2.8 |
-| calibration | 7 sampler runs and 5 cases on the link model | 1 | 66 | 1.1 |
-| faults | the DCO bench's fine-step scope at tt clean and planted (265 s), the logic bench planted (124 s), the calibration bench at tt planted (38 s) | | | 7.1 |
-| tests, packages and the two builds of the logic | | | | 2.9 |
+| lane | 13 to 19 DCO table runs beside 2 or 3 eq decks, 14 sampler runs and the eqos deck, 327 to 547 CPU s in all; the lane case's training, 2 to 3; one clock run of 6 ns and the lane deck of 215 bits at 3 ps, 385 to 421; the 96 lock cases in a second process, 211 to 220 | 5 | 935 to 1182 | 86.8 |
+| dco | the ring runs of the fine steps and the reach, a cold start settled over 16-cycle windows | 5 | 244 to 533 | 29.7 |
+| sampler | 17 decision decks over 20 seeds and the decision instant | 5 | 105 to 136 | 10.3 |
+| clock | the operating code, the nominal clock path and 4 mismatch seeds | 1 | 338 | 5.6 |
+| ctle | the AC sweep with two sampler loadings and the eqos runs | 3 | 31 to 57 | 2.3 |
+| logic | 26 cases, the reset test and the logic depth | 1 | 126 | 2.1 |
+| calibration | 7 sampler runs and 5 cases on the link model | 1 | 45 | 0.8 |
+| bias_copies | one operating point | 5 | 3 to 5 | 0.3 |
+| faults | the DCO bench's fine-step scope at tt clean and planted (306 s), the logic bench planted (93 s), the calibration bench at tt planted (28 s) | | | 7.1 |
+| tests, packages and the two builds of the logic | | | | 2.3 |
 
-Each corner's lane bench took 976 to 1164 s of wall time, which sets the run's length together with the tests before it (about 2 minutes) and the faults after it (about 4.5). The lane decks and clock runs take 39 CPU minutes and the lock cases 25, so about 64 CPU minutes of the lane bench are fixed by its rows. CPU time moves with the load on the machine. The CI run of commit 67d2610, which ran beside other bench runs on the same machine and before the sampler cuts, read 196.3 CPU minutes and 38 minutes, and its DCO bench, whose code did not change, read 11 to 24% more CPU time a corner. The margin to 180 is therefore thin, and a run on a loaded machine can pass it.
+The spec phase took 1215 s of wall time and the faults after it 308 s. Each lane bench took 802 to 1056 s of wall time. The benches start longest first (lane, dco, clock, sampler, ctle and the rest), so the short runs fill the cores that the lanes leave. In the run of commit af1656b, with the benches in their earlier order, the DCO benches at ss_cold and ff_cold started only when the lanes were nearly done, and the run took 32 minutes. The ss_cold lane bench also ran four eq decks there, because its deck had started off its operating point (design notes, Clock reference). CPU time moves with the load on the machine, so a run beside other bench runs reads more.
 
-These cuts took the run from 248.6 CPU minutes in the run of commit 8ac47bb. The model and lane benches became one lane bench that runs each block run once a corner (about 47 CPU minutes). The model's table simulates the band that the logic trains in, so one clock run a corner lands on the target. The DCO bench's supply runs and the ctle bench's full-swing transient feed no row and run as `make dco-supply` and `make ctle-swing`. `make cocotb` builds the logic once for every bench that trains it on the link model. The boost search takes 13 full-swing decks over the five corners instead of 15, and the sampler decks are read before the second clock edge and no decision is simulated twice in a run. The rule that a DCO point after a cold start settles over 16-cycle windows added about 40 CPU s a corner to the DCO bench and the lane's table. `doc/design-notes.md` gives the runs behind each cut.
+The model and lane benches are one lane bench that runs each block run once a corner. The model's table simulates the band that the logic trains in, so one clock run a corner lands on the target. The DCO bench's supply runs, stage gain, loaded clock run and mid-run steps, and the ctle bench's full-swing transient, feed no row and run as `make dco-supply`, `make dco-clock`, `make dco-steps` and `make ctle-swing`. `make cocotb` builds the logic once for every bench that trains it on the link model. `doc/design-notes.md` gives the runs behind each cut.
 
 ## Getting started
 
