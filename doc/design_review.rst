@@ -322,7 +322,7 @@ The findings R36 to R46 of this review belong to the clock path, the eq chain an
      - One 7-fin reference diode (σ 11.3 mV, about 17% of every tail per σ) set the ring, cross-coupled and clock-buffer tails. At ss_hot_rclow, band 11 fine 132, from a cold start, the ring swung 146 mV with 48.5% clocks, 77 mV and falling at 1σ on that diode, and stopped at 2σ.
      - fails on silicon
      - The clock path's tails mirror ``nclk``, a 100-fin diode at the old density (255 to 271 µA), fed from the 20 µA input through cascoded, degenerated mirrors of many fins at a low density, about 2.8% of the tails' current per σ in all. The clock bench runs the bias block and clock path with a threshold offset on every device (30 mV/√fins), from a cold start at the operating code with the lane's loads.
-     - The clock bench at ss_hot_rclow inside CI (rows ``clock_duty_min``, ``clock_duty_max``, ``clock_swing``, ``clock_seeds``), and ``make clock-mismatch`` with 50 seeds at the three slow corners. With the offsets on the bias block alone, four seeds at ss_hot_rclow kept 119.6 mV of swing (0.80 of nominal) and 47.6 to 49.1% duty. With every offset (commit 4fdf5b1) the least swing was 105.3, 286.8 and 298.6 mV at ss_hot_rclow, ss_hot and ss_cold over the seeds that ran, but the converters' own mismatch spreads the duty to 24.2 to 72.4% at ss_hot_rclow, so the duty rows stay open in ``signoff/pending`` with their attempts (design notes, "Clock path mismatch").
+     - The clock bench at ss_hot_rclow inside CI (rows ``clock_duty_min``, ``clock_duty_max``, ``clock_swing``, ``clock_seeds``), and ``make clock-mismatch`` with 50 seeds at the three slow corners. With the offsets on the bias block alone, four seeds at ss_hot_rclow kept 119.6 mV of swing (0.80 of nominal) and 47.6 to 49.1% duty. With every offset (commit 4fdf5b1) the least swing was 105.3, 286.8 and 298.6 mV at ss_hot_rclow, ss_hot and ss_cold over the seeds that ran, and the DC-coupled converters' own mismatch spread the duty to 24.2 to 72.4% at ss_hot_rclow. ``cml2cmos`` is now AC-coupled into self-biased inverters, and over 50 seeds at ss_hot_rclow with every offset (commit 07104a5) every seed ran, with duty cycles of 47.33 to 52.93%, in the CI run of commit 2bf19c6 too. Seed 2 swings 94.7 mV there, and 3 of 50 seeds less than 100 mV, through the bias block's offsets (101.4 mV with those alone), so ``clock_swing`` stays open in ``signoff/pending`` (design notes, "Clock path mismatch").
    * - R37
      - The off fine plates were held by 2 to 16 MΩ, so a plate that turned off started at 0 V and its NMOS conducted on the negative swing for tens of ns. At ss_hot band 31, fine 95 to 96 ran −964 ppm after 4 ns where the static step is +243 ppm.
      - loop on the wrong gain
