@@ -500,6 +500,8 @@ The lane's clock run and its lane deck now start the ring, every buffer net and 
 | dco | ss_hot | 07104a5, `signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner ss_hot` | reach 1.5448 to 4.3634 GHz, fine step 457.1 ppm | 208 |
 | clock, seeds 0 to 3, offsets on `xclk` only | ss_hot_rclow | 69115d2, the clock bench's command with `RX16_CLOCK_OFFSETS=xclk` | duty cycle 47.33 to 52.85%, phase error 5.04 ps, least swing 128.0 mV | 329 |
 | clock, seeds 0 to 3, offsets on `xbias` only | ss_hot_rclow | 69115d2, the clock bench's command with `RX16_CLOCK_OFFSETS=xbias` | duty cycle 49.70 to 50.06%, phase error 0.82 ps, least swing 101.4 mV | 397 |
+| clock, 50 seeds | ss_hot | 95dbed2, `make clock-mismatch CLOCK_MISMATCH_CORNERS="ss_hot ss_cold"` | duty cycle 48.17 to 52.03%, phase error 3.46 ps, least swing 287.6 mV, every seed ran | 2119 |
+| clock, 50 seeds | ss_cold | 95dbed2, the same run | duty cycle 48.53 to 52.18%, phase error 3.53 ps, least swing 299.2 mV over the 47 seeds that ran; seeds 26, 32 and 42 found no operating point | 2132 |
 
 Both duty rows now hold at the worst of 50 seeds, against 24.2 to 72.4% over the 43 seeds of 50 that ran on the DC-coupled converter (commit 4fdf5b1). Seed 2 sets every worst figure but the frequency, and `clock_swing` misses: its ring swings 94.7 mV, 0.70 of the nominal 135.0 mV, and runs 9238 ppm slow. Seeds 30 and 6 swing 97.7 and 98.9 mV, and the other 47 swing 106.8 mV or more. With the clock path's offsets alone seed 2 swings 129.4 mV, and with the bias block's alone 101.4 mV and 8865 ppm slow, so the lost swing comes from the bias block's offsets, and the duty cycle and phase error from the converters'. The converter's output inverter and its twin keep their 4 fins, so the sampler clock's edges and the sampler bench's figures stand.
 
@@ -518,6 +520,8 @@ Both duty rows now hold at the worst of 50 seeds, against 24.2 to 72.4% over the
 | every device of the bias block | 135.0 | 33.6 |
 
 No group stands out, and the losses add up. At ss_hot_rclow the ring's swing moves by 2.5 to 3 times its tail current's move (Least ring swing, above), and the four seeds of the `xbias` run swing 0.75 to 1.10 of nominal. The swing row needs a reference chain that matches about twice as well, the input chain and the steal first.
+
+**Operating points under mismatch at ss_cold.** With the DC-coupled converter, 8 of 50 seeds at ss_hot and 13 at ss_cold found no operating point from the cold start. The ss_hot seed 9 deck, run as an operating point alone, converged in 3.6 s with the converters' offsets removed and failed with those of the bias block, the ring stages or the buffers removed (commit 4fdf5b1's decks). With the self-biased converter every seed ran at ss_hot and ss_hot_rclow, but seeds 26, 32 and 42 still fail at ss_cold (table above). Seed 26's deck converges with the ring stages' or the buffers' offsets removed, and fails with those of the bias block or the converters removed. Source stepping stops near 0.39 V of supply. An iteration limit of 1000, a gmin of 1e-11, 100 gmin or source steps and a 1 GΩ shunt each left it failing, so the three seeds stay listed as `clock_mismatch_operating_point`.
 
 ## Supply rejection and analog margins
 
