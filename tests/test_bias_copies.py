@@ -1,6 +1,8 @@
 """Bias block copies bench tests."""
 
 import math
+import pathlib
+import re
 
 import pytest
 
@@ -79,3 +81,83 @@ def test_every_copy_has_a_reason_and_the_deck_prints_every_device(tmp_path):
     assert "Iref vdd iref 2e-05" in lines
     assert any(line.startswith("xclk nclk band4 ") for line in lines)
     assert any(line.startswith("xc padp padn outp outn vcm cal nbias pbias ") for line in lines)
+
+
+# Bias block netlist
+
+BIAS = pathlib.Path(__file__).resolve().parents[1] / "circuits" / "bias.sp"
+PORTS = {"vdd", "vss"}
+SUFFIXES = {"k": 1e3, "meg": 1e6}
+
+
+def elements(text):
+    """Return the element lines of the bias subcircuit by name, their end comments dropped."""
+    lines = {}
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if line and line[0].lower() in "nrc":
+            lines[line.split()[0]] = line.split()
+    return lines
+
+
+def fins(tokens):
+    return int(next(token for token in tokens if token.startswith("nfin=")).split("=")[1])
+
+
+def ohms(tokens):
+    match = re.fullmatch(r"\{([\d.]+)(k|meg)?\*rspread\}", tokens[3])
+    if not match:
+        raise ValueError(f"{tokens[0]} has no resistance of the form {{value*rspread}}: {tokens[3]}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def layout_faults(text):
+    """Return every FinFET whose junctions do not follow its fins and every net without its wire load."""
+    faults, nets = [], set()
+    lines = elements(text)
+    for name, tokens in lines.items():
+        if name.startswith("N"):
+            count = fins(tokens)
+            wanted = {"asej": f"{count}e-15", "adej": f"{count}e-15", "psej": f"{count}e-7", "pdej": f"{count}e-7"}
+            found = dict(token.split("=") for token in tokens if "=" in token)
+            faults += [f"{name} {key}={found.get(key)}" for key, value in wanted.items() if found.get(key) != value]
+            nets.update(tokens[1:4])
+        elif not name.startswith("Cw_"):
+            nets.update(tokens[1:3])
+    faults += [f"{net} has no wire load" for net in sorted(nets - PORTS) if f"Cw_{net}" not in lines]
+    return faults
+
+
+def test_every_device_has_its_junctions_and_every_net_its_wire_load():
+    text = BIAS.read_text()
+    faults = layout_faults(text)
+    print(f"{len(elements(text))} elements, faults: {faults}")
+    assert faults == []
+
+    # Catch a doubled junction and a dropped wire load
+    doubled = text.replace("nfin=56 asej=56e-15", "nfin=56 asej=112e-15", 1)
+    assert layout_faults(doubled) == ["Nsteal_diode asej=112e-15"]
+    dropped = text.replace("Cw_ssteal ssteal vss {cwire}\n", "")
+    assert layout_faults(dropped) == ["ssteal has no wire load"]
+
+
+def test_stated_ratios_follow_the_chain():
+    lines = elements(BIAS.read_text())
+    copy_up = bias_copies.COPIES["copy_up"].ratio
+    print(f"copy up {copy_up:.4f}: fins {fins(lines['Nup_copy']) / fins(lines['Nin_diode']):.4f}, "
+          f"resistors {ohms(lines['Rin']) / ohms(lines['Rup']):.4f}")
+    for device in ("Nup_cas", "Nup_copy", "Nup_copy_low"):
+        assert fins(lines[device]) / fins(lines["Nin_diode"]) == pytest.approx(copy_up, rel=1e-9)
+    assert ohms(lines["Rin"]) / ohms(lines["Rup"]) == pytest.approx(copy_up, rel=0.005)
+
+    # Check the 1:1 copies device for device
+    pairs = [("Nin_cas", "Nin_diode"), ("Nin_diode_low", "Nin_diode"), ("Nbias_sink", "Nin_diode"),
+             ("Nbias_sink_low", "Nin_diode"), ("Nsteal", "Nsteal_diode")]
+    for copy, source in pairs:
+        assert fins(lines[copy]) == fins(lines[source]), copy
+    assert ohms(lines["Rbias"]) == ohms(lines["Rin"])
+    assert ohms(lines["Rsteal_copy"]) == ohms(lines["Rsteal_diode"])
+    assert fins(lines["Nclk_diode"]) >= 100
+
+    with pytest.raises(ValueError):
+        ohms(["Rbad", "a", "b", "5k"])
