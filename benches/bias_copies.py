@@ -34,7 +34,7 @@ COPIES = {
     "input": Copy("xbias.nin_diode", REFERENCE_CURRENT, None,
                   "the reference current, exact at the corner's own supply"),
     "copy_up": Copy("xbias.nup_copy", 2488 / 168, "xbias.nin_diode",
-                    "2488 against 168 fins, and Rin over Rup 14.85"),
+                    "2488 against 168 fins, and Rin over Rup 14.86"),
     "pmos_copy": Copy("xbias.np_copy", 1.0, "xbias.np_diode", "1:1 PMOS mirror on equal resistors"),
     "cascode_bias": Copy("xbias.nbias_sink", 1.0, "xbias.nin_diode", "1:1 copy of the input"),
     "clock_diode": Copy("xbias.nclk_diode", 264e-6, None,

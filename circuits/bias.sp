@@ -7,19 +7,22 @@
 * the input holds its drain where the copy's cascode holds the copy's, about
 * 0.2 V, so the ratio does not move with vdd.
 * The input's 168 fins run at a quarter of the density of 42, which lowers
-* its gate enough for 0.14 V across Rin with iref no higher at ss_cold than
+* its gate enough for 0.13 V across Rin with iref no higher at ss_cold than
 * on 42 fins and 0.1 V. Keep iref at least 0.26 V below vdd there, because
 * the reference source needs that headroom.
-Nin_cas iref iref nin_top vss nmos_slvt l=20n nfin=168 asej=168e-15 adej=168e-15 psej=168e-7 pdej=168e-7 $ iref 0.31 to 0.41 V
+* The cascodes keep 42 and 622 fins. Nup_cas's gate-drain capacitance
+* carries each supply step from pup onto iref, and at 2488 fins it moved the
+* ring's phase 6.5 ns after a step at ss_hot by 1.4 ps more.
+Nin_cas iref iref nin_top vss nmos_slvt l=20n nfin=42 asej=42e-15 adej=42e-15 psej=42e-7 pdej=42e-7 $ iref 0.31 to 0.41 V
 Nin_diode nin_top iref nin_mid vss nmos_lvt l=20n nfin=168 asej=168e-15 adej=168e-15 psej=168e-7 pdej=168e-7 $ two in series, 0.12 uA a fin
 Nin_diode_low nin_mid iref sin vss nmos_lvt l=20n nfin=168 asej=168e-15 adej=168e-15 psej=168e-7 pdej=168e-7 $ sigma 1.6 mV, 0.9% with Rin
-Rin sin vss {6.8k*rspread} $ 0.14 V at 20 uA
+Rin sin vss {6.6k*rspread} $ 0.13 V at 20 uA
 
 * copy up
-Nup_cas pup iref nup_top vss nmos_slvt l=20n nfin=2488 asej=2488e-15 adej=2488e-15 psej=2488e-7 pdej=2488e-7
+Nup_cas pup iref nup_top vss nmos_slvt l=20n nfin=622 asej=622e-15 adej=622e-15 psej=622e-7 pdej=622e-7
 Nup_copy nup_top iref nup_mid vss nmos_lvt l=20n nfin=2488 asej=2488e-15 adej=2488e-15 psej=2488e-7 pdej=2488e-7 $ two in series, 14.8 times the input at its density
 Nup_copy_low nup_mid iref sup vss nmos_lvt l=20n nfin=2488 asej=2488e-15 adej=2488e-15 psej=2488e-7 pdej=2488e-7 $ sigma 0.4 mV, 0.3% with Rup
-Rup sup vss {458*rspread} $ Rin over 14.84, 0.29 mA
+Rup sup vss {444*rspread} $ Rin over 14.86, 0.29 mA
 
 * PMOS mirror
 * Cpup carries every supply step onto the mirror's gates. Without it the
@@ -42,7 +45,7 @@ Cpup pup vdd {6p*cspread}
 Np_bias pcas pcas vdd vdd pmos_rvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=5e-7 pdej=5e-7 $ 4 uA a fin
 Nbias_sink pcas iref sbias_mid vss nmos_lvt l=20n nfin=168 asej=168e-15 adej=168e-15 psej=168e-7 pdej=168e-7 $ two in series, a 1:1 copy of the input
 Nbias_sink_low sbias_mid iref sbias vss nmos_lvt l=20n nfin=168 asej=168e-15 adej=168e-15 psej=168e-7 pdej=168e-7
-Rbias sbias vss {6.8k*rspread} $ as Rin
+Rbias sbias vss {6.6k*rspread} $ as Rin
 
 * clock reference diode
 * The clock path's tails mirror this diode, so no copy that follows vdd sets
@@ -62,16 +65,17 @@ Cclk nclk vss {2p*cspread}
 * offset moves nclk about a seventh as much as on the old 14-fin pair.
 * Rsteal and Rsteal_diode together set the steal's current and slope, so
 * change them as a pair.
-Rsteal vdd nsteal {18.5k*rspread} $ 15 to 26 uA
-Nsteal_diode nsteal nsteal ssteal_diode vss nmos_lvt l=20n nfin=56 asej=56e-15 adej=56e-15 psej=56e-7 pdej=56e-7 $ 0.36 uA a fin, sigma 4 mV, 0.2% of nclk
+Rsteal vdd nsteal {17.8k*rspread} $ 15 to 27 uA
+Nsteal_diode nsteal nsteal ssteal_diode vss nmos_lvt l=20n nfin=56 asej=56e-15 adej=56e-15 psej=56e-7 pdej=56e-7 $ 0.37 uA a fin, sigma 4 mV, 0.2% of nclk
 Nsteal nclk nsteal ssteal vss nmos_lvt l=20n nfin=56 asej=56e-15 adej=56e-15 psej=56e-7 pdej=56e-7 $ 1:1 copy, 0.18 V or more across it
 Rsteal_diode ssteal_diode vss {5k*rspread} $ about 0.1 V
 Rsteal_copy ssteal vss {5k*rspread} $ as Rsteal_diode
 * Csteal puts a step of vdd on the steal at once. The pulse takes off nclk the
 * charge that the tails' gate-drain capacitance puts on it, and more, because
 * the ring itself runs ahead for a few nanoseconds after a step at ss_hot and
-* ss_cold.
-Csteal vdd nsteal {200f*cspread}
+* ss_cold. The steal's degeneration passes less of the pulse, so Csteal is
+* 400 fF.
+Csteal vdd nsteal {400f*cspread}
 Rsense_top vdd vsense {220k*rspread}
 Rsense_bottom vsense vss {180k*rspread}
 Nsense_steal nclk vsense stail vss nmos_slvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=8e-7 pdej=8e-7 $ 5 to 13 uA, most slope at the slow corners

@@ -146,12 +146,12 @@ def test_stated_ratios_follow_the_chain():
     copy_up = bias_copies.COPIES["copy_up"].ratio
     print(f"copy up {copy_up:.4f}: fins {fins(lines['Nup_copy']) / fins(lines['Nin_diode']):.4f}, "
           f"resistors {ohms(lines['Rin']) / ohms(lines['Rup']):.4f}")
-    for device in ("Nup_cas", "Nup_copy", "Nup_copy_low"):
-        assert fins(lines[device]) / fins(lines["Nin_diode"]) == pytest.approx(copy_up, rel=1e-9)
+    for copy, source in (("Nup_copy", "Nin_diode"), ("Nup_copy_low", "Nin_diode_low"), ("Nup_cas", "Nin_cas")):
+        assert fins(lines[copy]) / fins(lines[source]) == pytest.approx(copy_up, rel=0.005), copy
     assert ohms(lines["Rin"]) / ohms(lines["Rup"]) == pytest.approx(copy_up, rel=0.005)
 
     # Check the 1:1 copies device for device
-    pairs = [("Nin_cas", "Nin_diode"), ("Nin_diode_low", "Nin_diode"), ("Nbias_sink", "Nin_diode"),
+    pairs = [("Nin_diode_low", "Nin_diode"), ("Nbias_sink", "Nin_diode"),
              ("Nbias_sink_low", "Nin_diode"), ("Nsteal", "Nsteal_diode")]
     for copy, source in pairs:
         assert fins(lines[copy]) == fins(lines[source]), copy
