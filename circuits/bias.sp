@@ -65,11 +65,11 @@ Cclk nclk vss {2p*cspread}
 * offset moves nclk about a seventh as much as on the old 14-fin pair.
 * Rsteal and Rsteal_diode together set the steal's current and slope, so
 * change them as a pair.
-Rsteal vdd nsteal {17.8k*rspread} $ 15 to 27 uA
+Rsteal vdd nsteal {20.3k*rspread} $ 15 to 27 uA
 Nsteal_diode nsteal nsteal ssteal_diode vss nmos_lvt l=20n nfin=56 asej=56e-15 adej=56e-15 psej=56e-7 pdej=56e-7 $ 0.37 uA a fin, sigma 4 mV, 0.2% of nclk
 Nsteal nclk nsteal ssteal vss nmos_lvt l=20n nfin=56 asej=56e-15 adej=56e-15 psej=56e-7 pdej=56e-7 $ 1:1 copy, 0.18 V or more across it
-Rsteal_diode ssteal_diode vss {5k*rspread} $ about 0.1 V
-Rsteal_copy ssteal vss {5k*rspread} $ as Rsteal_diode
+Rsteal_diode ssteal_diode vss {2.5k*rspread} $ about 0.05 V
+Rsteal_copy ssteal vss {2.5k*rspread} $ as Rsteal_diode
 * Csteal puts a step of vdd on the steal at once. The pulse takes off nclk the
 * charge that the tails' gate-drain capacitance puts on it, and more, because
 * the ring itself runs ahead for a few nanoseconds after a step at ss_hot and
