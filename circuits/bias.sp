@@ -61,13 +61,15 @@ Cclk nclk vss {2p*cspread}
 * tails' current at every corner as the 7-fin diode set it. The pair compares
 * 0.45 vdd with nclk and adds the same slope at ss_hot and ss_hot_rclow, where
 * a resistor's would grow as R falls.
-* The steal mirror runs on 56 fins a side over 5 kOhm each, so a threshold
-* offset moves nclk about a seventh as much as on the old 14-fin pair.
-* Rsteal and Rsteal_diode together set the steal's current and slope, so
-* change them as a pair.
+* The steal mirror runs on 56 fins a side over 2.5 kOhm each, so a threshold
+* offset moves nclk far less than on the old 14-fin pair. Rsteal and
+* Rsteal_diode together set the steal's current and slope, so change them as
+* a pair. Keep the degeneration near 2.5 kOhm: with 5 kOhm the lane's first
+* DCO run at tt, band 31 fine 255 from the cold start, found no operating
+* point.
 Rsteal vdd nsteal {20.3k*rspread} $ 15 to 27 uA
-Nsteal_diode nsteal nsteal ssteal_diode vss nmos_lvt l=20n nfin=56 asej=56e-15 adej=56e-15 psej=56e-7 pdej=56e-7 $ 0.37 uA a fin, sigma 4 mV, 0.2% of nclk
-Nsteal nclk nsteal ssteal vss nmos_lvt l=20n nfin=56 asej=56e-15 adej=56e-15 psej=56e-7 pdej=56e-7 $ 1:1 copy, 0.18 V or more across it
+Nsteal_diode nsteal nsteal ssteal_diode vss nmos_lvt l=20n nfin=56 asej=56e-15 adej=56e-15 psej=56e-7 pdej=56e-7 $ 0.37 uA a fin, sigma 4 mV, 0.3% of nclk
+Nsteal nclk nsteal ssteal vss nmos_lvt l=20n nfin=56 asej=56e-15 adej=56e-15 psej=56e-7 pdej=56e-7 $ 1:1 copy, 0.23 V or more across it
 Rsteal_diode ssteal_diode vss {2.5k*rspread} $ about 0.05 V
 Rsteal_copy ssteal vss {2.5k*rspread} $ as Rsteal_diode
 * Csteal puts a step of vdd on the steal at once. The pulse takes off nclk the

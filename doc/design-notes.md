@@ -592,14 +592,14 @@ The clock path's tails mirror `nclk`, a 100-fin diode in the bias block at the d
 
 | Stage | Devices | Current | σ of its current |
 |---|---|---|---|
-| input | two 42-fin LVT in series under a 42-fin SLVT cascode, 5 kΩ | 20 µA, 0.48 µA a fin | 2.5% |
-| copy up | two 622-fin LVT in series under a 622-fin SLVT cascode, 337 Ω | 293 µA | 0.6% |
+| input | two 168-fin LVT in series under a 42-fin SLVT cascode, 6.6 kΩ | 20 µA, 0.12 µA a fin | 1.0% |
+| copy up | two 2488-fin LVT in series under a 622-fin SLVT cascode, 444 Ω | 293 µA | 0.3% |
 | PMOS mirror | three 600-fin SLVT in series on each side, 170 Ω each, a 600-fin SLVT cascode on the copy | 1:1 | 1.1% |
 | clock reference diode | 100 LVT fins, 2 pF to vss | 255 to 271 µA | 3 mV, 4.6% on each tail |
-| resistor steal | 21.43 kΩ into a 14-fin diode, 1:1 copy | 16 to 27 µA | |
+| resistor steal | 20.3 kΩ into a 56-fin diode over 2.5 kΩ, 1:1 copy over 2.5 kΩ | 15 to 27 µA | 0.3% of `nclk` |
 | sensing pair | 8-fin SLVT pair on 0.45 vdd and `nclk`, 8-fin tail | 5 to 13 µA | |
 
-The chain's error is about 2.8% per σ at 30 mV/√fins, against 17% for the 7-fin diode. `iref` sits 0.26 V below vdd at ss_cold and further at every other corner. Each cascode holds its copy's drain where its diode's drain sits, so the ratio holds as vdd moves. `Cpup` (6 pF from the PMOS gates to vdd) and `Csteal` (200 fF from vdd to the steal diode) set the response to a supply step. The block draws about 0.65 mA more than before from vdd.
+The chain's error is about 1.5% per σ at 30 mV/√fins, against 17% for the 7-fin diode. `iref` sits 0.26 V below vdd at ss_cold and further at every other corner. Each cascode holds its copy's drain where its diode's drain sits, so the ratio holds as vdd moves. `Cpup` (6 pF from the PMOS gates to vdd) and `Csteal` (400 fF from vdd to the steal diode) set the response to a supply step. The block draws about 0.65 mA more than before from vdd.
 
 The reference source must have an output resistance of 5 MΩ or more. Every bench models it with `reference_source` as 20 µA in parallel with 5 MΩ from vdd, so the current moves by 10 ppm/mV of supply. Until commit 7485642 the benches held the source's level at the corner's supply with a voltage-controlled current source, which moved the same 10 ppm/mV and left out the resistor's 50 nA; the Norton model has no controlled source in the lane deck. At 0.6 MΩ it would move by 83 ppm/mV, which raised the ring's figure at ss_hot by about 10 ppm/mV.
 
@@ -641,6 +641,64 @@ The bias copies bench read a worst error of 4.8, 14.7, 14.5, 13.3 and 3.9% at tt
 **Lane clock runs refused after the clock reference (mended).** In the CI run of commit 59eb9bf the lane bench refused its clock run at tt, ss_hot and ss_cold, so those lanes printed `nan` rows: the last two windows of six DCO periods lay +115, +119 and +161 ppm apart, against the 100 ppm that a clock run allows. The clock run starts the ring from its settled nodes and everything else from the operating point, and the new reference's decoupling (2 pF on `nclk`, 6 pF on the PMOS gates) settles over a few nanoseconds once the ring swings. The tt clock deck of that run, run on to 10 ns, read 115.2 ppm between the last windows at 4 ns, 31.2 at 5 ns, 7.6 at 6 ns and 2.8 at 10 ns (schematic), so a clock run now lasts 6 ns.
 
 **Model eye at ss_cold (mended).** In the CI run of commit c343f12 `model_agreement` read 40.6% at ss_cold, against 2.5% in the run of commit 386638b: the lane's eye rose from 381.3 to 413.3 mV, and the model's eye at the lane's instants fell from 371.6 to 245.6 mV, because the eq pulse deck's eye at code 12 fell from 449.9 to 282.1 mV and the model trained at boost 8. The eq pulse deck had no `rshunt` and kept ngspice's transient fallback for its operating point. With the new clock reference in the deck, dynamic gmin, true gmin and source stepping all failed at ss_cold, and the fallback's pseudo-transient ended with the pads at 0.195 V against their operating point of 0.350 V. The transient started from there, so the eq input's common mode rose by 96 mV in the first 50 ps and 143 mV by 1 ns, and was still 132 mV high 10 ns later, on the 50 ns of the input coupling, and the first eq cell worked the whole pattern off its common mode. No other corner and no other deck of that CI run took the fallback. The eq pulse deck now shunts every node with 10 GΩ and switches the fallback off, as every other deck with an operating point does, and its operating point converges by dynamic gmin stepping at every corner and code in about 1.3 s (the fifteen pulse decks of that CI run, operating point alone). `ngspice.run` now refuses any run whose log shows the fallback, so a deck whose operating point fails stops openly, the sampler bench's decision decks among them, which keep the fallback on. With that change alone (the tree of commit 7485642 with the changes of commit 824c7d1 to `benches/blocks.py` and `benches/ngspice.py`), the lane bench at ss_cold (`signoff sim -j 1 --out DIR signoff/rx16.toml lane --corner ss_cold`, schematic) gave a pulse-deck eye of 446.1 mV at code 12, trained at boost 12, and read 0 errors, a lane eye of 448.1 mV, a model eye of 438.0 mV and `model_agreement` of 2.23%, in 915 CPU s against 1208 s, since the boost search ran two codes and not four.
+
+**Reference chain matched for the clock bench's swing.** With a threshold offset on every device, the clock bench's seed 2 swung 94.7 mV at ss_hot_rclow, below the 100 mV of `clock_swing`, and the bias block's offsets alone took it from 135.0 to 101.4 mV, most of it through the input chain and the steal (Which bias devices take seed 2's swing, above). The chain now matches about twice as well:
+
+- The input stacks have 168 fins, the copy-up stacks 2488 and the cascode bias sink 168, each at the current it carried before, so the input runs at 0.12 µA a fin. Its gate sits 44 mV lower at ss_cold, and that headroom goes into degeneration. `Rin` and `Rbias` are 6.6 kΩ and `Rup` 444 Ω, which leaves `iref` at 0.408 V at ss_cold, 0.257 V below vdd against 0.255 V before.
+- The cascodes `Nin_cas` and `Nup_cas` keep 42 and 622 fins, because a larger `Nup_cas` carries more of each supply step from `pup` onto `iref` (attempts below).
+- The steal mirror has 56 fins a side, each over 2.5 kΩ to vss. `Rsteal` is 20.3 kΩ, so the steal carries 15 to 27 µA and `nclk` carries within 0.2% of its current before at every corner (bias copies runs below).
+- `Csteal` is 400 fF, because the degenerated steal passes less of a supply step.
+
+An offset of one σ on one group moves `nclk` at tt as follows (operating points of the bias block alone with the bias copies bench's loads, commit 95dbed2 before and 27c1098 after, schematic):
+
+| Offset of one σ on | Before | After |
+|---|---|---|
+| both input stack devices (σ of the stack 3.3 mV before, 1.6 mV after) | −2.36% | −0.87% |
+| `Nin_cas` (42 fins, 4.6 mV) | −0.26% | −0.54% |
+| `Nsteal_diode` (8.0 mV before, 4.0 mV after) | +1.22% | +0.16% over 5 kΩ, +0.30% over 2.5 kΩ |
+
+`Nin_cas` counts for more than before, because the 168-fin stacks sit only 0.05 V above `Rin` at ss_cold under the 42-fin cascode.
+
+**Attempts.** Each attempt ran seed 2 with the bias block's offsets alone (`RX16_CLOCK_OFFSETS=xbias`) through the clock bench's `run_seed` at band 11 fine 126, on the netlists of the clock bench's run of commit 95dbed2 with the bias block replaced, and some ran the DCO supply scope at ss_hot (`RX16_DCO_SCOPE=supply signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner ss_hot`) on a copy of the tree with the same bias block. Every figure is from the schematic.
+
+| Bias block | Seed 2, bias offsets alone (mV) | Step phase at ss_hot (ps) |
+|---|---|---|
+| commit 95dbed2 | 101.4 of 135.0, 0.751 | −4.23 |
+| every input chain device and every copy-up device four times the fins, `Rin` 6.8 kΩ, a 56-fin steal without degeneration on 24.5 kΩ | 111.6 of 134.1, 0.832 | |
+| the same with the steal over 5 kΩ on 18.5 kΩ (commit cfdf35d) | 117.6 of 134.5, 0.874 | −6.49 |
+| commit 95dbed2 with the input chain of commit cfdf35d | | −6.05 |
+| commit 95dbed2 with the steal of commit cfdf35d | | −4.64 |
+| commit cfdf35d with `Csteal` at 400 fF, then 600 fF | | −5.99, −5.66 |
+| commit cfdf35d with the cascodes at 42 and 622 fins and `Rin` 6.6 kΩ | 119.1 of 135.8, 0.877 | −5.07 |
+| the same with `Csteal` at 400 fF and `Rsteal` at 17.8 kΩ (commit 27c1098) | | −4.52 |
+| the steal over 2.5 kΩ on 20.3 kΩ (commit 51c6031) | 117.0 of 134.9, 0.867 | |
+
+Commit cfdf35d kept every supply figure within its limit, but its step phase at ss_hot and at ss_cold read −6.49 ps against the 6.5 ps allowed, because the 2488-fin `Nup_cas` carried the step on `pup` onto `iref`. Its clock bench gave 111.3 mV at seed 2, and `make clock-mismatch CLOCK_MISMATCH_CORNERS=ss_hot_rclow` was stopped after seeds 0 to 39, whose least swing was 100.6 mV at seed 36. Commit 27c1098 held every figure below, but the lane bench at tt stopped in its first DCO run, band 31 fine 255 from the cold start, because dynamic gmin, true gmin and source stepping all failed (`signoff sim -j 1 --out DIR signoff/rx16.toml lane --corner tt`, 187 CPU s). The same deck found its operating point with the steal of commit 95dbed2, with the steal over 2.5 kΩ or over 1 Ω, and with 14-fin steal devices over 5 kΩ, so the failure is a narrow one of that deck. Commit 51c6031 takes the steal over 2.5 kΩ.
+
+**Runs.** The figures below are from the schematic. Commits 27c1098 and 51c6031 differ only in the steal's degeneration and `Rsteal`. The `make` targets' summaries name the commit 27c1098-dirty, because this note was being written in the tree while they ran.
+
+| Bench | Corner | Commit and command | Figures | CPU (s) |
+|---|---|---|---|---|
+| clock, seeds 0 to 3 | ss_hot_rclow | 95dbed2, `signoff sim -j 1 --out DIR signoff/rx16.toml clock --corner ss_hot_rclow` | least swing 94.7 mV at seed 2, 0.701 of 135.0 mV, duty cycle 47.33 to 52.93%, phase error 6.71 ps, 9238 ppm | 333 |
+| clock, seeds 0 to 3 | ss_hot_rclow | 27c1098, the same | least swing 112.3 mV at seed 2, 0.830 of 135.3 mV, duty cycle 47.27 to 52.92%, phase error 5.78 ps, 5445 ppm | 324 |
+| clock, 50 seeds | ss_hot_rclow | 27c1098, `make clock-mismatch CLOCK_MISMATCH_CORNERS=ss_hot_rclow` | 49 of 50 seeds ran: least swing 98.3 mV at seed 36, 0.727 of nominal, the only seed under 100 mV, duty cycle 47.27 to 52.92%, phase error 5.85 ps, 15683 ppm. Seed 25 stopped because its operating point failed (dynamic gmin, true gmin and source stepping) | 1919 |
+| bias_copies | tt, ss_hot, ss_hot_rclow, ss_cold, ff_cold | 95dbed2, `signoff sim -j 1 --out DIR signoff/rx16.toml bias_copies --corner C` | worst error 4.87, 14.80, 14.60, 13.34 and 3.51%, `nclk` 264.83, 272.39, 267.49, 273.21 and 254.73 µA | 2 to 5 |
+| bias_copies | the same | 27c1098, the same | worst error 4.90, 14.82, 14.62, 13.34 and 4.16%, `nclk` 265.27, 272.59, 267.65, 273.27 and 255.33 µA | 2 to 4 |
+| bias_copies | the same | 51c6031, the same | worst error 4.89, 14.79, 14.59, 13.33 and 4.16%, `nclk` 265.06, 272.38, 267.36, 273.12 and 255.10 µA | 2 to 4 |
+| dco, supply scope | ss_hot | 95dbed2, `RX16_DCO_SCOPE=supply signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner ss_hot` | +63.8 ppm/mV, step phase −4.23 ps at band 30 fine 150 | 166 |
+| dco, supply scope | tt, ss_hot, ss_hot_rclow, ss_cold, ff_cold | 27c1098, `make dco-supply` | −15.5, +68.3, −92.7, +78.3 and −8.8 ppm/mV, step phase +0.41, −4.52, +4.88, −4.85 and −0.20 ps | 136, 173, 186, 263, 348 |
+| dco, supply scope | ss_hot_rclow | 51c6031, `RX16_DCO_SCOPE=supply signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner ss_hot_rclow` | −92.3 ppm/mV, step phase +5.09 ps at band 11 fine 126 | 190 |
+| dco, supply scope | ss_hot | 51c6031, the same at ss_hot | +67.9 ppm/mV, step phase −4.03 ps at band 30 fine 150 | 166 |
+| dco | ss_hot | 27c1098, `signoff sim -j 1 --out DIR signoff/rx16.toml dco --corner ss_hot` | reach 1.5450 to 4.3638 GHz, fine step 457.3 ppm | 216 |
+| dco | ss_cold | 27c1098, the same at ss_cold | reach 1.5477 to 4.4559 GHz, fine step 471.9 ppm | 394 |
+| lane | tt | 27c1098, `signoff sim -j 1 --out DIR signoff/rx16.toml lane --corner tt` | stopped in its first DCO run (above) | 187 |
+| lane | tt | 51c6031, the same | 0 errors of 127 bits, eye 382.5 mV and 0.661 UI, clock run drift +0.17 ppm, model eye error 3.1%, 0.755 pJ/bit, worst lock 37.09 µs, boost 8 | 885 |
+
+In the bias copies bench the worst error at ff_cold moved from the clock reference diode (3.51%) to the cascode bias sink (4.16%), whose 168-fin stack has no cascode and so runs at a higher drain voltage than the input's. It sets only the gate of `Np_cas`. `nbias` still sets the misses at ss_hot, ss_hot_rclow and ss_cold (nbias copy outside 5%, above).
+
+Commit 27c1098 held every figure that the bias block held at the five corners: `supply_ppm_per_mv` within 100 (ss_hot_rclow at −92.7 ppm/mV, 7.3 inside the limit), the step phase within 6.5 ps either way, `nclk` within 0.25% of its current before, `iref`'s headroom at ss_cold, the bias copies row where it held, and the DCO bench's fine step and reach at ss_hot and ss_cold. At ss_hot its step phase lies 0.3 ps further from zero than before and `supply_ppm_per_mv` is 4.5 ppm/mV higher. Commit 51c6031 changes only the steal's degeneration, and its runs so far hold the same figures: `nclk` within 0.15% of its current before, the bias copies row, and the supply scope at ss_hot_rclow and ss_hot, where the ppm/mV figure and the step phase lie nearest their limits. Its lane bench at tt ran to its end with every row met. The supply scope at tt, ss_cold and ff_cold and the DCO bench were not run on it.
+
+**Swing row still open.** Over 50 seeds `clock_swing` still misses, by one seed against three before: seed 36 swings 98.3 mV on commit 27c1098, where it swung 106.8 mV or more on commit 07104a5, and 100.6 mV on commit cfdf35d. Seed 36 was not taken apart, and seed 25's failed operating point was not run again alone, so you cannot yet tell whether the bias block's new nets take part in it. The seeds' spread has narrowed, so a chain that matches about three times as well as the old one, or a ring that swings more at ss_hot_rclow, would be the next step. The 50 seeds were not run on commit 51c6031.
 
 ## Crossed corners
 
