@@ -322,7 +322,7 @@ The findings R36 to R46 of this review belong to the clock path, the eq chain an
      - One 7-fin reference diode (σ 11.3 mV, about 17% of every tail per σ) set the ring, cross-coupled and clock-buffer tails. At ss_hot_rclow, band 11 fine 132, from a cold start, the ring swung 146 mV with 48.5% clocks, 77 mV and falling at 1σ on that diode, and stopped at 2σ.
      - fails on silicon
      - The clock path's tails mirror ``nclk``, a 100-fin diode at the old density (255 to 271 µA), fed from the 20 µA input through cascoded, degenerated mirrors of many fins at a low density, about 2.8% of the tails' current per σ in all. The clock bench runs the bias block and clock path with a threshold offset on every device (30 mV/√fins), from a cold start at the operating code with the lane's loads.
-     - The clock bench at ss_hot_rclow inside CI (rows ``clock_duty_min``, ``clock_duty_max``, ``clock_swing``, ``clock_seeds``), and ``make clock-mismatch`` with 50 seeds at the three slow corners. With the offsets on the bias block alone, four seeds at ss_hot_rclow kept 119.6 mV of swing (0.80 of nominal) and 47.6 to 49.1% duty. With every offset (commit 4fdf5b1) the least swing was 105.3, 286.8 and 298.6 mV at ss_hot_rclow, ss_hot and ss_cold over the seeds that ran, and the DC-coupled converters' own mismatch spread the duty to 24.2 to 72.4% at ss_hot_rclow. ``cml2cmos`` is now AC-coupled into self-biased inverters, and over 50 seeds at ss_hot_rclow with every offset (commit 07104a5) every seed ran, with duty cycles of 47.33 to 52.93%, in the CI run of commit 2bf19c6 too. Seed 2 swings 94.7 mV there, and 3 of 50 seeds less than 100 mV, through the bias block's offsets (101.4 mV with those alone), so ``clock_swing`` stays open in ``signoff/pending`` (design notes, "Clock path mismatch").
+     - The clock bench at ss_hot_rclow inside CI (rows ``clock_duty_min``, ``clock_duty_max``, ``clock_swing``, ``clock_seeds``), and ``make clock-mismatch`` with 50 seeds at the three slow corners. With the offsets on the bias block alone, four seeds at ss_hot_rclow kept 119.6 mV of swing (0.80 of nominal) and 47.6 to 49.1% duty. With every offset (commit 4fdf5b1) the least swing was 105.3, 286.8 and 298.6 mV at ss_hot_rclow, ss_hot and ss_cold over the seeds that ran, and the DC-coupled converters' own mismatch spread the duty to 24.2 to 72.4% at ss_hot_rclow. ``cml2cmos`` is now AC-coupled into self-biased inverters, and over 50 seeds at ss_hot_rclow with every offset (commit 07104a5) every seed ran, with duty cycles of 47.33 to 52.93%, in the CI run of commit 2bf19c6 too. Seed 2 swung 94.7 mV there, and 3 of 50 seeds less than 100 mV, through the bias block's offsets (101.4 mV with those alone). The reference chain's input and steal devices now have four times their fins at the same densities, and the steal is degenerated, which took seed 2 to 110.5 mV in the four seeds of the clock bench, but over 50 seeds seed 36 still swings 98.3 mV (listed as ``clock_swing_fifty_seeds``; design notes, "Clock reference").
    * - R37
      - The off fine plates were held by 2 to 16 MΩ, so a plate that turned off started at 0 V and its NMOS conducted on the negative swing for tens of ns. At ss_hot band 31, fine 95 to 96 ran −964 ppm after 4 ns where the static step is +243 ppm.
      - loop on the wrong gain
@@ -332,16 +332,16 @@ The findings R36 to R46 of this review belong to the clock path, the eq chain an
      - The benches fed ``iref`` from an ideal 20 µA source, so the ring's supply figure held only for an ideal reference (+136 ppm/mV at ss_cold through a 1:1 8-fin PMOS mirror on vdd).
      - a budget on an ideal part
      - The IP needs a reference of 5 MΩ or more output resistance, stated in the README. Every bench feeds ``iref`` through ``reference_source``, 20 µA in parallel with 5 MΩ from vdd. At 0.6 MΩ the reference would move by 83 ppm/mV and ss_hot_rclow would have no margin left.
-     - ``make dco-supply`` at the five corners through that source: −19.7, +62.0, −96.6, +73.3 and −12.4 ppm/mV at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold (commit 4fdf5b1, schematic).
+     - ``make dco-supply`` at the five corners through that source: −15.6, +67.9, −92.3, +78.0 and −10.6 ppm/mV at tt, ss_hot, ss_hot_rclow, ss_cold and ff_cold with the resized reference chain (commit 4bfe4f6 at tt, ss_cold and ff_cold, 51c6031 at ss_hot and ss_hot_rclow, the same netlist, schematic), against −19.7, +62.0, −96.6, +73.3 and −12.4 ppm/mV before it (commit 4fdf5b1).
    * - R40
      - About 46 fF of tail gate-drain capacitance hung on the undecoupled reference line, so a 10 mV supply step in 50 ps moved the ring's phase by −3.4 ps in 3 ns at tt and −7.1 ps at ss_cold.
      - margin
-     - The clock reference diode carries 2 pF to vss, the PMOS mirror's gates 6 pF to vdd, and the steal 200 fF from vdd with a supply-sensing pair, so the bias slows the ring after a step as much as the ring itself runs ahead.
-     - The DCO bench's supply scope steps vdd by 10 mV in 50 ps at the operating code and prints the phase moved 6.5 ns later (``supply_step_phase_ps``, ``make dco-supply``): +0.64, −4.09, +5.15, −4.54 and −0.01 ps at the five corners (commit 4fdf5b1, schematic), and ``tests/test_dco.py`` (a known phase step of either sign).
+     - The clock reference diode carries 2 pF to vss, the PMOS mirror's gates 6 pF to vdd, and the steal 400 fF from vdd with a supply-sensing pair, so the bias slows the ring after a step as much as the ring itself runs ahead.
+     - The DCO bench's supply scope steps vdd by 10 mV in 50 ps at the operating code and prints the phase moved 6.5 ns later (``supply_step_phase_ps``, ``make dco-supply``): +0.79, −4.03, +5.09, −4.48 and +0.06 ps at the five corners with the resized chain (the runs above), against +0.64, −4.09, +5.15, −4.54 and −0.01 ps before it (commit 4fdf5b1, schematic), and ``tests/test_dco.py`` (a known phase step of either sign).
    * - R56
      - 100 fins at 20 µA would copy a tenth of the ring's tail current, and tails 14 times larger would put 1.3 pF on a 1.9 kΩ diode.
      - the ring stops
-     - The 100-fin diode runs at 260 µA, mirrored up from the 20 µA input, and the steal is scaled with it (21.43 kΩ into a 14-fin copy, with the sensing pair) so that it keeps its share.
+     - The 100-fin diode runs at 260 µA, mirrored up from the 20 µA input, and the steal is scaled with it (20.3 kΩ into a 56-fin diode over 2.5 kΩ, a 56-fin copy over 2.5 kΩ, with the sensing pair) so that it keeps its share.
      - The bias copies bench at every corner (row ``bias_copies``), the DCO bench's supply figure and the clock bench.
    * - R47
      - Re-centring moved tt from band 24 to 23, ss_cold from 31 to 30 and ff_cold from 11 to 10, but the model's table simulated only the band that holds the rate at fine 0 and interpolated band 23 from band 16 (3.8588 GHz in the model, 3.8380 GHz on transistors). The lane's first clock run missed by 17.5, 20.1 and 10.1 codes, and the tt lane ran fine 125 where the logic trained 108.
