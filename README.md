@@ -16,62 +16,62 @@ The equaliser is the CDR's data delay line. Four CML delay cells with switched R
 
 ## Results
 
-The figures below come from the whole CI run of commit 2bf19c6 (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and the shared folder beside it), which ended in SIGNOFF OPEN with exit status 0. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
+The figures below come from the whole CI run of commit 20e8f31 (`bash .ci/run` on a clean clone, with `CI=true`, an empty home and the shared folder beside it), which ended in SIGNOFF OPEN with exit status 0. The analog figures are from the schematic (ngspice on the kit's BSIM-CMG models with junction areas and 0.15 fF of wire on every local net). Nothing is extracted, because nothing analog is drawn on ASAP7. The trained codes, lock phase, lock times and BER are from the RTL trained on the link model, whose parameters are schematic figures of the same corner. `signoff/pending` lists what is not met yet.
 
 | Figure | Limit | tt | ss_hot | ss_hot_rclow | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| trained band, fine + fraction (model) | none | 23, 78 + 275/4096 | 30, 153 + 0/4096 | 11, 126 + 4/4096 | 30, 112 + 33/4096 | 9, 156 + 0/4096 |
-| band, fine + fraction that the lane starts at | none | 23, 78 + 340/4096 | 30, 152 + 3490/4096 | 11, 126 + 0/4096 | 30, 112 + 1401/4096 | 9, 156 + 0/4096 |
-| first clock run from the target | within 2 codes | +0.08 codes | +0.85 codes | −0.46 codes | +0.34 codes | −0.15 codes |
+| trained band, fine + fraction (model) | none | 23, 78 + 25/4096 | 30, 153 + 8/4096 | 11, 126 + 8/4096 | 30, 112 + 94/4096 | 9, 155 + 16/4096 |
+| band, fine + fraction that the lane starts at | none | 23, 78 + 0/4096 | 30, 153 + 0/4096 | 11, 126 + 0/4096 | 30, 112 + 1655/4096 | 9, 155 + 160/4096 |
+| first clock run from the target | within 2 codes | −0.26 codes | −0.18 codes | −0.26 codes | +0.40 codes | +0.04 codes |
 | boost code (model) | none | 8 | 10 | 12 | 12 | 10 |
-| lock phase after the best instant (model) | none | +0.235 UI | +0.084 UI | +0.156 UI | +0.086 UI | +0.239 UI |
-| worst lock time of 96 cases (model) | ≤ 50 µs | 37.5 µs | 36.1 µs | 35.6 µs | 38.2 µs | 36.1 µs |
+| lock phase after the best instant (model) | none | +0.180 UI | +0.083 UI | +0.143 UI | +0.089 UI | +0.247 UI |
+| worst lock time of 96 cases (model) | ≤ 50 µs | 37.1 µs | 36.4 µs | 36.0 µs | 36.2 µs | 35.7 µs |
 | lane errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 364.3 mV | 239.6 mV | 249.8 mV | 444.4 mV | 406.1 mV |
-| lane eye width | ≥ 0.4 UI at the slow corners | 0.62 UI | 0.52 UI | 0.66 UI | 0.47 UI | 0.70 UI |
-| vote balance, (early − late)/(early + late) | none | −0.44 | −0.28 | +0.00 | −0.06 | +0.00 |
-| ring against the bit rate over the compared bits | none | +590 ppm | +227 ppm | +131 ppm | +668 ppm | +192 ppm |
-| lane's phase less the model's lock phase | none | −0.010 UI | +0.000 UI | −0.029 UI | −0.065 UI | −0.024 UI |
+| lane eye height at the decision instants | ≥ 40 mV at the slow corners | 382.5 mV | 245.4 mV | 251.8 mV | 433.5 mV | 402.4 mV |
+| lane eye width | ≥ 0.4 UI at the slow corners | 0.66 UI | 0.52 UI | 0.66 UI | 0.46 UI | 0.70 UI |
+| vote balance, (early − late)/(early + late) | none | −0.16 | −0.25 | +0.00 | −0.12 | +0.00 |
+| ring against the bit rate over the compared bits | none | −198 ppm | +107 ppm | +81 ppm | +854 ppm | +113 ppm |
+| lane's phase less the model's lock phase | none | +0.013 UI | −0.014 UI | −0.022 UI | −0.051 UI | −0.017 UI |
 | clock runs before the lane | none | 1 | 1 | 1 | 1 | 1 |
-| model eye at the lane's decision instants | none (model) | 354.4 mV | 233.7 mV | 246.2 mV | 434.5 mV | 393.4 mV |
-| model eye against the lane's | ≤ 20% | 2.7% | 2.5% | 1.4% | 2.2% | 3.1% |
-| model eye at the model loop's own instants | none (model) | 339.9 mV | 190.5 mV | 209.6 mV | 324.0 mV | 340.4 mV |
-| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.76 pJ/bit | 0.66 pJ/bit | 0.69 pJ/bit | 0.65 pJ/bit | 0.85 pJ/bit |
-| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −477 | −217 | −294 | −183 | −333 |
+| model eye at the lane's decision instants | none (model) | 370.6 mV | 239.5 mV | 248.6 mV | 422.0 mV | 389.0 mV |
+| model eye against the lane's | ≤ 20% | 3.1% | 2.4% | 1.3% | 2.7% | 3.3% |
+| model eye at the model loop's own instants | none (model) | 328.1 mV | 198.5 mV | 208.3 mV | 366.6 mV | 348.8 mV |
+| lane energy, both supplies | ≤ 2.0 pJ/bit at tt | 0.75 pJ/bit | 0.66 pJ/bit | 0.69 pJ/bit | 0.65 pJ/bit | 0.85 pJ/bit |
+| BER estimate, log10 (model, stated noise) | ≤ −12, stretch | −383 | −182 | −294 | −271 | −414 |
 | boost at 8 GHz, code 12, worse of precharged and evaluating samplers | ≥ 15 dB at the slow corners |  | 19.37 dB | 15.24 dB | 21.41 dB |  |
-| boost at 8 GHz, code 0, worse of precharged and evaluating samplers | ≤ 0 dB at the slow corners |  | −1.60 dB | −1.33 dB | −2.09 dB |  |
+| boost at 8 GHz, code 0, worse of precharged and evaluating samplers | ≤ 0 dB at the slow corners |  | −1.60 dB | −1.33 dB | −2.10 dB |  |
 | sampler offset after trim, worst of 20 seeds and both histories | ≤ 10 mV | 4.25 mV | 5.25 mV | 5.25 mV | 4.75 mV | 4.25 mV |
-| DCO fine step, operating band and band 31 | ≤ 500 ppm | 442.9 ppm | 457.1 ppm | 377.6 ppm | 471.7 ppm | 409.1 ppm |
-| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.14 to 5.88 GHz | 1.54 to 4.36 GHz | 3.06 to 7.66 GHz | 1.55 to 4.46 GHz | 3.19 to 8.29 GHz |
-| largest bias copy error | ≤ 5% (own row) | 4.9% | 14.8% | 14.6% | 13.3% | 3.5% |
+| DCO fine step, operating band and band 31 | ≤ 500 ppm | 441.4 ppm | 457.0 ppm | 377.6 ppm | 471.5 ppm | 407.4 ppm |
+| DCO reach | ≤ 3.96 and ≥ 4.04 GHz | 2.14 to 5.88 GHz | 1.54 to 4.36 GHz | 3.06 to 7.66 GHz | 1.55 to 4.46 GHz | 3.20 to 8.29 GHz |
+| largest bias copy error | ≤ 5% (own row) | 4.9% | 14.8% | 14.6% | 13.3% | 4.2% |
 | clock path under mismatch, least duty at the worst seed | ≥ 45% (own row) |  |  | 47.3% |  |  |
-| clock path under mismatch, greatest duty at the worst seed | ≤ 55% (own row) |  |  | 52.9% |  |  |
-| clock path under mismatch, least ring swing | ≥ 100 mV (own row) |  |  | 94.7 mV |  |  |
+| clock path under mismatch, greatest duty at the worst seed | ≤ 55% (own row) |  |  | 53.0% |  |  |
+| clock path under mismatch, least ring swing | ≥ 100 mV (own row) |  |  | 110.5 mV |  |  |
 
-Every row of the lane, the model and the blocks is met at every corner of its row in this run. The sign-off's failing items are all on the pending list: the six rows of the logic's flow, which is not built yet, `bias_copies` at the three slow corners, where the `nbias` copy runs 13 to 15% low, and `clock_swing`, where seed 2 of the clock bench's four swings 94.7 mV. The three faults were caught, the inverted trim DAC through `calibration_lock_time`, whose bench read `nan` on the patched copy. The calibration bench read 32.4 µs at tt (model). The logic bench (RTL on the link model with stated typical figures) ran 26 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells.
+Every row of the lane, the model and the blocks is met at every corner of its row in this run. The sign-off's failing items are all on the pending list: the six rows of the logic's flow, which is not built yet, and `bias_copies` at the three slow corners, where the `nbias` copy runs 13 to 15% low. The clock bench's four seeds swing 110.5 mV or more with the resized reference chain, but over 50 seeds one swings 98.3 mV (listed as `clock_swing_fifty_seeds`). The three faults were caught, the inverted trim DAC through `calibration_lock_time`, whose bench read `nan` on the patched copy. The calibration bench read 32.4 µs at tt (model). The logic bench (RTL on the link model with stated typical figures) ran 26 cases with no failed check, 2 calibration-failure cases flagged as they must be, no unknown output after reset and a deepest path of 9 cells.
 
-The clock path now ends in the self-biased converter, so its duty holds 47.3 to 52.9% at the worst of the clock bench's seeds, and the lane's clock run and lane deck start every buffer and converter net from the settled state of the model's DCO run (design notes, Clock path mismatch). The eq pulse deck now shunts its nodes and has no transient fallback for its operating point, which had left the ss_cold deck's eq input 140 mV off its common mode in the run of commit c343f12 and the model eye there 40.6% from the lane's (design notes, Clock reference, "Model eye at ss_cold"). The lanes' rings ran +131 to +668 ppm from the bit rate over the compared bits, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`). The stage gain, the supply sensitivity and the loaded duty cycle of the DCO feed no row and run outside CI as `make dco-clock` and `make dco-supply`, with their last runs in the design notes. `doc/margins.png` shows the margin of every binding row at every corner of this run, `doc/eye_ss_hot_rclow.png` the eye of its ss_hot_rclow lane beside `doc/eye_tt.png`, and `doc/training_tt.png` the tt model's training of the lane case, and `tools/record_run.py` wrote the run's printed figures to `doc/results.csv`.
+The clock path now ends in the self-biased converter, so its duty holds 47.3 to 53.0% at the worst of the clock bench's seeds, and the lane's clock run and lane deck start every buffer and converter net from the settled state of the model's DCO run (design notes, Clock path mismatch). The eq pulse deck now shunts its nodes and has no transient fallback for its operating point, which had left the ss_cold deck's eq input 140 mV off its common mode in the run of commit c343f12 and the model eye there 40.6% from the lane's (design notes, Clock reference, "Model eye at ss_cold"). The lanes' rings ran −198 to +854 ppm from the bit rate over the compared bits, against the 300 ppm that a lane ring should hold (listed as `lane_ring_rate`). The stage gain, the supply sensitivity and the loaded duty cycle of the DCO feed no row and run outside CI as `make dco-clock` and `make dco-supply`, with their last runs in the design notes. `doc/margins.png` shows the margin of every binding row at every corner of this run, `doc/eye_ss_hot_rclow.png` the eye of its ss_hot_rclow lane beside `doc/eye_tt.png`, and `doc/training_tt.png` the tt model's training of the lane case, and `tools/record_run.py` wrote the run's printed figures to `doc/results.csv`.
 
 `make launch-shift` runs the ss_hot lane bench twice side by side, once as placed and once with its launch 0.2 UI later than the lock phase puts it, each into its own folder under `build/signoff/launch_shift`. The target fails when either run fails, and otherwise `tools/launch_shift.py` prints both vote balances and fails unless they have opposite signs. On commit 6625d89 each run cost about 17 CPU minutes, and the balance was −0.250 as placed and +0.312 with the shift, with no errors in 127 bits in either lane and an eye of 195.2 and 187.1 mV (schematic).
 
 ## Sign-off cost
 
-The whole CI run of commit 2bf19c6 took 27 minutes on 8 cores and 147.2 CPU minutes (8834 CPU s, from the shell's own account of every step it ran), against 30 minutes and 180 CPU minutes with 15 of them kept for the logic's flow and its fault, so that a 2-core machine finishes inside CI's 120 minutes. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time, and the lane bench prints the CPU time of each of its steps. No bench takes a run from another.
+The whole CI run of commit 20e8f31 took 25 minutes on 8 cores and 127.8 CPU minutes (7665 CPU s, from the shell's own account of every step it ran), against 30 minutes and 180 CPU minutes with 15 of them kept for the logic's flow and its fault, so that a 2-core machine finishes inside CI's 120 minutes. `.ci/run` prints each bench's CPU time at every corner, each fault's CPU and wall time, and the whole run's CPU minutes and wall time, and the lane bench prints the CPU time of each of its steps. No bench takes a run from another.
 
 | Bench | Runs at a corner | Corners | CPU s a corner | CPU minutes |
 |---|---|---|---|---|
-| lane | 13 to 19 DCO table runs beside 2 or 3 eq decks, 14 sampler runs and the eqos deck, 327 to 547 CPU s in all; the lane case's training, 2 to 3; one clock run of 6 ns and the lane deck of 215 bits at 3 ps, 385 to 421; the 96 lock cases in a second process, 211 to 220 | 5 | 935 to 1182 | 86.8 |
-| dco | the ring runs of the fine steps and the reach, a cold start settled over 16-cycle windows | 5 | 244 to 533 | 29.7 |
-| sampler | 17 decision decks over 20 seeds and the decision instant | 5 | 105 to 136 | 10.3 |
-| clock | the operating code, the nominal clock path and 4 mismatch seeds | 1 | 338 | 5.6 |
-| ctle | the AC sweep with two sampler loadings and the eqos runs | 3 | 31 to 57 | 2.3 |
-| logic | 26 cases, the reset test and the logic depth | 1 | 126 | 2.1 |
-| calibration | 7 sampler runs and 5 cases on the link model | 1 | 45 | 0.8 |
-| bias_copies | one operating point | 5 | 3 to 5 | 0.3 |
-| faults | the DCO bench's fine-step scope at tt clean and planted (306 s), the logic bench planted (93 s), the calibration bench at tt planted (28 s) | | | 7.1 |
-| tests, packages and the two builds of the logic | | | | 2.3 |
+| lane | 13 to 19 DCO table runs beside 2 or 3 eq decks, 14 sampler runs and the eqos deck, 308 to 529 CPU s in all; the lane case's training, 2 to 3; one clock run of 6 ns and the lane deck of 215 bits at 3 ps, 321 to 364; the 96 lock cases in a second process, 186 to 196 | 5 | 823 to 1082 | 75.6 |
+| dco | the ring runs of the fine steps and the reach, a cold start settled over 16-cycle windows | 5 | 207 to 394 | 23.2 |
+| sampler | 17 decision decks over 20 seeds and the decision instant | 5 | 100 to 131 | 9.9 |
+| clock | the operating code, the nominal clock path and 4 mismatch seeds | 1 | 315 | 5.3 |
+| ctle | the AC sweep with two sampler loadings and the eqos runs | 3 | 26 to 76 | 2.5 |
+| logic | 26 cases, the reset test and the logic depth | 1 | 103 | 1.7 |
+| calibration | 7 sampler runs and 5 cases on the link model | 1 | 36 | 0.6 |
+| bias_copies | one operating point | 5 | 2 to 4 | 0.2 |
+| faults | the DCO bench's fine-step scope at tt clean and planted (286 s), the logic bench planted (89 s), the calibration bench at tt planted (28 s) | | | 6.7 |
+| tests, packages and the two builds of the logic | | | | 2.2 |
 
-The spec phase took 1215 s of wall time and the faults after it 308 s. Each lane bench took 802 to 1056 s of wall time. The benches start longest first (lane, dco, clock, sampler, ctle and the rest), so the short runs fill the cores that the lanes leave. In the run of commit af1656b, with the benches in their earlier order, the DCO benches at ss_cold and ff_cold started only when the lanes were nearly done, and the run took 32 minutes. The ss_cold lane bench also ran four eq decks there, because its deck had started off its operating point (design notes, Clock reference). CPU time moves with the load on the machine, so a run beside other bench runs reads more.
+The spec phase took 1069 s of wall time and the faults after it 288 s. Each lane bench took 715 to 911 s of wall time. The benches start longest first (lane, dco, clock, sampler, ctle and the rest), so the short runs fill the cores that the lanes leave. In the run of commit af1656b, with the benches in their earlier order, the DCO benches at ss_cold and ff_cold started only when the lanes were nearly done, and the run took 32 minutes. The ss_cold lane bench also ran four eq decks there, because its deck had started off its operating point (design notes, Clock reference). The CI run of commit 2bf19c6, with the same benches and the reference chain before its resize, read 147.2 CPU minutes and 27 minutes, most of the difference in the lane's block runs and the DCO bench, and CPU time also moves with the load on the machine.
 
 The model and lane benches are one lane bench that runs each block run once a corner. The model's table simulates the band that the logic trains in, so one clock run a corner lands on the target. The DCO bench's supply runs, stage gain, loaded clock run and mid-run steps, and the ctle bench's full-swing transient, feed no row and run as `make dco-supply`, `make dco-clock`, `make dco-steps` and `make ctle-swing`. `make cocotb` builds the logic once for every bench that trains it on the link model. `doc/design-notes.md` gives the runs behind each cut.
 

@@ -813,4 +813,4 @@ Other levers were tried on decks of ten seeds and the nominal sampler, bisected 
 
 **The table where the logic trains.** In the CI run of commit 67d2610 the table re-centred tt from band 24 to 23, ss_cold from 31 to 30 and ff_cold from 11 to 10, as the logic does, and each lane's first clock run lay 0.03 to 0.48 codes from the target (−0.39 at tt, +0.10 at ss_hot, +0.48 at ss_hot_rclow, −0.03 at ss_cold, +0.03 at ff_cold), so every corner took one clock run. The tt lane now runs fine 127, the code the logic trained, where it ran fine 125 against a trained 108 before.
 
-**Benches in the order of their length.** The CI run of commit af1656b took 32 minutes of wall time. The sign-off starts its benches in the order of the configuration, and with the lane first and the short benches after it, the DCO benches at ss_cold and ff_cold (550 and 576 CPU s) started only when the lanes were nearly done, 13.5 minutes into the spec phase, and ended it about 9.5 minutes later. The configuration now lists the benches longest first (lane, dco, clock, sampler, ctle, demux2, logic, calibration, bias_copies). With that and the ss_cold eq pulse deck's fix (Clock reference, "Model eye at ss_cold"), which took the ss_cold lane bench from four eq decks to two, the CI run of commit 2bf19c6 took 27 minutes (spec phase 1215 s against 1390 s, faults 308 s) and 147.2 CPU minutes, with the self-biased converter in the lane.
+**Benches in the order of their length.** The CI run of commit af1656b took 32 minutes of wall time. The sign-off starts its benches in the order of the configuration, and with the lane first and the short benches after it, the DCO benches at ss_cold and ff_cold (550 and 576 CPU s) started only when the lanes were nearly done, 13.5 minutes into the spec phase, and ended it about 9.5 minutes later. The configuration now lists the benches longest first (lane, dco, clock, sampler, ctle, demux2, logic, calibration, bias_copies). With that and the ss_cold eq pulse deck's fix (Clock reference, "Model eye at ss_cold"), which took the ss_cold lane bench from four eq decks to two, the CI run of commit 2bf19c6 took 27 minutes (spec phase 1215 s against 1390 s, faults 308 s) and 147.2 CPU minutes, with the self-biased converter in the lane, and that of commit 20e8f31, with the resized reference chain, 25 minutes and 127.8 CPU minutes.
