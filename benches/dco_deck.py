@@ -455,7 +455,7 @@ def state_ic(prefix, state, code, plate_map=None, levels=None, environment=None)
             if value is None:
                 continue
         held.append(f"v({prefix}{node})={value:.5f}")
-    return [".ic " + " ".join(held[index:index + 6]) for index in range(0, len(held), 6)]
+    return card_lines(".ic", held)
 
 
 def switched_on_value(node, plate, state, plate_map, vdd):
@@ -531,10 +531,14 @@ def static_level(net, code, vdd):
     return vdd if high else 0.0
 
 
+def card_lines(card, entries):
+    """Return lines of a card such as .ic or .nodeset, six entries to a line."""
+    return [f"{card} " + " ".join(entries[index:index + 6]) for index in range(0, len(entries), 6)]
+
+
 def guess_lines(guesses):
     """Return .nodeset lines for a mapping of nets to levels, six to a line."""
-    held = [f"v({net})={value:.4f}" for net, value in guesses.items()]
-    return [".nodeset " + " ".join(held[index:index + 6]) for index in range(0, len(held), 6)]
+    return card_lines(".nodeset", [f"v({net})={value:.4f}" for net, value in guesses.items()])
 
 
 def operating_guesses(prefix, layout, code, vdd, state=None):

@@ -65,7 +65,7 @@ def clock_start(vdd, state=None):
     # converters' self-bias would then move the clock edges by up to 20 ps over the first 1.5 ns.
     held = [f"v({CLOCK_GENERATOR}.{node})={value:.5f}" for node, value in nodes.items()
             if not node.startswith("xdco.") and node not in dco_deck.RING_NODES]
-    return ring + [".ic " + " ".join(held[index:index + 6]) for index in range(0, len(held), 6)]
+    return ring + dco_deck.card_lines(".ic", held)
 
 
 def clock_run(env, folder, codes, state=None):
