@@ -190,7 +190,7 @@ The 96 lock cases then run in a second process beside the clock runs and the lan
 
 Runs of 4 ns of the whole front end with the transmitter idle then give the clock edges at the samplers, and a run counts only when the frequency of its last six DCO periods lies within 100 ppm of the six before. A clock run whose ring lies within two codes of the target ends the search, and the lane then starts at the target's code with the run's clock spacing moved by the fine gain. The first bit is launched so that each data clock's crossing plus the sampler's decision delay falls at the lock phase after the bit's best instant.
 
-The lane deck holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, integrator, trims, eqos and boost. Its largest time step is 3 ps, as in the clock runs and the model's DCO points, because the trapezoidal rule runs the ring slow by about 1300 ppm at 5 ps and an idle clock run then misjudges the ring that the data's edges hold to shorter steps. The deck is solved with KLU, as every other deck of the project is. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). The logic's codes reach the analog side 8 to 9 ps into the transient, because `d_cosim` drives its outputs to zero in the operating point, so the set bits of the trained band and fine codes are ORed with a hold that falls when the reset ends, and the ring and its capacitor plates start at their codes. After 64 bits to settle, 127 bits are compared with those sent.
+The bench transmitter launches 800 mVppd differential into a matched 100 Ω load, so each side's source moves 0.8 V peak to peak behind its 50 Ω. The lane deck holds the transmitter at zero differential through the operating point, starts the ring from `.ic` at the trained code and releases the logic in resume mode with the trained band, integrator, trims, eqos and boost. Its largest time step is 3 ps, as in the clock runs and the model's DCO points, because the trapezoidal rule runs the ring slow by about 1300 ppm at 5 ps and an idle clock run then misjudges the ring that the data's edges hold to shorter steps. The deck is solved with KLU, as every other deck of the project is. Every node carries a 10 GΩ shunt, so that gmin stepping finishes at the sampler latches, and the simulator's transient fallback is switched off, because it drops the ring's `.ic`. The CDR loop stays closed through the logic, which runs in Verilator inside ngspice (`d_cosim`, bridges with 1 ps delays). The logic's codes reach the analog side 8 to 9 ps into the transient, because `d_cosim` drives its outputs to zero in the operating point, so the set bits of the trained band and fine codes are ORed with a hold that falls when the reset ends, and the ring and its capacitor plates start at their codes. After 64 bits to settle, 127 bits are compared with those sent.
 
 A failure of the design does not hide the other rows of the corner. A lock case that does not lock prints `lock_time_us = nan`. A lane case that does not lock prints the model's and the lane's figures as `nan`. A refused clock run or a failed lane measurement prints the lane's rows as `nan`, and DC left on the eq input beyond 5 mV at the first compared bit prints `errors` and `bits` as `nan`. The bench then goes on and exits 0. It exits non-zero only when a simulation fails or cannot run.
 

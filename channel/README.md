@@ -41,7 +41,7 @@ Commit `trace.sp` with any change to `channel.py` that moves the channel respons
 | Pulse peak | 170.26 mV at 2162.0 ps | 170.31 mV at 2161.7 ps |
 | Post-cursors 1 to 4 | 76.96, 33.39, 18.30, 11.60 mV | 77.26, 33.57, 18.41, 11.61 mV |
 
-The pulse is 62.5 ps wide at half height with 15 ps edges, 0.8 V differential at the sources, through 50 Ω per side into 50 Ω per side. The model column is the inverse FFT of the model SDD21 for the same pulse and terminations.
+The pulse is 62.5 ps wide at half height with 15 ps edges, 0.8 V differential at the sources, through 50 Ω per side into 50 Ω per side, which launches 400 mVppd into the line, half the lane's swing. The model column is the inverse FFT of the model SDD21 for the same pulse and terminations.
 
 ## Checks
 
